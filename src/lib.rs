@@ -1,0 +1,24 @@
+//! etchphase: an adiabatic-logic cell library generator for IHP SG13G2.
+//!
+//! Modules, one concern each:
+//!   geom      integer geometry: rectangles, paths, polygons, orientations, regions
+//!   tech      SG13G2 layers and the kit's rule values (read from the kit's JSON)
+//!   layout    cells, shapes, pins, instances; rule-sized contacts and vias
+//!   template  the double-height adiabatic template (rails, wells, phase tracks)
+//!   cells     the cell families (PFAL, physical cells) and their hand-written CDL
+//!   assembly  rows and arrays of cells
+//!   drc       the tool's own fast rule checker
+//!   gds, lef, cdl   the views
+//!   damage    planted-fault recipes for the tests
+
+pub mod assembly;
+pub mod cdl;
+pub mod cells;
+pub mod damage;
+pub mod drc;
+pub mod gds;
+pub mod geom;
+pub mod layout;
+pub mod lef;
+pub mod tech;
+pub mod template;
