@@ -1,0 +1,47 @@
+# etchphase: build the tool, generate every cell and view, sign off with the kit's checkers.
+#   make            the tool and every cell and view under build/
+#   make test       unit tests + end-to-end tests against the kit's DRC/LVS (what CI runs)
+#   make drc / lvs  kit sign-off of every cell, table in reports/signoff.md
+#   make docs       the template drawing (docs/template.png)
+
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT PYTHON_EXE
+export PDK := ihp-sg13g2
+NPROC      := $(shell nproc)
+
+ETCH    := target/release/etchphase
+SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') $(wildcard cdl/*.cdl)
+# Tapless cells are signed off between two adb_tap cells.
+TAPLESS := pfal_buf_x1
+
+.PHONY: all cells test drc lvs signoff docs clean
+all: cells
+
+$(ETCH): $(SOURCES)
+	cargo build --release --locked
+
+cells: $(ETCH)
+	$(ETCH) cell --all --out build/cells
+	@mkdir -p build/signoff
+	$(ETCH) cell adb_tap --out build/signoff
+	$(foreach c,$(TAPLESS),$(ETCH) row --cells adb_tap,$(c),adb_tap --name tap_$(c) --out build/signoff &&) true
+
+test: $(ETCH)
+	cargo test --release --locked
+	$(PYTHON_EXE) tests/flow_tests.py --bin $(ETCH) --jobs $(NPROC)
+
+drc: cells
+	$(PYTHON_EXE) flow/signoff/signoff.py --what drc --dir build/signoff --jobs $(NPROC)
+
+lvs: cells
+	$(PYTHON_EXE) flow/signoff/signoff.py --what lvs --dir build/signoff --jobs $(NPROC)
+
+signoff: cells
+	$(PYTHON_EXE) flow/signoff/signoff.py --what both --dir build/signoff --jobs $(NPROC)
+
+docs: cells
+	klayout -zz -r flow/klayout/render_template.py -rd gds=build/cells/pfal_buf_x1.gds -rd out=docs/template.png
+
+clean:
+	rm -rf build

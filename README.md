@@ -1,0 +1,63 @@
+# etchphase
+
+    make
+    make test
+
+`make` builds the tool (Rust, `cargo build --release --locked`) and writes every cell and view
+under `build/`; `make test` runs the unit tests and the end-to-end tests against the kit's own
+DRC and LVS (this is what `.ci/run` runs). Both need only what the machine already has: Rust and
+cargo (crates from crates.io, pinned in Cargo.lock), the IHP SG13G2 kit under `$PDK_ROOT`
+(default `/opt/pdk`), KLayout with `$PYTHON_EXE` (default `/opt/eda/bin/python3`, which has the
+klayout module the kit's scripts need) and OpenROAD for the LEF read test.
+
+etchphase generates a cell library of adiabatic logic (PFAL first; ECRL and 2N-2N2P to come) for
+the IHP SG13G2 130 nm open kit, in a double-height template beside the kit's sg13g2_stdcell rows,
+with every view a library user needs. It draws every layout itself; the kit's checkers are the judge.
+
+## Use
+
+    etchphase cell pfal_buf_x1 --out build/     # pfal_buf_x1.gds, .cdl, .lef
+    etchphase cell --all --out build/cells      # every cell, a progress line each
+    etchphase cell --list                       # the cells
+    etchphase row --cells adb_tap,pfal_buf_x1,adb_tap --name tap_pfal_buf_x1 --out build/signoff
+    etchphase rules                             # the kit rule values the generator uses
+
+Errors are one line on stderr with exit code 2 (bad input) or 1 (a cell fails the tool's own rule
+check; its views are still written so the kit's checker can look at it). Files are written to a
+temporary name and renamed, so nothing is left half-written. GDS dates come from
+`SOURCE_DATE_EPOCH` when set (else 2000-01-01): the same input gives the same bytes.
+
+## Make targets
+
+| target | what | time on 8 cores |
+|---|---|---|
+| `make` | tool + every cell and view under build/ | ~20 s first build, then < 1 s |
+| `make test` | cargo tests + tests/flow_tests.py (kit DRC/LVS on good and damaged cells) | ~15 s after the build |
+| `make drc`, `make lvs`, `make signoff` | kit run_drc.py / run_lvs.py on every sign-off target in parallel; table in reports/signoff.md | ~20 s |
+| `make docs` | docs/template.png, the dimensioned template drawing | ~2 s |
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| src/geom.rs | integer geometry (1 nm): rectangles, Manhattan paths, polygons, 8 orientations, regions |
+| src/tech.rs | SG13G2 layer names and GDS numbers; rule values read from the kit's JSON by rule name |
+| src/layout.rs | cells, shapes, pins, instances; contact arrays and via stacks sized from the rules |
+| src/template.rs | the double-height template (docs/template.md) |
+| src/cells/ | cell families: pfal.rs (PFAL), tap.rs (adb_tap); mod.rs is the cell list |
+| src/assembly.rs | rows of abutting cells and their CDL (written from the row's description) |
+| src/drc.rs | the tool's own fast rule checker (kit rule names) |
+| src/gds.rs, src/lef.rs, src/cdl.rs | views: own GDS II writer, LEF through lef21, the hand-written CDL |
+| src/damage.rs | planted-fault recipes used by the tests (tests/cases/) |
+| cdl/ | hand-written schematics, one per cell (never extracted from layout) |
+| flow/signoff/ | kit DRC/LVS drivers (Python, run under $PYTHON_EXE) |
+| flow/klayout/ | KLayout scripts: GDS read-back dump, template drawing |
+| tests/ | Rust integration tests, flow_tests.py, tests/cases/ (damage recipes) |
+| docs/ | template.md |
+| reports/ | sign-off table |
+
+## Notes on dependencies
+
+- lef21 0.2.0 (crates.io) writes `SITE name ;`, `MACRO name ;` and `CLASS CORE;`, which OpenROAD's
+  LEF parser rejects; src/lef.rs mends those statement ends after lef21 renders the text, and a
+  test reads the result in OpenROAD (and shows the unmended text is rejected).
