@@ -42,14 +42,18 @@ pub fn phase_track_y(k: usize) -> Coord {
     PHASE_TRACKS[k] as Coord * M3_PITCH
 }
 
-/// NWell band: from NWELL_Y0 to CELL_H - NWELL_Y0 over the whole cell width.
-/// Its lower edge leaves room below for the NMOS zone, the gate contacts between the zones,
-/// and the PMOS zone starts NW.c above it.
-pub const NWELL_Y0: Coord = 1530;
+/// NWell band: from NWELL_Y0 to NWELL_Y1 over the whole cell width, around the VDD rail.
+/// Its lower edge leaves room below for the latch NMOS zone and the gate contacts; the latch PMOS
+/// zone starts NW.c above it. Its upper edge covers the VDD rail's NWell tie (NW.e) and leaves
+/// the upper half (from NWELL_Y1 + NW.d) to the evaluation NMOS networks.
+pub const NWELL_Y0: Coord = 1650;
+pub const NWELL_Y1: Coord = 4260;
 
-/// N+ Activ in the outer (PWell) zones stays at least this far from the outer rail's centre line:
-/// the tap's pSD ends 0.18 um from it and pSD.d asks another 0.18 um.
-pub const NZONE_Y0: Coord = 360;
+/// N+ Activ in the outer (PWell) zones stays at least this far from the outer rail's centre line.
+/// Ties under a VSS rail (ours and the kit's, which a neighbouring sg13g2_stdcell row brings) reach
+/// 0.15 um past the line in Activ and 0.18 um in pSD; an NMOS gate keeps pSD.j (0.30) from that
+/// pSD, and its poly end cap (Gat.c, 0.18) keeps Gat.d from that Activ: 0.18 + 0.30 = 0.48.
+pub const NZONE_Y0: Coord = 480;
 
 /// Draw what every double-height cell has: rails (with their pins), NWell band, phase tracks.
 pub fn draw_frame(cell: &mut Cell, r: &Rules) {
@@ -61,7 +65,7 @@ pub fn draw_frame(cell: &mut Cell, r: &Rules) {
         let use_ = if net == "VSS" { PinUse::Ground } else { PinUse::Power };
         cell.pin(net, Layer::Metal1, rail, PinDir::Inout, use_);
     }
-    cell.rect(Layer::NWell, Rect::new(0, NWELL_Y0, w, CELL_H - NWELL_Y0), Some("VDD"), "nwell band");
+    cell.rect(Layer::NWell, Rect::new(0, NWELL_Y0, w, NWELL_Y1), Some("VDD"), "nwell band");
     let tw = phase_track_width(r);
     for k in 0..4 {
         let y = phase_track_y(k);
