@@ -14,14 +14,16 @@
 *                        stay small (0.5 um holds a single contact per terminal).
 *   latch PMOS MP1/MP2   W = 1.00 um: 2x the NMOS for the lower hole mobility, so that charging
 *                        (and recovery) through the PMOS is about as resistive as the NMOS path.
-*   evaluation MN3/MN4   W = 0.50 um: only has to tip the latch at the start of the PC ramp, and
-*                        its gate is the next stage's load.
+*   evaluation MN3/MN4   W = 0.42 um: only has to tip the latch at the start of the PC ramp, and
+*                        its gate is the previous stage's load; 0.42 is also the widest strip
+*                        on the evaluation array's 0.96 um pitch (strip + 0.54 um gap, 2 grid
+*                        pitches of 0.48 um), see docs/cells.md.
 .SUBCKT pfal_buf_x1 A A_N Y Y_N PC VSS VDD
 *.PININFO A:I A_N:I Y:O Y_N:O PC:B VSS:B VDD:B
 MN1 Y_N Y VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MN2 Y Y_N VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MP1 Y_N Y PC VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
 MP2 Y Y_N PC VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
-MN3 Y_N A_N PC VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN4 Y A PC VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN3 Y_N A_N PC VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN4 Y A PC VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
 .ENDS

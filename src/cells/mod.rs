@@ -1,10 +1,13 @@
 //! The cell library: every cell the tool can generate, its builder and its hand-written CDL.
+//! Logic cells are instances of one family generator (adiabatic.rs) with a Spec each; physical
+//! cells (tap, fill, decap) come from physical.rs.
 
-pub mod pfal;
-pub mod tap;
+pub mod adiabatic;
+pub mod physical;
 
 use crate::layout::Cell;
 use crate::tech::Rules;
+use adiabatic::{Branch, Out, Source, Spec};
 use anyhow::Result;
 
 pub struct CellDef {
@@ -19,22 +22,123 @@ pub struct CellDef {
     pub tapless: bool,
 }
 
+const fn br(out: Out, gates: &'static [&'static str]) -> Branch {
+    Branch { out, gates }
+}
+use Out::{Y, YN};
+
+/// Latch and evaluation sizes shared by the x1 cells (reasons in cdl/pfal_buf_x1.cdl).
+const X1: Spec = Spec {
+    latch_nmos: true,
+    fingers: 1,
+    wn: 500,
+    wp: 1000,
+    source: Source::Pc,
+    we: 420,
+    strips: &[],
+    inputs: &[],
+};
+/// x2: two fingers per latch inverter, evaluation strips 0.90 um (cdl/pfal_buf_x2.cdl).
+const X2: Spec = Spec { fingers: 2, we: 900, ..X1 };
+
+const AB: &[&str] = &["A", "A_N", "B", "B_N"];
+const A1: &[&str] = &["A", "A_N"];
+
+pub const PFAL_BUF_X1: Spec = Spec { strips: &[br(YN, &["A_N"]), br(Y, &["A"])], inputs: A1, ..X1 };
+pub const PFAL_BUF_X2: Spec = Spec { strips: &[br(YN, &["A_N"]), br(Y, &["A"])], inputs: A1, ..X2 };
+pub const PFAL_INV_X1: Spec = Spec { strips: &[br(YN, &["A"]), br(Y, &["A_N"])], inputs: A1, ..X1 };
+pub const PFAL_INV_X2: Spec = Spec { strips: &[br(YN, &["A"]), br(Y, &["A_N"])], inputs: A1, ..X2 };
+pub const PFAL_AND2_X1: Spec =
+    Spec { strips: &[br(YN, &["A_N"]), br(YN, &["B_N"]), br(Y, &["A", "B"])], inputs: AB, ..X1 };
+pub const PFAL_OR2_X1: Spec =
+    Spec { strips: &[br(YN, &["A_N", "B_N"]), br(Y, &["A"]), br(Y, &["B"])], inputs: AB, ..X1 };
+pub const PFAL_XOR2_X1: Spec = Spec {
+    strips: &[br(YN, &["A", "B"]), br(YN, &["A_N", "B_N"]), br(Y, &["A_N", "B"]), br(Y, &["A", "B_N"])],
+    inputs: AB,
+    ..X1
+};
+pub const PFAL_MUX2_X1: Spec = Spec {
+    strips: &[br(YN, &["S", "B_N"]), br(YN, &["S_N", "A_N"]), br(Y, &["S_N", "A"]), br(Y, &["S", "B"])],
+    inputs: &["A", "A_N", "B", "B_N", "S", "S_N"],
+    ..X1
+};
+/// ECRL: cross-coupled PMOS only; evaluation from each output to ground.
+pub const ECRL_BUF_X1: Spec =
+    Spec { latch_nmos: false, source: Source::Vss, strips: &[br(YN, &["A"]), br(Y, &["A_N"])], inputs: A1, ..X1 };
+/// 2N-2N2P: the full latch; evaluation from each output to ground.
+pub const N2N2P_BUF_X1: Spec = Spec { source: Source::Vss, strips: &[br(YN, &["A"]), br(Y, &["A_N"])], inputs: A1, ..X1 };
+
+macro_rules! logic {
+    ($name:literal, $family:literal, $summary:literal, $spec:expr) => {
+        CellDef {
+            name: $name,
+            family: $family,
+            summary: $summary,
+            cdl: include_str!(concat!("../../cdl/", $name, ".cdl")),
+            build: |r| adiabatic::build($name, r, &$spec),
+            tapless: true,
+        }
+    };
+}
+
 pub const CELLS: &[CellDef] = &[
-    CellDef {
-        name: "pfal_buf_x1",
-        family: "PFAL",
-        summary: "PFAL buffer, dual rail (Y = A, Y_N = A_N)",
-        cdl: include_str!("../../cdl/pfal_buf_x1.cdl"),
-        build: |r| pfal::pfal_buf("pfal_buf_x1", r, pfal::BUF_X1),
-        tapless: true,
-    },
+    logic!("pfal_buf_x1", "PFAL", "PFAL buffer, dual rail (Y = A)", PFAL_BUF_X1),
+    logic!("pfal_buf_x2", "PFAL", "PFAL buffer, double drive", PFAL_BUF_X2),
+    logic!("pfal_inv_x1", "PFAL", "PFAL inverter (Y = !A)", PFAL_INV_X1),
+    logic!("pfal_inv_x2", "PFAL", "PFAL inverter, double drive", PFAL_INV_X2),
+    logic!("pfal_and2_x1", "PFAL", "PFAL AND2/NAND2 (Y = A & B)", PFAL_AND2_X1),
+    logic!("pfal_or2_x1", "PFAL", "PFAL OR2/NOR2 (Y = A | B)", PFAL_OR2_X1),
+    logic!("pfal_xor2_x1", "PFAL", "PFAL XOR2/XNOR2 (Y = A ^ B)", PFAL_XOR2_X1),
+    logic!("pfal_mux2_x1", "PFAL", "PFAL MUX2 (Y = S ? B : A)", PFAL_MUX2_X1),
+    logic!("ecrl_buf_x1", "ECRL", "ECRL buffer, dual rail (Y = A)", ECRL_BUF_X1),
+    logic!("n2n2p_buf_x1", "2N-2N2P", "2N-2N2P buffer, dual rail (Y = A)", N2N2P_BUF_X1),
     CellDef {
         name: "adb_tap",
         family: "physical",
         summary: "double-height well and substrate tap",
         cdl: include_str!("../../cdl/adb_tap.cdl"),
-        build: |r| tap::adb_tap("adb_tap", r, 2),
+        build: |r| physical::adb_tap("adb_tap", r, 2),
         tapless: false,
+    },
+    CellDef {
+        name: "adb_fill_1",
+        family: "physical",
+        summary: "double-height filler, 1 site",
+        cdl: include_str!("../../cdl/adb_fill_1.cdl"),
+        build: |r| physical::adb_fill("adb_fill_1", r, 1),
+        tapless: true,
+    },
+    CellDef {
+        name: "adb_fill_2",
+        family: "physical",
+        summary: "double-height filler, 2 sites",
+        cdl: include_str!("../../cdl/adb_fill_2.cdl"),
+        build: |r| physical::adb_fill("adb_fill_2", r, 2),
+        tapless: true,
+    },
+    CellDef {
+        name: "adb_fill_4",
+        family: "physical",
+        summary: "double-height filler, 4 sites",
+        cdl: include_str!("../../cdl/adb_fill_4.cdl"),
+        build: |r| physical::adb_fill("adb_fill_4", r, 4),
+        tapless: true,
+    },
+    CellDef {
+        name: "adb_decap_4",
+        family: "physical",
+        summary: "double-height decoupling VDD-VSS, 4 sites",
+        cdl: include_str!("../../cdl/adb_decap_4.cdl"),
+        build: |r| physical::adb_decap("adb_decap_4", r, 4),
+        tapless: true,
+    },
+    CellDef {
+        name: "adb_decap_8",
+        family: "physical",
+        summary: "double-height decoupling VDD-VSS, 8 sites",
+        cdl: include_str!("../../cdl/adb_decap_8.cdl"),
+        build: |r| physical::adb_decap("adb_decap_8", r, 8),
+        tapless: true,
     },
 ];
 
