@@ -3,6 +3,8 @@
 //! recipe keeps working when the layout moves.
 //!
 //!   kind = "remove"        layer, tag        delete every shape of that layer and tag
+//!   kind = "swap_pins"     a, b              exchange two ports' names (labels and pins): a
+//!                                            layout whose inputs are wired the other way round
 //!   kind = "narrow_space"  layer, tag, rule, by_nm
 //!       move the side of the tagged shape that faces a neighbour at exactly the rule's spacing
 //!       by_nm toward it (the space becomes rule - by_nm)
@@ -28,8 +30,12 @@ pub struct Recipe {
 #[derive(Debug, Deserialize)]
 pub struct Op {
     pub kind: String,
+    #[serde(default)]
     pub layer: String,
+    #[serde(default)]
     pub tag: String,
+    pub a: Option<String>,
+    pub b: Option<String>,
     pub rule: Option<String>,
     pub by_nm: Option<i64>,
 }
@@ -45,6 +51,25 @@ pub fn apply(cell: &mut Cell, recipe: &Recipe, rules: &Rules, file: &str) -> Res
     }
     let mut log = vec![];
     for op in &recipe.op {
+        if op.kind == "swap_pins" {
+            let (Some(a), Some(b)) = (&op.a, &op.b) else { bail!("{file}: swap_pins needs a and b") };
+            for n in [a, b] {
+                if !cell.pins.iter().any(|p| &p.name == n) {
+                    bail!("{file}: cell {} has no pin {n}", cell.name);
+                }
+            }
+            let swap = |s: &mut String| {
+                if s == a {
+                    *s = b.clone()
+                } else if s == b {
+                    *s = a.clone()
+                }
+            };
+            cell.pins.iter_mut().for_each(|p| swap(&mut p.name));
+            cell.labels.iter_mut().for_each(|l| swap(&mut l.text));
+            log.push(format!("swapped pins {a} and {b}"));
+            continue;
+        }
         let layer = Layer::from_name(&op.layer).ok_or_else(|| anyhow::anyhow!("{file}: unknown layer {:?}", op.layer))?;
         let hits: Vec<usize> = cell
             .shapes

@@ -145,6 +145,37 @@ fn space(rule: &str, a: &Region, b: &Region, d: Coord, same: bool, out: &mut Vec
     }
 }
 
+/// Wide-line space (M1.e, Mn.e): where a shape wider than `w` runs parallel to a neighbour for
+/// more than `run`, the space must be at least `d`.
+fn wide_space(rule: &str, a: &Region, w: Coord, run: Coord, d: Coord, out: &mut Vec<Violation>) {
+    let e = a.edges();
+    // Is the shape behind edge e wider than w along the stretch [lo, hi]?
+    let wide_behind = |e: &Edge, lo: Coord, hi: Coord| {
+        let strip = match e.outward {
+            Dir::Right => Rect::new(e.a.x - w - 1, lo, e.a.x, hi),
+            Dir::Left => Rect::new(e.a.x, lo, e.a.x + w + 1, hi),
+            Dir::Up => Rect::new(lo, e.a.y - w - 1, hi, e.a.y),
+            Dir::Down => Rect::new(lo, e.a.y, hi, e.a.y + w + 1),
+        };
+        a.covers_rect(&strip)
+    };
+    for (i, e1) in e.iter().enumerate() {
+        for e2 in e.iter().skip(i + 1) {
+            if !opposite(e1.outward, e2.outward) || !points_toward(e1, e2) || !points_toward(e2, e1) {
+                continue;
+            }
+            let Some((gap, along, r)) = facing(e1, e2) else { continue };
+            if along <= run || gap >= d || gap == 0 || a.overlaps_rect(&r) {
+                continue;
+            }
+            let (lo, hi) = if e1.is_vertical() { (r.y0, r.y1) } else { (r.x0, r.x1) };
+            if wide_behind(e1, lo, hi) || wide_behind(e2, lo, hi) {
+                out.push(Violation { rule: rule.into(), at: r, what: format!("space {gap} nm < {d} nm beside a line wider than {w} nm") });
+            }
+        }
+    }
+}
+
 /// Width: inside-facing edge pairs of one region closer than d with the region between them.
 fn width(rule: &str, a: &Region, d: Coord, out: &mut Vec<Violation>) {
     let e = a.edges();
@@ -284,12 +315,16 @@ pub fn check(lib: &Library, top: &Cell, r: &Rules) -> Vec<Violation> {
     space("M1.b", &l.m1, &l.m1, r.nm("M1.b"), true, o);
     space("M2.b", &l.m2, &l.m2, r.nm("M2.b"), true, o);
     space("M3.b", &l.m3, &l.m3, r.nm("M3.b"), true, o);
+    wide_space("M1.e", &l.m1, r.nm("M1.e_w"), r.nm("M1.e_cr"), r.nm("M1.e"), o);
+    wide_space("M2.e", &l.m2, r.nm("M2.e_w"), r.nm("M2.e_cr"), r.nm("M2.e"), o);
+    wide_space("M3.e", &l.m3, r.nm("M3.e_w"), r.nm("M3.e_cr"), r.nm("M3.e"), o);
     space("V1.b", &l.v1, &l.v1, r.nm("V1.b"), true, o);
     space("V2.b", &l.v2, &l.v2, r.nm("V2.b"), true, o);
     space("NW.b", &l.nwell, &l.nwell, r.nm("NW.b"), true, o);
     space("pSD.b", &l.psd, &l.psd, r.nm("pSD.b"), true, o);
 
     // Two-layer spacings.
+    let gates = l.poly.and(&l.activ);
     let poly_off_act = l.poly.not(&l.activ);
     space("Gat.d", &poly_off_act, &l.activ, r.nm("Gat.d"), false, o);
     let cont_on_act = l.cont.and(&l.activ);
@@ -302,10 +337,11 @@ pub fn check(lib: &Library, top: &Cell, r: &Rules) -> Vec<Violation> {
     space("pSD.d", &l.psd, &nact_pwell, r.nm("pSD.d"), false, o);
     space("NW.d", &l.nwell, &nact_pwell, r.nm("NW.d"), false, o);
     let pact_pwell = pact.not(&l.nwell);
+    let ngates = gates.not(&l.psd);
+    space("pSD.j", &l.psd, &ngates, r.nm("pSD.j"), false, o);
     space("NW.f", &l.nwell, &pact_pwell, r.nm("NW.f"), false, o);
 
     // Contacts: inside Activ or GatPoly, never on a gate, always under Metal1.
-    let gates = l.poly.and(&l.activ);
     for c in l.cont.components() {
         let bb = c.bbox().unwrap();
         if !l.activ.covers_rect(&bb) && !l.poly.covers_rect(&bb) {
@@ -377,6 +413,21 @@ mod tests {
         let mut o = vec![];
         space("X", &reg(&[Rect::new(0, 0, 500, 100), Rect::new(0, 100, 100, 400), Rect::new(250, 100, 500, 400)]), &Region::default(), 180, true, &mut o);
         assert_eq!(o.len(), 1, "{o:?}");
+    }
+
+    #[test]
+    fn wide_lines_need_more_space() {
+        // A 440 nm rail and a line 200 nm away over 2 um: M1.e (220 nm) fails, 220 nm passes.
+        let mut o = vec![];
+        wide_space("M1.e", &reg(&[Rect::new(0, 0, 3000, 440), Rect::new(0, 640, 2000, 800)]), 300, 1000, 220, &mut o);
+        assert_eq!(o.len(), 1, "{o:?}");
+        let mut o = vec![];
+        wide_space("M1.e", &reg(&[Rect::new(0, 0, 3000, 440), Rect::new(0, 660, 2000, 820)]), 300, 1000, 220, &mut o);
+        assert!(o.is_empty());
+        // Short parallel run: no M1.e.
+        let mut o = vec![];
+        wide_space("M1.e", &reg(&[Rect::new(0, 0, 3000, 440), Rect::new(0, 640, 900, 800)]), 300, 1000, 220, &mut o);
+        assert!(o.is_empty());
     }
 
     #[test]

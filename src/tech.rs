@@ -262,10 +262,10 @@ impl Rules {
 /// Every rule the generator and its checker use.
 pub const USED_RULES: &[&str] = &[
     "grid", "Act.a", "Act.b", "Act.c", "Act.d", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Gat.e", "Cnt.a", "Cnt.b",
-    "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "M1.a", "M1.b", "M1.c1", "M1.d", "M1.e", "M1.e_w", "M1.e_cr", "M2.a",
+    "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "M1.a", "M1.b", "M1.c1", "M1.d", "M1.e", "M1.e_w", "M1.e_cr", "M2.e", "M2.e_w", "M2.e_cr", "M3.e", "M3.e_w", "M3.e_cr", "M2.a",
     "M2.b", "M2.d", "M3.a", "M3.b", "M3.d", "V1.a", "V1.b", "V1.c", "V1.c1", "V2.a", "V2.b", "V2.c", "V2.c1",
     "M2.c", "M3.c", "NW.a", "NW.b", "NW.c", "NW.d", "NW.e", "NW.f", "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d",
-    "pSD.i", "pSD.k", "LU.a", "LU.b",
+    "pSD.i", "pSD.j", "pSD.k", "LU.a", "LU.b",
 ];
 
 #[cfg(test)]
