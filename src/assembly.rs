@@ -70,3 +70,141 @@ pub fn row(lib: &Library, name: &str, cell_names: &[String]) -> Result<(Cell, St
     cdl.push_str(".ENDS\n");
     Ok((top, cdl))
 }
+
+/// The sign-off context of a cell: tapless cells sit between two adb_tap cells (their wells and
+/// substrate get ties, LU.a/LU.b hold). A cell without devices also gets a decap beside it, so
+/// that its LVS has devices whose VDD and VSS it must not short or break.
+pub fn context(cell: &str) -> Vec<String> {
+    let def = cells::find(cell);
+    let no_devices = def.is_some_and(|d| crate::cdl::devices(d.cdl, cell).is_empty());
+    let mut v = vec!["adb_tap".to_string(), cell.to_string()];
+    if no_devices {
+        v.push("adb_decap_4".into());
+    }
+    v.push("adb_tap".into());
+    v
+}
+
+/// An Eulerian circuit of the complete directed graph with loops on n nodes: a sequence in which
+/// every ordered pair (a, b), a == b included, appears once as neighbours (n^2 + 1 entries).
+pub fn all_pairs_sequence(n: usize) -> Vec<usize> {
+    if n == 0 {
+        return vec![];
+    }
+    // Hierholzer's algorithm; next[v] is the next unused successor of v.
+    let mut next = vec![0usize; n];
+    let mut stack = vec![0usize];
+    let mut out = vec![];
+    while let Some(&v) = stack.last() {
+        if next[v] < n {
+            let w = next[v];
+            next[v] += 1;
+            stack.push(w);
+        } else {
+            out.push(stack.pop().unwrap());
+        }
+    }
+    out.reverse();
+    out
+}
+
+/// The abutment array: for every cell a block of `cols` x `rows` copies of itself, then rows
+/// holding every ordered pair of cells as left-right neighbours; rows alternate R0 / MX (flipped
+/// about X, sharing the VSS rail with the row below), and every row starts and ends with adb_tap
+/// and is at most `max_w` wide between them, so every diffusion is within the latch-up distance
+/// of a tie. Returns the top cell and a summary of what it covers.
+pub fn array(lib: &Library, name: &str, cells: &[String], cols: usize, rows: usize, max_w: i64) -> Result<(Cell, String)> {
+    for c in cells {
+        if lib.get(c).is_none() {
+            bail!("array: unknown cell {c:?}");
+        }
+    }
+    let tap = lib.get("adb_tap").ok_or_else(|| anyhow::anyhow!("array: no adb_tap"))?;
+    let mut row_list: Vec<Vec<String>> = vec![];
+    for c in cells {
+        for _ in 0..rows {
+            row_list.push(vec![c.clone(); cols]);
+        }
+    }
+    // Every ordered pair among the non-tap cells, split into rows that overlap by one cell so no
+    // pair is lost at a row break.
+    let logic: Vec<&String> = cells.iter().filter(|c| c.as_str() != "adb_tap").collect();
+    let seq = all_pairs_sequence(logic.len());
+    let mut cur: Vec<String> = vec![];
+    let mut w = 0;
+    for &i in &seq {
+        let c = logic[i];
+        let cw = lib.get(c).unwrap().size.0;
+        if !cur.is_empty() && w + cw > max_w {
+            let last = cur.last().unwrap().clone();
+            row_list.push(std::mem::take(&mut cur));
+            w = lib.get(&last).unwrap().size.0;
+            cur.push(last);
+        }
+        cur.push(c.clone());
+        w += cw;
+    }
+    if cur.len() > 1 {
+        row_list.push(cur);
+    }
+    let h = tap.size.1;
+    let mut top_w = 0;
+    let mut top = Cell::new(name, 0, 0, &tap.site);
+    let mut k = 0usize;
+    let mut pairs = std::collections::BTreeSet::new();
+    for (ri, r) in row_list.iter().enumerate() {
+        let mut x = 0;
+        let full: Vec<&String> = std::iter::once(&tap.name).chain(r.iter()).chain(std::iter::once(&tap.name)).collect();
+        for win in full.windows(2) {
+            pairs.insert((win[0].clone(), win[1].clone()));
+        }
+        for c in full {
+            let cell = lib.get(c).unwrap();
+            let xf = if ri % 2 == 0 {
+                Transform::new(Orient::R0, x, ri as i64 * h)
+            } else {
+                Transform::new(Orient::MX, x, (ri as i64 + 1) * h)
+            };
+            top.instance(c, &format!("I{k}"), xf);
+            k += 1;
+            x += cell.size.0;
+        }
+        top_w = top_w.max(x);
+    }
+    top.size = (top_w, row_list.len() as i64 * h);
+    if let Some(s) = top.shapes.iter_mut().find(|s| s.layer == crate::tech::Layer::PrBoundary) {
+        s.geom = crate::layout::Geometry::Rect(crate::geom::Rect::new(0, 0, top_w, top.size.1));
+    }
+    let n = logic.len();
+    let covered = logic.iter().flat_map(|a| logic.iter().map(move |b| (a.to_string(), b.to_string()))).filter(|p| pairs.contains(p)).count();
+    let summary = format!(
+        "{name}: {} rows, {} instances, {:.1} x {:.1} um; {covered}/{} ordered left-right pairs of the {n} non-tap cells, each cell in a {cols}x{rows} block, adb_tap at every row end",
+        row_list.len(),
+        k,
+        top_w as f64 / 1000.0,
+        top.size.1 as f64 / 1000.0,
+        n * n
+    );
+    if covered != n * n {
+        bail!("array: only {covered} of {} pairs placed", n * n);
+    }
+    Ok((top, summary))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn all_pairs_sequence_covers_every_ordered_pair_once() {
+        for n in 1..7 {
+            let s = all_pairs_sequence(n);
+            assert_eq!(s.len(), n * n + 1);
+            let mut seen = std::collections::BTreeSet::new();
+            for w in s.windows(2) {
+                assert!(seen.insert((w[0], w[1])), "pair {:?} twice", (w[0], w[1]));
+            }
+            assert_eq!(seen.len(), n * n);
+        }
+    }
+}

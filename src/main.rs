@@ -47,6 +47,27 @@ enum Cmd {
         #[arg(long)]
         damage: Option<PathBuf>,
     },
+    /// Generate the abutment array: every cell in a COLSxROWS block of itself, and rows holding
+    /// every ordered pair of cells as neighbours, rows alternately flipped, adb_tap at row ends.
+    Array {
+        /// All cells of the library.
+        #[arg(long)]
+        all: bool,
+        /// Or these cells (comma-separated).
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        /// Block size COLSxROWS.
+        #[arg(long, default_value = "4x3")]
+        abut: String,
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+    },
+    /// Write the kit sign-off set: every cell in its context (tapless cells between adb_tap
+    /// cells), with the CDL of each, the abutment array, and targets.json for flow/signoff.
+    SignoffSet {
+        #[arg(long, default_value = "build/signoff")]
+        out: PathBuf,
+    },
     /// Print the kit rule values the generator uses, with their source file.
     Rules,
 }
@@ -109,20 +130,35 @@ fn apply_damage(lib: &mut Library, rules: &Rules, recipe: &Path) -> Result<Strin
     Ok(rec.cell)
 }
 
-/// Run the own checker on a cell; print violations; true when clean.
-fn own_check(lib: &Library, name: &str, rules: &Rules, file: &Path) -> bool {
-    let v = drc::check(lib, lib.get(name).unwrap(), rules);
+/// Run the own checker on a cell; print violations; true when clean. Tapless cells are checked
+/// where they live, between two adb_tap cells (alone, their wells and thin frame parts are not
+/// complete: a 1-site filler's NWell is narrower than NW.a until it abuts).
+fn own_check(lib: &Library, name: &str, rules: &Rules, file: &Path) -> Result<bool> {
+    let def = cells::find(name);
+    let (top, ctx) = if def.is_some_and(|d| d.tapless) {
+        let mut l2 = lib.clone();
+        let row_name = format!("ctx_{name}");
+        let (row, _) = assembly::row(lib, &row_name, &["adb_tap".into(), name.into(), "adb_tap".into()])?;
+        l2.add(row);
+        (l2, row_name)
+    } else {
+        (lib.clone(), name.to_string())
+    };
+    let v = drc::check(&top, top.get(&ctx).unwrap(), rules);
     for x in &v {
-        eprintln!("{}: cell {name}: {x}", file.display());
+        let how = if ctx != name { " (between two adb_tap)" } else { "" };
+        eprintln!("{}: cell {name}{how}: {x}", file.display());
     }
-    v.is_empty()
+    Ok(v.is_empty())
 }
 
 fn write_views(lib: &Library, name: &str, cdl_text: &str, out: &Path, with_lef: bool) -> Result<()> {
     let stamp = gds::Stamp::from_env()?;
     let bytes = gds::write_library(lib, name, "etchphase", stamp)?;
     gds::write_atomic(&out.join(format!("{name}.gds")), &bytes)?;
-    gds::write_atomic(&out.join(format!("{name}.cdl")), cdl_text.as_bytes())?;
+    if !cdl_text.is_empty() {
+        gds::write_atomic(&out.join(format!("{name}.cdl")), cdl_text.as_bytes())?;
+    }
     if with_lef {
         let text = lef::library_text(&[lib.get(name).unwrap()])?;
         gds::write_atomic(&out.join(format!("{name}.lef")), text.as_bytes())?;
@@ -155,6 +191,39 @@ fn shapes_json(c: &etchphase::layout::Cell) -> String {
         .map(|i| serde_json::json!({"cell": i.cell, "orient": i.xf.orient.name(), "at": [i.xf.dx, i.xf.dy]}))
         .collect();
     serde_json::to_string_pretty(&serde_json::json!({"cell": c.name, "dbu_um": 0.001, "shapes": shapes, "labels": labels, "instances": insts})).unwrap()
+}
+
+const ARRAY_NAME: &str = "adb_array";
+/// Longest stretch of cells between the taps at a row's two ends: every diffusion then lies within
+/// half of it (18 um) of a tie, inside LU.a / LU.b's 20 um.
+const ARRAY_ROW_MAX: i64 = 36_000;
+
+fn parse_abut(s: &str) -> Result<(usize, usize)> {
+    let (a, b) = s.split_once(['x', 'X']).ok_or_else(|| anyhow::anyhow!("--abut {s:?}: expected COLSxROWS, e.g. 4x3"))?;
+    let (c, r): (usize, usize) = (a.parse().map_err(|_| anyhow::anyhow!("--abut {s:?}: bad column count"))?, b.parse().map_err(|_| anyhow::anyhow!("--abut {s:?}: bad row count"))?);
+    if c == 0 || r == 0 || c > 64 || r > 64 {
+        bail!("--abut {s:?}: columns and rows must be 1..64");
+    }
+    Ok((c, r))
+}
+
+/// cells.json: name, family, size, area and device count of each cell (for reports).
+fn write_summary(lib: &Library, names: &[String], out: &Path) -> Result<()> {
+    let rows: Vec<_> = names
+        .iter()
+        .filter_map(|n| {
+            let def = cells::find(n)?;
+            let c = lib.get(n)?;
+            Some(serde_json::json!({
+                "name": n, "family": def.family, "summary": def.summary,
+                "width_um": c.size.0 as f64 / 1000.0, "height_um": c.size.1 as f64 / 1000.0,
+                "area_um2": (c.size.0 as f64 * c.size.1 as f64 / 1e6 * 1e4).round() / 1e4,
+                "devices": cdl::devices(def.cdl, n).len(), "tapless": def.tapless,
+            }))
+        })
+        .collect();
+    let text = serde_json::to_string_pretty(&serde_json::json!({"cells": rows})).unwrap();
+    gds::write_atomic(&out.join("cells.json"), text.as_bytes())
 }
 
 fn run(cli: Cli) -> Result<bool> {
@@ -197,7 +266,7 @@ fn run(cli: Cli) -> Result<bool> {
             for (k, n) in names.iter().enumerate() {
                 let t = Instant::now();
                 let def = cells::find(n).unwrap();
-                let ok = own_check(&lib, n, &rules, &out.join(format!("{n}.gds")));
+                let ok = own_check(&lib, n, &rules, &out.join(format!("{n}.gds")))?;
                 write_views(&lib, n, def.cdl, &out, true)?;
                 if dump_shapes {
                     gds::write_atomic(&out.join(format!("{n}.shapes.json")), shapes_json(lib.get(n).unwrap()).as_bytes())?;
@@ -216,8 +285,63 @@ fn run(cli: Cli) -> Result<bool> {
                 clean &= ok;
             }
             if names.len() > 1 {
+                write_summary(&lib, &names, &out)?;
                 println!("{} cells in {} ms -> {}", names.len(), t_all.elapsed().as_millis(), out.display());
             }
+            Ok(clean)
+        }
+        Cmd::Array { all, cells: cs, abut, out } => {
+            let rules = Rules::from_kit()?;
+            let (cols, rows) = parse_abut(&abut)?;
+            let names: Vec<String> = match (all, cs.is_empty()) {
+                (true, true) => cells::names().iter().map(|s| s.to_string()).collect(),
+                (false, false) => cs,
+                _ => bail!("give --all or --cells, one of them"),
+            };
+            prepare_out(&out)?;
+            let mut lib = build_library(&rules)?;
+            let t = Instant::now();
+            let (top, summary) = assembly::array(&lib, ARRAY_NAME, &names, cols, rows, ARRAY_ROW_MAX)?;
+            lib.add(top);
+            write_views(&lib, ARRAY_NAME, "", &out, false)?;
+            println!("{summary}; {} ms -> {}", t.elapsed().as_millis(), out.join(format!("{ARRAY_NAME}.gds")).display());
+            Ok(true)
+        }
+        Cmd::SignoffSet { out } => {
+            let rules = Rules::from_kit()?;
+            rules.require(etchphase::tech::USED_RULES)?;
+            prepare_out(&out)?;
+            let mut lib = build_library(&rules)?;
+            let names: Vec<String> = cells::names().iter().map(|s| s.to_string()).collect();
+            let mut targets = vec![];
+            let mut clean = true;
+            for n in &names {
+                if n == "adb_tap" {
+                    write_views(&lib, n, cells::find(n).unwrap().cdl, &out, false)?;
+                    targets.push(serde_json::json!({"top": n, "cell": n, "gds": format!("{n}.gds"), "drc": true, "lvs": false}));
+                    continue;
+                }
+                let ctx = assembly::context(n);
+                let top = format!("tap_{n}");
+                let (row, cdl_text) = assembly::row(&lib, &top, &ctx)?;
+                let mut l2 = lib.clone();
+                l2.add(row);
+                let v = drc::check(&l2, l2.get(&top).unwrap(), &rules);
+                for x in &v {
+                    eprintln!("{}: cell {n} in {top}: {x}", out.join(format!("{top}.gds")).display());
+                }
+                clean &= v.is_empty();
+                write_views(&l2, &top, &cdl_text, &out, false)?;
+                targets.push(serde_json::json!({"top": top, "cell": n, "gds": format!("{top}.gds"), "cdl": format!("{top}.cdl"), "context": ctx, "drc": true, "lvs": true}));
+            }
+            let (top, summary) = assembly::array(&lib, ARRAY_NAME, &names, 4, 3, ARRAY_ROW_MAX)?;
+            lib.add(top);
+            write_views(&lib, ARRAY_NAME, "", &out, false)?;
+            targets.push(serde_json::json!({"top": ARRAY_NAME, "cell": "abutment array 4x3 + all pairs", "gds": format!("{ARRAY_NAME}.gds"), "drc": true, "lvs": false, "summary": summary}));
+            write_summary(&lib, &names, &out)?;
+            let text = serde_json::to_string_pretty(&serde_json::json!({"targets": targets})).unwrap();
+            gds::write_atomic(&out.join("targets.json"), text.as_bytes())?;
+            println!("{} sign-off targets -> {} ({summary})", targets.len(), out.display());
             Ok(clean)
         }
         Cmd::Row { cells: cs, name, out, damage } => {
@@ -233,7 +357,7 @@ fn run(cli: Cli) -> Result<bool> {
             }
             let (top, cdl_text) = assembly::row(&lib, &name, &cs)?;
             lib.add(top);
-            let ok = own_check(&lib, &name, &rules, &out.join(format!("{name}.gds")));
+            let ok = own_check(&lib, &name, &rules, &out.join(format!("{name}.gds")))?;
             write_views(&lib, &name, &cdl_text, &out, false)?;
             println!("{name}: {} cells, own check {} -> {}", cs.len(), if ok { "clean" } else { "FAILED" }, out.display());
             Ok(ok)
