@@ -2,6 +2,7 @@
 #   make            the tool and every cell and view under build/
 #   make test       unit tests + end-to-end tests against the kit's DRC/LVS (what CI runs)
 #   make drc / lvs  kit sign-off of every cell, table in reports/signoff.md
+#   make kit-xor    compare every cell with every kit cell (reports/kit-xor.md)
 #   make docs       the template drawing (docs/template.png)
 
 PDK_ROOT   ?= /opt/pdk
@@ -12,20 +13,17 @@ NPROC      := $(shell nproc)
 
 ETCH    := target/release/etchphase
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') $(wildcard cdl/*.cdl)
-# Tapless cells are signed off between two adb_tap cells.
-TAPLESS := pfal_buf_x1
-
-.PHONY: all cells test drc lvs signoff docs clean
+.PHONY: all cells test drc lvs signoff kit-xor docs clean
 all: cells
 
 $(ETCH): $(SOURCES)
 	cargo build --release --locked
 
+# Every cell's views, and the sign-off set: each cell in its context row (tapless cells between
+# adb_tap cells), the abutment array, targets.json.
 cells: $(ETCH)
 	$(ETCH) cell --all --out build/cells
-	@mkdir -p build/signoff
-	$(ETCH) cell adb_tap --out build/signoff
-	$(foreach c,$(TAPLESS),$(ETCH) row --cells adb_tap,$(c),adb_tap --name tap_$(c) --out build/signoff &&) true
+	$(ETCH) signoff-set --out build/signoff
 
 test: $(ETCH)
 	cargo test --release --locked
@@ -39,6 +37,9 @@ lvs: cells
 
 signoff: cells
 	$(PYTHON_EXE) flow/signoff/signoff.py --what both --dir build/signoff --jobs $(NPROC)
+
+kit-xor: cells
+	$(PYTHON_EXE) flow/klayout/kit_xor.py --cells build/cells --report reports/kit-xor.md
 
 docs: cells
 	klayout -zz -r flow/klayout/render_template.py -rd gds=build/cells/pfal_buf_x1.gds -rd out=docs/template.png

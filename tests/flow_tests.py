@@ -9,6 +9,8 @@ must fail there. Kit runs go in parallel across cores. Run with $PYTHON_EXE (kla
 import argparse
 import concurrent.futures as cf
 import filecmp
+import glob
+import json
 import os
 import shutil
 import subprocess
@@ -21,8 +23,6 @@ sys.path.insert(0, os.path.join(ROOT, "flow", "signoff"))
 import kit  # noqa: E402
 
 A = None  # parsed arguments
-ROW = ["adb_tap", "pfal_buf_x1", "adb_tap"]
-ROW_NAME = "tap_pfal_buf_x1"
 
 
 def etch(*args, env=None, check=False):
@@ -42,19 +42,6 @@ def work(name):
         shutil.rmtree(d)
     os.makedirs(d)
     return d
-
-
-def row(out, damage=None):
-    args = ["row", "--cells", ",".join(ROW), "--name", ROW_NAME, "--out", out]
-    if damage:
-        args += ["--damage", damage]
-    return etch(*args)
-
-
-def recipe(name):
-    path = os.path.join(ROOT, "tests", "cases", name)
-    with open(path, "rb") as f:
-        return path, tomllib.load(f)
 
 
 # ---------------------------------------------------------------- tests
@@ -109,62 +96,101 @@ def test_cli_errors():
     return f"{len(cases)} bad calls rejected"
 
 
-def test_own_checker():
-    """The tool's own checker passes the good row and names M1.b on the damaged one."""
-    good = row(work("own_good"))
-    assert good.returncode == 0, good.stderr
-    path, rec = recipe("m1_space_cut.toml")
-    bad = row(work("own_bad"), path)
-    assert bad.returncode == 1, f"damaged row exit {bad.returncode}"
-    assert rec["expect"]["own_drc"] in bad.stderr, bad.stderr
-    return "clean / " + rec["expect"]["own_drc"] + " caught"
+def test_cell_all_fast():
+    """`etchphase cell --all` writes every cell's views and cells.json in under 2 seconds."""
+    d = work("all")
+    t = time.time()
+    p = etch("cell", "--all", "--out", d, check=True)
+    secs = time.time() - t
+    with open(os.path.join(d, "cells.json")) as f:
+        cells = json.load(f)["cells"]
+    names = [c["name"] for c in cells]
+    for n in names:
+        for ext in ("gds", "cdl", "lef"):
+            assert os.path.getsize(os.path.join(d, f"{n}.{ext}")) > 0, f"{n}.{ext}"
+    assert len(p.stdout.splitlines()) == len(names) + 1, "a progress line per cell and a total"
+    assert secs < 2.0, f"took {secs:.2f} s"
+    return f"{len(names)} cells in {secs * 1000:.0f} ms"
 
 
-def test_kit_drc():
-    """Kit DRC: 0 on pfal_buf_x1 between two adb_tap; the M1.b recipe is caught by rule name."""
-    g = work("drc_good")
-    assert row(g).returncode == 0
-    path, rec = recipe("m1_space_cut.toml")
-    b = work("drc_bad")
-    row(b, path)
-    jobs = {
-        "good": (os.path.join(g, ROW_NAME + ".gds"), os.path.join(g, "run")),
-        "bad": (os.path.join(b, ROW_NAME + ".gds"), os.path.join(b, "run")),
-    }
-    with cf.ThreadPoolExecutor(2) as ex:
-        res = {k: ex.submit(kit.drc, gds, ROW_NAME, rd) for k, (gds, rd) in jobs.items()}
-        res = {k: f.result() for k, f in res.items()}
-    good, gs = res["good"]
-    bad, _ = res["bad"]
-    assert sum(good.values()) == 0, f"kit DRC on the good row: {dict(good)}"
-    want = rec["expect"]["kit_drc"]
-    assert bad.get(want, 0) >= 1, f"kit DRC missed {want} on the damaged row: {dict(bad)}"
-    return f"0 violations ({gs:.0f} s); damaged: {dict(bad)}"
+def test_signoff_all():
+    """Kit DRC (0 violations) and LVS (match) of every cell in its context, and DRC of the
+    abutment array holding every ordered pair of cells as neighbours."""
+    d = work("signoff")
+    p = etch("signoff-set", "--out", d)
+    assert p.returncode == 0, f"own checker or generator failed: {p.stderr[-2000:]}"
+    assert "225/225 ordered left-right pairs" in p.stdout, p.stdout
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "flow", "signoff", "signoff.py"), "--what", "both",
+                        "--dir", d, "--jobs", str(A.jobs), "--report", os.path.join(d, "report.md")],
+                       capture_output=True, text=True)
+    with open(os.path.join(d, "results.json")) as f:
+        res = json.load(f)
+    with open(os.path.join(d, "targets.json")) as f:
+        targets = json.load(f)["targets"]
+    bad = []
+    for t in targets:
+        got = res.get(t["top"], {})
+        if t["drc"] and got.get("drc", {}).get("violations") != 0:
+            bad.append(f"{t['top']}: DRC {got.get('drc')}")
+        if t["lvs"] and got.get("lvs", {}).get("lvs") != "match":
+            bad.append(f"{t['top']}: LVS {got.get('lvs')}")
+    assert not bad and r.returncode == 0, "; ".join(bad) or r.stdout[-1500:]
+    return f"{len(targets)} targets clean ({r.stdout.strip().splitlines()[-1]})"
 
 
-def test_kit_drc_tap_alone():
-    """adb_tap is a complete cell: kit DRC clean on its own."""
-    d = work("drc_tap")
-    etch("cell", "adb_tap", "--out", d, check=True)
-    counts, secs = kit.drc(os.path.join(d, "adb_tap.gds"), "adb_tap", os.path.join(d, "run"))
-    assert sum(counts.values()) == 0, dict(counts)
-    return f"0 violations ({secs:.0f} s)"
+def run_recipe(path):
+    """Build the recipe's cell in its context with the damage, run what [expect] names."""
+    with open(path, "rb") as f:
+        rec = tomllib.load(f)
+    cell, exp = rec["cell"], rec["expect"]
+    d = work("f_" + os.path.basename(path)[:-5])
+    top = f"tap_{cell}"
+    p = etch("row", "--cells", f"adb_tap,{cell},adb_tap", "--name", top, "--out", d, "--damage", path)
+    assert p.returncode in (0, 1), f"could not build the damaged copy: {p.stderr}"
+    gds = os.path.join(d, top + ".gds")
+    got = []
+    if "own_drc" in exp:
+        assert p.returncode == 1 and exp["own_drc"] in p.stderr, f"own checker missed {exp['own_drc']}: {p.stderr}"
+        got.append(f"own {exp['own_drc']}")
+    if "kit_drc" in exp:
+        counts, _ = kit.drc(gds, top, os.path.join(d, "drc"))
+        assert counts.get(exp["kit_drc"], 0) >= 1, f"kit DRC missed {exp['kit_drc']}: {dict(counts)}"
+        got.append(f"kit {dict(counts)}")
+    if "lvs" in exp:
+        v, _ = kit.lvs(gds, os.path.join(d, top + ".cdl"), top, os.path.join(d, "lvs"))
+        assert v == exp["lvs"], f"kit LVS said {v}, expected {exp['lvs']}"
+        got.append(f"LVS {v}")
+    return f"{os.path.basename(path)}: " + ", ".join(got)
 
 
-def test_kit_lvs():
-    """Kit LVS of the row against the hand-written CDL matches; the contact recipe breaks it."""
-    g = work("lvs_good")
-    assert row(g).returncode == 0
-    path, rec = recipe("y_contact_removed.toml")
-    b = work("lvs_bad")
-    row(b, path)
-    verdicts = {}
-    for k, d in (("good", g), ("bad", b)):
-        verdicts[k] = kit.lvs(os.path.join(d, ROW_NAME + ".gds"), os.path.join(d, ROW_NAME + ".cdl"), ROW_NAME,
-                              os.path.join(d, "run"))[0]
-    assert verdicts["good"] == "match", verdicts
-    assert verdicts["bad"] == rec["expect"]["lvs"], verdicts
-    return f"good: {verdicts['good']}, damaged: {verdicts['bad']}"
+def test_planted_faults():
+    """Every recipe in tests/cases/ is caught as its [expect] says (the same cells undamaged are
+    clean in test_signoff_all)."""
+    recipes = sorted(glob.glob(os.path.join(ROOT, "tests", "cases", "*.toml")))
+    assert len(recipes) >= 6, recipes
+    with cf.ThreadPoolExecutor(len(recipes)) as ex:
+        futs = [ex.submit(run_recipe, r) for r in recipes]
+    out, errs = [], []
+    for f in futs:
+        try:
+            out.append(f.result())
+        except AssertionError as e:
+            errs.append(str(e))
+    assert not errs, "; ".join(errs)
+    return "; ".join(out)
+
+
+def test_kit_xor():
+    """No generated cell equals a kit cell in any orientation; a planted kit copy is caught."""
+    d = work("xor")
+    etch("cell", "--all", "--out", d, check=True)
+    script = os.path.join(ROOT, "flow", "klayout", "kit_xor.py")
+    good = subprocess.run([sys.executable, script, "--cells", d], capture_output=True, text=True)
+    assert good.returncode == 0, good.stderr + good.stdout[-800:]
+    bad = subprocess.run([sys.executable, script, "--cells", d, "--plant-kit-copy", "sg13g2_mux2_1:MXR90"],
+                         capture_output=True, text=True)
+    assert bad.returncode == 1 and "EQUAL: planted_sg13g2_mux2_1" in bad.stderr, bad.stderr + bad.stdout[-500:]
+    return good.stdout.strip().splitlines()[-1]
 
 
 def test_lef_in_openroad():
@@ -194,20 +220,21 @@ exit 0
                            timeout=120)
         out[k] = (p.returncode, p.stdout + p.stderr)
     rc, txt = out["good"]
-    assert rc == 0 and "MACRO pfal_buf_x1 2880 7560 AdbSite 7" in txt, txt[-800:]
+    assert rc == 0 and "MACRO pfal_buf_x1 3840 7560 AdbSite 7" in txt, txt[-800:]
     assert out["bad"][0] != 0 and "MACRO pfal_buf_x1" not in out["bad"][1], "a broken LEF was accepted"
-    return "read: 2.88 x 7.56, AdbSite, 7 pins; damaged copy rejected"
+    return "read: 3.84 x 7.56, AdbSite, 7 pins; damaged copy rejected"
 
 
+# The long runs first, so they start early.
 TESTS = [
+    test_signoff_all,
+    test_planted_faults,
+    test_kit_xor,
     test_cell_views_fast,
+    test_cell_all_fast,
     test_gds_is_deterministic,
     test_cli_errors,
-    test_own_checker,
     test_lef_in_openroad,
-    test_kit_drc,
-    test_kit_drc_tap_alone,
-    test_kit_lvs,
 ]
 
 

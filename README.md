@@ -17,10 +17,15 @@ with every view a library user needs. It draws every layout itself; the kit's ch
 ## Use
 
     etchphase cell pfal_buf_x1 --out build/     # pfal_buf_x1.gds, .cdl, .lef
-    etchphase cell --all --out build/cells      # every cell, a progress line each
+    etchphase cell --all --out build/cells      # every cell, a progress line each, cells.json
     etchphase cell --list                       # the cells
-    etchphase row --cells adb_tap,pfal_buf_x1,adb_tap --name tap_pfal_buf_x1 --out build/signoff
+    etchphase array --all --abut 4x3 --out build/   # the abutment array (DRC test of abutment)
+    etchphase signoff-set --out build/signoff   # every cell in its context row + the array
+    etchphase row --cells adb_tap,pfal_buf_x1,adb_tap --name tap_pfal_buf_x1 --out build/x
     etchphase rules                             # the kit rule values the generator uses
+
+The library: PFAL buf/inv (x1, x2), and2, or2, xor2, mux2; ECRL and 2N-2N2P buffers; adb_tap,
+adb_fill_1/2/4, adb_decap_4/8 (docs/cells.md, sign-off in reports/signoff.md).
 
 Errors are one line on stderr with exit code 2 (bad input) or 1 (a cell fails the tool's own rule
 check; its views are still written so the kit's checker can look at it). Files are written to a
@@ -32,8 +37,9 @@ temporary name and renamed, so nothing is left half-written. GDS dates come from
 | target | what | time on 8 cores |
 |---|---|---|
 | `make` | tool + every cell and view under build/ | ~20 s first build, then < 1 s |
-| `make test` | cargo tests + tests/flow_tests.py (kit DRC/LVS on good and damaged cells) | ~15 s after the build |
-| `make drc`, `make lvs`, `make signoff` | kit run_drc.py / run_lvs.py on every sign-off target in parallel; table in reports/signoff.md | ~20 s |
+| `make test` | cargo tests + tests/flow_tests.py: kit DRC/LVS of every cell and the array, planted faults (tests/cases/), kit XOR, CLI, LEF in OpenROAD | ~2 min after the build |
+| `make drc`, `make lvs`, `make signoff` | kit run_drc.py / run_lvs.py on every sign-off target in parallel; table in reports/signoff.md | ~1.5 min |
+| `make kit-xor` | every cell against every kit cell in 8 orientations (reports/kit-xor.md) | ~5 s |
 | `make docs` | docs/template.png, the dimensioned template drawing | ~2 s |
 
 ## Layout of the repository
@@ -44,16 +50,16 @@ temporary name and renamed, so nothing is left half-written. GDS dates come from
 | src/tech.rs | SG13G2 layer names and GDS numbers; rule values read from the kit's JSON by rule name |
 | src/layout.rs | cells, shapes, pins, instances; contact arrays and via stacks sized from the rules |
 | src/template.rs | the double-height template (docs/template.md) |
-| src/cells/ | cell families: pfal.rs (PFAL), tap.rs (adb_tap); mod.rs is the cell list |
-| src/assembly.rs | rows of abutting cells and their CDL (written from the row's description) |
+| src/cells/ | adiabatic.rs (the PFAL / ECRL / 2N-2N2P family generator), physical.rs (tap, fill, decap); mod.rs is the cell list with each cell's spec |
+| src/assembly.rs | rows of abutting cells and their CDL (written from the row's description), sign-off contexts, the abutment array |
 | src/drc.rs | the tool's own fast rule checker (kit rule names) |
 | src/gds.rs, src/lef.rs, src/cdl.rs | views: own GDS II writer, LEF through lef21, the hand-written CDL |
 | src/damage.rs | planted-fault recipes used by the tests (tests/cases/) |
 | cdl/ | hand-written schematics, one per cell (never extracted from layout) |
 | flow/signoff/ | kit DRC/LVS drivers (Python, run under $PYTHON_EXE) |
-| flow/klayout/ | KLayout scripts: GDS read-back dump, template drawing |
+| flow/klayout/ | KLayout scripts: GDS read-back dump, template drawing, kit XOR check |
 | tests/ | Rust integration tests, flow_tests.py, tests/cases/ (damage recipes) |
-| docs/ | template.md |
+| docs/ | template.md, cells.md |
 | reports/ | sign-off table |
 
 ## Notes on dependencies

@@ -14,15 +14,21 @@ frame, drawn by `src/template.rs`. The drawing below is rendered from the genera
 | site | `AdbSite` 0.48 x 7.56, CLASS CORE, SYMMETRY Y | W = n x 0.48 | placed with `initialize_floorplan -additional_sites AdbSite` beside CoreSite rows |
 | VSS rails | Metal1 | y = 0 and y = 7.56, 0.44 wide, centred | the kit's rail width and position: our rows join a kit row rail to rail, VSS to VSS |
 | VDD rail | Metal1 | y = 3.78, 0.44 wide | well bias only (PMOS bulks); no cell draws current from it |
-| NWell band | NWell | y = 1.53 .. 6.03 | one well around the VDD rail; PMOS of both halves sit in it |
+| NWell band | NWell | y = 1.65 .. 4.26 | one well around the VDD rail: the latch PMOS below the rail, the VDD tie under it (NW.e); the upper half is left to NMOS |
 | phase tracks PC0..PC3 | Metal3, 0.20 wide (M3.a) | y = 2.94, 3.36, 4.20, 4.62 (tracks 7, 8, 10, 11 of the 0.42 um Metal3 grid) | power clocks never run on the shared rails |
 
-Zones inside the frame (per half, mirrored in the upper half):
+Zones inside the frame:
 
-- NMOS zone: N+ Activ from y = 0.36 (the tap's pSD under the rail ends at 0.18; pSD.d asks 0.18 more).
-- gate-contact zone: between the NMOS and PMOS zones; poly contacts, the latch's cross-coupling.
-- PMOS zone: from y = 1.84 (NWell edge + NW.c), pSD band over it (pSD.i beyond the gates),
-  drawn over the full cell width so neighbouring cells' implants merge.
+- lower half, the latch (see docs/cells.md):
+  - NMOS zone: N+ Activ from y = 0.48. Ties under a VSS rail (ours, and the kit's from a
+    neighbouring sg13g2_stdcell row sharing the rail) reach 0.15 past the rail's centre line in
+    Activ and 0.18 in pSD; an NMOS gate keeps pSD.j (0.30) from that pSD and its end cap (Gat.c,
+    0.18) keeps Gat.d from that Activ: 0.18 + 0.30 = 0.48. The same holds at the top rail.
+  - gate-contact zone: poly contacts and the two Metal1 lines of the cross-coupling.
+  - PMOS zone: from y = 1.96 (NWell edge + NW.c); pSD band over it (pSD.i beyond the gates), drawn
+    over the full cell width so neighbouring cells' implants merge.
+- upper half, from y = 4.57 (NWell edge + NW.d) to 7.08: the evaluation NMOS networks.
+- Metal2 between the halves: the Y_N, PC and Y spines (pins), crossing the phase tracks.
 
 Every spacing inside a cell is computed from the kit's rule values at run time
 (`rule_decks/sg13g2_tech_default.json`, see `etchphase rules`); the numbers above are the
@@ -31,7 +37,7 @@ template's own choices.
 ## Power-clock connection: one pin, the via placed at assembly
 
 Each logic cell has one power-clock pin `PC`: a vertical Metal2 strap on a 0.48 um grid column
-that crosses all four phase tracks (in pfal_buf_x1 it runs from y = 2.195 to 7.095, at x = 1.44).
+that crosses all four phase tracks (in pfal_buf_x1 it runs from y = 2.315 up to the evaluation network's PC bar, at x = 1.44).
 The cell draws no Via2 on it. The assembly (the chain, issue 7) places one Via2 where the strap
 crosses the track of the stage's phase.
 
@@ -52,9 +58,13 @@ exchanged; the assembly names phase nets by absolute height, so flipped rows nee
   0), strictly inside the cell; VSS and VDD are the Metal1 rails (LEF SHAPE ABUTMENT).
 - Internal Metal1 is LEF OBS; nothing but the rails, wells, implant bands and phase tracks touches
   the left and right cell edges, so that any two cells abut in R0/MY and rows flip about X (MX).
-  (So far checked for adb_tap | pfal_buf_x1 | adb_tap; the abutment array of every pair is issue 3.)
+  The abutment array (`etchphase array --all --abut 4x3`) checks it: every cell in a 4 x 3 block of
+  itself, rows alternately flipped, and rows holding all 225 ordered left-right pairs of the 15
+  non-tap cells; kit DRC 0 (reports/signoff.md).
 - Logic cells are tapless. `adb_tap` (2 sites) ties the substrate under both VSS rails (P+ in pSD,
-  like the kit's rail ties) and the NWell under the VDD rail (N+, NW.e inside the band). Rules LU.a
+  drawn as the kit draws its rail ties: Activ over the whole width centred on the rail, a contact
+  on every site centre, so facing ties of a kit row coincide with ours) and the NWell under the VDD
+  rail (N+, NW.e inside the band). Rules LU.a
   and LU.b allow at most 20 um from any diffusion to a tie, so a row needs an adb_tap at least every
   ~38 um (about 79 sites) and at both ends within 20 um.
 
@@ -62,5 +72,7 @@ exchanged; the assembly names phase nets by absolute height, so flipped rows nee
 
 A tapless cell alone has floating well and substrate, so the kit's LVS sees its PMOS and NMOS bulks
 on unnamed nets, and DRC raises LU.a/LU.b. Sign-off therefore checks each tapless cell between two
-adb_tap cells (`etchphase row --cells adb_tap,<cell>,adb_tap`), against a CDL that instantiates the
-cells' hand-written subcircuits. Results: reports/signoff.md.
+adb_tap cells (`etchphase signoff-set` writes these context rows, `tap_<cell>`), against a CDL that
+instantiates the cells' hand-written subcircuits; a cell without devices (a filler) also gets an
+adb_decap_4 beside it, so that its LVS compares something. The tool's own checker also runs on
+each cell in that context. Results: reports/signoff.md.

@@ -1,0 +1,78 @@
+# The adiabatic cells
+
+All logic cells come from one family generator, `src/cells/adiabatic.rs`, driven by a `Spec` per
+cell (`src/cells/mod.rs`): which latch, which evaluation network, which widths. Physical cells are
+in `src/cells/physical.rs`. The schematic of each cell is hand-written in `cdl/<cell>.cdl`, with the
+reasons for its sizes in its header; the generator checks that the CDL's ports equal the layout's
+pins, and the kit's LVS checks everything else. Template: docs/template.md.
+
+## Structure of a logic cell
+
+```
+ y 7.56  ── VSS rail ───────────────────────────────────────────────
+         evaluation network (upper half, NMOS only): one vertical strip per series branch,
+         gates as horizontal poly lines at one or two levels, contacts and Metal2 input pins
+         in the gaps beside the strips, output bars (Metal1) to the Y_N / Y spines
+ y 4.57  ────────────────────────────────────────────  (NWell band ends at 4.26)
+ y 3.78  ── VDD rail (well bias) ──  phase tracks PC0..PC3 on Metal3 at 2.94, 3.36, 4.20, 4.62
+         latch PMOS zone  [Y_N | g:Y | PC | g:Y_N | Y]   (x2: two fingers per inverter)
+         gate-contact zone: gate Y -> Y column (upper line), gate Y_N -> Y_N column (lower line)
+         latch NMOS zone  [Y_N | g:Y | VSS | g:Y_N | Y]   (ECRL: none)
+ y 0     ── VSS rail ───────────────────────────────────────────────
+```
+
+- Latch: two cross-coupled inverters with their PMOS sources on the power clock PC (PFAL and
+  2N-2N2P), or only the cross-coupled PMOS (ECRL). One finger per inverter shares the middle
+  source node; two fingers (x2) put each inverter's two gates around its output and join them with
+  a poly bridge under the output's Metal1 column; the three PC source nodes then share a Metal1 bar.
+- Evaluation network: PFAL's from PC to each output (in parallel with that output's PMOS);
+  ECRL's and 2N-2N2P's from each output to VSS. A branch is a series chain listed from its source
+  to its output, exactly as the CDL lists its devices, so LVS compares like with like.
+- Gate levels and contacts: neighbouring strips with the same input at the same level share one
+  poly line; every poly line gets one contact in a gap beside its strips (a gap that holds a
+  contact next to another poly line of the same level is widened by one grid pitch); an input on
+  several poly lines of one level is joined by a Metal1 line below the strips (level 1) or above
+  them (level 2). An input never appears on both levels (the generator refuses such a spec).
+- Spines: Y_N on the left, Y on the right, PC in the middle, all Metal2 on the 0.48 um grid; they
+  are the output and power-clock pins. Inputs are Metal2 pins on the grid columns of the gaps.
+
+## Sizes (1.2 V sg13_lv devices, L = 0.13 um everywhere but the decaps)
+
+| device | W (um) | why |
+|---|---|---|
+| latch NMOS | 0.50 per finger | clamps the low output; its gate is most of the load a stage presents to the previous one, and the adiabatic loss goes as R*C, so it stays small; 0.50 holds one contact per terminal |
+| latch PMOS | 1.00 per finger | about 2x the NMOS for the lower hole mobility, so charge and recovery through the PMOS are about as resistive as the NMOS path |
+| evaluation NMOS | 0.42 (x1), 0.90 (x2) | only tips the latch at the start of the ramp; 0.42 is the widest strip that keeps the 0.96 um strip pitch (strip + 0.54 um gap, a multiple of the 0.48 um grid); 0.90 the same on a 1.44 um pitch |
+| decap NMOS / PMOS | 2.21 / 1.00, L 0.62 (4 sites) or 2.54 (8 sites) | long gates: most capacitance per area |
+
+x2 doubles every latch device (two fingers) and raises the evaluation strips from 0.42 to 0.90 um
+(2.1x). Characterisation (issue 5) is to show the drive difference.
+
+## The cells (from build/cells/cells.json; sign-off in reports/signoff.md)
+
+| cell | function | sites | area (um2) | transistors | nearest kit cell (area um2) |
+|---|---|---|---|---|---|
+| pfal_buf_x1 | Y = A, Y_N = A_N | 8 | 29.03 | 6 | buf_1 (7.26) |
+| pfal_buf_x2 | as buf_x1, double drive | 10 | 36.29 | 10 | buf_2 (9.07) |
+| pfal_inv_x1 | Y = A_N | 8 | 29.03 | 6 | inv_1 (5.44) |
+| pfal_inv_x2 | as inv_x1, double drive | 10 | 36.29 | 10 | inv_2 (7.26) |
+| pfal_and2_x1 | Y = A & B, Y_N = its complement | 11 | 39.92 | 8 | and2_1 (9.07) + nand2_1 (7.26) |
+| pfal_or2_x1 | Y = A \| B | 11 | 39.92 | 8 | or2_1 (9.07) + nor2_1 (7.26) |
+| pfal_xor2_x1 | Y = A ^ B | 14 | 50.80 | 12 | xor2_1 (14.52) + xnor2_1 (14.52) |
+| pfal_mux2_x1 | Y = S ? B : A | 14 | 50.80 | 12 | mux2_1 (18.14) |
+| ecrl_buf_x1 | ECRL buffer | 8 | 29.03 | 4 | buf_1 (7.26) |
+| n2n2p_buf_x1 | 2N-2N2P buffer | 8 | 29.03 | 6 | buf_1 (7.26) |
+| adb_tap | well and substrate tie | 2 | 7.26 | 0 | (the kit's cells carry their own ties) |
+| adb_fill_1/2/4 | filler | 1/2/4 | 3.63/7.26/14.52 | 0 | fill_1/2/4 (1.81/3.63/7.26) |
+| adb_decap_4/8 | VDD-VSS decoupling | 4/8 | 14.52/29.03 | 2 | decap_4/8 (7.26/12.70) |
+
+A dual-rail adiabatic cell does the work of a gate and its complement plus a latch, on a double
+row: area is 2.8 to 5.3 times the kit's nearest single CMOS gate (mux2: 50.80 vs 18.14 um2; buf: 29.03 vs 7.26). What it buys (energy per operation at low
+frequency) is measured in characterisation (issue 5) and against the kit in reports/vs-kit.md.
+
+## What is not done yet
+
+- The upper half of single-level cells (buffers, inverters) is half empty: a denser evaluation
+  zone (or a latch and network side by side) would save 1 to 2 sites per cell. The template
+  allows it; the generator does not do it yet.
+- Three or more series devices per branch are not supported (not needed by the current set).
