@@ -3,6 +3,12 @@
 #   make test       unit tests + end-to-end tests against the kit's DRC/LVS (what CI runs)
 #   make drc / lvs  kit sign-off of every cell, table in reports/signoff.md
 #   make kit-xor    compare every cell with every kit cell (reports/kit-xor.md)
+#   make extract    Magic extraction of every cell (build/extract), checked against the CDL
+#   make char       characterisation at typ and slow -> lib/char/*.csv (etchphase char)
+#   make corners-all  the remaining corners: fast, sf, fs
+#   make datasheets docs/datasheets/ from lib/char and the last char run
+#   make vs-kit     PFAL cells against the kit's nearest CMOS cells (reports/vs-kit.md)
+#   make verilog    lib/verilog/etchphase_adiabatic.v from lib/char, and its testbench
 #   make docs       the template drawing (docs/template.png)
 
 PDK_ROOT   ?= /opt/pdk
@@ -13,8 +19,10 @@ NPROC      := $(shell nproc)
 
 ETCH    := target/release/etchphase
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') $(wildcard cdl/*.cdl)
-.PHONY: all cells test drc lvs signoff kit-xor docs clean
-all: cells
+VENV    := build/venv
+
+.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog venv docs clean
+all: cells extract
 
 $(ETCH): $(SOURCES)
 	cargo build --release --locked
@@ -37,6 +45,31 @@ lvs: cells
 
 signoff: cells
 	$(PYTHON_EXE) flow/signoff/signoff.py --what both --dir build/signoff --jobs $(NPROC)
+
+extract: cells
+	python3 flow/extract/extract.py --gds-dir build/cells --all --out build/extract --rc --check
+
+char: extract
+	$(ETCH) char --corner typ,slow --table lib/char
+
+corners-all: extract
+	$(ETCH) char --corner fast,sf,fs --table lib/char
+
+venv: $(VENV)/bin/python
+$(VENV)/bin/python: flow/requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r flow/requirements.txt
+	touch $@
+
+datasheets: venv cells
+	@test -f build/char/typ/pfal_buf_x1_10MHz.txt || $(MAKE) char
+	$(VENV)/bin/python flow/char/datasheet.py
+
+vs-kit: cells
+	python3 flow/char/vs_kit.py
+
+verilog:
+	flow/verilog/run.sh
 
 kit-xor: cells
 	$(PYTHON_EXE) flow/klayout/kit_xor.py --cells build/cells --report reports/kit-xor.md

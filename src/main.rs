@@ -68,6 +68,31 @@ enum Cmd {
         #[arg(long, default_value = "build/signoff")]
         out: PathBuf,
     },
+    /// Characterise the adiabatic cells in ngspice (flow/char/char.py): one ngspice session per
+    /// corner, corners in parallel, extracted netlists from build/extract (make extract).
+    Char {
+        /// Corners: typ, slow, fast, sf, fs (comma-separated).
+        #[arg(long, default_value = "typ,slow")]
+        corner: String,
+        /// Cells (comma-separated; default every logic cell).
+        #[arg(long)]
+        cells: Option<String>,
+        /// Power-clock frequencies in MHz.
+        #[arg(long, default_value = "1,3,10")]
+        freqs: String,
+        /// Netlists: extracted (post-layout) or cdl (the hand-written schematic).
+        #[arg(long, default_value = "extracted")]
+        netlist: String,
+        /// Where decks, waveforms and logs go.
+        #[arg(long, default_value = "build/char")]
+        out: PathBuf,
+        /// Write the tables <TABLE>/<corner>.csv (the committed ones are lib/char).
+        #[arg(long)]
+        table: Option<PathBuf>,
+        /// Functional check only (every input combination at the highest frequency).
+        #[arg(long)]
+        functional: bool,
+    },
     /// Print the kit rule values the generator uses, with their source file.
     Rules,
 }
@@ -228,6 +253,31 @@ fn write_summary(lib: &Library, names: &[String], out: &Path) -> Result<()> {
 
 fn run(cli: Cli) -> Result<bool> {
     match cli.cmd {
+        Cmd::Char { corner, cells, freqs, netlist, out, table, functional } => {
+            // The benches, the runs and the measurements are flow scripts (Python around ngspice);
+            // the tool only hands them the request.
+            let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("flow/char/char.py");
+            if !script.is_file() {
+                bail!("{} is missing: run etchphase from its source tree", script.display());
+            }
+            let mut cmd = std::process::Command::new("python3");
+            cmd.arg(&script).args(["--corner", &corner, "--freqs", &freqs, "--netlist", &netlist]).arg("--out").arg(&out);
+            if let Some(c) = cells {
+                cmd.args(["--cells", &c]);
+            }
+            if let Some(t) = table {
+                cmd.arg("--table").arg(t);
+            }
+            if functional {
+                cmd.arg("--functional");
+            }
+            let status = cmd.status().with_context(|| "cannot run python3 for flow/char/char.py")?;
+            match status.code() {
+                Some(0) => Ok(true),
+                Some(1) => Ok(false),
+                _ => bail!("flow/char/char.py failed ({status})"),
+            }
+        }
         Cmd::Rules => {
             let r = Rules::from_kit()?;
             println!("# rule values from {}", r.source.display());

@@ -8,6 +8,7 @@ must fail there. Kit runs go in parallel across cores. Run with $PYTHON_EXE (kla
 """
 import argparse
 import concurrent.futures as cf
+import csv
 import filecmp
 import glob
 import json
@@ -23,6 +24,11 @@ sys.path.insert(0, os.path.join(ROOT, "flow", "signoff"))
 import kit  # noqa: E402
 
 A = None  # parsed arguments
+
+
+def CELLS_ALL():
+    p = etch("cell", "--list", check=True)
+    return [l.split()[0] for l in p.stdout.splitlines() if l.strip()]
 
 
 def etch(*args, env=None, check=False):
@@ -193,6 +199,97 @@ def test_kit_xor():
     return good.stdout.strip().splitlines()[-1]
 
 
+def extract(gds_dir, cells, out, check=True):
+    args = [sys.executable, os.path.join(ROOT, "flow", "extract", "extract.py"), "--gds-dir", gds_dir,
+            "--cells", ",".join(cells), "--out", out]
+    if check:
+        args.append("--check")
+    return subprocess.run(args, capture_output=True, text=True)
+
+
+def char(args):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "flow", "char", "char.py"), *args],
+                          capture_output=True, text=True)
+
+
+def test_extraction_and_function():
+    """Every cell extracted with Magic matches its hand-written CDL; every logic cell works after
+    extraction at typ and slow over all input combinations (the functional check); the planted
+    faults, extracted and simulated, fail it."""
+    d = work("post")
+    etch("cell", "--all", "--out", os.path.join(d, "cells"), check=True)
+    ex = extract(os.path.join(d, "cells"), CELLS_ALL(), os.path.join(d, "extract"))
+    assert ex.returncode == 0, f"extraction check: {ex.stdout[-1500:]}{ex.stderr[-1500:]}"
+    fn = char(["--corner", "typ,slow", "--functional", "--extract-dir", os.path.join(d, "extract"),
+               "--out", os.path.join(d, "char")])
+    assert fn.returncode == 0, f"functional check: {fn.stderr[-2000:]}"
+    caught = []
+    for rec, cell in (("mux2_s_a_swapped.toml", "pfal_mux2_x1"), ("buf_pmos_drain_contacts_removed.toml", "pfal_buf_x1")):
+        dd = os.path.join(d, "f_" + cell)
+        etch("cell", cell, "--out", dd, "--damage", os.path.join(ROOT, "tests", "cases", rec))
+        exd = extract(dd, [cell], os.path.join(dd, "extract"), check=False)
+        assert exd.returncode == 0, exd.stderr
+        # The damaged cell's bench uses the good buffers around it.
+        for f in glob.glob(os.path.join(d, "extract", "*_buf_x1.*")):
+            if not os.path.exists(os.path.join(dd, "extract", os.path.basename(f))):
+                shutil.copy(f, os.path.join(dd, "extract"))
+        bad = char(["--corner", "typ", "--functional", "--cells", cell, "--extract-dir", os.path.join(dd, "extract"),
+                    "--out", os.path.join(dd, "char")])
+        assert bad.returncode == 1 and "FUNCTIONAL FAIL" in bad.stderr, f"{rec} not caught: {bad.stdout[-500:]}"
+        caught.append(f"{rec}: {bad.stderr.count('FUNCTIONAL FAIL')} wrong cycles")
+    return f"{fn.stdout.strip().splitlines()[-1]}; " + "; ".join(caught)
+
+
+def test_char_reproduces_table():
+    """pfal_buf_x1 re-characterised at typ after extraction: the same numbers as the committed
+    lib/char/typ.csv (to its printed precision, and so within 10 %), and its energy per cycle falls
+    as the period grows (1 MHz < 3 MHz < 10 MHz). A copy of the table with one number changed by
+    more than 10 % must fail the compare."""
+    d = work("rechar")
+    etch("cell", "pfal_buf_x1", "--out", os.path.join(d, "cells"), check=True)
+    ex = extract(os.path.join(d, "cells"), ["pfal_buf_x1"], os.path.join(d, "extract"))
+    assert ex.returncode == 0, ex.stdout[-800:]
+    r = char(["--corner", "typ", "--cells", "pfal_buf_x1", "--extract-dir", os.path.join(d, "extract"),
+              "--out", os.path.join(d, "char"), "--table", os.path.join(d, "table")])
+    assert r.returncode == 0, r.stderr[-1000:]
+
+    def rows(path):
+        with open(path) as f:
+            return {(x["cell"], x["freq_mhz"], x["load_ff"]): x for x in csv.DictReader(f) if x["cell"] == "pfal_buf_x1"}
+
+    new = rows(os.path.join(d, "table", "typ.csv"))
+    ref = rows(os.path.join(ROOT, "lib", "char", "typ.csv"))
+
+    def compare(a, b):
+        diffs = []
+        for k in b:
+            for col in ("energy_fj", "swing_high_min_v", "swing_low_max_v", "delay_eh_ns", "lag_mv"):
+                x, y = float(a[k][col]), float(b[k][col])
+                if a[k][col] != b[k][col]:
+                    diffs.append(f"{k} {col}: {a[k][col]} vs {b[k][col]}")
+                if abs(x - y) > 0.10 * max(abs(y), 1e-12):
+                    diffs.append(f"{k} {col}: beyond 10 %")
+        return diffs
+
+    diffs = compare(new, ref)
+    assert len(ref) == 4 and not diffs, "; ".join(diffs)
+    e = [float(new[("pfal_buf_x1", f, "0")]["energy_fj"]) for f in ("1", "3", "10")]
+    assert e[0] < e[1] < e[2], f"energy per cycle does not fall with the period: {e}"
+    damaged = {k: dict(v) for k, v in ref.items()}
+    k = ("pfal_buf_x1", "10", "0")
+    damaged[k]["energy_fj"] = f"{float(damaged[k]['energy_fj']) * 1.2:.3f}"
+    assert compare(new, damaged), "a 20 % change went unnoticed"
+    return f"typ energies {e} fJ reproduced"
+
+
+def test_verilog_models():
+    """The Verilog library regenerates byte-identical, compiles warning-free, passes its testbench
+    and fails it with each planted fault (flow/verilog/run.sh)."""
+    r = subprocess.run([os.path.join(ROOT, "flow", "verilog", "run.sh")], capture_output=True, text=True)
+    assert r.returncode == 0 and "run.sh: OK" in r.stdout, r.stdout[-1500:] + r.stderr[-500:]
+    return r.stdout.strip().splitlines()[-2]
+
+
 def test_lef_in_openroad():
     """OpenROAD reads the kit's tech LEF and our LEF: the macro, its site and its 7 pins.
     A LEF with the statement ends lef21 writes unmended must be rejected."""
@@ -228,6 +325,9 @@ exit 0
 # The long runs first, so they start early.
 TESTS = [
     test_signoff_all,
+    test_extraction_and_function,
+    test_char_reproduces_table,
+    test_verilog_models,
     test_planted_faults,
     test_kit_xor,
     test_cell_views_fast,

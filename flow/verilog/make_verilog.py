@@ -52,6 +52,8 @@ def delays(root, corner):
             try:
                 if abs(float(row["freq_mhz"]) - FREQ_MHZ) > 1e-9 or row["corner"] != corner:
                     continue
+                if float(row.get("load_ff") or 0) != 0:
+                    continue   # the heavy-load (drive) rows: not the standard bench
                 d = float(row["delay_eh_ns"])
             except (KeyError, ValueError):
                 continue   # a failed or empty measurement: the cell falls back to the placeholder

@@ -11,15 +11,11 @@
 // Path delays (ns) min:typ:max = typ:typ:slow, delay_eh_ns at 10 MHz; the recovery (negedge) delay
 // uses the same number (the falling ramp mirrors the rising one; the tables have no recovery column).
 // Icarus: compile with -gspecify to apply them, and -Ttyp/-Tmax to pick the corner.
-//
-// *** PLACEHOLDER DELAYS (1.000 ns) for: pfal_buf_x1, pfal_buf_x2, pfal_inv_x1, pfal_inv_x2, pfal_and2_x1, pfal_or2_x1, pfal_xor2_x1, pfal_mux2_x1, ecrl_buf_x1, n2n2p_buf_x1
-// *** They will come from lib/char/typ.csv and lib/char/slow.csv (column delay_eh_ns,
-// *** written by `etchphase char`, issue 5); rerun flow/verilog/make_verilog.py then.
 
 `timescale 1ns/1ps
 `default_nettype none
 
-// pfal_buf_x1: Y = A, Y_N = !Y. Delays: PLACEHOLDER (no lib/char/typ.csv row)
+// pfal_buf_x1: Y = A, Y_N = !Y. Delays: delay_eh at 10 MHz, typ.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0) : slow.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0)
 `celldefine
 module pfal_buf_x1 (
     A, A_N, Y, Y_N, PC
@@ -54,15 +50,15 @@ module pfal_buf_x1 (
   // recover: the high rail gives its charge back to PC; both rails return to 0 (X if PC is)
   always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
   specify
-    (posedge PC => (Y   +: A)) = (1.000:1.000:1.000);
-    (posedge PC => (Y_N -: A)) = (1.000:1.000:1.000);
-    (negedge PC => (Y   +: 1'b0)) = (1.000:1.000:1.000);
-    (negedge PC => (Y_N +: 1'b0)) = (1.000:1.000:1.000);
+    (posedge PC => (Y   +: A)) = (20.013:20.013:20.019);
+    (posedge PC => (Y_N -: A)) = (20.013:20.013:20.019);
+    (negedge PC => (Y   +: 1'b0)) = (20.013:20.013:20.019);
+    (negedge PC => (Y_N +: 1'b0)) = (20.013:20.013:20.019);
   endspecify
 endmodule
 `endcelldefine
 
-// pfal_buf_x2: Y = A, Y_N = !Y. Delays: PLACEHOLDER (no lib/char/typ.csv row)
+// pfal_buf_x2: Y = A, Y_N = !Y. Delays: delay_eh at 10 MHz, typ.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0) : slow.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0)
 `celldefine
 module pfal_buf_x2 (
     A, A_N, Y, Y_N, PC
@@ -97,15 +93,15 @@ module pfal_buf_x2 (
   // recover: the high rail gives its charge back to PC; both rails return to 0 (X if PC is)
   always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
   specify
-    (posedge PC => (Y   +: A)) = (1.000:1.000:1.000);
-    (posedge PC => (Y_N -: A)) = (1.000:1.000:1.000);
-    (negedge PC => (Y   +: 1'b0)) = (1.000:1.000:1.000);
-    (negedge PC => (Y_N +: 1'b0)) = (1.000:1.000:1.000);
+    (posedge PC => (Y   +: A)) = (20.009:20.009:20.014);
+    (posedge PC => (Y_N -: A)) = (20.009:20.009:20.014);
+    (negedge PC => (Y   +: 1'b0)) = (20.009:20.009:20.014);
+    (negedge PC => (Y_N +: 1'b0)) = (20.009:20.009:20.014);
   endspecify
 endmodule
 `endcelldefine
 
-// pfal_inv_x1: Y = A_N, Y_N = !Y. Delays: PLACEHOLDER (no lib/char/typ.csv row)
+// pfal_inv_x1: Y = A_N, Y_N = !Y. Delays: delay_eh at 10 MHz, typ.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0) : slow.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0)
 `celldefine
 module pfal_inv_x1 (
     A, A_N, Y, Y_N, PC
@@ -140,15 +136,15 @@ module pfal_inv_x1 (
   // recover: the high rail gives its charge back to PC; both rails return to 0 (X if PC is)
   always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
   specify
-    (posedge PC => (Y   +: A_N)) = (1.000:1.000:1.000);
-    (posedge PC => (Y_N -: A_N)) = (1.000:1.000:1.000);
-    (negedge PC => (Y   +: 1'b0)) = (1.000:1.000:1.000);
-    (negedge PC => (Y_N +: 1'b0)) = (1.000:1.000:1.000);
+    (posedge PC => (Y   +: A_N)) = (20.013:20.013:20.019);
+    (posedge PC => (Y_N -: A_N)) = (20.013:20.013:20.019);
+    (negedge PC => (Y   +: 1'b0)) = (20.013:20.013:20.019);
+    (negedge PC => (Y_N +: 1'b0)) = (20.013:20.013:20.019);
   endspecify
 endmodule
 `endcelldefine
 
-// pfal_inv_x2: Y = A_N, Y_N = !Y. Delays: PLACEHOLDER (no lib/char/typ.csv row)
+// pfal_inv_x2: Y = A_N, Y_N = !Y. Delays: delay_eh at 10 MHz, typ.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0) : slow.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0)
 `celldefine
 module pfal_inv_x2 (
     A, A_N, Y, Y_N, PC
@@ -183,15 +179,15 @@ module pfal_inv_x2 (
   // recover: the high rail gives its charge back to PC; both rails return to 0 (X if PC is)
   always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
   specify
-    (posedge PC => (Y   +: A_N)) = (1.000:1.000:1.000);
-    (posedge PC => (Y_N -: A_N)) = (1.000:1.000:1.000);
-    (negedge PC => (Y   +: 1'b0)) = (1.000:1.000:1.000);
-    (negedge PC => (Y_N +: 1'b0)) = (1.000:1.000:1.000);
+    (posedge PC => (Y   +: A_N)) = (20.009:20.009:20.014);
+    (posedge PC => (Y_N -: A_N)) = (20.009:20.009:20.014);
+    (negedge PC => (Y   +: 1'b0)) = (20.009:20.009:20.014);
+    (negedge PC => (Y_N +: 1'b0)) = (20.009:20.009:20.014);
   endspecify
 endmodule
 `endcelldefine
 
-// pfal_and2_x1: Y = A & B, Y_N = !Y. Delays: PLACEHOLDER (no lib/char/typ.csv row)
+// pfal_and2_x1: Y = A & B, Y_N = !Y. Delays: delay_eh at 10 MHz, typ.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0) : slow.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0)
 `celldefine
 module pfal_and2_x1 (
     A, A_N, B, B_N, Y, Y_N, PC
@@ -226,15 +222,15 @@ module pfal_and2_x1 (
   // recover: the high rail gives its charge back to PC; both rails return to 0 (X if PC is)
   always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
   specify
-    (posedge PC => (Y   +: A&B)) = (1.000:1.000:1.000);
-    (posedge PC => (Y_N -: A&B)) = (1.000:1.000:1.000);
-    (negedge PC => (Y   +: 1'b0)) = (1.000:1.000:1.000);
-    (negedge PC => (Y_N +: 1'b0)) = (1.000:1.000:1.000);
+    (posedge PC => (Y   +: A&B)) = (20.014:20.014:20.022);
+    (posedge PC => (Y_N -: A&B)) = (20.014:20.014:20.022);
+    (negedge PC => (Y   +: 1'b0)) = (20.014:20.014:20.022);
+    (negedge PC => (Y_N +: 1'b0)) = (20.014:20.014:20.022);
   endspecify
 endmodule
 `endcelldefine
 
-// pfal_or2_x1: Y = A | B, Y_N = !Y. Delays: PLACEHOLDER (no lib/char/typ.csv row)
+// pfal_or2_x1: Y = A | B, Y_N = !Y. Delays: delay_eh at 10 MHz, typ.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0) : slow.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0)
 `celldefine
 module pfal_or2_x1 (
     A, A_N, B, B_N, Y, Y_N, PC
@@ -269,15 +265,15 @@ module pfal_or2_x1 (
   // recover: the high rail gives its charge back to PC; both rails return to 0 (X if PC is)
   always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
   specify
-    (posedge PC => (Y   +: A|B)) = (1.000:1.000:1.000);
-    (posedge PC => (Y_N -: A|B)) = (1.000:1.000:1.000);
-    (negedge PC => (Y   +: 1'b0)) = (1.000:1.000:1.000);
-    (negedge PC => (Y_N +: 1'b0)) = (1.000:1.000:1.000);
+    (posedge PC => (Y   +: A|B)) = (20.014:20.014:20.021);
+    (posedge PC => (Y_N -: A|B)) = (20.014:20.014:20.021);
+    (negedge PC => (Y   +: 1'b0)) = (20.014:20.014:20.021);
+    (negedge PC => (Y_N +: 1'b0)) = (20.014:20.014:20.021);
   endspecify
 endmodule
 `endcelldefine
 
-// pfal_xor2_x1: Y = A ^ B, Y_N = !Y. Delays: PLACEHOLDER (no lib/char/typ.csv row)
+// pfal_xor2_x1: Y = A ^ B, Y_N = !Y. Delays: delay_eh at 10 MHz, typ.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0) : slow.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0)
 `celldefine
 module pfal_xor2_x1 (
     A, A_N, B, B_N, Y, Y_N, PC
@@ -312,15 +308,15 @@ module pfal_xor2_x1 (
   // recover: the high rail gives its charge back to PC; both rails return to 0 (X if PC is)
   always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
   specify
-    (posedge PC => (Y   +: A^B)) = (1.000:1.000:1.000);
-    (posedge PC => (Y_N -: A^B)) = (1.000:1.000:1.000);
-    (negedge PC => (Y   +: 1'b0)) = (1.000:1.000:1.000);
-    (negedge PC => (Y_N +: 1'b0)) = (1.000:1.000:1.000);
+    (posedge PC => (Y   +: A^B)) = (20.015:20.015:20.022);
+    (posedge PC => (Y_N -: A^B)) = (20.015:20.015:20.022);
+    (negedge PC => (Y   +: 1'b0)) = (20.015:20.015:20.022);
+    (negedge PC => (Y_N +: 1'b0)) = (20.015:20.015:20.022);
   endspecify
 endmodule
 `endcelldefine
 
-// pfal_mux2_x1: Y = S ? B : A, Y_N = !Y. Delays: PLACEHOLDER (no lib/char/typ.csv row)
+// pfal_mux2_x1: Y = S ? B : A, Y_N = !Y. Delays: delay_eh at 10 MHz, typ.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0) : slow.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0)
 `celldefine
 module pfal_mux2_x1 (
     A, A_N, B, B_N, S, S_N, Y, Y_N, PC
@@ -355,15 +351,15 @@ module pfal_mux2_x1 (
   // recover: the high rail gives its charge back to PC; both rails return to 0 (X if PC is)
   always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
   specify
-    (posedge PC => (Y   +: S?B:A)) = (1.000:1.000:1.000);
-    (posedge PC => (Y_N -: S?B:A)) = (1.000:1.000:1.000);
-    (negedge PC => (Y   +: 1'b0)) = (1.000:1.000:1.000);
-    (negedge PC => (Y_N +: 1'b0)) = (1.000:1.000:1.000);
+    (posedge PC => (Y   +: S?B:A)) = (20.014:20.014:20.022);
+    (posedge PC => (Y_N -: S?B:A)) = (20.014:20.014:20.022);
+    (negedge PC => (Y   +: 1'b0)) = (20.014:20.014:20.022);
+    (negedge PC => (Y_N +: 1'b0)) = (20.014:20.014:20.022);
   endspecify
 endmodule
 `endcelldefine
 
-// ecrl_buf_x1: Y = A, Y_N = !Y. Delays: PLACEHOLDER (no lib/char/typ.csv row)
+// ecrl_buf_x1: Y = A, Y_N = !Y. Delays: delay_eh at 10 MHz, typ.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0) : slow.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0)
 `celldefine
 module ecrl_buf_x1 (
     A, A_N, Y, Y_N, PC
@@ -398,15 +394,15 @@ module ecrl_buf_x1 (
   // recover: the high rail gives its charge back to PC; both rails return to 0 (X if PC is)
   always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
   specify
-    (posedge PC => (Y   +: A)) = (1.000:1.000:1.000);
-    (posedge PC => (Y_N -: A)) = (1.000:1.000:1.000);
-    (negedge PC => (Y   +: 1'b0)) = (1.000:1.000:1.000);
-    (negedge PC => (Y_N +: 1'b0)) = (1.000:1.000:1.000);
+    (posedge PC => (Y   +: A)) = (20.008:20.008:20.013);
+    (posedge PC => (Y_N -: A)) = (20.008:20.008:20.013);
+    (negedge PC => (Y   +: 1'b0)) = (20.008:20.008:20.013);
+    (negedge PC => (Y_N +: 1'b0)) = (20.008:20.008:20.013);
   endspecify
 endmodule
 `endcelldefine
 
-// n2n2p_buf_x1: Y = A, Y_N = !Y. Delays: PLACEHOLDER (no lib/char/typ.csv row)
+// n2n2p_buf_x1: Y = A, Y_N = !Y. Delays: delay_eh at 10 MHz, typ.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0) : slow.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0)
 `celldefine
 module n2n2p_buf_x1 (
     A, A_N, Y, Y_N, PC
@@ -441,10 +437,10 @@ module n2n2p_buf_x1 (
   // recover: the high rail gives its charge back to PC; both rails return to 0 (X if PC is)
   always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
   specify
-    (posedge PC => (Y   +: A)) = (1.000:1.000:1.000);
-    (posedge PC => (Y_N -: A)) = (1.000:1.000:1.000);
-    (negedge PC => (Y   +: 1'b0)) = (1.000:1.000:1.000);
-    (negedge PC => (Y_N +: 1'b0)) = (1.000:1.000:1.000);
+    (posedge PC => (Y   +: A)) = (20.011:20.011:20.017);
+    (posedge PC => (Y_N -: A)) = (20.011:20.011:20.017);
+    (negedge PC => (Y   +: 1'b0)) = (20.011:20.011:20.017);
+    (negedge PC => (Y_N +: 1'b0)) = (20.011:20.011:20.017);
   endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+"""Characterise the adiabatic cells in ngspice with the kit's models: one ngspice session per
+corner (every cell and frequency of that corner in the one session), the corners in parallel.
+
+  char.py --corner typ,slow [--cells a,b] [--freqs 1,3,10] [--netlist extracted|cdl]
+          [--out build/char] [--table lib/char] [--functional]
+
+Writes per corner: OUT/<corner>/ (decks, the session's control file and log, waveforms) and
+OUT/<corner>.json; with --table, the committed tables TABLE/<corner>.csv. --functional runs the
+functional check only (every input combination, at the highest frequency) and fails on any wrong
+or invalid output. Exit 1 when a functional check fails, 2 on bad input.
+"""
+import argparse
+import json
+import os
+import shutil
+import subprocess
+import sys
+import threading
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bench  # noqa: E402
+import measure  # noqa: E402
+
+ROOT = bench.ROOT
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+LOGIC = ["pfal_buf_x1", "pfal_buf_x2", "pfal_inv_x1", "pfal_inv_x2", "pfal_and2_x1", "pfal_or2_x1",
+         "pfal_xor2_x1", "pfal_mux2_x1", "ecrl_buf_x1", "n2n2p_buf_x1"]
+CSV_COLS = ["cell", "corner", "freq_mhz", "load_ff", "energy_fj", "swing_high_min_v", "swing_low_max_v",
+            "delay_eh_ns", "lag_mv", "extractor"]
+
+
+def load_netlists(cells, kind, extract_dir):
+    """Subcircuit text per cell: the hand-written CDL (pre-layout) or the extracted netlist."""
+    need = set(cells) | {bench.FAMILY_BUF[bench.family(c)] for c in cells}
+    out, extractor = {}, {}
+    for c in sorted(need):
+        if kind == "cdl":
+            with open(os.path.join(ROOT, "cdl", c + ".cdl")) as f:
+                out[c] = bench.cdl_to_ngspice(f.read())
+            extractor[c] = "schematic (hand-written CDL, no parasitics)"
+        else:
+            path = os.path.join(extract_dir, c + ".spice")
+            if not os.path.isfile(path):
+                raise FileNotFoundError(f"{c}: no extracted netlist {path} (run make extract, or --netlist cdl)")
+            with open(path) as f:
+                text = f.read()
+            # The kit's MOS models add an estimate of layout parasitics (gate fringe, overlap)
+            # unless pre_layout=0; the extracted netlist carries the real ones, so turn it off.
+            out[c] = "\n".join(l + " pre_layout=0" if l.startswith("X") and " sg13_lv_" in l else l
+                               for l in text.splitlines())
+            # First line, written by flow/extract: "* extractor: Magic 8.3.629, magicrc ..., options: ... (C only, no R)"
+            first = text.splitlines()[0] if text else ""
+            tool = first.replace("* extractor:", "").split(",")[0].strip() or "unknown extractor"
+            kind = "R+C" if ".rc." in os.path.basename(path) else "C only"
+            extractor[c] = f"{tool} ext2spice cthresh 0 {kind}; models pre_layout=0"
+    return out, extractor
+
+
+def run_corner(corner, cells, freqs, netlists, out, progress, functional=False):
+    d = os.path.join(out, corner)
+    if os.path.isdir(d):
+        shutil.rmtree(d)
+    os.makedirs(d)
+    shutil.copy(os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), d)
+    ctl = ["* etchphase characterisation session: every deck of this corner in one ngspice run", ".control",
+           "set noaskquit"]
+    infos = []
+    # Every frequency with the standard load, and the highest with the heavy load (drive).
+    points = [(f, 0) for f in freqs] + ([] if functional else [(max(freqs), bench.HEAVY_LOAD_FF)])
+    for c in cells:
+        for f, load in points:
+            stem = f"{c}_{f}MHz" + (f"_{load}fF" if load else "")
+            deck, info = bench.adiabatic_deck(c, netlists, corner, f, os.path.join(d, stem + ".txt"), load_ff=load)
+            with open(os.path.join(d, stem + ".cir"), "w") as fh:
+                fh.write(deck)
+            ctl += bench.control_lines(stem + ".cir", stem + ".txt")
+            ctl.append(f"echo ETCHPHASE-DONE {stem}")
+            info["stem"] = stem
+            infos.append(info)
+    ctl += ["quit", ".endc", ".end"]
+    with open(os.path.join(d, "session.sp"), "w") as fh:
+        fh.write("\n".join(ctl) + "\n")
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+    t0 = time.time()
+    with open(os.path.join(d, "session.log"), "w") as log:
+        p = subprocess.Popen(["ngspice", "-b", "session.sp"], cwd=d, env=env, stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT, text=True)
+        done = 0
+        for line in p.stdout:
+            log.write(line)
+            if line.startswith("ETCHPHASE-DONE"):
+                done += 1
+                progress(f"[{corner}] {line.split()[1]} ({done}/{len(infos)}, {time.time() - t0:.0f} s)")
+        rc = p.wait()
+    if rc != 0 or done != len(infos):
+        raise RuntimeError(f"{corner}: ngspice exited {rc} after {done}/{len(infos)} runs; see {d}/session.log")
+    results = []
+    for info in infos:
+        r = measure.analyse(os.path.join(d, info["stem"] + ".txt"), info)
+        r.update({"cell": info["cell"], "corner": corner, "freq_mhz": info["f_mhz"], "load_ff": info["load_ff"]})
+        results.append(r)
+    return results, time.time() - t0
+
+
+def fmt(v, nd):
+    return f"{v:.{nd}f}"
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--corner", default="typ,slow")
+    ap.add_argument("--cells", default=",".join(LOGIC))
+    ap.add_argument("--freqs", default=",".join(str(f) for f in bench.FREQS_MHZ))
+    ap.add_argument("--netlist", choices=["extracted", "cdl"], default="extracted")
+    ap.add_argument("--extract-dir", default=os.path.join(ROOT, "build", "extract"))
+    ap.add_argument("--out", default=os.path.join(ROOT, "build", "char"))
+    ap.add_argument("--table", help="write the committed tables TABLE/<corner>.csv")
+    ap.add_argument("--functional", action="store_true", help="functional check only, at the highest frequency")
+    a = ap.parse_args()
+    corners = [c for c in a.corner.split(",") if c]
+    cells = [c for c in a.cells.split(",") if c]
+    freqs = [float(f) if "." in f else int(f) for f in a.freqs.split(",") if f]
+    bad = [c for c in corners if c not in bench.CORNERS] + [c for c in cells if c not in LOGIC]
+    if bad:
+        print(f"char.py: unknown corner or cell: {', '.join(bad)} (corners {list(bench.CORNERS)}, cells {LOGIC})",
+              file=sys.stderr)
+        return 2
+    if a.functional:
+        freqs = [max(freqs)]
+    try:
+        netlists, extractor = load_netlists(cells, a.netlist, a.extract_dir)
+    except (FileNotFoundError, KeyError) as e:
+        print(f"char.py: {e}", file=sys.stderr)
+        return 2
+    os.makedirs(a.out, exist_ok=True)
+    lock = threading.Lock()
+
+    def progress(msg):
+        with lock:
+            print(msg, flush=True)
+
+    t0 = time.time()
+    results, errors = {}, []
+
+    def worker(corner):
+        try:
+            results[corner] = run_corner(corner, cells, freqs, netlists, a.out, progress, a.functional)
+        except Exception as e:  # a failed session is reported with its corner
+            errors.append(f"{corner}: {e}")
+
+    threads = [threading.Thread(target=worker, args=(c,)) for c in corners]
+    for th in threads:
+        th.start()
+    for th in threads:
+        th.join()
+    if errors:
+        print("\n".join(errors), file=sys.stderr)
+        return 1
+    failed = 0
+    for corner in corners:
+        rows, secs = results[corner]
+        with open(os.path.join(a.out, corner + ".json"), "w") as f:
+            json.dump({"corner": corner, "seconds": round(secs, 1), "netlist": a.netlist, "rows": rows}, f, indent=1)
+        for r in rows:
+            if r["errors"]:
+                failed += 1
+                for e in r["errors"]:
+                    print(f"FUNCTIONAL FAIL {r['cell']} {corner} {r['freq_mhz']} MHz: {e}", file=sys.stderr)
+        if a.table:
+            os.makedirs(a.table, exist_ok=True)
+            path = os.path.join(a.table, corner + ".csv")
+            lines = [",".join(CSV_COLS)]
+            for r in sorted(rows, key=lambda r: (cells.index(r["cell"]), r["load_ff"], r["freq_mhz"])):
+                lines.append(",".join([r["cell"], corner, str(r["freq_mhz"]), str(r["load_ff"]), fmt(r["energy_fj"], 3),
+                                       fmt(r["swing_high_min_v"], 4), fmt(r["swing_low_max_v"], 4),
+                                       fmt(r["delay_eh_ns"], 3), fmt(r["lag_mv"], 1),
+                                       extractor[r["cell"]].replace(",", ";")]))
+            with open(path + ".tmp", "w") as f:
+                f.write("\n".join(lines) + "\n")
+            os.replace(path + ".tmp", path)
+        print(f"{corner}: {len(rows)} runs in {secs:.0f} s; {sum(1 for r in rows if not r['errors'])} functionally correct")
+    print(f"{len(corners)} corner(s), {len(cells)} cell(s), {len(freqs)} frequency(ies) in {time.time() - t0:.0f} s")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -22,6 +22,7 @@ with every view a library user needs. It draws every layout itself; the kit's ch
     etchphase array --all --abut 4x3 --out build/   # the abutment array (DRC test of abutment)
     etchphase signoff-set --out build/signoff   # every cell in its context row + the array
     etchphase row --cells adb_tap,pfal_buf_x1,adb_tap --name tap_pfal_buf_x1 --out build/x
+    etchphase char --corner typ,slow            # characterisation (needs make extract), docs/characterisation.md
     etchphase rules                             # the kit rule values the generator uses
 
 The library: PFAL buf/inv (x1, x2), and2, or2, xor2, mux2; ECRL and 2N-2N2P buffers; adb_tap,
@@ -40,6 +41,12 @@ temporary name and renamed, so nothing is left half-written. GDS dates come from
 | `make test` | cargo tests + tests/flow_tests.py: kit DRC/LVS of every cell and the array, planted faults (tests/cases/), kit XOR, CLI, LEF in OpenROAD | ~2 min after the build |
 | `make drc`, `make lvs`, `make signoff` | kit run_drc.py / run_lvs.py on every sign-off target in parallel; table in reports/signoff.md | ~1.5 min |
 | `make kit-xor` | every cell against every kit cell in 8 orientations (reports/kit-xor.md) | ~5 s |
+| `make extract` | Magic extraction of every cell, checked against its CDL (build/extract) | ~3 s |
+| `make char` | `etchphase char --corner typ,slow`: ngspice, one session per corner -> lib/char/*.csv | ~4.5 min |
+| `make corners-all` | the same at fast, sf, fs | ~4.5 min |
+| `make datasheets` | docs/datasheets/ (plots with matplotlib from build/venv, made from flow/requirements.txt) | ~10 s |
+| `make vs-kit` | reports/vs-kit.md: PFAL cells against the kit's nearest CMOS cells | ~70 s |
+| `make verilog` | lib/verilog/etchphase_adiabatic.v from lib/char, and its testbench with planted faults | ~5 s |
 | `make docs` | docs/template.png, the dimensioned template drawing | ~2 s |
 
 ## Layout of the repository
@@ -58,12 +65,18 @@ temporary name and renamed, so nothing is left half-written. GDS dates come from
 | cdl/ | hand-written schematics, one per cell (never extracted from layout) |
 | flow/signoff/ | kit DRC/LVS drivers (Python, run under $PYTHON_EXE) |
 | flow/klayout/ | KLayout scripts: GDS read-back dump, template drawing, kit XOR check |
+| flow/extract/ | Magic extraction and its check against the CDL |
+| flow/char/ | characterisation benches, measurements, datasheets, the kit comparison |
+| flow/verilog/ | the Verilog view generator and testbench |
+| lib/ | committed views: lib/char (tables), lib/verilog |
 | tests/ | Rust integration tests, flow_tests.py, tests/cases/ (damage recipes) |
-| docs/ | template.md, cells.md |
+| docs/ | template.md, cells.md, characterisation.md, datasheets/ |
 | reports/ | sign-off table |
 
 ## Notes on dependencies
 
+- matplotlib (PyPI, flow/requirements.txt) for the datasheet plots, installed into build/venv by
+  `make venv` (part of `make datasheets`); nothing else is installed.
 - lef21 0.2.0 (crates.io) writes `SITE name ;`, `MACRO name ;` and `CLASS CORE;`, which OpenROAD's
   LEF parser rejects; src/lef.rs mends those statement ends after lef21 renders the text, and a
   test reads the result in OpenROAD (and shows the unmended text is rejected).

@@ -1,0 +1,14 @@
+# Datasheets
+
+| cell | function | area (um2) | energy/cycle typ 1 / 3 / 10 MHz (fJ) |
+|---|---|---|---|
+| [pfal_buf_x1](pfal_buf_x1.md) | Y = A | 29.03 | 0.302 / 0.355 / 0.466 |
+| [pfal_buf_x2](pfal_buf_x2.md) | Y = A | 36.29 | 1.449 / 1.604 / 1.886 |
+| [pfal_inv_x1](pfal_inv_x1.md) | Y = not A | 29.03 | 0.302 / 0.356 / 0.466 |
+| [pfal_inv_x2](pfal_inv_x2.md) | Y = not A | 36.29 | 1.449 / 1.605 / 1.886 |
+| [pfal_and2_x1](pfal_and2_x1.md) | Y = A and B | 39.92 | 0.659 / 0.694 / 0.784 |
+| [pfal_or2_x1](pfal_or2_x1.md) | Y = A or B | 39.92 | 0.736 / 0.771 / 0.861 |
+| [pfal_xor2_x1](pfal_xor2_x1.md) | Y = A xor B | 50.80 | 2.475 / 2.534 / 2.655 |
+| [pfal_mux2_x1](pfal_mux2_x1.md) | Y = S ? B : A | 50.80 | 2.774 / 2.841 / 2.960 |
+| [ecrl_buf_x1](ecrl_buf_x1.md) | Y = A | 29.03 | 2.408 / 3.773 / 5.265 |
+| [n2n2p_buf_x1](n2n2p_buf_x1.md) | Y = A | 29.03 | 1.343 / 1.586 / 1.908 |

@@ -1,0 +1,48 @@
+# pfal_buf_x1
+
+PFAL buffer, dual rail (Y = A). Function: **Y = A** (and Y_N its complement).
+
+Family PFAL; 3.84 x 7.56 um (8 sites of the double-height AdbSite), area 29.03 um2, 6 transistors. Layout: docs/cells.md; bench and definitions: docs/characterisation.md.
+
+## Pins
+
+| pin | direction | role |
+|---|---|---|
+| A | input | input, true rail |
+| A_N | input | input, complement rail of A |
+| Y | output | output, true rail |
+| Y_N | output | output, complement rail |
+| PC | inout | power clock (the cell's supply; one of the four phases) |
+| VSS | inout | ground (outer rails) |
+| VDD | inout | N-well bias only (middle rail); no current is drawn from it |
+
+## Characterisation
+
+| corner | f (MHz) | extra load (fF) | energy per cycle (fJ) | high rail, min in hold (V) | low rail, max in hold (V) | evaluate-to-hold delay (ns) | lag at mid-ramp (mV) |
+|---|---|---|---|---|---|---|---|
+| typ | 1 | 0 | 0.302 | 1.2000 | 0.0000 | 200.012 | 0.3 |
+| typ | 3 | 0 | 0.355 | 1.1999 | 0.0001 | 66.679 | 0.9 |
+| typ | 10 | 0 | 0.466 | 1.1995 | 0.0002 | 20.013 | 3.0 |
+| typ | 10 | 50 | 9.936 | 1.1949 | 0.0002 | 20.127 | 46.6 |
+| slow | 1 | 0 | 0.615 | 1.0799 | 0.0000 | 200.019 | 0.6 |
+| slow | 3 | 0 | 0.437 | 1.0798 | 0.0001 | 66.685 | 1.8 |
+| slow | 10 | 0 | 0.484 | 1.0794 | 0.0003 | 20.019 | 8.6 |
+| slow | 10 | 50 | 10.786 | 1.0732 | 0.0003 | 20.191 | 69.5 |
+
+Netlist: Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0.
+
+![energy per cycle](pfal_buf_x1_energy.png)
+![waveforms](pfal_buf_x1_waves.png)
+
+## Schematic (cdl/pfal_buf_x1.cdl)
+
+```
+.SUBCKT pfal_buf_x1 A A_N Y Y_N PC VSS VDD
+MN1 Y_N Y VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN2 Y Y_N VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP1 Y_N Y PC VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
+MP2 Y Y_N PC VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
+MN3 Y_N A_N PC VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN4 Y A PC VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+.ENDS
+```

@@ -1,0 +1,52 @@
+# pfal_or2_x1
+
+PFAL OR2/NOR2 (Y = A | B). Function: **Y = A or B** (and Y_N its complement).
+
+Family PFAL; 5.28 x 7.56 um (11 sites of the double-height AdbSite), area 39.92 um2, 8 transistors. Layout: docs/cells.md; bench and definitions: docs/characterisation.md.
+
+## Pins
+
+| pin | direction | role |
+|---|---|---|
+| A | input | input, true rail |
+| A_N | input | input, complement rail of A |
+| B | input | input, true rail |
+| B_N | input | input, complement rail of B |
+| Y | output | output, true rail |
+| Y_N | output | output, complement rail |
+| PC | inout | power clock (the cell's supply; one of the four phases) |
+| VSS | inout | ground (outer rails) |
+| VDD | inout | N-well bias only (middle rail); no current is drawn from it |
+
+## Characterisation
+
+| corner | f (MHz) | extra load (fF) | energy per cycle (fJ) | high rail, min in hold (V) | low rail, max in hold (V) | evaluate-to-hold delay (ns) | lag at mid-ramp (mV) |
+|---|---|---|---|---|---|---|---|
+| typ | 1 | 0 | 0.736 | 1.1999 | 0.0000 | 200.014 | 0.3 |
+| typ | 3 | 0 | 0.771 | 1.1998 | 0.0001 | 66.681 | 1.0 |
+| typ | 10 | 0 | 0.861 | 1.1994 | 0.0002 | 20.014 | 3.5 |
+| typ | 10 | 50 | 9.770 | 1.1948 | 0.0002 | 20.128 | 43.4 |
+| slow | 1 | 0 | 0.964 | 1.0799 | 0.0000 | 200.021 | 0.7 |
+| slow | 3 | 0 | 0.764 | 1.0798 | 0.0001 | 66.688 | 2.1 |
+| slow | 10 | 0 | 0.786 | 1.0793 | 0.0003 | 20.021 | 12.6 |
+| slow | 10 | 50 | 10.327 | 1.0731 | 0.0003 | 20.194 | 66.3 |
+
+Netlist: Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0.
+
+![energy per cycle](pfal_or2_x1_energy.png)
+![waveforms](pfal_or2_x1_waves.png)
+
+## Schematic (cdl/pfal_or2_x1.cdl)
+
+```
+.SUBCKT pfal_or2_x1 A A_N B B_N Y Y_N PC VSS VDD
+MN1 Y_N Y VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN2 Y Y_N VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP1 Y_N Y PC VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
+MP2 Y Y_N PC VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
+MN3 N1 A_N PC VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN4 Y_N B_N N1 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN5 Y A PC VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN6 Y B PC VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+.ENDS
+```

@@ -1,0 +1,56 @@
+# pfal_xor2_x1
+
+PFAL XOR2/XNOR2 (Y = A ^ B). Function: **Y = A xor B** (and Y_N its complement).
+
+Family PFAL; 6.72 x 7.56 um (14 sites of the double-height AdbSite), area 50.80 um2, 12 transistors. Layout: docs/cells.md; bench and definitions: docs/characterisation.md.
+
+## Pins
+
+| pin | direction | role |
+|---|---|---|
+| A | input | input, true rail |
+| A_N | input | input, complement rail of A |
+| B | input | input, true rail |
+| B_N | input | input, complement rail of B |
+| Y | output | output, true rail |
+| Y_N | output | output, complement rail |
+| PC | inout | power clock (the cell's supply; one of the four phases) |
+| VSS | inout | ground (outer rails) |
+| VDD | inout | N-well bias only (middle rail); no current is drawn from it |
+
+## Characterisation
+
+| corner | f (MHz) | extra load (fF) | energy per cycle (fJ) | high rail, min in hold (V) | low rail, max in hold (V) | evaluate-to-hold delay (ns) | lag at mid-ramp (mV) |
+|---|---|---|---|---|---|---|---|
+| typ | 1 | 0 | 2.475 | 1.1999 | 0.0000 | 200.015 | 0.5 |
+| typ | 3 | 0 | 2.534 | 1.1998 | 0.0001 | 66.682 | 1.4 |
+| typ | 10 | 0 | 2.655 | 1.1994 | 0.0002 | 20.015 | 5.1 |
+| typ | 10 | 50 | 11.910 | 1.1948 | 0.0002 | 20.129 | 63.4 |
+| slow | 1 | 0 | 2.304 | 1.0799 | 0.0000 | 200.022 | 0.9 |
+| slow | 3 | 0 | 2.101 | 1.0798 | 0.0001 | 66.689 | 2.8 |
+| slow | 10 | 0 | 2.153 | 1.0792 | 0.0003 | 20.022 | 27.1 |
+| slow | 10 | 50 | 12.566 | 1.0730 | 0.0003 | 20.195 | 93.5 |
+
+Netlist: Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0.
+
+![energy per cycle](pfal_xor2_x1_energy.png)
+![waveforms](pfal_xor2_x1_waves.png)
+
+## Schematic (cdl/pfal_xor2_x1.cdl)
+
+```
+.SUBCKT pfal_xor2_x1 A A_N B B_N Y Y_N PC VSS VDD
+MN1 Y_N Y VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN2 Y Y_N VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP1 Y_N Y PC VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
+MP2 Y Y_N PC VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
+MN3 N1 A PC VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN4 Y_N B N1 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN5 N2 A_N PC VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN6 Y_N B_N N2 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN7 N3 A_N PC VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN8 Y B N3 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN9 N4 A PC VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN10 Y B_N N4 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+.ENDS
+```
