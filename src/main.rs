@@ -344,7 +344,10 @@ fn run(cli: Cli) -> Result<bool> {
             let rules = Rules::from_kit()?;
             let (cols, rows) = parse_abut(&abut)?;
             let names: Vec<String> = match (all, cs.is_empty()) {
-                (true, true) => cells::names().iter().map(|s| s.to_string()).collect(),
+                (true, true) => {
+                    let lib = build_library(&rules)?;
+                    cells::names().iter().filter(|n| lib.get(n).is_some_and(|c| c.site == etchphase::template::SITE_NAME)).map(|s| s.to_string()).collect()
+                }
                 (false, false) => cs,
                 _ => bail!("give --all or --cells, one of them"),
             };
@@ -366,9 +369,13 @@ fn run(cli: Cli) -> Result<bool> {
             let mut targets = vec![];
             let mut clean = true;
             for n in &names {
-                if n == "adb_tap" {
-                    write_views(&lib, n, cells::find(n).unwrap().cdl, &out, false)?;
-                    targets.push(serde_json::json!({"top": n, "cell": n, "gds": format!("{n}.gds"), "drc": true, "lvs": false}));
+                let def = cells::find(n).unwrap();
+                if !def.tapless {
+                    // A complete cell (adb_tap, and single-height CMOS cells that carry their own
+                    // ties like the kit's): signed off alone; LVS when it has devices.
+                    write_views(&lib, n, def.cdl, &out, false)?;
+                    let lvs = !cdl::devices(def.cdl, n).is_empty();
+                    targets.push(serde_json::json!({"top": n, "cell": n, "gds": format!("{n}.gds"), "cdl": format!("{n}.cdl"), "drc": true, "lvs": lvs}));
                     continue;
                 }
                 let ctx = assembly::context(n);
@@ -384,7 +391,9 @@ fn run(cli: Cli) -> Result<bool> {
                 write_views(&l2, &top, &cdl_text, &out, false)?;
                 targets.push(serde_json::json!({"top": top, "cell": n, "gds": format!("{top}.gds"), "cdl": format!("{top}.cdl"), "context": ctx, "drc": true, "lvs": true}));
             }
-            let (top, summary) = assembly::array(&lib, ARRAY_NAME, &names, 4, 3, ARRAY_ROW_MAX)?;
+            // The abutment array holds the double-height cells (single-height cells abut in kit rows).
+            let adb: Vec<String> = names.iter().filter(|n| lib.get(n).is_some_and(|c| c.site == etchphase::template::SITE_NAME)).cloned().collect();
+            let (top, summary) = assembly::array(&lib, ARRAY_NAME, &adb, 4, 3, ARRAY_ROW_MAX)?;
             lib.add(top);
             write_views(&lib, ARRAY_NAME, "", &out, false)?;
             targets.push(serde_json::json!({"top": ARRAY_NAME, "cell": "abutment array 4x3 + all pairs", "gds": format!("{ARRAY_NAME}.gds"), "drc": true, "lvs": false, "summary": summary}));
