@@ -285,8 +285,14 @@ def test_char_reproduces_table():
 def test_verilog_models():
     """The Verilog library regenerates byte-identical, compiles warning-free, passes its testbench
     and fails it with each planted fault (flow/verilog/run.sh)."""
+    lib = os.path.join(ROOT, "lib", "verilog", "etchphase_adiabatic.v")
+    with open(lib, "rb") as f:
+        committed = f.read()
     r = subprocess.run([os.path.join(ROOT, "flow", "verilog", "run.sh")], capture_output=True, text=True)
+    with open(lib, "rb") as f:
+        regenerated = f.read()
     assert r.returncode == 0 and "run.sh: OK" in r.stdout, r.stdout[-1500:] + r.stderr[-500:]
+    assert regenerated == committed, "lib/verilog/etchphase_adiabatic.v is stale: run make verilog and commit it"
     return r.stdout.strip().splitlines()[-2]
 
 
