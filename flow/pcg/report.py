@@ -1,0 +1,413 @@
+#!/usr/bin/env python3
+"""Writes reports/generator.md and reports/generator-*.png for the power-clock generator (issue 4).
+
+    python3 flow/pcg/report.py              # everything, the sweep included (~6 min on 8 cores)
+    python3 flow/pcg/report.py --no-sweep   # reuse reports/generator-sweep.csv (~1 min)
+
+Every number in the report comes from the runs made here (or from the sweep CSV); the paper's
+figures are quoted with their line in ../shared/refs/bargagli-stoffi_resonant-90deg-shifter-generator.txt.
+"""
+import bisect
+import csv
+import math
+import os
+import subprocess
+import sys
+import time
+
+sys.dont_write_bytecode = True  # keep flow/pcg free of __pycache__
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import eq2  # noqa: E402
+import pcglib as P  # noqa: E402
+import png  # noqa: E402
+import sweep as SW  # noqa: E402
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+REP = os.path.join(P.ROOT, "reports")
+PAPER = "bargagli-stoffi_resonant-90deg-shifter-generator.txt"
+# Table 1, low-VT half (line 87-91): (L mH, C fF, eta %, f MHz), as printed
+TABLE1_PAPER = [("1", "500", 75.6, 7.14), ("1", "500 (650)", 74.0, 6.94), ("1", "500 (350)", 75.2, 7.40),
+                ("1 (1.3)", "500", 72.9, 7.96), ("1 (0.7)", "500", 74.0, 7.54)]
+
+
+def base(clamp, corner="typ", **kw):
+    pt = {"clamp": clamp, "corner": corner, "tstop": 10e-6,
+          "dp": P.REF_DP if clamp == "ref" else 0.0, "dn": P.REF_DN if clamp == "ref" else 0.0}
+    pt.update(kw)
+    pt["id"] = pt.get("id", "%s/%s" % (clamp, corner))
+    return pt
+
+
+def timed(fn, *a, **kw):
+    t0 = time.time()
+    r = fn(*a, **kw)
+    return r, time.time() - t0
+
+
+def sh(cmd):
+    t0 = time.time()
+    p = subprocess.run(cmd, capture_output=True, text=True, cwd=P.ROOT)
+    return p, time.time() - t0
+
+
+def pct(x):
+    return "%.1f %%" % (100 * x)
+
+
+def table(head, rows):
+    out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    out += ["| " + " | ".join(str(c) for c in r) + " |" for r in rows]
+    return "\n".join(out)
+
+
+def plot_phases(path, m, nper=4, title=""):
+    t, ph = m["wave"]
+    tw1 = m["window"][1]
+    tw0 = tw1 - nper / m["f"]
+    i0, i1 = bisect.bisect_left(t, tw0), bisect.bisect_right(t, tw1)
+    step = max(1, (i1 - i0) // 2000)
+    ts = t[i0:i1:step]
+    vdd = m["vdd"]
+    png.plot(path, ts, [("PC%d" % k, v[i0:i1:step]) for k, v in enumerate(ph)],
+             min(-0.6, m["vmin"] - 0.05), max(vdd + 0.6, m["vmax"] + 0.05), hlines=(0.0, vdd), title=title)
+
+
+def main():
+    t_all = time.time()
+    os.makedirs(REP, exist_ok=True)
+    times = []
+
+    # 1. the sweep (design exploration)
+    if "--no-sweep" not in sys.argv:
+        p, dt = sh([sys.executable, os.path.join(HERE, "sweep.py")])
+        if p.returncode:
+            sys.exit("sweep failed:\n" + p.stdout[-2000:] + p.stderr[-2000:])
+        print("\n".join(l for l in p.stdout.splitlines() if l.startswith(("wrote", "PICK"))), flush=True)
+        times.append(("design sweep (flow/pcg/sweep.py)", dt))
+    sweep = list(csv.DictReader(open(os.path.join(REP, "generator-sweep.csv"))))
+
+    # 2. Eq. (2) and DC tests
+    t0 = time.time()
+    eqs = {c: eq2.text(c) for c in P.CORNERS}
+    dcs = {(cl, c): P.clamp_dc(cl, c, None, *( (P.REF_DP, P.REF_DN) if cl == "ref" else (0, 0)))
+           for cl in ("gs", "ref") for c in P.CORNERS}
+    times.append(("Eq. (2) operating points and clamp DC sweeps", time.time() - t0))
+
+    # 3. ring runs: chosen sizing, both clamps, typ and slow; Table 1; start from the DC point
+    pts = [base(cl, c) for cl in ("gs", "ref") for c in P.CORNERS]
+    t1 = [("1", "500", {}), ("1", "500 (650)", {"Ce": [650e-15] + [P.CE] * 3}),
+          ("1", "500 (350)", {"Ce": [350e-15] + [P.CE] * 3}), ("1 (1.3)", "500", {"L": [1.3e-3] + [P.LIND] * 3}),
+          ("1 (0.7)", "500", {"L": [0.7e-3] + [P.LIND] * 3})]
+    for cl in ("gs", "ref"):
+        pts += [base(cl, id="T1 %s L=%s C=%s" % (cl, a, b), **kw) for a, b, kw in t1[1:]]
+        pts.append(base(cl, id="dcstart %s" % cl, ic="dc"))
+    t0 = time.time()
+    keep = {"gs/typ": "/tmp/pcg_report_gs", "ref/typ": "/tmp/pcg_report_ref"}
+    res = P.parallel(pts, lambda pt: P.run_ring(pt, keep.get(pt["id"])), "report")
+    times.append(("%d ring transients (10 us each, in parallel)" % len(pts), time.time() - t0))
+    R = {pt["id"]: m for pt, m in zip(pts, res)}
+    for k in R:
+        if "error" in R[k]:
+            sys.exit("run %s failed: %s" % (k, R[k]["error"]))
+    plot_phases(os.path.join(REP, "generator-phases-gs.png"), R["gs/typ"], title="gs typ")
+    plot_phases(os.path.join(REP, "generator-phases-ref.png"), R["ref/typ"], title="ref typ")
+
+    # 4. the checks, good and with each planted fault
+    t0 = time.time()
+    checks = []
+    for f in (None, "noL", "swap", "probes", "weakclamp"):
+        p, dt = sh([sys.executable, os.path.join(HERE, "check_ring.py")] + (["--fault", f] if f else []))
+        last = p.stdout.strip().splitlines()[-1]
+        fails = [l.split("  ")[1].strip() for l in p.stdout.splitlines() if l.startswith("FAIL")]
+        checks.append((f or "none", p.returncode, last.split(",")[1].strip(), "%.0f s" % dt,
+                       "; ".join(sorted(set(x.split(" ", 1)[1] for x in fails)))[:160] or "-"))
+    times.append(("check_ring.py, good + 4 planted faults", time.time() - t0))
+
+    md = write_md(sweep, eqs, dcs, R, t1, checks)
+    times.append(("whole report", time.time() - t_all))
+    md = md.replace("@@TIMES@@", table(["step", "wall time"], [(a, "%.0f s" % b) for a, b in times]))
+    with open(os.path.join(REP, "generator.md") + ".tmp", "w") as f:
+        f.write(md)
+    os.replace(os.path.join(REP, "generator.md") + ".tmp", os.path.join(REP, "generator.md"))
+    print("wrote reports/generator.md in %.0f s" % (time.time() - t_all))
+
+
+def write_md(sweep, eqs, dcs, R, t1, checks):
+    drv, gs, ref = P.sizes("pcg_drv"), P.sizes("pcg_clamp_gs"), P.sizes("pcg_clamp_ref")
+    cols = [("gs", "typ"), ("gs", "slow"), ("ref", "typ"), ("ref", "slow")]
+    M = [R["%s/%s" % c] for c in cols]
+    E = {c: eqs[c][1] for c in P.CORNERS}
+    L = []
+    w = L.append
+    w("# Four-phase power-clock generator: simulation and design exploration (issue 4)\n")
+    w("Generated by `python3 flow/pcg/report.py` (the sweep included; `--no-sweep` reuses "
+      "reports/generator-sweep.csv). ngspice %s with the kit's sg13_lv models (`cornerMOSlv.lib`), "
+      "benches built from the hand-written cdl/pcg_*.cdl. typ = mos_tt 1.20 V 25 C, slow = mos_ss "
+      "1.08 V 125 C. Paper: ../shared/refs/%s (cited by line).\n" % (ngspice_version(), PAPER))
+    w("Run times on this machine (8 cores):\n\n@@TIMES@@\n")
+
+    w("## Chosen sizing\n")
+    w(table(["cell", "device", "W/L (um)", "fingers when drawn"], [
+        ("pcg_drv", "MN1 (nMOS)", "%.2f/%.2f" % drv["MN1"], "1"),
+        ("pcg_drv", "MP1 (pMOS, W/L ten times)", "%.2f/%.2f" % drv["MP1"], "2 x %.2f" % (drv["MP1"][0] / 2)),
+        ("pcg_clamp_gs", "MP1, MN1 (gates on VDD / VSS)", "%.2f/%.2f" % gs["MP1"], "8 x %.2f" % (gs["MP1"][0] / 8)),
+        ("pcg_clamp_ref", "MP1, MN1 (gates on VREFP / VREFN)", "%.2f/%.2f" % ref["MP1"], "8 x %.2f" % (ref["MP1"][0] / 8))]))
+    w("\nReferences of pcg_clamp_ref: VREFP = VDD - %.2f V (%.2f V at typ), VREFN = VSS + %.2f V. "
+      "They carry gate current only. Why: the clamp gate then holds %.2f / %.2f V of the threshold "
+      "(MP1 |Vt| and MN1 Vt are about %.2f / %.2f V at the driver's DC point, see Eq. (2) below), so the "
+      "clamp conducts at a smaller overshoot than with its gate on the rail; a larger offset makes the "
+      "clamps conduct inside the rails (VDD -> PH -> VSS) and costs more than it saves (sweep stages "
+      "S3, S3b); the DC test caps that standing current at VDD/(2 Re) at typ and slow. MN1 gets the "
+      "smaller offset because its leakage at Vds near VDD is the larger one (measured, DC table below). "
+      "The paper's references (1.3 / 0.5 V at 1.8 V, line 97) sit on the *sources* of low-VT clamps; "
+      "that reading was simulated too (stage S3c in the CSV) and sends the clamp current into the "
+      "references; it measured lower (table in the sweep section).\n"
+      % (P.REF_DP, 1.2 - P.REF_DP, P.REF_DN, P.REF_DP, P.REF_DN, abs(E["typ"]["op"]["MP1_vth"]),
+         E["typ"]["op"]["MN1_vth"]))
+
+    w("## Eq. (2) (line 56) with r_ds from the operating point\n")
+    w("`python3 flow/pcg/eq2.py [--corner slow]` prints:\n")
+    for c in P.CORNERS:
+        w("```\n%s\n```\n" % eqs[c][0])
+    fm = R["ref/typ"]["f"]
+    w("The full and approximate forms differ by %.2f %% (typ): r_ds = %.0f kOhm is small against Re. "
+      "The measured frequencies are lower than both (table below); 1 mH would need Ce = %.0f fF to "
+      "resonate at the measured %.3f MHz (ref, typ). The clamps' and the next driver's capacitance "
+      "(cgg = %.1f fF) add to Ce, and the clamped, trapezoidal swing is not the small-signal resonance "
+      "Eq. (2) describes; the two parts are not separated here. The Eq. (1) stage gain at the DC point "
+      "is %.1f (typ), far above the paper's 1.5 to 3.\n"
+      % (100 * (E["typ"]["f_full"] / E["typ"]["f_apx"] - 1), E["typ"]["op"]["rds"] / 1e3,
+         1e15 / ((2 * math.pi * fm) ** 2 * P.LIND), fm / 1e6, E["typ"]["op"]["cgg"] * 1e15, E["typ"]["gain"]))
+
+    w("## Ring metrics, chosen sizing, both clamp variants, typ and slow\n")
+    w("Bench: four pcg_drv, four ideal 1 mH inductors, Re = 2 MOhm and Ce = 500 fF per phase, one clamp "
+      "per phase; stage k's driver takes PC(k+1) and drives PC(k) through L(k). Start: `.ic v(pc0)=VDD` "
+      "with `uic` (all other nodes 0). Window: the last 10 whole periods of a 10 us run. Efficiency as "
+      "the paper defines it (line 70): energy dissipated in the four Re over the energy from the DC "
+      "supplies (VDD, and VREFP/VREFN for the ref variant, net). Phase error: largest distance of any "
+      "VDD/2 crossing (rising or falling, all phases) from the ideal quarter-period grid fitted to the "
+      "window. Start-up: the time after which every cycle of every phase spans 90 % of its final swing.\n")
+    rows = []
+    def row(name, f, paper=("", "", "")):
+        rows.append([name] + [f(m, c) for m, c in zip(M, cols)] + list(paper))
+    row("frequency (MHz)", lambda m, c: "%.3f" % (m["f"] / 1e6), ("7.14 (Table 1 low VT, line 87)", "", ""))
+    row("Eq. (2) full / approx (MHz)", lambda m, c: "%.3f / %.3f" % (E[c[1]]["f_full"] / 1e6, E[c[1]]["f_apx"] / 1e6),
+        ("7 (design, line 66)", "", ""))
+    row("efficiency (paper's definition)", lambda m, c: pct(m["eff"]),
+        ("85 % (line 70); 75.6 % low VT, adder load (line 76)", "76 % (line 97)", "76 % (line 97)"))
+    row("phase error (deg)", lambda m, c: "%.1f" % m["phase_err"], ("0.9 nominal (line 72)", "", ""))
+    row("lag PC(k) -> PC(k+1) (deg)", lambda m, c: "%.1f..%.1f" % (m["lag_min"], m["lag_max"]))
+    row("swing min..max (V)", lambda m, c: "%.3f..%.3f" % (m["vmin"], m["vmax"]),
+        ("", "-0.7..2.6 at 1.8 V (line 97)", "-0.3..2.1 at 1.8 V (line 97)"))
+    row("beyond VDD / below 0 V (V)", lambda m, c: "%.3f / %.3f" % (m["vmax"] - m["vdd"], -m["vmin"]),
+        ("", "0.8 / 0.7", "0.3 / 0.3"))
+    row("start-up time (us)", lambda m, c: "%.2f" % (m["t_start"] * 1e6))
+    row("peak inductor current (uA)", lambda m, c: "%.1f" % (m["il_pk"] * 1e6))
+    row("power: loads / supply (uW)", lambda m, c: "%.2f / %.2f" % (m["p_load"] * 1e6, m["p_sup"] * 1e6))
+    row("loss: drivers / clamps (uW)", lambda m, c: "%.2f / %.2f" % (m["p_drv"] * 1e6, m["p_clamp"] * 1e6))
+    w(table(["", "gs typ", "gs slow", "ref typ", "ref slow", "paper, Schottky", "paper, MOS gs", "paper, MOS ref"], rows))
+    m0 = R["ref/typ"]
+    g0 = R["gs/typ"]
+    w("\nThe ref clamp brings the swing closer to 0..VDD than the gs clamp: %.3f..%.3f V against "
+      "%.3f..%.3f V at typ, %.3f..%.3f V against %.3f..%.3f V at slow.\n"
+      % (m0["vmin"], m0["vmax"], g0["vmin"], g0["vmax"], R["ref/slow"]["vmin"], R["ref/slow"]["vmax"],
+         R["gs/slow"]["vmin"], R["gs/slow"]["vmax"]))
+    w("![four phases, gs clamps, typ](generator-phases-gs.png)\n")
+    w("![four phases, ref clamps, typ](generator-phases-ref.png)\n")
+    w("Four periods of the steady state at typ (PC0 blue, PC1 red, PC2 green, PC3 purple; dashed: 0 V "
+      "and VDD; x in us from the window start). Drawn by flow/pcg/png.py (matplotlib is not installed).\n")
+
+    w("## Table 1's experiment (line 80-91): one reactive element of stage 0 changed, typ\n")
+    trow = []
+    for (a, b, kw), pap in zip(t1, TABLE1_PAPER):
+        g = R["gs/typ"] if not kw else R["T1 gs L=%s C=%s" % (a, b)]
+        r = R["ref/typ"] if not kw else R["T1 ref L=%s C=%s" % (a, b)]
+        trow.append([a, b, pct(g["eff"]), "%.3f" % (g["f"] / 1e6), "%.1f" % g["phase_err"],
+                     pct(r["eff"]), "%.3f" % (r["f"] / 1e6), "%.1f" % r["phase_err"],
+                     "%.1f" % pap[2], "%.2f" % pap[3]])
+    w(table(["L [mH]", "C [fF]", "eta gs", "f gs [MHz]", "phase err gs [deg]", "eta ref", "f ref [MHz]",
+             "phase err ref [deg]", "paper eta [%] (VT 0.4 V)", "paper f [MHz]"], trow))
+    w("")
+
+    w(sweep_md(sweep, R, E))
+
+    w("## Start from the DC point (no initial condition)\n")
+    for cl in ("gs", "ref"):
+        m = R["dcstart %s" % cl]
+        w("- %s: from the DC operating point (every node at the inverter threshold) and a 1 uA, 10 ns "
+          "push into PC0, the ring %s.\n" % (cl, "oscillates: " + m["summary"] if m.get("osc")
+                                              else "does not oscillate (it latches)"))
+    op = E["typ"]["op"]
+    gdc = op["gm"] / (op["gds"] + 1 / P.RE)
+    w("Four inverters in a ring also form a latch, and its DC loop gain is far above 1 (each stage "
+      "gm x (r_ds || Re) = %.1f at typ, from the operating point), so it wins over the oscillation from "
+      "a symmetric start. The benches therefore start "
+      "from `.ic v(pc0)=VDD` with `uic`, as the kit notes say. On silicon the generator needs a start-up "
+      "aid (for example holding one phase at a rail while the supply ramps, then releasing it); that "
+      "is not designed here.\n" % gdc)
+
+    w("## DC tests (used by flow/pcg/check_ring.py)\n")
+    w("Clamp current versus PH from -0.5 V to VDD + 0.5 V (10 mV steps); limits from pcglib.clamp_dc: "
+      "the clamp must carry I_PK = %.0f uA (above every peak inductor current measured above) within "
+      "%.1f V (gs) / %.1f V (ref) beyond each rail, and draw less than the load's own mid-swing current "
+      "VDD/(2 Re) inside the rails (0.1 V from each).\n" % (P.I_PK * 1e6, P.V_OV["gs"], P.V_OV["ref"]))
+    rows = []
+    for (cl, c), (lims, iv) in dcs.items():
+        for name, val, lim, ok in lims:
+            rows.append(["pcg_clamp_%s" % cl, c, name, "%.3g uA" % (val * 1e6), lim, "pass" if ok else "FAIL"])
+    w(table(["cell", "corner", "figure", "measured", "limit", ""], rows))
+    w("\nClamp current into PH (uA; negative = the clamp sources current into the line):\n")
+    rows = []
+    for (cl, c), (lims, (v, i, ivdd, vdd)) in dcs.items():
+        at = lambda x: i[min(range(len(v)), key=lambda k: abs(v[k] - x))]
+        rows.append(["%s %s" % (cl, c)] + ["%.3g" % (at(x) * 1e6) for x in
+                    (-0.5, -0.3, -0.2, 0.1, vdd / 2, vdd - 0.1, vdd + 0.2, vdd + 0.3, vdd + 0.5)])
+    w(table(["clamp", "-0.5", "-0.3", "-0.2", "0.1", "VDD/2", "VDD-0.1", "VDD+0.2", "VDD+0.3", "VDD+0.5"], rows))
+    w("\npcg_drv operating point (IN = OUT, Re to VSS), from the Eq. (2) runs:\n")
+    w(table(["corner", "V(OUT) (V)", "through-current (uA)", "gm_n + gm_p (uS)", "r_ds (kOhm)", "Eq. (1) gain"],
+            [[c, "%.3f" % E[c]["op"]["vm"], "%.2f" % (E[c]["op"]["MN1_ids"] * 1e6), "%.0f" % (E[c]["op"]["gm"] * 1e6),
+              "%.1f" % (E[c]["op"]["rds"] / 1e3), "%.2f" % E[c]["gain"]] for c in P.CORNERS]))
+    w("\n## Checks: `python3 flow/pcg/check_ring.py [--fault noL|swap|probes|weakclamp]`\n")
+    w("Good cells must pass; each planted fault must fail (noL: inductor of stage 2 removed; swap: the "
+      "inductors of stages 1 and 2 land on each other's line; probes: the bench reads PC1 and PC2 from "
+      "each other's line; weakclamp: both clamps 8x narrower).\n")
+    w(table(["fault", "exit code", "result", "time", "failed checks"], checks))
+    w("")
+    return "\n".join(L)
+
+
+def sweep_md(sweep, R, E):
+    L = []
+    w = L.append
+    ok = [r for r in sweep if r["osc"] == "1" and r.get("order_ok") == "1"]
+    typ = [r for r in ok if r["corner"] == "typ"]
+    bestr = max(typ, key=lambda r: float(r["eff_pct"]))
+    w("## Design exploration (reports/generator-sweep.csv, %d points)\n" % len(sweep))
+    w("`python3 flow/pcg/sweep.py` (stages in its docstring). Every point is one 8 us ring transient "
+      "plus the driver's operating point for the Eq. (1) loop gain; columns: sizes, references, loop "
+      "gain, Eq. (2), oscillation, frequency, efficiency (and a conservative one that credits no energy "
+      "returned to a reference), swing, phase error, order, start-up, the power split, peak inductor "
+      "current, and whether the clamp meets its DC limits at both corners.\n")
+    w("**Best efficiency reached: %s %% at typ** (%s). The naive point (nMOS 1/0.13, pMOS 10/0.13, gs "
+      "clamps 1/0.13) measured %s.\n" % (bestr["eff_pct"], bestr["id"], naive(sweep)))
+    # S1 matrix
+    s1 = [r for r in sweep if r["stage"] == "S1"]
+    s1q = {(r["wn_um"], r["ln_um"]): r for r in sweep if r["stage"] == "S1q"}
+    lns = sorted({r["ln_um"] for r in s1}, key=float)
+    wns = sorted({r["wn_um"] for r in s1}, key=float)
+    cell = {}
+    for r in s1:
+        k = (r["wn_um"], r["ln_um"])
+        if r["osc"] == "1":
+            cell[k] = "%s %% (g %s)" % (r["eff_pct"], r["loop_gain_eq1"])
+        else:
+            q = s1q.get(k)
+            cell[k] = "latch (g %s)%s" % (r["loop_gain_eq1"], "; quad start %s %%" % q["eff_pct"]
+                                         if q and q["osc"] == "1" else "; no osc. from quad start")
+    w("Stage S1, driver grid with the naive gs clamps (1/0.13): efficiency and Eq. (1) stage gain g; "
+      "pMOS W = 10 x nMOS W at the same L. \"latch\": the ring latched from the standard start; \"quad\": "
+      "rerun from the four phases in quadrature.\n")
+    w(table(["nMOS W \\ L (um)"] + lns, [[wn] + [cell.get((wn, ln), "") for ln in lns] for wn in wns]))
+    gain_ok = [r for r in sweep if r["stage"] in ("S1", "S1q") and 1.5 <= float(r["loop_gain_eq1"]) <= 3]
+    s1ok = [r for r in s1 if r["osc"] == "1"]
+    b1 = max(s1ok, key=lambda r: float(r["eff_pct"]))
+    g_s1 = [r for r in gain_ok if r["stage"] == "S1"]
+    g_run = [r for r in gain_ok if r["osc"] == "1"]
+    w("\nThe paper's loop gain of 1.5 to 3 (line 66) lands on long, narrow drivers here (%d S1 points, "
+      "%d of them oscillate from the standard start); those that oscillate from either start reach "
+      "%s %% at best, with swing %s. The best S1 driver, %s/%s um, has g = %s (%s %%). Driver loss "
+      "at L = 0.13 um against nMOS W: %s.\n"
+      % (len(g_s1), len([r for r in g_s1 if r["osc"] == "1"]),
+         max([r["eff_pct"] for r in g_run], key=float) if g_run else "-",
+         ", ".join(sorted({"%s..%s V" % (r["vmin_V"], r["vmax_V"]) for r in g_run}))[:80] or "-",
+         b1["wn_um"], b1["ln_um"], b1["loop_gain_eq1"], b1["eff_pct"],
+         ", ".join("%s um %s uW" % (r["wn_um"], r["p_drv_uW"]) for r in s1ok if r["ln_um"] == "0.13")))
+    # top rows of each clamp family
+    fam = []
+    for lab, f in (("gs (S2)", lambda r: r["clamp"] == "gs" and r["stage"] == "S2"),
+                   ("ref, gate-biased (S3, S3b)", lambda r: r["clamp"] == "ref" and r["stage"] in ("S3", "S3b")),
+                   ("ref, paper-literal sources on refs (S3c)", lambda r: r["clamp"] == "ref_src")):
+        rr = sorted([r for r in typ if f(r)], key=lambda r: -float(r["eff_pct"]))[:4]
+        for r in rr:
+            fam.append([lab, r["id"], r["eff_pct"], r["eff_cons_pct"], "%s..%s" % (r["vmin_V"], r["vmax_V"]),
+                        r["phase_err_deg"], r["f_MHz"], r["p_drv_uW"], r["p_clamp_uW"], r["p_load_uW"],
+                        r["clamp_dc_ok"]])
+    w("Best points of each clamp family at typ:\n")
+    w(table(["family", "point", "eta %", "eta cons. %", "swing V", "phase err", "f MHz", "P drv uW",
+             "P clamp uW", "P load uW", "DC ok"], fam))
+    for cl in ("gs", "ref"):
+        r = csv_pick(sweep, cl)
+        w("- pick %s: %s" % (cl, "none meets the rule" if r is None else "%s, %s %%, swing %s..%s V; %s" % (
+            r["id"], r["eff_pct"], r["vmin_V"], r["vmax_V"],
+            "the CDL as written" if matches_cdl(r, cl) else "**differs from the CDL as written**")))
+    w("\nThe choice (sweep.py `pick`): the clamp must meet its DC limits at typ and slow; efficiencies "
+      "within 0.1 %-point of the best count as a tie and the smallest overshoot wins; the ref variant "
+      "must also stay within 0.25 V of the rails (the PFAL cells' junctions to the well and substrate "
+      "must stay far from forward conduction). The gs pick and the ref pick are the CDL as written; "
+      "the ring table above re-measures them.\n")
+    # the limit
+    m = R["ref/typ"]
+    z0 = math.sqrt(P.LIND / P.CE)
+    q = 2 * math.pi * m["f"] * P.RE * P.CE
+    v, i, ivdd, vdd = P.clamp_iv("ref", "typ", None, P.REF_DP, P.REF_DN)
+    vx = lambda lvl: next(v[k] for k in range(len(v)) if v[k] > vdd and i[k] >= lvl)
+    v1, v2 = vx(1e-6), vx(m["il_pk"])
+    w("### What limits the efficiency\n")
+    w("Loss split of the chosen ref point at typ: loads %.2f uW, drivers %.2f uW, clamps %.2f uW "
+      "(supply %.2f uW). The tank is very lightly loaded (Q = 2 pi f Re Ce = %.0f), so an inverter that "
+      "swings rail to rail drives the line far past the rails and the clamps must take the whole inductor "
+      "current for much of each half period: %.1f uA peak (VDD/sqrt(L/Ce) = %.1f uA), about %.0f times "
+      "the load's own current VDD/(2 Re). That current flows through the drivers' channels and through "
+      "the clamps at their overshoot. A clamp biased by a DC reference cannot both stay off inside the "
+      "rails and conduct at a small overshoot: the measured ref clamp goes from 1 uA at VDD + %.0f mV to "
+      "%.1f uA at VDD + %.0f mV (%.0f mV per decade, subthreshold), so the overshoot, and the clamp loss, "
+      "stay. Narrower drivers trade clamp loss for channel loss, wider ones add crossover current "
+      "(Vtn + |Vtp| = %.2f V at the driver's DC point, below VDD = 1.2 V; driver loss against W above). "
+      "Best measured: %s %%, against the paper's 76 %% with MOSFET clamps at 1.8 V.\n"
+      % (m["p_load"] * 1e6, m["p_drv"] * 1e6, m["p_clamp"] * 1e6, m["p_sup"] * 1e6, q, m["il_pk"] * 1e6,
+         vdd / z0 * 1e6, m["il_pk"] / (vdd / (2 * P.RE)), (v1 - vdd) * 1e3, m["il_pk"] * 1e6,
+         (v2 - vdd) * 1e3, (v2 - v1) * 1e3 / math.log10(m["il_pk"] / 1e-6),
+         E["typ"]["op"]["MN1_vth"] + abs(E["typ"]["op"]["MP1_vth"]), bestr["eff_pct"]))
+    return "\n".join(L)
+
+
+def csv_pick(sweep, clamp):
+    """sweep.py's pick rule applied to the CSV (gs: stage S2; ref: S3, S3b)."""
+    stages = ("S2",) if clamp == "gs" else ("S3", "S3b")
+    ov = lambda r: max(float(r["vmax_V"]) - 1.2, -float(r["vmin_V"]))
+    rows = [r for r in sweep if r["stage"] in stages and r["clamp"] == clamp and r["osc"] == "1"
+            and r["order_ok"] == "1" and r["clamp_dc_ok"] == "1"
+            and (clamp == "gs" or ov(r) <= SW.MAX_OVERSHOOT_REF)]
+    if not rows:
+        return None
+    top = max(float(r["eff_pct"]) for r in rows)
+    return min([r for r in rows if float(r["eff_pct"]) >= top - 0.1], key=ov)
+
+
+def matches_cdl(r, clamp):
+    drv, cl = P.sizes("pcg_drv"), P.sizes("pcg_clamp_" + clamp)
+    same = (abs(float(r["wn_um"]) - drv["MN1"][0]) < 1e-6 and abs(float(r["ln_um"]) - drv["MN1"][1]) < 1e-6
+            and abs(float(r["cw_um"]) - cl["MN1"][0]) < 1e-6 and abs(float(r["cl_um"]) - cl["MN1"][1]) < 1e-6)
+    if clamp == "ref":
+        same = same and abs(1.2 - float(r["vrefp_V"]) - P.REF_DP) < 1e-6 and abs(float(r["vrefn_V"]) - P.REF_DN) < 1e-6
+    return same
+
+
+def naive(sweep):
+    for r in sweep:
+        if r["stage"] == "S1" and r["wn_um"] in ("1", "1.0") and r["ln_um"] == "0.13":
+            return "%s %% at %s MHz, swing %s..%s V (the issue quotes ~7 %%, ~6.4 MHz, ~0.6 V overshoot)" % (
+                r["eff_pct"], r["f_MHz"], r["vmin_V"], r["vmax_V"])
+    return "(not in this sweep)"
+
+
+def ngspice_version():
+    p = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    for l in p.stdout.splitlines():
+        if "ngspice-" in l:
+            return l.split("ngspice-")[1].split()[0]
+    return "?"
+
+
+if __name__ == "__main__":
+    main()
