@@ -9,6 +9,7 @@
 #   make datasheets docs/datasheets/ from lib/char and the last char run
 #   make vs-kit     PFAL cells against the kit's nearest CMOS cells (reports/vs-kit.md)
 #   make verilog    lib/verilog/etchphase_adiabatic.v from lib/char, and its testbench
+#   make pcg-report the power-clock generator: sweep, Eq. (2), metrics (reports/generator.md)
 #   make docs       the template drawing (docs/template.png)
 
 PDK_ROOT   ?= /opt/pdk
@@ -21,7 +22,7 @@ ETCH    := target/release/etchphase
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') $(wildcard cdl/*.cdl)
 VENV    := build/venv
 
-.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog venv docs clean
+.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report venv docs clean
 all: cells extract
 
 $(ETCH): $(SOURCES)
@@ -70,6 +71,9 @@ vs-kit: cells
 
 verilog:
 	flow/verilog/run.sh
+
+pcg-report:
+	python3 flow/pcg/report.py
 
 kit-xor: cells
 	$(PYTHON_EXE) flow/klayout/kit_xor.py --cells build/cells --report reports/kit-xor.md

@@ -93,6 +93,15 @@ enum Cmd {
         #[arg(long)]
         functional: bool,
     },
+    /// The power-clock generator (flow/pcg): `etchphase pcg eq2 [--corner typ|slow] [--L H] [--Ce F]`
+    /// recomputes Eq. (2) of the source paper with r_ds from pcg_drv's operating point.
+    Pcg {
+        /// What to run: eq2.
+        what: String,
+        /// Further arguments for the flow script (e.g. --corner slow --L 0.7e-3).
+        #[arg(trailing_var_arg = true, allow_hyphen_values = true)]
+        args: Vec<String>,
+    },
     /// Print the kit rule values the generator uses, with their source file.
     Rules,
 }
@@ -277,6 +286,18 @@ fn run(cli: Cli) -> Result<bool> {
                 Some(1) => Ok(false),
                 _ => bail!("flow/char/char.py failed ({status})"),
             }
+        }
+        Cmd::Pcg { what, args } => {
+            if what != "eq2" {
+                bail!("pcg {what:?}: known: eq2");
+            }
+            let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("flow/pcg/eq2.py");
+            let status = std::process::Command::new("python3")
+                .arg(&script)
+                .args(&args)
+                .status()
+                .with_context(|| format!("cannot run python3 {}", script.display()))?;
+            Ok(status.success())
         }
         Cmd::Rules => {
             let r = Rules::from_kit()?;

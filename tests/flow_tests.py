@@ -296,6 +296,23 @@ def test_verilog_models():
     return r.stdout.strip().splitlines()[-2]
 
 
+def test_pcg_ring():
+    """The four-phase generator ring (cdl/pcg_*.cdl) starts, its phases are in quarter-period
+    order and the clamps meet their DC limits; each planted fault (inductor removed, two phases
+    swapped, probes swapped, weak clamps) fails the check (flow/pcg/check_ring.py)."""
+    script = os.path.join(ROOT, "flow", "pcg", "check_ring.py")
+    good = subprocess.run([sys.executable, script], capture_output=True, text=True)
+    assert good.returncode == 0, good.stdout[-1500:] + good.stderr[-500:]
+    caught = []
+    for fault in ("noL", "swap", "probes", "weakclamp"):
+        bad = subprocess.run([sys.executable, script, "--fault", fault], capture_output=True, text=True)
+        assert bad.returncode == 1, f"fault {fault} not caught: {bad.stdout[-800:]}"
+        caught.append(fault)
+    eq = subprocess.run([A.bin, "pcg", "eq2"], capture_output=True, text=True)
+    assert eq.returncode == 0 and "f0 full form" in eq.stdout, eq.stdout + eq.stderr
+    return f"ring checks pass; faults caught: {', '.join(caught)}"
+
+
 def test_lef_in_openroad():
     """OpenROAD reads the kit's tech LEF and our LEF: the macro, its site and its 7 pins.
     A LEF with the statement ends lef21 writes unmended must be rejected."""
@@ -334,6 +351,7 @@ TESTS = [
     test_extraction_and_function,
     test_char_reproduces_table,
     test_verilog_models,
+    test_pcg_ring,
     test_planted_faults,
     test_kit_xor,
     test_cell_views_fast,
