@@ -15,6 +15,10 @@
 *   0.1 %-point of efficiency (the clamp's drop is set by its subthreshold slope, not its width).
 *   Bulks on VDD/VSS: PH above VDD also forward-biases MP1's drain-well junction, which helps.
 *   Layout: each device 8 fingers of 2.00 um.
+*   Layout as drawn (src/cells/cmos.rs, docs/cmos.md): a single-height CoreSite row cell, 20.16 x
+*   3.78 um, with its own ties; a 3.78 um row holds 0.80 um devices with the gate-contact channel
+*   between them, so each device is 20 fingers of 0.80 um (W total 16.00 um unchanged; the kit's
+*   LVS combines the parallel fingers), node columns alternating rail and PH, PH joined in Metal1.
 .SUBCKT pcg_clamp_gs PH VDD VSS
 *.PININFO PH:B VDD:B VSS:B
 MP1 PH VDD VDD VDD sg13_lv_pmos m=1 w=16.00u l=0.30u ng=1

@@ -16,6 +16,10 @@
 *   MN1 gets the smaller offset because its leakage at Vds ~ VDD is the larger (measured).
 *   32 um was swept too and measured lower efficiency.
 *   Layout: each device 8 fingers of 2.00 um.
+*   Layout as drawn (src/cells/cmos.rs, docs/cmos.md): a single-height CoreSite row cell, 20.16 x
+*   3.78 um, with its own ties; a 3.78 um row holds 0.80 um devices with the gate-contact channel
+*   between them, so each device is 20 fingers of 0.80 um (W total 16.00 um unchanged; the kit's
+*   LVS combines the parallel fingers), node columns alternating rail and PH, PH joined in Metal1.
 .SUBCKT pcg_clamp_ref PH VREFP VREFN VDD VSS
 *.PININFO PH:B VREFP:I VREFN:I VDD:B VSS:B
 MP1 PH VREFP VDD VDD sg13_lv_pmos m=1 w=16.00u l=0.13u ng=1

@@ -16,6 +16,10 @@
 *   0.5 um), and a higher threshold shortens the crossover window; longer or wider drivers lost
 *   efficiency in the sweep, narrower ones too (channel loss).
 *   Layout: MN1 one finger; MP1 two fingers of 1.50 um (ng=2 when drawn; W total unchanged).
+*   Layout as drawn (src/cells/cmos.rs, docs/cmos.md): single-height CoreSite row cell, 4.80 x 3.78
+*   um, its own ties like a kit cell. The 1.50 um PMOS fingers need the NWell deeper than the row's
+*   standard edge, so a deeper well is drawn around them only, and an empty column pair at each end
+*   keeps it NW.b / 2 inside the cell (two drivers one site apart leave no NWell notch).
 .SUBCKT pcg_drv IN OUT VDD VSS
 *.PININFO IN:I OUT:O VDD:B VSS:B
 MN1 OUT IN VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1

@@ -340,6 +340,11 @@ pub fn check(lib: &Library, top: &Cell, r: &Rules) -> Vec<Violation> {
     let ngates = gates.not(&l.psd);
     space("pSD.j", &l.psd, &ngates, r.nm("pSD.j"), false, o);
     space("NW.f", &l.nwell, &pact_pwell, r.nm("NW.f"), false, o);
+    // Single-height CMOS cells put the PMOS implant close to the NWell tie under the VDD rail.
+    let nact_nwell_all = nact.and(&l.nwell);
+    space("pSD.d1", &l.psd, &nact_nwell_all, r.nm("pSD.d1"), false, o);
+    space("Cnt.g1", &l.psd, &l.cont.and(&nact), r.nm("Cnt.g1"), false, o);
+    enclosure("Cnt.g2", &l.cont.and(&pact), &l.psd, r.nm("Cnt.g2"), o);
 
     // Contacts: inside Activ or GatPoly, never on a gate, always under Metal1.
     for c in l.cont.components() {
@@ -446,6 +451,29 @@ mod tests {
         assert!(o.is_empty());
         enclosure("E", &reg(&[Rect::new(100, 100, 260, 260)]), &reg(&[Rect::new(40, 30, 330, 330)]), 70, &mut o);
         assert_eq!(o.len(), 1);
+    }
+
+    #[test]
+    fn implant_clearances_of_contacts_and_n_ties() {
+        // pSD.d1 / Cnt.g1: pSD 30 nm from an N+ tie passes, 20 nm fails; a contact 100 nm from
+        // the pSD edge passes Cnt.g1 (90), 80 nm fails.
+        let psd = reg(&[Rect::new(0, 0, 1000, 600)]);
+        let mut o = vec![];
+        space("pSD.d1", &psd, &reg(&[Rect::new(0, 630, 1000, 930)]), 30, false, &mut o);
+        assert!(o.is_empty(), "{o:?}");
+        space("pSD.d1", &psd, &reg(&[Rect::new(0, 620, 1000, 920)]), 30, false, &mut o);
+        assert_eq!(o.len(), 1, "{o:?}");
+        let mut o = vec![];
+        space("Cnt.g1", &psd, &reg(&[Rect::new(400, 700, 560, 860)]), 90, false, &mut o);
+        assert!(o.is_empty(), "{o:?}");
+        space("Cnt.g1", &psd, &reg(&[Rect::new(400, 680, 560, 840)]), 90, false, &mut o);
+        assert_eq!(o.len(), 1, "{o:?}");
+        // Cnt.g2: a contact on P+ Activ 90 nm inside the pSD edge passes, 80 nm fails.
+        let mut o = vec![];
+        enclosure("Cnt.g2", &reg(&[Rect::new(400, 350, 560, 510)]), &psd, 90, &mut o);
+        assert!(o.is_empty(), "{o:?}");
+        enclosure("Cnt.g2", &reg(&[Rect::new(400, 360, 560, 520)]), &psd, 90, &mut o);
+        assert_eq!(o.len(), 1, "{o:?}");
     }
 
     #[test]

@@ -1,8 +1,10 @@
 //! The cell library: every cell the tool can generate, its builder and its hand-written CDL.
 //! Logic cells are instances of one family generator (adiabatic.rs) with a Spec each; physical
-//! cells (tap, fill, decap) come from physical.rs.
+//! cells (tap, fill, decap) come from physical.rs. Single-height CMOS cells (interface cells and
+//! the power-clock generator's cells) come from cmos.rs; they carry their own ties.
 
 pub mod adiabatic;
+pub mod cmos;
 pub mod physical;
 
 use crate::layout::Cell;
@@ -67,6 +69,19 @@ pub const ECRL_BUF_X1: Spec =
     Spec { latch_nmos: false, source: Source::Vss, strips: &[br(YN, &["A"]), br(Y, &["A_N"])], inputs: A1, ..X1 };
 /// 2N-2N2P: the full latch; evaluation from each output to ground.
 pub const N2N2P_BUF_X1: Spec = Spec { source: Source::Vss, strips: &[br(YN, &["A"]), br(Y, &["A_N"])], inputs: A1, ..X1 };
+
+macro_rules! cmos {
+    ($name:literal, $family:literal, $summary:literal, $spec:path) => {
+        CellDef {
+            name: $name,
+            family: $family,
+            summary: $summary,
+            cdl: include_str!(concat!("../../cdl/", $name, ".cdl")),
+            build: |r| cmos::build($name, r, &$spec()),
+            tapless: false,
+        }
+    };
+}
 
 macro_rules! logic {
     ($name:literal, $family:literal, $summary:literal, $spec:expr) => {
@@ -140,6 +155,13 @@ pub const CELLS: &[CellDef] = &[
         build: |r| physical::adb_decap("adb_decap_8", r, 8),
         tapless: true,
     },
+    cmos!("pcg_drv", "PCG", "power-clock shifter driver: inverter, PMOS W/L 10x NMOS", cmos::pcg_drv),
+    cmos!("pcg_clamp_gs", "PCG", "phase-line clamp pair, gates on their sources", cmos::pcg_clamp_gs),
+    cmos!("pcg_clamp_ref", "PCG", "phase-line clamp pair, gates on VREFP / VREFN", cmos::pcg_clamp_ref),
+    cmos!("if_sync", "CMOS", "CMOS-to-adiabatic synchroniser: D latched while PC low, Y/Y_N follow PC", cmos::if_sync),
+    cmos!("if_sense", "CMOS", "adiabatic-to-CMOS sense latch: Q captures A/A_N while EN high", cmos::if_sense),
+    cmos!("cmos_icg", "CMOS", "integrated clock gate: GCLK = CLK & GATE latched while CLK low", cmos::cmos_icg),
+    cmos!("cmos_clkmux2", "CMOS", "glitch-aware clock mux: X = S ? A1 : A0, S taken while both clocks low", cmos::cmos_clkmux2),
 ];
 
 pub fn find(name: &str) -> Option<&'static CellDef> {

@@ -76,3 +76,10 @@ frequency) is measured in characterisation (issue 5) and against the kit in repo
   zone (or a latch and network side by side) would save 1 to 2 sites per cell. The template
   allows it; the generator does not do it yet.
 - Three or more series devices per branch are not supported (not needed by the current set).
+
+## Single-height CMOS cells
+
+The CMOS interface cells (if_sync, if_sense, cmos_icg, cmos_clkmux2) and the power-clock
+generator's cells (pcg_drv, pcg_clamp_gs, pcg_clamp_ref) are single-height cells for the kit's
+CoreSite rows, with their own ties like the kit's cells, drawn by `src/cells/cmos.rs`:
+see docs/cmos.md (frame, column description, channel routing, sizes against the kit's cells).

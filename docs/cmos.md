@@ -1,0 +1,123 @@
+# Single-height CMOS cells
+
+The CMOS interface cells (issue 6) and the power-clock generator's cells (issue 4) are ordinary
+static CMOS, so they live in the kit's own rows: CoreSite, 0.48 x 3.78 um, VSS rail at y = 0 and VDD
+at y = 3.78, and they mix with sg13g2_stdcell cells in those rows. One generator draws them all,
+`src/cells/cmos.rs`, from a short column description per cell; the schematic of each is
+hand-written in `cdl/<cell>.cdl` with its sizes and the reasons for them.
+
+Why the power-clock generator's cells are single-height CMOS too (issue 4 asks): pcg_drv is a CMOS
+inverter and the clamps are a PMOS to VDD and an NMOS to VSS, all fed from the static VDD/VSS rails,
+not from a phase line; they sit beside the ring's external inductors, not inside an adiabatic
+pipeline, and they need both wells, which a single-height row cell has. The double-height adiabatic
+template would waste its phase tracks and its VSS-VDD-VSS stack on them.
+
+## Frame
+
+| what | layer | where (um) | why |
+|---|---|---|---|
+| outline | prBoundary 189/4 | 0 .. W x 0 .. 3.78, W = n x 0.48 | the kit's CoreSite (LEF `SITE CoreSite`) |
+| rails | Metal1 | y = 0 (VSS), 3.78 (VDD), 0.44 wide, centred | as the kit's rails; LEF SHAPE ABUTMENT |
+| substrate tie | Activ + pSD | Activ 0 .. W x -0.15 .. 0.15, pSD +-0.18 (pSD.c1), 0.03 beyond the sides | the cells carry their own ties, like the kit's; a contact on every site centre (x = 0.24 + 0.48 k), so the facing ties of the next row coincide |
+| NWell tie | Activ (N+) | 0 .. W x 3.63 .. 3.93, contacts on the site centres | |
+| NWell | NWell | y = 1.80 .. 4.17, 0.24 (NW.e) beyond the sides | the same edge in every cell; a PMOS taller than 1.19 um gets a deeper well around itself only, NW.b / 2 inside the cell (pcg_drv) |
+| PMOS implant | pSD | 0 .. W x 1.81 .. 3.60 | pSD.i below the lowest gate the standard well allows; pSD.d1 (0.03) clear of the NWell tie |
+| NMOS row | Activ | from y = 0.48 | the tie's pSD (0.18) + pSD.j (0.30) to an NMOS gate; Gat.d from the tie to a poly end cap |
+| PMOS row | Activ | up to y = 3.30 | its pSD (pSD.i beyond the gate) ends pSD.d1 below the NWell tie; Cnt.g1 to the tie's contacts |
+
+Every number is computed from the kit's rule values (`etchphase rules`); the generator checks the
+clearances it derives them from and stops with the rule's name if a kit update breaks one.
+
+## Columns: a cell as data
+
+A cell is a sequence of columns on the 0.48 um grid, alternating diffusion nodes and gates:
+
+    pcg_drv:  "- - VSS/VDD IN OUT -/IN -/VDD - -"
+
+- Node columns sit on x = 0.48 (2k + 1): every node column is a Metal2 track of the kit's tech LEF
+  (pitch 0.48, offset 0). A node token names the NMOS and the PMOS net ("n/p", one name for both,
+  "-" for no diffusion in that row).
+- Gate columns sit halfway between. One name is one poly line through both rows (an inverter's
+  gate); "n/p" is split poly, each half ending at its own pad in the channel; "-" is no device, the
+  diffusion breaks there (0.96 um between the node columns keeps Act.b). A gate may carry its own
+  widths, `A@500,900` (nm).
+- Every device is the gate column between its two node columns; devices of different widths share
+  a node column (the contact column spans the wider one).
+
+The trick that keeps latches routable: a transmission gate and a clocked inverter are laid out on
+interleaved columns so that the TG's NMOS and the clocked inverter's PMOS share one clock poly line,
+and the TG's PMOS and the clocked inverter's NMOS the other (e.g. `QN/- m1/GATE CLK X CLKB GATE/m2
+-/QN`): no crossed gates, so the two clocks need no ordering in the channel.
+
+## Routing
+
+- VSS / VDD nodes strap straight into their rail in Metal1.
+- A net seen only once (a series stack's middle) gets no contact.
+- Every other net gets one horizontal Metal1 track (0.21 um, a Via1 fits) in the channel between
+  the rows. A node reaches it on Metal2 in its own column (Via1 over the diffusion's contact nearest
+  the channel, Via1 on the track); a gate by a 0.30 um poly pad with a contact on its column
+  (Cnt.e = 0.14 from any Activ). A net that is only an NMOS and a PMOS contact in one column is just
+  a Metal2 strap (an inverter's output).
+- Tracks are placed per cell by a left-edge packer: tracks that meet in x stay M1.b apart (pitch
+  0.39); in a node column where the NMOS row's net differs from the PMOS row's, the NMOS net's track
+  lies at least 0.41 below the PMOS net's (their Metal2 ends, M2.b); at a split gate 0.48 (the two
+  poly pads, Gat.b). Each track's range comes from the node Metal1 and gate Activ it meets. With NMOS
+  0.42 and PMOS 0.79 the channel runs from y = 1.12 to 2.29: four tracks. A rail used as a gate
+  (pcg_clamp_gs) gets a track below (VSS) or above (VDD) every track it meets and a Metal1 riser in
+  a rail node column.
+- A cell that needs more than the channel holds fails with its name, the column and the nets that
+  crowd there; a cycle of ordering constraints (two split gates in opposite order) fails naming the
+  columns. `ETCHPHASE_DEBUG_CMOS=<cell>` prints the tracks and constraints.
+- The orders of the blocks inside the interface cells were chosen with a small search for the
+  lowest channel density (a script under build/, not part of the tool).
+
+Pins: outputs, and inputs that reach a diffusion (GATE, D, PC, PH), are their Metal2 shapes; inputs
+that are gates only are their Metal1 track (pin shape on 8/2 and label on 8/25 over the drawn
+metal); VDD / VSS are the rails. Every other Metal1 and Metal2 shape is LEF OBS. LEF: `SITE
+CoreSite`, CLASS CORE, SYMMETRY X Y. if_sync's PC is an INPUT with USE SIGNAL: in the CMOS world it
+is a phase line the cell samples.
+
+## The cells
+
+| cell | function | transistors | size (um) | area (um2) | nearest kit cell (um2) |
+|---|---|---|---|---|---|
+| if_sync | CMOS-to-adiabatic synchroniser: D latched while PC is low; Y follows PC when D was 1, Y_N when 0, the other held at VSS | 18 | 13.44 x 3.78 | 50.80 | dfrbp_1 52.62, dlhq_1 30.84 |
+| if_sense | adiabatic-to-CMOS sense latch: Q = A while EN is high, holds while EN is low or A = A_N = 0 | 16 | 9.60 x 3.78 | 36.29 | dlhq_1 30.84 |
+| cmos_icg | clock gate: GCLK = CLK & GATE, GATE latched while CLK is low | 14 | 9.60 x 3.78 | 36.29 | lgcp_1 27.22 (7.20 x 3.78) |
+| cmos_clkmux2 | glitch-aware clock mux: X = SL ? A1 : A0, S latched only while A0 and A1 are both low | 26 | 16.32 x 3.78 | 61.69 | mux2_1 18.14 (not glitch-aware) |
+| pcg_drv | shifter driver: inverter, NMOS 0.30/0.13, PMOS 3.00/0.13 as two 1.50 um fingers | 2 | 4.80 x 3.78 | 18.14 | |
+| pcg_clamp_gs | phase-line clamp, gates on their sources, 16/0.30 um each, 20 fingers of 0.80 | 2 (40 fingers) | 20.16 x 3.78 | 76.20 | |
+| pcg_clamp_ref | phase-line clamp, gates on VREFP / VREFN, 16/0.13 um each, 20 fingers of 0.80 | 2 (40 fingers) | 20.16 x 3.78 | 76.20 | |
+
+All at 1.2 V, sg13_lv, L = 0.13 um unless stated; interface cells NMOS 0.42 / PMOS 0.79 um, the
+widths at which the channel holds four tracks. They are larger than the kit's cells (the kit
+routes in a denser, hand-placed style; ours pays 0.96 um per device pair for contacted node columns
+on the Metal2 grid and a routing channel): icg 1.33 x lgcp_1, if_sense 1.18 x dlhq_1. cmos_clkmux2 replaces
+the cross-coupled two-latch design suggested in issue 6 (about 40 transistors, more tracks than
+the channel holds) by a single select latch; its CDL states what it guarantees and what not.
+
+Sign-off (each cell alone, it carries its ties): kit DRC (all rules, --no_density) 0 violations and
+kit LVS "Netlists match" for all seven (build/signoff/report.md after `etchphase signoff-set` and
+flow/signoff/signoff.py). Abutment: a row with every ordered pair of the seven cells, a flipped row
+of the pairs mirrored, and rows mixing them with kit cells (inv_1, nand2_1, dlhq_1, mux2_1, decap_4,
+fill_1, tielo, dfrbp_1), normal and flipped, passed the kit's DRC with 0 violations.
+
+## Timing rules the cells impose (measured in ngspice, typ corner)
+
+- if_sync: D may change only while PC is at 0. The latch is transparent whenever PC is below about
+  VDD/2 (both ramps), so a change while PC is up swaps Y and Y_N part-way down the falling ramp.
+  With a 5 ns ramp / 5 ns hold PC and 5 fF loads, the active output follows PC within 23 mV and the
+  other stays within 1 mV of VSS.
+- if_sense: with EN already high, Q flips when the capturing rail passes about 0.8 V of its ramp;
+  with EN raised in the hold phase, Q follows EN within 0.2 ns.
+- cmos_icg: CLK to GCLK 164 ps (10 fF); no GCLK activity while CLK is low even with GATE edges
+  50-300 ps after the falling CLK edge.
+- cmos_clkmux2: every X pulse is a whole A0 or A1 pulse; at a switch the low gap is the inputs' own
+  gap between the old clock's fall and the new clock's next rise (0.16 ns seen with unrelated
+  clocks). Clocks that are never low together never switch.
+
+## Not done
+
+- Liberty, Verilog and characterisation of these cells (issue 6's views), and the routed block.
+- Denser layouts (uncontacted series nodes still cost a full 0.96 um column pair; doglegs would let
+  split gates cross in any order).
