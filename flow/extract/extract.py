@@ -405,6 +405,21 @@ def collapse_r(elems, ports):
     return out
 
 
+def combine_parallel(devs):
+    """Fingers are parallel devices: one device per (model, L, gate, bulk, {drain, source}) with the
+    widths summed, on both sides, so a layout drawn in fingers matches its schematic device (the
+    way the kit's LVS and netgen compare W times m)."""
+    out = {}
+    for d in devs:
+        k = (d["model"], d["l"], d["g"], d["b"], tuple(sorted((d["d"], d["s"]))))
+        if k in out:
+            out[k]["w"] = round(out[k]["w"] + d["w"], 4)
+            out[k]["name"] += "+" + d["name"]
+        else:
+            out[k] = dict(d)
+    return list(out.values())
+
+
 def match_devices(ext, cdl, fixed):
     """Find a bijection ext device -> cdl device and ext net -> cdl net (fixed names map to
     themselves); source and drain may swap.  -> (ok, message)."""
@@ -518,7 +533,7 @@ def check_cell(cell, ports, elems, cdl_path, work):
     tie = lambda n: TIES.get(n, n)
     devx = collapse_r(elems, set(ports))
     devx = [[t[0]] + [tie(n) for n in t[1:5]] + t[5:] for t in devx]
-    ext, cdl = devices_of(devx), devices_of(celems)
+    ext, cdl = combine_parallel(devices_of(devx)), combine_parallel(devices_of(celems))
     good, m = match_devices(ext, cdl, set(cports))
     ok &= good
     msgs.append(m)
