@@ -10,6 +10,7 @@
 #   make vs-kit     PFAL cells against the kit's nearest CMOS cells (reports/vs-kit.md)
 #   make verilog    lib/verilog/etchphase_adiabatic.v from lib/char, and its testbench
 #   make pcg-report the power-clock generator: sweep, Eq. (2), metrics (reports/generator.md)
+#   make chain8 / chain32  the chain: construct, OpenROAD route, merge, kit DRC and LVS
 #   make docs       the template drawing (docs/template.png)
 
 PDK_ROOT   ?= /opt/pdk
@@ -22,7 +23,7 @@ ETCH    := target/release/etchphase
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') $(wildcard cdl/*.cdl)
 VENV    := build/venv
 
-.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report venv docs clean
+.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report chain8 chain32 venv docs clean
 all: cells extract
 
 $(ETCH): $(SOURCES)
@@ -74,6 +75,12 @@ verilog:
 
 pcg-report:
 	python3 flow/pcg/report.py
+
+chain8: $(ETCH)
+	python3 flow/chain/run.py --stages 8
+
+chain32: $(ETCH)
+	python3 flow/chain/run.py --stages 32
 
 kit-xor: cells
 	$(PYTHON_EXE) flow/klayout/kit_xor.py --cells build/cells --report reports/kit-xor.md

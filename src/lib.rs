@@ -7,14 +7,18 @@
 //!   template  the double-height adiabatic template (rails, wells, phase tracks)
 //!   cells     the cell families (PFAL, physical cells) and their hand-written CDL
 //!   assembly  rows and arrays of cells
+//!   chain     the PFAL shift register with its generator, placed and pre-wired by construction
+//!   def       DEF output for assemblies
 //!   drc       the tool's own fast rule checker
 //!   gds, lef, cdl   the views
 //!   damage    planted-fault recipes for the tests
 
 pub mod assembly;
+pub mod chain;
 pub mod cdl;
 pub mod cells;
 pub mod damage;
+pub mod def;
 pub mod drc;
 pub mod gds;
 pub mod geom;

@@ -1,6 +1,6 @@
 use anyhow::{Context, Result, bail};
 use clap::{Parser, Subcommand};
-use etchphase::{assembly, cdl, cells, damage, drc, gds, layout::Library, lef, tech::Rules};
+use etchphase::{assembly, cdl, cells, damage, drc, gds, layout::{Cell, Library}, lef, tech::Rules};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use std::time::Instant;
@@ -101,6 +101,25 @@ enum Cmd {
         /// Further arguments for the flow script (e.g. --corner slow --L 0.7e-3).
         #[arg(trailing_var_arg = true, allow_hyphen_values = true)]
         args: Vec<String>,
+    },
+    /// The chain: a PFAL shift register of N stages with if_sync, if_sense and the four-phase
+    /// generator's drivers and clamps, placed and pre-wired by construction; writes the DEF for
+    /// OpenROAD to route (flow/chain), the CDL and Verilog from its description, and the views.
+    Chain {
+        /// Number of stages (a multiple of 4).
+        #[arg(long, default_value_t = 32)]
+        stages: usize,
+        /// Power-clock phases (4: the only arrangement the generator ring makes).
+        #[arg(long, default_value_t = 4)]
+        phases: usize,
+        /// Stages per adiabatic row.
+        #[arg(long, default_value_t = 16)]
+        per_row: usize,
+        /// Clamp variant: gs or ref.
+        #[arg(long, default_value = "gs")]
+        clamp: String,
+        #[arg(long, default_value = "build/chain")]
+        out: PathBuf,
     },
     /// Print the kit rule values the generator uses, with their source file.
     Rules,
@@ -298,6 +317,43 @@ fn run(cli: Cli) -> Result<bool> {
                 .status()
                 .with_context(|| format!("cannot run python3 {}", script.display()))?;
             Ok(status.success())
+        }
+        Cmd::Chain { stages, phases, per_row, clamp, out } => {
+            if phases != 4 {
+                bail!("--phases {phases}: the generator ring makes four phases");
+            }
+            let clamp = match clamp.as_str() {
+                "gs" => "pcg_clamp_gs",
+                "ref" => "pcg_clamp_ref",
+                c => bail!("--clamp {c:?}: gs or ref"),
+            };
+            let rules = Rules::from_kit()?;
+            prepare_out(&out)?;
+            let mut lib = build_library(&rules)?;
+            let t = Instant::now();
+            let ch = etchphase::chain::build(&lib, &rules, &etchphase::chain::ChainSpec { stages, per_row, clamp })?;
+            let n = ch.name.clone();
+            let stamp = gds::Stamp::from_env()?;
+            // The used cells' GDS (macro layouts for the merge) and LEF (for the router).
+            let mut cells_lib = Library::default();
+            for u in &ch.used_cells {
+                cells_lib.add(lib.get(u).unwrap().clone());
+            }
+            let mut holder = Cell::new("chain_cells", 0, 0, "x");
+            for (i, u) in ch.used_cells.iter().enumerate() {
+                holder.instance(u, &format!("c{i}"), etchphase::geom::Transform::IDENTITY);
+            }
+            cells_lib.add(holder);
+            gds::write_atomic(&out.join("chain_cells.gds"), &gds::write_library(&cells_lib, "chain_cells", "etchphase", stamp)?)?;
+            let lefs: Vec<&Cell> = ch.used_cells.iter().map(|u| lib.get(u).unwrap()).collect();
+            gds::write_atomic(&out.join("chain_cells.lef"), lef::library_text(&lefs)?.as_bytes())?;
+            lib.add(ch.top.clone());
+            gds::write_atomic(&out.join(format!("{n}_construct.gds")), &gds::write_library(&lib, &n, "etchphase", stamp)?)?;
+            gds::write_atomic(&out.join(format!("{n}.def")), ch.def.text().as_bytes())?;
+            gds::write_atomic(&out.join(format!("{n}.cdl")), ch.cdl.as_bytes())?;
+            gds::write_atomic(&out.join(format!("{n}.v")), ch.verilog.as_bytes())?;
+            println!("{}; {} ms -> {}", ch.summary, t.elapsed().as_millis(), out.display());
+            Ok(true)
         }
         Cmd::Rules => {
             let r = Rules::from_kit()?;

@@ -313,6 +313,20 @@ def test_pcg_ring():
     return f"ring checks pass; faults caught: {', '.join(caught)}"
 
 
+def test_chain8():
+    """The 8-stage chain end to end: construction, OpenROAD routes its data nets without a
+    violation, the merged GDS is clean in the kit's DRC and matches its CDL (written from the
+    chain's description) in the kit's LVS."""
+    d = work("chain8")
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "flow", "chain", "run.py"), "--stages", "8", "--out", d,
+                        "--bin", A.bin], capture_output=True, text=True)
+    with open(os.path.join(d, "summary.json")) as f:
+        s = json.load(f)
+    assert r.returncode == 0 and s["route_violations"] == 0 and s["drc_violations"] == 0 and s["lvs"] == "match", \
+        r.stdout[-1500:] + r.stderr[-500:]
+    return f"route 0 violations, DRC 0, LVS match, {s['total_s']} s"
+
+
 def test_lef_in_openroad():
     """OpenROAD reads the kit's tech LEF and our LEF: the macro, its site and its 7 pins.
     A LEF with the statement ends lef21 writes unmended must be rejected."""
@@ -352,6 +366,7 @@ TESTS = [
     test_char_reproduces_table,
     test_verilog_models,
     test_pcg_ring,
+    test_chain8,
     test_planted_faults,
     test_kit_xor,
     test_cell_views_fast,

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""The chain, end to end: etchphase chain (placement and construction wiring) -> OpenROAD routes
+the data nets -> KLayout merges the routed DEF with the cells' GDS -> the kit's DRC and LVS.
+Prints a line per step with its time; writes OUT/summary.json.
+
+  run.py --stages 8 [--per-row 16] [--out build/chain8] [--bin target/release/etchphase]
+         [--damage-phase K]   (plant a fault: stage K's Via2 on the wrong phase track)
+"""
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "flow", "signoff"))
+import kit  # noqa: E402
+
+
+def step(name, t0, msg):
+    print(f"[{name}] {msg} ({time.time() - t0:.1f} s)", flush=True)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--stages", type=int, default=8)
+    ap.add_argument("--per-row", type=int, default=16)
+    ap.add_argument("--out")
+    ap.add_argument("--bin", default=os.path.join(ROOT, "target", "release", "etchphase"))
+    ap.add_argument("--threads", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--no-signoff", action="store_true")
+    a = ap.parse_args()
+    name = f"chain{a.stages}"
+    out = os.path.abspath(a.out or os.path.join(ROOT, "build", name))
+    os.makedirs(out, exist_ok=True)
+    summary = {"stages": a.stages}
+    t0 = time.time()
+    p = subprocess.run([a.bin, "chain", "--stages", str(a.stages), "--per-row", str(a.per_row), "--out", out],
+                       capture_output=True, text=True)
+    if p.returncode != 0:
+        print(p.stderr, file=sys.stderr)
+        return 2
+    step("construct", t0, p.stdout.strip())
+    summary["construct"] = p.stdout.strip()
+    t = time.time()
+    env = dict(os.environ, CHAIN_DEF=os.path.join(out, name + ".def"), CHAIN_LEF=os.path.join(out, "chain_cells.lef"),
+               OUT_DEF=os.path.join(out, name + "_routed.def"), THREADS=str(a.threads))
+    with open(os.path.join(out, "route.log"), "w") as log:
+        r = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", os.path.join(ROOT, "flow", "chain", "route.tcl")],
+                           cwd=out, env=env, stdout=log, stderr=subprocess.STDOUT, timeout=3600)
+    with open(os.path.join(out, "route.log")) as f:
+        txt = f.read()
+    drv = [l for l in txt.splitlines() if l.startswith("ETCHPHASE detailed route violations")]
+    if r.returncode != 0 or not drv:
+        print(f"OpenROAD failed (exit {r.returncode}); see {out}/route.log", file=sys.stderr)
+        return 1
+    summary["route_violations"] = int(drv[0].split()[-1])
+    summary["route_s"] = round(time.time() - t, 1)
+    step("route", t, drv[0])
+    t = time.time()
+    m = subprocess.run([kit.python_exe(), os.path.join(ROOT, "flow", "chain", "merge.py"), "--def",
+                        os.path.join(out, name + "_routed.def"), "--lef", os.path.join(out, "chain_cells.lef"), "--gds",
+                        os.path.join(out, "chain_cells.gds"), "--top", name, "--out", os.path.join(out, name + ".gds")],
+                       capture_output=True, text=True)
+    if m.returncode != 0:
+        print(m.stdout + m.stderr, file=sys.stderr)
+        return 1
+    step("merge", t, m.stdout.strip())
+    if not a.no_signoff:
+        t = time.time()
+        counts, secs = kit.drc(os.path.join(out, name + ".gds"), name, os.path.join(out, "drc"), mp=a.threads)
+        summary["drc_violations"] = sum(counts.values())
+        summary["drc_rules"] = dict(counts)
+        summary["drc_s"] = round(secs, 1)
+        step("drc", t, f"kit DRC {sum(counts.values())} violation(s) {dict(counts) if counts else ''}")
+        t = time.time()
+        v, secs = kit.lvs(os.path.join(out, name + ".gds"), os.path.join(out, name + ".cdl"), name, os.path.join(out, "lvs"))
+        summary["lvs"] = v
+        summary["lvs_s"] = round(secs, 1)
+        step("lvs", t, f"kit LVS {v}")
+    summary["total_s"] = round(time.time() - t0, 1)
+    with open(os.path.join(out, "summary.json"), "w") as f:
+        json.dump(summary, f, indent=1)
+    ok = summary.get("route_violations") == 0 and (a.no_signoff or (summary["drc_violations"] == 0 and summary["lvs"] == "match"))
+    print(f"{name}: {'clean' if ok else 'NOT clean'} in {summary['total_s']} s -> {out}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
