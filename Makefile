@@ -11,6 +11,8 @@
 #   make verilog    lib/verilog/etchphase_adiabatic.v from lib/char, and its testbench
 #   make pcg-report the power-clock generator: sweep, Eq. (2), metrics (reports/generator.md)
 #   make chain8 / chain32  the chain: construct, OpenROAD route, merge, kit DRC and LVS
+#   make chain-system      extraction and the whole-system ngspice runs (8 and 32 stages, fault, CMOS)
+#   make chain-report      reports/chain.md from those runs
 #   make docs       the template drawing (docs/template.png)
 
 PDK_ROOT   ?= /opt/pdk
@@ -23,7 +25,7 @@ ETCH    := target/release/etchphase
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') $(wildcard cdl/*.cdl)
 VENV    := build/venv
 
-.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report chain8 chain32 venv docs clean
+.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report chain8 chain32 chain-system chain-report venv docs clean
 all: cells extract
 
 $(ETCH): $(SOURCES)
@@ -81,6 +83,19 @@ chain8: $(ETCH)
 
 chain32: $(ETCH)
 	python3 flow/chain/run.py --stages 32
+
+# About 40 min on 8 cores (the 32-stage system and its CMOS register dominate).
+chain-system: chain8 chain32
+	python3 flow/extract/extract.py --gds-dir build/chain8 --cells chain8 --out build/chain8/extract
+	python3 flow/extract/extract.py --gds-dir build/chain32 --cells chain32 --out build/chain32/extract
+	python3 flow/chain/run.py --stages 8 --fault-stage 2 --no-signoff --out build/chain8_fault
+	python3 flow/extract/extract.py --gds-dir build/chain8_fault --cells chain8 --out build/chain8_fault/extract
+	python3 flow/chain/system.py --chain build/chain8 --cmos
+	python3 flow/chain/system.py --chain build/chain32 --cmos
+	python3 flow/chain/system.py --chain build/chain8_fault --L 2.575e-3 --bits 12 || true
+
+chain-report: venv
+	$(VENV)/bin/python flow/chain/report.py
 
 kit-xor: cells
 	$(PYTHON_EXE) flow/klayout/kit_xor.py --cells build/cells --report reports/kit-xor.md

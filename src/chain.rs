@@ -29,6 +29,8 @@ pub struct ChainSpec {
     pub stages: usize,
     pub per_row: usize,
     pub clamp: &'static str,
+    /// A planted fault for the tests: this stage's Via2 lands on the next phase's track.
+    pub fault_stage: Option<usize>,
 }
 
 pub struct Placed {
@@ -188,7 +190,7 @@ pub fn build(lib: &Library, r: &Rules, spec: &ChainSpec) -> Result<ChainOut> {
     // Stages: one Via2 where the PC spine crosses its phase's track.
     for p in placed.iter().filter(|p| p.name.starts_with("stage")) {
         let k: usize = p.name[5..].parse().unwrap();
-        let ph = k % 4;
+        let ph = if spec.fault_stage == Some(k) { (k + 1) % 4 } else { k % 4 };
         let ty_local = template::phase_track_y(ph);
         let spine = pin_rects(buf, "PC")
             .into_iter()

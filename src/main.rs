@@ -118,6 +118,9 @@ enum Cmd {
         /// Clamp variant: gs or ref.
         #[arg(long, default_value = "gs")]
         clamp: String,
+        /// Plant a fault (tests only): stage K's power clock lands on the next phase's track.
+        #[arg(long)]
+        fault_stage: Option<usize>,
         #[arg(long, default_value = "build/chain")]
         out: PathBuf,
     },
@@ -318,7 +321,7 @@ fn run(cli: Cli) -> Result<bool> {
                 .with_context(|| format!("cannot run python3 {}", script.display()))?;
             Ok(status.success())
         }
-        Cmd::Chain { stages, phases, per_row, clamp, out } => {
+        Cmd::Chain { stages, phases, per_row, clamp, fault_stage, out } => {
             if phases != 4 {
                 bail!("--phases {phases}: the generator ring makes four phases");
             }
@@ -331,7 +334,7 @@ fn run(cli: Cli) -> Result<bool> {
             prepare_out(&out)?;
             let mut lib = build_library(&rules)?;
             let t = Instant::now();
-            let ch = etchphase::chain::build(&lib, &rules, &etchphase::chain::ChainSpec { stages, per_row, clamp })?;
+            let ch = etchphase::chain::build(&lib, &rules, &etchphase::chain::ChainSpec { stages, per_row, clamp, fault_stage })?;
             let n = ch.name.clone();
             let stamp = gds::Stamp::from_env()?;
             // The used cells' GDS (macro layouts for the merge) and LEF (for the router).

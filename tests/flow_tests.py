@@ -327,6 +327,34 @@ def test_chain8():
     return f"route 0 violations, DRC 0, LVS match, {s['total_s']} s"
 
 
+def test_chain8_system():
+    """The routed 8-stage chain, extracted, with its on-chip ring and ideal external inductors
+    (2.575 mH: Eq. (2) with the chain's extracted load for 10 MHz, reports/chain.md): the ring
+    oscillates in phase order and a bit pattern entering if_sync leaves if_sense 2 cycles later.
+    The same with stage 2 on the wrong phase (planted) must fail the pattern check."""
+    outs = {}
+    for kind, extra in (("good", []), ("fault", ["--fault-stage", "2"])):
+        d = work("sys_" + kind)
+        r = subprocess.run([sys.executable, os.path.join(ROOT, "flow", "chain", "run.py"), "--stages", "8", "--out", d,
+                            "--bin", A.bin, "--no-signoff", *extra], capture_output=True, text=True)
+        assert r.returncode == 0, r.stderr[-800:]
+        e = extract(d, ["chain8"], os.path.join(d, "extract"), check=False)
+        assert e.returncode == 0, e.stderr[-800:]
+        outs[kind] = d
+
+    def system(d):
+        return subprocess.run([sys.executable, os.path.join(ROOT, "flow", "chain", "system.py"), "--chain", d,
+                               "--L", "2.575e-3", "--bits", "12"], capture_output=True, text=True)
+
+    with cf.ThreadPoolExecutor(2) as ex:
+        res = dict(zip(outs, ex.map(system, outs.values())))
+    good, bad = res["good"], res["fault"]
+    assert good.returncode == 0 and "pattern ok" in good.stdout, good.stdout[-1500:] + good.stderr[-800:]
+    assert bad.returncode == 1 and "pattern WRONG" in bad.stdout, "planted fault not caught: " + bad.stdout[-800:]
+    line = [l for l in good.stdout.splitlines() if l.startswith("[system]")][0]
+    return line
+
+
 def test_lef_in_openroad():
     """OpenROAD reads the kit's tech LEF and our LEF: the macro, its site and its 7 pins.
     A LEF with the statement ends lef21 writes unmended must be rejected."""
@@ -367,6 +395,7 @@ TESTS = [
     test_verilog_models,
     test_pcg_ring,
     test_chain8,
+    test_chain8_system,
     test_planted_faults,
     test_kit_xor,
     test_cell_views_fast,

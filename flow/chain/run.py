@@ -4,7 +4,7 @@ the data nets -> KLayout merges the routed DEF with the cells' GDS -> the kit's 
 Prints a line per step with its time; writes OUT/summary.json.
 
   run.py --stages 8 [--per-row 16] [--out build/chain8] [--bin target/release/etchphase]
-         [--damage-phase K]   (plant a fault: stage K's Via2 on the wrong phase track)
+         [--fault-stage K]   (plant a fault: stage K's Via2 on the next phase's track)
 """
 import argparse
 import json
@@ -30,14 +30,17 @@ def main():
     ap.add_argument("--bin", default=os.path.join(ROOT, "target", "release", "etchphase"))
     ap.add_argument("--threads", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--no-signoff", action="store_true")
+    ap.add_argument("--fault-stage", type=int, help="plant a fault: that stage's Via2 on the next phase's track")
     a = ap.parse_args()
     name = f"chain{a.stages}"
     out = os.path.abspath(a.out or os.path.join(ROOT, "build", name))
     os.makedirs(out, exist_ok=True)
     summary = {"stages": a.stages}
     t0 = time.time()
-    p = subprocess.run([a.bin, "chain", "--stages", str(a.stages), "--per-row", str(a.per_row), "--out", out],
-                       capture_output=True, text=True)
+    args = [a.bin, "chain", "--stages", str(a.stages), "--per-row", str(a.per_row), "--out", out]
+    if a.fault_stage is not None:
+        args += ["--fault-stage", str(a.fault_stage)]
+    p = subprocess.run(args, capture_output=True, text=True)
     if p.returncode != 0:
         print(p.stderr, file=sys.stderr)
         return 2
