@@ -23,10 +23,15 @@ with every view a library user needs. It draws every layout itself; the kit's ch
     etchphase signoff-set --out build/signoff   # every cell in its context row + the array
     etchphase row --cells adb_tap,pfal_buf_x1,adb_tap --name tap_pfal_buf_x1 --out build/x
     etchphase char --corner typ,slow            # characterisation (needs make extract), docs/characterisation.md
+    etchphase chain --stages 32 --phases 4      # the chain's placement and construction wiring (flow/chain/run.py routes and signs off)
+    etchphase pcg eq2                           # Eq. (2) of the generator paper with pcg_drv's operating point
     etchphase rules                             # the kit rule values the generator uses
 
 The library: PFAL buf/inv (x1, x2), and2, or2, xor2, mux2; ECRL and 2N-2N2P buffers; adb_tap,
-adb_fill_1/2/4, adb_decap_4/8 (docs/cells.md, sign-off in reports/signoff.md).
+adb_fill_1/2/4, adb_decap_4/8 (double height, docs/cells.md); the single-height CMOS cells in the
+kit's CoreSite rows: the power-clock generator's pcg_drv, pcg_clamp_gs, pcg_clamp_ref and the
+interface cells if_sync, if_sense, cmos_icg, cmos_clkmux2 (docs/cmos.md). Sign-off of every cell:
+reports/signoff.md.
 
 Errors are one line on stderr with exit code 2 (bad input) or 1 (a cell fails the tool's own rule
 check; its views are still written so the kit's checker can look at it). Files are written to a
@@ -47,6 +52,10 @@ temporary name and renamed, so nothing is left half-written. GDS dates come from
 | `make datasheets` | docs/datasheets/ (plots with matplotlib from build/venv, made from flow/requirements.txt) | ~10 s |
 | `make vs-kit` | reports/vs-kit.md: PFAL cells against the kit's nearest CMOS cells | ~70 s |
 | `make verilog` | lib/verilog/etchphase_adiabatic.v from lib/char, and its testbench with planted faults | ~5 s |
+| `make pcg-report` | the power-clock generator's sweep and report (reports/generator.md) | ~6 min |
+| `make chain8`, `make chain32` | the chain: construct, OpenROAD route, merge, kit DRC and LVS | ~1 min each |
+| `make chain-system` | extraction and whole-system ngspice runs (8, 32 stages, planted fault, kit CMOS register) | ~40 min |
+| `make chain-report` | reports/chain.md | ~10 s |
 | `make docs` | docs/template.png, the dimensioned template drawing | ~2 s |
 
 ## Layout of the repository
@@ -57,7 +66,8 @@ temporary name and renamed, so nothing is left half-written. GDS dates come from
 | src/tech.rs | SG13G2 layer names and GDS numbers; rule values read from the kit's JSON by rule name |
 | src/layout.rs | cells, shapes, pins, instances; contact arrays and via stacks sized from the rules |
 | src/template.rs | the double-height template (docs/template.md) |
-| src/cells/ | adiabatic.rs (the PFAL / ECRL / 2N-2N2P family generator), physical.rs (tap, fill, decap); mod.rs is the cell list with each cell's spec |
+| src/cells/ | adiabatic.rs (the PFAL / ECRL / 2N-2N2P family generator), physical.rs (tap, fill, decap), cmos.rs (single-height CMOS cells); mod.rs is the cell list with each cell's spec |
+| src/chain.rs, src/def.rs | the chain's placement and construction wiring, and DEF output |
 | src/assembly.rs | rows of abutting cells and their CDL (written from the row's description), sign-off contexts, the abutment array |
 | src/drc.rs | the tool's own fast rule checker (kit rule names) |
 | src/gds.rs, src/lef.rs, src/cdl.rs | views: own GDS II writer, LEF through lef21, the hand-written CDL |
@@ -68,6 +78,8 @@ temporary name and renamed, so nothing is left half-written. GDS dates come from
 | flow/extract/ | Magic extraction and its check against the CDL |
 | flow/char/ | characterisation benches, measurements, datasheets, the kit comparison |
 | flow/verilog/ | the Verilog view generator and testbench |
+| flow/pcg/ | the power-clock generator's benches, sweep, Eq. (2) and ring checks |
+| flow/chain/ | the chain: OpenROAD routing, merge, system simulation, report |
 | lib/ | committed views: lib/char (tables), lib/verilog |
 | tests/ | Rust integration tests, flow_tests.py, tests/cases/ (damage recipes) |
 | docs/ | template.md, cells.md, characterisation.md, datasheets/ |
