@@ -38,6 +38,24 @@ def python_exe():
     return os.environ.get("PYTHON_EXE", sys.executable)
 
 
+# A kit checker that has not finished after this long is stopped (with every process it started)
+# and reported: seen once, a maximal-deck run hung for over an hour under heavy load.
+TIMEOUT_S = int(os.environ.get("ETCHPHASE_KIT_TIMEOUT", "1800"))
+
+
+def run_checker(cmd, log, env):
+    """Run a kit checker in its own process group; stop the whole group on timeout."""
+    import signal
+    with open(log, "w") as f:
+        p = subprocess.Popen(cmd, stdout=f, stderr=subprocess.STDOUT, env=env, start_new_session=True)
+        try:
+            return p.wait(timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            os.killpg(p.pid, signal.SIGKILL)
+            p.wait()
+            raise RuntimeError(f"{cmd[1]} did not finish in {TIMEOUT_S} s (stopped); see {log}")
+
+
 def fresh(run_dir):
     if os.path.isdir(run_dir):
         shutil.rmtree(run_dir)
@@ -63,11 +81,10 @@ def drc(gds, top, run_dir, mp=None):
     if mp:
         cmd.append(f"--mp={mp}")
     log = os.path.join(run_dir, "run_drc.out")
-    with open(log, "w") as f:
-        p = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=kit_env())
+    rc = run_checker(cmd, log, kit_env())
     dbs = glob.glob(os.path.join(run_dir, "*.lyrdb"))
     if not dbs:
-        raise RuntimeError(f"{top}: run_drc.py (exit {p.returncode}) wrote no .lyrdb; see {log}")
+        raise RuntimeError(f"{top}: run_drc.py (exit {rc}) wrote no .lyrdb; see {log}")
     counts = collections.Counter()
     for db in dbs:
         counts += count_lyrdb(db)
@@ -80,8 +97,7 @@ def lvs(gds, cdl, top, run_dir):
     cmd = [python_exe(), os.path.join(TECH, "lvs", "run_lvs.py"), f"--layout={gds}", f"--netlist={cdl}",
            f"--run_dir={run_dir}", f"--topcell={top}"]
     log = os.path.join(run_dir, "run_lvs.out")
-    with open(log, "w") as f:
-        subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=kit_env())
+    run_checker(cmd, log, kit_env())
     text = ""
     for lg in glob.glob(os.path.join(run_dir, "*.log")):
         with open(lg, errors="replace") as f:
