@@ -61,8 +61,25 @@ def main():
           "rising ramp over the supply; Re the resistance that would dissipate the energy the line takes per cycle",
           "(Re = Vrms^2 / P). Each line carries its stages, its clamp, the drivers' inputs and its share of the wiring.", "",
           "| phase | Ce (fF) | energy per cycle (fJ) | Re (Mohm) |", "|---|---|---|---|"]
+    # Re per line from the four lines' total (the lines hand energy to each other through their
+    # coupling, so one line's own figure is not its dissipation; see flow/chain/system.py).
+    import math
+    vrms2 = 5 / 12 * 1.2 ** 2  # a 0..VDD trapezoid with quarter ramps
+    e_tot = sum(ld["E_phase_fJ"]) * 1e-15
+    f_ld = ld["f_mhz"] * 1e6
+    re_tot = vrms2 / (e_tot / 4 * f_ld)
     for k in range(4):
-        L.append(f"| PC{k} | {ld['Ce_fF'][k]:.1f} | {ld['E_phase_fJ'][k]:.3f} | {ld['Re_Mohm'][k]:.2f} |")
+        L.append(f"| PC{k} | {ld['Ce_fF'][k]:.1f} | {ld['E_phase_fJ'][k]:.3f} | {re_tot / 1e6:.2f} |")
+    L += ["", f"The four lines together take {e_tot * 1e15:.2f} fJ per cycle. One line's own figure can be negative: the",
+          "four tracks run side by side through every cell, and their coupling hands energy from phase to phase",
+          "every cycle without dissipating it. Re is therefore taken from the total, a quarter per line."]
+    rds = eq["rds_ohm"]
+    cm = eq["Ce_fF"] * 1e-15
+    f_of = lambda Lh, C, R: math.sqrt((rds + R) / (R * C * Lh)) / (2 * math.pi)
+    eq["Re_Mohm"] = re_tot / 1e6
+    eq["f0_1mH_chain_MHz"] = f_of(1e-3, cm, re_tot) / 1e6
+    l_used = s["L_H"]
+    eq["L_for"] = {f"{f}MHz": (rds + re_tot) / (re_tot * cm * (2 * math.pi * f * 1e6) ** 2) for f in (1, 3, 10)}
     L += ["", "## Eq. (2) with the extracted load", "",
           "refs/bargagli-stoffi_resonant-90deg-shifter-generator.txt line 56, full form, r_ds from pcg_drv's operating",
           f"point (flow/pcg/eq2.py): r_ds = {eq['rds_ohm']:.4g} ohm.", "",
@@ -71,10 +88,13 @@ def main():
           f"| this chain | 1 mH | {eq['Ce_fF']:.1f} fF | {eq['Re_Mohm']:.2f} Mohm | {eq['f0_1mH_chain_MHz']:.2f} MHz |"]
     for f, v in eq["L_for"].items():
         L.append(f"| this chain at {f} | {v * 1e3:.3f} mH | {eq['Ce_fF']:.1f} fF | {eq['Re_Mohm']:.2f} Mohm | {f} |")
-    L += ["", f"Chosen: {ld.get('f_mhz')} MHz, L = {s['L_H'] * 1e3:.3f} mH per phase. Why: with the chain's own load (about",
-          "0.1 pF per phase), 1 MHz would need about a quarter henry per phase and 3 MHz tens of mH; 10 MHz is the",
-          "highest of the three characterised frequencies and needs the smallest external inductors, and the cells",
-          "are still adiabatic there (docs/datasheets: pfal_buf_x1 0.47 fJ per cycle at 10 MHz against 0.30 at 1).", "",
+    L += ["", f"Chosen: {ld.get('f_mhz')} MHz. Why: with the chain's own load ({eq['Ce_fF']:.0f} fF per phase), 1 MHz would need",
+          f"{eq['L_for']['1MHz'] * 1e3:.0f} mH per phase and 3 MHz {eq['L_for']['3MHz'] * 1e3:.0f} mH; 10 MHz is the highest of the three",
+          "characterised frequencies and needs the smallest external inductors, and the cells are still adiabatic",
+          "there (docs/datasheets: pfal_buf_x1 0.47 fJ per cycle at 10 MHz against 0.30 at 1 MHz).",
+          f"The run used L = {l_used * 1e3:.3f} mH per phase (from a first Re estimate that took the lines one by one;",
+          f"with Re from their total, Eq. (2) asks {eq['L_for']['10MHz'] * 1e3:.3f} mH). The ring ran at {sy['f_MHz']:.3f} MHz: below",
+          "Eq. (2), which knows neither the clamps nor the drivers' own capacitance.", "",
           "## The system", "",
           f"ngspice: the extracted routed chain (its {n} stages, if_sync, if_sense, the four pcg_drv and pcg_clamp_gs), four",
           "ideal inductors from LX_k to PC_k, VDD 1.2 V, the ring started with PC0 at VDD (uic), a pseudo-random",
@@ -98,9 +118,8 @@ def main():
           f"step: {sum(ld['E_phase_fJ']):.2f} fJ) over the energy the system takes from VDD per cycle. The logic itself is",
           "adiabatic (a fraction of a fJ per stage); the generator is not: its inverters conduct through both devices",
           "around their switching point (Vtn + |Vtp| < 1.2 V), the clamps carry the inductor current while the lines",
-          "overshoot, and if_sync, if_sense and the wells draw their own. That fixed cost is shared by the stages: the",
-          "energy per bit per stage falls with the chain length, and the comparison with CMOS turns with it (8 stages",
-          "below, if present).", ""]
+          "overshoot, and if_sync, if_sense and the wells draw their own. Part of that cost is fixed and shared by the",
+          "stages, so the energy per bit per stage falls with the chain length (next table).", ""]
     rows = []
     for d in a.lengths.split(","):
         p = os.path.join(d, "system.json")
@@ -117,6 +136,18 @@ def main():
             L.append(f"| {x['stages']} | {x['system']['E_per_bit_per_stage_fJ']:.2f} | {logic:.2f} | "
                      f"{x['cmos']['E_per_bit_per_stage_fJ']:.2f} | {x['system']['f_MHz']:.3f} |")
         L.append("")
+        if len(rows) >= 2:
+            a_, b_ = rows[0], rows[-1]
+            ea, eb = a_["system"]["E_dc_per_cycle_fJ"], b_["system"]["E_dc_per_cycle_fJ"]
+            per = (eb - ea) / (b_["stages"] - a_["stages"])
+            fixed = ea - per * a_["stages"]
+            cm_ = b_["cmos"]["E_per_bit_per_stage_fJ"]
+            cross = fixed / (cm_ - per) if cm_ > per else float("inf")
+            L += [f"A straight line through the {a_['stages']}- and {b_['stages']}-stage runs: the system takes {fixed:.0f} fJ per cycle",
+                  f"whatever its length (the generator at rest, if_sync, if_sense) and {per:.1f} fJ more per stage (the logic's",
+                  f"own {logic:.2f} fJ and, mostly, the larger current the ring carries into a larger load). Against the kit's",
+                  f"register ({cm_:.1f} fJ per bit per stage at {b_['stages']}), the PFAL system would break even at about "
+                  f"{cross:.0f} stages; up to {b_['stages']} stages, as measured, it does not.", ""]
     if os.path.isfile(os.path.join(a.fault, "system.json")):
         fl = load(os.path.join(a.fault, "system.json"))["system"]
         L += ["## Planted fault", "",

@@ -178,8 +178,13 @@ def load_and_eq2(a, out, head, inst, T, vdd, cycles, bits, latency, res):
         ce.append(sum(qs) / len(qs) / vdd)
         e = pcglib.integrate(t, [-v * i for v, i in zip(pc[k], ipc[k])], w0, w1) / ((w1 - w0) / T)
         e_ph.append(e)
+    # The lines couple (the four tracks run side by side through every cell), so energy moves
+    # from phase to phase every cycle without being dissipated: one line alone can even show a
+    # negative energy. Only the four lines' sum is the logic's dissipation; each line's Re is the
+    # one that would dissipate a quarter of it.
+    for k in range(4):
         vrms2 = pcglib.integrate(t, [v * v for v in pc[k]], w0, w1) / (w1 - w0)
-        re_.append(vrms2 / (e / T) if e > 0 else float("inf"))
+        re_.append(vrms2 / (sum(e_ph) / 4 / T) if sum(e_ph) > 0 else float("inf"))
     e_vdd_load = pcglib.integrate(t, [-vdd * i for i in idd], w0, w1) / ((w1 - w0) / T)
     starts = [T / 2 - T / 8 + i * T for i in range(len(bits))]
     ok_load, got, want = check_pattern(t, q, bits, starts, T, latency, vdd)
