@@ -63,7 +63,30 @@ def parse_um(v):
     return float(m.group(1)) * (1e-3 if m.group(2) == "n" else 1.0 if m.group(2) else 1e6)
 
 
-def subckt_text(cell, over=None):
+# Extracted netlists (flow/extract, `make extract`), for the post-layout ring.
+EXTRACT_DIR = os.environ.get("PCG_EXTRACT_DIR", os.path.join(ROOT, "build", "extract"))
+
+
+def extracted_text(cell):
+    """The Magic-extracted subcircuit of a cell, with the kit model's layout estimate off
+    (pre_layout=0: the parasitics are extracted). The ports keep the CDL's names."""
+    path = os.path.join(EXTRACT_DIR, cell + ".spice")
+    if not os.path.isfile(path):
+        raise SystemExit("no extracted netlist %s (run make extract)" % path)
+    with open(path) as f:
+        lines = f.read().splitlines()
+    return "\n".join(l + " pre_layout=0" if l.startswith("X") and " sg13_lv_" in l else l for l in lines)
+
+
+def subckt_text(cell, over=None, netlist="cdl"):
+    if netlist == "extracted":
+        if over:
+            raise SystemExit("size overrides apply to the CDL only")
+        return extracted_text(cell)
+    return cdl_subckt_text(cell, over)
+
+
+def cdl_subckt_text(cell, over=None):
     """ngspice .subckt for a CDL cell: `MN1 ...` becomes `XMN1 ...` (the kit's devices are
     subcircuits). `over` = {device name: {"w": um, "l": um}} replaces sizes for sweep points."""
     pins, devs = read_cdl(cell)
@@ -86,9 +109,14 @@ def sizes(cell):
     return {d["name"]: (parse_um(d["par"]["w"]), parse_um(d["par"]["l"])) for d in read_cdl(cell)[1]}
 
 
-def instance(cell, name, nets):
-    """Instance line, pins matched by name so the CDL pin order is never assumed."""
-    pins = read_cdl(cell)[0]
+def instance(cell, name, nets, netlist="cdl"):
+    """Instance line, pins matched by name so no pin order is ever assumed (an extracted netlist
+    orders its ports its own way)."""
+    if netlist == "extracted":
+        head = [l for l in extracted_text(cell).splitlines() if l.lower().startswith(".subckt")][0]
+        pins = head.split()[2:]
+    else:
+        pins = read_cdl(cell)[0]
     return "%s %s %s" % (name, " ".join(nets[p] for p in pins), cell)
 
 
@@ -161,6 +189,7 @@ DEFAULT = {
     "dp": 0.0, "dn": 0.0,             # ref clamp: VREFP = VDD - dp, VREFN = VSS + dn
     "tstop": 12e-6, "tstep": 0.5e-9, "fault": None,
     "ic": "one",  # "one": PC0 = VDD, all else 0 (uic); "quad": the phases in quadrature; "dc": see ring_deck
+    "netlist": "cdl",  # or "extracted": the cells as Magic extracts them (flow/extract)
 }
 
 
@@ -180,15 +209,15 @@ def ring_deck(pt):
         line_of[1], line_of[2] = "pc2", "pc1"
     for k in range(4):
         lines.append(instance("pcg_drv", "XDRV%d" % k,
-                              {"IN": "pc%d" % ((k + 1) % 4), "OUT": "d%d" % k, "VDD": "vdd", "VSS": "0"}))
+                              {"IN": "pc%d" % ((k + 1) % 4), "OUT": "d%d" % k, "VDD": "vdd", "VSS": "0"}, p["netlist"]))
         if not (p["fault"] == "noL" and k == 2):  # planted: one inductor removed
             lines.append("L%d d%d %s %.6g" % (k, k, line_of[k], p["L"][k]))
             save += ["i(L%d)" % k, "v(d%d)" % k]
         lines.append("RE%d pc%d 0 %.6g" % (k, k, p["Re"]))
         lines.append("CE%d pc%d 0 %.6g" % (k, k, p["Ce"][k]))
         nets = {"PH": "pc%d" % k, "VDD": "vddc", "VSS": "0", "VREFP": "vrefp", "VREFN": "vrefn"}
-        lines.append(instance(cl, "XCL%d" % k, nets))
-    subs = "\n".join([subckt_text("pcg_drv", p["drv"]), subckt_text(cl, p["clamp_over"])])
+        lines.append(instance(cl, "XCL%d" % k, nets, p["netlist"]))
+    subs = "\n".join([subckt_text("pcg_drv", p["drv"], p["netlist"]), subckt_text(cl, p["clamp_over"], p["netlist"])])
     if p["fault"] == "probes":  # planted: the bench reads PC1 and PC2 from each other's line
         save[1], save[2] = save[2], save[1]
     ic, uic = ".ic v(pc0)=%g" % vdd, "uic"

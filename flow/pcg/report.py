@@ -101,6 +101,8 @@ def main():
     for cl in ("gs", "ref"):
         pts += [base(cl, id="T1 %s L=%s C=%s" % (cl, a, b), **kw) for a, b, kw in t1[1:]]
         pts.append(base(cl, id="dcstart %s" % cl, ic="dc"))
+    # The same ring from the cells as Magic extracts them (flow/extract; `make extract` first).
+    pts += [base(cl, c, id="ext %s/%s" % (cl, c), netlist="extracted") for cl in ("gs", "ref") for c in P.CORNERS]
     t0 = time.time()
     keep = {"gs/typ": "/tmp/pcg_report_gs", "ref/typ": "/tmp/pcg_report_ref"}
     res = P.parallel(pts, lambda pt: P.run_ring(pt, keep.get(pt["id"])), "report")
@@ -217,6 +219,21 @@ def write_md(sweep, eqs, dcs, R, t1, checks):
     w("Four periods of the steady state at typ (PC0 blue, PC1 red, PC2 green, PC3 purple; dashed: 0 V "
       "and VDD; x in us from the window start). Drawn by flow/pcg/png.py (matplotlib is not installed).\n")
 
+    w("## The ring from the extracted cells\n")
+    w("The same bench with pcg_drv and the clamps as Magic extracts their layouts (flow/extract: C only, "
+      "cthresh 0; the kit model's pre_layout=0, the parasitics being extracted), next to the schematic "
+      "(CDL) runs above.\n")
+    xrows = []
+    for cl in ("gs", "ref"):
+        for c in P.CORNERS:
+            a_, b_ = R["%s/%s" % (cl, c)], R["ext %s/%s" % (cl, c)]
+            xrows.append(["%s %s" % (cl, c), "%.3f / %.3f" % (a_["f"] / 1e6, b_["f"] / 1e6),
+                          "%s / %s" % (pct(a_["eff"]), pct(b_["eff"])),
+                          "%.1f / %.1f" % (a_["phase_err"], b_["phase_err"]),
+                          "%.2f..%.2f / %.2f..%.2f" % (a_["vmin"], a_["vmax"], b_["vmin"], b_["vmax"]),
+                          "%s / %s" % ("ok" if a_["order_ok"] else "WRONG", "ok" if b_["order_ok"] else "WRONG")])
+    w(table(["", "f CDL / extracted (MHz)", "efficiency", "phase error (deg)", "swing (V)", "phase order"], xrows))
+    w("")
     w("## Table 1's experiment (line 80-91): one reactive element of stage 0 changed, typ\n")
     trow = []
     for (a, b, kw), pap in zip(t1, TABLE1_PAPER):

@@ -6,11 +6,10 @@ Run times on this machine (8 cores):
 
 | step | wall time |
 |---|---|
-| design sweep (flow/pcg/sweep.py) | 306 s |
 | Eq. (2) operating points and clamp DC sweeps | 1 s |
-| 14 ring transients (10 us each, in parallel) | 15 s |
-| check_ring.py, good + 4 planted faults | 23 s |
-| whole report | 346 s |
+| 18 ring transients (10 us each, in parallel) | 116 s |
+| check_ring.py, good + 4 planted faults | 34 s |
+| whole report | 152 s |
 
 ## Chosen sizing
 
@@ -82,6 +81,17 @@ The ref clamp brings the swing closer to 0..VDD than the gs clamp: -0.233..1.437
 ![four phases, ref clamps, typ](generator-phases-ref.png)
 
 Four periods of the steady state at typ (PC0 blue, PC1 red, PC2 green, PC3 purple; dashed: 0 V and VDD; x in us from the window start). Drawn by flow/pcg/png.py (matplotlib is not installed).
+
+## The ring from the extracted cells
+
+The same bench with pcg_drv and the clamps as Magic extracts their layouts (flow/extract: C only, cthresh 0; the kit model's pre_layout=0, the parasitics being extracted), next to the schematic (CDL) runs above.
+
+|  | f CDL / extracted (MHz) | efficiency | phase error (deg) | swing (V) | phase order |
+|---|---|---|---|---|---|
+| gs typ | 6.302 / 6.274 | 8.9 % / 8.7 % | 0.8 / 1.5 | -0.28..1.60 / -0.31..1.59 | ok / ok |
+| gs slow | 6.618 / 6.580 | 8.5 % / 8.4 % | 1.7 / 2.5 | -0.25..1.45 / -0.29..1.45 | ok / ok |
+| ref typ | 6.273 / 6.229 | 9.2 % / 9.0 % | 3.0 / 3.7 | -0.23..1.44 / -0.27..1.43 | ok / ok |
+| ref slow | 6.655 / 6.586 | 8.3 % / 8.3 % | 4.0 / 4.9 | -0.21..1.31 / -0.26..1.30 | ok / ok |
 
 ## Table 1's experiment (line 80-91): one reactive element of stage 0 changed, typ
 
@@ -189,8 +199,8 @@ Good cells must pass; each planted fault must fail (noL: inductor of stage 2 rem
 
 | fault | exit code | result | time | failed checks |
 |---|---|---|---|---|
-| none | 0 | 0 failed | 5 s | - |
-| noL | 1 | 8 failed (planted fault: noL) | 4 s | ring gs phase order PC0..PC3; ring gs starts (every phase swings > VDD/2); ring ref phase order PC0..PC3; ring ref starts (every phase swings > VDD/2) |
-| swap | 1 | 8 failed (planted fault: swap) | 5 s | ring gs phase order PC0..PC3; ring gs starts (every phase swings > VDD/2); ring ref phase order PC0..PC3; ring ref starts (every phase swings > VDD/2) |
-| probes | 1 | 4 failed (planted fault: probes) | 5 s | ring gs phase order PC0..PC3 (lag of each next phase); ring ref phase order PC0..PC3 (lag of each next phase) |
-| weakclamp | 1 | 6 failed (planted fault: weakclamp) | 5 s | pcg_clamp_gs I(PH = VDD+0.5 V) sunk; pcg_clamp_ref I(PH = -0.3 V) sourced; pcg_clamp_ref I(PH = VDD+0.3 V) sunk |
+| none | 0 | 0 failed | 8 s | - |
+| noL | 1 | 8 failed (planted fault: noL) | 6 s | ring gs phase order PC0..PC3; ring gs starts (every phase swings > VDD/2); ring ref phase order PC0..PC3; ring ref starts (every phase swings > VDD/2) |
+| swap | 1 | 8 failed (planted fault: swap) | 6 s | ring gs phase order PC0..PC3; ring gs starts (every phase swings > VDD/2); ring ref phase order PC0..PC3; ring ref starts (every phase swings > VDD/2) |
+| probes | 1 | 4 failed (planted fault: probes) | 7 s | ring gs phase order PC0..PC3 (lag of each next phase); ring ref phase order PC0..PC3 (lag of each next phase) |
+| weakclamp | 1 | 6 failed (planted fault: weakclamp) | 7 s | pcg_clamp_gs I(PH = VDD+0.5 V) sunk; pcg_clamp_ref I(PH = -0.3 V) sourced; pcg_clamp_ref I(PH = VDD+0.3 V) sunk |
