@@ -13,6 +13,9 @@
 #   make chain8 / chain32  the chain: construct, OpenROAD route, merge, kit DRC and LVS
 #   make chain-system      extraction and the whole-system ngspice runs (8 and 32 stages, fault, CMOS)
 #   make chain-report      reports/chain.md from those runs
+#   make lib        Liberty/LEF/Verilog of the CMOS interface cells (characterised at 3 corners)
+#   make lib-check  committed views == regeneration; OpenSTA; arc re-simulation; LEF vs GDS; Verilog
+#   make block      the interface cells placed and routed among kit cells: kit DRC and LVS
 #   make docs       the template drawing (docs/template.png)
 
 PDK_ROOT   ?= /opt/pdk
@@ -25,7 +28,7 @@ ETCH    := target/release/etchphase
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') $(wildcard cdl/*.cdl)
 VENV    := build/venv
 
-.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report chain8 chain32 chain-system chain-report venv docs clean
+.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report chain8 chain32 chain-system chain-report lib lib-check block venv docs clean
 all: cells extract
 
 $(ETCH): $(SOURCES)
@@ -75,8 +78,22 @@ vs-kit: cells
 verilog:
 	flow/verilog/run.sh
 
-pcg-report:
+pcg-report: extract
 	python3 flow/pcg/report.py
+
+# Liberty/LEF/Verilog of the CMOS interface cells: draw, extract, characterise at 3 corners (~5 min)
+lib: $(ETCH)
+	python3 flow/liberty/make_lib.py --jobs $(NPROC)
+
+lib-check: $(ETCH)
+	python3 flow/liberty/check_regen.py --jobs $(NPROC) --selftest
+	python3 flow/liberty/check_sta.py --selftest
+	python3 flow/liberty/check_arcs.py --selftest
+	$(PYTHON_EXE) flow/liberty/check_lefgds.py --selftest
+	flow/liberty/check_verilog.sh
+
+block: $(ETCH)
+	python3 flow/block/run.py --threads $(NPROC) --lvs-control
 
 chain8: $(ETCH)
 	python3 flow/chain/run.py --stages 8

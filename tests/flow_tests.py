@@ -355,6 +355,37 @@ def test_chain8_system():
     return line
 
 
+def test_cmos_lib_views():
+    """CMOS interface cells (issue 6): lib/ equals a regeneration from the committed tables; OpenSTA
+    reads every corner with the kit's Liberty and times a path through every cell; one arc per cell
+    re-simulated within 10 %; LEF pins on their GDS pins; Verilog clean. Each check also fails on
+    its damaged input (--selftest)."""
+    cmds = [[sys.executable, "flow/liberty/check_regen.py", "--fast", "--selftest"],
+            [sys.executable, "flow/liberty/check_sta.py", "--selftest"],
+            [sys.executable, "flow/liberty/check_arcs.py", "--selftest"],
+            [kit.python_exe(), "flow/liberty/check_lefgds.py", "--selftest"],
+            [os.path.join(ROOT, "flow", "liberty", "check_verilog.sh")]]
+    out = []
+    for c in cmds:
+        r = subprocess.run(c, cwd=ROOT, capture_output=True, text=True)
+        assert r.returncode == 0, f"{' '.join(c)} exited {r.returncode}: {r.stdout[-1500:]}{r.stderr[-500:]}"
+        out.append(r.stdout.strip().splitlines()[-1][:80])
+    return "; ".join(out)
+
+
+def test_cmos_block():
+    """The interface cells placed and routed among kit cells: kit DRC 0, LVS match; a CDL with two
+    nets swapped must not match."""
+    d = work("cmos_block")
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "flow", "block", "run.py"), "--out", d,
+                        "--threads", str(A.jobs), "--lvs-control"], capture_output=True, text=True)
+    p = os.path.join(d, "summary.json")
+    s = json.load(open(p)) if os.path.exists(p) else {}
+    assert r.returncode == 0 and s.get("drc_violations") == 0 and s.get("lvs") == "match" \
+        and s.get("lvs_control") == "mismatch", r.stdout[-2000:] + r.stderr[-1000:]
+    return f"DRC 0, LVS match, control mismatch, {s['total_s']} s"
+
+
 def test_lef_in_openroad():
     """OpenROAD reads the kit's tech LEF and our LEF: the macro, its site and its 7 pins.
     A LEF with the statement ends lef21 writes unmended must be rejected."""
@@ -396,6 +427,8 @@ TESTS = [
     test_pcg_ring,
     test_chain8,
     test_chain8_system,
+    test_cmos_block,
+    test_cmos_lib_views,
     test_planted_faults,
     test_kit_xor,
     test_cell_views_fast,

@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+"""Characterise the CMOS interface cells in ngspice -> one JSON of tables.
+
+  char.py [--corners typ,slow,fast] [--cells ...] [--jobs N] [--extract build/liberty/extract]
+          [--work build/liberty/work] [--out build/liberty/tables.json]
+
+Netlists: Magic's C-only extraction of each cell (flow/extract/extract.py, run here if the
+extraction directory has no netlist of a cell), internal nets renamed to the CDL's names,
+pre_layout=0. The tasks are in cells.py; they run in lock-step rounds, each round's points spread
+over --jobs threads, each point in a persistent ngspice (pipe mode, `set num_threads=1`) of its
+cell and corner.
+"""
+
+import argparse
+import json
+import os
+import shutil
+import subprocess
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import common as C  # noqa: E402
+import cells as CE  # noqa: E402
+
+
+def ngspice_version():
+    p = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    for line in p.stdout.splitlines():
+        if "ngspice-" in line:
+            return line.strip("* ").split(":")[0].strip()
+    return "ngspice (unknown version)"
+
+
+def ensure_extraction(cells, extract_dir):
+    missing = [c for c in cells if not os.path.exists(os.path.join(extract_dir, c + ".spice"))]
+    if missing:
+        p = subprocess.run([sys.executable, os.path.join(C.ROOT, "flow/extract/extract.py"), "--gds-dir",
+                            os.path.join(C.ROOT, "build/cells"), "--cells", ",".join(missing), "--out", extract_dir,
+                            "--check"], capture_output=True, text=True)
+        if p.returncode != 0:
+            raise SystemExit("extraction failed:\n" + p.stdout + p.stderr)
+    head = open(os.path.join(extract_dir, cells[0] + ".spice")).readline().strip("* \n")
+    return head
+
+
+def run_all(cells, corners, jobs, work, extract_dir, log=print):
+    t0 = time.time()
+    extractor = ensure_extraction(cells, extract_dir)
+    info = {}
+    if os.path.isdir(work):
+        shutil.rmtree(work)
+    os.makedirs(work)
+    for cell in cells:
+        path, ports = C.sim_netlist(cell, extract_dir, work)
+        d = CE.CELLDEF[cell]
+        info[cell] = dict(ports=ports, netlist=os.path.abspath(path), **d)
+    runner = C.Runner(work, info, jobs)
+    # active generators: (gen, sink) where sink(result) stores the result
+    active = []
+    results = {}
+    for corner in corners:
+        for cell in cells:
+            ctx = CE.Ctx(cell, corner)
+            out = results.setdefault(corner, {}).setdefault(cell, [])
+            for t in CE.TASKS[cell](ctx):
+                if isinstance(t, dict):          # a constraint table: one generator per row
+                    rec = {k: v for k, v in t.items() if k != "rows"}
+                    rec["values"] = [None] * len(t["rows"])
+                    out.append(rec)
+                    for i, g in enumerate(t["rows"]):
+                        active.append((g, (lambda v, rec=rec, i=i: rec["values"].__setitem__(i, v))))
+                else:
+                    active.append((t, (lambda v, out=out: out.append(v))))
+    pending = []
+    for g, sink in active:
+        try:
+            pending.append((g, sink, next(g)))
+        except StopIteration as e:
+            sink(e.value)
+    rnd = 0
+    while pending:
+        rnd += 1
+        pts = [p for _, _, ps in pending for p in ps]
+        t = time.time()
+        res = runner.run(pts)
+        nxt = []
+        for g, sink, ps in pending:
+            sub = {p["id"]: res[p["id"]] for p in ps}
+            try:
+                nxt.append((g, sink, g.send(sub)))
+            except StopIteration as e:
+                sink(e.value)
+        log(f"round {rnd}: {len(pts)} points, {len(pending)} tasks, {time.time() - t:.1f} s")
+        pending = nxt
+    runner.close()
+    wall = time.time() - t0
+    meta = {"ngspice": ngspice_version(), "extractor": extractor, "corners": {c: C.CORNERS[c] for c in corners},
+            "points": runner.points, "sessions": runner.sessions, "rounds": rnd, "jobs": jobs,
+            "wall_s": round(wall, 1), "cpu_s": round(runner.cpu, 1),
+            "cpu_by_tag": {k: [v[0], round(v[1], 1)] for k, v in sorted(runner.stats.items())}}
+    return {"meta": meta, "results": results}
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--corners", default="typ,slow,fast")
+    ap.add_argument("--cells", default=",".join(C.CELLS))
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 4)
+    ap.add_argument("--extract", default=os.path.join(C.ROOT, "build/liberty/extract"))
+    ap.add_argument("--work", default=os.path.join(C.ROOT, "build/liberty/work"))
+    ap.add_argument("--out", default=os.path.join(C.ROOT, "build/liberty/tables.json"))
+    a = ap.parse_args()
+    data = run_all(a.cells.split(","), a.corners.split(","), a.jobs, a.work, a.extract,
+                   log=lambda m: print(m, flush=True))
+    os.makedirs(os.path.dirname(a.out), exist_ok=True)
+    with open(a.out, "w") as f:
+        json.dump(data, f, indent=1)
+    m = data["meta"]
+    print(f"characterised {a.cells} at {a.corners}: {m['points']} points in {m['sessions']} ngspice sessions, "
+          f"{m['rounds']} rounds, {m['wall_s']} s wall ({m['cpu_s']} s ngspice CPU, {a.jobs} jobs) -> {a.out}")
+
+
+if __name__ == "__main__":
+    main()

@@ -116,8 +116,14 @@ fill_1, tielo, dfrbp_1), normal and flipped, passed the kit's DRC with 0 violati
   gap between the old clock's fall and the new clock's next rise (0.16 ns seen with unrelated
   clocks). Clocks that are never low together never switch.
 
+## Views and the block
+
+Liberty at typ, slow and fast, LEF and Verilog of the interface cells: lib/liberty, lib/lef,
+lib/verilog/etchphase_cmos.v (`make lib`, flow/liberty; reports/cmos-lib.md). The cells placed and
+routed among kit cells by OpenROAD, kit DRC 0 and LVS match: `make block` (flow/block,
+reports/block.md).
+
 ## Not done
 
-- Liberty, Verilog and characterisation of these cells (issue 6's views), and the routed block.
 - Denser layouts (uncontacted series nodes still cost a full 0.96 um column pair; doglegs would let
   split gates cross in any order).
