@@ -16,6 +16,7 @@
 #   make lib        Liberty/LEF/Verilog of the CMOS interface cells (characterised at 3 corners)
 #   make lib-check  committed views == regeneration; OpenSTA; arc re-simulation; LEF vs GDS; Verilog
 #   make block      the interface cells placed and routed among kit cells: kit DRC and LVS
+#   make place-mix  OpenROAD places every double-height cell beside kit cells (-additional_sites), rail check
 #   make docs       the template drawing (docs/template.png)
 
 PDK_ROOT   ?= /opt/pdk
@@ -28,7 +29,7 @@ ETCH    := target/release/etchphase
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') $(wildcard cdl/*.cdl)
 VENV    := build/venv
 
-.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report chain8 chain32 chain-system chain-report lib lib-check block venv docs clean
+.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report chain8 chain32 chain-system chain-report lib lib-check block place-mix venv docs clean
 all: cells extract
 
 $(ETCH): $(SOURCES)
@@ -58,6 +59,7 @@ extract: cells
 
 char: extract
 	$(ETCH) char --corner typ,slow --table lib/char
+	python3 flow/char/dc_physical.py --corner typ,slow,fast,sf,fs --table lib/char/physical.csv
 
 corners-all: extract
 	$(ETCH) char --corner fast,sf,fs --table lib/char
@@ -94,6 +96,9 @@ lib-check: $(ETCH)
 
 block: $(ETCH)
 	python3 flow/block/run.py --threads $(NPROC) --lvs-control
+
+place-mix: $(ETCH)
+	python3 flow/openroad/place_mix.py
 
 chain8: $(ETCH)
 	python3 flow/chain/run.py --stages 8

@@ -8,6 +8,9 @@
 //!   kind = "narrow_space"  layer, tag, rule, by_nm
 //!       move the side of the tagged shape that faces a neighbour at exactly the rule's spacing
 //!       by_nm toward it (the space becomes rule - by_nm)
+//!   kind = "extend_to_edge" layer, tag, side
+//!       stretch the tagged rectangle's side ("left", "right", "bottom", "top") to the cell's
+//!       outline on that side: a wire that runs on into whatever lies beyond (a bridge, a short)
 
 use crate::geom::{Rect, Region};
 use crate::layout::{Cell, Geometry};
@@ -38,6 +41,7 @@ pub struct Op {
     pub b: Option<String>,
     pub rule: Option<String>,
     pub by_nm: Option<i64>,
+    pub side: Option<String>,
 }
 
 pub fn load(path: &Path) -> Result<Recipe> {
@@ -103,6 +107,22 @@ pub fn apply(cell: &mut Cell, recipe: &Recipe, rules: &Rules, file: &str) -> Res
                 };
                 cell.shapes[i].geom = Geometry::Rect(r2);
                 log.push(format!("moved the {} side of {} {} by {by} nm: space {} nm < {rule} {d} nm", ["left", "right", "bottom", "top"][side], op.layer, op.tag, d - by));
+            }
+            "extend_to_edge" => {
+                let side = op.side.as_deref().ok_or_else(|| anyhow::anyhow!("{file}: extend_to_edge needs side"))?;
+                let (w, h) = cell.size;
+                for &i in &hits {
+                    let Geometry::Rect(r) = cell.shapes[i].geom else { bail!("{file}: {:?} is not a rectangle", op.tag) };
+                    let r2 = match side {
+                        "left" => Rect::new(0, r.y0, r.x1, r.y1),
+                        "right" => Rect::new(r.x0, r.y0, w, r.y1),
+                        "bottom" => Rect::new(r.x0, 0, r.x1, r.y1),
+                        "top" => Rect::new(r.x0, r.y0, r.x1, h),
+                        s => bail!("{file}: side must be left, right, bottom or top, not {s:?}"),
+                    };
+                    cell.shapes[i].geom = Geometry::Rect(r2);
+                }
+                log.push(format!("extended {} {} shape(s) tagged {} to the cell's {side} edge", hits.len(), op.layer, op.tag));
             }
             k => bail!("{file}: unknown operation kind {k:?}"),
         }

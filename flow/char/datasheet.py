@@ -80,6 +80,42 @@ def plot_waves(cell, wr, T, path):
     plt.close(fig)
 
 
+def physical_sheets(a, cells):
+    """A page per cell without logic (tap, fill, decap): pins, size, the DC table of
+    lib/char/physical.csv (flow/char/dc_physical.py), schematic. Returns its index lines."""
+    path = os.path.join(a.table, "physical.csv")
+    if not os.path.isfile(path):
+        return []
+    with open(path) as fh:
+        rows = list(csv.DictReader(fh))
+    index = ["", "Cells without logic (DC test, docs/characterisation.md):", "",
+             "| cell | area (um2) | C VDD-VSS typ (fF) | leakage typ (pA) |", "|---|---|---|---|"]
+    for cell in [c for c in cells if c.startswith("adb_")]:
+        with open(os.path.join(ROOT, "cdl", cell + ".cdl")) as f:
+            cdl = f.read()
+        c = cells[cell]
+        lines = [f"# {cell}", "", f"{c.get('summary', '')}.", "",
+                 f"{c.get('width_um', 0):.2f} x {c.get('height_um', 0):.2f} um ({round(c.get('width_um', 0) / 0.48)} sites "
+                 f"of the double-height AdbSite), area {c.get('area_um2', 0):.2f} um2, {c.get('devices', '')} transistors. "
+                 "Layout: docs/cells.md.", "", "## Pins", "", "| pin | direction | role |", "|---|---|---|"]
+        lines += pin_rows(cell, cdl)
+        lines += ["", "## DC test", "", "VDD at the corner's supply (well on it), VSS, substrate and phase tracks at 0; "
+                  "capacitance VDD-VSS small-signal at 1 MHz. Limits and method: docs/characterisation.md.", "",
+                  "| corner | leakage VDD to VSS (pA) | capacitance VDD-VSS (fF) |", "|---|---|---|"]
+        mine = [r for r in rows if r["cell"] == cell]
+        lines += [f"| {r['corner']} | {r['leakage_pa']} | {r['cap_vdd_vss_ff']} |" for r in mine]
+        lines += ["", f"Netlist: {'; '.join(sorted({r['extractor'] for r in mine}))}.", ""]
+        dev = [l for l in cdl.splitlines() if not l.startswith("*") and l.strip()]
+        lines += ["## Schematic (cdl/%s.cdl)" % cell, "", "```"] + dev + ["```", ""]
+        with open(os.path.join(a.out, cell + ".md"), "w") as f:
+            f.write("\n".join(lines))
+        typ = next((r for r in mine if r["corner"] == "typ"), {})
+        index.append(f"| [{cell}]({cell}.md) | {c.get('area_um2', 0):.2f} | {typ.get('cap_vdd_vss_ff', '')} | "
+                     f"{typ.get('leakage_pa', '')} |")
+        print(f"datasheet {cell}", flush=True)
+    return index
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--table", default=os.path.join(ROOT, "lib", "char"))
@@ -89,6 +125,8 @@ def main():
     a = ap.parse_args()
     table = {}
     for f in sorted(glob.glob(os.path.join(a.table, "*.csv"))):
+        if os.path.basename(f)[:-4] not in bench.CORNERS:
+            continue  # physical.csv: the DC table of the cells without logic (below)
         with open(f) as fh:
             table[os.path.basename(f)[:-4]] = list(csv.DictReader(fh))
     if "typ" not in table:
@@ -135,6 +173,7 @@ def main():
         index.append(f"| [{cell}]({cell}.md) | {fn} | {c.get('area_um2', 0):.2f} | "
                      f"{e.get('1', '')} / {e.get('3', '')} / {e.get('10', '')} |")
         print(f"datasheet {cell}", flush=True)
+    index += physical_sheets(a, cells)
     with open(os.path.join(a.out, "README.md"), "w") as f:
         f.write("\n".join(index) + "\n")
     return 0

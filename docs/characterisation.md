@@ -75,6 +75,43 @@ per cell, frequency and load):
   entered that cycle (the same function as lib/verilog/etchphase_adiabatic.v). `char --functional`
   runs only this, at the highest frequency, at typ and slow, and fails on any wrong cycle.
 
+## Cells without logic (flow/char/dc_physical.py)
+
+adb_tap, adb_fill_1/2/4 and adb_decap_4/8 have no function to simulate; they get a DC test on
+their Magic-extracted netlists instead, at every corner in one ngspice session per corner (part of
+`make char`; the table is lib/char/physical.csv, checked against its regeneration in `make test`).
+Bias: VDD (the well bias) at the corner's supply with the cell's well on it; VSS, the substrate and
+the four phase tracks at 0. Measured: the DC leakage from VDD to VSS (operating point) and the
+small-signal capacitance between them at 1 MHz. The kit's sg13g2_decap_4 and sg13g2_decap_8 (schematic
+netlists) run in the same session as the reference. Stated limits:
+
+- VDD and VSS are separate nets of the extraction (a short between the rails merges them);
+- tap and fill cells, which have no devices: leakage below 1 pA;
+- adb_decap_N: capacitance at least 5 fF per um2 of drawn gate (W x L from the CDL; a connected
+  thin-oxide gate gives about 12.5), adb_decap_8 above adb_decap_4, and leakage per fF at most
+  twice the kit's sg13g2_decap_4 at the same corner (both are thin-oxide MOS capacitors; their
+  leakage is gate tunnelling).
+
+Measured (lib/char/physical.csv):
+
+| cell | typ: C (fF) / leakage (pA) | slow | fast | pA per fF, typ (kit decap_4: 18.4) |
+|---|---|---|---|---|
+| adb_decap_4 | 24.99 / 728 | 23.71 / 188 | 26.11 / 2691 | 29.1 |
+| adb_decap_8 | 103.18 / 2693 | 97.80 / 731 | 107.88 / 9589 | 26.1 |
+| sg13g2_decap_4 (kit) | 17.92 / 330 | 17.07 / 91 | 18.62 / 1113 | 18.4 |
+| sg13g2_decap_8 (kit) | 35.47 / 669 | 33.77 / 185 | 36.87 / 2263 | 18.9 |
+| adb_tap, adb_fill_N | 0.08 to 0.20 / 0 | same | same | - |
+
+Our decaps hold more per area than the kit's (adb_decap_8: 3.55 fF/um2 of cell against the kit
+decap_8's 2.44) but leak 1.4 to 1.8 times more per fF (fs corner: 1.8): most of their gate area
+is NMOS (2.21 um of NMOS width against 1.0 um of PMOS), whose gate tunnelling is the larger; the
+kit's decaps are mostly PMOS. A PMOS-heavier decap is the way to close that gap. The leakage of a
+tap or fill cell is only what the extraction holds: Magic writes no well or junction diodes, so
+the 0 pA there says that no device and no resistive path was drawn, not what the wells leak.
+Planted faults (tests/cases/): decap_gate_contacts_removed.toml (floating gates: 0.50 fF, fails
+the capacitance limit) and decap_rail_short.toml (a Metal1 strap run into the VSS rail: VDD and
+VSS one net); both also fail the kit's LVS.
+
 ## Corners
 
 As the kit names them: typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; `make corners-all`

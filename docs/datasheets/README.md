@@ -12,3 +12,14 @@
 | [pfal_mux2_x1](pfal_mux2_x1.md) | Y = S ? B : A | 50.80 | 2.774 / 2.841 / 2.960 |
 | [ecrl_buf_x1](ecrl_buf_x1.md) | Y = A | 29.03 | 2.408 / 3.773 / 5.265 |
 | [n2n2p_buf_x1](n2n2p_buf_x1.md) | Y = A | 29.03 | 1.343 / 1.586 / 1.908 |
+
+Cells without logic (DC test, docs/characterisation.md):
+
+| cell | area (um2) | C VDD-VSS typ (fF) | leakage typ (pA) |
+|---|---|---|---|
+| [adb_tap](adb_tap.md) | 7.26 | 0.12 | 0.000 |
+| [adb_fill_1](adb_fill_1.md) | 3.63 | 0.08 | 0.000 |
+| [adb_fill_2](adb_fill_2.md) | 7.26 | 0.12 | 0.000 |
+| [adb_fill_4](adb_fill_4.md) | 14.52 | 0.20 | 0.000 |
+| [adb_decap_4](adb_decap_4.md) | 14.52 | 24.99 | 727.990 |
+| [adb_decap_8](adb_decap_8.md) | 29.03 | 103.18 | 2692.510 |
