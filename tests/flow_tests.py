@@ -166,6 +166,17 @@ def run_recipe(path):
         v, _ = kit.lvs(gds, os.path.join(d, top + ".cdl"), top, os.path.join(d, "lvs"))
         assert v == exp["lvs"], f"kit LVS said {v}, expected {exp['lvs']}"
         got.append(f"LVS {v}")
+    if "dc" in exp:
+        # The cell alone, damaged, extracted with Magic, through the DC test of cells without logic.
+        dc_dir = os.path.join(d, "dc")
+        etch("cell", cell, "--out", dc_dir, "--damage", path, check=True)
+        ex = extract(dc_dir, [cell], os.path.join(dc_dir, "extract"), check=False)
+        assert ex.returncode == 0, ex.stderr[-800:]
+        r = dc_physical(["--corner", "typ,slow", "--cells", cell, "--extract-dir", os.path.join(dc_dir, "extract"),
+                         "--out", os.path.join(dc_dir, "run")])
+        assert r.returncode == 1 and "DC FAIL" in r.stderr and exp["dc"] in r.stderr, \
+            f"DC test missed the {exp['dc']} fault: {r.stdout[-600:]}{r.stderr[-600:]}"
+        got.append(f"DC {exp['dc']} caught")
     return f"{os.path.basename(path)}: " + ", ".join(got)
 
 
@@ -207,6 +218,11 @@ def extract(gds_dir, cells, out, check=True):
     return subprocess.run(args, capture_output=True, text=True)
 
 
+def dc_physical(args):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "flow", "char", "dc_physical.py"), *args],
+                          capture_output=True, text=True)
+
+
 def char(args):
     return subprocess.run([sys.executable, os.path.join(ROOT, "flow", "char", "char.py"), *args],
                           capture_output=True, text=True)
@@ -223,6 +239,14 @@ def test_extraction_and_function():
     fn = char(["--corner", "typ,slow", "--functional", "--extract-dir", os.path.join(d, "extract"),
                "--out", os.path.join(d, "char")])
     assert fn.returncode == 0, f"functional check: {fn.stderr[-2000:]}"
+    # The cells without logic: the DC test (leakage, decap capacitance) at every corner, and the
+    # same numbers as the committed lib/char/physical.csv. Its damaged inputs: tests/cases/decap_*.
+    table = os.path.join(d, "physical.csv")
+    dc = dc_physical(["--corner", "typ,slow,fast,sf,fs", "--extract-dir", os.path.join(d, "extract"),
+                      "--out", os.path.join(d, "dc"), "--table", table])
+    assert dc.returncode == 0, f"DC test of the cells without logic: {dc.stdout[-1000:]}{dc.stderr[-1000:]}"
+    with open(table) as f, open(os.path.join(ROOT, "lib", "char", "physical.csv")) as g:
+        assert f.read() == g.read(), "lib/char/physical.csv differs from its regeneration: run make char and commit it"
     caught = []
     for rec, cell in (("mux2_s_a_swapped.toml", "pfal_mux2_x1"), ("buf_pmos_drain_contacts_removed.toml", "pfal_buf_x1")):
         dd = os.path.join(d, "f_" + cell)
@@ -237,7 +261,7 @@ def test_extraction_and_function():
                     "--out", os.path.join(dd, "char")])
         assert bad.returncode == 1 and "FUNCTIONAL FAIL" in bad.stderr, f"{rec} not caught: {bad.stdout[-500:]}"
         caught.append(f"{rec}: {bad.stderr.count('FUNCTIONAL FAIL')} wrong cycles")
-    return f"{fn.stdout.strip().splitlines()[-1]}; " + "; ".join(caught)
+    return f"{fn.stdout.strip().splitlines()[-1]}; DC {dc.stdout.strip().splitlines()[-1]}; " + "; ".join(caught)
 
 
 def test_char_reproduces_table():
@@ -418,6 +442,25 @@ exit 0
     return "read: 3.84 x 7.56, AdbSite, 7 pins; damaged copy rejected"
 
 
+def test_openroad_places_adiabatic():
+    """OpenROAD's own floorplan (initialize_floorplan -additional_sites AdbSite) and placer put every
+    double-height cell beside kit cells, check_placement is clean, and after pdngen (with the AdbSite
+    rows set aside, kit-notes.md) every VDD/VSS pin sits on a rail of its own net. pdngen with the
+    rows left in (the trap) and a cell moved by one CoreSite row must both fail the rail check."""
+    script = os.path.join(ROOT, "flow", "openroad", "place_mix.py")
+    runs = {}
+    for fault in (None, "keep-rows", "move"):
+        args = [sys.executable, script, "--bin", A.bin, "--out", work("place_mix_" + (fault or "good"))]
+        runs[fault] = subprocess.run(args + (["--fault", fault] if fault else []), capture_output=True, text=True)
+    good = runs[None]
+    assert good.returncode == 0 and "place_mix: OK" in good.stdout, good.stdout[-1500:] + good.stderr[-500:]
+    for fault in ("keep-rows", "move"):
+        r = runs[fault]
+        assert r.returncode == 1 and "RAIL-BAD" in r.stdout, f"planted fault {fault} not caught: {r.stdout[-800:]}"
+    bad = {f: runs[f].stdout.count("RAIL-BAD") for f in ("keep-rows", "move")}
+    return good.stdout.strip().splitlines()[-1] + f"; caught: keep-rows {bad['keep-rows']}, move {bad['move']} wrong pins"
+
+
 # The long runs first, so they start early.
 TESTS = [
     test_signoff_all,
@@ -436,6 +479,7 @@ TESTS = [
     test_gds_is_deterministic,
     test_cli_errors,
     test_lef_in_openroad,
+    test_openroad_places_adiabatic,
 ]
 
 

@@ -43,16 +43,17 @@ temporary name and renamed, so nothing is left half-written. GDS dates come from
 | target | what | time on 8 cores |
 |---|---|---|
 | `make` | tool + every cell and view under build/ | ~20 s first build, then < 1 s |
-| `make test` | cargo tests + tests/flow_tests.py: kit DRC/LVS of every cell and the array, planted faults (tests/cases/), kit XOR, CLI, LEF in OpenROAD | ~2 min after the build |
+| `make test` | cargo tests + tests/flow_tests.py: kit DRC/LVS of every cell and the array, planted faults (tests/cases/), kit XOR, CLI, LEF in OpenROAD, OpenROAD placement and rail check, extraction and function, DC test of the cells without logic, generator ring, chain8 end to end, CMOS views and block | ~6 min after the build |
 | `make drc`, `make lvs`, `make signoff` | kit run_drc.py / run_lvs.py on every sign-off target in parallel; table in reports/signoff.md | ~1.5 min |
 | `make kit-xor` | every cell against every kit cell in 8 orientations (reports/kit-xor.md) | ~5 s |
 | `make extract` | Magic extraction of every cell, checked against its CDL (build/extract) | ~3 s |
-| `make char` | `etchphase char --corner typ,slow`: ngspice, one session per corner -> lib/char/*.csv | ~4.5 min |
+| `make char` | `etchphase char --corner typ,slow`: ngspice, one session per corner -> lib/char/*.csv; the DC test of tap, fill and decap cells at every corner -> lib/char/physical.csv | ~4.5 min |
 | `make corners-all` | the same at fast, sf, fs | ~4.5 min |
 | `make datasheets` | docs/datasheets/ (plots with matplotlib from build/venv, made from flow/requirements.txt) | ~10 s |
 | `make vs-kit` | reports/vs-kit.md: PFAL cells against the kit's nearest CMOS cells | ~70 s |
 | `make verilog` | lib/verilog/etchphase_adiabatic.v from lib/char, and its testbench with planted faults | ~5 s |
 | `make pcg-report` | the power-clock generator's sweep and report (reports/generator.md) | ~6 min |
+| `make place-mix` | OpenROAD places every double-height cell beside kit cells (`-additional_sites AdbSite`), pdngen followpins, rail check (docs/template.md) | ~2 s |
 | `make chain8`, `make chain32` | the chain: construct, OpenROAD route, merge, kit DRC and LVS | ~1 min each |
 | `make chain-system` | extraction and whole-system ngspice runs (8, 32 stages, planted fault, kit CMOS register) | ~40 min |
 | `make chain-report` | reports/chain.md | ~10 s |
@@ -76,10 +77,11 @@ temporary name and renamed, so nothing is left half-written. GDS dates come from
 | flow/signoff/ | kit DRC/LVS drivers (Python, run under $PYTHON_EXE) |
 | flow/klayout/ | KLayout scripts: GDS read-back dump, template drawing, kit XOR check |
 | flow/extract/ | Magic extraction and its check against the CDL |
-| flow/char/ | characterisation benches, measurements, datasheets, the kit comparison |
+| flow/char/ | characterisation benches, measurements, datasheets, the kit comparison, the DC test of the cells without logic |
 | flow/verilog/ | the Verilog view generator and testbench |
 | flow/pcg/ | the power-clock generator's benches, sweep, Eq. (2) and ring checks |
 | flow/chain/ | the chain: OpenROAD routing, merge, system simulation, report |
+| flow/openroad/ | OpenROAD's own floorplan and placement of the double-height cells beside kit rows, with the rail check |
 | lib/ | committed views: lib/char (tables), lib/verilog |
 | tests/ | Rust integration tests, flow_tests.py, tests/cases/ (damage recipes) |
 | docs/ | template.md, cells.md, characterisation.md, datasheets/ |

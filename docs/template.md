@@ -68,6 +68,20 @@ exchanged; the assembly names phase nets by absolute height, so flipped rows nee
   and LU.b allow at most 20 um from any diffusion to a tie, so a row needs an adb_tap at least every
   ~38 um (about 79 sites) and at both ends within 20 um.
 
+## Placement by OpenROAD beside kit rows (flow/openroad/place_mix.tcl, `make place-mix`)
+
+`initialize_floorplan -site CoreSite -additional_sites AdbSite` makes AdbSite rows that start on
+the CoreSite rows whose bottom rail is VSS (R0 and MX alternately; a VSS-VDD-VSS cell is the same
+either way up). flow/openroad/place_mix.v puts every double-height cell among kit cells;
+global_placement and detailed_placement place them and check_placement is clean. pdngen's Metal1
+followpins are laid with the AdbSite rows set aside and put back after (kit-notes.md: with them in,
+pdngen puts VDD where VSS must be), and a rail check compares every cell's horizontal VDD/VSS pin
+shape with the net of the followpin under it. Measured: 22 instances on 12 CoreSite + 6 AdbSite
+rows, 62 rail pins, 0 on the wrong net, 0.5 s. With the rows left in for pdngen (the trap) 19 pins
+are on the wrong net; with one PFAL cell moved up by one CoreSite row after placement, 3: both
+are planted faults in `make test`. The chain (src/chain.rs) places by construction on the same
+rows and lays its rails itself; this check is what a user's own OpenROAD flow can follow.
+
 ## Sign-off of a tapless cell
 
 A tapless cell alone has floating well and substrate, so the kit's LVS sees its PMOS and NMOS bulks
