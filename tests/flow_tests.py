@@ -13,6 +13,7 @@ import filecmp
 import glob
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -348,7 +349,23 @@ def test_chain8():
         s = json.load(f)
     assert r.returncode == 0 and s["route_violations"] == 0 and s["drc_violations"] == 0 and s["lvs"] == "match", \
         r.stdout[-1500:] + r.stderr[-500:]
-    return f"route 0 violations, DRC 0, LVS match, {s['total_s']} s"
+    # The block's LEF: its pins on the merged GDS's pins (run.py), and OpenROAD reads it as a macro
+    # of the chain's size with the chain's ports.
+    assert s["lef"]["lef_vs_gds"] == "ok", s["lef"]
+    tech = os.path.join(kit.KIT, "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
+    tcl = os.path.join(d, "read_block_lef.tcl")
+    with open(tcl, "w") as f:
+        f.write(f"""read_lef {tech}
+read_lef {os.path.join(d, 'chain8.lef')}
+set m [[ord::get_db] findMaster chain8]
+puts "BLOCK [$m getWidth] [$m getHeight] [lsort [lmap t [$m getMTerms] {{$t getName}}]]"
+""")
+    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", tcl], capture_output=True, text=True, timeout=120)
+    with open(os.path.join(d, "chain8.v")) as f:
+        ports = sorted(re.search(r"module chain8 \(([^)]*)\)", f.read()).group(1).replace(" ", "").split(","))
+    w, h = (round(x * 1000) for x in s["lef"]["size_um"])
+    assert f"BLOCK {w} {h} {' '.join(ports)}" in p.stdout, p.stdout[-600:] + p.stderr[-300:]
+    return f"route 0 violations, DRC 0, LVS match, block LEF {w / 1000} x {h / 1000} um on its GDS pins, {s['total_s']} s"
 
 
 def test_chain8_system():

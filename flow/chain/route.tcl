@@ -15,3 +15,7 @@ detailed_route -verbose 1 -output_drc $::env(OUT_DEF).drc.rpt
 set n [detailed_route_num_drvs]
 puts "ETCHPHASE detailed route violations: $n"
 write_def $::env(OUT_DEF)
+# The block's abstract for a user's floorplan: outline, pins, and the routed layers as obstruction.
+if {[info exists ::env(OUT_LEF)]} {
+    write_abstract_lef -bloat_occupied_layers $::env(OUT_LEF)
+}

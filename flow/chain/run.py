@@ -9,6 +9,7 @@ Prints a line per step with its time; writes OUT/summary.json.
 import argparse
 import json
 import os
+import re
 import subprocess
 import sys
 import time
@@ -16,6 +17,28 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "flow", "signoff"))
 import kit  # noqa: E402
+
+
+def frame_lef(lef, deff):
+    """OpenROAD's write_abstract_lef keeps the design's coordinates (the die starts below y = 0,
+    where the bottom VSS rail is centred) and writes SIZE as the die's upper corner. Shift every
+    rectangle into [0, SIZE], give SIZE as the die's width and height, and say with FOREIGN where
+    the GDS origin then lies in the macro."""
+    with open(deff) as f:
+        m = re.search(r"DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)", f.read())
+    units = 1000.0
+    x0, y0, x1, y1 = (int(m.group(k)) / units for k in range(1, 5))
+    with open(lef) as f:
+        text = f.read()
+    text = re.sub(r"RECT\s+(-?[\d.]+) (-?[\d.]+) (-?[\d.]+) (-?[\d.]+) ;",
+                  lambda r: "RECT {:.3f} {:.3f} {:.3f} {:.3f} ;".format(float(r.group(1)) - x0, float(r.group(2)) - y0,
+                                                                       float(r.group(3)) - x0, float(r.group(4)) - y0), text)
+    text = re.sub(r"SIZE [\d.]+ BY [\d.]+ ;", f"SIZE {x1 - x0:.3f} BY {y1 - y0:.3f} ;", text)
+    text = re.sub(r"FOREIGN (\S+) [-\d.]+ [-\d.]+ ;", lambda r: f"FOREIGN {r.group(1)} {-x0 + 0.0:.3f} {-y0 + 0.0:.3f} ;", text)
+    with open(lef + ".tmp", "w") as f:
+        f.write(text)
+    os.replace(lef + ".tmp", lef)
+    return x1 - x0, y1 - y0
 
 
 def step(name, t0, msg):
@@ -48,7 +71,8 @@ def main():
     summary["construct"] = p.stdout.strip()
     t = time.time()
     env = dict(os.environ, CHAIN_DEF=os.path.join(out, name + ".def"), CHAIN_LEF=os.path.join(out, "chain_cells.lef"),
-               OUT_DEF=os.path.join(out, name + "_routed.def"), THREADS=str(a.threads))
+               OUT_DEF=os.path.join(out, name + "_routed.def"), OUT_LEF=os.path.join(out, name + ".lef"),
+               THREADS=str(a.threads))
     with open(os.path.join(out, "route.log"), "w") as log:
         r = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", os.path.join(ROOT, "flow", "chain", "route.tcl")],
                            cwd=out, env=env, stdout=log, stderr=subprocess.STDOUT, timeout=3600)
@@ -70,6 +94,14 @@ def main():
         print(m.stdout + m.stderr, file=sys.stderr)
         return 1
     step("merge", t, m.stdout.strip())
+    # The block's LEF (OpenROAD's abstract, framed), checked against the merged GDS's own pins.
+    t = time.time()
+    w, h = frame_lef(os.path.join(out, name + ".lef"), os.path.join(out, name + "_routed.def"))
+    c = subprocess.run([kit.python_exe(), os.path.join(ROOT, "flow", "liberty", "check_lefgds.py"), "--lef",
+                        os.path.join(out, name + ".lef"), "--gds-dir", out, "--top-only"], capture_output=True, text=True)
+    summary["lef"] = {"size_um": [round(w, 3), round(h, 3)], "lef_vs_gds": "ok" if c.returncode == 0 else "FAIL",
+                      "check": c.stdout.strip().splitlines()[-1] if c.stdout.strip() else c.stderr[-300:]}
+    step("lef", t, f"{name}.lef {w:.2f} x {h:.2f} um; {summary['lef']['check']}")
     if not a.no_signoff:
         t = time.time()
         counts, secs = kit.drc(os.path.join(out, name + ".gds"), name, os.path.join(out, "drc"), mp=a.threads)
@@ -85,7 +117,7 @@ def main():
     summary["total_s"] = round(time.time() - t0, 1)
     with open(os.path.join(out, "summary.json"), "w") as f:
         json.dump(summary, f, indent=1)
-    ok = summary.get("route_violations") == 0 and (a.no_signoff or (summary["drc_violations"] == 0 and summary["lvs"] == "match"))
+    ok = summary.get("route_violations") == 0 and summary["lef"]["lef_vs_gds"] == "ok" and (a.no_signoff or (summary["drc_violations"] == 0 and summary["lvs"] == "match"))
     print(f"{name}: {'clean' if ok else 'NOT clean'} in {summary['total_s']} s -> {out}")
     return 0 if ok else 1
 

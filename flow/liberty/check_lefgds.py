@@ -2,6 +2,7 @@
 """LEF-vs-GDS pin check of the CMOS interface cells (run with $PYTHON_EXE: needs klayout.db).
 
   check_lefgds.py [--lef lib/lef/etchphase_cmos.lef] [--gds-dir build/liberty/cells] [--selftest]
+                  [--top-only]   (a block: only the top cell's own pin shapes, not its cells')
 
 For each MACRO of the LEF and the cell's GDS (<gds-dir>/<cell>.gds):
   - GDS pins: the shapes on <metal>/2 (pin purpose), merged per layer, each named by the text
@@ -10,7 +11,8 @@ For each MACRO of the LEF and the cell's GDS (<gds-dir>/<cell>.gds):
   - every LEF PIN rectangle must lie inside the GDS pin shapes of the same name on the same layer;
   - every GDS pin (name, layer) must be a LEF PIN with a rectangle on that layer, and every LEF
     PIN must be a GDS pin.
-Exit 1 on any difference. --selftest also writes a LEF copy with one pin rectangle moved 0.48 um
+A MACRO's FOREIGN offset (where the GDS origin lies in the macro) is taken off the LEF
+rectangles before comparing. Exit 1 on any difference. --selftest also writes a LEF copy with one pin rectangle moved 0.48 um
 (one site) to the right and shows that the check fails on it (exit 1 if it does not).
 """
 import argparse
@@ -27,8 +29,9 @@ LAYERS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "
 
 
 def read_lef(path):
-    """-> {macro: {pin: [(layer, (x1, y1, x2, y2)), ...]}} (um)."""
+    """-> {macro: {pin: [(layer, (x1, y1, x2, y2)), ...]}} (um, in the GDS's frame)."""
     out, macro, pin, layer, in_obs = {}, None, None, None, False
+    fx = fy = 0.0
     for raw in open(path):
         w = raw.replace(";", " ;").split()
         if not w:
@@ -36,6 +39,9 @@ def read_lef(path):
         if w[0] == "MACRO":
             macro = w[1]
             out[macro] = {}
+            fx = fy = 0.0
+        elif w[0] == "FOREIGN" and macro and len(w) >= 4 and w[2] != ";":
+            fx, fy = float(w[2]), float(w[3])
         elif w[0] == "PIN" and macro:
             pin = w[1]
             out[macro][pin] = []
@@ -51,11 +57,11 @@ def read_lef(path):
             layer = w[1]
         elif w[0] == "RECT" and pin and not in_obs:
             x1, y1, x2, y2 = map(float, w[1:5])
-            out[macro][pin].append((layer, (x1, y1, x2, y2)))
+            out[macro][pin].append((layer, (x1 - fx, y1 - fy, x2 - fx, y2 - fy)))
     return out
 
 
-def gds_pins(path, cell):
+def gds_pins(path, cell, top_only=False):
     """-> ({(name, layer): Region}, [errors], dbu)."""
     ly = db.Layout()
     ly.read(path)
@@ -68,15 +74,18 @@ def gds_pins(path, cell):
         ti = ly.find_layer(ln, 25)
         if pi is None:
             continue
-        reg = db.Region(top.begin_shapes_rec(pi)).merged()
+        reg = db.Region(top.shapes(pi) if top_only else top.begin_shapes_rec(pi)).merged()
         texts = []
         if ti is not None:
-            it = top.begin_shapes_rec(ti)
-            while not it.at_end():
-                s = it.shape()
-                if s.is_text():
-                    texts.append((s.text.string, it.trans() * db.Point(s.text.x, s.text.y)))
-                it.next()
+            if top_only:
+                texts = [(s.text.string, db.Point(s.text.x, s.text.y)) for s in top.shapes(ti).each() if s.is_text()]
+            else:
+                it = top.begin_shapes_rec(ti)
+                while not it.at_end():
+                    s = it.shape()
+                    if s.is_text():
+                        texts.append((s.text.string, it.trans() * db.Point(s.text.x, s.text.y)))
+                    it.next()
         for poly in reg.each():
             names = {t for t, p in texts if poly.inside(p)}
             if not names:
@@ -89,7 +98,7 @@ def gds_pins(path, cell):
     return pins, errs, ly.dbu
 
 
-def check(lef, gds_dir):
+def check(lef, gds_dir, top_only=False):
     macros = read_lef(lef)
     errs = []
     nrect = 0
@@ -98,7 +107,7 @@ def check(lef, gds_dir):
         if not os.path.exists(gds):
             errs.append(f"{cell}: no GDS {gds}")
             continue
-        gp, e, dbu = gds_pins(gds, cell)
+        gp, e, dbu = gds_pins(gds, cell, top_only)
         errs += e
         for pin, rects in sorted(lpins.items()):
             if not rects:
@@ -137,12 +146,13 @@ def main():
     ap.add_argument("--lef", default=os.path.join(ROOT, "lib/lef/etchphase_cmos.lef"))
     ap.add_argument("--gds-dir", default=os.path.join(ROOT, "build/liberty/cells"))
     ap.add_argument("--selftest", action="store_true")
+    ap.add_argument("--top-only", action="store_true", help="a block: the top cell's own pin shapes only")
     a = ap.parse_args()
     etch = os.path.join(ROOT, "target", "release", "etchphase")
     for cell in read_lef(a.lef):
         if not os.path.exists(os.path.join(a.gds_dir, cell + ".gds")):
             subprocess.run([etch, "cell", cell, "--out", a.gds_dir], check=True, capture_output=True)
-    errs, nm, nr = check(a.lef, a.gds_dir)
+    errs, nm, nr = check(a.lef, a.gds_dir, a.top_only)
     for e in errs:
         print("ERROR " + e)
     print(f"LEF-vs-GDS: {nm} macros, {nr} pin rectangles, {len(errs)} error(s) ({a.lef} vs {a.gds_dir})")
@@ -151,7 +161,7 @@ def main():
         with tempfile.TemporaryDirectory() as d:
             bad = os.path.join(d, "moved.lef")
             pin, r = damaged_copy(a.lef, bad)
-            e2, _, _ = check(bad, a.gds_dir)
+            e2, _, _ = check(bad, a.gds_dir, a.top_only)
             print(f"selftest: pin {pin} rect {r} moved 0.48 um: {len(e2)} error(s)" +
                   (f" ({e2[0]})" if e2 else ""))
             if not e2:
