@@ -92,19 +92,23 @@ def main():
           f"{eq['L_for']['1MHz'] * 1e3:.0f} mH per phase and 3 MHz {eq['L_for']['3MHz'] * 1e3:.0f} mH; 10 MHz is the highest of the three",
           "characterised frequencies and needs the smallest external inductors, and the cells are still adiabatic",
           "there (docs/datasheets: pfal_buf_x1 0.47 fJ per cycle at 10 MHz against 0.30 at 1 MHz).",
-          f"The run used L = {l_used * 1e3:.3f} mH per phase (from a first Re estimate that took the lines one by one;",
-          f"with Re from their total, Eq. (2) asks {eq['L_for']['10MHz'] * 1e3:.3f} mH). The ring ran at {sy['f_MHz']:.3f} MHz: below",
-          "Eq. (2), which knows neither the clamps nor the drivers' own capacitance.", "",
+          (f"The run used L = {l_used * 1e3:.3f} mH per phase, Eq. (2)'s value." if abs(l_used / eq["L_for"]["10MHz"] - 1) < 2e-3
+           else f"The run used L = {l_used * 1e3:.3f} mH per phase, where Eq. (2) with this load asks "
+                f"{eq['L_for']['10MHz'] * 1e3:.3f} mH."),
+          f"The ring ran at {sy['f_MHz']:.3f} MHz: below Eq. (2), which knows neither the clamps nor the drivers' own "
+          "capacitance.", "",
           "## The system", "",
           f"ngspice: the extracted routed chain (its {n} stages, if_sync, if_sense, the four pcg_drv and pcg_clamp_gs), four",
           "ideal inductors from LX_k to PC_k, VDD 1.2 V, the ring started with PC0 at VDD (uic), a pseudo-random",
           "bit pattern into DIN, timed to the measured ring (each bit changes while PC3 waits). The pattern must",
-          f"leave if_sense (DOUT) {n // 4} cycles later, bit for bit.", "",
+          f"leave if_sense (DOUT) {n // 4} cycles later, bit for bit. The kit register gets the same pattern on a clock",
+          "of the ring's frequency; it must pass it too (the last Q, bit for bit), and its energy is taken over the cycles",
+          "in which every flip-flop holds pattern data, after the pattern has filled it.", "",
           "| | PFAL chain with its generator | kit CMOS shift register |", "|---|---|---|"]
     cm = s.get("cmos", {})
     L += [f"| circuit | {n} x pfal_buf_x1 + if_sync + if_sense + 4 pcg_drv + 4 pcg_clamp_gs | {cm.get('cells', 'not run')} |",
           f"| data rate | {sy['f_MHz']:.3f} MHz (the ring's own frequency) | {cm.get('f_MHz', float('nan')):.3f} MHz |",
-          f"| pattern | {'correct' if sy['pattern_ok'] else 'WRONG'}: {sum(g == w for g, w in zip(sy['got'], sy['want']))}/{len(sy['want'])} bits | (not checked) |",
+          f"| pattern | {'correct' if sy['pattern_ok'] else 'WRONG'}: {sum(g == w for g, w in zip(sy['got'], sy['want']))}/{len(sy['want'])} bits | {(('correct' if cm['pattern_ok'] else 'WRONG') + f": {cm['bits_right']}/{cm['bits']} bits") if 'pattern_ok' in cm else 'not checked'} |",
           f"| energy per cycle | {sy['E_dc_per_cycle_fJ']:.1f} fJ from VDD | {cm.get('E_per_cycle_fJ', float('nan')):.1f} fJ |",
           f"| energy per bit per stage | {sy['E_per_bit_per_stage_fJ']:.2f} fJ | {cm.get('E_per_bit_per_stage_fJ', float('nan')):.2f} fJ |",
           f"| total power | {sy['P_total_uW']:.2f} uW | {cm.get('P_total_uW', float('nan')):.2f} uW |",

@@ -269,7 +269,9 @@ def ring_and_system(a, out, head, inst, T, vdd, bits, latency, L, n_stages, e_ph
                      "pattern_ok": ok, "got": got, "want": want}
     print(f"[system] pattern {'ok' if ok else 'WRONG'} ({sum(g == w for g, w in zip(got, want))}/{len(want)} bits); "
           f"f {ms['f'] / 1e6:.3f} MHz; {e_dc * 1e15:.1f} fJ per cycle from VDD = {e_dc / n_stages * 1e15:.2f} fJ per bit "
-          f"per stage, {e_dc * ms['f'] * 1e6:.2f} uW; efficiency {100 * e_logic / e_dc:.1f} % ({time.time() - t0:.0f} s)", flush=True)
+          f"per stage, {e_dc * ms['f'] * 1e6:.2f} uW; efficiency "
+          f"{f'{100 * e_logic / e_dc:.1f} %' if e_ph else 'not measured (--L skips the load step)'} ({time.time() - t0:.0f} s)",
+          flush=True)
     res["waves"] = os.path.join(out, "system", "ring.dat")
 
     # ---- 5. the kit's CMOS shift register at the same data rate
@@ -287,18 +289,33 @@ def ring_and_system(a, out, head, inst, T, vdd, bits, latency, L, n_stages, e_ph
             lines.append(f"XF{k} q{k} qn{k} clk {prev} rb vddd 0 sg13g2_dfrbp_1")
             prev = f"q{k}"
         lines.append(f"XLD ld q{n_stages - 1} vdda 0 sg13g2_buf_1")
-        tc_stop = (len(bits) + 2) * Tc
+        # Run until the whole pattern has come out of the last stage: the energy is taken over the
+        # cycles in which every flip-flop carries pattern data (not its initial state), and the
+        # register must pass the pattern, as the PFAL chain must.
+        tc_stop = (n_stages + len(bits) + 1) * Tc
         lines += [".control", f"tran {Tc / a.steps:.4e} {tc_stop:.6e}", f"wrdata cmos.dat v(q{n_stages - 1}) i(vddd)", "quit",
                   ".endc", ".end"]
         run("\n".join(lines) + "\n", os.path.join(out, "cmos"))
         t, cols = pcglib.read_wrdata(os.path.join(out, "cmos", "cmos.dat"))
-        c0, c1 = 3 * Tc, (len(bits) + 1) * Tc
+        # Bit i is on D from Tc/4 + i Tc and taken by the first edge after it (Tc/2 + i Tc); the
+        # last stage shows it one half period after edge n_stages - 1 later.
+        got_c, want_c = [], []
+        for i, b in enumerate(bits):
+            ts = Tc / 2 + (i + n_stages - 1) * Tc + Tc / 2
+            j = min(range(len(t)), key=lambda k: abs(t[k] - ts))
+            got_c.append(1 if cols[0][j] > vdd / 2 else 0)
+            want_c.append(b)
+        ok_c = got_c == want_c
+        c0, c1 = n_stages * Tc, (n_stages + len(bits)) * Tc
         e_c = pcglib.integrate(t, [-vdd * i for i in cols[1]], c0, c1) / ((c1 - c0) / Tc)
         res["cmos"] = {"f_MHz": fr / 1e6, "E_per_cycle_fJ": e_c * 1e15, "E_per_bit_per_stage_fJ": e_c / n_stages * 1e15,
-                       "P_total_uW": e_c * fr * 1e6, "cells": f"{n_stages} x sg13g2_dfrbp_1 (kit netlist)"}
+                       "P_total_uW": e_c * fr * 1e6, "cells": f"{n_stages} x sg13g2_dfrbp_1 (kit netlist)",
+                       "pattern_ok": ok_c, "bits_right": sum(g == w for g, w in zip(got_c, want_c)), "bits": len(want_c),
+                       "window_cycles": [n_stages, n_stages + len(bits)]}
+        print(f"[cmos] pattern {'ok' if ok_c else 'WRONG'} ({res['cmos']['bits_right']}/{len(want_c)} bits)", flush=True)
         print(f"[cmos] {n_stages} x dfrbp_1 at {fr / 1e6:.3f} MHz: {e_c * 1e15:.1f} fJ per cycle = "
               f"{e_c / n_stages * 1e15:.2f} fJ per bit per stage, {e_c * fr * 1e6:.2f} uW ({time.time() - t0:.0f} s)", flush=True)
-    return ok
+    return ok and (not a.cmos or res["cmos"]["pattern_ok"])
 
 
 if __name__ == "__main__":
