@@ -106,7 +106,7 @@ chain8: $(ETCH)
 chain32: $(ETCH)
 	python3 flow/chain/run.py --stages 32
 
-# About 40 min on 8 cores (the 32-stage system and its CMOS register dominate).
+# About 26 min on 8 cores (the 32-stage system and its CMOS register dominate).
 chain-system: chain8 chain32
 	python3 flow/extract/extract.py --gds-dir build/chain8 --cells chain8 --out build/chain8/extract
 	python3 flow/extract/extract.py --gds-dir build/chain32 --cells chain32 --out build/chain32/extract

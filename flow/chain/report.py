@@ -106,9 +106,11 @@ def main():
           "in which every flip-flop holds pattern data, after the pattern has filled it.", "",
           "| | PFAL chain with its generator | kit CMOS shift register |", "|---|---|---|"]
     cm = s.get("cmos", {})
+    cm_pattern = (("correct" if cm["pattern_ok"] else "WRONG") + f": {cm['bits_right']}/{cm['bits']} bits"
+                  if "pattern_ok" in cm else "not checked")
     L += [f"| circuit | {n} x pfal_buf_x1 + if_sync + if_sense + 4 pcg_drv + 4 pcg_clamp_gs | {cm.get('cells', 'not run')} |",
           f"| data rate | {sy['f_MHz']:.3f} MHz (the ring's own frequency) | {cm.get('f_MHz', float('nan')):.3f} MHz |",
-          f"| pattern | {'correct' if sy['pattern_ok'] else 'WRONG'}: {sum(g == w for g, w in zip(sy['got'], sy['want']))}/{len(sy['want'])} bits | {(('correct' if cm['pattern_ok'] else 'WRONG') + f": {cm['bits_right']}/{cm['bits']} bits") if 'pattern_ok' in cm else 'not checked'} |",
+          f"| pattern | {'correct' if sy['pattern_ok'] else 'WRONG'}: {sum(g == w for g, w in zip(sy['got'], sy['want']))}/{len(sy['want'])} bits | {cm_pattern} |",
           f"| energy per cycle | {sy['E_dc_per_cycle_fJ']:.1f} fJ from VDD | {cm.get('E_per_cycle_fJ', float('nan')):.1f} fJ |",
           f"| energy per bit per stage | {sy['E_per_bit_per_stage_fJ']:.2f} fJ | {cm.get('E_per_bit_per_stage_fJ', float('nan')):.2f} fJ |",
           f"| total power | {sy['P_total_uW']:.2f} uW | {cm.get('P_total_uW', float('nan')):.2f} uW |",

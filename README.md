@@ -55,7 +55,7 @@ temporary name and renamed, so nothing is left half-written. GDS dates come from
 | `make pcg-report` | the power-clock generator's sweep and report (reports/generator.md) | ~6 min |
 | `make place-mix` | OpenROAD places every double-height cell beside kit cells (`-additional_sites AdbSite`), pdngen followpins, rail check (docs/template.md) | ~2 s |
 | `make chain8`, `make chain32` | the chain: construct, OpenROAD route, merge, the block's LEF (OpenROAD's abstract, checked against the merged GDS's pins), kit DRC and LVS | ~1 min each |
-| `make chain-system` | extraction and whole-system ngspice runs (8, 32 stages, planted fault, kit CMOS register) | ~40 min |
+| `make chain-system` | extraction and whole-system ngspice runs (8, 32 stages, planted fault, kit CMOS register, which must pass the pattern too) | ~26 min |
 | `make chain-report` | reports/chain.md | ~10 s |
 | `make docs` | docs/template.png, the dimensioned template drawing | ~2 s |
 

@@ -9,8 +9,8 @@ KLayout merges, the kit's DRC and LVS sign off, Magic extracts, ngspice simulate
 
 | chain | construct | OpenROAD route | kit DRC (all rules, --no_density) | kit LVS | total |
 |---|---|---|---|---|---|
-| chain8 | 8 stages in 1 adiabatic row(s) + 2 CoreSite rows, 20 instances, 88.8 x 15.1 um | 0 violations, 5.0 s | 0 violations, 42.6 s | match, 5.1 s | 53.2 s |
-| chain32 | 32 stages in 2 adiabatic row(s) + 2 CoreSite rows, 48 instances, 88.8 x 22.7 um | 0 violations, 6.3 s | 0 violations, 35.4 s | match, 6.2 s | 48.2 s |
+| chain8 | 8 stages in 1 adiabatic row(s) + 2 CoreSite rows, 20 instances, 88.8 x 15.1 um | 0 violations, 4.2 s | 0 violations, 25.1 s | match, 6.5 s | 36.1 s |
+| chain32 | 32 stages in 2 adiabatic row(s) + 2 CoreSite rows, 48 instances, 88.8 x 22.7 um | 0 violations, 5.9 s | 0 violations, 36.8 s | match, 4.2 s | 47.2 s |
 
 ## Extracted load of each phase (chain32, typ; extractor: Magic 8.3.629)
 
@@ -46,33 +46,34 @@ Chosen: 10.0 MHz. Why: with the chain's own load (185 fF per phase), 1 MHz would
 138 mH per phase and 3 MHz 15 mH; 10 MHz is the highest of the three
 characterised frequencies and needs the smallest external inductors, and the cells are still adiabatic
 there (docs/datasheets: pfal_buf_x1 0.47 fJ per cycle at 10 MHz against 0.30 at 1 MHz).
-The run used L = 1.430 mH per phase (from a first Re estimate that took the lines one by one;
-with Re from their total, Eq. (2) asks 1.377 mH). The ring ran at 8.775 MHz: below
-Eq. (2), which knows neither the clamps nor the drivers' own capacitance.
+The run used L = 1.377 mH per phase, Eq. (2)'s value.
+The ring ran at 8.946 MHz: below Eq. (2), which knows neither the clamps nor the drivers' own capacitance.
 
 ## The system
 
 ngspice: the extracted routed chain (its 32 stages, if_sync, if_sense, the four pcg_drv and pcg_clamp_gs), four
 ideal inductors from LX_k to PC_k, VDD 1.2 V, the ring started with PC0 at VDD (uic), a pseudo-random
 bit pattern into DIN, timed to the measured ring (each bit changes while PC3 waits). The pattern must
-leave if_sense (DOUT) 8 cycles later, bit for bit.
+leave if_sense (DOUT) 8 cycles later, bit for bit. The kit register gets the same pattern on a clock
+of the ring's frequency; it must pass it too (the last Q, bit for bit), and its energy is taken over the cycles
+in which every flip-flop holds pattern data, after the pattern has filled it.
 
 | | PFAL chain with its generator | kit CMOS shift register |
 |---|---|---|
 | circuit | 32 x pfal_buf_x1 + if_sync + if_sense + 4 pcg_drv + 4 pcg_clamp_gs | 32 x sg13g2_dfrbp_1 (kit netlist) |
-| data rate | 8.775 MHz (the ring's own frequency) | 8.775 MHz |
-| pattern | correct: 19/19 bits | (not checked) |
-| energy per cycle | 1341.4 fJ from VDD | 984.0 fJ |
-| energy per bit per stage | 41.92 fJ | 30.75 fJ |
-| total power | 11.77 uW | 8.63 uW |
+| data rate | 8.946 MHz (the ring's own frequency) | 8.946 MHz |
+| pattern | correct: 20/20 bits | correct: 27/27 bits |
+| energy per cycle | 1338.1 fJ from VDD | 911.6 fJ |
+| energy per bit per stage | 41.81 fJ | 28.49 fJ |
+| total power | 11.97 uW | 8.16 uW |
 
 | generator | value |
 |---|---|
-| frequency | 8.775 MHz (Eq. (2): 10.0 MHz) |
+| frequency | 8.946 MHz (Eq. (2): 10.0 MHz) |
 | phase error | 5.9 deg, order PC0 -> PC1 -> PC2 -> PC3 |
 | swing | -0.29 .. 1.56 V |
 | start-up | 0.06 us |
-| efficiency | 2.23 % |
+| efficiency | 2.24 % |
 
 Efficiency here: the energy the logic takes per cycle from ideal clocks at the same frequency (the load
 step: 29.93 fJ) over the energy the system takes from VDD per cycle. The logic itself is
@@ -85,13 +86,13 @@ stages, so the energy per bit per stage falls with the chain length (next table)
 
 | stages | PFAL + generator (fJ) | of which the logic (fJ) | kit CMOS dfrbp_1 (fJ) | frequency (MHz) |
 |---|---|---|---|---|
-| 8 | 115.49 | 0.42 | 38.24 | 8.731 |
-| 32 | 41.92 | 0.94 | 30.75 | 8.775 |
+| 8 | 115.32 | 0.42 | 36.31 | 8.779 |
+| 32 | 41.81 | 0.94 | 28.49 | 8.946 |
 
-A straight line through the 8- and 32-stage runs: the system takes 785 fJ per cycle
-whatever its length (the generator at rest, if_sync, if_sense) and 17.4 fJ more per stage (the logic's
+A straight line through the 8- and 32-stage runs: the system takes 784 fJ per cycle
+whatever its length (the generator at rest, if_sync, if_sense) and 17.3 fJ more per stage (the logic's
 own 0.94 fJ and, mostly, the larger current the ring carries into a larger load). Against the kit's
-register (30.7 fJ per bit per stage at 32), the PFAL system would break even at about 59 stages; up to 32 stages, as measured, it does not.
+register (28.5 fJ per bit per stage at 32), the PFAL system would break even at about 70 stages; up to 32 stages, as measured, it does not.
 
 ## Planted fault
 
