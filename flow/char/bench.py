@@ -37,6 +37,32 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 FAMILY_BUF = {"pfal": "pfal_buf_x1", "ecrl": "ecrl_buf_x1", "n2n2p": "n2n2p_buf_x1"}
 
 
+def post_layout(text):
+    """An extracted netlist for the kit's MOS models: they add an estimate of layout parasitics
+    unless pre_layout=0, and the extraction carries the real ones, so turn the estimate off."""
+    return "\n".join(l + " pre_layout=0" if l.startswith("X") and " sg13_lv_" in l else l for l in text.splitlines())
+
+
+def per_corner(corners, run):
+    """run(corner) for every corner, each in a thread of its own (each starts its own ngspice
+    session): -> ({corner: result}, [error lines naming the corner])."""
+    import threading
+    results, errors = {}, []
+
+    def worker(corner):
+        try:
+            results[corner] = run(corner)
+        except Exception as e:  # a failed session is reported with its corner
+            errors.append(f"{corner}: {e}")
+
+    threads = [threading.Thread(target=worker, args=(c,)) for c in corners]
+    for th in threads:
+        th.start()
+    for th in threads:
+        th.join()
+    return results, errors
+
+
 def family(cell):
     return cell.split("_")[0]
 

@@ -46,10 +46,7 @@ def load_netlists(cells, kind, extract_dir):
                 raise FileNotFoundError(f"{c}: no extracted netlist {path} (run make extract, or --netlist cdl)")
             with open(path) as f:
                 text = f.read()
-            # The kit's MOS models add an estimate of layout parasitics (gate fringe, overlap)
-            # unless pre_layout=0; the extracted netlist carries the real ones, so turn it off.
-            out[c] = "\n".join(l + " pre_layout=0" if l.startswith("X") and " sg13_lv_" in l else l
-                               for l in text.splitlines())
+            out[c] = bench.post_layout(text)
             # First line, written by flow/extract: "* extractor: Magic 8.3.629, magicrc ..., options: ... (C only, no R)"
             first = text.splitlines()[0] if text else ""
             tool = first.replace("* extractor:", "").split(",")[0].strip() or "unknown extractor"
@@ -142,19 +139,8 @@ def main():
             print(msg, flush=True)
 
     t0 = time.time()
-    results, errors = {}, []
-
-    def worker(corner):
-        try:
-            results[corner] = run_corner(corner, cells, freqs, netlists, a.out, progress, a.functional)
-        except Exception as e:  # a failed session is reported with its corner
-            errors.append(f"{corner}: {e}")
-
-    threads = [threading.Thread(target=worker, args=(c,)) for c in corners]
-    for th in threads:
-        th.start()
-    for th in threads:
-        th.join()
+    results, errors = bench.per_corner(corners, lambda corner: run_corner(corner, cells, freqs, netlists, a.out,
+                                                                         progress, a.functional))
     if errors:
         print("\n".join(errors), file=sys.stderr)
         return 1

@@ -29,7 +29,6 @@ import re
 import shutil
 import subprocess
 import sys
-import threading
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -67,9 +66,7 @@ def subckt(path):
     if not head:
         raise ValueError(f"{path}: no .subckt line")
     ports = head.group(2).split()
-    # The kit's model adds layout parasitics unless pre_layout=0; the extraction carries them.
-    body = "\n".join(l + " pre_layout=0" if l.startswith("X") and " sg13_lv_" in l else l for l in text.splitlines())
-    return body, ports
+    return bench.post_layout(text), ports
 
 
 def deck(cells, netlists, corner):
@@ -79,8 +76,7 @@ def deck(cells, netlists, corner):
     lines.append(".include sg13g2_stdcell.spice")
     for k in KIT:
         lines += [f"V_{k} vdd_{k} 0 DC {vdd} AC 1", f"X_{k} vdd_{k} 0 {k}"]
-    cells = cells + KIT
-    for c in cells[:-len(KIT)]:
+    for c in cells:
         body, ports = netlists[c]
         lines.append(body)
         # Well to the cell's VDD, substrate and phase tracks to ground: as in a row at rest.
@@ -88,9 +84,9 @@ def deck(cells, netlists, corner):
         lines.append(f"V_{c} vdd_{c} 0 DC {vdd} AC 1")
         lines.append(f"X_{c} " + " ".join(nets.get(p, "0") for p in ports) + f" {c}")
     lines += [".control", "set noaskquit", "op"]
-    lines += [f"echo ETCH-OP {c} $&i(v_{c})" for c in cells]
+    lines += [f"echo ETCH-OP {c} $&i(v_{c})" for c in cells + KIT]
     lines += [f"ac lin 1 {F_AC:g} {F_AC:g}"]
-    for c in cells:
+    for c in cells + KIT:
         v = c.replace("adb_", "").replace("sg13g2_", "kit_")
         lines += [f"let im_{v} = imag(i(v_{c}))", f"echo ETCH-AC {c} $&im_{v}"]
     lines += ["quit", ".endc", ".end"]
@@ -116,7 +112,7 @@ def run_corner(corner, cells, netlists, out):
     cells = cells + KIT
     missing = [c for c in cells if set(got.get(c, {})) != {"OP", "AC"}]
     if p.returncode != 0 or missing:
-        raise RuntimeError(f"{corner}: ngspice exited {p.returncode}, no result for {missing}; see {d}/dc.log")
+        raise RuntimeError(f"ngspice exited {p.returncode}, no result for {missing}; see {d}/dc.log")
     rows = []
     for c in cells:
         leak = -got[c]["OP"]                 # current out of the supply's + terminal into the cell
@@ -188,19 +184,8 @@ def main():
     cells = [c for c in cells if c not in shorted]
     os.makedirs(a.out, exist_ok=True)
     t0 = time.time()
-    results, errors = {}, []
-
-    def worker(corner):
-        try:
-            results[corner] = run_corner(corner, cells, netlists, a.out) if cells else []
-        except Exception as e:
-            errors.append(str(e))
-
-    threads = [threading.Thread(target=worker, args=(c,)) for c in corners]
-    for th in threads:
-        th.start()
-    for th in threads:
-        th.join()
+    results, errors = bench.per_corner(corners, lambda corner: run_corner(corner, cells, netlists, a.out)
+                                       if cells else [])
     if errors:
         print("\n".join(errors), file=sys.stderr)
         return 1
