@@ -500,6 +500,20 @@ TESTS = [
 ]
 
 
+def load_check_modules():
+    """The tests of tests/checks/*.py: each module lists its tests in TESTS and reaches this
+    harness (A, etch, work, extract, char, dc_physical, kit) through its global H."""
+    import importlib.util
+    out = []
+    for path in sorted(glob.glob(os.path.join(ROOT, "tests", "checks", "*.py"))):
+        spec = importlib.util.spec_from_file_location("checks_" + os.path.basename(path)[:-3], path)
+        mod = importlib.util.module_from_spec(spec)
+        mod.H = sys.modules[__name__]
+        spec.loader.exec_module(mod)
+        out.extend(mod.TESTS)
+    return out
+
+
 def main():
     global A
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -509,7 +523,8 @@ def main():
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     A = ap.parse_args()
     os.makedirs(A.work, exist_ok=True)
-    tests = [t for t in TESTS if not A.k or A.k in t.__name__]
+    every = load_check_modules() + TESTS
+    tests = [t for t in every if not A.k or A.k in t.__name__]
     t0 = time.time()
     failed = 0
 
