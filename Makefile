@@ -18,6 +18,8 @@
 #   make block      the interface cells placed and routed among kit cells: kit DRC and LVS
 #   make place-mix  OpenROAD places every double-height cell beside kit cells (-additional_sites), rail check
 #   make docs       the template drawing (docs/template.png)
+#   make unmet      the unmet-figures list: reports/unmet.md from reports/unmet.csv, printed
+#   make release VERSION=x.y.z  tag a version; refused while the unmet-figures list holds a row
 
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -29,7 +31,7 @@ ETCH    := target/release/etchphase
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') $(wildcard cdl/*.cdl)
 VENV    := build/venv
 
-.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report chain8 chain32 chain-system chain-report lib lib-check block place-mix venv docs clean
+.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report chain8 chain32 chain-system chain-report lib lib-check block place-mix venv docs unmet release clean
 all: cells extract
 
 $(ETCH): $(SOURCES)
@@ -124,6 +126,12 @@ kit-xor: cells
 
 docs: cells
 	klayout -zz -r flow/klayout/render_template.py -rd gds=build/cells/pfal_buf_x1.gds -rd out=docs/template.png
+
+unmet:
+	python3 flow/release/unmet.py --md reports/unmet.md
+
+release:
+	flow/release/release.sh $(VERSION)
 
 clean:
 	rm -rf build

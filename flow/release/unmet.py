@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+"""The unmet-figures list: every figure the project set itself or was asked for and has not met.
+
+One table, reports/unmet.csv (figure, target, measured, report, issue), kept by hand: a row goes
+when the figure is met (with the report that shows it), and a figure found unmet gets a row.
+
+  unmet.py            print the list (CI prints it at the end of every run; it never fails on it)
+  unmet.py --md F     also write the Markdown view (reports/unmet.md)
+  unmet.py --empty    exit 1 while the list holds a row (make release refuses then)
+Exit 2 with one line on a malformed table.
+"""
+import argparse
+import csv
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+COLS = ["figure", "target", "measured", "report", "issue"]
+
+
+def load(path):
+    with open(path, newline="") as f:
+        r = csv.reader(f)
+        head = next(r, None)
+        if head != COLS:
+            raise ValueError(f"{path}: header must be {','.join(COLS)}, is {head}")
+        rows = []
+        for n, row in enumerate(r, 2):
+            if not any(c.strip() for c in row):
+                continue
+            if len(row) != len(COLS) or not all(c.strip() for c in row):
+                raise ValueError(f"{path}:{n}: a row needs {len(COLS)} non-empty fields, has {row}")
+            rows.append(dict(zip(COLS, row)))
+    return rows
+
+
+def markdown(rows):
+    out = ["# Unmet figures", "",
+           "Generated from reports/unmet.csv by flow/release/unmet.py (do not edit here). Every figure the",
+           "project set itself or was asked for and has not met; CI prints this list at the end of every run,",
+           "and `make release` refuses while it holds a row.", "",
+           f"{len(rows)} unmet figure(s).", "",
+           "| figure | target | measured | report | issue |", "|---|---|---|---|---|"]
+    out += [f"| {r['figure']} | {r['target']} | {r['measured']} | {r['report']} | #{r['issue']} |" for r in rows]
+    return "\n".join(out) + "\n"
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--table", default=os.path.join(ROOT, "reports", "unmet.csv"))
+    ap.add_argument("--md")
+    ap.add_argument("--empty", action="store_true")
+    a = ap.parse_args()
+    try:
+        rows = load(a.table)
+    except (OSError, ValueError) as e:
+        print(f"unmet.py: error: {e}", file=sys.stderr)
+        return 2
+    if a.md:
+        tmp = a.md + ".tmp"
+        with open(tmp, "w") as f:
+            f.write(markdown(rows))
+        os.replace(tmp, a.md)
+    if a.empty:
+        if rows:
+            print(f"unmet.py: {len(rows)} unmet figure(s) in {os.path.relpath(a.table)}: no release", file=sys.stderr)
+            return 1
+        return 0
+    print(f"== unmet figures: {len(rows)} (reports/unmet.csv)")
+    for r in rows:
+        print(f"  - {r['figure']}: target {r['target']}; measured {r['measured']} [{r['report']}, issue {r['issue']}]")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

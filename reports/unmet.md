@@ -1,0 +1,22 @@
+# Unmet figures
+
+Generated from reports/unmet.csv by flow/release/unmet.py (do not edit here). Every figure the
+project set itself or was asked for and has not met; CI prints this list at the end of every run,
+and `make release` refuses while it holds a row.
+
+12 unmet figure(s).
+
+| figure | target | measured | report | issue |
+|---|---|---|---|---|
+| Generator efficiency on the paper's load (MOS clamps) | >= 76 % (paper line 97) | 9.24 % at typ (best of the sweep) | reports/generator.md | #13 |
+| 32-stage PFAL system energy per bit per stage from VDD | below the kit dfrbp_1 register (28.49 fJ) | 41.81 fJ | reports/chain.md | #13 |
+| 512-stage PFAL system energy per bit per stage | <= 1/10 of the kit register | not measured (8 and 32 stages only) | reports/chain.md | #13 |
+| Generator start-up from a 1 us VDD ramp (no .ic/uic) at typ/slow/fast | starts and keeps phase order at 3 corners | starts only from .ic with uic | reports/generator.md | #13 |
+| Phase swing at every corner | -0.3 V .. VDD + 0.3 V | -0.277 .. 1.600 V (gs typ) | reports/generator.md | #13 |
+| pcg_drv_hv (sg13_hv driver cell) and a load-matched generator from one VDD | built and kit-clean | not built | reports/generator.md | #13 |
+| Library in an ORFS flow (two example designs: DRC 0 / LVS match in CI) | both designs signed off in CI | not built (no Liberty for adiabatic cells; USE POWER phase pins) | - | #11 |
+| Test chip (make chip-signoff: full DRC with density 0 / LVS match) | 0 / match | etchphase chip does not exist | - | #12 |
+| Two-phase PFAL family / ECRL logic cells / 4-bit adder chain | signed off and characterised | not built | - | #14 |
+| Kit fidelity: delay and transition vs the kit's Liberty (inv_1 / dfrbp_1 / lgcp_1) | median |err| < 2 % / worst < 5 % | delay worst -16.7 % / transition worst -25.7 % (measured beside the project) | - | #16 |
+| Internal power per edge in the kit's split (V*(Q_VDD+Q_VSS)/2 - C_L*V^2/2) | per-edge entries as the kit books them; per cycle within 10 % | per edge median +33 % / worst +264 % (another split; per-cycle totals agree) | - | #16 |
+| Converged simulator options everywhere an energy or delay is reported (reltol and max step halved: < 1 %) | every figure | not checked; energy benches at ngspice defaults (vs-kit about 2x optimistic) | reports/vs-kit.md | #16 |
