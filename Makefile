@@ -17,6 +17,7 @@
 #   make lib-check  committed views == regeneration; OpenSTA; arc re-simulation; LEF vs GDS; Verilog
 #   make block      the interface cells placed and routed among kit cells: kit DRC and LVS
 #   make place-mix  OpenROAD places every double-height cell beside kit cells (-additional_sites), rail check
+#   make cmos-array the CMOS row cells abutting each other and kit cells, R0 and MX rows: kit DRC
 #   make docs       the template drawing (docs/template.png)
 #   make unmet      the unmet-figures list: reports/unmet.md from reports/unmet.csv, printed
 #   make release VERSION=x.y.z  tag a version; refused while the unmet-figures list holds a row
@@ -31,7 +32,7 @@ ETCH    := target/release/etchphase
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') $(wildcard cdl/*.cdl)
 VENV    := build/venv
 
-.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report chain8 chain32 chain-system chain-report lib lib-check block place-mix venv docs unmet release clean
+.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report chain8 chain32 chain-system chain-report lib lib-check block place-mix cmos-array venv docs unmet release clean
 all: cells extract
 
 $(ETCH): $(SOURCES)
@@ -101,6 +102,10 @@ block: $(ETCH)
 
 place-mix: $(ETCH)
 	python3 flow/openroad/place_mix.py
+
+# Every ordered pair of CMOS row cells and each beside kit inv_1/fill_1/decap_4/dfrbp_1, R0 and MX
+cmos-array: $(ETCH)
+	$(PYTHON_EXE) flow/klayout/cmos_array.py --bin $(ETCH) --out build/cmos_array
 
 chain8: $(ETCH)
 	python3 flow/chain/run.py --stages 8

@@ -62,6 +62,7 @@ holds a row. A row leaves the table only with the report that shows the figure m
 | `make verilog` | lib/verilog/etchphase_adiabatic.v from lib/char, and its testbench with planted faults | ~5 s |
 | `make pcg-report` | the power-clock generator's sweep and report (reports/generator.md) | ~6 min |
 | `make place-mix` | OpenROAD places every double-height cell beside kit cells (`-additional_sites AdbSite`), pdngen followpins, rail check (docs/template.md) | ~2 s |
+| `make cmos-array` | the single-height CMOS cells: every ordered pair, and each beside the kit's inv_1, fill_1, decap_4, dfrbp_1 on both sides, in R0 and MX rows sharing rails (kit cells referenced from the kit's GDS, checked unaltered); kit DRC (flow/klayout/cmos_array.py) | ~50 s |
 | `make chain8`, `make chain32` | the chain: construct, OpenROAD route, merge, the block's LEF (OpenROAD's abstract, checked against the merged GDS's pins), kit DRC and LVS | ~1 min each |
 | `make chain-system` | extraction and whole-system ngspice runs (8, 32 stages, planted fault, kit CMOS register, which must pass the pattern too) | ~26 min |
 | `make chain-report` | reports/chain.md | ~10 s |
