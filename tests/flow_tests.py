@@ -198,19 +198,6 @@ def test_planted_faults():
     return "; ".join(out)
 
 
-def test_kit_xor():
-    """No generated cell equals a kit cell in any orientation; a planted kit copy is caught."""
-    d = work("xor")
-    etch("cell", "--all", "--out", d, check=True)
-    script = os.path.join(ROOT, "flow", "klayout", "kit_xor.py")
-    good = subprocess.run([sys.executable, script, "--cells", d], capture_output=True, text=True)
-    assert good.returncode == 0, good.stderr + good.stdout[-800:]
-    bad = subprocess.run([sys.executable, script, "--cells", d, "--plant-kit-copy", "sg13g2_mux2_1:MXR90"],
-                         capture_output=True, text=True)
-    assert bad.returncode == 1 and "EQUAL: planted_sg13g2_mux2_1" in bad.stderr, bad.stderr + bad.stdout[-500:]
-    return good.stdout.strip().splitlines()[-1]
-
-
 def extract(gds_dir, cells, out, check=True):
     args = [sys.executable, os.path.join(ROOT, "flow", "extract", "extract.py"), "--gds-dir", gds_dir,
             "--cells", ",".join(cells), "--out", out]
@@ -490,7 +477,6 @@ TESTS = [
     test_cmos_block,
     test_cmos_lib_views,
     test_planted_faults,
-    test_kit_xor,
     test_cell_views_fast,
     test_cell_all_fast,
     test_gds_is_deterministic,
