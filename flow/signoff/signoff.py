@@ -65,11 +65,17 @@ def main():
     def run(job):
         kind, top, gds, cdl = job
         rd = os.path.join(a.dir, "runs", f"{kind}_{top}")
-        if kind == "drc":
-            counts, secs = kit.drc(gds, top, rd)
-            return job, {"violations": sum(counts.values()), "rules": dict(counts), "seconds": round(secs, 1)}
-        verdict, secs = kit.lvs(gds, cdl, top, rd)
-        return job, {"lvs": verdict, "seconds": round(secs, 1)}
+        t = time.time()
+        try:
+            if kind == "drc":
+                counts, secs = kit.drc(gds, top, rd)
+                return job, {"violations": sum(counts.values()), "rules": dict(counts), "seconds": round(secs, 1)}
+            verdict, secs = kit.lvs(gds, cdl, top, rd)
+            return job, {"lvs": verdict, "seconds": round(secs, 1)}
+        except (kit.KitError, RuntimeError) as e:
+            # The checker did not run to the end: no verdict, the row says why (never "0").
+            r = {"error": str(e), "seconds": round(time.time() - t, 1)}
+            return job, dict(r, **({"violations": None, "rules": {}} if kind == "drc" else {"lvs": "error"}))
 
     with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
         futs = [ex.submit(run, j) for j in jobs]
@@ -78,7 +84,8 @@ def main():
             results.setdefault(top, {})[kind] = r
             if kind == "drc":
                 ok = r["violations"] == 0
-                detail = f"{r['violations']} violation(s)" + (f" {r['rules']}" if r["rules"] else "")
+                detail = (f"{r['violations']} violation(s)" + (f" {r['rules']}" if r["rules"] else "")
+                          if r["violations"] is not None else f"ERROR {r['error']}")
             else:
                 ok = r["lvs"] == "match"
                 detail = r["lvs"]
@@ -116,7 +123,7 @@ def write_report(results, targets, d, path):
         top = t["top"]
         r = results.get(top, {})
         dr, lv = r.get("drc"), r.get("lvs")
-        dtxt = ("not run" if dr is None else str(dr["violations"]) +
+        dtxt = ("not run" if dr is None else "ERROR (checker did not finish)" if dr["violations"] is None else str(dr["violations"]) +
                 ("" if not dr["rules"] else " (" + ", ".join(f"{k} {v}" for k, v in sorted(dr["rules"].items())) + ")"))
         ltxt = "n/a" if not t["lvs"] else ("not run" if lv is None else lv["lvs"])
         secs = sum(x["seconds"] for x in (dr, lv) if x)

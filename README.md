@@ -22,8 +22,10 @@ with every view a library user needs. It draws every layout itself; the kit's ch
     etchphase array --all --abut 4x3 --out build/   # the abutment array (DRC test of abutment)
     etchphase signoff-set --out build/signoff   # every cell in its context row + the array
     etchphase row --cells adb_tap,pfal_buf_x1,adb_tap --name tap_pfal_buf_x1 --out build/x
-    etchphase char --corner typ,slow            # characterisation (needs make extract), docs/characterisation.md
-    etchphase chain --stages 32 --phases 4      # the chain's placement and construction wiring (flow/chain/run.py routes and signs off)
+    etchphase char --corner typ,slow            # characterisation -> build/char, lib/char/typ.csv, slow.csv (docs/characterisation.md)
+    etchphase char --cells pfal_buf_x1 --freqs 10 --table build/t   # a partial run: tables only where told
+    etchphase chain --stages 32                 # the chain's placement and construction wiring (flow/chain/run.py routes and signs off)
+    etchphase chain --stages 4096 --per-row 32  # up to 65536 stages; default aspect about square (16 per row up to ~128 stages)
     etchphase pcg eq2                           # Eq. (2) of the generator paper with pcg_drv's operating point
     etchphase rules                             # the kit rule values the generator uses
 
@@ -35,7 +37,19 @@ reports/signoff.md.
 
 Errors are one line on stderr with exit code 2 (bad input) or 1 (a cell fails the tool's own rule
 check; its views are still written so the kit's checker can look at it). Files are written to a
-temporary name and renamed, so nothing is left half-written. GDS dates come from
+temporary name and renamed, so nothing is left half-written; a failed call removes the output
+folder it made, and leaves an existing one as it was.
+
+`etchphase char` runs wherever it is started: paths (`--out build/char`, `--extract-dir
+build/extract`, `--table`) are relative to that folder, and the flow scripts are found beside the
+executable (`target/release/etchphase` in the source tree) or in `$ETCHPHASE_ROOT`. It generates
+and extracts (Magic, checked against the CDL) the cells it needs when their extraction is missing or
+stale (`--no-extract` uses it as it is). A full run (every cell, 1/3/10 MHz, not `--functional`)
+writes lib/char/<corner>.csv unless `--table DIR` or `--no-table` says otherwise. The output folder
+is locked for the run (a second run into it stops with exit 2); each corner runs in a staging
+folder and replaces the previous run's corner only when it finished, so a failing corner (kept as
+`<corner>.failed` with its log) costs none of the others. SIGTERM, SIGINT or SIGHUP stop char.py
+and its ngspice sessions, keep what finished, and exit 128 + signal. GDS dates come from
 `SOURCE_DATE_EPOCH` when set (else 2000-01-01): the same input gives the same bytes.
 
 ## The unmet-figures list
@@ -50,12 +64,12 @@ holds a row. A row leaves the table only with the report that shows the figure m
 
 | target | what | time on 8 cores |
 |---|---|---|
-| `make` | tool + every cell and view under build/ | ~20 s first build, then < 1 s |
+| `make` | tool + every cell and view under build/, and their extraction (incremental: a cell is extracted again only when its GDS, CDL or the extraction script changed) | first build ~5 min (cargo, measured on the shared machine under load; about 2 min of CPU) + ~13 s extraction; then ~0.3 s |
 | `make test` | cargo tests + tests/flow_tests.py: kit DRC/LVS of every cell and the array, planted faults (tests/cases/), kit XOR, CLI, LEF in OpenROAD, OpenROAD placement and rail check, extraction and function, DC test of the cells without logic, generator ring, chain8 end to end, CMOS views and block | ~6 min after the build |
 | `make drc`, `make lvs`, `make signoff` | kit run_drc.py / run_lvs.py on every sign-off target in parallel; table in reports/signoff.md | ~1.5 min |
-| `make kit-xor` | every cell against every kit cell in 8 orientations (reports/kit-xor.md) | ~5 s |
-| `make extract` | Magic extraction of every cell, checked against its CDL (build/extract) | ~3 s |
-| `make char` | `etchphase char --corner typ,slow`: ngspice, one session per corner -> lib/char/*.csv; the DC test of tap, fill and decap cells at every corner -> lib/char/physical.csv | ~4.5 min |
+| `make kit-xor` | every cell against every kit cell, aligned on boundaries and pins in 8 orientations; near-copies fail (reports/kit-xor.md) | ~20-40 s |
+| `make extract` | Magic extraction (C and R+C) of every changed cell, checked against its CDL (build/extract; build/extract/.ok/ marks the clean ones) | ~13 s for all 23 cells, ~1 s for one, < 0.5 s when none changed |
+| `make char` | `etchphase char --corner typ,slow --table lib/char`: ngspice, one session per corner -> lib/char/*.csv; the DC test of tap, fill and decap cells at every corner -> lib/char/physical.csv | ~4.5 min |
 | `make corners-all` | the same at fast, sf, fs | ~4.5 min |
 | `make datasheets` | docs/datasheets/ (plots with matplotlib from build/venv, made from flow/requirements.txt) | ~10 s |
 | `make vs-kit` | reports/vs-kit.md: PFAL cells against the kit's nearest CMOS cells | ~70 s |
