@@ -1,7 +1,8 @@
 //! LEF views through the lef21 crate: the template's SITE and one MACRO per cell.
 
-use crate::geom::{Coord, Rect};
-use crate::layout::{Cell, PinDir, PinUse};
+use crate::geom::{Coord, Rect, Region};
+use crate::layout::{Cell, Geometry, PinDir, PinUse};
+use crate::tech::{Layer, Purpose};
 use crate::template;
 use anyhow::{Result, anyhow};
 use lef21::*;
@@ -23,6 +24,66 @@ pub fn adb_site() -> LefSite {
         symmetry: Some(vec![LefSymmetry::Y]),
         row_pattern: Unsupported,
     }
+}
+
+/// The kit's single-height CoreSite (0.48 x 3.78, CLASS CORE, SYMMETRY Y, as sg13g2_stdcell.lef
+/// defines it), so that a LEF of the CMOS cells reads after the tech LEF alone; read after the
+/// kit's cell LEF, OpenROAD reports the second definition as a duplicate and keeps the first.
+pub fn core_site() -> LefSite {
+    LefSite {
+        name: template::CORE_SITE.into(),
+        class: LefSiteClass::Core,
+        size: (dec(template::SITE_W), dec(template::ROW_H)),
+        symmetry: Some(vec![LefSymmetry::Y]),
+        row_pattern: Unsupported,
+    }
+}
+
+/// The routing metals a router must see (every one a LEF layer of the kit's tech LEF).
+const ROUTING: [Layer; 5] = [Layer::Metal1, Layer::Metal2, Layer::Metal3, Layer::Metal4, Layer::Metal5];
+
+/// OBS: the cell's own obstruction list, plus every part of its drawn routing metal that neither
+/// a pin shape nor that list covers (e.g. an output's Metal2 below its pin shape, a decap's Metal1
+/// straps), so that the LEF shows the router all the metal of the GDS.
+fn obstructions(cell: &Cell) -> Vec<(Layer, Rect)> {
+    let mut out = cell.obs.clone();
+    for layer in ROUTING {
+        let (mut rects, mut polys) = (vec![], vec![]);
+        for s in cell.shapes.iter().filter(|s| s.layer == layer && s.purpose == Purpose::Drawing) {
+            match &s.geom {
+                Geometry::Rect(r) => rects.push(*r),
+                Geometry::Polygon(p) => polys.push(p.clone()),
+            }
+        }
+        if rects.is_empty() && polys.is_empty() {
+            continue;
+        }
+        let drawn = Region::from_shapes(&rects, &polys);
+        let covered: Vec<Rect> = cell
+            .pins
+            .iter()
+            .flat_map(|p| p.shapes.iter())
+            .chain(cell.obs.iter())
+            .filter(|(l, _)| *l == layer)
+            .map(|(_, r)| *r)
+            .collect();
+        let rest = drawn.not(&Region::from_rects(&covered));
+        out.extend(merge_columns(rest.rects()).into_iter().map(|r| (layer, r)));
+    }
+    out
+}
+
+/// Join the row strips of Region::rects that stack exactly (same x span, touching in y).
+fn merge_columns(mut rs: Vec<Rect>) -> Vec<Rect> {
+    rs.sort_by_key(|r| (r.x0, r.x1, r.y0));
+    let mut out: Vec<Rect> = vec![];
+    for r in rs {
+        match out.last_mut() {
+            Some(l) if l.x0 == r.x0 && l.x1 == r.x1 && l.y1 == r.y0 => l.y1 = r.y1,
+            _ => out.push(r),
+        }
+    }
+    out
 }
 
 fn group(shapes: &[(crate::tech::Layer, Rect)]) -> Vec<LefLayerGeometries> {
@@ -65,7 +126,9 @@ pub fn macro_of(cell: &Cell) -> LefMacro {
                 PinUse::Signal => LefPinUse::Signal,
                 PinUse::Power => LefPinUse::Power,
                 PinUse::Ground => LefPinUse::Ground,
-                PinUse::Clock => LefPinUse::Clock,
+                // USE CLOCK makes ORFS's eliminate_dead_logic remove a clock gate or clock mux
+                // silently (kit-notes.md); the kit's LEF says USE SIGNAL for lgcp_1 and mux2_1.
+                PinUse::Clock => LefPinUse::Signal,
             }),
             shape: if matches!(p.use_, PinUse::Power | PinUse::Ground) { Some(LefPinShape::Abutment) } else { None },
             antenna_model: None,
@@ -84,7 +147,7 @@ pub fn macro_of(cell: &Cell) -> LefMacro {
         }
         m.pins.push(lp);
     }
-    m.obs = group(&cell.obs);
+    m.obs = group(&obstructions(cell));
     m
 }
 
@@ -94,7 +157,13 @@ pub fn library_text(cells: &[&Cell]) -> Result<String> {
     lib.version = Some(LefDecimal::new(58, 1));
     lib.bus_bit_chars = Some(('[', ']'));
     lib.divider_char = Some('/');
-    lib.sites.push(adb_site());
+    // The sites the cells use (the double-height AdbSite, the kit's CoreSite), AdbSite alone if none.
+    if cells.is_empty() || cells.iter().any(|c| c.site == template::SITE_NAME) {
+        lib.sites.push(adb_site());
+    }
+    if cells.iter().any(|c| c.site == template::CORE_SITE) {
+        lib.sites.push(core_site());
+    }
     for c in cells {
         lib.macros.push(macro_of(c));
     }
@@ -133,5 +202,15 @@ mod tests {
     fn statement_ends_follow_the_lef_grammar() {
         let t = "SITE AdbSite ; \n    CLASS CORE;\nEND AdbSite ; \nMACRO x ; \n    SITE AdbSite ;\nEND x \n";
         assert_eq!(fix_statement_ends(t), "SITE AdbSite\n    CLASS CORE ;\nEND AdbSite\nMACRO x\n    SITE AdbSite ;\nEND x\n");
+    }
+
+    #[test]
+    fn metal_outside_the_pin_shape_becomes_obs() {
+        // A Metal2 spine drawn from y 2100 with its pin shape from 2315 (pfal_buf_x1's Y): the
+        // 215 nm below the pin must be an OBS, the pin itself not.
+        let mut c = Cell::new("t", 960, 7560, template::SITE_NAME);
+        c.rect(Layer::Metal2, Rect::new(380, 2100, 580, 5805), Some("Y"), "Y.spine");
+        c.pin("Y", Layer::Metal2, Rect::new(380, 2315, 580, 5805), PinDir::Output, PinUse::Signal);
+        assert_eq!(obstructions(&c), vec![(Layer::Metal2, Rect::new(380, 2100, 580, 2315))]);
     }
 }

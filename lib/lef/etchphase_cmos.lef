@@ -303,7 +303,7 @@ MACRO cmos_icg
     END VDD
     PIN CLK
         DIRECTION INPUT ;
-        USE CLOCK ;
+        USE SIGNAL ;
         PORT
             LAYER Metal1 ;
                 RECT 2.735 2.185 5.905 2.395 ;
@@ -324,7 +324,7 @@ MACRO cmos_icg
     END GATE
     PIN GCLK
         DIRECTION OUTPUT ;
-        USE CLOCK ;
+        USE SIGNAL ;
         PORT
             LAYER Metal2 ;
                 RECT 8.015 0.590 8.305 0.790 ;
@@ -418,7 +418,7 @@ MACRO cmos_clkmux2
     END VDD
     PIN A0
         DIRECTION INPUT ;
-        USE CLOCK ;
+        USE SIGNAL ;
         PORT
             LAYER Metal1 ;
                 RECT 8.495 1.405 10.705 1.615 ;
@@ -426,7 +426,7 @@ MACRO cmos_clkmux2
     END A0
     PIN A1
         DIRECTION INPUT ;
-        USE CLOCK ;
+        USE SIGNAL ;
         PORT
             LAYER Metal1 ;
                 RECT 7.535 2.185 12.625 2.395 ;
@@ -447,7 +447,7 @@ MACRO cmos_clkmux2
     END S
     PIN X
         DIRECTION OUTPUT ;
-        USE CLOCK ;
+        USE SIGNAL ;
         PORT
             LAYER Metal2 ;
                 RECT 14.735 2.635 15.025 2.835 ;

@@ -69,7 +69,7 @@ about 2 ps of a 3 ps-step run (energies within 5 %); setup/hold points use 100 p
 | check_regen.py [--fast] | make_lib.py into a temporary directory, every file compared byte for byte with lib/ (full: ~4-5 min; --fast from the committed tables) | 250 s / 0.7 s |
 | check_sta.py | OpenSTA reads our Liberty with the kit's of the same corner, paths through every cell (sta_path.v) | 1.2 s |
 | check_arcs.py | one arc per cell re-simulated by an independent deck, 3 corners x 2 points, delay and transition within 10 % of the interpolated table | 2 s |
-| check_lefgds.py ($PYTHON_EXE) | every LEF pin rectangle on its labelled GDS pin shape, every GDS pin in the LEF | 0.3 s |
+| check_lefgds.py ($PYTHON_EXE) | every LEF pin rectangle on its labelled GDS pin shape, the pin's LEF rectangles covering its merged GDS pin shapes exactly, every GDS pin in the LEF, all routing metal under a LEF pin or OBS, SIZE = prBoundary; `--all-cells --work DIR --cases tests/cases/lef` does it for every cell of `etchphase cell --all` and lib/lef (tests/checks/lef_views.py) | 0.3 s / 0.7 s |
 | check_verilog.sh | iverilog -Wall clean (4 option sets), testbench tb_cmos.v passes, planted fault fails | 0.2 s |
 
 summary.py prints the tables of reports/cmos-lib.md.
