@@ -15,6 +15,7 @@
 #   make chain-report      reports/chain.md from those runs
 #   make lib        Liberty/LEF/Verilog of the CMOS interface cells (characterised at 3 corners)
 #   make lib-check  committed views == regeneration; OpenSTA; arc re-simulation; LEF vs GDS; Verilog
+#   make lib-adiabatic  Liberty of the adiabatic and physical cells from lib/char (lib-adiabatic-bench, -check)
 #   make block      the interface cells placed and routed among kit cells: kit DRC and LVS
 #   make place-mix  OpenROAD places every double-height cell beside kit cells (-additional_sites), rail check
 #   make cmos-array the CMOS row cells abutting each other and kit cells, R0 and MX rows: kit DRC
@@ -99,6 +100,20 @@ lib-check: $(ETCH)
 
 block: $(ETCH)
 	python3 flow/block/run.py --threads $(NPROC) --lvs-control
+
+# Liberty of the adiabatic and physical cells (docs/liberty-adiabatic.md): lib-adiabatic writes
+# lib/liberty/etchphase_adiabatic_*.lib from lib/char (< 2 s); lib-adiabatic-bench measures the
+# pin figures lib/char/adiabatic_pins.csv (ngspice, 210 runs, ~13 min on a busy 8-core machine); lib-adiabatic-check:
+# regeneration, OpenSTA, yosys.
+.PHONY: lib-adiabatic lib-adiabatic-bench lib-adiabatic-check
+lib-adiabatic: $(ETCH)
+	python3 flow/liberty/adiabatic_lib.py
+
+lib-adiabatic-bench: extract
+	python3 flow/liberty/adiabatic_bench.py --jobs $(NPROC)
+
+lib-adiabatic-check: $(ETCH)
+	python3 flow/liberty/adiabatic_check.py
 
 place-mix: $(ETCH)
 	python3 flow/openroad/place_mix.py
