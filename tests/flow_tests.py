@@ -295,17 +295,56 @@ def test_char_reproduces_table():
 
 
 def test_verilog_models():
-    """The Verilog library regenerates byte-identical, compiles warning-free, passes its testbench
-    and fails it with each planted fault (flow/verilog/run.sh)."""
-    lib = os.path.join(ROOT, "lib", "verilog", "etchphase_adiabatic.v")
-    with open(lib, "rb") as f:
-        committed = f.read()
-    r = subprocess.run([os.path.join(ROOT, "flow", "verilog", "run.sh")], capture_output=True, text=True)
-    with open(lib, "rb") as f:
-        regenerated = f.read()
+    """The Verilog library, regenerated into a fresh folder (nothing committed is rewritten): the
+    same bytes as the committed lib/verilog/etchphase_adiabatic.v, compiles warning-free, passes its
+    testbench (expected values from cdl/functions.json) and fails it with each planted fault
+    (flow/verilog/run.sh). A damaged characterisation table (tests/cases/verilog_bad_tables.csv: a
+    nan or empty delay, a row, a column or a file removed) is refused: exit 2, one line naming the
+    cell, the column and the file, and no library written."""
+    d = work("verilog")
+    r = subprocess.run([os.path.join(ROOT, "flow", "verilog", "run.sh"), os.path.join(d, "lib")],
+                       capture_output=True, text=True)
     assert r.returncode == 0 and "run.sh: OK" in r.stdout, r.stdout[-1500:] + r.stderr[-500:]
-    assert regenerated == committed, "lib/verilog/etchphase_adiabatic.v is stale: run make verilog and commit it"
-    return r.stdout.strip().splitlines()[-2]
+    with open(os.path.join(d, "lib", "etchphase_adiabatic.v"), "rb") as f, \
+            open(os.path.join(ROOT, "lib", "verilog", "etchphase_adiabatic.v"), "rb") as g:
+        assert f.read() == g.read(), "lib/verilog/etchphase_adiabatic.v is stale: run make verilog and commit it"
+    with open(os.path.join(ROOT, "tests", "cases", "verilog_bad_tables.csv"), newline="") as f:
+        cases = list(csv.DictReader(f))
+    assert cases, "tests/cases/verilog_bad_tables.csv has no cases"
+    for c in cases:
+        root = os.path.join(d, "bad_" + c["case"])
+        os.makedirs(root)
+        os.symlink(os.path.join(ROOT, "cdl"), os.path.join(root, "cdl"))
+        shutil.copytree(os.path.join(ROOT, "lib", "char"), os.path.join(root, "lib", "char"))
+        path = os.path.join(root, "lib", "char", c["file"])
+        with open(path, newline="") as f:
+            rows = list(csv.DictReader(f))
+        cols = list(rows[0])
+        point = [x for x in rows if x["cell"] == c["cell"] and float(x["freq_mhz"]) == 10 and float(x["load_ff"]) == 0]
+        if c["action"] == "remove-file":
+            os.remove(path)
+        else:
+            if c["action"] == "remove-column":
+                cols.remove(c["column"])
+            elif c["action"] == "remove-row":
+                assert len(point) == 1, f"{c['case']}: no 10 MHz row of {c['cell']} in {path}"
+                rows.remove(point[0])
+            else:
+                assert len(point) == 1, f"{c['case']}: no 10 MHz row of {c['cell']} in {path}"
+                point[0][c["column"]] = c["action"]
+            with open(path, "w", newline="") as f:
+                w = csv.DictWriter(f, cols, extrasaction="ignore")
+                w.writeheader()
+                w.writerows(rows)
+        out = os.path.join(root, "out.v")
+        b = subprocess.run([sys.executable, os.path.join(ROOT, "flow", "verilog", "make_verilog.py"), "--root", root,
+                            "--out", out], capture_output=True, text=True)
+        lines = b.stderr.strip().splitlines()
+        assert b.returncode == 2 and len(lines) == 1 and not os.path.exists(out), \
+            f"{c['case']}: make_verilog exit {b.returncode}, stderr {b.stderr[-500:]!r}, wrote {os.path.exists(out)}"
+        for word in (c["expect_cell"], c["column"], path):
+            assert word in lines[0], f"{c['case']}: {lines[0]!r} does not name {word}"
+    return r.stdout.strip().splitlines()[-2] + f"; {len(cases)} damaged tables refused"
 
 
 def test_pcg_ring():

@@ -17,6 +17,7 @@ combination (a binary count), so 8 measured cycles cover every combination of up
 
 import os
 import re
+import sys
 
 CORNERS = {
     # name: (model section, supply V, temperature C)
@@ -32,6 +33,8 @@ MEASURE = 8     # measured cycles: 2^3 input combinations
 LOADS = 1       # fan-out of the DUT: one real cell of its family on its output pair
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "flow", "verilog"))
+import cellfunc  # noqa: E402  (the cells' logic functions)
 
 # Families: the x1 buffer each family's benches use as drivers and loads.
 FAMILY_BUF = {"pfal": "pfal_buf_x1", "ecrl": "ecrl_buf_x1", "n2n2p": "n2n2p_buf_x1"}
@@ -100,10 +103,9 @@ def cell_inputs(ports):
 
 
 def expected(cell, values):
-    """Truth of Y for a dict of input values (the Verilog model's function; see lib/verilog)."""
-    f = cell.split("_")[1]
-    a, b, s = values.get("A", 0), values.get("B", 0), values.get("S", 0)
-    return {"buf": a, "inv": 1 - a, "and2": a & b, "or2": a | b, "xor2": a ^ b, "mux2": b if s else a}[f]
+    """Truth of Y for a dict of input values, from the cell's one function (cdl/functions.json, read
+    by flow/verilog/cellfunc.py, which the Verilog models are generated from too)."""
+    return cellfunc.function(cell, ROOT)(values)
 
 
 def pattern(n_inputs, cycles):

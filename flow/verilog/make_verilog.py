@@ -1,15 +1,20 @@
 #!/usr/bin/env python3
 """Write lib/verilog/etchphase_adiabatic.v: the Verilog view of every etchphase cell.
 
-Each adiabatic logic cell is a phase-clocked latch (see the header written below). Port lists are
-read from the hand-written cdl/<cell>.cdl .SUBCKT lines, so the views cannot drift from the
-schematics. Path delays come from the characterisation tables lib/char/typ.csv and slow.csv (rows at
-10 MHz; min:typ:max = typ:typ:slow); a cell with no row gets a placeholder delay, marked as such.
+Each adiabatic logic cell is a phase-clocked latch (see the header written below). Its function
+is the cell's one expression in cdl/functions.json (flow/verilog/cellfunc.py); port lists are read
+from the hand-written cdl/<cell>.cdl .SUBCKT lines (and must carry exactly the function's inputs),
+so the views cannot drift from the schematics. Path delays come from the characterisation tables
+lib/char/typ.csv and slow.csv (rows at 10 MHz, standard load; min:typ:max = typ:typ:slow). A missing
+table, row or column, or a value that is not a positive number (nan, empty), is an error: one line
+naming the cell, the column and the file, exit 2, and nothing written.
 
-  make_verilog.py [--root DIR] [--out FILE] [--fault mux2-select-data]
+  make_verilog.py [--root DIR] [--out FILE] [--tb-include FILE] [--fault mux2-select-data]
 
+--tb-include also writes the testbench's cell set (flow/verilog/tb_adiabatic.v includes it): every
+logic cell instantiated and its expected Y per input combination, from cdl/functions.json.
 --fault writes a deliberately wrong library (pfal_mux2_x1 with select and data swapped) for the
-planted-fault run of flow/verilog/run.sh; it is never the library file.
+planted-fault runs (flow/verilog/run.sh, the extracted-function check); it is never the library file.
 """
 import argparse
 import csv
@@ -17,52 +22,72 @@ import os
 import sys
 import tempfile
 
-# cell -> Y as a Verilog expression of the true rails (valid dual-rail inputs only).
-LOGIC = {
-    "pfal_buf_x1": "A", "pfal_buf_x2": "A",
-    "pfal_inv_x1": "A_N", "pfal_inv_x2": "A_N",   # Y = A_N, i.e. !A
-    "pfal_and2_x1": "A & B", "pfal_or2_x1": "A | B", "pfal_xor2_x1": "A ^ B",
-    "pfal_mux2_x1": "S ? B : A",
-    "ecrl_buf_x1": "A", "n2n2p_buf_x1": "A",
-}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cellfunc  # noqa: E402  (cdl/functions.json: each logic cell's function, written once)
+
 PHYSICAL = ["adb_tap", "adb_fill_1", "adb_fill_2", "adb_fill_4", "adb_decap_4", "adb_decap_8"]
 SUPPLIES = ("VSS", "VDD")
 FREQ_MHZ = 10.0
-PLACEHOLDER_NS = 1.0
+TB_INPUTS = ("A", "B", "S")   # the testbench drives these (bit 0, 1, 2 of its input vector)
+
+
+class Bad(Exception):
+    """Bad input: one line, exit 2."""
 
 
 def ports(root, cell):
     """The .SUBCKT port list of cdl/<cell>.cdl, in order."""
-    with open(os.path.join(root, "cdl", cell + ".cdl")) as f:
-        for line in f:
-            w = line.split()
-            if w and w[0].upper() == ".SUBCKT" and w[1] == cell:
-                return w[2:]
-    sys.exit(f"make_verilog: no .SUBCKT {cell} in cdl/{cell}.cdl")
+    path = os.path.join(root, "cdl", cell + ".cdl")
+    try:
+        with open(path) as f:
+            for line in f:
+                w = line.split()
+                if len(w) >= 2 and w[0].upper() == ".SUBCKT" and w[1] == cell:
+                    return w[2:]
+    except OSError as e:
+        raise Bad(f"{cell}: cannot read {path}: {e.strerror}") from None
+    raise Bad(f"{cell}: no .SUBCKT {cell} in {path}")
 
 
-def delays(root, corner):
-    """cell -> (delay_eh_ns, extractor) at FREQ_MHZ from lib/char/<corner>.csv ({} if absent)."""
+def number(path, cell, row, col):
+    """A column of a table row as a positive number, or Bad naming cell, column and file."""
+    v = row.get(col)
+    if v is None:
+        raise Bad(f"{cell}: no column {col} in {path}")
+    try:
+        x = float(v)
+    except ValueError:
+        x = float("nan")
+    if not x > 0 and not (col == "load_ff" and x == 0):
+        raise Bad(f"{cell}: {col} is {v.strip() or 'empty'!r} in {path} (a positive number is needed)")
+    return x
+
+
+def delays(root, corner, cells):
+    """cell -> (delay_eh_ns, extractor) at FREQ_MHZ, standard load, from lib/char/<corner>.csv:
+    every cell must have exactly one such row with a positive delay."""
     path = os.path.join(root, "lib", "char", corner + ".csv")
-    if not os.path.exists(path):
-        return {}
+    try:
+        with open(path, newline="") as f:
+            rows = list(csv.DictReader(f))
+    except OSError as e:
+        raise Bad(f"{cells[0]}: cannot read {path} for delay_eh_ns: {e.strerror}") from None
     out = {}
-    with open(path, newline="") as f:
-        for row in csv.DictReader(f):
-            try:
-                if abs(float(row["freq_mhz"]) - FREQ_MHZ) > 1e-9 or row["corner"] != corner:
-                    continue
-                if float(row.get("load_ff") or 0) != 0:
-                    continue   # the heavy-load (drive) rows: not the standard bench
-                d = float(row["delay_eh_ns"])
-            except (KeyError, ValueError):
-                continue   # a failed or empty measurement: the cell falls back to the placeholder
-            if not d > 0:
-                continue
-            prev = out.get(row["cell"])
-            if prev and prev[0] != d:   # two different numbers for one point: refuse to pick one
-                sys.exit(f"make_verilog: {path}: two delays for {row['cell']} at {FREQ_MHZ} MHz")
-            out[row["cell"]] = (d, row.get("extractor", ""))
+    for row in rows:
+        cell = row.get("cell")
+        if cell not in cells:
+            continue
+        if row.get("corner") != corner:
+            raise Bad(f"{cell}: corner is {row.get('corner')!r} in {path} (expected {corner})")
+        if abs(number(path, cell, row, "freq_mhz") - FREQ_MHZ) > 1e-9 or number(path, cell, row, "load_ff") != 0:
+            continue   # other frequencies, and the heavy-load (drive) rows: not the standard bench
+        d = number(path, cell, row, "delay_eh_ns")
+        if cell in out:   # two numbers for one point: refuse to pick one
+            raise Bad(f"{cell}: two delay_eh_ns rows at {FREQ_MHZ:g} MHz in {path}")
+        out[cell] = (d, (row.get("extractor") or "").strip() or "extractor not stated")
+    for cell in cells:
+        if cell not in out:
+            raise Bad(f"{cell}: no delay_eh_ns row at {FREQ_MHZ:g} MHz, load 0 in {path}")
     return out
 
 
@@ -71,7 +96,8 @@ def port_header(name, plist):
     sig = [p for p in plist if p not in SUPPLIES]
     sup = [p for p in plist if p in SUPPLIES]
     # the CDL puts the supplies last; the `ifdef split relies on that to keep the order
-    assert plist == sig + sup, (name, plist)
+    if plist != sig + sup:
+        raise Bad(f"{name}: cdl/{name}.cdl must list the supplies {', '.join(SUPPLIES)} last")
     lines = [f"module {name} ("]
     if sig:
         lines.append("    " + ", ".join(sig))
@@ -79,10 +105,20 @@ def port_header(name, plist):
     return lines
 
 
-def logic_cell(name, plist, expr, dly, src):
+def true_inputs(name, plist, fn):
+    """The cell's input ports (every one a dual-rail pair) and its true rails, which must be exactly
+    the inputs of its function."""
     ins = [p for p in plist if p not in SUPPLIES + ("Y", "Y_N", "PC")]
     true_ins = [p for p in ins if not p.endswith("_N")]
-    assert sorted(ins) == sorted(true_ins + [p + "_N" for p in true_ins]), (name, ins)
+    if sorted(ins) != sorted(true_ins + [p + "_N" for p in true_ins]):
+        raise Bad(f"{name}: cdl/{name}.cdl inputs {' '.join(ins)} are not dual-rail pairs")
+    if sorted(true_ins) != fn.inputs:
+        raise Bad(f"{name}: {cellfunc.SOURCE} function {fn.expr!r} uses inputs {', '.join(fn.inputs)}, "
+                  f"cdl/{name}.cdl has {', '.join(sorted(true_ins))}")
+    return ins, true_ins
+
+
+def logic_cell(name, plist, ins, true_ins, expr, dly, src):
     valid = " & ".join(f"({p} ^ {p}_N)" for p in true_ins)
     L = [f"// {name}: Y = {expr}, Y_N = !Y. Delays: {src}", "`celldefine"] + port_header(name, plist)
     L += [f"  input  {', '.join(ins)};", "  input  PC;", "  output Y, Y_N;",
@@ -115,37 +151,65 @@ def physical_cell(name, plist):
         "`ifdef USE_POWER_PINS", "  inout  VSS, VDD;", "`endif", "endmodule", "`endcelldefine", ""]
 
 
-def main():
-    ap = argparse.ArgumentParser()
-    here = os.path.dirname(os.path.abspath(__file__))
-    ap.add_argument("--root", default=os.path.dirname(os.path.dirname(here)))
-    ap.add_argument("--out")
-    ap.add_argument("--fault", choices=["mux2-select-data"])
-    a = ap.parse_args()
-    out = a.out or os.path.join(a.root, "lib", "verilog", "etchphase_adiabatic.v")
-    typ, slow = delays(a.root, "typ"), delays(a.root, "slow")
+def tb_include(cells, funcs, root):
+    """The testbench's cell set: every logic cell instantiated by the CELLS macro (cell i drives
+    OY[i], OYN[i]) and f(i, {S, B, A}), its expected Y from the cell's function."""
+    L = ["// GENERATED by flow/verilog/make_verilog.py --tb-include from cdl/functions.json and cdl/*.cdl:",
+         "// the logic cells of tb_adiabatic.v and their expected outputs. Do not edit.",
+         f"localparam integer NCELL = {len(cells)};",
+         "`define CELLS(SET, A0, A0N, B0, B0N, S0, S0N, PCX, OY, OYN) \\"]
+    drive = {"A": ("A0", "A0N"), "B": ("B0", "B0N"), "S": ("S0", "S0N")}
+    for i, cell in enumerate(cells):
+        fn = funcs[cell]
+        _, true_ins = true_inputs(cell, ports(root, cell), fn)
+        extra = [p for p in true_ins if p not in TB_INPUTS]
+        if extra or "A" not in true_ins:
+            raise Bad(f"{cell}: the testbench drives inputs A (always), B, S; the cell has {', '.join(true_ins)}")
+        conn = "".join(f".{p}({drive[p][0]}), .{p}_N({drive[p][1]}), " for p in true_ins)
+        L.append(f"  {cell} SET``{i} ({conn}.Y(OY[{i}]), .Y_N(OYN[{i}]), .PC(PCX) `PWR);"
+                 + (" \\" if i < len(cells) - 1 else ""))
+    L += ["", "function automatic logic f(input integer ci, input [2:0] v);   // v = {S, B, A}",
+          "  reg [7:0] tt;   // tt[v]: Y for input combination v", "  case (ci)"]
+    for i, cell in enumerate(cells):
+        fn = funcs[cell]
+        tt = "".join(str(fn({p: (v >> k) & 1 for k, p in enumerate(TB_INPUTS)})) for v in reversed(range(8)))
+        L.append(f"    {i}: tt = 8'b{tt};   // {cell}: Y = {fn.expr}")
+    L += ["    default: tt = 8'bx;", "  endcase", "  f = tt[v];", "endfunction", ""]
+    return "\n".join(L)
 
-    body, placeholders = [], []
-    for cell, expr in LOGIC.items():
-        if a.fault and cell == "pfal_mux2_x1":
+
+def write_atomic(path, text):
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=os.path.dirname(os.path.abspath(path)), prefix=".tmp-")
+    with os.fdopen(fd, "w") as f:
+        f.write(text)
+    os.chmod(tmp, 0o644)
+    os.replace(tmp, path)   # readers never see a half-written file
+
+
+def library(root, fault):
+    """The library text; Bad on any missing or unusable input."""
+    funcs = cellfunc.load(root)
+    cells = list(funcs)
+    typ, slow = delays(root, "typ", cells), delays(root, "slow", cells)
+    body = []
+    for cell in cells:
+        expr = funcs[cell].expr
+        if fault and cell == "pfal_mux2_x1":
             expr = "A ? B : S"   # PLANTED FAULT: select and data swapped
-        if cell in typ:
-            t, ext = typ[cell]
-            s, sext = slow.get(cell, (t, "not characterised: max = typ"))
-            dly = f"{t:.3f}:{t:.3f}:{s:.3f}"
-            src = f"delay_eh at {FREQ_MHZ:g} MHz, typ.csv ({ext}) : slow.csv ({sext})"
-        else:
-            p = PLACEHOLDER_NS
-            dly = f"{p:.3f}:{p:.3f}:{p:.3f}"
-            src = "PLACEHOLDER (no lib/char/typ.csv row)"
-            placeholders.append(cell)
-        body += logic_cell(cell, ports(a.root, cell), expr, dly, src)
+        plist = ports(root, cell)
+        ins, true_ins = true_inputs(cell, plist, funcs[cell])
+        (t, ext), (s, sext) = typ[cell], slow[cell]
+        dly = f"{t:.3f}:{t:.3f}:{s:.3f}"
+        src = f"delay_eh at {FREQ_MHZ:g} MHz, typ.csv ({ext}) : slow.csv ({sext})"
+        body += logic_cell(cell, plist, ins, true_ins, expr, dly, src)
     for cell in PHYSICAL:
-        body += physical_cell(cell, ports(a.root, cell))
+        body += physical_cell(cell, ports(root, cell))
 
     head = [
         "// etchphase_adiabatic.v -- Verilog views of the etchphase adiabatic cell library (IHP SG13G2).",
-        "// GENERATED by flow/verilog/make_verilog.py from cdl/*.cdl and lib/char/{typ,slow}.csv: do not edit.",
+        "// GENERATED by flow/verilog/make_verilog.py from cdl/functions.json, cdl/*.cdl and",
+        "// lib/char/{typ,slow}.csv: do not edit.",
         "//",
         "// Each logic cell is a phase-clocked latch on its power clock PC, taken digitally as PC = 1 from the",
         "// start of its rising ramp through its hold phase and 0 from the start of its falling ramp through",
@@ -159,25 +223,35 @@ def main():
         "// uses the same number (the falling ramp mirrors the rising one; the tables have no recovery column).",
         "// Icarus: compile with -gspecify to apply them, and -Ttyp/-Tmax to pick the corner.",
     ]
-    if placeholders:
-        head += ["//",
-                 f"// *** PLACEHOLDER DELAYS ({PLACEHOLDER_NS:.3f} ns) for: " + ", ".join(placeholders),
-                 "// *** They will come from lib/char/typ.csv and lib/char/slow.csv (column delay_eh_ns,",
-                 "// *** written by `etchphase char`, issue 5); rerun flow/verilog/make_verilog.py then."]
-    if a.fault:
-        head += ["//", f"// *** PLANTED FAULT ({a.fault}): a deliberately wrong library for the test."]
+    if fault:
+        head += ["//", f"// *** PLANTED FAULT ({fault}): a deliberately wrong library for the test."]
     text = "\n".join(head + ["", "`timescale 1ns/1ps", "`default_nettype none", ""] + body
                      + ["`default_nettype wire", ""])
+    return text, funcs
 
-    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=os.path.dirname(os.path.abspath(out)), prefix=".tmp-")
-    with os.fdopen(fd, "w") as f:
-        f.write(text)
-    os.chmod(tmp, 0o644)
-    os.replace(tmp, out)   # readers never see a half-written file
-    print(f"make_verilog: wrote {out} ({len(LOGIC)} logic + {len(PHYSICAL)} physical cells, "
-          f"{len(placeholders)} with placeholder delays)")
+
+def main():
+    ap = argparse.ArgumentParser()
+    here = os.path.dirname(os.path.abspath(__file__))
+    ap.add_argument("--root", default=os.path.dirname(os.path.dirname(here)))
+    ap.add_argument("--out")
+    ap.add_argument("--tb-include", help="also write the testbench's cell set here")
+    ap.add_argument("--fault", choices=["mux2-select-data"])
+    a = ap.parse_args()
+    out = a.out or os.path.join(a.root, "lib", "verilog", "etchphase_adiabatic.v")
+    try:
+        text, funcs = library(a.root, a.fault)
+        tb = tb_include(list(funcs), funcs, a.root) if a.tb_include else None
+    except (Bad, cellfunc.FunctionError) as e:
+        print(f"make_verilog: {e}", file=sys.stderr)
+        return 2
+    write_atomic(out, text)
+    if tb is not None:
+        write_atomic(a.tb_include, tb)
+    print(f"make_verilog: wrote {out} ({len(funcs)} logic + {len(PHYSICAL)} physical cells)"
+          + (f" and {a.tb_include}" if tb is not None else ""))
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -1,10 +1,17 @@
 #!/bin/sh
-# Regenerate lib/verilog/etchphase_adiabatic.v, check it compiles warning-free, run the testbench
-# (must pass) and two planted faults (must fail). Exit 0 only if every outcome is the expected one.
+# Generate the Verilog library, check it compiles warning-free, run the testbench (must pass) and
+# two planted faults (must fail). Exit 0 only if every outcome is the expected one.
+#
+#   run.sh [OUTDIR]   the library goes to OUTDIR/etchphase_adiabatic.v (default lib/verilog: what
+#                     `make verilog` writes; tests give a fresh folder and compare with lib/verilog)
+#
+# The testbench's cell set and expected values (tb_cells.vh) come from cdl/functions.json through
+# make_verilog.py --tb-include, never from the library under test.
 # Needs python3 and Icarus Verilog (iverilog, vvp) on PATH.
 set -u
 cd "$(dirname "$0")/../.."
-LIB=lib/verilog/etchphase_adiabatic.v
+OUTDIR=${1:-lib/verilog}
+LIB=$OUTDIR/etchphase_adiabatic.v
 TB=flow/verilog/tb_adiabatic.v
 W=$(mktemp -d); trap 'rm -rf "$W"' EXIT
 bad=0
@@ -12,7 +19,7 @@ bad=0
 IV="iverilog -g2012 -Wall -Ttyp"
 
 echo "== 1. generate"
-python3 flow/verilog/make_verilog.py || exit 1
+python3 flow/verilog/make_verilog.py --out "$LIB" --tb-include "$W/tb_cells.vh" || exit 1
 python3 flow/verilog/make_verilog.py --out "$W/again.v" >/dev/null &&
   cmp -s "$LIB" "$W/again.v" && echo "deterministic: same bytes twice" ||
   { echo "ERROR: two generations differ"; bad=1; }
@@ -27,7 +34,7 @@ done
 # run LABEL EXPECT(pass|fail) LIBFILE IVERILOG-OPTIONS...
 run() {
   label=$1 expect=$2 lib=$3; shift 3
-  if ! $IV "$@" -o "$W/tb.vvp" "$lib" "$TB" >"$W/log" 2>&1 || [ -s "$W/log" ]; then
+  if ! $IV -I "$W" "$@" -o "$W/tb.vvp" "$lib" "$TB" >"$W/log" 2>&1 || [ -s "$W/log" ]; then
     echo "ERROR: $label: compile not clean"; cat "$W/log"; bad=1; return
   fi
   vvp -n "$W/tb.vvp" >"$W/out" 2>&1; rc=$?

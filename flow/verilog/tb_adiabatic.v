@@ -1,4 +1,6 @@
 // tb_adiabatic.v -- testbench of lib/verilog/etchphase_adiabatic.v (flow/verilog/run.sh runs it).
+// The expected outputs come from cdl/functions.json (the cells' one function), through the
+// generated tb_cells.vh; never from the library under test.
 //
 // Four-phase power clock PC0..PC3 (PCk rises k quarter periods into each period, high for half a
 // period: evaluate + hold, then recover + wait). An ideal dual-rail source on PC3 feeds
@@ -24,8 +26,11 @@
 module tb_adiabatic;
   localparam real T = 100.0;        // ns: 10 MHz, the frequency the delays are characterised at
   localparam integer NCYC = 32;     // source cycles
-  localparam integer NCELL = 10;
   localparam integer NSTAGE = 8;
+  // the logic cells: NCELL, the CELLS macro (every logic cell, instance set SET, cell i on
+  // OY[i], OYN[i]) and f(i, {S, B, A}), the expected Y, all generated from cdl/functions.json by
+  // make_verilog.py --tb-include (flow/verilog/run.sh writes it; compile with -I its folder)
+`include "tb_cells.vh"
 
   supply0 vss;
   supply1 vdd;
@@ -96,20 +101,6 @@ module tb_adiabatic;
   pfal_buf_x1 u_ib (.A(b), .A_N(b_n), .Y(ib), .Y_N(ib_n), .PC(pc[0]) `PWR);
   pfal_buf_x1 u_is (.A(s), .A_N(s_n), .Y(is), .Y_N(is_n), .PC(pc[0]) `PWR);
 
-  // every logic cell, instance set SET, inputs A from (A0, A0N), B, S from (B0,...), clock PCX
-  `define CELLS(SET, A0, A0N, B0, B0N, S0, S0N, PCX, OY, OYN) \
-    pfal_buf_x1  SET``0 (.A(A0), .A_N(A0N), .Y(OY[0]), .Y_N(OYN[0]), .PC(PCX) `PWR); \
-    pfal_buf_x2  SET``1 (.A(A0), .A_N(A0N), .Y(OY[1]), .Y_N(OYN[1]), .PC(PCX) `PWR); \
-    pfal_inv_x1  SET``2 (.A(A0), .A_N(A0N), .Y(OY[2]), .Y_N(OYN[2]), .PC(PCX) `PWR); \
-    pfal_inv_x2  SET``3 (.A(A0), .A_N(A0N), .Y(OY[3]), .Y_N(OYN[3]), .PC(PCX) `PWR); \
-    pfal_and2_x1 SET``4 (.A(A0), .A_N(A0N), .B(B0), .B_N(B0N), .Y(OY[4]), .Y_N(OYN[4]), .PC(PCX) `PWR); \
-    pfal_or2_x1  SET``5 (.A(A0), .A_N(A0N), .B(B0), .B_N(B0N), .Y(OY[5]), .Y_N(OYN[5]), .PC(PCX) `PWR); \
-    pfal_xor2_x1 SET``6 (.A(A0), .A_N(A0N), .B(B0), .B_N(B0N), .Y(OY[6]), .Y_N(OYN[6]), .PC(PCX) `PWR); \
-    pfal_mux2_x1 SET``7 (.A(A0), .A_N(A0N), .B(B0), .B_N(B0N), .S(S0), .S_N(S0N), \
-                         .Y(OY[7]), .Y_N(OYN[7]), .PC(PCX) `PWR); \
-    ecrl_buf_x1  SET``8 (.A(A0), .A_N(A0N), .Y(OY[8]), .Y_N(OYN[8]), .PC(PCX) `PWR); \
-    n2n2p_buf_x1 SET``9 (.A(A0), .A_N(A0N), .Y(OY[9]), .Y_N(OYN[9]), .PC(PCX) `PWR);
-
   wire [NCELL-1:0] dy, dyn, oy, oyn, xy, xyn;
   `CELLS(u_dut, ia, ia_n, ib, ib_n, is, is_n, pc[1], dy, dyn)
   for (k = 0; k < NCELL; k = k + 1) begin : g_load
@@ -117,18 +108,6 @@ module tb_adiabatic;
   end
   // the direct set, for invalid pairs on A
   `CELLS(u_bad, xa, xa_n, b, b_n, s, s_n, pc[0], xy, xyn)
-
-  // ---- expected values
-  function automatic logic f(input integer ci, input [2:0] v);   // v = {S, B, A}
-    case (ci)
-      0, 1, 8, 9: f = v[0];
-      2, 3:       f = !v[0];
-      4:          f = v[0] & v[1];
-      5:          f = v[0] | v[1];
-      6:          f = v[0] ^ v[1];
-      default:    f = v[2] ? v[1] : v[0];
-    endcase
-  endfunction
 
   integer pass = 0, fail = 0;
   task automatic chk(input [8*12-1:0] what, input integer idx, input integer cyc,
