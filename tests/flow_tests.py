@@ -217,16 +217,41 @@ def char(args):
 
 
 def test_extraction_and_function():
-    """Every cell extracted with Magic matches its hand-written CDL; every logic cell works after
-    extraction at typ and slow over all input combinations (the functional check); the planted
-    faults, extracted and simulated, fail it."""
+    """Every cell extracted with Magic matches its hand-written CDL; every logic cell after
+    extraction gives, at typ and slow over all input combinations, the same output stream cycle by
+    cycle as its Verilog model (regenerated here from cdl/functions.json) on the same input streams
+    (the functional check); the planted layout faults, extracted and simulated, fail it, and so does
+    a Verilog model with a wrong function (make_verilog.py --fault: pfal_mux2_x1 select and data
+    swapped) against the good extraction."""
     d = work("post")
     etch("cell", "--all", "--out", os.path.join(d, "cells"), check=True)
     ex = extract(os.path.join(d, "cells"), CELLS_ALL(), os.path.join(d, "extract"))
     assert ex.returncode == 0, f"extraction check: {ex.stdout[-1500:]}{ex.stderr[-1500:]}"
+    mv = os.path.join(ROOT, "flow", "verilog", "make_verilog.py")
+    model, wrong = os.path.join(d, "verilog", "good.v"), os.path.join(d, "verilog", "wrong_mux2.v")
+    for args in (["--out", model], ["--out", wrong, "--fault", "mux2-select-data"]):
+        g = subprocess.run([sys.executable, mv, *args], capture_output=True, text=True)
+        assert g.returncode == 0, f"make_verilog {args}: {g.stderr[-500:]}"
     fn = char(["--corner", "typ,slow", "--functional", "--extract-dir", os.path.join(d, "extract"),
-               "--out", os.path.join(d, "char")])
+               "--out", os.path.join(d, "char"), "--verilog", model])
     assert fn.returncode == 0, f"functional check: {fn.stderr[-2000:]}"
+    # the comparison ran: both streams, every cycle, every logic cell, at both corners
+    compared = 0
+    for corner in ("typ", "slow"):
+        with open(os.path.join(d, "char", corner + ".json")) as f:
+            rows = json.load(f)["rows"]
+        for r in rows:
+            st = r.get("streams", {})
+            ng, vl = st.get("ngspice", "").split(), st.get("verilog", "").split()
+            assert ng and ng == vl, f"{r['cell']} {corner}: streams not compared or differ: {st}"
+            compared += len(ng)
+        assert len(rows) == len(set(r["cell"] for r in rows)) == 10, f"{corner}: {len(rows)} cells checked"
+    bad = char(["--corner", "typ,slow", "--functional", "--cells", "pfal_mux2_x1", "--extract-dir",
+                os.path.join(d, "extract"), "--out", os.path.join(d, "char_wrong_model"), "--verilog", wrong])
+    fails = [l for l in bad.stderr.splitlines() if l.startswith("FUNCTIONAL FAIL pfal_mux2_x1")]
+    assert bad.returncode == 1 and {"typ", "slow"} <= {l.split()[3] for l in fails}, \
+        f"wrong Verilog model not caught: {bad.stdout[-500:]}{bad.stderr[-500:]}"
+    caught = [f"wrong mux2 model: {len(fails)} differing cycles at typ+slow"]
     # The cells without logic: the DC test (leakage, decap capacitance) at every corner, and the
     # same numbers as the committed lib/char/physical.csv. Its damaged inputs: tests/cases/decap_*.
     table = os.path.join(d, "physical.csv")
@@ -235,7 +260,6 @@ def test_extraction_and_function():
     assert dc.returncode == 0, f"DC test of the cells without logic: {dc.stdout[-1000:]}{dc.stderr[-1000:]}"
     with open(table) as f, open(os.path.join(ROOT, "lib", "char", "physical.csv")) as g:
         assert f.read() == g.read(), "lib/char/physical.csv differs from its regeneration: run make char and commit it"
-    caught = []
     for rec, cell in (("mux2_s_a_swapped.toml", "pfal_mux2_x1"), ("buf_pmos_drain_contacts_removed.toml", "pfal_buf_x1")):
         dd = os.path.join(d, "f_" + cell)
         etch("cell", cell, "--out", dd, "--damage", os.path.join(ROOT, "tests", "cases", rec))
@@ -246,10 +270,10 @@ def test_extraction_and_function():
             if not os.path.exists(os.path.join(dd, "extract", os.path.basename(f))):
                 shutil.copy(f, os.path.join(dd, "extract"))
         bad = char(["--corner", "typ", "--functional", "--cells", cell, "--extract-dir", os.path.join(dd, "extract"),
-                    "--out", os.path.join(dd, "char")])
+                    "--out", os.path.join(dd, "char"), "--verilog", model])
         assert bad.returncode == 1 and "FUNCTIONAL FAIL" in bad.stderr, f"{rec} not caught: {bad.stdout[-500:]}"
         caught.append(f"{rec}: {bad.stderr.count('FUNCTIONAL FAIL')} wrong cycles")
-    return f"{fn.stdout.strip().splitlines()[-1]}; DC {dc.stdout.strip().splitlines()[-1]}; " + "; ".join(caught)
+    return f"{fn.stdout.strip().splitlines()[-1]} ({compared} cycles vs the Verilog model); DC {dc.stdout.strip().splitlines()[-1]}; " + "; ".join(caught)
 
 
 def test_char_reproduces_table():

@@ -7,8 +7,12 @@ corner (every cell and frequency of that corner in the one session), the corners
 
 Writes per corner: OUT/<corner>/ (decks, the session's control file and log, waveforms) and
 OUT/<corner>.json; with --table, the committed tables TABLE/<corner>.csv. --functional runs the
-functional check only (every input combination, at the highest frequency) and fails on any wrong
-or invalid output. Exit 1 when a functional check fails, 2 on bad input.
+functional check only, at the highest frequency: the outputs ngspice gives, sampled in the middle
+of every cycle's hold phase, against the Verilog model (--verilog, default
+lib/verilog/etchphase_adiabatic.v) run in Icarus on the same input streams and four phases
+(flow/verilog/stream_check.py; delays -Ttyp at typ, -Tmax at slow, the model's min:typ:max being
+typ:typ:slow), cycle by cycle; any difference, or an output pair that is not valid dual rail, fails.
+Exit 1 when a functional check fails, 2 on bad input.
 """
 import argparse
 import json
@@ -22,6 +26,8 @@ import time
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bench  # noqa: E402
 import measure  # noqa: E402
+sys.path.insert(0, os.path.join(bench.ROOT, "flow", "verilog"))
+import stream_check  # noqa: E402  (the Verilog model's side of the functional check)
 
 ROOT = bench.ROOT
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -55,7 +61,33 @@ def load_netlists(cells, kind, extract_dir):
     return out, extractor
 
 
-def run_corner(corner, cells, freqs, netlists, out, progress, functional=False):
+def model_compare(corner, infos, results, d, model):
+    """The functional check of one corner: per run, the outputs ngspice gave (sampled at 7T/8 of
+    every cycle, the middle of the DUT's hold) against the Verilog model's on the same streams, cycle
+    by cycle. Sets each result's errors (and its two streams, for the record)."""
+    runs = [{"key": i["stem"], "cell": i["cell"], "buf": bench.FAMILY_BUF[bench.family(i["cell"])],
+             "inputs": i["inputs"], "bits": i["bits"]} for i in infos]
+    periods = {i["T"] for i in infos}
+    if len(periods) != 1:
+        raise RuntimeError(f"{corner}: the functional check runs one frequency, got {len(periods)}")
+    delays = {"slow": "max"}.get(corner, "typ")   # the model has typ and slow (max) delays only
+    got = stream_check.model_outputs(model, runs, periods.pop() * 1e9, delays, os.path.join(d, "model"))
+    for info, r in zip(infos, results):
+        T, vdd = info["T"], info["vdd"]
+        t, (_, y, yn, _) = measure.read_wrdata(os.path.join(d, info["stem"] + ".txt"), 4)
+        spice, errors = [], []
+        for c, bits in enumerate(info["bits"]):
+            vy, vyn = (measure.interp(t, v, c * T + 7 * T / 8) for v in (y, yn))
+            spice.append(f"{int(vy > vdd / 2)}{int(vyn > vdd / 2)}")
+            m = got[info["stem"]][c]
+            if spice[c] != m or spice[c] not in ("10", "01"):
+                errors.append(f"cycle {c}: inputs {dict(zip(info['inputs'], bits))}: ngspice Y,Y_N = {spice[c]} "
+                              f"({vy:.2f} V, {vyn:.2f} V), Verilog model {os.path.basename(model)} Y,Y_N = {m}")
+        r["errors"] = errors
+        r["streams"] = {"ngspice": " ".join(spice), "verilog": " ".join(got[info["stem"]])}
+
+
+def run_corner(corner, cells, freqs, netlists, out, progress, functional=False, model=None):
     d = os.path.join(out, corner)
     if os.path.isdir(d):
         shutil.rmtree(d)
@@ -98,6 +130,8 @@ def run_corner(corner, cells, freqs, netlists, out, progress, functional=False):
         r = measure.analyse(os.path.join(d, info["stem"] + ".txt"), info)
         r.update({"cell": info["cell"], "corner": corner, "freq_mhz": info["f_mhz"], "load_ff": info["load_ff"]})
         results.append(r)
+    if functional:
+        model_compare(corner, infos, results, d, model)
     return results, time.time() - t0
 
 
@@ -115,6 +149,8 @@ def main():
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "char"))
     ap.add_argument("--table", help="write the committed tables TABLE/<corner>.csv")
     ap.add_argument("--functional", action="store_true", help="functional check only, at the highest frequency")
+    ap.add_argument("--verilog", default=os.path.join(ROOT, "lib", "verilog", "etchphase_adiabatic.v"),
+                    help="the Verilog model the functional check compares ngspice with")
     a = ap.parse_args()
     corners = [c for c in a.corner.split(",") if c]
     cells = [c for c in a.cells.split(",") if c]
@@ -126,6 +162,9 @@ def main():
         return 2
     if a.functional:
         freqs = [max(freqs)]
+        if not os.path.isfile(a.verilog):
+            print(f"char.py: {a.verilog}: no such Verilog model (the functional check's reference)", file=sys.stderr)
+            return 2
     try:
         netlists, extractor = load_netlists(cells, a.netlist, a.extract_dir)
     except (FileNotFoundError, KeyError) as e:
@@ -140,7 +179,7 @@ def main():
 
     t0 = time.time()
     results, errors = bench.per_corner(corners, lambda corner: run_corner(corner, cells, freqs, netlists, a.out,
-                                                                         progress, a.functional))
+                                                                         progress, a.functional, a.verilog))
     if errors:
         print("\n".join(errors), file=sys.stderr)
         return 1
