@@ -26,6 +26,8 @@ pub enum Layer {
     Metal4,
     Via4,
     Metal5,
+    /// Thick gate oxide (sg13_hv devices), drawing only.
+    ThickGateOx,
     PrBoundary,
 }
 
@@ -38,7 +40,7 @@ pub enum Purpose {
 }
 
 impl Layer {
-    pub const ALL: [Layer; 16] = [
+    pub const ALL: [Layer; 17] = [
         Layer::Activ,
         Layer::GatPoly,
         Layer::Cont,
@@ -54,6 +56,7 @@ impl Layer {
         Layer::Metal4,
         Layer::Via4,
         Layer::Metal5,
+        Layer::ThickGateOx,
         Layer::PrBoundary,
     ];
 
@@ -75,6 +78,7 @@ impl Layer {
             Layer::Metal4 => "Metal4",
             Layer::Via4 => "Via4",
             Layer::Metal5 => "Metal5",
+            Layer::ThickGateOx => "ThickGateOx",
             Layer::PrBoundary => "prBoundary",
         }
     }
@@ -101,6 +105,7 @@ impl Layer {
             Layer::Metal4 => 50,
             Layer::Via4 => 66,
             Layer::Metal5 => 67,
+            Layer::ThickGateOx => 44,
             Layer::PrBoundary => 189,
         }
     }
@@ -266,6 +271,8 @@ pub const USED_RULES: &[&str] = &[
     "M2.b", "M2.d", "M3.a", "M3.b", "M3.d", "V1.a", "V1.b", "V1.c", "V1.c1", "V2.a", "V2.b", "V2.c", "V2.c1",
     "M2.c", "M3.c", "NW.a", "NW.b", "NW.c", "NW.d", "NW.e", "NW.f", "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d",
     "pSD.i", "pSD.j", "pSD.k", "LU.a", "LU.b",
+    // thick-oxide (sg13_hv) frame of the CMOS row cells
+    "TGO.a", "TGO.b", "TGO.c", "TGO.e", "Gat.a3", "Gat.a4", "NW.c1", "NW.d1", "pSD.i1", "pSD.j1",
 ];
 
 #[cfg(test)]

@@ -438,8 +438,15 @@ def match_devices(ext, cdl, fixed):
         e2c[n] = n
         c2e[n] = n
     used = [False] * len(cdl)
-    # most constrained first: devices with many fixed nets
-    order = sorted(range(len(ext)), key=lambda i: -sum(ext[i][t] in fixed for t in "dgsb"))
+    done = [False] * len(ext)
+    # most constrained first, chosen as the search goes: the device with the most nets already
+    # bound (fixed or matched so far). A static order walked a 100-device series stack out of
+    # sequence and backtracked without end; bound-first follows the stack along its chain.
+    order = []
+
+    def pick():
+        free = [i for i in range(len(ext)) if not done[i]]
+        return max(free, key=lambda i: (sum(ext[i][t] in e2c for t in "dgsb"), -i))
 
     def bind(pairs):
         added = []
@@ -466,9 +473,14 @@ def match_devices(ext, cdl, fixed):
 
     def rec(k):
         best[0] = max(best[0], k)
-        if k == len(order):
+        if k == len(ext):
             return True
-        e = ext[order[k]]
+        i = pick()
+        if len(order) <= k:
+            order.append(i)
+        order[k] = i
+        done[i] = True
+        e = ext[i]
         for j, c in enumerate(cdl):
             if used[j] or key(c) != key(e):
                 continue
@@ -481,6 +493,7 @@ def match_devices(ext, cdl, fixed):
                         return True
                     used[j] = False
                 undo(added)
+        done[i] = False
         return False
 
     if rec(0):

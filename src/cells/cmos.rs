@@ -63,13 +63,16 @@ pub struct Spec {
     pub l: Coord,
     /// Signal pins in LEF order (VDD and VSS are added).
     pub pins: Vec<(&'static str, PinDir, PinUse)>,
+    /// Thick gate oxide (sg13_hv devices): every device sits under one ThickGateOx rectangle and
+    /// the frame keeps the thick-oxide rules (see `frame`).
+    pub hv: bool,
 }
 
 use PinDir::{Inout, Input, Output};
 use PinUse::{Clock, Signal};
 
 fn spec(cols: &str, wn: Coord, wp: Coord, pins: &[(&'static str, PinDir, PinUse)]) -> Spec {
-    Spec { cols: cols.split_whitespace().collect::<Vec<_>>().join(" "), wn, wp, l: 130, pins: pins.to_vec() }
+    Spec { cols: cols.split_whitespace().collect::<Vec<_>>().join(" "), wn, wp, l: 130, pins: pins.to_vec(), hv: false }
 }
 
 /// pcg_drv: CMOS inverter, NMOS 0.30, PMOS 3.00 drawn as two fingers of 1.50 (cdl/pcg_drv.cdl).
@@ -90,7 +93,42 @@ fn clamp(gn: &str, gp: &str, l: Coord, pins: &[(&'static str, PinDir, PinUse)]) 
             cols.push(format!("{gn}/{gp}"));
         }
     }
-    Spec { cols: cols.join(" "), wn: 800, wp: 800, l, pins: pins.to_vec() }
+    Spec { cols: cols.join(" "), wn: 800, wp: 800, l, pins: pins.to_vec(), hv: false }
+}
+
+/// Fingers of pcg_drv_hv, NMOS and PMOS (cdl/pcg_drv_hv.cdl gives the reasons).
+const HV_NF_N: usize = 16;
+const HV_NF_P: usize = 100;
+
+/// pcg_drv_hv: the driver with sg13_hv devices (thick gate oxide), L = 0.45 um in both rows (one
+/// poly line per finger; 0.45 um is the hv NMOS minimum, Gat.a3). The thick-oxide frame leaves
+/// 0.41 um of NMOS and 0.59 um of PMOS per finger under the standard NWell edge, so the widths
+/// come as fingers: node columns alternate rail and OUT; the first `nf_n` gate columns hold both
+/// devices, the rest the PMOS only. An empty column pair at each end keeps the ThickGateOx
+/// TGO.e / 2 inside the cell (two such cells side by side, or across a shared rail, then keep
+/// TGO.e between their ThickGateOx).
+pub fn pcg_drv_hv() -> Spec {
+    drv_hv(HV_NF_N, HV_NF_P)
+}
+
+fn drv_hv(nf_n: usize, nf_p: usize) -> Spec {
+    let g = nf_n.max(nf_p);
+    let mut cols = vec!["-".to_string(), "-".to_string()];
+    for i in 0..=g {
+        let net = if i % 2 == 0 { "VSS/VDD" } else { "OUT" };
+        let (n, p) = net.split_once('/').unwrap_or((net, net));
+        let n = if i <= nf_n { n } else { "-" };
+        let p = if i <= nf_p { p } else { "-" };
+        cols.push(if n == p { n.to_string() } else { format!("{n}/{p}") });
+        if i < g {
+            let gn = if i < nf_n { "IN" } else { "-" };
+            let gp = if i < nf_p { "IN" } else { "-" };
+            cols.push(if gn == gp { gn.to_string() } else { format!("{gn}/{gp}") });
+        }
+    }
+    cols.push("-".into());
+    cols.push("-".into());
+    Spec { cols: cols.join(" "), wn: 410, wp: 590, l: 450, pins: vec![("IN", Input, Signal), ("OUT", Output, Signal)], hv: true }
 }
 
 /// pcg_clamp_gs: gates tied to their sources (cdl/pcg_clamp_gs.cdl), L = 0.30 um.
@@ -101,6 +139,50 @@ pub fn pcg_clamp_gs() -> Spec {
 /// pcg_clamp_ref: gates on two reference pins (cdl/pcg_clamp_ref.cdl).
 pub fn pcg_clamp_ref() -> Spec {
     clamp("VREFN", "VREFP", 130, &[("PH", Inout, Signal), ("VREFP", Input, Signal), ("VREFN", Input, Signal)])
+}
+
+/// pcg_start: the generator's start-up cell (cdl/pcg_start.cdl gives the circuit and the reasons).
+/// L = 0.50 um for every device (the timer's resistor and capacitor want it long; 0.50 um is near
+/// the longest gate the 0.48 um column pitch holds). Columns, left to right:
+///   - the timer: 100 fingers, each an NMOS capacitor (gate X, 0.90 um, on VSS) under one PMOS of
+///     the series resistor (gate A2, 0.40 um) from VDD down to X;
+///   - MF (PMOS, gate A1: X's positive feedback), INV1 (X -> A1), INV2 (A1 -> A2);
+///   - the delay: six series fingers (0.30 um, gate A2) to D1, twelve NMOS capacitor fingers on D1;
+///   - NAND(A2, D1) -> KICKB, INV3 (A2 -> A3); the hold NMOS (gate A3, 4 x 0.50 um) and the kick
+///     PMOS (gate KICKB, 8 x 0.50 um) on PH.
+/// The order keeps every long net short of the others: A2 (the timer's gates, INV3, the delay, the
+/// NAND) is the only net over the timer besides X.
+pub fn pcg_start() -> Spec {
+    let mut c: Vec<String> = vec![];
+    let n_t = 100;
+    for i in 0..=n_t {
+        c.push(match i {
+            0 => "VSS/VDD".into(),
+            i if i == n_t => "VSS/X".into(),
+            i => format!("VSS/r{i}"),
+        });
+        if i < n_t {
+            c.push("X/A2@900,400".into());
+        }
+    }
+    c.extend(["-/A1@420,300", "VSS/VDD", "X", "A1", "-", "A2", "A1", "VSS/VDD"].map(String::from));
+    for j in 1..=6 {
+        c.push("A2@300,300".into());
+        c.push(if j < 6 { format!("dn{j}/dp{j}") } else { "D1".into() });
+    }
+    c.extend(["-", "VSS/-"].map(String::from));
+    for _ in 0..12 {
+        c.push("D1/-@1000,300".into());
+        c.push("VSS/-".into());
+    }
+    c.pop();
+    c.extend(["VSS/VDD", "D1", "na/KICKB", "A2", "KICKB/VDD", "-", "A3", "A2", "VSS/VDD"].map(String::from));
+    for k in 0..8 {
+        c.push(if k < 4 { "A3/KICKB@500,500".into() } else { "-/KICKB@500,500".into() });
+        let n = if k < 4 { "" } else { "-/" };
+        c.push(format!("{n}{}", if k % 2 == 0 { "PH" } else if k < 4 { "VSS/VDD" } else { "VDD" }));
+    }
+    Spec { cols: c.join(" "), wn: 420, wp: 790, l: 500, pins: vec![("PH", Inout, Signal)], hv: false }
 }
 
 /// Clock gate (cdl/cmos_icg.cdl): INV2 (X -> QN), the latch (clocked inverter and transmission gate
@@ -230,13 +312,36 @@ struct Frame {
     tie_psd: Coord,
     n_y0: Coord,
     p_y1: Coord,
+    /// Top of the PMOS pSD band: the thin-oxide frame's in every cell, so abutting bands line up.
+    band_top: Coord,
+    /// NWell enclosure of the PMOS and NWell space to the NMOS (NW.c / NW.d; NW.c1 / NW.d1 for
+    /// thick oxide) and the pSD enclosure of a PMOS gate (pSD.i / pSD.i1).
+    nw_c: Coord,
+    nw_d: Coord,
+    psd_i: Coord,
+    /// Thick oxide: the smallest distance of the ThickGateOx from the cell's edges (TGO.e / 2, so
+    /// two cells side by side or mirrored across a rail keep TGO.e; and TGO.b from the ties).
+    tgo_m: Option<Coord>,
 }
 
-fn frame(r: &Rules, k: &Dims) -> Result<Frame> {
+/// The frame of a cell. Thick oxide (hv) moves the device rows inward: the ThickGateOx keeps
+/// TGO.b from the ties and TGO.e / 2 from the row's edges, and encloses every device by
+/// max(TGO.a, TGO.c); the NWell keeps NW.c1 / NW.d1 from the devices, the pSD pSD.i1 / pSD.j1.
+fn frame(r: &Rules, k: &Dims, hv: bool) -> Result<Frame> {
     let tie_h = k.cnt + 2 * k.cnt_act;
     let tie_psd = up(r.nm("pSD.c1").max((r.nm("pSD.a") - tie_h + 1) / 2), k.g);
-    let n_y0 = tie_h / 2 + tie_psd + r.nm("pSD.j");
-    let p_y1 = ROW_H - tie_h / 2 - r.nm("pSD.d1") - r.nm("pSD.i");
+    let lv_n_y0 = tie_h / 2 + tie_psd + r.nm("pSD.j");
+    let lv_p_y1 = ROW_H - tie_h / 2 - r.nm("pSD.d1") - r.nm("pSD.i");
+    let band_top = lv_p_y1 + r.nm("pSD.i");
+    let (n_y0, p_y1, nw_c, nw_d, psd_i, tgo_m) = if hv {
+        let tgo_m = up((tie_h / 2 + r.nm("TGO.b")).max((r.nm("TGO.e") + 1) / 2), k.g);
+        let enc = r.nm("TGO.a").max(r.nm("TGO.c"));
+        let n_y0 = lv_n_y0.max(tie_h / 2 + tie_psd + r.nm("pSD.j1")).max(tgo_m + enc);
+        let p_y1 = (ROW_H - tie_h / 2 - r.nm("pSD.d1") - r.nm("pSD.i1")).min(ROW_H - tgo_m - enc).min(band_top - r.nm("pSD.i1"));
+        (n_y0, p_y1, r.nm("NW.c1"), r.nm("NW.d1"), r.nm("pSD.i1"), Some(tgo_m))
+    } else {
+        (lv_n_y0, lv_p_y1, r.nm("NW.c"), r.nm("NW.d"), r.nm("pSD.i"), None)
+    };
     // The other clearances the two bands must keep.
     let checks = [
         ("Gat.d (NMOS end cap to the substrate tie)", n_y0 - r.nm("Gat.c") - tie_h / 2 >= r.nm("Gat.d")),
@@ -245,14 +350,15 @@ fn frame(r: &Rules, k: &Dims) -> Result<Frame> {
         ("Cnt.g2 (tie contact in pSD)", tie_psd + k.cnt_act >= r.nm("Cnt.g2")),
         ("Gat.d (PMOS end cap to the NWell tie)", ROW_H - tie_h / 2 - p_y1 - r.nm("Gat.c") >= r.nm("Gat.d")),
         ("Act.b (PMOS to the NWell tie)", ROW_H - tie_h / 2 - p_y1 >= r.nm("Act.b")),
-        ("Cnt.g1 (pSD to the NWell tie's contacts)", ROW_H - k.h - (p_y1 + r.nm("pSD.i")) >= r.nm("Cnt.g1")),
+        ("Cnt.g1 (pSD to the NWell tie's contacts)", ROW_H - k.h - band_top >= r.nm("Cnt.g1")),
+        ("pSD.i1 / pSD.i (the band over the highest PMOS)", band_top - p_y1 >= psd_i),
     ];
     for (what, ok) in checks {
         if !ok {
             bail!("the CMOS frame breaks {what}");
         }
     }
-    Ok(Frame { tie_h, tie_psd, n_y0, p_y1 })
+    Ok(Frame { tie_h, tie_psd, n_y0, p_y1, band_top, nw_c, nw_d, psd_i, tgo_m })
 }
 
 /// One column of a cell.
@@ -342,7 +448,7 @@ struct NodeGeo {
 /// Build a cell of the CMOS family.
 pub fn build(name: &str, r: &Rules, s: &Spec) -> Result<Cell> {
     let k = Dims::new(r);
-    let f = frame(r, &k)?;
+    let f = frame(r, &k, s.hv)?;
     let d = Draw::new(r);
     let cols = parse(name, s)?;
     let nc = cols.len();
@@ -351,6 +457,9 @@ pub fn build(name: &str, r: &Rules, s: &Spec) -> Result<Cell> {
         bail!("{name}: width {width} nm is not a whole number of sites");
     }
     let l = s.l;
+    if s.hv && l < r.nm("Gat.a3").max(r.nm("Gat.a4")) {
+        bail!("{name}: gate length {l} nm is below the thick-oxide minimum (Gat.a3 / Gat.a4)");
+    }
     let tg = M2_PITCH;
     if tg < k.h + r.nm("Cnt.f") + l / 2 || tg - l / 2 + k.h + k.cnt_act < r.nm("Act.c") {
         bail!("{name}: gate length {l} nm does not fit between node columns 0.48 um apart");
@@ -647,6 +756,20 @@ pub fn build(name: &str, r: &Rules, s: &Spec) -> Result<Cell> {
             cell.rect(Layer::Activ, Rect::new(xa, y0, xb, y1), None, &format!("{g}.pmos_activ"));
         }
     }
+    // Thick oxide: one ThickGateOx rectangle over every device, max(TGO.a, TGO.c) beyond its Activ.
+    if let Some(m) = f.tgo_m {
+        let act: Vec<Rect> = cell.shapes.iter().filter(|q| q.layer == Layer::Activ && q.tag.as_deref().is_some_and(|t| t.ends_with("mos_activ"))).map(|q| q.geom.bbox()).collect();
+        if act.is_empty() {
+            bail!("{name}: a thick-oxide cell without devices");
+        }
+        let enc = r.nm("TGO.a").max(r.nm("TGO.c"));
+        let b = act.iter().skip(1).fold(act[0], |a, q| Rect::new(a.x0.min(q.x0), a.y0.min(q.y0), a.x1.max(q.x1), a.y1.max(q.y1)));
+        let t = Rect::new(b.x0 - enc, b.y0 - enc, b.x1 + enc, b.y1 + enc);
+        if t.x0 < m || t.x1 > width - m || t.y0 < m || t.y1 > ROW_H - m {
+            bail!("{name}: the ThickGateOx must stay {m} nm inside the cell (TGO.e / 2, TGO.b from the ties): add an empty column pair at each end");
+        }
+        cell.rect(Layer::ThickGateOx, t, None, "thick gate oxide");
+    }
     // Node contacts and Metal1; rail nodes strap into their rail.
     for (nmos, geo) in [(true, &n_geo), (false, &p_geo)] {
         for (&i, g) in geo.iter() {
@@ -933,7 +1056,7 @@ fn draw_frame(
     // The NWell's lower edge is NWELL_Y0 over the whole width (and NW.e beyond the sides, as the
     // ties need). A PMOS taller than that allows gets a deeper well only around itself, kept
     // NW.b / 2 inside the cell so that two such wells in one row never leave a notch under NW.b.
-    let nw_c = r.nm("NW.c");
+    let nw_c = f.nw_c;
     let mut n_top = Coord::MIN;
     let mut deep: Option<(Coord, Coord, Coord)> = None; // x0, x1, y0
     for (i, c) in cols.iter().enumerate().filter(|(_, c)| !c.node) {
@@ -963,20 +1086,29 @@ fn draw_frame(
         cell.rect(Layer::NWell, Rect::new(x0, y0, x1, top), Some("VDD"), "nwell deep");
         nw0 = y0;
     }
-    if n_top != Coord::MIN && n_top + r.nm("NW.d") > nw0 {
-        bail!("{name}: the NMOS row (top at {n_top} nm) comes closer than NW.d to the NWell");
+    if n_top != Coord::MIN && n_top + f.nw_d > nw0 {
+        bail!("{name}: the NMOS row (top at {n_top} nm) comes closer than NW.d (NW.d1 for thick oxide) to the NWell");
     }
     // The PMOS implant: a band over the whole width, pSD.i below the lowest gate that the standard
-    // well edge allows (the band's edge is the same in every ordinary cell), deeper only inside
-    // the deep well.
-    let psd_i = r.nm("pSD.i");
-    let band = Rect::new(0, NWELL_Y0 + nw_c - psd_i, w, f.p_y1 + psd_i);
+    // thin-oxide well edge allows (the band's edges are the same in every ordinary cell, thick
+    // oxide included), deeper only inside the deep well.
+    let band = Rect::new(0, NWELL_Y0 + r.nm("NW.c") - r.nm("pSD.i"), w, f.band_top);
     cell.rect(Layer::PSD, band, None, "pmos pSD band");
+    let mut psd0 = band.y0;
     if let Some((x0, x1, _)) = deep {
-        cell.rect(Layer::PSD, Rect::new(x0, nw0 + nw_c - psd_i, x1, band.y0), None, "pmos pSD deep");
+        psd0 = psd0.min(nw0 + nw_c - f.psd_i);
+        if psd0 < band.y0 {
+            cell.rect(Layer::PSD, Rect::new(x0, psd0, x1, band.y0), None, "pmos pSD deep");
+        }
     }
-    if n_top != Coord::MIN && n_top + r.nm("pSD.d") > nw0 + nw_c - psd_i {
-        bail!("{name}: the PMOS pSD band comes closer than pSD.d to the NMOS");
+    for c in cols.iter().filter(|c| !c.node && c.p.is_some()) {
+        if p_span(c.wp).0 - f.psd_i < psd0 {
+            bail!("{name}: a PMOS gate is less than pSD.i (pSD.i1) inside the pSD band");
+        }
+    }
+    let psd_j = if f.tgo_m.is_some() { r.nm("pSD.j1").max(r.nm("pSD.d")) } else { r.nm("pSD.d") };
+    if n_top != Coord::MIN && n_top + psd_j > psd0 {
+        bail!("{name}: the PMOS pSD band comes closer than pSD.d (pSD.j1 for thick oxide) to the NMOS");
     }
     Ok(())
 }
@@ -995,6 +1127,8 @@ mod tests {
             ("if_sense", if_sense()),
             ("if_sync", if_sync()),
             ("cmos_clkmux2", cmos_clkmux2()),
+            ("pcg_drv_hv", pcg_drv_hv()),
+            ("pcg_start", pcg_start()),
         ]
     }
 
