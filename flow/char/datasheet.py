@@ -23,8 +23,8 @@ import bench  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = bench.ROOT
-FUNCTION = {"buf": "Y = A", "inv": "Y = not A", "and2": "Y = A and B", "or2": "Y = A or B",
-            "xor2": "Y = A xor B", "mux2": "Y = S ? B : A"}
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "verilog"))
+import cellfunc  # noqa: E402  (the one truth table: cdl/functions.json)
 PIN_ROLE = {"PC": "power clock (the cell's supply; one of the four phases)", "VSS": "ground (outer rails)",
             "VDD": "N-well bias only (middle rail); no current is drawn from it", "Y": "output, true rail",
             "Y_N": "output, complement rail"}
@@ -141,7 +141,7 @@ def main():
         with open(os.path.join(ROOT, "cdl", cell + ".cdl")) as f:
             cdl = f.read()
         c = cells.get(cell, {})
-        fn = FUNCTION.get(cell.split("_")[1], "")
+        fn = f"Y = {cellfunc.function(cell).expr}"
         lines = [f"# {cell}", "", f"{c.get('summary', '')}. Function: **{fn}** (and Y_N its complement).", "",
                  f"Family {c.get('family', '')}; {c.get('width_um', 0):.2f} x {c.get('height_um', 0):.2f} um "
                  f"({round(c.get('width_um', 0) / 0.48)} sites of the double-height AdbSite), area "

@@ -32,15 +32,15 @@ CORNERS = {
     "slow": ("mos_ss", 1.08, 125, "slow_1p08V_125C"),
     "fast": ("mos_ff", 1.32, -40, "fast_1p32V_m40C"),
 }
-LOGIC = ["pfal_buf_x1", "pfal_buf_x2", "pfal_inv_x1", "pfal_inv_x2", "pfal_and2_x1", "pfal_or2_x1",
-         "pfal_xor2_x1", "pfal_mux2_x1", "ecrl_buf_x1", "n2n2p_buf_x1"]
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "verilog"))
+import cellfunc  # noqa: E402  (the one truth table: cdl/functions.json)
+
+_FUNCS = cellfunc.load()
+LOGIC = list(_FUNCS)
 PHYSICAL = ["adb_tap", "adb_fill_1", "adb_fill_2", "adb_fill_4", "adb_decap_4", "adb_decap_8"]
 FAMILY_BUF = {"pfal": "pfal_buf_x1", "ecrl": "ecrl_buf_x1", "n2n2p": "n2n2p_buf_x1"}
-# Y as a function of the true rails (Liberty syntax); the same functions as cdl/ and
-# lib/verilog/etchphase_adiabatic.v (Y_N is always its complement).
-FUNCTION = {"pfal_buf_x1": "A", "pfal_buf_x2": "A", "pfal_inv_x1": "!A", "pfal_inv_x2": "!A",
-            "pfal_and2_x1": "(A * B)", "pfal_or2_x1": "(A + B)", "pfal_xor2_x1": "(A ^ B)",
-            "pfal_mux2_x1": "((S * B) + (!S * A))", "ecrl_buf_x1": "A", "n2n2p_buf_x1": "A"}
+# Y as a function of the true rails, in Liberty syntax, from cdl/functions.json (Y_N is its complement).
+FUNCTION = {c: f.liberty for c, f in _FUNCS.items()}
 # Measured: loads on each output rail besides the fan-out-1 cell (lib/char load_ff), frequencies
 FREQS = [1, 3, 10]
 LOADS_FF = [0, 50]

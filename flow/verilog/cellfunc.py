@@ -8,6 +8,7 @@ Verilog models and their testbench (make_verilog.py), the characterisation's tru
   load(root)           -> {cell: Function} in the file's order
   Function.expr        the expression as written (used verbatim in the Verilog model)
   Function.inputs      the input names it uses, sorted
+  Function.liberty     the same in Liberty's syntax
   Function(values)     Y (0/1) for {input: 0/1}
 Errors are FunctionError (a ValueError) with one line naming the file and the cell.
 """
@@ -93,6 +94,53 @@ def _parse(expr):
     return ev, names
 
 
+def _liberty(expr):
+    """The same grammar rendered in Liberty's function syntax (! * ^ + and parentheses; a ?: is
+    written out as (c * a) + (!c * b))."""
+    toks = [t for t in re.findall(r"[A-Za-z][A-Za-z0-9_]*|[!~&^|?:()]", expr)]
+    i = 0
+
+    def peek():
+        return toks[i] if i < len(toks) else None
+
+    def take():
+        nonlocal i
+        i += 1
+        return toks[i - 1]
+
+    def ternary():
+        c = binary(0)
+        if peek() == "?":
+            take()
+            a = ternary()
+            take()
+            b = ternary()
+            return f"(({c} * {a}) + (!{c} * {b}))"
+        return c
+
+    def binary(level):
+        if level == len(_BINARY):
+            return unary()
+        op = _BINARY[level][0]
+        left = binary(level + 1)
+        while peek() == op:
+            take()
+            left = f"({left} {dict(zip('|^&', '+^*'))[op]} {binary(level + 1)})"
+        return left
+
+    def unary():
+        t = take()
+        if t in ("!", "~"):
+            return "!" + unary()
+        if t == "(":
+            x = ternary()
+            take()
+            return x
+        return t
+
+    return ternary()
+
+
 class Function:
     def __init__(self, cell, expr):
         if not isinstance(expr, str) or not expr.strip():
@@ -106,6 +154,7 @@ class Function:
             raise FunctionError(f"{SOURCE}: {cell}: {expr!r} uses {', '.join(bad)}: "
                                 "write it over the true input rails only")
         self.cell, self.expr, self.inputs = cell, expr.strip(), sorted(names)
+        self.liberty = _liberty(self.expr)  # Liberty syntax, for the .lib's function attributes
 
     def __call__(self, values):
         missing = [n for n in self.inputs if n not in values]
