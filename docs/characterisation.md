@@ -71,9 +71,13 @@ per cell, frequency and load):
   output rail (`load_ff` = 50): there the lag shows the charging path's resistance (pfal_buf_x1
   46.6 mV, pfal_buf_x2 26.5 mV at typ, 10 MHz), and the energy the adiabatic loss of a large load.
 - **Functional check**: at the middle of every hold window, Y and Y_N must be a valid dual-rail pair
-  (one above half the supply, the other below) and Y must equal the cell's function of the inputs
-  entered that cycle (the same function as lib/verilog/etchphase_adiabatic.v). `char --functional`
-  runs only this, at the highest frequency, at typ and slow, and fails on any wrong cycle.
+  (one above half the supply, the other below), and the sampled stream must equal, cycle by cycle,
+  the stream of the Verilog model itself: flow/verilog/stream_check.py drives
+  lib/verilog/etchphase_adiabatic.v in Icarus with the same input streams on the same four phases
+  (typ delays at typ, max delays at slow) and samples it at the same instants. The cells' functions
+  are written once, in cdl/functions.json (flow/verilog/cellfunc.py reads it for the models, the
+  testbench, the bench and the Liberty). `char --functional` runs only this, at the highest
+  frequency, at typ and slow, and fails on any differing cycle.
 
 ## Cells without logic (flow/char/dc_physical.py)
 
