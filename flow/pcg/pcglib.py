@@ -22,10 +22,21 @@ ROOT = os.path.normpath(os.path.join(HERE, "..", ".."))
 CDL_DIR = os.path.join(ROOT, "cdl")
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-CELLS = ("pcg_drv", "pcg_clamp_gs", "pcg_clamp_ref")
+CELLS = ("pcg_drv", "pcg_drv_hv", "pcg_clamp_gs", "pcg_clamp_ref")
+DRIVERS = ("pcg_drv", "pcg_drv_hv")
 
-# Corners as the kit Liberty names them: typ 1.20 V 25 C, slow 1.08 V 125 C.
+# Corners as the kit Liberty names them: typ 1.20 V 25 C, slow 1.08 V 125 C (the report's two);
+# fast 1.32 V -40 C joins them in the start-up and swing checks (ALL_CORNERS).
 CORNERS = {"typ": ("mos_tt", 1.20, 25.0), "slow": ("mos_ss", 1.08, 125.0)}
+ALL_CORNERS = dict(CORNERS, fast=("mos_ff", 1.32, -40.0))
+
+
+def libs(model, texts):
+    """The kit's model libraries a deck needs: sg13_lv always, sg13_hv when a subcircuit uses it."""
+    out = [".lib cornerMOSlv.lib %s" % model]
+    if any("sg13_hv_" in t for t in texts):
+        out.append(".lib cornerMOShv.lib %s" % model)
+    return "\n".join(out)
 
 # Paper's nominal load and tank (bargagli-stoffi...txt line 66).
 RE, CE, LIND = 2e6, 500e-15, 1e-3
@@ -75,7 +86,8 @@ def extracted_text(cell):
         raise SystemExit("no extracted netlist %s (run make extract)" % path)
     with open(path) as f:
         lines = f.read().splitlines()
-    return "\n".join(l + " pre_layout=0" if l.startswith("X") and " sg13_lv_" in l else l for l in lines)
+    return "\n".join(l + " pre_layout=0" if l.startswith("X") and re.search(r" sg13_[lh]v_", l) else l
+                     for l in lines)
 
 
 def subckt_text(cell, over=None, netlist="cdl"):
@@ -190,6 +202,9 @@ DEFAULT = {
     "tstop": 12e-6, "tstep": 0.5e-9, "fault": None,
     "ic": "one",  # "one": PC0 = VDD, all else 0 (uic); "quad": the phases in quadrature; "dc": see ring_deck
     "netlist": "cdl",  # or "extracted": the cells as Magic extracts them (flow/extract)
+    "drv_cell": "pcg_drv",  # or "pcg_drv_hv"
+    "ramp": None,  # seconds: VDD ramps 0 -> VDD (no .ic, no uic); the references follow it
+    "aid": None,   # start-up aid: None, or a dict (see startup_lines)
 }
 
 
@@ -201,14 +216,15 @@ def ring_deck(pt):
     The drivers take VDD from source VDD, the clamps from VDDC (same voltage): the two are
     summed for the efficiency and kept apart for the loss breakdown."""
     p = dict(DEFAULT, **pt)
-    model, vdd, temp = CORNERS[p["corner"]]
+    model, vdd, temp = ALL_CORNERS[p["corner"]]
     cl = "pcg_clamp_" + p["clamp"]
+    dc = p["drv_cell"]
     lines, save = [], ["v(pc%d)" % k for k in range(4)] + ["i(VDD)", "i(VDDC)", "i(VREFP)", "i(VREFN)"]
     line_of = {k: "pc%d" % k for k in range(4)}
     if p["fault"] == "swap":  # planted: inductors of stages 1 and 2 land on each other's line
         line_of[1], line_of[2] = "pc2", "pc1"
     for k in range(4):
-        lines.append(instance("pcg_drv", "XDRV%d" % k,
+        lines.append(instance(dc, "XDRV%d" % k,
                               {"IN": "pc%d" % ((k + 1) % 4), "OUT": "d%d" % k, "VDD": "vdd", "VSS": "0"}, p["netlist"]))
         if not (p["fault"] == "noL" and k == 2):  # planted: one inductor removed
             lines.append("L%d d%d %s %.6g" % (k, k, line_of[k], p["L"][k]))
@@ -217,17 +233,53 @@ def ring_deck(pt):
         lines.append("CE%d pc%d 0 %.6g" % (k, k, p["Ce"][k]))
         nets = {"PH": "pc%d" % k, "VDD": "vddc", "VSS": "0", "VREFP": "vrefp", "VREFN": "vrefn"}
         lines.append(instance(cl, "XCL%d" % k, nets, p["netlist"]))
-    subs = "\n".join([subckt_text("pcg_drv", p["drv"], p["netlist"]), subckt_text(cl, p["clamp_over"], p["netlist"])])
+    subs = "\n".join([subckt_text(dc, p["drv"], p["netlist"]), subckt_text(cl, p["clamp_over"], p["netlist"])])
+    supply = ["VDD vdd 0 %g" % vdd, "VDDC vddc 0 %g" % vdd,
+              "* references of pcg_clamp_ref (unused by pcg_clamp_gs; no load on them then)",
+              "VREFP vrefp 0 %g" % (vdd - p["dp"]), "VREFN vrefn 0 %g" % p["dn"]]
+    if p["ramp"]:
+        # the supply ramps from 0; the references follow it in proportion (as a divider would)
+        pwl = "pwl(0 0 %g %g)" % (p["ramp"], vdd)
+        supply = ["VDD vdd 0 " + pwl, "VDDC vddc 0 " + pwl,
+                  "* references of pcg_clamp_ref: ideal dividers of the ramping supply",
+                  "EREFP vrefp 0 vdd 0 %g" % ((vdd - p["dp"]) / vdd), "EREFN vrefn 0 vdd 0 %g" % (p["dn"] / vdd)]
+        save[6:8] = ["i(VDD)", "i(VDD)"]  # no reference sources to read
+    if p["aid"]:
+        aid_text, aid_sub = startup_lines(p["aid"], vdd, p["ramp"])
+        lines += aid_text
+        subs += "\n" + aid_sub
     if p["fault"] == "probes":  # planted: the bench reads PC1 and PC2 from each other's line
         save[1], save[2] = save[2], save[1]
     ic, uic = ".ic v(pc0)=%g" % vdd, "uic"
-    if p["ic"] == "quad":  # phases and driver outputs already on their quarter-period pattern
+    if p["ramp"]:
+        ic, uic = "* no initial condition: the supply ramp starts the ring", ""
+    elif p["ic"] == "quad":  # phases and driver outputs already on their quarter-period pattern
         ic += " v(pc1)=%g v(pc3)=%g v(d0)=%g v(d1)=%g v(d3)=%g" % ((vdd / 2,) * 2 + (vdd / 2, vdd) + (vdd / 2,))
     elif p["ic"] == "dc":  # a power-up-like start: the DC point (all at the inverter threshold), then
         ic, uic = "IKICK 0 pc0 pulse(0 1u 10n 1n 1n 10n 1)", ""  # a 1 uA, 10 ns push on PC0
-    return template("ring.sp.tmpl", model=model, temp=temp, vdd=vdd, vrefp=vdd - p["dp"],
-                    vrefn=p["dn"], subckts=subs, ring="\n".join(lines), save=" ".join(save), ic=ic, uic=uic,
+    return template("ring.sp.tmpl", libs=libs(model, [subs]), temp=temp, supply="\n".join(supply),
+                    subckts=subs, ring="\n".join(lines), save=" ".join(save), ic=ic, uic=uic,
                     tstep=p["tstep"], tstop=p["tstop"]), p, vdd
+
+
+def startup_lines(aid, vdd, ramp):
+    """Start-up aid of a ring bench: (instance lines, subcircuit text).
+    aid["kind"] == "ideal": the scheme with ideal control signals (behavioural sources), to test
+    the idea apart from the circuit that makes them: HOLD (an nMOS from PC0 to VSS) on while
+    t < t_rel, then KICK (a pMOS from PC0 to VDD) on for tau seconds.
+    aid["kind"] == "cell": the start-up cell pcg_start from its CDL (or extracted), PH = PC0."""
+    if aid["kind"] == "ideal":
+        t1, t2 = aid["t_rel"], aid["t_rel"] + aid["tau"]
+        return ["BHOLD hold 0 V = time < %g ? v(vdd) : 0" % t1,
+                "BKICKB kickb 0 V = (time >= %g && time < %g) ? 0 : v(vdd)" % (t1, t2),
+                "XHOLD pc0 hold 0 0 sg13_lv_nmos w=%s l=0.13u" % um(aid.get("wh", 2.0)),
+                "XKICK pc0 kickb vdd vdd sg13_lv_pmos w=%s l=0.13u" % um(aid.get("wk", 4.0))], ""
+    if aid["kind"] == "cell":
+        net = aid.get("netlist", "cdl")
+        over = aid.get("over")
+        return [instance("pcg_start", "XSTART", {"PH": "pc0", "VDD": "vdd", "VSS": "0"}, net)], \
+            subckt_text("pcg_start", over, net)
+    raise SystemExit("unknown start-up aid %r" % aid)
 
 
 def crossings(t, v, lvl, rising):
@@ -321,7 +373,7 @@ def run_ring(pt, keep=None):
     t, cols = read_wrdata(os.path.join(d, "ring.dat"))
     ph, isup, rest = cols[:4], cols[4:8], cols[8:]
     vsup = [vdd, vdd, vdd - p["dp"], p["dn"]]
-    if p["clamp"] == "gs":  # no reference sources in that bench's energy
+    if p["clamp"] == "gs" or p["ramp"]:  # no reference sources in that bench's energy
         isup, vsup = isup[:2], vsup[:2]
     # VDD and VDDC are one supply for the efficiency (the clamps give charge back to it)
     m = measure(t, ph, [[a + b for a, b in zip(isup[0], isup[1])]] + isup[2:], vsup[1:], vdd, p["Re"])
@@ -337,6 +389,8 @@ def run_ring(pt, keep=None):
         m["il_pk"] = max(max(abs(x) for x in rest[2 * k]) for k in range(4))
     m["sim_s"] = time.time() - t0
     m["vdd"] = vdd
+    # the whole run, start-up included (the window above is the steady state)
+    m["vmin_all"], m["vmax_all"] = min(min(v) for v in ph), max(max(v) for v in ph)
     if keep:
         m["wave"] = (t, ph)
     else:
@@ -354,18 +408,19 @@ def fmt(m):
 
 
 # ---------------------------------------------------------------- DC benches
-def drv_op(corner="typ", drv=None, re_=RE):
-    """Operating point of pcg_drv at the ring's DC point: IN = OUT (the inductor is a DC short
-    and the previous stage sits at the same point), loaded by Re. Returns the devices' gm, gds,
-    cgg and the point."""
-    model, vdd, temp = CORNERS[corner]
-    pins, devs = read_cdl("pcg_drv")
+def drv_op(corner="typ", drv=None, re_=RE, cell="pcg_drv"):
+    """Operating point of a driver (pcg_drv, pcg_drv_hv) at the ring's DC point: IN = OUT (the
+    inductor is a DC short and the previous stage sits at the same point), loaded by Re. Returns
+    the devices' gm, gds, cgg and the point."""
+    model, vdd, temp = ALL_CORNERS[corner]
+    pins, devs = read_cdl(cell)
     names = {d["name"]: d["model"] for d in devs}
     prt = " ".join("@n.xd.x%s.n%s[%s]" % (n.lower(), m, q) for n, m in names.items()
                    for q in ("gm", "gds", "cgg", "cdd", "ids", "vth"))
-    deck = template("drv_op.sp.tmpl", model=model, temp=temp, vdd=vdd, re=re_,
-                    subckt=subckt_text("pcg_drv", drv),
-                    inst=instance("pcg_drv", "XD", {"IN": "in", "OUT": "out", "VDD": "vdd", "VSS": "0"}),
+    sub = subckt_text(cell, drv)
+    deck = template("drv_op.sp.tmpl", libs=libs(model, [sub]), temp=temp, vdd=vdd, re=re_,
+                    subckt=sub,
+                    inst=instance(cell, "XD", {"IN": "in", "OUT": "out", "VDD": "vdd", "VSS": "0"}),
                     prt=prt)
     d, log = run_deck(deck)
     shutil.rmtree(d, ignore_errors=True)
@@ -385,10 +440,11 @@ def drv_op(corner="typ", drv=None, re_=RE):
 
 def clamp_iv(clamp, corner="typ", over=None, dp=0.0, dn=0.0, step=0.01):
     """Clamp current versus PH voltage from -0.5 V to VDD + 0.5 V: (v, i_ph, i_vdd, vdd)."""
-    model, vdd, temp = CORNERS[corner]
+    model, vdd, temp = ALL_CORNERS[corner]
     cell = "pcg_clamp_" + clamp
-    deck = template("clamp_iv.sp.tmpl", model=model, temp=temp, vdd=vdd, vrefp=vdd - dp, vrefn=dn,
-                    subckt=subckt_text(cell, over), step=step, vhi=vdd + 0.5,
+    sub = subckt_text(cell, over)
+    deck = template("clamp_iv.sp.tmpl", libs=libs(model, [sub]), temp=temp, vdd=vdd, vrefp=vdd - dp, vrefn=dn,
+                    subckt=sub, step=step, vhi=vdd + 0.5,
                     inst=instance(cell, "XC", {"PH": "ph", "VDD": "vdd", "VSS": "0",
                                                "VREFP": "vrefp", "VREFN": "vrefn"}))
     d, _ = run_deck(deck)

@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+"""Start-up and swing checks of every shipped generator (issue 13 items 3 and 4).
+
+    python3 flow/pcg/check_start.py [--fault noaid|gsclamp] [--netlist cdl|extracted]
+                                    [--corners typ,slow,fast] [--json FILE]
+
+Shipped generators: four drivers (pcg_drv, or pcg_drv_hv) with four pcg_clamp_ref at their
+references (VDD - 0.20 V, 0.15 V; here ideal dividers of the ramping supply) and one pcg_start on
+PC0; four ideal 1 mH inductors, Re = 2 MOhm and Ce = 500 fF per phase (the paper's load).
+Bench: VDD ramps 0 -> VDD in 1 us (no .ic, no uic), 5 us in all, at typ, slow and fast.
+Checks per generator and corner (exit 1 if any fails):
+  starts    the ring oscillates (every phase swings more than VDD/2 over the last 10 periods); a
+            ring that latched fails here
+  order     every rising edge of PC(k+1) follows the one of PC(k) by 90 +- 45 degrees, over every
+            period from the start-up time on (not only the steady state)
+  swing     every phase within -0.3 V .. VDD + 0.3 V over the whole run after the ramp (start-up
+            included) and in the steady state
+Planted faults (must fail): noaid removes pcg_start (the ring latches: starts fails); gsclamp puts
+pcg_clamp_gs in place of pcg_clamp_ref (overshoot about 0.4 V at typ: swing fails).
+"""
+import argparse
+import json
+import os
+import shutil
+import sys
+import tempfile
+import time
+
+sys.dont_write_bytecode = True  # keep flow/pcg free of __pycache__
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pcglib as P  # noqa: E402
+
+RAMP, TSTOP, TSTEP, SWING = 1e-6, 5e-6, 1e-9, 0.3
+
+
+def point(drv, corner, fault=None, netlist="cdl"):
+    gs = fault == "gsclamp"
+    return {"id": "%s/%s" % (drv, corner), "drv_cell": drv, "corner": corner, "netlist": netlist,
+            "clamp": "gs" if gs else "ref", "dp": 0.0 if gs else P.REF_DP, "dn": 0.0 if gs else P.REF_DN,
+            "ramp": RAMP, "tstop": TSTOP, "tstep": TSTEP, "aid": None if fault == "noaid" else {"kind": "cell", "netlist": netlist}}
+
+
+def run(pt):
+    d = tempfile.mkdtemp(prefix="pcg_start_")
+    try:
+        m = P.run_ring(pt, keep=d)
+        t, ph = m.pop("wave")
+    finally:
+        shutil.rmtree(d, ignore_errors=True)
+    vdd = m["vdd"]
+    # lags over every period after the start-up time
+    if m.get("osc"):
+        rise = [P.crossings(t, v, vdd / 2, True) for v in ph]
+        per = 1 / m["f"]
+        lags = []
+        for k in range(4):
+            for tr in (x for x in rise[k] if m["t_start"] <= x <= t[-1] - per):
+                nxt = [x for x in rise[(k + 1) % 4] if x > tr]
+                if nxt:
+                    lags.append((nxt[0] - tr) / per * 360)
+        m["lags_all"] = (min(lags), max(lags), len(lags)) if lags else None
+    # swing after the ramp (start-up included)
+    i0 = next(i for i, x in enumerate(t) if x >= RAMP)
+    m["vmin_ramp"] = min(min(v[i0:]) for v in ph)
+    m["vmax_ramp"] = max(max(v[i0:]) for v in ph)
+    return m
+
+
+def main():
+    a = argparse.ArgumentParser(description="start-up and swing checks of the shipped generators")
+    a.add_argument("--fault", choices=["noaid", "gsclamp"])
+    a.add_argument("--netlist", choices=["cdl", "extracted"], default="cdl")
+    a.add_argument("--corners", default="typ,slow,fast")
+    a.add_argument("--json")
+    o = a.parse_args()
+    corners = o.corners.split(",")
+    for c in corners:
+        if c not in P.ALL_CORNERS:
+            print("check_start.py: unknown corner %r (known: %s)" % (c, ", ".join(P.ALL_CORNERS)), file=sys.stderr)
+            sys.exit(2)
+    t0 = time.time()
+    pts = [point(d, c, o.fault, o.netlist) for d in P.DRIVERS for c in corners]
+    res = []
+    out = {}
+    for pt, m in zip(pts, P.parallel(pts, run, "start")):
+        tag = "%s %s" % (pt["corner"], pt["drv_cell"])
+        if "error" in m:
+            res.append((tag + " simulates", m["error"], "no error", False))
+            continue
+        vdd = m["vdd"]
+        out[pt["id"]] = {k: m.get(k) for k in ("osc", "f", "t_start", "vmin", "vmax", "vmin_ramp", "vmax_ramp",
+                                               "phase_err", "lags_all", "eff")}
+        ok = bool(m["osc"])
+        res.append((tag + " starts from the 1 us ramp (no latch)",
+                     "running, %.2f us" % (m["t_start"] * 1e6) if ok else "latched (no oscillation)",
+                     "oscillates", ok))
+        if not ok:
+            res.append((tag + " phase order PC0..PC3", "n/a", "90 +- 45 deg", False))
+            res.append((tag + " swing", "n/a", "-0.30..VDD+0.30 V", False))
+            continue
+        la = m.get("lags_all")
+        res.append((tag + " phase order PC0..PC3, every period after start-up",
+                    "%.1f..%.1f deg (%d edges)" % la if la else "no edges", "90 +- 45 deg",
+                    bool(la) and 45 < la[0] and la[1] < 135))
+        lo, hi = -SWING, vdd + SWING
+        res.append((tag + " swing after the ramp (start-up included)",
+                    "%.3f..%.3f V" % (m["vmin_ramp"], m["vmax_ramp"]), "%.2f..%.2f V" % (lo, hi),
+                    lo <= m["vmin_ramp"] and m["vmax_ramp"] <= hi))
+        res.append((tag + " swing, steady state", "%.3f..%.3f V" % (m["vmin"], m["vmax"]),
+                    "%.2f..%.2f V" % (lo, hi), lo <= m["vmin"] and m["vmax"] <= hi))
+    w = max(len(r[0]) for r in res)
+    for name, val, lim, ok in res:
+        print("%s  %-*s  %-28s %s" % ("PASS" if ok else "FAIL", w, name, val, lim))
+    nfail = sum(not r[3] for r in res)
+    print("%d checks, %d failed%s, %s netlists, %.0f s" % (len(res), nfail, " (planted fault: %s)" % o.fault
+                                                           if o.fault else "", o.netlist, time.time() - t0))
+    if o.json:
+        with open(o.json + ".tmp", "w") as f:
+            json.dump(out, f, indent=1)
+        os.replace(o.json + ".tmp", o.json)
+    sys.exit(1 if nfail else 0)
+
+
+if __name__ == "__main__":
+    main()

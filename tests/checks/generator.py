@@ -1,0 +1,58 @@
+"""The power-clock generator of issue 13: start-up from a supply ramp, swing, and the thick-oxide
+driver's devices as the kit's LVS sees them."""
+import os
+import subprocess
+import sys
+
+CHECK_START = os.path.join("flow", "pcg", "check_start.py")
+
+
+def start(*args):
+    return subprocess.run([sys.executable, os.path.join(H.ROOT, CHECK_START), *args], cwd=H.ROOT,
+                          capture_output=True, text=True)
+
+
+def lines(p, word):
+    return [l for l in p.stdout.splitlines() if l.startswith(word)]
+
+
+def test_generator_startup_and_swing():
+    """Every shipped generator (pcg_drv or pcg_drv_hv, pcg_clamp_ref, pcg_start; CDL) starts from a
+    1 us supply ramp (no .ic, no uic) at typ, slow and fast, its phases stay in order in every
+    period from the start on, and every phase stays within -0.3 V .. VDD + 0.3 V over the whole
+    run (flow/pcg/check_start.py). Planted faults: without pcg_start every ring latches at every
+    corner (the start check fails for each); with pcg_clamp_gs in place of pcg_clamp_ref the swing
+    check fails at typ."""
+    good = start()
+    assert good.returncode == 0 and lines(good, "PASS") and not lines(good, "FAIL"), \
+        good.stdout[-2500:] + good.stderr[-800:]
+    n = len(lines(good, "PASS"))
+    assert n == 24, f"{n} checks passed, expected 2 drivers x 3 corners x 4 checks: {good.stdout[-1500:]}"
+    noaid = start("--fault", "noaid")
+    latched = [l for l in lines(noaid, "FAIL") if "starts from the 1 us ramp" in l and "latched" in l]
+    assert noaid.returncode == 1 and len(latched) == 6, \
+        f"without pcg_start every ring must latch ({len(latched)}/6 did): {noaid.stdout[-2500:]}{noaid.stderr[-500:]}"
+    gs = start("--fault", "gsclamp", "--corners", "typ")
+    swing = [l for l in lines(gs, "FAIL") if "swing" in l]
+    assert gs.returncode == 1 and swing, f"gs clamps must break the swing limit: {gs.stdout[-1500:]}{gs.stderr[-500:]}"
+    t = good.stdout.strip().splitlines()[-1].split(", ")[-1]
+    return f"{n} checks pass ({t}); no start-up cell: 6/6 latched; gs clamps: {len(swing)} swing failure(s)"
+
+
+def test_drv_hv_thick_oxide():
+    """pcg_drv_hv passes the kit's LVS as sg13_hv devices; the same cell without its ThickGateOx
+    (tests/cases/generator/drv_hv_thick_oxide_removed.toml) has sg13_lv devices and must not match."""
+    d = H.work("drv_hv")
+    case = os.path.join(H.ROOT, "tests", "cases", "generator", "drv_hv_thick_oxide_removed.toml")
+    out = []
+    for name, extra in (("good", []), ("no_tgo", ["--damage", case])):
+        cd = os.path.join(d, name)
+        H.etch("cell", "pcg_drv_hv", "--out", cd, *extra, check=True)
+        v, _ = H.kit.lvs(os.path.join(cd, "pcg_drv_hv.gds"), os.path.join(cd, "pcg_drv_hv.cdl"), "pcg_drv_hv",
+                         os.path.join(cd, "lvs"))
+        out.append(v)
+    assert out == ["match", "mismatch"], f"kit LVS: good {out[0]}, ThickGateOx removed {out[1]}"
+    return "kit LVS: match; ThickGateOx removed: mismatch"
+
+
+TESTS = [test_generator_startup_and_swing, test_drv_hv_thick_oxide]
