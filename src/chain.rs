@@ -20,14 +20,24 @@ use crate::layout::{Cell, Library, PinDir};
 use crate::tech::{Layer, Purpose, Rules};
 use crate::template::{self, CELL_H, M2_PITCH, ROW_H, SITE_W};
 use anyhow::{Result, bail};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, HashMap};
 
 /// Longest stretch of adiabatic cells between two taps (every diffusion within 18 um of a tie).
 const TAP_STRETCH: Coord = 36_000;
 
+/// The largest chain the tool builds: 65536 stages make a block of about 1.4 x 1.4 mm (with the
+/// default aspect) and take about a second and 0.3 GB; beyond that the views (a DEF, GDS,
+/// CDL and Verilog of millions of instances) are of no use to the flow that routes and signs off.
+pub const MAX_STAGES: usize = 65_536;
+
+/// Fewest stages per row the default aspect uses: the 8- and 32-stage chains keep the one- and
+/// two-row floor plans flow/chain signs off.
+pub const MIN_DEFAULT_PER_ROW: usize = 16;
+
 pub struct ChainSpec {
     pub stages: usize,
-    pub per_row: usize,
+    /// Stages per adiabatic row; None: the default aspect (default_per_row).
+    pub per_row: Option<usize>,
     pub clamp: &'static str,
     /// A planted fault for the tests: this stage's Via2 lands on the next phase's track.
     pub fault_stage: Option<usize>,
@@ -84,15 +94,72 @@ fn pin_rects(c: &Cell, pin: &str) -> Vec<(Layer, Rect)> {
     c.pins.iter().filter(|p| p.name == pin).flat_map(|p| p.shapes.clone()).collect()
 }
 
-pub fn build(lib: &Library, r: &Rules, spec: &ChainSpec) -> Result<ChainOut> {
-    if spec.stages == 0 || spec.stages % 4 != 0 {
-        bail!("chain: --stages must be a positive multiple of 4 (got {})", spec.stages);
+/// Width of an adiabatic row of `n` stages with its taps (the same rule as the placement below).
+fn row_width(n: usize, tap_w: Coord, buf_w: Coord) -> Coord {
+    let per_stretch = (TAP_STRETCH / buf_w).max(1) as usize;
+    let taps = 2 + n.saturating_sub(1) / per_stretch;
+    taps as Coord * tap_w + n as Coord * buf_w
+}
+
+/// The default stages per row: the multiple of 4, at least MIN_DEFAULT_PER_ROW, whose block is
+/// closest to square (the CoreSite row of if_sync, the drivers and if_sense sets a least width).
+/// Small chains keep 16 per row; long ones get rows growing with the square root of the count.
+pub fn default_per_row(lib: &Library, stages: usize) -> Result<usize> {
+    let get = |c: &str| lib.get(c).ok_or_else(|| anyhow::anyhow!("chain: cell {c} is not in the library"));
+    let (tap_w, buf_w) = (get("adb_tap")?.size.0, get("pfal_buf_x1")?.size.0);
+    // The CoreSite row under the stages: if_sync, the four drivers, if_sense.
+    let cmos_w = get("if_sync")?.size.0 + 4 * get("pcg_drv")?.size.0 + get("if_sense")?.size.0;
+    let aspect = |p: usize| {
+        let rows = stages.div_ceil(p) as f64;
+        let w = row_width(p.min(stages), tap_w, buf_w).max(cmos_w) as f64;
+        let h = (2 * ROW_H) as f64 + rows * CELL_H as f64;
+        (w / h).ln().abs()
+    };
+    let mut best = MIN_DEFAULT_PER_ROW;
+    let mut p = MIN_DEFAULT_PER_ROW;
+    while p < stages {
+        p += 4;
+        if aspect(p) < aspect(best) {
+            best = p;
+        }
     }
+    Ok(best)
+}
+
+/// Check a chain request before any work: the stage count, the stages per row and the planted
+/// fault's stage. Errors name the option and its bound.
+pub fn check_spec(spec: &ChainSpec) -> Result<()> {
+    let n = spec.stages;
+    if n == 0 || n % 4 != 0 {
+        bail!("--stages {n}: a positive multiple of 4 (one stage per power-clock phase), e.g. 8 or 32");
+    }
+    if n > MAX_STAGES {
+        bail!("--stages {n}: at most {MAX_STAGES} stages (a block of about 1.4 x 1.4 mm)");
+    }
+    if spec.per_row == Some(0) {
+        bail!("--per-row 0: a row holds at least one stage");
+    }
+    if let Some(k) = spec.fault_stage {
+        if k >= n {
+            bail!("--fault-stage {k}: the chain has stages 0..{} only", n - 1);
+        }
+    }
+    Ok(())
+}
+
+pub fn build(lib: &Library, r: &Rules, spec: &ChainSpec, progress: &mut dyn FnMut(&str)) -> Result<ChainOut> {
+    check_spec(spec)?;
+    let per_row = match spec.per_row {
+        Some(p) => p,
+        None => default_per_row(lib, spec.stages)?,
+    };
     let name = format!("chain{}", spec.stages);
     let get = |c: &str| lib.get(c).ok_or_else(|| anyhow::anyhow!("chain: cell {c} is not in the library"));
     let tap = get("adb_tap")?;
     let buf = get("pfal_buf_x1")?;
     let desc = describe(spec);
+    // Instance name -> index in desc (lookups below stay O(1): construction is linear in N).
+    let desc_ix: HashMap<&str, usize> = desc.iter().enumerate().map(|(i, d)| (d.0.as_str(), i)).collect();
     let mut placed: Vec<Placed> = vec![];
 
     // ---- strap region
@@ -104,7 +171,7 @@ pub fn build(lib: &Library, r: &Rules, spec: &ChainSpec) -> Result<ChainOut> {
     // ---- CMOS rows
     let row0 = ["sync", "drv0", "drv1", "drv2", "drv3", "sense"];
     let row1 = ["clamp0", "clamp1", "clamp2", "clamp3"];
-    let cell_of = |inst: &str| desc.iter().find(|d| d.0 == inst).map(|d| d.1.clone()).unwrap();
+    let cell_of = |inst: &str| desc[desc_ix[inst]].1.clone();
     let mut widths = vec![];
     for (ri, row) in [row0.as_slice(), row1.as_slice()].iter().enumerate() {
         let mut x = x0;
@@ -117,12 +184,13 @@ pub fn build(lib: &Library, r: &Rules, spec: &ChainSpec) -> Result<ChainOut> {
         widths.push(x - x0);
     }
     // ---- adiabatic rows: taps at both ends and within TAP_STRETCH.
-    let n_rows = spec.stages.div_ceil(spec.per_row);
+    let n_rows = spec.stages.div_ceil(per_row);
+    progress(&format!("{name}: placing {} stages, {per_row} per row, in {n_rows} adiabatic row(s)", spec.stages));
     let y_adb0 = 2 * ROW_H;
     for row in 0..n_rows {
         let y = y_adb0 + row as Coord * CELL_H;
-        let first = row * spec.per_row;
-        let last = (first + spec.per_row).min(spec.stages);
+        let first = row * per_row;
+        let last = (first + per_row).min(spec.stages);
         let mut x = x0;
         let mut since_tap = 0;
         let mut ti = 0;
@@ -150,6 +218,7 @@ pub fn build(lib: &Library, r: &Rules, spec: &ChainSpec) -> Result<ChainOut> {
     let top_y = y_adb0 + n_rows as Coord * CELL_H;
     let width = x0 + widths.iter().copied().max().unwrap() + 2 * M2_PITCH;
     let width = (width + SITE_W - 1) / SITE_W * SITE_W;
+    progress(&format!("{name}: {} instances placed; construction wiring", placed.len()));
 
     // ---- construction wiring, per net
     let mut special: BTreeMap<String, (Vec<(Layer, Rect)>, Vec<(String, Coord, Coord)>)> = BTreeMap::new();
@@ -188,15 +257,18 @@ pub fn build(lib: &Library, r: &Rules, spec: &ChainSpec) -> Result<ChainOut> {
         }
     }
     // Stages: one Via2 where the PC spine crosses its phase's track.
+    let buf_pc = pin_rects(buf, "PC");
+    let mut spine_x: [Option<Coord>; 4] = [None; 4];
+    for (ph, sx) in spine_x.iter_mut().enumerate() {
+        let ty_local = template::phase_track_y(ph);
+        *sx = buf_pc.iter().find(|(l, rr)| *l == Layer::Metal2 && rr.y0 <= ty_local - tw / 2 && rr.y1 >= ty_local + tw / 2).map(|s| s.1.center().x);
+    }
     for p in placed.iter().filter(|p| p.name.starts_with("stage")) {
         let k: usize = p.name[5..].parse().unwrap();
         let ph = if spec.fault_stage == Some(k) { (k + 1) % 4 } else { k % 4 };
         let ty_local = template::phase_track_y(ph);
-        let spine = pin_rects(buf, "PC")
-            .into_iter()
-            .find(|(l, rr)| *l == Layer::Metal2 && rr.y0 <= ty_local - tw / 2 && rr.y1 >= ty_local + tw / 2)
-            .ok_or_else(|| anyhow::anyhow!("chain: pfal_buf_x1's PC spine does not cross track {ph}"))?;
-        let c = p.xf.point(crate::geom::Point::new(spine.1.center().x, ty_local));
+        let sx = spine_x[ph].ok_or_else(|| anyhow::anyhow!("chain: pfal_buf_x1's PC spine does not cross track {ph}"))?;
+        let c = p.xf.point(crate::geom::Point::new(sx, ty_local));
         special.entry(format!("PC{ph}")).or_default().1.push(("V2_drop".into(), c.x, c.y));
     }
     // CMOS pins on a phase: a Metal3 feed from the strap on its own 0.42 um track, then down to
@@ -216,7 +288,7 @@ pub fn build(lib: &Library, r: &Rules, spec: &ChainSpec) -> Result<ChainOut> {
             if !net.starts_with("PC") {
                 continue;
             }
-            let p = placed.iter().find(|p| &p.name == inst).unwrap();
+            let p = placed.iter().find(|p| &p.name == inst).unwrap(); // 10 CMOS instances, before the stages' rows
             let c = get(cell)?;
             let k = straps.iter().position(|s| s == net).unwrap();
             let sx = strap_x(k);
@@ -299,6 +371,7 @@ pub fn build(lib: &Library, r: &Rules, spec: &ChainSpec) -> Result<ChainOut> {
     }
 
     // ---- the construction cell (placement and special wiring), for checks and the DEF
+    progress(&format!("{name}: construction cell, DEF, CDL and Verilog"));
     let mut top = Cell::new(&name, width, top_y, template::CORE_SITE);
     for p in &placed {
         top.instance(&p.cell, &p.name, p.xf);
@@ -421,14 +494,18 @@ pub fn build(lib: &Library, r: &Rules, spec: &ChainSpec) -> Result<ChainOut> {
     for n in &internal {
         v.push_str(&format!("  wire {n};\n"));
     }
+    let mut ports_of: HashMap<&str, Vec<String>> = HashMap::new();
+    for u in &used {
+        let d = crate::cells::find(u).unwrap();
+        ports_of.insert(u.as_str(), crate::cdl::subckt_ports(d.cdl, u).unwrap_or_default());
+    }
     for p in &placed {
-        let d = crate::cells::find(&p.cell).unwrap();
-        let cports = crate::cdl::subckt_ports(d.cdl, &p.cell).unwrap_or_default();
+        let cports = &ports_of[p.cell.as_str()];
         let conn = |cp: &str| -> String {
             if cp == "VDD" || cp == "VSS" {
                 return cp.to_string();
             }
-            desc.iter().find(|x| x.0 == p.name).and_then(|x| x.2.iter().find(|(pp, _)| *pp == cp).map(|(_, n)| n.clone())).unwrap_or_else(|| format!("{}_{cp}_nc", p.name))
+            desc_ix.get(p.name.as_str()).and_then(|&i| desc[i].2.iter().find(|(pp, _)| *pp == cp).map(|(_, n)| n.clone())).unwrap_or_else(|| format!("{}_{cp}_nc", p.name))
         };
         let names: Vec<String> = cports.iter().map(|cp| conn(cp)).collect();
         cdl.push_str(&format!("X{} {} {}\n", p.name, names.join(" "), p.cell));
