@@ -1,9 +1,40 @@
 use anyhow::{Context, Result, bail};
 use clap::{Parser, Subcommand};
 use etchphase::{assembly, cdl, cells, damage, drc, gds, layout::{Cell, Library}, lef, tech::Rules};
+use std::io::Write;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
-use std::time::Instant;
+use std::sync::Mutex;
+use std::sync::atomic::{AtomicI32, Ordering};
+use std::time::{Duration, Instant};
+
+/// A line on stdout. A closed pipe (`etchphase rules | head`) silences it; the run goes on.
+macro_rules! say {
+    ($($t:tt)*) => {{
+        let _ = writeln!(std::io::stdout(), $($t)*);
+    }};
+}
+
+/// A line on stderr; a closed stderr does not stop the run.
+macro_rules! esay {
+    ($($t:tt)*) => {{
+        let _ = writeln!(std::io::stderr(), $($t)*);
+    }};
+}
+
+/// An error whose one line is already on stderr (a flow script printed it): exit with this code.
+#[derive(Debug)]
+struct Quiet(u8);
+impl std::fmt::Display for Quiet {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(f, "exit {}", self.0)
+    }
+}
+impl std::error::Error for Quiet {}
+
+/// Output folders this run made (the topmost missing ancestor of each): removed again when the
+/// run fails, so an error leaves no empty or half-filled folder behind.
+static CREATED: Mutex<Vec<PathBuf>> = Mutex::new(Vec::new());
 
 #[derive(Parser)]
 #[command(name = "etchphase", version, about = "Adiabatic-logic cell library generator for IHP SG13G2")]
@@ -57,7 +88,7 @@ enum Cmd {
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
         /// Block size COLSxROWS.
-        #[arg(long, default_value = "4x3")]
+        #[arg(long, default_value = "4x3", allow_hyphen_values = true)]
         abut: String,
         #[arg(long, default_value = "build")]
         out: PathBuf,
@@ -69,26 +100,39 @@ enum Cmd {
         out: PathBuf,
     },
     /// Characterise the adiabatic cells in ngspice (flow/char/char.py): one ngspice session per
-    /// corner, corners in parallel, extracted netlists from build/extract (make extract).
+    /// corner, corners in parallel, on Magic-extracted netlists. The cells it needs are generated
+    /// and extracted first when their extraction is missing or stale. Paths are relative to where
+    /// it runs; the flow scripts are found beside the executable or through $ETCHPHASE_ROOT.
     Char {
         /// Corners: typ, slow, fast, sf, fs (comma-separated).
-        #[arg(long, default_value = "typ,slow")]
+        #[arg(long, default_value = "typ,slow", allow_hyphen_values = true)]
         corner: String,
         /// Cells (comma-separated; default every logic cell).
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         cells: Option<String>,
-        /// Power-clock frequencies in MHz.
-        #[arg(long, default_value = "1,3,10")]
+        /// Power-clock frequencies in MHz (0.1 to 1000).
+        #[arg(long, default_value = DEFAULT_FREQS, allow_hyphen_values = true)]
         freqs: String,
         /// Netlists: extracted (post-layout) or cdl (the hand-written schematic).
-        #[arg(long, default_value = "extracted")]
+        #[arg(long, default_value = "extracted", value_parser = ["extracted", "cdl"])]
         netlist: String,
-        /// Where decks, waveforms and logs go.
+        /// Where decks, waveforms and logs go (locked for the run; each corner replaces the previous
+        /// run's only when it finished).
         #[arg(long, default_value = "build/char")]
         out: PathBuf,
-        /// Write the tables <TABLE>/<corner>.csv (the committed ones are lib/char).
-        #[arg(long)]
+        /// The tables <TABLE>/<corner>.csv. Default lib/char for a full run (every cell, the standard
+        /// frequencies, not --functional); a partial run writes tables only where told.
+        #[arg(long, conflicts_with = "no_table")]
         table: Option<PathBuf>,
+        /// Write no tables.
+        #[arg(long)]
+        no_table: bool,
+        /// Extracted netlists: <DIR>/<cell>.spice, made or refreshed here when missing or stale.
+        #[arg(long, default_value = "build/extract")]
+        extract_dir: PathBuf,
+        /// Use the extracted netlists as they are (no extraction; a missing one is an error).
+        #[arg(long)]
+        no_extract: bool,
         /// Functional check only (every input combination at the highest frequency).
         #[arg(long)]
         functional: bool,
@@ -106,20 +150,21 @@ enum Cmd {
     /// generator's drivers and clamps, placed and pre-wired by construction; writes the DEF for
     /// OpenROAD to route (flow/chain), the CDL and Verilog from its description, and the views.
     Chain {
-        /// Number of stages (a multiple of 4).
-        #[arg(long, default_value_t = 32)]
+        /// Number of stages (a multiple of 4, at most 65536).
+        #[arg(long, default_value_t = 32, allow_hyphen_values = true)]
         stages: usize,
         /// Power-clock phases (4: the only arrangement the generator ring makes).
-        #[arg(long, default_value_t = 4)]
+        #[arg(long, default_value_t = 4, allow_hyphen_values = true)]
         phases: usize,
-        /// Stages per adiabatic row.
-        #[arg(long, default_value_t = 16)]
-        per_row: usize,
+        /// Stages per adiabatic row. Default: 16, or more for long chains, so that the block is
+        /// about square (at 16 stages per row the 8- and 32-stage chains are 88.8 um wide).
+        #[arg(long, allow_hyphen_values = true)]
+        per_row: Option<usize>,
         /// Clamp variant: gs or ref.
         #[arg(long, default_value = "gs")]
         clamp: String,
-        /// Plant a fault (tests only): stage K's power clock lands on the next phase's track.
-        #[arg(long)]
+        /// Plant a fault (tests only): stage K (0-based, inside the chain) lands on the next phase's track.
+        #[arg(long, allow_hyphen_values = true)]
         fault_stage: Option<usize>,
         #[arg(long, default_value = "build/chain")]
         out: PathBuf,
@@ -140,28 +185,191 @@ fn main() -> ExitCode {
             // One line: clap's first line, without the usage block.
             let text = e.render().to_string();
             let first = text.lines().next().unwrap_or("bad arguments").trim_start_matches("error: ");
-            eprintln!("etchphase: error: {first} (see etchphase --help)");
+            esay!("etchphase: error: {first} (see etchphase --help)");
             return ExitCode::from(2);
         }
     };
-    match run(cli) {
-        Ok(true) => ExitCode::SUCCESS,
-        Ok(false) => ExitCode::from(1),
+    let res = run(cli);
+    let code = match res {
+        Ok(true) => 0,
+        Ok(false) => 1,
         Err(e) => {
-            eprintln!("etchphase: error: {e:#}");
-            ExitCode::from(2)
+            remove_created();
+            match e.downcast_ref::<Quiet>() {
+                Some(Quiet(c)) => *c,
+                None => {
+                    esay!("etchphase: error: {e:#}");
+                    2
+                }
+            }
         }
+    };
+    ExitCode::from(code)
+}
+
+fn remove_created() {
+    for d in CREATED.lock().unwrap().drain(..) {
+        let _ = std::fs::remove_dir_all(d);
     }
 }
 
-/// Make sure the output folder exists and is writable before any work, so a bad folder fails
-/// with one line and nothing half-written.
+/// Make sure the output folder exists and is writable, once the work is done and only the
+/// writing is left, so a bad folder or bad input fails with one line and leaves nothing behind
+/// (a folder this run made is removed again on failure).
 fn prepare_out(out: &Path) -> Result<()> {
+    let mut top = None;
+    let mut p = if out.is_absolute() { out.to_path_buf() } else { std::env::current_dir()?.join(out) };
+    while !p.as_os_str().is_empty() && std::fs::symlink_metadata(&p).is_err() {
+        top = Some(p.clone());
+        if !p.pop() {
+            break;
+        }
+    }
+    if p.exists() && !p.is_dir() {
+        bail!("output folder {}: {} is a file", out.display(), p.display());
+    }
     std::fs::create_dir_all(out).with_context(|| format!("cannot create output folder {}", out.display()))?;
+    if let Some(t) = top {
+        CREATED.lock().unwrap().push(t);
+    }
     let probe = out.join(format!(".etchphase-probe{}", std::process::id()));
     std::fs::write(&probe, b"").with_context(|| format!("output folder {} is not writable", out.display()))?;
     let _ = std::fs::remove_file(probe);
     Ok(())
+}
+
+/// Write a file atomically; a file that already holds these bytes is left alone (its date too,
+/// so make's and etchphase char's extraction see an unchanged cell as unchanged).
+fn write_file(path: &Path, bytes: &[u8]) -> Result<()> {
+    if std::fs::read(path).is_ok_and(|old| old == bytes) {
+        return Ok(());
+    }
+    gds::write_atomic(path, bytes)
+}
+
+// ---------------------------------------------------------------- flow scripts and signals
+
+/// The folder holding the flow scripts (flow/char, flow/extract, flow/pcg, cdl): $ETCHPHASE_ROOT,
+/// else the source tree the executable sits in (target/release/etchphase -> ../..), else
+/// <prefix>/share/etchphase beside <prefix>/bin/etchphase. Never a path fixed at build time.
+fn flow_root() -> Result<PathBuf> {
+    let mark = Path::new("flow/char/char.py");
+    if let Some(r) = std::env::var_os("ETCHPHASE_ROOT") {
+        let r = PathBuf::from(r);
+        if r.join(mark).is_file() {
+            return Ok(r);
+        }
+        bail!("ETCHPHASE_ROOT={}: no {} there (it must name the etchphase source folder)", r.display(), mark.display());
+    }
+    let exe = std::env::current_exe().and_then(|e| e.canonicalize()).context("cannot locate the etchphase executable")?;
+    for a in exe.ancestors().skip(1).take(3) {
+        for cand in [a.to_path_buf(), a.join("share/etchphase")] {
+            if cand.join(mark).is_file() {
+                return Ok(cand);
+            }
+        }
+    }
+    bail!("cannot find the flow scripts ({}) near {}: set ETCHPHASE_ROOT to the etchphase source folder", mark.display(), exe.display())
+}
+
+mod sys {
+    unsafe extern "C" {
+        pub fn signal(signum: i32, handler: usize) -> usize;
+        pub fn kill(pid: i32, sig: i32) -> i32;
+        pub fn flock(fd: i32, op: i32) -> i32;
+    }
+    pub const SIGHUP: i32 = 1;
+    pub const SIGINT: i32 = 2;
+    pub const SIGKILL: i32 = 9;
+    pub const SIGTERM: i32 = 15;
+    pub const LOCK_EX: i32 = 2;
+    pub const LOCK_NB: i32 = 4;
+}
+
+/// The stop signal received (SIGTERM, SIGINT, SIGHUP), or 0.
+static STOP_SIG: AtomicI32 = AtomicI32::new(0);
+
+extern "C" fn on_stop_signal(sig: i32) {
+    STOP_SIG.store(sig, Ordering::SeqCst);
+}
+
+/// From here on a stop signal is recorded instead of ending the process at once: it is passed
+/// on to the running flow script's process group (the script and everything it started) and
+/// etchphase exits 128 + signal once they have stopped.
+fn catch_stop_signals() {
+    for s in [sys::SIGHUP, sys::SIGINT, sys::SIGTERM] {
+        unsafe {
+            sys::signal(s, on_stop_signal as extern "C" fn(i32) as usize);
+        }
+    }
+}
+
+/// Exit now if a stop signal came (between steps, with no child running).
+fn check_stop() -> Result<()> {
+    match STOP_SIG.load(Ordering::SeqCst) {
+        0 => Ok(()),
+        s => Err(Quiet((128 + s) as u8).into()),
+    }
+}
+
+/// Run a flow script in its own process group, passing stop signals on to the whole group.
+/// -> its exit code (128 + signal when a signal ended it).
+fn run_child(mut cmd: std::process::Command, what: &str) -> Result<i32> {
+    use std::os::unix::process::{CommandExt, ExitStatusExt};
+    check_stop()?;
+    cmd.process_group(0);
+    let mut child = cmd.spawn().with_context(|| format!("cannot start {what}"))?;
+    let pgid = child.id() as i32;
+    let mut forwarded: Option<(i32, Instant)> = None;
+    loop {
+        if let Some(st) = child.try_wait().with_context(|| format!("waiting for {what}"))? {
+            let s = STOP_SIG.load(Ordering::SeqCst);
+            if s != 0 {
+                // Whatever the script's own code, a stopped run exits as stopped.
+                return Ok(128 + s);
+            }
+            return Ok(st.code().unwrap_or_else(|| 128 + st.signal().unwrap_or(0)));
+        }
+        let s = STOP_SIG.load(Ordering::SeqCst);
+        match forwarded {
+            None if s != 0 => {
+                unsafe { sys::kill(-pgid, s) };
+                forwarded = Some((s, Instant::now()));
+            }
+            Some((_, t)) if t.elapsed() > Duration::from_secs(20) => {
+                unsafe { sys::kill(-pgid, sys::SIGKILL) };
+                forwarded = Some((sys::SIGKILL, Instant::now()));
+            }
+            _ => {}
+        }
+        std::thread::sleep(Duration::from_millis(50));
+    }
+}
+
+/// A program on PATH?
+fn on_path(prog: &str) -> bool {
+    std::env::var_os("PATH").is_some_and(|p| std::env::split_paths(&p).any(|d| d.join(prog).is_file()))
+}
+
+/// An exclusive lock on a folder (flock on the folder itself; the kernel drops it when the
+/// process ends). Waits for another holder, still answering stop signals.
+/// (The open folder holds the lock until it is dropped.)
+struct DirLock(#[allow(dead_code)] std::fs::File);
+impl DirLock {
+    fn take(dir: &Path, waiting: &str) -> Result<DirLock> {
+        use std::os::fd::AsRawFd;
+        let f = std::fs::File::open(dir).with_context(|| format!("cannot open {}", dir.display()))?;
+        let mut told = false;
+        while unsafe { sys::flock(f.as_raw_fd(), sys::LOCK_EX | sys::LOCK_NB) } != 0 {
+            if !told {
+                esay!("{waiting}");
+                told = true;
+            }
+            check_stop()?;
+            std::thread::sleep(Duration::from_millis(200));
+        }
+        Ok(DirLock(f))
+    }
 }
 
 fn build_library(rules: &Rules) -> Result<Library> {
@@ -181,7 +389,7 @@ fn apply_damage(lib: &mut Library, rules: &Rules, recipe: &Path) -> Result<Strin
         .get_mut(&rec.cell)
         .ok_or_else(|| anyhow::anyhow!("{}: unknown cell {:?}", recipe.display(), rec.cell))?;
     for l in damage::apply(cell, &rec, rules, &recipe.display().to_string())? {
-        eprintln!("  damage {}: {l}", rec.cell);
+        esay!("  damage {}: {l}", rec.cell);
     }
     Ok(rec.cell)
 }
@@ -203,7 +411,7 @@ fn own_check(lib: &Library, name: &str, rules: &Rules, file: &Path) -> Result<bo
     let v = drc::check(&top, top.get(&ctx).unwrap(), rules);
     for x in &v {
         let how = if ctx != name { " (between two adb_tap)" } else { "" };
-        eprintln!("{}: cell {name}{how}: {x}", file.display());
+        esay!("{}: cell {name}{how}: {x}", file.display());
     }
     Ok(v.is_empty())
 }
@@ -211,13 +419,13 @@ fn own_check(lib: &Library, name: &str, rules: &Rules, file: &Path) -> Result<bo
 fn write_views(lib: &Library, name: &str, cdl_text: &str, out: &Path, with_lef: bool) -> Result<()> {
     let stamp = gds::Stamp::from_env()?;
     let bytes = gds::write_library(lib, name, "etchphase", stamp)?;
-    gds::write_atomic(&out.join(format!("{name}.gds")), &bytes)?;
+    write_file(&out.join(format!("{name}.gds")), &bytes)?;
     if !cdl_text.is_empty() {
-        gds::write_atomic(&out.join(format!("{name}.cdl")), cdl_text.as_bytes())?;
+        write_file(&out.join(format!("{name}.cdl")), cdl_text.as_bytes())?;
     }
     if with_lef {
         let text = lef::library_text(&[lib.get(name).unwrap()])?;
-        gds::write_atomic(&out.join(format!("{name}.lef")), text.as_bytes())?;
+        write_file(&out.join(format!("{name}.lef")), text.as_bytes())?;
     }
     Ok(())
 }
@@ -247,6 +455,95 @@ fn shapes_json(c: &etchphase::layout::Cell) -> String {
         .map(|i| serde_json::json!({"cell": i.cell, "orient": i.xf.orient.name(), "at": [i.xf.dx, i.xf.dy]}))
         .collect();
     serde_json::to_string_pretty(&serde_json::json!({"cell": c.name, "dbu_um": 0.001, "shapes": shapes, "labels": labels, "instances": insts})).unwrap()
+}
+
+const DEFAULT_FREQS: &str = "1,3,10";
+
+/// Is the extraction of `cell` in `dir` current: its netlist names the cell, and the GDS it was
+/// extracted from (ports.json's "gds") holds today's bytes and is not newer than the netlist?
+fn extraction_current(dir: &Path, cell: &str, gds_bytes: &[u8]) -> bool {
+    let spice = dir.join(format!("{cell}.spice"));
+    let Ok(text) = std::fs::read_to_string(&spice) else { return false };
+    let head = format!(".subckt {} ", cell.to_ascii_lowercase());
+    if !text.lines().any(|l| (l.to_ascii_lowercase() + " ").starts_with(&head)) {
+        return false;
+    }
+    let Ok(side) = std::fs::read_to_string(dir.join(format!("{cell}.ports.json"))) else { return false };
+    let Some(src) = serde_json::from_str::<serde_json::Value>(&side).ok().and_then(|v| v.get("gds").and_then(|g| g.as_str()).map(PathBuf::from)) else {
+        return false;
+    };
+    let mtime = |p: &Path| std::fs::metadata(p).and_then(|m| m.modified()).ok();
+    std::fs::read(&src).is_ok_and(|b| b == gds_bytes) && matches!((mtime(&src), mtime(&spice)), (Some(g), Some(n)) if g <= n)
+}
+
+/// The extracted netlists `need` in `dir`, made here when missing or stale: the cells' GDS into
+/// <dir>/gds, Magic extraction with its check against the CDL (flow/extract/extract.py) into a
+/// staging folder, and only a clean result moves into `dir`. The folder is locked meanwhile.
+fn ensure_extracted(root: &Path, dir: &Path, need: &[String]) -> Result<()> {
+    let rules = Rules::from_kit()?;
+    let lib = build_library(&rules)?;
+    let stamp = gds::Stamp::from_env()?;
+    let mut bytes = std::collections::BTreeMap::new();
+    for c in need {
+        if lib.get(c).is_none() {
+            bail!("cell {c} is not in the library");
+        }
+        bytes.insert(c.clone(), gds::write_library(&lib, c, "etchphase", stamp)?);
+    }
+    let stale: Vec<&String> = need.iter().filter(|c| !extraction_current(dir, c, &bytes[*c])).collect();
+    if stale.is_empty() {
+        say!("extraction: {} cell(s) current in {}", need.len(), dir.display());
+        return Ok(());
+    }
+    for tool in ["magic", "netgen"] {
+        if !on_path(tool) {
+            bail!("{tool} not found on PATH: etchphase char extracts {} with Magic (or give --no-extract)", stale.iter().map(|s| s.as_str()).collect::<Vec<_>>().join(", "));
+        }
+    }
+    let made = CREATED.lock().unwrap().len();
+    prepare_out(dir)?;
+    let _lock = DirLock::take(dir, &format!("etchphase: waiting for another run extracting into {}", dir.display()))?;
+    // Another run may have refreshed them while this one waited.
+    let stale: Vec<&String> = stale.into_iter().filter(|c| !extraction_current(dir, c, &bytes[*c])).collect();
+    if stale.is_empty() {
+        return Ok(());
+    }
+    let gds_dir = dir.join("gds");
+    std::fs::create_dir_all(&gds_dir).with_context(|| format!("cannot create {}", gds_dir.display()))?;
+    for c in &stale {
+        write_file(&gds_dir.join(format!("{c}.gds")), &bytes[*c])?;
+    }
+    let staging = dir.join(format!(".extract-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&staging);
+    let names: Vec<&str> = stale.iter().map(|s| s.as_str()).collect();
+    say!("extraction: {} missing or stale in {}: {}", names.len(), dir.display(), names.join(", "));
+    let mut cmd = std::process::Command::new("python3");
+    cmd.arg(root.join("flow/extract/extract.py"))
+        .arg("--gds-dir")
+        .arg(&gds_dir)
+        .args(["--cells", &names.join(","), "--check", "--cdl-dir"])
+        .arg(root.join("cdl"))
+        .arg("--out")
+        .arg(&staging);
+    let rc = run_child(cmd, "python3 flow/extract/extract.py");
+    let res = match rc {
+        Ok(0) => names.iter().flat_map(|c| ["spice", "ports.json"].map(|ext| format!("{c}.{ext}"))).try_for_each(|f| {
+            std::fs::rename(staging.join(&f), dir.join(&f)).with_context(|| format!("cannot move {f} into {}", dir.display()))
+        }),
+        Ok(c) if c > 128 => Err(Quiet(c as u8).into()),
+        Ok(c) => Err(anyhow::anyhow!(
+            "extraction of {} failed (flow/extract/extract.py exited {c}, its lines above); {} unchanged",
+            names.join(", "),
+            dir.display()
+        )),
+        Err(e) => Err(e),
+    };
+    let _ = std::fs::remove_dir_all(&staging);
+    if res.is_ok() {
+        // A good extraction stays, whatever happens to the rest of the run.
+        CREATED.lock().unwrap().truncate(made);
+    }
+    res
 }
 
 const ARRAY_NAME: &str = "adb_array";
@@ -279,47 +576,78 @@ fn write_summary(lib: &Library, names: &[String], out: &Path) -> Result<()> {
         })
         .collect();
     let text = serde_json::to_string_pretty(&serde_json::json!({"cells": rows})).unwrap();
-    gds::write_atomic(&out.join("cells.json"), text.as_bytes())
+    write_file(&out.join("cells.json"), text.as_bytes())
 }
 
 fn run(cli: Cli) -> Result<bool> {
     match cli.cmd {
-        Cmd::Char { corner, cells, freqs, netlist, out, table, functional } => {
+        Cmd::Char { corner, cells, freqs, netlist, out, table, no_table, extract_dir, no_extract, functional } => {
             // The benches, the runs and the measurements are flow scripts (Python around ngspice);
-            // the tool only hands them the request.
-            let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("flow/char/char.py");
-            if !script.is_file() {
-                bail!("{} is missing: run etchphase from its source tree", script.display());
+            // the tool finds them, extracts what they need, and hands them the request.
+            catch_stop_signals();
+            let root = flow_root()?;
+            let script = root.join("flow/char/char.py");
+            let full = cells.is_none() && freqs == DEFAULT_FREQS && !functional;
+            let table = if no_table { None } else { table.or_else(|| full.then(|| PathBuf::from("lib/char"))) };
+            let mut args: Vec<std::ffi::OsString> = vec![];
+            for (k, v) in [("--corner", corner.as_str()), ("--freqs", freqs.as_str()), ("--netlist", netlist.as_str())] {
+                args.push(k.into());
+                args.push(v.into());
             }
-            let mut cmd = std::process::Command::new("python3");
-            cmd.arg(&script).args(["--corner", &corner, "--freqs", &freqs, "--netlist", &netlist]).arg("--out").arg(&out);
-            if let Some(c) = cells {
-                cmd.args(["--cells", &c]);
+            args.extend(["--out".into(), out.clone().into_os_string(), "--extract-dir".into(), extract_dir.clone().into_os_string()]);
+            if let Some(c) = &cells {
+                args.extend(["--cells".into(), c.into()]);
             }
-            if let Some(t) = table {
-                cmd.arg("--table").arg(t);
+            if let Some(t) = &table {
+                args.extend(["--table".into(), t.clone().into_os_string()]);
             }
             if functional {
-                cmd.arg("--functional");
+                args.push("--functional".into());
             }
-            let status = cmd.status().with_context(|| "cannot run python3 for flow/char/char.py")?;
-            match status.code() {
-                Some(0) => Ok(true),
-                Some(1) => Ok(false),
-                _ => bail!("flow/char/char.py failed ({status})"),
+            let py = |extra: &[&str]| {
+                let mut c = std::process::Command::new("python3");
+                c.arg(&script).args(&args).args(extra).env("ETCHPHASE_PROG", "etchphase char");
+                c
+            };
+            // The request checked (bad input: one line, exit 2, nothing written) and the cells it needs.
+            let plan = py(&["--plan"]).stdin(std::process::Stdio::null()).output().context("cannot run python3 (flow/char/char.py)")?;
+            if !plan.status.success() {
+                let _ = std::io::stderr().write_all(&plan.stderr);
+                return Err(Quiet(plan.status.code().unwrap_or(2).clamp(1, 255) as u8).into());
+            }
+            let need: Vec<String> = serde_json::from_slice::<serde_json::Value>(&plan.stdout)
+                .ok()
+                .and_then(|v| v.get("need").cloned())
+                .and_then(|v| serde_json::from_value(v).ok())
+                .ok_or_else(|| anyhow::anyhow!("flow/char/char.py --plan gave no cell list"))?;
+            check_stop()?;
+            if netlist == "extracted" && !no_extract {
+                ensure_extracted(&root, &extract_dir, &need)?;
+            }
+            match &table {
+                Some(t) => say!("tables: {}/<corner>.csv, each when its corner finished", t.display()),
+                None if !no_table => say!("tables: not written (a partial run: give --table DIR to write them)"),
+                None => {}
+            }
+            match run_child(py(&[]), "python3 flow/char/char.py")? {
+                0 => Ok(true),
+                c @ 1..=255 => Err(Quiet(c as u8).into()),
+                c => bail!("flow/char/char.py ended with code {c}"),
             }
         }
         Cmd::Pcg { what, args } => {
             if what != "eq2" {
                 bail!("pcg {what:?}: known: eq2");
             }
-            let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("flow/pcg/eq2.py");
-            let status = std::process::Command::new("python3")
-                .arg(&script)
-                .args(&args)
-                .status()
-                .with_context(|| format!("cannot run python3 {}", script.display()))?;
-            Ok(status.success())
+            catch_stop_signals();
+            let script = flow_root()?.join("flow/pcg/eq2.py");
+            let mut cmd = std::process::Command::new("python3");
+            cmd.arg(&script).args(&args);
+            match run_child(cmd, "python3 flow/pcg/eq2.py")? {
+                0 => Ok(true),
+                c @ 1..=255 => Err(Quiet(c as u8).into()),
+                c => bail!("flow/pcg/eq2.py ended with code {c}"),
+            }
         }
         Cmd::Chain { stages, phases, per_row, clamp, fault_stage, out } => {
             if phases != 4 {
@@ -330,13 +658,18 @@ fn run(cli: Cli) -> Result<bool> {
                 "ref" => "pcg_clamp_ref",
                 c => bail!("--clamp {c:?}: gs or ref"),
             };
+            let spec = etchphase::chain::ChainSpec { stages, per_row, clamp, fault_stage };
+            etchphase::chain::check_spec(&spec)?;
             let rules = Rules::from_kit()?;
-            prepare_out(&out)?;
             let mut lib = build_library(&rules)?;
             let t = Instant::now();
-            let ch = etchphase::chain::build(&lib, &rules, &etchphase::chain::ChainSpec { stages, per_row, clamp, fault_stage })?;
+            // Progress on stderr (stdout holds the one summary line flow/chain/run.py reads).
+            let mut progress = |m: &str| esay!("[{:.1} s] {m}", t.elapsed().as_secs_f64());
+            let ch = etchphase::chain::build(&lib, &rules, &spec, &mut progress)?;
             let n = ch.name.clone();
             let stamp = gds::Stamp::from_env()?;
+            // Every view in memory first: an error leaves nothing written; then the files.
+            let mut files: Vec<(String, Vec<u8>)> = vec![];
             // The used cells' GDS (macro layouts for the merge) and LEF (for the router).
             let mut cells_lib = Library::default();
             for u in &ch.used_cells {
@@ -347,29 +680,36 @@ fn run(cli: Cli) -> Result<bool> {
                 holder.instance(u, &format!("c{i}"), etchphase::geom::Transform::IDENTITY);
             }
             cells_lib.add(holder);
-            gds::write_atomic(&out.join("chain_cells.gds"), &gds::write_library(&cells_lib, "chain_cells", "etchphase", stamp)?)?;
+            files.push(("chain_cells.gds".into(), gds::write_library(&cells_lib, "chain_cells", "etchphase", stamp)?));
             let lefs: Vec<&Cell> = ch.used_cells.iter().map(|u| lib.get(u).unwrap()).collect();
-            gds::write_atomic(&out.join("chain_cells.lef"), lef::library_text(&lefs)?.as_bytes())?;
-            lib.add(ch.top.clone());
-            gds::write_atomic(&out.join(format!("{n}_construct.gds")), &gds::write_library(&lib, &n, "etchphase", stamp)?)?;
-            gds::write_atomic(&out.join(format!("{n}.def")), ch.def.text().as_bytes())?;
-            gds::write_atomic(&out.join(format!("{n}.cdl")), ch.cdl.as_bytes())?;
-            gds::write_atomic(&out.join(format!("{n}.v")), ch.verilog.as_bytes())?;
-            println!("{}; {} ms -> {}", ch.summary, t.elapsed().as_millis(), out.display());
+            files.push(("chain_cells.lef".into(), lef::library_text(&lefs)?.into_bytes()));
+            lib.add(ch.top);
+            progress(&format!("{n}: GDS"));
+            files.push((format!("{n}_construct.gds"), gds::write_library(&lib, &n, "etchphase", stamp)?));
+            files.push((format!("{n}.def"), ch.def.text().into_bytes()));
+            files.push((format!("{n}.cdl"), ch.cdl.into_bytes()));
+            files.push((format!("{n}.v"), ch.verilog.into_bytes()));
+            let total: usize = files.iter().map(|f| f.1.len()).sum();
+            progress(&format!("{n}: writing {} files, {:.1} MB, to {}", files.len(), total as f64 / 1e6, out.display()));
+            prepare_out(&out)?;
+            for (f, b) in &files {
+                write_file(&out.join(f), b)?;
+            }
+            say!("{}; {} ms -> {}", ch.summary, t.elapsed().as_millis(), out.display());
             Ok(true)
         }
         Cmd::Rules => {
             let r = Rules::from_kit()?;
-            println!("# rule values from {}", r.source.display());
+            say!("# rule values from {}", r.source.display());
             for name in etchphase::tech::USED_RULES {
-                println!("{name:10} {}", r.raw(name)?);
+                say!("{name:10} {}", r.raw(name)?);
             }
             Ok(true)
         }
         Cmd::Cell { name, all, list, out, damage, dump_shapes } => {
             if list {
                 for c in cells::CELLS {
-                    println!("{:16} {:9} {}", c.name, c.family, c.summary);
+                    say!("{:16} {:9} {}", c.name, c.family, c.summary);
                 }
                 return Ok(true);
             }
@@ -386,11 +726,11 @@ fn run(cli: Cli) -> Result<bool> {
             };
             let rules = Rules::from_kit()?;
             rules.require(etchphase::tech::USED_RULES)?;
-            prepare_out(&out)?;
             let mut lib = build_library(&rules)?;
             if let Some(rp) = &damage {
                 apply_damage(&mut lib, &rules, rp)?;
             }
+            prepare_out(&out)?;
             let mut clean = true;
             let t_all = Instant::now();
             for (k, n) in names.iter().enumerate() {
@@ -399,10 +739,10 @@ fn run(cli: Cli) -> Result<bool> {
                 let ok = own_check(&lib, n, &rules, &out.join(format!("{n}.gds")))?;
                 write_views(&lib, n, def.cdl, &out, true)?;
                 if dump_shapes {
-                    gds::write_atomic(&out.join(format!("{n}.shapes.json")), shapes_json(lib.get(n).unwrap()).as_bytes())?;
+                    write_file(&out.join(format!("{n}.shapes.json")), shapes_json(lib.get(n).unwrap()).as_bytes())?;
                 }
                 let c = lib.get(n).unwrap();
-                println!(
+                say!(
                     "[{}/{}] {n}: {:.2} x {:.2} um, {} devices, own check {}, {} ms",
                     k + 1,
                     names.len(),
@@ -416,7 +756,7 @@ fn run(cli: Cli) -> Result<bool> {
             }
             if names.len() > 1 {
                 write_summary(&lib, &names, &out)?;
-                println!("{} cells in {} ms -> {}", names.len(), t_all.elapsed().as_millis(), out.display());
+                say!("{} cells in {} ms -> {}", names.len(), t_all.elapsed().as_millis(), out.display());
             }
             Ok(clean)
         }
@@ -431,13 +771,13 @@ fn run(cli: Cli) -> Result<bool> {
                 (false, false) => cs,
                 _ => bail!("give --all or --cells, one of them"),
             };
-            prepare_out(&out)?;
             let mut lib = build_library(&rules)?;
             let t = Instant::now();
             let (top, summary) = assembly::array(&lib, ARRAY_NAME, &names, cols, rows, ARRAY_ROW_MAX)?;
             lib.add(top);
+            prepare_out(&out)?;
             write_views(&lib, ARRAY_NAME, "", &out, false)?;
-            println!("{summary}; {} ms -> {}", t.elapsed().as_millis(), out.join(format!("{ARRAY_NAME}.gds")).display());
+            say!("{summary}; {} ms -> {}", t.elapsed().as_millis(), out.join(format!("{ARRAY_NAME}.gds")).display());
             Ok(true)
         }
         Cmd::SignoffSet { out } => {
@@ -465,7 +805,7 @@ fn run(cli: Cli) -> Result<bool> {
                 l2.add(row);
                 let v = drc::check(&l2, l2.get(&top).unwrap(), &rules);
                 for x in &v {
-                    eprintln!("{}: cell {n} in {top}: {x}", out.join(format!("{top}.gds")).display());
+                    esay!("{}: cell {n} in {top}: {x}", out.join(format!("{top}.gds")).display());
                 }
                 clean &= v.is_empty();
                 write_views(&l2, &top, &cdl_text, &out, false)?;
@@ -479,14 +819,13 @@ fn run(cli: Cli) -> Result<bool> {
             targets.push(serde_json::json!({"top": ARRAY_NAME, "cell": "abutment array 4x3 + all pairs", "gds": format!("{ARRAY_NAME}.gds"), "drc": true, "lvs": false, "summary": summary}));
             write_summary(&lib, &names, &out)?;
             let text = serde_json::to_string_pretty(&serde_json::json!({"targets": targets})).unwrap();
-            gds::write_atomic(&out.join("targets.json"), text.as_bytes())?;
-            println!("{} sign-off targets -> {} ({summary})", targets.len(), out.display());
+            write_file(&out.join("targets.json"), text.as_bytes())?;
+            say!("{} sign-off targets -> {} ({summary})", targets.len(), out.display());
             Ok(clean)
         }
         Cmd::Row { cells: cs, name, out, damage } => {
             let rules = Rules::from_kit()?;
             rules.require(etchphase::tech::USED_RULES)?;
-            prepare_out(&out)?;
             let mut lib = build_library(&rules)?;
             if let Some(rp) = &damage {
                 apply_damage(&mut lib, &rules, rp)?;
@@ -496,9 +835,10 @@ fn run(cli: Cli) -> Result<bool> {
             }
             let (top, cdl_text) = assembly::row(&lib, &name, &cs)?;
             lib.add(top);
+            prepare_out(&out)?;
             let ok = own_check(&lib, &name, &rules, &out.join(format!("{name}.gds")))?;
             write_views(&lib, &name, &cdl_text, &out, false)?;
-            println!("{name}: {} cells, own check {} -> {}", cs.len(), if ok { "clean" } else { "FAILED" }, out.display());
+            say!("{name}: {} cells, own check {} -> {}", cs.len(), if ok { "clean" } else { "FAILED" }, out.display());
             Ok(ok)
         }
     }

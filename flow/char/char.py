@@ -26,6 +26,7 @@ import time
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bench  # noqa: E402
 import measure  # noqa: E402
+import runctl  # noqa: E402  (command line, output-folder lock, staging, signals)
 sys.path.insert(0, os.path.join(bench.ROOT, "flow", "verilog"))
 import stream_check  # noqa: E402  (the Verilog model's side of the functional check)
 
@@ -59,6 +60,25 @@ def load_netlists(cells, kind, extract_dir):
             kind = "R+C" if ".rc." in os.path.basename(path) else "C only"
             extractor[c] = f"{tool} ext2spice cthresh 0 {kind}; models pre_layout=0"
     return out, extractor
+
+
+def check_netlists(cells, netlists, kind, extract_dir):
+    """Every netlist the run needs has its .SUBCKT with the ports the bench connects (a truncated or
+    foreign file is bad input naming the file, before any session starts)."""
+    need = sorted(set(cells) | {bench.FAMILY_BUF[bench.family(c)] for c in cells})
+    src = {c: os.path.join(ROOT, "cdl", c + ".cdl") if kind == "cdl" else os.path.join(extract_dir, c + ".spice")
+           for c in need}
+    hint = "" if kind == "cdl" else " (a corrupt extraction? delete it and run etchphase char again, or make extract)"
+    for c in need:
+        try:
+            bench.cdl_ports(netlists[c], c)
+        except KeyError:
+            raise runctl.Bad(f"{src[c]}: no .SUBCKT {c} in it{hint}") from None
+    for c in cells:
+        try:
+            bench.adiabatic_deck(c, netlists, "typ", 10, os.devnull)
+        except (KeyError, ValueError, IndexError) as e:
+            raise runctl.Bad(f"{src[c]}: the ports of {c} do not fit the bench (missing {e}){hint}") from None
 
 
 def model_compare(corner, infos, results, d, model):
@@ -114,8 +134,8 @@ def run_corner(corner, cells, freqs, netlists, out, progress, functional=False, 
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
     t0 = time.time()
     with open(os.path.join(d, "session.log"), "w") as log:
-        p = subprocess.Popen(["ngspice", "-b", "session.sp"], cwd=d, env=env, stdout=subprocess.PIPE,
-                             stderr=subprocess.STDOUT, text=True)
+        p = runctl.track(subprocess.Popen(["ngspice", "-b", "session.sp"], cwd=d, env=env, stdout=subprocess.PIPE,
+                                          stderr=subprocess.STDOUT, text=True))
         done = 0
         for line in p.stdout:
             log.write(line)
@@ -123,6 +143,7 @@ def run_corner(corner, cells, freqs, netlists, out, progress, functional=False, 
                 done += 1
                 progress(f"[{corner}] {line.split()[1]} ({done}/{len(infos)}, {time.time() - t0:.0f} s)")
         rc = p.wait()
+        runctl.untrack(p)
     if rc != 0 or done != len(infos):
         raise RuntimeError(f"{corner}: ngspice exited {rc} after {done}/{len(infos)} runs; see {d}/session.log")
     results = []
@@ -140,54 +161,72 @@ def fmt(v, nd):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = runctl.Parser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", default="typ,slow")
     ap.add_argument("--cells", default=",".join(LOGIC))
     ap.add_argument("--freqs", default=",".join(str(f) for f in bench.FREQS_MHZ))
     ap.add_argument("--netlist", choices=["extracted", "cdl"], default="extracted")
-    ap.add_argument("--extract-dir", default=os.path.join(ROOT, "build", "extract"))
-    ap.add_argument("--out", default=os.path.join(ROOT, "build", "char"))
+    # Paths are relative to where the run starts (never to this script's tree).
+    ap.add_argument("--extract-dir", default=os.path.join("build", "extract"))
+    ap.add_argument("--out", default=os.path.join("build", "char"))
     ap.add_argument("--table", help="write the committed tables TABLE/<corner>.csv")
     ap.add_argument("--functional", action="store_true", help="functional check only, at the highest frequency")
     ap.add_argument("--verilog", default=os.path.join(ROOT, "lib", "verilog", "etchphase_adiabatic.v"),
                     help="the Verilog model the functional check compares ngspice with")
+    ap.add_argument("--plan", action="store_true",
+                    help="check the request, print the cells whose netlists it needs (JSON) and exit (etchphase char)")
     a = ap.parse_args()
-    corners = [c for c in a.corner.split(",") if c]
-    cells = [c for c in a.cells.split(",") if c]
-    freqs = [float(f) if "." in f else int(f) for f in a.freqs.split(",") if f]
-    bad = [c for c in corners if c not in bench.CORNERS] + [c for c in cells if c not in LOGIC]
-    if bad:
-        print(f"char.py: unknown corner or cell: {', '.join(bad)} (corners {list(bench.CORNERS)}, cells {LOGIC})",
-              file=sys.stderr)
-        return 2
+    # Relative paths are relative to where the run starts; the sessions run in other folders.
+    a.out, a.extract_dir = os.path.abspath(a.out), os.path.abspath(a.extract_dir)
+    a.table = a.table and os.path.abspath(a.table)
+    # Bad input fails here, in one line, before anything is written.
+    corners = runctl.split_list("--corner", a.corner, list(bench.CORNERS))
+    cells = runctl.split_list("--cells", a.cells, LOGIC)
+    freqs = runctl.parse_freqs(a.freqs)
+    runctl.check_folder("--out", a.out)
+    if a.table:
+        runctl.check_folder("--table", a.table)
+    runctl.check_tools(PDK_ROOT)
     if a.functional:
         freqs = [max(freqs)]
         if not os.path.isfile(a.verilog):
             print(f"char.py: {a.verilog}: no such Verilog model (the functional check's reference)", file=sys.stderr)
             return 2
+    if a.plan:
+        runctl.probe_lock(a.out)
+        need = sorted(set(cells) | {bench.FAMILY_BUF[bench.family(c)] for c in cells})
+        runctl.say(json.dumps({"need": need}))
+        return 0
     try:
         netlists, extractor = load_netlists(cells, a.netlist, a.extract_dir)
-    except (FileNotFoundError, KeyError) as e:
-        print(f"char.py: {e}", file=sys.stderr)
-        return 2
-    os.makedirs(a.out, exist_ok=True)
+    except (OSError, KeyError, ValueError) as e:
+        raise runctl.Bad(str(e)) from None
+    check_netlists(cells, netlists, a.netlist, a.extract_dir)
+    # The output folder is ours alone for the run; each corner runs in a staging folder and
+    # replaces the previous run's only when it finished.
+    out_lock = runctl.Lock(a.out)
+    runctl.install_signals()
+    stage = runctl.Stage(a.out)
     lock = threading.Lock()
 
     def progress(msg):
         with lock:
-            print(msg, flush=True)
+            runctl.say(msg)
 
     t0 = time.time()
-    results, errors = bench.per_corner(corners, lambda corner: run_corner(corner, cells, freqs, netlists, a.out,
-                                                                         progress, a.functional, a.verilog))
+    try:
+        results, errors = bench.per_corner(corners, lambda corner: stage.run(corner, lambda sd: run_corner(
+            corner, cells, freqs, netlists, sd, progress, a.functional, a.verilog)))
+    finally:
+        stage.close()
     if errors:
-        print("\n".join(errors), file=sys.stderr)
-        return 1
+        # A failed corner does not cost the finished ones: they are written below.
+        runctl.say_err("\n".join(errors))
     failed = 0
-    for corner in corners:
+    for corner in [c for c in corners if c in results]:
         rows, secs = results[corner]
-        with open(os.path.join(a.out, corner + ".json"), "w") as f:
-            json.dump({"corner": corner, "seconds": round(secs, 1), "netlist": a.netlist, "rows": rows}, f, indent=1)
+        runctl.write_json(os.path.join(a.out, corner + ".json"),
+                          {"corner": corner, "seconds": round(secs, 1), "netlist": a.netlist, "rows": rows})
         for r in rows:
             if r["errors"]:
                 failed += 1
@@ -205,10 +244,13 @@ def main():
             with open(path + ".tmp", "w") as f:
                 f.write("\n".join(lines) + "\n")
             os.replace(path + ".tmp", path)
-        print(f"{corner}: {len(rows)} runs in {secs:.0f} s; {sum(1 for r in rows if not r['errors'])} functionally correct")
-    print(f"{len(corners)} corner(s), {len(cells)} cell(s), {len(freqs)} frequency(ies) in {time.time() - t0:.0f} s")
-    return 1 if failed else 0
+        runctl.say(f"{corner}: {len(rows)} runs in {secs:.0f} s; {sum(1 for r in rows if not r['errors'])} functionally correct")
+    runctl.say(f"{len(results)}/{len(corners)} corner(s), {len(cells)} cell(s), {len(freqs)} frequency(ies) in "
+               f"{time.time() - t0:.0f} s -> {a.out}" + (f"; failed: {', '.join(c for c in corners if c not in results)}"
+                                                        if errors else ""))
+    out_lock.release()
+    return runctl.exit_code(1 if failed or errors else 0)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(runctl.guard(main))
