@@ -58,8 +58,20 @@ lvs: cells
 signoff: cells
 	$(PYTHON_EXE) flow/signoff/signoff.py --what both --dir build/signoff --jobs $(NPROC)
 
+# Incremental: only the cells whose GDS (rewritten by etchphase only when its bytes change), CDL
+# or extraction script changed since their last clean extraction; a stamp per cell in
+# $(EXTRACT_OUT)/.ok/ marks a clean one (a failed run stamps none, so it is redone).
+EXTRACT_SCRIPT := flow/extract/extract.py
+EXTRACT_CELLS  ?= build/cells
+EXTRACT_OUT    ?= build/extract
 extract: cells
-	python3 flow/extract/extract.py --gds-dir build/cells --all --out build/extract --rc --check
+	@stale=""; for g in $(EXTRACT_CELLS)/*.gds; do c=$$(basename $$g .gds); ok=$(EXTRACT_OUT)/.ok/$$c; \
+	  if [ ! -f $$ok ] || [ ! -f $(EXTRACT_OUT)/$$c.spice ] || [ $$g -nt $$ok ] || [ cdl/$$c.cdl -nt $$ok ] || [ $(EXTRACT_SCRIPT) -nt $$ok ]; then \
+	    stale="$$stale $$c"; fi; done; \
+	if [ -z "$$stale" ]; then echo "extract: every cell current in $(EXTRACT_OUT)"; \
+	else set -e; echo "extract:$$stale"; \
+	  python3 $(EXTRACT_SCRIPT) --gds-dir $(EXTRACT_CELLS) --cells $$(echo $$stale | tr ' ' ,) --out $(EXTRACT_OUT) --rc --check; \
+	  mkdir -p $(EXTRACT_OUT)/.ok; for c in $$stale; do touch $(EXTRACT_OUT)/.ok/$$c; done; fi
 
 char: extract
 	$(ETCH) char --corner typ,slow --table lib/char

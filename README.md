@@ -64,7 +64,7 @@ holds a row. A row leaves the table only with the report that shows the figure m
 
 | target | what | time on 8 cores |
 |---|---|---|
-| `make` | tool + every cell and view under build/, and their extraction (incremental: a cell is extracted again only when its GDS, CDL or the extraction script changed) | first build ~5 min (cargo, measured on the shared machine under load; about 2 min of CPU) + ~13 s extraction; then ~0.3 s |
+| `make` | tool + every cell and view under build/, and their extraction (incremental: a cell is extracted again only when its GDS, CDL or the extraction script changed) | first build 3-5 min (cargo: 173 s wall, 154 s of CPU on the shared, loaded machine) + ~13 s extraction; then ~0.3 s |
 | `make test` | cargo tests + tests/flow_tests.py: kit DRC/LVS of every cell and the array, planted faults (tests/cases/), kit XOR, CLI, LEF in OpenROAD, OpenROAD placement and rail check, extraction and function, DC test of the cells without logic, generator ring, chain8 end to end, CMOS views and block | ~6 min after the build |
 | `make drc`, `make lvs`, `make signoff` | kit run_drc.py / run_lvs.py on every sign-off target in parallel; table in reports/signoff.md | ~1.5 min |
 | `make kit-xor` | every cell against every kit cell, aligned on boundaries and pins in 8 orientations; near-copies fail (reports/kit-xor.md) | ~20-40 s |
