@@ -447,14 +447,17 @@ def test_chain8_system():
 
 
 def test_cmos_lib_views():
-    """CMOS interface cells (issue 6): lib/ equals a regeneration from the committed tables; OpenSTA
-    reads every corner with the kit's Liberty and times a path through every cell; one arc per cell
-    re-simulated within 10 %; LEF pins on their GDS pins; Verilog clean. Each check also fails on
-    its damaged input (--selftest)."""
-    cmds = [[sys.executable, "flow/liberty/check_regen.py", "--fast", "--selftest"],
+    """CMOS interface cells (issue 6): lib/ equals what the writers make of the committed tables
+    (no simulation; the regeneration by simulation and the arc re-simulation are
+    tests/checks/cmos_regen.py); OpenSTA reads every corner with the kit's Liberty and times a path
+    through every cell; LEF pins on the GDS pins of cells drawn by this test; Verilog clean. Each
+    check also fails on its damaged input (--selftest)."""
+    d = work("cmos_lib_views")
+    regen = os.path.join(d, "regen")
+    cmds = [[sys.executable, "flow/liberty/check_regen.py", "--fast", "--selftest", "--out", regen],
             [sys.executable, "flow/liberty/check_sta.py", "--selftest"],
-            [sys.executable, "flow/liberty/check_arcs.py", "--selftest"],
-            [kit.python_exe(), "flow/liberty/check_lefgds.py", "--selftest"],
+            [kit.python_exe(), "flow/liberty/check_lefgds.py", "--selftest", "--gds-dir",
+             os.path.join(regen, "work", "cells")],
             [os.path.join(ROOT, "flow", "liberty", "check_verilog.sh")]]
     out = []
     for c in cmds:

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Characterise the CMOS interface cells in ngspice -> one JSON of tables.
 
-  char.py [--corners typ,slow,fast] [--cells ...] [--jobs N] [--extract build/liberty/extract]
-          [--work build/liberty/work] [--out build/liberty/tables.json]
+  char.py [--corners typ,slow,fast] [--cells ...] [--jobs N] [--extract DIR]
+          [--work build/liberty/char] [--out build/liberty/tables.json]
 
-Netlists: Magic's C-only extraction of each cell (flow/extract/extract.py, run here if the
-extraction directory has no netlist of a cell), internal nets renamed to the CDL's names,
-pre_layout=0. The tasks are in cells.py; they run in lock-step rounds, each round's points spread
+Netlists: Magic's C-only extraction of each cell, internal nets renamed to the CDL's names,
+pre_layout=0. Without --extract the cells are drawn and extracted anew into <work>/cells and
+<work>/extract (never reused); --extract DIR names a folder made by the same run (every cell's
+netlist must be there). The tasks are in cells.py; they run in lock-step rounds, each round's points spread
 over --jobs threads, each point in a persistent ngspice (pipe mode, `set num_threads=1`) of its
 cell and corner.
 """
@@ -32,21 +33,18 @@ def ngspice_version():
     return "ngspice (unknown version)"
 
 
-def ensure_extraction(cells, extract_dir):
-    missing = [c for c in cells if not os.path.exists(os.path.join(extract_dir, c + ".spice"))]
-    if missing:
-        p = subprocess.run([sys.executable, os.path.join(C.ROOT, "flow/extract/extract.py"), "--gds-dir",
-                            os.path.join(C.ROOT, "build/cells"), "--cells", ",".join(missing), "--out", extract_dir,
-                            "--check"], capture_output=True, text=True)
-        if p.returncode != 0:
-            raise SystemExit("extraction failed:\n" + p.stdout + p.stderr)
-    head = open(os.path.join(extract_dir, cells[0] + ".spice")).readline().strip("* \n")
-    return head
+def extraction_head(cells, extract_dir):
+    """The extractor line of the netlists in extract_dir; every cell's netlist must be there
+    (missing data is an error: nothing is extracted or reused in its place)."""
+    for c in cells:
+        if not os.path.isfile(os.path.join(extract_dir, c + ".spice")):
+            C._fail(f"char.py: {os.path.join(extract_dir, c + '.spice')} missing")
+    return open(os.path.join(extract_dir, cells[0] + ".spice")).readline().strip("* \n")
 
 
 def run_all(cells, corners, jobs, work, extract_dir, log=print):
     t0 = time.time()
-    extractor = ensure_extraction(cells, extract_dir)
+    extractor = extraction_head(cells, extract_dir)
     info = {}
     if os.path.isdir(work):
         shutil.rmtree(work)
@@ -107,11 +105,15 @@ def main():
     ap.add_argument("--corners", default="typ,slow,fast")
     ap.add_argument("--cells", default=",".join(C.CELLS))
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 4)
-    ap.add_argument("--extract", default=os.path.join(C.ROOT, "build/liberty/extract"))
-    ap.add_argument("--work", default=os.path.join(C.ROOT, "build/liberty/work"))
+    ap.add_argument("--extract", help="extraction folder made by the same run (default: draw and extract anew)")
+    ap.add_argument("--work", default=os.path.join(C.ROOT, "build/liberty/char"))
     ap.add_argument("--out", default=os.path.join(C.ROOT, "build/liberty/tables.json"))
     a = ap.parse_args()
-    data = run_all(a.cells.split(","), a.corners.split(","), a.jobs, a.work, a.extract,
+    if a.extract:
+        extract = a.extract           # run_all: every cell's netlist must be there
+    else:
+        _, extract = C.fresh_cells(os.path.join(a.work, "cells"), os.path.join(a.work, "extract"))
+    data = run_all(a.cells.split(","), a.corners.split(","), a.jobs, os.path.join(a.work, "sim"), extract,
                    log=lambda m: print(m, flush=True))
     os.makedirs(os.path.dirname(a.out), exist_ok=True)
     with open(a.out, "w") as f:

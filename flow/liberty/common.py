@@ -12,6 +12,7 @@ its measurements (`M <point> <k> <value>`). Nothing is fitted or guessed in betw
 import concurrent.futures as cf
 import os
 import re
+import shutil
 import subprocess
 import sys
 import threading
@@ -170,21 +171,49 @@ def sim_netlist(cell, extract_dir, out_dir):
     return path, ports
 
 
-def ensure_cells(cell_dir, extract_dir=None):
-    """Draw the cells with etchphase into cell_dir (and extract them into extract_dir, checked
-    against cdl/) when their files are missing: the checks work on a fresh clone too."""
-    if any(not os.path.exists(os.path.join(cell_dir, c + ".gds")) for c in CELLS):
-        etch = os.path.join(ROOT, "target", "release", "etchphase")
-        for c in CELLS:
-            p = subprocess.run([etch, "cell", c, "--out", cell_dir], capture_output=True, text=True)
-            if p.returncode != 0:
-                raise SystemExit(f"etchphase cell {c} failed: {p.stderr}")
-    if extract_dir and any(not os.path.exists(os.path.join(extract_dir, c + ".spice")) for c in CELLS):
+def _fail(msg):
+    """One line on stderr, exit 2 (bad or missing input)."""
+    print(msg, file=sys.stderr)
+    raise SystemExit(2)
+
+
+def fresh_cells(cell_dir, extract_dir=None):
+    """Draw the four cells with etchphase into cell_dir and (given extract_dir) extract them with
+    Magic, checked against cdl/, into extract_dir. Never reuses anything: both folders are
+    removed first (the caller owns them) and made anew, and every expected file must exist
+    afterwards. -> (cell_dir, extract_dir)."""
+    etch = os.path.join(ROOT, "target", "release", "etchphase")
+    if not os.path.exists(etch):
+        _fail(f"flow/liberty: {etch} missing (cargo build --release --locked)")
+    for d in (cell_dir, extract_dir):
+        if d and os.path.exists(d):
+            shutil.rmtree(d)
+    os.makedirs(cell_dir)
+    for c in CELLS:
+        p = subprocess.run([etch, "cell", c, "--out", cell_dir], capture_output=True, text=True)
+        if p.returncode != 0:
+            _fail(f"flow/liberty: etchphase cell {c} failed: {p.stderr.strip().splitlines()[-1:] or p.returncode}")
+    if extract_dir:
         p = subprocess.run([sys.executable, os.path.join(ROOT, "flow/extract/extract.py"), "--gds-dir", cell_dir,
                             "--cells", ",".join(CELLS), "--out", extract_dir, "--check"],
                            capture_output=True, text=True)
         if p.returncode != 0:
-            raise SystemExit("extraction failed:\n" + p.stdout + p.stderr)
+            last = (p.stdout + p.stderr).strip().splitlines()[-1:] or [f"exit {p.returncode}"]
+            _fail(f"flow/liberty: extraction of {','.join(CELLS)} into {extract_dir} failed: {last[0]}")
+    return cells_in(cell_dir, extract_dir)
+
+
+def cells_in(cell_dir, extract_dir=None):
+    """Explicit folders made earlier by the same run (a test draws once and hands them to every
+    check): every cell's GDS and LEF, and its extraction, must be there; missing data is an error,
+    nothing is drawn in its place. -> (cell_dir, extract_dir)."""
+    need = [os.path.join(cell_dir, c + e) for c in CELLS for e in (".gds", ".lef")]
+    if extract_dir:
+        need += [os.path.join(extract_dir, c + ".spice") for c in CELLS]
+    for f in need:
+        if not os.path.isfile(f):
+            _fail(f"flow/liberty: {f} missing (draw and extract into a fresh folder first)")
+    return cell_dir, extract_dir
 
 
 # ---------------------------------------------------------------------------------------------
@@ -312,10 +341,16 @@ class Spice:
             self.p.kill()
 
 
+# ngspice sessions per circuit: a point's results may depend on the points its session ran before
+# it, so the dealing of points to sessions is fixed (SLOTS), whatever the number of threads
+# (--jobs): the same tables on 2 cores as on 8.
+SLOTS = 8
+
+
 class Runner:
     """Runs batches of points on `jobs` threads in persistent ngspice processes, one process per
     (circuit, slot): each batch's points of a circuit (cell, corner, with/without .ic) are sorted
-    by id and dealt round-robin to that circuit's `jobs` slots, and a slot runs its points in
+    by id and dealt round-robin to that circuit's SLOTS sessions, and a session runs its points in
     order. The assignment of points to processes is the same on every run (results do not depend
     on thread timing), and no ngspice starts per point."""
 
@@ -323,6 +358,7 @@ class Runner:
         self.work = work
         self.info = cellinfo      # cell -> dict(ports, inputs, outputs, nodesets, netlist)
         self.jobs = jobs
+        self.slots = SLOTS
         self.points = 0
         self.cpu = 0.0
         self.stats = {}           # point tag -> [points, seconds]
@@ -368,8 +404,8 @@ class Runner:
         jobs = []
         for key in sorted(groups):
             pts = sorted(groups[key], key=lambda p: p["id"])
-            for slot in range(min(self.jobs, len(pts))):
-                jobs.append((key, slot, pts[slot::self.jobs]))
+            for slot in range(min(self.slots, len(pts))):
+                jobs.append((key, slot, pts[slot::self.slots]))
         # longest lists first, so that the batch ends evenly
         jobs.sort(key=lambda j: -sum(p.get("tstop", 0) for p in j[2]))
         res = {}

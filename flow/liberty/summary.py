@@ -4,6 +4,9 @@ areas against the nearest kit cells, typ delays at a nominal point against the k
 arcs, setup/hold, pin capacitances, leakage.
 
   summary.py [--lib-dir lib/liberty] [--meta build/liberty/char_meta.json]
+
+--meta (written by make_lib.py next to its work folder) adds the characterisation's counts and
+wall time; when given it must exist (exit 2), nothing is printed in its place.
 """
 import argparse
 import json
@@ -44,8 +47,15 @@ def cons(text, cell, pin, related, ttype, rf):
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--lib-dir", default=os.path.join(C.ROOT, "lib/liberty"))
-    ap.add_argument("--meta", default=os.path.join(C.ROOT, "build/liberty/char_meta.json"))
+    ap.add_argument("--meta", help="char_meta.json of the characterisation run (make_lib.py --work DIR)")
     a = ap.parse_args()
+    if a.meta and not os.path.isfile(a.meta):
+        C._fail(f"summary.py: {a.meta} missing")
+    for c in C.CORNERS:
+        for f in (os.path.join(a.lib_dir, f"{C.LIBNAME}_{C.CORNERS[c][3]}.lib"),
+                  os.path.join(C.KIT_LIB_DIR, f"sg13g2_stdcell_{C.CORNERS[c][3]}.lib")):
+            if not os.path.isfile(f):
+                C._fail(f"summary.py: {f} missing")
     ours = {c: open(os.path.join(a.lib_dir, f"{C.LIBNAME}_{C.CORNERS[c][3]}.lib")).read() for c in C.CORNERS}
     kit = {c: open(os.path.join(C.KIT_LIB_DIR, f"sg13g2_stdcell_{C.CORNERS[c][3]}.lib")).read() for c in C.CORNERS}
     K = lambda n: "sg13g2_" + n
@@ -105,7 +115,7 @@ def main():
     for cell in C.CELLS:
         ps = ", ".join(f"{p} {pin_attr(ours['typ'], cell, p, 'capacitance'):.4f}" for p in pins[cell])
         print(f"| {cell} | {ps} | {attr(ours['typ'], cell, 'cell_leakage_power'):.1f} |")
-    if os.path.exists(a.meta):
+    if a.meta:
         m = json.load(open(a.meta))
         print(f"\nCharacterisation: {m['points']} ngspice points, {m['rounds']} rounds, {m['wall_s']} s wall on "
               f"{m['jobs']} jobs ({m['ngspice']}; {m['extractor'][:60]}...)")
