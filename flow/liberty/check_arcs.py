@@ -510,10 +510,22 @@ def read_libs(lib_dir, corners):
     return texts
 
 
+# Arcs each cell must have (flow/liberty/README.md): a Liberty that lost one fails, it is not
+# checked by omission.
+EXPECTED = {"cmos_icg": (2, 4), "if_sync": (4, 6), "if_sense": (4, 4), "cmos_clkmux2": (4, 8)}
+
+
 def compare(texts, dres, cres):
     """-> (errors, rows, worst delay/transition error (fraction, what), (delay comparisons,
     constraint checks, of them with both sides))."""
     errs, rows = [], []
+    for corner, text in texts.items():
+        for cell, (nd, nc) in EXPECTED.items():
+            gd = sum(a[0] == cell for a in delay_arcs(text))
+            gc = sum(k[0] == cell for k in constraint_arcs(text))
+            if (gd, gc) != (nd, nc):
+                errs.append(f"{corner} {cell}: {gd} delay arcs and {gc} constraint arcs in the Liberty, "
+                            f"expected {nd} and {nc}")
     worst = (0.0, "")
     for (corner, arc, slew, load), val, err in dres:
         cell, rel, out, edge = arc
@@ -605,6 +617,7 @@ def main():
         if not os.path.isdir(d):
             C._fail(f"check_arcs.py: {d} missing")
     t0 = time.time()
+    a.out = os.path.abspath(a.out)
     if os.path.exists(a.out):
         shutil.rmtree(a.out)
     os.makedirs(a.out)

@@ -143,6 +143,8 @@ def main():
         if not os.path.isdir(d):
             C._fail(f"check_regen.py: {d} missing")
     full = len(corners) == len(C.CORNERS)
+    a.out, a.committed = os.path.abspath(a.out), os.path.abspath(a.committed)
+    a.damaged = [os.path.abspath(d) for d in a.damaged]
     t0 = time.time()
     if os.path.exists(a.out):
         shutil.rmtree(a.out)

@@ -355,7 +355,7 @@ class Runner:
     on thread timing), and no ngspice starts per point."""
 
     def __init__(self, work, cellinfo, jobs):
-        self.work = work
+        self.work = os.path.abspath(work)     # ngspice runs in work: deck paths must not be relative
         self.info = cellinfo      # cell -> dict(ports, inputs, outputs, nodesets, netlist)
         self.jobs = jobs
         self.slots = SLOTS
