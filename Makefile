@@ -107,7 +107,8 @@ lib-check: $(ETCH)
 	python3 flow/liberty/check_regen.py --jobs $(NPROC) --selftest
 	python3 flow/liberty/check_sta.py --selftest
 	python3 flow/liberty/check_arcs.py --selftest
-	$(PYTHON_EXE) flow/liberty/check_lefgds.py --selftest
+	rm -rf build/lib-check/lefgds
+	$(PYTHON_EXE) flow/liberty/check_lefgds.py --all-cells --work build/lib-check/lefgds --cases tests/cases/lef
 	flow/liberty/check_verilog.sh
 
 block: $(ETCH)

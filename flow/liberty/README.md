@@ -17,7 +17,7 @@ to run:
 
 ## Method
 
-- Netlists: `etchphase cell` draws the cells (build/liberty/cells), flow/extract/extract.py
+- Netlists: `etchphase cell` draws the cells into a fresh folder every run (never reused), flow/extract/extract.py
   extracts them with Magic (C only) and checks them against cdl/ (build/liberty/extract). The
   cells carry their own well and substrate ties, so the extracted ports are the CDL's.
   common.sim_netlist renames the internal nets to the CDL's names (device matching), sorts the
@@ -66,9 +66,9 @@ about 2 ps of a 3 ps-step run (energies within 5 %); setup/hold points use 100 p
 
 | script | what | time |
 |---|---|---|
-| check_regen.py [--fast] | make_lib.py into a temporary directory, every file compared byte for byte with lib/ (full: ~4-5 min; --fast from the committed tables) | 250 s / 0.7 s |
+| check_regen.py [--fast \| --corners C] | make_lib.py (draw, extract, ngspice) into a fresh folder, every file compared byte for byte with lib/ after the documented rounding (tables JSON 6 digits, Liberty 5; headers dated from the committed tables); --damaged DIR copies must differ (tests/cases/liberty); --fast writes from the committed tables only | ~250 s idle (about 34 min of CPU; 528-618 s wall under load) / 0.7 s |
 | check_sta.py | OpenSTA reads our Liberty with the kit's of the same corner, paths through every cell (sta_path.v) | 1.2 s |
-| check_arcs.py | one arc per cell re-simulated by an independent deck, 3 corners x 2 points, delay and transition within 10 % of the interpolated table | 2 s |
+| check_arcs.py | every timing arc of every cell re-simulated by its own decks (no code of char.py/cells.py), 3 corners x 2 points: 14 delay arcs (delay and transition within 10 % of the interpolated table) and 22 setup/hold arcs (the data edge passes at the table value + m and fails at value - m, m = max(10 %, 10 ps)); a Liberty that lost an arc fails | 53-139 s |
 | check_lefgds.py ($PYTHON_EXE) | every LEF pin rectangle on its labelled GDS pin shape, the pin's LEF rectangles covering its merged GDS pin shapes exactly, every GDS pin in the LEF, all routing metal under a LEF pin or OBS, SIZE = prBoundary; `--all-cells --work DIR --cases tests/cases/lef` does it for every cell of `etchphase cell --all` and lib/lef (tests/checks/lef_views.py) | 0.3 s / 0.7 s |
 | check_verilog.sh | iverilog -Wall clean (4 option sets), testbench tb_cmos.v passes, planted fault fails | 0.2 s |
 
