@@ -277,45 +277,47 @@ def test_extraction_and_function():
 
 
 def test_char_reproduces_table():
-    """pfal_buf_x1 re-characterised at typ after extraction: the same numbers as the committed
-    lib/char/typ.csv (to its printed precision, and so within 10 %), and its energy per cycle falls
-    as the period grows (1 MHz < 3 MHz < 10 MHz). A copy of the table with one number changed by
-    more than 10 % must fail the compare."""
+    """Regeneration for real (issue 15): every adiabatic cell of `etchphase cell --list` drawn,
+    extracted and characterised afresh at typ and slow (flow/char/char.py --table into this test's
+    folder, ~4.6 min on two cores) gives lib/char/typ.csv and slow.csv field for field as printed
+    (char's rounding; the committed tables come from another run, so this is also the check that
+    char is deterministic). Energy per cycle at typ rises with frequency for every cell. Each
+    planted table damage of tests/cases/char/*.toml, applied to a copy here, fails the compare
+    (flow/check/char_tables.py); its independent re-simulation: tests/checks/adiabatic_regen.py."""
+    sys.path.insert(0, os.path.join(ROOT, "flow", "check"))
+    import char_tables
     d = work("rechar")
-    etch("cell", "pfal_buf_x1", "--out", os.path.join(d, "cells"), check=True)
-    ex = extract(os.path.join(d, "cells"), ["pfal_buf_x1"], os.path.join(d, "extract"))
-    assert ex.returncode == 0, ex.stdout[-800:]
-    r = char(["--corner", "typ", "--cells", "pfal_buf_x1", "--extract-dir", os.path.join(d, "extract"),
+    fams = {"PFAL", "ECRL", "2N-2N2P"}
+    cells = [l.split()[0] for l in etch("cell", "--list", check=True).stdout.splitlines()
+             if len(l.split()) > 1 and l.split()[1] in fams]
+    assert len(cells) >= 10, f"adiabatic cells of etchphase cell --list: {cells}"
+    etch("cell", "--all", "--out", os.path.join(d, "cells"), check=True)
+    ex = extract(os.path.join(d, "cells"), cells, os.path.join(d, "extract"))
+    assert ex.returncode == 0, f"extraction check: {ex.stdout[-800:]}{ex.stderr[-800:]}"
+    t = time.time()
+    r = char(["--corner", "typ,slow", "--cells", ",".join(cells), "--extract-dir", os.path.join(d, "extract"),
               "--out", os.path.join(d, "char"), "--table", os.path.join(d, "table")])
-    assert r.returncode == 0, r.stderr[-1000:]
-
-    def rows(path):
-        with open(path) as f:
-            return {(x["cell"], x["freq_mhz"], x["load_ff"]): x for x in csv.DictReader(f) if x["cell"] == "pfal_buf_x1"}
-
-    new = rows(os.path.join(d, "table", "typ.csv"))
-    ref = rows(os.path.join(ROOT, "lib", "char", "typ.csv"))
-
-    def compare(a, b):
-        diffs = []
-        for k in b:
-            for col in ("energy_fj", "swing_high_min_v", "swing_low_max_v", "delay_eh_ns", "lag_mv"):
-                x, y = float(a[k][col]), float(b[k][col])
-                if a[k][col] != b[k][col]:
-                    diffs.append(f"{k} {col}: {a[k][col]} vs {b[k][col]}")
-                if abs(x - y) > 0.10 * max(abs(y), 1e-12):
-                    diffs.append(f"{k} {col}: beyond 10 %")
-        return diffs
-
-    diffs = compare(new, ref)
-    assert len(ref) == 4 and not diffs, "; ".join(diffs)
-    e = [float(new[("pfal_buf_x1", f, "0")]["energy_fj"]) for f in ("1", "3", "10")]
-    assert e[0] < e[1] < e[2], f"energy per cycle does not fall with the period: {e}"
-    damaged = {k: dict(v) for k, v in ref.items()}
-    k = ("pfal_buf_x1", "10", "0")
-    damaged[k]["energy_fj"] = f"{float(damaged[k]['energy_fj']) * 1.2:.3f}"
-    assert compare(new, damaged), "a 20 % change went unnoticed"
-    return f"typ energies {e} fJ reproduced"
+    secs = time.time() - t
+    assert r.returncode == 0, f"char.py exited {r.returncode}: {r.stderr[-1000:]}"
+    ref = os.path.join(ROOT, "lib", "char")
+    diffs, n = char_tables.compare(os.path.join(d, "table"), ref, ["typ", "slow"])
+    assert n > 0 and not diffs, f"{len(diffs)} of {n} fields differ from lib/char (run make char and commit, " \
+                                f"or find the change): " + "; ".join(diffs[:12])
+    _, rows = char_tables.read(os.path.join(d, "table", "typ.csv"))
+    for c in cells:
+        e = [float(x["energy_fj"]) for x in sorted((x for x in rows if x["cell"] == c and x["load_ff"] == "0"),
+                                                   key=lambda x: float(x["freq_mhz"]))]
+        assert len(e) >= 2 and all(a < b for a, b in zip(e, e[1:])), f"{c} typ: energy per cycle vs frequency {e}"
+    recipes = sorted(glob.glob(os.path.join(ROOT, "tests", "cases", "char", "*.toml")))
+    assert len(recipes) >= 2, f"planted table damage missing: {recipes}"
+    caught = []
+    for rec in recipes:
+        name = os.path.basename(rec)[:-5]
+        made = char_tables.damage(rec, ref, os.path.join(d, "damaged", name))
+        bad, _ = char_tables.compare(os.path.join(d, "table"), os.path.join(d, "damaged", name), ["typ", "slow"])
+        assert made and len(bad) == len(made), f"{name}: {len(made)} planted changes, {len(bad)} found: {bad}"
+        caught.append(f"{name}: {len(bad)}/{len(made)} caught")
+    return f"{len(cells)} cells, {n} fields at typ+slow equal to lib/char (char {secs:.0f} s); " + "; ".join(caught)
 
 
 def test_verilog_models():
