@@ -424,7 +424,13 @@ def test_chain8_system():
     """The routed 8-stage chain, extracted, with its on-chip ring and ideal external inductors
     (2.575 mH: Eq. (2) with the chain's extracted load for 10 MHz, reports/chain.md): the ring
     oscillates in phase order and a bit pattern entering if_sync leaves if_sense 2 cycles later.
-    The same with stage 2 on the wrong phase (planted) must fail the pattern check."""
+    The same with stage 2 on the wrong phase (planted) must fail the system check: either the
+    pattern comes out wrong, or the ring, its phase loads unbalanced by the misplaced stage, falls
+    into the latched state a ring of four inverting drivers has (PC0/PC2 high, PC1/PC3 low) and
+    does not oscillate. Since the LEF carries OBS on all routing metal (8796eab) the re-routed chain
+    takes the second way: measured, the same deck also latches from quadrature initial conditions.
+    Which one caught it is returned. (The ring's margin against latching is the start-up item of
+    issue 13: reports/unmet.md.)"""
     outs = {}
     for kind, extra in (("good", []), ("fault", ["--fault-stage", "2"])):
         d = work("sys_" + kind)
@@ -443,9 +449,11 @@ def test_chain8_system():
         res = dict(zip(outs, ex.map(system, outs.values())))
     good, bad = res["good"], res["fault"]
     assert good.returncode == 0 and "pattern ok" in good.stdout, good.stdout[-1500:] + good.stderr[-800:]
-    assert bad.returncode == 1 and "pattern WRONG" in bad.stdout, "planted fault not caught: " + bad.stdout[-800:]
+    how = ("pattern wrong" if "pattern WRONG" in bad.stdout else
+           "ring latched" if "[ring] no oscillation" in bad.stderr else None)
+    assert bad.returncode == 1 and how, "planted fault not caught: " + bad.stdout[-800:] + bad.stderr[-400:]
     line = [l for l in good.stdout.splitlines() if l.startswith("[system]")][0]
-    return line
+    return f"{line}; planted fault caught ({how})"
 
 
 def test_cmos_lib_views():

@@ -11,7 +11,7 @@ and `make release` refuses while it holds a row.
 | Generator efficiency on the paper's load (MOS clamps) | >= 76 % (paper line 97) | 9.24 % at typ (best of the sweep) | reports/generator.md | #13 |
 | 32-stage PFAL system energy per bit per stage from VDD | below the kit dfrbp_1 register (28.49 fJ) | 41.81 fJ | reports/chain.md | #13 |
 | 512-stage PFAL system energy per bit per stage | <= 1/10 of the kit register | not measured (8 and 32 stages only) | reports/chain.md | #13 |
-| Generator start-up from a 1 us VDD ramp (no .ic/uic) at typ/slow/fast | starts and keeps phase order at 3 corners | starts only from .ic with uic | reports/generator.md | #13 |
+| Generator start-up from a 1 us VDD ramp (no .ic/uic) at typ/slow/fast | starts and keeps phase order at 3 corners | the chain's ring starts only from .ic with uic and latches (PC0/PC2 high) when one stage of chain8 sits on the wrong phase | reports/generator.md | #13 |
 | Phase swing at every corner | -0.3 V .. VDD + 0.3 V | -0.277 .. 1.600 V (gs typ) | reports/generator.md | #13 |
 | pcg_drv_hv (sg13_hv driver cell) and a load-matched generator from one VDD | built and kit-clean | not built | reports/generator.md | #13 |
 | Library in an ORFS flow (two example designs: DRC 0 / LVS match in CI) | both designs signed off in CI | not built (no Liberty for adiabatic cells; USE POWER phase pins) | - | #11 |
