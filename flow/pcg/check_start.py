@@ -6,7 +6,10 @@
 
 Shipped generators: four drivers (pcg_drv, or pcg_drv_hv) with four pcg_clamp_ref at their
 references (VDD - 0.20 V, 0.15 V; here ideal dividers of the ramping supply) and one pcg_start on
-PC0; four ideal 1 mH inductors, Re = 2 MOhm and Ce = 500 fF per phase (the paper's load).
+PC0; four ideal 1 mH inductors, Re = 2 MOhm and Ce = 500 fF per phase (the paper's load). And the
+two-phase pcg_x2_hv with pcg_start on PA, one 2.2 mH inductor with its ESR at Q_L = 40 and 0.5 pF of
+pad on PA and PB (flow/pcg/sweep_lc.py's bench, 6 us); its phases are in order when PB is 180 +- 45
+degrees from PA.
 Bench: VDD ramps 0 -> VDD in 1 us (no .ic, no uic), 5 us in all, at typ, slow and fast.
 Checks per generator and corner (exit 1 if any fails):
   starts    the ring oscillates (every phase swings more than VDD/2 over the last 10 periods); a
@@ -15,8 +18,9 @@ Checks per generator and corner (exit 1 if any fails):
             period from the start-up time on (not only the steady state)
   swing     every phase within -0.3 V .. VDD + 0.3 V over the whole run after the ramp (start-up
             included) and in the steady state
-Planted faults (must fail): noaid removes pcg_start (the ring latches: starts fails); gsclamp puts
-pcg_clamp_gs in place of pcg_clamp_ref (overshoot about 0.4 V at typ: swing fails).
+Planted faults (must fail): noaid removes pcg_start (the ring latches, the symmetric X2 pair stays at
+its DC point in the simulation: starts fails); gsclamp puts pcg_clamp_gs in place of pcg_clamp_ref in
+the rings (overshoot about 0.4 V at typ: swing fails).
 """
 import argparse
 import json
@@ -29,8 +33,10 @@ import time
 sys.dont_write_bytecode = True  # keep flow/pcg free of __pycache__
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pcglib as P  # noqa: E402
+import sweep_lc as LC  # noqa: E402
 
 RAMP, TSTOP, TSTEP, SWING = 1e-6, 5e-6, 1e-9, 0.3
+TSTOP_X2 = 6e-6
 
 
 def point(drv, corner, fault=None, netlist="cdl"):
@@ -40,7 +46,23 @@ def point(drv, corner, fault=None, netlist="cdl"):
             "ramp": RAMP, "tstop": TSTOP, "tstep": TSTEP, "aid": None if fault == "noaid" else {"kind": "cell", "netlist": netlist}}
 
 
+def x2_point(corner, fault=None, netlist="cdl"):
+    p = LC.point("check", "X2", corner, "cell", 0.41, 0.59, 2.2e-3, 40, netlist=netlist)
+    p.update(id="pcg_x2_hv/%s" % corner, tstop=TSTOP_X2, aid=fault != "noaid", drv_cell="pcg_x2_hv")
+    return p
+
+
+def run_x2(p):
+    m = LC.run(p)
+    if m.get("osc"):
+        m["lags_all"] = tuple(m["lag"]) + (0,)
+        m["order_want"] = 180
+    return m
+
+
 def run(pt):
+    if pt.get("family") == "X2":
+        return run_x2(pt)
     d = tempfile.mkdtemp(prefix="pcg_start_")
     try:
         m = P.run_ring(pt, keep=d)
@@ -80,6 +102,8 @@ def main():
             sys.exit(2)
     t0 = time.time()
     pts = [point(d, c, o.fault, o.netlist) for d in P.DRIVERS for c in corners]
+    if o.fault != "gsclamp":  # the gs clamps are a ring part
+        pts += [x2_point(c, o.fault, o.netlist) for c in corners]
     res = []
     out = {}
     for pt, m in zip(pts, P.parallel(pts, run, "start")):
@@ -92,16 +116,18 @@ def main():
                                                "phase_err", "lags_all", "eff")}
         ok = bool(m["osc"])
         res.append((tag + " starts from the 1 us ramp (no latch)",
-                     "running, %.2f us" % (m["t_start"] * 1e6) if ok else "latched (no oscillation)",
+                     "running, %.2f us" % (m["t_start"] * 1e6) if ok else "latched or at its DC point (no oscillation)",
                      "oscillates", ok))
         if not ok:
             res.append((tag + " phase order PC0..PC3", "n/a", "90 +- 45 deg", False))
             res.append((tag + " swing", "n/a", "-0.30..VDD+0.30 V", False))
             continue
         la = m.get("lags_all")
-        res.append((tag + " phase order PC0..PC3, every period after start-up",
-                    "%.1f..%.1f deg (%d edges)" % la if la else "no edges", "90 +- 45 deg",
-                    bool(la) and 45 < la[0] and la[1] < 135))
+        want = m.get("order_want", 90)
+        res.append((tag + (" phase order PC0..PC3, every period after start-up" if want == 90 else
+                           " PB 180 deg from PA, steady state"),
+                    "%.1f..%.1f deg" % la[:2] if la else "no edges", "%d +- 45 deg" % want,
+                    bool(la) and want - 45 < la[0] and la[1] < want + 45))
         lo, hi = -SWING, vdd + SWING
         res.append((tag + " swing after the ramp (start-up included)",
                     "%.3f..%.3f V" % (m["vmin_ramp"], m["vmax_ramp"]), "%.2f..%.2f V" % (lo, hi),

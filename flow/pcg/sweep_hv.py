@@ -17,7 +17,8 @@ Stages:
      each point with the driver's operating point (Eq. (1) loop gain)
   H2 the clamp references for the 3 best H1 drivers (the clamp must meet its DC limits at
      typ and slow, pcglib.clamp_dc)
-  H3 the best H2 points at slow and fast, and the chosen point with gs clamps (for comparison)
+  H3 every H1/H2 point within 0.2 %-point of the best that meets the clamp's DC limits, at slow
+     and fast; and the chosen point with gs clamps (for comparison)
   HS the study's point (n 6/0.45, p 60/0.40; generator-study.md), rebuilt
 The pick: DC limits met; within 0.1 %-point of the best efficiency is a tie, and the fewest fingers
 (then the smallest overshoot) win; the swing must stay within -0.3 .. VDD + 0.3 V (issue 13 item 4)
@@ -116,11 +117,16 @@ def main():
         raise SystemExit("no hv driver point oscillates; see the CSV")
     refs = [(0.2, 0.15)] if quick else [(0.15, 0.1), (0.2, 0.1), (0.2, 0.2), (0.25, 0.15), (0.25, 0.2), (0.3, 0.2)]
     h2 = run([point("H2", "typ", r["nf_n"], r["nf_p"], dp=a, dn=b) for r in top for a, b in refs], "H2")
-    cand = [r for r in SW.best(h1 + h2, 4, ok=swing_ok)]
+    # slow and fast for every point the pick could choose: the clamp meets its DC limits and the
+    # efficiency is within 0.2 %-point of the best
+    SW.add_dc(h1 + h2)
+    ok12 = [r for r in h1 + h2 if swing_ok(r) and SW.dc_ok(r)]
+    top12 = max(r["_m"]["eff"] for r in ok12)
+    cand = [r for r in ok12 if r["_m"]["eff"] >= top12 - 0.002]
     h3 = run([dict(r["_pt"], id=r["id"].replace("-typ-", "-%s-" % c).replace("H1", "H3").replace("H2", "H3"),
                    stage="H3", corner=c) for r in cand for c in ("slow", "fast")], "H3")
     allrows = h1 + h2 + h3
-    SW.add_dc(allrows)
+    SW.add_dc(h3)
 
     def corners_ok(r):  # the swing holds at slow and fast too
         if not swing_ok(r):

@@ -111,6 +111,20 @@ pub fn pcg_drv_hv() -> Spec {
     drv_hv(HV_NF_N, HV_NF_P)
 }
 
+/// pcg_x2_hv: the two-phase LC generator's core (cdl/pcg_x2_hv.cdl): two cross-coupled thick-oxide
+/// inverters between PA and PB, each device two series fingers of 0.45 um (0.90 um of channel, longer
+/// than one gate between 0.48 um node columns can be), NMOS 0.41 um, PMOS 0.59 um.
+pub fn pcg_x2_hv() -> Spec {
+    Spec {
+        cols: "- - PA PB n1/p1 PB VSS/VDD PA n2/p2 PA PB - -".into(),
+        wn: 410,
+        wp: 590,
+        l: 450,
+        pins: vec![("PA", Inout, Signal), ("PB", Inout, Signal)],
+        hv: true,
+    }
+}
+
 fn drv_hv(nf_n: usize, nf_p: usize) -> Spec {
     let g = nf_n.max(nf_p);
     let mut cols = vec!["-".to_string(), "-".to_string()];
@@ -1129,6 +1143,7 @@ mod tests {
             ("cmos_clkmux2", cmos_clkmux2()),
             ("pcg_drv_hv", pcg_drv_hv()),
             ("pcg_start", pcg_start()),
+            ("pcg_x2_hv", pcg_x2_hv()),
         ]
     }
 

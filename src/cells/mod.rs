@@ -158,6 +158,7 @@ pub const CELLS: &[CellDef] = &[
     cmos!("pcg_drv", "PCG", "power-clock shifter driver: inverter, PMOS W/L 10x NMOS", cmos::pcg_drv),
     cmos!("pcg_drv_hv", "PCG", "power-clock shifter driver, thick-oxide sg13_hv devices (high VT)", cmos::pcg_drv_hv),
     cmos!("pcg_start", "PCG", "power-clock generator start-up: holds PC0 low through the supply ramp, then kicks it high", cmos::pcg_start),
+    cmos!("pcg_x2_hv", "PCG", "two-phase LC generator core: cross-coupled sg13_hv inverter pair between PA and PB", cmos::pcg_x2_hv),
     cmos!("pcg_clamp_gs", "PCG", "phase-line clamp pair, gates on their sources", cmos::pcg_clamp_gs),
     cmos!("pcg_clamp_ref", "PCG", "phase-line clamp pair, gates on VREFP / VREFN", cmos::pcg_clamp_ref),
     cmos!("if_sync", "CMOS", "CMOS-to-adiabatic synchroniser: D latched while PC low, Y/Y_N follow PC", cmos::if_sync),

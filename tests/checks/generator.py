@@ -17,26 +17,27 @@ def lines(p, word):
 
 
 def test_generator_startup_and_swing():
-    """Every shipped generator (pcg_drv or pcg_drv_hv, pcg_clamp_ref, pcg_start; CDL) starts from a
-    1 us supply ramp (no .ic, no uic) at typ, slow and fast, its phases stay in order in every
-    period from the start on, and every phase stays within -0.3 V .. VDD + 0.3 V over the whole
-    run (flow/pcg/check_start.py). Planted faults: without pcg_start every ring latches at every
-    corner (the start check fails for each); with pcg_clamp_gs in place of pcg_clamp_ref the swing
-    check fails at typ."""
+    """Every shipped generator (the rings pcg_drv or pcg_drv_hv with pcg_clamp_ref and pcg_start; the
+    two-phase pcg_x2_hv with pcg_start, a 2.2 mH inductor at Q_L 40 and pads; CDL) starts from a 1 us
+    supply ramp (no .ic, no uic) at typ, slow and fast, its phases stay in order (the rings in every
+    period from the start on), and every phase stays within -0.3 V .. VDD + 0.3 V over the whole run
+    (flow/pcg/check_start.py). Planted faults: without pcg_start no generator starts at any corner
+    (the start check fails for each of the 9); with pcg_clamp_gs in place of pcg_clamp_ref the
+    rings' swing check fails at typ."""
     good = start()
     assert good.returncode == 0 and lines(good, "PASS") and not lines(good, "FAIL"), \
         good.stdout[-2500:] + good.stderr[-800:]
     n = len(lines(good, "PASS"))
-    assert n == 24, f"{n} checks passed, expected 2 drivers x 3 corners x 4 checks: {good.stdout[-1500:]}"
+    assert n == 36, f"{n} checks passed, expected 3 generators x 3 corners x 4 checks: {good.stdout[-1500:]}"
     noaid = start("--fault", "noaid")
     latched = [l for l in lines(noaid, "FAIL") if "starts from the 1 us ramp" in l and "latched" in l]
-    assert noaid.returncode == 1 and len(latched) == 6, \
-        f"without pcg_start every ring must latch ({len(latched)}/6 did): {noaid.stdout[-2500:]}{noaid.stderr[-500:]}"
+    assert noaid.returncode == 1 and len(latched) == 9, \
+        f"without pcg_start no generator may start ({len(latched)}/9 did not): {noaid.stdout[-2500:]}{noaid.stderr[-500:]}"
     gs = start("--fault", "gsclamp", "--corners", "typ")
     swing = [l for l in lines(gs, "FAIL") if "swing" in l]
     assert gs.returncode == 1 and swing, f"gs clamps must break the swing limit: {gs.stdout[-1500:]}{gs.stderr[-500:]}"
     t = good.stdout.strip().splitlines()[-1].split(", ")[-1]
-    return f"{n} checks pass ({t}); no start-up cell: 6/6 latched; gs clamps: {len(swing)} swing failure(s)"
+    return f"{n} checks pass ({t}); no start-up cell: 9/9 do not start; gs clamps: {len(swing)} swing failure(s)"
 
 
 def test_drv_hv_thick_oxide():

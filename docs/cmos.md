@@ -25,6 +25,14 @@ template would waste its phase tracks and its VSS-VDD-VSS stack on them.
 | NMOS row | Activ | from y = 0.48 | the tie's pSD (0.18) + pSD.j (0.30) to an NMOS gate; Gat.d from the tie to a poly end cap |
 | PMOS row | Activ | up to y = 3.30 | its pSD (pSD.i beyond the gate) ends pSD.d1 below the NWell tie; Cnt.g1 to the tie's contacts |
 
+Thick oxide (a spec with `hv`, pcg_drv_hv): one ThickGateOx (44/0) rectangle over every device,
+max(TGO.a, TGO.c) = 0.34 beyond its Activ, kept TGO.e / 2 = 0.43 inside every cell edge (so two such
+cells side by side, or mirrored across a shared rail, keep TGO.e between their oxide) and TGO.b from
+the ties; the rows move in to y = 0.77 .. 3.01, the NWell keeps NW.c1 / NW.d1 = 0.62 from the
+devices (0.41 um of NMOS and 0.59 um of PMOS under the standard well edge), pSD.i1 / pSD.j1 = 0.40;
+the pSD band and the well edge stay those of every other cell; gates at least Gat.a3 = 0.45 um. The
+kit's LVS and Magic both read ThickGateOx over a gate as an sg13_hv device.
+
 Every number is computed from the kit's rule values (`etchphase rules`); the generator checks the
 clearances it derives them from and stops with the rule's name if a kit update breaks one.
 
@@ -88,6 +96,9 @@ is a phase line the cell samples.
 | pcg_drv | shifter driver: inverter, NMOS 0.30/0.13, PMOS 3.00/0.13 as two 1.50 um fingers | 2 | 4.80 x 3.78 | 18.14 | |
 | pcg_clamp_gs | phase-line clamp, gates on their sources, 16/0.30 um each, 20 fingers of 0.80 | 2 (40 fingers) | 20.16 x 3.78 | 76.20 | |
 | pcg_clamp_ref | phase-line clamp, gates on VREFP / VREFN, 16/0.13 um each, 20 fingers of 0.80 | 2 (40 fingers) | 20.16 x 3.78 | 76.20 | |
+| pcg_drv_hv | shifter driver with thick-oxide sg13_hv devices: NMOS 6.56/0.45 (16 x 0.41), PMOS 59.00/0.45 (100 x 0.59) | 2 (116 fingers) | 98.88 x 3.78 | 373.77 | |
+| pcg_x2_hv | two-phase LC generator core: cross-coupled sg13_hv inverters between PA and PB, each device two series 0.45 um fingers (NMOS 0.41, PMOS 0.59) | 8 | 6.72 x 3.78 | 25.40 | |
+| pcg_start | generator start-up: holds PC0 at VSS through the supply ramp, then pulls it to VDD for a few ns (cdl/pcg_start.cdl) | 127 (L = 0.50) | 130.56 x 3.78 | 493.52 | |
 
 All at 1.2 V, sg13_lv, L = 0.13 um unless stated; interface cells NMOS 0.42 / PMOS 0.79 um, the
 widths at which the channel holds four tracks. They are larger than the kit's cells (the kit

@@ -1,16 +1,19 @@
-# flow/pcg: four-phase power-clock generator, simulation (issue 4)
+# flow/pcg: four-phase power-clock generator, simulation (issues 4 and 13)
 
-ngspice benches built from the hand-written cdl/pcg_drv.cdl, cdl/pcg_clamp_gs.cdl and
-cdl/pcg_clamp_ref.cdl with the kit's sg13_lv models. Plain Python 3, no packages beyond the
+ngspice benches built from the hand-written cdl/pcg_drv.cdl, cdl/pcg_drv_hv.cdl,
+cdl/pcg_clamp_gs.cdl, cdl/pcg_clamp_ref.cdl and cdl/pcg_start.cdl with the kit's sg13_lv models
+(and sg13_hv, `cornerMOShv.lib`, when a cell uses them). Plain Python 3, no packages beyond the
 standard library (runs under python3 or /opt/eda/bin/python3); needs ngspice and $PDK_ROOT.
 
 | command | what | time (8 cores) |
 |---|---|---|
-| `python3 flow/pcg/report.py` | sweep + everything below -> reports/generator.md, generator-*.png | ~6 min |
-| `python3 flow/pcg/report.py --no-sweep` | same, reusing reports/generator-sweep.csv | ~1 min |
+| `python3 flow/pcg/report.py` | both sweeps + everything below -> reports/generator.md, generator-*.png | ~6 min |
+| `python3 flow/pcg/report.py --no-sweep` | same, reusing reports/generator-sweep.csv and reports/generator-hv-sweep.csv | ~3 min |
 | `python3 flow/pcg/sweep.py` | design exploration -> reports/generator-sweep.csv | ~5 min |
 | `python3 flow/pcg/eq2.py [--corner slow]` | Eq. (2) with r_ds from pcg_drv's operating point | ~1 s |
 | `python3 flow/pcg/check_ring.py [--fault noL\|swap\|probes\|weakclamp]` | DC and ring checks, exit 1 on failure | ~10 s |
+| `python3 flow/pcg/check_start.py [--fault noaid\|gsclamp] [--netlist extracted]` | every shipped generator (pcg_drv or pcg_drv_hv, pcg_clamp_ref, pcg_start) from a 1 us supply ramp at typ/slow/fast: starts, phase order, swing within -0.3..VDD+0.3 V; exit 1 on failure | ~25 s |
+| `python3 flow/pcg/sweep_hv.py` | finger sweep of pcg_drv_hv -> reports/generator-hv-sweep.csv | ~6 min |
 
 | file | what |
 |---|---|
