@@ -8,22 +8,32 @@ its context row `tap_<cell>` (between two adb_tap; device-less cells also beside
 
 | cell | family | size (um) | area (um2) | transistors | kit DRC violations | kit LVS | seconds (DRC + LVS) |
 |---|---|---|---|---|---|---|---|
-| pfal_buf_x1 | PFAL | 3.84 x 7.56 | 29.03 | 6 | 0 | match | 52.6 |
-| pfal_buf_x2 | PFAL | 4.80 x 7.56 | 36.29 | 10 | 0 | match | 33.4 |
-| pfal_inv_x1 | PFAL | 3.84 x 7.56 | 29.03 | 6 | 0 | match | 50.8 |
-| pfal_inv_x2 | PFAL | 4.80 x 7.56 | 36.29 | 10 | 0 | match | 37.9 |
-| pfal_and2_x1 | PFAL | 5.28 x 7.56 | 39.92 | 8 | 0 | match | 23.1 |
-| pfal_or2_x1 | PFAL | 5.28 x 7.56 | 39.92 | 8 | 0 | match | 24.3 |
-| pfal_xor2_x1 | PFAL | 6.72 x 7.56 | 50.80 | 12 | 0 | match | 23.7 |
-| pfal_mux2_x1 | PFAL | 6.72 x 7.56 | 50.80 | 12 | 0 | match | 23.9 |
-| ecrl_buf_x1 | ECRL | 3.84 x 7.56 | 29.03 | 4 | 0 | match | 48.9 |
-| n2n2p_buf_x1 | 2N-2N2P | 3.84 x 7.56 | 29.03 | 6 | 0 | match | 49.9 |
-| adb_tap | physical | 0.96 x 7.56 | 7.26 | 0 | 0 | n/a | 14.4 |
-| adb_fill_1 | physical | 0.48 x 7.56 | 3.63 | 0 | 0 | match | 42.8 |
-| adb_fill_2 | physical | 0.96 x 7.56 | 7.26 | 0 | 0 | match | 34.3 |
-| adb_fill_4 | physical | 1.92 x 7.56 | 14.52 | 0 | 0 | match | 27.0 |
-| adb_decap_4 | physical | 1.92 x 7.56 | 14.52 | 2 | 0 | match | 22.2 |
-| adb_decap_8 | physical | 3.84 x 7.56 | 29.03 | 2 | 0 | match | 21.8 |
-| abutment array 4x3 + all pairs | | | | | 0 | n/a | 54.1 |
+| pfal_buf_x1 | PFAL | 3.84 x 7.56 | 29.03 | 6 | 0 | match | 37.1 |
+| pfal_buf_x2 | PFAL | 4.80 x 7.56 | 36.29 | 10 | 0 | match | 33.9 |
+| pfal_inv_x1 | PFAL | 3.84 x 7.56 | 29.03 | 6 | 0 | match | 34.2 |
+| pfal_inv_x2 | PFAL | 4.80 x 7.56 | 36.29 | 10 | 0 | match | 36.3 |
+| pfal_and2_x1 | PFAL | 5.28 x 7.56 | 39.92 | 8 | 0 | match | 34.9 |
+| pfal_or2_x1 | PFAL | 5.28 x 7.56 | 39.92 | 8 | 0 | match | 35.5 |
+| pfal_xor2_x1 | PFAL | 6.72 x 7.56 | 50.80 | 12 | 0 | match | 32.7 |
+| pfal_mux2_x1 | PFAL | 6.72 x 7.56 | 50.80 | 12 | 0 | match | 32.9 |
+| ecrl_buf_x1 | ECRL | 3.84 x 7.56 | 29.03 | 4 | 0 | match | 35.6 |
+| n2n2p_buf_x1 | 2N-2N2P | 3.84 x 7.56 | 29.03 | 6 | 0 | match | 32.5 |
+| adb_tap | physical | 0.96 x 7.56 | 7.26 | 0 | 0 | n/a | 26.4 |
+| adb_fill_1 | physical | 0.48 x 7.56 | 3.63 | 0 | 0 | match | 38.1 |
+| adb_fill_2 | physical | 0.96 x 7.56 | 7.26 | 0 | 0 | match | 39.2 |
+| adb_fill_4 | physical | 1.92 x 7.56 | 14.52 | 0 | 0 | match | 39.3 |
+| adb_decap_4 | physical | 1.92 x 7.56 | 14.52 | 2 | 0 | match | 38.4 |
+| adb_decap_8 | physical | 3.84 x 7.56 | 29.03 | 2 | 0 | match | 36.0 |
+| pcg_drv | PCG | 4.80 x 3.78 | 18.14 | 2 | 0 | match | 38.3 |
+| pcg_drv_hv | PCG | 98.88 x 3.78 | 373.77 | 2 | 0 | match | 29.9 |
+| pcg_start | PCG | 130.56 x 3.78 | 493.52 | 127 | 0 | match | 28.1 |
+| pcg_x2_hv | PCG | 6.72 x 3.78 | 25.40 | 8 | 0 | match | 35.9 |
+| pcg_clamp_gs | PCG | 20.16 x 3.78 | 76.20 | 2 | 0 | match | 27.0 |
+| pcg_clamp_ref | PCG | 20.16 x 3.78 | 76.20 | 2 | 0 | match | 27.1 |
+| if_sync | CMOS | 13.44 x 3.78 | 50.80 | 18 | 0 | match | 29.4 |
+| if_sense | CMOS | 9.60 x 3.78 | 36.29 | 16 | 0 | match | 29.6 |
+| cmos_icg | CMOS | 9.60 x 3.78 | 36.29 | 14 | 0 | match | 29.8 |
+| cmos_clkmux2 | CMOS | 16.32 x 3.78 | 61.69 | 26 | 0 | match | 27.3 |
+| abutment array 4x3 + all pairs | | | | | 0 | n/a | 48.9 |
 
 Array: adb_array: 77 rows, 600 instances, 37.9 x 582.1 um; 225/225 ordered left-right pairs of the 15 non-tap cells, each cell in a 4x3 block, adb_tap at every row end
