@@ -9,7 +9,9 @@ figures are quoted with their line in ../shared/refs/bargagli-stoffi_resonant-90
 """
 import bisect
 import csv
+import json
 import math
+import re
 import os
 import subprocess
 import sys
@@ -72,6 +74,14 @@ def plot_phases(path, m, nper=4, title=""):
              min(-0.6, m["vmin"] - 0.05), max(vdd + 0.6, m["vmax"] + 0.05), hlines=(0.0, vdd), title=title)
 
 
+def plot_start(path, m, title=""):
+    t, ph = m["wave"]
+    step = max(1, len(t) // 3000)
+    vdd = m["vdd"]
+    png.plot(path, t[::step], [("PC%d" % k, v[::step]) for k, v in enumerate(ph)], -0.6, vdd + 0.6,
+             hlines=(0.0, vdd), title=title)
+
+
 def main():
     t_all = time.time()
     os.makedirs(REP, exist_ok=True)
@@ -84,6 +94,16 @@ def main():
             sys.exit("sweep failed:\n" + p.stdout[-2000:] + p.stderr[-2000:])
         print("\n".join(l for l in p.stdout.splitlines() if l.startswith(("wrote", "PICK"))), flush=True)
         times.append(("design sweep (flow/pcg/sweep.py)", dt))
+        p, dt = sh([sys.executable, os.path.join(HERE, "sweep_hv.py")])
+        if p.returncode:
+            sys.exit("sweep_hv failed:\n" + p.stdout[-2000:] + p.stderr[-2000:])
+        print("\n".join(l for l in p.stdout.splitlines() if l.startswith(("wrote", "PICK"))), flush=True)
+        times.append(("pcg_drv_hv sweep (flow/pcg/sweep_hv.py)", dt))
+        p, dt = sh([sys.executable, os.path.join(HERE, "sweep_lc.py")])
+        if p.returncode:
+            sys.exit("sweep_lc failed:\n" + p.stdout[-2000:] + p.stderr[-2000:])
+        print("\n".join(l for l in p.stdout.splitlines() if l.startswith("wrote")), flush=True)
+        times.append(("LC generator sweep (flow/pcg/sweep_lc.py)", dt))
     sweep = list(csv.DictReader(open(os.path.join(REP, "generator-sweep.csv"))))
 
     # 2. Eq. (2) and DC tests
@@ -103,8 +123,18 @@ def main():
         pts.append(base(cl, id="dcstart %s" % cl, ic="dc"))
     # The same ring from the cells as Magic extracts them (flow/extract; `make extract` first).
     pts += [base(cl, c, id="ext %s/%s" % (cl, c), netlist="extracted") for cl in ("gs", "ref") for c in P.CORNERS]
+    # issue 13: pcg_drv_hv beside pcg_drv (CDL and extracted), the start-up cell's standing cost, and
+    # one start from a supply ramp kept for the plot
+    pts += [base("ref", c, id="hv ref/%s" % c, drv_cell="pcg_drv_hv") for c in P.CORNERS]
+    pts += [base("ref", c, id="ext hv ref/%s" % c, drv_cell="pcg_drv_hv", netlist="extracted") for c in P.CORNERS]
+    pts.append(base("gs", "typ", id="hv gs/typ", drv_cell="pcg_drv_hv"))
+    pts += [base("ref", c, id="settled %s/%s" % (d, c), drv_cell=d, aid={"kind": "cell"})
+            for d in P.DRIVERS for c in P.CORNERS]
+    pts.append(base("ref", "typ", id="ramp hv/typ", drv_cell="pcg_drv_hv", ramp=1e-6, tstop=4e-6, tstep=1e-9,
+                    aid={"kind": "cell"}))
     t0 = time.time()
-    keep = {"gs/typ": "/tmp/pcg_report_gs", "ref/typ": "/tmp/pcg_report_ref"}
+    keep = {"gs/typ": "/tmp/pcg_report_gs", "ref/typ": "/tmp/pcg_report_ref", "hv ref/typ": "/tmp/pcg_report_hv",
+            "ramp hv/typ": "/tmp/pcg_report_ramp"}
     res = P.parallel(pts, lambda pt: P.run_ring(pt, keep.get(pt["id"])), "report")
     times.append(("%d ring transients (10 us each, in parallel)" % len(pts), time.time() - t0))
     R = {pt["id"]: m for pt, m in zip(pts, res)}
@@ -113,6 +143,21 @@ def main():
             sys.exit("run %s failed: %s" % (k, R[k]["error"]))
     plot_phases(os.path.join(REP, "generator-phases-gs.png"), R["gs/typ"], title="gs typ")
     plot_phases(os.path.join(REP, "generator-phases-ref.png"), R["ref/typ"], title="ref typ")
+    plot_phases(os.path.join(REP, "generator-phases-hv.png"), R["hv ref/typ"], title="hv ref typ")
+    plot_start(os.path.join(REP, "generator-start-hv.png"), R["ramp hv/typ"], title="hv ref typ, 1 us ramp")
+
+    # issue 13: start from a supply ramp at typ, slow, fast (flow/pcg/check_start.py), CDL and extracted,
+    # and the planted fault without the start-up cell
+    t0 = time.time()
+    starts = {}
+    for key, args in (("cdl", []), ("extracted", ["--netlist", "extracted"]), ("noaid", ["--fault", "noaid"])):
+        js = "/tmp/pcg_report_start_%s.json" % key
+        p, _ = sh([sys.executable, os.path.join(HERE, "check_start.py"), "--json", js] + args)
+        if p.returncode != (1 if key == "noaid" else 0) or not os.path.isfile(js):
+            sys.exit("check_start.py %s: exit %d\n%s" % (key, p.returncode, p.stdout[-2000:] + p.stderr[-1000:]))
+        starts[key] = (json.load(open(js)), p.stdout.strip().splitlines()[-1])
+    times.append(("start from a 1 us ramp: 2 drivers x 3 corners, CDL, extracted, without pcg_start", time.time() - t0))
+    hv_ops = {c: P.drv_op(c, cell="pcg_drv_hv") for c in P.CORNERS}
 
     # 4. the checks, good and with each planted fault
     t0 = time.time()
@@ -126,6 +171,10 @@ def main():
     times.append(("check_ring.py, good + 4 planted faults", time.time() - t0))
 
     md = write_md(sweep, eqs, dcs, R, t1, checks)
+    t0 = time.time()
+    kc = kit_checks()
+    times.append(("kit DRC and LVS of pcg_drv_hv, pcg_start, pcg_x2_hv", time.time() - t0))
+    md = md.replace("@@ISSUE13@@", issue13_md(R, starts, hv_ops, eqs, kc))
     times.append(("whole report", time.time() - t_all))
     md = md.replace("@@TIMES@@", table(["step", "wall time"], [(a, "%.0f s" % b) for a, b in times]))
     with open(os.path.join(REP, "generator.md") + ".tmp", "w") as f:
@@ -143,7 +192,7 @@ def write_md(sweep, eqs, dcs, R, t1, checks):
     w = L.append
     w("# Four-phase power-clock generator: simulation and design exploration (issue 4)\n")
     w("Generated by `python3 flow/pcg/report.py` (the sweep included; `--no-sweep` reuses "
-      "reports/generator-sweep.csv). ngspice %s with the kit's sg13_lv models (`cornerMOSlv.lib`), "
+      "reports/generator-sweep.csv). ngspice %s with the kit's sg13_lv models (`cornerMOSlv.lib`; sg13_hv, `cornerMOShv.lib`, for pcg_drv_hv), "
       "benches built from the hand-written cdl/pcg_*.cdl. typ = mos_tt 1.20 V 25 C, slow = mos_ss "
       "1.08 V 125 C. Paper: ../shared/refs/%s (cited by line).\n" % (ngspice_version(), PAPER))
     w("Run times on this machine (8 cores):\n\n@@TIMES@@\n")
@@ -258,10 +307,10 @@ def write_md(sweep, eqs, dcs, R, t1, checks):
     gdc = op["gm"] / (op["gds"] + 1 / P.RE)
     w("Four inverters in a ring also form a latch, and its DC loop gain is far above 1 (each stage "
       "gm x (r_ds || Re) = %.1f at typ, from the operating point), so it wins over the oscillation from "
-      "a symmetric start. The benches therefore start "
-      "from `.ic v(pc0)=VDD` with `uic`, as the kit notes say. On silicon the generator needs a start-up "
-      "aid (for example holding one phase at a rail while the supply ramps, then releasing it); that "
-      "is not designed here.\n" % gdc)
+      "a symmetric start. The benches above therefore start "
+      "from `.ic v(pc0)=VDD` with `uic`, as the kit notes say. On silicon the start-up cell pcg_start "
+      "does it (next section).\n" % gdc)
+    w("@@ISSUE13@@")
 
     w("## DC tests (used by flow/pcg/check_ring.py)\n")
     w("Clamp current versus PH from -0.5 V to VDD + 0.5 V (10 mV steps); limits from pcglib.clamp_dc: "
@@ -385,6 +434,247 @@ def sweep_md(sweep, R, E):
          vdd / z0 * 1e6, m["il_pk"] / (vdd / (2 * P.RE)), (v1 - vdd) * 1e3, m["il_pk"] * 1e6,
          (v2 - vdd) * 1e3, (v2 - v1) * 1e3 / math.log10(m["il_pk"] / 1e-6),
          E["typ"]["op"]["MN1_vth"] + abs(E["typ"]["op"]["MP1_vth"]), bestr["eff_pct"]))
+    return "\n".join(L)
+
+
+def kit_checks():
+    """Kit DRC and LVS of the issue-13 cells alone, as the sign-off set checks them."""
+    sys.path.insert(0, os.path.join(P.ROOT, "flow", "signoff"))
+    import kit  # noqa: E402
+    d = "/tmp/pcg_report_kit"
+    out = {}
+    for cell in ("pcg_drv_hv", "pcg_start", "pcg_x2_hv"):
+        p, _ = sh([os.path.join(P.ROOT, "target", "release", "etchphase"), "cell", cell, "--out", d])
+        if p.returncode:
+            sys.exit("etchphase cell %s: %s" % (cell, p.stderr[-500:]))
+        gds = os.path.join(d, cell + ".gds")
+        counts, _ = kit.drc(gds, cell, os.path.join(d, "drc_" + cell))
+        v, _ = kit.lvs(gds, os.path.join(d, cell + ".cdl"), cell, os.path.join(d, "lvs_" + cell))
+        size = re.search(r"([0-9.]+ x [0-9.]+ um)", p.stdout)
+        out[cell] = (sum(counts.values()), v, size.group(1) if size else "?")
+    return out
+
+
+def issue13_md(R, starts, hv_ops, eqs, kc):
+    L = []
+    w = L.append
+    hv, lv = P.sizes("pcg_drv_hv"), P.sizes("pcg_drv")
+    w("## pcg_drv_hv: the high-VT driver (issue 13)\n")
+    w("The paper's high-VT lever (../shared/refs/%s lines 74-76 and 93: higher-threshold devices gave "
+      "the higher efficiency and the better robustness) with the kit's thick-oxide sg13_hv_nmos / "
+      "sg13_hv_pmos at VDD = 1.2 V (models `cornerMOShv.lib`). cdl/pcg_drv_hv.cdl: MN1 %.2f/%.2f um, "
+      "MP1 %.2f/%.2f um, drawn as 16 and 100 fingers in a thick-oxide frame of the CMOS row generator "
+      "(src/cells/cmos.rs: one ThickGateOx rectangle over the devices; TGO.a/TGO.c around them, TGO.b "
+      "from the ties, TGO.e / 2 from every cell edge so two such cells side by side or mirrored across a "
+      "rail keep TGO.e; NW.c1 / NW.d1 = 0.62 um and pSD.i1 / pSD.j1 = 0.40 um instead of the thin-oxide "
+      "values; L = 0.45 um, Gat.a3). The kit's LVS tells the thick-oxide devices by ThickGateOx over the "
+      "gate (lvs/rule_decks/general_derivations.lvs: ngate_hv = ngate and thickgateox_drw), Magic's "
+      "extraction does too (flow/extract --check: every finger sg13_hv).\n"
+      % (PAPER, hv["MN1"][0], hv["MN1"][1], hv["MP1"][0], hv["MP1"][1]))
+    w(table(["cell", "size", "kit DRC (alone, all rules, no density)", "kit LVS"],
+            [[c, kc[c][2], "%d violations" % kc[c][0], kc[c][1]] for c in kc]))
+    w("\nThe planted fault (tests/cases/generator/drv_hv_thick_oxide_removed.toml: ThickGateOx removed, "
+      "so the same gates are sg13_lv) must not match in the kit's LVS (tests/checks/generator.py).\n")
+    w("Both drivers at the ring's DC point (IN = OUT, Re to VSS; the Eq. (2) operating point):\n")
+    rows = []
+    for c in P.CORNERS:
+        for name, op in (("pcg_drv", eqs[c][1]["op"]), ("pcg_drv_hv", hv_ops[c])):
+            g = P.eq2(P.LIND, P.CE, P.RE, op["rds"], op["gm"])
+            rows.append([c, name, "%.3f / %.3f" % (op["MN1_vth"], abs(op["MP1_vth"])),
+                         "%.3f" % (op["MN1_vth"] + abs(op["MP1_vth"])), "%.3f" % op["vm"],
+                         "%.3g" % (op["MN1_ids"] * 1e6), "%.1f" % (op["cgg"] * 1e15), "%.2f" % g[2]])
+    w(table(["corner", "driver", "Vt n / p (V)", "Vtn + |Vtp| (V)", "V(OUT) (V)", "through-current (uA)",
+             "input cgg (fF)", "Eq. (1) gain"], rows))
+    w("")
+    w("### Ring metrics beside pcg_drv (pcg_clamp_ref, references VDD - %.2f / %.2f V, the bench above)\n"
+      % (P.REF_DP, P.REF_DN))
+    cols = [("ref/typ", "pcg_drv typ"), ("ref/slow", "pcg_drv slow"), ("hv ref/typ", "pcg_drv_hv typ"),
+            ("hv ref/slow", "pcg_drv_hv slow")]
+    rows = []
+    def row(name, f):
+        rows.append([name] + [f(R[k]) for k, _ in cols])
+    row("frequency (MHz)", lambda m: "%.3f" % (m["f"] / 1e6))
+    row("efficiency (paper's definition)", lambda m: pct(m["eff"]))
+    row("efficiency, no credit for energy returned to a reference", lambda m: pct(m["eff_cons"]))
+    row("phase error (deg)", lambda m: "%.1f" % m["phase_err"])
+    row("lag PC(k) -> PC(k+1) (deg)", lambda m: "%.1f..%.1f" % (m["lag_min"], m["lag_max"]))
+    row("swing min..max (V)", lambda m: "%.3f..%.3f" % (m["vmin"], m["vmax"]))
+    row("peak inductor current (uA)", lambda m: "%.1f" % (m["il_pk"] * 1e6))
+    row("power: loads / supply (uW)", lambda m: "%.2f / %.2f" % (m["p_load"] * 1e6, m["p_sup"] * 1e6))
+    row("loss: drivers / clamps (uW)", lambda m: "%.2f / %.2f" % (m["p_drv"] * 1e6, m["p_clamp"] * 1e6))
+    for lab, f in (("extracted cells: frequency (MHz)", lambda m: "%.3f" % (m["f"] / 1e6)),
+                   ("extracted cells: efficiency", lambda m: pct(m["eff"])),
+                   ("extracted cells: phase error (deg)", lambda m: "%.1f" % m["phase_err"]),
+                   ("extracted cells: swing (V)", lambda m: "%.3f..%.3f" % (m["vmin"], m["vmax"])),
+                   ("extracted cells: phase order", lambda m: "ok" if m["order_ok"] else "WRONG")):
+        rows.append([lab] + [f(R["ext " + k]) for k, _ in cols])
+    w(table([""] + [c[1] for c in cols], rows))
+    a, b = R["ref/typ"], R["hv ref/typ"]
+    g = R["hv gs/typ"]
+    w("\nAt typ the hv driver loses %.2f uW in its channels against %.2f uW for pcg_drv (no crossover "
+      "current: Vtn + |Vtp| is about VDD), but its larger input capacitance lowers the frequency and "
+      "the clamps take %.2f uW against %.2f uW: %s against %s, %+.1f %%-points. It is the paper's lever "
+      "reproduced in this kit, not the paper's figure (82.3 %% with VT = 0.9 V at 1.8 V, line 87): the "
+      "overdriven tank and its clamps still decide (What limits the efficiency, above). With the gs "
+      "clamps the hv ring measured %s and %.3f..%.3f V at typ.\n"
+      % (b["p_drv"] * 1e6, a["p_drv"] * 1e6, b["p_clamp"] * 1e6, a["p_clamp"] * 1e6, pct(b["eff"]),
+         pct(a["eff"]), 100 * (b["eff"] - a["eff"]), pct(g["eff"]), g["vmin"], g["vmax"]))
+    w("![four phases, pcg_drv_hv with ref clamps, typ](generator-phases-hv.png)\n")
+    w(hv_sweep_md())
+
+    w("## Start-up from a supply ramp: pcg_start (issue 13)\n")
+    w("Every DC-coupled ring above latches when its supply ramps up (0 1 0 1 or 1 0 1 0 on PC0..PC3) "
+      "and never oscillates: the latch is a stable state, and the `.ic` start is the latch with one "
+      "line flipped and no inductor current. pcg_start (cdl/pcg_start.cdl, one cell on PC0) makes "
+      "that state: an RC timer (a 100-finger PMOS series stack into a 0.6 pF NMOS capacitor) holds PC0 "
+      "at VSS through the ramp, which picks the latch 0 1 0 1 without any fight (no inductor current "
+      "builds); at the end of the hold a NAND of the timer's edge and its delayed copy pulls PC0 to "
+      "VDD for 5 to 13 ns, and the ring runs as from the `.ic`. With ideal hold and kick signals every "
+      "kick from 2 to 60 ns started both drivers at every corner, so the pulse is not critical. "
+      "After the start the cell is static (leakage only).\n")
+    w("Bench (flow/pcg/check_start.py): VDD ramps 0 -> VDD in 1 us, no `.ic`, no `uic`; the references "
+      "of pcg_clamp_ref follow the ramp as ideal dividers; the paper's load and 1 mH; typ, slow and fast "
+      "(mos_ff, 1.32 V, -40 C); 5 us. Start-up time: from the ramp's start until every cycle of every "
+      "phase spans 90 % of its final swing. Order: every rising edge of PC(k+1) 90 +- 45 degrees after "
+      "PC(k)'s, in every period from the start-up time on. Swing: over the whole run after the ramp "
+      "(the start included) and over the last 10 periods; limit -0.3 V .. VDD + 0.3 V (the PFAL cells' "
+      "junctions). A ring that latches fails.\n")
+    rows = []
+    for d in list(P.DRIVERS) + ["pcg_x2_hv"]:
+        for c in P.ALL_CORNERS:
+            key = "%s/%s" % (d, c)
+            vdd = P.ALL_CORNERS[c][1]
+            r = [d, c, "%.2f" % vdd]
+            for src in ("cdl", "extracted"):
+                m = starts[src][0].get(key)
+                if not m or not m["osc"]:
+                    r += ["latched", "-", "-", "-"]
+                    continue
+                r += ["%.2f" % (m["t_start"] * 1e6), "%.1f..%.1f" % tuple(m["lags_all"][:2]),
+                      "%.3f..%.3f" % (m["vmin_ramp"], m["vmax_ramp"]), "%.3f..%.3f" % (m["vmin"], m["vmax"])]
+            na = starts["noaid"][0].get(key)
+            r.append("does not start" if na and not na["osc"] else "RUNS" if na else "?")
+            rows.append(r)
+    w("pcg_x2_hv: the two-phase generator below (2.2 mH, Q_L = 40, pads), lags = PB after PA, 180 wanted.\n")
+    w(table(["generator", "corner", "VDD (V)", "start (us)", "lags (deg)", "swing after ramp (V)",
+             "swing steady (V)", "extr. start (us)", "extr. lags (deg)", "extr. swing after ramp (V)",
+             "extr. swing steady (V)", "without pcg_start"], rows))
+    w("\n%s (CDL); %s (extracted: every pcg cell as Magic extracts it); without pcg_start: %s.\n"
+      % (starts["cdl"][1], starts["extracted"][1], starts["noaid"][1]))
+    w("![start from a 1 us supply ramp, pcg_drv_hv, typ](generator-start-hv.png)\n")
+    w("The phases from t = 0 (x in us): the supply ramps for 1 us with PC0 held at VSS (the latch 0 1 0 1 "
+      "follows the ramp), the hold ends and the kick flips PC0, and the ring runs.\n")
+    rows = []
+    for d in P.DRIVERS:
+        for c in P.CORNERS:
+            a_ = R[("%s/%s" % ("ref", c)) if d == "pcg_drv" else "hv ref/%s" % c]
+            b_ = R["settled %s/%s" % (d, c)]
+            rows.append([d, c, pct(a_["eff"]), pct(b_["eff"]), "%.2f / %.2f" % (a_["p_sup"] * 1e6, b_["p_sup"] * 1e6),
+                         "%.3f..%.3f" % (b_["vmin"], b_["vmax"])])
+    w("What the cell costs once the ring runs: the `.ic` bench (10 us) with pcg_start on PC0. The cell "
+      "starts with every node at 0, so it runs its own timer: it holds PC0 low (the ring latches), "
+      "kicks it at about 1.5 us and the ring restarts; the window, the last 10 periods, comes after, "
+      "with the cell in its final state. The efficiency counts the references' net energy as above.\n")
+    w(table(["driver", "corner", "efficiency without", "with pcg_start", "supply power without / with (uW)",
+             "swing with (V)"], rows))
+    w("\nLimits, plainly: the timer is an RC started by the ramp, so pcg_start is made for ramps of "
+      "about 1 us (a ramp much slower than the timer lets X follow VDD and the hold ends before the "
+      "supply is up); it is not a supply-level detector, and it does not restart a ring that stops "
+      "later. The chain of reports/chain.md (src/chain.rs) uses pcg_clamp_gs and no pcg_start: that "
+      "generator does not meet the swing limit (gs swing in the tables above) and would latch on "
+      "silicon; the shipped generators are pcg_drv or pcg_drv_hv with pcg_clamp_ref and pcg_start.\n")
+    w(lc_md())
+    return "\n".join(L)
+
+
+def lc_md():
+    """The LC generators with real parts (flow/pcg/sweep_lc.py, reports/generator-lc-sweep.csv)."""
+    path = os.path.join(REP, "generator-lc-sweep.csv")
+    rows = list(csv.DictReader(open(path)))
+    L = []
+    w = L.append
+    w("## LC generators with real parts, drive set by the load (issue 13: exploration)\n")
+    w("`python3 flow/pcg/sweep_lc.py` (reports/generator-lc-sweep.csv, %d points): every supply from the "
+      "one VDD (these generators need no other rail, bias or reference), the inductor with its ESR "
+      "(2 pi f0 L / Q_L, Q_L = 40 and 200), 0.5 pF of pad on each node the inductor reaches, E6 inductor "
+      "values (1, 2.2, 4.7 mH; their self-resonance is not modelled), the paper's load on each phase, "
+      "pcg_start on the first phase, start from a 1 us supply ramp (no .ic), 15 us, efficiency over the "
+      "last 10 periods. The families as schematic netlists written by the script; the drawn pcg_x2_hv "
+      "from its CDL and as Magic extracts it (pcg_start too).\n"
+      % len(rows))
+    w("- X2, two-phase: one inductor between PA and PB, a cross-coupled CMOS inverter pair between "
+      "them. The pair switches each line to a rail only when the line is already near it, and the "
+      "swing is the rails: the drive follows the load without a window or a reference. Its best "
+      "form is drawn as pcg_x2_hv (cdl/pcg_x2_hv.cdl: hv 0.41/0.59 um, each device two series 0.45 um "
+      "fingers; 6.72 x 3.78 um, kit DRC/LVS in the table above); rows \"pcg_x2_hv\" run that CDL or its "
+      "Magic extraction.\n"
+      "- Q4, four-phase: two X2 tanks (PC0-PC2, PC1-PC3) locked in quadrature by four coupling "
+      "inverters (k times the pair's width); with k = 0.25 the quadrature came out the wrong way round "
+      "(PC1 leading PC0, lag 270 degrees), with k = 0.5 the right way.\n")
+    s1 = [r for r in rows if r["stage"] == "S1"]
+    keys = sorted({(r["L_mH"], r["Q_L"]) for r in s1}, key=lambda x: (float(x[0]), int(x[1])))
+    devs = []
+    for r in s1:
+        d = (r["dev"], r["wn_um"], r["wp_um"], r["l_um"])
+        if d not in devs:
+            devs.append(d)
+    cell = {}
+    for r in s1:
+        cell[((r["dev"], r["wn_um"], r["wp_um"], r["l_um"]), (r["L_mH"], r["Q_L"]))] = (
+            "%s %% (%s MHz)" % (r["eff_pct"], r["f_MHz"]) if r["osc"] == "1" else "no osc.")
+    w("X2 at typ, efficiency (frequency):\n")
+    w(table(["pair (nMOS / pMOS W, L um)"] + ["%s mH, Q_L %s" % k for k in keys],
+            [["%s %s / %s, %s" % d] + [cell.get((d, k), "") for k in keys] for d in devs]))
+    w("\nThe best X2 points at slow and fast, pcg_x2_hv with 2.2 mH at slow and fast and extracted, and Q4:\n")
+    w(table(["point", "eff %", "f (MHz)", "swing (V)", "lag (deg)", "start (us)", "P load / supply (uW)"],
+            [[r["id"], r["eff_pct"] or "-", r["f_MHz"] or "-",
+              "%s..%s" % (r["vmin_V"], r["vmax_V"]) if r["osc"] == "1" else "no osc.", r["lag_deg"] or "-",
+              r["t_start_us"] or "-", "%s / %s" % (r["p_load_uW"], r["p_sup_uW"]) if r["osc"] == "1" else "-"]
+             for r in rows if r["stage"] in ("S2", "S3", "S4")]))
+    ok = [r for r in s1 if r["osc"] == "1" and r["order_ok"] == "1" and r["swing_ok"] == "1"]
+    b = max(ok, key=lambda r: float(r["eff_pct"])) if ok else None
+    q4 = [r for r in rows if r["family"] == "Q4" and r["osc"] == "1"]
+    w("\n%s Q4 %s. Why Q4 lost: its coupling inverters push current into each tank 90 degrees out of "
+      "phase with the line, through the crossover of every inverter, and burn more than the tanks "
+      "save. Not tried here: the narrowed driver window with its rails made and recycled on chip, and "
+      "the parallel-tank generators (inductor to a mid-rail bias, switches near the rails).\n"
+      "What this means: the best measured generator on the paper's load is X2, but it is **two-phase**: "
+      "it suits the two-phase PFAL cells of the next-release issue, not the four-phase library and "
+      "chain of today, whose generators stay at the ring's 9 to 11 %%. No generator here reaches the "
+      "paper's 76 %% with MOS devices.\n"
+      % ("Best X2 at typ (swing within -0.3 .. VDD + 0.3 V): %s, %s %%, %s..%s V." % (b["id"], b["eff_pct"], b["vmin_V"], b["vmax_V"])
+         if b else "No X2 point met the swing limit.",
+         "reached %s %% at best (%s)" % (max(q4, key=lambda r: float(r["eff_pct"]))["eff_pct"],
+                                        max(q4, key=lambda r: float(r["eff_pct"]))["id"]) if q4 else "did not oscillate"))
+    return "\n".join(L)
+
+
+def hv_sweep_md():
+    path = os.path.join(REP, "generator-hv-sweep.csv")
+    rows = list(csv.DictReader(open(path)))
+    L = []
+    w = L.append
+    w("### Sizing sweep (flow/pcg/sweep_hv.py, reports/generator-hv-sweep.csv, %d points)\n" % len(rows))
+    w("Typ, pcg_clamp_ref at VDD - 0.20 / 0.15 V, 8 us rings from the `.ic` start; the frame fixes the "
+      "finger (0.41 um nMOS, 0.59 um pMOS, L = 0.45 um), so the sweep varies the finger counts. Cell: "
+      "efficiency (Eq. (1) gain at the DC point); \"latch\": no oscillation.\n")
+    h1 = [r for r in rows if r["stage"] == "H1"]
+    nfn = sorted({int(r["nf_n"]) for r in h1})
+    nfp = sorted({int(r["nf_p"]) for r in h1})
+    cell = {(int(r["nf_n"]), int(r["nf_p"])): ("%s %% (g %s)" % (r["eff_pct"], r["loop_gain_eq1"])
+                                              if r["osc"] == "1" else "latch (g %s)" % r["loop_gain_eq1"]) for r in h1}
+    w(table(["nMOS fingers \\ pMOS fingers"] + [str(x) for x in nfp],
+            [[str(a)] + [cell.get((a, b), "") for b in nfp] for a in nfn]))
+    w("\nOther stages (references, corners, the study's point, gs clamps):\n")
+    w(table(["point", "eff %", "swing (V)", "peak I_L (uA)", "P drv / clamp (uW)", "clamp DC ok"],
+            [[r["id"], r["eff_pct"] or "-", "%s..%s" % (r["vmin_V"], r["vmax_V"]) if r["osc"] == "1" else "latch",
+              r["il_pk_uA"] or "-", "%s / %s" % (r["p_drv_uW"], r["p_clamp_uW"]) if r["osc"] == "1" else "-",
+              r["clamp_dc_ok"]] for r in rows if r["stage"] != "H1"]))
+    w("\nThe pick (sweep_hv.py): clamp DC limits met at typ and slow, swing within -0.3 V .. VDD + 0.3 V at "
+      "typ, slow and fast; efficiencies within 0.1 %-point of the best are a tie and the fewest fingers "
+      "win. Larger reference offsets (0.25 / 0.2 V, the study's) measured up to 0.1 %-point more but "
+      "break the clamp's DC limit (standing current inside the rails) at slow; 150 pMOS fingers lose "
+      "(their gate capacitance on the previous line); 32 nMOS fingers tie with 16.\n")
     return "\n".join(L)
 
 

@@ -70,7 +70,8 @@ def deck(p):
         lines += ["L1 pc0 m1 %g" % p["L"], "RL1 m1 pc2 %g" % esr, "L2 pc1 m2 %g" % p["L"], "RL2 m2 pc3 %g" % esr]
     for j, x in enumerate(nodes):
         lines += ["RE%d %s 0 %g" % (j, x, P.RE), "CE%d %s 0 %g" % (j, x, P.CE), "CP%d %s 0 %g" % (j, x, CPAD)]
-    aid, sub = P.startup_lines({"kind": "cell"}, vdd, RAMP) if p.get("aid", True) else ([], "")
+    aid, sub = (P.startup_lines({"kind": "cell", "netlist": p.get("netlist", "cdl")}, vdd, RAMP)
+                if p.get("aid", True) else ([], ""))
     aid = [l.replace(" pc0 ", " %s " % nodes[0]) for l in aid]
     text = "\n".join([P.libs(model, ["sg13_hv_" if dev in ("hv", "cell") else ""]), ".temp %g" % temp,
                       ".options method=gear", sub] + subs + ["VDD vdd 0 pwl(0 0 %g %g)" % (RAMP, vdd)] + lines + aid +
