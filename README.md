@@ -31,7 +31,8 @@ with every view a library user needs. It draws every layout itself; the kit's ch
 
 The library: PFAL buf/inv (x1, x2), and2, or2, xor2, mux2; ECRL and 2N-2N2P buffers; adb_tap,
 adb_fill_1/2/4, adb_decap_4/8 (double height, docs/cells.md); the single-height CMOS cells in the
-kit's CoreSite rows: the power-clock generator's pcg_drv, pcg_clamp_gs, pcg_clamp_ref and the
+kit's CoreSite rows: the power-clock generator's pcg_drv, pcg_drv_hv (thick oxide), pcg_clamp_gs,
+pcg_clamp_ref, pcg_start (start-up from a supply ramp), pcg_x2_hv (two-phase LC core) and the
 interface cells if_sync, if_sense, cmos_icg, cmos_clkmux2 (docs/cmos.md). Sign-off of every cell:
 reports/signoff.md.
 
