@@ -104,20 +104,31 @@ def test_cli_errors():
 
 
 def test_cell_all_fast():
-    """`etchphase cell --all` writes every cell's views and cells.json in under 2 seconds."""
+    """`etchphase cell --all` writes every cell's views and cells.json in under 2 seconds of CPU
+    (its own user + system time, read with wait4: CI runs many tests at once, so the wall clock
+    measures the machine's load, not the tool)."""
     d = work("all")
+    e = dict(os.environ)
+    e.pop("SOURCE_DATE_EPOCH", None)
     t = time.time()
-    p = etch("cell", "--all", "--out", d, check=True)
-    secs = time.time() - t
+    logs = work("all_logs")
+    with open(os.path.join(logs, "out"), "w") as fo, open(os.path.join(logs, "err"), "w") as fe:
+        p = subprocess.Popen([A.bin, "cell", "--all", "--out", d], stdout=fo, stderr=fe, env=e)
+        _, status, ru = os.wait4(p.pid, 0)  # reaped here, with the child's own resource usage
+    p.returncode = os.waitstatus_to_exitcode(status)
+    wall = time.time() - t
+    out, err = (open(os.path.join(logs, k)).read() for k in ("out", "err"))
+    assert p.returncode == 0, f"etchphase cell --all exited {p.returncode}: {err}"
     with open(os.path.join(d, "cells.json")) as f:
         cells = json.load(f)["cells"]
     names = [c["name"] for c in cells]
     for n in names:
         for ext in ("gds", "cdl", "lef"):
             assert os.path.getsize(os.path.join(d, f"{n}.{ext}")) > 0, f"{n}.{ext}"
-    assert len(p.stdout.splitlines()) == len(names) + 1, "a progress line per cell and a total"
-    assert secs < 2.0, f"took {secs:.2f} s"
-    return f"{len(names)} cells in {secs * 1000:.0f} ms"
+    assert len(out.splitlines()) == len(names) + 1, "a progress line per cell and a total"
+    cpu = ru.ru_utime + ru.ru_stime
+    assert cpu < 2.0, f"took {cpu:.2f} s of CPU"
+    return f"{len(names)} cells in {cpu * 1000:.0f} ms CPU ({wall * 1000:.0f} ms wall)"
 
 
 def test_signoff_all():

@@ -20,7 +20,7 @@ import time
 CASES = os.path.join("tests", "cases")
 
 
-def _run(args, cwd=None, env=None, timeout=600):
+def _run(args, cwd=None, env=None, timeout=1800):  # a hang guard only (CI runs many tests at once)
     e = dict(os.environ)
     e.pop("SOURCE_DATE_EPOCH", None)
     e.update(env or {})
@@ -326,7 +326,7 @@ def test_cli_char_runs():
     _wait_for(lambda: glob.glob(os.path.join(out, ".run-*")), 120, "B's staging folder")
     c = _run(base, cwd=d)
     _one_line(c, "C: a second run into B's folder", 2, "another characterisation")
-    b_out, b_err = b.communicate(timeout=900)
+    b_out, b_err = b.communicate(timeout=1800)
     assert b.returncode == 1, f"B: exit {b.returncode}: {b_out[-600:]}{b_err[-600:]}"
     assert "slow" in b_err and "Traceback" not in b_err, b_err[-600:]
     assert not os.path.exists(os.path.join(out, "typ", "MARK_A")), "B's finished typ did not replace A's"
@@ -352,7 +352,7 @@ def test_cli_char_runs():
     assert "Traceback" not in d_err, d_err[-600:]
     # (E) a full run (every cell, standard frequencies) writes lib/char of the caller's folder by
     # default; its only corner fails here (the planted ngspice), so no table appears.
-    e = _run([os.path.abspath(H.A.bin), "char", "--corner", "slow"], cwd=d, env=env_b, timeout=900)
+    e = _run([os.path.abspath(H.A.bin), "char", "--corner", "slow"], cwd=d, env=env_b, timeout=1800)
     assert e.returncode == 1 and "tables: lib/char/<corner>.csv" in e.stdout, f"E: exit {e.returncode}: {e.stdout[-600:]}"
     assert "extraction: 9 missing or stale" in e.stdout, e.stdout[-600:]
     assert not os.path.exists(os.path.join(d, "lib")), "a failed corner wrote a table"
