@@ -2,49 +2,70 @@
 """Check that no generated cell is, or nearly is, a kit cell.
 
 Every generated cell (every <cell>.gds in --cells) is compared with every cell of the kit's
-sg13g2_stdcell library, in all eight orientations of the generated cell, under every alignment
-that could line a copy up with its original:
-  - the boundaries (prBoundary 189/4): each of the four corners of ours on the same corner of theirs;
-  - every pin position: each pairing of a pin shape's reference point of ours (the centre of a
-    <metal>/2 pin box) with one of theirs.
-For each alignment the XOR of the drawn layers Activ, GatPoly, Cont, Metal1 and Metal2 is taken; the
-measure is the XOR area as a fraction of the union area, summed over those layers (0: equal,
-1: nothing in common). Per generated cell the closest kit cell, orientation and alignment are
-reported, and the closest pair overall.
+sg13g2_stdcell library, in all eight orientations of the generated cell. For each alignment the XOR of
+the drawn layers Activ, GatPoly, Cont, Metal1 and Metal2 is taken; the measure is the XOR area as a
+fraction of the union area, summed over those layers (0: equal, 1: nothing in common). Per generated
+cell the closest kit cell, orientation and alignment are reported, and the closest pair overall.
+
+The alignment set, per (generated cell, kit cell, orientation):
+  - voted: the TOP_K (16) translations that put the most polygon corners of ours on corners of theirs
+    (Hough voting over every pair of corners of the same layer and the same kind; the kind is the
+    direction of the edges into and out of the corner, so a lower-left outer corner only meets lower-left
+    outer corners). Voting layers: Activ, GatPoly, Metal1, Metal2 (all corners) and Cont (lower-left
+    corners: its squares would cast each vote four times). The merged layers are turned into the
+    orientation first, so a turned copy has exactly the corners of its original. A copy, whatever its
+    boundary, pins, offset or orientation, has its true translation at the top of the vote: every one of
+    its corners votes for it;
+  - the four boundary corners (prBoundary 189/4) of ours on the same corners of theirs;
+  - then, from the closest of these (if it can be the cell's closest or is below the threshold), a hill
+    climb on the 5 nm grid (GRID): the 8 neighbouring translations, repeated while one is closer; a copy
+    whose shapes were all grown, shrunk or nudged by a few grid steps has its best alignment next to the
+    voted one.
+  Pin positions are no longer paired (that set grew with the square of the pin count: 823,097
+  alignments for 26 cells, 46 s for pcg_drv_hv alone). Measured on the 26 generated cells: the closest
+  pair of every cell is the same as with the pin pairings or closer, and every kit cell planted in each
+  of the 8 orientations with its drawn layers moved by (1.235, -0.715) um inside a larger boundary (the
+  pin pairings and boundary corners miss it: 0.67 to 0.86) is found at fraction 0; grown by 5 nm on
+  every side, at most 0.055; with a contact-sized Metal1 square added, at most 0.022.
 
 Fails (exit 1) on equality (fraction 0) AND on near-equality: fraction below THRESHOLD.
 
 THRESHOLD = 0.25, chosen from measurement (reports/kit-xor.md has the numbers of the last run):
-  - Every one of the 84 kit cells with its drawn layers moved by one 5 nm grid step (x or y) against
-    its boundary and pins, best alignment: 0.004 (sg13g2_fill_8) to 0.036 (sg13g2_fill_1); the XOR is a
-    5 nm strip along the shapes' edges, so the fraction is about 5 nm times the edge length over the
-    area, largest for cells of narrow shapes. A contact-sized (0.16 x 0.16 um) shape added to any kit
-    cell: at most 0.022. Both an order of magnitude below 0.25; a copy touched up in a few places
-    stays below it too.
-  - The closest honest pair is far above it: 0.575 (pcg_clamp_ref vs sg13g2_sdfrbp_2 R0); the
-    double-height cells' closest is adb_tap vs sg13g2_fill_2 (0.637), adb_fill_1 vs sg13g2_fill_1 0.689
-    (XOR 0.93 um2, the rails alone). Every honest cell is above 0.57.
-  The threshold sits a factor of about 7 above the planted near-copies and more than a factor of 2
+  - Every one of the 84 kit cells with every drawn shape grown by 5 nm on each side, best alignment:
+    0.019 to 0.055 (sg13g2_fill_1); the XOR is a 5 nm strip along the shapes' edges, so the fraction is
+    about 5 nm times the edge length over the area, largest for cells of narrow shapes. A contact-sized
+    (0.16 x 0.16 um) Metal2 shape added to any kit cell: at most 0.022. A kit cell's drawn layers moved
+    against its boundary and pins: 0 (the voted alignment lines it up exactly). All an order of
+    magnitude below 0.25; a copy touched up in a few places stays below it too.
+  - The closest honest pair is far above it: 0.575 (pcg_x2_hv vs sg13g2_mux2_1 MY, pcg_clamp_ref vs
+    sg13g2_sdfrbp_2 R0); the double-height cells' closest is adb_tap vs sg13g2_fill_2 (0.637),
+    adb_fill_1 vs sg13g2_fill_1 0.689 (XOR 0.93 um2, the rails alone). Every honest cell is above 0.57.
+  The threshold sits a factor of about 4.5 above the planted near-copies and more than a factor of 2
   below every honest cell. If an honest cell ever falls below it, that is a finding to look at, not a
   reason to raise it.
 
   For scale: the kit's own drive-strength variants lie about this far apart (sg13g2_mux2_1 vs
-  mux2_2 0.14, nand2_1 vs inv_2 0.16, and2_1 vs and2_2 0.25), so a kit cell re-sized is caught too.
+  mux2_2 0.14, nand2_1 vs inv_2 0.14, and2_1 vs and2_2 0.25), so a kit cell re-sized is caught too.
 
 How: the merged layers are cut into disjoint rectangles, so the overlap at any shift is the sum of
-pairwise rectangle overlaps (numpy, exact, all shifts of a pair at once); the closest pair of every
-cell is checked again with KLayout's own boolean XOR (exit 2 if they differ). Per (cell, kit cell)
-a lower bound that needs no alignment (per layer the XOR is at least the difference of the areas)
-skips kit cells that can be neither closer than the best so far nor below the threshold, and a
-shift is dropped as soon as its layers so far put it there. Cells run in --jobs processes.
+pairwise rectangle overlaps (numpy, exact; for large cells per shift only the rectangles inside the
+other cell's bounding box); the closest pair of every cell is checked again with KLayout's own boolean
+XOR (exit 2 if they differ). Per (cell, kit cell) a lower bound that needs no alignment (per layer the
+XOR is at least the difference of the areas; fraction = 2 XOR / (sum of areas + XOR) grows with the
+XOR) skips kit cells that can be neither closer than the best so far nor below the threshold, and a
+shift is dropped as soon as its layers so far put it there. The work per cell does not depend on the
+other cells; cells run in --jobs processes.
 
   $PYTHON_EXE kit_xor.py --cells build/cells [--kit-gds PATH] [--report FILE.md] [--plant CASE.toml]...
 
 --plant CASE.toml (test of the check itself): adds, in memory, a kit cell changed as the TOML says
 as if it were a generated cell; it must be caught (exit 1). Keys: kit_cell, orientation (R0, R90,
-R180, R270, MX, MXR90, MY, MYR90), optional shift_nm = [dx, dy] (the drawn layers moved against the
-boundary and pins), optional add_shape = {layer = [l, d], box_um = [x0, y0, x1, y1]}.
-Exit 2 on bad input.
+R180, R270, MX, MXR90, MY, MYR90) or orientations (a list of them, or "all": one planted cell per
+orientation, named <name>_<orientation>), optional grow_nm (every drawn shape grown by this much on
+each side), optional shift_nm = [dx, dy] (the drawn layers moved against the boundary and pins),
+optional boundary_um = [x0, y0, x1, y1] (the boundary replaced by this box), optional add_shape =
+{layer = [l, d], box_um = [x0, y0, x1, y1]}; applied in this order, in the kit cell's coordinates,
+before the orientation. Exit 2 on bad input.
 """
 import argparse
 import glob
@@ -58,7 +79,12 @@ import numpy as np
 
 THRESHOLD = 0.25
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0)}
-PIN_LAYERS = [(8, 2), (10, 2), (30, 2), (50, 2), (67, 2), (126, 2), (134, 2)]
+# the layers whose polygon corners vote for alignments, and the corner kinds that vote (None: all).
+# Cont votes with lower-left corners only (kind 9: in along -x, out along +y): its shapes are squares, so
+# the other three corners would cast the same votes again, four times the work for nothing.
+VOTE_LAYERS = {"Activ": None, "GatPoly": None, "Cont": (9,), "Metal1": None, "Metal2": None}
+TOP_K = 16  # voted alignments XORed per (cell, kit cell, orientation)
+GRID = 5  # nm: the lattice of the hill climb from the closest voted alignment
 BOUNDARY = (189, 4)
 # The eight orientations: KLayout's simple transformations R0..R270, M0..M135.
 ORIENTS = [(db.Trans.R0, "R0"), (db.Trans.R90, "R90"), (db.Trans.R180, "R180"), (db.Trans.R270, "R270"),
@@ -82,62 +108,94 @@ def boxes_of(region, what):
     return np.array(out, dtype=np.int64).reshape(-1, 4)
 
 
-def cell_view(layout, cell):
-    """(per layer disjoint rectangles, pin reference points, outline box) of a cell, flattened."""
-    rects = {}
+def _direction(e):
+    """Direction code of axis-parallel edge vectors: +x 0, +y 1, -x 2, -y 3."""
+    return np.where(e[:, 0] > 0, 0, np.where(e[:, 1] > 0, 1, np.where(e[:, 0] < 0, 2, 3)))
+
+
+def vertices_of(region):
+    """The corners of the merged region's polygons by kind: {kind: int64 array (n, 2)}. The kind is
+    (direction of the edge into the corner, direction of the edge out of it), every contour walked
+    with the inside on its right: it tells convex from concave and which quadrant the inside fills,
+    so only corners that can be the same corner of a shape are paired."""
+    by_kind = {}
+    for p in region.each():
+        loops = [list(p.each_point_hull())] + [list(p.each_point_hole(i)) for i in range(p.holes())]
+        for k, loop in enumerate(loops):
+            a = np.array([(q.x, q.y) for q in loop], dtype=np.int64).reshape(-1, 2)
+            if len(a) < 4:
+                continue
+            area2 = int((a[:, 0] * np.roll(a[:, 1], -1) - np.roll(a[:, 0], -1) * a[:, 1]).sum())
+            if (k == 0) == (area2 > 0):  # hull clockwise, holes counter-clockwise: inside on the right
+                a = a[::-1]
+            din = _direction(a - np.roll(a, 1, axis=0))
+            dout = _direction(np.roll(a, -1, axis=0) - a)
+            corner = din != dout
+            for kind in np.unique(din[corner] * 4 + dout[corner]):
+                by_kind.setdefault(int(kind), []).append(a[corner & (din * 4 + dout == kind)])
+    return {k: np.concatenate(v) for k, v in by_kind.items()}
+
+
+def merged_layers(layout, cell):
+    """The compared layers of a cell, flattened and merged: {layer name: Region}."""
+    regions = {}
     for name, (l, d) in LAYERS.items():
         li = layout.find_layer(l, d)
         r = db.Region(cell.begin_shapes_rec(li)) if li is not None else db.Region()
         r.merge()
-        rects[name] = boxes_of(r, f"{cell.name} {name}")
-    pins = []
-    for l, d in PIN_LAYERS:
-        li = layout.find_layer(l, d)
-        if li is None:
-            continue
-        it = cell.begin_shapes_rec(li)
-        while not it.at_end():
-            b = it.shape().bbox().transformed(it.trans())
-            if not b.empty():
-                pins.append(b.center())
-            it.next()
+        regions[name] = r
+    return regions
+
+
+def outline(layout, cell):
     bi = layout.find_layer(*BOUNDARY)
     box = cell.bbox_per_layer(bi) if bi is not None else db.Box()
-    if box.empty():
-        box = cell.bbox()
-    return rects, pins, box
+    return box if not box.empty() else cell.bbox()
 
 
-def transform_rects(r, t):
-    """Rectangles under a simple transformation (orientation and displacement)."""
-    if len(r) == 0:
-        return r
-    out = np.empty_like(r)
-    for i, (x0, y0, x1, y1) in enumerate(r):
-        b = db.Box(int(x0), int(y0), int(x1), int(y1)).transformed(t)
-        out[i] = (b.left, b.bottom, b.right, b.top)
-    return out
-
-
-def oriented(view, rot):
-    rects, pins, box = view
+def cell_view(regions, box, rot, what):
+    """(per layer disjoint rectangles, per layer corners by kind, outline box) of merged layers under
+    orientation `rot`. The regions are turned first and cut into rectangles after, so a turned copy of a
+    kit cell is cut exactly as the kit cell is."""
     t = db.Trans(rot)
-    return {k: transform_rects(r, t) for k, r in rects.items()}, [t * p for p in pins], box.transformed(t)
+    rects, verts = {}, {}
+    for name, r in regions.items():
+        rt = r.transformed(t) if rot != db.Trans.R0 else r
+        rects[name] = boxes_of(rt, f"{what} {name}")
+        verts[name] = vertices_of(rt)
+    return rects, verts, box.transformed(t)
 
 
 def corners(b):
-    return [db.Point(b.left, b.bottom), db.Point(b.right, b.bottom), db.Point(b.left, b.top), db.Point(b.right, b.top)]
+    return [(b.left, b.bottom), (b.right, b.bottom), (b.left, b.top), (b.right, b.top)]
+
+
+def voted(mine, theirs, k):
+    """The k translations (dx, dy) that put the most corners of `mine` on corners of `theirs` of the same
+    layer and kind (Hough voting over every such pair of corners), most votes first; ties go to the
+    smaller (dx, dy), so the result does not depend on the order of the shapes."""
+    parts = []
+    for name, kinds in VOTE_LAYERS.items():
+        vm, vt = mine[1][name], theirs[1][name]
+        for kind, pm in vm.items():
+            pt = vt.get(kind)
+            if pt is not None and (kinds is None or kind in kinds):
+                parts.append((pt[None, :, :] - pm[:, None, :]).reshape(-1, 2))
+    if not parts:
+        return np.zeros((0, 2), dtype=np.int64)
+    d = np.concatenate(parts)
+    keys, counts = np.unique((d[:, 0] << 32) + (d[:, 1] + (1 << 31)), return_counts=True)
+    top = np.lexsort((keys, -counts))[:k]
+    keys = keys[top]
+    return np.stack([keys >> 32, (keys & 0xFFFFFFFF) - (1 << 31)], axis=1)
 
 
 def alignments(mine, theirs):
-    """Translations (dx, dy) that move `mine` onto `theirs`: corners on corners, pins on pins."""
-    out = set()
-    for a, b in zip(corners(mine[2]), corners(theirs[2])):
-        out.add((b.x - a.x, b.y - a.y))
-    for p in mine[1]:
-        for q in theirs[1]:
-            out.add((q.x - p.x, q.y - p.y))
-    return np.array(sorted(out), dtype=np.int64).reshape(-1, 2)
+    """The alignment set: translations (dx, dy) that move `mine` onto `theirs`. The TOP_K most voted
+    corner alignments (voted), and the four boundary corners of ours on the same corners of theirs."""
+    out = voted(mine, theirs, TOP_K)
+    bc = [(b[0] - a[0], b[1] - a[1]) for a, b in zip(corners(mine[2]), corners(theirs[2]))]
+    return np.unique(np.vstack([out, np.array(bc, dtype=np.int64)]), axis=0)
 
 
 def layer_areas(rects):
@@ -152,31 +210,43 @@ def fraction_bound(a_mine, a_theirs):
     return 2 * x / (s + x) if s + x else 0.0
 
 
+def _pair_overlap(m, t, dx, dy):
+    """Sum over all pairs of the overlap of rectangles m[i] moved by (dx[k], dy[k]) and t[j]: per k."""
+    w = np.minimum(m[:, 2, None, None] + dx, t[None, :, 2, None])
+    w -= np.maximum(m[:, 0, None, None] + dx, t[None, :, 0, None])
+    np.maximum(w, 0, out=w)
+    h = np.minimum(m[:, 3, None, None] + dy, t[None, :, 3, None])
+    h -= np.maximum(m[:, 1, None, None] + dy, t[None, :, 1, None])
+    np.maximum(h, 0, out=h)
+    return np.einsum("ijk,ijk->k", w, h)
+
+
 def overlap_area(m, t, shifts):
     """Intersection area of rectangle sets m (moved by each shift) and t: one value per shift.
-    Exact, as both sets are disjoint rectangles."""
+    Exact, as both sets are disjoint rectangles. Large sets: per shift, only the rectangles that reach
+    into the other set's bounding box take part."""
     out = np.zeros(len(shifts), dtype=np.int64)
-    if len(m) == 0 or len(t) == 0:
+    if len(m) == 0 or len(t) == 0 or len(shifts) == 0:
         return out
-    step = max(1, 2_000_000 // (len(m) * len(t)))
-    mx0, my0, mx1, my1 = (m[:, i, None, None] for i in range(4))
-    tx0, ty0, tx1, ty1 = (t[None, :, i, None] for i in range(4))
-    for s0 in range(0, len(shifts), step):
-        dx = shifts[s0:s0 + step, 0][None, None, :]
-        dy = shifts[s0:s0 + step, 1][None, None, :]
-        w = np.minimum(mx1 + dx, tx1)
-        w -= np.maximum(mx0 + dx, tx0)
-        np.maximum(w, 0, out=w)
-        h = np.minimum(my1 + dy, ty1)
-        h -= np.maximum(my0 + dy, ty0)
-        np.maximum(h, 0, out=h)
-        out[s0:s0 + step] = np.einsum("ijk,ijk->k", w, h)
+    if len(m) * len(t) <= 20_000:
+        step = max(1, 2_000_000 // (len(m) * len(t)))
+        for s0 in range(0, len(shifts), step):
+            out[s0:s0 + step] = _pair_overlap(m, t, shifts[s0:s0 + step, 0][None, None, :],
+                                              shifts[s0:s0 + step, 1][None, None, :])
+        return out
+    mb = (m[:, 0].min(), m[:, 1].min(), m[:, 2].max(), m[:, 3].max())
+    tb = (t[:, 0].min(), t[:, 1].min(), t[:, 2].max(), t[:, 3].max())
+    for k, (dx, dy) in enumerate(shifts):
+        mm = m[(m[:, 0] + dx < tb[2]) & (m[:, 2] + dx > tb[0]) & (m[:, 1] + dy < tb[3]) & (m[:, 3] + dy > tb[1])]
+        tt = t[(t[:, 0] < mb[2] + dx) & (t[:, 2] > mb[0] + dx) & (t[:, 1] < mb[3] + dy) & (t[:, 3] > mb[1] + dy)]
+        if len(mm) and len(tt):
+            out[k] = _pair_overlap(mm, tt, np.array([[[dx]]]), np.array([[[dy]]]))[0]
     return out
 
 
 def xor_fractions(mine, a_mine, theirs, a_theirs, shifts, limit):
     """XOR/union fraction and XOR area for each shift. Layers go largest first; a shift whose
-    lower bound already reaches `limit` is dropped (its fraction is reported as the bound, >= limit)."""
+    lower bound already reaches `limit` is dropped (its fraction is reported as inf)."""
     s = sum(a_mine[k] + a_theirs[k] for k in LAYERS)
     x = np.zeros(len(shifts), dtype=np.int64)
     rest = sum(abs(a_mine[k] - a_theirs[k]) for k in LAYERS)
@@ -197,6 +267,24 @@ def xor_fractions(mine, a_mine, theirs, a_theirs, shifts, limit):
     return fr, x
 
 
+STEPS = np.array([(i, j) for i in (-1, 0, 1) for j in (-1, 0, 1) if i or j], dtype=np.int64) * GRID
+
+
+def refine(mine, a_mine, theirs, a_theirs, shift, fr, x):
+    """Hill climb from an alignment on the GRID lattice (its 8 neighbours, until none is closer):
+    the best alignment of a copy whose shapes were all grown, shrunk or moved by a few grid steps
+    lies next to the voted one. Returns (shift, fraction, xor, alignments XORed)."""
+    n = 0
+    while True:
+        nb = shift + STEPS
+        f, xx = xor_fractions(mine, a_mine, theirs, a_theirs, nb, fr)
+        n += len(nb)
+        i = int(np.argmin(f))
+        if not f[i] < fr:
+            return shift, fr, x, n
+        shift, fr, x = nb[i], float(f[i]), int(xx[i])
+
+
 def region_xor(ly_a, cell_a, rot, dx, dy, ly_b, cell_b):
     """The XOR area of the compared layers with KLayout's own boolean (cross-check of the closest pair)."""
     t = db.Trans(dx, dy) * db.Trans(rot)
@@ -215,84 +303,122 @@ def region_xor(ly_a, cell_a, rot, dx, dy, ly_b, cell_b):
 KIT_CELLS, VIEWS = [], []  # set before the worker processes fork
 
 
+def closest(mine, a_mine, theirs, a_theirs, limit):
+    """The closest alignment of view `mine` on kit view `theirs` in the alignment set, refined, if its
+    fraction is below `limit`: ((fraction, xor, (dx, dy)) or None, alignments XORed)."""
+    shifts = alignments(mine, theirs)
+    fr, x = xor_fractions(mine[0], a_mine, theirs[0], a_theirs, shifts, limit)
+    i = int(np.argmin(fr))
+    if not fr[i] < limit:
+        return None, len(shifts)
+    s, f, xx, n = refine(mine[0], a_mine, theirs[0], a_theirs, shifts[i], float(fr[i]), int(x[i]))
+    return (f, xx, (int(s[0]), int(s[1]))), len(shifts) + n
+
+
 def search(index):
     """The closest kit cell to candidate VIEWS[index] and every kit cell below the threshold:
     (best, under, alignments XORed, triples skipped). best: (fraction, xor, kit cell, orientation, (dx, dy))."""
-    view = VIEWS[index]
-    a_mine = layer_areas(view[0])
+    regions, box, what = VIEWS[index]
+    mine_r0 = cell_view(regions, box, db.Trans.R0, what)
+    a_mine = layer_areas(mine_r0[0])
     # kit cells in order of their lower bound: the closest are usually met first
     order = sorted(KIT_CELLS, key=lambda kc: fraction_bound(a_mine, kc[2]))
     best, under, n_xor, n_skip = None, {}, 0, 0
     for rot, oname in ORIENTS:
-        mine = oriented(view, rot)
-        for kname, kview, a_theirs in order:
+        mine = mine_r0 if rot == db.Trans.R0 else cell_view(regions, box, rot, what)
+        for kname, kview, a_theirs, _ in order:
             lb = fraction_bound(a_mine, a_theirs)
             limit = max(best[0], THRESHOLD) if best is not None else np.inf
             if lb >= limit:
                 n_skip += 1
                 continue
-            shifts = alignments(mine, kview)
-            fr, x = xor_fractions(mine[0], a_mine, kview[0], a_theirs, shifts, limit)
-            n_xor += len(shifts)
-            i = int(np.argmin(fr))
-            if best is None or fr[i] < best[0]:
-                best = (float(fr[i]), int(x[i]), kname, oname, (int(shifts[i][0]), int(shifts[i][1])))
-            j = np.nonzero(fr < THRESHOLD)[0]
-            if len(j):
-                i = int(j[np.argmin(fr[j])])
-                if kname not in under or fr[i] < under[kname][0]:
-                    under[kname] = (float(fr[i]), oname, (int(shifts[i][0]), int(shifts[i][1])))
+            found, n = closest(mine, a_mine, kview, a_theirs, limit)
+            n_xor += n
+            if found is None:
+                continue
+            f, x, s = found
+            if best is None or f < best[0]:
+                best = (f, x, kname, oname, s)
+            if f < THRESHOLD and (kname not in under or f < under[kname][0]):
+                under[kname] = (f, oname, s)
     return best, under, n_xor, n_skip
 
 
-def planted_cell(kit, path):
-    """An in-memory kit cell changed as the TOML case says: (layout, cell, description)."""
+ORIENT_LIST = [n for _, n in ORIENTS]
+
+
+def planted_cells(kit, path):
+    """In-memory kit cells changed as the TOML case says: [(layout, cell)]."""
     try:
         with open(path, "rb") as f:
             case = tomllib.load(f)
     except (OSError, tomllib.TOMLDecodeError) as e:
         raise BadInput(f"plant case {path}: {e}")
     kname = case.get("kit_cell")
-    oname = case.get("orientation", "R0")
-    if not kname or not kit.has_cell(kname) or oname not in ORIENT_BY_NAME:
-        raise BadInput(f"plant case {path}: unknown kit_cell {kname!r} or orientation {oname!r}")
-    ly = db.Layout()
-    ly.dbu = kit.dbu
+    onames = case.get("orientations", [case.get("orientation", "R0")])
+    if onames == "all":
+        onames = ORIENT_LIST
+    if not kname or not kit.has_cell(kname) or not isinstance(onames, list) or not onames \
+            or any(o not in ORIENT_BY_NAME for o in onames):
+        raise BadInput(f"plant case {path}: unknown kit_cell {kname!r} or orientation {onames!r}")
     name = case.get("name", "planted_" + os.path.basename(path).rsplit(".", 1)[0])
-    cell = ly.create_cell(name)
-    cell.copy_tree(kit.cell(kname))
-    cell.flatten(True)
-    if "shift_nm" in case:
-        dx, dy = (int(v) for v in case["shift_nm"])
-        for l, d in LAYERS.values():
-            li = ly.find_layer(l, d)
-            if li is not None:
-                cell.shapes(li).transform(db.Trans(dx, dy))
-    if "add_shape" in case:
-        l, d = case["add_shape"]["layer"]
-        x0, y0, x1, y1 = case["add_shape"]["box_um"]
-        cell.shapes(ly.layer(l, d)).insert(db.DBox(x0, y0, x1, y1))
-    cell.transform(db.Trans(ORIENT_BY_NAME[oname]))
-    return ly, cell, case.get("description", "")
+    out = []
+    for oname in onames:
+        ly = db.Layout()
+        ly.dbu = kit.dbu
+        cell = ly.create_cell(name if "orientations" not in case else f"{name}_{oname}")
+        cell.copy_tree(kit.cell(kname))
+        cell.flatten(True)
+        try:
+            if "grow_nm" in case:  # every drawn shape grown (or shrunk) by this much on each side
+                g = int(case["grow_nm"])
+                for l, d in LAYERS.values():
+                    li = ly.find_layer(l, d)
+                    if li is not None:
+                        r = db.Region(cell.shapes(li)).sized(g)
+                        cell.shapes(li).clear()
+                        cell.shapes(li).insert(r)
+            if "shift_nm" in case:  # drawn layers moved against boundary and pins
+                dx, dy = (int(v) for v in case["shift_nm"])
+                for l, d in LAYERS.values():
+                    li = ly.find_layer(l, d)
+                    if li is not None:
+                        cell.shapes(li).transform(db.Trans(dx, dy))
+            if "boundary_um" in case:  # the boundary replaced by this box (pins stay)
+                x0, y0, x1, y1 = (float(v) for v in case["boundary_um"])
+                li = ly.layer(*BOUNDARY)
+                cell.shapes(li).clear()
+                cell.shapes(li).insert(db.DBox(x0, y0, x1, y1))
+            if "add_shape" in case:
+                l, d = case["add_shape"]["layer"]
+                x0, y0, x1, y1 = case["add_shape"]["box_um"]
+                cell.shapes(ly.layer(l, d)).insert(db.DBox(x0, y0, x1, y1))
+        except (KeyError, TypeError, ValueError) as e:
+            raise BadInput(f"plant case {path}: bad value ({e})")
+        cell.transform(db.Trans(ORIENT_BY_NAME[oname]))
+        out.append((ly, cell))
+    return out
 
 
 def calibrate(kit_cells):
-    """The measure on near-copies of every kit cell against its original (best alignment): drawn
-    layers moved by 5 nm in x or in y against boundary and pins, and a 0.16 x 0.16 um Metal2 square
-    added. Returns {what: (smallest, largest, kit cell of the largest)}."""
+    """The measure on near-copies of every kit cell against its original (best alignment found by the
+    search): drawn layers moved by 5 nm in x or in y against boundary and pins; every drawn shape grown
+    by 5 nm on each side; a 0.16 x 0.16 um Metal2 square added. Returns {what: (smallest, largest,
+    kit cell of the largest)}."""
     out = {}
-    for kname, (rects, pins, box), a in kit_cells:
-        variants = []
-        for what, (dx, dy) in (("moved 5 nm", (5, 0)), ("moved 5 nm", (0, 5))):
-            variants.append((what, {k: r + np.array([dx, dy, dx, dy]) for k, r in rects.items()}))
-        added = dict(rects)
-        added["Metal2"] = np.vstack([rects["Metal2"], [[box.left + 200, box.bottom + 1000, box.left + 360,
-                                                        box.bottom + 1160]]])
+    for kname, kview, a, regions in kit_cells:
+        box = kview[2]
+        variants = [("moved 5 nm", {k: r.moved(5, 0) for k, r in regions.items()}),
+                    ("moved 5 nm", {k: r.moved(0, 5) for k, r in regions.items()}),
+                    ("grown 5 nm", {k: r.sized(5) for k, r in regions.items()})]
+        added = dict(regions)
+        added["Metal2"] = (regions["Metal2"] + db.Region(db.Box(box.left + 200, box.bottom + 1000, box.left + 360,
+                                                               box.bottom + 1160))).merged()
         variants.append(("one 0.16 x 0.16 um Metal2 square added (0 where it lands on Metal2 of the cell)", added))
         for what, v in variants:
-            av = layer_areas(v)
-            fr, _ = xor_fractions(v, av, rects, a, alignments((v, pins, box), (rects, pins, box)), np.inf)
-            f = float(fr.min())
+            mine = cell_view(v, box, db.Trans.R0, kname)
+            found, _ = closest(mine, layer_areas(mine[0]), kview, a, np.inf)
+            f = found[0]
             lo, hi, who = out.get(what, (np.inf, -1.0, ""))
             out[what] = (min(lo, f), max(hi, f) if f <= hi else f, who if f <= hi else kname)
     return out
@@ -323,11 +449,12 @@ def main():
     for c in kit.each_cell():
         if c.name.startswith("sg13g2_"):
             try:
-                v = cell_view(kit, c)
+                regions = merged_layers(kit, c)
+                v = cell_view(regions, outline(kit, c), db.Trans.R0, f"{c.name}")
             except BadInput as e:
                 print(f"kit_xor.py: kit {e}", file=sys.stderr)
                 return 2
-            kit_cells.append((c.name, v, layer_areas(v[0])))
+            kit_cells.append((c.name, v, layer_areas(v[0]), regions))
     if not kit_cells:
         print(f"kit_xor.py: no sg13g2_ cell in {a.kit_gds}", file=sys.stderr)
         return 2
@@ -345,17 +472,19 @@ def main():
         candidates.append((ly, ly.top_cell(), False))
     for p in a.plant:
         try:
-            ly, cell, _ = planted_cell(kit, p)
+            planted = planted_cells(kit, p)
         except BadInput as e:
             print(f"kit_xor.py: {e}", file=sys.stderr)
             return 2
-        candidates.append((ly, cell, True))
+        candidates += [(ly, cell, True) for ly, cell in planted]
 
     um2 = kit.dbu ** 2
-    views = []
+    views, areas = [], []
     for ly, top, planted in candidates:
         try:
-            views.append(cell_view(ly, top))
+            regions, box = merged_layers(ly, top), outline(ly, top)
+            areas.append(layer_areas(cell_view(regions, box, db.Trans.R0, top.name)[0]))
+            views.append((regions, box, top.name))
         except BadInput as e:
             print(f"kit_xor.py: {e}", file=sys.stderr)
             return 2
@@ -366,16 +495,16 @@ def main():
         import multiprocessing
         with multiprocessing.get_context("fork").Pool(jobs) as pool:
             # the biggest cells first, so that no long one starts last
-            order = sorted(range(len(views)), key=lambda i: -sum(len(r) for r in views[i][0].values()))
+            order = sorted(range(len(views)), key=lambda i: -sum(areas[i].values()))
             done = dict(zip(order, pool.map(search, order, chunksize=1)))
             results = [done[i] for i in range(len(views))]
     else:
         results = [search(i) for i in range(len(views))]
     rows, flagged, best_all, n_xor, n_skip = [], [], None, 0, 0
-    for (ly, top, planted), view, (best, under, nx, ns) in zip(candidates, views, results):
+    for (ly, top, planted), area, (best, under, nx, ns) in zip(candidates, areas, results):
         n_xor += nx
         n_skip += ns
-        tot = sum(layer_areas(view[0]).values())
+        tot = sum(area.values())
         # cross-check the closest pair with KLayout's own boolean XOR
         rx = region_xor(ly, top, ORIENT_BY_NAME[best[3]], best[4][0], best[4][1], kit, kit.cell(best[2]))
         if rx != best[1]:
@@ -417,10 +546,28 @@ def write_report(path, rows, best_all, n_kit, n_xor, n_skip, secs, cal):
         "# Generated cells against the kit's sg13g2_stdcell (XOR of Activ, GatPoly, Cont, Metal1, Metal2)",
         "",
         "Generated by `make kit-xor` (flow/klayout/kit_xor.py). Each generated cell in its 8 orientations against",
-        f"every one of the {n_kit} kit cells, aligned on every pairing of boundary corners and of pin positions",
-        "(the centre of each <metal>/2 pin box of ours on each of theirs). Measure: XOR area over union area,",
-        "summed over the five layers (0 = equal, 1 = nothing in common). The check fails (exit 1) on a",
-        f"fraction below {THRESHOLD}: equal or nearly equal.",
+        f"every one of the {n_kit} kit cells. Measure: XOR area over union area, summed over the five layers",
+        "(0 = equal, 1 = nothing in common). The check fails (exit 1) on a fraction below "
+        f"{THRESHOLD}: equal or nearly equal.",
+        "",
+        "Alignments tried per (cell, kit cell, orientation):",
+        "",
+        f"- the {TOP_K} translations that put the most polygon corners of ours on corners of theirs of the same layer",
+        "  and kind (Hough voting; Activ, GatPoly, Metal1, Metal2 all corners, Cont lower-left corners; the kind is",
+        "  the direction of the edges into and out of the corner). A copy's true translation gets every one of",
+        "  its corners' votes, whatever its boundary, pins, offset or orientation;",
+        "- the four boundary corners of ours on the same corners of theirs;",
+        f"- from the closest of these: a hill climb on the {GRID} nm grid (8 neighbours, while one is closer), for",
+        "  copies whose shapes were all grown, shrunk or nudged.",
+        "",
+        "Pin positions are no longer paired: that set (823,097 alignments for 26 cells, 62 s on 4 processes",
+        "at load 33, 46 s for pcg_drv_hv alone) grew with the square of the pin count, and it missed a kit",
+        "cell whose drawn layers sit at an offset inside a larger boundary (0.67 to 0.86 for nand2_1, mux2_1,",
+        "dfrbp_1, a21oi_1; the vote finds it at 0). Against the pin-pairing set, measured on the same 26",
+        "cells: every cell's closest pair is the same or closer (13 closer, by up to 0.033; none farther).",
+        "Checked once on all 84 kit cells x 8 orientations (672 plants each, outside `make test`, 290 s):",
+        "drawn layers moved by (1.235, -0.715) um inside a larger boundary, all at 0.000; every shape grown by",
+        "5 nm, 0.019 to 0.055; a 0.16 um Metal1 square added and moved 10 nm, at most 0.022. All caught.",
         "",
         f"Closest honest pair: **{best_all[1]} vs {best_all[2]} ({best_all[3]}): XOR {best_all[4]:.2f} um2, "
         f"fraction {best_all[0]:.3f}**. The three closest: "
@@ -435,8 +582,9 @@ def write_report(path, rows, best_all, n_kit, n_xor, n_skip, secs, cal):
     ]
     for what, (lo, hi, who) in cal.items():
         lines.append(f"| drawn layers {what} against boundary and pins |" if what.startswith("moved")
+                     else f"| every drawn shape {what} on each side |" if what.startswith("grown")
                      else f"| {what} |")
-        lines[-1] += f" {lo:.3f} | {hi:.3f} ({who}) |"
+        lines[-1] += f" {lo:.3f} | {hi:.3f} ({who if hi > lo else 'every kit cell'}) |"
     hi_cal = max(v[1] for v in cal.values())
     lines += [
         "",
@@ -444,9 +592,11 @@ def write_report(path, rows, best_all, n_kit, n_xor, n_skip, secs, cal):
         f"{THRESHOLD} lies",
         "well between: a copy touched up in several places is still caught, and no honest cell is near it. For",
         "scale: the kit's own drive-strength variants are about this far apart (measured with the planted",
-        "cases: sg13g2_mux2_1 vs mux2_2 0.14, nand2_1 vs inv_2 0.16, and2_1 vs and2_2 0.25). Planted in",
+        "cases: sg13g2_mux2_1 vs mux2_2 0.14, nand2_1 vs inv_2 0.14, and2_1 vs and2_2 0.25). Planted in",
         "tests/cases/kit_drivers/ and caught by `make test`: an exact copy (mux2_1, MXR90), a copy moved by",
-        "5 nm (nand2_1, MY) and a copy with one shape added (and2_1, R180).",
+        "5 nm against its boundary and pins (nand2_1, MY; its drawn layers are the kit's: EQUAL), a copy with",
+        "one shape added (and2_1, R180), and a21oi_1 in all 8 orientations with its drawn layers moved by",
+        "(1.235, -0.715) um inside a larger boundary (EQUAL, each).",
         "",
         "## Per cell",
         "",
@@ -456,7 +606,7 @@ def write_report(path, rows, best_all, n_kit, n_xor, n_skip, secs, cal):
     for r in honest:
         lines.append(f"| {r[0]} | {r[1]} | {r[2]} | {r[3]:.3f}, {r[4]:.3f} | {r[6]:.2f} | {r[5]:.3f} | {r[7]:.2f} |")
     lines += ["", f"{n_xor} alignments XORed, {n_skip} (cell, kit cell, orientation) triples skipped by the area "
-                  f"bound; {secs:.1f} s.", ""]
+                  f"bound; {secs:.1f} s (without the calibration).", ""]
     tmp = path + ".tmp"
     with open(tmp, "w") as fh:
         fh.write("\n".join(lines))

@@ -4,7 +4,8 @@ Each driver passes good input and fails on the planted faults of tests/cases/kit
   drc_maximal_killed.toml  a stray contact (Cnt.g, seen only by run_drc.py's sg13g2_maximal sub-run)
                            with that sub-run killed, without and with --mp: kit DRC must be an error
   lvs_killed.toml          the LVS KLayout run killed: verdict "error"
-  xor_kit_*.toml           kit cells copied, shifted by 5 nm, with a shape added: kit_xor.py exit 1
+  xor_kit_*.toml           kit cells copied, shifted by 5 nm, with a shape added, at an offset inside a
+                           larger boundary in all 8 orientations: kit_xor.py exit 1
 The kit is never modified: the kill goes through a stand-in `klayout` written in the work folder and
 put first in PATH for that run only. The planted kit cells exist in memory only.
 """
@@ -216,7 +217,8 @@ def test_kit_lvs_driver():
 
 def test_kit_xor():
     """No generated cell equals or nearly equals a kit cell; each planted near-copy (an exact copy,
-    a copy shifted by 5 nm, a copy with a shape added) is caught on its own."""
+    a copy shifted by 5 nm, a copy with a shape added, a copy at an offset inside a larger boundary in
+    each of the 8 orientations) is caught on its own."""
     d = H.work("xor")
     H.etch("cell", "--all", "--out", d, check=True)
     script = os.path.join(H.ROOT, "flow", "klayout", "kit_xor.py")
@@ -233,9 +235,15 @@ def test_kit_xor():
         with open(path, "rb") as f:
             exp = tomllib.load(f)["expect"]
         bad = subprocess.run([sys.executable, script, "--cells", one, "--plant", path], capture_output=True, text=True)
-        assert bad.returncode == exp["exit"] and exp["report"] in bad.stderr, \
-            f"{os.path.basename(path)} not caught: exit {bad.returncode}: {bad.stderr[-600:]}{bad.stdout[-300:]}"
-        caught.append(os.path.basename(path))
+        # a case planted in several orientations names each planted cell in its report line
+        orients = ["R0", "R90", "R180", "R270", "MX", "MXR90", "MY", "MYR90"]
+        reports = [exp["report"].format(orientation=o) for o in orients] if "{orientation}" in exp["report"] \
+            else [exp["report"]]
+        missed = [r for r in reports if r not in bad.stderr]
+        assert bad.returncode == exp["exit"] and not missed, \
+            f"{os.path.basename(path)} not caught: exit {bad.returncode}, missing {missed}: " \
+            f"{bad.stderr[-600:]}{bad.stdout[-300:]}"
+        caught.append(os.path.basename(path) + (f" ({len(reports)} orientations)" if len(reports) > 1 else ""))
     return good.stdout.strip().splitlines()[-1] + "; caught: " + ", ".join(caught)
 
 
