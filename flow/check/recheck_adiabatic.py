@@ -28,7 +28,7 @@ What is written differently, on purpose: the netlist is read here from the extra
 parser); the clocks are explicit PWL corners, not PULSE sources; the DUT's current is taken by
 0 V ammeters in series with its PC and VDD pins (the DUT shares its supplies with nothing else
 only through them), not from separate DUT supplies; the simulation runs near converged
-tolerances (reltol 1e-4, abstol 1e-15, vntol 1e-8, chgtol 1e-18, maximum step T/4000; kit-notes,
+tolerances (reltol 1e-4, abstol 1e-15, vntol 1e-8, chgtol 1e-18, maximum step T/1000 (T/4000 gives the same figures); kit-notes,
 "ngspice accuracy": pfal_buf_x1 typ 10 MHz gave 0.46236 fJ, at reltol 1e-5 0.46230 fJ for 1.6x
 the time; char's default tolerances and T/800 step give 0.466) and writes an ASCII raw file that is read and integrated here over the simulator's
 own time points; the clock's 10 % point is taken from the clock's definition.
@@ -50,6 +50,11 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 TOL = 0.10
+OPTIONS = ".options reltol=1e-4 abstol=1e-15 vntol=1e-8 chgtol=1e-18"
+# Maximum step T/STEPS: T/1000 and T/4000 gave the same figures (pfal_buf_x1 typ 0.46236 / 0.46236 fJ,
+# pfal_xor2_x1 2.65037 / 2.65049 fJ, delays equal to 0.1 ps); all 10 cells at typ and slow took
+# 225 s of CPU at T/1000 against 4887 s at T/4000 (measured 2026-12-16).
+STEPS = 1000
 
 # name: (kit model section, supply V, temperature C) -- the kit's Liberty corners
 CORNER = {"typ": ("mos_tt", 1.20, 25.0), "slow": ("mos_ss", 1.08, 125.0),
@@ -139,7 +144,7 @@ def write_deck(cell, nets, corner, f_mhz, raw_name):
         raise BadInput(f"{cell}: no dual-rail input pair among ports {dports}")
     L = [f"* independent re-simulation of {cell}, {corner} ({section} {vdd} V {temp} C), {f_mhz} MHz",
          f".lib cornerMOSlv.lib {section}", f".temp {temp}",
-         ".options reltol=1e-4 abstol=1e-15 vntol=1e-8 chgtol=1e-18"]
+         OPTIONS]
     for name in sorted({cell, drv}):
         L.append(nets[name][1])
     L.append(f"Vsup vsup 0 {vdd}")
@@ -171,7 +176,7 @@ def write_deck(cell, nets, corner, f_mhz, raw_name):
     L.append(x("dut", cell, dports, pins, "dut_vdd"))
     L.append(x("load", drv, bports, {"A": "out", "A_N": "out_n", "Y": "ld", "Y_N": "ld_n", "PC": "clk3"}, "vsup"))
     L += [".control", "set filetype=ascii",
-          f"tran {T / 4000:.6e} {cycles * T:.9e} 0 {T / 4000:.6e}",
+          f"tran {T / STEPS:.6e} {cycles * T:.9e} 0 {T / STEPS:.6e}",
           f"write {raw_name} v(clk2) v(dut_pc) v(dut_vdd) i(Vam_pc) i(Vam_vdd) v(out) v(out_n)",
           "quit", ".endc", ".end"]
     return "\n".join(L) + "\n", {"T": T, "vdd": vdd, "inputs": ins}

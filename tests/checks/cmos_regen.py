@@ -22,7 +22,7 @@ import tomllib
 
 # H: the harness (tests/flow_tests.py), set by the loader before this module runs
 
-REGEN_CORNERS = "typ,slow,fast"
+REGEN_CORNERS = "typ,slow"  # the issue asks typ and slow at least; fast: make lib-check (~1/3 of the CPU)
 ARC_CORNERS = "typ,slow,fast"
 
 
