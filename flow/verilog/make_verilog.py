@@ -138,8 +138,10 @@ def logic_cell(name, plist, ins, true_ins, expr, dly, src):
           "  // recover: the high rail gives its charge back to PC; both rails return to 0 (X if PC is)",
           "  always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end",
           "  specify",
+          # Y_N's path carries no polarity operator: yosys lexes `-:` as an indexed part-select
+          # and rejects the file (issue 11); simulators ignore path polarity anyway.
           f"    (posedge PC => (Y   +: {expr.replace(' ', '')})) = ({dly});",
-          f"    (posedge PC => (Y_N -: {expr.replace(' ', '')})) = ({dly});",
+          f"    (posedge PC => (Y_N : {expr.replace(' ', '')})) = ({dly});",
           f"    (negedge PC => (Y   +: 1'b0)) = ({dly});",
           f"    (negedge PC => (Y_N +: 1'b0)) = ({dly});",
           "  endspecify", "endmodule", "`endcelldefine", ""]

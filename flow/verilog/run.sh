@@ -31,6 +31,16 @@ for opt in "" "-gspecify" "-DUSE_POWER_PINS" "-gspecify -DUSE_POWER_PINS"; do
   else echo "clean: iverilog -g2012 -Wall -Ttyp $opt"; fi
 done
 
+echo "== 2b. yosys reads the library (ORFS synthesis); the old '-:' path polarity must not"
+if command -v yosys >/dev/null; then
+  if yosys -q -p "read_verilog $LIB" >"$W/ylog" 2>&1; then echo "clean: yosys read_verilog"
+  else echo "ERROR: yosys read_verilog $LIB:"; head -3 "$W/ylog"; bad=1; fi
+  sed 's/(Y_N : /(Y_N -: /' "$LIB" >"$W/polarity.v"
+  if yosys -q -p "read_verilog $W/polarity.v" >"$W/ylog" 2>&1; then
+    echo "ERROR: yosys accepted the '-:' polarity (the check cannot fail)"; bad=1
+  else echo "fault: '-:' path polarity -> yosys rejects it (expected)"; fi
+else echo "ERROR: yosys not on PATH"; bad=1; fi
+
 # run LABEL EXPECT(pass|fail) LIBFILE IVERILOG-OPTIONS...
 run() {
   label=$1 expect=$2 lib=$3; shift 3

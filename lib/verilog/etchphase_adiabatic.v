@@ -52,7 +52,7 @@ module pfal_buf_x1 (
   always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
   specify
     (posedge PC => (Y   +: A)) = (20.013:20.013:20.019);
-    (posedge PC => (Y_N -: A)) = (20.013:20.013:20.019);
+    (posedge PC => (Y_N : A)) = (20.013:20.013:20.019);
     (negedge PC => (Y   +: 1'b0)) = (20.013:20.013:20.019);
     (negedge PC => (Y_N +: 1'b0)) = (20.013:20.013:20.019);
   endspecify
@@ -95,7 +95,7 @@ module pfal_buf_x2 (
   always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
   specify
     (posedge PC => (Y   +: A)) = (20.009:20.009:20.014);
-    (posedge PC => (Y_N -: A)) = (20.009:20.009:20.014);
+    (posedge PC => (Y_N : A)) = (20.009:20.009:20.014);
     (negedge PC => (Y   +: 1'b0)) = (20.009:20.009:20.014);
     (negedge PC => (Y_N +: 1'b0)) = (20.009:20.009:20.014);
   endspecify
@@ -138,7 +138,7 @@ module pfal_inv_x1 (
   always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
   specify
     (posedge PC => (Y   +: !A)) = (20.013:20.013:20.019);
-    (posedge PC => (Y_N -: !A)) = (20.013:20.013:20.019);
+    (posedge PC => (Y_N : !A)) = (20.013:20.013:20.019);
     (negedge PC => (Y   +: 1'b0)) = (20.013:20.013:20.019);
     (negedge PC => (Y_N +: 1'b0)) = (20.013:20.013:20.019);
   endspecify
@@ -181,7 +181,7 @@ module pfal_inv_x2 (
   always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
   specify
     (posedge PC => (Y   +: !A)) = (20.009:20.009:20.014);
-    (posedge PC => (Y_N -: !A)) = (20.009:20.009:20.014);
+    (posedge PC => (Y_N : !A)) = (20.009:20.009:20.014);
     (negedge PC => (Y   +: 1'b0)) = (20.009:20.009:20.014);
     (negedge PC => (Y_N +: 1'b0)) = (20.009:20.009:20.014);
   endspecify
@@ -224,7 +224,7 @@ module pfal_and2_x1 (
   always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
   specify
     (posedge PC => (Y   +: A&B)) = (20.014:20.014:20.022);
-    (posedge PC => (Y_N -: A&B)) = (20.014:20.014:20.022);
+    (posedge PC => (Y_N : A&B)) = (20.014:20.014:20.022);
     (negedge PC => (Y   +: 1'b0)) = (20.014:20.014:20.022);
     (negedge PC => (Y_N +: 1'b0)) = (20.014:20.014:20.022);
   endspecify
@@ -267,7 +267,7 @@ module pfal_or2_x1 (
   always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
   specify
     (posedge PC => (Y   +: A|B)) = (20.014:20.014:20.021);
-    (posedge PC => (Y_N -: A|B)) = (20.014:20.014:20.021);
+    (posedge PC => (Y_N : A|B)) = (20.014:20.014:20.021);
     (negedge PC => (Y   +: 1'b0)) = (20.014:20.014:20.021);
     (negedge PC => (Y_N +: 1'b0)) = (20.014:20.014:20.021);
   endspecify
@@ -310,7 +310,7 @@ module pfal_xor2_x1 (
   always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
   specify
     (posedge PC => (Y   +: A^B)) = (20.015:20.015:20.022);
-    (posedge PC => (Y_N -: A^B)) = (20.015:20.015:20.022);
+    (posedge PC => (Y_N : A^B)) = (20.015:20.015:20.022);
     (negedge PC => (Y   +: 1'b0)) = (20.015:20.015:20.022);
     (negedge PC => (Y_N +: 1'b0)) = (20.015:20.015:20.022);
   endspecify
@@ -353,7 +353,7 @@ module pfal_mux2_x1 (
   always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
   specify
     (posedge PC => (Y   +: S?B:A)) = (20.014:20.014:20.022);
-    (posedge PC => (Y_N -: S?B:A)) = (20.014:20.014:20.022);
+    (posedge PC => (Y_N : S?B:A)) = (20.014:20.014:20.022);
     (negedge PC => (Y   +: 1'b0)) = (20.014:20.014:20.022);
     (negedge PC => (Y_N +: 1'b0)) = (20.014:20.014:20.022);
   endspecify
@@ -396,7 +396,7 @@ module ecrl_buf_x1 (
   always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
   specify
     (posedge PC => (Y   +: A)) = (20.008:20.008:20.013);
-    (posedge PC => (Y_N -: A)) = (20.008:20.008:20.013);
+    (posedge PC => (Y_N : A)) = (20.008:20.008:20.013);
     (negedge PC => (Y   +: 1'b0)) = (20.008:20.008:20.013);
     (negedge PC => (Y_N +: 1'b0)) = (20.008:20.008:20.013);
   endspecify
@@ -439,7 +439,7 @@ module n2n2p_buf_x1 (
   always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
   specify
     (posedge PC => (Y   +: A)) = (20.011:20.011:20.017);
-    (posedge PC => (Y_N -: A)) = (20.011:20.011:20.017);
+    (posedge PC => (Y_N : A)) = (20.011:20.011:20.017);
     (negedge PC => (Y   +: 1'b0)) = (20.011:20.011:20.017);
     (negedge PC => (Y_N +: 1'b0)) = (20.011:20.011:20.017);
   endspecify
