@@ -20,6 +20,9 @@
 #   make place-mix  OpenROAD places every double-height cell beside kit cells (-additional_sites), rail check
 #   make cmos-array the CMOS row cells abutting each other and kit cells, R0 and MX rows: kit DRC
 #   make docs       the template drawing (docs/template.png)
+#   make views      build/views/etchphase_sg13g2/: the library for OpenROAD-flow-scripts (LEF, GDS, CDL, Liberty,
+#                   Verilog, lib/etchphase.mk and its Tcl hooks); updates lib/lef, lib/cdl (docs/orfs.md)
+#   make orfs-examples  examples/orfs/ through ORFS ($$FLOW_HOME), kit DRC/LVS, cell counts (build/orfs/)
 #   make unmet      the unmet-figures list: reports/unmet.md from reports/unmet.csv, printed
 #   make release VERSION=x.y.z  tag a version; refused while the unmet-figures list holds a row
 
@@ -159,6 +162,13 @@ kit-xor: cells
 
 docs: cells
 	klayout -zz -r flow/klayout/render_template.py -rd gds=build/cells/pfal_buf_x1.gds -rd out=docs/template.png
+
+views: $(ETCH)
+	$(PYTHON_EXE) flow/views/make_views.py --lib
+
+.PHONY: views orfs-examples
+orfs-examples: views
+	$(PYTHON_EXE) flow/orfs/run.py --jobs $(NPROC) --faults tests/cases/orfs --report reports/orfs.md
 
 unmet:
 	python3 flow/release/unmet.py --md reports/unmet.md

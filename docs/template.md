@@ -52,6 +52,33 @@ The four track heights are symmetric about the middle rail (7 + 11 = 8 + 10 = 18
 cell flipped about X (MX) has its tracks at the same heights, with PC0 <-> PC3 and PC1 <-> PC2
 exchanged; the assembly names phase nets by absolute height, so flipped rows need nothing special.
 
+## In OpenROAD-flow-scripts: the phases on their tracks (lib/orfs/phases.tcl)
+
+The same single-pin scheme, done by a Tcl hook instead of by construction. In ORFS
+(`include lib/etchphase.mk`, docs/orfs.md) the double-height cells sit in a band of AdbSite rows
+at the bottom of the core, and `PRE_GLOBAL_ROUTE_TCL` (after CTS, the last step that moves cells)
+runs `etchphase::phases`:
+
+- every band row gets its four tracks as Metal3 special wires from its left to its right end, at
+  2.94, 3.36, 4.20 and 4.62 um above the row's bottom (phase k on track k, ETCHPHASE_PHASES gives the
+  order); the cells and the adb_fill_* fillers draw the same tracks, so the track is whole before the
+  filler step too, and the router sees it;
+- four Metal4 spines (0.40 wide, 0.96 pitch, from 1.2 um inside the core's left edge) run from the
+  die's top edge down to the band, with a Via3 onto their own track in every band row; each phase's
+  top-level pin is moved onto its spine at the die edge (Metal4);
+- every adiabatic instance gets one Via2 where its PC strap crosses its phase's track;
+- every other pin on a phase net (if_sync PC, if_sense EN) gets a Via2 (on a Metal1 pin a Via1 under
+  it, with a 0.2 x 0.72 Metal2 pad) and a Metal3 stub to its phase's spine, at a height 0.7 um or more
+  from the cell's rails (clear of the PDN's via stacks) and clear of the other stubs;
+- the phase nets are special (the global and detailed routers and CTS leave them alone: CTS-0116),
+  and every instance on them is LOCKED.
+
+So a phase never runs as a routed signal wire nor on a shared rail, and LEF `USE POWER` on PC
+(which stops the detailed router when the net is a signal: DRT-0307) is right. The kit's LVS of the
+routed block checks every drop: a Via2 on the next phase's track fails it (planted fault,
+tests/cases/orfs/phase_wrong_track.toml). Measured on examples/orfs/adb_chain32: 4 band rows, 32
+Via2 drops, 2 stubs, 0 detailed-route violations, kit DRC 0 and LVS match (reports/orfs.md).
+
 ## Pins and abutment
 
 - Signal pins are Metal2 rectangles centred on x = k x 0.48 (the kit tech LEF's Metal2 pitch, offset
