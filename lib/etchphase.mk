@@ -28,14 +28,18 @@ ETCHPHASE_LEF               ?= $(ETCHPHASE_LIB)/lef/etchphase_sg13g2.lef
 export ADDITIONAL_LEFS      += $(ETCHPHASE_LEF)
 export ADDITIONAL_GDS       += $(ETCHPHASE_GDS)
 export ADDITIONAL_TYP_LIBS  += $(ETCHPHASE_LIB)/liberty/etchphase_cmos_typ_1p20V_25C.lib \
-                               $(ETCHPHASE_LIB)/liberty/etchphase_adiabatic_typ_1p20V_25C.lib
+                               $(ETCHPHASE_LIB)/liberty/etchphase_adiabatic_typ_1p20V_25C.lib \
+                               $(ETCHPHASE_LIB)/liberty/etchphase_pcg_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS += $(ETCHPHASE_LIB)/liberty/etchphase_cmos_slow_1p08V_125C.lib \
-                               $(ETCHPHASE_LIB)/liberty/etchphase_adiabatic_slow_1p08V_125C.lib
+                               $(ETCHPHASE_LIB)/liberty/etchphase_adiabatic_slow_1p08V_125C.lib \
+                               $(ETCHPHASE_LIB)/liberty/etchphase_pcg_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS += $(ETCHPHASE_LIB)/liberty/etchphase_cmos_fast_1p32V_m40C.lib \
-                               $(ETCHPHASE_LIB)/liberty/etchphase_adiabatic_fast_1p32V_m40C.lib
+                               $(ETCHPHASE_LIB)/liberty/etchphase_adiabatic_fast_1p32V_m40C.lib \
+                               $(ETCHPHASE_LIB)/liberty/etchphase_pcg_fast_1p32V_m40C.lib
 export ETCHPHASE_CDL         = $(ETCHPHASE_LIB)/cdl/etchphase_sg13g2.cdl
 export CDL_FILE              = $(PLATFORM_DIR)/cdl/sg13g2_stdcell.cdl $(ETCHPHASE_CDL)
-export ETCHPHASE_VERILOG     = $(ETCHPHASE_LIB)/verilog/etchphase_cmos.v $(ETCHPHASE_LIB)/verilog/etchphase_adiabatic.v
+export ETCHPHASE_VERILOG     = $(ETCHPHASE_LIB)/verilog/etchphase_cmos.v $(ETCHPHASE_LIB)/verilog/etchphase_adiabatic.v \
+                               $(ETCHPHASE_LIB)/verilog/etchphase_pcg.v
 
 # double-height rows beside the kit's CoreSite rows; improve_placement (DPO) stops with "bad
 # optional access" on the double-height cells

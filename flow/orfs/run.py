@@ -68,7 +68,8 @@ def lib_files():
     """The Liberty files synthesis sees (typ corner): the kit's and etchphase's."""
     return [os.path.join(platform_dir(), "lib", "sg13g2_stdcell_typ_1p20V_25C.lib"),
             os.path.join(ROOT, "lib", "liberty", "etchphase_cmos_typ_1p20V_25C.lib"),
-            os.path.join(ROOT, "lib", "liberty", "etchphase_adiabatic_typ_1p20V_25C.lib")]
+            os.path.join(ROOT, "lib", "liberty", "etchphase_adiabatic_typ_1p20V_25C.lib"),
+            os.path.join(ROOT, "lib", "liberty", "etchphase_pcg_typ_1p20V_25C.lib")]
 
 
 def lib_cells():
@@ -294,8 +295,8 @@ def fault_recipe(path):
     for k in ("design", "expect"):
         if k not in r:
             raise Bad(f"{path}: no '{k}'")
-    if r["design"] not in DESIGNS or r["expect"] not in ("cells_removed", "lvs_mismatch"):
-        raise Bad(f"{path}: design must be one of {DESIGNS}, expect cells_removed or lvs_mismatch")
+    if r["design"] not in DESIGNS or r["expect"] not in ("cells_removed", "lvs_mismatch", "drc_latchup"):
+        raise Bad(f"{path}: design must be one of {DESIGNS}, expect cells_removed, lvs_mismatch or drc_latchup")
     return r
 
 
@@ -317,6 +318,25 @@ def use_clock_lef(src, dst, pins):
         f.write(text)
 
 
+SPARSE_TAPS = r'''
+import sys, klayout.db as db
+src, dst, top, master = sys.argv[1:5]
+lay = db.Layout(); lay.read(src)
+t = lay.cell(top)
+rows = {}
+for inst in t.each_inst():
+    if inst.cell.name == master:
+        rows.setdefault(inst.bbox().bottom, []).append(inst)
+n = 0
+for y, insts in rows.items():
+    insts.sort(key=lambda i: i.bbox().left)
+    for inst in insts[1:-1]:
+        inst.delete(); n += 1
+lay.write(dst)
+print(n, len(rows))
+'''
+
+
 def run_fault(path, work_root, jobs):
     """A planted fault: returns (caught, line)."""
     r = fault_recipe(path)
@@ -326,6 +346,23 @@ def run_fault(path, work_root, jobs):
     if os.path.isdir(work):
         shutil.rmtree(work)
     extra = {}
+    if r.get("sparse_taps"):
+        # the good run's routed block with every adb_tap but the first and last of each band row
+        # removed: the kit's DRC must report latch-up (LU.a / LU.b)
+        gds = os.path.join(results(os.path.join(work_root, design), design), "6_final.gds")
+        if not os.path.isfile(gds):
+            raise Bad(f"{name}: needs the good run of {design} first ({gds})")
+        os.makedirs(work)
+        bad = os.path.join(work, design + "_sparse_taps.gds")
+        p = subprocess.run([kit.python_exe(), "-c", SPARSE_TAPS, gds, bad, design, "adb_tap"], capture_output=True, text=True)
+        if p.returncode != 0:
+            raise Bad(f"{name}: {(p.stderr or p.stdout).strip()[-200:]}")
+        nrem, nrows = map(int, p.stdout.split())
+        counts, _ = kit.drc(bad, design, os.path.join(work, "drc"))
+        lu = {k: v for k, v in counts.items() if k.startswith("LU.")}
+        caught = nrem > 0 and bool(lu)
+        return caught, (f"{name} ({design}, {r['expect']}): {'caught' if caught else 'NOT caught'}: {nrem} adb_tap "
+                        f"removed from {nrows} band rows; kit DRC {dict(counts)}")
     if r.get("use_clock"):
         os.makedirs(work)
         lef = os.path.join(work, "etchphase_use_clock.lef")

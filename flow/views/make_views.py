@@ -12,8 +12,8 @@ The folder mirrors lib/ (so lib/etchphase.mk finds its files the same way in bot
   lef/etchphase_sg13g2.lef          every cell, SITE AdbSite defined once (CoreSite is the kit's)
   gds/etchphase_sg13g2.gds          every cell (GDS stays in build/, never committed)
   cdl/etchphase_sg13g2.cdl          every cell's hand-written schematic
-  liberty/etchphase_{cmos,adiabatic}_<corner>.lib   typ, slow, fast (copies of lib/liberty)
-  verilog/etchphase_{cmos,adiabatic}.v              read by yosys and iverilog (copies of lib/verilog)
+  liberty/etchphase_{cmos,adiabatic,pcg}_<corner>.lib   typ, slow, fast (copies of lib/liberty)
+  verilog/etchphase_{cmos,adiabatic,pcg}.v              read by yosys and iverilog (copies of lib/verilog)
   orfs/*.tcl                        the flow hooks (copies of lib/orfs)
 Cells come from a fresh `etchphase cell --all` in <out>/.cells (removed at the end).
 Errors: one line naming the cell or file, exit 2 (bad input) or 1 (a check failed).
@@ -31,7 +31,7 @@ import tempfile
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 NAME = "etchphase_sg13g2"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
-FAMILIES = ("cmos", "adiabatic")
+FAMILIES = ("cmos", "adiabatic", "pcg")
 GDS_MERGE = r'''
 import sys, klayout.db as db
 out, files = sys.argv[1], sys.argv[2:]

@@ -68,7 +68,8 @@ proc etchphase::pc_users {} {
 }
 
 # Floorplan: adiabatic instances and the nets at their pins are dont_touch (no buffer, resize or
-# removal by the resizer), phase nets are special (no buffering, no routing, no clock tree).
+# removal by the resizer), so are instances without an output pin (eliminate_dead_logic would
+# remove them), phase nets are special (no buffering, no routing, no clock tree).
 proc etchphase::protect {} {
     set block [ord::get_db_block]
     set n 0; set nn 0
@@ -81,6 +82,17 @@ proc etchphase::protect {} {
             if {![$net isDoNotTouch]} { $net setDoNotTouch 1; incr nn }
         }
     }
+    # cells without an output (pcg_clamp_gs, pcg_clamp_ref: PH is inout) are dead logic to the
+    # floorplan step's eliminate_dead_logic, which removes them: keep them
+    set nkeep 0
+    foreach inst [$block getInsts] {
+        if {[$inst isDoNotTouch]} { continue }
+        set out 0
+        foreach mt [[$inst getMaster] getMTerms] {
+            if {[$mt getSigType] ni {POWER GROUND} && [$mt getIoType] in {OUTPUT}} { set out 1; break }
+        }
+        if {!$out} { $inst setDoNotTouch 1; incr nkeep }
+    }
     set np 0
     foreach name [etchphase::phase_nets] {
         set net [$block findNet $name]
@@ -89,7 +101,7 @@ proc etchphase::protect {} {
         $net setDoNotTouch 1
         incr np
     }
-    puts "ETCHPHASE protect: $n adiabatic instances, $nn nets dont_touch, $np phase nets special"
+    puts "ETCHPHASE protect: $n adiabatic instances, $nn nets dont_touch, $nkeep instances without an output kept, $np phase nets special"
 }
 
 proc etchphase::rows_of {site} {

@@ -46,8 +46,8 @@ def test_views_library():
         assert os.path.isfile(os.path.join(out, f)), f"views folder lacks {f}"
         assert open(os.path.join(out, f)).read() == open(os.path.join(H.ROOT, "lib", f)).read(), f"{f} differs from lib/{f}"
     libs = glob.glob(os.path.join(out, "liberty", "*.lib"))
-    assert len(libs) == 6, f"{len(libs)} Liberty files, expected 2 families x 3 corners"
-    vs = [os.path.join(out, "verilog", f"etchphase_{f}.v") for f in ("cmos", "adiabatic")]
+    assert len(libs) == 9, f"{len(libs)} Liberty files, expected 3 families x 3 corners"
+    vs = [os.path.join(out, "verilog", f"etchphase_{f}.v") for f in ("cmos", "adiabatic", "pcg")]
     y = subprocess.run(["yosys", "-q", "-p", "; ".join(f"read_verilog {v}" for v in vs)], capture_output=True, text=True)
     assert y.returncode == 0, f"yosys: {(y.stdout + y.stderr)[-400:]}"
     i = subprocess.run(["iverilog", "-g2012", "-o", os.path.join(d, "v.vvp")] + vs, capture_output=True, text=True)
@@ -107,7 +107,7 @@ def test_orfs_adb_chain32():
     LVS match (phases on their tracks, supplies on their rails), every RTL cell in 6_final, STA with
     the four phase clocks clean; adb_tap and adb_fill placed by the flow. Planted: a phase Via2 on the
     next track and a VDD via on a Y pin must fail LVS."""
-    s, caught = _orfs("adb_chain32", 2)
+    s, caught = _orfs("adb_chain32", 3)
     f = s["final_instances"]
     assert f.get("adb_tap", 0) > 0 and sum(v for k, v in f.items() if k.startswith("adb_fill")) > 0, f"taps/fills: {f}"
     ph = [l for l in s["etchphase"] if l.startswith("ETCHPHASE phases:")]
@@ -125,4 +125,29 @@ def test_orfs_cmos_gate():
     return f"ORFS {s['orfs_s']} s, DRC 0, LVS match, {sum(s['final_instances'].values())} instances; {caught[0][6:]}"
 
 
-TESTS = [test_orfs_cmos_gate, test_orfs_adb_chain32, test_views_library]
+def test_pcg_liberty():
+    """lib/liberty/etchphase_pcg_*.lib (pcg_drv, pcg_clamp_gs, pcg_clamp_ref): drawn, extracted and
+    characterised anew at typ (flow/liberty/pcg_lib.py --check-regen): every table within 0.5 % of the
+    committed tables, and the committed Liberty and Verilog exactly what those tables give. Planted:
+    the committed tables with pcg_drv's typ cell_rise halved must fail."""
+    d = H.work("pcg_liberty")
+    run = lambda tables, w: subprocess.run(
+        ["python3", os.path.join("flow", "liberty", "pcg_lib.py"), "--check-regen", "--corners", "typ", "--work",
+         os.path.join(d, w), "--bin", H.A.bin, "--tables", tables, "--jobs", str(min(8, os.cpu_count() or 1))],
+        cwd=H.ROOT, capture_output=True, text=True, timeout=1800)
+    tables = os.path.join(H.ROOT, "lib", "liberty", "etchphase_pcg_tables.json")
+    p = run(tables, "good")
+    assert p.returncode == 0, f"exit {p.returncode}: {(p.stdout + p.stderr)[-800:]}"
+    t = json.load(open(tables))
+    for rec in t["results"]["typ"]["pcg_drv"]:
+        if rec["kind"] == "arc":
+            rec["tables"]["cell_rise"] = [[v / 2 for v in row] for row in rec["tables"]["cell_rise"]]
+    bad = os.path.join(d, "halved.json")
+    with open(bad, "w") as f:
+        json.dump(t, f)
+    q = run(bad, "bad")
+    assert q.returncode == 1 and "cell_rise" in q.stdout, f"halved cell_rise not caught: {q.stdout[-600:]}"
+    return p.stdout.strip().splitlines()[-1] + "; halved pcg_drv cell_rise caught"
+
+
+TESTS = [test_orfs_cmos_gate, test_orfs_adb_chain32, test_pcg_liberty, test_views_library]

@@ -6,8 +6,8 @@ set_clock_groups -logically_exclusive -group clk_a -group clk_b
 create_clock -name pc -period 100 [get_ports pc]
 set_input_delay 2 -clock clk_a [get_ports {sel en rst_n d[*]}]
 set_input_delay 2 -clock clk_b -add_delay [get_ports {sel en rst_n d[*]}]
-set_output_delay 2 -clock clk_a [get_ports {q[*] s}]
-set_output_delay 2 -clock clk_b -add_delay [get_ports {q[*] s}]
+set_output_delay 2 -clock clk_a [get_ports {q[*] s ph}]
+set_output_delay 2 -clock clk_b -add_delay [get_ports {q[*] s ph}]
 set_input_delay 10 -clock pc [get_ports {a a_n}]
 set_output_delay 10 -clock pc [get_ports {y y_n}]
 # pc is unrelated to the register clocks: if_sense's Q goes through a synchroniser (sreg)

@@ -1,0 +1,446 @@
+#!/usr/bin/env python3
+"""Liberty of the generator's row cells pcg_drv, pcg_clamp_gs, pcg_clamp_ref (issue 11: they join
+the routed CMOS block like the other row cells).
+
+  pcg_lib.py [--corners typ,slow,fast] [--jobs N] [--work build/liberty_pcg] [--out-dir lib/liberty]
+                     draw, extract (Magic, C only, checked against cdl/), characterise (ngspice),
+                     write lib/liberty/etchphase_pcg_tables.json and etchphase_pcg_<corner>.lib
+  pcg_lib.py --from-tables [F] [--out-dir D]   write the Liberty from a tables JSON only
+  (every run also writes the Verilog models lib/verilog/etchphase_pcg.v, or --verilog F)
+  pcg_lib.py --check-regen [--corners typ] --work W   characterise anew into W and compare the
+                     tables (within 0.5 %) and the Liberty written from them with the committed files
+
+The benches are flow/liberty's (common.py decks and Runner, cells.py's arc, toggle and leakage
+tasks, the kit's 7x7 slew/load indices): this file only describes the three cells.
+  pcg_drv        an inverter (IN -> OUT, negative unate): delay, transition and energy tables,
+                 IN's capacitance with OUT switching, leakage with IN low and high.
+  pcg_clamp_gs   PH (inout; the phase line it clamps; its devices are off between the rails):
+                 capacitance from PH toggling 0 -> VDD -> 0, leakage with PH low and high.
+  pcg_clamp_ref  PH as above with VREFP at VDD and VREFN at 0 (both devices off); VREFP and
+                 VREFN capacitance (gate charge) from their own toggles; leakage.
+No timing arcs on the clamps: they are analog parts of the generator (dont_use, dont_touch);
+STA sees their pins' load. Errors: one line, exit 2.
+"""
+import argparse
+import datetime
+import json
+import os
+import shutil
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import common as C  # noqa: E402
+import cells as CE  # noqa: E402
+import char  # noqa: E402
+from libwrite import fmt, idx, table  # noqa: E402
+
+CELLS = ["pcg_drv", "pcg_clamp_gs", "pcg_clamp_ref"]
+LIBNAME = "etchphase_pcg"
+TABLES = os.path.join(C.ROOT, "lib", "liberty", LIBNAME + "_tables.json")
+
+DEFS = {
+    "pcg_drv": dict(inputs=["IN"], outputs=["OUT"], nodesets=[]),
+    "pcg_clamp_gs": dict(inputs=["PH"], outputs=[], nodesets=[]),
+    "pcg_clamp_ref": dict(inputs=["PH", "VREFP", "VREFN"], outputs=[], nodesets=[]),
+}
+PINS = {"pcg_drv": [("IN", "input"), ("OUT", "output")],
+        "pcg_clamp_gs": [("PH", "inout")],
+        "pcg_clamp_ref": [("PH", "inout"), ("VREFP", "input"), ("VREFN", "input")]}
+
+
+def tasks_drv(ctx):
+    V = ctx.V
+
+    def b(s, c):
+        R = C.ramp(s)
+        W = 2 * C.settle(c, ctx.corner) + R
+        t1 = CE.T0 + R / 2
+        t2 = t1 + R / 2 + W + R / 2
+        tstop = t2 + R / 2 + W
+        waves = {"IN": (0.0, [(t1, R, V), (t2, R, 0.0)])}
+        return waves, {"OUT": c}, tstop, [(False, t1, R, t2 - R / 2 - 0.02, True), (True, t2, R, tstop, False)], None
+
+    return [CE.arc_task(ctx, "IN_OUT", "IN", "OUT", "negative_unate", "combinational", b),
+            CE.leakage_task(ctx, [("!IN", {"IN": 0}, {}, {"OUT": 1}), ("IN", {"IN": 1}, {}, {"OUT": 0})])]
+
+
+def tasks_clamp_gs(ctx):
+    return [CE.toggle_task(ctx, "PH", "PH", {}, "", []),
+            CE.leakage_task(ctx, [("!PH", {"PH": 0}, {}, {}), ("PH", {"PH": 1}, {}, {})])]
+
+
+def tasks_clamp_ref(ctx):
+    off = {"VREFP": ctx.V, "VREFN": 0.0}
+    return [CE.toggle_task(ctx, "PH", "PH", off, "", []),
+            CE.toggle_task(ctx, "VREFN", "VREFN", {"VREFP": ctx.V, "PH": 0.0}, "", []),
+            CE.toggle_task(ctx, "VREFP", "VREFP", {"VREFN": 0.0, "PH": ctx.V}, "", []),
+            CE.leakage_task(ctx, [("VREFP&!VREFN&!PH", {"VREFP": 1, "VREFN": 0, "PH": 0}, {}, {}),
+                                  ("VREFP&!VREFN&PH", {"VREFP": 1, "VREFN": 0, "PH": 1}, {}, {})])]
+
+
+def sim_netlist(cell, extract_dir, out_dir):
+    """The simulation netlist of a pcg cell: Magic's extraction as it is (extract.py --check has
+    compared it with cdl/, parallel fingers combined; these cells have no internal nets to rename,
+    so common.sim_netlist's one-to-one device matching, which a two-finger PMOS defeats, is not
+    needed), elements sorted, pre_layout=0 on every device. -> (path, ports)."""
+    import re
+    text = open(os.path.join(extract_dir, cell + ".spice")).read()
+    m = re.search(rf"^\.subckt {cell} (.*)$", text, re.M | re.I)
+    if not m:
+        raise RuntimeError(f"{cell}: no .subckt in its extraction")
+    ports = m.group(1).split()
+    body = text[m.end():text.lower().index(".ends", m.end())]
+    devs, caps = [], []
+    for line in body.strip().splitlines():
+        t = line.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0][0].upper() == "X":
+            devs.append(" ".join(t[1:] + ["pre_layout=0"]))
+        elif t[0][0].upper() == "C":
+            caps.append(" ".join(sorted(t[1:3]) + t[3:]))
+        else:
+            raise RuntimeError(f"{cell}: unexpected element in its extraction: {line.strip()[:60]}")
+        for n in t[1:3]:
+            if n not in ports and not n.startswith("sg13") and t[0][0].upper() == "X":
+                raise RuntimeError(f"{cell}: internal net {n} in its extraction (not expected)")
+    lines = [f"* {cell}: Magic extraction (C only), elements sorted, pre_layout=0", f".subckt {cell} {' '.join(ports)}"]
+    lines += [f"X{k} {d}" for k, d in enumerate(sorted(devs))] + [f"C{k} {c}" for k, c in enumerate(sorted(caps))]
+    lines.append(".ends")
+    os.makedirs(out_dir, exist_ok=True)
+    path = os.path.join(out_dir, cell + ".sim.spice")
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return path, ports
+
+
+def install():
+    """The three cells into flow/liberty's tables of cells (at run time; nothing of it is edited)."""
+    orig = C.sim_netlist
+    C.sim_netlist = lambda cell, e, o: sim_netlist(cell, e, o) if cell in CELLS else orig(cell, e, o)
+    CE.CELLDEF.update(DEFS)
+    CE.TASKS.update({"pcg_drv": tasks_drv, "pcg_clamp_gs": tasks_clamp_gs, "pcg_clamp_ref": tasks_clamp_ref})
+
+
+def fail(msg):
+    print(f"pcg_lib.py: {msg}", file=sys.stderr)
+    sys.exit(2)
+
+
+def draw_extract(work, bin_):
+    cdir, edir = os.path.join(work, "cells"), os.path.join(work, "extract")
+    for d in (cdir, edir):
+        if os.path.exists(d):
+            shutil.rmtree(d)
+    os.makedirs(cdir)
+    for c in CELLS:
+        p = subprocess.run([bin_, "cell", c, "--out", cdir], capture_output=True, text=True)
+        if p.returncode != 0:
+            fail(f"etchphase cell {c} failed: {p.stderr.strip()[-200:]}")
+    p = subprocess.run([sys.executable, os.path.join(C.ROOT, "flow", "extract", "extract.py"), "--gds-dir", cdir,
+                        "--cells", ",".join(CELLS), "--out", edir, "--check"], capture_output=True, text=True)
+    if p.returncode != 0:
+        fail(f"extraction of {','.join(CELLS)} failed: {((p.stdout + p.stderr).strip().splitlines() or ['?'])[-1]}")
+    return cdir, edir
+
+
+def areas(cdir):
+    out = {}
+    for c in CELLS:
+        with open(os.path.join(cdir, c + ".lef")) as f:
+            t = f.read()
+        body = t[t.index(f"MACRO {c}\n"):]
+        w, h = map(float, body.split("SIZE ", 1)[1].split(" ;")[0].split(" BY "))
+        out[c] = round(w * h, 4)
+    return out
+
+
+def rounded(x):
+    if isinstance(x, float):
+        return float(f"{x:.6g}")
+    if isinstance(x, (list, tuple)):
+        return [rounded(v) for v in x]
+    if isinstance(x, dict):
+        return {k: rounded(v) for k, v in x.items()}
+    return x
+
+
+def characterise(corners, jobs, work, bin_):
+    install()
+    cdir, edir = draw_extract(work, bin_)
+    data = char.run_all(CELLS, corners, jobs, os.path.join(work, "sim"), edir, log=lambda m: None)
+    return {"areas": areas(cdir), "ngspice": data["meta"]["ngspice"], "extractor": data["meta"]["extractor"],
+            "results": rounded(data["results"])}, data["meta"]
+
+
+def caps_of(recs):
+    caps = {}
+    for r in recs:
+        if r["kind"] == "arc":
+            c = caps.setdefault(r["related"], {"rise": [], "fall": []})
+        elif r["kind"] == "toggle":
+            c = caps.setdefault(r["pin"], {"rise": [], "fall": []})
+        else:
+            continue
+        c["rise"] += r["cap"]["rise"]
+        c["fall"] += r["cap"]["fall"]
+    return caps
+
+
+def cell_text(cell, recs, area):
+    b = "    "
+    L = [f"  cell ({cell}) {{", b + f"area : {area:.4f};", b + f'cell_footprint : "{cell}";', b + "dont_use : true;",
+         b + "dont_touch : true;",
+         b + "pg_pin (VDD) {", b + "  pg_type : primary_power;", b + '  voltage_name : "VDD";', b + "}",
+         b + "pg_pin (VSS) {", b + "  pg_type : primary_ground;", b + '  voltage_name : "VSS";', b + "}"]
+    leak = [r for r in recs if r["kind"] == "leakage"][0]["states"]
+    L.append(b + f"cell_leakage_power : {fmt(sum(v for _, v in leak) / len(leak))};")
+    for when, v in leak:
+        L += [b + "leakage_power () {", b + f"  value : {fmt(v)};", b + f'  when : "{when}";',
+              b + '  related_pg_pin : "VDD";', b + "}"]
+    caps = caps_of(recs)
+    arcs = [r for r in recs if r["kind"] == "arc"]
+    for pin, d in PINS[cell]:
+        p = b + "  "
+        L.append(b + f"pin ({pin}) {{")
+        L.append(p + f'direction : "{d}";')
+        L += [p + 'related_power_pin : "VDD";', p + 'related_ground_pin : "VSS";']
+        if d == "output":
+            L += [p + 'function : "!IN";', p + "min_capacitance : 0.001;", p + f"max_capacitance : {fmt(C.LOAD[-1])};"]
+            for r in arcs:
+                L.append(p + "timing () {")
+                q = p + "  "
+                L += [q + f'related_pin : "{r["related"]}";', q + f"timing_sense : {r['sense']};",
+                      q + f"timing_type : {r['type']};"]
+                for t in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    L += table(q, t, "TIMING_DELAY_7x7ds1", r["tables"][t])
+                L.append(p + "}")
+                L.append(p + "internal_power () {")
+                L += [q + f'related_pin : "{r["related"]}";', q + 'related_pg_pin : "VDD";']
+                for t in ("rise_power", "fall_power"):
+                    L += table(q, t, "POWER_7x7ds1", r["tables"][t])
+                L.append(p + "}")
+        else:
+            c = caps.get(pin)
+            if not c or not c["rise"] or not c["fall"]:
+                raise RuntimeError(f"{cell}: no capacitance measured for {pin}")
+            rc, fc = sum(c["rise"]) / len(c["rise"]), sum(c["fall"]) / len(c["fall"])
+            if d == "input":
+                L.append(p + f"max_transition : {fmt(C.SLEW[-1])};")
+            L += [p + f"capacitance : {fmt((rc + fc) / 2)};", p + f"rise_capacitance : {fmt(rc)};",
+                  p + f"fall_capacitance : {fmt(fc)};"]
+        L.append(b + "}")
+    L.append("  }")
+    return L
+
+
+def library(corner, tables):
+    section, vdd, temp, stem = C.CORNERS[corner]
+    name = f"{LIBNAME}_{stem}"
+    L = ["/*",
+         f" {name}: the power-clock generator's row cells of etchphase (pcg_drv, pcg_clamp_gs, pcg_clamp_ref),",
+         " single-height cells on the kit's CoreSite for the IHP SG13G2 open PDK.",
+         f" Written by flow/liberty/pcg_lib.py from lib/liberty/{LIBNAME}_tables.json; do not edit.",
+         f" {tables['ngspice']} transients of each cell's Magic extraction (C only) with the kit's {section}",
+         f" models at {vdd:.2f} V, {temp} C; inputs ideal ramps (20-80 % = table slew), delays 50-50 %,",
+         " slews 20-80 %. The clamps have no timing arcs (analog parts of the generator): pin loads only.",
+         "*/",
+         f"library ({name}) {{"]
+    i = "  "
+    L += [i + x for x in [
+        f'comment : "characterised by etchphase flow/liberty/pcg_lib.py; simulator {tables["ngspice"]}; '
+        f'netlists {tables["extractor"]}; models IHP SG13G2 cornerMOSlv.lib {section}";',
+        f'date : "{tables["date"]}";', 'revision : "1";', "delay_model : table_lookup;",
+        "capacitive_load_unit (1,pf);", 'current_unit : "1uA";', 'leakage_power_unit : "1pW";',
+        'pulling_resistance_unit : "1kohm";', 'time_unit : "1ns";', 'voltage_unit : "1V";',
+        "default_cell_leakage_power : 0;", "default_fanout_load : 1;", "default_inout_pin_cap : 0.006;",
+        "default_input_pin_cap : 0.006;", "default_leakage_power_density : 0;", "default_max_capacitance : 0.3;",
+        "default_max_fanout : 8;", f"default_max_transition : {fmt(C.SLEW[-1])};", "default_output_pin_cap : 0;",
+        "in_place_swap_mode : match_footprint;", "input_threshold_pct_fall : 50;", "input_threshold_pct_rise : 50;",
+        "nom_process : 1;", f"nom_temperature : {temp};", f"nom_voltage : {vdd};",
+        "output_threshold_pct_fall : 50;", "output_threshold_pct_rise : 50;", "slew_derate_from_library : 1;",
+        "slew_lower_threshold_pct_fall : 20;", "slew_lower_threshold_pct_rise : 20;",
+        "slew_upper_threshold_pct_fall : 80;", "slew_upper_threshold_pct_rise : 80;",
+        f"voltage_map (VDD, {vdd});", "voltage_map (VSS, 0);",
+        f"operating_conditions ({name}) {{", "  process : 1;", f"  temperature : {temp};", f"  voltage : {vdd};", "}",
+        f"default_operating_conditions : {name};",
+        "power_lut_template (POWER_7x7ds1) {", "  variable_1 : input_transition_time;",
+        "  variable_2 : total_output_net_capacitance;", f"  index_1 ({idx(C.SLEW)});", f"  index_2 ({idx(C.LOAD)});", "}",
+        "lu_table_template (TIMING_DELAY_7x7ds1) {", "  variable_1 : input_net_transition;",
+        "  variable_2 : total_output_net_capacitance;", f"  index_1 ({idx(C.SLEW)});", f"  index_2 ({idx(C.LOAD)});", "}"]]
+    for cell in CELLS:
+        L += cell_text(cell, tables["results"][corner][cell], tables["areas"][cell])
+    L.append("}")
+    return "\n".join(L) + "\n"
+
+
+VERILOG = """// etchphase_pcg: Verilog models of the generator's row cells pcg_drv, pcg_clamp_gs, pcg_clamp_ref
+// (logic only; the clamps are analog and have no function). Written by flow/liberty/pcg_lib.py;
+// do not edit. Timing: lib/liberty/etchphase_pcg_*.lib.
+`timescale 1ns / 1ps
+
+`celldefine
+module pcg_drv (IN, OUT
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+  input  IN;
+  output OUT;
+`ifdef USE_POWER_PINS
+  inout  VDD, VSS;
+`endif
+  assign OUT = !IN;
+endmodule
+`endcelldefine
+
+`celldefine
+module pcg_clamp_gs (PH
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+  inout  PH;
+`ifdef USE_POWER_PINS
+  inout  VDD, VSS;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module pcg_clamp_ref (PH, VREFP, VREFN
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+  inout  PH;
+  input  VREFP, VREFN;
+`ifdef USE_POWER_PINS
+  inout  VDD, VSS;
+`endif
+endmodule
+`endcelldefine
+"""
+
+
+def write_verilog(path):
+    with open(path + ".tmp", "w") as f:
+        f.write(VERILOG)
+    os.replace(path + ".tmp", path)
+    return path
+
+
+def write_libs(tables, out_dir):
+    written = []
+    for corner in tables["results"]:
+        path = os.path.join(out_dir, f"{LIBNAME}_{C.CORNERS[corner][3]}.lib")
+        text = library(corner, tables)
+        with open(path + ".tmp", "w") as f:
+            f.write(text)
+        os.replace(path + ".tmp", path)
+        written.append(path)
+    return written
+
+
+def close(a, b, tol):
+    if isinstance(a, (int, float)) and isinstance(b, (int, float)):
+        return abs(a - b) <= tol * max(abs(a), abs(b), 1e-12) or abs(a - b) < 1e-9
+    if isinstance(a, list) and isinstance(b, list):
+        return len(a) == len(b) and all(close(x, y, tol) for x, y in zip(a, b))
+    if isinstance(a, dict) and isinstance(b, dict):
+        return a.keys() == b.keys() and all(close(a[k], b[k], tol) for k in a)
+    return a == b
+
+
+def diffs(new, old, tol, path=""):
+    """Where two tables differ beyond tol: a list of paths."""
+    if isinstance(new, dict) and isinstance(old, dict):
+        out = [f"{path}/{k}: only in one" for k in set(new) ^ set(old)]
+        for k in sorted(set(new) & set(old)):
+            out += diffs(new[k], old[k], tol, f"{path}/{k}")
+        return out
+    if isinstance(new, list) and isinstance(old, list) and len(new) == len(old) and any(isinstance(x, (list, dict)) for x in new):
+        out = []
+        for k, (x, y) in enumerate(zip(new, old)):
+            out += diffs(x, y, tol, f"{path}[{k}]")
+        return out
+    return [] if close(new, old, tol) else [f"{path}: {str(new)[:60]} vs {str(old)[:60]}"]
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--corners", default="typ,slow,fast")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 4)
+    ap.add_argument("--work", default=os.path.join(C.ROOT, "build", "liberty_pcg"))
+    ap.add_argument("--out-dir", default=os.path.join(C.ROOT, "lib", "liberty"))
+    ap.add_argument("--bin", default=os.path.join(C.ROOT, "target", "release", "etchphase"))
+    ap.add_argument("--from-tables", nargs="?", const=TABLES)
+    ap.add_argument("--check-regen", action="store_true")
+    ap.add_argument("--verilog", default=os.path.join(C.ROOT, "lib", "verilog", "etchphase_pcg.v"))
+    ap.add_argument("--tables", default=TABLES, help="the committed tables (--check-regen compares with them)")
+    a = ap.parse_args()
+    corners = [c for c in a.corners.split(",") if c]
+    for c in corners:
+        if c not in C.CORNERS:
+            fail(f"no corner {c} (typ, slow, fast)")
+    if a.from_tables:
+        if not os.path.isfile(a.from_tables):
+            fail(f"no tables {a.from_tables}")
+        with open(a.from_tables) as f:
+            t = json.load(f)
+        for p in write_libs(t, a.out_dir) + [write_verilog(a.verilog)]:
+            print(f"wrote {os.path.relpath(p)}")
+        return 0
+    if not os.access(a.bin, os.X_OK):
+        fail(f"no etchphase executable at {a.bin}")
+    work = os.path.abspath(a.work)
+    os.makedirs(work, exist_ok=True)
+    try:
+        tables, meta = characterise(corners, a.jobs, work, a.bin)
+    except RuntimeError as e:
+        fail(f"characterisation: {e}")
+    if a.check_regen:
+        if not os.path.isfile(a.tables):
+            fail(f"no committed tables {a.tables}")
+        with open(a.tables) as f:
+            old = json.load(f)
+        bad = [] if tables["areas"] == old["areas"] else [f"areas {tables['areas']} vs {old['areas']}"]
+        for c in corners:
+            if c not in old["results"]:
+                bad.append(f"{c}: not in the committed tables")
+                continue
+            bad += diffs(tables["results"][c], old["results"][c], 0.005, c)
+        # the committed Liberty of those corners must be what the committed tables give
+        for c in corners:
+            path = os.path.join(a.out_dir, f"{LIBNAME}_{C.CORNERS[c][3]}.lib")
+            if not os.path.isfile(path) or open(path).read() != library(c, old):
+                bad.append(f"{os.path.relpath(path)} is not written from {os.path.relpath(a.tables)}")
+        if not os.path.isfile(a.verilog) or open(a.verilog).read() != VERILOG:
+            bad.append(f"{os.path.relpath(a.verilog)} is not what pcg_lib.py writes")
+        print(f"pcg_lib: {meta['points']} points at {','.join(corners)} in {meta['wall_s']} s; "
+              f"{len(bad)} difference(s) beyond 0.5 % from the committed tables")
+        for b in bad[:20]:
+            print(f"ERROR: {b}")
+        return 1 if bad else 0
+    date = os.environ.get("SOURCE_DATE_EPOCH")
+    date = (datetime.datetime.fromtimestamp(int(date), datetime.timezone.utc) if date else
+            datetime.datetime.now(datetime.timezone.utc)).strftime("%Y-%m-%d")
+    if os.path.isfile(a.tables):
+        with open(a.tables) as f:
+            old = json.load(f)
+        if {k: old.get(k) for k in ("areas", "results")} == {"areas": tables["areas"], "results": tables["results"]}:
+            date = old.get("date", date)
+    tables["date"] = date
+    os.makedirs(os.path.dirname(a.tables), exist_ok=True)
+    with open(a.tables + ".tmp", "w") as f:
+        json.dump(tables, f, indent=1, sort_keys=True)
+    os.replace(a.tables + ".tmp", a.tables)
+    for p in write_libs(tables, a.out_dir) + [write_verilog(a.verilog)]:
+        print(f"wrote {os.path.relpath(p)}")
+    print(f"pcg_lib: {meta['points']} points, {meta['wall_s']} s wall -> {os.path.relpath(a.tables)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -12,8 +12,9 @@ A design's `config.mk` (ORFS's ihp-sg13g2 platform, `make DESIGN_CONFIG=.../conf
     export CORE_AREA     = 20.16 22.68 100.8 98.28
 
 `SDC_FILE` defaults to `constraint.sdc` beside the config, `PLATFORM` to ihp-sg13g2. The two
-examples (examples/orfs/) are exactly this: `cmos_gate` (the CMOS row cells among kit cells,
-clock gating through cmos_icg) and `adb_chain32` (the 32-stage PFAL chain as a structural netlist
+examples (examples/orfs/) are exactly this: `cmos_gate` (every CMOS row cell with a Liberty among
+kit cells: cmos_clkmux2 -> cmos_icg gating an accumulator's clock, if_sync, if_sense, pcg_drv,
+pcg_clamp_gs, pcg_clamp_ref) and `adb_chain32` (the 32-stage PFAL chain as a structural netlist
 with if_sync and if_sense). ORFS writes only under `WORK_HOME` (flow/orfs/run.py sets it to
 build/orfs/<design>), so its flow folder needs no copy.
 
@@ -27,13 +28,16 @@ build/views/etchphase_sg13g2/ mirrors lib/, so that etchphase.mk works from eith
 | lef/etchphase_sg13g2.lef | every cell of `etchphase cell --all`, SITE AdbSite once (CoreSite is the kit's) | yes |
 | cdl/etchphase_sg13g2.cdl | every cell's hand-written schematic | yes |
 | gds/etchphase_sg13g2.gds | every cell | no (build/ only) |
-| liberty/etchphase_{cmos,adiabatic}_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib | the CMOS row cells; the adiabatic and physical cells (docs/liberty-adiabatic.md) | yes |
-| verilog/etchphase_{cmos,adiabatic}.v | models; yosys and iverilog read both | yes |
+| liberty/etchphase_{cmos,adiabatic,pcg}_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib | the CMOS interface cells; the adiabatic and physical cells (docs/liberty-adiabatic.md); pcg_drv, pcg_clamp_gs, pcg_clamp_ref (flow/liberty/pcg_lib.py) | yes |
+| verilog/etchphase_{cmos,adiabatic,pcg}.v | models; yosys and iverilog read them | yes |
 | orfs/*.tcl | the flow hooks | yes |
 
-The pcg_* cells and the cells added after the Liberty was last written are in the LEF, GDS and
-CDL but have no Liberty yet (make views lists them); a design cannot instantiate them through
-synthesis until they do.
+pcg_drv, pcg_clamp_gs and pcg_clamp_ref have a Liberty of their own (`python3
+flow/liberty/pcg_lib.py`: flow/liberty's benches on their Magic extraction; pcg_drv an inverter
+with 7x7 NLDM tables, the clamps pin loads and leakage only, no arcs: they are analog; dont_use,
+dont_touch). pcg_drv_hv, pcg_x2_hv (thick oxide) and pcg_start, and any cell added after the
+Liberty was last written, are in the LEF, GDS and CDL without a Liberty (make views lists them);
+a design cannot instantiate them through synthesis until they have one.
 
 ## What etchphase.mk sets, and why
 
@@ -46,7 +50,7 @@ synthesis until they do.
 | ENABLE_DPO | 0 | improve_placement stops with "bad optional access" on the double-height cells |
 | FILL_CELLS | sg13g2_fill_2/1, adb_fill_4/2/1 | the kit's fillers in CoreSite rows, ours in the band; no decaps (kit-notes: decap_4 beside and2_1 gave M1.b) |
 | OMP_WAIT_POLICY | PASSIVE | spinning OpenMP threads made global placement 42-93 s instead of 0.5-1.2 s on a loaded 8-core machine |
-| PRE_FLOORPLAN_TCL | lib/orfs/floorplan.tcl | adiabatic instances and their nets dont_touch (no buffering of a dual-rail pair, no resizing); phase nets special |
+| PRE_FLOORPLAN_TCL | lib/orfs/floorplan.tcl | adiabatic instances and their nets dont_touch (no buffering of a dual-rail pair, no resizing); instances without an output (the clamps) dont_touch, else eliminate_dead_logic removes them; phase nets special |
 | TAPCELL_TCL | lib/orfs/tapcell.tcl | the platform's cut_rows, then the band and its adb_tap cells |
 | PRE_PDN_TCL, POST_PDN_TCL | lib/orfs/pdn_pre.tcl, pdn_post.tcl | followpins on the right rails; no PDN via inside the band |
 | PRE_GLOBAL_ROUTE_TCL | lib/orfs/phases.tcl | the phases on their Metal3 tracks |
@@ -108,5 +112,8 @@ ORFS's `make lvs` fails as installed (ODB-0287 on a master missing from CDL_FILE
 
 Planted faults (tests/cases/orfs/*.toml, `--faults`): the USE CLOCK LEF of issue 11 (cmos_icg and
 cmos_clkmux2 clock pins) must lose cells; a phase Via2 on the next phase's track and a VDD via onto
-an adiabatic cell's Y pin (ETCHPHASE_PLANT, rerun from CTS's result) must fail LVS. The CI test is
+an adiabatic cell's Y pin (ETCHPHASE_PLANT, rerun from CTS's result) must fail LVS; the routed
+adb_chain32 with only the first and last adb_tap of each band row must fail the kit's DRC with LU.a.
+Seen while building it: without the output-less instances kept, the cell count caught
+eliminate_dead_logic removing pcg_clamp_gs and pcg_clamp_ref. The CI test is
 tests/checks/orfs.py; the figures of the last run are in reports/orfs.md.
