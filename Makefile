@@ -22,6 +22,7 @@
 #   make docs       the template drawing (docs/template.png)
 #   make views      build/views/etchphase_sg13g2/: the library for OpenROAD-flow-scripts (LEF, GDS, CDL, Liberty,
 #                   Verilog, lib/etchphase.mk and its Tcl hooks); updates lib/lef, lib/cdl (docs/orfs.md)
+#   make lib-pcg    Liberty and Verilog of pcg_drv, pcg_clamp_gs, pcg_clamp_ref (flow/liberty/pcg_lib.py)
 #   make orfs-examples  examples/orfs/ through ORFS ($$FLOW_HOME), kit DRC/LVS, cell counts (build/orfs/)
 #   make unmet      the unmet-figures list: reports/unmet.md from reports/unmet.csv, printed
 #   make release VERSION=x.y.z  tag a version; refused while the unmet-figures list holds a row
@@ -166,7 +167,10 @@ docs: cells
 views: $(ETCH)
 	$(PYTHON_EXE) flow/views/make_views.py --lib
 
-.PHONY: views orfs-examples
+.PHONY: views orfs-examples lib-pcg
+lib-pcg: $(ETCH)
+	python3 flow/liberty/pcg_lib.py --jobs $(NPROC)
+
 orfs-examples: views
 	$(PYTHON_EXE) flow/orfs/run.py --jobs $(NPROC) --faults tests/cases/orfs --report reports/orfs.md
 
