@@ -136,23 +136,153 @@ if {$::env(SDC) ne ""} {
     puts "CLOCKS [llength [all_clocks]]"
     check_setup -verbose -unconstrained_endpoints -no_clock -loops -generated_clocks
     puts "CHECK_SETUP_DONE"
+    if {$::env(SPEF) ne ""} { read_spef $::env(SPEF) }
+    # every adiabatic instance: its phase clock, PC's slew, the worst setup and hold paths from
+    # its outputs, with the clocks as ORFS leaves them (propagated) and again ideal
+    set adb {}
+    foreach inst [get_cells *] {
+        if {[lsearch -exact $::env(ADB_MASTERS) [get_property $inst ref_name]] >= 0} { lappend adb $inst }
+    }
+    foreach mode $::env(CLOCK_MODE) {
+        if {$mode eq "propagated"} { set_propagated_clock [all_clocks] } else { unset_propagated_clock [all_clocks] }
+        foreach inst $adb {
+            set pc [get_pins -of_objects $inst -filter "lib_pin_name==PC"]
+            set line "ADB mode=$mode inst=[get_full_name $inst] master=[get_property $inst ref_name]"
+            append line " pcnet=[get_full_name [get_nets -of_objects $pc]] pcslew=[get_property $pc slew_max]"
+            set cl {}
+            foreach c [get_property $pc clocks] {
+                lappend cl "[get_name $c]:[get_full_name [get_property $c sources]]:[get_property $c period]"
+            }
+            append line " clocks=[join $cl ,]"
+            set outs [get_pins -of_objects $inst -filter "direction==output"]
+            foreach {kind pd} {setup max hold min} {
+                set pes [find_timing_paths -through $outs -path_delay $pd]
+                if {[llength $pes] == 0} { append line " $kind=none"; continue }
+                set pe [lindex $pes 0]
+                foreach q $pes { if {[get_property $q slack] < [get_property $pe slack]} { set pe $q } }
+                set ep [get_property $pe endpoint]
+                set epm port
+                catch { set epm [get_property [get_cells -of_objects $ep] ref_name] }
+                set sc [get_property $pe startpoint_clock]
+                append line " $kind=[get_property $pe slack] ${kind}_from=[expr {$sc eq "" ? "none" : [get_name $sc]}]"
+                append line " ${kind}_arrival=[get_property [lindex [get_property $pe points] 0] arrival] ${kind}_to=$epm"
+            }
+            puts $line
+        }
+        if {[llength $adb] > 0} {
+            set mid [lindex $adb [expr {[llength $adb] / 2}]]
+            puts "PATH_BEGIN $mode"
+            report_checks -through [get_pins -of_objects $mid -filter "direction==output"] -format full_clock_expanded -fields {slew}
+            report_checks -path_delay min -through [get_pins -of_objects $mid -filter "direction==output"] -format full_clock_expanded -fields {slew}
+            puts "PATH_END $mode"
+        }
+    }
+    puts "ADB_DONE"
 }
 """
 
 
-def final_db(work, design, odb, cdl=None, sdc=None):
-    """Masters per instance in odb; write the CDL; the STA figures."""
+def adiabatic_masters():
+    """The timed adiabatic cells: those of the adiabatic Liberty with a PC pin (the phase clock)."""
+    with open(lib_files()[2]) as fh:
+        text = fh.read()
+    out = []
+    for m in re.finditer(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", text, re.M):
+        nxt = re.search(r"^\s*cell\s*\(", text[m.end():], re.M)
+        body = text[m.end():m.end() + nxt.start()] if nxt else text[m.end():]
+        if re.search(r"pin\s*\(\s*\"?PC\"?\s*\)", body):
+            out.append(m.group(1))
+    return out
+
+
+def adb_records(txt):
+    """The ADB lines of FINAL_TCL: {(mode, inst): {key: value}}."""
+    recs = {}
+    for l in txt.splitlines():
+        if l.startswith("ADB mode="):
+            kv = dict(f.split("=", 1) for f in l[4:].split(" ") if "=" in f)
+            recs[(kv["mode"], kv["inst"])] = kv
+    return recs
+
+
+def adiabatic_sta(recs, compare=True):
+    """Checks of every adiabatic instance's timing (docs/orfs.md, STA): exactly one clock on PC,
+    the one whose source is PC's net; a setup and a hold path from its outputs launched by that
+    clock, both with positive slack; setup slack below a phase (T/4) into another adiabatic cell
+    (a cell two phases late has more: docs/liberty-adiabatic.md); and the propagated clocks ORFS
+    signs off with give PC the same slew and the outputs the same arrival as the ideal clocks of
+    the SDC (a phase port without set_input_transition has slew 0 at PC when propagated, and the
+    cells' delays fall off their tables). Returns (summary, problems)."""
+    adb = {k[1] for k in recs}
+    problems = []
+    worst = {"setup": None, "hold": None}
+    for inst in sorted(adb):
+        p, i = recs.get(("propagated", inst)), recs.get(("ideal", inst))
+        if not compare:
+            i = p
+        if not p or not i:
+            problems.append(f"{inst}: not timed in both clock modes")
+            continue
+        cl = [c.split(":") for c in p["clocks"].split(",") if c]
+        if len(cl) != 1 or cl[0][1] != p["pcnet"]:
+            problems.append(f"{inst} ({p['master']}): PC on net {p['pcnet']} has clocks {p['clocks'] or 'none'}, "
+                            f"expected one clock from {p['pcnet']}")
+            continue
+        clk, period = cl[0][0], float(cl[0][2])
+        for kind in ("setup", "hold"):
+            if p.get(kind, "none") == "none":
+                problems.append(f"{inst}: no {kind} path from its outputs")
+                continue
+            sl = float(p[kind])
+            worst[kind] = sl if worst[kind] is None else min(worst[kind], sl)
+            if p[f"{kind}_from"] != clk:
+                problems.append(f"{inst}: {kind} path launched by {p[f'{kind}_from']}, not {clk}")
+            if sl <= 0:
+                problems.append(f"{inst}: {kind} slack {sl:.3f} ns")
+            if kind == "setup" and p["setup_to"] in recs_masters(recs) and sl >= period / 4:
+                problems.append(f"{inst}: setup slack {sl:.3f} ns into {p['setup_to']} is a phase (T/4 = "
+                                f"{period / 4:g} ns) or more: the receiver is phases late")
+            if p[f"{kind}_to"] not in recs_masters(recs):
+                continue  # into CMOS or a port: the 50 % thresholds there see a port edge, not PC's 10 % point
+            for key, tol in ((kind, 0.05), (f"{kind}_arrival", 0.05)):
+                if i.get(key, "none") == "none" or abs(float(p[key]) - float(i[key])) > tol:
+                    problems.append(f"{inst}: {key} {p[key]} with propagated clocks, {i.get(key)} ideal")
+        ps, is_ = float(p["pcslew"]), float(i["pcslew"])
+        if abs(ps - is_) > 0.005 * max(is_, 1e-3):
+            problems.append(f"{inst}: PC slew {ps:g} ns with propagated clocks, {is_:g} ns ideal "
+                            "(set_input_transition on the phase ports: docs/orfs.md)")
+    summ = {"adiabatic_instances": len(adb), "worst_setup": worst["setup"], "worst_hold": worst["hold"]}
+    return summ, problems
+
+
+def recs_masters(recs):
+    return {v["master"] for v in recs.values()}
+
+
+def openroad_final(work, design, odb, cdl, sdc, spef, mode):
     tcl = os.path.join(work, "final.tcl")
     with open(tcl, "w") as f:
         f.write(FINAL_TCL)
     masters = " ".join([os.path.join(platform_dir(), "cdl", "sg13g2_stdcell.cdl"),
                         os.path.join(ROOT, "lib", "cdl", "etchphase_sg13g2.cdl")])
-    env = dict(os.environ, ODB=odb, CDL=cdl or "", CDL_MASTERS=masters, SDC=sdc or "", LIBS=" ".join(lib_files()))
+    env = dict(os.environ, ODB=odb, CDL=cdl or "", CDL_MASTERS=masters, SDC=sdc or "", LIBS=" ".join(lib_files()),
+               SPEF=spef if spef and os.path.isfile(spef) else "", ADB_MASTERS=" ".join(adiabatic_masters()),
+               CLOCK_MODE=mode)
     p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", tcl], capture_output=True, text=True, env=env,
                        timeout=600)
     txt = p.stdout + p.stderr
-    if p.returncode != 0 or (cdl and "CDL written" not in txt) or (sdc and "CHECK_SETUP_DONE" not in txt):
+    if p.returncode != 0 or (cdl and "CDL written" not in txt) or (sdc and "ADB_DONE" not in txt):
         raise Bad(f"{design}: OpenROAD on {odb} failed: {txt.strip()[-400:]}")
+    return txt
+
+
+def final_db(work, design, odb, cdl=None, sdc=None, spef=None, ideal_sdc=None):
+    """Masters per instance in odb; write the CDL; the STA figures: with sdc (ORFS's, clocks
+    propagated as ORFS signs off) and again with ideal_sdc (the designer's, ideal clocks)."""
+    txt = openroad_final(work, design, odb, cdl, sdc, spef, "propagated")
+    if sdc and ideal_sdc:
+        txt2 = openroad_final(work, design, odb, None, ideal_sdc, spef, "ideal")
+        txt += "\n" + "\n".join(l for l in txt2.splitlines() if l.startswith("ADB mode="))
     counts = collections.Counter(l.split()[1] for l in txt.splitlines() if l.startswith("MASTER "))
     sta = {}
     if sdc:
@@ -161,6 +291,9 @@ def final_db(work, design, odb, cdl=None, sdc=None):
             sta[k.lower()] = float(m.group(1)) if m else None
         body = txt[txt.index(f"CLOCKS"):txt.index("CHECK_SETUP_DONE")]
         sta["check_setup"] = [l.strip() for l in body.splitlines()[1:] if l.strip() and not l.startswith("[INFO")]
+        sta["adiabatic"], sta["adiabatic_problems"] = adiabatic_sta(adb_records(txt), bool(ideal_sdc))
+        m = re.search(r"^PATH_BEGIN propagated\n(.*?)^PATH_END propagated", txt, re.S | re.M)
+        sta["path"] = m.group(1).strip("\n") if m else ""
     return dict(counts), sta
 
 
@@ -270,15 +403,22 @@ def run_design(design, work, jobs, do_signoff=True, extra=None, target="finish")
     if top_cdl:
         os.makedirs(os.path.dirname(top_cdl), exist_ok=True)
     sdc = os.path.join(res, "6_final.sdc") if odb == final else None
-    s["final_instances"], s["sta"] = final_db(work, design, odb, top_cdl, sdc)
+    s["final_instances"], s["sta"] = final_db(work, design, odb, top_cdl, sdc, os.path.join(res, "6_final.spef"),
+                                              os.path.join(EXAMPLES, design, "constraint.sdc"))
     s["removed"] = {m: list(v) for m, v in removed(s["rtl_instances"], s["final_instances"]).items()}
     s["route_violations"] = route_violations(work, design)
     s["orfs_timing"] = orfs_timing(work, design)
     if do_signoff and odb == final:
         signoff(design, work, s)
-    ok = rc == 0 and odb == final and not s["removed"] and s["route_violations"] == 0
+    return verdict(s, work, do_signoff)
+
+
+def verdict(s, work, do_signoff):
+    """Pass/fail of a design's run (after its sign-off, if any); writes summary.json."""
+    ok = s["orfs_exit"] == 0 and s["odb"] == "6_final.odb" and not s["removed"] and s["route_violations"] == 0
     t = s["orfs_timing"]
     ok = ok and not s["sta"].get("check_setup") and t.get("setup_violations") == 0 and t.get("hold_violations") == 0
+    ok = ok and not s["sta"].get("adiabatic_problems")
     if do_signoff:
         ok = ok and s.get("drc_violations") == 0 and s.get("lvs") == "match"
     s["pass"] = bool(ok)
@@ -295,8 +435,9 @@ def fault_recipe(path):
     for k in ("design", "expect"):
         if k not in r:
             raise Bad(f"{path}: no '{k}'")
-    if r["design"] not in DESIGNS or r["expect"] not in ("cells_removed", "lvs_mismatch", "drc_latchup"):
-        raise Bad(f"{path}: design must be one of {DESIGNS}, expect cells_removed, lvs_mismatch or drc_latchup")
+    kinds = ("cells_removed", "lvs_mismatch", "drc_latchup", "sta_adiabatic")
+    if r["design"] not in DESIGNS or r["expect"] not in kinds:
+        raise Bad(f"{path}: design must be one of {DESIGNS}, expect one of {', '.join(kinds)}")
     return r
 
 
@@ -346,6 +487,27 @@ def run_fault(path, work_root, jobs):
     if os.path.isdir(work):
         shutil.rmtree(work)
     extra = {}
+    if r.get("sdc_drop"):
+        # the good run's 6_final with ORFS's SDC less the named commands: the adiabatic STA check
+        # (propagated against ideal clocks, slacks, phases) must fail
+        res = results(os.path.join(work_root, design), design)
+        if not os.path.isfile(os.path.join(res, "6_final.odb")):
+            raise Bad(f"{name}: needs the good run of {design} first ({res})")
+        os.makedirs(work)
+        sdc = os.path.join(work, "6_final_damaged.sdc")
+        with open(os.path.join(res, "6_final.sdc")) as f:
+            lines = f.read().splitlines()
+        pat = re.compile(r"^\s*(" + "|".join(map(re.escape, r["sdc_drop"])) + r")\b")
+        kept = [l for l in lines if not pat.match(l)]
+        with open(sdc, "w") as f:
+            f.write("\n".join(kept) + "\n")
+        _, sta = final_db(work, design, os.path.join(res, "6_final.odb"), None, sdc, os.path.join(res, "6_final.spef"),
+                          os.path.join(EXAMPLES, design, "constraint.sdc"))
+        probs = sta["adiabatic_problems"]
+        caught = len(lines) > len(kept) and bool(probs)
+        return caught, (f"{name} ({design}, {r['expect']}): {'caught' if caught else 'NOT caught'}: "
+                        f"{len(lines) - len(kept)} SDC line(s) {'/'.join(r['sdc_drop'])} removed; "
+                        f"{len(probs)} problem(s){', first: ' + probs[0] if probs else ''}")
     if r.get("sparse_taps"):
         # the good run's routed block with every adb_tap but the first and last of each band row
         # removed: the kit's DRC must report latch-up (LU.a / LU.b)
@@ -376,7 +538,8 @@ def run_fault(path, work_root, jobs):
         gw = os.path.join(work_root, design)
         if not os.path.isfile(os.path.join(results(gw, design), "4_cts.odb")):
             raise Bad(f"{name}: needs the good run of {design} first ({gw})")
-        shutil.copytree(gw, work, symlinks=True)
+        # (the good run's sign-off may be writing gw/signoff meanwhile: not copied)
+        shutil.copytree(gw, work, symlinks=True, ignore=lambda d, names: ["signoff"] if os.path.samefile(d, gw) else [])
         for sub in ("results", "logs", "reports"):
             for f in glob.glob(os.path.join(work, sub, PLATFORM, design, "base", "[56]_*")):
                 if os.path.isdir(f):
@@ -425,6 +588,14 @@ def report(path, summaries, faults, jobs):
                  f"{t.get('setup_violations')}/{t.get('hold_violations')}, clock-gate cells {t.get('clock_gate_cells')}; "
                  f"check_setup (unconstrained endpoints, unclocked, loops): "
                  f"{'; '.join(sta.get('check_setup') or []) or 'nothing reported'}")
+        ad = sta.get("adiabatic") or {}
+        if ad.get("adiabatic_instances"):
+            probs = sta.get("adiabatic_problems") or []
+            L.append(f"- adiabatic STA (flow/orfs/run.py on 6_final with 6_final.spef, typ; propagated clocks as ORFS "
+                     f"signs off, against the ideal clocks of constraint.sdc): {ad['adiabatic_instances']} adiabatic "
+                     f"instances, each clocked by its own phase and timed from its outputs; worst setup slack "
+                     f"{ad['worst_setup']:.3f} ns, worst hold slack {ad['worst_hold']:.3f} ns; "
+                     f"{'no problem' if not probs else str(len(probs)) + ' problem(s): ' + '; '.join(probs[:5])}")
         L.append(f"- library cells removed by any step: {s['removed'] or 'none'}")
         for l in s["etchphase"]:
             L.append(f"- `{l}`")
@@ -434,6 +605,13 @@ def report(path, summaries, faults, jobs):
         for k, v in s["steps_s"].items():
             L.append(f"| {k} | {v} |")
         L.append("")
+        if sta.get("path"):
+            L.append("A stage in the middle of the chain (report_checks, propagated clocks, setup then hold):")
+            L.append("")
+            L.append("```")
+            L.extend(l.rstrip() for l in sta["path"].splitlines())
+            L.append("```")
+            L.append("")
         L.append("| master | RTL | 6_final |")
         L.append("|---|---|---|")
         ms = sorted(set(s["rtl_instances"]) | set(s["final_instances"]))
@@ -475,30 +653,50 @@ def main():
             raise Bad(f"{tool} not on PATH")
     flow_home()
     work = os.path.abspath(a.work)
-    summaries = []
-    for d in ([] if a.faults_only else designs):
-        w = os.path.join(work, d)
-        if os.path.isdir(w):
-            shutil.rmtree(w)
-        s = run_design(d, w, a.jobs, not a.no_signoff)
-        summaries.append(s)
-        print(f"{d}: {'pass' if s['pass'] else 'FAIL'}: ORFS {s['orfs_s']} s (exit {s['orfs_exit']}), route violations "
-              f"{s['route_violations']}, DRC {s.get('drc_violations')} {s.get('drc_rules') or ''}, LVS {s.get('lvs')}, "
-              f"removed {s['removed'] or 'none'}; instances {sum(s['final_instances'].values())}; STA setup/hold slack "
-              f"{s['orfs_timing'].get('setup_ws')}/{s['orfs_timing'].get('hold_ws')} ns, violations "
-              f"{s['orfs_timing'].get('setup_violations')}/{s['orfs_timing'].get('hold_violations')}, "
-              f"check_setup {len(s['sta'].get('check_setup') or [])} line(s)", flush=True)
-    faults = []
+    recipes = []
     if a.faults:
         recipes = [r for r in sorted(glob.glob(os.path.join(a.faults, "*.toml"))) if fault_recipe(r)["design"] in designs]
         if not recipes:
             raise Bad(f"no recipes for {', '.join(designs)} in {a.faults}")
-        with cf.ThreadPoolExecutor(len(recipes)) as ex:
-            futs = [ex.submit(run_fault, r, work, max(1, a.jobs // len(recipes))) for r in recipes]
-            for f in futs:
-                ok, line = f.result()
-                faults.append((ok, line))
-                print(f"fault {line}", flush=True)
+    # Each design's ORFS run in turn on all cores; then its kit sign-off and its planted faults (which
+    # need only the run's results) side by side with the next design's run.
+    summaries, faults, pending = [], [], []
+    nf = max(1, len(recipes))
+    with cf.ThreadPoolExecutor(2 + len(recipes)) as ex:
+        for d in ([] if a.faults_only else designs):
+            w = os.path.join(work, d)
+            if os.path.isdir(w):
+                shutil.rmtree(w)
+            s = run_design(d, w, a.jobs, False)
+            ok_final = s["odb"] == "6_final.odb"
+            fs = ex.submit(signoff, d, w, s) if ok_final and not a.no_signoff else None
+            pending.append((d, w, s, fs))
+            for r in recipes:
+                if fault_recipe(r)["design"] == d:
+                    faults.append(ex.submit(run_fault, r, work, max(1, a.jobs // nf)))
+        if a.faults_only:
+            faults = [ex.submit(run_fault, r, work, max(1, a.jobs // nf)) for r in recipes]
+        for d, w, s, fs in pending:
+            if fs:
+                fs.result()
+            verdict(s, w, not a.no_signoff)
+            summaries.append(s)
+            sta = s["sta"].get("adiabatic") or {}
+            print(f"{d}: {'pass' if s['pass'] else 'FAIL'}: ORFS {s['orfs_s']} s (exit {s['orfs_exit']}), route violations "
+                  f"{s['route_violations']}, DRC {s.get('drc_violations')} {s.get('drc_rules') or ''}, LVS {s.get('lvs')}, "
+                  f"removed {s['removed'] or 'none'}; instances {sum(s['final_instances'].values())}; STA setup/hold slack "
+                  f"{s['orfs_timing'].get('setup_ws')}/{s['orfs_timing'].get('hold_ws')} ns, violations "
+                  f"{s['orfs_timing'].get('setup_violations')}/{s['orfs_timing'].get('hold_violations')}, "
+                  f"check_setup {len(s['sta'].get('check_setup') or [])} line(s); adiabatic instances timed "
+                  f"{sta.get('adiabatic_instances', 0)}, worst setup/hold {sta.get('worst_setup')}/{sta.get('worst_hold')} ns, "
+                  f"problems {len(s['sta'].get('adiabatic_problems') or [])}"
+                  + "".join(f"\n  {p}" for p in (s['sta'].get('adiabatic_problems') or [])[:5]), flush=True)
+        res = []
+        for f in faults:
+            ok, line = f.result()
+            res.append((ok, line))
+            print(f"fault {line}", flush=True)
+        faults = res
     if a.report:
         report(a.report, summaries, faults, a.jobs)
     good = all(s["pass"] for s in summaries) and all(ok for ok, _ in faults)

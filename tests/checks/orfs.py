@@ -86,6 +86,7 @@ def _orfs(design, want_faults):
     s = json.load(open(os.path.join(d, "orfs", design, "summary.json")))
     head = f"exit {p.returncode}: {out[-1500:]} {p.stderr[-500:]}"
     assert s["orfs_exit"] == 0 and s["odb"] == "6_final.odb", head
+    assert not s["sta"].get("adiabatic_problems"), f"adiabatic STA: {s['sta']['adiabatic_problems'][:5]}"
     assert s["route_violations"] == 0, head
     assert s.get("drc_violations") == 0, f"kit DRC {s.get('drc_rules')}; " + head
     assert s.get("lvs") == "match", head
@@ -105,14 +106,22 @@ def test_orfs_adb_chain32():
     """examples/orfs/adb_chain32 (32 pfal_buf_x1 stages, if_sync, if_sense; only lib/etchphase.mk in
     its config) through ORFS: 0 route violations, kit DRC 0 (LU.a/LU.b included: the flow's taps), kit
     LVS match (phases on their tracks, supplies on their rails), every RTL cell in 6_final, STA with
-    the four phase clocks clean; adb_tap and adb_fill placed by the flow. Planted: a phase Via2 on the
-    next track and a VDD via on a Y pin must fail LVS."""
-    s, caught = _orfs("adb_chain32", 3)
+    the four phase clocks clean; every pfal stage timed from its own phase clock, with the propagated
+    clocks ORFS signs off with giving the same PC slew, arrivals and slacks as the ideal clocks;
+    adb_tap and adb_fill placed by the flow. Planted: a phase Via2 on the next track and a VDD via on
+    a Y pin must fail LVS; interior adb_tap removed must fail the kit's DRC with LU.a; the SDC without
+    the phase ports' transition and latency must fail the adiabatic STA check."""
+    s, caught = _orfs("adb_chain32", 4)
     f = s["final_instances"]
+    ad = s["sta"]["adiabatic"]
+    n = sum(v for k, v in s["rtl_instances"].items() if k.startswith("pfal_"))
+    assert ad["adiabatic_instances"] == n and 0 < ad["worst_setup"] < 25 and ad["worst_hold"] > 0, f"adiabatic STA: {ad}"
+    assert "clocked by pc" in s["sta"]["path"], s["sta"]["path"][:400]
     assert f.get("adb_tap", 0) > 0 and sum(v for k, v in f.items() if k.startswith("adb_fill")) > 0, f"taps/fills: {f}"
     ph = [l for l in s["etchphase"] if l.startswith("ETCHPHASE phases:")]
     assert ph and f" {s['rtl_instances']['pfal_buf_x1']} PC Via2 drops" in ph[0], ph
     return (f"ORFS {s['orfs_s']} s, DRC 0, LVS match, {sum(f.values())} instances ({f.get('adb_tap')} adb_tap); "
+            f"{ad['adiabatic_instances']} stages timed, worst setup/hold {ad['worst_setup']:.2f}/{ad['worst_hold']:.2f} ns; "
             f"{ph[0][len('ETCHPHASE phases: '):]}; {len(caught)} planted faults caught")
 
 

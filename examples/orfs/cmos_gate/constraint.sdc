@@ -4,6 +4,9 @@ create_clock -name clk_a -period 10 [get_ports clk_a]
 create_clock -name clk_b -period 20 [get_ports clk_b]
 set_clock_groups -logically_exclusive -group clk_a -group clk_b
 create_clock -name pc -period 100 [get_ports pc]
+# the power clock ramps (R = 25 ns: 15 ns 20-80 %); ORFS propagates clocks, so the port's slew is
+# what if_sync and if_sense see (docs/orfs.md, STA)
+set_input_transition 15 [get_ports pc]
 set_input_delay 2 -clock clk_a [get_ports {sel en rst_n d[*]}]
 set_input_delay 2 -clock clk_b -add_delay [get_ports {sel en rst_n d[*]}]
 set_output_delay 2 -clock clk_a [get_ports {q[*] s ph}]

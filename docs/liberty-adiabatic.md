@@ -77,6 +77,9 @@ falling edge its 90 % point on the way down (fall start + 0.1 R); the clock tran
 
 Ideal clocks (no set_propagated_clock): the phase lines are driven by the generator, not by a
 clock tree; their skew is the generator's business (reports/generator.md).
+A flow that propagates clocks (OpenROAD-flow-scripts does from CTS on) ignores the clock
+transition and takes PC's slew and edge from the port in the kit's thresholds: the SDC then also
+needs the port's transition and a source latency, or every cell is timed at PC slew 0 (docs/orfs.md, STA).
 
 **Arcs** (both on Y and Y_N, related_pin PC):
 

@@ -37,7 +37,13 @@ flow/liberty/pcg_lib.py`: flow/liberty's benches on their Magic extraction; pcg_
 with 7x7 NLDM tables, the clamps pin loads and leakage only, no arcs: they are analog; dont_use,
 dont_touch). pcg_drv_hv, pcg_x2_hv (thick oxide) and pcg_start, and any cell added after the
 Liberty was last written, are in the LEF, GDS and CDL without a Liberty (make views lists them);
-a design cannot instantiate them through synthesis until they have one.
+a design cannot instantiate them through synthesis until they have one. pcg_drv_hv is an inverter
+like pcg_drv and pcg_lib.py's benches would take it (with the kit's cornerMOShv.lib in the deck),
+but their driver, the kit's sg13g2_inv_16, cannot give its input (65.6 um of 0.45 um thick-oxide
+gate) the fastest slew of the kit's index (18.6 ps; "the pin did not switch" in the calibration):
+it needs an ideal-source bench or an index of its own. pcg_start and
+pcg_x2_hv are analog (start-up timer, LC core) with internal nets; they would get pin loads and
+leakage only, like the clamps.
 
 ## What etchphase.mk sets, and why
 
@@ -89,10 +95,41 @@ one Via2 per adiabatic instance, all as special wiring of the phase nets.
 
 ### STA
 
-ORFS's own reports time the block with the SDC of the design; for an adiabatic design that is the
-four phase clocks of docs/liberty-adiabatic.md (`flow/liberty/adiabatic_lib.py --sdc F`), ideal.
-CTS sees the phase clocks on special nets and skips them (CTS-0116); the clock nets of CMOS logic
-get their tree as usual, and cmos_icg counts as a clock-gate cell.
+One clock per phase, on the phase's port, as docs/liberty-adiabatic.md derives them
+(`flow/liberty/adiabatic_lib.py --sdc F` prints the four `create_clock` lines and the clock
+transition). ORFS times with ideal clocks until CTS and with **propagated** clocks from CTS on
+(`set_propagated_clock [all_clocks]` in its CTS, route and final-report scripts; no variable
+turns it off). A propagated clock ignores `set_clock_transition`: PC's slew and edge then come
+from the port, in the port's thresholds, which are the first library's (the kit's: edge at 50 %,
+slew 20-80 %). Without more, PC has slew 0 at every adiabatic cell, the cells' tables (indexed by
+PC's slew from 20 ns) are extrapolated to a delay of 0.02 ns, and ORFS reports a clean block with
+slacks that mean nothing; the first runs of issue 11 did exactly that (setup slack 24.98 ns per
+stage instead of 2.48). So a four-phase SDC for ORFS says where the port's edge is and how it
+ramps, for a ramp of R = T/4 whose 10 % point is the clock edge (examples/orfs/adb_chain32):
+
+    create_clock -name pc0 -period 100 -waveform {2.5 52.5} [get_ports pc0]     ;# ... pc1..pc3
+    set_clock_transition 20 [get_clocks {pc0 pc1 pc2 pc3}]         ;# 0.8 R: ideal clocks
+    set_clock_latency -source 10 [get_clocks {pc0 pc1 pc2 pc3}]    ;# 0.4 R: the port's 50 % point
+    set_clock_latency -10 [get_clocks {pc0 pc1 pc2 pc3}]           ;# ideal only: back to 10 %
+    set_input_transition 15 [get_ports {pc0 pc1 pc2 pc3}]          ;# 0.6 R: 20-80 % of the ramp
+
+With propagated clocks OpenSTA converts the port's 50 % edge to the adiabatic Liberty's 10 %
+(-0.4 R) and its 20-80 % slew to 10-90 % (x 4/3 = 0.8 R): PC arrives at every cell at the edge
+of the SDC with slew 0.8 R, exactly as with ideal clocks. The phase lines get no clock tree (CTS
+skips the special nets: CTS-0116) and no parasitics of their own (special wiring), so the
+propagated network delay is that conversion only. For another frequency scale all four numbers
+with R. CMOS cells clocked by a phase (if_sync, if_sense) have the kit's 50 % thresholds and see
+the port's 50 % point, which is the right one for them when propagated.
+
+run.py checks it on 6_final (6_final.spef, typ): every adiabatic instance has one clock on PC, the
+one whose port drives PC's net; setup and hold paths from its outputs are launched by that clock
+with positive slack; setup slack into another adiabatic cell is below one phase (a receiver two
+phases late has more: docs/liberty-adiabatic.md); and the same paths give the same PC slew,
+arrivals and slacks with ORFS's propagated clocks (6_final.sdc) as with the ideal clocks of the
+design's constraint.sdc. reports/orfs.md shows the worst figures and one stage's report_checks.
+Planted: ORFS's SDC without the transition and latency lines must fail that check. CTS sees the
+phase clocks on special nets and skips them; the clock nets of CMOS logic get their tree as
+usual, and cmos_icg counts as a clock-gate cell.
 
 ## Sign-off (flow/orfs/run.py)
 
@@ -108,12 +145,16 @@ ORFS's `make lvs` fails as installed (ODB-0287 on a master missing from CDL_FILE
 - counts instances per master before synthesis (yosys elaborates the RTL) and in 6_final.odb: every
   master the RTL instantiates must still be there as often;
 - reads ORFS's STA figures (6_report.json: worst setup/hold slack, violation counts) and runs
-  check_setup (unconstrained endpoints, unclocked registers, loops) on 6_final.
+  check_setup (unconstrained endpoints, unclocked registers, loops) and the adiabatic STA check
+  (STA above) on 6_final.
 
 Planted faults (tests/cases/orfs/*.toml, `--faults`): the USE CLOCK LEF of issue 11 (cmos_icg and
 cmos_clkmux2 clock pins) must lose cells; a phase Via2 on the next phase's track and a VDD via onto
 an adiabatic cell's Y pin (ETCHPHASE_PLANT, rerun from CTS's result) must fail LVS; the routed
-adb_chain32 with only the first and last adb_tap of each band row must fail the kit's DRC with LU.a.
+adb_chain32 with only the first and last adb_tap of each band row must fail the kit's DRC with LU.a;
+ORFS's 6_final.sdc of adb_chain32 without set_input_transition and set_clock_latency must fail the
+adiabatic STA check. A design's kit sign-off and its planted faults run side by side once its ORFS
+run is done (the faults need only that run's results).
 Seen while building it: without the output-less instances kept, the cell count caught
 eliminate_dead_logic removing pcg_clamp_gs and pcg_clamp_ref. The CI test is
 tests/checks/orfs.py; the figures of the last run are in reports/orfs.md.

@@ -4,7 +4,7 @@ Generated from reports/unmet.csv by flow/release/unmet.py (do not edit here). Ev
 project set itself or was asked for and has not met; CI prints this list at the end of every run,
 and `make release` refuses while it holds a row.
 
-13 unmet figure(s).
+12 unmet figure(s).
 
 | figure | target | measured | report | issue |
 |---|---|---|---|---|
@@ -13,7 +13,6 @@ and `make release` refuses while it holds a row.
 | 512-stage PFAL system energy per bit per stage | <= 1/10 of the kit register | not measured (8 and 32 stages only) | reports/chain.md | #13 |
 | Chain system generator (src/chain.rs: pcg_drv + pcg_clamp_gs, no pcg_start) | the shipped parts: starts from a ramp, swing -0.3 V .. VDD + 0.3 V | gs clamps -0.277 .. 1.600 V at typ; no pcg_start: starts only from .ic with uic, and latches (PC0/PC2 high) when one stage of chain8 sits on the wrong phase | reports/generator.md | #13 |
 | Load-matched four-phase generator from one VDD (real inductor, pads) | built, kit-clean, above the ring's efficiency | not built: quadrature LC (Q4) 6.6 % at typ; only the two-phase pcg_x2_hv is built | reports/generator.md | #13 |
-| Library in an ORFS flow (two example designs: DRC 0 / LVS match in CI) | both designs signed off in CI | not built: LEF pins/OBS match GDS and the adiabatic Liberty exists; no make views / etchphase.mk; phases not on their Metal3 tracks in ORFS; PDN with AdbSite rows, flow-placed taps and fills and the two example designs missing | - | #11 |
 | Test chip (make chip-signoff: full DRC with density 0 / LVS match) | 0 / match | etchphase chip does not exist | - | #12 |
 | Two-phase PFAL family / ECRL logic cells / 4-bit adder chain | signed off and characterised | not built | - | #14 |
 | Kit fidelity: delay and transition vs the kit's Liberty (inv_1 / dfrbp_1 / lgcp_1) | median |err| < 2 % / worst < 5 % | delay worst -16.7 % / transition worst -25.7 % (measured beside the project) | - | #16 |
