@@ -3,16 +3,23 @@
 //! chip and the inductor terminals brought out as pins. Placed and pre-wired by construction;
 //! the data nets are left to OpenROAD (flow/chain/).
 //!
+//! The generator is the shipped one (reports/generator.md): four drivers (pcg_drv_hv by default, or
+//! pcg_drv), four pcg_clamp_ref with their references made on chip by pcg_ref (a self-biased
+//! diode stack from VDD, cdl/pcg_ref.cdl; a cell of the chain, built here from the CMOS row
+//! generator), and pcg_start on PC0, which holds the ring through the supply ramp and kicks it.
+//! `--clamp gs` builds the former generator's clamps (pcg_clamp_gs, no references) for comparison.
+//!
 //! Floor plan (y up):
 //!   adiabatic rows (AdbSite, 7.56 um): adb_tap | stages | adb_tap ... every stretch <= 36 um
-//!   CoreSite row 1 (flipped): the four clamps
-//!   CoreSite row 0: if_sync, the four pcg_drv, if_sense
+//!   an even number of CoreSite rows (R0, MX, R0, ...) below them: the CMOS cells (if_sync,
+//!   if_sense, drivers, clamps, pcg_start, pcg_ref), packed first-fit by decreasing width into
+//!   rows as wide as the adiabatic rows or the widest CMOS cell
 //!   left of the rows, the strap region: Metal4 straps VSS, VDD, PC0..PC3 from bottom to top.
 //! By construction: each stage's PC spine gets one Via2 onto its phase's Metal3 track; each row's
 //! tracks run left into the strap region and meet their Metal4 strap in a Via3; every rail runs
 //! left to its VSS or VDD strap; each CMOS pin on a phase (clamp PH, driver IN, if_sync PC,
-//! if_sense EN) gets a Metal3 feed from its strap and a via stack. Those wires are DEF special
-//! nets; everything else is routed.
+//! if_sense EN, pcg_start PH) gets a Metal3 feed from its strap and a via stack. Those wires are
+//! DEF special nets; everything else (data, LX, VREFP, VREFN) is routed.
 
 use crate::def::{Def, DefComponent, DefNet, DefPin, DefRow, DefVia};
 use crate::geom::{Coord, Orient, Rect, Transform};
@@ -38,7 +45,10 @@ pub struct ChainSpec {
     pub stages: usize,
     /// Stages per adiabatic row; None: the default aspect (default_per_row).
     pub per_row: Option<usize>,
+    /// pcg_clamp_ref (with pcg_ref) or pcg_clamp_gs.
     pub clamp: &'static str,
+    /// pcg_drv_hv or pcg_drv.
+    pub driver: &'static str,
     /// A planted fault for the tests: this stage's Via2 lands on the next phase's track.
     pub fault_stage: Option<usize>,
 }
@@ -82,12 +92,79 @@ fn describe(spec: &ChainSpec) -> Vec<(String, String, Vec<(&'static str, String)
     v.push(("sense".into(), "if_sense".into(), vec![("A", format!("s{n}_a")), ("A_N", format!("s{n}_an")), ("EN", "PC0".into()), ("Q", "DOUT".into())]));
     for k in 0..4 {
         // Driver k: IN on the next phase line, OUT through the external inductor onto line k.
-        v.push((format!("drv{k}"), "pcg_drv".into(), vec![("IN", format!("PC{}", (k + 1) % 4)), ("OUT", format!("LX{k}"))]));
+        v.push((format!("drv{k}"), spec.driver.into(), vec![("IN", format!("PC{}", (k + 1) % 4)), ("OUT", format!("LX{k}"))]));
     }
+    let refs = spec.clamp == "pcg_clamp_ref";
     for k in 0..4 {
-        v.push((format!("clamp{k}"), spec.clamp.into(), vec![("PH", format!("PC{k}"))]));
+        let mut pins = vec![("PH", format!("PC{k}"))];
+        if refs {
+            pins.push(("VREFP", "VREFP".into()));
+            pins.push(("VREFN", "VREFN".into()));
+        }
+        v.push((format!("clamp{k}"), spec.clamp.into(), pins));
+    }
+    // The start-up cell on PC0 (it holds PC0 low through the supply ramp, then kicks it high).
+    v.push(("start".into(), "pcg_start".into(), vec![("PH", "PC0".into())]));
+    if refs {
+        v.push(("ref".into(), REF_CELL.into(), vec![("VREFP", "VREFP".into()), ("VREFN", "VREFN".into())]));
     }
     v
+}
+
+/// The chain's reference cell for pcg_clamp_ref (cdl/pcg_ref.cdl gives the circuit and the sizes).
+pub const REF_CELL: &str = "pcg_ref";
+const REF_CDL: &str = include_str!("../cdl/pcg_ref.cdl");
+
+/// pcg_ref in the CMOS row family, left to right: the NMOS capacitor (ten 1.00 um fingers, gate
+/// VREFN, on VSS), the stack's NMOS (VSS, MN5 0.30 um, VREFN, MN4, n0, MN3, p2), the stack's PMOS
+/// from the same p2 column (MP2, p1, MP1, VREFP, MP0 as two 1.00 um fingers around VDD), then the
+/// PMOS capacitor (ten 1.00 um fingers, gate VREFP, on VDD). Each net's channel track stays short,
+/// so the channel holds them. L = 0.50 um throughout.
+fn ref_spec() -> crate::cells::cmos::Spec {
+    use crate::layout::{PinDir, PinUse};
+    let mut c: Vec<String> = vec![];
+    for _ in 0..10 {
+        c.push("VSS/-".into());
+        c.push("VREFN/-".into());
+    }
+    c.extend(
+        "VSS/- VREFN/-@300,1000 VREFN/- n0/-@800,1000 n0/- p2/-@800,1000 p2 -/p2 -/p1 -/p1 -/VREFP -/VREFP -/VDD -/VREFP -/VREFP -"
+            .split_whitespace()
+            .map(String::from),
+    );
+    for _ in 0..10 {
+        c.push("-/VDD".into());
+        c.push("-/VREFP".into());
+    }
+    c.push("-/VDD".into());
+    crate::cells::cmos::Spec {
+        cols: c.join(" "),
+        wn: 1000,
+        wp: 1000,
+        l: 500,
+        pins: vec![("VREFP", PinDir::Output, PinUse::Signal), ("VREFN", PinDir::Output, PinUse::Signal)],
+        hv: false,
+    }
+}
+
+/// Add the chain's own cells (pcg_ref) to a library, checked against their hand-written CDL.
+pub fn add_cells(lib: &mut Library, r: &Rules) -> Result<()> {
+    let c = crate::cells::cmos::build(REF_CELL, r, &ref_spec())?;
+    crate::cdl::check_against_layout(&c, REF_CDL, "cdl/pcg_ref.cdl")?;
+    let v = crate::drc::check(lib, &c, r);
+    if let Some(x) = v.first() {
+        bail!("cell {REF_CELL}: {x} ({} violation(s) of the tool's own rule check)", v.len());
+    }
+    lib.add(c);
+    Ok(())
+}
+
+/// The hand-written CDL of a cell the chain uses (library cells and the chain's own).
+fn cdl_of(cell: &str) -> Option<&'static str> {
+    if cell == REF_CELL {
+        return Some(REF_CDL);
+    }
+    crate::cells::find(cell).map(|d| d.cdl)
 }
 
 fn pin_rects(c: &Cell, pin: &str) -> Vec<(Layer, Rect)> {
@@ -101,26 +178,80 @@ fn row_width(n: usize, tap_w: Coord, buf_w: Coord) -> Coord {
     taps as Coord * tap_w + n as Coord * buf_w
 }
 
+/// The CMOS cells of a chain (everything but the stages), from its description: (instance, cell,
+/// number of its pins on a phase line, each of which gets a Metal3 feed).
+fn cmos_cells(spec: &ChainSpec) -> Vec<(String, String, usize)> {
+    describe(spec)
+        .into_iter()
+        .filter(|d| d.1 != "pfal_buf_x1")
+        .map(|d| {
+            let feeds = d.2.iter().filter(|(_, n)| n.starts_with("PC")).count();
+            (d.0, d.1, feeds)
+        })
+        .collect()
+}
+
+/// Phase-pin feeds a CoreSite row holds: every feed runs from the strap region on its own Metal3
+/// track, and a row's pins reach only the tracks over that row and its neighbours.
+const FEEDS_PER_ROW: usize = 4;
+
+/// CoreSite rows of the CMOS cells: first fit by decreasing width into rows of `row_w`, at most
+/// FEEDS_PER_ROW phase feeds a row; an even number of rows (the adiabatic rows start on a VSS
+/// rail). Returns indices into `cells` (width, feeds).
+fn pack_cmos(cells: &[(Coord, usize)], row_w: Coord) -> Vec<Vec<usize>> {
+    let mut order: Vec<usize> = (0..cells.len()).collect();
+    order.sort_by_key(|&i| (-cells[i].0, i));
+    let mut rows: Vec<(Coord, usize, Vec<usize>)> = vec![];
+    for i in order {
+        let (w, f) = cells[i];
+        match rows.iter_mut().find(|r| r.0 + w <= row_w && r.1 + f <= FEEDS_PER_ROW) {
+            Some(r) => {
+                r.0 += w;
+                r.1 += f;
+                r.2.push(i);
+            }
+            None => rows.push((w, f, vec![i])),
+        }
+    }
+    let mut rows: Vec<Vec<usize>> = rows.into_iter().map(|r| r.2).collect();
+    if rows.len() % 2 == 1 {
+        rows.push(vec![]);
+    }
+    rows
+}
+
+/// Width and CoreSite rows of a chain's CMOS region when its adiabatic rows are `adb_w` wide.
+fn cmos_region(lib: &Library, spec: &ChainSpec, adb_w: Coord) -> Result<(Coord, Vec<Vec<usize>>)> {
+    let mut w = vec![];
+    for (_, c, f) in cmos_cells(spec) {
+        w.push((lib.get(&c).ok_or_else(|| anyhow::anyhow!("chain: cell {c} is not in the library"))?.size.0, f));
+    }
+    let row_w = adb_w.max(w.iter().map(|x| x.0).max().unwrap_or(0));
+    Ok((row_w, pack_cmos(&w, row_w)))
+}
+
 /// The default stages per row: the multiple of 4, at least MIN_DEFAULT_PER_ROW, whose block is
-/// closest to square (the CoreSite row of if_sync, the drivers and if_sense sets a least width).
+/// closest to square (the CoreSite rows of the CMOS cells below the stages count in both sides).
 /// Small chains keep 16 per row; long ones get rows growing with the square root of the count.
-pub fn default_per_row(lib: &Library, stages: usize) -> Result<usize> {
+pub fn default_per_row(lib: &Library, spec: &ChainSpec) -> Result<usize> {
+    let stages = spec.stages;
     let get = |c: &str| lib.get(c).ok_or_else(|| anyhow::anyhow!("chain: cell {c} is not in the library"));
     let (tap_w, buf_w) = (get("adb_tap")?.size.0, get("pfal_buf_x1")?.size.0);
-    // The CoreSite row under the stages: if_sync, the four drivers, if_sense.
-    let cmos_w = get("if_sync")?.size.0 + 4 * get("pcg_drv")?.size.0 + get("if_sense")?.size.0;
-    let aspect = |p: usize| {
+    let aspect = |p: usize| -> Result<f64> {
         let rows = stages.div_ceil(p) as f64;
-        let w = row_width(p.min(stages), tap_w, buf_w).max(cmos_w) as f64;
-        let h = (2 * ROW_H) as f64 + rows * CELL_H as f64;
-        (w / h).ln().abs()
+        let (w, cr) = cmos_region(lib, spec, row_width(p.min(stages), tap_w, buf_w))?;
+        let h = (cr.len() as Coord * ROW_H) as f64 + rows * CELL_H as f64;
+        Ok((w as f64 / h).ln().abs())
     };
     let mut best = MIN_DEFAULT_PER_ROW;
+    let mut best_a = aspect(best)?;
     let mut p = MIN_DEFAULT_PER_ROW;
     while p < stages {
         p += 4;
-        if aspect(p) < aspect(best) {
+        let a = aspect(p)?;
+        if a < best_a {
             best = p;
+            best_a = a;
         }
     }
     Ok(best)
@@ -151,7 +282,7 @@ pub fn build(lib: &Library, r: &Rules, spec: &ChainSpec, progress: &mut dyn FnMu
     check_spec(spec)?;
     let per_row = match spec.per_row {
         Some(p) => p,
-        None => default_per_row(lib, spec.stages)?,
+        None => default_per_row(lib, spec)?,
     };
     let name = format!("chain{}", spec.stages);
     let get = |c: &str| lib.get(c).ok_or_else(|| anyhow::anyhow!("chain: cell {c} is not in the library"));
@@ -168,17 +299,22 @@ pub fn build(lib: &Library, r: &Rules, spec: &ChainSpec, progress: &mut dyn FnMu
     let strap_x = |k: usize| (2 * k as Coord + 2) * M2_PITCH; // 0.96, 1.92, ...
     let x0 = strap_x(straps.len()) + M2_PITCH; // first site of the rows
 
-    // ---- CMOS rows
-    let row0 = ["sync", "drv0", "drv1", "drv2", "drv3", "sense"];
-    let row1 = ["clamp0", "clamp1", "clamp2", "clamp3"];
-    let cell_of = |inst: &str| desc[desc_ix[inst]].1.clone();
+    // ---- CMOS rows: as wide as the adiabatic rows (or the widest CMOS cell), R0, MX, R0, ...
+    let adb_w = row_width(per_row.min(spec.stages), tap.size.0, buf.size.0);
+    let cm = cmos_cells(spec);
+    let (_, cmos_rows) = cmos_region(lib, spec, adb_w)?;
+    let n_cmos = cmos_rows.len();
     let mut widths = vec![];
-    for (ri, row) in [row0.as_slice(), row1.as_slice()].iter().enumerate() {
+    for (ri, row) in cmos_rows.iter().enumerate() {
         let mut x = x0;
-        for inst in row.iter() {
-            let c = get(&cell_of(inst))?;
-            let xf = if ri == 0 { Transform::new(Orient::R0, x, 0) } else { Transform::new(Orient::MX, x, 2 * ROW_H) };
-            placed.push(Placed { name: inst.to_string(), cell: c.name.clone(), xf });
+        for &i in row {
+            let c = get(&cm[i].1)?;
+            let xf = if ri % 2 == 0 {
+                Transform::new(Orient::R0, x, ri as Coord * ROW_H)
+            } else {
+                Transform::new(Orient::MX, x, (ri as Coord + 1) * ROW_H)
+            };
+            placed.push(Placed { name: cm[i].0.clone(), cell: c.name.clone(), xf });
             x += c.size.0;
         }
         widths.push(x - x0);
@@ -186,7 +322,7 @@ pub fn build(lib: &Library, r: &Rules, spec: &ChainSpec, progress: &mut dyn FnMu
     // ---- adiabatic rows: taps at both ends and within TAP_STRETCH.
     let n_rows = spec.stages.div_ceil(per_row);
     progress(&format!("{name}: placing {} stages, {per_row} per row, in {n_rows} adiabatic row(s)", spec.stages));
-    let y_adb0 = 2 * ROW_H;
+    let y_adb0 = n_cmos as Coord * ROW_H;
     for row in 0..n_rows {
         let y = y_adb0 + row as Coord * CELL_H;
         let first = row * per_row;
@@ -228,7 +364,7 @@ pub fn build(lib: &Library, r: &Rules, spec: &ChainSpec, progress: &mut dyn FnMu
         special.entry(net.to_string()).or_default().0.push((Layer::Metal4, Rect::new(x - m4w / 2, 0, x + m4w / 2, top_y)));
     }
     // Rails: every VSS and VDD rail runs left to its strap (Metal1), with a via stack up to Metal4.
-    let mut rails = vec![(0, "VSS"), (ROW_H, "VDD"), (2 * ROW_H, "VSS")];
+    let mut rails: Vec<(Coord, &str)> = (0..=n_cmos).map(|k| (k as Coord * ROW_H, if k % 2 == 0 { "VSS" } else { "VDD" })).collect();
     for row in 0..n_rows {
         let y = y_adb0 + row as Coord * CELL_H;
         rails.push((y + ROW_H, "VDD"));
@@ -279,7 +415,7 @@ pub fn build(lib: &Library, r: &Rules, spec: &ChainSpec, progress: &mut dyn FnMu
     let m2w = r.nm("M2.a");
     let m2s = r.nm("M2.b");
     let m1s = r.nm("M1.b");
-    let cmos_top = 2 * ROW_H;
+    let cmos_top = y_adb0;
     for (inst, cell, pins) in &desc {
         if cell == "pfal_buf_x1" {
             continue;
@@ -288,7 +424,7 @@ pub fn build(lib: &Library, r: &Rules, spec: &ChainSpec, progress: &mut dyn FnMu
             if !net.starts_with("PC") {
                 continue;
             }
-            let p = placed.iter().find(|p| &p.name == inst).unwrap(); // 10 CMOS instances, before the stages' rows
+            let p = placed.iter().find(|p| &p.name == inst).unwrap(); // the CMOS instances, before the stages' rows
             let c = get(cell)?;
             let k = straps.iter().position(|s| s == net).unwrap();
             let sx = strap_x(k);
@@ -403,9 +539,12 @@ pub fn build(lib: &Library, r: &Rules, spec: &ChainSpec, progress: &mut dyn FnMu
     for k in 0..4 {
         signal_pins.push((format!("LX{k}"), "OUTPUT"));
     }
+    // Long enough for M3.d on its own (the router may reach it from another layer with a via).
+    let pin_len = ((r.nm2("M3.d") as Coord + tw - 1) / tw + 10) / 10 * 10;
+    let pin_len = pin_len.max(400);
     for (i, (pn, dir)) in signal_pins.iter().enumerate() {
         let y = top_y - (i as Coord + 2) * 4 * m3p;
-        let rr = Rect::new(width - 400, y - tw / 2, width, y - tw / 2 + tw);
+        let rr = Rect::new(width - pin_len, y - tw / 2, width, y - tw / 2 + tw);
         pins.push(DefPin { name: pn.clone(), dir, use_: "SIGNAL", layer: Layer::Metal3, rect: rr, special: false });
     }
 
@@ -443,8 +582,10 @@ pub fn build(lib: &Library, r: &Rules, spec: &ChainSpec, progress: &mut dyn FnMu
     }
     let mut rows = vec![];
     let sites = (width - x0) / SITE_W;
-    rows.push(DefRow { name: "CORE_0".into(), site: template::CORE_SITE.into(), x: x0, y: 0, orient: Orient::R0, count: sites as usize, step: SITE_W });
-    rows.push(DefRow { name: "CORE_1".into(), site: template::CORE_SITE.into(), x: x0, y: ROW_H, orient: Orient::MX, count: sites as usize, step: SITE_W });
+    for k in 0..n_cmos {
+        let orient = if k % 2 == 0 { Orient::R0 } else { Orient::MX };
+        rows.push(DefRow { name: format!("CORE_{k}"), site: template::CORE_SITE.into(), x: x0, y: k as Coord * ROW_H, orient, count: sites as usize, step: SITE_W });
+    }
     for row in 0..n_rows {
         rows.push(DefRow {
             name: format!("ADB_{row}"),
@@ -475,8 +616,8 @@ pub fn build(lib: &Library, r: &Rules, spec: &ChainSpec, progress: &mut dyn FnMu
     used.dedup();
     let mut cdl = String::new();
     for u in &used {
-        let d = crate::cells::find(u).ok_or_else(|| anyhow::anyhow!("chain: {u} has no CDL"))?;
-        cdl.push_str(d.cdl);
+        let d = cdl_of(u).ok_or_else(|| anyhow::anyhow!("chain: {u} has no CDL"))?;
+        cdl.push_str(d);
         cdl.push('\n');
     }
     let ports: Vec<String> = ["DIN", "DOUT", "LX0", "LX1", "LX2", "LX3", "PC0", "PC1", "PC2", "PC3", "VDD", "VSS"].iter().map(|s| s.to_string()).collect();
@@ -496,8 +637,7 @@ pub fn build(lib: &Library, r: &Rules, spec: &ChainSpec, progress: &mut dyn FnMu
     }
     let mut ports_of: HashMap<&str, Vec<String>> = HashMap::new();
     for u in &used {
-        let d = crate::cells::find(u).unwrap();
-        ports_of.insert(u.as_str(), crate::cdl::subckt_ports(d.cdl, u).unwrap_or_default());
+        ports_of.insert(u.as_str(), crate::cdl::subckt_ports(cdl_of(u).unwrap(), u).unwrap_or_default());
     }
     for p in &placed {
         let cports = &ports_of[p.cell.as_str()];
@@ -516,11 +656,14 @@ pub fn build(lib: &Library, r: &Rules, spec: &ChainSpec, progress: &mut dyn FnMu
     v.push_str("endmodule\n");
     let _ = PinDir::Input;
     let summary = format!(
-        "{name}: {} stages in {n_rows} adiabatic row(s) + 2 CoreSite rows, {} instances, {:.1} x {:.1} um",
+        "{name}: {} stages in {n_rows} adiabatic row(s) + {n_cmos} CoreSite rows, {} instances, {:.1} x {:.1} um; generator {} + {}{}",
         spec.stages,
         placed.len(),
         width as f64 / 1000.0,
-        top_y as f64 / 1000.0
+        top_y as f64 / 1000.0,
+        spec.driver,
+        spec.clamp,
+        if spec.clamp == "pcg_clamp_ref" { " + pcg_ref + pcg_start" } else { " + pcg_start" }
     );
     Ok(ChainOut { name, top, def, cdl, verilog: v, used_cells: used, summary })
 }

@@ -160,9 +160,12 @@ enum Cmd {
         /// about square (at 16 stages per row the 8- and 32-stage chains are 88.8 um wide).
         #[arg(long, allow_hyphen_values = true)]
         per_row: Option<usize>,
-        /// Clamp variant: gs or ref.
-        #[arg(long, default_value = "gs")]
+        /// Clamp variant: ref (pcg_clamp_ref with the chain's pcg_ref) or gs.
+        #[arg(long, default_value = "ref")]
         clamp: String,
+        /// Driver of the generator: hv (pcg_drv_hv) or lv (pcg_drv).
+        #[arg(long, default_value = "hv")]
+        driver: String,
         /// Plant a fault (tests only): stage K (0-based, inside the chain) lands on the next phase's track.
         #[arg(long, allow_hyphen_values = true)]
         fault_stage: Option<usize>,
@@ -649,7 +652,7 @@ fn run(cli: Cli) -> Result<bool> {
                 c => bail!("flow/pcg/eq2.py ended with code {c}"),
             }
         }
-        Cmd::Chain { stages, phases, per_row, clamp, fault_stage, out } => {
+        Cmd::Chain { stages, phases, per_row, clamp, driver, fault_stage, out } => {
             if phases != 4 {
                 bail!("--phases {phases}: the generator ring makes four phases");
             }
@@ -658,10 +661,16 @@ fn run(cli: Cli) -> Result<bool> {
                 "ref" => "pcg_clamp_ref",
                 c => bail!("--clamp {c:?}: gs or ref"),
             };
-            let spec = etchphase::chain::ChainSpec { stages, per_row, clamp, fault_stage };
+            let driver = match driver.as_str() {
+                "hv" => "pcg_drv_hv",
+                "lv" => "pcg_drv",
+                d => bail!("--driver {d:?}: hv or lv"),
+            };
+            let spec = etchphase::chain::ChainSpec { stages, per_row, clamp, driver, fault_stage };
             etchphase::chain::check_spec(&spec)?;
             let rules = Rules::from_kit()?;
             let mut lib = build_library(&rules)?;
+            etchphase::chain::add_cells(&mut lib, &rules)?;
             let t = Instant::now();
             // Progress on stderr (stdout holds the one summary line flow/chain/run.py reads).
             let mut progress = |m: &str| esay!("[{:.1} s] {m}", t.elapsed().as_secs_f64());

@@ -4,6 +4,8 @@ the data nets -> KLayout merges the routed DEF with the cells' GDS -> the kit's 
 Prints a line per step with its time; writes OUT/summary.json.
 
   run.py --stages 8 [--per-row 16] [--out build/chain8] [--bin target/release/etchphase]
+         [--driver hv|lv] [--clamp ref|gs]   (the generator: pcg_drv_hv or pcg_drv; pcg_clamp_ref
+                             with pcg_ref, or pcg_clamp_gs; pcg_start always)
          [--fault-stage K]   (plant a fault: stage K's Via2 on the next phase's track)
 """
 import argparse
@@ -54,13 +56,16 @@ def main():
     ap.add_argument("--threads", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--no-signoff", action="store_true")
     ap.add_argument("--fault-stage", type=int, help="plant a fault: that stage's Via2 on the next phase's track")
+    ap.add_argument("--driver", default="hv", choices=["hv", "lv"])
+    ap.add_argument("--clamp", default="ref", choices=["ref", "gs"])
     a = ap.parse_args()
     name = f"chain{a.stages}"
     out = os.path.abspath(a.out or os.path.join(ROOT, "build", name))
     os.makedirs(out, exist_ok=True)
-    summary = {"stages": a.stages}
+    summary = {"stages": a.stages, "driver": a.driver, "clamp": a.clamp}
     t0 = time.time()
-    args = [a.bin, "chain", "--stages", str(a.stages), "--per-row", str(a.per_row), "--out", out]
+    args = [a.bin, "chain", "--stages", str(a.stages), "--per-row", str(a.per_row), "--driver", a.driver,
+            "--clamp", a.clamp, "--out", out]
     if a.fault_stage is not None:
         args += ["--fault-stage", str(a.fault_stage)]
     p = subprocess.run(args, capture_output=True, text=True)
