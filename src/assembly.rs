@@ -121,9 +121,22 @@ pub fn array(lib: &Library, name: &str, cells: &[String], cols: usize, rows: usi
     }
     let tap = lib.get("adb_tap").ok_or_else(|| anyhow::anyhow!("array: no adb_tap"))?;
     let mut row_list: Vec<Vec<String>> = vec![];
+    // A block row wider than max_w gets an adb_tap wherever the next copy would pass it (every
+    // diffusion stays within the latch-up distance of a tie; the copies still abut each other).
     for c in cells {
+        let cw = lib.get(c).unwrap().size.0;
+        let mut block = vec![];
+        let mut w = 0;
+        for _ in 0..cols {
+            if w > 0 && w + cw > max_w {
+                block.push(tap.name.clone());
+                w = 0;
+            }
+            block.push(c.clone());
+            w += cw;
+        }
         for _ in 0..rows {
-            row_list.push(vec![c.clone(); cols]);
+            row_list.push(block.clone());
         }
     }
     // Every ordered pair among the non-tap cells, split into rows that overlap by one cell so no

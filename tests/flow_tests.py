@@ -137,7 +137,11 @@ def test_signoff_all():
     d = work("signoff")
     p = etch("signoff-set", "--out", d)
     assert p.returncode == 0, f"own checker or generator failed: {p.stderr[-2000:]}"
-    assert "225/225 ordered left-right pairs" in p.stdout, p.stdout
+    # every double-height cell of `etchphase cell --list` but adb_tap, in every ordered pair
+    dh = [l.split()[0] for l in etch("cell", "--list", check=True).stdout.splitlines()
+          if len(l.split()) > 1 and l.split()[1] in ("PFAL", "ECRL", "2N-2N2P", "physical")]
+    n = len(dh) - 1
+    assert f"{n * n}/{n * n} ordered left-right pairs of the {n} non-tap cells" in p.stdout, p.stdout
     r = subprocess.run([sys.executable, os.path.join(ROOT, "flow", "signoff", "signoff.py"), "--what", "both",
                         "--dir", d, "--jobs", str(A.jobs), "--report", os.path.join(d, "report.md")],
                        capture_output=True, text=True)
@@ -243,8 +247,10 @@ def test_extraction_and_function():
     for args in (["--out", model], ["--out", wrong, "--fault", "mux2-select-data"]):
         g = subprocess.run([sys.executable, mv, *args], capture_output=True, text=True)
         assert g.returncode == 0, f"make_verilog {args}: {g.stderr[-500:]}"
-    fn = char(["--corner", "typ,slow", "--functional", "--extract-dir", os.path.join(d, "extract"),
-               "--out", os.path.join(d, "char"), "--verilog", model])
+    logic = [l.split()[0] for l in etch("cell", "--list", check=True).stdout.splitlines()
+             if len(l.split()) > 1 and l.split()[1] in ("PFAL", "ECRL", "2N-2N2P")]
+    fn = char(["--corner", "typ,slow", "--functional", "--cells", ",".join(logic), "--extract-dir",
+               os.path.join(d, "extract"), "--out", os.path.join(d, "char"), "--verilog", model])
     assert fn.returncode == 0, f"functional check: {fn.stderr[-2000:]}"
     # the comparison ran: both streams, every cycle, every logic cell, at both corners
     compared = 0
@@ -256,7 +262,8 @@ def test_extraction_and_function():
             ng, vl = st.get("ngspice", "").split(), st.get("verilog", "").split()
             assert ng and ng == vl, f"{r['cell']} {corner}: streams not compared or differ: {st}"
             compared += len(ng)
-        assert len(rows) == len(set(r["cell"] for r in rows)) == 10, f"{corner}: {len(rows)} cells checked"
+        assert len(rows) == len(set(r["cell"] for r in rows)) == len(logic) >= 21, \
+            f"{corner}: {len(rows)} cells checked of {len(logic)}"
     bad = char(["--corner", "typ,slow", "--functional", "--cells", "pfal_mux2_x1", "--extract-dir",
                 os.path.join(d, "extract"), "--out", os.path.join(d, "char_wrong_model"), "--verilog", wrong])
     fails = [l for l in bad.stderr.splitlines() if l.startswith("FUNCTIONAL FAIL pfal_mux2_x1")]

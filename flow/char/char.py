@@ -32,8 +32,11 @@ import stream_check  # noqa: E402  (the Verilog model's side of the functional c
 
 ROOT = bench.ROOT
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-LOGIC = ["pfal_buf_x1", "pfal_buf_x2", "pfal_inv_x1", "pfal_inv_x2", "pfal_and2_x1", "pfal_or2_x1",
-         "pfal_xor2_x1", "pfal_mux2_x1", "ecrl_buf_x1", "n2n2p_buf_x1"]
+# Every logic cell is one with a function in cdl/functions.json (the one truth table), in its order.
+try:
+    LOGIC = list(bench.cellfunc.load(bench.ROOT))
+except bench.cellfunc.FunctionError as e:
+    sys.exit(f"char.py: {e}")
 CSV_COLS = ["cell", "corner", "freq_mhz", "load_ff", "energy_fj", "swing_high_min_v", "swing_low_max_v",
             "delay_eh_ns", "lag_mv", "extractor"]
 

@@ -45,8 +45,12 @@ SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 CORNERS = {"typ": ("mos_tt", 1.20, 25), "slow": ("mos_ss", 1.08, 125), "fast": ("mos_ff", 1.32, -40)}
 FREQS_MHZ = [1, 3, 10]
 LOADS_FF = [0, 50]
-LOGIC = ["pfal_buf_x1", "pfal_buf_x2", "pfal_inv_x1", "pfal_inv_x2", "pfal_and2_x1", "pfal_or2_x1",
-         "pfal_xor2_x1", "pfal_mux2_x1", "ecrl_buf_x1", "n2n2p_buf_x1"]
+sys.path.insert(0, os.path.join(ROOT, "flow", "verilog"))
+import cellfunc  # noqa: E402  (every logic cell has its function in cdl/functions.json)
+try:
+    LOGIC = list(cellfunc.load(ROOT))
+except cellfunc.FunctionError as e:
+    sys.exit(f"error: {e}")
 FAMILY_BUF = {"pfal": "pfal_buf_x1", "ecrl": "ecrl_buf_x1", "n2n2p": "n2n2p_buf_x1"}
 STEPS_PER_PERIOD = 200
 COLS = ["cell", "corner", "freq_mhz", "load_ff", "what", "pin", "value", "unit"]

@@ -360,6 +360,135 @@ module pfal_mux2_x1 (
 endmodule
 `endcelldefine
 
+// pfal_maj3_x1: Y = A & B | A & C | B & C, Y_N = !Y. Delays: delay_eh at 10 MHz, typ.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0) : slow.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0)
+`celldefine
+module pfal_maj3_x1 (
+    A, A_N, B, B_N, C, C_N, Y, Y_N, PC
+`ifdef USE_POWER_PINS
+    , VSS, VDD
+`endif
+);
+  input  A, A_N, B, B_N, C, C_N;
+  input  PC;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout  VSS, VDD;
+  wire   pwr_ok = (VDD === 1'b1) && (VSS === 1'b0);
+`else
+  wire   pwr_ok = 1'b1;
+`endif
+  reg    y_r, yn_r;
+  assign Y = y_r;
+  assign Y_N = yn_r;
+  // both rails at 0: the wait phase before the first evaluation
+  initial begin y_r = 1'b0; yn_r = 1'b0; end
+  // evaluate: inputs sampled as PC starts to rise; a pair not 01/10, PC going to X or no
+  // supply -> both X (posedge also fires on 0->X, hence the PC check)
+  always @(posedge PC)
+    if (PC === 1'b1 && pwr_ok && ((A ^ A_N) & (B ^ B_N) & (C ^ C_N)) === 1'b1) begin
+      y_r  = A & B | A & C | B & C;
+      yn_r = !y_r;
+    end else begin
+      y_r  = 1'bx;
+      yn_r = 1'bx;
+    end
+  // recover: the high rail gives its charge back to PC; both rails return to 0 (X if PC is)
+  always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
+  specify
+    (posedge PC => (Y   +: A&B|A&C|B&C)) = (20.016:20.016:20.024);
+    (posedge PC => (Y_N : A&B|A&C|B&C)) = (20.016:20.016:20.024);
+    (negedge PC => (Y   +: 1'b0)) = (20.016:20.016:20.024);
+    (negedge PC => (Y_N +: 1'b0)) = (20.016:20.016:20.024);
+  endspecify
+endmodule
+`endcelldefine
+
+// pfal_xor3_x1: Y = A ^ B ^ C, Y_N = !Y. Delays: delay_eh at 10 MHz, typ.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0) : slow.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0)
+`celldefine
+module pfal_xor3_x1 (
+    A, A_N, B, B_N, C, C_N, Y, Y_N, PC
+`ifdef USE_POWER_PINS
+    , VSS, VDD
+`endif
+);
+  input  A, A_N, B, B_N, C, C_N;
+  input  PC;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout  VSS, VDD;
+  wire   pwr_ok = (VDD === 1'b1) && (VSS === 1'b0);
+`else
+  wire   pwr_ok = 1'b1;
+`endif
+  reg    y_r, yn_r;
+  assign Y = y_r;
+  assign Y_N = yn_r;
+  // both rails at 0: the wait phase before the first evaluation
+  initial begin y_r = 1'b0; yn_r = 1'b0; end
+  // evaluate: inputs sampled as PC starts to rise; a pair not 01/10, PC going to X or no
+  // supply -> both X (posedge also fires on 0->X, hence the PC check)
+  always @(posedge PC)
+    if (PC === 1'b1 && pwr_ok && ((A ^ A_N) & (B ^ B_N) & (C ^ C_N)) === 1'b1) begin
+      y_r  = A ^ B ^ C;
+      yn_r = !y_r;
+    end else begin
+      y_r  = 1'bx;
+      yn_r = 1'bx;
+    end
+  // recover: the high rail gives its charge back to PC; both rails return to 0 (X if PC is)
+  always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
+  specify
+    (posedge PC => (Y   +: A^B^C)) = (20.018:20.018:20.028);
+    (posedge PC => (Y_N : A^B^C)) = (20.018:20.018:20.028);
+    (negedge PC => (Y   +: 1'b0)) = (20.018:20.018:20.028);
+    (negedge PC => (Y_N +: 1'b0)) = (20.018:20.018:20.028);
+  endspecify
+endmodule
+`endcelldefine
+
+// pfal_buf_x4: Y = A, Y_N = !Y. Delays: delay_eh at 10 MHz, typ.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0) : slow.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0)
+`celldefine
+module pfal_buf_x4 (
+    A, A_N, Y, Y_N, PC
+`ifdef USE_POWER_PINS
+    , VSS, VDD
+`endif
+);
+  input  A, A_N;
+  input  PC;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout  VSS, VDD;
+  wire   pwr_ok = (VDD === 1'b1) && (VSS === 1'b0);
+`else
+  wire   pwr_ok = 1'b1;
+`endif
+  reg    y_r, yn_r;
+  assign Y = y_r;
+  assign Y_N = yn_r;
+  // both rails at 0: the wait phase before the first evaluation
+  initial begin y_r = 1'b0; yn_r = 1'b0; end
+  // evaluate: inputs sampled as PC starts to rise; a pair not 01/10, PC going to X or no
+  // supply -> both X (posedge also fires on 0->X, hence the PC check)
+  always @(posedge PC)
+    if (PC === 1'b1 && pwr_ok && ((A ^ A_N)) === 1'b1) begin
+      y_r  = A;
+      yn_r = !y_r;
+    end else begin
+      y_r  = 1'bx;
+      yn_r = 1'bx;
+    end
+  // recover: the high rail gives its charge back to PC; both rails return to 0 (X if PC is)
+  always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
+  specify
+    (posedge PC => (Y   +: A)) = (20.008:20.008:20.012);
+    (posedge PC => (Y_N : A)) = (20.008:20.008:20.012);
+    (negedge PC => (Y   +: 1'b0)) = (20.008:20.008:20.012);
+    (negedge PC => (Y_N +: 1'b0)) = (20.008:20.008:20.012);
+  endspecify
+endmodule
+`endcelldefine
+
 // ecrl_buf_x1: Y = A, Y_N = !Y. Delays: delay_eh at 10 MHz, typ.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0) : slow.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0)
 `celldefine
 module ecrl_buf_x1 (
@@ -399,6 +528,350 @@ module ecrl_buf_x1 (
     (posedge PC => (Y_N : A)) = (20.008:20.008:20.013);
     (negedge PC => (Y   +: 1'b0)) = (20.008:20.008:20.013);
     (negedge PC => (Y_N +: 1'b0)) = (20.008:20.008:20.013);
+  endspecify
+endmodule
+`endcelldefine
+
+// ecrl_buf_x2: Y = A, Y_N = !Y. Delays: delay_eh at 10 MHz, typ.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0) : slow.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0)
+`celldefine
+module ecrl_buf_x2 (
+    A, A_N, Y, Y_N, PC
+`ifdef USE_POWER_PINS
+    , VSS, VDD
+`endif
+);
+  input  A, A_N;
+  input  PC;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout  VSS, VDD;
+  wire   pwr_ok = (VDD === 1'b1) && (VSS === 1'b0);
+`else
+  wire   pwr_ok = 1'b1;
+`endif
+  reg    y_r, yn_r;
+  assign Y = y_r;
+  assign Y_N = yn_r;
+  // both rails at 0: the wait phase before the first evaluation
+  initial begin y_r = 1'b0; yn_r = 1'b0; end
+  // evaluate: inputs sampled as PC starts to rise; a pair not 01/10, PC going to X or no
+  // supply -> both X (posedge also fires on 0->X, hence the PC check)
+  always @(posedge PC)
+    if (PC === 1'b1 && pwr_ok && ((A ^ A_N)) === 1'b1) begin
+      y_r  = A;
+      yn_r = !y_r;
+    end else begin
+      y_r  = 1'bx;
+      yn_r = 1'bx;
+    end
+  // recover: the high rail gives its charge back to PC; both rails return to 0 (X if PC is)
+  always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
+  specify
+    (posedge PC => (Y   +: A)) = (20.006:20.006:20.009);
+    (posedge PC => (Y_N : A)) = (20.006:20.006:20.009);
+    (negedge PC => (Y   +: 1'b0)) = (20.006:20.006:20.009);
+    (negedge PC => (Y_N +: 1'b0)) = (20.006:20.006:20.009);
+  endspecify
+endmodule
+`endcelldefine
+
+// ecrl_buf_x4: Y = A, Y_N = !Y. Delays: delay_eh at 10 MHz, typ.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0) : slow.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0)
+`celldefine
+module ecrl_buf_x4 (
+    A, A_N, Y, Y_N, PC
+`ifdef USE_POWER_PINS
+    , VSS, VDD
+`endif
+);
+  input  A, A_N;
+  input  PC;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout  VSS, VDD;
+  wire   pwr_ok = (VDD === 1'b1) && (VSS === 1'b0);
+`else
+  wire   pwr_ok = 1'b1;
+`endif
+  reg    y_r, yn_r;
+  assign Y = y_r;
+  assign Y_N = yn_r;
+  // both rails at 0: the wait phase before the first evaluation
+  initial begin y_r = 1'b0; yn_r = 1'b0; end
+  // evaluate: inputs sampled as PC starts to rise; a pair not 01/10, PC going to X or no
+  // supply -> both X (posedge also fires on 0->X, hence the PC check)
+  always @(posedge PC)
+    if (PC === 1'b1 && pwr_ok && ((A ^ A_N)) === 1'b1) begin
+      y_r  = A;
+      yn_r = !y_r;
+    end else begin
+      y_r  = 1'bx;
+      yn_r = 1'bx;
+    end
+  // recover: the high rail gives its charge back to PC; both rails return to 0 (X if PC is)
+  always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
+  specify
+    (posedge PC => (Y   +: A)) = (20.005:20.005:20.008);
+    (posedge PC => (Y_N : A)) = (20.005:20.005:20.008);
+    (negedge PC => (Y   +: 1'b0)) = (20.005:20.005:20.008);
+    (negedge PC => (Y_N +: 1'b0)) = (20.005:20.005:20.008);
+  endspecify
+endmodule
+`endcelldefine
+
+// ecrl_inv_x1: Y = !A, Y_N = !Y. Delays: delay_eh at 10 MHz, typ.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0) : slow.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0)
+`celldefine
+module ecrl_inv_x1 (
+    A, A_N, Y, Y_N, PC
+`ifdef USE_POWER_PINS
+    , VSS, VDD
+`endif
+);
+  input  A, A_N;
+  input  PC;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout  VSS, VDD;
+  wire   pwr_ok = (VDD === 1'b1) && (VSS === 1'b0);
+`else
+  wire   pwr_ok = 1'b1;
+`endif
+  reg    y_r, yn_r;
+  assign Y = y_r;
+  assign Y_N = yn_r;
+  // both rails at 0: the wait phase before the first evaluation
+  initial begin y_r = 1'b0; yn_r = 1'b0; end
+  // evaluate: inputs sampled as PC starts to rise; a pair not 01/10, PC going to X or no
+  // supply -> both X (posedge also fires on 0->X, hence the PC check)
+  always @(posedge PC)
+    if (PC === 1'b1 && pwr_ok && ((A ^ A_N)) === 1'b1) begin
+      y_r  = !A;
+      yn_r = !y_r;
+    end else begin
+      y_r  = 1'bx;
+      yn_r = 1'bx;
+    end
+  // recover: the high rail gives its charge back to PC; both rails return to 0 (X if PC is)
+  always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
+  specify
+    (posedge PC => (Y   +: !A)) = (20.008:20.008:20.013);
+    (posedge PC => (Y_N : !A)) = (20.008:20.008:20.013);
+    (negedge PC => (Y   +: 1'b0)) = (20.008:20.008:20.013);
+    (negedge PC => (Y_N +: 1'b0)) = (20.008:20.008:20.013);
+  endspecify
+endmodule
+`endcelldefine
+
+// ecrl_and2_x1: Y = A & B, Y_N = !Y. Delays: delay_eh at 10 MHz, typ.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0) : slow.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0)
+`celldefine
+module ecrl_and2_x1 (
+    A, A_N, B, B_N, Y, Y_N, PC
+`ifdef USE_POWER_PINS
+    , VSS, VDD
+`endif
+);
+  input  A, A_N, B, B_N;
+  input  PC;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout  VSS, VDD;
+  wire   pwr_ok = (VDD === 1'b1) && (VSS === 1'b0);
+`else
+  wire   pwr_ok = 1'b1;
+`endif
+  reg    y_r, yn_r;
+  assign Y = y_r;
+  assign Y_N = yn_r;
+  // both rails at 0: the wait phase before the first evaluation
+  initial begin y_r = 1'b0; yn_r = 1'b0; end
+  // evaluate: inputs sampled as PC starts to rise; a pair not 01/10, PC going to X or no
+  // supply -> both X (posedge also fires on 0->X, hence the PC check)
+  always @(posedge PC)
+    if (PC === 1'b1 && pwr_ok && ((A ^ A_N) & (B ^ B_N)) === 1'b1) begin
+      y_r  = A & B;
+      yn_r = !y_r;
+    end else begin
+      y_r  = 1'bx;
+      yn_r = 1'bx;
+    end
+  // recover: the high rail gives its charge back to PC; both rails return to 0 (X if PC is)
+  always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
+  specify
+    (posedge PC => (Y   +: A&B)) = (20.009:20.009:20.014);
+    (posedge PC => (Y_N : A&B)) = (20.009:20.009:20.014);
+    (negedge PC => (Y   +: 1'b0)) = (20.009:20.009:20.014);
+    (negedge PC => (Y_N +: 1'b0)) = (20.009:20.009:20.014);
+  endspecify
+endmodule
+`endcelldefine
+
+// ecrl_or2_x1: Y = A | B, Y_N = !Y. Delays: delay_eh at 10 MHz, typ.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0) : slow.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0)
+`celldefine
+module ecrl_or2_x1 (
+    A, A_N, B, B_N, Y, Y_N, PC
+`ifdef USE_POWER_PINS
+    , VSS, VDD
+`endif
+);
+  input  A, A_N, B, B_N;
+  input  PC;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout  VSS, VDD;
+  wire   pwr_ok = (VDD === 1'b1) && (VSS === 1'b0);
+`else
+  wire   pwr_ok = 1'b1;
+`endif
+  reg    y_r, yn_r;
+  assign Y = y_r;
+  assign Y_N = yn_r;
+  // both rails at 0: the wait phase before the first evaluation
+  initial begin y_r = 1'b0; yn_r = 1'b0; end
+  // evaluate: inputs sampled as PC starts to rise; a pair not 01/10, PC going to X or no
+  // supply -> both X (posedge also fires on 0->X, hence the PC check)
+  always @(posedge PC)
+    if (PC === 1'b1 && pwr_ok && ((A ^ A_N) & (B ^ B_N)) === 1'b1) begin
+      y_r  = A | B;
+      yn_r = !y_r;
+    end else begin
+      y_r  = 1'bx;
+      yn_r = 1'bx;
+    end
+  // recover: the high rail gives its charge back to PC; both rails return to 0 (X if PC is)
+  always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
+  specify
+    (posedge PC => (Y   +: A|B)) = (20.009:20.009:20.013);
+    (posedge PC => (Y_N : A|B)) = (20.009:20.009:20.013);
+    (negedge PC => (Y   +: 1'b0)) = (20.009:20.009:20.013);
+    (negedge PC => (Y_N +: 1'b0)) = (20.009:20.009:20.013);
+  endspecify
+endmodule
+`endcelldefine
+
+// ecrl_xor2_x1: Y = A ^ B, Y_N = !Y. Delays: delay_eh at 10 MHz, typ.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0) : slow.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0)
+`celldefine
+module ecrl_xor2_x1 (
+    A, A_N, B, B_N, Y, Y_N, PC
+`ifdef USE_POWER_PINS
+    , VSS, VDD
+`endif
+);
+  input  A, A_N, B, B_N;
+  input  PC;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout  VSS, VDD;
+  wire   pwr_ok = (VDD === 1'b1) && (VSS === 1'b0);
+`else
+  wire   pwr_ok = 1'b1;
+`endif
+  reg    y_r, yn_r;
+  assign Y = y_r;
+  assign Y_N = yn_r;
+  // both rails at 0: the wait phase before the first evaluation
+  initial begin y_r = 1'b0; yn_r = 1'b0; end
+  // evaluate: inputs sampled as PC starts to rise; a pair not 01/10, PC going to X or no
+  // supply -> both X (posedge also fires on 0->X, hence the PC check)
+  always @(posedge PC)
+    if (PC === 1'b1 && pwr_ok && ((A ^ A_N) & (B ^ B_N)) === 1'b1) begin
+      y_r  = A ^ B;
+      yn_r = !y_r;
+    end else begin
+      y_r  = 1'bx;
+      yn_r = 1'bx;
+    end
+  // recover: the high rail gives its charge back to PC; both rails return to 0 (X if PC is)
+  always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
+  specify
+    (posedge PC => (Y   +: A^B)) = (20.010:20.010:20.015);
+    (posedge PC => (Y_N : A^B)) = (20.010:20.010:20.015);
+    (negedge PC => (Y   +: 1'b0)) = (20.010:20.010:20.015);
+    (negedge PC => (Y_N +: 1'b0)) = (20.010:20.010:20.015);
+  endspecify
+endmodule
+`endcelldefine
+
+// ecrl_maj3_x1: Y = A & B | A & C | B & C, Y_N = !Y. Delays: delay_eh at 10 MHz, typ.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0) : slow.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0)
+`celldefine
+module ecrl_maj3_x1 (
+    A, A_N, B, B_N, C, C_N, Y, Y_N, PC
+`ifdef USE_POWER_PINS
+    , VSS, VDD
+`endif
+);
+  input  A, A_N, B, B_N, C, C_N;
+  input  PC;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout  VSS, VDD;
+  wire   pwr_ok = (VDD === 1'b1) && (VSS === 1'b0);
+`else
+  wire   pwr_ok = 1'b1;
+`endif
+  reg    y_r, yn_r;
+  assign Y = y_r;
+  assign Y_N = yn_r;
+  // both rails at 0: the wait phase before the first evaluation
+  initial begin y_r = 1'b0; yn_r = 1'b0; end
+  // evaluate: inputs sampled as PC starts to rise; a pair not 01/10, PC going to X or no
+  // supply -> both X (posedge also fires on 0->X, hence the PC check)
+  always @(posedge PC)
+    if (PC === 1'b1 && pwr_ok && ((A ^ A_N) & (B ^ B_N) & (C ^ C_N)) === 1'b1) begin
+      y_r  = A & B | A & C | B & C;
+      yn_r = !y_r;
+    end else begin
+      y_r  = 1'bx;
+      yn_r = 1'bx;
+    end
+  // recover: the high rail gives its charge back to PC; both rails return to 0 (X if PC is)
+  always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
+  specify
+    (posedge PC => (Y   +: A&B|A&C|B&C)) = (20.012:20.012:20.018);
+    (posedge PC => (Y_N : A&B|A&C|B&C)) = (20.012:20.012:20.018);
+    (negedge PC => (Y   +: 1'b0)) = (20.012:20.012:20.018);
+    (negedge PC => (Y_N +: 1'b0)) = (20.012:20.012:20.018);
+  endspecify
+endmodule
+`endcelldefine
+
+// ecrl_xor3_x1: Y = A ^ B ^ C, Y_N = !Y. Delays: delay_eh at 10 MHz, typ.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0) : slow.csv (Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0)
+`celldefine
+module ecrl_xor3_x1 (
+    A, A_N, B, B_N, C, C_N, Y, Y_N, PC
+`ifdef USE_POWER_PINS
+    , VSS, VDD
+`endif
+);
+  input  A, A_N, B, B_N, C, C_N;
+  input  PC;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout  VSS, VDD;
+  wire   pwr_ok = (VDD === 1'b1) && (VSS === 1'b0);
+`else
+  wire   pwr_ok = 1'b1;
+`endif
+  reg    y_r, yn_r;
+  assign Y = y_r;
+  assign Y_N = yn_r;
+  // both rails at 0: the wait phase before the first evaluation
+  initial begin y_r = 1'b0; yn_r = 1'b0; end
+  // evaluate: inputs sampled as PC starts to rise; a pair not 01/10, PC going to X or no
+  // supply -> both X (posedge also fires on 0->X, hence the PC check)
+  always @(posedge PC)
+    if (PC === 1'b1 && pwr_ok && ((A ^ A_N) & (B ^ B_N) & (C ^ C_N)) === 1'b1) begin
+      y_r  = A ^ B ^ C;
+      yn_r = !y_r;
+    end else begin
+      y_r  = 1'bx;
+      yn_r = 1'bx;
+    end
+  // recover: the high rail gives its charge back to PC; both rails return to 0 (X if PC is)
+  always @(negedge PC) begin y_r = (PC === 1'b0) ? 1'b0 : 1'bx; yn_r = y_r; end
+  specify
+    (posedge PC => (Y   +: A^B^C)) = (20.014:20.014:20.022);
+    (posedge PC => (Y_N : A^B^C)) = (20.014:20.014:20.022);
+    (negedge PC => (Y   +: 1'b0)) = (20.014:20.014:20.022);
+    (negedge PC => (Y_N +: 1'b0)) = (20.014:20.014:20.022);
   endspecify
 endmodule
 `endcelldefine

@@ -6,12 +6,15 @@
 //!               sources sit on the power clock PC. NMOS zone, gate-contact zone (two Metal1 lines
 //!               at two heights make the cross-coupling), PMOS zone in the NWell band.
 //!   upper half  the evaluation network: one vertical diffusion strip per branch, gates as
-//!               horizontal poly lines at one or two levels. Every strip runs from the source
-//!               (PC for PFAL at the bottom, VSS for ECRL and 2N-2N2P at the top) to its output.
-//!               Gates of equal input on neighbouring strips share one poly line; each poly line
-//!               has one contact in a gap beside its strips, and each contact a Metal2 input pin
-//!               on the 0.48 um grid. An input on several poly lines of a level is joined by a
-//!               Metal1 line (below the strips for level 1, above them for level 2).
+//!               horizontal poly lines at one to three levels (series chains of up to three).
+//!               Every strip runs from the source (PC for PFAL at the bottom, VSS for ECRL and
+//!               2N-2N2P at the top) to its output. Gates of equal input on neighbouring strips
+//!               share one poly line; each poly line has one contact in a gap beside its strips,
+//!               and each contact a Metal2 input pin on the 0.48 um grid. An input on several
+//!               poly lines is joined by a Metal1 line beside the strips while a track is free
+//!               there (PFAL: level 1 below, the top level above; ECRL/2N-2N2P: below the output
+//!               bar), else by a Metal3 line over the upper half; a contact whose Metal2 would
+//!               meet another input's in its column gets a column of its own (`route`).
 //!   spines      Metal2: Y_N on the left, Y on the right, PC between; they join the halves, cross
 //!               all four phase tracks (PC) and are the output and power-clock pins.
 //!
@@ -21,7 +24,7 @@
 use crate::geom::{Coord, Point, Rect};
 use crate::layout::{Cell, Draw, PinDir, PinUse};
 use crate::tech::{Layer, Rules};
-use crate::template::{self, CELL_H, M2_PITCH, NWELL_Y0, NWELL_Y1, NZONE_Y0, RAIL_W, ROW_H, SITE_W};
+use crate::template::{self, CELL_H, M2_PITCH, M3_PITCH, NWELL_Y0, NWELL_Y1, NZONE_Y0, RAIL_W, ROW_H, SITE_W};
 use anyhow::{Result, bail};
 use std::collections::BTreeMap;
 
@@ -191,8 +194,8 @@ fn latch(cell: &mut Cell, r: &Rules, k: &Dims, spec: &Spec, t: Coord, nets: &mut
     let h = k.h;
     let tg = k.tg;
     let f = spec.fingers as Coord;
-    if !(1..=2).contains(&f) {
-        bail!("{name}: latch fingers must be 1 or 2");
+    if ![1, 2, 4].contains(&f) {
+        bail!("{name}: latch fingers must be 1, 2 or 4");
     }
     if k.cnt_gate + k.cnt + k.cnt_act < r.nm("Act.c") {
         bail!("{name}: source/drain extension below Act.c");
@@ -200,15 +203,22 @@ fn latch(cell: &mut Cell, r: &Rules, k: &Dims, spec: &Spec, t: Coord, nets: &mut
     // Nodes and gates along the device rows.
     //   1 finger : [Y_N | g:Y | S | g:Y_N | Y]
     //   2 fingers: [S | g:Y | Y_N | g:Y | S | g:Y_N | Y | g:Y_N | S]
-    let nodes: Vec<(Coord, &str)> = if f == 1 {
-        vec![(t - 2 * tg, "Y_N"), (t, "S"), (t + 2 * tg, "Y")]
+    //   4 fingers: the same pattern with two Y_N and two Y nodes, each side S Y_N S Y_N S.
+    let (nodes, gates): (Vec<(Coord, &str)>, Vec<(Coord, &str)>) = if f == 1 {
+        (vec![(t - 2 * tg, "Y_N"), (t, "S"), (t + 2 * tg, "Y")], vec![(t - tg, "Y"), (t + tg, "Y_N")])
     } else {
-        vec![(t - 4 * tg, "S"), (t - 2 * tg, "Y_N"), (t, "S"), (t + 2 * tg, "Y"), (t + 4 * tg, "S")]
-    };
-    let gates: Vec<(Coord, &str)> = if f == 1 {
-        vec![(t - tg, "Y"), (t + tg, "Y_N")]
-    } else {
-        vec![(t - 3 * tg, "Y"), (t - tg, "Y"), (t + tg, "Y_N"), (t + 3 * tg, "Y_N")]
+        let mut nodes = vec![];
+        for kk in 0..=2 * f {
+            let x = t + (kk - f) * 2 * tg;
+            let node = if kk % 2 == 0 { "S" } else if kk < f { "Y_N" } else { "Y" };
+            nodes.push((x, node));
+        }
+        let mut gates = vec![];
+        for kk in 0..2 * f {
+            let x = t + (2 * kk - 2 * f + 1) * tg;
+            gates.push((x, if kk < f { "Y" } else { "Y_N" }));
+        }
+        (nodes, gates)
     };
     let x_yn = t - 2 * tg;
     let x_y = t + 2 * tg;
@@ -276,8 +286,13 @@ fn latch(cell: &mut Cell, r: &Rules, k: &Dims, spec: &Spec, t: Coord, nets: &mut
     }
     let strap_top = p_cont_top + k.m1end;
     let strap_bottom = |line_y: Coord| if spec.latch_nmos { ycn - h - k.m1end } else { line_y - k.bar / 2 };
-    cell.rect(Layer::Metal1, Rect::new(x_yn - h, strap_bottom(b), x_yn + h, strap_top), Some("Y_N"), "Y_N.strap");
-    cell.rect(Layer::Metal1, Rect::new(x_y - h, strap_bottom(a), x_y + h, strap_top), Some("Y"), "Y.strap");
+    // Output straps: one per output node (4 fingers: two per output, joined by the cross lines).
+    for &(x, node) in nodes.iter().filter(|n| n.1 != "S") {
+        let line = if node == "Y" { a } else { b };
+        cell.rect(Layer::Metal1, Rect::new(x - h, strap_bottom(line), x + h, strap_top), Some(node), &format!("{node}.strap"));
+    }
+    let yn_x0 = nodes.iter().filter(|n| n.1 == "Y_N").map(|n| n.0).min().unwrap();
+    let y_x1 = nodes.iter().filter(|n| n.1 == "Y").map(|n| n.0).max().unwrap();
     let yv = (yp0 + yp1) / 2;
     // PC: one middle node (1 finger) gets its own strap; three (2 fingers) share a bar above.
     let pc_nodes: Vec<Coord> = nodes.iter().filter(|n| n.1 == "S").map(|n| n.0).collect();
@@ -310,17 +325,18 @@ fn latch(cell: &mut Cell, r: &Rules, k: &Dims, spec: &Spec, t: Coord, nets: &mut
             bail!("{name}: gate pad of {net} is closer than Gat.d to the NMOS Activ");
         }
     }
-    // Two fingers: a poly bridge joins each inverter's outer gate to its pad, under its output strap.
-    if f == 2 {
+    // Two or four fingers: a poly bridge joins each inverter's outer gates to its pad, under its
+    // output straps.
+    if f >= 2 {
         let hl = k.gate_l / 2;
-        let (o1, _) = gate_x(t - 3 * tg);
+        let (o1, _) = gate_x(t - (2 * f - 1) * tg);
         cell.rect(Layer::GatPoly, Rect::new(o1, a - hl, p1x0 + k.gate_l, a + hl), Some("Y"), "Y.gate_bridge");
-        let (_, o2) = gate_x(t + 3 * tg);
+        let (_, o2) = gate_x(t + (2 * f - 1) * tg);
         cell.rect(Layer::GatPoly, Rect::new(p2x1 - k.gate_l, b - hl, o2, b + hl), Some("Y_N"), "Y_N.gate_bridge");
     }
     // Cross-coupling lines.
-    cell.rect(Layer::Metal1, Rect::new(x_yn - h, b - k.bar / 2, c2_cx + h, b + k.bar / 2), Some("Y_N"), "Y_N.cross");
-    cell.rect(Layer::Metal1, Rect::new(c1_cx - h, a - k.bar / 2, x_y + h, a + k.bar / 2), Some("Y"), "Y.cross");
+    cell.rect(Layer::Metal1, Rect::new(yn_x0 - h, b - k.bar / 2, c2_cx + h, b + k.bar / 2), Some("Y_N"), "Y_N.cross");
+    cell.rect(Layer::Metal1, Rect::new(c1_cx - h, a - k.bar / 2, y_x1 + h, a + k.bar / 2), Some("Y"), "Y.cross");
 
     // Vias up to Metal2 on the grid columns next to the output nodes and on the PC node.
     let col_yn = t - M2_PITCH;
@@ -332,13 +348,23 @@ fn latch(cell: &mut Cell, r: &Rules, k: &Dims, spec: &Spec, t: Coord, nets: &mut
     Ok(LatchOut { col_yn, col_pc: t, col_y, y_via: yv, x0: act_x0, x1: act_x1 })
 }
 
-/// A contact of an input poly line: which strip owns it, on which side, at which level.
+/// A contact of an input poly line: which strip owns it, on which side, at which level, and its
+/// rank among the contacts on that side of its gap (rank 0: the column next to its strip; a
+/// higher rank is a column of its own further into the gap, made when two inputs' Metal2 would
+/// meet in one column).
 #[derive(Clone, Debug)]
 struct GateContact {
     input: String,
     level: usize,
     strip: usize,
     right: bool,
+    rank: usize,
+}
+
+impl GateContact {
+    fn gap(&self) -> usize {
+        if self.right { self.strip + 1 } else { self.strip }
+    }
 }
 
 /// Geometry of the evaluation array in x, decided before anything is drawn.
@@ -350,6 +376,24 @@ struct EvalPlan {
     contacts: Vec<GateContact>,
     /// Gap k lies between strips k-1 and k (gap 0 and gap n are the outer ones).
     wide_gap: Vec<bool>,
+    /// Gaps whose contacts were given columns of their own (ranks), see `cols`.
+    split: Vec<bool>,
+}
+
+impl EvalPlan {
+    /// Pin columns in gap g: one, two when wide; when split, one per rank on each side.
+    fn cols(&self, g: usize) -> usize {
+        let base = if self.wide_gap[g] { 2 } else { 1 };
+        if !self.split[g] {
+            return base;
+        }
+        let side = |right: bool| self.contacts.iter().filter(|c| c.gap() == g && c.right == right).map(|c| c.rank + 1).max().unwrap_or(0);
+        base.max(side(true) + side(false))
+    }
+    /// Column of a contact in its gap, counted from the left.
+    fn col_index(&self, c: &GateContact) -> usize {
+        if c.right { c.rank } else { self.cols(c.gap()) - 1 - c.rank }
+    }
 }
 
 fn plan_eval(name: &str, spec: &Spec) -> Result<EvalPlan> {
@@ -358,8 +402,8 @@ fn plan_eval(name: &str, spec: &Spec) -> Result<EvalPlan> {
         bail!("{name}: no evaluation branches");
     }
     let levels = spec.strips.iter().map(|b| b.gates.len()).max().unwrap();
-    if levels > 2 || spec.strips.iter().any(|b| b.gates.is_empty()) {
-        bail!("{name}: each branch needs one or two gates");
+    if levels > 3 || spec.strips.iter().any(|b| b.gates.is_empty()) {
+        bail!("{name}: each branch needs one to three gates");
     }
     let first_y = spec.strips.iter().position(|b| b.out == Out::Y).unwrap_or(n);
     if spec.strips[first_y..].iter().any(|b| b.out == Out::YN) {
@@ -369,13 +413,6 @@ fn plan_eval(name: &str, spec: &Spec) -> Result<EvalPlan> {
     for (s, b) in spec.strips.iter().enumerate() {
         for (l, g) in b.gates.iter().enumerate() {
             gate[l][s] = Some(g.to_string());
-        }
-    }
-    // An input on both levels would need a join through the strips: refuse it.
-    for inp in spec.inputs {
-        let on = |l: usize| gate[l].iter().any(|g| g.as_deref() == Some(*inp));
-        if levels == 2 && on(0) && on(1) {
-            bail!("{name}: input {inp} appears on both gate levels; reorder its branches");
         }
     }
     let mut segs = vec![];
@@ -419,7 +456,7 @@ fn plan_eval(name: &str, spec: &Spec) -> Result<EvalPlan> {
             };
             let gap = if right { strip + 1 } else { strip };
             used[l][gap] += 1;
-            contacts.push(GateContact { input: inp.clone(), level: l, strip, right });
+            contacts.push(GateContact { input: inp.clone(), level: l, strip, right, rank: 0 });
         }
     }
     for l in 0..levels {
@@ -434,60 +471,184 @@ fn plan_eval(name: &str, spec: &Spec) -> Result<EvalPlan> {
             }
         }
     }
-    Ok(EvalPlan { gate, segs, contacts, wide_gap })
+    Ok(EvalPlan { gate, segs, contacts, wide_gap, split: vec![false; n + 1] })
+}
+
+/// Where an input's contacts are joined: a Metal1 line beside the strips or a Metal3 line.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Join {
+    M1(Coord),
+    M3(Coord),
+}
+
+impl Join {
+    fn y(self) -> Coord {
+        match self {
+            Join::M1(y) | Join::M3(y) => y,
+        }
+    }
+}
+
+/// The heights the router may use.
+struct Tracks {
+    /// Metal1 join lines below the strips (nearest first) and above them.
+    below: Vec<Coord>,
+    above: Vec<Coord>,
+    /// Metal3 lines over the upper half.
+    m3: Vec<Coord>,
+    /// Metal2 limits and sizes.
+    y_min: Coord,
+    y_max: Coord,
+    vend: Coord,
+    m2_len: Coord,
+    m2_space: Coord,
+}
+
+/// Result of routing the inputs: per input its join (if its contacts sit in several columns) and
+/// per contact the Metal2 interval of its column (only the first contact of an input in a column
+/// carries it).
+struct Routing {
+    joins: Vec<(String, Join)>,
+    m2: Vec<Option<(Coord, Coord)>>,
+}
+
+enum RouteError {
+    /// Contacts `0` (being routed) and `1` (another input's) would share Metal2 in one column.
+    Clash(usize, usize),
+    Fail(String),
+}
+
+/// Route every input's contacts: Metal2 from each contact along its column to the input's join
+/// line (Metal1 beside the strips where a track is free, else Metal3 over them), or a stub at
+/// least M2.d long when the input has one column. Inputs are taken in order of their lowest level
+/// and name; each takes the first option whose Metal2 keeps M2.b from every other input's Metal2
+/// (and from the pads of contacts not routed yet) in the same column.
+fn route(plan: &EvalPlan, spec: &Spec, y_lv: &[Coord], tr: &Tracks) -> std::result::Result<Routing, RouteError> {
+    let levels = y_lv.len();
+    let col = |i: usize| (plan.contacts[i].gap(), plan.col_index(&plan.contacts[i]));
+    // occupied[(gap, index)] = (y0, y1, input, contact)
+    let mut occ: BTreeMap<(usize, usize), Vec<(Coord, Coord, String, usize)>> = BTreeMap::new();
+    for (i, c) in plan.contacts.iter().enumerate() {
+        let y = y_lv[c.level];
+        occ.entry(col(i)).or_default().push((y - tr.vend, y + tr.vend, c.input.clone(), i));
+    }
+    let mut inputs: Vec<(usize, String)> = vec![];
+    for c in &plan.contacts {
+        let lmin = plan.contacts.iter().filter(|d| d.input == c.input).map(|d| d.level).min().unwrap();
+        if !inputs.iter().any(|(_, n)| n == &c.input) {
+            inputs.push((lmin, c.input.clone()));
+        }
+    }
+    inputs.sort();
+    let (mut next_below, mut next_above) = (0usize, 0usize);
+    let mut m3_free: Vec<Coord> = tr.m3.clone();
+    let mut out = Routing { joins: vec![], m2: vec![None; plan.contacts.len()] };
+    for (_, inp) in &inputs {
+        let ids: Vec<usize> = (0..plan.contacts.len()).filter(|&i| &plan.contacts[i].input == inp).collect();
+        let mut cols: BTreeMap<(usize, usize), Vec<usize>> = BTreeMap::new();
+        for &i in &ids {
+            cols.entry(col(i)).or_default().push(i);
+        }
+        let lv: Vec<usize> = ids.iter().map(|&i| plan.contacts[i].level).collect();
+        let span = |v: &Vec<usize>| {
+            let ys: Vec<Coord> = v.iter().map(|&i| y_lv[plan.contacts[i].level]).collect();
+            (*ys.iter().min().unwrap(), *ys.iter().max().unwrap())
+        };
+        // Options: (join or none, per column (y0, y1)).
+        let mut options: Vec<(Option<Join>, Vec<((usize, usize), Coord, Coord)>)> = vec![];
+        if cols.len() == 1 {
+            let (key, v) = cols.iter().next().unwrap();
+            let (lo, hi) = span(v);
+            let (lo, hi) = (lo - tr.vend, hi + tr.vend);
+            let down_first = match spec.source {
+                Source::Pc => lv.iter().all(|&l| l == 0),
+                Source::Vss => !lv.iter().all(|&l| l == 0),
+            };
+            let down = (key.clone(), lo.min(hi - tr.m2_len), hi);
+            let upw = (key.clone(), lo, hi.max(lo + tr.m2_len));
+            for o in if down_first { [down, upw] } else { [upw, down] } {
+                options.push((None, vec![o]));
+            }
+        } else {
+            let mean = lv.iter().map(|&l| y_lv[l]).sum::<Coord>() / lv.len() as Coord;
+            let mut m3: Vec<Coord> = m3_free.clone();
+            m3.sort_by_key(|&y| ((y - mean).abs(), y));
+            let mut joins: Vec<Join> = vec![];
+            let below = tr.below.get(next_below).map(|&y| Join::M1(y));
+            let above = tr.above.get(next_above).map(|&y| Join::M1(y));
+            let m3j: Vec<Join> = m3.iter().map(|&y| Join::M3(y)).collect();
+            let all_low = lv.iter().all(|&l| l == 0);
+            let all_high = levels >= 2 && lv.iter().all(|&l| l == levels - 1);
+            match spec.source {
+                Source::Pc if all_low => joins.extend(below.into_iter().chain(m3j)),
+                Source::Pc if all_high => joins.extend(above.into_iter().chain(m3j)),
+                Source::Pc => joins.extend(m3j.into_iter().chain(below).chain(above)),
+                Source::Vss if all_high || levels == 1 => joins.extend(below.into_iter().chain(m3j)),
+                Source::Vss => joins.extend(m3j.into_iter().chain(below)),
+            }
+            for j in joins {
+                let yt = j.y();
+                let mut v = vec![];
+                for (key, ids) in &cols {
+                    let (lo, hi) = span(ids);
+                    let (lo, hi) = (lo - tr.vend, hi + tr.vend);
+                    let (y0, y1) = if yt <= lo + tr.vend {
+                        ((hi - tr.m2_len).min(yt - tr.vend), hi) // down to the line
+                    } else if yt >= hi - tr.vend {
+                        (lo, (lo + tr.m2_len).max(yt + tr.vend)) // up to the line
+                    } else {
+                        (lo, hi.max(lo + tr.m2_len))
+                    };
+                    v.push((key.clone(), y0, y1));
+                }
+                options.push((Some(j), v));
+            }
+        }
+        let clash = |v: &Vec<((usize, usize), Coord, Coord)>| -> Option<(usize, usize)> {
+            for (key, y0, y1) in v {
+                for (o0, o1, oinp, oid) in occ.get(key).map(|x| x.as_slice()).unwrap_or(&[]) {
+                    if oinp != inp && *y0 < o1 + tr.m2_space && *o0 < y1 + tr.m2_space {
+                        return Some((cols[key][0], *oid));
+                    }
+                }
+            }
+            None
+        };
+        let inside = |v: &Vec<((usize, usize), Coord, Coord)>| v.iter().all(|(_, y0, y1)| *y0 >= tr.y_min && *y1 <= tr.y_max);
+        let chosen = options.iter().find(|(_, v)| inside(v) && clash(v).is_none());
+        let Some((j, v)) = chosen.cloned() else {
+            if let Some(c) = options.iter().filter(|(_, v)| inside(v)).find_map(|(_, v)| clash(v)) {
+                return Err(RouteError::Clash(c.0, c.1));
+            }
+            return Err(RouteError::Fail(format!("no room for the Metal2 of input {inp} in the upper half")));
+        };
+        match j {
+            Some(Join::M1(y)) if tr.below.get(next_below) == Some(&y) => next_below += 1,
+            Some(Join::M1(_)) => next_above += 1,
+            Some(Join::M3(y)) => m3_free.retain(|&t| t != y),
+            None => {}
+        }
+        if let Some(j) = j {
+            out.joins.push((inp.clone(), j));
+        }
+        for (key, y0, y1) in v {
+            let first = cols[&key][0];
+            out.m2[first] = Some((y0, y1));
+            let e = occ.get_mut(&key).unwrap();
+            e.retain(|(_, _, n, _)| n != inp);
+            e.push((y0, y1, inp.clone(), first));
+        }
+    }
+    Ok(out)
 }
 
 /// Build a cell of the adiabatic family.
 pub fn build(name: &str, r: &Rules, spec: &Spec) -> Result<Cell> {
     let k = Dims::new(r);
     let h = k.h;
-    let plan = plan_eval(name, spec)?;
+    let mut plan = plan_eval(name, spec)?;
     let n = spec.strips.len();
     let levels = plan.gate.len();
-
-    // ---- x plan of the evaluation array. Contacts sit W/2 + Gat.d + pad/2 off their strip's
-    // centre; their Via1 and pin on the grid column W/2 + 0.27 um off it. The strip pitch W + 0.54
-    // is a grid multiple, so every such column is on the grid.
-    let we = spec.we;
-    let side_off = we / 2 + k.gat_d + h + k.cnt_poly; // contact centre from strip centre
-    let col_off = up(side_off, M2_PITCH / 2).max(side_off); // pin column from strip centre
-    let pitch = we + 2 * (col_off - we / 2);
-    if pitch % M2_PITCH != 0 || col_off - side_off > h {
-        bail!("{name}: evaluation width {we} nm does not fit the 0.48 um grid (use 420 or 900)");
-    }
-    let j0 = M2_PITCH; // Y_N spine column
-    let mut xs = vec![j0 + M2_PITCH + col_off];
-    for s in 1..n {
-        let wide = plan.wide_gap[s];
-        xs.push(xs[s - 1] + pitch + if wide { M2_PITCH } else { 0 });
-    }
-    let j_end = xs[n - 1] + col_off + M2_PITCH; // Y spine column
-
-    // ---- latch placement: its middle column on a grid column inside a middle strip, away from
-    // every pin column.
-    let mid = (j0 + j_end) / 2;
-    let cand: Vec<Coord> = xs
-        .iter()
-        .flat_map(|&x| {
-            let c0 = x - x.rem_euclid(M2_PITCH);
-            [c0, c0 + M2_PITCH]
-        })
-        .filter(|&c| (c - xs.iter().min_by_key(|&&x| (x - c).abs()).unwrap()).abs() < we / 2)
-        .collect();
-    let t = *cand.iter().min_by_key(|&&c| (c - mid).abs()).ok_or_else(|| anyhow::anyhow!("{name}: no column for PC"))?;
-    let latch_half = if spec.fingers == 1 { 2 * k.tg } else { 4 * k.tg } + h + k.cnt_act;
-    let margin = (r.nm("Act.b") + 1) / 2;
-    let shift = (margin + latch_half - t).max(0);
-    let shift = up(shift, M2_PITCH);
-    let xs: Vec<Coord> = xs.iter().map(|x| x + shift).collect();
-    let (j0, j_end, t) = (j0 + shift, j_end + shift, t + shift);
-    let width = up((j_end + M2_PITCH).max(t + latch_half + margin), SITE_W);
-    let mut cell = template::new_cell(name, width / SITE_W, r);
-    let mut nets = Nets::default();
-    let lt = latch(&mut cell, r, &k, spec, t, &mut nets)?;
-    if lt.col_yn < j0 || lt.col_y > j_end || lt.x0 < margin || lt.x1 > width - margin {
-        bail!("{name}: the latch does not fit under the evaluation array");
-    }
 
     // ---- y plan of the evaluation array.
     let src_half = h + k.cnt_act; // Activ end beyond a contact row's centre
@@ -517,6 +678,121 @@ pub fn build(name: &str, r: &Rules, spec: &Spec) -> Result<Cell> {
         bail!("{name}: the evaluation strips do not fit the upper half");
     }
 
+    // ---- routing of the inputs (decides which contacts need columns of their own).
+    // Metal1 join tracks: below the strips (PFAL: along the VDD rail, M1.e from it; ECRL and
+    // 2N-2N2P: below the output bar) and, for PFAL, above them (M1.e from the top rail).
+    let step = k.vline + k.m1s;
+    let m1e = r.nm("M1.e");
+    let mut below = vec![];
+    let mut above = vec![];
+    let first_below = match spec.source {
+        Source::Pc => y_src - join_off,
+        Source::Vss => y_out - join_off,
+    };
+    let mut y = first_below;
+    while y - k.vline / 2 >= vdd_top + m1e {
+        below.push(y);
+        y -= step;
+    }
+    if spec.source == Source::Pc {
+        let mut y = y_out + join_off;
+        while y + k.vline / 2 + m1e <= rail_bot {
+            above.push(y);
+            y += step;
+        }
+    }
+    // Metal3 lines on the 0.42 um Metal3 grid, M3.b from the top phase track, and half of M3.b
+    // inside the top edge (a flipped row above keeps M3.b).
+    let m3w = r.nm("M3.a");
+    let m3s = r.nm("M3.b");
+    let tw = template::phase_track_width(r);
+    let m3_lo = template::phase_track_y(3) + tw / 2 + m3s + m3w / 2;
+    let m3_hi = CELL_H - (m3s + 1) / 2 - m3w / 2;
+    let m3: Vec<Coord> = (0..=CELL_H / M3_PITCH).map(|i| i * M3_PITCH).filter(|&y| y >= m3_lo && y <= m3_hi).collect();
+    let vend = k.v1 / 2 + k.m2end;
+    let tracks = Tracks { below, above, m3, y_min: NWELL_Y1 - k.m2w, y_max: CELL_H - k.m2w, vend, m2_len: k.m2_len, m2_space: r.nm("M2.b") };
+    let mut routing = None;
+    for _ in 0..4 * plan.contacts.len() + 4 {
+        match route(&plan, spec, &y_lv, &tracks) {
+            Ok(rt) => {
+                routing = Some(rt);
+                break;
+            }
+            Err(RouteError::Fail(msg)) => bail!("{name}: {msg}"),
+            Err(RouteError::Clash(a, b)) => {
+                // Give the contact being routed a column of its own in its gap.
+                let g = plan.contacts[a].gap();
+                if plan.split[g] || plan.contacts[a].right == plan.contacts[b].right {
+                    let side = plan.contacts[a].right;
+                    let top = plan.contacts.iter().filter(|c| c.gap() == g && c.right == side).map(|c| c.rank).max().unwrap();
+                    plan.contacts[a].rank = top + 1;
+                }
+                plan.split[g] = true;
+            }
+        }
+    }
+    let Some(routing) = routing else { bail!("{name}: the inputs' Metal2 could not be separated into columns") };
+
+    // ---- x plan of the evaluation array. Contacts sit W/2 + Gat.d + pad/2 off their strip's
+    // centre; their Via1 and pin on the grid column W/2 + 0.27 um off it. The strip pitch W + 0.54
+    // is a grid multiple, so every such column is on the grid. A gap with more pin columns is
+    // one grid pitch wider per column.
+    let we = spec.we;
+    let side_off = we / 2 + k.gat_d + h + k.cnt_poly; // contact centre from strip centre
+    let col_off = up(side_off, M2_PITCH / 2).max(side_off); // pin column from strip centre
+    let pitch = we + 2 * (col_off - we / 2);
+    if pitch % M2_PITCH != 0 || col_off - side_off > h {
+        bail!("{name}: evaluation width {we} nm does not fit the 0.48 um grid (use 420, 900 or 1380)");
+    }
+    let cols_of = |g: usize| plan.cols(g) as Coord;
+    let j0 = M2_PITCH; // Y_N spine column
+    let mut xs = vec![j0 + M2_PITCH * cols_of(0) + col_off];
+    for s in 1..n {
+        xs.push(xs[s - 1] + pitch + (cols_of(s) - 1) * M2_PITCH);
+    }
+    let j_end = xs[n - 1] + col_off + M2_PITCH * cols_of(n); // Y spine column
+
+    // ---- latch placement: its middle column on a grid column inside a middle strip, away from
+    // every pin column.
+    let mid = (j0 + j_end) / 2;
+    let cand: Vec<Coord> = xs
+        .iter()
+        .flat_map(|&x| {
+            let c0 = x - x.rem_euclid(M2_PITCH);
+            [c0, c0 + M2_PITCH]
+        })
+        .filter(|&c| (c - xs.iter().min_by_key(|&&x| (x - c).abs()).unwrap()).abs() < we / 2)
+        .collect();
+    let t = *cand.iter().min_by_key(|&&c| (c - mid).abs()).ok_or_else(|| anyhow::anyhow!("{name}: no column for PC"))?;
+    let latch_half = 2 * spec.fingers as Coord * k.tg + h + k.cnt_act;
+    let margin = (r.nm("Act.b") + 1) / 2;
+    let shift = (margin + latch_half - t).max(0);
+    let shift = up(shift, M2_PITCH);
+    let xs: Vec<Coord> = xs.iter().map(|x| x + shift).collect();
+    let (j0, j_end, t) = (j0 + shift, j_end + shift, t + shift);
+    let width = up((j_end + M2_PITCH).max(t + latch_half + margin), SITE_W);
+    let mut cell = template::new_cell(name, width / SITE_W, r);
+    let mut nets = Nets::default();
+    let lt = latch(&mut cell, r, &k, spec, t, &mut nets)?;
+    if lt.col_yn < j0 || lt.col_y > j_end || lt.x0 < margin || lt.x1 > width - margin {
+        bail!("{name}: the latch does not fit under the evaluation array");
+    }
+    // Pin column and contact centre of each contact.
+    let col_x = |c: &GateContact| {
+        let g = c.gap();
+        let i = plan.col_index(c) as Coord;
+        if g == 0 { xs[0] - col_off - (cols_of(0) - 1 - i) * M2_PITCH } else { xs[g - 1] + col_off + i * M2_PITCH }
+    };
+    let cont_x = |c: &GateContact| {
+        if c.rank > 0 {
+            col_x(c)
+        } else if c.right {
+            xs[c.strip] + side_off
+        } else {
+            xs[c.strip] - side_off
+        }
+    };
+
     let d = Draw::new(r);
     let src_net = match spec.source {
         Source::Pc => "PC",
@@ -529,13 +805,24 @@ pub fn build(name: &str, r: &Rules, spec: &Spec) -> Result<Cell> {
     for (s, br) in spec.strips.iter().enumerate() {
         let x = xs[s];
         let tag = format!("{}.b{s}", br.out.net());
-        if br.gates.len() == 2 {
-            // A series pair: the node between its gates is drawn on its own so that a damage
-            // recipe can cut it (tests/cases/); merged, it is one strip.
-            let (g0, g1) = (y_lv[0].min(y_lv[1]) + hl, y_lv[0].max(y_lv[1]) - hl);
-            cell.rect(Layer::Activ, Rect::new(x - we / 2, act_y0, x + we / 2, g0), None, &format!("{tag}.activ"));
-            cell.rect(Layer::Activ, Rect::new(x - we / 2, g0, x + we / 2, g1), None, &format!("{tag}.node"));
-            cell.rect(Layer::Activ, Rect::new(x - we / 2, g1, x + we / 2, act_y1), None, &format!("{tag}.activ"));
+        if br.gates.len() >= 2 {
+            // A series chain: each node between two gates is drawn on its own so that a damage
+            // recipe can cut it (tests/cases/: ".node", then ".node2"); merged, it is one strip.
+            let mut ys: Vec<Coord> = y_lv[..br.gates.len()].to_vec();
+            ys.sort();
+            let mut y = act_y0;
+            let mut parts = vec![];
+            for w in ys.windows(2) {
+                parts.push((y, w[0] + hl, "activ".to_string()));
+                // the lowest node is ".node", the next ".node2"
+                let nk = parts.iter().filter(|p| p.2.starts_with("node")).count();
+                parts.push((w[0] + hl, w[1] - hl, if nk == 0 { "node".to_string() } else { format!("node{}", nk + 1) }));
+                y = w[1] - hl;
+            }
+            parts.push((y, act_y1, "activ".to_string()));
+            for (y0, y1, what) in parts {
+                cell.rect(Layer::Activ, Rect::new(x - we / 2, y0, x + we / 2, y1), None, &format!("{tag}.{what}"));
+            }
         } else {
             cell.rect(Layer::Activ, Rect::new(x - we / 2, act_y0, x + we / 2, act_y1), None, &format!("{tag}.activ"));
         }
@@ -580,27 +867,24 @@ pub fn build(name: &str, r: &Rules, spec: &Spec) -> Result<Cell> {
         bail!("{name}: the Y_N and Y output bars touch");
     }
 
-    // Gates: one poly line per segment, extended into the contact's gap; end caps elsewhere.
+    // Gates: one poly line per segment, extended to the contact's pad; end caps elsewhere.
     for l in 0..levels {
         let y = y_lv[l];
         for (s0, s1, inp) in &plan.segs[l] {
             let mut x0 = xs[*s0] - we / 2 - k.endcap;
             let mut x1 = xs[*s1] + we / 2 + k.endcap;
             for c in plan.contacts.iter().filter(|c| c.level == l && &c.input == inp && c.strip >= *s0 && c.strip <= *s1) {
-                let cx = if c.right { xs[c.strip] + side_off } else { xs[c.strip] - side_off };
+                let cx = cont_x(c);
                 x0 = x0.min(cx - h - k.cnt_poly);
                 x1 = x1.max(cx + h + k.cnt_poly);
             }
             cell.rect(Layer::GatPoly, Rect::new(x0, y - hl, x1, y + hl), Some(inp), &format!("{inp}.eval_gate"));
         }
     }
-    // Gate contacts, their pads and Via1, and the Metal2 input pins.
-    let mut joins: BTreeMap<(usize, String), Vec<Coord>> = BTreeMap::new();
-    let mut pin_rects: Vec<(usize, String, Coord, Coord)> = vec![]; // level, input, column, y
+    // Gate contacts, their pads and Via1.
     for c in &plan.contacts {
         let y = y_lv[c.level];
-        let sx = xs[c.strip];
-        let (cx, col) = if c.right { (sx + side_off, sx + col_off) } else { (sx - side_off, sx - col_off) };
+        let (cx, col) = (cont_x(c), col_x(c));
         let inp = c.input.as_str();
         cell.rect(Layer::GatPoly, Rect::new(cx - h - k.cnt_poly, y - h - k.cnt_poly, cx + h + k.cnt_poly, y + h + k.cnt_poly), Some(inp), &format!("{inp}.gate_pad"));
         d.cut(&mut cell, Layer::Cont, Point::new(cx, y), inp, &format!("{inp}.gate_contact"));
@@ -608,64 +892,47 @@ pub fn build(name: &str, r: &Rules, spec: &Spec) -> Result<Cell> {
         let p = p.union(&Rect::new(cx - h, y - h, cx + h, y + h));
         cell.rect(Layer::Metal1, p, Some(inp), &format!("{inp}.gate_pad_m1"));
         d.cut(&mut cell, Layer::Via1, Point::new(col, y), inp, &format!("{inp}.via_gate"));
-        joins.entry((c.level, c.input.clone())).or_default().push(col);
-        pin_rects.push((c.level, c.input.clone(), col, y));
     }
-    // Join lines: level 1 (near the source) on one side of the strips, level 2 on the other.
-    let mut join_y: BTreeMap<(usize, String), Coord> = BTreeMap::new();
-    let mut next = vec![0usize; 2];
-    for ((l, inp), cols) in &joins {
-        if cols.len() < 2 {
-            continue;
-        }
-        let k_track = next[*l] as Coord;
-        next[*l] += 1;
-        let step = k.vline + k.m1s;
-        let y = match (spec.source, *l) {
-            (Source::Pc, 0) => y_src - join_off - k_track * step,
-            (Source::Pc, _) => y_out + join_off + k_track * step,
-            (Source::Vss, _) => y_out - join_off - k_track * step,
-        };
-        let ok = match (spec.source, *l) {
-            (Source::Pc, 0) => y - k.vline / 2 >= vdd_top + r.nm("M1.e"),
-            (Source::Pc, _) => y + k.vline / 2 + r.nm("M1.e") <= rail_bot,
-            (Source::Vss, _) => y - k.vline / 2 >= NWELL_Y1,
-        };
-        if !ok {
-            bail!("{name}: no room for a join line of {inp} (level {})", l + 1);
+    // Join lines: Metal1 beside the strips with a Via1 on each pin column, or Metal3 over them
+    // with a Via2.
+    for (inp, j) in &routing.joins {
+        let mut cols: Vec<Coord> = vec![];
+        for c in plan.contacts.iter().filter(|c| &c.input == inp) {
+            let x = col_x(c);
+            if !cols.contains(&x) {
+                cols.push(x);
+            }
         }
         let x0 = cols.iter().min().unwrap() - k.v1 / 2 - k.v1end;
         let x1 = cols.iter().max().unwrap() + k.v1 / 2 + k.v1end;
-        let line = Rect::new(x0, y - k.vline / 2, x1, y + k.vline / 2);
-        cell.rect(Layer::Metal1, line, Some(inp), &format!("{inp}.join"));
-        nets.m1_pin.entry(inp.clone()).or_default().push(line);
-        for &col in cols {
-            d.cut(&mut cell, Layer::Via1, Point::new(col, y), inp, &format!("{inp}.via_join"));
+        match *j {
+            Join::M1(y) => {
+                let line = Rect::new(x0, y - k.vline / 2, x1, y + k.vline / 2);
+                cell.rect(Layer::Metal1, line, Some(inp), &format!("{inp}.join"));
+                nets.m1_pin.entry(inp.clone()).or_default().push(line);
+                for &col in &cols {
+                    d.cut(&mut cell, Layer::Via1, Point::new(col, y), inp, &format!("{inp}.via_join"));
+                }
+            }
+            Join::M3(y) => {
+                let v2 = r.nm("V2.a");
+                let e = r.nm("V2.c1");
+                let hw = (m3w / 2).max(v2 / 2 + r.nm("M3.c"));
+                let x0 = cols.iter().min().unwrap() - v2 / 2 - e;
+                let x1 = cols.iter().max().unwrap() + v2 / 2 + e;
+                cell.rect(Layer::Metal3, Rect::new(x0, y - hw, x1, y + hw), Some(inp), &format!("{inp}.join_m3"));
+                for &col in &cols {
+                    d.cut(&mut cell, Layer::Via2, Point::new(col, y), inp, &format!("{inp}.via_join_m3"));
+                }
+            }
         }
-        join_y.insert((*l, inp.clone()), y);
     }
-    // Pins: Metal2 from the gate's via away from the strips' other level, at least M2.d long,
-    // down to (or up to) the join line when there is one.
-    let vend = k.v1 / 2 + k.m2end;
-    for (l, inp, col, y) in &pin_rects {
-        let down = match spec.source {
-            Source::Pc => *l == 0,
-            Source::Vss => false,
-        };
-        let j = join_y.get(&(*l, inp.clone())).copied();
-        let r2 = if down {
-            let top = y + vend;
-            let bot = (top - k.m2_len).min(j.map(|j| j - vend).unwrap_or(Coord::MAX));
-            Rect::new(col - k.m2w / 2, bot, col + k.m2w / 2, top)
-        } else {
-            let bot = y - vend;
-            let top = (bot + k.m2_len).max(j.map(|j| j + vend).unwrap_or(Coord::MIN));
-            Rect::new(col - k.m2w / 2, bot, col + k.m2w / 2, top)
-        };
-        if r2.y1 > CELL_H - k.m2w || r2.y0 < NWELL_Y1 - k.m2w {
-            bail!("{name}: input pin {inp} leaves the upper half");
+    // Pins: the Metal2 of each input's columns, as routed.
+    for (i, c) in plan.contacts.iter().enumerate() {
+        if let Some((y0, y1)) = routing.m2[i] {
+            let col = col_x(c);
+            nets.m2(&mut cell, &c.input, Rect::new(col - k.m2w / 2, y0, col + k.m2w / 2, y1), &format!("{}.pin", c.input));
         }
-        nets.m2(&mut cell, inp, r2, &format!("{inp}.pin"));
     }
 
     // ---- spines: Metal2 from the latch's vias up to the evaluation array.

@@ -64,9 +64,83 @@ pub const PFAL_MUX2_X1: Spec = Spec {
     inputs: &["A", "A_N", "B", "B_N", "S", "S_N"],
     ..X1
 };
+const ABC: &[&str] = &["A", "A_N", "B", "B_N", "C", "C_N"];
+/// x4: four fingers per latch inverter, two 0.90 um evaluation strips per output (cdl/pfal_buf_x4.cdl).
+const X4: Spec = Spec { fingers: 4, we: 900, ..X1 };
+pub const PFAL_BUF_X4: Spec =
+    Spec { strips: &[br(YN, &["A_N"]), br(YN, &["A_N"]), br(Y, &["A"]), br(Y, &["A"])], inputs: A1, ..X4 };
+/// Majority: each output through three series pairs, one per pair of inputs (cdl/pfal_maj3_x1.cdl).
+/// C sits on both gate levels (the triangle of pairs has no two-level order); its two contacts are
+/// joined over the strips.
+pub const PFAL_MAJ3_X1: Spec = Spec {
+    strips: &[
+        br(YN, &["A_N", "B_N"]),
+        br(YN, &["A_N", "C_N"]),
+        br(YN, &["C_N", "B_N"]),
+        br(Y, &["A", "B"]),
+        br(Y, &["A", "C"]),
+        br(Y, &["C", "B"]),
+    ],
+    inputs: ABC,
+    ..X1
+};
+/// Three-input XOR: each output through four series triples, one per input combination of its
+/// parity; A next to PC, C next to the output (cdl/pfal_xor3_x1.cdl).
+pub const PFAL_XOR3_X1: Spec = Spec { strips: XOR3_EVEN_ODD, inputs: ABC, ..X1 };
+const XOR3_EVEN_ODD: &[Branch] = &[
+    br(YN, &["A_N", "B_N", "C_N"]),
+    br(YN, &["A_N", "B", "C"]),
+    br(YN, &["A", "B", "C_N"]),
+    br(YN, &["A", "B_N", "C"]),
+    br(Y, &["A", "B_N", "C_N"]),
+    br(Y, &["A", "B", "C"]),
+    br(Y, &["A_N", "B", "C_N"]),
+    br(Y, &["A_N", "B_N", "C"]),
+];
 /// ECRL: cross-coupled PMOS only; evaluation from each output to ground.
+const ECRL: Spec = Spec { latch_nmos: false, source: Source::Vss, ..X1 };
 pub const ECRL_BUF_X1: Spec =
     Spec { latch_nmos: false, source: Source::Vss, strips: &[br(YN, &["A"]), br(Y, &["A_N"])], inputs: A1, ..X1 };
+pub const ECRL_BUF_X2: Spec = Spec { fingers: 2, we: 900, strips: &[br(YN, &["A"]), br(Y, &["A_N"])], inputs: A1, ..ECRL };
+pub const ECRL_BUF_X4: Spec =
+    Spec { fingers: 4, we: 900, strips: &[br(YN, &["A"]), br(YN, &["A"]), br(Y, &["A_N"]), br(Y, &["A_N"])], inputs: A1, ..ECRL };
+pub const ECRL_INV_X1: Spec = Spec { strips: &[br(YN, &["A_N"]), br(Y, &["A"])], inputs: A1, ..ECRL };
+/// ECRL pulls the output that stays low to ground: Y_N's network is the function, Y's its complement.
+pub const ECRL_AND2_X1: Spec = Spec { strips: &[br(YN, &["A", "B"]), br(Y, &["A_N"]), br(Y, &["B_N"])], inputs: AB, ..ECRL };
+pub const ECRL_OR2_X1: Spec = Spec { strips: &[br(YN, &["A"]), br(YN, &["B"]), br(Y, &["A_N", "B_N"])], inputs: AB, ..ECRL };
+pub const ECRL_XOR2_X1: Spec = Spec {
+    strips: &[br(YN, &["A", "B_N"]), br(YN, &["A_N", "B"]), br(Y, &["A_N", "B_N"]), br(Y, &["A", "B"])],
+    inputs: AB,
+    ..ECRL
+};
+pub const ECRL_MAJ3_X1: Spec = Spec {
+    strips: &[
+        br(YN, &["A", "B"]),
+        br(YN, &["A", "C"]),
+        br(YN, &["C", "B"]),
+        br(Y, &["A_N", "B_N"]),
+        br(Y, &["A_N", "C_N"]),
+        br(Y, &["C_N", "B_N"]),
+    ],
+    inputs: ABC,
+    ..ECRL
+};
+/// Y_N low when A ^ B ^ C: the odd combinations on Y_N, the even ones on Y (PFAL's order, rails
+/// exchanged).
+pub const ECRL_XOR3_X1: Spec = Spec {
+    strips: &[
+        br(YN, &["A", "B_N", "C_N"]),
+        br(YN, &["A", "B", "C"]),
+        br(YN, &["A_N", "B", "C_N"]),
+        br(YN, &["A_N", "B_N", "C"]),
+        br(Y, &["A_N", "B_N", "C_N"]),
+        br(Y, &["A_N", "B", "C"]),
+        br(Y, &["A", "B", "C_N"]),
+        br(Y, &["A", "B_N", "C"]),
+    ],
+    inputs: ABC,
+    ..ECRL
+};
 /// 2N-2N2P: the full latch; evaluation from each output to ground.
 pub const N2N2P_BUF_X1: Spec = Spec { source: Source::Vss, strips: &[br(YN, &["A"]), br(Y, &["A_N"])], inputs: A1, ..X1 };
 
@@ -105,7 +179,18 @@ pub const CELLS: &[CellDef] = &[
     logic!("pfal_or2_x1", "PFAL", "PFAL OR2/NOR2 (Y = A | B)", PFAL_OR2_X1),
     logic!("pfal_xor2_x1", "PFAL", "PFAL XOR2/XNOR2 (Y = A ^ B)", PFAL_XOR2_X1),
     logic!("pfal_mux2_x1", "PFAL", "PFAL MUX2 (Y = S ? B : A)", PFAL_MUX2_X1),
+    logic!("pfal_maj3_x1", "PFAL", "PFAL majority / full-adder carry (Y = A & B | A & C | B & C)", PFAL_MAJ3_X1),
+    logic!("pfal_xor3_x1", "PFAL", "PFAL XOR3/XNOR3, full-adder sum (Y = A ^ B ^ C)", PFAL_XOR3_X1),
+    logic!("pfal_buf_x4", "PFAL", "PFAL buffer, quadruple drive", PFAL_BUF_X4),
     logic!("ecrl_buf_x1", "ECRL", "ECRL buffer, dual rail (Y = A)", ECRL_BUF_X1),
+    logic!("ecrl_buf_x2", "ECRL", "ECRL buffer, double drive", ECRL_BUF_X2),
+    logic!("ecrl_buf_x4", "ECRL", "ECRL buffer, quadruple drive", ECRL_BUF_X4),
+    logic!("ecrl_inv_x1", "ECRL", "ECRL inverter (Y = !A)", ECRL_INV_X1),
+    logic!("ecrl_and2_x1", "ECRL", "ECRL AND2/NAND2 (Y = A & B)", ECRL_AND2_X1),
+    logic!("ecrl_or2_x1", "ECRL", "ECRL OR2/NOR2 (Y = A | B)", ECRL_OR2_X1),
+    logic!("ecrl_xor2_x1", "ECRL", "ECRL XOR2/XNOR2 (Y = A ^ B)", ECRL_XOR2_X1),
+    logic!("ecrl_maj3_x1", "ECRL", "ECRL majority / full-adder carry (Y = A & B | A & C | B & C)", ECRL_MAJ3_X1),
+    logic!("ecrl_xor3_x1", "ECRL", "ECRL XOR3/XNOR3, full-adder sum (Y = A ^ B ^ C)", ECRL_XOR3_X1),
     logic!("n2n2p_buf_x1", "2N-2N2P", "2N-2N2P buffer, dual rail (Y = A)", N2N2P_BUF_X1),
     CellDef {
         name: "adb_tap",
