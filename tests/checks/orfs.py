@@ -13,12 +13,14 @@ RUN = os.path.join("flow", "orfs", "run.py")
 FAULTS = os.path.join("tests", "cases", "orfs")
 
 
-def _views(d):
-    """Fresh views in d/views from the binary under test; returns the folder."""
+def _views(d, check_lib=True):
+    """Fresh views in d/views from the binary under test; returns the folder. check_lib: the
+    committed lib/lef and lib/cdl must equal them (test_views_library; the ORFS runs only need the
+    fresh GDS, so a cell added without `make views` fails that one test, not every ORFS run)."""
     out = os.path.join(d, "views")
-    p = subprocess.run([H.kit.python_exe(), VIEWS, "--bin", H.A.bin, "--out", out, "--check-lib"], cwd=H.ROOT,
-                       capture_output=True, text=True, timeout=1800)
-    assert p.returncode == 0, f"make_views --check-lib exit {p.returncode}: {(p.stdout + p.stderr)[-800:]}"
+    p = subprocess.run([H.kit.python_exe(), VIEWS, "--bin", H.A.bin, "--out", out] + (["--check-lib"] if check_lib else []),
+                       cwd=H.ROOT, capture_output=True, text=True, timeout=1800)
+    assert p.returncode == 0, f"make_views exit {p.returncode}: {(p.stdout + p.stderr)[-800:]}"
     return out, p.stdout.strip()
 
 
@@ -78,7 +80,7 @@ def test_views_library():
 
 def _orfs(design, want_faults):
     d = H.work(f"orfs_{design}")
-    views, _ = _views(d)
+    views, _ = _views(d, check_lib=False)
     p = subprocess.run([H.kit.python_exe(), RUN, "--designs", design, "--work", os.path.join(d, "orfs"), "--views", views,
                         "--jobs", str(os.cpu_count() or 1), "--faults", FAULTS, "--report", os.path.join(d, "orfs.md")],
                        cwd=H.ROOT, capture_output=True, text=True, timeout=3600)
