@@ -139,7 +139,7 @@ def test_signoff_all():
     assert p.returncode == 0, f"own checker or generator failed: {p.stderr[-2000:]}"
     # every double-height cell of `etchphase cell --list` but adb_tap, in every ordered pair
     dh = [l.split()[0] for l in etch("cell", "--list", check=True).stdout.splitlines()
-          if len(l.split()) > 1 and l.split()[1] in ("PFAL", "ECRL", "2N-2N2P", "physical")]
+          if len(l.split()) > 1 and l.split()[1] in ("PFAL", "PFAL2", "ECRL", "2N-2N2P", "physical")]
     n = len(dh) - 1
     assert f"{n * n}/{n * n} ordered left-right pairs of the {n} non-tap cells" in p.stdout, p.stdout
     r = subprocess.run([sys.executable, os.path.join(ROOT, "flow", "signoff", "signoff.py"), "--what", "both",

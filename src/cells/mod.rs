@@ -5,6 +5,7 @@
 
 pub mod adiabatic;
 pub mod cmos;
+pub mod pfal2;
 pub mod physical;
 
 use crate::layout::Cell;
@@ -192,6 +193,11 @@ pub const CELLS: &[CellDef] = &[
     logic!("ecrl_maj3_x1", "ECRL", "ECRL majority / full-adder carry (Y = A & B | A & C | B & C)", ECRL_MAJ3_X1),
     logic!("ecrl_xor3_x1", "ECRL", "ECRL XOR3/XNOR3, full-adder sum (Y = A ^ B ^ C)", ECRL_XOR3_X1),
     logic!("n2n2p_buf_x1", "2N-2N2P", "2N-2N2P buffer, dual rail (Y = A)", N2N2P_BUF_X1),
+    pfal2::PFAL2_BUF_X1,
+    pfal2::PFAL2_INV_X1,
+    pfal2::PFAL2_AND2_X1,
+    pfal2::PFAL2_OR2_X1,
+    pfal2::PFAL2_XOR2_X1,
     CellDef {
         name: "adb_tap",
         family: "physical",

@@ -117,3 +117,32 @@ adb_tap cells (`etchphase signoff-set` writes these context rows, `tap_<cell>`),
 instantiates the cells' hand-written subcircuits; a cell without devices (a filler) also gets an
 adb_decap_4 beside it, so that its LVS compares something. The tool's own checker also runs on
 each cell in that context. Results: reports/signoff.md.
+
+## Two-phase cells (2Phase-PFAL, src/cells/pfal2.rs)
+
+The two-phase sinusoidal PFAL cells (pfal2_*, the MT transistor of
+../shared/refs/jain_sinusoidal-power-clock-pfal.txt, Section 3.1, lines 81-90) need two clocks per
+cell: PC, the cell's own (true) clock, on the latch PMOS sources, the evaluation network and MT's
+gate, and PCB, the complementary clock, on MT's source. The decision:
+
+- **The same frame, unchanged.** Height, rails, NWell band, implant band and the four Metal3 phase
+  tracks are the four-phase template's, so adb_tap, adb_fill_* and adb_decap_* are reused as they
+  are, two-phase cells abut them and every other double-height cell (the abutment array of
+  `etchphase signoff-set` holds them in every ordered pair), and LU spacing of the taps is the same.
+- **The two clocks on their own Metal3 tracks, never on a shared rail.** A two-phase row uses the
+  four tracks for two nets: CLK on PC0 and PC3 (y = 2.94 and 4.62 um, the outer pair), CLKBAR on PC1
+  and PC2 (3.36 and 4.20 um, the inner pair). The pairs are symmetric about the middle rail, so a
+  row flipped about X (MX) finds each clock at the same heights: flipped rows need nothing special,
+  even more simply than with four phases.
+- **Two straps, vias at assembly.** Like PC, the cell's PCB pin is a vertical Metal2 strap that
+  crosses all four tracks (one grid column right of the Y spine); the cell draws no Via2. A stage on
+  CLK gets its PC Via2 on a CLK track and its PCB Via2 on a CLKBAR track; the next stage, on CLKBAR,
+  the other way round. Alternating the clocks is therefore the assembly's choice, as the phase is
+  for four-phase cells, and one cell serves both clocks.
+- **What MT costs in the frame.** MT sits in the NMOS zone right of the latch (its Activ at Act.b
+  from the latch's; W = 0.74 um, the widest one-finger device below the NWell band with NW.d); its
+  gate contact above it, in the gate-contact zone's height; VG (the latch NMOS sources, now off the
+  VSS rail) joins MT's drain on Metal2 below the spines; MT's gate joins the PC spine, extended down.
+  The cells are 0 to 1 site wider than the PFAL cell of the same function (pfal2_buf_x1 4.32 um
+  against 3.84 um: the PCB strap's column).
+- **VSS in a two-phase cell** is a bulk tie only: no device source is on it (the point of MT).
