@@ -182,3 +182,5 @@ release:
 
 clean:
 	rm -rf build
+
+include flow/chip/chip.mk

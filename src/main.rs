@@ -172,6 +172,30 @@ enum Cmd {
         #[arg(long, default_value = "build/chain")]
         out: PathBuf,
     },
+    /// The test chip (issue 12, flow/chip): the 32-stage chain with its generator and the kit
+    /// CMOS reference register in the sg13g2_io pad ring, bond pads, the kit's seal ring and
+    /// filler; writes OUT/chip_top.gds, its Verilog and CDL (from its description) and the pad
+    /// table (docs/chip.md). Sign-off: make chip-signoff.
+    Chip {
+        /// The pad ring (sg13g2_io cells, corners, bond pads): the chip has no other form.
+        #[arg(long)]
+        pads: bool,
+        /// The kit's seal ring around the die.
+        #[arg(long)]
+        seal: bool,
+        /// Plant a fault (tests only): swap (two pads swapped) or noseal (the seal ring left out).
+        #[arg(long)]
+        fault: Option<String>,
+        /// Take the blocks (chain/, ref/) from this earlier chip build instead of building them.
+        #[arg(long)]
+        reuse_blocks: Option<PathBuf>,
+        /// Stop before the kit's filler (OUT/chip_nofill.gds): for the checks that look at the
+        /// wiring only (pad check, seal check, LVS); the kit's density rules need the filler.
+        #[arg(long)]
+        no_fill: bool,
+        #[arg(long, default_value = "build/chip")]
+        out: PathBuf,
+    },
     /// Print the kit rule values the generator uses, with their source file.
     Rules,
 }
@@ -650,6 +674,38 @@ fn run(cli: Cli) -> Result<bool> {
                 0 => Ok(true),
                 c @ 1..=255 => Err(Quiet(c as u8).into()),
                 c => bail!("flow/pcg/eq2.py ended with code {c}"),
+            }
+        }
+        Cmd::Chip { pads, seal, fault, reuse_blocks, no_fill, out } => {
+            if !pads {
+                bail!("chip: give --pads (the chip is built in its pad ring)");
+            }
+            if let Some(f) = &fault {
+                if f != "swap" && f != "noseal" {
+                    bail!("--fault {f:?}: swap or noseal");
+                }
+            }
+            catch_stop_signals();
+            let script = flow_root()?.join("flow/chip/chip.py");
+            let exe = std::env::current_exe().context("cannot locate the etchphase executable")?;
+            let mut cmd = std::process::Command::new("python3");
+            cmd.arg(&script).arg("build").arg("--pads").arg("--out").arg(&out).arg("--bin").arg(&exe);
+            if seal {
+                cmd.arg("--seal");
+            }
+            if let Some(f) = &fault {
+                cmd.arg("--fault").arg(f);
+            }
+            if let Some(r) = &reuse_blocks {
+                cmd.arg("--reuse-blocks").arg(r);
+            }
+            if no_fill {
+                cmd.arg("--no-fill");
+            }
+            match run_child(cmd, "python3 flow/chip/chip.py")? {
+                0 => Ok(true),
+                c @ 1..=255 => Err(Quiet(c as u8).into()),
+                c => bail!("flow/chip/chip.py ended with code {c}"),
             }
         }
         Cmd::Chain { stages, phases, per_row, clamp, driver, fault_stage, out } => {

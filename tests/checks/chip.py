@@ -1,0 +1,72 @@
+"""The test chip (issue 12): `etchphase chip --pads --seal` builds the die (the 32-stage chain with
+its generator, the kit CMOS reference block, the sg13g2_io pad ring with bond pads, the kit's seal
+ring). CI checks the wiring of the chip without the filler: every pad against the pad table of
+docs/chip.md (flow/chip/padcheck.py, from the GDS), the seal ring, and the planted faults (two pads
+swapped; the seal ring left out). The kit's DRC with density and the kit's LVS of the whole chip
+take longer than CI allows: they are `make chip-signoff` (docs/chip.md has the run times)."""
+import os
+import re
+import subprocess
+import sys
+import time
+
+CHIP = os.path.join("flow", "chip", "chip.py")
+SIGNOFF = os.path.join("flow", "chip", "signoff.py")
+
+
+def _signoff(what, d, gds="chip_nofill.gds", table=None):
+    cmd = [H.kit.python_exe(), SIGNOFF, what, "--dir", d, "--gds", gds]
+    if table:
+        cmd += ["--table", table]
+    p = subprocess.run(cmd, cwd=H.ROOT, capture_output=True, text=True, timeout=1800)
+    return p.returncode, (p.stdout + p.stderr).strip()
+
+
+def test_chip_pads_seal_faults():
+    """etchphase chip --pads --seal --no-fill into a fresh folder: the pad check (GDS labels and
+    metal connectivity against docs/chip.md) finds every pad on its net, the seal check finds one
+    closed EdgeSeal ring holding every shape; the pad table of docs/chip.md is the description's;
+    the chip's CDL holds chip_top with a port per bond pad net and both blocks. Planted: lx0 and pc0
+    swapped in the layout -> the pad check names both places; the seal ring left out -> the seal
+    check fails."""
+    d = H.work("chip")
+    out = os.path.join(d, "chip")
+    t = time.time()
+    p = H.etch("chip", "--pads", "--seal", "--no-fill", "--out", out)
+    build_s = time.time() - t
+    assert p.returncode == 0, f"etchphase chip exit {p.returncode}: {(p.stdout + p.stderr)[-800:]}"
+    assert os.path.isfile(os.path.join(out, "chip_nofill.gds")), "no chip_nofill.gds"
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("chip_desc", os.path.join(H.ROOT, "flow", "chip", "desc.py"))
+    desc = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(desc)
+    doc = open(os.path.join(H.ROOT, "docs", "chip.md")).read()
+    assert desc.pad_table() in doc, "docs/chip.md: the pad table differs from flow/chip/desc.py's (regenerate it)"
+    cdl = open(os.path.join(out, "chip_top.cdl")).read()
+    m = re.search(r"^\.SUBCKT chip_top (.*)$", cdl, re.M)
+    assert m, "chip_top.cdl has no .SUBCKT chip_top"
+    ports = m.group(1).split()
+    assert len(ports) == 23 and "VDD_ADB" in ports and "VDD_REF" in ports, f"chip_top ports: {ports}"
+    assert re.search(r"^Xu_chain .* chain32$", cdl, re.M) and re.search(r"^Xu_ref .* cmos_ref$", cdl, re.M)
+    rc, txt = _signoff("pads", out)
+    assert rc == 0 and "0 fault(s)" in txt, f"pad check of the good chip: {txt[-600:]}"
+    rc, txt = _signoff("seal", out)
+    assert rc == 0, f"seal check of the good chip: {txt[-400:]}"
+    # planted faults, on the same blocks
+    faults = {}
+    for fault in ("swap", "noseal"):
+        fo = os.path.join(d, fault)
+        p = subprocess.run([sys.executable, CHIP, "build", "--pads", "--seal", "--no-fill", "--fault", fault,
+                            "--reuse-blocks", out, "--out", fo, "--bin", H.A.bin], cwd=H.ROOT, capture_output=True,
+                           text=True, timeout=1800)
+        assert p.returncode == 0, f"--fault {fault}: build exit {p.returncode}: {(p.stdout + p.stderr)[-600:]}"
+        faults[fault] = fo
+    rc, txt = _signoff("pads", faults["swap"])
+    assert rc == 1 and "east 3" in txt and "east 4" in txt, f"swapped pads not caught by the pad check: {txt[-600:]}"
+    rc, txt = _signoff("seal", faults["noseal"])
+    assert rc == 1 and "missing" in txt, f"missing seal ring not caught: {txt[-400:]}"
+    return (f"chip built without filler in {build_s:.0f} s; 24 pads on their nets, seal ring closed; swapped pads "
+            f"and the missing seal ring caught")
+
+
+TESTS = [test_chip_pads_seal_faults]
