@@ -170,7 +170,8 @@ def main():
         with open(os.path.join(a.out, cell + ".md"), "w") as f:
             f.write("\n".join(lines))
         e = {r["freq_mhz"]: r["energy_fj"] for r in table["typ"] if r["cell"] == cell and float(r["load_ff"]) == 0}
-        index.append(f"| [{cell}]({cell}.md) | {fn} | {c.get('area_um2', 0):.2f} | "
+        cellfn = fn.replace("|", "\\|")  # a '|' of the function would end the table cell
+        index.append(f"| [{cell}]({cell}.md) | {cellfn} | {c.get('area_um2', 0):.2f} | "
                      f"{e.get('1', '')} / {e.get('3', '')} / {e.get('10', '')} |")
         print(f"datasheet {cell}", flush=True)
     index += physical_sheets(a, cells)

@@ -1,6 +1,6 @@
 # pfal_inv_x1
 
-PFAL inverter (Y = !A). Function: **Y = not A** (and Y_N its complement).
+PFAL inverter (Y = !A). Function: **Y = !A** (and Y_N its complement).
 
 Family PFAL; 3.84 x 7.56 um (8 sites of the double-height AdbSite), area 29.03 um2, 6 transistors. Layout: docs/cells.md; bench and definitions: docs/characterisation.md.
 

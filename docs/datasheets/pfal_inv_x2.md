@@ -1,6 +1,6 @@
 # pfal_inv_x2
 
-PFAL inverter, double drive. Function: **Y = not A** (and Y_N its complement).
+PFAL inverter, double drive. Function: **Y = !A** (and Y_N its complement).
 
 Family PFAL; 4.80 x 7.56 um (10 sites of the double-height AdbSite), area 36.29 um2, 10 transistors. Layout: docs/cells.md; bench and definitions: docs/characterisation.md.
 

@@ -1,6 +1,6 @@
 # pfal_or2_x1
 
-PFAL OR2/NOR2 (Y = A | B). Function: **Y = A or B** (and Y_N its complement).
+PFAL OR2/NOR2 (Y = A | B). Function: **Y = A | B** (and Y_N its complement).
 
 Family PFAL; 5.28 x 7.56 um (11 sites of the double-height AdbSite), area 39.92 um2, 8 transistors. Layout: docs/cells.md; bench and definitions: docs/characterisation.md.
 

@@ -1,6 +1,6 @@
 # pfal_xor2_x1
 
-PFAL XOR2/XNOR2 (Y = A ^ B). Function: **Y = A xor B** (and Y_N its complement).
+PFAL XOR2/XNOR2 (Y = A ^ B). Function: **Y = A ^ B** (and Y_N its complement).
 
 Family PFAL; 6.72 x 7.56 um (14 sites of the double-height AdbSite), area 50.80 um2, 12 transistors. Layout: docs/cells.md; bench and definitions: docs/characterisation.md.
 

@@ -1,0 +1,60 @@
+# ecrl_maj3_x1
+
+ECRL majority / full-adder carry (Y = A & B | A & C | B & C). Function: **Y = A & B | A & C | B & C** (and Y_N its complement).
+
+Family ECRL; 9.60 x 7.56 um (20 sites of the double-height AdbSite), area 72.58 um2, 14 transistors. Layout: docs/cells.md; bench and definitions: docs/characterisation.md.
+
+## Pins
+
+| pin | direction | role |
+|---|---|---|
+| A | input | input, true rail |
+| A_N | input | input, complement rail of A |
+| B | input | input, true rail |
+| B_N | input | input, complement rail of B |
+| C | input | input, true rail |
+| C_N | input | input, complement rail of C |
+| Y | output | output, true rail |
+| Y_N | output | output, complement rail |
+| PC | inout | power clock (the cell's supply; one of the four phases) |
+| VSS | inout | ground (outer rails) |
+| VDD | inout | N-well bias only (middle rail); no current is drawn from it |
+
+## Characterisation
+
+| corner | f (MHz) | extra load (fF) | energy per cycle (fJ) | high rail, min in hold (V) | low rail, max in hold (V) | evaluate-to-hold delay (ns) | lag at mid-ramp (mV) |
+|---|---|---|---|---|---|---|---|
+| typ | 1 | 0 | 2.499 | 1.1999 | 0.0056 | 200.012 | 0.6 |
+| typ | 3 | 0 | 3.283 | 1.1998 | 0.0063 | 66.679 | 1.8 |
+| typ | 10 | 0 | 4.130 | 1.1994 | 0.0070 | 20.012 | 55.5 |
+| typ | 10 | 50 | 15.784 | 1.1948 | 0.0010 | 20.126 | 340.9 |
+| slow | 1 | 0 | 1.983 | 1.0799 | 0.0073 | 200.019 | 1.1 |
+| slow | 3 | 0 | 2.220 | 1.0798 | 0.0058 | 66.685 | 3.5 |
+| slow | 10 | 0 | 2.902 | 1.0793 | 0.0054 | 20.018 | 183.8 |
+| slow | 10 | 50 | 15.305 | 1.0731 | 0.0009 | 20.191 | 332.4 |
+
+Netlist: Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0.
+
+![energy per cycle](ecrl_maj3_x1_energy.png)
+![waveforms](ecrl_maj3_x1_waves.png)
+
+## Schematic (cdl/ecrl_maj3_x1.cdl)
+
+```
+.SUBCKT ecrl_maj3_x1 A A_N B B_N C C_N Y Y_N PC VSS VDD
+MP1 Y_N Y PC VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
+MP2 Y Y_N PC VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
+MN1 N1 A VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN2 Y_N B N1 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN3 N2 A VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN4 Y_N C N2 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN5 N3 C VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN6 Y_N B N3 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN7 N4 A_N VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN8 Y B_N N4 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN9 N5 A_N VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN10 Y C_N N5 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN11 N6 C_N VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN12 Y B_N N6 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+.ENDS
+```

@@ -1,0 +1,54 @@
+# ecrl_xor2_x1
+
+ECRL XOR2/XNOR2 (Y = A ^ B). Function: **Y = A ^ B** (and Y_N its complement).
+
+Family ECRL; 6.72 x 7.56 um (14 sites of the double-height AdbSite), area 50.80 um2, 10 transistors. Layout: docs/cells.md; bench and definitions: docs/characterisation.md.
+
+## Pins
+
+| pin | direction | role |
+|---|---|---|
+| A | input | input, true rail |
+| A_N | input | input, complement rail of A |
+| B | input | input, true rail |
+| B_N | input | input, complement rail of B |
+| Y | output | output, true rail |
+| Y_N | output | output, complement rail |
+| PC | inout | power clock (the cell's supply; one of the four phases) |
+| VSS | inout | ground (outer rails) |
+| VDD | inout | N-well bias only (middle rail); no current is drawn from it |
+
+## Characterisation
+
+| corner | f (MHz) | extra load (fF) | energy per cycle (fJ) | high rail, min in hold (V) | low rail, max in hold (V) | evaluate-to-hold delay (ns) | lag at mid-ramp (mV) |
+|---|---|---|---|---|---|---|---|
+| typ | 1 | 0 | 2.080 | 1.2000 | 0.0047 | 200.010 | 0.5 |
+| typ | 3 | 0 | 2.514 | 1.1999 | 0.0053 | 66.677 | 1.5 |
+| typ | 10 | 0 | 3.267 | 1.1996 | 0.0056 | 20.010 | 30.8 |
+| typ | 10 | 50 | 15.288 | 1.1949 | 0.0008 | 20.124 | 335.5 |
+| slow | 1 | 0 | 1.910 | 1.0799 | 0.0071 | 200.016 | 0.9 |
+| slow | 3 | 0 | 1.956 | 1.0798 | 0.0047 | 66.682 | 2.9 |
+| slow | 10 | 0 | 2.416 | 1.0794 | 0.0040 | 20.015 | 151.8 |
+| slow | 10 | 50 | 14.813 | 1.0733 | 0.0006 | 20.188 | 328.5 |
+
+Netlist: Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0.
+
+![energy per cycle](ecrl_xor2_x1_energy.png)
+![waveforms](ecrl_xor2_x1_waves.png)
+
+## Schematic (cdl/ecrl_xor2_x1.cdl)
+
+```
+.SUBCKT ecrl_xor2_x1 A A_N B B_N Y Y_N PC VSS VDD
+MP1 Y_N Y PC VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
+MP2 Y Y_N PC VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
+MN1 N1 A VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN2 Y_N B_N N1 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN3 N2 A_N VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN4 Y_N B N2 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN5 N3 A_N VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN6 Y B_N N3 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN7 N4 A VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN8 Y B N4 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+.ENDS
+```

@@ -1,0 +1,62 @@
+# pfal_maj3_x1
+
+PFAL majority / full-adder carry (Y = A & B | A & C | B & C). Function: **Y = A & B | A & C | B & C** (and Y_N its complement).
+
+Family PFAL; 9.60 x 7.56 um (20 sites of the double-height AdbSite), area 72.58 um2, 16 transistors. Layout: docs/cells.md; bench and definitions: docs/characterisation.md.
+
+## Pins
+
+| pin | direction | role |
+|---|---|---|
+| A | input | input, true rail |
+| A_N | input | input, complement rail of A |
+| B | input | input, true rail |
+| B_N | input | input, complement rail of B |
+| C | input | input, true rail |
+| C_N | input | input, complement rail of C |
+| Y | output | output, true rail |
+| Y_N | output | output, complement rail |
+| PC | inout | power clock (the cell's supply; one of the four phases) |
+| VSS | inout | ground (outer rails) |
+| VDD | inout | N-well bias only (middle rail); no current is drawn from it |
+
+## Characterisation
+
+| corner | f (MHz) | extra load (fF) | energy per cycle (fJ) | high rail, min in hold (V) | low rail, max in hold (V) | evaluate-to-hold delay (ns) | lag at mid-ramp (mV) |
+|---|---|---|---|---|---|---|---|
+| typ | 1 | 0 | 3.922 | 1.1999 | 0.0000 | 200.016 | 0.5 |
+| typ | 3 | 0 | 3.930 | 1.1998 | 0.0001 | 66.683 | 1.6 |
+| typ | 10 | 0 | 3.986 | 1.1993 | 0.0002 | 20.016 | 6.0 |
+| typ | 10 | 50 | 13.188 | 1.1947 | 0.0002 | 20.130 | 56.0 |
+| slow | 1 | 0 | 3.472 | 1.0799 | 0.0000 | 200.024 | 1.0 |
+| slow | 3 | 0 | 3.228 | 1.0797 | 0.0001 | 66.691 | 3.2 |
+| slow | 10 | 0 | 3.234 | 1.0791 | 0.0003 | 20.024 | 25.8 |
+| slow | 10 | 50 | 13.439 | 1.0729 | 0.0003 | 20.197 | 83.5 |
+
+Netlist: Magic 8.3.629 ext2spice cthresh 0 C only; models pre_layout=0.
+
+![energy per cycle](pfal_maj3_x1_energy.png)
+![waveforms](pfal_maj3_x1_waves.png)
+
+## Schematic (cdl/pfal_maj3_x1.cdl)
+
+```
+.SUBCKT pfal_maj3_x1 A A_N B B_N C C_N Y Y_N PC VSS VDD
+MN1 Y_N Y VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN2 Y Y_N VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MP1 Y_N Y PC VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
+MP2 Y Y_N PC VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1
+MN3 N1 A_N PC VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN4 Y_N B_N N1 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN5 N2 A_N PC VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN6 Y_N C_N N2 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN7 N3 C_N PC VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN8 Y_N B_N N3 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN9 N4 A PC VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN10 Y B N4 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN11 N5 A PC VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN12 Y C N5 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN13 N6 C PC VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN14 Y B N6 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+.ENDS
+```
