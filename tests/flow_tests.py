@@ -439,16 +439,16 @@ puts "BLOCK [$m getWidth] [$m getHeight] [lsort [lmap t [$m getMTerms] {{$t getN
 
 
 def test_chain8_system():
-    """The routed 8-stage chain, extracted, with its on-chip ring and ideal external inductors
-    (2.575 mH: Eq. (2) with the chain's extracted load for 10 MHz, reports/chain.md): the ring
-    oscillates in phase order and a bit pattern entering if_sync leaves if_sense 2 cycles later.
-    The same with stage 2 on the wrong phase (planted) must fail the system check: either the
-    pattern comes out wrong, or the ring, its phase loads unbalanced by the misplaced stage, falls
-    into the latched state a ring of four inverting drivers has (PC0/PC2 high, PC1/PC3 low) and
-    does not oscillate. Since the LEF carries OBS on all routing metal (8796eab) the re-routed chain
-    takes the second way: measured, the same deck also latches from quadrature initial conditions.
-    Which one caught it is returned. (The ring's margin against latching is the start-up item of
-    issue 13: reports/unmet.md.)"""
+    """The routed 8-stage chain, extracted, with its shipped generator (pcg_drv_hv, pcg_clamp_ref
+    with the chain's pcg_ref, pcg_start on PC0) and ideal external inductors (1.171 mH: Eq. (2)
+    with the chain's extracted load for 10 MHz, reports/chain.md): from a 0 -> VDD supply ramp of
+    1 us (no initial condition) the ring starts by itself, keeps its phases in order (system.py fails
+    otherwise), and a pseudo-random pattern entering if_sync leaves if_sense 2 cycles later, bit
+    for bit. (The swing is not asserted: the chain's lines reach -0.36 V, beyond the -0.3 V limit;
+    reports/chain.md and the unmet list.) The same with stage 2 on the wrong phase (planted)
+    must fail the system check: either the pattern comes out wrong, or the ring does not oscillate.
+    Which one caught it is returned. ngspice's default tolerances here (a functional check; the
+    energy figures and their convergence are make chain-system's)."""
     outs = {}
     for kind, extra in (("good", []), ("fault", ["--fault-stage", "2"])):
         d = work("sys_" + kind)
@@ -461,7 +461,7 @@ def test_chain8_system():
 
     def system(d):
         return subprocess.run([sys.executable, os.path.join(ROOT, "flow", "chain", "system.py"), "--chain", d,
-                               "--L", "2.575e-3", "--bits", "12"], capture_output=True, text=True)
+                               "--L", "1.1712e-3", "--bits", "12", "--opts", "default"], capture_output=True, text=True)
 
     with cf.ThreadPoolExecutor(2) as ex:
         res = dict(zip(outs, ex.map(system, outs.values())))

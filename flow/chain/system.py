@@ -1,26 +1,35 @@
 #!/usr/bin/env python3
 """The chain as one system in ngspice: the extracted, routed chain (Magic) with its on-chip
-four-phase generator (the four pcg_drv and clamps are inside the chain) and four ideal external
-inductors, a data pattern entering through if_sync and leaving through if_sense.
+four-phase generator (drivers, clamps, pcg_ref and pcg_start are inside the chain) and four ideal
+external inductors; the supply ramps 0 -> VDD in 1 us (no .ic, no uic), the ring starts by itself
+(pcg_start), and a pseudo-random pattern enters through if_sync and leaves through if_sense.
 
-  system.py --chain build/chain32 [--f-mhz 10] [--corner typ] [--out DIR] [--cmos]
+  system.py --chain build/chain32 [--corner typ|slow|fast] [--bits 16] [--L H] [--f-mhz 10]
+            [--opts conv|half|default] [--start-us 1.6] [--extra-stages K --stage-load FILE] [--out DIR]
 
 Steps (each prints a line with its time):
-  1. load: the chain on four ideal trapezoidal power clocks at f (no ring): the charge each
-     phase line takes on its rising ramp gives Ce, the energy it takes per cycle gives Re
-     (Re = Vrms^2 / P), and the energy of the logic per cycle.
+  1. load: the chain on four ideal trapezoidal power clocks at f (VDD constant, no ring): the
+     charge each phase line takes on its rising ramp gives Ce, the energy the four lines take per
+     cycle the logic's energy (efficiency's numerator) and Re (Re = Vrms^2 / P, a quarter each).
   2. Eq. (2) of refs/bargagli-stoffi_resonant-90deg-shifter-generator.txt (line 56) with that Ce,
-     Re and r_ds from pcg_drv's operating point, next to the paper's 1 mH / 500 fF case; the
-     inductance that puts the ring at f.
-  3. ring: the generator rings with that L; the measured frequency places the data pattern.
-  4. system: the ring and the pattern: the pattern must come out of if_sense shifted by N/4 cycles
-     (the check fails otherwise); frequency, phase error, swing, start-up, efficiency, energy
-     per bit per stage, total power.
-  5. --cmos: a shift register of N sg13g2_dfrbp_1 from the kit's netlists at the same data rate in
-     the same bench style, for the comparison.
-Writes OUT/system.json. Exit 1 when the pattern does not come through.
+     Re and r_ds from the driver's operating point: the inductance for f. (--L skips 1 and 2.)
+  3. the system, one run: VDD ramps 0 -> VDD in 1 us; the ring must start by itself (pcg_start)
+     and keep its phases in order; a 7-bit LFSR clocked by PC2 (lfsr_lines) drives DIN, which must
+     come out of if_sense N/4 cycles later, bit for bit (the check fails otherwise). Energy from VDD
+     (everything: generator, references, start-up cell, interface cells, logic, wells) over the
+     last --bits periods, when every stage holds pattern data: per cycle, per bit per stage;
+     frequency, phase error, swing (after the ramp and steady), start-up time, efficiency.
+--extra-stages K with --stage-load FILE (flow/chain/energy.py writes it from the 8- and 32-stage
+load steps): K more stages (K/4 per phase), each represented by the per-stage load of the
+extracted chains (Ce_s and Re_s per phase line, in parallel), hung on the phase lines; the energy
+per bit per stage is then over N + K stages. The pattern still runs through the N extracted stages.
+--opts: simulator options (OPTS below): conv, the ones the figures are taken with; half, reltol and
+the maximum time step halved (the convergence check); default, ngspice's own.
+Writes OUT/system.json. Exit 1 when the ring does not start or the pattern does not come through.
 """
 import argparse
+import bisect
+import collections
 import json
 import math
 import os
@@ -30,48 +39,104 @@ import subprocess
 import sys
 import time
 
+sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "flow", "pcg"))
 import pcglib  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-CORNERS = {"typ": ("mos_tt", 1.2, 25), "slow": ("mos_ss", 1.08, 125)}
+CORNERS = {"typ": ("mos_tt", 1.2, 25), "slow": ("mos_ss", 1.08, 125), "fast": ("mos_ff", 1.32, -40)}
+RAMP = 1e-6
+# Simulator options, chosen by measurement (reports/chain.md, "Simulator options"): reltol and the
+# largest time step (a fraction of the period) decide the energy figures; abstol, vntol and chgtol
+# sit far below every current, voltage and charge that matters here. "half" halves reltol and the
+# maximum step: every figure must move by less than 1 % (flow/chain/energy.py checks it).
+OPTS = {
+    "default": {"reltol": None, "steps": 500},
+    "conv": {"reltol": 1e-4, "steps": 250},
+    "half": {"reltol": 5e-5, "steps": 500},
+}
+ABS = "abstol=1e-14 vntol=1e-7 chgtol=1e-17"
 
 
-def run(deck, d, name="deck.sp", timeout=3600):
+def options_line(o):
+    if o["reltol"] is None:
+        return ".options method=gear"
+    return f".options method=gear reltol={o['reltol']:g} {ABS}"
+
+
+def run(deck, d, name="deck.sp", timeout=6 * 3600, threads=1):
     os.makedirs(d, exist_ok=True)
     with open(os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")) as src, \
             open(os.path.join(d, ".spiceinit"), "w") as dst:
-        dst.write(src.read())
+        dst.write(f"set num_threads={threads}\n" + src.read())
     with open(os.path.join(d, name), "w") as f:
         f.write(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS=str(threads))
+    t0 = time.time()
     p = subprocess.run(["ngspice", "-b", name], cwd=d, env=env, capture_output=True, text=True, timeout=timeout)
     log = p.stdout + p.stderr
     with open(os.path.join(d, name + ".log"), "w") as f:
         f.write(log)
-    if p.returncode != 0 or re.search(r"^Error", log, re.M):
+    if p.returncode != 0 or re.search(r"^Error|^\s*Fatal|timestep too small", log, re.M | re.I):
         raise RuntimeError(f"ngspice failed in {d}: {log[-1500:]}")
+    return time.time() - t0
+
+
+def merge_parallel(text):
+    """Identical parallel device instances (same nets, model and parameters: the fingers of one
+    drawn device) become one instance with m = their count. Exact: m multiplies the instance;
+    only fingers that agree in every parameter (w, l, ad, as, pd, ps) are merged."""
+    lines = text.splitlines()
+    out, groups, order = [], collections.OrderedDict(), []
+    for line in lines:
+        w = line.split()
+        if line.startswith("X") and len(w) > 6 and w[5].startswith("sg13_") and not any(x.startswith("m=") for x in w[6:]):
+            d, g, s, b, model = w[1:6]
+            par = dict(x.split("=", 1) for x in w[6:])
+            if d > s:  # source and drain are interchangeable: one canonical order
+                d, s = s, d
+                for a, c in (("ad", "as"), ("pd", "ps")):
+                    par[a], par[c] = par.get(c), par.get(a)
+            key = (d, g, s, b, model, tuple(sorted((k, v) for k, v in par.items() if v is not None)))
+            if key not in groups:
+                groups[key] = 0
+                out.append(key)
+            groups[key] += 1
+        else:
+            out.append(line)
+    res, n = [], 0
+    for item in out:
+        if isinstance(item, tuple):
+            d, g, s, b, model, par = item
+            n += 1
+            res.append(f"XM{n} {d} {g} {s} {b} {model} " + " ".join(f"{k}={v}" for k, v in par) + f" m={groups[item]}")
+        else:
+            res.append(item)
+    return "\n".join(res), sum(groups.values()), len(groups)
 
 
 def extracted(chain_dir, name):
     path = os.path.join(chain_dir, "extract", name + ".spice")
     with open(path) as f:
         text = f.read()
+    text = re.sub(r"\n\+", " ", text)
     # Parasitics are extracted: the kit model's layout estimate off.
-    text = "\n".join(l + " pre_layout=0" if l.startswith("X") and " sg13_lv_" in l else l for l in text.splitlines())
+    text = "\n".join(l + " pre_layout=0" if l.startswith("X") and re.search(r" sg13_[lh]v_", l) else l
+                     for l in text.splitlines())
+    text, n_dev, n_inst = merge_parallel(text)
     ports = None
-    for line in re.sub(r"\n\+", " ", text).splitlines():
+    for line in text.splitlines():
         w = line.split()
         if w and w[0].lower() == ".subckt" and w[1] == name:
             ports = w[2:]
-    return text, ports, text.splitlines()[0].lstrip("* ")
+    return text, ports, text.splitlines()[0].lstrip("* "), (n_dev, n_inst)
 
 
-def din_pwl(bits, t_first, T, vdd, edge=2e-9):
-    """DIN: bit i from t_first + i*T on (each edge in 'edge')."""
-    pts = [(0.0, vdd * bits[0])]
+def din_pwl(bits, t_first, T, vdd, edge=2e-9, low_until=None):
+    """DIN: bit i from t_first + i*T on (each edge in 'edge'); 0 before t_first."""
+    pts = [(0.0, 0.0), (max(t_first - edge, edge), 0.0), (t_first, vdd * bits[0])]
     for i in range(1, len(bits)):
         if bits[i] != bits[i - 1]:
             t = t_first + i * T
@@ -89,10 +154,6 @@ def pattern(n):
     return out
 
 
-def sample(t, v, at):
-    return pcglib.read_wrdata and [v[min(range(len(t)), key=lambda i: abs(t[i] - x))] for x in at]
-
-
 def check_pattern(t, q, bits, starts, T, latency, vdd):
     """DOUT after each capture against DIN delayed by `latency` cycles: returns (ok, got, want)."""
     got, want = [], []
@@ -100,10 +161,17 @@ def check_pattern(t, q, bits, starts, T, latency, vdd):
         ts = starts[i] + (latency + 0.9) * T
         if ts > t[-1] - T / 10:
             break
-        j = min(range(len(t)), key=lambda k: abs(t[k] - ts))
+        j = min(bisect.bisect_left(t, ts), len(t) - 1)
         got.append(1 if q[j] > vdd / 2 else 0)
         want.append(b)
-    return got == want and len(got) >= 8, got, want
+    return got == want and len(got) >= 8 and 0 < sum(want) < len(want), got, want
+
+
+def libs_for(text, section):
+    out = [f".lib cornerMOSlv.lib {section}"]
+    if "sg13_hv_" in text:
+        out.append(f".lib cornerMOShv.lib {section}")
+    return out
 
 
 def main():
@@ -111,211 +179,235 @@ def main():
     ap.add_argument("--chain", required=True, help="folder of a routed chain (run.py) with extract/")
     ap.add_argument("--f-mhz", type=float, default=10.0)
     ap.add_argument("--corner", default="typ", choices=list(CORNERS))
-    ap.add_argument("--bits", type=int, default=16)
+    ap.add_argument("--bits", type=int, default=16, help="periods of the energy window (after the chain is full)")
     ap.add_argument("--out")
-    ap.add_argument("--cmos", action="store_true")
     ap.add_argument("--L", type=float, help="skip steps 1-2 and use this inductance (H)")
-    ap.add_argument("--steps", type=int, default=500, help="time steps per period")
+    ap.add_argument("--opts", default="conv", choices=list(OPTS))
+    ap.add_argument("--extra-stages", type=int, default=0)
+    ap.add_argument("--stage-load", help="per-stage load JSON (flow/chain/energy.py) for --extra-stages")
+    ap.add_argument("--threads", type=int, default=1, help="ngspice threads per run")
+    ap.add_argument("--reltol", type=float, help="override the option set's reltol")
+    ap.add_argument("--steps", type=int, help="override the option set's maximum step (T / steps)")
+    ap.add_argument("--e24", action="store_true", help="round Eq. (2)'s L to the nearest E24 value (a part that exists)")
+    ap.add_argument("--start-us", type=float, default=1.6, help="start-up allowance after the ramp (us; measured up to 1.4 at slow)")
     a = ap.parse_args()
-    found = sorted(f[:-6] for f in os.listdir(os.path.join(a.chain, "extract")) if re.match(r"chain\d+\.spice$", f))
+    xdir = os.path.join(a.chain, "extract")
+    found = sorted(f[:-6] for f in os.listdir(xdir) if re.match(r"chain\d+\.spice$", f)) if os.path.isdir(xdir) else []
     if not found:
         print(f"system.py: no extracted chain in {a.chain}/extract (run flow/extract/extract.py)", file=sys.stderr)
         return 2
+    if a.extra_stages and (a.extra_stages % 4 or not a.stage_load):
+        print("system.py: --extra-stages needs a multiple of 4 and --stage-load FILE", file=sys.stderr)
+        return 2
     name = found[0]
-    n_stages = int(name[5:])
-    out = a.out or os.path.join(a.chain, "system")
+    n_chain = int(name[5:])
+    n_stages = n_chain + a.extra_stages
+    out = os.path.abspath(a.out or os.path.join(a.chain, "system"))
     if os.path.isdir(out):
         shutil.rmtree(out)
     os.makedirs(out)
     section, vdd, temp = CORNERS[a.corner]
-    sub, ports, extractor = extracted(a.chain, name)
-    latency = n_stages // 4
-    res = {"chain": name, "stages": n_stages, "corner": a.corner, "extractor": extractor}
-    T = 1e-6 / a.f_mhz
+    sub, ports, extractor, (n_dev, n_inst) = extracted(a.chain, name)
+    summ = json.load(open(os.path.join(a.chain, "summary.json"))) if os.path.isfile(os.path.join(a.chain, "summary.json")) else {}
+    latency = n_chain // 4
+    o = OPTS[a.opts] = dict(OPTS[a.opts])
+    if a.reltol:
+        o["reltol"] = a.reltol
+    if a.steps:
+        o["steps"] = a.steps
+    res = {"chain": name, "stages": n_stages, "extracted_stages": n_chain, "extra_stages": a.extra_stages,
+           "corner": a.corner, "extractor": extractor, "opts": dict(o, name=a.opts, abs=ABS),
+           "devices": n_dev, "instances_after_merge": n_inst, "driver": summ.get("driver"), "clamp": summ.get("clamp")}
+    print(f"[netlist] {name}: {n_dev} devices as {n_inst} instances (identical parallel fingers merged with m); "
+          f"{a.extra_stages} represented stages; options {a.opts}: {options_line(o)}, max step T/{o['steps']}", flush=True)
     inst = "XCH " + " ".join(p.lower() if p not in ("VSS",) else "0" for p in ports) + f" {name}"
-    head = [f"* {name} system bench ({a.corner})", f".lib cornerMOSlv.lib {section}", f".temp {temp}",
-            ".options method=gear", sub, f"VDD vdd 0 {vdd}"]
-
-    cycles = latency + a.bits + 3
-    bits = pattern(a.bits + latency + 3)
-    e_ph = None
+    # Floating nets without devices (exported by the extractor as NC_* ports), if any: 1 Tohm to
+    # ground for the DC solution.
+    extra = [f"RNC{i} {p.lower()} 0 1e12" for i, p in enumerate(p for p in ports if p.startswith("NC_"))]
+    if a.extra_stages:
+        sl = json.load(open(a.stage_load))
+        per = a.extra_stages // 4
+        for k in range(4):
+            extra += [f"CREP{k} pc{k} 0 {per * sl['Ce_s_F'][k]:.6e}", f"RREP{k} pc{k} 0 {sl['Re_s_ohm'][k] / per:.6e}"]
+        res["stage_load"] = sl
+    head = [f"* {name} system bench ({a.corner})"] + libs_for(sub, section) + [f".temp {temp}", options_line(o), sub]
+    T = 1e-6 / a.f_mhz
     if a.L is None:
-        L, e_ph = load_and_eq2(a, out, head, inst, T, vdd, cycles, bits, latency, res)
+        L = load_and_eq2(a, out, head, inst, extra, T, vdd, n_stages, res)
     else:
         L = a.L
         res["L_H"] = L
-    ok = ring_and_system(a, out, head, inst, T, vdd, bits, latency, L, n_stages, e_ph, res, section, temp)
+    ok = ring_and_system(a, out, head, inst, extra, vdd, latency, L, n_stages, res)
     with open(os.path.join(out, "system.json"), "w") as f:
         json.dump(res, f, indent=1)
     return 0 if ok else 1
 
 
-def load_and_eq2(a, out, head, inst, T, vdd, cycles, bits, latency, res):
+E24 = [1.0, 1.1, 1.2, 1.3, 1.5, 1.6, 1.8, 2.0, 2.2, 2.4, 2.7, 3.0, 3.3, 3.6, 3.9, 4.3, 4.7, 5.1, 5.6, 6.2, 6.8,
+       7.5, 8.2, 9.1]
+
+
+def e24(x):
+    """The E24 value nearest to x on a log scale."""
+    d = math.floor(math.log10(x))
+    c = [v * 10 ** e for e in (d - 1, d, d + 1) for v in E24]
+    return min(c, key=lambda v: abs(math.log(v / x)))
+
+
+def load_and_eq2(a, out, head, inst, extra, T, vdd, n_stages, res):
     # ---- 1. load: ideal four-phase trapezoids, every quarter a ramp or a plateau
     t0 = time.time()
-    lines = list(head)
+    bits = pattern(n_stages // 4 + 12)
+    cycles = len(bits) + 2
+    o = OPTS[a.opts]
+    lines = list(head) + [f"VDD vdd 0 {vdd}"]
     for k in range(4):
         lines.append(f"VPC{k} pc{k} 0 PULSE(0 {vdd} {k * T / 4:.6e} {T / 4:.6e} {T / 4:.6e} {T / 4:.6e} {T:.6e})")
-    # DIN changes in the middle of PC3's wait: PC3 rises at 3T/4, so it waits in [T/2, 3T/4) - T
-    lines.append(din_pwl(bits, T / 2 - T / 8 + 0.0, T, vdd))
+    # DIN changes in the middle of PC3's wait: PC3 rises at 3T/4, so it waits in [T/4, 3T/4)
+    lines.append(din_pwl(bits, T / 2 - T / 8, T, vdd))
     lines.append(inst)
-    lines += [".control", f"tran {T / a.steps:.4e} {cycles * T:.6e}",
-              "wrdata load.dat " + " ".join(f"v(pc{k}) i(vpc{k})" for k in range(4)) + " v(dout) v(din) i(vdd)",
-              "quit", ".endc", ".end"]
-    run("\n".join(lines) + "\n", os.path.join(out, "load"))
+    lines += extra
+    save = " ".join(f"v(pc{k}) i(vpc{k})" for k in range(4)) + " v(dout) i(vdd)"
+    lines += [".control", f"save {save}", f"tran {T / o['steps']:.4e} {cycles * T:.6e} 0 {T / o['steps']:.4e}",
+              f"wrdata load.dat {save}", "quit", ".endc", ".end"]
+    secs = run("\n".join(lines) + "\n", os.path.join(out, "load"), threads=a.threads)
     t, cols = pcglib.read_wrdata(os.path.join(out, "load", "load.dat"))
-    pc, ipc, q, din, idd = cols[0:8:2], cols[1:8:2], cols[8], cols[9], cols[10]
-    w0, w1 = 3 * T, (cycles - 1) * T
-    ce, e_ph, re_ = [], [], []
+    pc, ipc, q, idd = cols[0:8:2], cols[1:8:2], cols[8], cols[9]
+    w0, w1 = (cycles - 9) * T, (cycles - 1) * T
+    ce, e_ph = [], []
     for k in range(4):
-        # charge on each rising ramp (source current is negative when delivering)
         qs = []
-        c = 3
-        while (c + 1) * T < w1:
-            r0, r1 = c * T + k * T / 4, c * T + k * T / 4 + T / 4
-            qs.append(pcglib.integrate(t, [-x for x in ipc[k]], r0, r1))
+        c = cycles - 9
+        while (c + 1) * T <= w1:
+            r0 = c * T + k * T / 4
+            qs.append(pcglib.integrate(t, [-x for x in ipc[k]], r0, r0 + T / 4))
             c += 1
         ce.append(sum(qs) / len(qs) / vdd)
-        e = pcglib.integrate(t, [-v * i for v, i in zip(pc[k], ipc[k])], w0, w1) / ((w1 - w0) / T)
-        e_ph.append(e)
+        e_ph.append(pcglib.integrate(t, [-v * i for v, i in zip(pc[k], ipc[k])], w0, w1) / ((w1 - w0) / T))
     # The lines couple (the four tracks run side by side through every cell), so energy moves
     # from phase to phase every cycle without being dissipated: one line alone can even show a
     # negative energy. Only the four lines' sum is the logic's dissipation; each line's Re is the
     # one that would dissipate a quarter of it.
+    re_ = []
     for k in range(4):
         vrms2 = pcglib.integrate(t, [v * v for v in pc[k]], w0, w1) / (w1 - w0)
         re_.append(vrms2 / (sum(e_ph) / 4 / T) if sum(e_ph) > 0 else float("inf"))
-    e_vdd_load = pcglib.integrate(t, [-vdd * i for i in idd], w0, w1) / ((w1 - w0) / T)
-    starts = [T / 2 - T / 8 + i * T for i in range(len(bits))]
-    ok_load, got, want = check_pattern(t, q, bits, starts, T, latency, vdd)
+    e_vdd = pcglib.integrate(t, [-vdd * i for i in idd], w0, w1) / ((w1 - w0) / T)
     res["load"] = {"f_mhz": a.f_mhz, "Ce_fF": [x * 1e15 for x in ce], "E_phase_fJ": [x * 1e15 for x in e_ph],
-                   "Re_Mohm": [x / 1e6 for x in re_], "E_vdd_fJ": e_vdd_load * 1e15, "pattern_ok": ok_load,
-                   "got": got, "want": want}
-    print(f"[load] Ce per phase {', '.join(f'{x * 1e15:.1f}' for x in ce)} fF; logic energy per cycle "
-          f"{sum(e_ph) * 1e15:.2f} fJ on the four clocks + {e_vdd_load * 1e15:.2f} fJ from VDD; pattern "
-          f"{'ok' if ok_load else 'WRONG'} ({time.time() - t0:.0f} s)", flush=True)
+                   "Re_Mohm": [x / 1e6 for x in re_], "E_vdd_fJ": e_vdd * 1e15, "sim_s": round(secs, 1)}
+    print(f"[load] Ce per phase {', '.join(f'{x * 1e15:.1f}' for x in ce)} fF; the four lines take "
+          f"{sum(e_ph) * 1e15:.2f} fJ per cycle, VDD {e_vdd * 1e15:.2f} fJ ({time.time() - t0:.0f} s)", flush=True)
 
     # ---- 2. Eq. (2)
-    op = pcglib.drv_op(a.corner)
-    rds = op["rds"] if isinstance(op, dict) and "rds" in op else None
+    drv = "pcg_drv" if res.get("driver") == "lv" else "pcg_drv_hv"
+    op = pcglib.drv_op(a.corner, cell=drv)
+    rds = op["rds"]
     cm = sum(ce) / 4
-    rem = sum(x for x in re_ if math.isfinite(x)) / max(1, sum(1 for x in re_ if math.isfinite(x)))
-    eq = {"rds_ohm": rds, "Ce_fF": cm * 1e15, "Re_Mohm": rem / 1e6}
-    if rds:
-        f_of = lambda L, C, R: math.sqrt((rds + R) / (R * C * L)) / (2 * math.pi)
-        eq["f0_1mH_500fF_MHz"] = f_of(1e-3, 500e-15, 2e6) / 1e6
-        eq["f0_1mH_chain_MHz"] = f_of(1e-3, cm, rem) / 1e6
-        eq["L_for"] = {f"{f}MHz": (rds + rem) / (rem * cm * (2 * math.pi * f * 1e6) ** 2) for f in (1, 3, 10)}
-    res["eq2"] = eq
-    L = eq["L_for"][f"{int(a.f_mhz) if a.f_mhz.is_integer() else a.f_mhz}MHz"] if rds and f"{int(a.f_mhz)}MHz" in eq["L_for"] else 1e-3
+    rem = sum(re_) / 4
+    f_of = lambda L, C, R: math.sqrt((rds + R) / (R * C * L)) / (2 * math.pi)
+    L = (rds + rem) / (rem * cm * (2 * math.pi * a.f_mhz * 1e6) ** 2)
+    res["eq2"] = {"driver": drv, "rds_ohm": rds, "Ce_fF": cm * 1e15, "Re_Mohm": rem / 1e6,
+                  "f0_1mH_chain_MHz": f_of(1e-3, cm, rem) / 1e6, "f0_1mH_500fF_MHz": f_of(1e-3, 500e-15, 2e6) / 1e6,
+                  "L_for_MHz": {str(f): (rds + rem) / (rem * cm * (2 * math.pi * f * 1e6) ** 2) for f in (1, 3, 10)}}
+    res["L_eq2_H"] = L
+    if a.e24:
+        L = e24(L)
     res["L_H"] = L
-    print(f"[eq2] r_ds {rds:.4g} ohm, Ce {cm * 1e15:.1f} fF, Re {rem / 1e6:.2f} Mohm: f0(1 mH, chain) "
-          f"{eq.get('f0_1mH_chain_MHz', float('nan')):.2f} MHz, f0(1 mH, 500 fF) {eq.get('f0_1mH_500fF_MHz', float('nan')):.3f} MHz; "
-          f"L for {a.f_mhz:g} MHz = {L * 1e3:.3f} mH", flush=True)
-    return L, e_ph
+    print(f"[eq2] {drv}: r_ds {rds:.4g} ohm, Ce {cm * 1e15:.1f} fF, Re {rem / 1e6:.2f} Mohm: L for {a.f_mhz:g} MHz = "
+          f"{res['L_eq2_H'] * 1e3:.4g} mH{f'; E24 part {L * 1e3:.4g} mH' if a.e24 else ''}", flush=True)
+    return L
 
 
-def ring_and_system(a, out, head, inst, T, vdd, bits, latency, L, n_stages, e_ph, res, section, temp):
-    # ---- 3./4. the ring, then the ring with the pattern
-    def ring_deck(with_din, t_first, T_ring, tstop):
-        lines = list(head)
-        for k in range(4):
-            lines.append(f"L{k} lx{k} pc{k} {L:.6e}")
-        if with_din:
-            lines.append(din_pwl(bits, t_first, T_ring, vdd))
-        else:
-            lines.append("VDIN din 0 0")
-        lines.append(inst)
-        lines.append(f".ic v(pc0)={vdd}")
-        lines += [".control", f"tran {T / a.steps:.4e} {tstop:.6e} uic",
-                  "wrdata ring.dat " + " ".join(f"v(pc{k})" for k in range(4)) + " i(vdd) v(dout) v(din)", "quit",
-                  ".endc", ".end"]
-        return "\n".join(lines) + "\n"
+def lfsr_lines(vdd):
+    """DIN from a 7-bit LFSR (x^7 + x^6 + 1, XNOR feedback: period 127, pseudo-random) in XSPICE
+    digital models, clocked by PC2's rising VDD/2 crossing: each bit changes while PC3 waits (PC2
+    rises a quarter period before PC3), so the pattern follows the ring whatever its frequency and
+    start-up time, in one run. The digital parts and DIN's ideal driver take nothing from VDD."""
+    th = vdd / 2
+    L = [f"AADC [pc2] [dck] adcb", f".model adcb adc_bridge(in_low={th:.4f} in_high={th:.4f})",
+         ".model dffm d_dff(clk_delay=1e-10 set_delay=1e-10 reset_delay=1e-10 ic=0 rise_delay=1e-10 fall_delay=1e-10)",
+         ".model xnm d_xnor(rise_delay=1e-10 fall_delay=1e-10)",
+         "AX [lq5 lq6] ld0 xnm"]
+    for k in range(7):
+        d = "ld0" if k == 0 else f"lq{k - 1}"
+        L.append(f"AF{k} {d} dck nul nul lq{k} lqn{k} dffm")
+    L += [f"ADAC [lq6] [din] dacb", f".model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=2e-9 t_fall=2e-9)"]
+    return L
 
+
+def ring_and_system(a, out, head, inst, extra, vdd, latency, L, n_stages, res):
+    """One run from the supply ramp: the ring must start by itself and keep its phases in order;
+    the LFSR pattern (lfsr_lines) enters if_sync and must leave if_sense `latency` cycles later,
+    bit for bit; the energy window is the last --bits periods, every stage then holding pattern
+    data."""
+    o = OPTS[a.opts]
+    T0 = 1e-6 / a.f_mhz
+    # The run: the ramp, a start-up allowance, then latency + bits + 4 periods at 0.7 f (the ring
+    # runs below the Eq. (2) frequency: measured 0.80 f at 8 stages); checked below.
+    t_start_max = RAMP + a.start_us * 1e-6
+    tstop = t_start_max + (latency + a.bits + 4) * T0 / 0.7
+    save = " ".join(f"v(pc{k})" for k in range(4)) + " i(vdd) v(dout) v(din)"
+    lines = list(head) + [f"VDD vdd 0 PWL(0 0 {RAMP:.3e} {vdd})",
+                          "* no initial condition: the supply ramp and pcg_start start the ring"]
+    for k in range(4):
+        lines.append(f"L{k} lx{k} pc{k} {L:.6e}")
+    lines += lfsr_lines(vdd) + [inst] + extra
+    lines += [".control", f"save {save}", f"tran {T0 / o['steps']:.4e} {tstop:.6e} 0 {T0 / o['steps']:.4e}",
+              f"wrdata ring.dat {save}", "quit", ".endc", ".end"]
     t0 = time.time()
-    t_ring = 12 * T
-    run(ring_deck(False, 0, T, t_ring), os.path.join(out, "ring"))
-    t, cols = pcglib.read_wrdata(os.path.join(out, "ring", "ring.dat"))
-    m = pcglib.measure(t, cols[:4], [cols[4]], [vdd], vdd, 1e12, nper=6)
-    if not m.get("osc"):
-        print("[ring] no oscillation", file=sys.stderr)
-        res["ring"] = {"osc": False}
-        return False
-    Tr = 1 / m["f"]
-    # PC3's rising crossings: DIN changes half a quarter before PC3 starts rising.
-    r3 = pcglib.crossings(t, cols[3], vdd / 2, True)
-    print(f"[ring] f {m['f'] / 1e6:.3f} MHz, phase error {m['phase_err']:.1f} deg, order "
-          f"{'ok' if m['order_ok'] else 'WRONG'}, start-up {m['t_start'] * 1e6:.2f} us ({time.time() - t0:.0f} s)", flush=True)
-    first = [x for x in r3 if x > m["t_start"] + Tr][0]
-    t_first = first - Tr * (0.125 + 0.125)  # PC3 crosses VDD/2 mid-ramp; its wait ends a quarter before
-    t_first -= (len(bits)) * 0  # bits start here
-    tstop = t_first + (len(bits) + 1) * Tr
-    t0 = time.time()
-    run(ring_deck(True, t_first - Tr * 0, Tr, tstop), os.path.join(out, "system"))
+    secs = run("\n".join(lines) + "\n", os.path.join(out, "system"), threads=a.threads)
     t, cols = pcglib.read_wrdata(os.path.join(out, "system", "ring.dat"))
-    ms = pcglib.measure(t, cols[:4], [cols[4]], [vdd], vdd, 1e12, nper=min(8, len(bits) - 2))
-    q = cols[5]
-    starts = [t_first + i * Tr for i in range(len(bits))]
-    ok, got, want = check_pattern(t, q, bits, starts, Tr, latency, vdd)
+    ms = pcglib.measure(t, cols[:4], [cols[4]], [vdd], vdd, 1e12, nper=a.bits)
+    if not ms.get("osc"):
+        # a latched ring: every line sits at a rail (or all at the DC point)
+        i0 = bisect.bisect_left(t, t[-1] - 2 * T0)
+        lv = [sum(v[i0:]) / len(v[i0:]) for v in cols[:4]]
+        print(f"[ring] no oscillation: the lines end at {', '.join(f'{x:.2f}' for x in lv)} V (PC0..PC3)", file=sys.stderr)
+        res["ring"] = {"osc": False, "levels_V": lv}
+        return False
+    Tr = 1 / ms["f"]
     tw0, tw1 = ms["window"]
+    res["ring"] = {"osc": True, "f_MHz": ms["f"] / 1e6, "t_start_us": ms["t_start"] * 1e6}
+    print(f"[ring] f {ms['f'] / 1e6:.3f} MHz, phase error {ms['phase_err']:.1f} deg, order "
+          f"{'ok' if ms['order_ok'] else 'WRONG'}, start-up {ms['t_start'] * 1e6:.2f} us from the ramp's start", flush=True)
+    if tw0 < ms["t_start"] + (latency + 1) * Tr:
+        print(f"[system] the run is too short: the energy window starts at {tw0 * 1e6:.2f} us, before the chain "
+              f"is full of pattern data ({(ms['t_start'] + (latency + 1) * Tr) * 1e6:.2f} us); raise --start-us",
+              file=sys.stderr)
+        res["system"] = {"osc": True, "too_short": True}
+        return False
+    # Bits: DIN as it stands a quarter period after each PC2 rising crossing (from the start-up on)
+    # against DOUT `latency` cycles later.
+    din, q = cols[6], cols[5]
+    starts = [x for x in pcglib.crossings(t, cols[2], vdd / 2, True) if x > ms["t_start"]]
+    bits = []
+    for x in starts:
+        j = min(bisect.bisect_left(t, x + Tr / 4), len(t) - 1)
+        bits.append(1 if din[j] > vdd / 2 else 0)
+    ok, got, want = check_pattern(t, q, bits, starts, Tr, latency, vdd)
     ncyc = (tw1 - tw0) * ms["f"]
     e_dc = pcglib.integrate(t, [-vdd * i for i in cols[4]], tw0, tw1) / ncyc
-    e_logic = sum(e_ph) if e_ph else float("nan")  # at the ideal clocks' frequency
+    i0 = bisect.bisect_left(t, RAMP)
+    e_logic = sum(res["load"]["E_phase_fJ"]) * 1e-15 if "load" in res else float("nan")
     res["system"] = {"f_MHz": ms["f"] / 1e6, "phase_err_deg": ms["phase_err"], "order_ok": ms["order_ok"],
-                     "swing_V": [ms["vmin"], ms["vmax"]], "t_start_us": ms["t_start"] * 1e6,
+                     "lag_deg": [ms["lag_min"], ms["lag_max"]],
+                     "swing_V": [ms["vmin"], ms["vmax"]],
+                     "swing_after_ramp_V": [min(min(v[i0:]) for v in cols[:4]), max(max(v[i0:]) for v in cols[:4])],
+                     "t_start_us": ms["t_start"] * 1e6, "window_us": [tw0 * 1e6, tw1 * 1e6], "window_cycles": round(ncyc, 2),
                      "E_dc_per_cycle_fJ": e_dc * 1e15, "P_total_uW": e_dc * ms["f"] * 1e6,
                      "E_per_bit_per_stage_fJ": e_dc / n_stages * 1e15,
                      "efficiency": e_logic / e_dc if e_dc > 0 else float("nan"),
-                     "pattern_ok": ok, "got": got, "want": want}
-    print(f"[system] pattern {'ok' if ok else 'WRONG'} ({sum(g == w for g, w in zip(got, want))}/{len(want)} bits); "
-          f"f {ms['f'] / 1e6:.3f} MHz; {e_dc * 1e15:.1f} fJ per cycle from VDD = {e_dc / n_stages * 1e15:.2f} fJ per bit "
-          f"per stage, {e_dc * ms['f'] * 1e6:.2f} uW; efficiency "
-          f"{f'{100 * e_logic / e_dc:.1f} %' if e_ph else 'not measured (--L skips the load step)'} ({time.time() - t0:.0f} s)",
-          flush=True)
+                     "pattern_ok": ok, "got": got, "want": want, "ones": sum(want),
+                     "bits_right": sum(g == w for g, w in zip(got, want)), "sim_s": round(secs, 1)}
+    ok = ok and ms["order_ok"]
+    print(f"[system] pattern {'ok' if ok else 'WRONG'} ({res['system']['bits_right']}/{len(want)} bits, "
+          f"{sum(want)} ones); f {ms['f'] / 1e6:.3f} MHz; {e_dc * 1e15:.1f} fJ per cycle from VDD = "
+          f"{e_dc / n_stages * 1e15:.3f} fJ per bit per stage ({n_stages} stages), {e_dc * ms['f'] * 1e6:.2f} uW; "
+          f"swing after the ramp {res['system']['swing_after_ramp_V'][0]:.3f}..{res['system']['swing_after_ramp_V'][1]:.3f} V; "
+          f"efficiency {f'{100 * e_logic / e_dc:.2f} %' if e_logic == e_logic else 'not measured (--L skips the load step)'} "
+          f"({time.time() - t0:.0f} s)", flush=True)
     res["waves"] = os.path.join(out, "system", "ring.dat")
-
-    # ---- 5. the kit's CMOS shift register at the same data rate
-    if a.cmos:
-        t0 = time.time()
-        fr = ms["f"]
-        Tc = 1 / fr
-        lines = [f"* {n_stages} x sg13g2_dfrbp_1 shift register", f".lib cornerMOSlv.lib {section}", f".temp {temp}",
-                 ".include sg13g2_stdcell.spice", f"VDDA vdda 0 {vdd}", f"VDDD vddd 0 {vdd}",
-                 f"VCK ck 0 PULSE(0 {vdd} {Tc / 2:.6e} {Tc / 200:.6e} {Tc / 200:.6e} {Tc / 2:.6e} {Tc:.6e})",
-                 "XCKB clk ck vdda 0 sg13g2_buf_8", "XRB rb vdda vdda 0 sg13g2_buf_1",
-                 din_pwl(bits, Tc / 4, Tc, vdd).replace("VDIN din", "VDIN di"), "XDB din di vdda 0 sg13g2_buf_1"]
-        prev = "din"
-        for k in range(n_stages):
-            lines.append(f"XF{k} q{k} qn{k} clk {prev} rb vddd 0 sg13g2_dfrbp_1")
-            prev = f"q{k}"
-        lines.append(f"XLD ld q{n_stages - 1} vdda 0 sg13g2_buf_1")
-        # Run until the whole pattern has come out of the last stage: the energy is taken over the
-        # cycles in which every flip-flop carries pattern data (not its initial state), and the
-        # register must pass the pattern, as the PFAL chain must.
-        tc_stop = (n_stages + len(bits) + 1) * Tc
-        lines += [".control", f"tran {Tc / a.steps:.4e} {tc_stop:.6e}", f"wrdata cmos.dat v(q{n_stages - 1}) i(vddd)", "quit",
-                  ".endc", ".end"]
-        run("\n".join(lines) + "\n", os.path.join(out, "cmos"))
-        t, cols = pcglib.read_wrdata(os.path.join(out, "cmos", "cmos.dat"))
-        # Bit i is on D from Tc/4 + i Tc and taken by the first edge after it (Tc/2 + i Tc); the
-        # last stage shows it one half period after edge n_stages - 1 later.
-        got_c, want_c = [], []
-        for i, b in enumerate(bits):
-            ts = Tc / 2 + (i + n_stages - 1) * Tc + Tc / 2
-            j = min(range(len(t)), key=lambda k: abs(t[k] - ts))
-            got_c.append(1 if cols[0][j] > vdd / 2 else 0)
-            want_c.append(b)
-        ok_c = got_c == want_c
-        c0, c1 = n_stages * Tc, (n_stages + len(bits)) * Tc
-        e_c = pcglib.integrate(t, [-vdd * i for i in cols[1]], c0, c1) / ((c1 - c0) / Tc)
-        res["cmos"] = {"f_MHz": fr / 1e6, "E_per_cycle_fJ": e_c * 1e15, "E_per_bit_per_stage_fJ": e_c / n_stages * 1e15,
-                       "P_total_uW": e_c * fr * 1e6, "cells": f"{n_stages} x sg13g2_dfrbp_1 (kit netlist)",
-                       "pattern_ok": ok_c, "bits_right": sum(g == w for g, w in zip(got_c, want_c)), "bits": len(want_c),
-                       "window_cycles": [n_stages, n_stages + len(bits)]}
-        print(f"[cmos] pattern {'ok' if ok_c else 'WRONG'} ({res['cmos']['bits_right']}/{len(want_c)} bits)", flush=True)
-        print(f"[cmos] {n_stages} x dfrbp_1 at {fr / 1e6:.3f} MHz: {e_c * 1e15:.1f} fJ per cycle = "
-              f"{e_c / n_stages * 1e15:.2f} fJ per bit per stage, {e_c * fr * 1e6:.2f} uW ({time.time() - t0:.0f} s)", flush=True)
-    return ok and (not a.cmos or res["cmos"]["pattern_ok"])
+    return ok
 
 
 if __name__ == "__main__":
