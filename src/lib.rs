@@ -7,12 +7,14 @@
 //!   template  the double-height adiabatic template (rails, wells, phase tracks)
 //!   cells     the cell families (PFAL, physical cells) and their hand-written CDL
 //!   assembly  rows and arrays of cells
+//!   adder     the pipelined ripple-carry adder's description, CDL and Verilog
 //!   chain     the PFAL shift register with its generator, placed and pre-wired by construction
 //!   def       DEF output for assemblies
 //!   drc       the tool's own fast rule checker
 //!   gds, lef, cdl   the views
 //!   damage    planted-fault recipes for the tests
 
+pub mod adder;
 pub mod assembly;
 pub mod chain;
 pub mod cdl;

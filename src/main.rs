@@ -169,6 +169,16 @@ enum Cmd {
         /// Plant a fault (tests only): stage K (0-based, inside the chain) lands on the next phase's track.
         #[arg(long, allow_hyphen_values = true)]
         fault_stage: Option<usize>,
+        /// The N-bit pipelined ripple-carry adder instead of the shift register (issue 14,
+        /// src/adder.rs): writes its CDL and Verilog from its description.
+        #[arg(long, allow_hyphen_values = true)]
+        adder: Option<usize>,
+        /// The adder's family: ecrl or pfal.
+        #[arg(long, default_value = "ecrl", requires = "adder")]
+        family: String,
+        /// Plant a fault (tests only): the adder's carry into bit K cut.
+        #[arg(long, allow_hyphen_values = true, requires = "adder")]
+        fault_carry_cut: Option<usize>,
         #[arg(long, default_value = "build/chain")]
         out: PathBuf,
     },
@@ -708,7 +718,18 @@ fn run(cli: Cli) -> Result<bool> {
                 c => bail!("flow/chip/chip.py ended with code {c}"),
             }
         }
-        Cmd::Chain { stages, phases, per_row, clamp, driver, fault_stage, out } => {
+        Cmd::Chain { adder: Some(bits), family, fault_carry_cut, out, .. } => {
+            let spec = etchphase::adder::AdderSpec { bits, family, fault_carry_cut };
+            let a = etchphase::adder::build(&spec)?;
+            let files = [(format!("{}.cdl", a.name), a.cdl.into_bytes()), (format!("{}.v", a.name), a.verilog.into_bytes())];
+            prepare_out(&out)?;
+            for (f, b) in &files {
+                write_file(&out.join(f), b)?;
+            }
+            say!("{}; netlist views only (placement and routing: reports/adder.md) -> {}", a.summary, out.display());
+            Ok(true)
+        }
+        Cmd::Chain { stages, phases, per_row, clamp, driver, fault_stage, out, .. } => {
             if phases != 4 {
                 bail!("--phases {phases}: the generator ring makes four phases");
             }
