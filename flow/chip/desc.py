@@ -21,9 +21,11 @@ CORE_LO = IO_OFFSET + IO_LENGTH
 CORE_HI = DIE - CORE_LO
 STAGES = 32
 
-# (sg13g2_IOPadIOVdd's edge contacts are 0.175 um from those of an IOPadIOVss, IOPadIOVdd,
-# IOPadVss, IOPadVdd or IOPadIn abutting on its right: Cnt.b, seen in the kit's DRC of the ring;
-# IOPadVdd beside IOPadVdd likewise. An IOPadIOVdd here has an analog pad on its right.)
+# Abutment: the kit's io cells have contacts and TopVia2 cuts at their edges. Cnt.b (0.175 um):
+# an IOPadIOVdd with an IOPadIOVss, IOPadIOVdd, IOPadVss, IOPadVdd or IOPadIn on its right, and
+# IOPadVdd beside IOPadVdd; TV2.b (1.0 um): IOPadVdd and IOPadIOVdd next to each other either way,
+# and each beside itself (seen in the kit's DRC of the ring, and by comparing the cells' edge cuts).
+# Here every IOPadIOVdd and IOPadVdd has an analog or other pad on both sides.
 # Pads, side by side in the order place_pads puts them (south and north left to right, east and
 # west bottom to top). Fields: net at the bond pad, kit IO cell, domain, function, core net (the
 # net on the pad's core-side pin; None for the pad ring's own supplies).
@@ -37,8 +39,8 @@ PADS = {
         ("IOVSS", "sg13g2_IOPadIOVss", "IO", "3.3 V IO ground (pad drivers, ESD)", None),
         ("VSS", "sg13g2_IOPadVss", "IO", "pad ring 1.2 V logic ground", None),
         ("VDD", "sg13g2_IOPadVdd", "IO", "pad ring 1.2 V logic supply (input buffers, level shifters)", None),
-        ("IOVDD", "sg13g2_IOPadIOVdd", "IO", "3.3 V IO supply (pad drivers, ESD)", None),
         ("VSS_CORE", "sg13g2_IOPadAnalog", "GND", "core ground: chain32 and cmos_ref VSS (the substrate)", "vss_core"),
+        ("IOVDD", "sg13g2_IOPadIOVdd", "IO", "3.3 V IO supply (pad drivers, ESD)", None),
         ("VDD_ADB", "sg13g2_IOPadAnalog", "ADB", "1.2 V supply of the generator + adiabatic chain, if_sync, if_sense", "vdd_adb"),
     ],
     "east": [
@@ -67,6 +69,10 @@ PADS = {
     ],
 }
 SIDES = ["south", "east", "north", "west"]
+# (left, right) neighbours whose edge cuts break Cnt.b or TV2.b (the comment above PADS)
+BAD_NEIGHBOURS = {("sg13g2_IOPadIOVdd", r) for r in ("sg13g2_IOPadIOVss", "sg13g2_IOPadIOVdd", "sg13g2_IOPadVss",
+                                                    "sg13g2_IOPadVdd", "sg13g2_IOPadIn")} | \
+    {("sg13g2_IOPadVdd", "sg13g2_IOPadVdd"), ("sg13g2_IOPadVdd", "sg13g2_IOPadIOVdd")}
 # a pad ring supply pad's net is the ring it sits on
 RING_PIN = {"sg13g2_IOPadIOVss": "iovss", "sg13g2_IOPadIOVdd": "iovdd", "sg13g2_IOPadVss": "vss", "sg13g2_IOPadVdd": "vdd"}
 RING_NET = {"iovss": "IOVSS", "iovdd": "IOVDD", "vss": "VSS", "vdd": "VDD"}
@@ -94,6 +100,12 @@ def check():
     nets = [p[3] for p in pads()]
     assert len(nets) == len(set(nets)), "pad nets not unique"
     assert all(len(PADS[s]) == PER_SIDE for s in SIDES)
+    for s in SIDES:
+        for (n1, c1, *_), (n2, c2, *_) in zip(PADS[s], PADS[s][1:]):
+            # place_pads runs south/north left to right and east/west bottom to top; on the
+            # north and west rows the cells are turned, so the kit cell's right edge faces the
+            # previous pad: check both orders
+            assert (c1, c2) not in BAD_NEIGHBOURS and (c2, c1) not in BAD_NEIGHBOURS, f"{s}: {n1} beside {n2}"
     cores = {p[7] for p in pads() if p[7]}
     for inst, master, conn in BLOCKS:
         for pin, net in conn.items():
