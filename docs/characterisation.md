@@ -120,3 +120,48 @@ VSS one net); both also fail the kit's LVS.
 
 As the kit names them: typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; `make corners-all`
 adds fast = mos_ff 1.32 V -40 C and the skew corners mos_sf and mos_fs at 1.20 V 25 C.
+
+## The CMOS characteriser, next version (flow/liberty/char2): inputs, energy split, options (issue 16)
+
+flow/liberty/char2/ is the CMOS characteriser with the changes below; `make kit-fidelity` runs it on
+kit cells and compares it with the kit's Liberty (reports/kit-fidelity.md; tests/checks/kit_fidelity.py
+in CI). The committed CMOS Liberty (lib/liberty/etchphase_cmos_*.lib) and the power-clock cells'
+(flow/liberty/pcg_lib.py) are still written by flow/liberty/{common,cells,char}.py: regenerating
+them with char2 (about three times the simulation work of the old flow: every timed edge its own
+transient, reltol 1e-5, the driver calibration) did not fit on the shared machine on 2026-12-16
+(load average 120-160 on 8 cores: the calibration alone took 2 min a round); switching make_lib.py
+to char2 and regenerating lib/ is listed in reports/unmet.csv.
+
+- **Driver-shaped inputs.** Every input pin is driven by a real kit inverter (sg13g2_inv_16, its
+  own input an ideal 10 ps ramp) with a tuning capacitor on its output and a 0 V ammeter in front
+  of the pin. Before any table point runs, the capacitor is calibrated per pin, direction and slew
+  (cells.cal_task: secant on log C) until the 20-80 % time measured at the pin is the table slew
+  within 0.3 %; the driver's delay (source 50 % -> pin 50 %) is stored with it and every source
+  edge is moved earlier by it, so a bench states its edges at the pin. Each timed edge is its own
+  transient (the capacitor is the one of its direction); set-up edges on the same pin take the
+  slew that capacitor gives. Delays are from the pin's measured 50 % crossing; the measured pin
+  slew is kept with every arc (`in_slew` in the tables JSON). An ideal ramp input was 5-17 %
+  optimistic where the input slew is close to the output transition.
+- **Internal energy per edge, the kit's split.** With Q_VDD the charge the cell's VDD source
+  delivers and Q_VSS the charge its VSS source takes over the edge's window,
+  E = V (Q_VDD + Q_VSS) / 2 - C_L V^2 / 2, for rising and falling outputs alike (no C_L term where
+  the load is charged from the related input, if_sync's PC). The mean of the two supply charges
+  books half of the input's gate charge, which enters through the pin and leaves through VDD or VSS,
+  on each edge; this is why a per-edge entry may be negative (the kit's own tables hold a few) while
+  rise + fall is the cycle's energy. Where the related pin also switches with no output moving
+  (a toggle_task: cmos_icg CLK with GATE low, if_sense EN with both rails low, cmos_clkmux2 A0/A1
+  while deselected), that passive energy (same slew, same input direction) is taken off the arc's
+  (cells.subtract_passive) and stays on the pin's own internal_power, as the kit does (lgcp_1: its
+  GCLK arc plus its CLK pin energy is the cycle's total). Measured on kit cells: inv_1 and lgcp_1
+  follow this split (reports/kit-fidelity.md); dfrbp_1's Q arcs in the kit grow by V^2/2 per unit of
+  load (0.72 fJ/fF), i.e. the kit does not take the load's energy off there, and the split is not
+  matched for it.
+- **Leakage** is VDD x I(VDD) plus, for every input held high, VDD x I(pin) (the gate leakage the
+  input's driver supplies). The kit's figures include it: on inv_1 at typ VDD alone is 34 % low in
+  the A-high state, with the pin current 3.6 % (the "typ leakage -14..-27 %" of issue 16; at slow,
+  125 C, subthreshold current dominates and the pin share is small).
+- **Simulator options.** `.option reltol=1e-5` on every transient that gives a delay, transition
+  or energy (ngspice default 1e-3), step limits per point (a few ps for fast edges). Tighter
+  abstol/vntol/chgtol (1e-15/1e-8/1e-18) were tried: with the driver's 10 ps source edge ngspice
+  stops with "timestep too small" at some capacitors. Convergence is checked by
+  tests/checks/kit_fidelity.py: reltol and every step limit halved move no figure by 1 % or more.

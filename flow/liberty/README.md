@@ -73,3 +73,15 @@ about 2 ps of a 3 ps-step run (energies within 5 %); setup/hold points use 100 p
 | check_verilog.sh | iverilog -Wall clean (4 option sets), testbench tb_cmos.v passes, planted fault fails | 0.2 s |
 
 summary.py prints the tables of reports/cmos-lib.md.
+
+## char2/: the next version of the characteriser (issue 16)
+
+flow/liberty/char2/{common,cells,char}.py are this flow's characteriser with driver-shaped inputs
+(a kit sg13g2_inv_16 with a capacitor calibrated per pin, direction and slew: the 20-80 % time at
+the pin is the table slew), delays from the pin's own 50 %, the kit's split of internal energy
+(V (Q_VDD + Q_VSS) / 2 - C_L V^2 / 2, the related pin's passive energy on that pin), leakage with
+the gate current of the inputs held high, and `.option reltol=1e-5` (docs/characterisation.md).
+char2/kitcells.py holds benches of the kit's inv_1, dfrbp_1 and lgcp_1 for kit_fidelity.py
+(`make kit-fidelity` -> reports/kit-fidelity.md; tests/checks/kit_fidelity.py: the light check,
+a convergence run with reltol and step limits halved, planted faults in tests/cases/kit_fidelity/).
+make_lib.py and pcg_lib.py do not use it yet: lib/liberty is still the flow above.
