@@ -4,7 +4,7 @@ Generated from reports/unmet.csv by flow/release/unmet.py (do not edit here). Ev
 project set itself or was asked for and has not met; CI prints this list at the end of every run,
 and `make release` refuses while it holds a row.
 
-12 unmet figure(s).
+13 unmet figure(s).
 
 | figure | target | measured | report | issue |
 |---|---|---|---|---|
@@ -13,10 +13,11 @@ and `make release` refuses while it holds a row.
 | 512-stage PFAL system energy per bit per stage | <= 1/10 of the kit register | not measured (8 and 32 stages only) | reports/chain.md | #13 |
 | Chain system generator (src/chain.rs: pcg_drv + pcg_clamp_gs, no pcg_start) | the shipped parts: starts from a ramp, swing -0.3 V .. VDD + 0.3 V | gs clamps -0.277 .. 1.600 V at typ; no pcg_start: starts only from .ic with uic, and latches (PC0/PC2 high) when one stage of chain8 sits on the wrong phase | reports/generator.md | #13 |
 | Load-matched four-phase generator from one VDD (real inductor, pads) | built, kit-clean, above the ring's efficiency | not built: quadrature LC (Q4) 6.6 % at typ; only the two-phase pcg_x2_hv is built | reports/generator.md | #13 |
-| Test chip (make chip-signoff: full DRC with density 0 / LVS match) | 0 / match | etchphase chip does not exist | - | #12 |
+| Test chip (make chip-signoff: full DRC with density 0 / LVS match; in CI) | 0 / match, in CI | kit DRC with density after the filler: 0 violations (846 s); kit LVS: no match, every unmatched device inside the kit io cells (rppd/antenna/ptap1: the kit io netlist and the kit LVS extraction disagree), 586 s; not in CI (fill 189 s + DRC 846 s + LVS 586 s on a loaded machine; CI runs the chip without filler: pad check, seal check, faults) | docs/chip.md | #12 |
 | Two-phase PFAL family / ECRL logic cells / 4-bit adder chain | signed off and characterised | not built | - | #14 |
 | Kit fidelity: delay and transition vs the kit's Liberty (inv_1 / dfrbp_1 / lgcp_1) | median |err| < 2 % / worst < 5 % | delay worst -16.7 % / transition worst -25.7 % (measured beside the project) | - | #16 |
 | Internal power per edge in the kit's split (V*(Q_VDD+Q_VSS)/2 - C_L*V^2/2) | per-edge entries as the kit books them; per cycle within 10 % | per edge median +33 % / worst +264 % (another split; per-cycle totals agree) | - | #16 |
 | Converged simulator options everywhere an energy or delay is reported (reltol and max step halved: < 1 %) | every figure | not checked; energy benches at ngspice defaults (vs-kit about 2x optimistic) | reports/vs-kit.md | #16 |
 | CMOS Liberty completeness against the kit (issue 16) | min_pulse_width (latches, ICG), recovery/removal where a reset exists; pin capacitance and typ leakage explained | missing; pin capacitance +16 % median (worst +79 %), typ leakage -14..-27 % vs the kit (causes not found) | reports/cmos-lib.md | #16 |
 | Whole-system energy per bit per stage at 32, 128, 512 stages on the same footing as the kit register (converged, pseudo-random, both extracted or both schematic) | measured and plotted | 8 and 32 stages at ngspice default tolerances only | reports/chain.md | #13 |
+| Test chip core system simulation (extracted, with the generator pcg_drv_hv + pcg_clamp_ref + pcg_start and the pads on the phases) | measured | not run (docs/test-plan.md gives the blocks' figures) | docs/test-plan.md | #12 |
