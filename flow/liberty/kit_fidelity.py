@@ -40,6 +40,34 @@ ARCS = {"A_Y": ("Y", "A", None), "CLK_Q": ("Q", "CLK", "rising_edge"), "CLK_GCLK
 LIMITS = {"median": 2.0, "worst": 5.0, "power_cycle": 10.0}
 
 
+NOTES = """## What the comparison shows (2026-12-16)
+
+- **Inputs.** With ideal ramps the same comparison gave delays worst -16.7 % and transitions
+  -25.7 % (issue 16); with the driver-shaped inputs inv_1 and lgcp_1 are within 4.6 % everywhere
+  and the median over all three cells is under 1 %. dfrbp_1's worst point is Q's rise transition
+  at the smallest slew and load (17.8 vs 20.1 ps): the output stage's own edge, not the input's
+  shape; its other points are within a few %.
+- **Energy split.** The kit books per edge V (Q_VDD + Q_VSS) / 2 - C_L V^2 / 2 and leaves the
+  related pin's passive energy (the pin toggling with no output change) on that pin: lgcp_1's GCLK
+  arc matches per cycle within 7.1 % only with its CLK pin's energy taken off (without it: +110 %).
+  inv_1 has no passive state; its per-cycle energy matches (median 3.9 %) except at the largest
+  loads, where the kit's figures are lower by about 0.3 % of C_L V^2 / 2 (at 0.3 pF 4.0 vs 2.7 fJ of
+  a 432 fJ cycle): consistent with an energy window that ends before the load is fully charged;
+  ending ours where the output is within 0.1 % of its rail halves that gap, no more (not used).
+  dfrbp_1's Q arcs in the kit grow by 0.72 fJ per fF of load = V^2 / 2: there the kit does not take
+  the load's energy off; that split is not matched (per cycle -54 % median).
+- **Leakage** includes the gate current of the inputs held high, as the kit's does (at typ a fifth
+  to a third of a small cell's total; at 125 C subthreshold current dominates): -3.6 .. -6.9 %.
+- **Pin capacitance** (ours: the pin's charge over the whole edge / V, output switching, smallest
+  load) is 24-33 % above the kit's; the kit's value lies inside its own range, which spans
+  output-load and slew conditions: its measurement window is not known here.
+- **Not compared / not built:** setup, hold, min_pulse_width, recovery/removal (the characteriser
+  has setup/hold; min_pulse_width and recovery/removal are not built); the slow and fast corners.
+- lib/liberty (the project's CMOS cells) is still characterised by flow/liberty/char.py (ideal
+  ramps, the older split): regenerating it with char2 is listed in reports/unmet.csv.
+"""
+
+
 def fail(msg):
     print(msg, file=sys.stderr)
     raise SystemExit(2)
@@ -214,7 +242,7 @@ def main():
         os.makedirs(a.work, exist_ok=True)
         with open(os.path.join(a.work, "tables.json"), "w") as f:
             json.dump(data, f, indent=0)
-    wall = time.time() - t0
+    wall = time.time() - t0 if not a.tables else data["meta"]["wall_s"]
     try:
         rows, extra, fig, fails = compare(data, lib)
     except (KeyError, IndexError, ValueError) as e:
@@ -258,10 +286,9 @@ def main():
                  "|---|---|---|---|---|---|---|"] + rows
         if extra:
             lines += ["", "| cell | figure | ours | kit | difference |", "|---|---|---|---|---|"] + extra
+        lines += ["", NOTES]
         with open(a.report + ".tmp", "w") as f:
             f.write("\n".join(lines) + "\n")
-            if os.path.exists(a.report + ".notes"):
-                f.write("\n" + open(a.report + ".notes").read())
         os.replace(a.report + ".tmp", a.report)
     return 1 if fails else 0
 
