@@ -11,11 +11,10 @@
 #   make verilog    lib/verilog/etchphase_adiabatic.v from lib/char, and its testbench
 #   make pcg-report the power-clock generator: sweep, Eq. (2), metrics (reports/generator.md)
 #   make chain8 / chain32  the chain: construct, OpenROAD route, merge, kit DRC and LVS
-#   make chain-system      extraction and the whole-system ngspice runs (8 and 32 stages, fault, CMOS)
+#   make chain-system      the whole-system runs: 8, 32, 128 stages extracted, 512 replicated, the kit register
 #   make chain-report      reports/chain.md from those runs
 #   make lib        Liberty/LEF/Verilog of the CMOS interface cells (characterised at 3 corners)
 #   make lib-check  committed views == regeneration; OpenSTA; arc re-simulation; LEF vs GDS; Verilog
-#   make kit-fidelity  the CMOS characteriser on kit inv_1, dfrbp_1, lgcp_1 vs the kit's Liberty (reports/kit-fidelity.md)
 #   make lib-adiabatic  Liberty of the adiabatic and physical cells from lib/char (lib-adiabatic-bench, -check)
 #   make block      the interface cells placed and routed among kit cells: kit DRC and LVS
 #   make place-mix  OpenROAD places every double-height cell beside kit cells (-additional_sites), rail check
@@ -38,7 +37,7 @@ ETCH    := target/release/etchphase
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') $(wildcard cdl/*.cdl)
 VENV    := build/venv
 
-.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report chain8 chain32 chain-system chain-report lib lib-check kit-fidelity block place-mix cmos-array venv docs unmet release clean
+.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report chain8 chain32 chain-system chain-system-512 chain-report lib lib-check block place-mix cmos-array venv docs unmet release clean
 all: cells extract
 
 $(ETCH): $(SOURCES)
@@ -116,9 +115,6 @@ lib-check: $(ETCH)
 	$(PYTHON_EXE) flow/liberty/check_lefgds.py --all-cells --work build/lib-check/lefgds --cases tests/cases/lef
 	flow/liberty/check_verilog.sh
 
-kit-fidelity:
-	python3 flow/liberty/kit_fidelity.py --jobs $(NPROC) --report reports/kit-fidelity.md --json reports/kit-fidelity.json
-
 block: $(ETCH)
 	python3 flow/block/run.py --threads $(NPROC) --lvs-control
 
@@ -149,18 +145,19 @@ chain8: $(ETCH)
 chain32: $(ETCH)
 	python3 flow/chain/run.py --stages 32
 
-# About 26 min on 8 cores (the 32-stage system and its CMOS register dominate).
-chain-system: chain8 chain32
-	python3 flow/extract/extract.py --gds-dir build/chain8 --cells chain8 --out build/chain8/extract
-	python3 flow/extract/extract.py --gds-dir build/chain32 --cells chain32 --out build/chain32/extract
-	python3 flow/chain/run.py --stages 8 --fault-stage 2 --no-signoff --out build/chain8_fault
-	python3 flow/extract/extract.py --gds-dir build/chain8_fault --cells chain8 --out build/chain8_fault/extract
-	python3 flow/chain/system.py --chain build/chain8 --cmos
-	python3 flow/chain/system.py --chain build/chain32 --cmos
-	python3 flow/chain/system.py --chain build/chain8_fault --L 2.575e-3 --bits 12 || true
+# Every run of reports/chain.md (flow/chain/all.py): chains of 8, 32, 128 stages built, signed off and
+# extracted, the planted fault, the kit register of 32 and 128 flip-flops; the whole systems from the
+# supply ramp (typ; 32 also slow, fast and with the options halved), the replicated per-stage load
+# (32 + 96 against 128; 128 + 384 for 512). Hours of CPU: run it on a quiet machine.
+chain-system: $(ETCH)
+	python3 flow/chain/all.py --jobs $(NPROC)
 
-chain-report: venv
-	$(VENV)/bin/python flow/chain/report.py
+# The same with the 512-stage chain extracted in full (and its kit register).
+chain-system-512: $(ETCH)
+	python3 flow/chain/all.py --jobs $(NPROC) --lengths 8,32,128,512 --cmos-lengths 32,128,512 --keep
+
+chain-report:
+	python3 flow/chain/report.py
 
 kit-xor: cells
 	$(PYTHON_EXE) flow/klayout/kit_xor.py --cells build/cells --report reports/kit-xor.md

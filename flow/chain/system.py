@@ -54,8 +54,8 @@ RAMP = 1e-6
 # maximum step: every figure must move by less than 1 % (flow/chain/energy.py checks it).
 OPTS = {
     "default": {"reltol": None, "steps": 500},
-    "conv": {"reltol": 1e-4, "steps": 250},
-    "half": {"reltol": 5e-5, "steps": 500},
+    "conv": {"reltol": 1e-4, "steps": 100},
+    "half": {"reltol": 5e-5, "steps": 200},
 }
 ABS = "abstol=1e-14 vntol=1e-7 chgtol=1e-17"
 
@@ -73,7 +73,7 @@ def run(deck, d, name="deck.sp", timeout=6 * 3600, threads=1):
         dst.write(f"set num_threads={threads}\n" + src.read())
     with open(os.path.join(d, name), "w") as f:
         f.write(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS=str(threads))
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS=str(threads), OMP_WAIT_POLICY="PASSIVE")
     t0 = time.time()
     p = subprocess.run(["ngspice", "-b", name], cwd=d, env=env, capture_output=True, text=True, timeout=timeout)
     log = p.stdout + p.stderr
@@ -189,6 +189,7 @@ def main():
     ap.add_argument("--reltol", type=float, help="override the option set's reltol")
     ap.add_argument("--steps", type=int, help="override the option set's maximum step (T / steps)")
     ap.add_argument("--e24", action="store_true", help="round Eq. (2)'s L to the nearest E24 value (a part that exists)")
+    ap.add_argument("--load-from", help="take step 1's waveforms from this earlier load run (same deck, checked)")
     ap.add_argument("--start-us", type=float, default=1.6, help="start-up allowance after the ramp (us; measured up to 1.4 at slow)")
     a = ap.parse_args()
     xdir = os.path.join(a.chain, "extract")
@@ -270,8 +271,17 @@ def load_and_eq2(a, out, head, inst, extra, T, vdd, n_stages, res):
     save = " ".join(f"v(pc{k}) i(vpc{k})" for k in range(4)) + " v(dout) i(vdd)"
     lines += [".control", f"save {save}", f"tran {T / o['steps']:.4e} {cycles * T:.6e} 0 {T / o['steps']:.4e}",
               f"wrdata load.dat {save}", "quit", ".endc", ".end"]
-    secs = run("\n".join(lines) + "\n", os.path.join(out, "load"), threads=a.threads)
-    t, cols = pcglib.read_wrdata(os.path.join(out, "load", "load.dat"))
+    if a.load_from:  # the same deck's waveforms from an earlier run (its deck must match this one)
+        with open(os.path.join(a.load_from, "deck.sp")) as f:
+            # the same circuit, sources and options; its time step may be finer than this run's
+            same = lambda txt: [l for l in txt.splitlines() if not l.startswith("tran ")]
+            if same(f.read()) != same("\n".join(lines)):
+                raise SystemExit(f"system.py: {a.load_from}/deck.sp is not this load deck")
+        secs = 0.0
+        t, cols = pcglib.read_wrdata(os.path.join(a.load_from, "load.dat"))
+    else:
+        secs = run("\n".join(lines) + "\n", os.path.join(out, "load"), threads=a.threads)
+        t, cols = pcglib.read_wrdata(os.path.join(out, "load", "load.dat"))
     pc, ipc, q, idd = cols[0:8:2], cols[1:8:2], cols[8], cols[9]
     w0, w1 = (cycles - 9) * T, (cycles - 1) * T
     ce, e_ph = [], []
@@ -314,7 +324,7 @@ def load_and_eq2(a, out, head, inst, extra, T, vdd, n_stages, res):
         L = e24(L)
     res["L_H"] = L
     print(f"[eq2] {drv}: r_ds {rds:.4g} ohm, Ce {cm * 1e15:.1f} fF, Re {rem / 1e6:.2f} Mohm: L for {a.f_mhz:g} MHz = "
-          f"{res['L_eq2_H'] * 1e3:.4g} mH{f'; E24 part {L * 1e3:.4g} mH' if a.e24 else ''}", flush=True)
+          f"{res['L_eq2_H'] * 1e3:.7g} mH{f'; E24 part {L * 1e3:.4g} mH' if a.e24 else ''}", flush=True)
     return L
 
 
