@@ -11,8 +11,9 @@ exit 2 when a file or a needed figure is missing.
       geometry; the model's pre_layout does not touch junctions)
   F2  R+C (e) and C only (c), both pre_layout=0, within 1 % of each other at every point
       (resistance adds nothing that matters, and no capacitance: flow/extract copies C)
-  F3  the models' estimate on top of the extraction (d) adds more than 10 % to (c): the choice of
-      pre_layout matters, so it has to be the right one
+  F3  with no added load, the models' estimate on top of the extraction (d) adds more than 10 %
+      to (c): the choice of pre_layout matters, so it has to be the right one (with 50 fF on each
+      rail the cell's own gates are a small part of the load, and the gap is smaller)
   F4  every figure moved under 1 % when reltol and the maximum step were halved
   K1  kit cells, Magic C only with pre_layout=0: median |pin capacitance / kit Liberty - 1| < 15 %
   K2  ... and smaller than with pre_layout=1 on the same extraction and than the kit's schematic
@@ -55,7 +56,7 @@ def fidelity_relations(d):
         ec, ed, ee = (E[(c, l, v)]["energy_fj"] for v in ("c", "d", "e"))
         if abs(ee / ec - 1) >= 0.01:
             errs.append(f"F2 {c} {l:g} fF: R+C {ee:.4f} fJ vs C only {ec:.4f} fJ ({(ee / ec - 1) * 100:+.2f} %, limit 1 %)")
-        if ed / ec - 1 <= 0.10:
+        if l == 0 and ed / ec - 1 <= 0.10:
             errs.append(f"F3 {c} {l:g} fF: pre_layout=1 adds {(ed / ec - 1) * 100:+.1f} % to the extraction (expected > 10 %)")
     for r in d["rows"]:
         if r["convergence_rel"] is not None and r["convergence_rel"] >= 0.01:
