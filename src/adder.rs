@@ -101,7 +101,7 @@ pub fn describe(spec: &AdderSpec) -> Vec<Inst> {
         // bit j's adder
         let a = format!("a{j}_{j}");
         let b = format!("b{j}_{j}");
-        let cout = if j == n - 1 { "cout".to_string() } else { format!("c{}", j + 1) };
+        let cout = format!("c{}", j + 1); // the carry out of bit j (c{n}: the adder's, to COUT)
         let sum = format!("s{j}_{}", j + 1);
         if j == 0 {
             for (nm, c, y) in [("s0_carry", "and2_x1", &cout), ("s0_sum", "xor2_x1", &sum)] {
@@ -135,7 +135,7 @@ pub fn describe(spec: &AdderSpec) -> Vec<Inst> {
         v.push((format!("sense_s{i}"), "if_sense".into(), pins));
     }
     let mut pins = vec![];
-    pins.extend(dual("A", "A_N", "cout"));
+    pins.extend(dual("A", "A_N", &format!("c{n}")));
     pins.push(("EN", en));
     pins.push(("Q", "COUT".into()));
     v.push(("sense_cout".into(), "if_sense".into(), pins));
@@ -265,6 +265,13 @@ mod tests {
         for net in rd.keys() {
             assert!(drv.contains_key(net) || o.ports.contains(net), "{net} driven nowhere");
         }
+        // SPICE and the kit's LVS read names without case: no two nets may differ in case only
+        let mut all: BTreeSet<String> = o.ports.iter().cloned().collect();
+        for (_, _, pins) in &o.insts {
+            all.extend(pins.iter().map(|(_, net)| net.clone()));
+        }
+        let lower: BTreeSet<String> = all.iter().map(|x| x.to_lowercase()).collect();
+        assert_eq!(lower.len(), all.len(), "nets differing in case only");
         let cut = build(&AdderSpec { bits: 4, family: "ecrl".into(), fault_carry_cut: Some(2) }).unwrap();
         assert!(cut.cdl.contains("c2_cut") && !o.cdl.contains("c2_cut"));
         assert!(check_spec(&AdderSpec { bits: 6, family: "ecrl".into(), fault_carry_cut: None }).is_err());
