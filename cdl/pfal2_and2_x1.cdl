@@ -21,6 +21,11 @@
 *   MT W = 0.74 um: it carries the discharge of both latch nodes (one at a time) in series with a
 *     latch NMOS, so it is wider than the latch NMOS (0.50), and 0.74 is the widest one-finger device
 *     that fits the NMOS zone below the NWell band (0.48 + 0.74 + NW.d 0.31 <= 1.65 um).
+* Measured (reports/two-phase.md): with these sizes the extracted cells do not evaluate correctly
+* on two sinusoidal clocks at 10 MHz (typ, slow) in the paper's set-up: the latch cannot clamp the
+* residue of the previous cycle until MT turns on late in the evaluation. In schematic chains,
+* evaluation NMOS 1.38 um with a 0.5 um PMOS was right at slow 1 MHz (leakage at 125 C clears the
+* residue) and wrong at 10 MHz: no size tried made a robust cell, so the PFAL sizes stay.
 
 .SUBCKT pfal2_and2_x1 A A_N B B_N Y Y_N PC PCB VSS VDD
 *.PININFO A:I A_N:I B:I B_N:I Y:O Y_N:O PC:B PCB:B VSS:B VDD:B

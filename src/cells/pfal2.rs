@@ -85,11 +85,11 @@ macro_rules! p2 {
     };
 }
 
-pub const PFAL2_BUF_X1: CellDef = p2!("pfal2_buf_x1", "two-phase PFAL buffer with MT (Y = A)", BUF_X1);
-pub const PFAL2_INV_X1: CellDef = p2!("pfal2_inv_x1", "two-phase PFAL inverter with MT (Y = !A)", INV_X1);
-pub const PFAL2_AND2_X1: CellDef = p2!("pfal2_and2_x1", "two-phase PFAL AND2/NAND2 with MT (Y = A & B)", AND2_X1);
-pub const PFAL2_OR2_X1: CellDef = p2!("pfal2_or2_x1", "two-phase PFAL OR2/NOR2 with MT (Y = A | B)", OR2_X1);
-pub const PFAL2_XOR2_X1: CellDef = p2!("pfal2_xor2_x1", "two-phase PFAL XOR2/XNOR2 with MT (Y = A ^ B)", XOR2_X1);
+pub const PFAL2_BUF_X1: CellDef = p2!("pfal2_buf_x1", "two-phase PFAL buffer with MT (Y = A); fails on two sine clocks at 10 MHz: reports/two-phase.md", BUF_X1);
+pub const PFAL2_INV_X1: CellDef = p2!("pfal2_inv_x1", "two-phase PFAL inverter with MT (Y = !A); fails on two sine clocks at 10 MHz: reports/two-phase.md", INV_X1);
+pub const PFAL2_AND2_X1: CellDef = p2!("pfal2_and2_x1", "two-phase PFAL AND2/NAND2 with MT (Y = A & B); fails on two sine clocks at 10 MHz: reports/two-phase.md", AND2_X1);
+pub const PFAL2_OR2_X1: CellDef = p2!("pfal2_or2_x1", "two-phase PFAL OR2/NOR2 with MT (Y = A | B); fails on two sine clocks at 10 MHz: reports/two-phase.md", OR2_X1);
+pub const PFAL2_XOR2_X1: CellDef = p2!("pfal2_xor2_x1", "two-phase PFAL XOR2/XNOR2 with MT (Y = A ^ B); fails on two sine clocks at 10 MHz: reports/two-phase.md", XOR2_X1);
 
 fn rect_of(g: &Geometry) -> Rect {
     g.bbox()
