@@ -13,6 +13,7 @@
 #   make chain8 / chain32  the chain: construct, OpenROAD route, merge, kit DRC and LVS
 #   make chain-system      the whole-system runs: 8, 32, 128 stages extracted, 512 replicated, the kit register
 #   make chain-report      reports/chain.md from those runs
+#   make adder-system      the 4-bit ECRL adder on ideal clocks, its carry-cut fault, the kit CMOS adder (reports/adder.md)
 #   make lib        Liberty/LEF/Verilog of the CMOS interface cells (characterised at 3 corners)
 #   make lib-check  committed views == regeneration; OpenSTA; arc re-simulation; LEF vs GDS; Verilog
 #   make lib-adiabatic  Liberty of the adiabatic and physical cells from lib/char (lib-adiabatic-bench, -check)
@@ -158,6 +159,16 @@ chain-system-512: $(ETCH)
 
 chain-report:
 	python3 flow/chain/report.py
+
+# The 4-bit ECRL adder as a system on ideal four-phase clocks (flow/adder/system.py, reports/adder.md):
+# conv and half options, the planted carry cut at bit 2 (must fail), the kit CMOS adder (conv, half)
+.PHONY: adder-system
+adder-system: $(ETCH) extract
+	python3 flow/adder/system.py adiabatic --opts conv --out build/adder/ecrl_conv
+	python3 flow/adder/system.py adiabatic --opts half --out build/adder/ecrl_half
+	! python3 flow/adder/system.py adiabatic --fault-carry-cut 2 --out build/adder/ecrl_cut2
+	python3 flow/adder/system.py cmos --opts conv --out build/adder/cmos_conv
+	python3 flow/adder/system.py cmos --opts half --out build/adder/cmos_half
 
 kit-xor: cells
 	$(PYTHON_EXE) flow/klayout/kit_xor.py --cells build/cells --report reports/kit-xor.md

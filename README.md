@@ -26,6 +26,7 @@ with every view a library user needs. It draws every layout itself; the kit's ch
     etchphase char --cells pfal_buf_x1 --freqs 10 --table build/t   # a partial run: tables only where told
     etchphase chain --stages 32                 # the chain's placement and construction wiring (flow/chain/run.py routes and signs off)
     etchphase chain --stages 4096 --per-row 32  # up to 65536 stages; default aspect about square (16 per row up to ~128 stages)
+    etchphase chain --adder 4 --family ecrl     # the 4-bit pipelined ripple-carry adder's CDL and Verilog (reports/adder.md)
     etchphase pcg eq2                           # Eq. (2) of the generator paper with pcg_drv's operating point
     etchphase rules                             # the kit rule values the generator uses
 
