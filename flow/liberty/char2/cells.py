@@ -324,9 +324,10 @@ def arc_task(ctx, name, related, out, sense, ttype, build, rise_fall=(True, True
                 meas = edge_meas(out, rise, t50, R, tend, ctx.V, related, in_rise)
                 p = ctx.point(f"{name}.{i}{j}{k}", waves, tend, meas, loads=loads, ns=ns,
                               timed={related: "rise" if in_rise else "fall"})
-                # step limit: a few ps where an edge is fast (a fast input or a small load: internal
-                # nodes or the output switch in tens of ps), up to ARC_TMAX for slow edges
-                p["tmax"] = min(ARC_TMAX, 0.005 + c, max(0.003, 0.05 * ramp(s)))
+                # step limit: about 1 ps where an edge is fast (a fast input or a small load: the
+                # output switches in tens of ps; a 6 ps limit moved such a transition by 2.6 % when
+                # halved), up to ARC_TMAX for slow edges
+                p["tmax"] = min(ARC_TMAX, 0.001 + 0.2 * c, max(0.001, 0.02 * ramp(s)))
                 pts.append(p)
                 keys.append((i, j, (rise, t50, R, tend, in_rise), c))
     res = yield pts
@@ -383,8 +384,10 @@ def toggle_task(ctx, name, pin, const, when, quiet, ns=None):
             meas = [m_integ("VVDD", *w), m_integ("VVSS", *w), m_integ("VM" + pin, *w)]
             for o in quiet:
                 meas += [m_max(o, 0, w[1]), m_min(o, 0, w[1])]
-            pts.append(ctx.point(f"{name}.{i}{d[0]}", waves, w[1], meas, loads={o: LOAD[0] for o in ctx.d["outputs"]},
-                                 ns=ns, timed={pin: d}))
+            p = ctx.point(f"{name}.{i}{d[0]}", waves, w[1], meas, loads={o: LOAD[0] for o in ctx.d["outputs"]},
+                          ns=ns, timed={pin: d})
+            p["tmax"] = min(ARC_TMAX, max(0.001, 0.02 * R))    # as the arcs': these energies are taken off theirs
+            pts.append(p)
     res = yield pts
     rise, fall, cap = [], [], {"rise": [], "fall": []}
     for k, p in enumerate(pts):
