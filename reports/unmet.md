@@ -19,7 +19,7 @@ and `make release` refuses while it holds a row.
 | 4-bit pipelined ECRL adder (etchphase chain --adder 4): block and system | placed, routed, kit DRC 0 / LVS match; every sum and carry of a pseudo-random stream right with its generator; energy per addition vs kit CMOS (converged, half options < 1 %); carry cut at bit 2 caught; a PFAL version | netlist views only (src/adder.rs): no placement/routing (needs a description hook in src/chain.rs); system bench flow/adder/system.py written, no run finished (ideal clocks), no energy figure, fault not run | reports/adder.md | #14 |
 | Kit fidelity: delay and transition vs the kit's Liberty (inv_1 / dfrbp_1 / lgcp_1) | median |err| < 2 % / worst < 5 % per cell | median 0.79 % (inv_1 0.49, dfrbp_1 1.71, lgcp_1 0.66) - met; worst inv_1 4.53 %, lgcp_1 4.24 % - met; dfrbp_1 11.34 % (Q rise_transition at 0.0186 ns / 0.001 pF: 17.8 vs 20.1 ps) - not met | reports/kit-fidelity.md | #16 |
 | Internal power per edge in the kit's split (V*(Q_VDD+Q_VSS)/2 - C_L*V^2/2) | per-edge entries as the kit books them; per cycle within 10 % | lgcp_1 per cycle worst 7.1 % (met: arc plus CLK pin = total, the kit's split); inv_1 median 3.9 %, worst 48.6 % at 0.3 pF (4.0 vs 2.7 fJ, 0.6 % of C_L V^2); dfrbp_1 median 54 %: the kit's Q arcs grow by V^2/2 per pF of load (the load's energy not taken off there), not matched | reports/kit-fidelity.md | #16 |
-| Converged simulator options everywhere an energy or delay is reported (reltol and max step halved: < 1 %) | every figure | CMOS characteriser char2: reltol 1e-5, checked in CI (tests/checks/kit_fidelity.py, reltol and step limits halved); lib/liberty, lib/char (adiabatic) and reports/vs-kit.md not regenerated on converged options | reports/vs-kit.md | #16 |
+| Converged simulator options everywhere an energy or delay is reported (reltol and max step halved: < 1 %) | every figure | CMOS characteriser char2: reltol 1e-5, step limits ~1 ps; halved: inv_1/lgcp_1 move at most 0.99 % (tests/checks/kit_fidelity.py); lib/liberty, lib/char (adiabatic) and reports/vs-kit.md not regenerated on converged options | reports/vs-kit.md | #16 |
 | CMOS Liberty completeness against the kit (issue 16) | min_pulse_width (latches, ICG), recovery/removal where a reset exists; pin capacitance and typ leakage explained; lib/liberty regenerated with the driver-shaped characteriser (char2) | min_pulse_width, recovery/removal not built; lib/liberty not regenerated with char2 (machine load 120-160: did not fit); typ leakage explained (the kit adds the gate current of inputs held high): kit cells now -3.6..-6.9 %; pin capacitance still +24..+33 % on kit cells (ours: the whole edge's pin charge / V; the kit's window not found) | reports/kit-fidelity.md | #16 |
 | Whole-system energy per bit per stage at 32, 128, 512 stages on the same footing as the kit register (converged, pseudo-random, both extracted or both schematic) | measured and plotted | 8 and 32 stages at ngspice default tolerances only | reports/chain.md | #13 |
 | Test chip core system simulation (extracted, with the generator pcg_drv_hv + pcg_clamp_ref + pcg_start and the pads on the phases) | measured | not run (docs/test-plan.md gives the blocks' figures) | docs/test-plan.md | #12 |
