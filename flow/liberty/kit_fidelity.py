@@ -44,13 +44,13 @@ NOTES = """## What the comparison shows (2026-12-16)
 
 - **Inputs.** With ideal ramps the same comparison gave delays worst -16.7 % and transitions
   -25.7 % (issue 16); with the driver-shaped inputs inv_1 and lgcp_1 are within 4.6 % everywhere
-  and the median over all three cells is under 1 %. dfrbp_1's worst point is Q's rise transition
-  at the smallest slew and load (17.8 vs 20.1 ps): the output stage's own edge, not the input's
-  shape; its other points are within a few %.
+  and the median over all three cells is under 1 %. dfrbp_1's worst points are Q's rise
+  transitions at the smallest load (18.7 vs 21.5 ps at 2.5 ns input slew, 17.8 vs 20.1 ps at
+  18.6 ps): the output stage's own edge, whatever the input's shape; its median is 1.7 %.
 - **Energy split.** The kit books per edge V (Q_VDD + Q_VSS) / 2 - C_L V^2 / 2 and leaves the
   related pin's passive energy (the pin toggling with no output change) on that pin: lgcp_1's GCLK
-  arc matches per cycle within 7.1 % only with its CLK pin's energy taken off (without it: +110 %).
-  inv_1 has no passive state; its per-cycle energy matches (median 3.9 %) except at the largest
+  arc matches per cycle within 8 % only with its CLK pin's energy taken off (without it: +110 %).
+  inv_1 has no passive state; its per-cycle energy matches (median 3.7 %) except at the largest
   loads, where the kit's figures are lower by about 0.3 % of C_L V^2 / 2 (at 0.3 pF 4.0 vs 2.7 fJ of
   a 432 fJ cycle): consistent with an energy window that ends before the load is fully charged;
   ending ours where the output is within 0.1 % of its rail halves that gap, no more (not used).

@@ -9,28 +9,28 @@ ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib (in $PDK
 Inputs: driver-shaped (sg13g2_inv_16 from a 10 ps source, capacitor calibrated per pin,
 direction and slew; slew 20-80 % at the pin); delays 50-50 % from the pin; ngspice
 `.option reltol=1e-05`, ngspice-45. Internal energy per edge: V (Q_VDD + Q_VSS) / 2 -
-C_L V^2 / 2 (docs/characterisation.md). Run: 2026-12-16, 532 simulation points, 1275 s wall on 8 jobs.
+C_L V^2 / 2 (docs/characterisation.md). Run: 2026-12-16, 532 simulation points, 768 s wall on 8 jobs.
 
 | figure | target | measured | met |
 |---|---|---|---|
-| delay and transition, median abs error | < 2.0 % | 0.79 % | yes |
-| delay and transition, worst abs error | < 5.0 % | 11.34 % | no |
-| internal power per cycle (rise + fall), worst abs error | < 10.0 % | 85.8 % (median 6.3 %) | no |
-| internal power per edge, median abs difference | (reported) | 0.307 fJ | - |
-| input slew at the pin vs the table, worst | (calibration 0.3 %) | 0.75 % | - |
+| delay and transition, median abs error | < 2.0 % | 0.88 % | yes |
+| delay and transition, worst abs error | < 5.0 % | 12.88 % | no |
+| internal power per cycle (rise + fall), worst abs error | < 10.0 % | 85.8 % (median 6.9 %) | no |
+| internal power per edge, median abs difference | (reported) | 0.241 fJ | - |
+| input slew at the pin vs the table, worst | (calibration 0.3 %) | 1.08 % | - |
 
 | cell | arc | points | median abs err | worst (table, slew, load: ours vs kit) | power/cycle median | power/cycle worst (ours vs kit) |
 |---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | CLK->Q | 196 | 1.71 % | -11.34 % (rise_transition at 0.0186 ns, 0.001 pF: 0.0178 vs 0.0201) | 53.7 % | -85.8 % (2.5074 ns, 0.3 pF: 72.549 vs 509.345 fJ) |
-| sg13g2_inv_1 | A->Y | 196 | 0.49 % | +4.53 % (fall_transition at 2.5074 ns, 0.001 pF: 0.2113 vs 0.2022) | 3.9 % | +48.6 % (0.3294 ns, 0.3 pF: 4.007 vs 2.697 fJ) |
-| sg13g2_lgcp_1 | CLK->GCLK | 196 | 0.66 % | +4.24 % (cell_rise at 2.5074 ns, 0.001 pF: 0.3327 vs 0.3192) | 1.8 % | +7.1 % (0.0966 ns, 0.3 pF: 14.486 vs 13.524 fJ) |
+| sg13g2_dfrbp_1 | CLK->Q | 196 | 1.69 % | -12.88 % (rise_transition at 2.5074 ns, 0.001 pF: 0.0187 vs 0.0215) | 53.5 % | -85.8 % (2.5074 ns, 0.3 pF: 72.228 vs 509.345 fJ) |
+| sg13g2_inv_1 | A->Y | 196 | 0.52 % | +4.50 % (fall_transition at 2.5074 ns, 0.001 pF: 0.2113 vs 0.2022) | 3.7 % | +48.3 % (0.3294 ns, 0.3 pF: 3.999 vs 2.697 fJ) |
+| sg13g2_lgcp_1 | CLK->GCLK | 196 | 0.79 % | +4.24 % (cell_rise at 2.5074 ns, 0.001 pF: 0.3327 vs 0.3192) | 1.1 % | +8.0 % (0.0966 ns, 0.3 pF: 14.600 vs 13.524 fJ) |
 
 | cell | figure | ours | kit | difference |
 |---|---|---|---|---|
 | sg13g2_dfrbp_1 | CLK rise_capacitance (pF) | 0.00375 | 0.00297 | +26.2 % |
 | sg13g2_dfrbp_1 | leakage !CLK&!D&!RESET_B (pW; kit: mean of 1 state(s)) | 454.29 | 488.10 | -6.9 % |
 | sg13g2_inv_1 | A rise_capacitance (pF) | 0.00375 | 0.00292 | +28.4 % |
-| sg13g2_inv_1 | A fall_capacitance (pF) | 0.00375 | 0.00282 | +33.2 % |
+| sg13g2_inv_1 | A fall_capacitance (pF) | 0.00375 | 0.00282 | +33.1 % |
 | sg13g2_inv_1 | leakage !A (pW; kit: mean of 1 state(s)) | 40.66 | 43.54 | -6.6 % |
 | sg13g2_inv_1 | leakage A (pW; kit: mean of 1 state(s)) | 79.53 | 82.47 | -3.6 % |
 | sg13g2_lgcp_1 | CLK rise_capacitance (pF) | 0.00618 | 0.00498 | +24.1 % |
