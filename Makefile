@@ -16,6 +16,7 @@
 #   make adder-system      the 4-bit ECRL adder on ideal clocks, its carry-cut fault, the kit CMOS adder (reports/adder.md)
 #   make lib        Liberty/LEF/Verilog of the CMOS interface cells (characterised at 3 corners)
 #   make lib-check  committed views == regeneration; OpenSTA; arc re-simulation; LEF vs GDS; Verilog
+#   make kit-fidelity  the CMOS characteriser on kit inv_1, dfrbp_1, lgcp_1 vs the kit's Liberty (reports/kit-fidelity.md)
 #   make lib-adiabatic  Liberty of the adiabatic and physical cells from lib/char (lib-adiabatic-bench, -check)
 #   make block      the interface cells placed and routed among kit cells: kit DRC and LVS
 #   make place-mix  OpenROAD places every double-height cell beside kit cells (-additional_sites), rail check
@@ -38,7 +39,7 @@ ETCH    := target/release/etchphase
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') $(wildcard cdl/*.cdl)
 VENV    := build/venv
 
-.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report chain8 chain32 chain-system chain-system-512 chain-report lib lib-check block place-mix cmos-array venv docs unmet release clean
+.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report chain8 chain32 chain-system chain-system-512 chain-report lib lib-check kit-fidelity block place-mix cmos-array venv docs unmet release clean
 all: cells extract
 
 $(ETCH): $(SOURCES)
@@ -115,6 +116,9 @@ lib-check: $(ETCH)
 	rm -rf build/lib-check/lefgds
 	$(PYTHON_EXE) flow/liberty/check_lefgds.py --all-cells --work build/lib-check/lefgds --cases tests/cases/lef
 	flow/liberty/check_verilog.sh
+
+kit-fidelity:
+	python3 flow/liberty/kit_fidelity.py --jobs $(NPROC) --report reports/kit-fidelity.md --json reports/kit-fidelity.json
 
 block: $(ETCH)
 	python3 flow/block/run.py --threads $(NPROC) --lvs-control
