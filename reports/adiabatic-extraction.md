@@ -165,3 +165,9 @@ convergence change must fail F4; the kit's mag0/mag1 swapped must fail K1 and K2
 Regenerate: `python3 flow/extract_fidelity/fidelity.py --fault strip-areas --converge-variants c --json F.json`,
 `python3 flow/extract_fidelity/kit_pincap.py --json K.json`,
 `python3 flow/extract_fidelity/check.py --fidelity F.json --kit K.json`.
+
+CI test wall time, measured once: 2849 s (PASS, all five faults caught) with the machine at load
+average 60-170 on 8 cores (29 min of CPU). A single bench simulation of pfal_buf_x1 took 14 s
+alone on a quieter machine earlier the same day. The test runs 7 such simulations in two parallel
+waves, plus 24 short kit-cell runs and 8 Magic runs. That is an estimate of about 1-1.5 min on an
+idle machine. **That figure was not measured**; measure it before relying on the < 2 min budget.
