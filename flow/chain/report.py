@@ -261,7 +261,7 @@ def main():
                 cf = (f" (run at {c['f_MHz']:.3f} MHz: {c['E_per_bit_per_stage_fJ']:.2f}; standing power "
                       f"{ps * 1e9:.1f} nW moved to {y['f_MHz']:.3f} MHz)")
         L.append(f"| {n}{rep} | {e:.2f} | {logic:.3f} | {y['f_MHz']:.3f} | {y['P_total_uW']:.2f} | "
-                 f"{100 * y['efficiency']:.2f} % | {'not run' if not c else f'{ce:.2f}{cf}'} | "
+                 f"{100 * y['efficiency']:.2f} % | {'not finished' if not c else f'{ce:.2f}{cf}'} | "
                  f"{'' if not c else f'{e / ce:.2f}'} |")
         (pts_r if x["extra_stages"] else pts_p).append((n, e))
         if c:
@@ -269,6 +269,9 @@ def main():
     x = load(p("chain32", "system_rep128", "system.json"))
     if x and "E_per_bit_per_stage_fJ" in x.get("system", {}):
         pts_r.append((128, x["system"]["E_per_bit_per_stage_fJ"]))
+        y = x["system"]
+        L.append(f"| 128 (32 extracted + 96 represented, L = {x['L_H'] * 1e3:.4g} mH) | {y['E_per_bit_per_stage_fJ']:.2f} | | "
+                 f"{y['f_MHz']:.3f} | {y['P_total_uW']:.2f} | | {'not finished' if not cm[128] else ''} | |")
     if pts_r:
         pts_r += [q for q in pts_p if q[0] == 32]
     L.append("")
@@ -290,6 +293,10 @@ def main():
               f"chain{st['stages'][1]}: Ce_s {', '.join(f'{x * 1e15:.2f}' for x in st['Ce_s_F'])} fF (PC0..PC3) and "
               f"{st['E_s_fJ']:.3f} fJ per cycle ({st['Re_s_ohm'][0] / 1e6:.1f} Mohm on its line at {st['f_mhz']:g} MHz).",
               "`system.py --extra-stages K --stage-load` hangs K/4 of them on each line as one capacitor and one resistor."]
+        if r128 and "E_per_bit_per_stage_fJ" in r128.get("system", {}) and not (sysr[128] and "system" in sysr[128]):
+            L += ["", f"32 extracted + 96 represented stages (L = {r128['L_H'] * 1e3:.4g} mH): "
+                  f"{r128['system']['E_per_bit_per_stage_fJ']:.2f} fJ per bit per stage at {r128['system']['f_MHz']:.3f} MHz. "
+                  "The full 128-stage extraction's run (the same L) did not finish in this session, so the 5 % check is not shown."]
         if r128 and sysr[128] and "system" in r128 and "E_per_bit_per_stage_fJ" in r128.get("system", {}):
             e1, e2 = r128["system"]["E_per_bit_per_stage_fJ"], sysr[128]["system"]["E_per_bit_per_stage_fJ"]
             f1, f2 = r128["system"]["f_MHz"], sysr[128]["system"]["f_MHz"]

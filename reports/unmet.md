@@ -9,9 +9,9 @@ and `make release` refuses while it holds a row.
 | figure | target | measured | report | issue |
 |---|---|---|---|---|
 | Generator efficiency on the paper's load (MOS clamps) | >= 76 % (paper line 97) | 11.0 % typ / 9.7 % slow (four-phase ring with pcg_drv_hv); two-phase pcg_x2_hv 41.2 % typ at Q_L 40 and 51.7 % at Q_L 200 (2.2 mH, pads) | reports/generator.md | #13 |
-| 32-stage PFAL system energy per bit per stage from VDD | below the kit dfrbp_1 register (28.49 fJ) | 41.81 fJ | reports/chain.md | #13 |
-| 512-stage PFAL system energy per bit per stage | <= 1/10 of the kit register | not measured (8 and 32 stages only) | reports/chain.md | #13 |
-| Chain system generator (src/chain.rs: pcg_drv + pcg_clamp_gs, no pcg_start) | the shipped parts: starts from a ramp, swing -0.3 V .. VDD + 0.3 V | gs clamps -0.277 .. 1.600 V at typ; no pcg_start: starts only from .ic with uic, and latches (PC0/PC2 high) when one stage of chain8 sits on the wrong phase | reports/generator.md | #13 |
+| 32-stage PFAL system energy per bit per stage from VDD | below the kit dfrbp_1 register at 32 stages, same footing | 51.35 fJ at 7.884 MHz (typ, extracted, converged, from the 1 us ramp) against the kit register at 32 flip-flops not finished (8 flip-flops: 60.16 fJ) | reports/chain.md | #13 |
+| 512-stage PFAL system energy per bit per stage | <= 1/10 of the kit register | not measured: chain512 built, kit DRC 0 / LVS match, extracted, its system run unfinished; chain128 + 384 replicated stage loads does not start from the ramp (the ring latches) | reports/chain.md | #13 |
+| Chain system generator swing (src/chain.rs: pcg_drv_hv + pcg_clamp_ref + pcg_ref + pcg_start) | -0.3 V .. VDD + 0.3 V after the ramp at every length and corner | starts from the 1 us ramp, phases in order, pattern ok; swing chain32 typ -0.282..1.451 V, slow -0.269..1.353 V, fast -0.270..1.544 V (within); chain8 typ -0.358..1.498 V and chain32 + 96 replicated stages -0.309..1.477 V: beyond -0.3 V (data-dependent ringing of the clamped phase) | reports/chain.md | #13 |
 | Load-matched four-phase generator from one VDD (real inductor, pads) | built, kit-clean, above the ring's efficiency | not built: quadrature LC (Q4) 6.6 % at typ; only the two-phase pcg_x2_hv is built | reports/generator.md | #13 |
 | Test chip (make chip-signoff: full DRC with density 0 / LVS match; in CI) | 0 / match, in CI | kit DRC with density after the filler: 0 violations (846 s); kit LVS: no match, every unmatched device inside the kit io cells (rppd/antenna/ptap1: the kit io netlist and the kit LVS extraction disagree), 586 s; not in CI (fill 189 s + DRC 846 s + LVS 586 s on a loaded machine; CI runs the chip without filler: pad check, seal check, faults) | docs/chip.md | #12 |
 | Two-phase PFAL family | signed off and characterised | two-phase: 5 pfal2 cells with MT drawn, kit DRC 0 / LVS match, in the abutment array, but not functional on two sinusoidal clocks (extracted, 10 MHz typ and slow; conventional PFAL 4 of 7 cycles); no function test, lib/char rows, Liberty, Verilog or datasheet; Figs. 7-8 sweeps and Tables 2-3 not done | reports/two-phase.md | #14 |
@@ -21,5 +21,5 @@ and `make release` refuses while it holds a row.
 | Internal power per edge in the kit's split (V*(Q_VDD+Q_VSS)/2 - C_L*V^2/2) | per-edge entries as the kit books them; per cycle within 10 % | lgcp_1 per cycle worst 8.0 % (met: arc plus CLK pin = total, the kit's split); inv_1 median 3.7 %, worst 48.3 % at 0.3 pF (4.0 vs 2.7 fJ, 0.6 % of C_L V^2); dfrbp_1 median 54 %: the kit's Q arcs grow by V^2/2 per pF of load (the load's energy not taken off there), not matched | reports/kit-fidelity.md | #16 |
 | Converged simulator options everywhere an energy or delay is reported (reltol and max step halved: < 1 %) | every figure | CMOS characteriser char2: reltol 1e-5, step limits ~1 ps; halved: inv_1/lgcp_1 move at most 0.99 % (tests/checks/kit_fidelity.py); lib/liberty, lib/char (adiabatic) and reports/vs-kit.md not regenerated on converged options | reports/vs-kit.md | #16 |
 | CMOS Liberty completeness against the kit (issue 16) | min_pulse_width (latches, ICG), recovery/removal where a reset exists; pin capacitance and typ leakage explained; lib/liberty regenerated with the driver-shaped characteriser (char2) | min_pulse_width, recovery/removal not built; lib/liberty not regenerated with char2 (machine load 120-160: did not fit); typ leakage explained (the kit adds the gate current of inputs held high): kit cells now -3.6..-6.9 %; pin capacitance still +24..+33 % on kit cells (ours: the whole edge's pin charge / V; the kit's window not found) | reports/kit-fidelity.md | #16 |
-| Whole-system energy per bit per stage at 32, 128, 512 stages on the same footing as the kit register (converged, pseudo-random, both extracted or both schematic) | measured and plotted | 8 and 32 stages at ngspice default tolerances only | reports/chain.md | #13 |
+| Whole-system energy per bit per stage at 32, 128, 512 stages on the same footing as the kit register (converged, pseudo-random, both extracted or both schematic) | measured and plotted | PFAL 8 / 32 stages 164.5 / 51.35 fJ, 128 represented 26.58 fJ, 128 extracted not finished; kit register 8 flip-flops 60.16 fJ, 32 not finished; 128 and 512 kit registers and 512 PFAL not measured; converged (conv vs half < 0.02 % both sides) | reports/chain.md | #13 |
 | Test chip core system simulation (extracted, with the generator pcg_drv_hv + pcg_clamp_ref + pcg_start and the pads on the phases) | measured | not run (docs/test-plan.md gives the blocks' figures) | docs/test-plan.md | #12 |
