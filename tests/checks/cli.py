@@ -116,19 +116,20 @@ def _chain(d, n, extra=()):
 def test_cli_chain_scale():
     """Chain construction is linear: 65536 stages at 16 per row (the floor plan whose construction
     time grew as N^1.65 and took 80 s) in under 15 s; progress lines on stderr; the default aspect
-    keeps the 8- and 32-stage floor plans (88.8 x 15.1 and 88.8 x 22.7 um, one and two rows) and
-    makes a long chain about square instead of 88.8 um wide."""
+    keeps the 8- and 32-stage floor plans (138.7 x 30.2 and 138.7 x 37.8 um, one and two adiabatic rows
+    under the six CoreSite rows of the shipped generator, whose rows set the width) and makes a long
+    chain about square instead of one fixed width."""
     d = H.work("cli_chain_scale")
     got = {}
     for n in (8, 32):
         _, rows, w, h, _ = _chain(d, n)
         got[n] = (rows, w, h)
-    assert got[8] == (1, 88.8, 15.1) and got[32] == (2, 88.8, 22.7), f"8/32-stage floor plans changed: {got}"
+    assert got[8] == (1, 138.7, 30.2) and got[32] == (2, 138.7, 37.8), f"8/32-stage floor plans changed: {got}"
     _, rows, w, h, _ = _chain(d, 2048)
     w2048, h2048 = w, h
     assert 0.67 < w / h < 1.5, f"2048 stages by default: {w} x {h} um, not about square"
     _, rows16, w16, _, _ = _chain(d, 2048, ("--per-row", "16"))
-    assert rows16 == 128 and w16 == 88.8, f"--per-row 16 is not honoured: {rows16} rows, {w16} um"
+    assert rows16 == 128 and w16 == 138.7, f"--per-row 16 is not honoured: {rows16} rows, {w16} um (the generator's rows set 138.7)"
     secs, rows, w, h, p = _chain(d, 65536, ("--per-row", "16"))
     assert rows == 4096, rows
     assert secs < 15, f"65536 stages at 16 per row took {secs:.1f} s of CPU"
