@@ -33,6 +33,8 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bench  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
 
 ROOT = bench.ROOT
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -97,7 +99,7 @@ def run_corner(corner, cells, netlists, out):
     d = os.path.join(out, corner)
     shutil.rmtree(d, ignore_errors=True)
     os.makedirs(d)
-    shutil.copy(os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), d)
+    spiceinit.write(d)
     with open(os.path.join(d, "dc.sp"), "w") as f:
         f.write(deck(cells, netlists, corner))
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)

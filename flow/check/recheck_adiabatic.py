@@ -46,6 +46,8 @@ import shutil
 import subprocess
 import sys
 import time
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -259,7 +261,7 @@ def simulate(cell, corner, f_mhz, nets, out):
     if os.path.isdir(d):
         shutil.rmtree(d)
     os.makedirs(d)
-    shutil.copy(os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), d)
+    spiceinit.write(d)
     deck, info = write_deck(cell, nets, corner, f_mhz, "run.raw")
     with open(os.path.join(d, "deck.cir"), "w") as f:
         f.write(deck)

@@ -22,10 +22,11 @@ import shutil
 import subprocess
 import sys
 import time
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
 
 REPO = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 
 VHI = 1.2
 T = 1e-6             # period
@@ -44,7 +45,7 @@ def main():
     side = json.load(open(os.path.join(a.extract_dir, a.cell + ".ports.json")))
     out = a.out or os.path.join(REPO, "build/extract/sanity", a.cell + (".rc" if a.rc else ""))
     os.makedirs(out, exist_ok=True)
-    shutil.copy(SPICEINIT, os.path.join(out, ".spiceinit"))
+    spiceinit.write(out)
     first = open(net).readline().strip()
 
     conn = {"A": "a", "A_N": "an", "Y": "y", "Y_N": "yn", "PC": "pc", "VDD": "vdd", "VSS": "0"}

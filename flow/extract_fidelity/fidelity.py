@@ -46,9 +46,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.path.insert(0, os.path.join(ROOT, "flow", "char"))
 import bench  # noqa: E402  (the characterisation bench lib/char is made with)
 import measure  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 ETCH = os.path.join(ROOT, "target", "release", "etchphase")
 
 BASE = {"reltol": 1e-4, "steps": 1000}
@@ -138,7 +139,7 @@ def simulate(job):
     """job: (key, deck, info, rundir) -> (key, result dict)."""
     key, deck, info, d = job
     os.makedirs(d, exist_ok=True)
-    shutil.copy(SPICEINIT, os.path.join(d, ".spiceinit"))
+    spiceinit.write(d)
     with open(os.path.join(d, "deck.cir"), "w") as f:
         f.write(deck)
     ctl = ["* fidelity run", ".control", "set noaskquit"] + bench.control_lines("deck.cir", "wave.txt") + \
@@ -186,7 +187,7 @@ def gate_caps(geoms, d, vdd=1.2):
     """Cgg (fF) of each (model, w, l) at Vgs = 0 and VDD, pre_layout 1 and 0, from AC at 1 MHz with
     drain, source and bulk on AC ground (NMOS: source/bulk 0 V, drain 0 V; PMOS: source/bulk VDD)."""
     os.makedirs(d, exist_ok=True)
-    shutil.copy(SPICEINIT, os.path.join(d, ".spiceinit"))
+    spiceinit.write(d)
     lines = ["* gate capacitance", ".lib cornerMOSlv.lib mos_tt", ".temp 25"]
     keys = []
     for i, (model, w, l) in enumerate(geoms):

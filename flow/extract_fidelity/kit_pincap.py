@@ -35,6 +35,8 @@ sys.path.insert(0, os.path.join(ROOT, "flow", "extract"))
 sys.path.insert(0, HERE)
 import extract  # noqa: E402  (the project's Magic run, same options as for our cells)
 from fidelity import AREA_RE, with_pre_layout  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIBREF = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell")
@@ -110,7 +112,7 @@ def deck(cell, body, ports, pin, others):
 
 def run(d, text):
     os.makedirs(d, exist_ok=True)
-    shutil.copy(SPICEINIT, os.path.join(d, ".spiceinit"))
+    spiceinit.write(d)
     with open(os.path.join(d, "deck.sp"), "w") as f:
         f.write(text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")

@@ -38,7 +38,6 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 
 # The characterisation's corners and frequencies (flow/char/bench.py: CORNERS, FREQS_MHZ,
 # HEAVY_LOAD_FF); the Liberty has typ, slow and fast, as the kit's.
@@ -47,6 +46,8 @@ FREQS_MHZ = [1, 3, 10]
 LOADS_FF = [0, 50]
 sys.path.insert(0, os.path.join(ROOT, "flow", "verilog"))
 import cellfunc  # noqa: E402  (every logic cell has its function in cdl/functions.json)
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
 try:
     LOGIC = list(cellfunc.load(ROOT))
 except cellfunc.FunctionError as e:
@@ -348,7 +349,7 @@ def main():
         if os.path.isdir(d):
             shutil.rmtree(d)
         os.makedirs(d)
-        shutil.copy(SPICEINIT, d)
+        spiceinit.write(d)
         for cell in cells:
             jobs.append(("leak", cell, corner, None, None, d, nets))
             for f in FREQS_MHZ:

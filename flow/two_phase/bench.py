@@ -40,6 +40,8 @@ import concurrent.futures as cf
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "flow", "verilog"))
 import cellfunc  # noqa: E402  (the expression grammar of cdl/functions.json)
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 CORNERS = {"typ": ("mos_tt", 1.20, 25), "slow": ("mos_ss", 1.08, 125)}
@@ -215,7 +217,7 @@ def run_one(job):
                        f"let isss = i(vssd)\nwrdata {os.path.basename(dat)} v(y) v(yn) pdut isss v(pd) i(vpd)\n.endc\n.end\n")
     with open(sp, "w") as f:
         f.write(ctl)
-    shutil.copy(os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), os.path.join(outdir, ".spiceinit"))
+    spiceinit.write(outdir)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
     p = subprocess.run(["ngspice", "-b", os.path.basename(sp)], cwd=outdir, capture_output=True, text=True, env=env)
     if p.returncode != 0 or not os.path.isfile(dat):
