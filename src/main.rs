@@ -121,7 +121,8 @@ enum Cmd {
         #[arg(long, default_value = "build/char")]
         out: PathBuf,
         /// The tables <TABLE>/<corner>.csv. Default lib/char for a full run (every cell, the standard
-        /// frequencies, not --functional); a partial run writes tables only where told.
+        /// frequencies, not --functional); a partial run writes tables only where told, and there it
+        /// replaces the rows of its cells and frequencies and keeps every other row.
         #[arg(long, conflicts_with = "no_table")]
         table: Option<PathBuf>,
         /// Write no tables.

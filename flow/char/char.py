@@ -29,6 +29,8 @@ import measure  # noqa: E402
 import runctl  # noqa: E402  (command line, output-folder lock, staging, signals)
 sys.path.insert(0, os.path.join(bench.ROOT, "flow", "verilog"))
 import stream_check  # noqa: E402  (the Verilog model's side of the functional check)
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
 
 ROOT = bench.ROOT
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -115,7 +117,7 @@ def run_corner(corner, cells, freqs, netlists, out, progress, functional=False, 
     if os.path.isdir(d):
         shutil.rmtree(d)
     os.makedirs(d)
-    shutil.copy(os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), d)
+    spiceinit.write(d)
     ctl = ["* etchphase characterisation session: every deck of this corner in one ngspice run", ".control",
            "set noaskquit"]
     infos = []
@@ -161,6 +163,43 @@ def run_corner(corner, cells, freqs, netlists, out, progress, functional=False, 
 
 def fmt(v, nd):
     return f"{v:.{nd}f}"
+
+
+def write_table(table, corner, rows, cells, freqs, extractor):
+    """TABLE/<corner>.csv: this run's rows replace the table's rows of the same cells and
+    frequencies; every other row of the table is kept (a partial run adds to the table, it does
+    not truncate it). Rows in the order of cdl/functions.json, then load, then frequency. The
+    table folder is locked while its file is read and replaced, so partial runs into the same
+    table (in different --out folders) may run side by side."""
+    import fcntl
+    os.makedirs(table, exist_ok=True)
+    path = os.path.join(table, corner + ".csv")
+    with open(os.path.join(table, ".lock"), "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        keep = []
+        if os.path.isfile(path):
+            with open(path) as f:
+                head = f.readline().strip()
+                if head != ",".join(CSV_COLS):
+                    raise runctl.Bad(f"{path}: not a characterisation table (header {head[:60]!r})")
+                for line in f:
+                    v = line.rstrip("\n").split(",")
+                    if len(v) != len(CSV_COLS) or v[1] != corner:
+                        raise runctl.Bad(f"{path}: malformed row {line.strip()[:60]!r}")
+                    if v[0] not in LOGIC:
+                        continue  # a cell that no longer exists
+                    if v[0] in cells and float(v[2]) in [float(x) for x in freqs]:
+                        continue  # replaced by this run
+                    keep.append((v[0], int(v[3]), float(v[2]), ",".join(v)))
+        new = [(r["cell"], int(r["load_ff"]), float(r["freq_mhz"]),
+                ",".join([r["cell"], corner, str(r["freq_mhz"]), str(r["load_ff"]), fmt(r["energy_fj"], 3),
+                          fmt(r["swing_high_min_v"], 4), fmt(r["swing_low_max_v"], 4),
+                          fmt(r["delay_eh_ns"], 3), fmt(r["lag_mv"], 1),
+                          extractor[r["cell"]].replace(",", ";")])) for r in rows]
+        lines = [",".join(CSV_COLS)] + [t[3] for t in sorted(keep + new, key=lambda t: (LOGIC.index(t[0]), t[1], t[2]))]
+        with open(path + ".tmp", "w") as f:
+            f.write("\n".join(lines) + "\n")
+        os.replace(path + ".tmp", path)
 
 
 def main():
@@ -236,17 +275,7 @@ def main():
                 for e in r["errors"]:
                     print(f"FUNCTIONAL FAIL {r['cell']} {corner} {r['freq_mhz']} MHz: {e}", file=sys.stderr)
         if a.table:
-            os.makedirs(a.table, exist_ok=True)
-            path = os.path.join(a.table, corner + ".csv")
-            lines = [",".join(CSV_COLS)]
-            for r in sorted(rows, key=lambda r: (cells.index(r["cell"]), r["load_ff"], r["freq_mhz"])):
-                lines.append(",".join([r["cell"], corner, str(r["freq_mhz"]), str(r["load_ff"]), fmt(r["energy_fj"], 3),
-                                       fmt(r["swing_high_min_v"], 4), fmt(r["swing_low_max_v"], 4),
-                                       fmt(r["delay_eh_ns"], 3), fmt(r["lag_mv"], 1),
-                                       extractor[r["cell"]].replace(",", ";")]))
-            with open(path + ".tmp", "w") as f:
-                f.write("\n".join(lines) + "\n")
-            os.replace(path + ".tmp", path)
+            write_table(a.table, corner, rows, cells, freqs, extractor)
         runctl.say(f"{corner}: {len(rows)} runs in {secs:.0f} s; {sum(1 for r in rows if not r['errors'])} functionally correct")
     runctl.say(f"{len(results)}/{len(corners)} corner(s), {len(cells)} cell(s), {len(freqs)} frequency(ies) in "
                f"{time.time() - t0:.0f} s -> {a.out}" + (f"; failed: {', '.join(c for c in corners if c not in results)}"

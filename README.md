@@ -23,7 +23,7 @@ with every view a library user needs. It draws every layout itself; the kit's ch
     etchphase signoff-set --out build/signoff   # every cell in its context row + the array
     etchphase row --cells adb_tap,pfal_buf_x1,adb_tap --name tap_pfal_buf_x1 --out build/x
     etchphase char --corner typ,slow            # characterisation -> build/char, lib/char/typ.csv, slow.csv (docs/characterisation.md)
-    etchphase char --cells pfal_buf_x1 --freqs 10 --table build/t   # a partial run: tables only where told
+    etchphase char --cells pfal_buf_x1 --freqs 10 --table build/t   # a partial run: tables only where told (its rows replaced, the rest kept)
     etchphase chain --stages 32                 # the chain's placement and construction wiring (flow/chain/run.py routes and signs off)
     etchphase chain --stages 4096 --per-row 32  # up to 65536 stages; default aspect about square (16 per row up to ~128 stages)
     etchphase chain --adder 4 --family ecrl     # the 4-bit pipelined ripple-carry adder's CDL and Verilog (reports/adder.md)
