@@ -15,6 +15,7 @@ import shutil
 import signal
 import stat
 import subprocess
+import sys
 import time
 
 CASES = os.path.join("tests", "cases")
@@ -355,7 +356,11 @@ def test_cli_char_runs():
     # default; its only corner fails here (the planted ngspice), so no table appears.
     e = _run([os.path.abspath(H.A.bin), "char", "--corner", "slow"], cwd=d, env=env_b, timeout=1800)
     assert e.returncode == 1 and "tables: lib/char/<corner>.csv" in e.stdout, f"E: exit {e.returncode}: {e.stdout[-600:]}"
-    assert "extraction: 9 missing or stale" in e.stdout, e.stdout[-600:]
+    # Every logic cell of cdl/functions.json is needed; pfal_buf_x1 was extracted by A.
+    sys.path.insert(0, os.path.join(H.ROOT, "flow", "verilog"))
+    import cellfunc
+    stale = len(cellfunc.load(H.ROOT)) - 1
+    assert f"extraction: {stale} missing or stale" in e.stdout, f"expected {stale} cells extracted: {e.stdout[-600:]}"
     assert not os.path.exists(os.path.join(d, "lib")), "a failed corner wrote a table"
     return (f"A ok (extracted first); B: slow failed, typ kept, A's slow intact; C refused; "
             f"D: {len(spice)} ngspice stopped by SIGTERM, exit {dp.returncode}, nothing left")
