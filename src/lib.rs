@@ -7,8 +7,9 @@
 //!   template  the double-height adiabatic template (rails, wells, phase tracks)
 //!   cells     the cell families (PFAL, physical cells) and their hand-written CDL
 //!   assembly  rows and arrays of cells
-//!   adder     the pipelined ripple-carry adder's description, CDL and Verilog
-//!   chain     the PFAL shift register with its generator, placed and pre-wired by construction
+//!   adder     the pipelined ripple-carry adder's description
+//!   chain     the PFAL shift register's description, with its generator and pcg_ref
+//!   block     a block placed and pre-wired by construction from a description (chain, adder)
 //!   def       DEF output for assemblies
 //!   drc       the tool's own fast rule checker
 //!   gds, lef, cdl   the views
@@ -16,6 +17,7 @@
 
 pub mod adder;
 pub mod assembly;
+pub mod block;
 pub mod chain;
 pub mod cdl;
 pub mod cells;
