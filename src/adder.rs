@@ -12,16 +12,18 @@
 //!   (EN on phase N mod 4, during the last stage's hold; Q = S_i and COUT)
 //!
 //! One addition enters every power-clock period; its result leaves N/4 periods later (N a
-//! multiple of 4) through if_sense. The CDL and Verilog are written from this description
-//! (never from a layout). Placement and routing reuse the chain's machinery once it takes a
-//! description (see reports/adder.md: the hook it needs); until then `etchphase chain --adder`
-//! writes the netlist views of the block.
+//! multiple of 4) through if_sense. `describe` gives the block's description (a `Design`):
+//! src/block.rs places and pre-wires it (the adiabatic cells in the order below, stage by stage,
+//! in a snake of rows; the if_sync and if_sense cells in CoreSite rows under them; each cell's PC
+//! spine on its stage's phase track), and writes its CDL and Verilog from the description (never
+//! from a layout); OpenROAD routes the data nets (flow/chain/run.py --adder). No generator in the
+//! block: PC0..PC3 are block pins.
 //!
 //! Planted fault (tests only): `fault_carry_cut = Some(k)` leaves the carry into bit k
 //! unconnected: bit k's gates get the nets c{k}_cut / c{k}_cut_n, which nothing drives.
 
+use crate::block::{Design, Inst};
 use anyhow::{Result, bail};
-use std::collections::{BTreeMap, BTreeSet};
 
 /// Largest adder the tool describes (the pipeline grows as N^2 buffers).
 pub const MAX_BITS: usize = 32;
@@ -31,18 +33,8 @@ pub struct AdderSpec {
     /// "ecrl" or "pfal".
     pub family: String,
     pub fault_carry_cut: Option<usize>,
-}
-
-/// One instance: (name, cell, [(pin, net)]).
-pub type Inst = (String, String, Vec<(&'static str, String)>);
-
-pub struct AdderOut {
-    pub name: String,
-    pub insts: Vec<Inst>,
-    pub ports: Vec<String>,
-    pub cdl: String,
-    pub verilog: String,
-    pub summary: String,
+    /// Adiabatic cells per row; None: the default aspect (block::default_per_row).
+    pub per_row: Option<usize>,
 }
 
 pub fn check_spec(spec: &AdderSpec) -> Result<()> {
@@ -58,6 +50,9 @@ pub fn check_spec(spec: &AdderSpec) -> Result<()> {
             bail!("--fault-carry-cut {k}: a carry into bit 1..{} (bit 0 has none)", n - 1);
         }
     }
+    if spec.per_row == Some(0) {
+        bail!("--per-row 0: a row holds at least one cell");
+    }
     Ok(())
 }
 
@@ -65,18 +60,21 @@ fn dual(pin: &'static str, pin_n: &'static str, net: &str) -> [(&'static str, St
     [(pin, net.to_string()), (pin_n, format!("{net}_n"))]
 }
 
-/// The adder's instances, from the spec.
-pub fn describe(spec: &AdderSpec) -> Vec<Inst> {
+/// The adder's description (the spec checked by check_spec): the adiabatic cells in placement
+/// order, stage by stage (operand buffers, sum buffers, then the bit's carry and sum gates), each
+/// on its stage's phase; if_sync and if_sense; the ports A0.., B0.., S0.., COUT.
+pub fn describe(spec: &AdderSpec) -> Design {
     let n = spec.bits;
     let f = spec.family.as_str();
     let cell = |c: &str| format!("{f}_{c}");
     let mut v: Vec<Inst> = vec![];
+    let inst = |name: String, cell: String, pins: Vec<(&'static str, String)>, phase: Option<usize>| Inst { name, cell, pins, phase };
     // Inputs: if_sync on phase 3 (the phase before stage 0), D from the block's pins.
     for i in 0..n {
         for op in ["a", "b"] {
             let mut pins = vec![("D", format!("{}{i}", op.to_uppercase())), ("PC", "PC3".to_string())];
             pins.extend(dual("Y", "Y_N", &format!("{op}{i}_0")));
-            v.push((format!("sync_{op}{i}"), "if_sync".into(), pins));
+            v.push(inst(format!("sync_{op}{i}"), "if_sync".into(), pins, None));
         }
     }
     let buf = |v: &mut Vec<Inst>, name: String, from: &str, to: &str, ph: usize| {
@@ -84,7 +82,7 @@ pub fn describe(spec: &AdderSpec) -> Vec<Inst> {
         pins.extend(dual("A", "A_N", from));
         pins.extend(dual("Y", "Y_N", to));
         pins.push(("PC", format!("PC{ph}")));
-        v.push((name, cell("buf_x1"), pins));
+        v.push(inst(name, cell("buf_x1"), pins, Some(ph)));
     };
     for j in 0..n {
         let ph = j % 4;
@@ -110,7 +108,7 @@ pub fn describe(spec: &AdderSpec) -> Vec<Inst> {
                 pins.extend(dual("B", "B_N", &b));
                 pins.extend(dual("Y", "Y_N", y));
                 pins.push(("PC", format!("PC{ph}")));
-                v.push((nm.into(), cell(c), pins));
+                v.push(inst(nm.into(), cell(c), pins, Some(ph)));
             }
         } else {
             let cin = if spec.fault_carry_cut == Some(j) { format!("c{j}_cut") } else { format!("c{j}") };
@@ -121,7 +119,7 @@ pub fn describe(spec: &AdderSpec) -> Vec<Inst> {
                 pins.extend(dual("C", "C_N", &cin));
                 pins.extend(dual("Y", "Y_N", y));
                 pins.push(("PC", format!("PC{ph}")));
-                v.push((nm, cell(c), pins));
+                v.push(inst(nm, cell(c), pins, Some(ph)));
             }
         }
     }
@@ -132,149 +130,130 @@ pub fn describe(spec: &AdderSpec) -> Vec<Inst> {
         pins.extend(dual("A", "A_N", &format!("s{i}_{n}")));
         pins.push(("EN", en.clone()));
         pins.push(("Q", format!("S{i}")));
-        v.push((format!("sense_s{i}"), "if_sense".into(), pins));
+        v.push(inst(format!("sense_s{i}"), "if_sense".into(), pins, None));
     }
     let mut pins = vec![];
     pins.extend(dual("A", "A_N", &format!("c{n}")));
     pins.push(("EN", en));
     pins.push(("Q", "COUT".into()));
-    v.push(("sense_cout".into(), "if_sense".into(), pins));
-    v
-}
-
-/// Ports of a cell's hand-written CDL (its .SUBCKT line).
-fn cdl_ports(cell: &str) -> Result<(&'static str, Vec<String>)> {
-    let d = crate::cells::find(cell).ok_or_else(|| anyhow::anyhow!("adder: cell {cell} is not in the library"))?;
-    let ports = crate::cdl::subckt_ports(d.cdl, cell).unwrap_or_default();
-    if ports.is_empty() {
-        bail!("adder: cdl/{cell}.cdl has no .SUBCKT {cell}");
-    }
-    Ok((d.cdl, ports))
-}
-
-/// The adder's description, CDL and Verilog (both written from the description).
-pub fn build(spec: &AdderSpec) -> Result<AdderOut> {
-    check_spec(spec)?;
-    let n = spec.bits;
-    let name = format!("adder{n}_{}", spec.family);
-    let insts = describe(spec);
-    let mut ports: Vec<String> = vec![];
+    v.push(inst("sense_cout".into(), "if_sense".into(), pins, None));
+    let mut ports: Vec<(String, &'static str)> = vec![];
     for op in ["A", "B"] {
-        ports.extend((0..n).map(|i| format!("{op}{i}")));
+        ports.extend((0..n).map(|i| (format!("{op}{i}"), "INPUT")));
     }
-    ports.extend((0..n).map(|i| format!("S{i}")));
-    ports.push("COUT".into());
-    ports.extend(["PC0", "PC1", "PC2", "PC3", "VDD", "VSS"].iter().map(|s| s.to_string()));
-    let used: BTreeSet<&str> = insts.iter().map(|i| i.1.as_str()).collect();
-    let mut cdl = String::new();
-    let mut cports: BTreeMap<&str, Vec<String>> = BTreeMap::new();
-    for u in &used {
-        let (text, p) = cdl_ports(u)?;
-        cdl.push_str(text);
-        cdl.push('\n');
-        cports.insert(u, p);
+    ports.extend((0..n).map(|i| (format!("S{i}"), "OUTPUT")));
+    ports.push(("COUT".into(), "OUTPUT"));
+    let mut count: std::collections::BTreeMap<&str, usize> = std::collections::BTreeMap::new();
+    for i in &v {
+        *count.entry(i.cell.as_str()).or_default() += 1;
     }
-    cdl.push_str(&format!(
-        "* {name}: written from the adder's description by etchphase chain --adder{}\n.SUBCKT {name} {}\n",
-        spec.fault_carry_cut.map(|k| format!(" (planted fault: carry into bit {k} cut)")).unwrap_or_default(),
-        ports.join(" ")
-    ));
-    let mut v = format!("// {name}: structural netlist written from the adder's description by etchphase chain --adder\nmodule {name} ({});\n", ports.join(", "));
-    for p in &ports {
-        let dir = if p.starts_with('A') || p.starts_with('B') {
-            "input"
-        } else if p.starts_with('S') || p == "COUT" {
-            "output"
-        } else {
-            "inout"
-        };
-        v.push_str(&format!("  {dir} {p};\n"));
-    }
-    let mut nets: BTreeSet<String> = BTreeSet::new();
-    for (_, _, pins) in &insts {
-        for (_, net) in pins {
-            if !ports.contains(net) {
-                nets.insert(net.clone());
-            }
-        }
-    }
-    for net in &nets {
-        v.push_str(&format!("  wire {net};\n"));
-    }
-    let mut count: BTreeMap<&str, usize> = BTreeMap::new();
-    for (inst, cell, pins) in &insts {
-        *count.entry(cell.as_str()).or_default() += 1;
-        let cp = &cports[cell.as_str()];
-        let mut names = vec![];
-        for p in cp {
-            let net = match p.as_str() {
-                "VDD" | "VSS" => p.clone(),
-                _ => match pins.iter().find(|(q, _)| q == p) {
-                    Some((_, net)) => net.clone(),
-                    None => bail!("adder: {inst} ({cell}) has no net on pin {p}"),
-                },
-            };
-            names.push(net);
-        }
-        for (q, _) in pins {
-            if !cp.iter().any(|p| p == q) {
-                bail!("adder: {inst}: {cell} has no pin {q}");
-            }
-        }
-        cdl.push_str(&format!("X{inst} {} {cell}\n", names.join(" ")));
-        let vc: Vec<String> = cp.iter().zip(&names).map(|(p, n)| format!(".{p}({n})")).collect();
-        v.push_str(&format!("  {cell} {inst} ({});\n", vc.join(", ")));
-    }
-    cdl.push_str(".ENDS\n");
-    v.push_str("endmodule\n");
     let counts: Vec<String> = count.iter().map(|(c, k)| format!("{k} {c}")).collect();
-    let summary = format!(
-        "{name}: {n}-bit pipelined ripple-carry adder, {n} stages ({} power-clock period(s) latency), {} instances: {}",
+    let note = format!(
+        "{n}-bit pipelined ripple-carry adder, {} power-clock period(s) latency, {}; no generator (PC0..PC3 are pins){}",
         n / 4,
-        insts.len(),
-        counts.join(", ")
+        counts.join(", "),
+        spec.fault_carry_cut.map(|k| format!("; PLANTED FAULT: carry into bit {k} cut")).unwrap_or_default()
     );
-    Ok(AdderOut { name, insts, ports, cdl, verilog: v, summary })
+    let n_adb = v.iter().filter(|i| i.phase.is_some()).count();
+    Design {
+        name: format!("adder{n}_{f}"),
+        insts: v,
+        ports,
+        per_row: spec.per_row,
+        what: format!("{n} stages ({n_adb} {} cells)", f.to_uppercase()),
+        note,
+        origin: format!(
+            "the adder's description by etchphase chain --adder{}",
+            spec.fault_carry_cut.map(|k| format!(" (planted fault: carry into bit {k} cut)")).unwrap_or_default()
+        ),
+        own_cdl: vec![],
+    }
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::collections::{BTreeMap, BTreeSet};
+
+    fn spec(family: &str, cut: Option<usize>) -> AdderSpec {
+        AdderSpec { bits: 4, family: family.into(), fault_carry_cut: cut, per_row: None }
+    }
 
     #[test]
     fn four_bit_ecrl() {
-        let o = build(&AdderSpec { bits: 4, family: "ecrl".into(), fault_carry_cut: None }).unwrap();
+        let o = describe(&spec("ecrl", None));
         // 8 syncs, 5 senses, half adder + 3 full adders (8 gates), buffers: operands 6+4+2, sums 1+2+3
         assert_eq!(o.insts.len(), 8 + 5 + 8 + 12 + 6);
+        assert_eq!(o.insts.iter().filter(|i| i.phase.is_some()).count(), 8 + 12 + 6);
+        let ports: Vec<String> = o.ports.iter().map(|p| p.0.clone()).collect();
         // every net driven once (an output pin, an if_sync Y or a block input) and read at least once
         let mut drv: BTreeMap<String, usize> = BTreeMap::new();
         let mut rd: BTreeMap<String, usize> = BTreeMap::new();
-        for (_, _, pins) in &o.insts {
-            for (p, net) in pins {
+        for i in &o.insts {
+            for (p, net) in &i.pins {
                 if matches!(*p, "Y" | "Y_N" | "Q") {
                     *drv.entry(net.clone()).or_default() += 1;
                 } else if !net.starts_with("PC") {
                     *rd.entry(net.clone()).or_default() += 1;
                 }
             }
+            // every adiabatic cell's Via2 on the phase its PC pin names (no fault planted)
+            if let Some(ph) = i.phase {
+                assert!(i.pins.contains(&("PC", format!("PC{ph}"))), "{}: phase {ph}", i.name);
+            }
         }
         for (net, k) in &drv {
             assert_eq!(*k, 1, "{net} driven {k} times");
-            assert!(rd.contains_key(net) || o.ports.contains(net), "{net} read nowhere");
+            assert!(rd.contains_key(net) || ports.contains(net), "{net} read nowhere");
         }
         for net in rd.keys() {
-            assert!(drv.contains_key(net) || o.ports.contains(net), "{net} driven nowhere");
+            assert!(drv.contains_key(net) || ports.contains(net), "{net} driven nowhere");
         }
         // SPICE and the kit's LVS read names without case: no two nets may differ in case only
-        let mut all: BTreeSet<String> = o.ports.iter().cloned().collect();
-        for (_, _, pins) in &o.insts {
-            all.extend(pins.iter().map(|(_, net)| net.clone()));
+        let mut all: BTreeSet<String> = ports.iter().cloned().collect();
+        for i in &o.insts {
+            all.extend(i.pins.iter().map(|(_, net)| net.clone()));
         }
         let lower: BTreeSet<String> = all.iter().map(|x| x.to_lowercase()).collect();
         assert_eq!(lower.len(), all.len(), "nets differing in case only");
-        let cut = build(&AdderSpec { bits: 4, family: "ecrl".into(), fault_carry_cut: Some(2) }).unwrap();
-        assert!(cut.cdl.contains("c2_cut") && !o.cdl.contains("c2_cut"));
-        assert!(check_spec(&AdderSpec { bits: 6, family: "ecrl".into(), fault_carry_cut: None }).is_err());
-        assert!(check_spec(&AdderSpec { bits: 4, family: "cmos".into(), fault_carry_cut: None }).is_err());
+        let nets = |d: &Design| -> BTreeSet<String> { d.insts.iter().flat_map(|i| i.pins.iter().map(|p| p.1.clone())).collect() };
+        assert!(nets(&describe(&spec("ecrl", Some(2)))).contains("c2_cut") && !nets(&o).contains("c2_cut"));
+        assert!(check_spec(&AdderSpec { bits: 6, ..spec("ecrl", None) }).is_err());
+        assert!(check_spec(&spec("cmos", None)).is_err());
+        assert!(check_spec(&spec("ecrl", Some(0))).is_err());
+        assert!(check_spec(&AdderSpec { per_row: Some(0), ..spec("ecrl", None) }).is_err());
+    }
+
+    /// The block: every adiabatic cell placed with one Via2 on its own phase's track at its own
+    /// cell's PC spine; the CDL written from the description (the carry cut in it when planted).
+    #[test]
+    fn four_bit_block() {
+        let r = crate::tech::Rules::from_kit().unwrap();
+        let mut lib = crate::layout::Library::default();
+        for d in crate::cells::CELLS {
+            lib.add((d.build)(&r).unwrap());
+        }
+        for family in ["ecrl", "pfal"] {
+            let d = describe(&spec(family, None));
+            let b = crate::block::build_from(&lib, &r, &d, &mut |_| {}).unwrap();
+            let adb: Vec<&Inst> = d.insts.iter().filter(|i| i.phase.is_some()).collect();
+            let cmos_feeds = d.insts.iter().filter(|i| i.phase.is_none()).flat_map(|i| &i.pins).filter(|p| p.1.starts_with("PC")).count();
+            let drops: usize = b.def.special.iter().map(|n| n.vias.iter().filter(|v| v.0 == "V2_drop").count()).sum();
+            assert_eq!(drops, adb.len() + cmos_feeds, "{family}: Via2 drops");
+            for i in &adb {
+                let ph = i.phase.unwrap();
+                let c = lib.get(&i.cell).unwrap();
+                let comp = b.def.components.iter().find(|x| x.name == i.name).unwrap();
+                let spine = crate::block::pin_rects(c, "PC").into_iter().find(|(l, _)| *l == crate::tech::Layer::Metal2).unwrap().1;
+                let at = (comp.x + spine.center().x, comp.y + crate::template::phase_track_y(ph));
+                let net = b.def.special.iter().find(|n| n.name == format!("PC{ph}")).unwrap();
+                assert!(net.vias.iter().any(|v| v.0 == "V2_drop" && (v.1, v.2) == at), "{}: no Via2 on PC{ph} at {at:?}", i.name);
+            }
+            let xs = b.cdl.lines().filter(|l| l.starts_with('X')).count();
+            assert!(xs > d.insts.len(), "{family}: {xs} instances in the CDL (taps too)");
+            assert!(b.summary.contains(&format!("adder4_{family}")));
+        }
+        let cut = crate::block::build_from(&lib, &r, &describe(&spec("ecrl", Some(2))), &mut |_| {}).unwrap();
+        assert!(cut.cdl.contains("c2_cut"));
     }
 }

@@ -170,7 +170,7 @@ enum Cmd {
         #[arg(long, allow_hyphen_values = true)]
         fault_stage: Option<usize>,
         /// The N-bit pipelined ripple-carry adder instead of the shift register (issue 14,
-        /// src/adder.rs): writes its CDL and Verilog from its description.
+        /// src/adder.rs): placed and pre-wired like the chain (--per-row applies), no generator.
         #[arg(long, allow_hyphen_values = true)]
         adder: Option<usize>,
         /// The adder's family: ecrl or pfal.
@@ -407,6 +407,41 @@ impl DirLock {
         }
         Ok(DirLock(f))
     }
+}
+
+/// A placed block's files: the used cells' GDS and LEF (for the merge and the router), the
+/// construction GDS, DEF, CDL and Verilog. Every view in memory first (an error leaves nothing
+/// written), then the files; one summary line on stdout (flow/chain/run.py reads it).
+fn write_block(mut lib: Library, ch: etchphase::block::BlockOut, out: &Path, t: Instant, progress: &mut dyn FnMut(&str)) -> Result<bool> {
+    let n = ch.name.clone();
+    let stamp = gds::Stamp::from_env()?;
+    let mut files: Vec<(String, Vec<u8>)> = vec![];
+    let mut cells_lib = Library::default();
+    for u in &ch.used_cells {
+        cells_lib.add(lib.get(u).unwrap().clone());
+    }
+    let mut holder = Cell::new("chain_cells", 0, 0, "x");
+    for (i, u) in ch.used_cells.iter().enumerate() {
+        holder.instance(u, &format!("c{i}"), etchphase::geom::Transform::IDENTITY);
+    }
+    cells_lib.add(holder);
+    files.push(("chain_cells.gds".into(), gds::write_library(&cells_lib, "chain_cells", "etchphase", stamp)?));
+    let lefs: Vec<&Cell> = ch.used_cells.iter().map(|u| lib.get(u).unwrap()).collect();
+    files.push(("chain_cells.lef".into(), lef::library_text(&lefs)?.into_bytes()));
+    lib.add(ch.top);
+    progress(&format!("{n}: GDS"));
+    files.push((format!("{n}_construct.gds"), gds::write_library(&lib, &n, "etchphase", stamp)?));
+    files.push((format!("{n}.def"), ch.def.text().into_bytes()));
+    files.push((format!("{n}.cdl"), ch.cdl.into_bytes()));
+    files.push((format!("{n}.v"), ch.verilog.into_bytes()));
+    let total: usize = files.iter().map(|f| f.1.len()).sum();
+    progress(&format!("{n}: writing {} files, {:.1} MB, to {}", files.len(), total as f64 / 1e6, out.display()));
+    prepare_out(out)?;
+    for (f, b) in &files {
+        write_file(&out.join(f), b)?;
+    }
+    say!("{}; {} ms -> {}", ch.summary, t.elapsed().as_millis(), out.display());
+    Ok(true)
 }
 
 fn build_library(rules: &Rules) -> Result<Library> {
@@ -718,16 +753,18 @@ fn run(cli: Cli) -> Result<bool> {
                 c => bail!("flow/chip/chip.py ended with code {c}"),
             }
         }
-        Cmd::Chain { adder: Some(bits), family, fault_carry_cut, out, .. } => {
-            let spec = etchphase::adder::AdderSpec { bits, family, fault_carry_cut };
-            let a = etchphase::adder::build(&spec)?;
-            let files = [(format!("{}.cdl", a.name), a.cdl.into_bytes()), (format!("{}.v", a.name), a.verilog.into_bytes())];
-            prepare_out(&out)?;
-            for (f, b) in &files {
-                write_file(&out.join(f), b)?;
+        Cmd::Chain { adder: Some(bits), family, fault_carry_cut, per_row, fault_stage, out, .. } => {
+            if fault_stage.is_some() {
+                bail!("--fault-stage: the shift register's fault; the adder's is --fault-carry-cut");
             }
-            say!("{}; netlist views only (placement and routing: reports/adder.md) -> {}", a.summary, out.display());
-            Ok(true)
+            let spec = etchphase::adder::AdderSpec { bits, family, fault_carry_cut, per_row };
+            etchphase::adder::check_spec(&spec)?;
+            let rules = Rules::from_kit()?;
+            let lib = build_library(&rules)?;
+            let t = Instant::now();
+            let mut progress = |m: &str| esay!("[{:.1} s] {m}", t.elapsed().as_secs_f64());
+            let b = etchphase::block::build_from(&lib, &rules, &etchphase::adder::describe(&spec), &mut progress)?;
+            write_block(lib, b, &out, t, &mut progress)
         }
         Cmd::Chain { stages, phases, per_row, clamp, driver, fault_stage, out, .. } => {
             if phases != 4 {
@@ -752,37 +789,7 @@ fn run(cli: Cli) -> Result<bool> {
             // Progress on stderr (stdout holds the one summary line flow/chain/run.py reads).
             let mut progress = |m: &str| esay!("[{:.1} s] {m}", t.elapsed().as_secs_f64());
             let ch = etchphase::chain::build(&lib, &rules, &spec, &mut progress)?;
-            let n = ch.name.clone();
-            let stamp = gds::Stamp::from_env()?;
-            // Every view in memory first: an error leaves nothing written; then the files.
-            let mut files: Vec<(String, Vec<u8>)> = vec![];
-            // The used cells' GDS (macro layouts for the merge) and LEF (for the router).
-            let mut cells_lib = Library::default();
-            for u in &ch.used_cells {
-                cells_lib.add(lib.get(u).unwrap().clone());
-            }
-            let mut holder = Cell::new("chain_cells", 0, 0, "x");
-            for (i, u) in ch.used_cells.iter().enumerate() {
-                holder.instance(u, &format!("c{i}"), etchphase::geom::Transform::IDENTITY);
-            }
-            cells_lib.add(holder);
-            files.push(("chain_cells.gds".into(), gds::write_library(&cells_lib, "chain_cells", "etchphase", stamp)?));
-            let lefs: Vec<&Cell> = ch.used_cells.iter().map(|u| lib.get(u).unwrap()).collect();
-            files.push(("chain_cells.lef".into(), lef::library_text(&lefs)?.into_bytes()));
-            lib.add(ch.top);
-            progress(&format!("{n}: GDS"));
-            files.push((format!("{n}_construct.gds"), gds::write_library(&lib, &n, "etchphase", stamp)?));
-            files.push((format!("{n}.def"), ch.def.text().into_bytes()));
-            files.push((format!("{n}.cdl"), ch.cdl.into_bytes()));
-            files.push((format!("{n}.v"), ch.verilog.into_bytes()));
-            let total: usize = files.iter().map(|f| f.1.len()).sum();
-            progress(&format!("{n}: writing {} files, {:.1} MB, to {}", files.len(), total as f64 / 1e6, out.display()));
-            prepare_out(&out)?;
-            for (f, b) in &files {
-                write_file(&out.join(f), b)?;
-            }
-            say!("{}; {} ms -> {}", ch.summary, t.elapsed().as_millis(), out.display());
-            Ok(true)
+            write_block(lib, ch, &out, t, &mut progress)
         }
         Cmd::Rules => {
             let r = Rules::from_kit()?;

@@ -7,6 +7,11 @@ Prints a line per step with its time; writes OUT/summary.json.
          [--driver hv|lv] [--clamp ref|gs]   (the generator: pcg_drv_hv or pcg_drv; pcg_clamp_ref
                              with pcg_ref, or pcg_clamp_gs; pcg_start always)
          [--fault-stage K]   (plant a fault: stage K's Via2 on the next phase's track)
+  run.py --adder 4 [--family ecrl|pfal] [--fault-carry-cut K] [--per-row P] [--out build/adder4_ecrl]
+                             (the pipelined ripple-carry adder of src/adder.rs instead of the chain:
+                             no generator, PC0..PC3 are pins; the carry into bit K cut when planted)
+  --cdl FILE                 LVS against this CDL instead of the one etchphase wrote (a planted
+                             fault's layout against the good netlist)
 """
 import argparse
 import json
@@ -50,7 +55,11 @@ def step(name, t0, msg):
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--stages", type=int, default=8)
-    ap.add_argument("--per-row", type=int, default=16)
+    ap.add_argument("--per-row", type=int, help="adiabatic cells per row (default 16 for the chain, the tool's aspect for the adder)")
+    ap.add_argument("--adder", type=int, help="the N-bit pipelined ripple-carry adder instead of the chain")
+    ap.add_argument("--family", default="ecrl", choices=["ecrl", "pfal"])
+    ap.add_argument("--fault-carry-cut", type=int, help="plant a fault: the adder's carry into bit K cut")
+    ap.add_argument("--cdl", help="LVS against this CDL instead of the block's own")
     ap.add_argument("--out")
     ap.add_argument("--bin", default=os.path.join(ROOT, "target", "release", "etchphase"))
     ap.add_argument("--threads", type=int, default=os.cpu_count() or 2)
@@ -59,18 +68,34 @@ def main():
     ap.add_argument("--driver", default="hv", choices=["hv", "lv"])
     ap.add_argument("--clamp", default="ref", choices=["ref", "gs"])
     a = ap.parse_args()
-    name = f"chain{a.stages}"
+    if a.adder is None and (a.fault_carry_cut is not None):
+        print("run.py: error: --fault-carry-cut needs --adder", file=sys.stderr)
+        return 2
+    if a.adder is not None and a.fault_stage is not None:
+        print("run.py: error: --fault-stage is the chain's fault; the adder's is --fault-carry-cut", file=sys.stderr)
+        return 2
+    if a.cdl and not os.path.isfile(a.cdl):
+        print(f"run.py: error: --cdl {a.cdl}: no such file", file=sys.stderr)
+        return 2
+    name = f"chain{a.stages}" if a.adder is None else f"adder{a.adder}_{a.family}"
     out = os.path.abspath(a.out or os.path.join(ROOT, "build", name))
-    os.makedirs(out, exist_ok=True)
-    summary = {"stages": a.stages, "driver": a.driver, "clamp": a.clamp}
     t0 = time.time()
-    args = [a.bin, "chain", "--stages", str(a.stages), "--per-row", str(a.per_row), "--driver", a.driver,
-            "--clamp", a.clamp, "--out", out]
-    if a.fault_stage is not None:
-        args += ["--fault-stage", str(a.fault_stage)]
+    if a.adder is None:
+        summary = {"stages": a.stages, "driver": a.driver, "clamp": a.clamp}
+        args = [a.bin, "chain", "--stages", str(a.stages), "--per-row", str(a.per_row or 16), "--driver", a.driver,
+                "--clamp", a.clamp, "--out", out]
+        if a.fault_stage is not None:
+            args += ["--fault-stage", str(a.fault_stage)]
+    else:
+        summary = {"adder": a.adder, "family": a.family, "fault_carry_cut": a.fault_carry_cut}
+        args = [a.bin, "chain", "--adder", str(a.adder), "--family", a.family, "--out", out]
+        if a.per_row is not None:
+            args += ["--per-row", str(a.per_row)]
+        if a.fault_carry_cut is not None:
+            args += ["--fault-carry-cut", str(a.fault_carry_cut)]
     p = subprocess.run(args, capture_output=True, text=True)
     if p.returncode != 0:
-        print(p.stderr, file=sys.stderr)
+        print(p.stderr.strip().splitlines()[-1] if p.stderr.strip() else f"etchphase exited {p.returncode}", file=sys.stderr)
         return 2
     step("construct", t0, p.stdout.strip())
     summary["construct"] = p.stdout.strip()
@@ -115,8 +140,10 @@ def main():
         summary["drc_s"] = round(secs, 1)
         step("drc", t, f"kit DRC {sum(counts.values())} violation(s) {dict(counts) if counts else ''}")
         t = time.time()
-        v, secs = kit.lvs(os.path.join(out, name + ".gds"), os.path.join(out, name + ".cdl"), name, os.path.join(out, "lvs"))
+        cdl = os.path.abspath(a.cdl) if a.cdl else os.path.join(out, name + ".cdl")
+        v, secs = kit.lvs(os.path.join(out, name + ".gds"), cdl, name, os.path.join(out, "lvs"))
         summary["lvs"] = v
+        summary["lvs_cdl"] = cdl
         summary["lvs_s"] = round(secs, 1)
         step("lvs", t, f"kit LVS {v}")
     summary["total_s"] = round(time.time() - t0, 1)
