@@ -3,15 +3,17 @@
 
   system.py adiabatic [--bits 4] [--family ecrl] [--fault-carry-cut K] [--corner typ] [--f-mhz 10]
                       [--adds 24] [--opts conv|half] [--extract-dir build/extract] [--out DIR]
+                      [--block DIR]   (the routed block's own extraction instead of the cells)
   system.py cmos      [--bits 4] [--corner typ] [--f-mhz 10] [--adds 24] [--opts conv|half] [--out DIR]
 
 adiabatic: the adder's netlist from `etchphase chain --adder N --family F` (its CDL, written from
 src/adder.rs's description), each instance replaced by its cell's Magic extraction (build/extract,
 C only, the kit models' layout estimate off); every cell's phase tracks on the four clocks, its
 well on VDD, its substrate on ground, as in a row. The power clocks are IDEAL four-phase
-trapezoids (bench.pc_source: each quarter a ramp or a plateau), not the generator: the block is
-not placed and routed yet (reports/adder.md), so there is no extracted block and no on-chip ring
-to run. Operands enter through if_sync (D changes in PC3's wait), results leave through if_sense.
+trapezoids (bench.pc_source: each quarter a ramp or a plateau), not the generator (the block has
+none; PC0..PC3 are its pins). --block DIR: the routed block's own Magic extraction instead of the
+cells (flow/chain/run.py --adder N --out DIR, then flow/extract/extract.py --gds-dir DIR --cells
+adderN_F --out DIR/extract); its VDD is one net (wells and interface cells). Operands enter through if_sync (D changes in PC3's wait), results leave through if_sense.
 
 cmos: the same N-bit bit-level pipelined ripple-carry adder from the kit's cells (sg13g2_stdcell
 has no full-adder cell: each full adder is two sg13g2_xor2_1 for the sum and a sg13g2_mux2_1 for
@@ -23,8 +25,8 @@ netlists (schematic, no layout parasitics).
 Both: a pseudo-random operand stream (fixed seed, plus all-ones + one for the full ripple) at one
 addition per clock period; every sum bit and the carry-out of every addition are checked against
 the integer sum after the pipeline's latency (exit 1 on any difference). Energy per addition:
-every source's integral of -v*i over whole periods while the pipeline is full, divided by the
-additions in that window; the ideal clock sources are counted at the energy they deliver net of
+every source's integral of -v*i over whole periods while the pipeline is full and a fresh
+addition enters in each (periods 3 .. adds-1), divided by the periods in that window; the ideal clock sources are counted at the energy they deliver net of
 what comes back (the generator's own loss is not in the figure). --opts: conv (reltol 1e-4,
 maximum step T/250, the chain's figures' options) or half (reltol and step halved: the
 convergence check). Writes OUT/system.json.
@@ -49,6 +51,7 @@ KIT_SPICE = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg1
 OPTS = {"conv": (1e-4, 250), "half": (5e-5, 500)}
 ABS = "abstol=1e-14 vntol=1e-7 chgtol=1e-17"
 SETTLE = 3  # periods before the energy window (the pipeline fills in 2)
+PC_POWER = "-(v(pc0)*i(vpc0) + v(pc1)*i(vpc1) + v(pc2)*i(vpc2) + v(pc3)*i(vpc3))"
 
 
 class Bad(Exception):
@@ -173,6 +176,8 @@ def adiabatic(a, out):
     section, vdd, temp = bench.CORNERS[a.corner]
     T = 1e-6 / a.f_mhz
     n = a.bits
+    if a.block:
+        return adiabatic_block(a, out, section, vdd, temp, T)
     args = [a.bin, "chain", "--adder", str(n), "--family", a.family, "--out", os.path.join(out, "netlist")]
     if a.fault_carry_cut is not None:
         args += ["--fault-carry-cut", str(a.fault_carry_cut)]
@@ -198,11 +203,7 @@ def adiabatic(a, out):
     for k in range(4):
         lines.append(bench.pc_source(k, vdd, T))
     ops = operands(n, a.adds)
-    # D for addition k: from k*T + 9T/16 (PC3's wait is [T/2, 3T/4) of each period) to the next
-    for op, idx in (("A", 0), ("B", 1)):
-        for i in range(n):
-            vals = [(x[idx] >> i) & 1 for x in ops]
-            lines.append(level_pwl(f"{op}{i}", f"{op.lower()}{i}_in", vals, lambda k: k * T + 9 * T / 16 - T, vdd, T / 200))
+    lines += stimulus(n, ops, T, vdd)
     portmap = {p: p.lower() for p in ports}
     portmap.update({f"A{i}": f"a{i}_in" for i in range(n)})
     portmap.update({f"B{i}": f"b{i}_in" for i in range(n)})
@@ -233,26 +234,9 @@ def adiabatic(a, out):
     for k, net in enumerate(sorted(x for x in read if re.fullmatch(r"c\d+_cut(_n)?", x))):
         if net not in driven:
             lines.append(f"RFLOAT{k} {net} 0 1e9")
-    rel, steps = OPTS[a.opts]
-    t_stop = (a.adds + 3) * T
-    w0, w1 = SETTLE * T, (a.adds + 2) * T
-    outs = [f"s{i}" for i in range(n)] + ["cout"]
-    lines += [f".options method=gear reltol={rel:g} {ABS}", f".tran {T / steps:.4e} {t_stop:.6e} 0 {T / steps:.4e}",
-              ".control", "run",
-              "let p_pc = -(v(pc0)*i(vpc0) + v(pc1)*i(vpc1) + v(pc2)*i(vpc2) + v(pc3)*i(vpc3))",
-              "let p_a = -v(vdda)*i(vdda)", "let p_io = -v(vddio)*i(vddio)",
-              f"meas tran e_pc integ p_pc from={w0:.6e} to={w1:.6e}",
-              f"meas tran e_a integ p_a from={w0:.6e} to={w1:.6e}",
-              f"meas tran e_io integ p_io from={w0:.6e} to={w1:.6e}",
-              "wrdata out.txt " + " ".join(f"v({o})" for o in outs), ".endc", ".end"]
-    d = os.path.join(out, f"{a.corner}_{a.opts}")
-    log, secs = run_ngspice("\n".join(lines) + "\n", d, threads=a.threads)
-    t, cols = read_wrdata(os.path.join(d, "out.txt"), outs)
-    # addition k: sampled by if_sync as PC3 rises at (k-1)T + 3T/4, stage j evaluates from
-    # kT + jT/4, if_sense captures as phase N mod 4 rises at kT + NT/4; read 0.9 T after that
-    nchk, errs = check_results(t, cols, ops, n, lambda k: k * T + n * T / 4 + 0.9 * T, vdd)
-    adds_w = round((w1 - w0) / T)
-    e = {k: meas(log, k) for k in ("e_pc", "e_a", "e_io")}
+    powers = {"pc": PC_POWER, "a": "-v(vdda)*i(vdda)", "io": "-v(vddio)*i(vddio)"}
+    log, secs, nchk, errs, adds_w, e = tran_and_check(a, lines, powers, out, n, ops, T, vdd)
+    e = {f"e_{k}": v for k, v in e.items()}
     return {"what": "adiabatic", "family": a.family, "bits": n, "corner": a.corner, "f_mhz": a.f_mhz, "opts": a.opts,
             "fault_carry_cut": a.fault_carry_cut, "instances": len(insts), "cells": cells, "seconds": round(secs, 1),
             "checked": nchk, "errors": errs, "window_additions": adds_w,
@@ -262,6 +246,85 @@ def adiabatic(a, out):
             "clocks": "ideal four-phase trapezoids (bench.pc_source), not the generator",
             "extractor": "Magic (build/extract, C only)"}
 
+
+
+def stimulus(n, ops, T, vdd):
+    """The operand sources: D for addition k from t = 0 (k = 0) or kT + 9T/16 (in PC3's wait,
+    [T/2, 3T/4) of each period) until PC3 rises at kT + 3T/4, where if_sync takes it: every
+    addition of the stream enters, the first at PC3's first rise (3T/4)."""
+    lines = []
+    for op, idx in (("A", 0), ("B", 1)):
+        for i in range(n):
+            vals = [(x[idx] >> i) & 1 for x in ops]
+            lines.append(level_pwl(f"{op}{i}", f"{op.lower()}{i}_in", vals, lambda k: k * T + 9 * T / 16, vdd, T / 200))
+    return lines
+
+
+def tran_and_check(a, lines, powers, out, n, ops, T, vdd):
+    """Run the deck with the energy of every power in `powers` ({key: ngspice expression of the
+    power a group of sources delivers}) measured over the window; check every addition.
+    -> (log, secs, additions checked, errors, window additions, {key: energy in J})."""
+    rel, steps = OPTS[a.opts]
+    t_stop = (a.adds + n // 4 + 2) * T
+    # energy: the periods in which a fresh addition enters and every stage holds one (addition
+    # adds-1 enters in the last of them; after it the inputs stop changing)
+    w0, w1 = SETTLE * T, a.adds * T
+    outs = [f"s{i}" for i in range(n)] + ["cout"]
+    lines = lines + [f".options method=gear reltol={rel:g} {ABS}", f".tran {T / steps:.4e} {t_stop:.6e} 0 {T / steps:.4e}",
+                     ".control", "run"]
+    lines += [f"let p_{key} = {expr}" for key, expr in powers.items()]
+    lines += [f"meas tran e_{key} integ p_{key} from={w0:.6e} to={w1:.6e}" for key in powers]
+    lines += ["wrdata out.txt " + " ".join(f"v({o})" for o in outs), ".endc", ".end"]
+    d = os.path.join(out, f"{a.corner}_{a.opts}")
+    log, secs = run_ngspice("\n".join(lines) + "\n", d, threads=a.threads)
+    t, cols = read_wrdata(os.path.join(d, "out.txt"), outs)
+    # addition k: sampled by if_sync as PC3 rises at kT + 3T/4, stage j evaluates from
+    # (k+1)T + jT/4, if_sense captures as phase N mod 4 rises at (k+1)T + NT/4; read 0.9 T after that
+    nchk, errs = check_results(t, cols, ops, n, lambda k: (k + 1) * T + n * T / 4 + 0.9 * T, vdd)
+    adds_w = round((w1 - w0) / T)
+    return log, secs, nchk, errs, adds_w, {k: meas(log, f"e_{k}") for k in powers}
+
+
+def adiabatic_block(a, out, section, vdd, temp, T):
+    """The routed block's own Magic extraction (run.py --adder, then extract.py into BLOCK/extract),
+    one instance; its VDD (wells and the interface cells' supply: one net in the block) on one source."""
+    n = a.bits
+    sp = os.path.join(a.block, "summary.json")
+    if not os.path.isfile(sp):
+        raise Bad(f"{sp}: missing (flow/chain/run.py --adder {n} --out {a.block})")
+    with open(sp) as f:
+        summ = json.load(f)
+    if summ.get("adder") != n or summ.get("family") != a.family:
+        raise Bad(f"{a.block} holds adder{summ.get('adder')}_{summ.get('family')}, not adder{n}_{a.family}")
+    top = f"adder{n}_{a.family}"
+    text, xp = extracted(os.path.join(a.block, "extract"), top)
+    pc_nodes = {f"PC{k}": f"pc{k}" for k in range(4)}
+    portmap = {**{f"A{i}": f"a{i}_in" for i in range(n)}, **{f"B{i}": f"b{i}_in" for i in range(n)},
+               **{f"S{i}": f"s{i}" for i in range(n)}, "COUT": "cout", **pc_nodes, "VDD": "vdd", "VSS": "0"}
+    extra = []
+    for i, p in enumerate(xp):
+        if p not in portmap:
+            if p.startswith("NC_"):  # a floating net the extractor exported: 1 Tohm to ground
+                portmap[p] = p.lower()
+                extra.append(f"RNC{i} {p.lower()} 0 1e12")
+            else:
+                raise Bad(f"{top}: extracted port {p} is not a port of the adder")
+    ops = operands(n, a.adds)
+    lines = [f"* {top} system: the routed block's Magic extraction, ideal four-phase trapezoidal power clocks, "
+             f"{a.corner}, {a.f_mhz:g} MHz", f".lib cornerMOSlv.lib {section}", f".temp {temp}", text,
+             f"VDD vdd 0 {vdd}", *[bench.pc_source(k, vdd, T) for k in range(4)], *stimulus(n, ops, T, vdd),
+             f"XADD " + " ".join(portmap[p] for p in xp) + f" {top}", *extra]
+    powers = {"pc": PC_POWER, "vdd": "-v(vdd)*i(vdd)"}
+    log, secs, nchk, errs, adds_w, e = tran_and_check(a, lines, powers, out, n, ops, T, vdd)
+    e_pc = e["pc"]
+    return {"what": "adiabatic", "netlist": "block", "block": os.path.abspath(a.block), "block_lvs": summ.get("lvs"),
+            "family": a.family, "bits": n, "corner": a.corner, "f_mhz": a.f_mhz, "opts": a.opts,
+            "fault_carry_cut": summ.get("fault_carry_cut"), "devices": sum(1 for l in text.splitlines() if l.startswith("X")),
+            "seconds": round(secs, 1), "checked": nchk, "errors": errs, "window_additions": adds_w,
+            "energy_fJ_per_add": {"pc": e_pc / adds_w * 1e15, "vdd_wells_and_interface": e["vdd"] / adds_w * 1e15,
+                                  "total": (e_pc + e["vdd"]) / adds_w * 1e15},
+            "clocks": "ideal four-phase trapezoids (bench.pc_source), not the generator",
+            "extractor": text.splitlines()[0].lstrip("* ")}
 
 def cmos(a, out):
     section, vdd, temp = bench.CORNERS[a.corner]
@@ -320,8 +383,9 @@ def cmos(a, out):
     nreg = k[0]
     rel, steps = OPTS[a.opts]
     # the operands of addition k enter rank 0 at the edge kT + T/2; rank n holds the result n
-    # edges later: read just before the edge after that
-    w0, w1 = (SETTLE + 0.5) * T, (a.adds + 1.5) * T
+    # edges later: read just before the edge after that. Energy: the periods that start with a
+    # fresh addition entering (edges 3.5T .. (adds - 0.5)T), as in the adiabatic run's window
+    w0, w1 = (SETTLE + 0.5) * T, (a.adds + 0.5) * T
     outs = [f"s{i}" for i in range(n)] + ["cout"]
     lines += [f".options method=gear reltol={rel:g} {ABS}", f".tran {T / steps:.4e} {(a.adds + n + 2) * T:.6e} 0 {T / steps:.4e}",
               ".control", "run", "let p_vdd = -v(vdd)*i(vdd)", "let p_clk = -v(clk)*i(vclk)",
@@ -355,8 +419,12 @@ def main():
     ap.add_argument("--extract-dir", default=os.path.join(ROOT, "build", "extract"))
     ap.add_argument("--bin", default=os.path.join(ROOT, "target", "release", "etchphase"))
     ap.add_argument("--threads", type=int, default=1)
+    ap.add_argument("--block", help="adiabatic: the routed block (run.py --adder) with its Magic extraction in BLOCK/extract")
     ap.add_argument("--out")
     a = ap.parse_args()
+    if a.block and (a.what != "adiabatic" or a.fault_carry_cut is not None):
+        print("system.py: error: --block: adiabatic only, and the block's layout carries its own fault", file=sys.stderr)
+        return 2
     if a.adds < 12:
         print("system.py: error: --adds: at least 12 (the stream holds the full ripple at 3 and 11)", file=sys.stderr)
         return 2
