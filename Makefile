@@ -13,7 +13,9 @@
 #   make chain8 / chain32  the chain: construct, OpenROAD route, merge, kit DRC and LVS
 #   make chain-system      the whole-system runs: 8, 32, 128 stages extracted, 512 replicated, the kit register
 #   make chain-report      reports/chain.md from those runs
-#   make adder-system      the 4-bit ECRL adder on ideal clocks, its carry-cut fault, the kit CMOS adder (reports/adder.md)
+#   make adder-block       the 4-bit adder (ECRL, PFAL) routed, kit DRC and LVS; its carry cut fails LVS
+#   make adder-system      the 4-bit ECRL adder on ideal clocks (cells and the block extracted), its carry-cut fault,
+#                          the kit CMOS adder (reports/adder.md)
 #   make lib        Liberty/LEF/Verilog of the CMOS interface cells (characterised at 3 corners)
 #   make lib-check  committed views == regeneration; OpenSTA; arc re-simulation; LEF vs GDS; Verilog
 #   make kit-fidelity  the CMOS characteriser on kit inv_1, dfrbp_1, lgcp_1 vs the kit's Liberty (reports/kit-fidelity.md)
@@ -39,7 +41,7 @@ ETCH    := target/release/etchphase
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') $(wildcard cdl/*.cdl)
 VENV    := build/venv
 
-.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report chain8 chain32 chain-system chain-system-512 chain-report lib lib-check kit-fidelity block place-mix cmos-array venv docs unmet release clean
+.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report chain8 chain32 adder-block chain-system chain-system-512 chain-report lib lib-check kit-fidelity block place-mix cmos-array venv docs unmet release clean
 all: cells extract
 
 $(ETCH): $(SOURCES)
@@ -164,13 +166,29 @@ chain-system-512: $(ETCH)
 chain-report:
 	python3 flow/chain/report.py
 
+# The 4-bit adder as blocks (flow/chain/run.py --adder): ECRL and PFAL placed by etchphase, routed
+# by OpenROAD, kit DRC and LVS; the planted carry cut at bit 2 must fail LVS against the good ECRL
+# CDL (run.py exits 1 on it, and its summary says mismatch).
+.PHONY: adder-block
+adder-block: $(ETCH)
+	python3 flow/chain/run.py --adder 4 --family ecrl --threads 3 --out build/adder4_ecrl
+	python3 flow/chain/run.py --adder 4 --family pfal --threads 3 --out build/adder4_pfal
+	python3 flow/chain/run.py --adder 4 --family ecrl --fault-carry-cut 2 --cdl build/adder4_ecrl/adder4_ecrl.cdl \
+	  --threads 3 --out build/adder4_ecrl_cut2; test $$? -eq 1 && grep -q '"lvs": "mismatch"' build/adder4_ecrl_cut2/summary.json
+
 # The 4-bit ECRL adder as a system on ideal four-phase clocks (flow/adder/system.py, reports/adder.md):
-# conv and half options, the planted carry cut at bit 2 (must fail), the kit CMOS adder (conv, half)
+# extracted cells with conv and half options, the planted carry cut at bit 2 (must fail: exit 1);
+# the routed block's own Magic extraction (conv, half, the cut block); the kit CMOS adder (conv, half)
 .PHONY: adder-system
-adder-system: $(ETCH) extract
+adder-system: $(ETCH) extract adder-block
+	python3 flow/extract/extract.py --gds-dir build/adder4_ecrl --cells adder4_ecrl --out build/adder4_ecrl/extract
+	python3 flow/extract/extract.py --gds-dir build/adder4_ecrl_cut2 --cells adder4_ecrl --out build/adder4_ecrl_cut2/extract
 	python3 flow/adder/system.py adiabatic --opts conv --out build/adder/ecrl_conv
 	python3 flow/adder/system.py adiabatic --opts half --out build/adder/ecrl_half
-	! python3 flow/adder/system.py adiabatic --fault-carry-cut 2 --out build/adder/ecrl_cut2
+	python3 flow/adder/system.py adiabatic --fault-carry-cut 2 --out build/adder/ecrl_cut2; test $$? -eq 1
+	python3 flow/adder/system.py adiabatic --block build/adder4_ecrl --opts conv --out build/adder/block_conv
+	python3 flow/adder/system.py adiabatic --block build/adder4_ecrl --opts half --out build/adder/block_half
+	python3 flow/adder/system.py adiabatic --block build/adder4_ecrl_cut2 --out build/adder/block_cut2; test $$? -eq 1
 	python3 flow/adder/system.py cmos --opts conv --out build/adder/cmos_conv
 	python3 flow/adder/system.py cmos --opts half --out build/adder/cmos_half
 

@@ -26,7 +26,7 @@ with every view a library user needs. It draws every layout itself; the kit's ch
     etchphase char --cells pfal_buf_x1 --freqs 10 --table build/t   # a partial run: tables only where told
     etchphase chain --stages 32                 # the chain's placement and construction wiring (flow/chain/run.py routes and signs off)
     etchphase chain --stages 4096 --per-row 32  # up to 65536 stages; default aspect about square (16 per row up to ~128 stages)
-    etchphase chain --adder 4 --family ecrl     # the 4-bit pipelined ripple-carry adder's CDL and Verilog (reports/adder.md)
+    etchphase chain --adder 4 --family ecrl     # the 4-bit pipelined ripple-carry adder, placed and pre-wired like the chain (reports/adder.md)
     etchphase pcg eq2                           # Eq. (2) of the generator paper with pcg_drv's operating point
     etchphase rules                             # the kit rule values the generator uses
 
@@ -100,6 +100,8 @@ holds a row. A row leaves the table only with the report that shows the figure m
 | `make place-mix` | OpenROAD places every double-height cell beside kit cells (`-additional_sites AdbSite`), pdngen followpins, rail check (docs/template.md) | ~2 s |
 | `make cmos-array` | the single-height CMOS cells: every ordered pair, and each beside the kit's inv_1, fill_1, decap_4, dfrbp_1 on both sides, in R0 and MX rows sharing rails (kit cells referenced from the kit's GDS, checked unaltered); kit DRC (flow/klayout/cmos_array.py) | ~50 s |
 | `make chain8`, `make chain32` | the chain: construct, OpenROAD route, merge, the block's LEF (OpenROAD's abstract, checked against the merged GDS's pins), kit DRC and LVS | ~1 min each |
+| `make adder-block` | the 4-bit adder (ECRL and PFAL) through flow/chain/run.py --adder: construct, OpenROAD route, merge, LEF, kit DRC and LVS; the planted carry cut at bit 2 must fail LVS against the good CDL | ~2 min each (1 thread, loaded machine) |
+| `make adder-system` | flow/adder/system.py: the ECRL adder on ideal four-phase clocks from extracted cells and from the routed block's own extraction (conv, half, the carry cut), the kit CMOS adder (conv, half); reports/adder.md | ~8 min a run (loaded machine) |
 | `make chain-system` | extraction and whole-system ngspice runs (8, 32 stages, planted fault, kit CMOS register, which must pass the pattern too) | ~26 min |
 | `make chain-report` | reports/chain.md | ~10 s |
 | `make docs` | docs/template.png, the dimensioned template drawing | ~2 s |
@@ -116,7 +118,8 @@ holds a row. A row leaves the table only with the report that shows the figure m
 | src/layout.rs | cells, shapes, pins, instances; contact arrays and via stacks sized from the rules |
 | src/template.rs | the double-height template (docs/template.md) |
 | src/cells/ | adiabatic.rs (the PFAL / ECRL / 2N-2N2P family generator), physical.rs (tap, fill, decap), cmos.rs (single-height CMOS cells); mod.rs is the cell list with each cell's spec |
-| src/chain.rs, src/def.rs | the chain's placement and construction wiring, and DEF output |
+| src/block.rs, src/def.rs | a block placed and pre-wired by construction from a description (`Design`), and DEF output |
+| src/chain.rs, src/adder.rs | the descriptions built by src/block.rs: the chain (with its generator and pcg_ref) and the pipelined ripple-carry adder |
 | src/assembly.rs | rows of abutting cells and their CDL (written from the row's description), sign-off contexts, the abutment array |
 | src/drc.rs | the tool's own fast rule checker (kit rule names) |
 | src/gds.rs, src/lef.rs, src/cdl.rs | views: own GDS II writer, LEF through lef21, the hand-written CDL |
@@ -128,7 +131,8 @@ holds a row. A row leaves the table only with the report that shows the figure m
 | flow/char/ | characterisation benches, measurements, datasheets, the kit comparison, the DC test of the cells without logic |
 | flow/verilog/ | the Verilog view generator and testbench |
 | flow/pcg/ | the power-clock generator's benches, sweep, Eq. (2) and ring checks |
-| flow/chain/ | the chain: OpenROAD routing, merge, system simulation, report |
+| flow/chain/ | the chain and the adder block (run.py --adder): OpenROAD routing, merge, sign-off; the chain's system simulation and report |
+| flow/adder/ | the adder as a system in ngspice (extracted cells or the routed block), and the kit CMOS adder |
 | flow/openroad/ | OpenROAD's own floorplan and placement of the double-height cells beside kit rows, with the rail check |
 | lib/ | committed views: lib/char (tables), lib/liberty, lib/lef, lib/cdl, lib/verilog; lib/etchphase.mk and lib/orfs/ (ORFS) |
 | flow/views/, flow/orfs/ | `make views`; the ORFS example runs and their sign-off (docs/orfs.md) |
