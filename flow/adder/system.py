@@ -4,6 +4,7 @@
   system.py adiabatic [--bits 4] [--family ecrl] [--fault-carry-cut K] [--corner typ] [--f-mhz 10]
                       [--adds 24] [--opts conv|half] [--extract-dir build/extract] [--out DIR]
                       [--block DIR]   (the routed block's own extraction instead of the cells)
+                      [--split-interface]  (if_sync and if_sense on their own supplies, waves.txt)
   system.py cmos      [--bits 4] [--corner typ] [--f-mhz 10] [--adds 24] [--opts conv|half] [--out DIR]
 
 adiabatic: the adder's netlist from `etchphase chain --adder N --family F` (its CDL, written from
@@ -199,7 +200,8 @@ def adiabatic(a, out):
         cdl_ports[c] = bench.cdl_ports(cdl_text, c)
     lines = [f"* {top} system: extracted cells, ideal four-phase trapezoidal power clocks, {a.corner}, {a.f_mhz:g} MHz",
              f".lib cornerMOSlv.lib {section}", f".temp {temp}", *subs,
-             f"VDDA vdda 0 {vdd}", f"VDDIO vddio 0 {vdd}"]
+             f"VDDA vdda 0 {vdd}"]
+    lines += [f"VDDSYNC vddsync 0 {vdd}", f"VDDSENSE vddsense 0 {vdd}"] if a.split_interface else [f"VDDIO vddio 0 {vdd}"]
     for k in range(4):
         lines.append(bench.pc_source(k, vdd, T))
     ops = operands(n, a.adds)
@@ -216,7 +218,8 @@ def adiabatic(a, out):
         for p in xports[cell]:
             if p in conn:
                 net = conn[p]
-                net = "0" if net == "VSS" else ("vddio" if cmos else "vdda") if net == "VDD" else portmap.get(net, net)
+                io = ("vddsync" if cell == "if_sync" else "vddsense") if a.split_interface else "vddio"
+                net = "0" if net == "VSS" else (io if cmos else "vdda") if net == "VDD" else portmap.get(net, net)
             elif p == "VNW":
                 net = "vdda"
             elif p == "VSUB":
@@ -234,14 +237,21 @@ def adiabatic(a, out):
     for k, net in enumerate(sorted(x for x in read if re.fullmatch(r"c\d+_cut(_n)?", x))):
         if net not in driven:
             lines.append(f"RFLOAT{k} {net} 0 1e9")
-    powers = {"pc": PC_POWER, "a": "-v(vdda)*i(vdda)", "io": "-v(vddio)*i(vddio)"}
-    log, secs, nchk, errs, adds_w, e = tran_and_check(a, lines, powers, out, n, ops, T, vdd)
+    powers = {"pc": PC_POWER, "a": "-v(vdda)*i(vdda)"}
+    if a.split_interface:
+        powers.update({"sync": "-v(vddsync)*i(vddsync)", "sense": "-v(vddsense)*i(vddsense)"})
+    else:
+        powers["io"] = "-v(vddio)*i(vddio)"
+    log, secs, nchk, errs, adds_w, e = tran_and_check(a, lines, powers, out, n, ops, T, vdd,
+                                                      waves=["i(vddsync)", "i(vddsense)", "v(pc0)", "v(pc3)"] if a.split_interface else None)
     e = {f"e_{k}": v for k, v in e.items()}
+    split = {"interface_vdd": (e["e_io"] if "e_io" in e else e["e_sync"] + e["e_sense"]) / adds_w * 1e15}
+    if a.split_interface:
+        split.update({"if_sync": e["e_sync"] / adds_w * 1e15, "if_sense": e["e_sense"] / adds_w * 1e15})
     return {"what": "adiabatic", "family": a.family, "bits": n, "corner": a.corner, "f_mhz": a.f_mhz, "opts": a.opts,
             "fault_carry_cut": a.fault_carry_cut, "instances": len(insts), "cells": cells, "seconds": round(secs, 1),
             "checked": nchk, "errors": errs, "window_additions": adds_w,
-            "energy_fJ_per_add": {"pc": e["e_pc"] / adds_w * 1e15, "wells": e["e_a"] / adds_w * 1e15,
-                                  "interface_vdd": e["e_io"] / adds_w * 1e15,
+            "energy_fJ_per_add": {"pc": e["e_pc"] / adds_w * 1e15, "wells": e["e_a"] / adds_w * 1e15, **split,
                                   "total": sum(e.values()) / adds_w * 1e15},
             "clocks": "ideal four-phase trapezoids (bench.pc_source), not the generator",
             "extractor": "Magic (build/extract, C only)"}
@@ -260,7 +270,7 @@ def stimulus(n, ops, T, vdd):
     return lines
 
 
-def tran_and_check(a, lines, powers, out, n, ops, T, vdd):
+def tran_and_check(a, lines, powers, out, n, ops, T, vdd, waves=None):
     """Run the deck with the energy of every power in `powers` ({key: ngspice expression of the
     power a group of sources delivers}) measured over the window; check every addition.
     -> (log, secs, additions checked, errors, window additions, {key: energy in J})."""
@@ -274,7 +284,10 @@ def tran_and_check(a, lines, powers, out, n, ops, T, vdd):
                      ".control", "run"]
     lines += [f"let p_{key} = {expr}" for key, expr in powers.items()]
     lines += [f"meas tran e_{key} integ p_{key} from={w0:.6e} to={w1:.6e}" for key in powers]
-    lines += ["wrdata out.txt " + " ".join(f"v({o})" for o in outs), ".endc", ".end"]
+    lines += ["wrdata out.txt " + " ".join(f"v({o})" for o in outs)]
+    if waves:  # extra waveforms for a look at where the energy goes (waves.txt)
+        lines += ["wrdata waves.txt " + " ".join(waves)]
+    lines += [".endc", ".end"]
     d = os.path.join(out, f"{a.corner}_{a.opts}")
     log, secs = run_ngspice("\n".join(lines) + "\n", d, threads=a.threads)
     t, cols = read_wrdata(os.path.join(d, "out.txt"), outs)
@@ -419,11 +432,16 @@ def main():
     ap.add_argument("--extract-dir", default=os.path.join(ROOT, "build", "extract"))
     ap.add_argument("--bin", default=os.path.join(ROOT, "target", "release", "etchphase"))
     ap.add_argument("--threads", type=int, default=1)
+    ap.add_argument("--split-interface", action="store_true",
+                    help="adiabatic, cells: if_sync and if_sense on their own supplies (energy of each; waves.txt)")
     ap.add_argument("--block", help="adiabatic: the routed block (run.py --adder) with its Magic extraction in BLOCK/extract")
     ap.add_argument("--out")
     a = ap.parse_args()
     if a.block and (a.what != "adiabatic" or a.fault_carry_cut is not None):
         print("system.py: error: --block: adiabatic only, and the block's layout carries its own fault", file=sys.stderr)
+        return 2
+    if a.split_interface and (a.what != "adiabatic" or a.block):
+        print("system.py: error: --split-interface: adiabatic runs on extracted cells only", file=sys.stderr)
         return 2
     if a.adds < 12:
         print("system.py: error: --adds: at least 12 (the stream holds the full ripple at 3 and 11)", file=sys.stderr)

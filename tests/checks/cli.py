@@ -68,7 +68,9 @@ def _procs_under(d):
 
 def test_cli_chain_bounds():
     """`etchphase chain`: --stages beyond 65536 (the issue's 10^6 and 4.3x10^9), not a multiple of
-    4, negative; --per-row 0 (a panic before); --fault-stage outside the chain (ignored before):
+    4, negative; --per-row 0 (a panic before); --fault-stage outside the chain (ignored before);
+    --adder not a multiple of 4 or beyond 32, an unknown family, a carry cut outside bits 1..3, the
+    chain's fault on the adder:
     each is exit 2 with one line naming the option, no output folder is made, and a previous run's
     files in an existing --out stay byte for byte. The boundaries themselves are accepted."""
     d = H.work("cli_chain_bounds")
@@ -80,7 +82,11 @@ def test_cli_chain_bounds():
            (["--stages", "8", "--per-row", "0"], "--per-row 0"),
            (["--stages", "8", "--fault-stage", "8"], "--fault-stage 8"),
            (["--stages", "32", "--fault-stage", "100"], "--fault-stage 100"),
-           (["--stages", "8", "--fault-stage", "-1"], "-1")]
+           (["--stages", "8", "--fault-stage", "-1"], "-1"),
+           (["--adder", "6"], "--adder 6"), (["--adder", "36"], "--adder 36"), (["--adder", "4", "--family", "cmos"], "cmos"),
+           (["--adder", "4", "--fault-carry-cut", "0"], "--fault-carry-cut 0"),
+           (["--adder", "4", "--fault-carry-cut", "4"], "--fault-carry-cut 4"),
+           (["--adder", "4", "--per-row", "0"], "--per-row 0"), (["--adder", "4", "--fault-stage", "1"], "--fault-stage")]
     for args, needle in bad:
         for out in (os.path.join(d, "new", "sub"), prev):
             p = H.etch("chain", *args, "--out", out)
@@ -88,7 +94,8 @@ def test_cli_chain_bounds():
     assert not os.path.exists(os.path.join(d, "new")), "a failed call left an output folder"
     assert _snapshot(prev) == before, "a failed call changed the previous run's files"
     # The boundaries are good input (so the checks above are about the bounds).
-    for args in (["--stages", "8", "--fault-stage", "7"], ["--stages", "8", "--per-row", "1"]):
+    for args in (["--stages", "8", "--fault-stage", "7"], ["--stages", "8", "--per-row", "1"],
+                 ["--adder", "4", "--fault-carry-cut", "3"], ["--adder", "4", "--per-row", "1"]):
         p = H.etch("chain", *args, "--out", os.path.join(d, "edge"))
         assert p.returncode == 0 and "panicked" not in p.stderr, f"chain {args}: {p.stderr[-400:]}"
     return f"{len(bad)} bad requests x 2 folders rejected in one line, exit 2; boundaries accepted"
