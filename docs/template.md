@@ -106,8 +106,8 @@ pdngen puts VDD where VSS must be), and a rail check compares every cell's horiz
 shape with the net of the followpin under it. Measured: 22 instances on 12 CoreSite + 6 AdbSite
 rows, 62 rail pins, 0 on the wrong net, 0.5 s. With the rows left in for pdngen (the trap) 19 pins
 are on the wrong net; with one PFAL cell moved up by one CoreSite row after placement, 3: both
-are planted faults in `make test`. The chain (src/chain.rs) places by construction on the same
-rows and lays its rails itself; this check is what a user's own OpenROAD flow can follow.
+are planted faults in `make test`. The chain and the adder (src/block.rs) place by construction on the same
+rows and lay their rails themselves; this check is what a user's own OpenROAD flow can follow.
 
 ## Sign-off of a tapless cell
 
