@@ -15,7 +15,7 @@
 #   make chain-report      reports/chain.md from those runs
 #   make adder-block       the 4-bit adder (ECRL, PFAL) routed, kit DRC and LVS; its carry cut fails LVS
 #   make adder-system      the 4-bit ECRL adder on ideal clocks (cells and the block extracted), its carry-cut fault,
-#                          the kit CMOS adder (reports/adder.md)
+#                          the kit CMOS adder, the PFAL adder; make adder-report writes reports/adder.md
 #   make lib        Liberty/LEF/Verilog of the CMOS interface cells (characterised at 3 corners)
 #   make lib-check  committed views == regeneration; OpenSTA; arc re-simulation; LEF vs GDS; Verilog
 #   make kit-fidelity  the CMOS characteriser on kit inv_1, dfrbp_1, lgcp_1 vs the kit's Liberty (reports/kit-fidelity.md)
@@ -178,7 +178,8 @@ adder-block: $(ETCH)
 
 # The 4-bit ECRL adder as a system on ideal four-phase clocks (flow/adder/system.py, reports/adder.md):
 # extracted cells with conv and half options, the planted carry cut at bit 2 (must fail: exit 1);
-# the routed block's own Magic extraction (conv, half, the cut block); the kit CMOS adder (conv, half)
+# the routed block's own Magic extraction (conv, half, the cut block); the interface split; the PFAL adder
+# (cells and block, conv and half); the kit CMOS adder (conv, half). About 3 h of ngspice on a loaded machine.
 .PHONY: adder-system
 adder-system: $(ETCH) extract adder-block
 	python3 flow/extract/extract.py --gds-dir build/adder4_ecrl --cells adder4_ecrl --out build/adder4_ecrl/extract
@@ -189,8 +190,19 @@ adder-system: $(ETCH) extract adder-block
 	python3 flow/adder/system.py adiabatic --block build/adder4_ecrl --opts conv --out build/adder/block_conv
 	python3 flow/adder/system.py adiabatic --block build/adder4_ecrl --opts half --out build/adder/block_half
 	python3 flow/adder/system.py adiabatic --block build/adder4_ecrl_cut2 --out build/adder/block_cut2; test $$? -eq 1
+	python3 flow/adder/system.py adiabatic --split-interface --out build/adder/ecrl_split
+	python3 flow/extract/extract.py --gds-dir build/adder4_pfal --cells adder4_pfal --out build/adder4_pfal/extract
+	python3 flow/adder/system.py adiabatic --family pfal --opts conv --out build/adder/pfal_conv
+	python3 flow/adder/system.py adiabatic --family pfal --opts half --out build/adder/pfal_half
+	python3 flow/adder/system.py adiabatic --family pfal --block build/adder4_pfal --opts conv --out build/adder/pfal_block_conv
+	python3 flow/adder/system.py adiabatic --family pfal --block build/adder4_pfal --opts half --out build/adder/pfal_block_half
 	python3 flow/adder/system.py cmos --opts conv --out build/adder/cmos_conv
 	python3 flow/adder/system.py cmos --opts half --out build/adder/cmos_half
+
+# reports/adder.md from those runs (flow/adder/report.py)
+.PHONY: adder-report
+adder-report:
+	python3 flow/adder/report.py
 
 kit-xor: cells
 	$(PYTHON_EXE) flow/klayout/kit_xor.py --cells build/cells --report reports/kit-xor.md

@@ -101,7 +101,8 @@ holds a row. A row leaves the table only with the report that shows the figure m
 | `make cmos-array` | the single-height CMOS cells: every ordered pair, and each beside the kit's inv_1, fill_1, decap_4, dfrbp_1 on both sides, in R0 and MX rows sharing rails (kit cells referenced from the kit's GDS, checked unaltered); kit DRC (flow/klayout/cmos_array.py) | ~50 s |
 | `make chain8`, `make chain32` | the chain: construct, OpenROAD route, merge, the block's LEF (OpenROAD's abstract, checked against the merged GDS's pins), kit DRC and LVS | ~1 min each |
 | `make adder-block` | the 4-bit adder (ECRL and PFAL) through flow/chain/run.py --adder: construct, OpenROAD route, merge, LEF, kit DRC and LVS; the planted carry cut at bit 2 must fail LVS against the good CDL | ~2 min each (1 thread, loaded machine) |
-| `make adder-system` | flow/adder/system.py: the ECRL adder on ideal four-phase clocks from extracted cells and from the routed block's own extraction (conv, half, the carry cut), the kit CMOS adder (conv, half); reports/adder.md | ~8 min a run (loaded machine) |
+| `make adder-system` | flow/adder/system.py: the ECRL adder on ideal four-phase clocks from extracted cells and from the routed block's own extraction (conv, half, the carry cut), the interface split, the PFAL adder, the kit CMOS adder (conv, half) | 7-21 min a run, 13 runs (loaded machine) |
+| `make adder-report` | reports/adder.md from those runs | < 1 s |
 | `make chain-system` | extraction and whole-system ngspice runs (8, 32 stages, planted fault, kit CMOS register, which must pass the pattern too) | ~26 min |
 | `make chain-report` | reports/chain.md | ~10 s |
 | `make docs` | docs/template.png, the dimensioned template drawing | ~2 s |
