@@ -31,11 +31,22 @@ CORNERS = {"typ": ("mos_tt", 1.20, 25.0), "slow": ("mos_ss", 1.08, 125.0)}
 ALL_CORNERS = dict(CORNERS, fast=("mos_ff", 1.32, -40.0))
 
 
+# The kit's passive corners beside a MOS corner (cornerRES.lib, cornerCAP.lib): typ with typ; the slow
+# MOS corner with the passives' worst case (rhigh and cap_cmim at their high end: the slow RC), the fast
+# one with their best case.
+PASSIVE_CORNER = {"mos_tt": "typ", "mos_ss": "wcs", "mos_ff": "bcs"}
+
+
 def libs(model, texts):
-    """The kit's model libraries a deck needs: sg13_lv always, sg13_hv when a subcircuit uses it."""
+    """The kit's model libraries a deck needs: sg13_lv always, sg13_hv when a subcircuit uses it, the
+    resistor and MIM capacitor libraries when a deck holds rhigh / cap_cmim."""
     out = [".lib cornerMOSlv.lib %s" % model]
     if any("sg13_hv_" in t for t in texts):
         out.append(".lib cornerMOShv.lib %s" % model)
+    if any(re.search(r"\brhigh\b|\brppd\b|\brsil\b", t) for t in texts):
+        out.append(".lib cornerRES.lib res_%s" % PASSIVE_CORNER.get(model, "typ"))
+    if any("cap_cmim" in t for t in texts):
+        out.append(".lib cornerCAP.lib cap_%s" % PASSIVE_CORNER.get(model, "typ"))
     return "\n".join(out)
 
 # Paper's nominal load and tank (bargagli-stoffi...txt line 66).
@@ -45,10 +56,12 @@ REF_DP, REF_DN = 0.20, 0.15
 
 
 # ---------------------------------------------------------------- CDL -> ngspice
-def read_cdl(cell):
-    """Return (pins, devices) of one hand-written CDL file; devices keep their order."""
+def read_cdl(cell, path=None):
+    """Return (pins, devices) of one hand-written CDL file; devices keep their order.
+    MOS lines (M name d g s b model w= l= ...), the kit's poly resistors in their three-terminal CDL
+    form (R name n1 n2 substrate rhigh w= l= ...) and MIM capacitors (C name plus minus cap_cmim w= l=)."""
     pins, devs = None, []
-    for line in open(os.path.join(CDL_DIR, cell + ".cdl")):
+    for line in open(path or os.path.join(CDL_DIR, cell + ".cdl")):
         tok = line.split()
         if not tok or tok[0].startswith("*"):
             continue
@@ -57,9 +70,37 @@ def read_cdl(cell):
         elif tok[0][0] in "Mm":
             par = dict(t.split("=", 1) for t in tok[6:])
             devs.append({"name": tok[0], "nets": tok[1:5], "model": tok[5], "par": par})
+        elif tok[0][0] in "Rr" and len(tok) > 4 and tok[4] in ("rhigh", "rppd", "rsil"):
+            par = dict(t.split("=", 1) for t in tok[5:])
+            devs.append({"name": tok[0], "nets": tok[1:4], "model": tok[4], "par": par})
+        elif tok[0][0] in "Cc" and len(tok) > 3 and tok[3] == "cap_cmim":
+            par = dict(t.split("=", 1) for t in tok[4:])
+            devs.append({"name": tok[0], "nets": tok[1:3], "model": tok[3], "par": par})
     if pins is None:
         raise SystemExit("no .SUBCKT in cdl/%s.cdl" % cell)
     return pins, devs
+
+
+def cdl_fault(recipe):
+    """A planted fault on a hand-written CDL: the TOML recipe names the cell and, per [[rewire]] entry, a
+    device, its terminal (1 = the first net after the name) and the net it lands on instead. Returns
+    (cell, path of the faulty CDL in a temporary file; the caller removes it)."""
+    import tomllib
+    with open(recipe, "rb") as f:
+        rec = tomllib.load(f)
+    cell = rec["cell"]
+    lines = open(os.path.join(CDL_DIR, cell + ".cdl")).read().splitlines()
+    for rw in rec.get("rewire", []):
+        hit = [i for i, l in enumerate(lines) if l.split() and l.split()[0] == rw["device"]]
+        if len(hit) != 1:
+            raise SystemExit("%s: device %s found %d times in cdl/%s.cdl" % (recipe, rw["device"], len(hit), cell))
+        tok = lines[hit[0]].split()
+        tok[int(rw["terminal"])] = rw["net"]
+        lines[hit[0]] = " ".join(tok)
+    fd, path = tempfile.mkstemp(prefix="fault_%s_" % cell, suffix=".cdl")
+    with os.fdopen(fd, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return cell, path
 
 
 def um(x):
@@ -98,10 +139,11 @@ def subckt_text(cell, over=None, netlist="cdl"):
     return cdl_subckt_text(cell, over)
 
 
-def cdl_subckt_text(cell, over=None):
-    """ngspice .subckt for a CDL cell: `MN1 ...` becomes `XMN1 ...` (the kit's devices are
-    subcircuits). `over` = {device name: {"w": um, "l": um}} replaces sizes for sweep points."""
-    pins, devs = read_cdl(cell)
+def cdl_subckt_text(cell, over=None, path=None):
+    """ngspice .subckt for a CDL cell: `MN1 ...` becomes `XMN1 ...` (the kit's devices, rhigh and
+    cap_cmim too, are subcircuits). `over` = {device name: {"w": um, "l": um}} replaces sizes for sweep
+    points; path reads another CDL file of the same cell (a planted fault)."""
+    pins, devs = read_cdl(cell, path)
     out = [".subckt %s %s" % (cell, " ".join(pins))]
     for d in devs:
         par, nets = dict(d["par"]), d["nets"]
@@ -110,6 +152,8 @@ def cdl_subckt_text(cell, over=None):
                 nets = v
             else:
                 par[k] = um(v)
+        if d["model"] == "cap_cmim":  # the kit's cap_cmim subcircuit has no m parameter
+            par.pop("m", None)
         out.append("X%s %s %s %s" % (d["name"], " ".join(nets), d["model"],
                                      " ".join("%s=%s" % kv for kv in par.items())))
     out.append(".ends")
@@ -118,7 +162,8 @@ def cdl_subckt_text(cell, over=None):
 
 def sizes(cell):
     """{device: (w_um, l_um)} as written in the CDL."""
-    return {d["name"]: (parse_um(d["par"]["w"]), parse_um(d["par"]["l"])) for d in read_cdl(cell)[1]}
+    return {d["name"]: (parse_um(d["par"]["w"]), parse_um(d["par"]["l"])) for d in read_cdl(cell)[1]
+            if d["model"].startswith("sg13_")}
 
 
 def instance(cell, name, nets, netlist="cdl"):

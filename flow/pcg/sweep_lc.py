@@ -38,17 +38,38 @@ COLS = ["id", "stage", "family", "corner", "dev", "wn_um", "wp_um", "l_um", "k",
 TSTOP, RAMP, CPAD = 15e-6, 1e-6, 0.5e-12
 
 
+FOUR = ("Q4", "QRC", "QT", "QS", "QM")  # four-phase families (flow/pcg/sweep_q4.py)
+PASSIVE = ("rhigh", "cap_cmim")
+
+
+def kit_rhigh(r_ohm):
+    """Length (um) of a 0.5 um wide rhigh of about r_ohm: the kit model's 1360 ohm/sq on the effective
+    width w - 0.04 um (resistors_mod.lib); the contact heads add about 0.2 kOhm."""
+    return r_ohm / 1360.0 * 0.46
+
+
+def kit_cmim(c_f):
+    """Side (um) of a square cap_cmim of about c_f: 1.5 fF/um2 and 0.04 fF/um of edge (capacitors_mod.lib),
+    1.5 a^2 + 0.16 a = C in fF."""
+    c = c_f * 1e15
+    return (-0.16 + math.sqrt(0.16 ** 2 + 6 * c)) / 3
+
+
 def deck(p):
     model, vdd, temp = P.ALL_CORNERS[p["corner"]]
-    n = 2 if p["family"] == "X2" else 4
-    ctot = P.CE + CPAD
+    fam = p["family"]
+    n = 2 if fam == "X2" else 4
+    re_, ce = p.get("re", P.RE), p.get("ce", P.CE)
+    ctot = ce + CPAD
     f0 = 1 / (2 * math.pi * math.sqrt(p["L"] * ctot / 2))
     esr = 2 * math.pi * f0 * p["L"] / p["Q_L"]
     dev = p["dev"]
+    lbf = p.get("lbf", 1.0)  # tank B's inductor over tank A's (a catalogue part's tolerance)
 
-    def inv(name, i, o, wn, wp):
-        return ["X%sN %s %s 0 0 sg13_%s_nmos w=%s l=%s" % (name, o, i, dev, P.um(wn), P.um(p["l"])),
-                "X%sP %s %s vdd vdd sg13_%s_pmos w=%s l=%s" % (name, o, i, dev, P.um(wp), P.um(p["l"]))]
+    def inv(name, i, o, wn, wp, lg=None, d=None):
+        lg, d = lg or p["l"], d or dev
+        return ["X%sN %s %s 0 0 sg13_%s_nmos w=%s l=%s" % (name, o, i, d, P.um(wn), P.um(lg)),
+                "X%sP %s %s vdd vdd sg13_%s_pmos w=%s l=%s" % (name, o, i, d, P.um(wp), P.um(lg))]
     lines, subs = [], []
     if n == 2 and dev == "cell":  # the drawn core, from its CDL or as Magic extracts it
         nodes = ["pa", "pb"]
@@ -62,21 +83,76 @@ def deck(p):
         lines += ["L1 pa m1 %g" % p["L"], "RL1 m1 pb %g" % esr]
     else:
         nodes = ["pc0", "pc1", "pc2", "pc3"]
-        for a, b in (("pc2", "pc0"), ("pc0", "pc2"), ("pc3", "pc1"), ("pc1", "pc3")):
-            lines += inv("C" + b + a, a, b, p["wn"], p["wp"])
-        # coupling: PC(k) driven by the inverse of PC(k-1): PC1 lags PC0 by 90 degrees (measured)
-        for a, b in (("pc3", "pc0"), ("pc1", "pc2"), ("pc0", "pc1"), ("pc2", "pc3")):
-            lines += inv("K" + b + a, a, b, p["k"] * p["wn"], p["k"] * p["wp"])
-        lines += ["L1 pc0 m1 %g" % p["L"], "RL1 m1 pc2 %g" % esr, "L2 pc1 m2 %g" % p["L"], "RL2 m2 pc3 %g" % esr]
+        if fam == "Q4":
+            for a, b in (("pc2", "pc0"), ("pc0", "pc2"), ("pc3", "pc1"), ("pc1", "pc3")):
+                lines += inv("C" + b + a, a, b, p["wn"], p["wp"])
+            # coupling inverters (k x the pair's width, channel kl): ksign +1, PC(k) driven by the
+            # inverse of PC(k-1); ksign -1, by the inverse of PC(k+1)
+            pairs = ((("pc3", "pc0"), ("pc1", "pc2"), ("pc0", "pc1"), ("pc2", "pc3")) if p.get("ksign", 1) > 0 else
+                     (("pc1", "pc0"), ("pc3", "pc2"), ("pc2", "pc1"), ("pc0", "pc3")))
+            for a, b in pairs:
+                lines += inv("K" + b + a, a, b, p["k"] * p["wn"], p["k"] * p["wp"], p.get("kl"))
+        elif fam == "QRC" and dev == "cell":  # the drawn generator core (cdl/pcg_q4_hv.cdl)
+            lines.append(P.instance("pcg_q4_hv", "XQ4", {"PC%d" % k: "pc%d" % k for k in range(4)} |
+                                    {"VDD": "vdd", "VSS": "0"}))
+            subs.append(P.cdl_subckt_text("pcg_q4_hv", None, p.get("cdl_path")))
+        elif fam == "QRC":
+            # line k: an inverter from gate node g(k); RB from PC(k+2) to g(k) (the cross-coupled pair's
+            # drive, and its DC); CQ from PC(k+3) into g(k): through RB a 90 degree lead of the line that
+            # should lead PC(k), which adds to the drive in the wanted rotation only
+            for k in range(4):
+                g, op, q = "g%d" % k, "pc%d" % ((k + 2) % 4), "pc%d" % ((k + 3) % 4)
+                lines += inv("I%d" % k, g, "pc%d" % k, p["wn"], p["wp"])
+                if p.get("passives", "kit") == "kit":
+                    a = kit_cmim(p["cq"])
+                    lines += ["XRB%d %s %s 0 rhigh w=0.5u l=%s" % (k, op, g, P.um(kit_rhigh(p["rb"]))),
+                              "XCQ%d %s %s cap_cmim w=%s l=%s" % (k, q, g, P.um(a), P.um(a))]
+                else:
+                    lines += ["RB%d %s %s %g" % (k, op, g, p["rb"]), "CQ%d %s %s %g" % (k, q, g, p["cq"])]
+        elif fam == "QT":  # two X2 pairs on a shared source node each side (tail coupling)
+            for a, b in (("pc2", "pc0"), ("pc0", "pc2"), ("pc3", "pc1"), ("pc1", "pc3")):
+                lines += ["XT%s%sN %s %s s 0 sg13_%s_nmos w=%s l=%s" % (a, b, b, a, dev, P.um(p["wn"]), P.um(p["l"])),
+                          "XT%s%sP %s %s t vdd sg13_%s_pmos w=%s l=%s" % (a, b, b, a, dev, P.um(p["wp"]), P.um(p["l"]))]
+            lines += ["RS s 0 %g" % p["rs"], "RT t vdd %g" % p["rs"]]
+        elif fam == "QS":  # series coupling: each pull-up / pull-down a stack gated by PC(k+2) and PC(k+1)
+            for k in range(4):
+                ln, op, q = "pc%d" % k, "pc%d" % ((k + 2) % 4), "pc%d" % ((k + 1) % 4)
+                lines += ["XS%dPA %s %s x%d vdd sg13_%s_pmos w=%s l=%s" % (k, ln, op, k, dev, P.um(p["wp"]), P.um(p["l"])),
+                          "XS%dPB x%d %s vdd vdd sg13_%s_pmos w=%s l=%s" % (k, k, q, dev, P.um(p["wp"]), P.um(p["l"])),
+                          "XS%dNA %s %s y%d 0 sg13_%s_nmos w=%s l=%s" % (k, ln, op, k, dev, P.um(p["wn"]), P.um(p["l"])),
+                          "XS%dNB y%d %s 0 0 sg13_%s_nmos w=%s l=%s" % (k, k, q, dev, P.um(p["wn"]), P.um(p["l"]))]
+        elif fam == "QM":  # master X2 (PC0-PC2), slave pair bs x as wide (PC1-PC3), capacitors PC0-PC3, PC2-PC1
+            lines += inv("A1", "pc2", "pc0", p["wn"], p["wp"]) + inv("A2", "pc0", "pc2", p["wn"], p["wp"])
+            lines += inv("B1", "pc3", "pc1", p["bs"] * p["wn"], p["bs"] * p["wp"]) + \
+                inv("B2", "pc1", "pc3", p["bs"] * p["wn"], p["bs"] * p["wp"])
+            lines += ["CC1 pc0 pc3 %g" % p["cc"], "CC2 pc2 pc1 %g" % p["cc"]]
+        lines += ["L1 pc0 m1 %g" % p["L"], "RL1 m1 pc2 %g" % esr,
+                  "L2 pc1 m2 %g" % (p["L"] * lbf), "RL2 m2 pc3 %g" % (esr * math.sqrt(lbf))]
     for j, x in enumerate(nodes):
-        lines += ["RE%d %s 0 %g" % (j, x, P.RE), "CE%d %s 0 %g" % (j, x, P.CE), "CP%d %s 0 %g" % (j, x, CPAD)]
-    aid, sub = (P.startup_lines({"kind": "cell", "netlist": p.get("netlist", "cdl")}, vdd, RAMP)
-                if p.get("aid", True) else ([], ""))
-    aid = [l.replace(" pc0 ", " %s " % nodes[0]) for l in aid]
-    text = "\n".join([P.libs(model, ["sg13_hv_" if dev in ("hv", "cell") else ""]), ".temp %g" % temp,
-                      ".options method=gear", sub] + subs + ["VDD vdd 0 pwl(0 0 %g %g)" % (RAMP, vdd)] + lines + aid +
-                     [".control", "tran 1n %g" % p.get("tstop", TSTOP), "wrdata lc.dat %s i(VDD)" % " ".join("v(%s)" % x for x in nodes),
-                      ".endc", ".end"])
+        lines += ["RE%d %s 0 %g" % (j, x, re_), "CE%d %s 0 %g" % (j, x, ce), "CP%d %s 0 %g" % (j, x, CPAD)]
+    aid, sub = [], ""
+    if p.get("aid", True) == "kick":  # exploration only: an ideal 20 uA, 10 ns push into the first line
+        aid = ["IKICK 0 %s pulse(0 20u 1.5u 1n 1n 10n 1)" % nodes[0]]
+    elif p.get("aid", True):
+        aid, sub = P.startup_lines({"kind": "cell", "netlist": p.get("netlist", "cdl")}, vdd, RAMP)
+        aid = [l.replace(" pc0 ", " %s " % nodes[0]) for l in aid]
+        if p.get("aid") == "both":  # a second start-up cell on PC1 (QT: the tanks share no differential path)
+            aid += [aid[0].replace("XSTART %s " % nodes[0], "XSTARTB pc1 ")]
+    supply, uic = "VDD vdd 0 pwl(0 0 %g %g)" % (RAMP, vdd), ""
+    if p.get("ic") == "reverse":
+        # robustness test only (not a start): the tanks in the REVERSE rotation at t = 0 (PC0 at its
+        # crest, PC2 at its trough, PC1 and PC3 mid-way with tank B's current discharging PC1, so PC1
+        # leads PC0), the supply already up, no start-up cell: does the generator turn to PC1 lagging PC0?
+        supply, uic, aid, sub = "VDD vdd 0 %g" % vdd, " uic", [".ic v(pc0)=%g v(pc2)=0 v(pc1)=%g v(pc3)=%g" % (
+            vdd, vdd / 2, vdd / 2)], ""
+        lines = [l + " ic=%g" % p.get("ic_il", 20e-6) if l.startswith("L2 ") else l for l in lines]
+    save = " ".join("v(%s)" % x for x in nodes) + " i(VDD) " + " ".join("i(L%d)" % (j + 1) for j in range(n // 2))
+    opts = ".options method=gear" + ("" if p.get("reltol") is None else " reltol=%g" % p["reltol"])
+    tmax = p.get("tmax")
+    text = "\n".join([P.libs(model, ["sg13_hv_" if dev in ("hv", "cell") else ""] + lines + subs), ".temp %g" % temp,
+                      opts, sub] + subs + [supply] + lines + aid +
+                     [".control", "tran 1n %g%s%s" % (p.get("tstop", TSTOP), " 0 %g" % tmax if tmax else "", uic),
+                      "wrdata lc.dat %s" % save, ".endc", ".end"])
     return text, vdd, f0, esr, n
 
 
@@ -86,7 +162,9 @@ def run(p):
     d, _ = P.run_deck(text)
     t, cols = P.read_wrdata(os.path.join(d, "lc.dat"))
     shutil.rmtree(d, ignore_errors=True)
-    ph, i = cols[:n], cols[n]
+    ph, i, il = cols[:n], cols[n], cols[n + 1:]
+    re_ = p.get("re", P.RE)
+    lbf = p.get("lbf", 1.0)
     m = {"f0": f0, "esr": esr, "vdd": vdd, "osc": False}
     rise = [P.crossings(t, v, vdd / 2, True) for v in ph]
     if min(len(r) for r in rise) >= 13:
@@ -95,8 +173,10 @@ def run(p):
         i0 = next(k for k, x in enumerate(t) if x >= tw0)
         lo, hi = [min(v[i0:]) for v in ph], [max(v[i0:]) for v in ph]
         m["osc"] = min(h - l for h, l in zip(hi, lo)) > 0.5 * vdd
-        e_load = sum(P.integrate(t, [x * x / P.RE for x in v], tw0, tw1) for v in ph)
+        e_load = sum(P.integrate(t, [x * x / re_ for x in v], tw0, tw1) for v in ph)
         e_sup = P.integrate(t, [-vdd * x for x in i], tw0, tw1)
+        e_esr = sum(P.integrate(t, [x * x * esr * (math.sqrt(lbf) if j else 1) for x in c], tw0, tw1)
+                    for j, c in enumerate(il))
         lags = []
         for k in range(n):
             for tr in (x for x in rise[k] if tw0 <= x <= tw1 - per):
@@ -104,6 +184,20 @@ def run(p):
                 if nxt:
                     lags.append((nxt[0] - tr) / per * 360)
         want = 360 / n
+        # PC1 after PC0 over the whole run: the lock time is the first rising edge of PC0 after which
+        # every such lag stays within want +- 45 degrees
+        hist_all = []  # (time, k, lag of PC(k+1) after PC(k)) over the whole run
+        for k in range(n):
+            for tr in rise[k]:
+                nxt = [x for x in rise[(k + 1) % n] if x > tr]
+                if nxt:
+                    hist_all.append((tr, k, (nxt[0] - tr) / per * 360))
+        hist = [(tr, lg) for tr, k, lg in hist_all if k == 0]
+        t_lock = None
+        for tr, lg in reversed(hist):
+            if abs(lg - want) >= 45:
+                break
+            t_lock = tr
         # start-up: after it every cycle of every phase spans 90 % of its final swing
         ts = 0.0
         for k, v in enumerate(ph):
@@ -112,10 +206,11 @@ def run(p):
                 seg = v[next(j for j, x in enumerate(t) if x >= a):next((j for j, x in enumerate(t) if x > b), len(t))]
                 if seg and max(seg) - min(seg) < 0.9 * (hi[k] - lo[k]):
                     ts = max(ts, b)
-        j0 = next(k for k, x in enumerate(t) if x >= RAMP)
+        j0 = next(k for k, x in enumerate(t) if x >= (0 if p.get("ic") else RAMP))
         m["vmin_ramp"], m["vmax_ramp"] = min(min(v[j0:]) for v in ph), max(max(v[j0:]) for v in ph)
         m.update(f=1 / per, eff=e_load / e_sup, vmin=min(lo), vmax=max(hi), p_load=e_load / (tw1 - tw0),
-                 p_sup=e_sup / (tw1 - tw0), lag=(min(lags), max(lags)), t_start=ts,
+                 p_sup=e_sup / (tw1 - tw0), p_esr=e_esr / (tw1 - tw0), lag=(min(lags), max(lags)), t_start=ts,
+                 lag_end=hist[-1][1] if hist else None, t_lock=t_lock, hist=hist, hist_all=hist_all,
                  order_ok=m["osc"] and all(abs(x - want) < 45 for x in lags))
     m["sim_s"] = time.time() - t0
     m["summary"] = ("f=%.2fMHz eff=%.1f%% swing=%.3f..%.3f lag=%.0f..%.0f start=%.2fus" % (
