@@ -18,9 +18,16 @@ Checks per generator and corner (exit 1 if any fails):
             period from the start-up time on (not only the steady state)
   swing     every phase within -0.3 V .. VDD + 0.3 V over the whole run after the ramp (start-up
             included) and in the steady state
+And the four-phase pcg_q4_hv (cdl/pcg_q4_hv.cdl: two tanks PC0-PC2 and PC1-PC3 locked in quadrature
+through its gate networks) with pcg_start on PC0, two 2.2 mH inductors with their ESR at Q_L = 40, 0.5 pF
+of pad on every line, the paper's load on each phase, 15 us: its order check wants PC(k+1) 90 +- 45
+degrees after PC(k) for every k in every period of the last 5 us (the two tanks must have locked by
+10 us; the lock time, from which PC1 follows PC0 by 90 +- 45 degrees for good, is printed).
 Planted faults (must fail): noaid removes pcg_start (the ring latches, the symmetric X2 pair stays at
 its DC point in the simulation: starts fails); gsclamp puts pcg_clamp_gs in place of pcg_clamp_ref in
-the rings (overshoot about 0.4 V at typ: swing fails).
+the rings (overshoot about 0.4 V at typ: swing fails); --fault-file RECIPE.toml rewires the CDL of a
+cell as the recipe says (tests/cases/generator/*.toml, e.g. pcg_q4_hv's lead capacitors on the lagging
+neighbour: the tanks lock the wrong way round and the order check fails).
 """
 import argparse
 import json
@@ -37,6 +44,7 @@ import sweep_lc as LC  # noqa: E402
 
 RAMP, TSTOP, TSTEP, SWING = 1e-6, 5e-6, 1e-9, 0.3
 TSTOP_X2 = 6e-6
+TSTOP_Q4, ORDER_Q4 = 15e-6, 5e-6  # pcg_q4_hv: run length, and the last stretch in which every period is checked
 
 
 def point(drv, corner, fault=None, netlist="cdl"):
@@ -52,6 +60,23 @@ def x2_point(corner, fault=None, netlist="cdl"):
     return p
 
 
+def q4_point(corner, fault=None, cdl_path=None):
+    p = LC.point("check", "QRC", corner, "cell", 0.30, 0.45, 2.2e-3, 40, lg=0.90)
+    p.update(id="pcg_q4_hv/%s" % corner, tstop=TSTOP_Q4, aid=fault != "noaid", drv_cell="pcg_q4_hv", cdl_path=cdl_path)
+    return p
+
+
+def run_q4(p):
+    m = LC.run(p)
+    if m.get("osc"):
+        per = 1 / m["f"]
+        # PC(k+1) after PC(k), every k, in every period of the last ORDER_Q4 seconds
+        h = [lg for tr, k, lg in m["hist_all"] if p["tstop"] - ORDER_Q4 <= tr <= p["tstop"] - per]
+        m["lags_all"] = (min(h), max(h), len(h)) if h else None
+        m["order_want"] = 90
+    return m
+
+
 def run_x2(p):
     m = LC.run(p)
     if m.get("osc"):
@@ -63,6 +88,8 @@ def run_x2(p):
 def run(pt):
     if pt.get("family") == "X2":
         return run_x2(pt)
+    if pt.get("family") == "QRC":
+        return run_q4(pt)
     d = tempfile.mkdtemp(prefix="pcg_start_")
     try:
         m = P.run_ring(pt, keep=d)
@@ -93,6 +120,8 @@ def main():
     a.add_argument("--fault", choices=["noaid", "gsclamp"])
     a.add_argument("--netlist", choices=["cdl", "extracted"], default="cdl")
     a.add_argument("--corners", default="typ,slow,fast")
+    a.add_argument("--fault-file", help="a planted fault: TOML recipe that rewires a cell's CDL")
+    a.add_argument("--jobs", type=int, default=3, help="ngspice processes at a time (default 3: the machine is shared)")
     a.add_argument("--json")
     o = a.parse_args()
     corners = o.corners.split(",")
@@ -101,19 +130,32 @@ def main():
             print("check_start.py: unknown corner %r (known: %s)" % (c, ", ".join(P.ALL_CORNERS)), file=sys.stderr)
             sys.exit(2)
     t0 = time.time()
-    pts = [point(d, c, o.fault, o.netlist) for d in P.DRIVERS for c in corners]
-    if o.fault != "gsclamp":  # the gs clamps are a ring part
-        pts += [x2_point(c, o.fault, o.netlist) for c in corners]
+    tmp = None
+    if o.fault_file:  # only the cell the recipe names is simulated
+        cell, tmp = P.cdl_fault(o.fault_file)
+        if cell != "pcg_q4_hv":
+            print("check_start.py: a fault recipe for %s is not supported here" % cell, file=sys.stderr)
+            sys.exit(2)
+        pts = [q4_point(c, None, tmp) for c in corners]
+    else:
+        pts = [point(d, c, o.fault, o.netlist) for d in P.DRIVERS for c in corners]
+        if o.fault != "gsclamp":  # the gs clamps are a ring part
+            pts += [x2_point(c, o.fault, o.netlist) for c in corners]
+        if o.fault != "gsclamp" and o.netlist == "cdl":  # pcg_q4_hv has no layout (no extraction) yet
+            pts += [q4_point(c, o.fault) for c in corners]
     res = []
     out = {}
-    for pt, m in zip(pts, P.parallel(pts, run, "start")):
+    results = P.parallel(pts, run, "start", workers=o.jobs)
+    if tmp:
+        os.unlink(tmp)
+    for pt, m in zip(pts, results):
         tag = "%s %s" % (pt["corner"], pt["drv_cell"])
         if "error" in m:
             res.append((tag + " simulates", m["error"], "no error", False))
             continue
         vdd = m["vdd"]
         out[pt["id"]] = {k: m.get(k) for k in ("osc", "f", "t_start", "vmin", "vmax", "vmin_ramp", "vmax_ramp",
-                                               "phase_err", "lags_all", "eff")}
+                                               "phase_err", "lags_all", "eff", "t_lock", "lag_end")}
         ok = bool(m["osc"])
         res.append((tag + " starts from the 1 us ramp (no latch)",
                      "running, %.2f us" % (m["t_start"] * 1e6) if ok else "latched or at its DC point (no oscillation)",
@@ -124,8 +166,11 @@ def main():
             continue
         la = m.get("lags_all")
         want = m.get("order_want", 90)
-        res.append((tag + (" phase order PC0..PC3, every period after start-up" if want == 90 else
-                           " PB 180 deg from PA, steady state"),
+        what = {"pcg_q4_hv": " phase order PC0..PC3, every period of the last %.0f us (locked at %s)" % (
+            ORDER_Q4 * 1e6, "%.2f us" % (m["t_lock"] * 1e6) if m.get("t_lock") is not None else "never")}.get(
+            pt["drv_cell"], " phase order PC0..PC3, every period after start-up" if want == 90 else
+            " PB 180 deg from PA, steady state")
+        res.append((tag + what,
                     "%.1f..%.1f deg" % la[:2] if la else "no edges", "%d +- 45 deg" % want,
                     bool(la) and want - 45 < la[0] and la[1] < want + 45))
         lo, hi = -SWING, vdd + SWING
@@ -138,8 +183,9 @@ def main():
     for name, val, lim, ok in res:
         print("%s  %-*s  %-28s %s" % ("PASS" if ok else "FAIL", w, name, val, lim))
     nfail = sum(not r[3] for r in res)
-    print("%d checks, %d failed%s, %s netlists, %.0f s" % (len(res), nfail, " (planted fault: %s)" % o.fault
-                                                           if o.fault else "", o.netlist, time.time() - t0))
+    fault = o.fault or (os.path.basename(o.fault_file) if o.fault_file else None)
+    print("%d checks, %d failed%s, %s netlists, %.0f s" % (len(res), nfail, " (planted fault: %s)" % fault
+                                                           if fault else "", o.netlist, time.time() - t0))
     if o.json:
         with open(o.json + ".tmp", "w") as f:
             json.dump(out, f, indent=1)

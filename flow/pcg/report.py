@@ -26,6 +26,7 @@ import sweep as SW  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 REP = os.path.join(P.ROOT, "reports")
+Q4_FAULT = os.path.join(P.ROOT, "tests", "cases", "generator", "q4_lead_on_lagging_line.toml")
 PAPER = "bargagli-stoffi_resonant-90deg-shifter-generator.txt"
 # Table 1, low-VT half (line 87-91): (L mH, C fF, eta %, f MHz), as printed
 TABLE1_PAPER = [("1", "500", 75.6, 7.14), ("1", "500 (650)", 74.0, 6.94), ("1", "500 (350)", 75.2, 7.40),
@@ -82,7 +83,30 @@ def plot_start(path, m, title=""):
              hlines=(0.0, vdd), title=title)
 
 
+def sections(argv):
+    """--sections [--start-json KEY=FILE ...]: rewrite only the LC and four-phase sections of an existing
+    reports/generator.md from the CSVs (and check_start.py JSON files: keys cdl, noaid, q4fault), leaving
+    the rest of the report as its last full run wrote it."""
+    starts = {}
+    for a in argv:
+        if "=" in a:
+            k, f = a.split("=", 1)
+            last = [l for l in open(f + ".log").read().splitlines() if " checks, " in l] if os.path.isfile(f + ".log") else []
+            starts[k] = (json.load(open(f)), last[-1] if last else "")
+    path = os.path.join(REP, "generator.md")
+    md = open(path).read()
+    a = md.index("## LC generators with real parts")
+    b = md.index("## DC tests")
+    md = md[:a] + lc_md() + "\n" + q4_md(starts if "cdl" in starts else None) + "\n" + md[b:]
+    with open(path + ".tmp", "w") as f:
+        f.write(md)
+    os.replace(path + ".tmp", path)
+    print("rewrote the LC and four-phase sections of reports/generator.md")
+
+
 def main():
+    if "--sections" in sys.argv:
+        return sections([a for a in sys.argv[1:] if a != "--sections"])
     t_all = time.time()
     os.makedirs(REP, exist_ok=True)
     times = []
@@ -150,10 +174,11 @@ def main():
     # and the planted fault without the start-up cell
     t0 = time.time()
     starts = {}
-    for key, args in (("cdl", []), ("extracted", ["--netlist", "extracted"]), ("noaid", ["--fault", "noaid"])):
+    for key, args in (("cdl", []), ("extracted", ["--netlist", "extracted"]), ("noaid", ["--fault", "noaid"]),
+                      ("q4fault", ["--fault-file", Q4_FAULT])):
         js = "/tmp/pcg_report_start_%s.json" % key
         p, _ = sh([sys.executable, os.path.join(HERE, "check_start.py"), "--json", js] + args)
-        if p.returncode != (1 if key == "noaid" else 0) or not os.path.isfile(js):
+        if p.returncode != (1 if key in ("noaid", "q4fault") else 0) or not os.path.isfile(js):
             sys.exit("check_start.py %s: exit %d\n%s" % (key, p.returncode, p.stdout[-2000:] + p.stderr[-1000:]))
         starts[key] = (json.load(open(js)), p.stdout.strip().splitlines()[-1])
     times.append(("start from a 1 us ramp: 3 generators x 3 corners, CDL, extracted, without pcg_start", time.time() - t0))
@@ -584,6 +609,7 @@ def issue13_md(R, starts, hv_ops, eqs, kc):
       "generator does not meet the swing limit (gs swing in the tables above) and would latch on "
       "silicon; the shipped generators are pcg_drv or pcg_drv_hv with pcg_clamp_ref and pcg_start.\n")
     w(lc_md())
+    w(q4_md(starts))
     return "\n".join(L)
 
 
@@ -634,18 +660,218 @@ def lc_md():
     ok = [r for r in s1 if r["osc"] == "1" and r["order_ok"] == "1" and r["swing_ok"] == "1"]
     b = max(ok, key=lambda r: float(r["eff_pct"])) if ok else None
     q4 = [r for r in rows if r["family"] == "Q4" and r["osc"] == "1"]
-    w("\n%s Q4 %s. Why Q4 lost: its coupling inverters push current into each tank 90 degrees out of "
-      "phase with the line, through the crossover of every inverter, and burn more than the tanks "
-      "save. Not tried here: the narrowed driver window with its rails made and recycled on chip, and "
-      "the parallel-tank generators (inductor to a mid-rail bias, switches near the rails).\n"
-      "What this means: the best measured generator on the paper's load is X2, but it is **two-phase**: "
-      "it suits the two-phase PFAL cells of the next-release issue, not the four-phase library and "
-      "chain of today, whose generators stay at the ring's 9 to 11 %%. No generator here reaches the "
+    w("\n%s Q4 %s: its coupling inverters were far stronger than a lock needs (next section, where "
+      "the four-phase generator pcg_q4_hv, two X2-like tanks locked through their gates, replaces it).\n"
+      "X2 itself is **two-phase**: it suits the two-phase PFAL cells of the next-release issue; the "
+      "four-phase library and chain take pcg_q4_hv (next section). No generator here reaches the "
       "paper's 76 %% with MOS devices.\n"
       % ("Best X2 at typ (swing within -0.3 .. VDD + 0.3 V): %s, %s %%, %s..%s V." % (b["id"], b["eff_pct"], b["vmin_V"], b["vmax_V"])
          if b else "No X2 point met the swing limit.",
          "reached %s %% at best (%s)" % (max(q4, key=lambda r: float(r["eff_pct"]))["eff_pct"],
                                         max(q4, key=lambda r: float(r["eff_pct"]))["id"]) if q4 else "did not oscillate"))
+    return "\n".join(L)
+
+
+def q4_md(starts=None):
+    """The four-phase generator matched to the load (flow/pcg/sweep_q4.py, reports/generator-q4-sweep.csv;
+    starts: check_start.py's JSON of the CDL run, the run without pcg_start and the planted fault, if run)."""
+    rows = list(csv.DictReader(open(os.path.join(REP, "generator-q4-sweep.csv"))))
+    by = {r["id"]: r for r in rows}
+    L = []
+    w = L.append
+
+    def st(*s):
+        return [r for r in rows if r["stage"] in s]
+
+    def eff(r):
+        return "%s %%" % r["eff_pct"] if r["osc"] == "1" else "no osc."
+
+    def sw(r):
+        return "%s..%s" % (r["vmin_V"], r["vmax_V"]) if r["osc"] == "1" else "-"
+    w("## Four-phase generator matched to the load, from one VDD (issue 13 item 2): pcg_q4_hv\n")
+    w("`python3 flow/pcg/sweep_q4.py` (reports/generator-q4-sweep.csv, %d points; ~%.0f min of ngspice "
+      "with 3 processes on the shared machine): the LC section's bench (flow/pcg/sweep_lc.py) with four "
+      "lines: the inductors' ESR at Q_L = 40 and 200, E6 values, 0.5 pF of pad on every line, the paper's "
+      "load (Re 2 MOhm, Ce 500 fF) or the chain's (Re 2.5 MOhm, Ce 350 fF) on each phase, pcg_start on "
+      "PC0, a 1 us supply ramp (no .ic, no uic), 20 us, efficiency as the paper defines it (line 70) over "
+      "the last 10 periods, every supply and bias from VDD (no other source in the deck). Order: PC(k+1) "
+      "90 +- 45 degrees after PC(k) for every k over those periods; lock time: from when PC1 follows PC0 "
+      "by 90 +- 45 degrees for good. Passives are the kit's rhigh and cap_cmim models (cornerRES/cornerCAP: "
+      "typ; slow with wcs, fast with bcs) unless a row says ideal. Loss split: P_ESR from the inductor "
+      "currents; P_active = supply - loads - ESR (the inverters, the gate networks, pcg_start).\n"
+      % (len(rows), sum(float(r["sim_s"] or 0) for r in rows) / 3 / 60))
+    w("Four phases are two complementary pairs (PC2 = not PC0, PC3 = not PC1), so two differential tanks "
+      "like pcg_x2_hv's (one from PC0 to PC2, one from PC1 to PC3) carry them, and all the design has to "
+      "add is a lock that puts the tanks 90 degrees apart, the right way round, for much less than the "
+      "load's own power (about 1 uW on the paper's load: each line's AC current into Re is ~0.3 uA, while "
+      "the tank current is V w C ~ 25 uA). The families (sweep_q4.py docstring) differ only in that lock.\n")
+    w("### What each candidate measured (typ, paper's load, 2.2 mH, Q_L 40, pcg_start)\n")
+    verdict = {
+        "Q4": "coupling inverters: every one is a path from a rail to a line; at the pair's channel (k 0.5, "
+              "0.45 um) it carries tens of uA with the line far from the rail",
+        "QT": "the shared sources do not lock quadrature: the tanks stay in phase (0/360 deg) or drift",
+        "QS": "the stacks pass energy from one tank to the other and back (the amplitudes beat); no lock",
+        "QM": "the capacitors pull the self-oscillating slave towards 0/180 deg, not 90: drifts",
+        "QRC": "",
+    }
+    out = []
+    for r in st("S0"):
+        why = verdict.get(r["family"], "")
+        if r["family"] == "Q4" and r["coupling"].endswith("ksign+1") and "kl20" in r["coupling"].replace(" ", ""):
+            why = "as the ksign -1 row, but the other neighbour: locks the wrong way round (PC1 leads)"
+        elif r["family"] == "Q4" and float(r["coupling"].split()[1][2:]) > 1:
+            why = "weak coupling (long channel): the lock costs less the weaker it is; locks the right way"
+        elif r["family"] == "QRC":
+            why = "the lead network at the gates (below): no coupling current; %s passives" % r["passives"]
+        out.append([r["family"], r["coupling"], "%s/%s/%s" % (r["wn_um"], r["wp_um"], r["l_um"]), r["start"], eff(r),
+                    r["f_MHz"] or "-", r["lag_deg"] or "-", sw(r), why])
+    w(table(["family", "coupling", "inverters n/p/L (um)", "start", "efficiency", "f (MHz)",
+             "lags, last 10 periods (deg)", "swing (V)", "why"], out))
+    w("\nWhy Q4's coupling inverters cost so much: an inverter whose input is a full-swing neighbour "
+      "switches its output current while its own line is at a crest or a trough (quadrature), so its "
+      "channel carries the coupling current across up to VDD. At k = 0.5 and 0.45 um channels that current "
+      "is tens of uA against the load's ~0.3 uA per line (and it drags the frequency from 4.7 to 3.3 MHz). "
+      "The same inverters with 2..20 um channels measured %s: the cost falls with the coupling strength, and "
+      "at 20 um the lock is nearly free. It is cheap because the tanks are equal in the simulation; how "
+      "strong a lock must be is set by how far apart the tanks are tuned (robustness below).\n"
+      % ", ".join("%s %s %%" % (r["coupling"].split()[1], r["eff_pct"]) for r in st("S0")
+                  if r["family"] == "Q4" and r["coupling"].endswith("-1")))
+    w("### pcg_q4_hv: the lead network at the gates (QRC)\n")
+    w("cdl/pcg_q4_hv.cdl: line k is driven by one hv inverter (0.30/0.45 um, L 0.90 um) from gate node "
+      "Gk; RBk (rhigh, ~150 kOhm) joins Gk to the opposite line PC(k+2), so each tank is a cross-coupled "
+      "pair as in pcg_x2_hv (the drive follows the load; the swing is the rails); CQk (cap_cmim, ~10 fF) "
+      "feeds PC(k+3) into Gk, where RBk turns it into a 90 degree lead of b = 2 pi f CQ RB ~ 0.045. In the "
+      "wanted rotation PC(k+3) leads PC(k) by 90 degrees, so its lead is in phase with PC(k+2): it adds "
+      "to the drive; in the reverse rotation it subtracts. No current path is added from a rail to a "
+      "line, so the lock costs only the retiming of the pairs' own current. One pcg_start on PC0 starts "
+      "tank A; tank B starts from A through CQ, already in the wanted rotation.\n")
+    w("Sizes at typ (S1; paper's load, 2.2 mH, Q_L 40, kit passives):\n")
+    w(table(["inverters n/p/L (um)", "RB, CQ", "efficiency", "lags (deg)", "swing (V)", "lock (us)",
+             "P load / ESR / active (uW)"],
+            [["%s/%s/%s" % (r["wn_um"], r["wp_um"], r["l_um"]), r["coupling"], eff(r) + ("" if r["corner"] == "typ" else " (%s)" % r["corner"]),
+              r["lag_deg"] or "-", sw(r), r["t_lock_us"] or "-",
+              "%s / %s / %s" % (r["p_load_uW"], r["p_esr_uW"], r["p_active_uW"]) if r["osc"] == "1" else "-"]
+             for r in st("S1")]))
+    w("\npcg_q4_hv as drawn in its CDL (S3), paper's load, every corner (slow: mos_ss 1.08 V 125 C with "
+      "res/cap wcs; fast: mos_ff 1.32 V -40 C with bcs):\n")
+    out = []
+    for r in st("S3", "S8"):
+        out.append([r["corner"], r["L_mH"], r["Q_L"], "40" if r["stage"] == "S8" else "20", eff(r), r["f_MHz"] or "-",
+                    sw(r), r["lag_deg"] or "-", r["lag_end_deg"] or "-", r["t_lock_us"] or "-",
+                    "%s / %s / %s / %s" % (r["p_load_uW"], r["p_esr_uW"], r["p_active_uW"], r["p_sup_uW"]) if r["osc"] == "1" else "-"])
+    w(table(["corner", "L (mH)", "Q_L", "run (us)", "efficiency", "f (MHz)", "swing (V)", "lags, last 10 periods (deg)",
+             "PC0->PC1 last (deg)", "lock (us)", "P load / ESR / active / supply (uW)"], out))
+    w("\nOn the chain's load (S4: Re 2.5 MOhm, Ce 350 fF per phase, 1 mH; S7: the same with the chain's "
+      "unequal phases, Ce in the extracted 32-stage chain's proportions):\n")
+    w(table(["corner", "Q_L", "Ce per line (fF)", "efficiency", "f (MHz)", "swing (V)", "lags (deg)", "lock (us)",
+             "P load / ESR / active (uW)"],
+            [[r["corner"], r["Q_L"], r["ce_fF"], eff(r), r["f_MHz"] or "-", sw(r), r["lag_deg"] or "-", r["t_lock_us"] or "-",
+              "%s / %s / %s" % (r["p_load_uW"], r["p_esr_uW"], r["p_active_uW"]) if r["osc"] == "1" else "-"]
+             for r in st("S4", "S7")]))
+    w("\nConverged options (S5 against the same point in S3/S4): reltol and the maximum step halved "
+      "(1e-3 -> 5e-4, 1 ns -> 0.5 ns):\n")
+    out = []
+    for r in st("S5"):
+        base = [b for b in rows if b["stage"] in ("S3", "S4") and b["corner"] == r["corner"] and b["L_mH"] == r["L_mH"]
+                and b["Q_L"] == r["Q_L"] and b["load"] == r["load"]]
+        if base and base[0]["osc"] == "1" and r["osc"] == "1":
+            b = base[0]
+            d = 100 * (float(r["eff_pct"]) - float(b["eff_pct"])) / float(b["eff_pct"])
+            out.append([r["load"], r["L_mH"], r["Q_L"], b["eff_pct"] + " %", r["eff_pct"] + " %", "%+.2f %%" % d,
+                        "%s / %s" % (b["f_MHz"], r["f_MHz"])])
+    w(table(["load", "L (mH)", "Q_L", "efficiency, default", "halved", "relative move", "f (MHz)"], out))
+    w("\nRobustness (S2): tank B's inductor off tank A's, and the reverse rotation as the initial state:\n")
+    w(table(["point", "LB / LA", "efficiency", "lags, last 10 periods (deg)", "PC0->PC1 last (deg)", "lock (us)"],
+            [[r["coupling"] + (" (reverse rotation at t = 0, %s us)" % ("40") if "reverse" in r["start"] else ""),
+              r["LB_over_LA"], eff(r), r["lag_deg"] or "-", r["lag_end_deg"] or "-", r["t_lock_us"] or "never"]
+             for r in st("S2")]))
+    s6 = st("S6")
+    if s6:
+        w("\nCandidate (a), parallel tanks (S6): every line its own 1 mH to one mid node (20 pF) whose DC settles "
+          "at the lines' mean, the same gates: %s.\n" % "; ".join(
+              "Q_L %s: %s, %s MHz, lags %s deg, swing %s V, P load / ESR / active %s / %s / %s uW" % (
+                  r["Q_L"], eff(r), r["f_MHz"], r["lag_deg"], sw(r), r["p_load_uW"], r["p_esr_uW"], r["p_active_uW"])
+              for r in s6 if r["osc"] == "1"))
+    if starts:
+        w("\nStart from a 1 us supply ramp (flow/pcg/check_start.py, pcg_q4_hv with pcg_start on PC0, two "
+          "2.2 mH at Q_L 40, pads, paper's load, 15 us): order checked in every period of the last 5 us for "
+          "every k.\n")
+        out = []
+        for c in P.ALL_CORNERS:
+            m = starts["cdl"][0].get("pcg_q4_hv/%s" % c)
+            na = starts["noaid"][0].get("pcg_q4_hv/%s" % c) if "noaid" in starts else None
+            fa = starts["q4fault"][0].get("pcg_q4_hv/%s" % c) if "q4fault" in starts else None
+            if not m:
+                continue
+            out.append([c, "%.2f" % (m["t_start"] * 1e6) if m["osc"] else "latched",
+                        "%.2f" % (m["t_lock"] * 1e6) if m.get("t_lock") is not None else "never",
+                        "%.1f..%.1f" % tuple(m["lags_all"][:2]) if m.get("lags_all") else "-",
+                        "%.3f..%.3f" % (m["vmin_ramp"], m["vmax_ramp"]) if m["osc"] else "-",
+                        "does not start" if na and not na["osc"] else "RUNS" if na else "-",
+                        ("%.1f..%.1f" % tuple(fa["lags_all"][:2]) if fa.get("lags_all") else "no osc.") if fa else "-"])
+        w(table(["corner", "start (us)", "lock (us)", "lags, last 5 us (deg)", "swing after the ramp (V)",
+                 "without pcg_start", "planted fault: lags, last 5 us (deg)"], out))
+        w("\n%s%s%s\n" % (starts["cdl"][1], "; without pcg_start: " + starts["noaid"][1] if "noaid" in starts else "",
+                          "; planted fault (tests/cases/generator/q4_lead_on_lagging_line.toml, CQk on PC(k+1)): "
+                          + starts["q4fault"][1] if "q4fault" in starts else ""))
+    def g(stage, corner="typ", L_="2.2", Q="40", load="paper"):
+        hit = [r for r in rows if r["stage"] == stage and r["corner"] == corner and r["L_mH"] == L_ and
+               r["Q_L"] == Q and r["load"] == load and r["dev"] == "cell" and r["LB_over_LA"] == "1"]
+        return hit[0] if hit and hit[0]["osc"] == "1" else None
+    t40, t200, s40, f40 = g("S3"), g("S3", Q="200"), g("S3", "slow"), g("S3", "fast")
+    p1, p1h = g("S3", L_="1"), g("S3", L_="1", Q="200")
+    c40, c200 = g("S4", L_="1", load="chain"), g("S4", L_="1", Q="200", load="chain")
+    w("### What it reaches, what limits it\n")
+    if t40 and t200 and s40 and f40 and p1 and p1h and c40 and c200:
+        w("- From VDD alone with real parts, pcg_q4_hv reaches %s %% (Q_L 40) and %s %% (Q_L 200) at typ with "
+          "2.2 mH (%s MHz); at the paper's frequency (1 mH, %s MHz) %s %% and %s %%; on the chain's load "
+          "(1 mH, %s MHz) %s %% and %s %%. The ring generator measured 11.0 %% on the paper's load (pcg_drv_hv, "
+          "ideal 1 mH, ideal references, above) and 2.24 %% in the 32-stage chain system (reports/chain.md); the "
+          "paper reports 76 %% with MOS devices at 1.8 V (line 97). The four lines stay within %s..%s V at typ "
+          "(the limit is -0.3 V .. VDD + 0.3 V at every corner; tables above).\n"
+          % (t40["eff_pct"], t200["eff_pct"], t40["f_MHz"], p1["f_MHz"], p1["eff_pct"], p1h["eff_pct"], c40["f_MHz"],
+             c40["eff_pct"], c200["eff_pct"], t40["vmin_V"], t40["vmax_V"]))
+        w("- Where the energy goes (typ, 2.2 mH, Q_L 40): loads %s uW, inductor ESR %s uW, the active part %s uW "
+          "(supply %s uW). The ESR share is the inductor's: Q_L 200 cuts it to %s uW. The active part is the "
+          "inverters' channels while they pull a line the last stretch to a rail, their crossover, the gate "
+          "networks and pcg_start's leakage. At fast (mos_ff, 1.32 V) Vtn + |Vtp| of the hv devices falls below "
+          "VDD, both devices of an inverter conduct around mid-swing and the active part grows to %s uW: %s %%. "
+          "At slow (1.08 V, 125 C) the weak inverters no longer pull the lines to the rails: the swing tops at "
+          "%s V (VDD 1.08 V), the load takes less, and the efficiency reads %s %%; with Q_L 200 the swing "
+          "reaches %s V.\n"
+          % (t40["p_load_uW"], t40["p_esr_uW"], t40["p_active_uW"], t40["p_sup_uW"], t200["p_esr_uW"],
+             f40["p_active_uW"], f40["eff_pct"], s40["vmax_V"], s40["eff_pct"],
+             (g("S3", "slow", Q="200") or {}).get("vmax_V", "-")))
+    s2 = [r for r in rows if r["stage"] in ("S2", "S9") and r["LB_over_LA"] != "1" and r["osc"] == "1"]
+    held = lambda r: r["order_ok"] == "1"
+    w("- The lock is weak because it is cheap, and that is its limit. With equal parts the tanks settle "
+      "90 degrees apart (the lags above); with tank B's inductor off tank A's (S2, S9): %s. The physics: "
+      "to hold two tanks detuned by d = df/f in quadrature the lock must supply a reactive current of about "
+      "2 d times the tank current (V w C ~ 25 uA here), 0.5 uA per line for d = 1 %%, more than the load's own "
+      "current; the QRC lock only retimes the pairs' own current (about the loss current), and a lock "
+      "strong enough for catalogue tolerances (E6 parts: +-5..20 %%) costs more than the load. Stronger "
+      "locks measured: CQ 20 fF %s, CQ 40 fF %s. So the two inductors must be matched (pairs selected or "
+      "trimmed to well under 1 %%), or tank B needs a tuning loop (a phase detector from PC0/PC1 steering a "
+      "varactor on PC1/PC3; not built). The chain's unequal phase loads (S7) alone move the quadrature to "
+      "the lags in the chain table.\n"
+      % ("; ".join("%s at LB/LA %s: %s (%s)" % (r["coupling"], r["LB_over_LA"], r["lag_deg"] + " deg",
+                                               "in order" if held(r) else "out of order, no lock")
+                   for r in s2),
+         "; ".join("%s %% at equal parts" % r["eff_pct"] for r in rows if r["stage"] == "S1" and r["coupling"] == "RB 150k CQ 20f"
+                   and r["wn_um"] == "0.3" and r["l_um"] == "0.9" and r["osc"] == "1"),
+         "; ".join("%s %% at equal parts" % r["eff_pct"] for r in rows if r["stage"] == "S9" and r["LB_over_LA"] == "1"
+                   and r["osc"] == "1")))
+    w("- Candidate (a), parallel tanks, is the same circuit seen per line: a 1 mH from each line to a mid "
+      "node behaves as the differential 2.2 mH (the same frequency, the same current in each inductor, the "
+      "same ESR loss: S6 against S3) and needs four inductors and a mid capacitor instead of two inductors.\n"
+      "- Weak Q4 (coupling inverters with 20 um channels) measured as well as QRC with equal parts and also "
+      "turned from the reverse rotation (S2); with tank B 2 %% off it kept no lock at 10 um and held one "
+      "only at 5 um, where it costs %s %% (S9, S0): its lock is a rail-to-line current, QRC's is not, so for "
+      "the same lock range QRC costs less. pcg_q4_hv is QRC.\n"
+      % ", ".join(r["eff_pct"] for r in rows if r["stage"] == "S0" and r["family"] == "Q4" and "kl5 " in r["coupling"].replace("kl5 ", "kl5 ")
+                  and r["coupling"].startswith("k1 kl5 ") and r["osc"] == "1"))
+    w("- Not done: a layout of pcg_q4_hv (kit DRC/LVS), its extraction, the chain system with it (energy per "
+      "bit per stage from VDD), the inductors' self-resonance, and the tuning loop above.\n")
     return "\n".join(L)
 
 

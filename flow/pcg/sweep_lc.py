@@ -60,8 +60,9 @@ def deck(p):
     fam = p["family"]
     n = 2 if fam == "X2" else 4
     re_, ce = p.get("re", P.RE), p.get("ce", P.CE)
-    ctot = ce + CPAD
-    f0 = 1 / (2 * math.pi * math.sqrt(p["L"] * ctot / 2))
+    ces = p.get("ce_list") or [ce] * 4  # per-line load capacitance (unequal phases), else ce on every line
+    ctot = sum(ces) / len(ces) + CPAD
+    f0 = 1 / (2 * math.pi * math.sqrt(p["L"] * ctot / (1 if p.get("tank") == "mid" else 2)))
     esr = 2 * math.pi * f0 * p["L"] / p["Q_L"]
     dev = p["dev"]
     lbf = p.get("lbf", 1.0)  # tank B's inductor over tank A's (a catalogue part's tolerance)
@@ -109,6 +110,11 @@ def deck(p):
                               "XCQ%d %s %s cap_cmim w=%s l=%s" % (k, q, g, P.um(a), P.um(a))]
                 else:
                     lines += ["RB%d %s %s %g" % (k, op, g, p["rb"]), "CQ%d %s %s %g" % (k, q, g, p["cq"])]
+                if k and p.get("dummies", True):
+                    # copies of pcg_start's output devices, held off, on PC1..PC3 (as in cdl/pcg_q4_hv.cdl):
+                    # every line the same parasitic load, so pcg_start on PC0 does not detune tank A
+                    lines += ["XDH%d pc%d 0 0 0 sg13_lv_nmos w=2.000u l=0.500u" % (k, k),
+                              "XDK%d pc%d vdd vdd vdd sg13_lv_pmos w=4.000u l=0.500u" % (k, k)]
         elif fam == "QT":  # two X2 pairs on a shared source node each side (tail coupling)
             for a, b in (("pc2", "pc0"), ("pc0", "pc2"), ("pc3", "pc1"), ("pc1", "pc3")):
                 lines += ["XT%s%sN %s %s s 0 sg13_%s_nmos w=%s l=%s" % (a, b, b, a, dev, P.um(p["wn"]), P.um(p["l"])),
@@ -126,10 +132,19 @@ def deck(p):
             lines += inv("B1", "pc3", "pc1", p["bs"] * p["wn"], p["bs"] * p["wp"]) + \
                 inv("B2", "pc1", "pc3", p["bs"] * p["wn"], p["bs"] * p["wp"])
             lines += ["CC1 pc0 pc3 %g" % p["cc"], "CC2 pc2 pc1 %g" % p["cc"]]
-        lines += ["L1 pc0 m1 %g" % p["L"], "RL1 m1 pc2 %g" % esr,
-                  "L2 pc1 m2 %g" % (p["L"] * lbf), "RL2 m2 pc3 %g" % (esr * math.sqrt(lbf))]
+        if p.get("tank") == "mid":
+            # parallel tanks: an inductor from every line to one mid node MID (cm to VSS), whose DC settles
+            # at the lines' mean with no regulator; L is each line's own inductor (the same frequency as a
+            # differential inductor of 2 L), with its own ESR
+            esr_s = 2 * math.pi * f0 * p["L"] / p["Q_L"]
+            for j in range(4):
+                lines += ["L%d pc%d ml%d %g" % (j + 1, j, j, p["L"]), "RL%d ml%d mid %g" % (j + 1, j, esr_s)]
+            lines += ["CMID mid 0 %g" % p.get("cm", 20e-12)]
+        else:
+            lines += ["L1 pc0 m1 %g" % p["L"], "RL1 m1 pc2 %g" % esr,
+                      "L2 pc1 m2 %g" % (p["L"] * lbf), "RL2 m2 pc3 %g" % (esr * math.sqrt(lbf))]
     for j, x in enumerate(nodes):
-        lines += ["RE%d %s 0 %g" % (j, x, re_), "CE%d %s 0 %g" % (j, x, ce), "CP%d %s 0 %g" % (j, x, CPAD)]
+        lines += ["RE%d %s 0 %g" % (j, x, re_), "CE%d %s 0 %g" % (j, x, ces[j]), "CP%d %s 0 %g" % (j, x, CPAD)]
     aid, sub = [], ""
     if p.get("aid", True) == "kick":  # exploration only: an ideal 20 uA, 10 ns push into the first line
         aid = ["IKICK 0 %s pulse(0 20u 1.5u 1n 1n 10n 1)" % nodes[0]]
@@ -146,7 +161,8 @@ def deck(p):
         supply, uic, aid, sub = "VDD vdd 0 %g" % vdd, " uic", [".ic v(pc0)=%g v(pc2)=0 v(pc1)=%g v(pc3)=%g" % (
             vdd, vdd / 2, vdd / 2)], ""
         lines = [l + " ic=%g" % p.get("ic_il", 20e-6) if l.startswith("L2 ") else l for l in lines]
-    save = " ".join("v(%s)" % x for x in nodes) + " i(VDD) " + " ".join("i(L%d)" % (j + 1) for j in range(n // 2))
+    nl = 4 if p.get("tank") == "mid" else n // 2
+    save = " ".join("v(%s)" % x for x in nodes) + " i(VDD) " + " ".join("i(L%d)" % (j + 1) for j in range(nl))
     opts = ".options method=gear" + ("" if p.get("reltol") is None else " reltol=%g" % p["reltol"])
     tmax = p.get("tmax")
     text = "\n".join([P.libs(model, ["sg13_hv_" if dev in ("hv", "cell") else ""] + lines + subs), ".temp %g" % temp,
@@ -175,8 +191,8 @@ def run(p):
         m["osc"] = min(h - l for h, l in zip(hi, lo)) > 0.5 * vdd
         e_load = sum(P.integrate(t, [x * x / re_ for x in v], tw0, tw1) for v in ph)
         e_sup = P.integrate(t, [-vdd * x for x in i], tw0, tw1)
-        e_esr = sum(P.integrate(t, [x * x * esr * (math.sqrt(lbf) if j else 1) for x in c], tw0, tw1)
-                    for j, c in enumerate(il))
+        e_esr = sum(P.integrate(t, [x * x * esr * (math.sqrt(lbf) if j == 1 and p.get("tank") != "mid" else 1)
+                                    for x in c], tw0, tw1) for j, c in enumerate(il))
         lags = []
         for k in range(n):
             for tr in (x for x in rise[k] if tw0 <= x <= tw1 - per):

@@ -16,7 +16,8 @@ quadrature:
   QRC  no coupling current: each line's inverter takes its input from gate node g(k), fed by a resistor
        from the opposite line (the cross-coupled drive) and a small capacitor from PC(k+3) (a 90 degree
        lead through the resistor); kit rhigh and cap_cmim, or ideal parts ("passives" column);
-       dev "cell" = the drawn core cdl/pcg_q4_hv.cdl.
+       dev "cell" = the drawn core cdl/pcg_q4_hv.cdl; both carry copies of pcg_start's output devices
+       (held off) on PC1..PC3, so that pcg_start on PC0 does not detune one tank against the other.
   QT   the two pairs share their source nodes (tail coupling, 2f), rs to each rail; two pcg_start.
   QS   series coupling: every pull-up and pull-down a stack gated by the opposite and the next line.
   QM   master tank (X2 pair) and slave tank (a weaker pair, bs x) joined by capacitors PC0-PC3, PC2-PC1.
@@ -24,11 +25,17 @@ Stages: S0 the families at typ (paper's load, 2.2 mH, Q_L 40); S1 QRC sizes and 
 robustness: tank B's inductor 1-2 % off tank A's, and the reverse rotation as an initial condition
 (".ic", a robustness test, not a start); S3 pcg_q4_hv (its CDL) at typ/slow/fast x L x Q_L; S4 the chain
 load (Ce 350 fF, Re 2.5 MOhm per phase, 1 mH: about 7.6 MHz) at typ/slow/fast x Q_L; S5 convergence:
-two S3/S4 points with reltol and the maximum step halved (reltol 1e-3 -> 5e-4, step 1 ns -> 0.5 ns).
+two S3/S4 points with reltol and the maximum step halved (reltol 1e-3 -> 5e-4, step 1 ns -> 0.5 ns);
+S6 candidate (a), parallel tanks: every line its own 1 mH inductor to one mid node (20 pF) whose DC
+settles at the lines' mean, the same QRC gates and inverters; S7 pcg_q4_hv on the chain load with the
+chain's unequal phases (per-line Ce in the extracted 32-stage chain's proportions, reports/chain.md);
+S8 the S3 point at 2.2 mH / Q_L 40 over 40 us (how far the quadrature settles); S9 lock range against
+cost: QRC with CQ 40 fF and weak Q4 (kl 5, 10 um) with tank B's inductor 2 and 5 % off.
 """
 import argparse
 import csv
 import os
+import re
 import sys
 import time
 
@@ -38,7 +45,7 @@ import pcglib as P  # noqa: E402
 import sweep_lc as LC  # noqa: E402
 
 OUT = os.path.join(P.ROOT, "reports", "generator-q4-sweep.csv")
-COLS = ["id", "stage", "family", "corner", "dev", "wn_um", "wp_um", "l_um", "coupling", "passives", "L_mH", "LB_over_LA",
+COLS = ["id", "stage", "family", "corner", "dev", "wn_um", "wp_um", "l_um", "coupling", "passives", "tank", "L_mH", "LB_over_LA",
         "Q_L", "esr_ohm", "load", "re_MOhm", "ce_fF", "cpad_pF", "start", "reltol", "tmax_ns", "f0_MHz", "osc", "f_MHz",
         "eff_pct", "vmin_V", "vmax_V", "swing_ok", "order_ok", "lag_deg", "lag_end_deg", "t_lock_us", "t_start_us",
         "p_load_uW", "p_sup_uW", "p_esr_uW", "p_active_uW", "sim_s"]
@@ -60,7 +67,8 @@ def pt(stage, family, corner="typ", dev="hv", wn=0.30, wp=0.45, lg=0.90, L=2.2e-
         cpl.replace(" ", ""), p.get("passives", "") if family == "QRC" and dev != "cell" else "",
         "lb%g" % p["lbf"] if p.get("lbf", 1.0) != 1.0 else "", "reverse" if p.get("ic") else "",
         "aid-%s" % p["aid"] if isinstance(p.get("aid"), str) else "", "chain" if load == "chain" else "",
-        "half" if p.get("reltol") else "") if x)
+        "half" if p.get("reltol") else "", "midtank" if p.get("tank") == "mid" else "",
+        "unequal" if p.get("ce_list") else "", "40us" if p["tstop"] > 30e-6 and not p.get("ic") else "") if x)
     p["id"] = "%s-%s-%s-%s-n%g-p%g-l%g-L%gmH-Q%d%s" % (stage, family, corner, name, wn, wp, lg, L * 1e3, QL, extra)
     return p
 
@@ -103,6 +111,17 @@ def stages():
                for c in ("typ", "slow", "fast") for Q in (40, 200)]
     S["S5"] = [pt("S5", "QRC", dev="cell", L=2.2e-3, QL=40, reltol=5e-4, tmax=0.5e-9),
                pt("S5", "QRC", dev="cell", L=1e-3, QL=40, load="chain", reltol=5e-4, tmax=0.5e-9)]
+    # (a) parallel tanks: every line its own 1 mH (E6) to a shared mid node of 20 pF, QRC gates
+    # the chain's phases are not equal (reports/chain.md, 32 stages extracted: 182.7/171.2/184.2/203.4 fF);
+    # the same proportions around the chain load's 350 fF detune tank B against tank A
+    S["S7"] = [pt("S7", "QRC", corner=c, dev="cell", L=1e-3, QL=40, load="chain",
+                  ce_list=[x * 350 / 185.375 * 1e-15 for x in (182.7, 171.2, 184.2, 203.4)]) for c in ("typ", "slow", "fast")]
+    # how the quadrature settles: the S3 point at 2.2 mH / Q_L 40, 40 us instead of 20
+    S["S8"] = [pt("S8", "QRC", corner=c, dev="cell", tstop=40e-6) for c in ("typ", "slow", "fast")]
+    # lock range against cost: the stronger locks of both kinds with tank B 2 and 5 % off
+    S["S9"] = ([pt("S9", "QRC", rb=150e3, cq=40e-15, passives="kit", lbf=lb) for lb in (1.0, 1.02, 1.05)] +
+               [pt("S9", "Q4", k=1.0, kl=kl, ksign=-1, lbf=1.02) for kl in (5.0, 10.0)])
+    S["S6"] = [pt("S6", "QRC", rb=150e3, cq=10e-15, passives="kit", tank="mid", L=1e-3, QL=Q) for Q in (40, 200)]
     return S
 
 
@@ -110,8 +129,10 @@ def row(p, m):
     r = {"id": p["id"], "stage": p["stage"], "family": p["family"], "corner": p["corner"], "dev": p["dev"],
          "wn_um": p["wn"], "wp_um": p["wp"], "l_um": p["l"], "coupling": p["coupling"],
          "passives": p.get("passives", "kit") if p["family"] == "QRC" else "",
+         "tank": "mid" if p.get("tank") == "mid" else "diff",
          "L_mH": "%g" % (p["L"] * 1e3), "LB_over_LA": "%g" % p.get("lbf", 1.0), "Q_L": p["Q_L"], "load": p["load"],
-         "re_MOhm": "%g" % (p.get("re", P.RE) / 1e6), "ce_fF": "%g" % (p.get("ce", P.CE) * 1e15),
+         "re_MOhm": "%g" % (p.get("re", P.RE) / 1e6),
+         "ce_fF": "/".join("%.0f" % (x * 1e15) for x in p["ce_list"]) if p.get("ce_list") else "%g" % (p.get("ce", P.CE) * 1e15),
          "cpad_pF": LC.CPAD * 1e12,
          "start": ("reverse rotation .ic (robustness)" if p.get("ic") else
                    {True: "pcg_start on PC0", "both": "pcg_start on PC0 and PC1"}.get(p.get("aid", True), str(p.get("aid")))),
@@ -135,20 +156,21 @@ def row(p, m):
 
 def main():
     a = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    a.add_argument("--stages", default="S0,S1,S2,S3,S4,S5")
+    a.add_argument("--stages", default="S0,S1,S2,S3,S4,S5,S6,S7,S8,S9")
     a.add_argument("--jobs", type=int, default=3, help="ngspice processes at a time (the machine is shared)")
+    a.add_argument("--match", help="rerun only the points of those stages whose id matches this regular expression")
     o = a.parse_args()
     t0 = time.time()
     S = stages()
     want = o.stages.split(",")
+    pts = [p for s in want for p in S[s] if not o.match or re.search(o.match, p["id"])]
+    rerun = {p["id"] for p in pts}
     old = {}
-    if os.path.isfile(OUT):  # points of stages not rerun are kept
-        old = {r["id"]: r for r in csv.DictReader(open(OUT)) if r["stage"] not in want}
-    pts = [p for s in want for p in S[s]]
+    if os.path.isfile(OUT):  # points not rerun are kept
+        old = {r["id"]: dict(r, tank=r.get("tank") or "diff") for r in csv.DictReader(open(OUT)) if r["id"] not in rerun}
     res = P.parallel(pts, LC.run, "q4", workers=o.jobs)
     rows = list(old.values()) + [row(p, m) for p, m in zip(pts, res)]
-    order = {s: i for i, s in enumerate(S)}
-    rows.sort(key=lambda r: order.get(r["stage"], 99))
+    rows.sort(key=lambda r: r["stage"])  # stable: points keep their order inside a stage
     with open(OUT + ".tmp", "w", newline="") as f:
         w = csv.DictWriter(f, COLS, extrasaction="ignore")
         w.writeheader()
