@@ -146,6 +146,9 @@ def deck(p):
     for j, x in enumerate(nodes):
         lines += ["RE%d %s 0 %g" % (j, x, re_), "CE%d %s 0 %g" % (j, x, ces[j]), "CP%d %s 0 %g" % (j, x, CPAD)]
     aid, sub = [], ""
+    if fam == "QRC" and not p.get("aid", True) and p.get("dummies", True):
+        # no pcg_start: its output devices (held off) on PC0 all the same, as on the other lines
+        lines += ["XDH0 pc0 0 0 0 sg13_lv_nmos w=2.000u l=0.500u", "XDK0 pc0 vdd vdd vdd sg13_lv_pmos w=4.000u l=0.500u"]
     if p.get("aid", True) == "kick":  # exploration only: an ideal 20 uA, 10 ns push into the first line
         aid = ["IKICK 0 %s pulse(0 20u 1.5u 1n 1n 10n 1)" % nodes[0]]
     elif p.get("aid", True):

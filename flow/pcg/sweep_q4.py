@@ -30,7 +30,8 @@ S6 candidate (a), parallel tanks: every line its own 1 mH inductor to one mid no
 settles at the lines' mean, the same QRC gates and inverters; S7 pcg_q4_hv on the chain load with the
 chain's unequal phases (per-line Ce in the extracted 32-stage chain's proportions, reports/chain.md);
 S8 the S3 point at 2.2 mH / Q_L 40 over 40 us (how far the quadrature settles); S9 lock range against
-cost: QRC with CQ 40 fF and weak Q4 (kl 5, 10 um) with tank B's inductor 2 and 5 % off.
+cost: QRC with CQ 40 fF and weak Q4 (kl 5, 10 um) with tank B's inductor 2 and 5 % off; S10 QRC with
+pcg_q4_hv's sizes but without the copies of pcg_start's output devices on PC1..PC3 (40 us).
 """
 import argparse
 import csv
@@ -68,7 +69,8 @@ def pt(stage, family, corner="typ", dev="hv", wn=0.30, wp=0.45, lg=0.90, L=2.2e-
         "lb%g" % p["lbf"] if p.get("lbf", 1.0) != 1.0 else "", "reverse" if p.get("ic") else "",
         "aid-%s" % p["aid"] if isinstance(p.get("aid"), str) else "", "chain" if load == "chain" else "",
         "half" if p.get("reltol") else "", "midtank" if p.get("tank") == "mid" else "",
-        "unequal" if p.get("ce_list") else "", "40us" if p["tstop"] > 30e-6 and not p.get("ic") else "") if x)
+        "unequal" if p.get("ce_list") else "", "40us" if p["tstop"] > 30e-6 and not p.get("ic") else "",
+        "nocopies" if p.get("dummies") is False else "") if x)
     p["id"] = "%s-%s-%s-%s-n%g-p%g-l%g-L%gmH-Q%d%s" % (stage, family, corner, name, wn, wp, lg, L * 1e3, QL, extra)
     return p
 
@@ -121,6 +123,10 @@ def stages():
     # lock range against cost: the stronger locks of both kinds with tank B 2 and 5 % off
     S["S9"] = ([pt("S9", "QRC", rb=150e3, cq=40e-15, passives="kit", lbf=lb) for lb in (1.0, 1.02, 1.05)] +
                [pt("S9", "Q4", k=1.0, kl=kl, ksign=-1, lbf=1.02) for kl in (5.0, 10.0)])
+    # the same generator without the copies of pcg_start's output devices on PC1..PC3 (schematic QRC with
+    # pcg_q4_hv's sizes): what the few fF pcg_start adds to PC0 alone does to the quadrature
+    S["S10"] = [pt("S10", "QRC", corner=c, rb=150e3, cq=10e-15, passives="kit", dummies=False, tstop=40e-6)
+                for c in ("typ", "slow", "fast")]
     S["S6"] = [pt("S6", "QRC", rb=150e3, cq=10e-15, passives="kit", tank="mid", L=1e-3, QL=Q) for Q in (40, 200)]
     return S
 
@@ -156,7 +162,7 @@ def row(p, m):
 
 def main():
     a = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    a.add_argument("--stages", default="S0,S1,S2,S3,S4,S5,S6,S7,S8,S9")
+    a.add_argument("--stages", default="S0,S1,S2,S3,S4,S5,S6,S7,S8,S9,S10")
     a.add_argument("--jobs", type=int, default=3, help="ngspice processes at a time (the machine is shared)")
     a.add_argument("--match", help="rerun only the points of those stages whose id matches this regular expression")
     o = a.parse_args()
@@ -170,7 +176,8 @@ def main():
         old = {r["id"]: dict(r, tank=r.get("tank") or "diff") for r in csv.DictReader(open(OUT)) if r["id"] not in rerun}
     res = P.parallel(pts, LC.run, "q4", workers=o.jobs)
     rows = list(old.values()) + [row(p, m) for p, m in zip(pts, res)]
-    rows.sort(key=lambda r: r["stage"])  # stable: points keep their order inside a stage
+    pos = {p["id"]: i for i, p in enumerate(p for s in S.values() for p in s)}
+    rows.sort(key=lambda r: (int(r["stage"][1:]), pos.get(r["id"], 1 << 30)))  # stage number, then the stage's own order
     with open(OUT + ".tmp", "w", newline="") as f:
         w = csv.DictWriter(f, COLS, extrasaction="ignore")
         w.writeheader()

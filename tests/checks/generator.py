@@ -18,26 +18,35 @@ def lines(p, word):
 
 def test_generator_startup_and_swing():
     """Every shipped generator (the rings pcg_drv or pcg_drv_hv with pcg_clamp_ref and pcg_start; the
-    two-phase pcg_x2_hv with pcg_start, a 2.2 mH inductor at Q_L 40 and pads; CDL) starts from a 1 us
-    supply ramp (no .ic, no uic) at typ, slow and fast, its phases stay in order (the rings in every
-    period from the start on), and every phase stays within -0.3 V .. VDD + 0.3 V over the whole run
-    (flow/pcg/check_start.py). Planted faults: without pcg_start no generator starts at any corner
-    (the start check fails for each of the 9); with pcg_clamp_gs in place of pcg_clamp_ref the
-    rings' swing check fails at typ."""
+    two-phase pcg_x2_hv with pcg_start, a 2.2 mH inductor at Q_L 40 and pads; the four-phase pcg_q4_hv
+    with pcg_start, two 2.2 mH inductors at Q_L 40 and pads; CDL) starts from a 1 us supply ramp (no
+    .ic, no uic) at typ, slow and fast, its phases stay in order (the rings in every period from the
+    start on, pcg_q4_hv in every period of its last 5 us), and every phase stays within
+    -0.3 V .. VDD + 0.3 V over the whole run (flow/pcg/check_start.py). Planted faults: without
+    pcg_start no generator starts at any corner (the start check fails for each of the 12); with
+    pcg_clamp_gs in place of pcg_clamp_ref the rings' swing check fails at typ; pcg_q4_hv with its lead
+    capacitors on the lagging neighbour (tests/cases/generator/q4_lead_on_lagging_line.toml) locks the
+    wrong way round and its order check fails at every corner."""
     good = start()
     assert good.returncode == 0 and lines(good, "PASS") and not lines(good, "FAIL"), \
         good.stdout[-2500:] + good.stderr[-800:]
     n = len(lines(good, "PASS"))
-    assert n == 36, f"{n} checks passed, expected 3 generators x 3 corners x 4 checks: {good.stdout[-1500:]}"
+    assert n == 48, f"{n} checks passed, expected 4 generators x 3 corners x 4 checks: {good.stdout[-1500:]}"
     noaid = start("--fault", "noaid")
     latched = [l for l in lines(noaid, "FAIL") if "starts from the 1 us ramp" in l and "latched" in l]
-    assert noaid.returncode == 1 and len(latched) == 9, \
-        f"without pcg_start no generator may start ({len(latched)}/9 did not): {noaid.stdout[-2500:]}{noaid.stderr[-500:]}"
+    assert noaid.returncode == 1 and len(latched) == 12, \
+        f"without pcg_start no generator may start ({len(latched)}/12 did not): {noaid.stdout[-2500:]}{noaid.stderr[-500:]}"
     gs = start("--fault", "gsclamp", "--corners", "typ")
     swing = [l for l in lines(gs, "FAIL") if "swing" in l]
     assert gs.returncode == 1 and swing, f"gs clamps must break the swing limit: {gs.stdout[-1500:]}{gs.stderr[-500:]}"
+    rev = start("--fault-file", os.path.join(H.ROOT, "tests", "cases", "generator", "q4_lead_on_lagging_line.toml"))
+    order = [l for l in lines(rev, "FAIL") if "pcg_q4_hv phase order" in l]
+    assert rev.returncode == 1 and len(order) == 3, \
+        f"pcg_q4_hv with its lead capacitors on the lagging line must fail the order check at 3 corners ({len(order)}): " \
+        f"{rev.stdout[-1500:]}{rev.stderr[-500:]}"
     t = good.stdout.strip().splitlines()[-1].split(", ")[-1]
-    return f"{n} checks pass ({t}); no start-up cell: 9/9 do not start; gs clamps: {len(swing)} swing failure(s)"
+    return (f"{n} checks pass ({t}); no start-up cell: 12/12 do not start; gs clamps: {len(swing)} swing failure(s); "
+            f"pcg_q4_hv lead on the lagging line: order fails at 3/3 corners")
 
 
 def test_drv_hv_thick_oxide():
