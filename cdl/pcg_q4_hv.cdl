@@ -21,14 +21,15 @@
 *        4.00/0.50 um), held off, on PC1, PC2 and PC3, so that every line carries the same junction and
 *        overlap capacitance and leakage. The lock is weak by design (it costs little), so the few fF
 *        pcg_start adds to PC0 alone detuned tank A against tank B enough to hold the quadrature 10 (typ),
-*        17 (slow) and 5 (fast) degrees off; with the copies, within 1 degree.
+*        17 (slow) and 5 (fast) degrees off (sweep stage S10, 40 us); with the copies, within 0.1 degree (S8).
 * Sizes (flow/pcg/sweep_q4.py, reports/generator-q4-sweep.csv):
 *   MNk/MPk hv 0.30/0.45 um, L 0.90 um: the weakest inverter that still starts and holds the swing at
-*        slow (L 1.35 um did not start at slow; 0.41/0.59 um lost 1-3 points to crossover and channel loss).
+*        slow (L 1.35 um did not start at slow; 0.41/0.59 um lost about 3 points to crossover and channel
+*        loss). At slow the swing still tops at 0.97 V of 1.08 V (Q_L 40): weaker would lose the rails.
 *   RBk  0.5 x 50.74 um rhigh, about 150 kOhm (kit model): small against 1/(2 pi f C) of Gk (CQ, the
 *        gate and the rhigh's own parasitic, under 20 fF), so the drive lags by a few degrees only. At the
-*        same lead b, 300 kOhm with 5 fF measured 42.97 % (the longer rhigh's parasitic delays the drive:
-*        44.18 % with an ideal resistor) and 75 kOhm with 20 fF 43.08 %, against 43.48 % here.
+*        same lead b, 300 kOhm with 5 fF measured 42.92 % (the longer rhigh's parasitic delays the drive:
+*        44.11 % with an ideal resistor) and 75 kOhm with 20 fF 43.02 %, against 43.43 % here.
 *   CQk  2.53 x 2.53 um cap_cmim, about 10 fF: the lock. 6 fF measured 1 point better at nominal parts
 *        and holds the quadrature less tightly; 20 fF holds it tighter and costs about 3 points. None of
 *        them holds it against a 2 % difference of the two inductors (reports/generator.md).

@@ -744,7 +744,12 @@ def q4_md(starts=None):
       "wanted rotation PC(k+3) leads PC(k) by 90 degrees, so its lead is in phase with PC(k+2): it adds "
       "to the drive; in the reverse rotation it subtracts. No current path is added from a rail to a "
       "line, so the lock costs only the retiming of the pairs' own current. One pcg_start on PC0 starts "
-      "tank A; tank B starts from A through CQ, already in the wanted rotation.\n")
+      "tank A; tank B starts from A through CQ, already in the wanted rotation. MDHk/MDKk on PC1..PC3 "
+      "copy pcg_start's output devices (held off), so that every line carries the same parasitic load: "
+      "%s.\n" % "; ".join(
+          "%s without them %s deg, with them %s deg (40 us)" % (r["corner"], r["lag_deg"], (
+              [b["lag_deg"] for b in rows if b["stage"] == "S8" and b["corner"] == r["corner"]] or ["-"])[0])
+          for r in rows if r["stage"] == "S10" and r["osc"] == "1"))
     w("Sizes at typ (S1; paper's load, 2.2 mH, Q_L 40, kit passives):\n")
     w(table(["inverters n/p/L (um)", "RB, CQ", "efficiency", "lags (deg)", "swing (V)", "lock (us)",
              "P load / ESR / active (uW)"],
@@ -852,24 +857,34 @@ def q4_md(starts=None):
       "strong enough for catalogue tolerances (E6 parts: +-5..20 %%) costs more than the load. Stronger "
       "locks measured: CQ 20 fF %s, CQ 40 fF %s. So the two inductors must be matched (pairs selected or "
       "trimmed to well under 1 %%), or tank B needs a tuning loop (a phase detector from PC0/PC1 steering a "
-      "varactor on PC1/PC3; not built). The chain's unequal phase loads (S7) alone move the quadrature to "
-      "the lags in the chain table.\n"
+      "varactor on PC1/PC3; not built). The chain's unequal phase loads alone (S7: tank A 693 fF of load, "
+      "tank B 707 fF, against 1 pF of pads) move the lags to %s.\n"
       % ("; ".join("%s at LB/LA %s: %s (%s)" % (r["coupling"], r["LB_over_LA"], r["lag_deg"] + " deg",
-                                               "in order" if held(r) else "out of order, no lock")
+                                               "within 90 +- 45" if held(r) else "outside 90 +- 45")
                    for r in s2),
          "; ".join("%s %% at equal parts" % r["eff_pct"] for r in rows if r["stage"] == "S1" and r["coupling"] == "RB 150k CQ 20f"
                    and r["wn_um"] == "0.3" and r["l_um"] == "0.9" and r["osc"] == "1"),
          "; ".join("%s %% at equal parts" % r["eff_pct"] for r in rows if r["stage"] == "S9" and r["LB_over_LA"] == "1"
-                   and r["osc"] == "1")))
-    w("- Candidate (a), parallel tanks, is the same circuit seen per line: a 1 mH from each line to a mid "
-      "node behaves as the differential 2.2 mH (the same frequency, the same current in each inductor, the "
-      "same ESR loss: S6 against S3) and needs four inductors and a mid capacitor instead of two inductors.\n"
-      "- Weak Q4 (coupling inverters with 20 um channels) measured as well as QRC with equal parts and also "
-      "turned from the reverse rotation (S2); with tank B 2 %% off it kept no lock at 10 um and held one "
-      "only at 5 um, where it costs %s %% (S9, S0): its lock is a rail-to-line current, QRC's is not, so for "
-      "the same lock range QRC costs less. pcg_q4_hv is QRC.\n"
-      % ", ".join(r["eff_pct"] for r in rows if r["stage"] == "S0" and r["family"] == "Q4" and "kl5 " in r["coupling"].replace("kl5 ", "kl5 ")
-                  and r["coupling"].startswith("k1 kl5 ") and r["osc"] == "1"))
+                   and r["osc"] == "1"),
+         ", ".join("%s deg at %s" % (r["lag_deg"], r["corner"]) for r in rows if r["stage"] == "S7" and r["osc"] == "1")))
+    s6 = {r["Q_L"]: r for r in rows if r["stage"] == "S6" and r["osc"] == "1"}
+    q4w = {r["coupling"]: r for r in rows if r["family"] == "Q4" and r["osc"] == "1" and r["LB_over_LA"] == "1"
+           and r["stage"] == "S0"}
+    s9 = {(r["coupling"], r["LB_over_LA"]): r for r in rows if r["stage"] == "S9" and r["osc"] == "1"}
+    if "40" in s6 and t40:
+        w("- Candidate (a), parallel tanks, is the same circuit seen per line: a 1 mH from each line to a mid "
+          "node works like the differential 2.2 mH (S6: %s %% at %s MHz, ESR %s uW, against %s %% at %s MHz, "
+          "ESR %s uW) and needs four inductors and a mid capacitor instead of two inductors.\n"
+          % (s6["40"]["eff_pct"], s6["40"]["f_MHz"], s6["40"]["p_esr_uW"], t40["eff_pct"], t40["f_MHz"], t40["p_esr_uW"]))
+    a_, b_ = q4w.get("k1 kl20 ksign-1"), s9.get(("k1 kl5 ksign-1", "1.02"))
+    c_, d_ = s9.get(("RB 150k CQ 40f", "1.02")), s9.get(("RB 150k CQ 40f", "1"))
+    e_ = q4w.get("k1 kl5 ksign-1")
+    if a_ and b_ and c_ and d_ and e_:
+        w("- Weak Q4 (coupling inverters with 20 um channels) measured %s %% with equal parts, about a point above "
+          "QRC, and also turned from the reverse rotation (S2). Its lock is a rail-to-line current, QRC's is not: "
+          "with tank B 2 %% off, weak Q4 held the lags within %s deg only with 5 um channels (%s %% with equal "
+          "parts), QRC within %s deg with CQ 40 fF (%s %%). pcg_q4_hv is QRC.\n"
+          % (a_["eff_pct"], b_["lag_deg"], e_["eff_pct"], c_["lag_deg"], d_["eff_pct"]))
     w("- Not done: a layout of pcg_q4_hv (kit DRC/LVS), its extraction, the chain system with it (energy per "
       "bit per stage from VDD), the inductors' self-resonance, and the tuning loop above.\n")
     return "\n".join(L)

@@ -332,8 +332,147 @@ The best X2 points at slow and fast, pcg_x2_hv with 2.2 mH at slow and fast and 
 | S4-X2-slow-pcg_x2_hv-extracted-n0.41-p0.59-l0.45-L2.2mH-Q40 | 48.01 | 4.771 | -0.035..1.033 | 179.9..180.1 | 2.30 | 0.391 / 0.814 |
 | S4-X2-slow-pcg_x2_hv-extracted-n0.41-p0.59-l0.45-L2.2mH-Q200 | 63.60 | 4.770 | -0.060..1.074 | 179.9..180.1 | 2.30 | 0.416 / 0.655 |
 
-Best X2 at typ (swing within -0.3 .. VDD + 0.3 V): S1-X2-typ-hv-n0.41-p0.59-l0.9-L4.7mH-Q200, 55.38 %, -0.075..1.221 V. Q4 reached 6.59 % at best (S2-Q4-typ-hv-n0.82-p1.18-l0.45-L2.2mH-Q200-k0.25). Why Q4 lost: its coupling inverters push current into each tank 90 degrees out of phase with the line, through the crossover of every inverter, and burn more than the tanks save. Not tried here: the narrowed driver window with its rails made and recycled on chip, and the parallel-tank generators (inductor to a mid-rail bias, switches near the rails).
-What this means: the best measured generator on the paper's load is X2, but it is **two-phase**: it suits the two-phase PFAL cells of the next-release issue, not the four-phase library and chain of today, whose generators stay at the ring's 9 to 11 %. No generator here reaches the paper's 76 % with MOS devices.
+Best X2 at typ (swing within -0.3 .. VDD + 0.3 V): S1-X2-typ-hv-n0.41-p0.59-l0.9-L4.7mH-Q200, 55.38 %, -0.075..1.221 V. Q4 reached 6.59 % at best (S2-Q4-typ-hv-n0.82-p1.18-l0.45-L2.2mH-Q200-k0.25): its coupling inverters were far stronger than a lock needs (next section, where the four-phase generator pcg_q4_hv, two X2-like tanks locked through their gates, replaces it).
+X2 itself is **two-phase**: it suits the two-phase PFAL cells of the next-release issue; the four-phase library and chain take pcg_q4_hv (next section). No generator here reaches the paper's 76 % with MOS devices.
+
+## Four-phase generator matched to the load, from one VDD (issue 13 item 2): pcg_q4_hv
+
+`python3 flow/pcg/sweep_q4.py` (reports/generator-q4-sweep.csv, 80 points; ~37 min of ngspice with 3 processes on the shared machine): the LC section's bench (flow/pcg/sweep_lc.py) with four lines: the inductors' ESR at Q_L = 40 and 200, E6 values, 0.5 pF of pad on every line, the paper's load (Re 2 MOhm, Ce 500 fF) or the chain's (Re 2.5 MOhm, Ce 350 fF) on each phase, pcg_start on PC0, a 1 us supply ramp (no .ic, no uic), 20 us, efficiency as the paper defines it (line 70) over the last 10 periods, every supply and bias from VDD (no other source in the deck). Order: PC(k+1) 90 +- 45 degrees after PC(k) for every k over those periods; lock time: from when PC1 follows PC0 by 90 +- 45 degrees for good. Passives are the kit's rhigh and cap_cmim models (cornerRES/cornerCAP: typ; slow with wcs, fast with bcs) unless a row says ideal. Loss split: P_ESR from the inductor currents; P_active = supply - loads - ESR (the inverters, the gate networks, pcg_start).
+
+Four phases are two complementary pairs (PC2 = not PC0, PC3 = not PC1), so two differential tanks like pcg_x2_hv's (one from PC0 to PC2, one from PC1 to PC3) carry them, and all the design has to add is a lock that puts the tanks 90 degrees apart, the right way round, for much less than the load's own power (about 1 uW on the paper's load: each line's AC current into Re is ~0.3 uA, while the tank current is V w C ~ 25 uA). The families (sweep_q4.py docstring) differ only in that lock.
+
+### What each candidate measured (typ, paper's load, 2.2 mH, Q_L 40, pcg_start)
+
+| family | coupling | inverters n/p/L (um) | start | efficiency | f (MHz) | lags, last 10 periods (deg) | swing (V) | why |
+|---|---|---|---|---|---|---|---|---|
+| Q4 | k0.5 kl0.45 ksign+1 | 0.82/1.18/0.45 | pcg_start on PC0 | 4.35 % | 3.302 | 89.9..90.1 | -0.092..1.232 | coupling inverters: every one is a path from a rail to a line; at the pair's channel (k 0.5, 0.45 um) it carries tens of uA with the line far from the rail |
+| Q4 | k1 kl2 ksign-1 | 0.3/0.45/0.9 | pcg_start on PC0 | 21.40 % | 4.971 | 88.9..91.0 | -0.054..1.135 | weak coupling (long channel): the lock costs less the weaker it is; locks the right way |
+| Q4 | k1 kl5 ksign-1 | 0.3/0.45/0.9 | pcg_start on PC0 | 32.24 % | 4.828 | 86.4..93.6 | -0.056..1.155 | weak coupling (long channel): the lock costs less the weaker it is; locks the right way |
+| Q4 | k1 kl10 ksign-1 | 0.3/0.45/0.9 | pcg_start on PC0 | 39.50 % | 4.761 | 79.3..100.6 | -0.057..1.168 | weak coupling (long channel): the lock costs less the weaker it is; locks the right way |
+| Q4 | k1 kl20 ksign-1 | 0.3/0.45/0.9 | pcg_start on PC0 | 44.45 % | 4.697 | 82.0..97.9 | -0.058..1.174 | weak coupling (long channel): the lock costs less the weaker it is; locks the right way |
+| Q4 | k1 kl20 ksign+1 | 0.3/0.45/0.9 | pcg_start on PC0 | 44.45 % | 4.697 | 262.1..278.0 | -0.058..1.174 | as the ksign -1 row, but the other neighbour: locks the wrong way round (PC1 leads) |
+| QT | rs 0.001k | 0.41/0.59/0.9 | pcg_start on PC0 and PC1 | 42.54 % | 4.758 | 179.9..360.0 | -0.060..1.187 | the shared sources do not lock quadrature: the tanks stay in phase (0/360 deg) or drift |
+| QT | rs 30k | 0.41/0.59/0.9 | pcg_start on PC0 and PC1 | 45.56 % | 4.776 | 0.0..360.0 | -0.044..1.108 | the shared sources do not lock quadrature: the tanks stay in phase (0/360 deg) or drift |
+| QS | series | 0.82/1.18/0.45 | pcg_start on PC0 | 37.30 % | 4.869 | 18.4..161.8 | -0.098..1.221 | the stacks pass energy from one tank to the other and back (the amplitudes beat); no lock |
+| QM | bs 0.5 cc 20f | 0.41/0.59/0.9 | pcg_start on PC0 | 44.23 % | 4.676 | 201.8..337.7 | -0.067..1.201 | the capacitors pull the self-oscillating slave towards 0/180 deg, not 90: drifts |
+| QM | bs 1 cc 20f | 0.41/0.59/0.9 | pcg_start on PC0 | 42.85 % | 4.747 | 50.7..129.4 | -0.070..1.206 | the capacitors pull the self-oscillating slave towards 0/180 deg, not 90: drifts |
+| QM | bs 0.25 cc 40f | 0.41/0.59/0.9 | pcg_start on PC0 | 44.53 % | 4.597 | 15.4..164.6 | -0.055..1.177 | the capacitors pull the self-oscillating slave towards 0/180 deg, not 90: drifts |
+| QRC | RB 300k CQ 5f | 0.3/0.45/0.9 | pcg_start on PC0 | 44.11 % | 4.719 | 89.0..91.0 | -0.055..1.167 | the lead network at the gates (below): no coupling current; ideal passives |
+| QRC | RB 300k CQ 5f | 0.3/0.45/0.9 | pcg_start on PC0 | 42.92 % | 4.679 | 88.9..91.1 | -0.055..1.164 | the lead network at the gates (below): no coupling current; kit passives |
+
+Why Q4's coupling inverters cost so much: an inverter whose input is a full-swing neighbour switches its output current while its own line is at a crest or a trough (quadrature), so its channel carries the coupling current across up to VDD. At k = 0.5 and 0.45 um channels that current is tens of uA against the load's ~0.3 uA per line (and it drags the frequency from 4.7 to 3.3 MHz). The same inverters with 2..20 um channels measured kl2 21.40 %, kl5 32.24 %, kl10 39.50 %, kl20 44.45 %: the cost falls with the coupling strength, and at 20 um the lock is nearly free. It is cheap because the tanks are equal in the simulation; how strong a lock must be is set by how far apart the tanks are tuned (robustness below).
+
+### pcg_q4_hv: the lead network at the gates (QRC)
+
+cdl/pcg_q4_hv.cdl: line k is driven by one hv inverter (0.30/0.45 um, L 0.90 um) from gate node Gk; RBk (rhigh, ~150 kOhm) joins Gk to the opposite line PC(k+2), so each tank is a cross-coupled pair as in pcg_x2_hv (the drive follows the load; the swing is the rails); CQk (cap_cmim, ~10 fF) feeds PC(k+3) into Gk, where RBk turns it into a 90 degree lead of b = 2 pi f CQ RB ~ 0.045. In the wanted rotation PC(k+3) leads PC(k) by 90 degrees, so its lead is in phase with PC(k+2): it adds to the drive; in the reverse rotation it subtracts. No current path is added from a rail to a line, so the lock costs only the retiming of the pairs' own current. One pcg_start on PC0 starts tank A; tank B starts from A through CQ, already in the wanted rotation. MDHk/MDKk on PC1..PC3 copy pcg_start's output devices (held off), so that every line carries the same parasitic load: typ without them 80.4..99.6 deg, with them 90.0..90.0 deg (40 us); slow without them 73.2..106.8 deg, with them 89.9..90.1 deg (40 us); fast without them 84.6..95.4 deg, with them 90.0..90.0 deg (40 us).
+
+Sizes at typ (S1; paper's load, 2.2 mH, Q_L 40, kit passives):
+
+| inverters n/p/L (um) | RB, CQ | efficiency | lags (deg) | swing (V) | lock (us) | P load / ESR / active (uW) |
+|---|---|---|---|---|---|---|
+| 0.3/0.45/0.9 | RB 150k CQ 6f | 44.35 % | 86.9..93.1 | -0.054..1.165 | 5.29 | 0.984 / 0.581 / 0.654 |
+| 0.3/0.45/0.9 | RB 150k CQ 10f | 43.43 % | 89.2..90.8 | -0.054..1.165 | 4.46 | 0.985 / 0.588 / 0.694 |
+| 0.3/0.45/0.9 | RB 150k CQ 20f | 40.64 % | 90.0..90.0 | -0.054..1.164 | 3.63 | 0.983 / 0.603 / 0.832 |
+| 0.3/0.45/0.9 | RB 75k CQ 20f | 43.02 % | 89.2..90.8 | -0.053..1.163 | 4.69 | 0.983 / 0.594 / 0.708 |
+| 0.3/0.45/0.9 | RB 300k CQ 10f | 40.58 % | 90.0..90.0 | -0.057..1.165 | 3.62 | 0.983 / 0.601 / 0.838 |
+| 0.41/0.59/0.9 | RB 150k CQ 6f | 41.54 % | 87.1..92.9 | -0.061..1.187 | 4.46 | 1.016 / 0.616 / 0.814 |
+| 0.41/0.59/0.9 | RB 150k CQ 10f | 40.58 % | 89.5..90.5 | -0.062..1.188 | 3.83 | 1.016 / 0.624 / 0.864 |
+| 0.41/0.59/0.9 | RB 150k CQ 20f | 37.80 % | 90.0..90.0 | -0.063..1.187 | 3.21 | 1.014 / 0.643 / 1.025 |
+| 0.41/0.59/0.9 | RB 75k CQ 20f | 40.32 % | 89.5..90.5 | -0.060..1.186 | 3.84 | 1.015 / 0.631 / 0.872 |
+| 0.41/0.59/0.9 | RB 300k CQ 10f | 37.47 % | 90.0..90.0 | -0.065..1.188 | 3.20 | 1.013 / 0.643 / 1.048 |
+| 0.3/0.45/1.35 | RB 150k CQ 6f | 45.86 % | 85.3..94.7 | -0.040..1.093 | 8.25 | 0.874 / 0.500 / 0.532 |
+| 0.3/0.45/1.35 | RB 150k CQ 10f | 45.04 % | 88.0..92.0 | -0.040..1.094 | 6.79 | 0.876 / 0.506 / 0.564 |
+| 0.3/0.45/1.35 | RB 150k CQ 20f | 42.37 % | 89.8..90.2 | -0.038..1.092 | 5.34 | 0.874 / 0.514 / 0.674 |
+| 0.3/0.45/1.35 | RB 75k CQ 20f | 44.51 % | 88.1..91.9 | -0.037..1.091 | 7.26 | 0.871 / 0.508 / 0.578 |
+| 0.3/0.45/1.35 | RB 300k CQ 10f | 42.48 % | 89.8..90.2 | -0.040..1.093 | 5.33 | 0.874 / 0.512 / 0.672 |
+| 0.3/0.45/1.35 | RB 150k CQ 10f | no osc. (slow) | - | - | - | - |
+
+pcg_q4_hv as drawn in its CDL (S3), paper's load, every corner (slow: mos_ss 1.08 V 125 C with res/cap wcs; fast: mos_ff 1.32 V -40 C with bcs):
+
+| corner | L (mH) | Q_L | run (us) | efficiency | f (MHz) | swing (V) | lags, last 10 periods (deg) | PC0->PC1 last (deg) | lock (us) | P load / ESR / active / supply (uW) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 1 | 40 | 20 | 37.10 % | 6.952 | -0.041..1.141 | 89.8..90.2 | 89.9 | 4.43 | 0.953 / 0.818 / 0.798 / 2.568 |
+| typ | 1 | 200 | 20 | 51.96 % | 6.950 | -0.071..1.194 | 89.9..90.1 | 89.9 | 3.57 | 1.028 / 0.187 / 0.763 / 1.978 |
+| typ | 2.2 | 40 | 20 | 43.43 % | 4.683 | -0.054..1.165 | 89.2..90.8 | 89.5 | 4.46 | 0.985 / 0.588 / 0.694 / 2.268 |
+| typ | 2.2 | 200 | 20 | 56.18 % | 4.680 | -0.074..1.201 | 89.3..90.7 | 89.5 | 3.82 | 1.036 / 0.129 / 0.679 / 1.844 |
+| typ | 4.7 | 40 | 20 | 48.58 % | 3.195 | -0.062..1.181 | 87.3..92.7 | 88.2 | 4.79 | 1.005 / 0.422 / 0.642 / 2.069 |
+| typ | 4.7 | 200 | 20 | 58.92 % | 3.191 | -0.075..1.206 | 87.3..92.7 | 88.3 | 4.17 | 1.040 / 0.090 / 0.635 / 1.765 |
+| slow | 1 | 40 | 20 | 34.79 % | 6.970 | 0.011..0.907 | 83.8..96.1 | 90.0 | 11.67 | 0.553 / 0.368 / 0.669 / 1.590 |
+| slow | 1 | 200 | 20 | 56.58 % | 6.968 | -0.055..1.026 | 90.0..90.0 | 90.0 | 5.36 | 0.763 / 0.136 / 0.450 / 1.349 |
+| slow | 2.2 | 40 | 20 | 45.36 % | 4.698 | -0.025..0.971 | 89.2..90.8 | 89.3 | 7.94 | 0.695 / 0.390 / 0.447 / 1.532 |
+| slow | 2.2 | 200 | 20 | 61.58 % | 4.697 | -0.061..1.036 | 89.5..90.5 | 89.6 | 5.81 | 0.776 / 0.095 / 0.389 / 1.259 |
+| slow | 4.7 | 40 | 20 | 51.57 % | 3.213 | -0.041..1.000 | 88.9..91.1 | 89.2 | 7.77 | 0.729 / 0.291 / 0.393 / 1.413 |
+| slow | 4.7 | 200 | 20 | 64.74 % | 3.212 | -0.064..1.042 | 88.2..91.8 | 88.6 | 6.22 | 0.782 / 0.066 / 0.360 / 1.208 |
+| fast | 1 | 40 | 20 | 30.11 % | 6.905 | -0.073..1.319 | 90.0..90.0 | 90.0 | 2.56 | 1.250 / 1.149 / 1.752 / 4.151 |
+| fast | 1 | 200 | 20 | 39.23 % | 6.900 | -0.091..1.351 | 90.0..90.0 | 90.0 | 2.42 | 1.302 / 0.247 / 1.770 / 3.319 |
+| fast | 2.2 | 40 | 20 | 34.28 % | 4.627 | -0.079..1.336 | 89.9..90.1 | 89.9 | 2.69 | 1.273 / 0.814 / 1.627 / 3.713 |
+| fast | 2.2 | 200 | 20 | 41.91 % | 4.621 | -0.091..1.358 | 89.9..90.1 | 89.9 | 2.47 | 1.308 / 0.171 / 1.642 / 3.122 |
+| fast | 4.7 | 40 | 20 | 37.71 % | 3.128 | -0.081..1.351 | 89.0..91.0 | 89.6 | 2.98 | 1.289 / 0.589 / 1.541 / 3.419 |
+| fast | 4.7 | 200 | 20 | 44.00 % | 3.122 | -0.089..1.367 | 89.0..91.0 | 89.5 | 2.66 | 1.315 / 0.122 / 1.551 / 2.988 |
+| typ | 2.2 | 40 | 40 | 43.43 % | 4.682 | -0.054..1.165 | 90.0..90.0 | 90.0 | 4.46 | 0.985 / 0.588 / 0.694 / 2.268 |
+| slow | 2.2 | 40 | 40 | 45.37 % | 4.698 | -0.025..0.971 | 89.9..90.1 | 89.9 | 7.94 | 0.695 / 0.390 / 0.447 / 1.533 |
+| fast | 2.2 | 40 | 40 | 34.28 % | 4.627 | -0.079..1.336 | 90.0..90.0 | 90.0 | 2.69 | 1.273 / 0.814 / 1.627 / 3.713 |
+
+On the chain's load (S4: Re 2.5 MOhm, Ce 350 fF per phase, 1 mH; S7: the same with the chain's unequal phases, Ce in the extracted 32-stage chain's proportions):
+
+| corner | Q_L | Ce per line (fF) | efficiency | f (MHz) | swing (V) | lags (deg) | lock (us) | P load / ESR / active (uW) |
+|---|---|---|---|---|---|---|---|---|
+| typ | 40 | 350 | 33.12 % | 7.509 | -0.045..1.159 | 89.9..90.1 | 3.96 | 0.784 / 0.787 / 0.796 |
+| typ | 200 | 350 | 46.62 % | 7.506 | -0.072..1.206 | 90.0..90.0 | 3.30 | 0.838 / 0.178 / 0.782 |
+| slow | 40 | 350 | 34.94 % | 7.530 | -0.003..0.955 | 88.6..91.4 | 8.05 | 0.545 / 0.496 / 0.520 |
+| slow | 200 | 350 | 52.22 % | 7.529 | -0.055..1.045 | 89.9..90.1 | 4.73 | 0.633 / 0.131 / 0.448 |
+| fast | 40 | 350 | 26.15 % | 7.449 | -0.075..1.330 | 90.0..90.0 | 2.34 | 1.014 / 1.090 / 1.774 |
+| fast | 200 | 350 | 34.08 % | 7.442 | -0.092..1.359 | 90.0..90.0 | 2.21 | 1.052 / 0.233 / 1.802 |
+| typ | 40 | 345/323/348/384 | 33.08 % | 7.512 | -0.062..1.176 | 63.6..116.4 | 4.09 | 0.782 / 0.783 / 0.799 |
+| slow | 40 | 345/323/348/384 | 34.90 % | 7.534 | -0.015..0.964 | 47.4..132.6 | 11.35 | 0.538 / 0.484 / 0.520 |
+| fast | 40 | 345/323/348/384 | 26.07 % | 7.452 | -0.092..1.349 | 73.2..106.7 | 2.34 | 1.014 / 1.088 / 1.787 |
+
+Converged options (S5 against the same point in S3/S4): reltol and the maximum step halved (1e-3 -> 5e-4, 1 ns -> 0.5 ns):
+
+| load | L (mH) | Q_L | efficiency, default | halved | relative move | f (MHz) |
+|---|---|---|---|---|---|---|
+| paper | 2.2 | 40 | 43.43 % | 43.44 % | +0.02 % | 4.683 / 4.684 |
+| chain | 1 | 40 | 33.12 % | 33.14 % | +0.06 % | 7.509 / 7.513 |
+
+Robustness (S2): tank B's inductor off tank A's, and the reverse rotation as the initial state:
+
+| point | LB / LA | efficiency | lags, last 10 periods (deg) | PC0->PC1 last (deg) | lock (us) |
+|---|---|---|---|---|---|
+| cell RB 150k CQ 10f | 0.98 | 44.74 % | 233.6..305.0 | 280.6 | never |
+| cell RB 150k CQ 10f | 0.99 | 43.55 % | 43.7..136.3 | 43.6 | never |
+| cell RB 150k CQ 10f | 1.01 | 43.62 % | 46.5..133.6 | 133.7 | 4.67 |
+| cell RB 150k CQ 10f | 1.02 | 44.61 % | 206.1..334.8 | 223.1 | never |
+| RB 150k CQ 20f | 0.98 | 40.81 % | 40.6..139.4 | 40.6 | never |
+| RB 150k CQ 20f | 1.02 | 40.97 % | 42.2..137.9 | 137.9 | never |
+| cell RB 150k CQ 10f (reverse rotation at t = 0, 40 us) | 1 | 44.00 % | 86.4..93.6 | 92.4 | 24.94 |
+| k1 kl20 ksign-1 (reverse rotation at t = 0, 40 us) | 1 | 45.10 % | 89.7..90.3 | 90.1 | 19.67 |
+
+Candidate (a), parallel tanks (S6): every line its own 1 mH to one mid node (20 pF) whose DC settles at the lines' mean, the same gates: Q_L 40: 42.66 %, 4.911 MHz, lags 89.8..90.2 deg, swing -0.053..1.164 V, P load / ESR / active 0.980 / 0.613 / 0.704 uW; Q_L 200: 55.70 %, 4.908 MHz, lags 89.9..90.1 deg, swing -0.073..1.201 V, P load / ESR / active 1.033 / 0.135 / 0.687 uW.
+
+
+Start from a 1 us supply ramp (flow/pcg/check_start.py, pcg_q4_hv with pcg_start on PC0, two 2.2 mH at Q_L 40, pads, paper's load, 15 us): order checked in every period of the last 5 us for every k.
+
+| corner | start (us) | lock (us) | lags, last 5 us (deg) | swing after the ramp (V) | without pcg_start | planted fault: lags, last 5 us (deg) |
+|---|---|---|---|---|---|---|
+| typ | 6.00 | 4.46 | 86.2..93.8 | -0.054..1.165 | does not start | 266.3..273.7 |
+| slow | 11.18 | 7.94 | 78.3..100.4 | -0.025..1.007 | does not start | 258.3..279.2 |
+| fast | 3.60 | 2.69 | 88.2..91.8 | -0.080..1.337 | does not start | 268.2..271.8 |
+
+48 checks, 0 failed, cdl netlists, 167 s; without pcg_start: 36 checks, 36 failed (planted fault: noaid), cdl netlists, 16 s; planted fault (tests/cases/generator/q4_lead_on_lagging_line.toml, CQk on PC(k+1)): 12 checks, 3 failed (planted fault: q4_lead_on_lagging_line.toml), cdl netlists, 82 s
+
+### What it reaches, what limits it
+
+- From VDD alone with real parts, pcg_q4_hv reaches 43.43 % (Q_L 40) and 56.18 % (Q_L 200) at typ with 2.2 mH (4.683 MHz); at the paper's frequency (1 mH, 6.952 MHz) 37.10 % and 51.96 %; on the chain's load (1 mH, 7.509 MHz) 33.12 % and 46.62 %. The ring generator measured 11.0 % on the paper's load (pcg_drv_hv, ideal 1 mH, ideal references, above) and 2.24 % in the 32-stage chain system (reports/chain.md); the paper reports 76 % with MOS devices at 1.8 V (line 97). The four lines stay within -0.054..1.165 V at typ (the limit is -0.3 V .. VDD + 0.3 V at every corner; tables above).
+
+- Where the energy goes (typ, 2.2 mH, Q_L 40): loads 0.985 uW, inductor ESR 0.588 uW, the active part 0.694 uW (supply 2.268 uW). The ESR share is the inductor's: Q_L 200 cuts it to 0.129 uW. The active part is the inverters' channels while they pull a line the last stretch to a rail, their crossover, the gate networks and pcg_start's leakage. At fast (mos_ff, 1.32 V) Vtn + |Vtp| of the hv devices falls below VDD, both devices of an inverter conduct around mid-swing and the active part grows to 1.627 uW: 34.28 %. At slow (1.08 V, 125 C) the weak inverters no longer pull the lines to the rails: the swing tops at 0.971 V (VDD 1.08 V), the load takes less, and the efficiency reads 45.36 %; with Q_L 200 the swing reaches 1.036 V.
+
+- The lock is weak because it is cheap, and that is its limit. With equal parts the tanks settle 90 degrees apart (the lags above); with tank B's inductor off tank A's (S2, S9): cell RB 150k CQ 10f at LB/LA 0.98: 233.6..305.0 deg (outside 90 +- 45); cell RB 150k CQ 10f at LB/LA 0.99: 43.7..136.3 deg (outside 90 +- 45); cell RB 150k CQ 10f at LB/LA 1.01: 46.5..133.6 deg (within 90 +- 45); cell RB 150k CQ 10f at LB/LA 1.02: 206.1..334.8 deg (outside 90 +- 45); RB 150k CQ 20f at LB/LA 0.98: 40.6..139.4 deg (outside 90 +- 45); RB 150k CQ 20f at LB/LA 1.02: 42.2..137.9 deg (outside 90 +- 45); RB 150k CQ 40f at LB/LA 1.02: 68.8..111.2 deg (within 90 +- 45); RB 150k CQ 40f at LB/LA 1.05: 6.1..173.9 deg (outside 90 +- 45); k1 kl5 ksign-1 at LB/LA 1.02: 58.4..121.6 deg (within 90 +- 45); k1 kl10 ksign-1 at LB/LA 1.02: 0.8..359.9 deg (outside 90 +- 45). The physics: to hold two tanks detuned by d = df/f in quadrature the lock must supply a reactive current of about 2 d times the tank current (V w C ~ 25 uA here), 0.5 uA per line for d = 1 %, more than the load's own current; the QRC lock only retimes the pairs' own current (about the loss current), and a lock strong enough for catalogue tolerances (E6 parts: +-5..20 %) costs more than the load. Stronger locks measured: CQ 20 fF 40.64 % at equal parts, CQ 40 fF 34.26 % at equal parts. So the two inductors must be matched (pairs selected or trimmed to well under 1 %), or tank B needs a tuning loop (a phase detector from PC0/PC1 steering a varactor on PC1/PC3; not built). The chain's unequal phase loads alone (S7: tank A 693 fF of load, tank B 707 fF, against 1 pF of pads) move the lags to 63.6..116.4 deg at typ, 47.4..132.6 deg at slow, 73.2..106.7 deg at fast.
+
+- Candidate (a), parallel tanks, is the same circuit seen per line: a 1 mH from each line to a mid node works like the differential 2.2 mH (S6: 42.66 % at 4.911 MHz, ESR 0.613 uW, against 43.43 % at 4.683 MHz, ESR 0.588 uW) and needs four inductors and a mid capacitor instead of two inductors.
+
+- Weak Q4 (coupling inverters with 20 um channels) measured 44.45 % with equal parts, about a point above QRC, and also turned from the reverse rotation (S2). Its lock is a rail-to-line current, QRC's is not: with tank B 2 % off, weak Q4 held the lags within 58.4..121.6 deg only with 5 um channels (32.24 % with equal parts), QRC within 68.8..111.2 deg with CQ 40 fF (34.26 %). pcg_q4_hv is QRC.
+
+- Not done: a layout of pcg_q4_hv (kit DRC/LVS), its extraction, the chain system with it (energy per bit per stage from VDD), the inductors' self-resonance, and the tuning loop above.
 
 ## DC tests (used by flow/pcg/check_ring.py)
 
