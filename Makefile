@@ -10,6 +10,7 @@
 #   make vs-kit     PFAL cells against the kit's nearest CMOS cells (reports/vs-kit.md)
 #   make verilog    lib/verilog/etchphase_adiabatic.v from lib/char, and its testbench
 #   make pcg-report the power-clock generator: sweep, Eq. (2), metrics (reports/generator.md)
+#   make pcg-q4     the four-phase pcg_q4_hv: sweep, start check, its section of reports/generator.md
 #   make chain8 / chain32  the chain: construct, OpenROAD route, merge, kit DRC and LVS
 #   make chain-system      the whole-system runs: 8, 32, 128 stages extracted, 512 replicated, the kit register
 #   make chain-report      reports/chain.md from those runs
@@ -39,7 +40,7 @@ ETCH    := target/release/etchphase
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') $(wildcard cdl/*.cdl)
 VENV    := build/venv
 
-.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report chain8 chain32 chain-system chain-system-512 chain-report lib lib-check kit-fidelity block place-mix cmos-array venv docs unmet release clean
+.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report pcg-q4 chain8 chain32 chain-system chain-system-512 chain-report lib lib-check kit-fidelity block place-mix cmos-array venv docs unmet release clean
 all: cells extract
 
 $(ETCH): $(SOURCES)
@@ -104,6 +105,19 @@ verilog:
 
 pcg-report: extract
 	python3 flow/pcg/report.py
+
+# the four-phase generator pcg_q4_hv (issue 13 item 2): its sweep (~40 min, 3 ngspice at a time), the start
+# check with its planted faults (each must fail: exit 1), then only the LC and four-phase sections of
+# reports/generator.md are rewritten
+PCGQ4 = build/pcg-q4
+pcg-q4:
+	mkdir -p $(PCGQ4)
+	python3 flow/pcg/sweep_q4.py
+	python3 flow/pcg/check_start.py --json $(PCGQ4)/cdl.json > $(PCGQ4)/cdl.json.log
+	python3 flow/pcg/check_start.py --fault noaid --json $(PCGQ4)/noaid.json > $(PCGQ4)/noaid.json.log; test $$? -eq 1
+	python3 flow/pcg/check_start.py --fault-file tests/cases/generator/q4_lead_on_lagging_line.toml \
+		--json $(PCGQ4)/q4fault.json > $(PCGQ4)/q4fault.json.log; test $$? -eq 1
+	python3 flow/pcg/report.py --sections cdl=$(PCGQ4)/cdl.json noaid=$(PCGQ4)/noaid.json q4fault=$(PCGQ4)/q4fault.json
 
 # Liberty/LEF/Verilog of the CMOS interface cells: draw, extract, characterise at 3 corners (~5 min)
 lib: $(ETCH)
