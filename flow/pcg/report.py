@@ -847,6 +847,14 @@ def q4_md(starts=None):
           % (t40["p_load_uW"], t40["p_esr_uW"], t40["p_active_uW"], t40["p_sup_uW"], t200["p_esr_uW"],
              f40["p_active_uW"], f40["eff_pct"], s40["vmax_V"], s40["eff_pct"],
              (g("S3", "slow", Q="200") or {}).get("vmax_V", "-")))
+    s8 = [r for r in rows if r["stage"] == "S8" and r["osc"] == "1" and r.get("e_startup_pJ")]
+    if s8:
+        w("- Fixed costs: every bias of pcg_q4_hv is its own lines (no reference, no bias current); pcg_start "
+          "and the gate networks are inside the supply figures above. The start itself costs once, beyond the "
+          "steady power over the same 40 us from t = 0 (S8): %s.\n" % ", ".join(
+              "%s pJ at %s (%.1f us of running)" % (r["e_startup_pJ"], r["corner"],
+                                                    float(r["e_startup_pJ"]) / float(r["p_sup_uW"]))
+              for r in s8))
     s2 = [r for r in rows if r["stage"] in ("S2", "S9") and r["LB_over_LA"] != "1" and r["osc"] == "1"]
     held = lambda r: r["order_ok"] == "1"
     w("- The lock is weak because it is cheap, and that is its limit. With equal parts the tanks settle "

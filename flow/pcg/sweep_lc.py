@@ -225,6 +225,11 @@ def run(p):
                 seg = v[next(j for j, x in enumerate(t) if x >= a):next((j for j, x in enumerate(t) if x > b), len(t))]
                 if seg and max(seg) - min(seg) < 0.9 * (hi[k] - lo[k]):
                     ts = max(ts, b)
+        # start-up energy: all the supply gave from t = 0 (VDD ramping 0 -> vdd over RAMP) beyond the
+        # steady power over the same time
+        vs = [vdd if p.get("ic") else vdd * min(1.0, x / RAMP) for x in t]
+        e_all = P.integrate(t, [-v * x for v, x in zip(vs, i)], 0, t[-1])
+        m["e_startup"] = e_all - e_sup / (tw1 - tw0) * t[-1]
         j0 = next(k for k, x in enumerate(t) if x >= (0 if p.get("ic") else RAMP))
         m["vmin_ramp"], m["vmax_ramp"] = min(min(v[j0:]) for v in ph), max(max(v[j0:]) for v in ph)
         m.update(f=1 / per, eff=e_load / e_sup, vmin=min(lo), vmax=max(hi), p_load=e_load / (tw1 - tw0),

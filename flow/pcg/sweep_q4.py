@@ -49,7 +49,7 @@ OUT = os.path.join(P.ROOT, "reports", "generator-q4-sweep.csv")
 COLS = ["id", "stage", "family", "corner", "dev", "wn_um", "wp_um", "l_um", "coupling", "passives", "tank", "L_mH", "LB_over_LA",
         "Q_L", "esr_ohm", "load", "re_MOhm", "ce_fF", "cpad_pF", "start", "reltol", "tmax_ns", "f0_MHz", "osc", "f_MHz",
         "eff_pct", "vmin_V", "vmax_V", "swing_ok", "order_ok", "lag_deg", "lag_end_deg", "t_lock_us", "t_start_us",
-        "p_load_uW", "p_sup_uW", "p_esr_uW", "p_active_uW", "sim_s"]
+        "p_load_uW", "p_sup_uW", "p_esr_uW", "p_active_uW", "e_startup_pJ", "sim_s"]
 TSTOP = 20e-6
 CHAIN = {"re": 2.5e6, "ce": 350e-15}  # the chain's per-phase load (reports/chain.md, issue 13)
 CELL = (0.30, 0.45, 0.90)  # pcg_q4_hv's inverters (cdl/pcg_q4_hv.cdl)
@@ -156,6 +156,7 @@ def row(p, m):
                  t_start_us="%.2f" % (m["t_start"] * 1e6), p_load_uW="%.3f" % (m["p_load"] * 1e6),
                  p_sup_uW="%.3f" % (m["p_sup"] * 1e6), p_esr_uW="%.3f" % (m["p_esr"] * 1e6),
                  p_active_uW="%.3f" % ((m["p_sup"] - m["p_load"] - m["p_esr"]) * 1e6),
+                 e_startup_pJ="%.2f" % (m["e_startup"] * 1e12) if not p.get("ic") else "",
                  swing_ok=int(m["vmin"] >= -0.3 and m["vmax"] <= vdd + 0.3))
     return r
 

@@ -466,6 +466,8 @@ Start from a 1 us supply ramp (flow/pcg/check_start.py, pcg_q4_hv with pcg_start
 
 - Where the energy goes (typ, 2.2 mH, Q_L 40): loads 0.985 uW, inductor ESR 0.588 uW, the active part 0.694 uW (supply 2.268 uW). The ESR share is the inductor's: Q_L 200 cuts it to 0.129 uW. The active part is the inverters' channels while they pull a line the last stretch to a rail, their crossover, the gate networks and pcg_start's leakage. At fast (mos_ff, 1.32 V) Vtn + |Vtp| of the hv devices falls below VDD, both devices of an inverter conduct around mid-swing and the active part grows to 1.627 uW: 34.28 %. At slow (1.08 V, 125 C) the weak inverters no longer pull the lines to the rails: the swing tops at 0.971 V (VDD 1.08 V), the load takes less, and the efficiency reads 45.36 %; with Q_L 200 the swing reaches 1.036 V.
 
+- Fixed costs: every bias of pcg_q4_hv is its own lines (no reference, no bias current); pcg_start and the gate networks are inside the supply figures above. The start itself costs once, beyond the steady power over the same 40 us from t = 0 (S8): 6.02 pJ at typ (2.7 us of running), 3.33 pJ at slow (2.2 us of running), 10.12 pJ at fast (2.7 us of running).
+
 - The lock is weak because it is cheap, and that is its limit. With equal parts the tanks settle 90 degrees apart (the lags above); with tank B's inductor off tank A's (S2, S9): cell RB 150k CQ 10f at LB/LA 0.98: 233.6..305.0 deg (outside 90 +- 45); cell RB 150k CQ 10f at LB/LA 0.99: 43.7..136.3 deg (outside 90 +- 45); cell RB 150k CQ 10f at LB/LA 1.01: 46.5..133.6 deg (within 90 +- 45); cell RB 150k CQ 10f at LB/LA 1.02: 206.1..334.8 deg (outside 90 +- 45); RB 150k CQ 20f at LB/LA 0.98: 40.6..139.4 deg (outside 90 +- 45); RB 150k CQ 20f at LB/LA 1.02: 42.2..137.9 deg (outside 90 +- 45); RB 150k CQ 40f at LB/LA 1.02: 68.8..111.2 deg (within 90 +- 45); RB 150k CQ 40f at LB/LA 1.05: 6.1..173.9 deg (outside 90 +- 45); k1 kl5 ksign-1 at LB/LA 1.02: 58.4..121.6 deg (within 90 +- 45); k1 kl10 ksign-1 at LB/LA 1.02: 0.8..359.9 deg (outside 90 +- 45). The physics: to hold two tanks detuned by d = df/f in quadrature the lock must supply a reactive current of about 2 d times the tank current (V w C ~ 25 uA here), 0.5 uA per line for d = 1 %, more than the load's own current; the QRC lock only retimes the pairs' own current (about the loss current), and a lock strong enough for catalogue tolerances (E6 parts: +-5..20 %) costs more than the load. Stronger locks measured: CQ 20 fF 40.64 % at equal parts, CQ 40 fF 34.26 % at equal parts. So the two inductors must be matched (pairs selected or trimmed to well under 1 %), or tank B needs a tuning loop (a phase detector from PC0/PC1 steering a varactor on PC1/PC3; not built). The chain's unequal phase loads alone (S7: tank A 693 fF of load, tank B 707 fF, against 1 pF of pads) move the lags to 63.6..116.4 deg at typ, 47.4..132.6 deg at slow, 73.2..106.7 deg at fast.
 
 - Candidate (a), parallel tanks, is the same circuit seen per line: a 1 mH from each line to a mid node works like the differential 2.2 mH (S6: 42.66 % at 4.911 MHz, ESR 0.613 uW, against 43.43 % at 4.683 MHz, ESR 0.588 uW) and needs four inductors and a mid capacitor instead of two inductors.
