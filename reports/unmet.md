@@ -8,11 +8,11 @@ and `make release` refuses while it holds a row.
 
 | figure | target | measured | report | issue |
 |---|---|---|---|---|
-| Generator efficiency on the paper's load (MOS clamps) | >= 76 % (paper line 97) | 11.0 % typ / 9.7 % slow (four-phase ring with pcg_drv_hv); two-phase pcg_x2_hv 41.2 % typ at Q_L 40 and 51.7 % at Q_L 200 (2.2 mH, pads) | reports/generator.md | #13 |
+| Generator efficiency on the paper's load (MOS clamps) | >= 76 % (paper line 97) | four-phase pcg_q4_hv from VDD alone, real inductors and pads: 43.4 % typ / 45.4 % slow / 34.3 % fast at 2.2 mH Q_L 40, 56.2 / 61.6 / 41.9 % at Q_L 200, 37.1 % / 52.0 % at 1 mH (6.95 MHz); ring pcg_drv_hv 11.0 % typ; two-phase pcg_x2_hv 41.2 % / 51.7 % | reports/generator.md | #13 |
 | 32-stage PFAL system energy per bit per stage from VDD | below the kit dfrbp_1 register at 32 stages, same footing | 51.35 fJ at 7.884 MHz (typ, extracted, converged, from the 1 us ramp) against the kit register at 32 flip-flops not finished (8 flip-flops: 60.16 fJ) | reports/chain.md | #13 |
 | 512-stage PFAL system energy per bit per stage | <= 1/10 of the kit register | not measured: chain512 built, kit DRC 0 / LVS match, extracted, its system run unfinished; chain128 + 384 replicated stage loads does not start from the ramp (the ring latches) | reports/chain.md | #13 |
 | Chain system generator swing (src/chain.rs: pcg_drv_hv + pcg_clamp_ref + pcg_ref + pcg_start) | -0.3 V .. VDD + 0.3 V after the ramp at every length and corner | starts from the 1 us ramp, phases in order, pattern ok; swing chain32 typ -0.282..1.451 V, slow -0.269..1.353 V, fast -0.270..1.544 V (within); chain8 typ -0.358..1.498 V and chain32 + 96 replicated stages -0.309..1.477 V: beyond -0.3 V (data-dependent ringing of the clamped phase) | reports/chain.md | #13 |
-| Load-matched four-phase generator from one VDD (real inductor, pads) | built, kit-clean, above the ring's efficiency | not built: quadrature LC (Q4) 6.6 % at typ; only the two-phase pcg_x2_hv is built | reports/generator.md | #13 |
+| Load-matched four-phase generator from one VDD (real inductor, pads) | built, kit-clean, above the ring's efficiency | pcg_q4_hv CDL and start check (3 corners, planted fault caught): 43.4 % typ on the paper's load, 33.1 % on the chain load (Q_L 40); quadrature holds only with the two inductors matched to within about 1 % (2 % unlocks); no layout yet, so no kit DRC/LVS | reports/generator.md | #13 |
 | Test chip (make chip-signoff: full DRC with density 0 / LVS match; in CI) | 0 / match, in CI | kit DRC with density after the filler: 0 violations (846 s); kit LVS: no match, every unmatched device inside the kit io cells (rppd/antenna/ptap1: the kit io netlist and the kit LVS extraction disagree), 586 s; not in CI (fill 189 s + DRC 846 s + LVS 586 s on a loaded machine; CI runs the chip without filler: pad check, seal check, faults) | docs/chip.md | #12 |
 | Two-phase PFAL family | signed off and characterised | two-phase: 5 pfal2 cells with MT drawn, kit DRC 0 / LVS match, in the abutment array, but not functional on two sinusoidal clocks (extracted, 10 MHz typ and slow; conventional PFAL 4 of 7 cycles); no function test, lib/char rows, Liberty, Verilog or datasheet; Figs. 7-8 sweeps and Tables 2-3 not done | reports/two-phase.md | #14 |
 | Issue-14 ECRL/PFAL cells (ecrl_inv/and2/or2/xor2/maj3/xor3_x1, ecrl_buf_x2/x4, pfal_buf_x4, pfal_maj3/xor3_x1): every corner and Liberty | lib/char rows at fast, sf, fs; adiabatic_pins.csv rows; etchphase_adiabatic_*.lib with the cells | kit DRC 0 / LVS match in context and array, typ+slow rows, Verilog, datasheets, LEF/CDL done; fast/sf/fs rows, pin figures and Liberty missing (runs stopped: machine load 100-170), so adiabatic_lib.py exits 2 and test_adiabatic_liberty fails | - | #14 |
