@@ -38,10 +38,29 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_LIB_DIR = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib")
 NETLIST = os.path.join(HERE, "sta_adiabatic.v")
 YOSYS_NETLIST = os.path.join(HERE, "yosys_adiabatic.v")
-# sta_adiabatic.v: instance -> (cell, phase); the stage after each; if_sync u0 on pc0, if_sense u12
+# sta_adiabatic.v: instance -> (cell, phase); the stage after each; if_sync u0 on pc0, if_sense
+# SENSE after the last stage (on pc3). Every adiabatic logic cell of cdl/functions.json is in it
+# (check_coverage).
 PIPE = [("u1", "pfal_buf_x1", 1), ("u2", "pfal_buf_x2", 2), ("u3", "pfal_inv_x1", 3), ("u4", "pfal_inv_x2", 0),
         ("u5", "pfal_and2_x1", 1), ("u6", "pfal_or2_x1", 2), ("u7", "pfal_xor2_x1", 3), ("u8", "pfal_mux2_x1", 0),
-        ("u9", "ecrl_buf_x1", 1), ("u10", "n2n2p_buf_x1", 2), ("u11", "pfal_buf_x1", 3)]
+        ("u9", "ecrl_buf_x1", 1), ("u10", "n2n2p_buf_x1", 2), ("u11", "pfal_buf_x1", 3),
+        ("u12", "pfal_maj3_x1", 0), ("u13", "pfal_xor3_x1", 1), ("u14", "pfal_buf_x4", 2), ("u15", "ecrl_buf_x2", 3),
+        ("u16", "ecrl_buf_x4", 0), ("u17", "ecrl_inv_x1", 1), ("u18", "ecrl_and2_x1", 2), ("u19", "ecrl_or2_x1", 3),
+        ("u20", "ecrl_xor2_x1", 0), ("u21", "ecrl_maj3_x1", 1), ("u22", "ecrl_xor3_x1", 2), ("u23", "pfal_buf_x1", 3)]
+SENSE = f"u{len(PIPE) + 1}"
+LAST = PIPE[-1][0]
+
+
+def check_coverage(pipe=None, logic=None):
+    """Findings: adiabatic logic cells (cdl/functions.json) that the STA pipeline does not time,
+    and pipeline stages off the four-phase order."""
+    pipe = PIPE if pipe is None else pipe
+    logic = AL.LOGIC if logic is None else logic
+    errs = [f"{c}: not in the STA pipeline (flow/liberty/sta_adiabatic.v)" for c in logic
+            if c not in {cell for _, cell, _ in pipe}]
+    errs += [f"{inst} ({cell}): on pc{ph}, the pipeline's stage {k + 1} must be on pc{(k + 1) % 4}"
+             for k, (inst, cell, ph) in enumerate(pipe) if ph != (k + 1) % 4]
+    return errs
 TOL_NS = 0.001
 
 
@@ -103,7 +122,7 @@ def sta_tcl(lib_dir, corner, f_mhz, offsets):
     stem = AL.CORNERS[corner][3]
     T = 1000.0 / f_mhz
     R = T / 4
-    # if_sense (u12) takes u11's outputs (phase 3) while EN is high: EN rises at the start of
+    # if_sense (SENSE) takes the last stage's outputs (phase 3) while EN is high: EN rises at the start of
     # pc3's hold and falls in its middle (its setup is against EN falling)
     hold3 = (T * offsets[3] / 360.0 + R) % T
     L = [f"read_liberty {KIT_LIB_DIR}/sg13g2_stdcell_{stem}.lib",
@@ -117,12 +136,12 @@ def sta_tcl(lib_dir, corner, f_mhz, offsets):
          "set_output_delay 0 -clock sen [get_ports dout]", "set_load 0.005 [get_ports dout]"]
     rep = "-format full_clock_expanded -fields {slew cap} -digits 4"
     for k, (inst, _, _) in enumerate(PIPE):
-        nxt = PIPE[k + 1][0] if k + 1 < len(PIPE) else "u12"
+        nxt = PIPE[k + 1][0] if k + 1 < len(PIPE) else SENSE
         thr = f"-through [get_pins {{{inst}/Y {inst}/Y_N}}] -to [get_cells {nxt}]"
         L += [f'puts "ETCH max {inst}"', f"report_checks -path_delay max {thr} {rep}",
               f'puts "ETCH min {inst}"', f"report_checks -path_delay min {thr} {rep}",
               f'puts "ETCH to {inst}"', f"report_checks -path_delay max -to [get_pins {inst}/A] {rep}"]
-    L += ['puts "ETCH to u12"', f"report_checks -path_delay max -to [get_pins u12/A] {rep}",
+    L += ['puts "ETCH to sense"', f"report_checks -path_delay max -to [get_pins {SENSE}/A] {rep}",
           'puts "ETCH from u0"', f"report_checks -path_delay max -through [get_pins u0/Y] {rep}",
           'puts "ETCH end"']
     return "\n".join(L) + "\n"
@@ -200,7 +219,7 @@ def check_sta_text(text, arcs, f_mhz):
         q = parse_path(rep.get(f"to {inst}", ""))
         if q is None:
             errs.append(f"{inst}/A ({cell}): unconstrained (no path ends at it)")
-    for key, where in (("to u12", "u11 -> if_sense u12/A"), ("from u0", "if_sync u0 -> u1")):
+    for key, where in (("to sense", f"{LAST} -> if_sense {SENSE}/A"), ("from u0", "if_sync u0 -> u1")):
         q = parse_path(rep.get(key, ""))
         if q is None:
             errs.append(f"{where}: no path")
@@ -223,6 +242,7 @@ def run_sta(lib_dir, corner, f_mhz, out, offsets=(0, 90, 180, 270)):
     libp = os.path.join(lib_dir, lib_name(corner))
     arcs = lib_arcs(open(libp).read()) if os.path.isfile(libp) else {}
     errs, summary = check_sta_text(text, arcs, f_mhz)
+    errs = check_coverage() + errs
     if p.returncode != 0:
         errs.insert(0, f"sta exited {p.returncode}")
     return [f"{corner} {AL.fmt(f_mhz)} MHz: {e}" for e in errs], summary

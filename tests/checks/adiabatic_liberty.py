@@ -104,6 +104,11 @@ def test_adiabatic_liberty():
         errs, _ = AC.run_sta(LIB_DIR, "typ", 10, os.path.join(d, "fault_" + fl["name"]), offsets=fl["offsets"])
         expect_all(errs, fl["expect"], fl["name"])
         notes.append(f"{fl['name']}: {len(errs)} finding(s)")
+    # every logic cell is timed: the pipeline without its ECRL xor3 stage is caught
+    errs = AC.check_coverage(pipe=[p for p in AC.PIPE if p[1] != "ecrl_xor3_x1"])
+    assert any("ecrl_xor3_x1: not in the STA pipeline" in e for e in errs), f"coverage: {errs}"
+    assert not AC.check_coverage(), AC.check_coverage()
+    notes.append(f"pipeline without ecrl_xor3_x1: {len(errs)} finding(s)")
     errs = AC.run_yosys(LIB_DIR, "typ", os.path.join(d, "fault_yosys"), netlist=os.path.join(CASES, "yosys_bad_pin.v"))
     assert errs and "Z" in errs[0], f"yosys_bad_pin: {errs}"
     notes.append("yosys_bad_pin: rejected")

@@ -204,24 +204,25 @@ within the 0.95-51 fF range of the tables.
    slack below T/4.
 
 The check (flow/liberty/sta_adiabatic.v) does exactly this for
-`din -> if_sync (pc0) -> pfal_buf_x1 (pc1) -> pfal_buf_x2 (pc2) -> pfal_inv_x1 (pc3) -> pfal_inv_x2 (pc0) -> pfal_and2_x1 -> pfal_or2_x1 -> pfal_xor2_x1 -> pfal_mux2_x1 -> ecrl_buf_x1 -> n2n2p_buf_x1 -> pfal_buf_x1 (pc3) -> if_sense`
+`din -> if_sync (pc0) -> pfal_buf_x1 (pc1) -> pfal_buf_x2 (pc2) -> pfal_inv_x1 (pc3) -> pfal_inv_x2 (pc0) -> pfal_and2_x1 -> pfal_or2_x1 -> pfal_xor2_x1 -> pfal_mux2_x1 -> ecrl_buf_x1 -> n2n2p_buf_x1 -> pfal_buf_x1 -> pfal_maj3_x1 -> pfal_xor3_x1 -> pfal_buf_x4 -> ecrl_buf_x2 -> ecrl_buf_x4 -> ecrl_inv_x1 -> ecrl_and2_x1 -> ecrl_or2_x1 -> ecrl_xor2_x1 -> ecrl_maj3_x1 -> ecrl_xor3_x1 -> pfal_buf_x1 (pc3) -> if_sense`
 (every input pair of a stage on the previous stage's outputs) at every corner at 10 MHz and at
 typ also at 1 MHz, with the kit's and etchphase_cmos's Liberty of the same corner. For every
 adiabatic instance it requires a setup path launched by its PC rising whose PC->Y delay equals
 the Liberty's cell_rise interpolated at the clock transition and the reported load (1 ps), a hold
 path launched by its PC falling equal to cell_fall, both slacks >= 0, the window rule, and a path
-to its A input (none unconstrained).
+to its A input (none unconstrained). Every logic cell of cdl/functions.json must be a stage
+(a cell left out is a finding of the check).
 
-Measured (flow/liberty/adiabatic_check.py; the PC->Y delay and slack ranges are over the ten
-adiabatic-to-adiabatic stages u1..u10; every delay equals the Liberty's interpolated value within
+Measured (flow/liberty/adiabatic_check.py; the PC->Y delay and slack ranges are over the 22
+adiabatic-to-adiabatic stages u1..u22; every delay equals the Liberty's interpolated value within
 the report's 0.1 ps):
 
-| corner, f | PC->Y rising_edge (ns) | setup slack (ns) | PC->Y falling_edge (ns) | hold slack (ns) | if_sync -> u1 setup slack (ns) | u11 -> if_sense setup slack (ns) |
+| corner, f | PC->Y rising_edge (ns) | setup slack (ns) | PC->Y falling_edge (ns) | hold slack (ns) | if_sync -> u1 setup slack (ns) | u23 -> if_sense setup slack (ns) |
 |---|---|---|---|---|---|---|
-| typ, 10 MHz | 20.0081 .. 20.0283 | 2.4717 .. 2.4919 | 0.0065 .. 0.0180 | 2.5065 .. 2.5180 | 22.497 | 22.655 |
-| typ, 1 MHz | 200.0081 .. 200.0284 | 24.9717 .. 24.9919 | 0.0065 .. 0.0180 | 25.0065 .. 25.0179 | 224.997 | 230.376 |
-| slow, 10 MHz | 20.0132 .. 20.0426 | 2.4574 .. 2.4868 | 0.0098 .. 0.0269 | 2.5098 .. 2.5269 | 22.500 | 21.658 |
-| fast, 10 MHz | 20.0051 .. 20.0185 | 2.4815 .. 2.4949 | 0.0042 .. 0.0117 | 2.5042 .. 2.5117 | 22.495 | 23.114 |
+| typ, 10 MHz | 20.0050 .. 20.0542 | 2.4458 .. 2.4950 | 0.0034 .. 0.0369 | 2.5034 .. 2.5369 | 22.497 | 22.655 |
+| typ, 1 MHz | 200.0051 .. 200.0539 | 24.9461 .. 24.9950 | 0.0034 .. 0.0371 | 25.0033 .. 25.0371 | 224.997 | 230.376 |
+| slow, 10 MHz | 20.0080 .. 20.0813 | 2.4187 .. 2.4920 | 0.0052 .. 0.0553 | 2.5052 .. 2.5553 | 22.500 | 21.658 |
+| fast, 10 MHz | 20.0030 .. 20.0356 | 2.4644 .. 2.4970 | 0.0022 .. 0.0242 | 2.5022 .. 2.5242 | 22.495 | 23.114 |
 
 One path as OpenSTA reports it (typ, 10 MHz; pfal_and2_x1 on pc1 into pfal_or2_x1 on pc2, whose
 A and B both load the net: 1.7 fF):
