@@ -174,8 +174,9 @@ def write_table(table, corner, rows, cells, freqs, extractor):
     import fcntl
     os.makedirs(table, exist_ok=True)
     path = os.path.join(table, corner + ".csv")
-    with open(os.path.join(table, ".lock"), "w") as lk:
-        fcntl.flock(lk, fcntl.LOCK_EX)
+    fd = os.open(table, os.O_RDONLY)  # the folder itself is the lock: nothing is left in it
+    try:
+        fcntl.flock(fd, fcntl.LOCK_EX)
         keep = []
         if os.path.isfile(path):
             with open(path) as f:
@@ -200,6 +201,8 @@ def write_table(table, corner, rows, cells, freqs, extractor):
         with open(path + ".tmp", "w") as f:
             f.write("\n".join(lines) + "\n")
         os.replace(path + ".tmp", path)
+    finally:
+        os.close(fd)
 
 
 def main():

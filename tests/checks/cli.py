@@ -330,6 +330,14 @@ def test_cli_char_runs():
     fake = shutil.copy(os.path.join(H.ROOT, CASES, "cli_ngspice_fails_slow.sh"), os.path.join(bind, "ngspice"))
     os.chmod(fake, os.stat(fake).st_mode | stat.S_IXUSR)
     env_b = dict(os.environ, PATH=bind + os.pathsep + os.environ["PATH"], REAL_NGSPICE=shutil.which("ngspice"))
+    # B's table folder holds a typ table from before: B's run replaces the pfal_buf_x1 10 MHz rows
+    # and keeps the others (a partial run adds to a table, it does not truncate it)
+    os.makedirs(os.path.join(d, "tables"))
+    with open(os.path.join(H.ROOT, "lib", "char", "typ.csv")) as f:
+        prior = [l for l in f if l.startswith(("cell,", "pfal_inv_x1,", "pfal_buf_x1,typ,10,"))]
+    prior = [l.replace(",Magic", ",STALE Magic") if l.startswith("pfal_buf_x1,") else l for l in prior]
+    with open(os.path.join(d, "tables", "typ.csv"), "w") as f:
+        f.writelines(prior)
     b = subprocess.Popen(base + ["--table", "tables"], cwd=d, env=env_b, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                          text=True)
     _wait_for(lambda: glob.glob(os.path.join(out, ".run-*")), 120, "B's staging folder")
@@ -340,6 +348,13 @@ def test_cli_char_runs():
     assert "slow" in b_err and "Traceback" not in b_err, b_err[-600:]
     assert not os.path.exists(os.path.join(out, "typ", "MARK_A")), "B's finished typ did not replace A's"
     assert os.path.isfile(os.path.join(d, "tables", "typ.csv")) and not os.path.exists(os.path.join(d, "tables", "slow.csv"))
+    with open(os.path.join(d, "tables", "typ.csv")) as f:
+        after = f.readlines()
+    kept = [l for l in prior if l.startswith("pfal_inv_x1,")]
+    assert kept and all(l in after for l in kept), "B's partial run dropped the table's pfal_inv_x1 rows"
+    assert not any("STALE" in l for l in after) and any(l.startswith("pfal_buf_x1,typ,10,") for l in after), \
+        "B's partial run did not replace its own rows"
+    assert sorted(os.listdir(os.path.join(d, "tables"))) == ["typ.csv"], os.listdir(os.path.join(d, "tables"))
     assert os.path.exists(os.path.join(out, "slow", "MARK_A")), "B's failure cost A's slow results"
     assert open(os.path.join(out, "slow.json"), "rb").read() == slow_json, "A's slow.json changed"
     assert os.path.isfile(os.path.join(out, "slow.failed", "session.log")), os.listdir(out)
