@@ -4,7 +4,7 @@ Generated from reports/unmet.csv by flow/release/unmet.py (do not edit here). Ev
 project set itself or was asked for and has not met; CI prints this list at the end of every run,
 and `make release` refuses while it holds a row.
 
-15 unmet figure(s).
+14 unmet figure(s).
 
 | figure | target | measured | report | issue |
 |---|---|---|---|---|
@@ -15,7 +15,6 @@ and `make release` refuses while it holds a row.
 | Load-matched four-phase generator from one VDD (real inductor, pads) | built, kit-clean, above the ring's efficiency | pcg_q4_hv CDL and start check (3 corners, planted fault caught): 43.4 % typ on the paper's load, 33.1 % on the chain load (Q_L 40); quadrature holds only with the two inductors matched to within about 1 % (2 % unlocks); no layout yet, so no kit DRC/LVS | reports/generator.md | #13 |
 | Test chip (make chip-signoff: full DRC with density 0 / LVS match; in CI) | 0 / match, in CI | kit DRC with density after the filler: 0 violations (846 s); kit LVS: no match, every unmatched device inside the kit io cells (rppd/antenna/ptap1: the kit io netlist and the kit LVS extraction disagree), 586 s; not in CI (fill 189 s + DRC 846 s + LVS 586 s on a loaded machine; CI runs the chip without filler: pad check, seal check, faults) | docs/chip.md | #12 |
 | Two-phase PFAL family | signed off and characterised | two-phase: 5 pfal2 cells with MT drawn, kit DRC 0 / LVS match, in the abutment array, but not functional on two sinusoidal clocks (extracted, 10 MHz typ and slow; conventional PFAL 4 of 7 cycles); no function test, lib/char rows, Liberty, Verilog or datasheet; Figs. 7-8 sweeps and Tables 2-3 not done | reports/two-phase.md | #14 |
-| Issue-14 ECRL/PFAL cells (ecrl_inv/and2/or2/xor2/maj3/xor3_x1, ecrl_buf_x2/x4, pfal_buf_x4, pfal_maj3/xor3_x1): every corner and Liberty | lib/char rows at fast, sf, fs; adiabatic_pins.csv rows; etchphase_adiabatic_*.lib with the cells | kit DRC 0 / LVS match in context and array, typ+slow rows, Verilog, datasheets, LEF/CDL done; fast/sf/fs rows, pin figures and Liberty missing (runs stopped: machine load 100-170), so adiabatic_lib.py exits 2 and test_adiabatic_liberty fails | - | #14 |
 | 4-bit pipelined ECRL adder (etchphase chain --adder 4): block and system | placed, routed, kit DRC 0 / LVS match; every sum and carry of a pseudo-random stream right with its generator; energy per addition vs kit CMOS (converged, half options < 1 %); carry cut at bit 2 caught; a PFAL version | block: src/block.rs builds it (chain views byte-identical); ECRL 93.1 x 31.1 um and PFAL 92.6 x 31.1 um, route 0 violations, kit DRC 0, LVS match; the carry cut at bit 2 fails LVS against the good CDL and the system check (14/24 additions wrong). System on IDEAL four-phase clocks, not with its generator (the block has none): 24/24 additions right (cells and routed block, conv and half). Energy per addition at 10 MHz typ: ECRL 1325.4 fJ on extracted cells (logic 141.1 fJ from the clocks, interface 1184.2 fJ from VDD) vs kit CMOS 1328.7 fJ (schematic, unrouted); routed ECRL block 1616.8 fJ; PFAL 1271.9 / 1378.2 fJ. Missing: the run with its generator, a routed CMOS reference, other corners and rates | reports/adder.md | #14 |
 | Kit fidelity: delay and transition vs the kit's Liberty (inv_1 / dfrbp_1 / lgcp_1) | median |err| < 2 % / worst < 5 % per cell | median 0.88 % (inv_1 0.52, dfrbp_1 1.69, lgcp_1 0.79) - met; worst inv_1 4.50 %, lgcp_1 4.24 % - met; dfrbp_1 12.88 % (Q rise_transition at 0.001 pF: 18.7 vs 21.5 ps) - not met | reports/kit-fidelity.md | #16 |
 | Internal power per edge in the kit's split (V*(Q_VDD+Q_VSS)/2 - C_L*V^2/2) | per-edge entries as the kit books them; per cycle within 10 % | lgcp_1 per cycle worst 8.0 % (met: arc plus CLK pin = total, the kit's split); inv_1 median 3.7 %, worst 48.3 % at 0.3 pF (4.0 vs 2.7 fJ, 0.6 % of C_L V^2); dfrbp_1 median 54 %: the kit's Q arcs grow by V^2/2 per pF of load (the load's energy not taken off there), not matched | reports/kit-fidelity.md | #16 |
