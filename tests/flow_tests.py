@@ -301,7 +301,9 @@ def test_char_reproduces_table():
     (char's rounding; the committed tables come from another run, so this is also the check that
     char is deterministic). Energy per cycle at typ rises with frequency for every cell. Each
     planted table damage of tests/cases/char/*.toml, applied to a copy here, fails the compare
-    (flow/check/char_tables.py); its independent re-simulation: tests/checks/adiabatic_regen.py."""
+    (flow/check/char_tables.py); its independent re-simulation: tests/checks/adiabatic_regen.py.
+    Convergence: CONV_CELLS at typ with reltol and the largest step halved move energy and delay by
+    under 1 %, and at ngspice's default tolerances they do not pass (converged() below)."""
     sys.path.insert(0, os.path.join(ROOT, "flow", "check"))
     import char_tables
     d = work("rechar")
@@ -326,6 +328,7 @@ def test_char_reproduces_table():
         e = [float(x["energy_fj"]) for x in sorted((x for x in rows if x["cell"] == c and x["load_ff"] == "0"),
                                                    key=lambda x: float(x["freq_mhz"]))]
         assert len(e) >= 2 and all(a < b for a, b in zip(e, e[1:])), f"{c} typ: energy per cycle vs frequency {e}"
+    conv = converged(d, rows)
     recipes = sorted(glob.glob(os.path.join(ROOT, "tests", "cases", "char", "*.toml")))
     assert len(recipes) >= 2, f"planted table damage missing: {recipes}"
     caught = []
@@ -335,7 +338,40 @@ def test_char_reproduces_table():
         bad, _ = char_tables.compare(os.path.join(d, "table"), os.path.join(d, "damaged", name), ["typ", "slow"])
         assert made and len(bad) == len(made), f"{name}: {len(made)} planted changes, {len(bad)} found: {bad}"
         caught.append(f"{name}: {len(bad)}/{len(made)} caught")
-    return f"{len(cells)} cells, {n} fields at typ+slow equal to lib/char (char {secs:.0f} s); " + "; ".join(caught)
+    return f"{len(cells)} cells, {n} fields at typ+slow equal to lib/char (char {secs:.0f} s); {conv}; " + "; ".join(caught)
+
+
+# The convergence check of the tables (bench.TOLERANCES): these cells (the smallest energy of each
+# family and the largest cell) at typ and every frequency, re-run with reltol and the largest step
+# halved, must move energy and delay by under 1 %; the same cells at ngspice's default tolerances
+# must not pass it (pfal_buf_x1 at 1 MHz: 1.8 % off), or the check could not fail.
+CONV_CELLS = ["pfal_buf_x1", "ecrl_buf_x1", "n2n2p_buf_x1", "pfal_xor3_x1"]
+CONV_LIMIT = 0.01
+
+
+def converged(d, rows):
+    def moved(tol):
+        r = char(["--corner", "typ", "--cells", ",".join(CONV_CELLS), "--tolerances", tol,
+                  "--extract-dir", os.path.join(d, "extract"), "--out", os.path.join(d, "char_" + tol)])
+        assert r.returncode == 0, f"char.py --tolerances {tol} exited {r.returncode}: {r.stderr[-800:]}"
+        with open(os.path.join(d, "char_" + tol, "typ.json")) as f:
+            got = {(x["cell"], float(x["freq_mhz"]), int(x["load_ff"])): x for x in json.load(f)["rows"]}
+        worst = (0.0, "")
+        for t in rows:
+            k = (t["cell"], float(t["freq_mhz"]), int(t["load_ff"]))
+            if t["cell"] not in CONV_CELLS:
+                continue
+            assert k in got, f"--tolerances {tol}: no row {k}"
+            for col in ("energy_fj", "delay_eh_ns"):
+                m = abs(float(got[k][col]) / float(t[col]) - 1)
+                worst = max(worst, (m, f"{k[0]} {k[1]:g} MHz {k[2]} fF {col}"))
+        return worst
+    half = moved("half")
+    assert half[0] < CONV_LIMIT, f"not converged: reltol and step halved move {half[1]} by {100 * half[0]:.2f} %"
+    dflt = moved("default")
+    assert dflt[0] >= CONV_LIMIT, f"ngspice's default tolerances move nothing by 1 % ({100 * dflt[0]:.2f} %): the check cannot fail"
+    return (f"halved tolerances move {100 * half[0]:.3f} % at most ({half[1]}); ngspice defaults {100 * dflt[0]:.2f} % "
+            f"({dflt[1]}, caught)")
 
 
 def test_verilog_models():

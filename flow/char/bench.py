@@ -138,9 +138,21 @@ def pwl_levels(name, node, bits, vdd, T, invert=False):
 
 HEAVY_LOAD_FF = 50  # the drive bench: this much more capacitance on each output rail
 
+# Simulator tolerances and the largest time step (a fraction of the period T). "conv" is what the
+# tables are made with; "half" halves reltol and the step: the convergence check (every figure
+# moves by under 1 %; test_char_reproduces_table). "default" is ngspice's own reltol 1e-3, abstol
+# 1e-12, vntol 1e-6, chgtol 1e-14: kept to show what the check catches (pfal_buf_x1 at 1 MHz typ
+# 1.8 % above "half", measured 2026-12-16; "conv" within 0.12 % of reltol 5e-5 and T/4000 for
+# pfal_buf_x1, pfal_xor3_x1, ecrl_buf_x1 at 1 and 10 MHz).
+TOLERANCES = {
+    "conv": ("reltol=1e-4 abstol=1e-15 vntol=1e-8 chgtol=1e-18", 800),
+    "half": ("reltol=5e-5 abstol=1e-15 vntol=1e-8 chgtol=1e-18", 1600),
+    "default": ("", 800),
+}
 
-def adiabatic_deck(cell, netlists, corner, f_mhz, wr_path, load_ff=0):
-    """A complete ngspice deck for one cell at one corner and frequency.
+
+def adiabatic_deck(cell, netlists, corner, f_mhz, wr_path, load_ff=0, tol="conv"):
+    """A complete ngspice deck for one cell at one corner and frequency (tolerances: TOLERANCES).
 
     netlists: {cell name: subcircuit text}; must hold the DUT and the family's buffer.
     Returns (deck text, info dict) where info says what the columns of wr_path are."""
@@ -152,7 +164,8 @@ def adiabatic_deck(cell, netlists, corner, f_mhz, wr_path, load_ff=0):
     cycles = SETTLE + MEASURE
     bits = pattern(len(pairs), cycles)
     lines = [f"* etchphase characterisation: {cell} at {corner} ({section}, {vdd} V, {temp} C), {f_mhz} MHz",
-             f".lib cornerMOSlv.lib {section}", f".temp {temp}", ".options savecurrents=0"]
+             f".lib cornerMOSlv.lib {section}", f".temp {temp}",
+             f".options savecurrents=0 {TOLERANCES[tol][0]}".rstrip()]
     for name in sorted({cell, buf}):
         lines.append(netlists[name])
     lines.append(f"VDDA vdda 0 {vdd}")
@@ -192,7 +205,7 @@ def adiabatic_deck(cell, netlists, corner, f_mhz, wr_path, load_ff=0):
     if load_ff:
         lines.append(f"CLY y 0 {load_ff}f")
         lines.append(f"CLYN yn 0 {load_ff}f")
-    step = T / 800
+    step = T / TOLERANCES[tol][1]
     lines.append(f".tran {step:.4e} {cycles * T:.6e}")
     lines.append(".end")
     info = {"cell": cell, "corner": corner, "vdd": vdd, "f_mhz": f_mhz, "T": T, "inputs": [p for p, _ in pairs],

@@ -112,7 +112,7 @@ def model_compare(corner, infos, results, d, model):
         r["streams"] = {"ngspice": " ".join(spice), "verilog": " ".join(got[info["stem"]])}
 
 
-def run_corner(corner, cells, freqs, netlists, out, progress, functional=False, model=None):
+def run_corner(corner, cells, freqs, netlists, out, progress, functional=False, model=None, tol="conv"):
     d = os.path.join(out, corner)
     if os.path.isdir(d):
         shutil.rmtree(d)
@@ -126,7 +126,8 @@ def run_corner(corner, cells, freqs, netlists, out, progress, functional=False, 
     for c in cells:
         for f, load in points:
             stem = f"{c}_{f}MHz" + (f"_{load}fF" if load else "")
-            deck, info = bench.adiabatic_deck(c, netlists, corner, f, os.path.join(d, stem + ".txt"), load_ff=load)
+            deck, info = bench.adiabatic_deck(c, netlists, corner, f, os.path.join(d, stem + ".txt"), load_ff=load,
+                                              tol=tol)
             with open(os.path.join(d, stem + ".cir"), "w") as fh:
                 fh.write(deck)
             ctl += bench.control_lines(stem + ".cir", stem + ".txt")
@@ -216,6 +217,9 @@ def main():
     ap.add_argument("--out", default=os.path.join("build", "char"))
     ap.add_argument("--table", help="write the committed tables TABLE/<corner>.csv")
     ap.add_argument("--functional", action="store_true", help="functional check only, at the highest frequency")
+    ap.add_argument("--tolerances", choices=list(bench.TOLERANCES), default="conv",
+                    help="simulator tolerances and largest step (bench.TOLERANCES): conv for the tables, half for "
+                         "the convergence check, default (ngspice's own) to show what that check catches")
     ap.add_argument("--verilog", default=os.path.join(ROOT, "lib", "verilog", "etchphase_adiabatic.v"),
                     help="the Verilog model the functional check compares ngspice with")
     ap.add_argument("--plan", action="store_true",
@@ -231,6 +235,8 @@ def main():
     runctl.check_folder("--out", a.out)
     if a.table:
         runctl.check_folder("--table", a.table)
+        if a.tolerances != "conv":
+            raise runctl.Bad(f"--tolerances {a.tolerances} with --table: the tables are made with conv only")
     runctl.check_tools(PDK_ROOT)
     if a.functional:
         freqs = [max(freqs)]
@@ -261,7 +267,7 @@ def main():
     t0 = time.time()
     try:
         results, errors = bench.per_corner(corners, lambda corner: stage.run(corner, lambda sd: run_corner(
-            corner, cells, freqs, netlists, sd, progress, a.functional, a.verilog)))
+            corner, cells, freqs, netlists, sd, progress, a.functional, a.verilog, a.tolerances)))
     finally:
         stage.close()
     if errors:

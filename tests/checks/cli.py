@@ -268,6 +268,10 @@ def test_cli_char_errors():
         cells = [] if "--cells" in args else ["--cells", "pfal_buf_x1"]
         p = _run([os.path.abspath(H.A.bin), "char", *cells, *args], cwd=d, env=env)
         _one_line(p, f"char {args} {env}", 2, needle)
+    # char.py's convergence run (--tolerances half) never writes a table
+    p = _run([sys.executable, os.path.join(H.ROOT, "flow", "char", "char.py"), "--cells", "pfal_buf_x1",
+              "--tolerances", "half", "--table", os.path.join(d, "tbl"), "--out", os.path.join(d, "o")], cwd=d)
+    _one_line(p, "char.py --tolerances half --table", 2, "--tolerances")
     # A corrupt extraction, used as it is: bad input naming the file, before any session.
     ex = os.path.join(d, "ex")
     os.makedirs(ex)

@@ -51,6 +51,14 @@ ideal dual-rail levels -> stage 1 (PC0) -> stage 2 (PC1) -> DUT (PC2) -> load (P
   three inputs at least once).
 - Supplies: the DUT alone is on PC2 and on its own well supply VDDD; everything else is on the
   other clocks and VDDA.
+- Simulator tolerances (bench.TOLERANCES, `char.py --tolerances`): the tables are made with
+  `conv`, `.options reltol=1e-4 abstol=1e-15 vntol=1e-8 chgtol=1e-18` and a largest step of T/800.
+  The convergence check (test_char_reproduces_table, in CI) re-runs pfal_buf_x1, ecrl_buf_x1,
+  n2n2p_buf_x1 and pfal_xor3_x1 at typ with reltol and the step halved (`half`: 5e-5, T/1600):
+  energy and delay must move by under 1 %; at ngspice's default tolerances (reltol 1e-3, abstol
+  1e-12, vntol 1e-6, chgtol 1e-14: what the tables were made with before 2026-12-16) the same
+  check fails (pfal_buf_x1 at 1 MHz typ 1.8 % above the halved run; `conv` was within 0.12 % of
+  reltol 5e-5 with T/4000 on the cells above at 1 and 10 MHz). `--table` takes `conv` only.
 
 ## Measurements (flow/char/measure.py)
 
