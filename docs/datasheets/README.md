@@ -2,27 +2,27 @@
 
 | cell | function | area (um2) | energy/cycle typ 1 / 3 / 10 MHz (fJ) |
 |---|---|---|---|
-| [pfal_buf_x1](pfal_buf_x1.md) | Y = A | 29.03 | 0.302 / 0.355 / 0.466 |
-| [pfal_buf_x2](pfal_buf_x2.md) | Y = A | 36.29 | 1.449 / 1.604 / 1.886 |
-| [pfal_inv_x1](pfal_inv_x1.md) | Y = !A | 29.03 | 0.302 / 0.356 / 0.466 |
-| [pfal_inv_x2](pfal_inv_x2.md) | Y = !A | 36.29 | 1.449 / 1.605 / 1.886 |
-| [pfal_and2_x1](pfal_and2_x1.md) | Y = A & B | 39.92 | 0.659 / 0.694 / 0.784 |
-| [pfal_or2_x1](pfal_or2_x1.md) | Y = A \| B | 39.92 | 0.736 / 0.771 / 0.861 |
-| [pfal_xor2_x1](pfal_xor2_x1.md) | Y = A ^ B | 50.80 | 2.475 / 2.534 / 2.655 |
-| [pfal_mux2_x1](pfal_mux2_x1.md) | Y = S ? B : A | 50.80 | 2.774 / 2.841 / 2.960 |
-| [pfal_maj3_x1](pfal_maj3_x1.md) | Y = A & B \| A & C \| B & C | 72.58 | 3.922 / 3.930 / 3.986 |
-| [pfal_xor3_x1](pfal_xor3_x1.md) | Y = A ^ B ^ C | 97.98 | 6.904 / 7.018 / 7.141 |
-| [pfal_buf_x4](pfal_buf_x4.md) | Y = A | 58.06 | 4.397 / 5.091 / 6.092 |
-| [ecrl_buf_x1](ecrl_buf_x1.md) | Y = A | 29.03 | 2.408 / 3.773 / 5.265 |
-| [ecrl_buf_x2](ecrl_buf_x2.md) | Y = A | 36.29 | 2.659 / 3.935 / 5.803 |
-| [ecrl_buf_x4](ecrl_buf_x4.md) | Y = A | 58.06 | 4.268 / 6.117 / 9.091 |
-| [ecrl_inv_x1](ecrl_inv_x1.md) | Y = !A | 29.03 | 2.408 / 3.773 / 5.265 |
-| [ecrl_and2_x1](ecrl_and2_x1.md) | Y = A & B | 39.92 | 2.093 / 3.114 / 4.035 |
-| [ecrl_or2_x1](ecrl_or2_x1.md) | Y = A \| B | 39.92 | 1.439 / 2.090 / 2.965 |
-| [ecrl_xor2_x1](ecrl_xor2_x1.md) | Y = A ^ B | 50.80 | 2.080 / 2.514 / 3.267 |
-| [ecrl_maj3_x1](ecrl_maj3_x1.md) | Y = A & B \| A & C \| B & C | 72.58 | 2.499 / 3.283 / 4.130 |
-| [ecrl_xor3_x1](ecrl_xor3_x1.md) | Y = A ^ B ^ C | 101.61 | 3.397 / 3.574 / 3.886 |
-| [n2n2p_buf_x1](n2n2p_buf_x1.md) | Y = A | 29.03 | 1.343 / 1.586 / 1.908 |
+| [pfal_buf_x1](pfal_buf_x1.md) | Y = A | 29.03 | 0.296 / 0.355 / 0.462 |
+| [pfal_buf_x2](pfal_buf_x2.md) | Y = A | 36.29 | 1.439 / 1.603 / 1.879 |
+| [pfal_inv_x1](pfal_inv_x1.md) | Y = !A | 29.03 | 0.296 / 0.355 / 0.463 |
+| [pfal_inv_x2](pfal_inv_x2.md) | Y = !A | 36.29 | 1.439 / 1.604 / 1.879 |
+| [pfal_and2_x1](pfal_and2_x1.md) | Y = A & B | 39.92 | 0.653 / 0.693 / 0.780 |
+| [pfal_or2_x1](pfal_or2_x1.md) | Y = A \| B | 39.92 | 0.730 / 0.771 / 0.856 |
+| [pfal_xor2_x1](pfal_xor2_x1.md) | Y = A ^ B | 50.80 | 2.467 / 2.532 / 2.650 |
+| [pfal_mux2_x1](pfal_mux2_x1.md) | Y = S ? B : A | 50.80 | 2.768 / 2.840 / 2.955 |
+| [pfal_maj3_x1](pfal_maj3_x1.md) | Y = A & B \| A & C \| B & C | 72.58 | 3.913 / 3.929 / 3.980 |
+| [pfal_xor3_x1](pfal_xor3_x1.md) | Y = A ^ B ^ C | 97.98 | 6.894 / 7.016 / 7.134 |
+| [pfal_buf_x4](pfal_buf_x4.md) | Y = A | 58.06 | 4.381 / 5.090 / 6.080 |
+| [ecrl_buf_x1](ecrl_buf_x1.md) | Y = A | 29.03 | 2.405 / 3.773 / 5.262 |
+| [ecrl_buf_x2](ecrl_buf_x2.md) | Y = A | 36.29 | 2.654 / 3.933 / 5.799 |
+| [ecrl_buf_x4](ecrl_buf_x4.md) | Y = A | 58.06 | 4.259 / 6.115 / 9.083 |
+| [ecrl_inv_x1](ecrl_inv_x1.md) | Y = !A | 29.03 | 2.405 / 3.773 / 5.262 |
+| [ecrl_and2_x1](ecrl_and2_x1.md) | Y = A & B | 39.92 | 2.090 / 3.114 / 4.033 |
+| [ecrl_or2_x1](ecrl_or2_x1.md) | Y = A \| B | 39.92 | 1.436 / 2.090 / 2.963 |
+| [ecrl_xor2_x1](ecrl_xor2_x1.md) | Y = A ^ B | 50.80 | 2.077 / 2.512 / 3.264 |
+| [ecrl_maj3_x1](ecrl_maj3_x1.md) | Y = A & B \| A & C \| B & C | 72.58 | 2.495 / 3.281 / 4.128 |
+| [ecrl_xor3_x1](ecrl_xor3_x1.md) | Y = A ^ B ^ C | 101.61 | 3.393 / 3.572 / 3.883 |
+| [n2n2p_buf_x1](n2n2p_buf_x1.md) | Y = A | 29.03 | 1.339 / 1.586 / 1.905 |
 
 Cells without logic (DC test, docs/characterisation.md):
 
