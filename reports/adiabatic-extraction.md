@@ -138,12 +138,12 @@ charge / 1.2 V averaged over rise and fall. Options reltol 1e-5, maximum step 1 
 - The about 20 % is the size of the double count you get by leaving Magic's netlists at the
   models' default (d). The extract README notes that Magic's netlists run at that default unless the
   bench changes them. flow/char/bench.py `post_layout()` does change them, and has to keep doing so.
-- **lib/char: no correction for pre_layout.** One difference remains, and it is not about
-  extraction: lib/char's typ pfal_buf_x1 10 MHz 0 fF row is 0.466 fJ at char's default tolerances
-  and T/800 step. Converged it is 0.4624 fJ (-0.8 %). The 50 fF row is 9.936 fJ against 9.929 converged. That belongs to issue 16's "converged simulator
-  options everywhere" item: pass the converged `.options` line and `.tran` maximum step (as
-  fidelity.py `deck_for()` does) in bench.adiabatic_deck when lib/char is regenerated. That is the
-  cells engineer's call, and it is not done here.
+- **lib/char: no correction for pre_layout.** One difference remained, and it was not about
+  extraction: lib/char's typ pfal_buf_x1 10 MHz 0 fF row was 0.466 fJ at ngspice's default
+  tolerances with a T/800 step; converged it is 0.4624 fJ (-0.8 %), and the 50 fF row 9.936 against
+  9.929 fJ. Since 2026-12-16 lib/char is made with converged options (flow/char/bench.py
+  TOLERANCES `conv`, checked in CI with the tolerances halved): the rows now read 0.462 and
+  9.929 fJ, as here.
 - For the two-column comparisons (reports/vs-kit.md): the kit side uses schematic netlists at
   `pre_layout=1`, so its gate loads carry the estimate (+21 % pin capacitance against the kit's
   Liberty here). The footing is not the same as the PFAL side's extraction + `pre_layout=0`.
