@@ -99,8 +99,8 @@ enum Cmd {
         #[arg(long, default_value = "build/signoff")]
         out: PathBuf,
     },
-    /// Characterise the adiabatic cells in ngspice (flow/char/char.py): one ngspice session per
-    /// corner, corners in parallel, on Magic-extracted netlists. The cells it needs are generated
+    /// Characterise the adiabatic cells in ngspice (flow/char/char.py): corners in parallel, each
+    /// corner's decks shared out to ngspice sessions on the cores, on Magic-extracted netlists. The cells it needs are generated
     /// and extracted first when their extraction is missing or stale. Paths are relative to where
     /// it runs; the flow scripts are found beside the executable or through $ETCHPHASE_ROOT.
     Char {

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Characterise the adiabatic cells in ngspice with the kit's models: one ngspice session per
-corner (every cell and frequency of that corner in the one session), the corners in parallel.
+"""Characterise the adiabatic cells in ngspice with the kit's models: the corners in parallel, each
+corner's decks dealt out to --jobs ngspice sessions side by side (default: the cores shared out
+among the corners; one OpenMP thread per session).
 
-  char.py --corner typ,slow [--cells a,b] [--freqs 1,3,10] [--netlist extracted|cdl]
-          [--out build/char] [--table lib/char] [--functional]
+  char.py --corner typ,slow [--cells a,b] [--freqs 1,3,10] [--netlist extracted|cdl] [--jobs N]
+          [--out build/char] [--table lib/char] [--functional] [--tolerances conv|half|default]
 
 Writes per corner: OUT/<corner>/ (decks, the session's control file and log, waveforms) and
 OUT/<corner>.json; with --table, the committed tables TABLE/<corner>.csv. --functional runs the
@@ -112,14 +113,14 @@ def model_compare(corner, infos, results, d, model):
         r["streams"] = {"ngspice": " ".join(spice), "verilog": " ".join(got[info["stem"]])}
 
 
-def run_corner(corner, cells, freqs, netlists, out, progress, functional=False, model=None, tol="conv"):
+def run_corner(corner, cells, freqs, netlists, out, progress, functional=False, model=None, tol="conv", jobs=1):
+    """Every deck of the corner, in `jobs` ngspice sessions side by side (session.sp, session-2.sp,
+    ...; the decks dealt out in turn, each session one process with one thread)."""
     d = os.path.join(out, corner)
     if os.path.isdir(d):
         shutil.rmtree(d)
     os.makedirs(d)
     spiceinit.write(d)
-    ctl = ["* etchphase characterisation session: every deck of this corner in one ngspice run", ".control",
-           "set noaskquit"]
     infos = []
     # Every frequency with the standard load, and the highest with the heavy load (drive).
     points = [(f, 0) for f in freqs] + ([] if functional else [(max(freqs), bench.HEAVY_LOAD_FF)])
@@ -130,28 +131,53 @@ def run_corner(corner, cells, freqs, netlists, out, progress, functional=False, 
                                               tol=tol)
             with open(os.path.join(d, stem + ".cir"), "w") as fh:
                 fh.write(deck)
-            ctl += bench.control_lines(stem + ".cir", stem + ".txt")
-            ctl.append(f"echo ETCHPHASE-DONE {stem}")
             info["stem"] = stem
             infos.append(info)
-    ctl += ["quit", ".endc", ".end"]
-    with open(os.path.join(d, "session.sp"), "w") as fh:
-        fh.write("\n".join(ctl) + "\n")
+    n = max(1, min(jobs, len(infos)))
+    sessions = []
+    for k in range(n):
+        name = "session" + (f"-{k + 1}" if k else "")
+        ctl = ["* etchphase characterisation session: decks of this corner in one ngspice run", ".control",
+               "set noaskquit"]
+        for info in infos[k::n]:
+            ctl += bench.control_lines(info["stem"] + ".cir", info["stem"] + ".txt")
+            ctl.append(f"echo ETCHPHASE-DONE {info['stem']}")
+        ctl += ["quit", ".endc", ".end"]
+        with open(os.path.join(d, name + ".sp"), "w") as fh:
+            fh.write("\n".join(ctl) + "\n")
+        sessions.append((name, len(infos[k::n])))
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
     t0 = time.time()
-    with open(os.path.join(d, "session.log"), "w") as log:
-        p = runctl.track(subprocess.Popen(["ngspice", "-b", "session.sp"], cwd=d, env=env, stdout=subprocess.PIPE,
-                                          stderr=subprocess.STDOUT, text=True))
-        done = 0
-        for line in p.stdout:
-            log.write(line)
-            if line.startswith("ETCHPHASE-DONE"):
-                done += 1
-                progress(f"[{corner}] {line.split()[1]} ({done}/{len(infos)}, {time.time() - t0:.0f} s)")
-        rc = p.wait()
-        runctl.untrack(p)
-    if rc != 0 or done != len(infos):
-        raise RuntimeError(f"{corner}: ngspice exited {rc} after {done}/{len(infos)} runs; see {d}/session.log")
+    count = [0]
+    lock = threading.Lock()
+
+    def session(name, want):
+        with open(os.path.join(d, name + ".log"), "w") as log:
+            p = runctl.track(subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=d, env=env, stdout=subprocess.PIPE,
+                                              stderr=subprocess.STDOUT, text=True))
+            done = 0
+            for line in p.stdout:
+                log.write(line)
+                if line.startswith("ETCHPHASE-DONE"):
+                    done += 1
+                    with lock:
+                        count[0] += 1
+                        progress(f"[{corner}] {line.split()[1]} ({count[0]}/{len(infos)}, {time.time() - t0:.0f} s)")
+            rc = p.wait()
+            runctl.untrack(p)
+        return None if rc == 0 and done == want else f"{corner}: ngspice exited {rc} after {done}/{want} runs; see {d}/{name}.log"
+
+    threads = []
+    fails = [None] * n
+    for k, (name, want) in enumerate(sessions):
+        t = threading.Thread(target=lambda k=k, name=name, want=want: fails.__setitem__(k, session(name, want)))
+        t.start()
+        threads.append(t)
+    for t in threads:
+        t.join()
+    bad = [f for f in fails if f]
+    if bad:
+        raise RuntimeError(bad[0])
     results = []
     for info in infos:
         r = measure.analyse(os.path.join(d, info["stem"] + ".txt"), info)
@@ -217,6 +243,8 @@ def main():
     ap.add_argument("--out", default=os.path.join("build", "char"))
     ap.add_argument("--table", help="write the committed tables TABLE/<corner>.csv")
     ap.add_argument("--functional", action="store_true", help="functional check only, at the highest frequency")
+    ap.add_argument("--jobs", type=int, default=0,
+                    help="ngspice sessions per corner, side by side (default: the cores shared out among the corners)")
     ap.add_argument("--tolerances", choices=list(bench.TOLERANCES), default="conv",
                     help="simulator tolerances and largest step (bench.TOLERANCES): conv for the tables, half for "
                          "the convergence check, default (ngspice's own) to show what that check catches")
@@ -238,6 +266,9 @@ def main():
         if a.tolerances != "conv":
             raise runctl.Bad(f"--tolerances {a.tolerances} with --table: the tables are made with conv only")
     runctl.check_tools(PDK_ROOT)
+    if a.jobs < 0:
+        raise runctl.Bad(f"--jobs {a.jobs}: a number of sessions, 0 for automatic")
+    jobs = a.jobs or max(1, (os.cpu_count() or 1) // len(corners))
     if a.functional:
         freqs = [max(freqs)]
         if not os.path.isfile(a.verilog):
@@ -267,7 +298,7 @@ def main():
     t0 = time.time()
     try:
         results, errors = bench.per_corner(corners, lambda corner: stage.run(corner, lambda sd: run_corner(
-            corner, cells, freqs, netlists, sd, progress, a.functional, a.verilog, a.tolerances)))
+            corner, cells, freqs, netlists, sd, progress, a.functional, a.verilog, a.tolerances, jobs)))
     finally:
         stage.close()
     if errors:

@@ -91,7 +91,7 @@ holds a row. A row leaves the table only with the report that shows the figure m
 | `make drc`, `make lvs`, `make signoff` | kit run_drc.py / run_lvs.py on every sign-off target in parallel; table in reports/signoff.md | ~1.5 min |
 | `make kit-xor` | every cell against every kit cell, aligned on boundaries and pins in 8 orientations; near-copies fail (reports/kit-xor.md) | ~20-40 s |
 | `make extract` | Magic extraction (C and R+C) of every changed cell, checked against its CDL (build/extract; build/extract/.ok/ marks the clean ones) | ~13 s for all 23 cells, ~1 s for one, < 0.5 s when none changed |
-| `make char` | `etchphase char --corner typ,slow --table lib/char`: ngspice, one session per corner -> lib/char/*.csv; the DC test of tap, fill and decap cells at every corner -> lib/char/physical.csv | ~4.5 min |
+| `make char` | `etchphase char --corner typ,slow --table lib/char`: ngspice, the corners' decks shared out to sessions on the cores -> lib/char/*.csv; the DC test of tap, fill and decap cells at every corner -> lib/char/physical.csv | ~4.5 min |
 | `make corners-all` | the same at fast, sf, fs | ~4.5 min |
 | `make datasheets` | docs/datasheets/ (plots with matplotlib from build/venv, made from flow/requirements.txt) | ~10 s |
 | `make vs-kit` | reports/vs-kit.md: PFAL cells against the kit's nearest CMOS cells | ~70 s |

@@ -1,8 +1,8 @@
 # Characterisation of the adiabatic cells
 
-`etchphase char --corner typ,slow` (flow/char/char.py) writes ngspice decks, runs one ngspice
-session per corner (every cell and frequency of the corner in that one session) with the corners
-in parallel, measures each run and writes the committed tables lib/char/<corner>.csv. `make char`
+`etchphase char --corner typ,slow` (flow/char/char.py) writes ngspice decks, runs the corners in
+parallel, each corner's decks dealt out to ngspice sessions side by side (the cores shared out
+among the corners, one thread each; the figures do not depend on the split), measures each run and writes the committed tables lib/char/<corner>.csv. `make char`
 does typ and slow, `make corners-all` fast, sf and fs; `make datasheets` turns the tables into
 docs/datasheets/; `make vs-kit` compares with the kit (reports/vs-kit.md).
 
