@@ -20,6 +20,7 @@ extresist capacitance correction).
 import argparse
 import concurrent.futures as cf
 import json
+import math
 import os
 import re
 import shutil
@@ -341,7 +342,7 @@ def rc_caps(c_elems, rc_elems, res_caps, sub_node):
         if other is not None and key(other) in groups:
             rn = groups[key(other)]
             pos = {r: max(c, 0.0) for r, c in rn.items()}
-            tot = sum(pos.values())
+            tot = math.fsum(pos.values())  # exact: the same whatever order Magic listed the nodes in
             share = {r: v * c / tot for r, c in pos.items()} if tot > 0 else {rep[key(other)]: v}
             for r, c in share.items():
                 if c > 0:
@@ -355,13 +356,37 @@ def rc_caps(c_elems, rc_elems, res_caps, sub_node):
     return out
 
 
+def canonical(elems):
+    """The elements in a fixed order: Magic writes the same capacitors and resistors in a
+    different order from run to run (its hash tables), and ngspice's figures move in their last
+    printed digit with the order of the netlist (seen: pfal_maj3_x1 slow 10 MHz 3.228 against
+    3.229 fJ at reltol 1e-4). Devices keep Magic's order (it does not change); each capacitor
+    and resistor is written with its two nodes sorted, sorted by (kind, nodes, value) and
+    renamed C0.., R0.. in that order."""
+    devs, passive = [], []
+    for tok in elems:
+        if tok[0][0].upper() in "CR" and len(tok) >= 4:
+            a, b = sorted(tok[1:3])
+            passive.append((tok[0][0].upper(), a, b, tok[3], tuple(tok[4:])))
+        else:
+            devs.append(tok)
+    passive.sort()
+    count = {}
+    out = list(devs)
+    for kind, a, b, v, rest in passive:
+        n = count.get(kind, 0)
+        count[kind] = n + 1
+        out.append([f"{kind}{n}", a, b, v, *rest])
+    return out
+
+
 def write_netlist(path, header, magic_head, cell, ports, elems):
     tmp = path + ".tmp"
     with open(tmp, "w") as f:
         f.write(header)
         f.write(magic_head)
         f.write(f".subckt {cell} {' '.join(ports)}\n")
-        for tok in elems:
+        for tok in canonical(elems):
             f.write(" ".join(tok) + "\n")
         f.write(".ends\n")
     os.replace(tmp, path)

@@ -52,6 +52,15 @@ kept, the extra ports follow, and `<cell>.ports.json` lists them. Every CDL port
 (checked by `--check`). If a bulk is already a labelled net (adb_tap: substrate is VSS, well is
 VDD) no extra port is added and the sidecar says so.
 
+Element order: Magic writes the same capacitors in a different order from run to run (its hash
+tables), and ngspice's figures follow the netlist's order in their last printed digit (seen:
+pfal_maj3_x1 slow 10 MHz 3.228 against 3.229 fJ at reltol 1e-4), so a table could not be
+reproduced field for field. `<cell>.spice` is therefore written in a canonical order (devices in
+Magic's order, which does not change; capacitors and resistors with their nodes sorted, sorted and
+renumbered C0.., R0..): two extractions of the same GDS give the same bytes. The R+C netlist's
+spread substrate caps still differ between runs in their sixth digit (extresist's own node caps
+vary); it is not used for the tables.
+
 Why not extract inside the tap context (build/signoff/tap_<cell>.gds)? That netlist would be a
 three-cell row: it would carry the taps' own capacitance, force the well onto VDD inside the
 subcircuit (a characterisation bench could no longer see or measure the well current separately
