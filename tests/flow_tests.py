@@ -80,6 +80,29 @@ def test_gds_is_deterministic():
     return "byte-identical"
 
 
+def test_extraction_is_deterministic():
+    """Two Magic extractions of the same GDS give the same netlist bytes (flow/extract writes the
+    capacitors in a canonical order: Magic shuffles them, and ngspice's last digit follows the
+    order); the byte compare tells a netlist with two capacitor lines exchanged apart."""
+    d = work("det_extract")
+    cells = ["pfal_maj3_x1", "ecrl_xor3_x1", "if_sync"]
+    etch("cell", "--all", "--out", os.path.join(d, "cells"), check=True)
+    for k in ("a", "b"):
+        r = extract(os.path.join(d, "cells"), cells, os.path.join(d, k), check=False)
+        assert r.returncode == 0, f"extraction {k}: {r.stderr[-600:]}"
+    for c in cells:
+        fa, fb = (os.path.join(d, k, c + ".spice") for k in ("a", "b"))
+        assert filecmp.cmp(fa, fb, shallow=False), f"{c}: two extractions gave different netlists"
+    lines = open(fa).read().splitlines(True)
+    caps = [i for i, l in enumerate(lines) if l.startswith("C")]
+    lines[caps[0]], lines[caps[1]] = lines[caps[1]], lines[caps[0]]
+    fc = os.path.join(d, "swapped.spice")
+    with open(fc, "w") as f:
+        f.writelines(lines)
+    assert not filecmp.cmp(fa, fc, shallow=False), "the byte compare cannot tell a reordered netlist apart"
+    return f"{len(cells)} cells extracted twice, byte-identical"
+
+
 def test_cli_errors():
     """Unknown cell, bad option, unwritable folder: one line on stderr, exit 2, no file left."""
     d = work("cli")
@@ -610,6 +633,7 @@ TESTS = [
     test_cell_views_fast,
     test_cell_all_fast,
     test_gds_is_deterministic,
+    test_extraction_is_deterministic,
     test_cli_errors,
     test_lef_in_openroad,
     test_openroad_places_adiabatic,
