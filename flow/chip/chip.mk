@@ -4,7 +4,9 @@
 #   make chip-signoff   the kit's DRC WITH density, the kit's LVS, the pad check (flow/chip/signoff.py)
 #   make chip-faults    the planted faults: two pads swapped (LVS and the pad check must fail), the seal
 #                       ring left out (the kit's DRC must fail)
-.PHONY: chip chip-signoff chip-faults
+#   make chip-io-lvs    the kit's io cells against the kit's LVS deck, alone and abutting (flow/chip/iolvs.py;
+#                       docs/chip.md, LVS): about 2 min
+.PHONY: chip chip-signoff chip-faults chip-io-lvs
 CHIP_OUT ?= build/chip
 
 chip: $(ETCH)
@@ -15,3 +17,6 @@ chip-signoff: chip
 
 chip-faults: chip
 	$(PYTHON_EXE) flow/chip/faults.py --dir $(CHIP_OUT) --bin $(ETCH) --kit-drc
+
+chip-io-lvs:
+	$(PYTHON_EXE) flow/chip/iolvs.py --out build/chip-iolvs --jobs 3

@@ -263,19 +263,62 @@ def fill(a, out, summary, src):
     return dst
 
 
-def io_netlist():
-    """The kit's io CDL (cdl/sg13g2_io.cdl) as the kit's LVS reader takes it: continuation lines
-    joined, the resistor model "$[res_rppd]" written "$rppd" (the reader's form "R n1 n2 VAL
-    $SUB=sub! $model ..."; as shipped it stops with "Can't find a value for a R, C or L device"),
-    and its commented "*.GLOBAL sub!" made a statement, so that the substrate the ptap1 resistors
-    tie to is one net, as it is in the layout. The kit's spice/sg13g2_io.spi reads as an empty
-    netlist in the kit's LVS. No device or connection is changed."""
+def io_netlist(internal_sub=None):
+    """The kit's io CDL (cdl/sg13g2_io.cdl) as the kit's LVS reader takes it, devices and connections
+    as the kit wrote them:
+    - continuation lines joined;
+    - the resistor model "$[res_rppd]" written "$rppd" (the reader's form "R n1 n2 VAL $SUB=sub!
+      $model ..."; as shipped it stops with "Can't find a value for a R, C or L device");
+    - the substrate taps "XR2 vss sub! / ptap1 A=.. Perim=.." written "RXR2 vss sub! ptap1 A=..
+      Perim=..": ptap1 is a device of the kit's deck (extracted as one, written with the prefix R
+      by the deck's own netlist writer, read from an R line with TIE, WELL, A and Perim by its
+      reader); as an X line the reader takes it for a call of a subcircuit that does not exist,
+      and the 64 taps silently vanish from the comparison;
+    - the substrate sub!: the CDL's "*.GLOBAL sub!" (a CDL statement behind its asterisk: one net
+      through every cell) made explicit, as a pin "sub!" of every subcircuit that uses it, itself
+      or through a subcircuit it calls, and passed on in each call. The top that places the io
+      cells says which net the substrate is (chip_top: the core ground, flow/chip/desc.py). With
+      internal_sub=CELL, CELL keeps sub! as an internal net (that cell alone as the top).
+    The kit's spice/sg13g2_io.spi reads as an empty netlist in the kit's LVS."""
     with open(os.path.join(KIT_IO, "cdl", "sg13g2_io.cdl")) as f:
         text = f.read()
     text = re.sub(r"\n\+", " ", text)
     text = re.sub(r"\$\[res_(\w+)\]", r"$\1", text)
-    text = re.sub(r"^\*\.GLOBAL sub!", ".GLOBAL sub!", text, flags=re.M)
-    return text
+    text, n = re.subn(r"^X(\S+)(\s+\S+\s+\S+)\s+/\s+ptap1\b", r"RX\1\2 ptap1", text, flags=re.M)
+    if n == 0:
+        raise StepError("io CDL: no ptap1 substrate tap found (the kit's io netlist changed?)")
+    lines = text.splitlines()
+    body, cur = {}, None
+    for line in lines:
+        w = line.split()
+        if w and w[0].upper() == ".SUBCKT":
+            cur = w[1]
+            body[cur] = []
+        elif w and w[0].upper() == ".ENDS":
+            cur = None
+        elif cur and w and not line.startswith("*"):
+            body[cur].append(w)
+    uses = {c for c, ws in body.items() if any("sub!" in t.lower() for w in ws for t in w[1:])}
+    grew = True
+    while grew:
+        grew = False
+        for c, ws in body.items():
+            if c not in uses and any(w[0][0].upper() == "X" and w[-1] in uses for w in ws):
+                uses.add(c)
+                grew = True
+    out, cur = [], None
+    for line in lines:
+        w = line.split()
+        if w and w[0].upper() == ".SUBCKT":
+            cur = w[1]
+            if cur in uses and cur != internal_sub:
+                line += " sub!"
+        elif w and w[0][0].upper() == "X" and " / " in line and w[-1] in uses and w[-1] != internal_sub:
+            line = line.replace(" / ", " sub! / ", 1)
+        elif line.strip().upper() in ("*.GLOBAL SUB!", "*.PIN SUB!"):
+            line = "* " + line.strip()[2:] + " (made explicit: a pin sub! of every subcircuit that uses it)"
+        out.append(line)
+    return "\n".join(out) + "\n"
 
 
 def write_cdl(out, summary, blocks):

@@ -186,14 +186,15 @@ def top_verilog(core=True):
     return "\n".join(L) + "\n"
 
 
-# pin order of the kit's io CDL subcircuits
+# pin order of the kit's io CDL subcircuits as flow/chip/chip.py (io_netlist) reads them: the CDL's
+# global substrate sub! made an explicit last pin
 IO_PINS = {
-    "sg13g2_IOPadIOVss": ["iovdd", "iovss", "vdd", "vss"], "sg13g2_IOPadIOVdd": ["iovdd", "iovss", "vdd", "vss"],
-    "sg13g2_IOPadVss": ["iovdd", "iovss", "vdd", "vss"], "sg13g2_IOPadVdd": ["iovdd", "iovss", "vdd", "vss"],
-    "sg13g2_Corner": ["iovdd", "iovss", "vdd", "vss"],
-    "sg13g2_IOPadIn": ["iovdd", "iovss", "p2c", "pad", "vdd", "vss"],
-    "sg13g2_IOPadOut4mA": ["c2p", "iovdd", "iovss", "pad", "vdd", "vss"],
-    "sg13g2_IOPadAnalog": ["iovdd", "iovss", "pad", "padres", "vdd", "vss"],
+    "sg13g2_IOPadIOVss": ["iovdd", "iovss", "vdd", "vss", "sub!"], "sg13g2_IOPadIOVdd": ["iovdd", "iovss", "vdd", "vss", "sub!"],
+    "sg13g2_IOPadVss": ["iovdd", "iovss", "vdd", "vss", "sub!"], "sg13g2_IOPadVdd": ["iovdd", "iovss", "vdd", "vss", "sub!"],
+    "sg13g2_Corner": ["iovdd", "iovss", "vdd", "vss", "sub!"],
+    "sg13g2_IOPadIn": ["iovdd", "iovss", "p2c", "pad", "vdd", "vss", "sub!"],
+    "sg13g2_IOPadOut4mA": ["c2p", "iovdd", "iovss", "pad", "vdd", "vss", "sub!"],
+    "sg13g2_IOPadAnalog": ["iovdd", "iovss", "pad", "padres", "vdd", "vss", "sub!"],
 }
 BLOCK_PINS = {"chain32": None, "cmos_ref": ["clk0", "clk1", "sel", "en", "din", "dout", "VDD", "VSS"]}
 
@@ -205,7 +206,9 @@ def top_cdl(core=True, block_pins=None, io_pins=None):
     ports = [p[3] for p in pads() if p[4] not in RING_PIN] + ["IOVDD", "IOVSS", "VDD", "VSS"]
     L = ["* chip_top: written by flow/chip/desc.py from the chip's description (never extracted)",
          ".SUBCKT chip_top " + " ".join(ports)]
-    ring = {"iovdd": "IOVDD", "iovss": "IOVSS", "vdd": "VDD", "vss": "VSS"}
+    # the io cells' substrate (sub!) is the chip's one p substrate, which the blocks' substrate
+    # taps tie to their VSS: the core ground's net
+    ring = {"iovdd": "IOVDD", "iovss": "IOVSS", "vdd": "VDD", "vss": "VSS", "sub!": substrate_net()}
     alias = core_alias()
     for side, i, inst, net, cell, dom, fn, corenet in pads():
         conn = dict(ring, pad=net, p2c=corenet, c2p=corenet, padres=f"{inst}_padres")
@@ -218,6 +221,15 @@ def top_cdl(core=True, block_pins=None, io_pins=None):
             L.append(f"X{inst} " + " ".join(alias.get(conn[p], conn[p]) for p in pins) + f" {master}")
     L.append(".ENDS")
     return "\n".join(L) + "\n"
+
+
+def substrate_net():
+    """The chip's substrate net: the bond-pad net of the GND domain's pad (the core ground, to which
+    every block's substrate taps tie the p substrate)."""
+    gnd = [p[3] for p in pads() if p[5] == "GND"]
+    if len(gnd) != 1:
+        raise ValueError(f"the description has {len(gnd)} GND-domain pads, the substrate needs one")
+    return gnd[0]
 
 
 def block_pins(corenet):
