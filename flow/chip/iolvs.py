@@ -16,12 +16,12 @@ Cases:
           PolyRes (128/0) shapes in each: the deck extracts rppd only under PolyRes
   pair    two abutting pads as the ring places them (80 um pitch), ring nets labelled at the top:
           IOPadOut4mA | IOPadIn, IOPadIOVss | IOPadVss
-  whatif  NOT a verdict on anything: the same cases with the two parameters the kit's netlist and
-          the kit's deck disagree on set to what the deck measures (every ptap1's A and Perim: the
-          layout's totals per tie net; ps=0 on the clamps' rppd, which the deck gives a resistor
-          without bends). A case that then matches differs from the kit's netlist in those
-          parameters only. One planted fault: the IOVss | IOVss pair's what-if with iovss and vss
-          swapped on the first pad must not match.
+  whatif  of the alone and pair cases run; NOT a verdict on anything: the same cases with the two
+          parameters the kit's netlist and the kit's deck disagree on set to what the deck
+          measures (every ptap1's A and Perim: the layout's totals per tie net; ps=0 on the clamps'
+          rppd, which the deck gives a resistor without bends). A case that then matches differs
+          from the kit's netlist in those parameters only. One planted fault: the IOVss | Vss
+          pair's what-if with iovss and vss swapped on the first pad must not match.
 Writes OUT/iolvs.json and OUT/iolvs.md (one row per run). Exit 0 when every run finished (whatever
 the verdicts), 1 when a run did not finish, 2 on bad input.
 """
@@ -209,13 +209,13 @@ def main():
     t0 = time.time()
     cells = sorted({p[4] for p in desc.pads()} | {"sg13g2_Corner"})
     jobs = []  # (case, top, gds, cdl text, whatif-able)
-    if "alone" in cases or "whatif" in cases:
+    if "alone" in cases:
         for c in cells:
             jobs.append(("alone", c, layout([c], c, out), netlist(c)))
     if "leaf" in cases:
         for c in LEAVES:
             jobs.append(("leaf", c, layout([c], c, out), netlist(c)))
-    if "pair" in cases or "whatif" in cases:
+    if "pair" in cases:
         for name, pc in PAIRS.items():
             jobs.append(("pair", name, layout(list(pc), name, out, labels=True), netlist(name, pair=True)))
     results = []

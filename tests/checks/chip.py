@@ -4,6 +4,7 @@ ring). CI checks the wiring of the chip without the filler: every pad against th
 docs/chip.md (flow/chip/padcheck.py, from the GDS), the seal ring, and the planted faults (two pads
 swapped; the seal ring left out). The kit's DRC with density and the kit's LVS of the whole chip
 take longer than CI allows: they are `make chip-signoff` (docs/chip.md has the run times)."""
+import json
 import os
 import re
 import subprocess
@@ -48,6 +49,14 @@ def test_chip_pads_seal_faults():
     ports = m.group(1).split()
     assert len(ports) == 23 and "VDD_ADB" in ports and "VDD_REF" in ports, f"chip_top ports: {ports}"
     assert re.search(r"^Xu_chain .* chain32$", cdl, re.M) and re.search(r"^Xu_ref .* cmos_ref$", cdl, re.M)
+    # the kit's io netlist as read (flow/chip/chip.py io_netlist): the 64 ptap1 substrate taps as
+    # devices (R lines), none left as a call of an undefined subcircuit; sub! an explicit pin, and
+    # every io instance of chip_top (24 pads, 4 corners) with the core ground as its substrate
+    taps = re.findall(r"^RX\S+ \S+ sub! ptap1 ", cdl, re.M)
+    assert len(taps) == 64 and not re.search(r"/\s*ptap1\b", cdl), f"chip_top.cdl: {len(taps)} ptap1 taps as R lines"
+    assert not re.search(r"^\.GLOBAL", cdl, re.M | re.I), "chip_top.cdl: a .GLOBAL left (sub! must be explicit)"
+    io_inst = re.findall(r"^X(?:sg13g2_IOPad_\S+|corner\d) .* (\S+) sg13g2_\S+$", cdl, re.M)
+    assert len(io_inst) == 28 and set(io_inst) == {"VSS_CORE"}, f"io instances' substrate nets: {io_inst}"
     rc, txt = _signoff("pads", out)
     assert rc == 0 and "0 fault(s)" in txt, f"pad check of the good chip: {txt[-600:]}"
     rc, txt = _signoff("seal", out)
@@ -69,4 +78,28 @@ def test_chip_pads_seal_faults():
             f"and the missing seal ring caught")
 
 
-TESTS = [test_chip_pads_seal_faults]
+def test_io_cells_kit_lvs():
+    """flow/chip/iolvs.py (the kit's io cells against the kit's own LVS deck, docs/chip.md "LVS"):
+    sg13g2_RCClampResistor alone has 26 rppd in the kit's netlist, no PolyRes shape and none
+    extracted; the abutting pads IOPadIOVss | IOPadVss do not match with the kit's ptap1 values and
+    match with the deck's own (what-if), IOPadOut4mA | IOPadIn keep the unextracted rppd of the
+    secondary protection even then. Planted: the IOVss | Vss what-if with iovss and vss swapped on
+    one pad must not match."""
+    d = H.work("chip_iolvs")
+    t = time.time()
+    p = subprocess.run([H.kit.python_exe(), os.path.join("flow", "chip", "iolvs.py"), "--out", d, "--jobs", "3",
+                        "--cases", "leaf,pair,whatif"], cwd=H.ROOT, capture_output=True, text=True, timeout=1800)
+    assert p.returncode == 0, f"iolvs.py exit {p.returncode}: {(p.stdout + p.stderr)[-800:]}"
+    runs = {r["case"]: r for r in json.load(open(os.path.join(d, "iolvs.json")))["runs"]}
+    rc = runs["leaf_sg13g2_RCClampResistor"]
+    assert (rc["polyres_shapes"], rc["rppd_schematic"], rc.get("rppd_layout")) == (0, 26, 0), f"RCClampResistor: {rc}"
+    assert runs["pair_pair_IOVss_Vss"]["verdict"] == "mismatch", runs["pair_pair_IOVss_Vss"]
+    assert runs["whatif_pair_IOVss_Vss"]["verdict"] == "match", runs["whatif_pair_IOVss_Vss"]
+    assert runs["whatif_fault_pair_IOVss_Vss"]["verdict"] == "mismatch", "swapped iovss/vss matched"
+    w = runs["whatif_pair_Out4mA_In"]
+    assert w["verdict"] == "mismatch" and w.get("schematic_only", {}).get("rppd") == 1 and not w.get("layout_only"), w
+    return (f"io cells against the kit's deck in {time.time() - t:.0f} s: RCClampResistor 26 rppd, 0 extracted; "
+            f"IOVss|Vss matches only with the deck's ptap1 values; the swapped what-if caught")
+
+
+TESTS = [test_chip_pads_seal_faults, test_io_cells_kit_lvs]

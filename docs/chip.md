@@ -109,7 +109,7 @@ flow; a shared 8-core machine at load 70 to 146, so every time is several times 
 | seal check | one EdgeSeal ring 1055.6 x 1055.6 um in the 1120 x 1120 um die, every shape inside | 48 s |
 | pad check | 24 pads, 24 table rows, 0 faults | 3 s |
 | kit DRC, all rules, WITH density, after the filler (--mp 4) | **0 violations** | 846 s |
-| kit LVS against chip_top.cdl | **no match**: every mismatched device and net is inside the kit's io cells (below) | 586 s |
+| kit LVS against chip_top.cdl | **no match**: every mismatched device is inside the kit's io cells, whose own layout and netlist the kit's deck does not match (below) | 586 s (490 s on chip_nofill.gds, now) |
 
 Recommended-rule hits (reported apart, not waived; each stays for the reason given):
 
@@ -124,27 +124,73 @@ ring 82 Cnt.b, both from abutting io cells (the pad order above fixes them).
 
 ### LVS
 
-The kit's run_lvs.py (strict ports, flat) does not match. Of 1739 device pairs, the 183 schematic devices
-it leaves unmatched (and 13 layout-only ones) are all inside io pads (SG13G2_IOPAD_*); the 83 unmatched
-schematic nets are nets inside the pads or nets that touch pad devices (the bond pad nets, the supplies,
-the analog pads' padres); every device of chain32 and cmos_ref is matched. What differs, seen in the
-cross-reference: the clamps' gate resistors (rppd of sg13g2_Clamp_N20N0D / P20N0D) and the secondary
-protection resistors extract with ps = 0 and their body on the substrate net, the kit's io netlist gives
-ps = 180n and, for the P clamp, the body on iovdd ($SUB=iovdd); the antenna diodes (dantenna, dpantenna)
-follow the nets those resistors leave unmatched; two ptap1 devices extract as one each where abutting io
-cells' substrate taps merge (the netlist has one per cell). The kit's io CDL as shipped does not even read in
-the kit's LVS ("Can't find a value for a R, C or L device": `$[res_rppd]`), and its spice/sg13g2_io.spi
-reads as an empty netlist; flow/chip/chip.py (io_netlist) joins continuation lines, writes the model as
-`$rppd` and makes the commented `*.GLOBAL sub!` a statement, changing no device or connection. Matching
-the io cells needs the kit's io netlist and its LVS deck to agree on those devices; nothing in the chip's
-own wiring is left unmatched. Not met: listed in reports/unmet.csv.
+The kit's run_lvs.py (strict ports, flat, never --ignore_top_ports_mismatch) does not match, and cannot
+with the kit as it ships: the kit's own io cells do not match the kit's own LVS deck, alone or abutting.
+Every device of chain32 and cmos_ref is matched; every unmatched device is inside an io pad.
+
+| run (chip_nofill.gds of the same build) | device pairs | matched | not matched | pins not matched | time |
+|---|---|---|---|---|---|
+| io netlist read as before (ptap1 taps as X calls, `.GLOBAL sub!`) | 1739 | 1543 | 196 | 0 | 486 s |
+| io netlist read as now (below) | 1729 | 1595 | 134 | 0 | 490 s |
+
+Now: schematic-only rppd 20 and dantenna 2, layout-only rppd 1; paired but with a parameter or net that
+differs: dantenna 22, dpantenna 21, rppd 21, ptap1 2, sg13_hv_nmos 21, sg13_hv_pmos 16, sg13_lv_nmos 4,
+sg13_lv_pmos 4; 103 nets (the pad nets, VDD, IOVDD and nets inside the pads). The load average was 70.
+
+**How the chip reads the kit's io CDL** (flow/chip/chip.py, io_netlist; syntax only, every device and
+connection as the kit wrote it): continuation lines joined; `$[res_rppd]` written `$rppd` (as shipped the
+reader stops: "Can't find a value for a R, C or L device"); the substrate taps `XR2 vss sub! / ptap1 A=..
+Perim=..` written as R lines, the form the kit's deck writes ptap1 in and its reader takes (as X lines the
+reader took them for calls of a subcircuit that does not exist, and all 64 taps silently left the
+comparison); the CDL's `*.GLOBAL sub!` (a CDL statement behind its asterisk) made an explicit pin sub! of
+every io subcircuit that uses it. chip_top (flow/chip/desc.py) ties every io cell's sub! to VSS_CORE: the
+layout has one p substrate, tied to VSS_CORE by the blocks' substrate taps (the io cells tie theirs only
+through ptap1 resistors). The kit's spice/sg13g2_io.spi reads as an empty netlist.
+
+**Where the kit's netlist and the kit's deck disagree** (flow/chip/iolvs.py, `make chip-io-lvs`: the kit's
+run_lvs.py on the kit's io GDS as shipped, subcell pin labels removed as merge_top.py removes them; 22 runs,
+95 s on 2 cores):
+
+1. rppd resistors without the PolyRes layer. The deck extracts rppd only under PolyRes (128/0)
+   (rule_decks/res_derivations.lvs: `polyres_mk = polyres_drw.and(extblock_drw)...`; the kit's own rppd
+   PCell draws it). In the io GDS only sg13g2_Clamp_N20N0D and sg13g2_Clamp_P20N0D have PolyRes.
+   sg13g2_RCClampResistor alone: 26 rppd in the kit's netlist, **no device extracted at all**: its poly is a
+   wire, so in sg13g2_IOPadVdd and sg13g2_IOPadIOVdd the supply is shorted to the RC clamp's timing node.
+   sg13g2_SecondaryProtection alone: its rppd is not extracted, pad and core are one net (sg13g2_IOPadIn,
+   sg13g2_IOPadAnalog, the InOut pads). The antenna diodes and the nets around them follow. IHP-Open-PDK
+   issue #1218 (open) reports the secondary protection's case.
+2. rppd ps. The deck measures ps only on a resistor with bends (rule_decks/custom_extractor.lvs,
+   calc_res_params) and gives a straight one ps = 0; the kit's CDL has ps=180n on every rppd, and ps is
+   compared (DeviceCustomRes: w, l, ps, b primary, no tolerance). The analog pad's two clamp gate resistors
+   (straight) therefore differ; with ps=0 in their lines both pair, and their clamps with them (what-if of
+   sg13g2_IOPadAnalog alone). The body of the P clamp's rppd is iovdd on both sides (it sits in the n-well).
+3. ptap1 area and perimeter. The CDL gives each tap the area and perimeter of a square (w = l): in
+   sg13g2_io_inv_x1 A=624.1f Perim=3.16u (790 nm square), the deck measures the real tie region, A=0.624p
+   P=4.76u, and compares both exactly (CustomTap). The same netlist with the deck's two numbers matches. Abutting
+   pads merge their tie regions, so the ring's perimeter is not even the sum of the cells'.
+
+| case (kit values) | kit LVS | what-if: ptap1 A/P and clamp ps as the deck measures |
+|---|---|---|
+| sg13g2_IOPadIOVss alone | no match (ptap1) | **match** |
+| sg13g2_IOPadVss, sg13g2_Corner alone | no match | no match: iovss is in pieces in the cell alone (joined through the neighbours) |
+| sg13g2_IOPadOut4mA alone | no match | no match: its level shifters' iovdd is a piece of its own alone |
+| sg13g2_IOPadVdd, sg13g2_IOPadIOVdd alone | no match | no match: RCClampResistor not extracted (1) |
+| sg13g2_IOPadIn, sg13g2_IOPadAnalog alone | no match | no match: SecondaryProtection's rppd not extracted (1) |
+| IOPadIOVss abutting IOPadVss | no match (ptap1) | **match** (planted: iovss and vss swapped on one pad: no match) |
+| IOPadOut4mA abutting IOPadIn | no match | no match: only the secondary protection's rppd and the two diodes and nets it shorts |
+
+No honest fix is left: (1) is the kit's layout against the kit's deck (no reading of the netlist makes the
+deck see a resistor; writing the chip's CDL without it would delete a device), (2) and (3) are parameters
+the kit's netlist states and the deck measures otherwise (writing the deck's numbers into the netlist is
+changing the kit's devices to fit the checker: used only in the what-if above, never for a verdict). The
+deck has no documented option for either. LVS stays failing; make chip-signoff reports it.
 
 ### Planted faults (flow/chip/faults.py, make chip-faults)
 
 | fault | caught by | result |
 |---|---|---|
 | sg13g2_IOPad_lx0 and sg13g2_IOPad_pc0 swapped in the layout (each with its bond pad label; the wires stay) | pad check | "east 3: bond pad label PC0, the table says LX0", "east 4: ... LX0, the table says PC0" (CI: tests/checks/chip.py) |
-| same | kit LVS | no match, but the good chip does not match either (above): LVS does not yet tell this fault apart |
+| same | kit LVS | no match, but the good chip does not match either (above): the kit's LVS cannot tell this fault apart while the kit's io cells fail its deck; the pad check is the check that catches it |
 | seal ring left out | seal check (ours) | "no EdgeSeal (39/0) shape: the seal ring is missing" (CI) |
 | same | kit DRC with density | 13 violations (AFil.g 1, AFil.g2 3, GFil.g 1, M1.j 1, M2.j 1, M1Fil.h 3, M2Fil.h 3): without the seal ring's EdgeSeal boundary the density deck takes the whole layout as the chip area. The kit's seal-ring rules (6.10 Seal.*) check a seal ring that is there and say nothing when it is missing |
 
