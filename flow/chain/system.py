@@ -6,6 +6,7 @@ external inductors; the supply ramps 0 -> VDD in 1 us (no .ic, no uic), the ring
 
   system.py --chain build/chain32 [--corner typ|slow|fast] [--bits 16] [--L H] [--f-mhz 10]
             [--opts conv|half|default] [--start-us 1.6] [--extra-stages K --stage-load FILE] [--out DIR]
+            [--pads CHIPDIR] [--esr OHM] [--l-cp F]
 
 Steps (each prints a line with its time):
   1. load: the chain on four ideal trapezoidal power clocks at f (VDD constant, no ring): the
@@ -25,6 +26,16 @@ extracted chains (Ce_s and Re_s per phase line, in parallel), hung on the phase 
 per bit per stage is then over N + K stages. The pattern still runs through the N extracted stages.
 --opts: simulator options (OPTS below): conv, the ones the figures are taken with; half, reltol and
 the maximum time step halved (the convergence check); default, ngspice's own.
+--pads CHIPDIR: the test chip's pads on the eight inductor nodes (LX0..3, PC0..3; the chip built by
+flow/chip/chip.py in CHIPDIR): on each, the kit's sg13g2_IOPadAnalog as its SPICE netlist gives it
+(libs.ref/sg13g2_io/spice: clamps, ESD diodes, secondary protection; parallel fingers merged with m)
+with IOVDD and the pad ring's VDD on from the start (3.3/1.2 V typ, 3.0/1.08 slow, 3.6/1.32 fast;
+the antenna diodes' transit time set to 0, which ngspice needs and the figures do not: see pad_load),
+the pad net's wiring inside the io cell and the bond pad (Magic, C to every other net, taken to
+ground), and the chip's route from the pad to the chain (the routed DEF's wire length per layer times
+the ihp-sg13g2 platform's setRC.tcl capacitance per um). --esr: each inductor's series resistance;
+--l-cp: its parallel (self-)capacitance, C = 1 / ((2 pi SRF)^2 L) for a part with self-resonance SRF.
+The energy from IOVDD (the pads' ESD leakage) is reported apart; it is not in the VDD figures.
 Writes OUT/system.json. Exit 1 when the ring does not start or the pattern does not come through.
 """
 import argparse
@@ -60,10 +71,13 @@ OPTS = {
 ABS = "abstol=1e-14 vntol=1e-7 chgtol=1e-17"
 
 
-def options_line(o):
+def options_line(o, solver="sparse"):
+    # solver: ngspice's linear solver (Sparse 1.3 by default; KLU gave the same chain32 system
+    # figures to 0.002 %). It changes no model and no tolerance.
+    k = " klu" if solver == "klu" else ""
     if o["reltol"] is None:
-        return ".options method=gear"
-    return f".options method=gear reltol={o['reltol']:g} {ABS}"
+        return ".options method=gear" + k
+    return f".options method=gear reltol={o['reltol']:g} {ABS}" + k
 
 
 def run(deck, d, name="deck.sp", timeout=6 * 3600, threads=1):
@@ -174,6 +188,147 @@ def libs_for(text, section):
     return out
 
 
+KIT_IO = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.ref", "sg13g2_io")
+PLAT = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms", "ihp-sg13g2")
+# the io library's corners (its Liberty names: typ_1p2V_3p3V_25C, slow_1p08V_3p0V_125C, fast_1p32V_3p6V_m40C)
+IO_CORNER = {"typ": (3.3, "res_typ", "dio_tt"), "slow": (3.0, "res_wcs", "dio_ss"), "fast": (3.6, "res_bcs", "dio_ff")}
+PAD_NETS = [f"lx{k}" for k in range(4)] + [f"pc{k}" for k in range(4)]
+MAGICRC = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "magic", "ihp-sg13g2.magicrc")
+
+
+def spice_subckts(path):
+    """{name: text} of every .subckt in a SPICE file (lines joined)."""
+    with open(path) as f:
+        text = re.sub(r"\n\+", " ", f.read())
+    return {m.group(1): m.group(0) for m in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", text, re.M | re.S | re.I)}
+
+
+def magic_caps(gds, cell, net, d):
+    """Total capacitance (F) from `net` to every other net of `cell` (flattened), Magic with the
+    kit's magicrc; with net None, every capacitor of the cell (a lone plate: its C to the substrate)."""
+    os.makedirs(d, exist_ok=True)
+    with open(os.path.join(d, "x.tcl"), "w") as f:
+        f.write(f"gds read {gds}\nload {cell}\nflatten xflat\nload xflat\nextract all\next2spice lvs\n"
+                "ext2spice cthresh 0\next2spice -o x.spice\nquit -noprompt\n")
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, "x.tcl"], cwd=d, env=env,
+                       capture_output=True, text=True, timeout=900)
+    if p.returncode != 0 or not os.path.isfile(os.path.join(d, "x.spice")):
+        raise RuntimeError(f"magic on {cell} failed: {(p.stdout + p.stderr)[-500:]}")
+    unit = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9}
+    tot = 0.0
+    for m in re.finditer(r"^C\S*\s+(\S+)\s+(\S+)\s+(-?[\d.eE+-]+)([fpan]?)", open(os.path.join(d, "x.spice")).read(), re.M):
+        if net is None or net in (m.group(1), m.group(2)):
+            tot += float(m.group(3)) * unit.get(m.group(4), 1.0)
+    return tot
+
+
+def route_caps(chip):
+    """{net (lower case): F}: the routed DEF's wire length per layer times the platform's setRC.tcl
+    capacitance per um of that layer, for each pad-to-chain net."""
+    with open(os.path.join(PLAT, "setRC.tcl")) as f:
+        rc = {m.group(1): float(m.group(2)) * 1e-12 for m in
+              re.finditer(r"set_layer_rc -layer (\S+) -resistance \S+ -capacitance (\S+)", f.read())}
+    with open(os.path.join(chip, "chip_top.def")) as f:
+        t = f.read()
+    units = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", t).group(1))
+    nets = re.search(r"^NETS \d+ ;(.*?)^END NETS", t, re.S | re.M).group(1)
+    out = {}
+    for n in nets.split(";"):
+        w = n.split()
+        if len(w) < 2 or w[1].lower() not in PAD_NETS:
+            continue
+        c = 0.0
+        for seg in re.finditer(r"(?:ROUTED|NEW)\s+(\S+)\s+(.*?)(?=\n\s*(?:NEW|\+|;)|$)", n, re.S):
+            prev = None
+            for x, y in re.findall(r"\(\s*(\S+)\s+(\S+)(?:\s+\S+)?\s*\)", seg.group(2)):
+                if prev:
+                    x2 = prev[0] if x == "*" else float(x)
+                    y2 = prev[1] if y == "*" else float(y)
+                    c += (abs(x2 - prev[0]) + abs(y2 - prev[1])) / units * rc[seg.group(1)]
+                    prev = (x2, y2)
+                else:
+                    prev = (float(x), float(y))
+        out[w[1].lower()] = c
+    missing = [n for n in PAD_NETS if n not in out]
+    if missing:
+        raise SystemExit(f"system.py: no route for {missing} in {chip}/chip_top.def")
+    return out
+
+
+def pad_load(chip, corner, vdd, out):
+    """The deck lines that hang the chip's analog pads on LX0..3 and PC0..3 (see --pads), and what
+    they are made of."""
+    subs = spice_subckts(os.path.join(KIT_IO, "spice", "sg13g2_io.spi"))
+    need, todo = [], ["sg13g2_IOPadAnalog"]
+    while todo:
+        c = todo.pop()
+        if c in need:
+            continue
+        need.append(c)
+        for line in subs[c].splitlines()[1:]:
+            w = line.split()
+            if w and w[0][0].upper() == "X" and w[-1] in subs:
+                todo.append(w[-1])
+    parts, n_dev, n_inst = [], 0, 0
+    for c in reversed(need):  # each subcircuit on its own (merge_parallel numbers its instances XM1..)
+        b, nd, ni = merge_parallel(subs[c])
+        parts.append(b)
+        n_dev, n_inst = n_dev + nd, n_inst + ni
+    body = "\n".join(parts)
+    # The antenna diodes (dantenna) of the ESD network with the kit's diode models, but their
+    # transit time tt (7.0e-7 s in darea and dperim) set to 0: with it, ngspice (Sparse and KLU
+    # alike) stops about 430 ns into the supply ramp, the moment a pad node first goes below
+    # 0 V ("timestep too small"; measured: with tt removed from darea/dperim alone the same deck
+    # runs). What tt models, the stored charge tt * I of a forward-biased junction, is nothing here:
+    # the phases go no lower than -0.3 V, where the pad's DCN diodes (2 x 35 um2) carry 1.8 pA,
+    # a diffusion capacitance tt * I / (n Vt) of 0.05 fF against about 900 fF on each pad node.
+    with open(os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", "models", "diodes.lib")) as f:
+        dl = f.read()
+    sub_d = re.search(r"^\.subckt dantenna\b.*?^\.ends dantenna\s*$", dl, re.M | re.S).group(0)
+    mods = re.findall(r"^\.MODEL\s+(darea|dperim|dcorner)\s+D\s*\(.*?\)\s*$", dl, re.M | re.I)
+    if sorted(m.lower() for m in mods) != ["darea", "dcorner", "dperim"]:
+        raise SystemExit("system.py: the kit's diodes.lib has no darea/dperim/dcorner models (the kit changed?)")
+    tt0 = [sub_d.replace(".subckt dantenna", ".subckt dantenna_tt0").replace(".ends dantenna", ".ends dantenna_tt0")]
+    for m in mods:
+        line = re.search(rf"^\.MODEL\s+{m}\s+D\s*\(.*?\)\s*$", dl, re.M | re.I).group(0)
+        line = re.sub(rf"^\.MODEL\s+{m}\b", f".MODEL {m}_tt0", line, flags=re.I)
+        tt0.append(re.sub(r"\btt\s*=\s*[\d.eE+-]+", "", line))
+    for m in mods:
+        tt0[0] = re.sub(rf"\b{m}\b", f"{m}_tt0", tt0[0])
+    body, n_tt = re.subn(r"(\s)dantenna(\s)", r"\1dantenna_tt0\2", body)
+    body += "\n" + "\n".join(tt0)
+    iovdd, res_lib, dio_lib = IO_CORNER[corner]
+    io_gds = os.path.join(out, "pads", "sg13g2_IOPadAnalog.gds")
+    os.makedirs(os.path.dirname(io_gds), exist_ok=True)
+    import shutil as _sh
+    # the io cell alone, as the kit's GDS has it (KLayout writes the cell with its hierarchy)
+    py = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    p = subprocess.run([py, "-c", "import sys, klayout.db as db\nly = db.Layout(); ly.read(sys.argv[1])\n"
+                        "o = db.SaveLayoutOptions(); o.add_cell(ly.cell('sg13g2_IOPadAnalog').cell_index())\n"
+                        "ly.write(sys.argv[2], o)", os.path.join(KIT_IO, "gds", "sg13g2_io.gds"), io_gds],
+                       capture_output=True, text=True)
+    if p.returncode != 0:
+        raise SystemExit(f"system.py: could not write the io cell's GDS: {p.stderr[-300:]}")
+    c_cell = magic_caps(io_gds, "sg13g2_IOPadAnalog", "pad", os.path.join(out, "pads", "io"))
+    bond = os.path.join(PLAT, "gds", "bondpad_70x70.gds")
+    _sh.copyfile(bond, os.path.join(out, "pads", "bondpad_70x70.gds"))
+    c_bond = magic_caps(os.path.join(out, "pads", "bondpad_70x70.gds"), "bondpad_70x70", None, os.path.join(out, "pads", "bond"))
+    c_route = route_caps(chip)
+    lines = [f".lib cornerRES.lib {res_lib}", f".lib cornerDIO.lib {dio_lib}", ".global sub!", "VSUB sub! 0 0",
+             f"VIOVDD iovdd_ring 0 {iovdd}", f"VDDIO vdd_ring 0 {vdd}",
+             "* sg13g2_IOPadAnalog: the kit's SPICE netlist (libs.ref/sg13g2_io/spice/sg13g2_io.spi), fingers merged", body]
+    for n in PAD_NETS:
+        # pin order of the kit's SPICE subcircuit: vss vdd iovss iovdd pad padres
+        lines += [f"XPAD_{n} 0 vdd_ring 0 iovdd_ring {n} padres_{n} sg13g2_IOPadAnalog",
+                  f"CPADW_{n} {n} 0 {c_cell:.6e}", f"CBOND_{n} {n} 0 {c_bond:.6e}", f"CROUTE_{n} {n} 0 {c_route[n]:.6e}"]
+    info = {"iovdd_V": iovdd, "pad_ring_vdd_V": vdd, "devices": n_dev, "instances_after_merge": n_inst,
+            "C_cell_wiring_fF": c_cell * 1e15, "C_bondpad_fF": c_bond * 1e15,
+            "C_route_fF": {n: c_route[n] * 1e15 for n in PAD_NETS}, "libs": [res_lib, dio_lib],
+            "dantenna_tt": "0 (kit: 7.009e-7 s; see pad_load)", "dantenna_instances": n_tt}
+    return lines, info
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--chain", required=True, help="folder of a routed chain (run.py) with extract/")
@@ -191,7 +346,17 @@ def main():
     ap.add_argument("--e24", action="store_true", help="round Eq. (2)'s L to the nearest E24 value (a part that exists)")
     ap.add_argument("--load-from", help="take step 1's waveforms from this earlier load run (same deck, checked)")
     ap.add_argument("--start-us", type=float, default=1.6, help="start-up allowance after the ramp (us; measured up to 1.4 at slow)")
+    ap.add_argument("--pads", metavar="CHIPDIR", help="the test chip's analog pads on LX0..3 and PC0..3 (flow/chip build folder)")
+    ap.add_argument("--esr", type=float, default=0.0, help="series resistance of each inductor (ohm)")
+    ap.add_argument("--l-cp", type=float, default=0.0, help="parallel (self-)capacitance of each inductor (F)")
+    ap.add_argument("--solver", choices=["sparse", "klu"], default="sparse", help="ngspice's linear solver")
     a = ap.parse_args()
+    if a.pads and not os.path.isfile(os.path.join(a.pads, "chip_top.def")):
+        print(f"system.py: no chip_top.def in {a.pads} (build the chip: flow/chip/chip.py)", file=sys.stderr)
+        return 2
+    if a.esr < 0 or a.l_cp < 0:
+        print("system.py: --esr and --l-cp must not be negative", file=sys.stderr)
+        return 2
     xdir = os.path.join(a.chain, "extract")
     found = sorted(f[:-6] for f in os.listdir(xdir) if re.match(r"chain\d+\.spice$", f)) if os.path.isdir(xdir) else []
     if not found:
@@ -220,7 +385,8 @@ def main():
            "corner": a.corner, "extractor": extractor, "opts": dict(o, name=a.opts, abs=ABS),
            "devices": n_dev, "instances_after_merge": n_inst, "driver": summ.get("driver"), "clamp": summ.get("clamp")}
     print(f"[netlist] {name}: {n_dev} devices as {n_inst} instances (identical parallel fingers merged with m); "
-          f"{a.extra_stages} represented stages; options {a.opts}: {options_line(o)}, max step T/{o['steps']}", flush=True)
+          f"{a.extra_stages} represented stages; options {a.opts}: {options_line(o, a.solver)}, "
+          f"max step T/{o['steps']}", flush=True)
     inst = "XCH " + " ".join(p.lower() if p not in ("VSS",) else "0" for p in ports) + f" {name}"
     # Floating nets without devices (exported by the extractor as NC_* ports), if any: 1 Tohm to
     # ground for the DC solution.
@@ -231,7 +397,20 @@ def main():
         for k in range(4):
             extra += [f"CREP{k} pc{k} 0 {per * sl['Ce_s_F'][k]:.6e}", f"RREP{k} pc{k} 0 {sl['Re_s_ohm'][k] / per:.6e}"]
         res["stage_load"] = sl
-    head = [f"* {name} system bench ({a.corner})"] + libs_for(sub, section) + [f".temp {temp}", options_line(o), sub]
+    solver = a.solver
+    res["opts"]["solver"] = solver
+    head = [f"* {name} system bench ({a.corner})"] + libs_for(sub, section) + [f".temp {temp}", options_line(o, solver), sub]
+    if a.pads:
+        pl, res["pads"] = pad_load(os.path.abspath(a.pads), a.corner, vdd, out)
+        extra += pl
+        if "cornerMOShv" not in "".join(head):
+            head.insert(1, f".lib cornerMOShv.lib {section}")
+        pi = res["pads"]
+        print(f"[pads] sg13g2_IOPadAnalog on {', '.join(PAD_NETS)}: kit SPICE ({pi['devices']} devices as "
+              f"{pi['instances_after_merge']}), IOVDD {pi['iovdd_V']} V; wiring in the cell {pi['C_cell_wiring_fF']:.1f} fF, "
+              f"bond pad {pi['C_bondpad_fF']:.1f} fF, route {min(pi['C_route_fF'].values()):.0f}.."
+              f"{max(pi['C_route_fF'].values()):.0f} fF", flush=True)
+    res["inductor"] = {"esr_ohm": a.esr, "cp_F": a.l_cp}
     T = 1e-6 / a.f_mhz
     if a.L is None:
         L = load_and_eq2(a, out, head, inst, extra, T, vdd, n_stages, res)
@@ -360,8 +539,15 @@ def ring_and_system(a, out, head, inst, extra, vdd, latency, L, n_stages, res):
     lines = list(head) + [f"VDD vdd 0 PWL(0 0 {RAMP:.3e} {vdd})",
                           "* no initial condition: the supply ramp and pcg_start start the ring"]
     for k in range(4):
-        lines.append(f"L{k} lx{k} pc{k} {L:.6e}")
+        if a.esr:
+            lines += [f"L{k} lx{k} lm{k} {L:.6e}", f"RESR{k} lm{k} pc{k} {a.esr:.6g}"]
+        else:
+            lines.append(f"L{k} lx{k} pc{k} {L:.6e}")
+        if a.l_cp:
+            lines.append(f"CLP{k} lx{k} pc{k} {a.l_cp:.6e}")
     lines += lfsr_lines(vdd) + [inst] + extra
+    if a.pads:
+        save += " i(viovdd)"
     lines += [".control", f"save {save}", f"tran {T0 / o['steps']:.4e} {tstop:.6e} 0 {T0 / o['steps']:.4e}",
               f"wrdata ring.dat {save}", "quit", ".endc", ".end"]
     t0 = time.time()
@@ -409,6 +595,10 @@ def ring_and_system(a, out, head, inst, extra, vdd, latency, L, n_stages, res):
                      "efficiency": e_logic / e_dc if e_dc > 0 else float("nan"),
                      "pattern_ok": ok, "got": got, "want": want, "ones": sum(want),
                      "bits_right": sum(g == w for g, w in zip(got, want)), "sim_s": round(secs, 1)}
+    if a.pads:  # the pads' own draw from IOVDD (ESD diodes, clamps' leakage) over the same window
+        e_io = pcglib.integrate(t, [-res["pads"]["iovdd_V"] * i for i in cols[7]], tw0, tw1) / ncyc
+        res["system"]["E_iovdd_per_cycle_fJ"] = e_io * 1e15
+        res["system"]["P_iovdd_uW"] = e_io * ms["f"] * 1e6
     ok = ok and ms["order_ok"]
     print(f"[system] pattern {'ok' if ok else 'WRONG'} ({res['system']['bits_right']}/{len(want)} bits, "
           f"{sum(want)} ones); f {ms['f'] / 1e6:.3f} MHz; {e_dc * 1e15:.1f} fJ per cycle from VDD = "
