@@ -281,8 +281,9 @@ def pad_load(chip, corner, vdd, out):
     # alike) stops about 430 ns into the supply ramp, the moment a pad node first goes below
     # 0 V ("timestep too small"; measured: with tt removed from darea/dperim alone the same deck
     # runs). What tt models, the stored charge tt * I of a forward-biased junction, is nothing here:
-    # the phases go no lower than -0.3 V, where the pad's DCN diodes (2 x 35 um2) carry 1.8 pA,
-    # a diffusion capacitance tt * I / (n Vt) of 0.05 fF against about 900 fF on each pad node.
+    # the phases go no lower than -0.3 V, where the pad's DCN diodes (2 x 35 um2) carry 3.4 pA
+    # (ngspice, kit model, 25 C), a diffusion capacitance tt * I / (n Vt) of 0.09 fF against
+    # about 900 fF on each pad node.
     with open(os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", "models", "diodes.lib")) as f:
         dl = f.read()
     sub_d = re.search(r"^\.subckt dantenna\b.*?^\.ends dantenna\s*$", dl, re.M | re.S).group(0)
