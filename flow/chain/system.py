@@ -27,15 +27,17 @@ per bit per stage is then over N + K stages. The pattern still runs through the 
 --opts: simulator options (OPTS below): conv, the ones the figures are taken with; half, reltol and
 the maximum time step halved (the convergence check); default, ngspice's own.
 --pads CHIPDIR: the test chip's pads on the eight inductor nodes (LX0..3, PC0..3; the chip built by
-flow/chip/chip.py in CHIPDIR): on each, the kit's sg13g2_IOPadAnalog as its SPICE netlist gives it
-(libs.ref/sg13g2_io/spice: clamps, ESD diodes, secondary protection; parallel fingers merged with m)
-with IOVDD and the pad ring's VDD on from the start (3.3/1.2 V typ, 3.0/1.08 slow, 3.6/1.32 fast;
-the antenna diodes' transit time set to 0, which ngspice needs and the figures do not: see pad_load),
-the pad net's wiring inside the io cell and the bond pad (Magic, C to every other net, taken to
-ground), and the chip's route from the pad to the chain (the routed DEF's wire length per layer times
-the ihp-sg13g2 platform's setRC.tcl capacitance per um). --esr: each inductor's series resistance;
+flow/chip/chip.py in CHIPDIR): on each, the kit's sg13g2_IOPadAnalog (its SPICE netlist,
+libs.ref/sg13g2_io/spice: clamps, ESD diodes, secondary protection; IOVDD and the pad ring's VDD on
+from the start: 3.3/1.2 V typ, 3.0/1.08 slow, 3.6/1.32 fast) as characterised at its pad pin by
+ngspice first (DC current and 3 MHz capacitance from -0.5 to 2.5 V in 0.05 V steps: pad_char; why not
+the devices themselves: pad_load), the pad net's wiring inside the io cell and the bond pad (Magic, C
+to every other net, taken to ground), and the chip's route from the pad to the chain (the routed
+DEF's wire length per layer times the ihp-sg13g2 platform's setRC.tcl capacitance per um). The run
+fails if a pad node leaves the table. --esr: each inductor's series resistance;
 --l-cp: its parallel (self-)capacitance, C = 1 / ((2 pi SRF)^2 L) for a part with self-resonance SRF.
-The energy from IOVDD (the pads' ESD leakage) is reported apart; it is not in the VDD figures.
+The energy the pads take from IOVDD (their table's IOVDD current along the waveforms) is reported
+apart; it is not in the VDD figures.
 Writes OUT/system.json. Exit 1 when the ring does not start or the pattern does not come through.
 """
 import argparse
@@ -256,53 +258,67 @@ def route_caps(chip):
     return out
 
 
+# The pad model's table: -0.5 .. 2.5 V. Below about -0.55 V the pad's diodes conduct milliamperes and
+# its small-signal "capacitance" turns negative (series resistance with diffusion charge): the lines
+# never go there (their swing ends at -0.3 V), and a run whose pad node leaves the table fails.
+PAD_V = [round(-0.5 + 0.05 * k, 2) for k in range(61)]
+
+
+def _interp(x, xs, ys):
+    """Linear interpolation in a table (xs rising); the end values outside it."""
+    j = bisect.bisect_left(xs, x)
+    if j <= 0:
+        return ys[0]
+    if j >= len(xs):
+        return ys[-1]
+    return ys[j - 1] + (ys[j] - ys[j - 1]) * (x - xs[j - 1]) / (xs[j] - xs[j - 1])
+
+
+def pad_char(corner, vdd, out):
+    """The kit's sg13g2_IOPadAnalog (its SPICE netlist, libs.ref/sg13g2_io/spice, the kit's device
+    models unchanged) at the corner, IOVDD and the ring's VDD on, characterised at its pad pin over
+    PAD_V: the DC current into the pad (ESD diodes, clamps, leakage), the current it draws from
+    IOVDD, and the small-signal capacitance at 3 MHz (the ring's frequency with the pads). Returns
+    ([V], [I_pad A], [I_iovdd A], [C F])."""
+    section, _v, temp = CORNERS[corner]
+    iovdd, res_lib, dio_lib = IO_CORNER[corner]
+    d = os.path.join(out, "pads", "char")
+    vl = " ".join(f"{v:g}" for v in PAD_V)
+    deck = "\n".join([
+        f"* sg13g2_IOPadAnalog at its pad pin ({corner})", f".lib cornerMOShv.lib {section}",
+        f".lib cornerRES.lib {res_lib}", f".lib cornerDIO.lib {dio_lib}",
+        f".include {os.path.join(KIT_IO, 'spice', 'sg13g2_io.spi')}", ".global sub!", f".temp {temp}",
+        "VSUB sub! 0 0", f"VIOVDD iovdd 0 {iovdd}", f"VVDD vdd 0 {vdd}",
+        "* pin order of the kit's SPICE subcircuit: vss vdd iovss iovdd pad padres",
+        "XP 0 vdd 0 iovdd pad padres sg13g2_IOPadAnalog", "VPAD pad 0 DC 0 AC 1",
+        ".control", f"foreach v {vl}", "  alter vpad dc = $v", "  op",
+        "  let ip = i(vpad)", "  let iio = i(viovdd)", "  echo \"DC $v $&ip $&iio\"", "  ac lin 1 3meg 3meg",
+        "  let c = -imag(i(vpad)) / (2 * 3.141592653589793 * 3e6)", "  echo \"AC $v $&c\"", "end", "quit", ".endc", ".end"]) + "\n"
+    run(deck, d, name="char.sp", timeout=1800)
+    log = open(os.path.join(d, "char.sp.log")).read()
+    dc = {round(float(m.group(1)), 2): (-float(m.group(2)), -float(m.group(3)))
+          for m in re.finditer(r"^DC (\S+) (\S+) (\S+)$", log, re.M)}
+    ac = {round(float(m.group(1)), 2): float(m.group(2)) for m in re.finditer(r"^AC (\S+) (\S+)$", log, re.M)}
+    if sorted(dc) != PAD_V or sorted(ac) != PAD_V:
+        raise RuntimeError(f"pad characterisation incomplete: {len(dc)} DC and {len(ac)} AC points of {len(PAD_V)}; see {d}")
+    return PAD_V, [dc[v][0] for v in PAD_V], [dc[v][1] for v in PAD_V], [ac[v] for v in PAD_V]
+
+
 def pad_load(chip, corner, vdd, out):
     """The deck lines that hang the chip's analog pads on LX0..3 and PC0..3 (see --pads), and what
-    they are made of."""
-    subs = spice_subckts(os.path.join(KIT_IO, "spice", "sg13g2_io.spi"))
-    need, todo = [], ["sg13g2_IOPadAnalog"]
-    while todo:
-        c = todo.pop()
-        if c in need:
-            continue
-        need.append(c)
-        for line in subs[c].splitlines()[1:]:
-            w = line.split()
-            if w and w[0][0].upper() == "X" and w[-1] in subs:
-                todo.append(w[-1])
-    parts, n_dev, n_inst = [], 0, 0
-    for c in reversed(need):  # each subcircuit on its own (merge_parallel numbers its instances XM1..)
-        b, nd, ni = merge_parallel(subs[c])
-        parts.append(b)
-        n_dev, n_inst = n_dev + nd, n_inst + ni
-    body = "\n".join(parts)
-    # The antenna diodes (dantenna) of the ESD network with the kit's diode models, but their
-    # transit time tt (7.0e-7 s in darea and dperim) set to 0: with it, ngspice (Sparse and KLU
-    # alike) stops about 430 ns into the supply ramp, the moment a pad node first goes below
-    # 0 V ("timestep too small"; measured: with tt removed from darea/dperim alone the same deck
-    # runs). What tt models, the stored charge tt * I of a forward-biased junction, is nothing here:
-    # the phases go no lower than -0.3 V, where the pad's DCN diodes (2 x 35 um2) carry 3.4 pA
-    # (ngspice, kit model, 25 C), a diffusion capacitance tt * I / (n Vt) of 0.09 fF against
-    # about 900 fF on each pad node.
-    with open(os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", "models", "diodes.lib")) as f:
-        dl = f.read()
-    sub_d = re.search(r"^\.subckt dantenna\b.*?^\.ends dantenna\s*$", dl, re.M | re.S).group(0)
-    mods = re.findall(r"^\.MODEL\s+(darea|dperim|dcorner)\s+D\s*\(.*?\)\s*$", dl, re.M | re.I)
-    if sorted(m.lower() for m in mods) != ["darea", "dcorner", "dperim"]:
-        raise SystemExit("system.py: the kit's diodes.lib has no darea/dperim/dcorner models (the kit changed?)")
-    tt0 = [sub_d.replace(".subckt dantenna", ".subckt dantenna_tt0").replace(".ends dantenna", ".ends dantenna_tt0")]
-    for m in mods:
-        line = re.search(rf"^\.MODEL\s+{m}\s+D\s*\(.*?\)\s*$", dl, re.M | re.I).group(0)
-        line = re.sub(rf"^\.MODEL\s+{m}\b", f".MODEL {m}_tt0", line, flags=re.I)
-        tt0.append(re.sub(r"\btt\s*=\s*[\d.eE+-]+", "", line))
-    for m in mods:
-        tt0[0] = re.sub(rf"\b{m}\b", f"{m}_tt0", tt0[0])
-    body, n_tt = re.subn(r"(\s)dantenna(\s)", r"\1dantenna_tt0\2", body)
-    body += "\n" + "\n".join(tt0)
+    they are made of. Each pad is the kit's netlist as pad_char characterises it: a current source
+    I(V) and a capacitance C(V) from its table (linear between the points), in parallel with the
+    pad net's wiring in the io cell, the bond pad and the route (linear capacitors).
+    Why a table and not the kit's devices themselves in the run: with them ngspice stopped
+    ("timestep too small") at the first pad node that went below 0 V, about 430 ns into the
+    supply ramp (with the antenna diodes' transit time removed, which stopped that, it stopped
+    again 5.5 us in, with the ring running): one subcircuit per node, 60 devices each, at 0.05 V
+    steps and 3 MHz, holds everything the lines see of the pads at these frequencies (their
+    inner time constants are below a nanosecond)."""
     iovdd, res_lib, dio_lib = IO_CORNER[corner]
+    V, I, Iio, C = pad_char(corner, vdd, out)
     io_gds = os.path.join(out, "pads", "sg13g2_IOPadAnalog.gds")
     os.makedirs(os.path.dirname(io_gds), exist_ok=True)
-    import shutil as _sh
     # the io cell alone, as the kit's GDS has it (KLayout writes the cell with its hierarchy)
     py = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
     p = subprocess.run([py, "-c", "import sys, klayout.db as db\nly = db.Layout(); ly.read(sys.argv[1])\n"
@@ -312,21 +328,22 @@ def pad_load(chip, corner, vdd, out):
     if p.returncode != 0:
         raise SystemExit(f"system.py: could not write the io cell's GDS: {p.stderr[-300:]}")
     c_cell = magic_caps(io_gds, "sg13g2_IOPadAnalog", "pad", os.path.join(out, "pads", "io"))
-    bond = os.path.join(PLAT, "gds", "bondpad_70x70.gds")
-    _sh.copyfile(bond, os.path.join(out, "pads", "bondpad_70x70.gds"))
+    shutil.copyfile(os.path.join(PLAT, "gds", "bondpad_70x70.gds"), os.path.join(out, "pads", "bondpad_70x70.gds"))
     c_bond = magic_caps(os.path.join(out, "pads", "bondpad_70x70.gds"), "bondpad_70x70", None, os.path.join(out, "pads", "bond"))
     c_route = route_caps(chip)
-    lines = [f".lib cornerRES.lib {res_lib}", f".lib cornerDIO.lib {dio_lib}", ".global sub!", "VSUB sub! 0 0",
-             f"VIOVDD iovdd_ring 0 {iovdd}", f"VDDIO vdd_ring 0 {vdd}",
-             "* sg13g2_IOPadAnalog: the kit's SPICE netlist (libs.ref/sg13g2_io/spice/sg13g2_io.spi), fingers merged", body]
+    ipwl = ", ".join(f"{v:g}, {i:.6e}" for v, i in zip(V, I))
+    cpwl = ", ".join(f"{v:g}, {c:.6e}" for v, c in zip(V, C))
+    lines = ["* the chip's analog pads: sg13g2_IOPadAnalog as characterised (system.py pad_char), wiring, bond pad, route"]
     for n in PAD_NETS:
-        # pin order of the kit's SPICE subcircuit: vss vdd iovss iovdd pad padres
-        lines += [f"XPAD_{n} 0 vdd_ring 0 iovdd_ring {n} padres_{n} sg13g2_IOPadAnalog",
+        lines += [f"BPADI_{n} {n} 0 I=pwl(v({n}), {ipwl})", f"CPADD_{n} {n} 0 C='pwl(v({n}), {cpwl})'",
                   f"CPADW_{n} {n} 0 {c_cell:.6e}", f"CBOND_{n} {n} 0 {c_bond:.6e}", f"CROUTE_{n} {n} 0 {c_route[n]:.6e}"]
-    info = {"iovdd_V": iovdd, "pad_ring_vdd_V": vdd, "devices": n_dev, "instances_after_merge": n_inst,
+    at = lambda tab, v: tab[V.index(v)]
+    info = {"iovdd_V": iovdd, "pad_ring_vdd_V": vdd, "libs": [res_lib, dio_lib],
+            "table_V": [V[0], V[-1]], "C_devices_fF": {f"{v:g}": at(C, v) * 1e15 for v in (-0.3, 0.0, 0.6, 1.2, 1.45)},
+            "I_pad_nA": {f"{v:g}": at(I, v) * 1e9 for v in (-0.3, 0.0, 0.6, 1.2, 1.45)},
+            "I_iovdd_nA": {f"{v:g}": at(Iio, v) * 1e9 for v in (-0.3, 0.0, 0.6, 1.2, 1.45)},
             "C_cell_wiring_fF": c_cell * 1e15, "C_bondpad_fF": c_bond * 1e15,
-            "C_route_fF": {n: c_route[n] * 1e15 for n in PAD_NETS}, "libs": [res_lib, dio_lib],
-            "dantenna_tt": "0 (kit: 7.009e-7 s; see pad_load)", "dantenna_instances": n_tt}
+            "C_route_fF": {n: c_route[n] * 1e15 for n in PAD_NETS}, "table": {"V": V, "I_A": I, "I_iovdd_A": Iio, "C_F": C}}
     return lines, info
 
 
@@ -407,10 +424,11 @@ def main():
         if "cornerMOShv" not in "".join(head):
             head.insert(1, f".lib cornerMOShv.lib {section}")
         pi = res["pads"]
-        print(f"[pads] sg13g2_IOPadAnalog on {', '.join(PAD_NETS)}: kit SPICE ({pi['devices']} devices as "
-              f"{pi['instances_after_merge']}), IOVDD {pi['iovdd_V']} V; wiring in the cell {pi['C_cell_wiring_fF']:.1f} fF, "
-              f"bond pad {pi['C_bondpad_fF']:.1f} fF, route {min(pi['C_route_fF'].values()):.0f}.."
-              f"{max(pi['C_route_fF'].values()):.0f} fF", flush=True)
+        print(f"[pads] sg13g2_IOPadAnalog on {', '.join(PAD_NETS)} (kit SPICE netlist characterised, IOVDD "
+              f"{pi['iovdd_V']} V): devices {pi['C_devices_fF']['-0.3']:.0f}..{pi['C_devices_fF']['1.45']:.0f} fF at "
+              f"-0.3..1.45 V, {pi['I_pad_nA']['-0.3']:.2f} / {pi['I_pad_nA']['0.6']:.3f} nA into the pad at -0.3 / 0.6 V; "
+              f"wiring in the cell {pi['C_cell_wiring_fF']:.1f} fF, bond pad {pi['C_bondpad_fF']:.1f} fF, route "
+              f"{min(pi['C_route_fF'].values()):.0f}..{max(pi['C_route_fF'].values()):.0f} fF", flush=True)
     res["inductor"] = {"esr_ohm": a.esr, "cp_F": a.l_cp}
     T = 1e-6 / a.f_mhz
     if a.L is None:
@@ -548,7 +566,7 @@ def ring_and_system(a, out, head, inst, extra, vdd, latency, L, n_stages, res):
             lines.append(f"CLP{k} lx{k} pc{k} {a.l_cp:.6e}")
     lines += lfsr_lines(vdd) + [inst] + extra
     if a.pads:
-        save += " i(viovdd)"
+        save += " " + " ".join(f"v(lx{k})" for k in range(4))
     lines += [".control", f"save {save}", f"tran {T0 / o['steps']:.4e} {tstop:.6e} 0 {T0 / o['steps']:.4e}",
               f"wrdata ring.dat {save}", "quit", ".endc", ".end"]
     t0 = time.time()
@@ -596,8 +614,20 @@ def ring_and_system(a, out, head, inst, extra, vdd, latency, L, n_stages, res):
                      "efficiency": e_logic / e_dc if e_dc > 0 else float("nan"),
                      "pattern_ok": ok, "got": got, "want": want, "ones": sum(want),
                      "bits_right": sum(g == w for g, w in zip(got, want)), "sim_s": round(secs, 1)}
-    if a.pads:  # the pads' own draw from IOVDD (ESD diodes, clamps' leakage) over the same window
-        e_io = pcglib.integrate(t, [-res["pads"]["iovdd_V"] * i for i in cols[7]], tw0, tw1) / ncyc
+    if a.pads:
+        # every pad node stayed inside the pad model's table
+        nodes = cols[:4] + cols[7:11]
+        lo, hi = min(min(v) for v in nodes), max(max(v) for v in nodes)
+        res["system"]["pad_nodes_V"] = [lo, hi]
+        tv = res["pads"]["table"]["V"]
+        if lo < tv[0] or hi > tv[-1]:
+            print(f"[system] a pad node left the pad model's table ({lo:.2f}..{hi:.2f} V outside {tv[0]}..{tv[-1]} V)",
+                  file=sys.stderr)
+            return False
+        # what the pads draw from IOVDD over the same window (their table's IOVDD current)
+        tab = res["pads"]["table"]
+        iio = lambda v: _interp(v, tab["V"], tab["I_iovdd_A"])
+        e_io = sum(pcglib.integrate(t, [res["pads"]["iovdd_V"] * iio(v) for v in node], tw0, tw1) for node in nodes) / ncyc
         res["system"]["E_iovdd_per_cycle_fJ"] = e_io * 1e15
         res["system"]["P_iovdd_uW"] = e_io * ms["f"] * 1e6
     ok = ok and ms["order_ok"]
