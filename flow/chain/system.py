@@ -30,8 +30,8 @@ the maximum time step halved (the convergence check); default, ngspice's own.
 flow/chip/chip.py in CHIPDIR): on each, the kit's sg13g2_IOPadAnalog (its SPICE netlist,
 libs.ref/sg13g2_io/spice: clamps, ESD diodes, secondary protection; IOVDD and the pad ring's VDD on
 from the start: 3.3/1.2 V typ, 3.0/1.08 slow, 3.6/1.32 fast) as characterised at its pad pin by
-ngspice first (DC current and 3 MHz capacitance from -0.5 to 2.5 V in 0.05 V steps: pad_char; why not
-the devices themselves: pad_load), the pad net's wiring inside the io cell and the bond pad (Magic, C
+ngspice first (DC current from -0.5 to 2.5 V in 0.05 V steps, the capacitance at 3 MHz as its mean
+over the lines' swing: pad_char, pad_load; why not the devices themselves: pad_load), the pad net's wiring inside the io cell and the bond pad (Magic, C
 to every other net, taken to ground), and the chip's route from the pad to the chain (the routed
 DEF's wire length per layer times the ihp-sg13g2 platform's setRC.tcl capacitance per um). The run
 fails if a pad node leaves the table. --esr: each inductor's series resistance;
@@ -262,6 +262,7 @@ def route_caps(chip):
 # its small-signal "capacitance" turns negative (series resistance with diffusion charge): the lines
 # never go there (their swing ends at -0.3 V), and a run whose pad node leaves the table fails.
 PAD_V = [round(-0.5 + 0.05 * k, 2) for k in range(61)]
+PAD_SWING = (-0.3, 1.45)  # the lines' swing (the chain system without pads: -0.275 .. 1.440 V, typ)
 
 
 def _interp(x, xs, ys):
@@ -307,8 +308,8 @@ def pad_char(corner, vdd, out):
 def pad_load(chip, corner, vdd, out):
     """The deck lines that hang the chip's analog pads on LX0..3 and PC0..3 (see --pads), and what
     they are made of. Each pad is the kit's netlist as pad_char characterises it: a current source
-    I(V) and a capacitance C(V) from its table (linear between the points), in parallel with the
-    pad net's wiring in the io cell, the bond pad and the route (linear capacitors).
+    I(V) from its table (linear between the points) and its capacitance (below), in parallel with
+    the pad net's wiring in the io cell, the bond pad and the route (linear capacitors).
     Why a table and not the kit's devices themselves in the run: with them ngspice stopped
     ("timestep too small") at the first pad node that went below 0 V, about 430 ns into the
     supply ramp (with the antenna diodes' transit time removed, which stopped that, it stopped
@@ -332,14 +333,22 @@ def pad_load(chip, corner, vdd, out):
     c_bond = magic_caps(os.path.join(out, "pads", "bondpad_70x70.gds"), "bondpad_70x70", None, os.path.join(out, "pads", "bond"))
     c_route = route_caps(chip)
     ipwl = ", ".join(f"{v:g}, {i:.6e}" for v, i in zip(V, I))
-    cpwl = ", ".join(f"{v:g}, {c:.6e}" for v, c in zip(V, C))
+    # the devices' capacitance as one value: its mean over the lines' swing (PAD_SWING). A
+    # capacitor C='pwl(v(n), ...)' following the table stopped ngspice ("timestep too small" at an
+    # LX node, 3.6 us in with the ring running; the same deck with this constant ran through).
+    # The constant is off by at most its distance to the table's ends over the swing: typ, 263 fF
+    # used, 255..287 fF in the table, 24 fF, under 3 % of a pad node's 856..919 fF (the [pads] line).
+    sw = [c for v, c in zip(V, C) if PAD_SWING[0] <= v <= PAD_SWING[1]]
+    c_dev = sum(sw) / len(sw)
     lines = ["* the chip's analog pads: sg13g2_IOPadAnalog as characterised (system.py pad_char), wiring, bond pad, route"]
     for n in PAD_NETS:
-        lines += [f"BPADI_{n} {n} 0 I=pwl(v({n}), {ipwl})", f"CPADD_{n} {n} 0 C='pwl(v({n}), {cpwl})'",
+        lines += [f"BPADI_{n} {n} 0 I=pwl(v({n}), {ipwl})", f"CPADD_{n} {n} 0 {c_dev:.6e}",
                   f"CPADW_{n} {n} 0 {c_cell:.6e}", f"CBOND_{n} {n} 0 {c_bond:.6e}", f"CROUTE_{n} {n} 0 {c_route[n]:.6e}"]
     at = lambda tab, v: tab[V.index(v)]
     info = {"iovdd_V": iovdd, "pad_ring_vdd_V": vdd, "libs": [res_lib, dio_lib],
             "table_V": [V[0], V[-1]], "C_devices_fF": {f"{v:g}": at(C, v) * 1e15 for v in (-0.3, 0.0, 0.6, 1.2, 1.45)},
+            "C_devices_used_fF": c_dev * 1e15, "C_devices_swing_fF": [min(sw) * 1e15, max(sw) * 1e15],
+            "C_node_total_fF": {n: (c_dev + c_cell + c_bond + c_route[n]) * 1e15 for n in PAD_NETS},
             "I_pad_nA": {f"{v:g}": at(I, v) * 1e9 for v in (-0.3, 0.0, 0.6, 1.2, 1.45)},
             "I_iovdd_nA": {f"{v:g}": at(Iio, v) * 1e9 for v in (-0.3, 0.0, 0.6, 1.2, 1.45)},
             "C_cell_wiring_fF": c_cell * 1e15, "C_bondpad_fF": c_bond * 1e15,
@@ -425,10 +434,12 @@ def main():
             head.insert(1, f".lib cornerMOShv.lib {section}")
         pi = res["pads"]
         print(f"[pads] sg13g2_IOPadAnalog on {', '.join(PAD_NETS)} (kit SPICE netlist characterised, IOVDD "
-              f"{pi['iovdd_V']} V): devices {pi['C_devices_fF']['-0.3']:.0f}..{pi['C_devices_fF']['1.45']:.0f} fF at "
-              f"-0.3..1.45 V, {pi['I_pad_nA']['-0.3']:.2f} / {pi['I_pad_nA']['0.6']:.3f} nA into the pad at -0.3 / 0.6 V; "
+              f"{pi['iovdd_V']} V): devices {pi['C_devices_swing_fF'][0]:.0f}..{pi['C_devices_swing_fF'][1]:.0f} fF over "
+              f"{PAD_SWING[0]}..{PAD_SWING[1]} V, {pi['C_devices_used_fF']:.1f} fF used; {pi['I_pad_nA']['-0.3']:.2f} / "
+              f"{pi['I_pad_nA']['0.6']:.3f} nA into the pad at -0.3 / 0.6 V; "
               f"wiring in the cell {pi['C_cell_wiring_fF']:.1f} fF, bond pad {pi['C_bondpad_fF']:.1f} fF, route "
-              f"{min(pi['C_route_fF'].values()):.0f}..{max(pi['C_route_fF'].values()):.0f} fF", flush=True)
+              f"{min(pi['C_route_fF'].values()):.0f}..{max(pi['C_route_fF'].values()):.0f} fF; each node "
+              f"{min(pi['C_node_total_fF'].values()):.0f}..{max(pi['C_node_total_fF'].values()):.0f} fF", flush=True)
     res["inductor"] = {"esr_ohm": a.esr, "cp_F": a.l_cp}
     T = 1e-6 / a.f_mhz
     if a.L is None:
