@@ -373,6 +373,7 @@ def main():
     ap.add_argument("--e24", action="store_true", help="round Eq. (2)'s L to the nearest E24 value (a part that exists)")
     ap.add_argument("--load-from", help="take step 1's waveforms from this earlier load run (same deck, checked)")
     ap.add_argument("--start-us", type=float, default=1.6, help="start-up allowance after the ramp (us; measured up to 1.4 at slow)")
+    ap.add_argument("--ramp-us", type=float, default=RAMP * 1e6, help="the supply ramp 0 -> VDD (us)")
     ap.add_argument("--pads", metavar="CHIPDIR", help="the test chip's analog pads on LX0..3 and PC0..3 (flow/chip build folder)")
     ap.add_argument("--esr", type=float, default=0.0, help="series resistance of each inductor (ohm)")
     ap.add_argument("--l-cp", type=float, default=0.0, help="parallel (self-)capacitance of each inductor (F)")
@@ -381,8 +382,8 @@ def main():
     if a.pads and not os.path.isfile(os.path.join(a.pads, "chip_top.def")):
         print(f"system.py: no chip_top.def in {a.pads} (build the chip: flow/chip/chip.py)", file=sys.stderr)
         return 2
-    if a.esr < 0 or a.l_cp < 0:
-        print("system.py: --esr and --l-cp must not be negative", file=sys.stderr)
+    if a.esr < 0 or a.l_cp < 0 or a.ramp_us <= 0:
+        print("system.py: --esr and --l-cp must not be negative, --ramp-us must be positive", file=sys.stderr)
         return 2
     xdir = os.path.join(a.chain, "extract")
     found = sorted(f[:-6] for f in os.listdir(xdir) if re.match(r"chain\d+\.spice$", f)) if os.path.isdir(xdir) else []
@@ -441,6 +442,7 @@ def main():
               f"{min(pi['C_route_fF'].values()):.0f}..{max(pi['C_route_fF'].values()):.0f} fF; each node "
               f"{min(pi['C_node_total_fF'].values()):.0f}..{max(pi['C_node_total_fF'].values()):.0f} fF", flush=True)
     res["inductor"] = {"esr_ohm": a.esr, "cp_F": a.l_cp}
+    res["ramp_us"] = a.ramp_us
     T = 1e-6 / a.f_mhz
     if a.L is None:
         L = load_and_eq2(a, out, head, inst, extra, T, vdd, n_stages, res)
@@ -563,10 +565,11 @@ def ring_and_system(a, out, head, inst, extra, vdd, latency, L, n_stages, res):
     T0 = 1e-6 / a.f_mhz
     # The run: the ramp, a start-up allowance, then latency + bits + 4 periods at 0.7 f (the ring
     # runs below the Eq. (2) frequency: measured 0.80 f at 8 stages); checked below.
-    t_start_max = RAMP + a.start_us * 1e-6
+    ramp = a.ramp_us * 1e-6
+    t_start_max = ramp + a.start_us * 1e-6
     tstop = t_start_max + (latency + a.bits + 4) * T0 / 0.7
     save = " ".join(f"v(pc{k})" for k in range(4)) + " i(vdd) v(dout) v(din)"
-    lines = list(head) + [f"VDD vdd 0 PWL(0 0 {RAMP:.3e} {vdd})",
+    lines = list(head) + [f"VDD vdd 0 PWL(0 0 {ramp:.3e} {vdd})",
                           "* no initial condition: the supply ramp and pcg_start start the ring"]
     for k in range(4):
         if a.esr:
@@ -613,7 +616,7 @@ def ring_and_system(a, out, head, inst, extra, vdd, latency, L, n_stages, res):
     ok, got, want = check_pattern(t, q, bits, starts, Tr, latency, vdd)
     ncyc = (tw1 - tw0) * ms["f"]
     e_dc = pcglib.integrate(t, [-vdd * i for i in cols[4]], tw0, tw1) / ncyc
-    i0 = bisect.bisect_left(t, RAMP)
+    i0 = bisect.bisect_left(t, ramp)
     e_logic = sum(res["load"]["E_phase_fJ"]) * 1e-15 if "load" in res else float("nan")
     res["system"] = {"f_MHz": ms["f"] / 1e6, "phase_err_deg": ms["phase_err"], "order_ok": ms["order_ok"],
                      "lag_deg": [ms["lag_min"], ms["lag_max"]],
