@@ -196,18 +196,30 @@ deck has no documented option for either. LVS stays failing; make chip-signoff r
 
 ### In CI
 
-tests/checks/chip.py (one test): the chip without the filler (`etchphase chip --pads --seal --no-fill`),
-the pad check, the seal check, the pad table of this page against flow/chip/desc.py, the chip's CDL, and
-both planted faults by the pad and seal checks. 289.5 s and 315.6 s on the loaded machine (the build 228 s
-and 239 s; chain 128 s, ref 84 s). The kit DRC with density (846 s here) and the kit LVS of the whole chip do not fit CI: they are
+tests/checks/chip.py, two tests. test_chip_pads_seal_faults: the chip without the filler (`etchphase chip
+--pads --seal --no-fill`), the pad check, the seal check, the pad table of this page against
+flow/chip/desc.py, the chip's CDL (the io netlist's 64 ptap1 taps as devices, no .GLOBAL, every io cell's
+substrate on VSS_CORE), and both planted faults by the pad and seal checks: 208.6 s on one core of the loaded
+machine (the build 133 s; earlier runs 289.5 s and 315.6 s). test_io_cells_kit_lvs: flow/chip/iolvs.py's leaf,
+pair and what-if cases (RCClampResistor: 26 rppd, none extracted; IOVss | Vss matches only with the deck's
+ptap1 values; the planted swap does not match): 66.0 s on one core. The kit DRC with density (846 s here) and the kit LVS of the whole chip do not fit CI: they are
 `make chip-signoff`, listed in reports/unmet.csv with these times. The chain's own kit DRC and LVS are in CI
 through the chain tests; the pad ring's DRC only through make chip-signoff.
 
+### The chip core as a system
+
+`make chip-system` (flow/chain/system.py --pads): the chip's extracted chain32 with its generator from a 1 us
+supply ramp, the chip's analog pads (the kit's sg13g2_IOPadAnalog characterised, wiring, bond pad, route:
+856..919 fF per node) on LX0..3 and PC0..3. Typ, 1.377 mH: the ring starts by itself (1.88 us), runs at
+3.184 MHz (6.353 without the pads), the pattern comes through (40/40), 8486 fJ per cycle from VDD_ADB, 27.0 uW;
+slow 3.204 MHz, 45/45, 22.5 uW. The start-up is marginal: with a capacitance across each inductor the ring
+latched at 0.1, 1, 2 and 4.22 pF (the last a real 1.5 mH part, at ramps of 0.3 to 10 us) and started at 0.3 pF.
+Figures, run times and caveats: docs/test-plan.md.
+
 ### Not done
 
-The system simulation of the chip core (extracted, as reports/chain.md) with the chip's generator and the
-pads' load on the phases: not run (docs/test-plan.md gives the blocks' figures). Both clamp variants side by
-side: the chip has one generator, the chain's default (pcg_drv_hv + pcg_clamp_ref + pcg_start).
+Both clamp variants side by side: the chip has one generator, the chain's default (pcg_drv_hv +
+pcg_clamp_ref + pcg_start). The fast corner of the chip core with pads; bond wires, package and board.
 
 ## How it is built (flow/chip/)
 
