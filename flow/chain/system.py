@@ -6,6 +6,7 @@ external inductors; the supply ramps 0 -> VDD in 1 us (no .ic, no uic), the ring
 
   system.py --chain build/chain32 [--corner typ|slow|fast] [--bits 16] [--L H] [--f-mhz 10]
             [--opts conv|half|default] [--start-us 1.6] [--extra-stages K --stage-load FILE] [--out DIR]
+            [--pads CHIPDIR] [--esr OHM] [--l-cp F]
 
 Steps (each prints a line with its time):
   1. load: the chain on four ideal trapezoidal power clocks at f (VDD constant, no ring): the
@@ -25,6 +26,18 @@ extracted chains (Ce_s and Re_s per phase line, in parallel), hung on the phase 
 per bit per stage is then over N + K stages. The pattern still runs through the N extracted stages.
 --opts: simulator options (OPTS below): conv, the ones the figures are taken with; half, reltol and
 the maximum time step halved (the convergence check); default, ngspice's own.
+--pads CHIPDIR: the test chip's pads on the eight inductor nodes (LX0..3, PC0..3; the chip built by
+flow/chip/chip.py in CHIPDIR): on each, the kit's sg13g2_IOPadAnalog (its SPICE netlist,
+libs.ref/sg13g2_io/spice: clamps, ESD diodes, secondary protection; IOVDD and the pad ring's VDD on
+from the start: 3.3/1.2 V typ, 3.0/1.08 slow, 3.6/1.32 fast) as characterised at its pad pin by
+ngspice first (DC current from -0.5 to 2.5 V in 0.05 V steps, the capacitance at 3 MHz as its mean
+over the lines' swing: pad_char, pad_load; why not the devices themselves: pad_load), the pad net's wiring inside the io cell and the bond pad (Magic, C
+to every other net, taken to ground), and the chip's route from the pad to the chain (the routed
+DEF's wire length per layer times the ihp-sg13g2 platform's setRC.tcl capacitance per um). The run
+fails if a pad node leaves the table. --esr: each inductor's series resistance;
+--l-cp: its parallel (self-)capacitance, C = 1 / ((2 pi SRF)^2 L) for a part with self-resonance SRF.
+The energy the pads take from IOVDD (their table's IOVDD current along the waveforms) is reported
+apart; it is not in the VDD figures.
 Writes OUT/system.json. Exit 1 when the ring does not start or the pattern does not come through.
 """
 import argparse
@@ -60,10 +73,13 @@ OPTS = {
 ABS = "abstol=1e-14 vntol=1e-7 chgtol=1e-17"
 
 
-def options_line(o):
+def options_line(o, solver="sparse"):
+    # solver: ngspice's linear solver (Sparse 1.3 by default; KLU gave the same chain32 system
+    # figures to 0.002 %). It changes no model and no tolerance.
+    k = " klu" if solver == "klu" else ""
     if o["reltol"] is None:
-        return ".options method=gear"
-    return f".options method=gear reltol={o['reltol']:g} {ABS}"
+        return ".options method=gear" + k
+    return f".options method=gear reltol={o['reltol']:g} {ABS}" + k
 
 
 def run(deck, d, name="deck.sp", timeout=6 * 3600, threads=1):
@@ -174,6 +190,172 @@ def libs_for(text, section):
     return out
 
 
+KIT_IO = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.ref", "sg13g2_io")
+PLAT = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms", "ihp-sg13g2")
+# the io library's corners (its Liberty names: typ_1p2V_3p3V_25C, slow_1p08V_3p0V_125C, fast_1p32V_3p6V_m40C)
+IO_CORNER = {"typ": (3.3, "res_typ", "dio_tt"), "slow": (3.0, "res_wcs", "dio_ss"), "fast": (3.6, "res_bcs", "dio_ff")}
+PAD_NETS = [f"lx{k}" for k in range(4)] + [f"pc{k}" for k in range(4)]
+MAGICRC = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "magic", "ihp-sg13g2.magicrc")
+
+
+def spice_subckts(path):
+    """{name: text} of every .subckt in a SPICE file (lines joined)."""
+    with open(path) as f:
+        text = re.sub(r"\n\+", " ", f.read())
+    return {m.group(1): m.group(0) for m in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", text, re.M | re.S | re.I)}
+
+
+def magic_caps(gds, cell, net, d):
+    """Total capacitance (F) from `net` to every other net of `cell` (flattened), Magic with the
+    kit's magicrc; with net None, every capacitor of the cell (a lone plate: its C to the substrate)."""
+    os.makedirs(d, exist_ok=True)
+    with open(os.path.join(d, "x.tcl"), "w") as f:
+        f.write(f"gds read {gds}\nload {cell}\nflatten xflat\nload xflat\nextract all\next2spice lvs\n"
+                "ext2spice cthresh 0\next2spice -o x.spice\nquit -noprompt\n")
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, "x.tcl"], cwd=d, env=env,
+                       capture_output=True, text=True, timeout=900)
+    if p.returncode != 0 or not os.path.isfile(os.path.join(d, "x.spice")):
+        raise RuntimeError(f"magic on {cell} failed: {(p.stdout + p.stderr)[-500:]}")
+    unit = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9}
+    tot = 0.0
+    for m in re.finditer(r"^C\S*\s+(\S+)\s+(\S+)\s+(-?[\d.eE+-]+)([fpan]?)", open(os.path.join(d, "x.spice")).read(), re.M):
+        if net is None or net in (m.group(1), m.group(2)):
+            tot += float(m.group(3)) * unit.get(m.group(4), 1.0)
+    return tot
+
+
+def route_caps(chip):
+    """{net (lower case): F}: the routed DEF's wire length per layer times the platform's setRC.tcl
+    capacitance per um of that layer, for each pad-to-chain net."""
+    with open(os.path.join(PLAT, "setRC.tcl")) as f:
+        rc = {m.group(1): float(m.group(2)) * 1e-12 for m in
+              re.finditer(r"set_layer_rc -layer (\S+) -resistance \S+ -capacitance (\S+)", f.read())}
+    with open(os.path.join(chip, "chip_top.def")) as f:
+        t = f.read()
+    units = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", t).group(1))
+    nets = re.search(r"^NETS \d+ ;(.*?)^END NETS", t, re.S | re.M).group(1)
+    out = {}
+    for n in nets.split(";"):
+        w = n.split()
+        if len(w) < 2 or w[1].lower() not in PAD_NETS:
+            continue
+        c = 0.0
+        for seg in re.finditer(r"(?:ROUTED|NEW)\s+(\S+)\s+(.*?)(?=\n\s*(?:NEW|\+|;)|$)", n, re.S):
+            prev = None
+            for x, y in re.findall(r"\(\s*(\S+)\s+(\S+)(?:\s+\S+)?\s*\)", seg.group(2)):
+                if prev:
+                    x2 = prev[0] if x == "*" else float(x)
+                    y2 = prev[1] if y == "*" else float(y)
+                    c += (abs(x2 - prev[0]) + abs(y2 - prev[1])) / units * rc[seg.group(1)]
+                    prev = (x2, y2)
+                else:
+                    prev = (float(x), float(y))
+        out[w[1].lower()] = c
+    missing = [n for n in PAD_NETS if n not in out]
+    if missing:
+        raise SystemExit(f"system.py: no route for {missing} in {chip}/chip_top.def")
+    return out
+
+
+# The pad model's table: -0.5 .. 2.5 V. Below about -0.55 V the pad's diodes conduct milliamperes and
+# its small-signal "capacitance" turns negative (series resistance with diffusion charge): the lines
+# never go there (their swing ends at -0.3 V), and a run whose pad node leaves the table fails.
+PAD_V = [round(-0.5 + 0.05 * k, 2) for k in range(61)]
+PAD_SWING = (-0.3, 1.45)  # the lines' swing (the chain system without pads: -0.275 .. 1.440 V, typ)
+
+
+def _interp(x, xs, ys):
+    """Linear interpolation in a table (xs rising); the end values outside it."""
+    j = bisect.bisect_left(xs, x)
+    if j <= 0:
+        return ys[0]
+    if j >= len(xs):
+        return ys[-1]
+    return ys[j - 1] + (ys[j] - ys[j - 1]) * (x - xs[j - 1]) / (xs[j] - xs[j - 1])
+
+
+def pad_char(corner, vdd, out):
+    """The kit's sg13g2_IOPadAnalog (its SPICE netlist, libs.ref/sg13g2_io/spice, the kit's device
+    models unchanged) at the corner, IOVDD and the ring's VDD on, characterised at its pad pin over
+    PAD_V: the DC current into the pad (ESD diodes, clamps, leakage), the current it draws from
+    IOVDD, and the small-signal capacitance at 3 MHz (the ring's frequency with the pads). Returns
+    ([V], [I_pad A], [I_iovdd A], [C F])."""
+    section, _v, temp = CORNERS[corner]
+    iovdd, res_lib, dio_lib = IO_CORNER[corner]
+    d = os.path.join(out, "pads", "char")
+    vl = " ".join(f"{v:g}" for v in PAD_V)
+    deck = "\n".join([
+        f"* sg13g2_IOPadAnalog at its pad pin ({corner})", f".lib cornerMOShv.lib {section}",
+        f".lib cornerRES.lib {res_lib}", f".lib cornerDIO.lib {dio_lib}",
+        f".include {os.path.join(KIT_IO, 'spice', 'sg13g2_io.spi')}", ".global sub!", f".temp {temp}",
+        "VSUB sub! 0 0", f"VIOVDD iovdd 0 {iovdd}", f"VVDD vdd 0 {vdd}",
+        "* pin order of the kit's SPICE subcircuit: vss vdd iovss iovdd pad padres",
+        "XP 0 vdd 0 iovdd pad padres sg13g2_IOPadAnalog", "VPAD pad 0 DC 0 AC 1",
+        ".control", f"foreach v {vl}", "  alter vpad dc = $v", "  op",
+        "  let ip = i(vpad)", "  let iio = i(viovdd)", "  echo \"DC $v $&ip $&iio\"", "  ac lin 1 3meg 3meg",
+        "  let c = -imag(i(vpad)) / (2 * 3.141592653589793 * 3e6)", "  echo \"AC $v $&c\"", "end", "quit", ".endc", ".end"]) + "\n"
+    run(deck, d, name="char.sp", timeout=1800)
+    log = open(os.path.join(d, "char.sp.log")).read()
+    dc = {round(float(m.group(1)), 2): (-float(m.group(2)), -float(m.group(3)))
+          for m in re.finditer(r"^DC (\S+) (\S+) (\S+)$", log, re.M)}
+    ac = {round(float(m.group(1)), 2): float(m.group(2)) for m in re.finditer(r"^AC (\S+) (\S+)$", log, re.M)}
+    if sorted(dc) != PAD_V or sorted(ac) != PAD_V:
+        raise RuntimeError(f"pad characterisation incomplete: {len(dc)} DC and {len(ac)} AC points of {len(PAD_V)}; see {d}")
+    return PAD_V, [dc[v][0] for v in PAD_V], [dc[v][1] for v in PAD_V], [ac[v] for v in PAD_V]
+
+
+def pad_load(chip, corner, vdd, out):
+    """The deck lines that hang the chip's analog pads on LX0..3 and PC0..3 (see --pads), and what
+    they are made of. Each pad is the kit's netlist as pad_char characterises it: a current source
+    I(V) from its table (linear between the points) and its capacitance (below), in parallel with
+    the pad net's wiring in the io cell, the bond pad and the route (linear capacitors).
+    Why a table and not the kit's devices themselves in the run: with them ngspice stopped
+    ("timestep too small") at the first pad node that went below 0 V, about 430 ns into the
+    supply ramp (with the antenna diodes' transit time removed, which stopped that, it stopped
+    again 5.5 us in, with the ring running): one subcircuit per node, 60 devices each, at 0.05 V
+    steps and 3 MHz, holds everything the lines see of the pads at these frequencies (their
+    inner time constants are below a nanosecond)."""
+    iovdd, res_lib, dio_lib = IO_CORNER[corner]
+    V, I, Iio, C = pad_char(corner, vdd, out)
+    io_gds = os.path.join(out, "pads", "sg13g2_IOPadAnalog.gds")
+    os.makedirs(os.path.dirname(io_gds), exist_ok=True)
+    # the io cell alone, as the kit's GDS has it (KLayout writes the cell with its hierarchy)
+    py = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    p = subprocess.run([py, "-c", "import sys, klayout.db as db\nly = db.Layout(); ly.read(sys.argv[1])\n"
+                        "o = db.SaveLayoutOptions(); o.add_cell(ly.cell('sg13g2_IOPadAnalog').cell_index())\n"
+                        "ly.write(sys.argv[2], o)", os.path.join(KIT_IO, "gds", "sg13g2_io.gds"), io_gds],
+                       capture_output=True, text=True)
+    if p.returncode != 0:
+        raise SystemExit(f"system.py: could not write the io cell's GDS: {p.stderr[-300:]}")
+    c_cell = magic_caps(io_gds, "sg13g2_IOPadAnalog", "pad", os.path.join(out, "pads", "io"))
+    shutil.copyfile(os.path.join(PLAT, "gds", "bondpad_70x70.gds"), os.path.join(out, "pads", "bondpad_70x70.gds"))
+    c_bond = magic_caps(os.path.join(out, "pads", "bondpad_70x70.gds"), "bondpad_70x70", None, os.path.join(out, "pads", "bond"))
+    c_route = route_caps(chip)
+    ipwl = ", ".join(f"{v:g}, {i:.6e}" for v, i in zip(V, I))
+    # the devices' capacitance as one value: its mean over the lines' swing (PAD_SWING). A
+    # capacitor C='pwl(v(n), ...)' following the table stopped ngspice ("timestep too small" at an
+    # LX node, 3.6 us in with the ring running; the same deck with this constant ran through).
+    # The constant is off by at most its distance to the table's ends over the swing: typ, 263 fF
+    # used, 255..287 fF in the table, 24 fF, under 3 % of a pad node's 856..919 fF (the [pads] line).
+    sw = [c for v, c in zip(V, C) if PAD_SWING[0] <= v <= PAD_SWING[1]]
+    c_dev = sum(sw) / len(sw)
+    lines = ["* the chip's analog pads: sg13g2_IOPadAnalog as characterised (system.py pad_char), wiring, bond pad, route"]
+    for n in PAD_NETS:
+        lines += [f"BPADI_{n} {n} 0 I=pwl(v({n}), {ipwl})", f"CPADD_{n} {n} 0 {c_dev:.6e}",
+                  f"CPADW_{n} {n} 0 {c_cell:.6e}", f"CBOND_{n} {n} 0 {c_bond:.6e}", f"CROUTE_{n} {n} 0 {c_route[n]:.6e}"]
+    at = lambda tab, v: tab[V.index(v)]
+    info = {"iovdd_V": iovdd, "pad_ring_vdd_V": vdd, "libs": [res_lib, dio_lib],
+            "table_V": [V[0], V[-1]], "C_devices_fF": {f"{v:g}": at(C, v) * 1e15 for v in (-0.3, 0.0, 0.6, 1.2, 1.45)},
+            "C_devices_used_fF": c_dev * 1e15, "C_devices_swing_fF": [min(sw) * 1e15, max(sw) * 1e15],
+            "C_node_total_fF": {n: (c_dev + c_cell + c_bond + c_route[n]) * 1e15 for n in PAD_NETS},
+            "I_pad_nA": {f"{v:g}": at(I, v) * 1e9 for v in (-0.3, 0.0, 0.6, 1.2, 1.45)},
+            "I_iovdd_nA": {f"{v:g}": at(Iio, v) * 1e9 for v in (-0.3, 0.0, 0.6, 1.2, 1.45)},
+            "C_cell_wiring_fF": c_cell * 1e15, "C_bondpad_fF": c_bond * 1e15,
+            "C_route_fF": {n: c_route[n] * 1e15 for n in PAD_NETS}, "table": {"V": V, "I_A": I, "I_iovdd_A": Iio, "C_F": C}}
+    return lines, info
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--chain", required=True, help="folder of a routed chain (run.py) with extract/")
@@ -191,7 +373,18 @@ def main():
     ap.add_argument("--e24", action="store_true", help="round Eq. (2)'s L to the nearest E24 value (a part that exists)")
     ap.add_argument("--load-from", help="take step 1's waveforms from this earlier load run (same deck, checked)")
     ap.add_argument("--start-us", type=float, default=1.6, help="start-up allowance after the ramp (us; measured up to 1.4 at slow)")
+    ap.add_argument("--ramp-us", type=float, default=RAMP * 1e6, help="the supply ramp 0 -> VDD (us)")
+    ap.add_argument("--pads", metavar="CHIPDIR", help="the test chip's analog pads on LX0..3 and PC0..3 (flow/chip build folder)")
+    ap.add_argument("--esr", type=float, default=0.0, help="series resistance of each inductor (ohm)")
+    ap.add_argument("--l-cp", type=float, default=0.0, help="parallel (self-)capacitance of each inductor (F)")
+    ap.add_argument("--solver", choices=["sparse", "klu"], default="sparse", help="ngspice's linear solver")
     a = ap.parse_args()
+    if a.pads and not os.path.isfile(os.path.join(a.pads, "chip_top.def")):
+        print(f"system.py: no chip_top.def in {a.pads} (build the chip: flow/chip/chip.py)", file=sys.stderr)
+        return 2
+    if a.esr < 0 or a.l_cp < 0 or a.ramp_us <= 0:
+        print("system.py: --esr and --l-cp must not be negative, --ramp-us must be positive", file=sys.stderr)
+        return 2
     xdir = os.path.join(a.chain, "extract")
     found = sorted(f[:-6] for f in os.listdir(xdir) if re.match(r"chain\d+\.spice$", f)) if os.path.isdir(xdir) else []
     if not found:
@@ -220,7 +413,8 @@ def main():
            "corner": a.corner, "extractor": extractor, "opts": dict(o, name=a.opts, abs=ABS),
            "devices": n_dev, "instances_after_merge": n_inst, "driver": summ.get("driver"), "clamp": summ.get("clamp")}
     print(f"[netlist] {name}: {n_dev} devices as {n_inst} instances (identical parallel fingers merged with m); "
-          f"{a.extra_stages} represented stages; options {a.opts}: {options_line(o)}, max step T/{o['steps']}", flush=True)
+          f"{a.extra_stages} represented stages; options {a.opts}: {options_line(o, a.solver)}, "
+          f"max step T/{o['steps']}", flush=True)
     inst = "XCH " + " ".join(p.lower() if p not in ("VSS",) else "0" for p in ports) + f" {name}"
     # Floating nets without devices (exported by the extractor as NC_* ports), if any: 1 Tohm to
     # ground for the DC solution.
@@ -231,7 +425,24 @@ def main():
         for k in range(4):
             extra += [f"CREP{k} pc{k} 0 {per * sl['Ce_s_F'][k]:.6e}", f"RREP{k} pc{k} 0 {sl['Re_s_ohm'][k] / per:.6e}"]
         res["stage_load"] = sl
-    head = [f"* {name} system bench ({a.corner})"] + libs_for(sub, section) + [f".temp {temp}", options_line(o), sub]
+    solver = a.solver
+    res["opts"]["solver"] = solver
+    head = [f"* {name} system bench ({a.corner})"] + libs_for(sub, section) + [f".temp {temp}", options_line(o, solver), sub]
+    if a.pads:
+        pl, res["pads"] = pad_load(os.path.abspath(a.pads), a.corner, vdd, out)
+        extra += pl
+        if "cornerMOShv" not in "".join(head):
+            head.insert(1, f".lib cornerMOShv.lib {section}")
+        pi = res["pads"]
+        print(f"[pads] sg13g2_IOPadAnalog on {', '.join(PAD_NETS)} (kit SPICE netlist characterised, IOVDD "
+              f"{pi['iovdd_V']} V): devices {pi['C_devices_swing_fF'][0]:.0f}..{pi['C_devices_swing_fF'][1]:.0f} fF over "
+              f"{PAD_SWING[0]}..{PAD_SWING[1]} V, {pi['C_devices_used_fF']:.1f} fF used; {pi['I_pad_nA']['-0.3']:.2f} / "
+              f"{pi['I_pad_nA']['0.6']:.3f} nA into the pad at -0.3 / 0.6 V; "
+              f"wiring in the cell {pi['C_cell_wiring_fF']:.1f} fF, bond pad {pi['C_bondpad_fF']:.1f} fF, route "
+              f"{min(pi['C_route_fF'].values()):.0f}..{max(pi['C_route_fF'].values()):.0f} fF; each node "
+              f"{min(pi['C_node_total_fF'].values()):.0f}..{max(pi['C_node_total_fF'].values()):.0f} fF", flush=True)
+    res["inductor"] = {"esr_ohm": a.esr, "cp_F": a.l_cp}
+    res["ramp_us"] = a.ramp_us
     T = 1e-6 / a.f_mhz
     if a.L is None:
         L = load_and_eq2(a, out, head, inst, extra, T, vdd, n_stages, res)
@@ -354,14 +565,22 @@ def ring_and_system(a, out, head, inst, extra, vdd, latency, L, n_stages, res):
     T0 = 1e-6 / a.f_mhz
     # The run: the ramp, a start-up allowance, then latency + bits + 4 periods at 0.7 f (the ring
     # runs below the Eq. (2) frequency: measured 0.80 f at 8 stages); checked below.
-    t_start_max = RAMP + a.start_us * 1e-6
+    ramp = a.ramp_us * 1e-6
+    t_start_max = ramp + a.start_us * 1e-6
     tstop = t_start_max + (latency + a.bits + 4) * T0 / 0.7
     save = " ".join(f"v(pc{k})" for k in range(4)) + " i(vdd) v(dout) v(din)"
-    lines = list(head) + [f"VDD vdd 0 PWL(0 0 {RAMP:.3e} {vdd})",
+    lines = list(head) + [f"VDD vdd 0 PWL(0 0 {ramp:.3e} {vdd})",
                           "* no initial condition: the supply ramp and pcg_start start the ring"]
     for k in range(4):
-        lines.append(f"L{k} lx{k} pc{k} {L:.6e}")
+        if a.esr:
+            lines += [f"L{k} lx{k} lm{k} {L:.6e}", f"RESR{k} lm{k} pc{k} {a.esr:.6g}"]
+        else:
+            lines.append(f"L{k} lx{k} pc{k} {L:.6e}")
+        if a.l_cp:
+            lines.append(f"CLP{k} lx{k} pc{k} {a.l_cp:.6e}")
     lines += lfsr_lines(vdd) + [inst] + extra
+    if a.pads:
+        save += " " + " ".join(f"v(lx{k})" for k in range(4))
     lines += [".control", f"save {save}", f"tran {T0 / o['steps']:.4e} {tstop:.6e} 0 {T0 / o['steps']:.4e}",
               f"wrdata ring.dat {save}", "quit", ".endc", ".end"]
     t0 = time.time()
@@ -397,7 +616,7 @@ def ring_and_system(a, out, head, inst, extra, vdd, latency, L, n_stages, res):
     ok, got, want = check_pattern(t, q, bits, starts, Tr, latency, vdd)
     ncyc = (tw1 - tw0) * ms["f"]
     e_dc = pcglib.integrate(t, [-vdd * i for i in cols[4]], tw0, tw1) / ncyc
-    i0 = bisect.bisect_left(t, RAMP)
+    i0 = bisect.bisect_left(t, ramp)
     e_logic = sum(res["load"]["E_phase_fJ"]) * 1e-15 if "load" in res else float("nan")
     res["system"] = {"f_MHz": ms["f"] / 1e6, "phase_err_deg": ms["phase_err"], "order_ok": ms["order_ok"],
                      "lag_deg": [ms["lag_min"], ms["lag_max"]],
@@ -409,6 +628,22 @@ def ring_and_system(a, out, head, inst, extra, vdd, latency, L, n_stages, res):
                      "efficiency": e_logic / e_dc if e_dc > 0 else float("nan"),
                      "pattern_ok": ok, "got": got, "want": want, "ones": sum(want),
                      "bits_right": sum(g == w for g, w in zip(got, want)), "sim_s": round(secs, 1)}
+    if a.pads:
+        # every pad node stayed inside the pad model's table
+        nodes = cols[:4] + cols[7:11]
+        lo, hi = min(min(v) for v in nodes), max(max(v) for v in nodes)
+        res["system"]["pad_nodes_V"] = [lo, hi]
+        tv = res["pads"]["table"]["V"]
+        if lo < tv[0] or hi > tv[-1]:
+            print(f"[system] a pad node left the pad model's table ({lo:.2f}..{hi:.2f} V outside {tv[0]}..{tv[-1]} V)",
+                  file=sys.stderr)
+            return False
+        # what the pads draw from IOVDD over the same window (their table's IOVDD current)
+        tab = res["pads"]["table"]
+        iio = lambda v: _interp(v, tab["V"], tab["I_iovdd_A"])
+        e_io = sum(pcglib.integrate(t, [res["pads"]["iovdd_V"] * iio(v) for v in node], tw0, tw1) for node in nodes) / ncyc
+        res["system"]["E_iovdd_per_cycle_fJ"] = e_io * 1e15
+        res["system"]["P_iovdd_uW"] = e_io * ms["f"] * 1e6
     ok = ok and ms["order_ok"]
     print(f"[system] pattern {'ok' if ok else 'WRONG'} ({res['system']['bits_right']}/{len(want)} bits, "
           f"{sum(want)} ones); f {ms['f'] / 1e6:.3f} MHz; {e_dc * 1e15:.1f} fJ per cycle from VDD = "
