@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """The unmet-figures list: every figure the project set itself or was asked for and has not met.
 
-One table, reports/unmet.csv (figure, target, measured, report, issue), kept by hand: a row goes
-when the figure is met (with the report that shows it), and a figure found unmet gets a row.
+One table, reports/unmet.csv (key, figure, target, measured, report, issue), kept by hand: a row
+goes when the figure is met (with the report that shows it), and a figure found unmet gets a row.
+The key (lower-case words joined by '-', unique) is how docs/brief.md names the row
+(flow/release/brief.py: every item of the user's brief is shown by a test or names its unmet row).
 
   unmet.py            print the list (CI prints it at the end of every run; it never fails on it)
   unmet.py --md F     also write the Markdown view (reports/unmet.md)
@@ -12,10 +14,12 @@ Exit 2 with one line on a malformed table.
 import argparse
 import csv
 import os
+import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-COLS = ["figure", "target", "measured", "report", "issue"]
+COLS = ["key", "figure", "target", "measured", "report", "issue"]
+KEY = re.compile(r"^[a-z0-9]+(-[a-z0-9]+)*$")
 
 
 def load(path):
@@ -30,7 +34,12 @@ def load(path):
                 continue
             if len(row) != len(COLS) or not all(c.strip() for c in row):
                 raise ValueError(f"{path}:{n}: a row needs {len(COLS)} non-empty fields, has {row}")
-            rows.append(dict(zip(COLS, row)))
+            r = dict(zip(COLS, row))
+            if not KEY.match(r["key"]):
+                raise ValueError(f"{path}:{n}: key {r['key']!r} is not lower-case words joined by '-'")
+            if any(x["key"] == r["key"] for x in rows):
+                raise ValueError(f"{path}:{n}: key {r['key']!r} is used twice")
+            rows.append(r)
     return rows
 
 
@@ -40,8 +49,9 @@ def markdown(rows):
            "project set itself or was asked for and has not met; CI prints this list at the end of every run,",
            "and `make release` refuses while it holds a row.", "",
            f"{len(rows)} unmet figure(s).", "",
-           "| figure | target | measured | report | issue |", "|---|---|---|---|---|"]
-    out += [f"| {r['figure']} | {r['target']} | {r['measured']} | {r['report']} | #{r['issue']} |" for r in rows]
+           "| key | figure | target | measured | report | issue |", "|---|---|---|---|---|---|"]
+    out += [f"| {r['key']} | {r['figure']} | {r['target']} | {r['measured']} | {r['report']} | #{r['issue']} |"
+            for r in rows]
     return "\n".join(out) + "\n"
 
 
@@ -68,7 +78,7 @@ def main():
         return 0
     print(f"== unmet figures: {len(rows)} (reports/unmet.csv)")
     for r in rows:
-        print(f"  - {r['figure']}: target {r['target']}; measured {r['measured']} [{r['report']}, issue {r['issue']}]")
+        print(f"  - [{r['key']}] {r['figure']}: target {r['target']}; measured {r['measured']} [{r['report']}, issue {r['issue']}]")
     return 0
 
 
