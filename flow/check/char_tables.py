@@ -35,14 +35,15 @@ class BadInput(Exception):
     pass
 
 
-def read(path):
+def read(path, columns=KEY):
+    """-> (header, rows) of a table that has every one of columns."""
     if not os.path.isfile(path):
         raise BadInput(f"no table {path}")
     with open(path, newline="") as f:
         r = csv.DictReader(f)
         rows = list(r)
         header = r.fieldnames or []
-    for col in KEY:
+    for col in columns:
         if col not in header:
             raise BadInput(f"{path}: no column {col}")
     return header, rows
