@@ -17,6 +17,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 import tomllib
 
@@ -41,6 +42,19 @@ def etch(*args, env=None, check=False):
     if check and p.returncode != 0:
         raise AssertionError(f"etchphase {' '.join(args)} exited {p.returncode}: {p.stderr}")
     return p
+
+
+def run_cpu(args, env=None):
+    """Run args to the end -> (CompletedProcess with text stdout/stderr, CPU seconds of the child: its
+    own user + system time, read with wait4; CI runs many tests at once, so the wall clock measures
+    the machine's load, not the program)."""
+    with tempfile.TemporaryFile("w+") as fo, tempfile.TemporaryFile("w+") as fe:
+        p = subprocess.Popen(args, stdout=fo, stderr=fe, env=env)
+        _, status, ru = os.wait4(p.pid, 0)  # reaped here, with the child's own resource usage
+        fo.seek(0)
+        fe.seek(0)
+        done = subprocess.CompletedProcess(args, os.waitstatus_to_exitcode(status), fo.read(), fe.read())
+    return done, ru.ru_utime + ru.ru_stime
 
 
 def work(name):
@@ -134,13 +148,9 @@ def test_cell_all_fast():
     e = dict(os.environ)
     e.pop("SOURCE_DATE_EPOCH", None)
     t = time.time()
-    logs = work("all_logs")
-    with open(os.path.join(logs, "out"), "w") as fo, open(os.path.join(logs, "err"), "w") as fe:
-        p = subprocess.Popen([A.bin, "cell", "--all", "--out", d], stdout=fo, stderr=fe, env=e)
-        _, status, ru = os.wait4(p.pid, 0)  # reaped here, with the child's own resource usage
-    p.returncode = os.waitstatus_to_exitcode(status)
+    p, cpu = run_cpu([A.bin, "cell", "--all", "--out", d], env=e)
     wall = time.time() - t
-    out, err = (open(os.path.join(logs, k)).read() for k in ("out", "err"))
+    out, err = p.stdout, p.stderr
     assert p.returncode == 0, f"etchphase cell --all exited {p.returncode}: {err}"
     with open(os.path.join(d, "cells.json")) as f:
         cells = json.load(f)["cells"]
@@ -149,7 +159,6 @@ def test_cell_all_fast():
         for ext in ("gds", "cdl", "lef"):
             assert os.path.getsize(os.path.join(d, f"{n}.{ext}")) > 0, f"{n}.{ext}"
     assert len(out.splitlines()) == len(names) + 1, "a progress line per cell and a total"
-    cpu = ru.ru_utime + ru.ru_stime
     assert cpu < 2.0, f"took {cpu:.2f} s of CPU"
     return f"{len(names)} cells in {cpu * 1000:.0f} ms CPU ({wall * 1000:.0f} ms wall)"
 
