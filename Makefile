@@ -54,7 +54,7 @@ cells: $(ETCH)
 	$(ETCH) cell --all --out build/cells
 	$(ETCH) signoff-set --out build/signoff
 
-test: $(ETCH)
+test: $(ETCH) venv
 	cargo test --release --locked
 	$(PYTHON_EXE) tests/flow_tests.py --bin $(ETCH) --jobs $(NPROC)
 

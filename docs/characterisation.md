@@ -4,7 +4,7 @@
 parallel, each corner's decks dealt out to ngspice sessions side by side (the cores shared out
 among the corners, one thread each; the figures do not depend on the split), measures each run and writes the committed tables lib/char/<corner>.csv. `make char`
 does typ and slow, `make corners-all` fast, sf and fs; `make datasheets` turns the tables into
-docs/datasheets/; `make vs-kit` compares with the kit (reports/vs-kit.md).
+docs/datasheets/ (tests/checks/datasheets.py: the committed pages are its output); `make vs-kit` compares with the kit (reports/vs-kit.md).
 
 ## Netlists
 
