@@ -28,7 +28,7 @@ be); #N = the issue that asked for the item.
 | call-adder | call | `etchphase chain --adder 4 --family ecrl` (and pfal): the 4-bit pipelined ripple-carry adder as a placed, routed, signed-off block | #14 | test_adder_block | |
 | call-drc-lvs | call | `make drc`, `make lvs`: the kit's checkers on every cell and the array in parallel, summary table in reports/signoff.md | #2, #3 | test_signoff_all | signoff-report-stale |
 | call-lib | call | `make lib`: the CMOS Liberty and LEF regenerated; a test fails when the committed files differ | #6 | test_cmos_liberty_by_simulation, test_cmos_lib_views | |
-| call-datasheets | call | `make datasheets`: one Markdown page per cell with its table, pins, schematic and plots | #5 | | datasheets-stale |
+| call-datasheets | call | `make datasheets`: one Markdown page per cell with its table, pins, schematic and plots | #5 | test_datasheets_current | |
 | call-views | call | `make views`: the library for ORFS under build/views/etchphase_sg13g2/ | #11 | test_views_library | |
 | call-orfs | call | a five-line config.mk that includes lib/etchphase.mk, ORFS's `make`: a block the kit's DRC and LVS sign off | #11 | test_orfs_adb_chain32, test_orfs_cmos_gate | orfs-user-datapath |
 | call-chip-signoff | call | `make chip-signoff`: the kit's DRC with density and LVS of the whole chip, in CI if it fits | #12 | test_io_cells_kit_lvs | chip-signoff |
@@ -120,7 +120,7 @@ be); #N = the issue that asked for the item.
 | view-verilog-adiabatic | view | Verilog of the adiabatic cells with specify (a latch clocked by its phase, delay from lib/char), one file, iverilog- and yosys-clean, with a testbench | #5, #11 | test_verilog_models, test_adiabatic_liberty, test_views_library | |
 | view-verilog-cmos | view | Verilog with specify of the CMOS and generator cells | #6, #11 | test_cmos_lib_views, test_views_library | |
 | view-char-tables | view | lib/char per cell and corner: output swing, energy per cycle at 1, 3 and 10 MHz, evaluate-to-hold delay; char reproduces them | #5, #15 | test_char_reproduces_table, test_adiabatic_resim | corners-all |
-| view-datasheets | view | a datasheet per cell (table, pins, schematic, plots) | #5 | | datasheets-stale |
+| view-datasheets | view | a datasheet per cell (table, pins, schematic, plots), equal to its regeneration from lib/char | #5 | test_datasheets_current | |
 | view-physical-dc | view | the DC test of the cells without logic (leakage, decap capacitance) at every corner: lib/char/physical.csv and its datasheets | #5 | test_extraction_and_function | |
 | view-orfs | view | build/views/etchphase_sg13g2/: one LEF with SITE AdbSite, GDS, CDL, Liberty per corner, Verilog, etchphase.mk and its Tcl hooks | #11 | test_views_library, test_orfs_adb_chain32, test_orfs_cmos_gate | |
 | view-chain | view | the chain's GDS, its Verilog and CDL written from its description, the block's LEF, the placement and routing recipe | #7 | test_chain8 | |
@@ -180,7 +180,7 @@ be); #N = the issue that asked for the item.
 | ci-brief | ci | this table: every row shown by a test CI runs or named in the unmet list, and the unmet list named here | #20 | test_brief_table | |
 | ci-kit-drivers | ci | the kit DRC driver fails when run_drc.py or any sub-run fails; LVS decided from the log, not run_lvs.py's exit code | D, #15 | test_kit_drc_driver, test_kit_lvs_driver | |
 | ci-no-stale | ci | CI never reuses a stale build and rewrites no committed file; missing data is an error, never a placeholder | #15 | test_verilog_models, test_cli_make_extract_incremental, test_char_reproduces_table | |
-| ci-regen | ci | committed views and reports equal their regeneration | #6, #15, #20 | test_cmos_liberty_by_simulation, test_adiabatic_liberty, test_views_library, test_pcg_liberty, test_unmet_list | signoff-report-stale, datasheets-stale, adiabatic-pins-regen |
+| ci-regen | ci | committed views and reports equal their regeneration | #6, #15, #20 | test_cmos_liberty_by_simulation, test_adiabatic_liberty, test_views_library, test_pcg_liberty, test_unmet_list, test_datasheets_current | signoff-report-stale, adiabatic-pins-regen |
 | ci-cli-errors | ci | bad input: one clear line and exit 2, no traceback or panic, nothing half-written, nothing of a previous run lost | D, #2, #16 | test_cli_errors, test_cli_misc_errors, test_cli_chain_bounds, test_cli_char_errors | cli-chip-pcg-chain |
 | ci-char-runs | ci | char locks its folder, keeps finished corners, passes signals on, runs where it is started, extracts what it needs | #16 | test_cli_char_runs | |
 | ci-chain-scale | ci | the chain bounded (65536 stages), with progress, linear in its stage count, a sensible default aspect | #16 | test_cli_chain_scale, test_cli_chain_bounds | counts-not-seconds |

@@ -4,7 +4,7 @@ Generated from reports/unmet.csv by flow/release/unmet.py (do not edit here). Ev
 project set itself or was asked for and has not met; CI prints this list at the end of every run,
 and `make release` refuses while it holds a row.
 
-38 unmet figure(s).
+37 unmet figure(s).
 
 | key | figure | target | measured | report | issue |
 |---|---|---|---|---|---|
@@ -45,4 +45,3 @@ and `make release` refuses while it holds a row.
 | ci-setup | .ci/run installs what it uses and checks its tools; CI time recorded | apt-get, pip into build/venv and cargo fetch in the set-up; each shipped tool checked with one line naming what is missing; passes with an empty HOME; CI prints its wall and per-test times, and the unmet list holds a row when the wall exceeds 60 min | .ci/run runs make test and prints the unmet list; no install step, no tool check, no recorded CI time | docs/brief.md | #20 |
 | nokit | A wrong kit gives one clear line and exit 2 from every command that reads the kit; the tool uses ihp-sg13g2 whatever $PDK says | PDK_ROOT=.../nokit: cell, char, chain, chip, pcg and the Make targets each exit 2 with one line; the test uses the name nokit | only etchphase char is tested, with the name no_kit | docs/brief.md | #20 |
 | signoff-report-stale | reports/signoff.md lists every cell (area, transistors, DRC, LVS) as CI finds it | the committed report equal to test_signoff_all's regeneration | says 225/225 pairs of 15 cells for a library of 42 cells | reports/signoff.md | #20 |
-| datasheets-stale | Datasheets (docs/datasheets/) as make datasheets writes them from lib/char | a CI regeneration equal to the committed pages | never regenerated or compared in CI | docs/datasheets/README.md | #20 |
