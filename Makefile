@@ -1,6 +1,8 @@
 # etchphase: build the tool, generate every cell and view, sign off with the kit's checkers.
-#   make            the tool and every cell and view under build/
-#   make test       unit tests + end-to-end tests against the kit's DRC/LVS (what CI runs)
+#   make            set-up, then the tool and every cell and view under build/
+#   make test       set-up, then unit tests + end-to-end tests against the kit's DRC/LVS (what CI runs)
+#   make setup      what a fresh machine needs (flow/ci/setup.sh): missing Debian packages of
+#                   flow/ci/debian.txt, build/venv, the crates; checks the tools the image ships
 #   make drc / lvs  kit sign-off of every cell, table in reports/signoff.md
 #   make kit-xor    compare every cell with every kit cell (reports/kit-xor.md)
 #   make extract    Magic extraction of every cell (build/extract), checked against the CDL
@@ -40,13 +42,19 @@ NPROC      := $(shell nproc)
 
 ETCH    := target/release/etchphase
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') $(wildcard cdl/*.cdl)
-VENV    := build/venv
+VENV    := build/venv   # made by flow/ci/setup.sh (make setup, make venv)
 
-.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report pcg-q4 chain8 chain32 adder-block chain-system chain-system-512 chain-report lib lib-check kit-fidelity block place-mix cmos-array venv docs unmet release clean
-all: cells extract
+.PHONY: all setup cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report pcg-q4 chain8 chain32 adder-block chain-system chain-system-512 chain-report lib lib-check kit-fidelity block place-mix cmos-array venv docs unmet release clean
+all: setup cells extract
+
+# flow/ci/setup.sh: apt-get only for what is missing, pip into build/venv, cargo fetch; then every tool
+# the image ships is checked (one line naming what is missing, exit 2). A second run installs nothing.
+# flow/ci/phase.sh adds each step's wall time to $$CI_TIMES when .ci/run sets it (build/ci/times.txt).
+setup:
+	flow/ci/phase.sh setup flow/ci/setup.sh
 
 $(ETCH): $(SOURCES)
-	cargo build --release --locked
+	flow/ci/phase.sh build cargo build --release --locked
 
 # Every cell's views, and the sign-off set: each cell in its context row (tapless cells between
 # adb_tap cells), the abutment array, targets.json.
@@ -54,9 +62,9 @@ cells: $(ETCH)
 	$(ETCH) cell --all --out build/cells
 	$(ETCH) signoff-set --out build/signoff
 
-test: $(ETCH)
-	cargo test --release --locked
-	$(PYTHON_EXE) tests/flow_tests.py --bin $(ETCH) --jobs $(NPROC)
+test: setup $(ETCH)
+	flow/ci/phase.sh cargo-test cargo test --release --locked
+	flow/ci/phase.sh flow-tests $(PYTHON_EXE) tests/flow_tests.py --bin $(ETCH) --jobs $(NPROC)
 
 drc: cells
 	$(PYTHON_EXE) flow/signoff/signoff.py --what drc --dir build/signoff --jobs $(NPROC)
@@ -89,11 +97,8 @@ char: extract
 corners-all: extract
 	$(ETCH) char --corner fast,sf,fs --table lib/char
 
-venv: $(VENV)/bin/python
-$(VENV)/bin/python: flow/requirements.txt
-	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q -r flow/requirements.txt
-	touch $@
+venv:
+	flow/ci/setup.sh venv
 
 datasheets: venv cells
 	@test -f build/char/typ/pfal_buf_x1_10MHz.txt || $(MAKE) char

@@ -13,7 +13,13 @@ import json
 import os
 import sys
 
-import matplotlib
+try:
+    import matplotlib
+except ModuleNotFoundError:  # run with another python: take build/venv's (make setup / make venv)
+    VENV = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))), "build", "venv")
+    if os.path.abspath(sys.prefix) != VENV and os.path.isfile(os.path.join(VENV, "bin", "python")):
+        os.execv(os.path.join(VENV, "bin", "python"), [os.path.join(VENV, "bin", "python"), *sys.argv])
+    sys.exit(print("datasheet.py: error: needs matplotlib: run make venv (build/venv)", file=sys.stderr) or 2)
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
