@@ -654,6 +654,18 @@ def load_check_modules():
     return out
 
 
+def times_table(results, wall):
+    """The closing figures: every test's wall time, longest first, then the suite's wall time and the
+    CPU time of this harness and of its children (os.times: the children it waited for, and theirs)."""
+    t = os.times()
+    own, kids = t.user + t.system, t.children_user + t.children_system
+    lines = [f"== test times, longest first ({len(results)} tests, {A.jobs} at a time)"]
+    lines += [f"{secs:9.1f} s  {'PASS' if ok else 'FAIL'}  {name}"
+              for name, ok, secs in sorted(results, key=lambda r: (-r[2], r[0]))]
+    lines.append(f"wall {wall:.0f} s; CPU {(own + kids) / 60:.1f} min (harness {own:.0f} s, its children {kids:.0f} s)")
+    return lines
+
+
 def main():
     global A
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -667,6 +679,7 @@ def main():
     tests = [t for t in every if not A.k or A.k in t.__name__]
     t0 = time.time()
     failed = 0
+    results = []
 
     def run(t):
         s = time.time()
@@ -679,8 +692,15 @@ def main():
         for k, fut in enumerate(cf.as_completed([ex.submit(run, t) for t in tests]), 1):
             t, ok, msg, secs = fut.result()
             failed += not ok
+            results.append((t.__name__, ok, secs))
             print(f"[{k}/{len(tests)}] {'PASS' if ok else 'FAIL'} {t.__name__} ({secs:.1f} s): {msg}", flush=True)
-    print(f"{len(tests) - failed} passed, {failed} failed, {time.time() - t0:.0f} s")
+    wall = time.time() - t0
+    table = times_table(results, wall)
+    print("\n".join(table))
+    with open(os.path.join(A.work, "times.txt.tmp"), "w") as f:  # .ci/run copies it into build/ci/times.txt
+        f.write("\n".join(table) + "\n")
+    os.replace(os.path.join(A.work, "times.txt.tmp"), os.path.join(A.work, "times.txt"))
+    print(f"{len(tests) - failed} passed, {failed} failed, {wall:.0f} s")
     return 1 if failed else 0
 
 

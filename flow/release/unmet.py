@@ -7,7 +7,9 @@ when the figure is met (with the report that shows it), and a figure found unmet
   unmet.py            print the list (CI prints it at the end of every run; it never fails on it)
   unmet.py --md F     also write the Markdown view (reports/unmet.md)
   unmet.py --empty    exit 1 while the list holds a row (make release refuses then)
-Exit 2 with one line on a malformed table.
+  unmet.py --ci-wall SECONDS   CI's measured wall time (.ci/run): above 3600 s the printed list holds a
+                      row "CI wall time" with the figure (the table is not changed; CI's verdict neither)
+Exit 2 with one line on a malformed table or a malformed --ci-wall.
 """
 import argparse
 import csv
@@ -16,6 +18,26 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 COLS = ["figure", "target", "measured", "report", "issue"]
+CI_WALL_LIMIT_S = 3600  # issue 20: CI on a clean clone in at most 60 minutes
+
+
+def ci_wall(text):
+    """--ci-wall: seconds, a finite number >= 0."""
+    try:
+        s = float(text)
+    except ValueError:
+        s = float("nan")
+    if not (0 <= s < float("inf")):
+        raise argparse.ArgumentTypeError(f"'{text}' is no wall time in seconds")
+    return s
+
+
+def ci_wall_row(secs):
+    """The row CI's own wall time adds to the printed list when it is over the limit, else None."""
+    if secs <= CI_WALL_LIMIT_S:
+        return None
+    return {"figure": "CI wall time", "target": f"<= {CI_WALL_LIMIT_S // 60} min on a clean clone",
+            "measured": f"{secs:.1f} s ({secs / 60:.2f} min)", "report": "build/ci/times.txt", "issue": "20"}
 
 
 def load(path):
@@ -47,9 +69,11 @@ def markdown(rows):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.error = lambda msg: sys.exit(print(f"unmet.py: error: {msg}", file=sys.stderr) or 2)  # one line, exit 2
     ap.add_argument("--table", default=os.path.join(ROOT, "reports", "unmet.csv"))
     ap.add_argument("--md")
     ap.add_argument("--empty", action="store_true")
+    ap.add_argument("--ci-wall", type=ci_wall, metavar="SECONDS")
     a = ap.parse_args()
     try:
         rows = load(a.table)
@@ -66,6 +90,8 @@ def main():
             print(f"unmet.py: {len(rows)} unmet figure(s) in {os.path.relpath(a.table)}: no release", file=sys.stderr)
             return 1
         return 0
+    if a.ci_wall is not None and ci_wall_row(a.ci_wall):
+        rows = rows + [ci_wall_row(a.ci_wall)]
     print(f"== unmet figures: {len(rows)} (reports/unmet.csv)")
     for r in rows:
         print(f"  - {r['figure']}: target {r['target']}; measured {r['measured']} [{r['report']}, issue {r['issue']}]")

@@ -34,4 +34,27 @@ def test_unmet_list():
     return f"{n} unmet figure(s); malformed table rejected; release refused"
 
 
-TESTS = [test_unmet_list]
+def test_unmet_ci_wall():
+    """CI's own wall time (.ci/run passes it): --ci-wall 3601 adds the row "CI wall time" to the printed
+    list (one more figure, with the measured seconds), 3600 and 3599 do not (the list as without
+    --ci-wall); a malformed value (a word, negative, nan, inf, empty) exits 2 with one line."""
+    plain = run(*UNMET)
+    assert plain.returncode == 0, plain.stderr
+    n = int(plain.stdout.split(":")[1].split()[0])
+    row = "  - CI wall time: target <= 60 min on a clean clone; measured 3601.0 s (60.02 min) [build/ci/times.txt, issue 20]"
+    over = run(*UNMET, "--ci-wall", "3601")
+    lines = over.stdout.splitlines()
+    assert over.returncode == 0 and lines[-1] == row and lines[0] == f"== unmet figures: {n + 1} (reports/unmet.csv)" \
+        and lines[1:-1] == plain.stdout.splitlines()[1:], over.stdout[-600:] + over.stderr
+    for s in ("3600", "3599"):
+        under = run(*UNMET, "--ci-wall", s)
+        assert under.returncode == 0 and under.stdout == plain.stdout, f"--ci-wall {s}: {under.stdout[-300:]}"
+    for s in ("fast", "-1", "nan", "inf", ""):
+        bad = run(*UNMET, "--ci-wall", s)
+        lines = bad.stderr.strip().splitlines()
+        assert bad.returncode == 2 and len(lines) == 1 and "--ci-wall" in lines[0] and bad.stdout == "", \
+            f"--ci-wall {s!r}: exit {bad.returncode}, {bad.stderr!r}"
+    return f"3601 s: the row (list of {n + 1}); 3600, 3599 s: the list of {n}; 5 malformed values exit 2"
+
+
+TESTS = [test_unmet_list, test_unmet_ci_wall]
