@@ -5,6 +5,10 @@ Every check that passes good input is also run on damaged input (recipes in test
 must fail there. Kit runs go in parallel across cores. Run with $PYTHON_EXE (klayout module).
 
   flow_tests.py [--bin target/release/etchphase] [--work build/test] [-k NAME]
+
+At the end: every test's time, longest first, the wall time and the CPU time of the harness and its
+children (also in WORK/times.txt), then the closing line `N passed, N failed, S s`, always the last.
+A -k that names no test: exit 2.
 """
 import argparse
 import concurrent.futures as cf
@@ -662,7 +666,7 @@ def times_table(results, wall):
     lines = [f"== test times, longest first ({len(results)} tests, {A.jobs} at a time)"]
     lines += [f"{secs:9.1f} s  {'PASS' if ok else 'FAIL'}  {name}"
               for name, ok, secs in sorted(results, key=lambda r: (-r[2], r[0]))]
-    lines.append(f"wall {wall:.0f} s; CPU {(own + kids) / 60:.1f} min (harness {own:.0f} s, its children {kids:.0f} s)")
+    lines.append(f"wall {wall:.0f} s; CPU {(own + kids) / 60:.1f} min (harness {own:.1f} s, its children {kids:.1f} s)")
     return lines
 
 
@@ -677,6 +681,9 @@ def main():
     os.makedirs(A.work, exist_ok=True)
     every = load_check_modules() + TESTS
     tests = [t for t in every if not A.k or A.k in t.__name__]
+    if not tests:
+        print(f"flow_tests.py: error: no test name contains {A.k!r}", file=sys.stderr)
+        return 2
     t0 = time.time()
     failed = 0
     results = []
