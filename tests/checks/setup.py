@@ -11,8 +11,8 @@ LIST = os.path.join(H.ROOT, "flow", "ci", "debian.txt")
 
 
 def setup(*args, env=None):
-    """setup.sh with the machine's environment (PDK=sky130A, as on the machine) and env on top."""
-    e = dict(os.environ, PDK="sky130A")
+    """setup.sh with the machine's environment (with PDK set to a wrong kit, nokit: setup.sh must not read it) and env on top."""
+    e = dict(os.environ, PDK="nokit")
     e.update(env or {})
     return subprocess.run([SETUP, *args], capture_output=True, text=True, env=e, stdin=subprocess.DEVNULL,
                           timeout=300)
@@ -53,7 +53,7 @@ def mirror_without(src, dst, rel):
 
 
 def test_setup_tools_check():
-    """With everything present the tool check passes (PDK=sky130A as the machine sets it). One
+    """With everything present the tool check passes (with PDK=nokit: the kit is ihp-sg13g2 whatever $PDK says). One
     missing thing of each kind gives exit 2 and exactly one line naming it and nothing else: magic off
     PATH (a PATH of symlinks to every other program), PDK_ROOT at a folder nokit, the kit without its
     run_lvs.py, FLOW_HOME wrong, a PYTHON_EXE without the klayout module, a cargo and a python3 that
