@@ -11,7 +11,8 @@ LIST = os.path.join(H.ROOT, "flow", "ci", "debian.txt")
 
 
 def setup(*args, env=None):
-    """setup.sh with the machine's environment (with PDK set to a wrong kit, nokit: setup.sh must not read it) and env on top."""
+    """setup.sh with the machine's environment and env on top; PDK names a wrong kit (nokit), which
+    setup.sh must not read."""
     e = dict(os.environ, PDK="nokit")
     e.update(env or {})
     return subprocess.run([SETUP, *args], capture_output=True, text=True, env=e, stdin=subprocess.DEVNULL,
@@ -53,11 +54,11 @@ def mirror_without(src, dst, rel):
 
 
 def test_setup_tools_check():
-    """With everything present the tool check passes (with PDK=nokit: the kit is ihp-sg13g2 whatever $PDK says). One
-    missing thing of each kind gives exit 2 and exactly one line naming it and nothing else: magic off
-    PATH (a PATH of symlinks to every other program), PDK_ROOT at a folder nokit, the kit without its
-    run_lvs.py, FLOW_HOME wrong, a PYTHON_EXE without the klayout module, a cargo and a python3 that
-    do not run; two missing at once are named on the same one line."""
+    """With everything present the tool check passes (PDK=nokit: the kit is ihp-sg13g2 whatever $PDK
+    says). One missing thing of each kind gives exit 2 and exactly one line naming it and nothing
+    else: magic off PATH (a PATH of symlinks to every other program), PDK_ROOT at a folder nokit, the
+    kit without its run_lvs.py, FLOW_HOME wrong, a PYTHON_EXE without the klayout module, a cargo and
+    a python3 that do not run; two missing at once are named on the same one line."""
     d = H.work("setup_tools")
     good = setup("tools")
     assert good.returncode == 0 and good.stderr == "" and ": present" in good.stdout, good.stdout + good.stderr
