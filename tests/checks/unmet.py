@@ -41,7 +41,7 @@ def test_unmet_ci_wall():
     plain = run(*UNMET)
     assert plain.returncode == 0, plain.stderr
     n = int(plain.stdout.split(":")[1].split()[0])
-    row = "  - CI wall time: target <= 60 min on a clean clone; measured 3601.0 s (60.02 min) [build/ci/times.txt, issue 20]"
+    row = "  - [ci-wall-time] CI wall time: target <= 60 min on a clean clone; measured 3601.0 s (60.02 min) [build/ci/times.txt, issue 20]"
     over = run(*UNMET, "--ci-wall", "3601")
     lines = over.stdout.splitlines()
     assert over.returncode == 0 and lines[-1] == row and lines[0] == f"== unmet figures: {n + 1} (reports/unmet.csv)" \
