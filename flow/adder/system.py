@@ -46,6 +46,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "flow", "char"))
 import bench  # noqa: E402  (corners, the trapezoidal power clock, CDL helpers)
+sys.path.insert(0, os.path.join(ROOT, "flow"))
+import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_SPICE = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -80,14 +82,13 @@ def level_pwl(name, node, values, t_of, vdd, edge):
     return f"V{name} {node} 0 PWL(" + " ".join(f"{t:.6e} {v}" for t, v in pts) + ")"
 
 
-def run_ngspice(deck, d, threads=1, timeout=6 * 3600):
+def run_ngspice(deck, d, timeout=6 * 3600):
+    """ngspice -b on deck in folder d (one thread: spiceinit.write). -> (log, seconds: a report only)."""
     os.makedirs(d, exist_ok=True)
-    with open(os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")) as src, \
-            open(os.path.join(d, ".spiceinit"), "w") as dst:
-        dst.write(f"set num_threads={threads}\n" + src.read())
+    spiceinit.write(d)
     with open(os.path.join(d, "deck.sp"), "w") as f:
         f.write(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS=str(threads))
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
     t0 = time.time()
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True, text=True, timeout=timeout)
     log = p.stdout + p.stderr
@@ -289,7 +290,7 @@ def tran_and_check(a, lines, powers, out, n, ops, T, vdd, waves=None):
         lines += ["wrdata waves.txt " + " ".join(waves)]
     lines += [".endc", ".end"]
     d = os.path.join(out, f"{a.corner}_{a.opts}")
-    log, secs = run_ngspice("\n".join(lines) + "\n", d, threads=a.threads)
+    log, secs = run_ngspice("\n".join(lines) + "\n", d)
     t, cols = read_wrdata(os.path.join(d, "out.txt"), outs)
     # addition k: sampled by if_sync as PC3 rises at kT + 3T/4, stage j evaluates from
     # (k+1)T + jT/4, if_sense captures as phase N mod 4 rises at (k+1)T + NT/4; read 0.9 T after that
@@ -406,7 +407,7 @@ def cmos(a, out):
               f"meas tran e_clk integ p_clk from={w0:.6e} to={w1:.6e}",
               "wrdata out.txt " + " ".join(f"v({cur[o]})" for o in outs), ".endc", ".end"]
     d = os.path.join(out, f"{a.corner}_{a.opts}")
-    log, secs = run_ngspice("\n".join(lines) + "\n", d, threads=a.threads)
+    log, secs = run_ngspice("\n".join(lines) + "\n", d)
     t, cols = read_wrdata(os.path.join(d, "out.txt"), outs)
     nchk, errs = check_results(t, cols, ops, n, lambda k: k * T + T / 2 + (n + 1) * T - T / 8, vdd)
     adds_w = round((w1 - w0) / T)
@@ -431,7 +432,6 @@ def main():
     ap.add_argument("--opts", default="conv", choices=list(OPTS))
     ap.add_argument("--extract-dir", default=os.path.join(ROOT, "build", "extract"))
     ap.add_argument("--bin", default=os.path.join(ROOT, "target", "release", "etchphase"))
-    ap.add_argument("--threads", type=int, default=1)
     ap.add_argument("--split-interface", action="store_true",
                     help="adiabatic, cells: if_sync and if_sense on their own supplies (energy of each; waves.txt)")
     ap.add_argument("--block", help="adiabatic: the routed block (run.py --adder) with its Magic extraction in BLOCK/extract")

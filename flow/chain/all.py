@@ -57,7 +57,6 @@ def main():
     ap.add_argument("--lengths", default="8,32,128")
     ap.add_argument("--cmos-lengths", default="32,128")
     ap.add_argument("--keep", action="store_true")
-    ap.add_argument("--threads", type=int, default=4, help="ngspice threads per system run")
     a = ap.parse_args()
     B = os.path.join(ROOT, a.build) if not os.path.isabs(a.build) else a.build
     lengths = [int(x) for x in a.lengths.split(",")]
@@ -108,7 +107,7 @@ def main():
     fut = {n: ex.submit(build_chain, n) for n in lengths}
     ffault = ex.submit(build_chain, 8, True)
     fcm = {n: ex.submit(build_cmos, n) for n in clen}
-    win = ["--bits", "8", "--start-us", "1.0", "--threads", str(a.threads)]
+    win = ["--bits", "8", "--start-us", "1.0"]
     # 2. the systems of 8 and 32 stages with their load step and Eq. (2)'s L; the planted fault
     fsys = {n: ex.submit(lambda n=n: (fut[n].result(), sysrun(n, "system", *win))[1]) for n in (8, 32)}
     ffs = ex.submit(lambda: (ffault.result(), sysrun(8, "system", "--L", "1.1712e-3", "--bits", "12", "--opts", "default",
@@ -119,8 +118,8 @@ def main():
     for n in (8, 32):
         jobs.append(ex.submit(lambda n=n: sysrun(n, "system_half", *win, "--opts", "half", "--L", L_of(n))))
     for c in ("slow", "fast"):
-        jobs.append(ex.submit(lambda c=c: sysrun(32, f"system_{c}", "--bits", "6", "--start-us", "1.6", "--threads",
-                                                 str(a.threads), "--corner", c, "--L", L_of(32))))
+        jobs.append(ex.submit(lambda c=c: sysrun(32, f"system_{c}", "--bits", "6", "--start-us", "1.6",
+                                                 "--corner", c, "--L", L_of(32))))
     stl = os.path.join(B, "chain_stage_load.json")
 
     def stage_load():

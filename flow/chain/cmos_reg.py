@@ -172,7 +172,7 @@ def sim(a):
     lines += [".control", f"save {save}", f"tran {Tc / o['steps']:.4e} {tstop:.6e} 0 {Tc / o['steps']:.4e}",
               f"wrdata cmos.dat {save}", "quit", ".endc", ".end"]
     t0 = time.time()
-    secs = S.run("\n".join(lines) + "\n", out, threads=a.threads)
+    secs = S.run("\n".join(lines) + "\n", out)
     t, cols = pcglib.read_wrdata(os.path.join(out, "cmos.dat"))
     got, want = [], []
     for i, b in enumerate(bits):
@@ -212,7 +212,6 @@ def main():
     s.add_argument("--opts", default="conv", choices=list(S.OPTS))
     s.add_argument("--reltol", type=float)
     s.add_argument("--steps", type=int)
-    s.add_argument("--threads", type=int, default=1)
     s.add_argument("--out")
     a = ap.parse_args()
     if a.cmd == "build":

@@ -57,6 +57,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "flow", "pcg"))
 import pcglib  # noqa: E402
+sys.path.insert(0, os.path.join(ROOT, "flow"))
+import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 CORNERS = {"typ": ("mos_tt", 1.2, 25), "slow": ("mos_ss", 1.08, 125), "fast": ("mos_ff", 1.32, -40)}
@@ -82,14 +84,13 @@ def options_line(o, solver="sparse"):
     return f".options method=gear reltol={o['reltol']:g} {ABS}" + k
 
 
-def run(deck, d, name="deck.sp", timeout=6 * 3600, threads=1):
+def run(deck, d, name="deck.sp", timeout=6 * 3600):
+    """ngspice -b on deck in folder d (one thread: spiceinit.write). -> seconds (a report only)."""
     os.makedirs(d, exist_ok=True)
-    with open(os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")) as src, \
-            open(os.path.join(d, ".spiceinit"), "w") as dst:
-        dst.write(f"set num_threads={threads}\n" + src.read())
+    spiceinit.write(d)
     with open(os.path.join(d, name), "w") as f:
         f.write(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS=str(threads), OMP_WAIT_POLICY="PASSIVE")
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE")
     t0 = time.time()
     p = subprocess.run(["ngspice", "-b", name], cwd=d, env=env, capture_output=True, text=True, timeout=timeout)
     log = p.stdout + p.stderr
@@ -367,7 +368,6 @@ def main():
     ap.add_argument("--opts", default="conv", choices=list(OPTS))
     ap.add_argument("--extra-stages", type=int, default=0)
     ap.add_argument("--stage-load", help="per-stage load JSON (flow/chain/energy.py) for --extra-stages")
-    ap.add_argument("--threads", type=int, default=1, help="ngspice threads per run")
     ap.add_argument("--reltol", type=float, help="override the option set's reltol")
     ap.add_argument("--steps", type=int, help="override the option set's maximum step (T / steps)")
     ap.add_argument("--e24", action="store_true", help="round Eq. (2)'s L to the nearest E24 value (a part that exists)")
@@ -491,7 +491,7 @@ def load_and_eq2(a, out, head, inst, extra, T, vdd, n_stages, res):
         secs = 0.0
         t, cols = pcglib.read_wrdata(os.path.join(a.load_from, "load.dat"))
     else:
-        secs = run("\n".join(lines) + "\n", os.path.join(out, "load"), threads=a.threads)
+        secs = run("\n".join(lines) + "\n", os.path.join(out, "load"))
         t, cols = pcglib.read_wrdata(os.path.join(out, "load", "load.dat"))
     pc, ipc, q, idd = cols[0:8:2], cols[1:8:2], cols[8], cols[9]
     w0, w1 = (cycles - 9) * T, (cycles - 1) * T
@@ -584,7 +584,7 @@ def ring_and_system(a, out, head, inst, extra, vdd, latency, L, n_stages, res):
     lines += [".control", f"save {save}", f"tran {T0 / o['steps']:.4e} {tstop:.6e} 0 {T0 / o['steps']:.4e}",
               f"wrdata ring.dat {save}", "quit", ".endc", ".end"]
     t0 = time.time()
-    secs = run("\n".join(lines) + "\n", os.path.join(out, "system"), threads=a.threads)
+    secs = run("\n".join(lines) + "\n", os.path.join(out, "system"))
     t, cols = pcglib.read_wrdata(os.path.join(out, "system", "ring.dat"))
     ms = pcglib.measure(t, cols[:4], [cols[4]], [vdd], vdd, 1e12, nper=a.bits)
     if not ms.get("osc"):

@@ -43,7 +43,6 @@ LIBREF = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell")
 GDS = os.path.join(LIBREF, "gds/sg13g2_stdcell.gds")
 SPICE = os.path.join(LIBREF, "spice/sg13g2_stdcell.spice")
 LIB = os.path.join(LIBREF, "lib/sg13g2_stdcell_typ_1p20V_25C.lib")
-SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 VDD = 1.2
 # pin measured, the other inputs at their non-controlling level
 PINS = {"inv_1": ("A", {}), "inv_2": ("A", {}), "buf_1": ("A", {}), "nand2_1": ("A", {"B": 1}),
@@ -137,7 +136,7 @@ def main():
     bad = [c for c in cells if c not in PINS]
     if bad or not cells:
         raise Bad(f"unknown kit cell(s) {bad} (known: {','.join(PINS)})")
-    for f in (GDS, SPICE, LIB, SPICEINIT):
+    for f in (GDS, SPICE, LIB, spiceinit.KIT_SPICEINIT):
         if not os.path.isfile(f):
             raise Bad(f"{f}: missing (PDK_ROOT={PDK_ROOT})")
     work = os.path.abspath(a.work)

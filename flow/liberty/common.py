@@ -21,11 +21,12 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
-SPICEINIT = os.path.join(KIT, "libs.tech/ngspice/.spiceinit")
 KIT_LIB_DIR = os.path.join(KIT, "libs.ref/sg13g2_stdcell/lib")
 
 sys.path.insert(0, os.path.join(ROOT, "flow", "extract"))
 import extract as _ex  # noqa: E402  (parse_subckt, devices_of, si: read-only use)
+sys.path.insert(0, os.path.join(ROOT, "flow"))
+import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
 
 CELLS = ["if_sync", "if_sense", "cmos_icg", "cmos_clkmux2"]
 
@@ -297,9 +298,7 @@ def point_commands(pt):
 
 def prepare_work(work):
     os.makedirs(work, exist_ok=True)
-    init = open(SPICEINIT).read()
-    with open(os.path.join(work, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\n" + init)
+    spiceinit.write(work)
 
 
 class Spice:

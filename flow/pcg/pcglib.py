@@ -19,9 +19,10 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.normpath(os.path.join(HERE, "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "flow"))
+import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
 CDL_DIR = os.path.join(ROOT, "cdl")
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
 CELLS = ("pcg_drv", "pcg_drv_hv", "pcg_clamp_gs", "pcg_clamp_ref")
 DRIVERS = ("pcg_drv", "pcg_drv_hv")
 
@@ -182,10 +183,9 @@ def run_deck(text, keep=None, timeout=900):
     """Run one deck in its own directory (with the kit's .spiceinit). Returns (dir, log)."""
     d = keep or tempfile.mkdtemp(prefix="pcg_")
     os.makedirs(d, exist_ok=True)
-    # the kit's .spiceinit, with one line first: ngspice's OpenMP threads oversubscribe the
-    # cores when 8 decks run at once (measured 20x slower), so each deck runs single-threaded
-    with open(SPICEINIT) as src, open(os.path.join(d, ".spiceinit"), "w") as dst:
-        dst.write("set num_threads=1\n" + src.read())
+    # the kit's .spiceinit, one thread: ngspice's OpenMP threads oversubscribe the cores when 8
+    # decks run at once (measured 20x slower)
+    spiceinit.write(d)
     with open(os.path.join(d, "deck.sp"), "w") as f:
         f.write(text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")

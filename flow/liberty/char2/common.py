@@ -27,7 +27,6 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
-SPICEINIT = os.path.join(KIT, "libs.tech/ngspice/.spiceinit")
 KIT_LIB_DIR = os.path.join(KIT, "libs.ref/sg13g2_stdcell/lib")
 KIT_SPICE = os.path.join(KIT, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
@@ -55,6 +54,8 @@ def options_line():
 
 sys.path.insert(0, os.path.join(ROOT, "flow", "extract"))
 import extract as _ex  # noqa: E402  (parse_subckt, devices_of, si: read-only use)
+sys.path.insert(0, os.path.join(ROOT, "flow"))
+import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
 
 CELLS = ["if_sync", "if_sense", "cmos_icg", "cmos_clkmux2"]
 
@@ -337,11 +338,9 @@ def point_commands(pt):
 
 def prepare_work(work):
     os.makedirs(work, exist_ok=True)
-    init = open(SPICEINIT).read()
-    with open(os.path.join(work, ".spiceinit"), "w") as f:
-        # nomoremode: a long error text (e.g. "timestep too small") must not page and read the
-        # next commands from the pipe as answers
-        f.write("set num_threads=1\nset nomoremode\n" + init)
+    # nomoremode: a long error text (e.g. "timestep too small") must not page and read the
+    # next commands from the pipe as answers
+    spiceinit.write(work, extra="set nomoremode\n")
 
 
 POINT_TIMEOUT = 1800    # s of silence from an ngspice session before the run stops with its point
