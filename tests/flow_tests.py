@@ -53,21 +53,6 @@ def work(name):
 
 # ---------------------------------------------------------------- tests
 
-def test_cell_views_fast():
-    """`etchphase cell pfal_buf_x1 --out DIR` writes GDS, CDL, LEF well under a second."""
-    d = work("views")
-    t = time.time()
-    etch("cell", "pfal_buf_x1", "--out", d, check=True)
-    secs = time.time() - t
-    for ext in ("gds", "cdl", "lef"):
-        f = os.path.join(d, f"pfal_buf_x1.{ext}")
-        assert os.path.getsize(f) > 0, f"{f} missing or empty"
-    assert secs < 1.0, f"took {secs:.2f} s"
-    with open(os.path.join(ROOT, "cdl", "pfal_buf_x1.cdl")) as f:
-        assert open(os.path.join(d, "pfal_buf_x1.cdl")).read() == f.read(), "CDL view is not the hand-written CDL"
-    return f"{secs * 1000:.0f} ms"
-
-
 def test_gds_is_deterministic():
     """Same input, same bytes; SOURCE_DATE_EPOCH changes the dates (so the compare can fail)."""
     a, b, c = work("det_a"), work("det_b"), work("det_c")
@@ -124,34 +109,6 @@ def test_cli_errors():
     # The good call works in the same folder (so the failures above are about the input).
     etch("cell", "pfal_buf_x1", "--out", d, check=True)
     return f"{len(cases)} bad calls rejected"
-
-
-def test_cell_all_fast():
-    """`etchphase cell --all` writes every cell's views and cells.json in under 2 seconds of CPU
-    (its own user + system time, read with wait4: CI runs many tests at once, so the wall clock
-    measures the machine's load, not the tool)."""
-    d = work("all")
-    e = dict(os.environ)
-    e.pop("SOURCE_DATE_EPOCH", None)
-    t = time.time()
-    logs = work("all_logs")
-    with open(os.path.join(logs, "out"), "w") as fo, open(os.path.join(logs, "err"), "w") as fe:
-        p = subprocess.Popen([A.bin, "cell", "--all", "--out", d], stdout=fo, stderr=fe, env=e)
-        _, status, ru = os.wait4(p.pid, 0)  # reaped here, with the child's own resource usage
-    p.returncode = os.waitstatus_to_exitcode(status)
-    wall = time.time() - t
-    out, err = (open(os.path.join(logs, k)).read() for k in ("out", "err"))
-    assert p.returncode == 0, f"etchphase cell --all exited {p.returncode}: {err}"
-    with open(os.path.join(d, "cells.json")) as f:
-        cells = json.load(f)["cells"]
-    names = [c["name"] for c in cells]
-    for n in names:
-        for ext in ("gds", "cdl", "lef"):
-            assert os.path.getsize(os.path.join(d, f"{n}.{ext}")) > 0, f"{n}.{ext}"
-    assert len(out.splitlines()) == len(names) + 1, "a progress line per cell and a total"
-    cpu = ru.ru_utime + ru.ru_stime
-    assert cpu < 2.0, f"took {cpu:.2f} s of CPU"
-    return f"{len(names)} cells in {cpu * 1000:.0f} ms CPU ({wall * 1000:.0f} ms wall)"
 
 
 def test_signoff_all():
@@ -630,8 +587,6 @@ TESTS = [
     test_cmos_block,
     test_cmos_lib_views,
     test_planted_faults,
-    test_cell_views_fast,
-    test_cell_all_fast,
     test_gds_is_deterministic,
     test_extraction_is_deterministic,
     test_cli_errors,

@@ -1,8 +1,9 @@
 """The command line (issue 16): bad input is exit 2 with one line naming the cause, never a panic
 or a traceback, and leaves no folder, partial or stale file, and nothing of a previous run lost;
-`etchphase chain` is bounded, shows progress and is linear in its stage count; `etchphase char`
-finds its scripts at run time, extracts what it needs, locks its output folder, keeps finished
-corners when one fails, and passes a stop signal on to char.py and ngspice.
+`etchphase chain` is bounded, shows progress and is linear in its stage count (counted in
+instructions: tests/budget.py); `etchphase char` finds its scripts at run time, extracts what it
+needs, locks its output folder, keeps finished corners when one fails, and passes a stop signal on
+to char.py and ngspice.
 
 Inputs planted here: tests/cases/cli_ngspice_fails_slow.sh (an ngspice failing in the slow corner),
 tests/cases/cli_corrupt_extraction.spice (a truncated extraction).
@@ -19,6 +20,8 @@ import sys
 import time
 
 CASES = os.path.join("tests", "cases")
+sys.path.insert(0, os.path.join(H.ROOT, "tests"))
+import budget  # noqa: E402  (instruction counts and their limits)
 
 
 def _run(args, cwd=None, env=None, timeout=1800):  # a hang guard only (CI runs many tests at once)
@@ -103,47 +106,67 @@ def test_cli_chain_bounds():
 
 
 def _chain(d, n, extra=()):
-    """-> (CPU seconds of the run, rows, width, height, (stdout, stderr)). CPU time, not wall time:
-    the machine is shared."""
+    """A plain run (no count): -> (rows, width, height, (stdout, stderr))."""
     out = os.path.join(d, f"c{n}" + "".join(extra).replace("-", ""))
-    with open(os.path.join(d, "stdout"), "w+") as so, open(os.path.join(d, "stderr"), "w+") as se:
-        p = subprocess.Popen([H.A.bin, "chain", "--stages", str(n), *extra, "--out", out], stdout=so, stderr=se)
-        _, status, ru = os.wait4(p.pid, 0)
-        p.returncode = os.waitstatus_to_exitcode(status)
-        so.seek(0)
-        se.seek(0)
-        text, err = so.read(), se.read()
-    secs = ru.ru_utime + ru.ru_stime
-    assert p.returncode == 0, f"chain {n}: {err[-500:]}"
-    m = re.search(r"(\d+) adiabatic row\(s\).* ([\d.]+) x ([\d.]+) um", text)
-    assert m, text
+    p = subprocess.run([H.A.bin, "chain", "--stages", str(n), *extra, "--out", out], capture_output=True, text=True)
+    assert p.returncode == 0, f"chain {n}: {p.stderr[-500:]}"
+    m = re.search(r"(\d+) adiabatic row\(s\).* ([\d.]+) x ([\d.]+) um", p.stdout)
+    assert m, p.stdout
     shutil.rmtree(out)
-    return secs, int(m.group(1)), float(m.group(2)), float(m.group(3)), (text, err)
+    return int(m.group(1)), float(m.group(2)), float(m.group(3)), (p.stdout, p.stderr)
+
+
+# The growth is counted at CHAIN_SIZES stages (16 per row) under callgrind, with the fixed cost (the
+# generator's rows, the cells' templates: the count at CHAIN_BASE stages) taken off both.
+CHAIN_BASE, CHAIN_SIZES = 8, (1024, 16384)
+
+
+def _chain_count(d, n):
+    out = os.path.join(d, f"n{n}")
+    count, p = budget.instructions([H.A.bin, "chain", "--stages", str(n), "--per-row", "16", "--out", out],
+                                   os.path.join(d, "logs"))
+    assert p.returncode == 0 and f" {-(-n // 16)} adiabatic row(s)" in p.stdout, f"chain {n}: {p.stdout[-300:]}{p.stderr[-300:]}"
+    shutil.rmtree(out)
+    return count
 
 
 def test_cli_chain_scale():
-    """Chain construction is linear: 65536 stages at 16 per row (the floor plan whose construction
-    time grew as N^1.65 and took 80 s) in under 15 s; progress lines on stderr; the default aspect
-    keeps the 8- and 32-stage floor plans (138.7 x 30.2 and 138.7 x 37.8 um, one and two adiabatic rows
-    under the six CoreSite rows of the shipped generator, whose rows set the width) and makes a long
-    chain about square instead of one fixed width."""
+    """Chain construction is linear (the floor plan of 65536 stages at 16 per row grew as N^1.65
+    and took 80 s): counted under callgrind at 8, 1024 and 16384 stages (16 per row), the count
+    less its fixed part (8 stages) grows 16x within budget.SLACK (12.8..20; N^1.65 gives ~97x), and
+    65536 stages extrapolated on that slope stay within the issue's 15 s as a count
+    (budget.CHAIN_ALL). A plain run of 65536 stages at 16 per row gives 4096 rows and progress
+    lines on stderr (no time verdict). The default aspect keeps the 8- and 32-stage floor plans
+    (138.7 x 30.2 and 138.7 x 37.8 um, one and two adiabatic rows under the six CoreSite rows of
+    the shipped generator, whose rows set the width) and makes a long chain about square instead of
+    one fixed width."""
     d = H.work("cli_chain_scale")
     got = {}
     for n in (8, 32):
-        _, rows, w, h, _ = _chain(d, n)
+        rows, w, h, _ = _chain(d, n)
         got[n] = (rows, w, h)
     assert got[8] == (1, 138.7, 30.2) and got[32] == (2, 138.7, 37.8), f"8/32-stage floor plans changed: {got}"
-    _, rows, w, h, _ = _chain(d, 2048)
+    rows, w, h, _ = _chain(d, 2048)
     w2048, h2048 = w, h
     assert 0.67 < w / h < 1.5, f"2048 stages by default: {w} x {h} um, not about square"
-    _, rows16, w16, _, _ = _chain(d, 2048, ("--per-row", "16"))
+    rows16, w16, _, _ = _chain(d, 2048, ("--per-row", "16"))
     assert rows16 == 128 and w16 == 138.7, f"--per-row 16 is not honoured: {rows16} rows, {w16} um (the generator's rows set 138.7)"
-    secs, rows, w, h, p = _chain(d, 65536, ("--per-row", "16"))
-    assert rows == 4096, rows
-    assert secs < 15, f"65536 stages at 16 per row took {secs:.1f} s of CPU"
+    n_all = budget.CHAIN_STAGES
+    rows, w, h, p = _chain(d, n_all, ("--per-row", "16"))
+    assert rows == n_all // 16, rows
     prog = [l for l in p[1].splitlines() if l.strip()]
-    assert len(prog) >= 3 and any("placing 65536 stages" in l for l in prog), f"no progress: {p[1][-400:]}"
-    return f"8/32 floor plans kept; 2048 stages by default {w2048} x {h2048} um; 65536 at 16 per row in {secs:.1f} s CPU"
+    assert len(prog) >= 3 and any(f"placing {n_all} stages" in l for l in prog), f"no progress: {p[1][-400:]}"
+    base = _chain_count(d, CHAIN_BASE)
+    small, big = (_chain_count(d, n) for n in CHAIN_SIZES)
+    k = CHAIN_SIZES[1] / CHAIN_SIZES[0]
+    growth = budget.check_growth("chain construction", (big - base) / (small - base), k)
+    per_stage = (big - small) / (CHAIN_SIZES[1] - CHAIN_SIZES[0])
+    at_all = round(big + per_stage * (n_all - CHAIN_SIZES[1]))
+    within = budget.check_budget(f"chain {n_all} (extrapolated)", at_all, budget.CHAIN_ALL)
+    return (f"8/32 floor plans kept; 2048 stages by default {w2048} x {h2048} um; {n_all} at 16 per row: "
+            f"{rows} rows, {len(prog)} progress lines; instructions {base:,} / {small:,} / {big:,} at "
+            f"{CHAIN_BASE} / {CHAIN_SIZES[0]} / {CHAIN_SIZES[1]} stages: growth {growth}; "
+            f"{per_stage:,.0f} per stage, {n_all} extrapolated {within}")
 
 
 # ------------------------------------------------------------------ other commands
