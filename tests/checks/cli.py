@@ -333,7 +333,7 @@ def test_cli_char_runs():
     folder), results under the caller's build/char, no table unless asked; (B) the slow corner
     fails (tests/cases/cli_ngspice_fails_slow.sh): exit 1 naming slow, typ is written (json, table)
     and replaces A's, A's slow results stay, the failed run's log is in slow.failed; (C) a second
-    run into the same --out while B runs: exit 2, one line; (D) a corrupt extraction is refreshed,
+    run into the same --out while B runs (B's typ session held until C is done): exit 2, one line; (D) a corrupt extraction is refreshed,
     and SIGTERM to etchphase mid-run stops char.py and ngspice (none left), exit 143, no staging
     left, the results before it intact."""
     d = H.work("cli_char_runs")
@@ -356,7 +356,11 @@ def test_cli_char_runs():
     os.makedirs(bind)
     fake = shutil.copy(os.path.join(H.ROOT, CASES, "cli_ngspice_fails_slow.sh"), os.path.join(bind, "ngspice"))
     os.chmod(fake, os.stat(fake).st_mode | stat.S_IXUSR)
-    env_b = dict(os.environ, PATH=bind + os.pathsep + os.environ["PATH"], REAL_NGSPICE=shutil.which("ngspice"))
+    # B's typ session is held until C has been refused: C runs while B holds the folder, whatever
+    # the machine's speed (an event, not a race)
+    release_b = os.path.join(d, "release_b")
+    env_b = dict(os.environ, PATH=bind + os.pathsep + os.environ["PATH"], REAL_NGSPICE=shutil.which("ngspice"),
+                 NGSPICE_HOLD=release_b)
     # B's table folder holds a typ table from before: B's run replaces the pfal_buf_x1 10 MHz rows
     # and keeps the others (a partial run adds to a table, it does not truncate it)
     os.makedirs(os.path.join(d, "tables"))
@@ -367,9 +371,13 @@ def test_cli_char_runs():
         f.writelines(prior)
     b = subprocess.Popen(base + ["--table", "tables"], cwd=d, env=env_b, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                          text=True)
-    _wait_for(lambda: glob.glob(os.path.join(out, ".run-*")), 120, "B's staging folder")
-    c = _run(base, cwd=d)
-    _one_line(c, "C: a second run into B's folder", 2, "another characterisation")
+    try:
+        _wait_for(lambda: glob.glob(os.path.join(out, ".run-*")), 120, "B's staging folder")
+        c = _run(base, cwd=d)
+        _one_line(c, "C: a second run into B's folder", 2, "another characterisation")
+        assert b.poll() is None, "B ended before C was refused (its typ session was held)"
+    finally:
+        open(release_b, "w").close()
     b_out, b_err = b.communicate(timeout=1800)
     assert b.returncode == 1, f"B: exit {b.returncode}: {b_out[-600:]}{b_err[-600:]}"
     assert "slow" in b_err and "Traceback" not in b_err, b_err[-600:]

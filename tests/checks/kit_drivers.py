@@ -29,9 +29,12 @@ def case(name):
         return tomllib.load(f)
 
 
-def killer_env(d, deck, after_s):
-    """A PATH whose `klayout` runs the real one, but kills the run of `deck` after `after_s` s
-    (SIGKILL, exit 137) and records that it did in <d>/kill.marker."""
+def killer_env(d, deck):
+    """A PATH whose `klayout` runs the real one, but kills the run of `deck` as soon as it has
+    started it (SIGKILL, exit 137) and records that it did in <d>/kill.marker. An event, not a
+    timer: a kill after some seconds missed a run that finished first, so the verdict hung on the
+    machine's speed. The started process cannot be reaped before the stand-in's own `wait`, so the
+    kill always reaches it."""
     real = shutil.which("klayout")
     assert real, "no klayout on PATH"
     bindir = os.path.abspath(os.path.join(d, "bin"))
@@ -45,7 +48,6 @@ case "$*" in
   *"/{deck}"*)
     "{real}" "$@" &
     pid=$!
-    sleep {after_s}
     if kill -KILL $pid 2>/dev/null; then echo "killed $pid: $*" >> "{marker}"; fi
     wait $pid
     exit 137 ;;
@@ -114,12 +116,12 @@ def test_kit_drc_driver():
     def killed(mp):
         kd = os.path.join(d, f"killed_mp{mp}")
         os.makedirs(kd)
-        env, marker = killer_env(kd, c["fault"]["kill_deck"], c["fault"]["after_s"])
+        env, marker = killer_env(kd, c["fault"]["kill_deck"])
         run_dir = os.path.join(kd, "drc")
         if mp == 1:  # through the command line, as a user runs it
             p = kit_cli("drc", "--gds", stray, "--top", top, "--run-dir", run_dir,
                         "--json", os.path.join(kd, "r.json"), env=env)
-            assert os.path.isfile(marker), f"the {subrun} sub-run was not killed (finished first?)"
+            assert os.path.isfile(marker), f"the {subrun} sub-run was not killed (the stand-in did not see its deck)"
             lines = p.stderr.strip().splitlines()
             assert p.returncode == 3 and len(lines) == 1 and top in lines[0] and f"sub-run {subrun}" in lines[0] \
                 and os.path.join(run_dir, "run_drc.out") in lines[0], \
@@ -137,7 +139,7 @@ def test_kit_drc_driver():
                 left = sum(e.counts.values())
             else:
                 raise AssertionError(f"kit.drc --mp {mp} with {subrun} killed did not fail")
-            assert os.path.isfile(marker), f"the {subrun} sub-run was not killed (finished first?)"
+            assert os.path.isfile(marker), f"the {subrun} sub-run was not killed (the stand-in did not see its deck)"
             assert f"sub-run {subrun}" in msg and top in msg and "run_drc.py exit 0" in msg, msg
             assert left == 0, f"the reports left behind hold {left} violation(s); the fault is not the reviewer's"
         return f"--mp {mp}, {subrun} killed: error ({msg[:150]}...)"
@@ -204,10 +206,10 @@ def test_kit_lvs_driver():
     top, gds, cdl = row(d, c["cell"])
     v, _ = H.kit.lvs(gds, cdl, top, os.path.join(d, "good"))
     assert v == "match", f"good row: kit LVS {v}"
-    env, marker = killer_env(d, c["fault"]["kill_deck"], c["fault"]["after_s"])
+    env, marker = killer_env(d, c["fault"]["kill_deck"])
     p = kit_cli("lvs", "--gds", gds, "--cdl", cdl, "--top", top, "--run-dir", os.path.join(d, "killed"),
                 "--json", os.path.join(d, "killed.json"), env=env)
-    assert os.path.isfile(marker), "the LVS run was not killed (finished first?)"
+    assert os.path.isfile(marker), "the LVS run was not killed (the stand-in did not see its deck)"
     with open(os.path.join(d, "killed.json")) as f:
         got = json.load(f)["lvs"]
     assert p.returncode == 3 and got == c["expect"]["verdict"] and top in p.stderr, \

@@ -7,7 +7,6 @@ cell = "pfal_buf_x1"
 
 [fault]
 kill_deck = "sg13g2.lvs"
-after_s = 2
 
 [expect]
 verdict = "error"
