@@ -73,8 +73,9 @@ def check_budget(what, count, limit):
 
 def check_growth(what, ratio, k, slack=SLACK):
     """A linear cost grows by k when the items grow by k: ratio in [k / slack, k * slack] passes.
-    Above it the cost is super-linear (the old N^1.65 chain grows ~97x for 16x the stages), below
-    it the count missed the work. -> a summary line."""
+    Above it the cost is super-linear (the old chain construction, N^1.65, grew 73.7x from 1024 to
+    16384 stages with its fixed part taken off), below it the count missed the work. -> a summary
+    line."""
     lo, hi = k / slack, k * slack
     if not lo <= ratio <= hi:
         raise AssertionError(f"{what}: the count grew {ratio:.2f}x for {k:g}x the items, outside "

@@ -133,7 +133,8 @@ def _chain_count(d, n):
 def test_cli_chain_scale():
     """Chain construction is linear (the floor plan of 65536 stages at 16 per row grew as N^1.65
     and took 80 s): counted under callgrind at 8, 1024 and 16384 stages (16 per row), the count
-    less its fixed part (8 stages) grows 16x within budget.SLACK (12.8..20; N^1.65 gives ~97x), and
+    less its fixed part (8 stages) grows 16x within budget.SLACK (12.8..20; the old construction,
+    built from 67e174d^ and counted the same way, grew 73.7x: 6.33e7, 2.457e8, 1.3506e10), and
     65536 stages extrapolated on that slope stay within the issue's 15 s as a count
     (budget.CHAIN_ALL). A plain run of 65536 stages at 16 per row gives 4096 rows and progress
     lines on stderr (no time verdict). The default aspect keeps the 8- and 32-stage floor plans
