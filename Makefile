@@ -42,6 +42,16 @@ ETCH    := target/release/etchphase
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') $(wildcard cdl/*.cdl)
 VENV    := build/venv
 
+# The kit: every goal that reads it stops here, before any work, with one line (flow/pdk.py names
+# PDK_ROOT and what is missing) when PDK_ROOT holds no ihp-sg13g2 kit. The goals that never read it:
+KIT_FREE_GOALS := unmet clean release venv verilog chain-report adder-report $(ETCH) $(VENV)/bin/python
+ifneq ($(filter-out $(KIT_FREE_GOALS),$(or $(MAKECMDGOALS),all)),)
+KIT_PROBLEM := $(shell PDK_ROOT='$(PDK_ROOT)' python3 flow/pdk.py)
+ifneq ($(KIT_PROBLEM),)
+$(error $(KIT_PROBLEM))
+endif
+endif
+
 .PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report pcg-q4 chain8 chain32 adder-block chain-system chain-system-512 chain-report lib lib-check kit-fidelity block place-mix cmos-array venv docs unmet release clean
 all: cells extract
 

@@ -11,8 +11,9 @@ threads, with the same waveform. Every bench that copies the kit's .spiceinit us
 """
 import os
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT_SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+import pdk  # beside this file: the kit's location
+
+KIT_SPICEINIT = pdk.path("libs.tech", "ngspice", ".spiceinit")
 
 
 def write(folder, threads=1, extra=""):

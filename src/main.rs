@@ -310,6 +310,15 @@ fn flow_root() -> Result<PathBuf> {
     bail!("cannot find the flow scripts ({}) near {}: set ETCHPHASE_ROOT to the etchphase source folder", mark.display(), exe.display())
 }
 
+/// `python3 SCRIPT` for a flow script, with the kit's environment: PDK_ROOT as the tool resolved
+/// it, and PDK=ihp-sg13g2 whatever $PDK says (the kit's .spiceinit builds its OSDI paths from it).
+/// Every flow script the tool starts is started through this.
+fn flow_python(script: &Path) -> std::process::Command {
+    let mut c = std::process::Command::new("python3");
+    c.arg(script).env("PDK", etchphase::tech::PDK_NAME).env("PDK_ROOT", etchphase::tech::pdk_root());
+    c
+}
+
 mod sys {
     unsafe extern "C" {
         pub fn signal(signum: i32, handler: usize) -> usize;
@@ -590,9 +599,8 @@ fn ensure_extracted(root: &Path, dir: &Path, need: &[String]) -> Result<()> {
     let _ = std::fs::remove_dir_all(&staging);
     let names: Vec<&str> = stale.iter().map(|s| s.as_str()).collect();
     say!("extraction: {} missing or stale in {}: {}", names.len(), dir.display(), names.join(", "));
-    let mut cmd = std::process::Command::new("python3");
-    cmd.arg(root.join("flow/extract/extract.py"))
-        .arg("--gds-dir")
+    let mut cmd = flow_python(&root.join("flow/extract/extract.py"));
+    cmd.arg("--gds-dir")
         .arg(&gds_dir)
         .args(["--cells", &names.join(","), "--check", "--cdl-dir"])
         .arg(root.join("cdl"))
@@ -652,7 +660,19 @@ fn write_summary(lib: &Library, names: &[String], out: &Path) -> Result<()> {
     write_file(&out.join("cells.json"), text.as_bytes())
 }
 
+impl Cmd {
+    /// Does the command read the kit (its rule data, or a flow script that runs the kit's tools)?
+    /// Every one but the cell list does.
+    fn reads_kit(&self) -> bool {
+        !matches!(self, Cmd::Cell { list: true, .. })
+    }
+}
+
 fn run(cli: Cli) -> Result<bool> {
+    // A wrong or missing kit: one line naming PDK_ROOT, before any work or folder.
+    if cli.cmd.reads_kit() {
+        etchphase::tech::check_kit()?;
+    }
     match cli.cmd {
         Cmd::Char { corner, cells, freqs, netlist, out, table, no_table, extract_dir, no_extract, functional } => {
             // The benches, the runs and the measurements are flow scripts (Python around ngspice);
@@ -678,8 +698,8 @@ fn run(cli: Cli) -> Result<bool> {
                 args.push("--functional".into());
             }
             let py = |extra: &[&str]| {
-                let mut c = std::process::Command::new("python3");
-                c.arg(&script).args(&args).args(extra).env("ETCHPHASE_PROG", "etchphase char");
+                let mut c = flow_python(&script);
+                c.args(&args).args(extra).env("ETCHPHASE_PROG", "etchphase char");
                 c
             };
             // The request checked (bad input: one line, exit 2, nothing written) and the cells it needs.
@@ -714,8 +734,8 @@ fn run(cli: Cli) -> Result<bool> {
             }
             catch_stop_signals();
             let script = flow_root()?.join("flow/pcg/eq2.py");
-            let mut cmd = std::process::Command::new("python3");
-            cmd.arg(&script).args(&args);
+            let mut cmd = flow_python(&script);
+            cmd.args(&args);
             match run_child(cmd, "python3 flow/pcg/eq2.py")? {
                 0 => Ok(true),
                 c @ 1..=255 => Err(Quiet(c as u8).into()),
@@ -734,8 +754,8 @@ fn run(cli: Cli) -> Result<bool> {
             catch_stop_signals();
             let script = flow_root()?.join("flow/chip/chip.py");
             let exe = std::env::current_exe().context("cannot locate the etchphase executable")?;
-            let mut cmd = std::process::Command::new("python3");
-            cmd.arg(&script).arg("build").arg("--pads").arg("--out").arg(&out).arg("--bin").arg(&exe);
+            let mut cmd = flow_python(&script);
+            cmd.arg("build").arg("--pads").arg("--out").arg(&out).arg("--bin").arg(&exe);
             if seal {
                 cmd.arg("--seal");
             }

@@ -179,12 +179,39 @@ pub struct Rules {
     pub source: PathBuf,
 }
 
-/// Default place of the kit when PDK_ROOT is not set.
+/// Default place of the kit when PDK_ROOT is not set (or empty), as in the Makefile and
+/// flow/pdk.py.
 pub const DEFAULT_PDK_ROOT: &str = "/opt/pdk";
 
+/// The kit's folder under PDK_ROOT, and the PDK name the kit's tools run with: whatever $PDK says
+/// on the machine, every flow script the tool starts gets PDK=ihp-sg13g2 (the kit's ngspice
+/// .spiceinit builds its OSDI model paths from $PDK_ROOT/$PDK).
+pub const PDK_NAME: &str = "ihp-sg13g2";
+
+/// PDK_ROOT, or the default when it is not set or empty.
+pub fn pdk_root() -> PathBuf {
+    match std::env::var_os("PDK_ROOT") {
+        Some(r) if !r.is_empty() => PathBuf::from(r),
+        _ => PathBuf::from(DEFAULT_PDK_ROOT),
+    }
+}
+
 pub fn kit_root() -> PathBuf {
-    let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| DEFAULT_PDK_ROOT.to_string());
-    Path::new(&root).join("ihp-sg13g2")
+    pdk_root().join(PDK_NAME)
+}
+
+/// Is the kit where PDK_ROOT says (its folder and its rule data)? Every command that reads the
+/// kit asks this first, before any work: an error is one line naming PDK_ROOT and what is missing
+/// (flow/pdk.py's problem() says the same for the flow scripts).
+pub fn check_kit() -> Result<()> {
+    for p in [kit_root(), rules_json_path()] {
+        if std::fs::metadata(&p).is_err() {
+            let root = pdk_root();
+            let how = if std::env::var_os("PDK_ROOT").is_some_and(|r| !r.is_empty()) { "" } else { " (PDK_ROOT not set: the default)" };
+            bail!("PDK_ROOT={}{how}: no IHP SG13G2 kit there ({} is missing)", root.display(), p.display());
+        }
+    }
+    Ok(())
 }
 
 pub fn rules_json_path() -> PathBuf {

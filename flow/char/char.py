@@ -32,9 +32,9 @@ sys.path.insert(0, os.path.join(bench.ROOT, "flow", "verilog"))
 import stream_check  # noqa: E402  (the Verilog model's side of the functional check)
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
+import pdk  # noqa: E402  (the kit's location, its check, the kit tools' environment)
 
 ROOT = bench.ROOT
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 # Every logic cell is one with a function in cdl/functions.json (the one truth table), in its order.
 try:
     LOGIC = list(bench.cellfunc.load(bench.ROOT))
@@ -146,7 +146,7 @@ def run_corner(corner, cells, freqs, netlists, out, progress, functional=False, 
         with open(os.path.join(d, name + ".sp"), "w") as fh:
             fh.write("\n".join(ctl) + "\n")
         sessions.append((name, len(infos[k::n])))
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+    env = pdk.env()
     t0 = time.time()
     count = [0]
     lock = threading.Lock()
@@ -265,7 +265,7 @@ def main():
         runctl.check_folder("--table", a.table)
         if a.tolerances != "conv":
             raise runctl.Bad(f"--tolerances {a.tolerances} with --table: the tables are made with conv only")
-    runctl.check_tools(PDK_ROOT)
+    runctl.check_tools()
     if a.jobs < 0:
         raise runctl.Bad(f"--jobs {a.jobs}: a number of sessions, 0 for automatic")
     jobs = a.jobs or max(1, (os.cpu_count() or 1) // len(corners))

@@ -16,6 +16,9 @@ import signal
 import sys
 import threading
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location and its check)
+
 PROG = os.environ.get("ETCHPHASE_PROG", "char")   # "etchphase char" when etchphase runs it
 
 
@@ -98,14 +101,13 @@ def check_folder(opt, path):
         raise Bad(f"{opt} {path}: {p} is not writable")
 
 
-def check_tools(pdk_root):
+def check_tools():
     if not shutil.which("ngspice"):
         raise Bad("ngspice not found on PATH (the characterisation runs in ngspice)")
-    init = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    models = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "models", "cornerMOSlv.lib")
-    for f in (init, models):
-        if not os.path.isfile(f):
-            raise Bad(f"PDK_ROOT={pdk_root}: no IHP SG13G2 kit there ({f} is missing)")
+    p = pdk.problem(pdk.path("libs.tech", "ngspice", ".spiceinit"),
+                    pdk.path("libs.tech", "ngspice", "models", "cornerMOSlv.lib"))
+    if p:
+        raise Bad(p)
 
 
 # ------------------------------------------------------------------ the output folder's lock

@@ -32,15 +32,17 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "flow", "signoff"))
+sys.path.insert(0, os.path.join(ROOT, "flow"))
 import desc  # noqa: E402
 import kit  # noqa: E402
+import pdk  # noqa: E402  (the kit's location, its check, the kit tools' environment)
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = pdk.PDK_ROOT
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
-KIT_SC = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell")
-KIT_IO = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_io")
+KIT_SC = pdk.path("libs.ref", "sg13g2_stdcell")
+KIT_IO = pdk.path("libs.ref", "sg13g2_io")
 PLAT = os.path.join(FLOW_HOME, "platforms/ihp-sg13g2")
-KLAYOUT_TECH = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/klayout")
+KLAYOUT_TECH = pdk.path("libs.tech", "klayout")
 REF_CELLS = ["cmos_clkmux2", "cmos_icg"]
 # where the blocks sit in the core (lower left corners, um); the core is [CORE_LO, CORE_HI]^2
 PLACE = {"u_chain": (desc.CORE_LO + 200.0, desc.CORE_LO + 150.0), "u_ref": (desc.CORE_LO + 60.0, desc.CORE_LO + 280.0)}
@@ -83,7 +85,7 @@ def build_chain(a, out, summary):
     d = os.path.join(out, "chain")
     rc, txt = run([sys.executable, os.path.join(ROOT, "flow", "chain", "run.py"), "--stages", str(desc.STAGES),
                    "--out", d, "--bin", a.bin, "--threads", str(a.threads), "--no-signoff"],
-                  os.path.join(out, "chain.log"))
+                  os.path.join(out, "chain.log"), env=pdk.env())
     if rc != 0:
         raise StepError(f"chain: flow/chain/run.py exit {rc}; see {out}/chain.log")
     with open(os.path.join(d, "summary.json")) as f:
@@ -359,6 +361,7 @@ def main():
     b.add_argument("--no-fill", action="store_true", help="stop before the filler (checks that look at the wiring "
                    "only: the pad check, LVS, the seal check); the result is not the chip and is named chip_nofill.gds")
     a = ap.parse_args()
+    pdk.check("chip.py")
     if not a.pads:
         print("chip.py: the chip needs its pad ring (--pads)", file=sys.stderr)
         return 2

@@ -18,6 +18,7 @@ import sys
 sys.dont_write_bytecode = True  # keep flow/pcg free of __pycache__
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pcglib as P  # noqa: E402
+import pdk  # noqa: E402  (flow/pdk.py, on the path through pcglib)
 
 
 def compute(corner="typ", L=P.LIND, Ce=P.CE, Re=P.RE, drv=None):
@@ -56,6 +57,7 @@ def main():
     a.add_argument("--Ce", type=float, default=P.CE)
     a.add_argument("--Re", type=float, default=P.RE)
     o = a.parse_args()
+    pdk.check("eq2.py", P.SPICEINIT)
     print(text(o.corner, o.L, o.Ce, o.Re)[0])
 
 

@@ -20,8 +20,11 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.normpath(os.path.join(HERE, "..", ".."))
 CDL_DIR = os.path.join(ROOT, "cdl")
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+sys.path.insert(0, os.path.join(ROOT, "flow"))
+import pdk  # noqa: E402  (the kit's location and the kit tools' environment)
+
+PDK_ROOT = pdk.PDK_ROOT
+SPICEINIT = pdk.path("libs.tech", "ngspice", ".spiceinit")
 CELLS = ("pcg_drv", "pcg_drv_hv", "pcg_clamp_gs", "pcg_clamp_ref")
 DRIVERS = ("pcg_drv", "pcg_drv_hv")
 
@@ -188,7 +191,7 @@ def run_deck(text, keep=None, timeout=900):
         dst.write("set num_threads=1\n" + src.read())
     with open(os.path.join(d, "deck.sp"), "w") as f:
         f.write(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
+    env = pdk.env(OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True,
                        text=True, timeout=timeout)
     log = p.stdout + p.stderr

@@ -48,8 +48,11 @@ import sys
 import time
 import xml.etree.ElementTree as ET
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location and the kit tools' environment)
+
+PDK_ROOT = pdk.PDK_ROOT
+KIT = pdk.KIT
 TECH = os.path.join(KIT, "libs.tech", "klayout", "tech")
 DRC_DIR = os.path.join(TECH, "drc")
 TABLE_GROUPS = ("feol", "beol", "forbidden", "geometry", "pin")  # run_drc.py's get_list_of_tables
@@ -65,12 +68,7 @@ class KitError(RuntimeError):
 
 
 def kit_env(extra=None):
-    env = dict(os.environ)
-    env["PDK"] = "ihp-sg13g2"
-    env["PDK_ROOT"] = PDK_ROOT
-    if extra:
-        env.update(extra)
-    return env
+    return pdk.env(**(extra or {}))
 
 
 def python_exe():
