@@ -43,6 +43,36 @@ def etch(*args, env=None, check=False):
     return p
 
 
+def run_cmd(args, cwd=None, env=None, timeout=1800):  # a hang guard only (CI runs many tests at once)
+    """Run a command with the environment plus `env` (SOURCE_DATE_EPOCH removed); output captured."""
+    e = dict(os.environ)
+    e.pop("SOURCE_DATE_EPOCH", None)
+    e.update(env or {})
+    return subprocess.run(args, cwd=cwd, env=e, capture_output=True, text=True, timeout=timeout)
+
+
+def one_line(p, what, code=2, *needles):
+    """Exit `code`, exactly one line on stderr, no panic or traceback, each needle in that line."""
+    lines = [l for l in p.stderr.splitlines() if l.strip()]
+    assert p.returncode == code, f"{what}: exit {p.returncode} (want {code}): {p.stderr[-600:]}"
+    assert len(lines) == 1, f"{what}: {len(lines)} lines on stderr: {p.stderr[-600:]}"
+    assert "panicked" not in p.stderr and "Traceback" not in p.stderr, f"{what}: {p.stderr[-600:]}"
+    for n in needles:
+        assert n in lines[0], f"{what}: {n!r} not in {lines[0]!r}"
+    return lines[0]
+
+
+def snapshot(d):
+    """{relative path: bytes} of every file under d."""
+    out = {}
+    for root, _, files in os.walk(d):
+        for f in files:
+            p = os.path.join(root, f)
+            with open(p, "rb") as fh:
+                out[os.path.relpath(p, d)] = fh.read()
+    return out
+
+
 def work(name):
     d = os.path.join(A.work, name)
     if os.path.isdir(d):

@@ -21,33 +21,8 @@ import time
 CASES = os.path.join("tests", "cases")
 
 
-def _run(args, cwd=None, env=None, timeout=1800):  # a hang guard only (CI runs many tests at once)
-    e = dict(os.environ)
-    e.pop("SOURCE_DATE_EPOCH", None)
-    e.update(env or {})
-    return subprocess.run(args, cwd=cwd, env=e, capture_output=True, text=True, timeout=timeout)
-
-
-def _one_line(p, what, code=2, *needles):
-    """Exit `code`, exactly one line on stderr, no panic or traceback, each needle in that line."""
-    lines = [l for l in p.stderr.splitlines() if l.strip()]
-    assert p.returncode == code, f"{what}: exit {p.returncode} (want {code}): {p.stderr[-600:]}"
-    assert len(lines) == 1, f"{what}: {len(lines)} lines on stderr: {p.stderr[-600:]}"
-    assert "panicked" not in p.stderr and "Traceback" not in p.stderr, f"{what}: {p.stderr[-600:]}"
-    for n in needles:
-        assert n in lines[0], f"{what}: {n!r} not in {lines[0]!r}"
-    return lines[0]
-
-
-def _snapshot(d):
-    """{relative path: bytes} of every file under d."""
-    out = {}
-    for root, _, files in os.walk(d):
-        for f in files:
-            p = os.path.join(root, f)
-            with open(p, "rb") as fh:
-                out[os.path.relpath(p, d)] = fh.read()
-    return out
+# The harness's helpers (tests/flow_tests.py), under the names this module uses.
+_run, _one_line, _snapshot = H.run_cmd, H.one_line, H.snapshot
 
 
 def _procs_under(d):
@@ -262,7 +237,7 @@ def test_cli_char_errors():
         (["--out", afile], {}, "a_file"),
         (["--out", os.path.join(afile, "sub")], {}, "a_file"),
         ([], {"PATH": nospice}, "ngspice"),
-        ([], {"PDK_ROOT": os.path.join(d, "no_kit")}, "PDK_ROOT"),
+        ([], {"PDK_ROOT": os.path.join(d, "nokit")}, "PDK_ROOT"),
     ]
     for args, env, needle in cases:
         cells = [] if "--cells" in args else ["--cells", "pfal_buf_x1"]
