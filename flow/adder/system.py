@@ -47,7 +47,9 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "flow", "char"))
 import bench  # noqa: E402  (corners, the trapezoidal power clock, CDL helpers)
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+sys.path.insert(0, os.path.join(ROOT, "flow"))
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location, the kit tools' environment)
+PDK_ROOT = pdk.PDK_ROOT
 KIT_SPICE = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 OPTS = {"conv": (1e-4, 250), "half": (5e-5, 500)}
 ABS = "abstol=1e-14 vntol=1e-7 chgtol=1e-17"
@@ -87,7 +89,7 @@ def run_ngspice(deck, d, threads=1, timeout=6 * 3600):
         dst.write(f"set num_threads={threads}\n" + src.read())
     with open(os.path.join(d, "deck.sp"), "w") as f:
         f.write(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS=str(threads))
+    env = pdk.env(OMP_NUM_THREADS=str(threads))
     t0 = time.time()
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True, text=True, timeout=timeout)
     log = p.stdout + p.stderr

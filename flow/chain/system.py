@@ -58,7 +58,9 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "flow", "pcg"))
 import pcglib  # noqa: E402
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+sys.path.insert(0, os.path.join(ROOT, "flow"))
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location, the kit tools' environment)
+PDK_ROOT = pdk.PDK_ROOT
 CORNERS = {"typ": ("mos_tt", 1.2, 25), "slow": ("mos_ss", 1.08, 125), "fast": ("mos_ff", 1.32, -40)}
 RAMP = 1e-6
 # Simulator options, chosen by measurement (reports/chain.md, "Simulator options"): reltol and the
@@ -89,7 +91,7 @@ def run(deck, d, name="deck.sp", timeout=6 * 3600, threads=1):
         dst.write(f"set num_threads={threads}\n" + src.read())
     with open(os.path.join(d, name), "w") as f:
         f.write(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS=str(threads), OMP_WAIT_POLICY="PASSIVE")
+    env = pdk.env(OMP_NUM_THREADS=str(threads), OMP_WAIT_POLICY="PASSIVE")
     t0 = time.time()
     p = subprocess.run(["ngspice", "-b", name], cwd=d, env=env, capture_output=True, text=True, timeout=timeout)
     log = p.stdout + p.stderr
@@ -212,7 +214,7 @@ def magic_caps(gds, cell, net, d):
     with open(os.path.join(d, "x.tcl"), "w") as f:
         f.write(f"gds read {gds}\nload {cell}\nflatten xflat\nload xflat\nextract all\next2spice lvs\n"
                 "ext2spice cthresh 0\next2spice -o x.spice\nquit -noprompt\n")
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+    env = pdk.env()
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, "x.tcl"], cwd=d, env=env,
                        capture_output=True, text=True, timeout=900)
     if p.returncode != 0 or not os.path.isfile(os.path.join(d, "x.spice")):

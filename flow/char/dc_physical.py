@@ -35,9 +35,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bench  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location, the kit tools' environment)
 
 ROOT = bench.ROOT
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = pdk.PDK_ROOT
 PHYSICAL = ["adb_tap", "adb_fill_1", "adb_fill_2", "adb_fill_4", "adb_decap_4", "adb_decap_8"]
 F_AC = 1e6
 LEAK_MAX_NODEV = 1e-12        # A: a cell without devices conducts nothing
@@ -102,7 +103,7 @@ def run_corner(corner, cells, netlists, out):
     spiceinit.write(d)
     with open(os.path.join(d, "dc.sp"), "w") as f:
         f.write(deck(cells, netlists, corner))
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+    env = pdk.env()
     p = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=d, env=env, capture_output=True, text=True, timeout=600)
     with open(os.path.join(d, "dc.log"), "w") as f:
         f.write(p.stdout + p.stderr)

@@ -19,8 +19,9 @@ import bench  # noqa: E402
 import measure  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location, the kit tools' environment)
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = pdk.PDK_ROOT
 KIT_LEF = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
 
 
@@ -84,7 +85,7 @@ def main():
     with open(os.path.join(a.out, "session.sp"), "w") as fh:
         fh.write("\n".join(ctl) + "\n")
     t0 = time.time()
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+    env = pdk.env()
     with open(os.path.join(a.out, "session.log"), "w") as log:
         p = subprocess.Popen(["ngspice", "-b", "session.sp"], cwd=a.out, env=env, stdout=subprocess.PIPE,
                              stderr=subprocess.STDOUT, text=True)

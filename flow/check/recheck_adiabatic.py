@@ -48,9 +48,10 @@ import sys
 import time
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location, the kit tools' environment)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = pdk.PDK_ROOT
 TOL = 0.10
 OPTIONS = ".options reltol=1e-4 abstol=1e-15 vntol=1e-8 chgtol=1e-18"
 # Maximum step T/STEPS: T/1000 and T/4000 gave the same figures (pfal_buf_x1 typ 0.46236 / 0.46236 fJ,
@@ -265,7 +266,7 @@ def simulate(cell, corner, f_mhz, nets, out):
     deck, info = write_deck(cell, nets, corner, f_mhz, "run.raw")
     with open(os.path.join(d, "deck.cir"), "w") as f:
         f.write(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+    env = pdk.env()
     s = time.time()
     p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=d, env=env, capture_output=True, text=True)
     with open(os.path.join(d, "ngspice.log"), "w") as f:

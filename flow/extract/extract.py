@@ -29,8 +29,10 @@ import sys
 import time
 
 REPO = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
+sys.path.insert(0, os.path.join(REPO, "flow"))
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location, the kit tools' environment)
+PDK_ROOT = pdk.PDK_ROOT
+KIT = pdk.KIT
 MAGICRC = os.path.join(KIT, "libs.tech/magic/ihp-sg13g2.magicrc")
 NETGEN_SETUP = os.path.join(KIT, "libs.tech/netgen/ihp-sg13g2_setup.tcl")
 
@@ -164,7 +166,7 @@ def run_magic(cell, gds, work, rc):
     script = os.path.join(work, "extract.tcl")
     with open(script, "w") as f:
         f.write(tcl)
-    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2")
+    env = pdk.env()
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, script],
                        cwd=work, capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL)
     with open(os.path.join(work, "magic.log"), "w") as f:

@@ -24,9 +24,10 @@ import sys
 import time
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location, the kit tools' environment)
 
 REPO = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = pdk.PDK_ROOT
 
 VHI = 1.2
 T = 1e-6             # period
@@ -94,7 +95,7 @@ echo RESULT ymid=$&ymid ymin=$&ymin ynmax=$&ynmax yend=$&yend ynend=$&ynend ivdd
 """
     with open(os.path.join(out, "sanity.sp"), "w") as f:
         f.write(deck)
-    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2")
+    env = pdk.env()
     t0 = time.time()
     p = subprocess.run(["ngspice", "-b", "sanity.sp"], cwd=out, capture_output=True, text=True,
                        env=env, stdin=subprocess.DEVNULL)

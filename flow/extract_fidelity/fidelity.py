@@ -48,8 +48,9 @@ import bench  # noqa: E402  (the characterisation bench lib/char is made with)
 import measure  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location, the kit tools' environment)
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = pdk.PDK_ROOT
 ETCH = os.path.join(ROOT, "target", "release", "etchphase")
 
 BASE = {"reltol": 1e-4, "steps": 1000}
@@ -146,7 +147,7 @@ def simulate(job):
           ["quit", ".endc", ".end"]
     with open(os.path.join(d, "run.sp"), "w") as f:
         f.write("\n".join(ctl) + "\n")
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
+    env = pdk.env(OMP_NUM_THREADS="1")
     t0 = time.time()
     p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, env=env, capture_output=True, text=True)
     with open(os.path.join(d, "ngspice.log"), "w") as f:
@@ -208,7 +209,7 @@ def gate_caps(geoms, d, vdd=1.2):
     lines += ["quit", ".endc", ".end"]
     with open(os.path.join(d, "cgg.sp"), "w") as f:
         f.write("\n".join(lines) + "\n")
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
+    env = pdk.env(OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", "cgg.sp"], cwd=d, env=env, capture_output=True, text=True)
     with open(os.path.join(d, "ngspice.log"), "w") as f:
         f.write(p.stdout + p.stderr)

@@ -37,8 +37,9 @@ import extract  # noqa: E402  (the project's Magic run, same options as for our 
 from fidelity import AREA_RE, with_pre_layout  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location, the kit tools' environment)
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = pdk.PDK_ROOT
 LIBREF = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell")
 GDS = os.path.join(LIBREF, "gds/sg13g2_stdcell.gds")
 SPICE = os.path.join(LIBREF, "spice/sg13g2_stdcell.spice")
@@ -115,7 +116,7 @@ def run(d, text):
     spiceinit.write(d)
     with open(os.path.join(d, "deck.sp"), "w") as f:
         f.write(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
+    env = pdk.env(OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True, text=True)
     with open(os.path.join(d, "ngspice.log"), "w") as f:
         f.write(p.stdout + p.stderr)

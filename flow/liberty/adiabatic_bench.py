@@ -37,7 +37,6 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 # The characterisation's corners and frequencies (flow/char/bench.py: CORNERS, FREQS_MHZ,
 # HEAVY_LOAD_FF); the Liberty has typ, slow and fast, as the kit's.
@@ -48,6 +47,8 @@ sys.path.insert(0, os.path.join(ROOT, "flow", "verilog"))
 import cellfunc  # noqa: E402  (every logic cell has its function in cdl/functions.json)
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location, the kit tools' environment)
+PDK_ROOT = pdk.PDK_ROOT
 try:
     LOGIC = list(cellfunc.load(ROOT))
 except cellfunc.FunctionError as e:
@@ -274,7 +275,7 @@ def measure(cell, info, wr):
 
 def run_point(args):
     kind, cell, corner, f, load, d, nets = args
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+    env = pdk.env()
     if kind == "tran":
         stem = f"{cell}_{f}MHz_{load}fF"
         deck, info = tran_deck(cell, nets, corner, f, load, stem + ".txt")

@@ -41,6 +41,8 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common as C  # noqa: E402  (corners, kit paths, cell names, fresh_cells: no bench code)
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location, the kit tools' environment)
 
 DELAY_POINTS = [(0.3294, 0.0648), (0.25, 0.05)]
 CONS_POINTS = [(0.51636, 0.51636), (0.0186, 1.263)]
@@ -355,7 +357,7 @@ CRIT_OUT = {"pulse": 1, "pulse_down": 0, "quiet": 0, "quiet_high": 1}
 def ngspice(work, name, text):
     with open(os.path.join(work, name + ".sp"), "w") as f:
         f.write(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=C.PDK_ROOT)
+    env = pdk.env()
     p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=work, capture_output=True, text=True, env=env)
     with open(os.path.join(work, name + ".log"), "w") as f:
         f.write(p.stdout + p.stderr)

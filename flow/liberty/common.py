@@ -19,8 +19,10 @@ import threading
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
+sys.path.insert(0, os.path.join(ROOT, "flow"))
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location, the kit tools' environment)
+PDK_ROOT = pdk.PDK_ROOT
+KIT = pdk.KIT
 SPICEINIT = os.path.join(KIT, "libs.tech/ngspice/.spiceinit")
 KIT_LIB_DIR = os.path.join(KIT, "libs.ref/sg13g2_stdcell/lib")
 
@@ -306,7 +308,7 @@ class Spice:
     """A persistent ngspice (pipe mode) with one circuit loaded; runs points one at a time."""
 
     def __init__(self, work, deck_path):
-        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+        env = pdk.env()
         self.deck = deck_path
         self.p = subprocess.Popen(["ngspice", "-p", deck_path], cwd=work, stdin=subprocess.PIPE,
                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1, env=env)

@@ -42,8 +42,9 @@ sys.path.insert(0, os.path.join(ROOT, "flow", "verilog"))
 import cellfunc  # noqa: E402  (the expression grammar of cdl/functions.json)
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location, the kit tools' environment)
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = pdk.PDK_ROOT
 CORNERS = {"typ": ("mos_tt", 1.20, 25), "slow": ("mos_ss", 1.08, 125)}
 BUF = {"pfal2": "pfal2_buf_x1", "pfal": "pfal_buf_x1"}
 SETTLE = 2
@@ -218,7 +219,7 @@ def run_one(job):
     with open(sp, "w") as f:
         f.write(ctl)
     spiceinit.write(outdir)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+    env = pdk.env()
     p = subprocess.run(["ngspice", "-b", os.path.basename(sp)], cwd=outdir, capture_output=True, text=True, env=env)
     if p.returncode != 0 or not os.path.isfile(dat):
         raise RuntimeError(f"{cell} {corner} {f_mhz} MHz: ngspice failed: {(p.stdout + p.stderr)[-300:]}")
