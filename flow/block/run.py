@@ -22,10 +22,12 @@ import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "flow", "signoff"))
+sys.path.insert(0, os.path.join(ROOT, "flow"))
 import kit  # noqa: E402
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location)
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT_SC = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell")
+PDK_ROOT = pdk.PDK_ROOT
+KIT_SC = pdk.path("libs.ref", "sg13g2_stdcell")
 CELLS = ["if_sync", "if_sense", "cmos_icg", "cmos_clkmux2"]
 TOP = "cmos_block"
 

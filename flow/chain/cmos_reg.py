@@ -33,12 +33,14 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "flow", "signoff"))
 sys.path.insert(0, os.path.join(ROOT, "flow", "pcg"))
 sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "flow"))
 import kit  # noqa: E402
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location, the kit tools' environment)
 import pcglib  # noqa: E402
 import system as S  # noqa: E402
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT_SC = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell")
+PDK_ROOT = pdk.PDK_ROOT
+KIT_SC = pdk.path("libs.ref", "sg13g2_stdcell")
 DFF_AREA_UM2 = 52.62
 
 

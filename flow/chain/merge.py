@@ -13,7 +13,8 @@ import sys
 
 import klayout.db as db
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location)
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 
 
@@ -25,7 +26,7 @@ def main():
     ap.add_argument("--top", required=True)
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
-    kit = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef")
+    kit = pdk.path("libs.ref", "sg13g2_stdcell", "lef")
     opt = db.LoadLayoutOptions()
     cfg = opt.lefdef_config
     cfg.map_file = os.path.join(FLOW_HOME, "platforms/ihp-sg13g2/sg13g2.map")

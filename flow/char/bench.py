@@ -35,6 +35,8 @@ LOADS = 1       # fan-out of the DUT: one real cell of its family on its output 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "flow", "verilog"))
 import cellfunc  # noqa: E402  (the cells' logic functions)
+sys.path.insert(0, os.path.join(ROOT, "flow"))
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location)
 
 # Families: the x1 buffer each family's benches use as drivers and loads.
 FAMILY_BUF = {"pfal": "pfal_buf_x1", "ecrl": "ecrl_buf_x1", "n2n2p": "n2n2p_buf_x1"}
@@ -250,8 +252,7 @@ def kit_deck(kit_cell, pins, out_pin, n_inputs, corner, f_mhz):
         lines.append(f"XS1_{i} s1_{i} i{i} vdda 0 sg13g2_buf_1")
         lines.append(f"XS2_{i} d{i} s1_{i} vdda 0 sg13g2_buf_1")
         dut[p] = f"d{i}"
-    with open(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                           "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice", KIT_SPICE)) as f:
+    with open(pdk.path("libs.ref", "sg13g2_stdcell", "spice", KIT_SPICE)) as f:
         ports = cdl_ports(f.read(), kit_cell)
     dut.update({out_pin: "y", "VDD": "vddd", "VSS": "0"})
     lines.append("XDUT " + " ".join(dut[p] for p in ports) + f" {kit_cell}")

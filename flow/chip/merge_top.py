@@ -19,7 +19,8 @@ import sys
 
 import klayout.db as db
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location)
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import desc  # noqa: E402
@@ -63,7 +64,7 @@ def main():
     ap.add_argument("--out", required=True)
     ap.add_argument("--swap", nargs=2)
     a = ap.parse_args()
-    kit_lef = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef")
+    kit_lef = pdk.path("libs.ref", "sg13g2_stdcell", "lef")
     opt = db.LoadLayoutOptions()
     cfg = opt.lefdef_config
     cfg.map_file = os.path.join(FLOW_HOME, "platforms/ihp-sg13g2/sg13g2.map")

@@ -24,8 +24,9 @@ import sys
 
 import klayout.db as db
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-IO_LEF = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef")
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location)
+IO_LEF = pdk.path("libs.ref", "sg13g2_io", "lef", "sg13g2_io.lef")
 METALS = [("Metal1", 8), ("Via1", 19), ("Metal2", 10), ("Via2", 29), ("Metal3", 30), ("Via3", 49), ("Metal4", 50),
           ("Via4", 66), ("Metal5", 67), ("TopVia1", 125), ("TopMetal1", 126), ("TopVia2", 133), ("TopMetal2", 134)]
 GDS_LAYER = {name: num for name, num in METALS}

@@ -77,6 +77,9 @@ import tomllib
 import klayout.db as db
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location)
+
 THRESHOLD = 0.25
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0)}
 # the layers whose polygon corners vote for alignments, and the corner kinds that vote (None: all).
@@ -427,8 +430,7 @@ def calibrate(kit_cells):
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--cells", required=True, help="folder with the generated <cell>.gds files")
-    ap.add_argument("--kit-gds", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                                      "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
+    ap.add_argument("--kit-gds", default=pdk.path("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds"))
     ap.add_argument("--report")
     ap.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1),
                     help="worker processes (one generated cell each at a time; default min(4, cores))")

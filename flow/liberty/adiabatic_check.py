@@ -34,8 +34,9 @@ sys.path.insert(0, HERE)
 import adiabatic_lib as AL  # noqa: E402
 
 ROOT = AL.ROOT
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT_LIB_DIR = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib")
+sys.path.insert(0, os.path.join(ROOT, "flow"))
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location)
+KIT_LIB_DIR = pdk.path("libs.ref", "sg13g2_stdcell", "lib")
 NETLIST = os.path.join(HERE, "sta_adiabatic.v")
 YOSYS_NETLIST = os.path.join(HERE, "yosys_adiabatic.v")
 # sta_adiabatic.v: instance -> (cell, phase); the stage after each; if_sync u0 on pc0, if_sense

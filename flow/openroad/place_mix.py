@@ -18,6 +18,9 @@ import sys
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "flow"))
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location)
+
 CELLS = ["pfal_buf_x1", "pfal_buf_x2", "pfal_inv_x1", "pfal_inv_x2", "pfal_and2_x1", "pfal_or2_x1", "pfal_xor2_x1",
          "pfal_mux2_x1", "ecrl_buf_x1", "n2n2p_buf_x1", "adb_tap", "adb_fill_1", "adb_fill_2", "adb_fill_4",
          "adb_decap_4", "adb_decap_8"]
@@ -43,7 +46,7 @@ def main():
     env = dict(os.environ, MIX_VERILOG=os.path.join(ROOT, "flow", "openroad", "place_mix.v"), MIX_TOP="place_mix",
                MIX_LEFS=" ".join(os.path.join(cells, c + ".lef") for c in CELLS),
                MIX_OUT=os.path.join(a.out, "place_mix.def"))
-    env.setdefault("PDK_ROOT", "/opt/pdk")
+    env["PDK_ROOT"] = pdk.PDK_ROOT
     env.setdefault("FLOW_HOME", "/opt/orfs/flow")
     if a.fault == "keep-rows":
         env["PDN_KEEP_ADB_ROWS"] = "1"

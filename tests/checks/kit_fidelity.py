@@ -144,7 +144,7 @@ def test_kit_fidelity():
         out = os.path.join(d, name + ".json")
         if rec["kind"] == "liberty":
             lib = os.path.join(d, name + ".lib")
-            src = rec["kit_lib"].replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+            src = rec["kit_lib"].replace("$PDK_ROOT", H.kit.PDK_ROOT)
             damage_liberty(src, lib, rec["cell"], rec["table"], rec["factor"])
             _run(["--tables", os.path.join(base, "tables.json"), "--kit-lib", lib, "--json", out], name)
             cells = None
