@@ -177,12 +177,12 @@ def _fail(msg):
     raise SystemExit(2)
 
 
-def fresh_cells(cell_dir, extract_dir=None):
-    """Draw the four cells with etchphase into cell_dir and (given extract_dir) extract them with
-    Magic, checked against cdl/, into extract_dir. Never reuses anything: both folders are
-    removed first (the caller owns them) and made anew, and every expected file must exist
-    afterwards. -> (cell_dir, extract_dir)."""
-    etch = os.path.join(ROOT, "target", "release", "etchphase")
+def fresh_cells(cell_dir, extract_dir=None, etch=None):
+    """Draw the four cells with etchphase (etch, default target/release/etchphase) into cell_dir and
+    (given extract_dir) extract them with Magic, checked against cdl/, into extract_dir. Never
+    reuses anything: both folders are removed first (the caller owns them) and made anew, and every
+    expected file must exist afterwards. -> (cell_dir, extract_dir)."""
+    etch = etch or os.path.join(ROOT, "target", "release", "etchphase")
     if not os.path.exists(etch):
         _fail(f"flow/liberty: {etch} missing (cargo build --release --locked)")
     for d in (cell_dir, extract_dir):

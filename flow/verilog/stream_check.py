@@ -10,8 +10,11 @@ Y_N at the same instants: one two-character value ("10", "01", "00", "11", "xx",
 cycle, to be compared cycle by cycle with what ngspice sampled.
 
   model_outputs(model, runs, period_ns, delays, workdir) -> {key: [Y Y_N per cycle]}
+  run_icarus(model, tb_text, workdir, delays) -> the testbench's output (also used by the CMOS cells'
+  check, flow/liberty/check_function.py, with its own testbench)
 runs: [{"key", "cell", "buf", "inputs": [true input names], "bits": [[0/1 per input] per cycle]}].
-delays: "typ" or "max" (the model's min:typ:max corner, iverilog -T). Errors: ModelRunError, one line.
+delays: "typ" or "max" (the model's min:typ:max corner, iverilog -T; run_icarus also "min").
+Errors: ModelRunError, one line.
 """
 import os
 import subprocess
@@ -62,16 +65,18 @@ def testbench(runs, period_ns):
     return "\n".join(L)
 
 
-def model_outputs(model, runs, period_ns, delays, workdir):
-    if delays not in ("typ", "max"):
-        raise ModelRunError(f"delays {delays!r}: typ or max")
+def run_icarus(model, tb_text, workdir, delays, name="tb_stream"):
+    """Compile tb_text with the model (iverilog -g2012 -gspecify -T<delays>) and run it in workdir;
+    -> its standard output (also in <name>.log). The testbench must print END before $finish."""
+    if delays not in ("min", "typ", "max"):
+        raise ModelRunError(f"delays {delays!r}: min, typ or max")
     if not os.path.isfile(model):
         raise ModelRunError(f"{model}: no such Verilog model")
     os.makedirs(workdir, exist_ok=True)
-    tb = os.path.join(workdir, "tb_stream.v")
+    tb = os.path.join(workdir, name + ".v")
     with open(tb, "w") as f:
-        f.write(testbench(runs, period_ns))
-    vvp = os.path.join(workdir, "tb_stream.vvp")
+        f.write(tb_text)
+    vvp = os.path.join(workdir, name + ".vvp")
     try:
         comp = subprocess.run(["iverilog", "-g2012", "-gspecify", f"-T{delays}", "-o", vvp, model, tb],
                               capture_output=True, text=True)
@@ -80,12 +85,17 @@ def model_outputs(model, runs, period_ns, delays, workdir):
         sim = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, cwd=workdir)
     except FileNotFoundError as e:
         raise ModelRunError(f"{e.filename}: not found (Icarus Verilog is needed for the function check)") from None
-    with open(os.path.join(workdir, "tb_stream.log"), "w") as f:
+    with open(os.path.join(workdir, name + ".log"), "w") as f:
         f.write(sim.stdout + sim.stderr)
     if sim.returncode != 0 or "END" not in sim.stdout.split():
-        raise ModelRunError(f"{model}: vvp exited {sim.returncode} on {tb} (see tb_stream.log)")
+        raise ModelRunError(f"{model}: vvp exited {sim.returncode} on {tb} (see {name}.log)")
+    return sim.stdout
+
+
+def model_outputs(model, runs, period_ns, delays, workdir):
+    stdout = run_icarus(model, testbench(runs, period_ns), workdir, delays)
     out = {r["key"]: [None] * len(r["bits"]) for r in runs}
-    for line in sim.stdout.splitlines():
+    for line in stdout.splitlines():
         w = line.split()
         if len(w) == 4 and w[0] == "S":
             r = runs[int(w[1])]
