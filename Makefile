@@ -19,6 +19,8 @@
 #                          the kit CMOS adder, the PFAL adder; make adder-report writes reports/adder.md
 #   make lib        Liberty/LEF/Verilog of the CMOS interface cells (characterised at 3 corners)
 #   make lib-check  committed views == regeneration; OpenSTA; arc re-simulation; LEF vs GDS; Verilog
+#   make cmos-function  the CMOS interface cells extracted vs lib/verilog/etchphase_cmos.v, window by window, at
+#                   typ, slow, fast with 500 random slots or cycles per cell, and its planted faults (build/cmos_function)
 #   make kit-fidelity  the CMOS characteriser on kit inv_1, dfrbp_1, lgcp_1 vs the kit's Liberty (reports/kit-fidelity.md)
 #   make lib-adiabatic  Liberty of the adiabatic and physical cells from lib/char (lib-adiabatic-bench, -check)
 #   make block      the interface cells placed and routed among kit cells: kit DRC and LVS
@@ -42,7 +44,7 @@ ETCH    := target/release/etchphase
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs') $(wildcard cdl/*.cdl)
 VENV    := build/venv
 
-.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report pcg-q4 chain8 chain32 adder-block chain-system chain-system-512 chain-report lib lib-check kit-fidelity block place-mix cmos-array venv docs unmet release clean
+.PHONY: all cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report pcg-q4 chain8 chain32 adder-block chain-system chain-system-512 chain-report lib lib-check cmos-function kit-fidelity block place-mix cmos-array venv docs unmet release clean
 all: cells extract
 
 $(ETCH): $(SOURCES)
@@ -132,6 +134,12 @@ lib-check: $(ETCH)
 	rm -rf build/lib-check/lefgds
 	$(PYTHON_EXE) flow/liberty/check_lefgds.py --all-cells --work build/lib-check/lefgds --cases tests/cases/lef
 	flow/liberty/check_verilog.sh
+
+CMOSFN := tests/cases/cmos_function
+cmos-function: $(ETCH)
+	python3 flow/liberty/check_function.py --corners typ,slow,fast --random 500 --jobs $(NPROC) \
+		--out build/cmos_function --model-faults $(CMOSFN)/model_faults.toml \
+		$(addprefix --damage ,$(wildcard $(CMOSFN)/layout/*.toml)) --stimulus-fault if_sync_d_on_falling_ramp
 
 kit-fidelity:
 	python3 flow/liberty/kit_fidelity.py --jobs $(NPROC) --report reports/kit-fidelity.md --json reports/kit-fidelity.json

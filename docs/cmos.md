@@ -127,6 +127,45 @@ fill_1, tielo, dfrbp_1), normal and flipped, passed the kit's DRC with 0 violati
   gap between the old clock's fall and the new clock's next rise (0.16 ns seen with unrelated
   clocks). Clocks that are never low together never switch.
 
+## Function after extraction (issue 20)
+
+`flow/liberty/check_function.py` (CI: tests/checks/cmos_function.py; heavier: `make cmos-function`)
+compares each cell's Magic extraction (C only; the cells carry their ties, so the extracted well is
+VDD and the substrate VSS, which the check asserts) in ngspice with lib/verilog/etchphase_cmos.v in
+Icarus (-gspecify, -Ttyp / -Tmax / -Tmin at typ / slow / fast) on one stimulus
+(`flow/liberty/function_stimulus.py`, written out for both simulators):
+
+- CMOS inputs (CLK, GATE, A0, A1, S, D) from ideal sources through two kit sg13g2_buf_1; phase-shaped
+  inputs (PC, A, A_N, EN) as 5 ns trapezoids; each output loads one sg13g2_buf_1.
+- cmos_icg: CLK and GATE held for 2 ns slots, GATE moving 1 ns after CLK (inside CLK high: it must
+  not reach GCLK); every run of three slot states, then random slots. cmos_clkmux2: A0, A1, S in
+  3 ns slots at 0, 1, 2 ns; every pair of successive states, then random. if_sync: PC a 20 ns
+  four-phase cycle, D moving in the wait and, in some cycles, pulsing on the PC plateau (11 to 14 ns);
+  every pair of successive cycle kinds, then random. if_sense: the rails carry 1, 0 or nothing each
+  cycle, EN moves during their hold and their wait; every (Q before, data, EN over the rise, EN
+  after the hold) after a cycle that sets Q, then random. Random parts from a fixed seed.
+- The time is cut into windows (edges kept 0.25 ns from any boundary); per window and output,
+  ngspice gives the number of moves between the bands below 0.2 VDD and above 0.8 VDD and the band
+  at the window's end, Icarus the number of changes and the value at the end. They must be equal; a
+  value between the bands at a window's end, or a visit between them that returns (a runt or
+  glitch), fails.
+
+Measured (2026-12, this machine): CI (typ and slow, 32 random) icg 98 windows, clkmux2 97, if_sync
+98 x 2 outputs (49 cycles), if_sense 80 cycles at each corner, all equal, 48 s of CPU with the
+planted cases; `make cmos-function` (typ, slow, fast, 500 random) 11241 window-outputs, all equal,
+556 s of CPU. At every window end the outputs were within 1.3 mV of their rail.
+
+Planted, each fails at every corner: six wrong models (tests/cases/cmos_function/model_faults.toml:
+clkmux2 select inverted and not latched, if_sense capturing while EN is low, icg latch open while
+CLK is high, if_sync outputs swapped and latch transparent), two damaged layouts
+(tests/cases/cmos_function/layout: clkmux2 A0 and A1 swapped, icg GCLK PMOS drain contacts removed),
+and a stimulus breaking if_sync's timing rule (D moving at 18.1 ns, PC at 0.38 VDD on its falling
+ramp): the wrong rail then gets a 0.38 V runt, which the check sees as one.
+
+Seen on the way: D pulsing on the PC plateau (restored 1 ns before the fall) never reaches Y / Y_N
+at any corner, so the latch holds while PC is above VDD/2; the timing rule above (D moves only while
+PC is 0) stays as it is, since the falling ramp does reopen the latch.
+
 ## Views and the block
 
 Liberty at typ, slow and fast, LEF and Verilog of the interface cells: lib/liberty, lib/lef,
