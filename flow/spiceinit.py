@@ -35,8 +35,7 @@ def probe(folder):
     only echoes it, given on stdin (nothing is written to the folder). -> the value as text, ""
     when nothing set it (ngspice then starts two threads)."""
     deck = "* spiceinit probe\n.control\necho SPICEINIT-NUM-THREADS=$num_threads\nquit\n.endc\n.end\n"
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
-    p = subprocess.run(["ngspice", "-b"], input=deck, cwd=folder, env=env, capture_output=True, text=True,
+    p = subprocess.run(["ngspice", "-b"], input=deck, cwd=folder, env=pdk.env(), capture_output=True, text=True,
                        timeout=300)  # a hang guard only
     m = re.search(r"^SPICEINIT-NUM-THREADS=(.*)$", p.stdout, re.M)
     if p.returncode != 0 or not m:

@@ -283,7 +283,7 @@ def main():
     try:
         corners = runctl.split_list("--corners", a.corners, list(C.CORNERS))
         cells = runctl.split_list("--cells", a.cells, S.CELLS)
-        runctl.check_tools(C.PDK_ROOT)
+        runctl.check_tools()
         runctl.check_folder("--out", a.out)
     except runctl.Bad as e:
         runctl.fail(str(e))

@@ -18,7 +18,7 @@ input edge's Verilog time (checked). In each window both simulators give, per ou
 times the output changed and its value at t1 (check_function.py).
 
 Stimulus: an exhaustive part first (every combination and transition listed with each cell), then
-`n_random` slots or cycles drawn from random.Random(f"{seed}:{cell}") (fixed seed; the same
+`n_random` slots or cycles drawn from random.Random(seed), a generator per cell (fixed seed; the same
 stimulus on every run and machine).
 
   schedule(cell, n_random, seed) -> Schedule
@@ -278,4 +278,4 @@ def schedule(cell, n_random, seed=SEED, fault=None):
         if fcell != cell:
             raise ValueError(f"stimulus fault {fault} is for {fcell}, not {cell}")
         kw[key] = True
-    return MAKERS[cell](n_random, random.Random(f"{seed}:{cell}"), **kw)
+    return MAKERS[cell](n_random, random.Random(seed), **kw)  # each cell its own generator, one fixed seed

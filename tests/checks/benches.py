@@ -57,7 +57,7 @@ def test_benches_one_thread_runtime():
     caught = []
     for name in ("copy_kit_spiceinit.py", "spiceinit_threads_2.py"):
         f = os.path.join(d, name[:-3])
-        r = subprocess.run([sys.executable, os.path.join(PLANTED, name), f], capture_output=True, text=True)
+        r = subprocess.run([sys.executable, "-B", os.path.join(PLANTED, name), f], capture_output=True, text=True)  # -B: nothing written into tests/cases
         assert r.returncode == 0 and "v(b) = 6" in r.stdout, f"planted {name} did not run: {r.stdout[-300:]}{r.stderr[-300:]}"
         try:
             one_thread(f)
@@ -75,7 +75,7 @@ def test_benches_scan():
     found, seen = benchscan.scan(benchscan.files_under(benchscan.DEFAULT))
     assert not found, f"{len(found)} finding(s): " + "; ".join(f"{p}:{l}: {r}: {t}" for p, l, r, t in found[:12])
     assert seen["ngspice starts"] >= 10 and seen["spiceinit.write calls"] >= 10, f"the scan missed the benches: {seen}"
-    planted = sorted(glob.glob(os.path.join(PLANTED, "*")))
+    planted = sorted(p for p in glob.glob(os.path.join(PLANTED, "*")) if os.path.isfile(p))
     names = [os.path.basename(p) for p in planted]
     assert all(n in names for n in MUST_PLANT), f"planted cases missing: {set(MUST_PLANT) - set(names)}"
     prep = benchscan.preparers()
