@@ -102,9 +102,13 @@ def main():
         return 0
     if a.ci_wall is not None and ci_wall_row(a.ci_wall):
         rows = rows + [ci_wall_row(a.ci_wall)]
-    print(f"== unmet figures: {len(rows)} (reports/unmet.csv)")
-    for r in rows:
-        print(f"  - [{r['key']}] {r['figure']}: target {r['target']}; measured {r['measured']} [{r['report']}, issue {r['issue']}]")
+    try:
+        print(f"== unmet figures: {len(rows)} (reports/unmet.csv)")
+        for r in rows:
+            print(f"  - [{r['key']}] {r['figure']}: target {r['target']}; measured {r['measured']} [{r['report']}, issue {r['issue']}]")
+        sys.stdout.flush()
+    except BrokenPipeError:  # `unmet.py | head`: the reader has what it wanted
+        os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
     return 0
 
 

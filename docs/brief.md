@@ -17,8 +17,8 @@ be); #N = the issue that asked for the item.
 
 | id | kind | item | source | shown by | unmet |
 |---|---|---|---|---|---|
-| call-cell | call | `etchphase cell pfal_buf_x1 --out build/`: GDS, CDL and LEF of one cell, well under a second | D, #2 | test_cell_views_fast | brief-calls, counts-not-seconds |
-| call-cell-all | call | `etchphase cell --all --out DIR` (a progress line per cell, under 2 s) and `cell --list` | #3 | test_cell_all_fast | counts-not-seconds |
+| call-cell | call | `etchphase cell pfal_buf_x1 --out build/`: GDS, CDL and LEF of one cell, well under a second | D, #2 | test_cell_views_budget | brief-calls |
+| call-cell-all | call | `etchphase cell --all --out DIR` (a progress line per cell, under 2 s) and `cell --list` | #3 | test_cell_all_budget, test_budget_limits | |
 | call-array | call | `etchphase array --all --abut 4x3`: the abutment array (every ordered pair of neighbours, flipped rows, taps within the latch-up distance), kit DRC 0 | D, #3 | test_signoff_all | brief-calls |
 | call-chain | call | `etchphase chain --stages 32 --phases 4`: the chain built, routed by OpenROAD, kit DRC 0, LVS match | D, #7 | test_chain8, test_cli_chain_scale | brief-calls |
 | call-chip | call | `etchphase chip --pads --seal`: the chain, the CMOS interface and reference, sg13g2_io pads, seal ring, filler | D, #12 | test_chip_pads_seal_faults | brief-calls, chip-signoff |
@@ -36,7 +36,7 @@ be); #N = the issue that asked for the item.
 | call-chain-system | call | `make chain-system`, `make chain-report`: the whole-system runs and reports/chain.md | #7, #13 | test_chain8_system, test_chain_energy_convergence | headline-figures-ci |
 | call-kit-xor | call | `make kit-xor`: every cell against every kit cell, reports/kit-xor.md | #3 | test_kit_xor | |
 | call-release | call | `make release VERSION=x.y.z`: refused while the unmet list holds a row | #15 | test_unmet_list | |
-| call-setup | call | README's two commands, `make` and `make test`, do all set-up on a fresh machine; .ci/run calls `make test` | D, #2, #20 | | ci-setup |
+| call-setup | call | README's two commands, `make` and `make test`, do all set-up on a fresh machine; .ci/run calls `make test` | D, #2, #20 | test_setup_tools_check, test_setup_debian_packages | |
 
 ## Cells
 
@@ -80,10 +80,10 @@ be); #N = the issue that asked for the item.
 | cell:pcg_x2_hv | cell | pcg_x2_hv: two-phase LC generator core: cross-coupled sg13_hv inverter pair between PA and PB; kit DRC 0, LVS match, starts from the ramp at three corners; Liberty; placed and routed in a block | #13 | test_signoff_all, test_generator_startup_and_swing | pcg-cells-views |
 | cell:pcg_clamp_gs | cell | pcg_clamp_gs: phase-line clamp pair, gates on their sources (the paper's first variant); kit DRC 0, LVS match, DC limits, Liberty; swing within the template's limit | #4 | test_signoff_all, test_pcg_ring, test_pcg_liberty | clamp-gs-overshoot |
 | cell:pcg_clamp_ref | cell | pcg_clamp_ref: phase-line clamp pair, gates on VREFP / VREFN (the paper's second variant, references chosen for 1.2 V); kit DRC 0, LVS match, DC limits, Liberty | #4 | test_signoff_all, test_pcg_ring, test_pcg_liberty, test_generator_startup_and_swing |  |
-| cell:if_sync | cell | if_sync: CMOS-to-adiabatic synchroniser: D latched while PC low, Y/Y_N follow PC; kit DRC 0, LVS match, placed and routed among kit cells, abutting kit cells, Liberty typ/slow/fast, LEF, Verilog; works after extraction | #6 | test_signoff_all, test_cmos_block, test_cmos_abutment_array, test_cmos_liberty_by_simulation, test_cmos_lib_views | cmos-function, cmos-liberty-complete, interface-crossover |
-| cell:if_sense | cell | if_sense: adiabatic-to-CMOS sense latch: Q captures A/A_N while EN high; kit DRC 0, LVS match, placed and routed among kit cells, abutting kit cells, Liberty typ/slow/fast, LEF, Verilog; works after extraction | #6 | test_signoff_all, test_cmos_block, test_cmos_abutment_array, test_cmos_liberty_by_simulation, test_cmos_lib_views | cmos-function, cmos-liberty-complete, interface-crossover |
-| cell:cmos_icg | cell | cmos_icg: integrated clock gate: GCLK = CLK & GATE latched while CLK low; kit DRC 0, LVS match, placed and routed among kit cells, abutting kit cells, Liberty typ/slow/fast, LEF, Verilog; works after extraction | #6 | test_signoff_all, test_cmos_block, test_cmos_abutment_array, test_cmos_liberty_by_simulation, test_cmos_lib_views | cmos-function, cmos-liberty-complete |
-| cell:cmos_clkmux2 | cell | cmos_clkmux2: glitch-aware clock mux: X = S ? A1 : A0, S taken while both clocks low; kit DRC 0, LVS match, placed and routed among kit cells, abutting kit cells, Liberty typ/slow/fast, LEF, Verilog; works after extraction | #6 | test_signoff_all, test_cmos_block, test_cmos_abutment_array, test_cmos_liberty_by_simulation, test_cmos_lib_views | cmos-function, cmos-liberty-complete |
+| cell:if_sync | cell | if_sync: CMOS-to-adiabatic synchroniser: D latched while PC low, Y/Y_N follow PC; kit DRC 0, LVS match, placed and routed among kit cells, abutting kit cells, Liberty typ/slow/fast, LEF, Verilog; works after extraction | #6 | test_signoff_all, test_cmos_block, test_cmos_abutment_array, test_cmos_liberty_by_simulation, test_cmos_lib_views, test_cmos_function | cmos-liberty-complete, interface-crossover |
+| cell:if_sense | cell | if_sense: adiabatic-to-CMOS sense latch: Q captures A/A_N while EN high; kit DRC 0, LVS match, placed and routed among kit cells, abutting kit cells, Liberty typ/slow/fast, LEF, Verilog; works after extraction | #6 | test_signoff_all, test_cmos_block, test_cmos_abutment_array, test_cmos_liberty_by_simulation, test_cmos_lib_views, test_cmos_function | cmos-liberty-complete, interface-crossover |
+| cell:cmos_icg | cell | cmos_icg: integrated clock gate: GCLK = CLK & GATE latched while CLK low; kit DRC 0, LVS match, placed and routed among kit cells, abutting kit cells, Liberty typ/slow/fast, LEF, Verilog; works after extraction | #6 | test_signoff_all, test_cmos_block, test_cmos_abutment_array, test_cmos_liberty_by_simulation, test_cmos_lib_views, test_cmos_function | cmos-liberty-complete |
+| cell:cmos_clkmux2 | cell | cmos_clkmux2: glitch-aware clock mux: X = S ? A1 : A0, S taken while both clocks low; kit DRC 0, LVS match, placed and routed among kit cells, abutting kit cells, Liberty typ/slow/fast, LEF, Verilog; works after extraction | #6 | test_signoff_all, test_cmos_block, test_cmos_abutment_array, test_cmos_liberty_by_simulation, test_cmos_lib_views, test_cmos_function | cmos-liberty-complete |
 | cell:pcg_q4_hv | cell | pcg_q4_hv: the four-phase LC generator (two hv cross-coupled tanks locked in quadrature) as a drawn, signed-off, extracted cell | #13, #21 | test_generator_startup_and_swing | q4-generator-drawn, q4-catalogue-inductors |
 
 ## Template rules
@@ -111,7 +111,7 @@ be); #N = the issue that asked for the item.
 | id | kind | item | source | shown by | unmet |
 |---|---|---|---|---|---|
 | view-gds | view | GDS II from the project's own writer: the same bytes for the same input, dates from SOURCE_DATE_EPOCH, labels, references; read back by KLayout | #2 | test_gds_is_deterministic, cargo:same_input_same_bytes_and_records_are_well_formed, cargo:klayout_reads_back_every_shape_label_and_orientation, cargo:the_read_back_compare_catches_a_changed_coordinate | |
-| view-cdl | view | the hand-written CDL of every cell, emitted as its view, never extracted; LVS compares the layout against it | D, #2 | test_cell_views_fast, test_signoff_all | |
+| view-cdl | view | the hand-written CDL of every cell, emitted as its view, never extracted; LVS compares the layout against it | D, #2 | test_cell_views_budget, test_signoff_all | |
 | view-lef | view | LEF through lef21 (MACRO with SITE, SIZE, SYMMETRY, PINs with USE and DIRECTION, OBS) for every cell, read by OpenROAD | #2, #11, #15 | test_lef_vs_gds_all_cells, test_lef_read_by_openroad, test_lef_in_openroad, cargo:statement_ends_follow_the_lef_grammar | |
 | view-lib-cmos | view | CMOS Liberty at typ, slow, fast: NLDM over the kit's 7x7 ranges, pin capacitance, setup/hold, internal power, state-dependent leakage, pg_pin, voltage_map, the ICG's clock_gating_integrated_cell, header with tool, version, date | #6, #16 | test_cmos_liberty_by_simulation, test_cmos_lib_views, test_kit_fidelity | cmos-liberty-complete, liberty-independent-check |
 | view-lib-adiabatic | view | Liberty of the adiabatic and physical cells: each cell clocked by its phase, evaluate-to-hold delay from lib/char, pg_pin for VDD, VSS and the phase, area, leakage, pin capacitance | #11 | test_adiabatic_liberty | adiabatic-pins-regen, liberty-independent-check |
@@ -133,7 +133,7 @@ be); #N = the issue that asked for the item.
 |---|---|---|---|---|---|
 | proof-signoff | proof | every cell kit DRC 0 (all rules, --no_density) in its context and LVS "Netlists match" against its CDL; the abutment array DRC 0 | #2, #3 | test_signoff_all | |
 | proof-function | proof | every logic cell after extraction equal to its Verilog model cycle by cycle at typ and slow, every input combination, real neighbours | #5, #15 | test_extraction_and_function | |
-| proof-function-cmos | proof | the CMOS interface cells after extraction against their Verilog model | #20 | | cmos-function |
+| proof-function-cmos | proof | the CMOS interface cells after extraction against their Verilog model | #20 | test_cmos_function | |
 | proof-energy-period | proof | energy per cycle of the extracted pfal_buf_x1 falls as the period grows (1 MHz < 3 MHz < 10 MHz) | #5 | test_char_reproduces_table | energy-vs-period-corners |
 | proof-drive | proof | a x2 (and x4) drive shows a measurable drive difference in characterisation | #3, #14 | test_drive_strengths | |
 | proof-resim-adiabatic | proof | every adiabatic cell's energy and delay re-simulated by a bench that is not the characteriser's, within 10 % | #5, #15 | test_adiabatic_resim | planted-each-side |
@@ -171,11 +171,11 @@ be); #N = the issue that asked for the item.
 
 | id | kind | item | source | shown by | unmet |
 |---|---|---|---|---|---|
-| ci-setup | ci | .ci/run on a clean clone with an empty HOME installs what it uses (apt-get, pip into a venv under build/, cargo) and checks the tools the image ships, one line naming what is missing | D, #20 | | ci-setup |
-| ci-time | ci | CI within 60 minutes on a loaded machine (120 hard), printing its wall and per-test times; over 60 minutes the unmet list says so | D, #20 | | ci-setup |
-| ci-counts | ci | limits by count (steps, iterations, cells, instructions), never by seconds | D, #20 | | counts-not-seconds |
-| ci-ngspice | ci | one run folder per worker, one thread per ngspice run, fixed seeds | D, #20 | | counts-not-seconds |
-| ci-nokit | ci | a wrong kit (PDK_ROOT=.../nokit) gives one clear line and exit 2 from every command and Make target that reads the kit; ihp-sg13g2 whatever $PDK says | D, #20 | test_cli_char_errors | nokit |
+| ci-setup | ci | .ci/run on a clean clone with an empty HOME installs what it uses (apt-get, pip into a venv under build/, cargo) and checks the tools the image ships, one line naming what is missing | D, #20 | test_setup_tools_check, test_setup_debian_packages | |
+| ci-time | ci | CI within 60 minutes on a loaded machine (120 hard), printing its wall and per-test times; over 60 minutes the unmet list says so | D, #20 | test_harness_times_table, test_unmet_ci_wall | |
+| ci-counts | ci | limits by count (steps, iterations, cells, instructions), never by seconds | D, #20 | test_budget_limits, test_cell_views_budget, test_cell_all_budget, test_cli_chain_scale, test_kit_drc_driver, test_cli_char_runs | |
+| ci-ngspice | ci | one run folder per worker, one thread per ngspice run, fixed seeds | D, #20 | test_benches_scan, test_benches_one_thread_runtime | |
+| ci-nokit | ci | a wrong kit (PDK_ROOT=.../nokit) gives one clear line and exit 2 from every command and Make target that reads the kit; ihp-sg13g2 whatever $PDK says | D, #20 | test_nokit_commands, test_nokit_make, test_nokit_pdk_env, test_cli_char_errors | |
 | ci-unmet | ci | the unmet list printed at the end of every CI run, pass or fail; `make release` refused while it holds a row | D, #15 | test_unmet_list | |
 | ci-brief | ci | this table: every row shown by a test CI runs or named in the unmet list, and the unmet list named here | #20 | test_brief_table | |
 | ci-kit-drivers | ci | the kit DRC driver fails when run_drc.py or any sub-run fails; LVS decided from the log, not run_lvs.py's exit code | D, #15 | test_kit_drc_driver, test_kit_lvs_driver | |
@@ -183,7 +183,7 @@ be); #N = the issue that asked for the item.
 | ci-regen | ci | committed views and reports equal their regeneration | #6, #15, #20 | test_cmos_liberty_by_simulation, test_adiabatic_liberty, test_views_library, test_pcg_liberty, test_unmet_list, test_datasheets_current | signoff-report-stale, adiabatic-pins-regen |
 | ci-cli-errors | ci | bad input: one clear line and exit 2, no traceback or panic, nothing half-written, nothing of a previous run lost | D, #2, #16 | test_cli_errors, test_cli_misc_errors, test_cli_chain_bounds, test_cli_char_errors | cli-chip-pcg-chain |
 | ci-char-runs | ci | char locks its folder, keeps finished corners, passes signals on, runs where it is started, extracts what it needs | #16 | test_cli_char_runs | |
-| ci-chain-scale | ci | the chain bounded (65536 stages), with progress, linear in its stage count, a sensible default aspect | #16 | test_cli_chain_scale, test_cli_chain_bounds | counts-not-seconds |
+| ci-chain-scale | ci | the chain bounded (65536 stages), with progress, linear in its stage count, a sensible default aspect | #16 | test_cli_chain_scale, test_cli_chain_bounds | |
 | ci-extract | ci | extraction incremental (`make extract`) and deterministic | #16 | test_cli_make_extract_incremental, test_extraction_is_deterministic | |
 | ci-planted-sides | ci | every gate with planted cases just past its limit on each side and of each kind | D, #24 | test_planted_faults | planted-each-side |
 | ci-spec | ci | one spec file of sign-off values, and a test comparing every SDC, Liberty limit and flow setting with it | D, #27 | | signoff-spec |

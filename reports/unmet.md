@@ -4,7 +4,7 @@ Generated from reports/unmet.csv by flow/release/unmet.py (do not edit here). Ev
 project set itself or was asked for and has not met; CI prints this list at the end of every run,
 and `make release` refuses while it holds a row.
 
-37 unmet figure(s).
+33 unmet figure(s).
 
 | key | figure | target | measured | report | issue |
 |---|---|---|---|---|---|
@@ -39,9 +39,5 @@ and `make release` refuses while it holds a row.
 | corners-all | `make corners-all`: the remaining corners fast, sf, fs, as checked as typ and slow | lib/char fast, sf, fs regenerated and compared in CI like typ and slow; Liberty (adiabatic, CMOS, pcg) at sf and fs too | lib/char/fast.csv, sf.csv, fs.csv exist (make corners-all) but CI never regenerates or compares them; Liberty only at typ, slow and fast: no sf/fs Liberty | lib/char | #20 |
 | adiabatic-pins-regen | The adiabatic Liberty's pin figures (lib/char/adiabatic_pins.csv: pin capacitance, recovery, transitions) regenerated and compared in CI | a CI regeneration equal to the committed rows | never regenerated or compared in CI (make lib-adiabatic-bench only, ~13 min) | lib/char/adiabatic_pins.csv | #20 |
 | eq2-values | Eq. (2) values checked: pcg eq2 (1 mH, 500 fF, r_ds from the operating point) and the chain's Ce and L from its extraction | CI recomputes Eq. (2) independently and compares the printed and reported values | CI checks only that a line is printed (test_pcg_ring: 'f0 full form' in stdout) | reports/chain.md | #20 |
-| cmos-function | The CMOS interface cells (if_sync, if_sense, cmos_icg, cmos_clkmux2) after extraction against their Verilog model | extracted netlists in ngspice at typ and slow, cycle by cycle against iverilog on lib/verilog/etchphase_cmos.v, planted faults caught | no such check (the adiabatic cells have one) | docs/cmos.md | #20 |
 | brief-calls | The user's calls run in CI exactly as the brief writes them | `etchphase cell pfal_buf_x1 --out build/`, `array --all --abut 4x3`, `chain --stages 32 --phases 4`, `chip --pads --seal`, `char --corner typ,slow` each run verbatim in CI with their outcome checked | CI runs them with other options or through the flow scripts (chain8 through flow/chain/run.py, chip with --no-fill, char through flow/char/char.py) | docs/brief.md | #20 |
-| counts-not-seconds | Limits by count, never by seconds; one thread per ngspice run and fixed seeds, checked | no test verdict depends on a time; a test scans the benches for one ngspice thread and fixed seeds | test_cell_views_fast (wall < 1 s), test_cell_all_fast (CPU < 2 s) and test_cli_chain_scale (65536 stages < 15 s CPU) judge by time; nothing scans the benches | docs/brief.md | #20 |
-| ci-setup | .ci/run installs what it uses and checks its tools; CI time recorded | apt-get, pip into build/venv and cargo fetch in the set-up; each shipped tool checked with one line naming what is missing; passes with an empty HOME; CI prints its wall and per-test times, and the unmet list holds a row when the wall exceeds 60 min | .ci/run runs make test and prints the unmet list; no install step, no tool check, no recorded CI time | docs/brief.md | #20 |
-| nokit | A wrong kit gives one clear line and exit 2 from every command that reads the kit; the tool uses ihp-sg13g2 whatever $PDK says | PDK_ROOT=.../nokit: cell, char, chain, chip, pcg and the Make targets each exit 2 with one line; the test uses the name nokit | only etchphase char is tested, with the name no_kit | docs/brief.md | #20 |
 | signoff-report-stale | reports/signoff.md lists every cell (area, transistors, DRC, LVS) as CI finds it | the committed report equal to test_signoff_all's regeneration | says 225/225 pairs of 15 cells for a library of 42 cells | reports/signoff.md | #20 |
