@@ -137,6 +137,9 @@ enum Cmd {
         /// Functional check only (every input combination at the highest frequency).
         #[arg(long)]
         functional: bool,
+        /// ngspice sessions per corner, side by side (0: the cores shared out among the corners).
+        #[arg(long, default_value = "0", allow_hyphen_values = true)]
+        jobs: String,
     },
     /// The power-clock generator (flow/pcg): `etchphase pcg eq2 [--corner typ|slow] [--L H] [--Ce F]`
     /// recomputes Eq. (2) of the source paper with r_ds from pcg_drv's operating point.
@@ -654,7 +657,7 @@ fn write_summary(lib: &Library, names: &[String], out: &Path) -> Result<()> {
 
 fn run(cli: Cli) -> Result<bool> {
     match cli.cmd {
-        Cmd::Char { corner, cells, freqs, netlist, out, table, no_table, extract_dir, no_extract, functional } => {
+        Cmd::Char { corner, cells, freqs, netlist, out, table, no_table, extract_dir, no_extract, functional, jobs } => {
             // The benches, the runs and the measurements are flow scripts (Python around ngspice);
             // the tool finds them, extracts what they need, and hands them the request.
             catch_stop_signals();
@@ -663,7 +666,7 @@ fn run(cli: Cli) -> Result<bool> {
             let full = cells.is_none() && freqs == DEFAULT_FREQS && !functional;
             let table = if no_table { None } else { table.or_else(|| full.then(|| PathBuf::from("lib/char"))) };
             let mut args: Vec<std::ffi::OsString> = vec![];
-            for (k, v) in [("--corner", corner.as_str()), ("--freqs", freqs.as_str()), ("--netlist", netlist.as_str())] {
+            for (k, v) in [("--corner", corner.as_str()), ("--freqs", freqs.as_str()), ("--netlist", netlist.as_str()), ("--jobs", jobs.as_str())] {
                 args.push(k.into());
                 args.push(v.into());
             }

@@ -259,6 +259,8 @@ def test_cli_char_errors():
         (["--freqs", "1,,3"], {}, "1,,3"),
         (["--cells", "no_such_cell"], {}, "no_such_cell"),
         (["--netlist", "layout"], {}, "layout"),
+        (["--jobs", "-1"], {}, "--jobs"),
+        (["--jobs", "two"], {}, "--jobs"),
         (["--out", afile], {}, "a_file"),
         (["--out", os.path.join(afile, "sub")], {}, "a_file"),
         ([], {"PATH": nospice}, "ngspice"),
