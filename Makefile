@@ -86,6 +86,7 @@ char: extract
 	$(ETCH) char --corner typ,slow --table lib/char
 	python3 flow/char/dc_physical.py --corner typ,slow,fast,sf,fs --table lib/char/physical.csv
 
+# CI regenerates one cell of each family at these corners (tests/checks/char_subset_regen.py)
 corners-all: extract
 	$(ETCH) char --corner fast,sf,fs --table lib/char
 
@@ -141,7 +142,7 @@ block: $(ETCH)
 
 # Liberty of the adiabatic and physical cells (docs/liberty-adiabatic.md): lib-adiabatic writes
 # lib/liberty/etchphase_adiabatic_*.lib from lib/char (< 2 s); lib-adiabatic-bench measures the
-# pin figures lib/char/adiabatic_pins.csv (ngspice, 210 runs, ~13 min on a busy 8-core machine); lib-adiabatic-check:
+# pin figures lib/char/adiabatic_pins.csv (ngspice, 441 runs, ~140 s of CPU); lib-adiabatic-check:
 # regeneration, OpenSTA, yosys.
 .PHONY: lib-adiabatic lib-adiabatic-bench lib-adiabatic-check
 lib-adiabatic: $(ETCH)

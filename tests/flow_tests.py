@@ -12,6 +12,7 @@ import csv
 import filecmp
 import glob
 import json
+import math
 import os
 import re
 import shutil
@@ -499,15 +500,27 @@ puts "BLOCK [$m getWidth] [$m getHeight] [lsort [lmap t [$m getMTerms] {{$t getN
 
 def test_chain8_system():
     """The routed 8-stage chain, extracted, with its shipped generator (pcg_drv_hv, pcg_clamp_ref
-    with the chain's pcg_ref, pcg_start on PC0) and ideal external inductors (1.171 mH: Eq. (2)
-    with the chain's extracted load for 10 MHz, reports/chain.md): from a 0 -> VDD supply ramp of
-    1 us (no initial condition) the ring starts by itself, keeps its phases in order (system.py fails
-    otherwise), and a pseudo-random pattern entering if_sync leaves if_sense 2 cycles later, bit
-    for bit. (The swing is not asserted: the chain's lines reach -0.36 V, beyond the -0.3 V limit;
-    reports/chain.md and the unmet list.) The same with stage 2 on the wrong phase (planted)
-    must fail the system check: either the pattern comes out wrong, or the ring does not oscillate.
-    Which one caught it is returned. ngspice's default tolerances here (a functional check; the
-    energy figures and their convergence are make chain-system's)."""
+    with the chain's pcg_ref, pcg_start on PC0) and ideal external inductors of Eq. (2)'s value for
+    10 MHz with the chain's extracted load (system.py's load and Eq. (2) steps, run here): from a
+    0 -> VDD supply ramp of 1 us (no initial condition) the ring starts by itself, keeps its phases
+    in order (system.py fails otherwise), and a pseudo-random pattern entering if_sync leaves
+    if_sense 2 cycles later, bit for bit. (The swing is not asserted: the chain's lines reach
+    -0.36 V, beyond the -0.3 V limit; reports/chain.md and the unmet list.) The same with stage 2 on
+    the wrong phase (planted, with reports/chain.md's L) must fail the system check: either the
+    pattern comes out wrong, or the ring does not oscillate. Which one caught it is returned.
+    ngspice's default tolerances here (a functional check; the energy figures and their convergence
+    are make chain-system's).
+    The values (issue 20, flow/check/eq2_check.py): the printed Ce of each phase line, the four lines'
+    energy, Re and L agree with flow/check/chain_load.py (an independent bench on the same extracted
+    netlist: Ce 1.5 %, energy and Re 10 %, L from Eq. (2) of its Ce and Re 1.5 %) and with
+    reports/chain.md's chain8 row (the same windows); the printed L gives 10 MHz in Eq. (2) with the
+    printed r_ds, Ce and Re, and the printed mean Ce is the four lines' mean, to their rounding.
+    Planted: every compare with its figure 1.05 windows up and down fails, 0.95 windows passes; the
+    check with Eq. (2)'s 2 pi dropped, and a printed L solved with 2 pi dropped or with Ce doubled,
+    fail."""
+    sys.path.insert(0, os.path.join(ROOT, "flow", "check"))
+    import eq2_check as E
+    rep = E.report_chain(os.path.join(ROOT, "reports", "chain.md"), "chain8")
     outs = {}
     for kind, extra in (("good", []), ("fault", ["--fault-stage", "2"])):
         d = work("sys_" + kind)
@@ -518,19 +531,50 @@ def test_chain8_system():
         assert e.returncode == 0, e.stderr[-800:]
         outs[kind] = d
 
-    def system(d):
-        return subprocess.run([sys.executable, os.path.join(ROOT, "flow", "chain", "system.py"), "--chain", d,
-                               "--L", "1.1712e-3", "--bits", "12", "--opts", "default"], capture_output=True, text=True)
+    def system(kind):
+        fixed = ["--L", f"{rep['L'][0]:.6g}"] if kind == "fault" else []
+        return subprocess.run([sys.executable, os.path.join(ROOT, "flow", "chain", "system.py"), "--chain", outs[kind],
+                               *fixed, "--bits", "12", "--opts", "default"], capture_output=True, text=True)
 
-    with cf.ThreadPoolExecutor(2) as ex:
-        res = dict(zip(outs, ex.map(system, outs.values())))
-    good, bad = res["good"], res["fault"]
+    load_json = os.path.join(outs["good"], "chain_load.json")
+
+    def independent(_):
+        return subprocess.run([sys.executable, os.path.join(ROOT, "flow", "check", "chain_load.py"), "--netlist",
+                               os.path.join(outs["good"], "extract", "chain8.spice"), "--out",
+                               os.path.join(outs["good"], "chain_load"), "--json", load_json],
+                              capture_output=True, text=True)
+
+    with cf.ThreadPoolExecutor(3) as ex:
+        res = dict(zip(("good", "fault", "load"), ex.map(lambda k: independent(k) if k == "load" else system(k),
+                                                         ("good", "fault", "load"))))
+    good, bad, ind = res["good"], res["fault"], res["load"]
     assert good.returncode == 0 and "pattern ok" in good.stdout, good.stdout[-1500:] + good.stderr[-800:]
     how = ("pattern wrong" if "pattern WRONG" in bad.stdout else
            "ring latched" if "[ring] no oscillation" in bad.stderr else None)
     assert bad.returncode == 1 and how, "planted fault not caught: " + bad.stdout[-800:] + bad.stderr[-400:]
+    assert ind.returncode == 0, f"chain_load.py exited {ind.returncode}: {ind.stdout[-600:]}{ind.stderr[-600:]}"
+    with open(load_json) as f:
+        load = json.load(f)
+    s = E.parse_system(good.stdout)
+    build = lambda figs: E.compares_chain(figs, load, rep)
+    fails = E.failures(build(s))
+    assert not fails, "Ce / L of system.py: " + "; ".join(fails)
+    errors, n = E.plant(build, s)
+    assert not errors, "planted windows: " + "; ".join(errors[:6])
+    v = {k: x[0] for k, x in s.items() if k != "Ce"}
+    no_2pi = lambda rds, Re, Ce, L: math.sqrt((rds + Re) / (Re * Ce * L))
+    missed = []
+    if not any("L (H): printed vs Eq. (2) of the independent" in f for f in E.failures(E.compares_chain(s, load, rep, no_2pi))):
+        missed.append("the check with 2 pi dropped")
+    for name, kw in (("L solved with 2 pi dropped", dict(two_pi=False)), ("L solved with Ce doubled", dict(ce_factor=2))):
+        wrong = dict(s, L=(E.chain_L_with(v["f"], v["rds"], v["Re"], v["Ce_mean"], **kw), None))
+        if not any(f.split(": ")[0].endswith("L (H)") for f in E.failures(build(wrong))):
+            missed.append(name)
+    assert not missed, "not caught: " + ", ".join(missed)
     line = [l for l in good.stdout.splitlines() if l.startswith("[system]")][0]
-    return f"{line}; planted fault caught ({how})"
+    return (f"{line}; planted fault caught ({how}); Ce {', '.join(x[1] for x in s['Ce'])} fF, L {v['L'] * 1e3:.4f} mH vs "
+            f"independent {', '.join(f'{x:.1f}' for x in load['Ce_fF'])} fF and reports/chain.md: {n} compares pass, "
+            f"each fails 1.05 windows off both ways; 2 pi dropped, Ce doubled caught")
 
 
 def test_cmos_lib_views():

@@ -274,13 +274,22 @@ copy would drift from the writer); the file says what each is.
 
 Run times (8 cores shared with other jobs, load average about 50): the test 3.6 s (regeneration
 0.5 s with drawing the 16 cells, 4 OpenSTA runs of 0.2 s, 3 yosys runs of 0.1 s, then the faults);
-`make lib-adiabatic` 0.5 s; `make lib-adiabatic-bench` (210 ngspice runs, 6 at a time) 13 min
-wall, 18 min CPU.
+`make lib-adiabatic` 0.5 s; `make lib-adiabatic-bench` (21 cells x 3 corners x (6 transients and a
+leakage run): 441 ngspice runs, one thread each) about 140 s of CPU (measured 2026-12-17 at load
+15-50: typ 46 s, slow and fast 94 s; 33 s wall for typ with --jobs 3). The 13 min wall / 18 min CPU
+measured before were two-thread ngspice sessions on the loaded machine (flow/spiceinit.py). Two
+full regenerations gave every one of the 4869 figures as committed: the bench is deterministic to
+its printed precision. CI regenerates 5 cells at typ, slow and fast (tests/checks/char_subset_regen.py).
 
 ## Not done
 
 - Energy as a function of load: lib/char has the 50 fF energy only at 10 MHz, so the PC
   internal power is the fan-out-1 figure at every frequency; the 50 fF energies stay in lib/char.
 - Setup and hold are derived from the waveform, not bisected in simulation.
-- sf and fs corners: in lib/char, not in a Liberty (the kit has none).
+- sf and fs corners: in lib/char (and physical.csv), not in a Liberty (the kit has none). The pin
+  figures at sf and fs would cost about 1.5 min of CPU (adiabatic_bench.py has no sf/fs entry
+  yet); what the Liberty could not have is its checks: adiabatic_check.py's OpenSTA run links each
+  corner's Liberty with the kit's sg13g2_stdcell and etchphase_cmos Liberty of that corner, and the
+  kit ships none at sf/fs, nor does make lib (about 23 more min of CPU for etchphase_cmos at two
+  more corners, from check_regen's 34 min for three).
 - No pulse-width or clock-gating checks on PC: the phase lines are not gated.
