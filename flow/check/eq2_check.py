@@ -23,6 +23,9 @@ Windows (each compare passes when |got - want| <= window):
     Ce, Re are the command's own arguments (1 mH, 500 fF, 2 Mohm: exact as printed).
   - a printed figure against reports/generator.md: half a unit of the report's last digit (equal as
     printed).
+  - pcg r_ds and g_mp + g_mn against their slopes measured by flow/check/drv_rds.py at the printed DC
+    point: 0.1 % (measured 0.01..0.02 % apart at typ and slow; the printed four digits hold them to
+    0.04 %).
   - chain Ce per line, printed vs the independent bench and vs reports/chain.md: 1.5 % (measured
     0.0..0.8 % apart between the two benches, and between ngspice's default tolerances (the test's)
     and the report's on chain8; the charge of a falling ramp taken for the rising one moves Ce by
@@ -87,7 +90,11 @@ def parse_pcg(text):
     for dev, key in (("MN1", "gds_n"), ("MP1", "gds_p")):
         g = _find(rf"^\s*{dev}: gm = {NUM} S, gds = {NUM} S", text, f"{dev} line").group(2)
         out[key] = (float(g), g)
-    for key, pat in (("rds", rf"r_ds = 1/\(gds_n \+ gds_p\) = {NUM} ohm"),
+    m = _find(rf"^corner \w+: (\w+), VDD = {NUM} V, {NUM} C", text, "corner line")
+    out["section"], out["vdd"], out["temp"] = (m.group(1), None), (float(m.group(2)), m.group(2)), (float(m.group(3)), m.group(3))
+    g = _find(rf"^operating point .*: V = {NUM} V", text, "operating point line").group(1)
+    out["vm"] = (float(g), g)
+    for key, pat in (("rds", rf"r_ds = 1/\(gds_n \+ gds_p\) = {NUM} ohm"), ("gm", rf"g_mp \+ g_mn = {NUM} S"),
                      ("f_full", rf"^f0 full form .*= {NUM} MHz"), ("f_apx", rf"^f0 approximate .*= {NUM} MHz")):
         g = _find(pat, text, key).group(1)
         out[key] = (float(g), g)
@@ -144,7 +151,7 @@ def report_chain(path, chain):
 
 # How each figure is printed: ("sig", n) n significant digits (%.ng), ("dec", n) n decimals.
 PCG_FMT = {"L": ("sig", 4), "Ce": ("sig", 4), "Re": ("sig", 4), "rds": ("sig", 4), "gds_n": ("sig", 4),
-           "gds_p": ("sig", 4), "f_full": ("dec", 4), "f_apx": ("dec", 4)}          # flow/pcg/eq2.py
+           "gds_p": ("sig", 4), "gm": ("sig", 4), "f_full": ("dec", 4), "f_apx": ("dec", 4)}   # flow/pcg/eq2.py
 SYS_FMT = {"Ce": ("dec", 1), "E_lines": ("dec", 2), "rds": ("sig", 4), "Ce_mean": ("dec", 1), "Re": ("dec", 2),
            "L_mH": ("sig", 7)}                                                        # flow/chain/system.py
 
@@ -218,12 +225,14 @@ def set_chain_L_for_f0(figs, x, f0=f0_full):
 
 
 W_CE, W_L, W_E, W_RE = 0.015, 0.015, 0.10, 0.10
+W_SLOPE = 0.001
 PCG_INPUTS = {"L": 1e-3, "Ce": 500e-15, "Re": 2e6}   # etchphase pcg eq2's defaults (flow/pcg/pcglib.py)
 
 
-def compares_pcg(p, blocks=None, table=None, f0=f0_full, f0a=f0_approx):
-    """Every compare of one `etchphase pcg eq2` output p (parse_pcg) run with PCG_INPUTS; f0 and
-    f0a: the Eq. (2) forms used (the planted cases pass wrong ones)."""
+def compares_pcg(p, blocks=None, table=None, slopes=None, f0=f0_full, f0a=f0_approx):
+    """Every compare of one `etchphase pcg eq2` output p (parse_pcg) run with PCG_INPUTS; slopes:
+    drv_rds.py's r_ds and gm measured at the printed DC point; f0 and f0a: the Eq. (2) forms used
+    (the planted cases pass wrong ones)."""
     v = {k: x[0] for k, x in p.items()}
     corner = v["corner"]
     hu = {k: half_unit(v[k], PCG_FMT[k]) for k in PCG_FMT}
@@ -241,11 +250,18 @@ def compares_pcg(p, blocks=None, table=None, f0=f0_full, f0a=f0_approx):
                     abs_=hu["rds"] + rounding(lambda a, b: 1.0 / (a + b), [(v["gds_n"], hu["gds_n"]),
                                                                            (v["gds_p"], hu["gds_p"])]),
                     setter=set_figure("rds"))]
+    if slopes is not None:
+        out += [Compare(f"{corner} r_ds (ohm): printed vs the measured slope (drv_rds.py)", v["rds"], slopes["rds"],
+                        rel=W_SLOPE, setter=set_figure("rds")),
+                Compare(f"{corner} g_mp + g_mn (S): printed vs the measured slope (drv_rds.py)", v["gm"], slopes["gm"],
+                        rel=W_SLOPE, setter=set_figure("gm"))]
+        out += [Compare(f"{corner} {k}: printed vs the kit corner of drv_rds.py", v[k], slopes[k], abs_=hu,
+                        setter=set_figure(k)) for k, hu in (("vdd", 0.005), ("temp", 0.5))]
     if blocks is not None:
         if corner not in blocks:
             raise Bad(f"reports/generator.md has no Eq. (2) block at {corner}")
         b = blocks[corner]
-        for k in ("L", "Ce", "Re", "rds", "gds_n", "gds_p", "f_full", "f_apx"):
+        for k in ("L", "Ce", "Re", "vdd", "temp", "vm", "rds", "gds_n", "gds_p", "gm", "f_full", "f_apx"):
             out.append(Compare(f"{corner} {k}: printed vs reports/generator.md", v[k], b[k][0],
                                abs_=half_unit_text(b[k][1]), setter=set_figure(k)))
     if table is not None:
