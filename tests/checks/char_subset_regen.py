@@ -46,7 +46,7 @@ def _run(args, d, name, cwd=None):
     return p.returncode, open(out).read(), open(err).read(), cpu
 
 
-def _planted(ct, pattern, apply, compare):
+def _planted(pattern, apply, compare):
     """Every recipe matching pattern, applied to a copy (apply(recipe) -> changes made), must be
     found by compare(copy) change for change, each one a printed change."""
     recipes = sorted(glob.glob(os.path.join(H.ROOT, "tests", "cases", pattern)))
@@ -83,7 +83,7 @@ def test_char_corners_subset():
     want = len(CORNERS) * len(CORNER_CELLS) * 4 * 10  # rows x columns
     assert n == want and not diffs, (f"{len(diffs)} of {n} fields (expected {want}) differ from lib/char "
                                      f"(make corners-all and commit, or find the change): " + "; ".join(diffs[:12]))
-    caught = _planted(ct, os.path.join("char_corners", "*.toml"),
+    caught = _planted(os.path.join("char_corners", "*.toml"),
                       lambda rec: ct.damage(rec, ref, os.path.join(d, "damaged", os.path.basename(rec)[:-5])),
                       lambda rec: ct.compare(os.path.join(d, "table"), os.path.join(d, "damaged", os.path.basename(rec)[:-5]),
                                              CORNERS, CORNER_CELLS)[0])
@@ -119,7 +119,7 @@ def test_adiabatic_pins_subset():
          f"or find the change): " + "; ".join(diffs[:12]))
     assert {(r["cell"], r["corner"]) for r in rows} == {(c, k) for c in PIN_CELLS for k in PIN_CORNERS}, \
         "the regeneration misses a cell or a corner"
-    caught = _planted(ct, os.path.join("adiabatic_pins", "*.toml"),
+    caught = _planted(os.path.join("adiabatic_pins", "*.toml"),
                       lambda rec: ct.damage_pins(rec, ref, os.path.join(d, "damaged", os.path.basename(rec)[:-5] + ".csv")),
                       lambda rec: ct.compare_pins(table, os.path.join(d, "damaged", os.path.basename(rec)[:-5] + ".csv"),
                                                   PIN_CORNERS, PIN_CELLS)[0])
