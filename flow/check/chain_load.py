@@ -37,11 +37,11 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location, the kit tools' environment)
 import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "chain"))
 import system  # noqa: E402  (only its pattern(): the DIN bits both benches must share)
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 CORNERS = {"typ": ("mos_tt", 1.20, 25), "slow": ("mos_ss", 1.08, 125), "fast": ("mos_ff", 1.32, -40)}
 # ngspice's own tolerances and a largest step of T/100: Ce within 0.8 % of reltol 1e-4 with T/200
 # (chain8: 261.5, 233.6, 239.4, 280.3 against 263.3, 234.5, 240.9, 282.7 fF) for half the CPU (51
@@ -154,7 +154,7 @@ def measure(name, ports, body, corner, f_mhz, cycles, bits, out):
     text, info = deck(name, ports, body, corner, f_mhz, cycles, bits)
     with open(os.path.join(out, "load.sp"), "w") as f:
         f.write(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
+    env = pdk.env(OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", "load.sp"], cwd=out, env=env, capture_output=True, text=True)
     log = p.stdout + p.stderr
     with open(os.path.join(out, "load.log"), "w") as f:

@@ -20,10 +20,10 @@ import sys
 import tempfile
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import pdk  # noqa: E402  (flow/pdk.py: the kit's location, the kit tools' environment)
 import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 # the kit Liberty's corners: model section, VDD, temperature
 CORNERS = {"typ": ("mos_tt", 1.20, 25), "slow": ("mos_ss", 1.08, 125), "fast": ("mos_ff", 1.32, -40)}
 DV = 1e-3
@@ -61,7 +61,7 @@ def measure(corner, v, out):
     with open(os.path.join(out, "drv_rds.sp"), "w") as f:
         f.write("\n".join(deck) + "\n")
     p = subprocess.run(["ngspice", "-b", "drv_rds.sp"], cwd=out, capture_output=True, text=True,
-                       env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1"))
+                       env=pdk.env(OMP_NUM_THREADS="1"))
     got = {m.group(1): float(m.group(2)) for m in re.finditer(r"^([oi][mp]) = ([-+0-9.eE]+)", p.stdout, re.M)}
     if p.returncode != 0 or len(got) != 4:
         raise RuntimeError(f"ngspice exit {p.returncode}, got {sorted(got)}: {(p.stdout + p.stderr)[-600:]}")
