@@ -23,8 +23,8 @@ be); #N = the issue that asked for the item.
 | call-chain | call | `etchphase chain --stages 32 --phases 4`: the chain built, routed by OpenROAD, kit DRC 0, LVS match | D, #7 | test_chain8, test_cli_chain_scale | brief-calls |
 | call-chip | call | `etchphase chip --pads --seal`: the chain, the CMOS interface and reference, sg13g2_io pads, seal ring, filler | D, #12 | test_chip_pads_seal_faults | brief-calls, chip-signoff |
 | call-char | call | `etchphase char --corner typ,slow`: ngspice decks, one session per corner, tables, Liberty, datasheets | D, #5, #16 | test_char_reproduces_table, test_cli_char_runs | brief-calls |
-| call-corners-all | call | `make corners-all`: the remaining corners fast, sf, fs | D, #5 | | corners-all |
-| call-pcg-eq2 | call | `etchphase pcg eq2`: Eq. (2) for L = 1 mH and Ce = 500 fF, full and approximate form, r_ds from pcg_drv's operating point in ngspice, inputs printed | #4 | test_pcg_ring | eq2-values |
+| call-corners-all | call | `make corners-all`: the remaining corners fast, sf, fs | D, #5 | test_char_corners_subset | corners-all |
+| call-pcg-eq2 | call | `etchphase pcg eq2`: Eq. (2) for L = 1 mH and Ce = 500 fF, full and approximate form, r_ds from pcg_drv's operating point in ngspice, inputs printed | #4 | test_pcg_ring, test_pcg_eq2_values | |
 | call-adder | call | `etchphase chain --adder 4 --family ecrl` (and pfal): the 4-bit pipelined ripple-carry adder as a placed, routed, signed-off block | #14 | test_adder_block | |
 | call-drc-lvs | call | `make drc`, `make lvs`: the kit's checkers on every cell and the array in parallel, summary table in reports/signoff.md | #2, #3 | test_signoff_all | signoff-report-stale |
 | call-lib | call | `make lib`: the CMOS Liberty and LEF regenerated; a test fails when the committed files differ | #6 | test_cmos_liberty_by_simulation, test_cmos_lib_views | |
@@ -114,12 +114,12 @@ be); #N = the issue that asked for the item.
 | view-cdl | view | the hand-written CDL of every cell, emitted as its view, never extracted; LVS compares the layout against it | D, #2 | test_cell_views_budget, test_signoff_all | |
 | view-lef | view | LEF through lef21 (MACRO with SITE, SIZE, SYMMETRY, PINs with USE and DIRECTION, OBS) for every cell, read by OpenROAD | #2, #11, #15 | test_lef_vs_gds_all_cells, test_lef_read_by_openroad, test_lef_in_openroad, cargo:statement_ends_follow_the_lef_grammar | |
 | view-lib-cmos | view | CMOS Liberty at typ, slow, fast: NLDM over the kit's 7x7 ranges, pin capacitance, setup/hold, internal power, state-dependent leakage, pg_pin, voltage_map, the ICG's clock_gating_integrated_cell, header with tool, version, date | #6, #16 | test_cmos_liberty_by_simulation, test_cmos_lib_views, test_kit_fidelity | cmos-liberty-complete, liberty-independent-check |
-| view-lib-adiabatic | view | Liberty of the adiabatic and physical cells: each cell clocked by its phase, evaluate-to-hold delay from lib/char, pg_pin for VDD, VSS and the phase, area, leakage, pin capacitance | #11 | test_adiabatic_liberty | adiabatic-pins-regen, liberty-independent-check |
+| view-lib-adiabatic | view | Liberty of the adiabatic and physical cells: each cell clocked by its phase, evaluate-to-hold delay from lib/char, pg_pin for VDD, VSS and the phase, area, leakage, pin capacitance | #11 | test_adiabatic_liberty, test_adiabatic_pins_subset | liberty-independent-check |
 | view-lib-pcg | view | Liberty and LEF of the generator's row cells like the other row cells | #11, #13 | test_pcg_liberty | pcg-cells-views |
-| view-corners | view | tables and Liberty at every corner the kit names (typ, slow, fast; sf and fs) | #5, #6 | test_char_reproduces_table | corners-all |
+| view-corners | view | tables and Liberty at every corner the kit names (typ, slow, fast; sf and fs) | #5, #6 | test_char_reproduces_table, test_char_corners_subset | corners-all |
 | view-verilog-adiabatic | view | Verilog of the adiabatic cells with specify (a latch clocked by its phase, delay from lib/char), one file, iverilog- and yosys-clean, with a testbench | #5, #11 | test_verilog_models, test_adiabatic_liberty, test_views_library | |
 | view-verilog-cmos | view | Verilog with specify of the CMOS and generator cells | #6, #11 | test_cmos_lib_views, test_views_library | |
-| view-char-tables | view | lib/char per cell and corner: output swing, energy per cycle at 1, 3 and 10 MHz, evaluate-to-hold delay; char reproduces them | #5, #15 | test_char_reproduces_table, test_adiabatic_resim | corners-all |
+| view-char-tables | view | lib/char per cell and corner: output swing, energy per cycle at 1, 3 and 10 MHz, evaluate-to-hold delay; char reproduces them | #5, #15 | test_char_reproduces_table, test_char_corners_subset, test_adiabatic_resim | corners-all |
 | view-datasheets | view | a datasheet per cell (table, pins, schematic, plots), equal to its regeneration from lib/char | #5 | test_datasheets_current | |
 | view-physical-dc | view | the DC test of the cells without logic (leakage, decap capacitance) at every corner: lib/char/physical.csv and its datasheets | #5 | test_extraction_and_function | |
 | view-orfs | view | build/views/etchphase_sg13g2/: one LEF with SITE AdbSite, GDS, CDL, Liberty per corner, Verilog, etchphase.mk and its Tcl hooks | #11 | test_views_library, test_orfs_adb_chain32, test_orfs_cmos_gate | |
@@ -142,8 +142,8 @@ be); #N = the issue that asked for the item.
 | proof-vs-kit | proof | reports/vs-kit.md: each PFAL logic cell against the kit's nearest CMOS cell, energy per cycle and area, same bench, same footing | #5, #16 | | converged-everywhere, headline-figures-ci |
 | proof-kit-fidelity | proof | the characteriser on kit inv_1, dfrbp_1, lgcp_1 against the kit's Liberty: delay, transition, internal power | #16 | test_kit_fidelity | kit-fidelity-timing, kit-fidelity-power |
 | proof-extraction | proof | what Magic's C-only extraction with pre_layout=0 misses, against R+C and the models' estimate | #16 | test_extraction_fidelity | |
-| proof-eq2 | proof | Eq. (2) recomputed for 1 mH and 500 fF with r_ds from the operating point, full and approximate forms | #4 | test_pcg_ring | eq2-values |
-| proof-eq2-chain | proof | Eq. (2) with Ce from the extracted chain, and the L that sets the chosen frequency | #7 | test_chain8_system | eq2-values |
+| proof-eq2 | proof | Eq. (2) recomputed for 1 mH and 500 fF with r_ds from the operating point, full and approximate forms | #4 | test_pcg_eq2_values | |
+| proof-eq2-chain | proof | Eq. (2) with Ce from the extracted chain, and the L that sets the chosen frequency | #7 | test_chain8_system | |
 | proof-ring | proof | the ring starts, its four phases in quarter-period order, both clamp variants, typ and slow, from the CDL and the extracted netlists | #4 | test_pcg_ring | |
 | proof-ring-report | proof | frequency against Eq. (2), efficiency, phase error, swing, start-up time against the paper; Table 1's experiment; the sweep in reports/generator-sweep.csv; phase plots | #4 | test_pcg_ring | headline-figures-ci |
 | proof-clamp-dc | proof | each clamp's current against phase voltage from -0.5 V to VDD + 0.5 V, stated limits checked | #4 | test_pcg_ring | |
@@ -180,7 +180,7 @@ be); #N = the issue that asked for the item.
 | ci-brief | ci | this table: every row shown by a test CI runs or named in the unmet list, and the unmet list named here | #20 | test_brief_table | |
 | ci-kit-drivers | ci | the kit DRC driver fails when run_drc.py or any sub-run fails; LVS decided from the log, not run_lvs.py's exit code | D, #15 | test_kit_drc_driver, test_kit_lvs_driver | |
 | ci-no-stale | ci | CI never reuses a stale build and rewrites no committed file; missing data is an error, never a placeholder | #15 | test_verilog_models, test_cli_make_extract_incremental, test_char_reproduces_table | |
-| ci-regen | ci | committed views and reports equal their regeneration | #6, #15, #20 | test_cmos_liberty_by_simulation, test_adiabatic_liberty, test_views_library, test_pcg_liberty, test_unmet_list, test_datasheets_current | signoff-report-stale, adiabatic-pins-regen |
+| ci-regen | ci | committed views and reports equal their regeneration | #6, #15, #20 | test_cmos_liberty_by_simulation, test_adiabatic_liberty, test_views_library, test_pcg_liberty, test_unmet_list, test_datasheets_current, test_adiabatic_pins_subset, test_char_corners_subset | signoff-report-stale |
 | ci-cli-errors | ci | bad input: one clear line and exit 2, no traceback or panic, nothing half-written, nothing of a previous run lost | D, #2, #16 | test_cli_errors, test_cli_misc_errors, test_cli_chain_bounds, test_cli_char_errors | cli-chip-pcg-chain |
 | ci-char-runs | ci | char locks its folder, keeps finished corners, passes signals on, runs where it is started, extracts what it needs | #16 | test_cli_char_runs | |
 | ci-chain-scale | ci | the chain bounded (65536 stages), with progress, linear in its stage count, a sensible default aspect | #16 | test_cli_chain_scale, test_cli_chain_bounds | |
