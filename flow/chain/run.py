@@ -12,6 +12,11 @@ Prints a line per step with its time; writes OUT/summary.json.
                              no generator, PC0..PC3 are pins; the carry into bit K cut when planted)
   --cdl FILE                 LVS against this CDL instead of the one etchphase wrote (a planted
                              fault's layout against the good netlist)
+  run.py --stages 32 --construction build/chain
+                             route and sign off the folder an earlier `etchphase chain --stages 32` wrote
+                             (its DEF, CDL, chain_cells.lef/.gds), in that folder, instead of constructing
+                             anew; the placement options (--per-row, --driver, --clamp, --fault-stage)
+                             are etchphase chain's and are refused here
 """
 import argparse
 import json
@@ -65,9 +70,24 @@ def main():
     ap.add_argument("--threads", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--no-signoff", action="store_true")
     ap.add_argument("--fault-stage", type=int, help="plant a fault: that stage's Via2 on the next phase's track")
-    ap.add_argument("--driver", default="hv", choices=["hv", "lv"])
-    ap.add_argument("--clamp", default="ref", choices=["ref", "gs"])
+    ap.add_argument("--driver", choices=["hv", "lv"], help="default hv")
+    ap.add_argument("--clamp", choices=["ref", "gs"], help="default ref")
+    ap.add_argument("--construction", help="route and sign off this etchphase chain output folder (no construction here)")
     a = ap.parse_args()
+    if a.construction is not None:
+        given = [o for o, v in (("--adder", a.adder), ("--per-row", a.per_row), ("--driver", a.driver),
+                                ("--clamp", a.clamp), ("--fault-stage", a.fault_stage), ("--out", a.out)) if v is not None]
+        if given:
+            print(f"run.py: error: --construction takes the chain as etchphase chain built it; {given[0]} does not apply",
+                  file=sys.stderr)
+            return 2
+        missing = [f for f in (f"chain{a.stages}.def", f"chain{a.stages}.cdl", "chain_cells.lef", "chain_cells.gds")
+                   if not os.path.isfile(os.path.join(a.construction, f))]
+        if missing:
+            print(f"run.py: error: --construction {a.construction}: no {missing[0]} there (an etchphase chain --stages "
+                  f"{a.stages} output folder?)", file=sys.stderr)
+            return 2
+    a.driver, a.clamp = a.driver or "hv", a.clamp or "ref"
     if a.adder is None and (a.fault_carry_cut is not None):
         print("run.py: error: --fault-carry-cut needs --adder", file=sys.stderr)
         return 2
@@ -78,9 +98,11 @@ def main():
         print(f"run.py: error: --cdl {a.cdl}: no such file", file=sys.stderr)
         return 2
     name = f"chain{a.stages}" if a.adder is None else f"adder{a.adder}_{a.family}"
-    out = os.path.abspath(a.out or os.path.join(ROOT, "build", name))
+    out = os.path.abspath(a.construction or a.out or os.path.join(ROOT, "build", name))
     t0 = time.time()
-    if a.adder is None:
+    if a.construction is not None:
+        summary = {"stages": a.stages, "construct": f"taken from {out}"}
+    elif a.adder is None:
         summary = {"stages": a.stages, "driver": a.driver, "clamp": a.clamp}
         args = [a.bin, "chain", "--stages", str(a.stages), "--per-row", str(a.per_row or 16), "--driver", a.driver,
                 "--clamp", a.clamp, "--out", out]
@@ -93,12 +115,13 @@ def main():
             args += ["--per-row", str(a.per_row)]
         if a.fault_carry_cut is not None:
             args += ["--fault-carry-cut", str(a.fault_carry_cut)]
-    p = subprocess.run(args, capture_output=True, text=True)
-    if p.returncode != 0:
-        print(p.stderr.strip().splitlines()[-1] if p.stderr.strip() else f"etchphase exited {p.returncode}", file=sys.stderr)
-        return 2
-    step("construct", t0, p.stdout.strip())
-    summary["construct"] = p.stdout.strip()
+    if a.construction is None:
+        p = subprocess.run(args, capture_output=True, text=True)
+        if p.returncode != 0:
+            print(p.stderr.strip().splitlines()[-1] if p.stderr.strip() else f"etchphase exited {p.returncode}", file=sys.stderr)
+            return 2
+        summary["construct"] = p.stdout.strip()
+    step("construct", t0, summary["construct"])
     t = time.time()
     env = dict(os.environ, CHAIN_DEF=os.path.join(out, name + ".def"), CHAIN_LEF=os.path.join(out, "chain_cells.lef"),
                OUT_DEF=os.path.join(out, name + "_routed.def"), OUT_LEF=os.path.join(out, name + ".lef"),

@@ -14,6 +14,10 @@ devices also gets a decap beside it so that its LVS has something to compare):
 Areas and device counts come from DIR/cells.json. Results accumulate in DIR/results.json so
 `make drc` and `make lvs` fill the same table.
 Exit status 1 when any run is not clean.
+
+report_diff(new, committed) compares two such reports as a rerun must reproduce them: every table
+row (cell, family, size, area, transistors, DRC count and rules, LVS) and the array line; not the
+date nor the seconds, which are the run's.
 """
 import argparse
 import concurrent.futures as cf
@@ -143,6 +147,25 @@ def write_report(results, targets, d, path):
     with open(tmp, "w") as f:
         f.write("\n".join(lines) + "\n")
     os.replace(tmp, path)
+
+
+def report_rows(text):
+    """{cell: the row's fields without the seconds} and {"Array": [the array line]} of a report."""
+    rows = {}
+    for line in text.splitlines():
+        if line.startswith("| ") and not line.startswith("| cell |"):
+            f = [x.strip() for x in line.strip().strip("|").split("|")]
+            rows[f[0]] = f[:-1]
+        elif line.startswith("Array: "):
+            rows["Array"] = [line]
+    return rows
+
+
+def report_diff(new, committed):
+    """-> a line per row that differs between two reports' texts (report_rows), empty when equal."""
+    a, b = report_rows(new), report_rows(committed)
+    return [f"{k}: committed {' | '.join(b[k]) if k in b else '(no row)'}; now {' | '.join(a[k]) if k in a else '(no row)'}"
+            for k in list(b) + [k for k in a if k not in b] if a.get(k) != b.get(k)]
 
 
 if __name__ == "__main__":
