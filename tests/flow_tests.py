@@ -23,6 +23,7 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "flow", "signoff"))
 import kit  # noqa: E402
+import signoff  # noqa: E402
 
 A = None  # parsed arguments
 
@@ -32,15 +33,33 @@ def CELLS_ALL():
     return [l.split()[0] for l in p.stdout.splitlines() if l.strip()]
 
 
-def etch(*args, env=None, check=False):
+def etch(*args, env=None, check=False, cwd=None):
     e = dict(os.environ)
     e.pop("SOURCE_DATE_EPOCH", None)
     if env:
         e.update(env)
-    p = subprocess.run([A.bin, *args], capture_output=True, text=True, env=e)
+    p = subprocess.run([A.bin, *args], capture_output=True, text=True, env=e, cwd=cwd)
     if check and p.returncode != 0:
         raise AssertionError(f"etchphase {' '.join(args)} exited {p.returncode}: {p.stderr}")
     return p
+
+
+# The user's calls exactly as the brief writes them (issue 20). The tests run each so, with a fresh
+# folder as the working directory (build/, build/chain, build/chip, build/char, lib/char land there).
+CALLS = {
+    "cell": "etchphase cell pfal_buf_x1 --out build/",
+    "array": "etchphase array --all --abut 4x3",
+    "chain": "etchphase chain --stages 32 --phases 4",
+    "chip": "etchphase chip --pads --seal",
+    "char": "etchphase char --corner typ,slow",
+}
+
+
+def call(name, cwd, check=True):
+    """Run CALLS[name] as written (etchphase being --bin) in the folder cwd."""
+    args = CALLS[name].split()
+    assert args[0] == "etchphase", CALLS[name]
+    return etch(*args[1:], check=check, cwd=cwd)
 
 
 def work(name):
@@ -156,7 +175,12 @@ def test_cell_all_fast():
 
 def test_signoff_all():
     """Kit DRC (0 violations) and LVS (match) of every cell in its context, and DRC of the
-    abutment array holding every ordered pair of cells as neighbours."""
+    abutment array holding every ordered pair of cells as neighbours. The user's `etchphase array
+    --all --abut 4x3` (run as written in a fresh folder) writes that very array: the same bytes (a
+    4x2 array is told apart). The report the run writes equals the committed reports/signoff.md row
+    for row (not the date nor the seconds: flow/signoff/signoff.py report_diff); each planted report
+    change of tests/cases/signoff_report/*.toml applied to a copy of the committed one is told apart
+    as its expect says."""
     d = work("signoff")
     p = etch("signoff-set", "--out", d)
     assert p.returncode == 0, f"own checker or generator failed: {p.stderr[-2000:]}"
@@ -165,8 +189,17 @@ def test_signoff_all():
           if len(l.split()) > 1 and l.split()[1] in ("PFAL", "PFAL2", "ECRL", "2N-2N2P", "physical")]
     n = len(dh) - 1
     assert f"{n * n}/{n * n} ordered left-right pairs of the {n} non-tap cells" in p.stdout, p.stdout
+    ca = work("call_array")
+    call("array", ca)
+    arr = os.path.join(ca, "build", "adb_array.gds")
+    assert filecmp.cmp(arr, os.path.join(d, "adb_array.gds"), shallow=False), \
+        f"{CALLS['array']} wrote another array than the signed-off one"
+    etch("array", "--all", "--abut", "4x2", "--out", os.path.join(ca, "planted_4x2"), check=True)
+    assert not filecmp.cmp(arr, os.path.join(ca, "planted_4x2", "adb_array.gds"), shallow=False), \
+        "the byte compare cannot tell a 4x2 array from the 4x3 one"
+    report = os.path.join(d, "report.md")
     r = subprocess.run([sys.executable, os.path.join(ROOT, "flow", "signoff", "signoff.py"), "--what", "both",
-                        "--dir", d, "--jobs", str(A.jobs), "--report", os.path.join(d, "report.md")],
+                        "--dir", d, "--jobs", str(A.jobs), "--report", report],
                        capture_output=True, text=True)
     with open(os.path.join(d, "results.json")) as f:
         res = json.load(f)
@@ -180,7 +213,38 @@ def test_signoff_all():
         if t["lvs"] and got.get("lvs", {}).get("lvs") != "match":
             bad.append(f"{t['top']}: LVS {got.get('lvs')}")
     assert not bad and r.returncode == 0, "; ".join(bad) or r.stdout[-1500:]
-    return f"{len(targets)} targets clean ({r.stdout.strip().splitlines()[-1]})"
+    with open(report) as f, open(os.path.join(ROOT, "reports", "signoff.md")) as g:
+        new, committed = f.read(), g.read()
+    stale = signoff.report_diff(new, committed)
+    assert not stale, f"reports/signoff.md is stale: run make signoff and commit ({len(stale)} rows differ: " \
+                      + "; ".join(stale[:6]) + ")"
+    recipes = sorted(glob.glob(os.path.join(ROOT, "tests", "cases", "signoff_report", "*.toml")))
+    assert len(recipes) >= 2, f"planted report changes missing: {recipes}"
+    caught = []
+    for rec in recipes:
+        with open(rec, "rb") as f:
+            c = tomllib.load(f)
+        got = signoff.report_diff(plant_report(committed, c["cell"], c["column"], c["value"]), committed)
+        want = [c["cell"]] if c["expect"] == "differs" else []
+        assert [x.split(":")[0] for x in got] == want, f"{os.path.basename(rec)}: expected {c['expect']}, got {got}"
+        caught.append(f"{os.path.basename(rec)[:-5]} {c['expect']}")
+    return f"{len(targets)} targets clean ({r.stdout.strip().splitlines()[-1]}); array call: same bytes; " \
+           f"report equals reports/signoff.md; planted: " + ", ".join(caught)
+
+
+def plant_report(text, cell, column, value):
+    """The report's text with the field `column` of `cell`'s table row set to `value`."""
+    lines = text.splitlines(True)
+    head = next(l for l in lines if l.startswith("| cell |"))
+    k = [x.strip() for x in head.strip().strip("|").split("|")].index(column)
+    for i, l in enumerate(lines):
+        f = l.rstrip("\n").strip("|").split("|")
+        if l.startswith("| ") and f[0].strip() == cell:
+            assert f[k].strip() != value, f"{cell} {column} is already {value}"
+            f[k] = f" {value} "
+            lines[i] = "|" + "|".join(f) + "|\n"
+            return "".join(lines)
+    raise AssertionError(f"no row of {cell} in the report")
 
 
 def run_recipe(path):
@@ -318,12 +382,14 @@ def test_extraction_and_function():
 
 
 def test_char_reproduces_table():
-    """Regeneration for real (issue 15): every adiabatic cell of `etchphase cell --list` drawn,
-    extracted and characterised afresh at typ and slow (flow/char/char.py --table into this test's
-    folder, ~4.6 min on two cores) gives lib/char/typ.csv and slow.csv field for field as printed
-    (char's rounding; the committed tables come from another run, so this is also the check that
-    char is deterministic). Energy per cycle at typ rises with frequency for every cell. Each
-    planted table damage of tests/cases/char/*.toml, applied to a copy here, fails the compare
+    """Regeneration for real (issue 15) through the user's call as written (issue 20): `etchphase
+    char --corner typ,slow` in a fresh folder generates and extracts every adiabatic cell of
+    `etchphase cell --list` into its build/extract, characterises them at typ and slow and writes
+    its lib/char/typ.csv and slow.csv there (paths are the caller's; the committed tables keep their
+    bytes), and those give lib/char/typ.csv and slow.csv field for field as printed (char's
+    rounding; the committed tables come from another run, so this is also the check that char is
+    deterministic). Energy per cycle at typ rises with frequency for every cell. Each planted table
+    damage of tests/cases/char/*.toml, applied to a copy here, fails the compare
     (flow/check/char_tables.py); its independent re-simulation: tests/checks/adiabatic_regen.py.
     Convergence: CONV_CELLS at typ with reltol and the largest step halved move energy and delay by
     under 1 %, and at ngspice's default tolerances they do not pass (converged() below)."""
@@ -334,34 +400,36 @@ def test_char_reproduces_table():
     cells = [l.split()[0] for l in etch("cell", "--list", check=True).stdout.splitlines()
              if len(l.split()) > 1 and l.split()[1] in fams]
     assert len(cells) >= 10, f"adiabatic cells of etchphase cell --list: {cells}"
-    etch("cell", "--all", "--out", os.path.join(d, "cells"), check=True)
-    ex = extract(os.path.join(d, "cells"), cells, os.path.join(d, "extract"))
-    assert ex.returncode == 0, f"extraction check: {ex.stdout[-800:]}{ex.stderr[-800:]}"
-    t = time.time()
-    r = char(["--corner", "typ,slow", "--cells", ",".join(cells), "--extract-dir", os.path.join(d, "extract"),
-              "--out", os.path.join(d, "char"), "--table", os.path.join(d, "table")])
-    secs = time.time() - t
-    assert r.returncode == 0, f"char.py exited {r.returncode}: {r.stderr[-1000:]}"
     ref = os.path.join(ROOT, "lib", "char")
-    diffs, n = char_tables.compare(os.path.join(d, "table"), ref, ["typ", "slow"])
+    committed = {c: open(os.path.join(ref, c + ".csv"), "rb").read() for c in ("typ", "slow")}
+    t = time.time()
+    r = call("char", d, check=False)
+    secs = time.time() - t
+    assert r.returncode == 0, f"{CALLS['char']} exited {r.returncode}: {r.stderr[-1000:]}"
+    assert all(open(os.path.join(ref, c + ".csv"), "rb").read() == b for c, b in committed.items()), \
+        f"{CALLS['char']} run in {d} rewrote the committed lib/char"
+    table = os.path.join(d, "lib", "char")
+    diffs, n = char_tables.compare(table, ref, ["typ", "slow"])
     assert n > 0 and not diffs, f"{len(diffs)} of {n} fields differ from lib/char (run make char and commit, " \
                                 f"or find the change): " + "; ".join(diffs[:12])
-    _, rows = char_tables.read(os.path.join(d, "table", "typ.csv"))
+    _, rows = char_tables.read(os.path.join(table, "typ.csv"))
+    assert {x["cell"] for x in rows} == set(cells), f"cells characterised: {sorted({x['cell'] for x in rows})}"
     for c in cells:
         e = [float(x["energy_fj"]) for x in sorted((x for x in rows if x["cell"] == c and x["load_ff"] == "0"),
                                                    key=lambda x: float(x["freq_mhz"]))]
         assert len(e) >= 2 and all(a < b for a, b in zip(e, e[1:])), f"{c} typ: energy per cycle vs frequency {e}"
-    conv = converged(d, rows)
+    conv = converged(os.path.join(d, "build"), rows)
     recipes = sorted(glob.glob(os.path.join(ROOT, "tests", "cases", "char", "*.toml")))
     assert len(recipes) >= 2, f"planted table damage missing: {recipes}"
     caught = []
     for rec in recipes:
         name = os.path.basename(rec)[:-5]
         made = char_tables.damage(rec, ref, os.path.join(d, "damaged", name))
-        bad, _ = char_tables.compare(os.path.join(d, "table"), os.path.join(d, "damaged", name), ["typ", "slow"])
+        bad, _ = char_tables.compare(table, os.path.join(d, "damaged", name), ["typ", "slow"])
         assert made and len(bad) == len(made), f"{name}: {len(made)} planted changes, {len(bad)} found: {bad}"
         caught.append(f"{name}: {len(bad)}/{len(made)} caught")
-    return f"{len(cells)} cells, {n} fields at typ+slow equal to lib/char (char {secs:.0f} s); {conv}; " + "; ".join(caught)
+    return f"{len(cells)} cells, {n} fields at typ+slow equal to lib/char ({CALLS['char']}: {secs:.0f} s); {conv}; " \
+           + "; ".join(caught)
 
 
 # The convergence check of the tables (bench.TOLERANCES): these cells (the smallest energy of each
@@ -662,6 +730,7 @@ def main():
     ap.add_argument("-k", help="run only tests whose name contains this")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     A = ap.parse_args()
+    A.bin = os.path.abspath(A.bin)  # the user's calls run in their own folders (call())
     os.makedirs(A.work, exist_ok=True)
     every = load_check_modules() + TESTS
     tests = [t for t in every if not A.k or A.k in t.__name__]
