@@ -56,7 +56,12 @@ XOR) skips kit cells that can be neither closer than the best so far nor below t
 shift is dropped as soon as its layers so far put it there. The work per cell does not depend on the
 other cells; cells run in --jobs processes.
 
-  $PYTHON_EXE kit_xor.py --cells build/cells [--kit-gds PATH] [--report FILE.md] [--plant CASE.toml]...
+  $PYTHON_EXE kit_xor.py --cells build/cells [--kit-gds PATH] [--report FILE.md] [--rows FILE] [--plant CASE.toml]...
+
+--rows FILE: the lines of the report that the cells decide (the closest honest pair and the per-cell
+table rows, as --report writes them), without the calibration of the threshold that --report runs;
+stale_rows(FILE's text, a report's text) names the lines where a committed report differs (the test
+of make test compares reports/kit-xor.md so).
 
 --plant CASE.toml (test of the check itself): adds, in memory, a kit cell changed as the TOML says
 as if it were a generated cell; it must be caught (exit 1). Keys: kit_cell, orientation (R0, R90,
@@ -430,6 +435,7 @@ def main():
     ap.add_argument("--kit-gds", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                                                       "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
     ap.add_argument("--report")
+    ap.add_argument("--rows", help="write the report's cell-decided lines only (no calibration)")
     ap.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1),
                     help="worker processes (one generated cell each at a time; default min(4, cores))")
     ap.add_argument("--plant", action="append", default=[], metavar="CASE.toml",
@@ -525,6 +531,11 @@ def main():
     print(f"closest honest pair: {best_all[1]} vs {best_all[2]} ({best_all[3]}), XOR {best_all[4]:.2f} um2 = "
           f"{best_all[0]:.3f} of the union (threshold {THRESHOLD}); {n_own} cells x {len(kit_cells)} kit cells x "
           f"8 orientations, {n_xor} alignments XORed, {n_skip} skipped by the area bound, {secs:.1f} s")
+    if a.rows:
+        with open(a.rows + ".tmp", "w") as fh:
+            closest, cell_rows = cell_lines(rows, best_all)
+            fh.write("\n".join([closest, ""] + PER_CELL_HEAD + cell_rows) + "\n")
+        os.replace(a.rows + ".tmp", a.rows)
     if a.report:
         cal = calibrate(kit_cells)
         for what, (lo, hi, who) in cal.items():
@@ -539,9 +550,42 @@ def main():
     return 0
 
 
-def write_report(path, rows, best_all, n_kit, n_xor, n_skip, secs, cal):
+PER_CELL_HEAD = ["| cell | closest kit cell | orientation | moved by (um) | XOR area (um2) | XOR / union | own drawn area (um2) |",
+                 "|---|---|---|---|---|---|---|"]
+
+
+def cell_lines(rows, best_all):
+    """The report's lines that the cells decide: (the closest honest pair, the per-cell table rows)."""
     honest = [r for r in rows if not r[8]]
     lowest = sorted(honest, key=lambda r: r[5])[:3]
+    return (f"Closest honest pair: **{best_all[1]} vs {best_all[2]} ({best_all[3]}): XOR {best_all[4]:.2f} um2, "
+            f"fraction {best_all[0]:.3f}**. The three closest: "
+            + "; ".join(f"{r[0]} vs {r[1]} {r[5]:.3f}" for r in lowest) + ".",
+            [f"| {r[0]} | {r[1]} | {r[2]} | {r[3]:.3f}, {r[4]:.3f} | {r[6]:.2f} | {r[5]:.3f} | {r[7]:.2f} |" for r in honest])
+
+
+def stale_rows(rows_text, report_text):
+    """-> the differences between the cell-decided lines of a run (--rows) and of a report: the closest
+    pair line and the per-cell rows (keyed by cell), empty when the report is current."""
+    def parse(text):
+        out, table = {}, False
+        for line in text.splitlines():
+            if line.startswith("Closest honest pair:"):
+                out["closest honest pair"] = line
+            elif line == PER_CELL_HEAD[0]:
+                table = True
+            elif table and line.startswith("| "):
+                out[line.split("|")[1].strip()] = line
+            elif line != PER_CELL_HEAD[1]:
+                table = False
+        return out
+    new, ref = parse(rows_text), parse(report_text)
+    return [f"{k}: report {ref.get(k, '(none)')!r}; now {new.get(k, '(none)')!r}"
+            for k in list(ref) + [k for k in new if k not in ref] if new.get(k) != ref.get(k)]
+
+
+def write_report(path, rows, best_all, n_kit, n_xor, n_skip, secs, cal):
+    closest, cell_rows = cell_lines(rows, best_all)
     lines = [
         "# Generated cells against the kit's sg13g2_stdcell (XOR of Activ, GatPoly, Cont, Metal1, Metal2)",
         "",
@@ -569,9 +613,7 @@ def write_report(path, rows, best_all, n_kit, n_xor, n_skip, secs, cal):
         "drawn layers moved by (1.235, -0.715) um inside a larger boundary, all at 0.000; every shape grown by",
         "5 nm, 0.019 to 0.055; a 0.16 um Metal1 square added and moved 10 nm, at most 0.022. All caught.",
         "",
-        f"Closest honest pair: **{best_all[1]} vs {best_all[2]} ({best_all[3]}): XOR {best_all[4]:.2f} um2, "
-        f"fraction {best_all[0]:.3f}**. The three closest: "
-        + "; ".join(f"{r[0]} vs {r[1]} {r[5]:.3f}" for r in lowest) + ".",
+        closest,
         "",
         f"## The threshold ({THRESHOLD})",
         "",
@@ -600,11 +642,7 @@ def write_report(path, rows, best_all, n_kit, n_xor, n_skip, secs, cal):
         "",
         "## Per cell",
         "",
-        "| cell | closest kit cell | orientation | moved by (um) | XOR area (um2) | XOR / union | own drawn area (um2) |",
-        "|---|---|---|---|---|---|---|",
-    ]
-    for r in honest:
-        lines.append(f"| {r[0]} | {r[1]} | {r[2]} | {r[3]:.3f}, {r[4]:.3f} | {r[6]:.2f} | {r[5]:.3f} | {r[7]:.2f} |")
+    ] + PER_CELL_HEAD + cell_rows
     lines += ["", f"{n_xor} alignments XORed, {n_skip} (cell, kit cell, orientation) triples skipped by the area "
                   f"bound; {secs:.1f} s (without the calibration).", ""]
     tmp = path + ".tmp"

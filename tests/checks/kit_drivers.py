@@ -6,6 +6,8 @@ Each driver passes good input and fails on the planted faults of tests/cases/kit
   lvs_killed.toml          the LVS KLayout run killed: verdict "error"
   xor_kit_*.toml           kit cells copied, shifted by 5 nm, with a shape added, at an offset inside a
                            larger boundary in all 8 orientations: kit_xor.py exit 1
+  xor_report_*.toml        a copy of reports/kit-xor.md with one cell's row changed: told apart from the
+                           run (kit_xor.py stale_rows)
 The kit is never modified: the kill goes through a stand-in `klayout` written in the work folder and
 put first in PATH for that run only. The planted kit cells exist in memory only.
 """
@@ -22,6 +24,8 @@ import xml.etree.ElementTree as ET
 
 # H: the harness (tests/flow_tests.py), set by it before this module runs
 CASES = "tests/cases/kit_drivers"
+sys.path.insert(0, os.path.join(H.ROOT, "flow", "klayout"))
+import kit_xor  # noqa: E402
 
 
 def case(name):
@@ -218,12 +222,32 @@ def test_kit_lvs_driver():
 def test_kit_xor():
     """No generated cell equals or nearly equals a kit cell; each planted near-copy (an exact copy,
     a copy shifted by 5 nm, a copy with a shape added, a copy at an offset inside a larger boundary in
-    each of the 8 orientations) is caught on its own."""
+    each of the 8 orientations) is caught on its own. The run's per-cell closest kit cells and the
+    closest pair are those of the committed reports/kit-xor.md (else: run make kit-xor and commit);
+    each planted change of xor_report_*.toml to a copy of that report is told apart."""
     d = H.work("xor")
     H.etch("cell", "--all", "--out", d, check=True)
     script = os.path.join(H.ROOT, "flow", "klayout", "kit_xor.py")
-    good = subprocess.run([sys.executable, script, "--cells", d], capture_output=True, text=True)
+    rows = os.path.join(H.work("xor_rows"), "rows.md")
+    good = subprocess.run([sys.executable, script, "--cells", d, "--rows", rows], capture_output=True, text=True)
     assert good.returncode == 0, good.stderr + good.stdout[-800:]
+    new = open(rows).read()
+    committed = open(os.path.join(H.ROOT, "reports", "kit-xor.md")).read()
+    stale = kit_xor.stale_rows(new, committed)
+    assert not stale, f"reports/kit-xor.md is stale: run make kit-xor and commit ({len(stale)} differ: " \
+                      + "; ".join(stale[:4]) + ")"
+    planted = []
+    for path in sorted(glob.glob(os.path.join(H.ROOT, CASES, "xor_report_*.toml"))):
+        with open(path, "rb") as f:
+            c = tomllib.load(f)
+        lines = committed.splitlines()
+        k = [i for i, l in enumerate(lines) if l.startswith(f"| {c['cell']} |")]
+        assert len(k) == 1 and c["old"] in lines[k[0]], f"{os.path.basename(path)}: no row of {c['cell']} with {c['old']}"
+        lines[k[0]] = lines[k[0]].replace(c["old"], c["new"], 1)
+        got = kit_xor.stale_rows(new, "\n".join(lines))
+        assert [x.split(":")[0] for x in got] == [c["cell"]], f"{os.path.basename(path)} not told apart: {got}"
+        planted.append(os.path.basename(path))
+    assert len(planted) >= 2, f"planted report changes missing: {planted}"
     cases = sorted(glob.glob(os.path.join(H.ROOT, CASES, "xor_kit_*.toml")))
     assert len(cases) >= 3, cases
     # the planted cells alone, each in its own run, against one honest cell (the check is per cell)
@@ -244,7 +268,7 @@ def test_kit_xor():
             f"{os.path.basename(path)} not caught: exit {bad.returncode}, missing {missed}: " \
             f"{bad.stderr[-600:]}{bad.stdout[-300:]}"
         caught.append(os.path.basename(path) + (f" ({len(reports)} orientations)" if len(reports) > 1 else ""))
-    return good.stdout.strip().splitlines()[-1] + "; caught: " + ", ".join(caught)
+    return good.stdout.strip().splitlines()[-1] + "; report current; caught: " + ", ".join(caught + planted)
 
 
 TESTS = [test_kit_drc_driver, test_kit_xor, test_kit_lvs_driver]

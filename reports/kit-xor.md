@@ -56,7 +56,15 @@ one shape added (and2_1, R180), and a21oi_1 in all 8 orientations with its drawn
 | adb_tap | sg13g2_fill_2 | R0 | 0.000, -3.780 | 2.33 | 0.637 | 2.12 |
 | cmos_clkmux2 | sg13g2_sdfrbpq_1 | MY | 16.800, 0.000 | 63.74 | 0.605 | 67.59 |
 | cmos_icg | sg13g2_dllr_1 | MY | 9.120, 0.000 | 35.29 | 0.591 | 37.78 |
+| ecrl_and2_x1 | sg13g2_ebufn_2 | MY | 5.245, -3.780 | 28.27 | 0.813 | 18.17 |
 | ecrl_buf_x1 | sg13g2_nand2_1 | R0 | -0.480, 0.000 | 14.08 | 0.766 | 13.78 |
+| ecrl_buf_x2 | sg13g2_nand4_1 | MY | 3.350, 0.000 | 19.89 | 0.743 | 19.58 |
+| ecrl_buf_x4 | sg13g2_buf_8 | R0 | -0.010, 0.000 | 40.62 | 0.742 | 33.05 |
+| ecrl_inv_x1 | sg13g2_nand2_1 | R0 | -0.480, 0.000 | 14.08 | 0.766 | 13.78 |
+| ecrl_maj3_x1 | sg13g2_dllr_1 | MX | -0.070, 7.560 | 53.18 | 0.799 | 33.59 |
+| ecrl_or2_x1 | sg13g2_einvn_2 | R0 | -0.100, 0.000 | 26.42 | 0.812 | 18.29 |
+| ecrl_xor2_x1 | sg13g2_einvn_4 | R0 | -0.495, -3.780 | 40.02 | 0.810 | 25.01 |
+| ecrl_xor3_x1 | sg13g2_buf_16 | MX | 0.020, 7.560 | 76.81 | 0.792 | 47.52 |
 | if_sense | sg13g2_inv_16 | R180 | 9.600, 3.780 | 37.81 | 0.589 | 37.96 |
 | if_sync | sg13g2_dfrbp_1 | MY | 13.920, 0.000 | 51.10 | 0.607 | 53.39 |
 | n2n2p_buf_x1 | sg13g2_nand2_1 | MY | 2.400, 0.090 | 13.49 | 0.721 | 15.04 |
@@ -66,13 +74,21 @@ one shape added (and2_1, R180), and a21oi_1 in all 8 orientations with its drawn
 | pcg_drv_hv | sg13g2_sdfrbp_2 | MY | 20.160, 0.000 | 375.30 | 0.879 | 386.57 |
 | pcg_start | sg13g2_sdfrbp_2 | R180 | 20.160, 3.780 | 623.19 | 0.919 | 640.70 |
 | pcg_x2_hv | sg13g2_mux2_1 | MY | 5.760, 0.000 | 18.80 | 0.575 | 22.81 |
+| pfal2_and2_x1 | sg13g2_einvn_2 | R0 | -0.610, 0.000 | 28.57 | 0.782 | 24.12 |
+| pfal2_buf_x1 | sg13g2_inv_4 | R0 | -0.535, 0.000 | 20.09 | 0.743 | 18.93 |
+| pfal2_inv_x1 | sg13g2_inv_4 | R0 | -0.535, 0.000 | 20.09 | 0.743 | 18.93 |
+| pfal2_or2_x1 | sg13g2_einvn_2 | R0 | -0.610, 0.000 | 28.45 | 0.782 | 24.00 |
+| pfal2_xor2_x1 | sg13g2_lgcp_1 | MY | 7.200, -3.780 | 46.51 | 0.813 | 32.66 |
 | pfal_and2_x1 | sg13g2_nand2_1 | MY | 3.840, 0.090 | 18.66 | 0.781 | 20.20 |
 | pfal_buf_x1 | sg13g2_nand2_1 | MY | 2.400, 0.090 | 13.47 | 0.721 | 15.02 |
 | pfal_buf_x2 | sg13g2_inv_4 | R0 | -0.505, 0.090 | 19.10 | 0.683 | 21.80 |
+| pfal_buf_x4 | sg13g2_inv_8 | MY | 5.735, 0.100 | 31.91 | 0.661 | 37.63 |
 | pfal_inv_x1 | sg13g2_nand2_1 | MY | 2.400, 0.090 | 13.47 | 0.721 | 15.02 |
 | pfal_inv_x2 | sg13g2_inv_4 | R0 | -0.505, 0.090 | 19.10 | 0.683 | 21.80 |
+| pfal_maj3_x1 | sg13g2_dllr_1 | R0 | -0.125, -3.780 | 55.77 | 0.803 | 36.79 |
 | pfal_mux2_x1 | sg13g2_lgcp_1 | R0 | 0.440, -3.780 | 41.76 | 0.807 | 26.51 |
 | pfal_or2_x1 | sg13g2_nand2_1 | R0 | -1.920, 0.090 | 18.54 | 0.780 | 20.08 |
 | pfal_xor2_x1 | sg13g2_einvn_4 | MX | -0.485, 7.560 | 41.18 | 0.797 | 28.45 |
+| pfal_xor3_x1 | sg13g2_dfrbpq_1 | R0 | 0.015, -3.780 | 71.08 | 0.786 | 50.25 |
 
-181080 alignments XORed, 7837 (cell, kit cell, orientation) triples skipped by the area bound; 11.3 s (without the calibration).
+365663 alignments XORed, 9045 (cell, kit cell, orientation) triples skipped by the area bound; 8.6 s (without the calibration).
