@@ -1,7 +1,7 @@
 # The test chip (issue 12, docs/chip.md), included by the Makefile.
 #   make chip           etchphase chip --pads --seal --out build/chip (chain, reference block, pad ring,
 #                       seal ring, filler; GDS, Verilog, CDL)
-#   make chip-signoff   the kit's DRC WITH density, the kit's LVS, the pad check (flow/chip/signoff.py)
+#   make chip-signoff   the kit's DRC WITH density, the kit's LVS, the pad, seal and fill checks (flow/chip/signoff.py)
 #   make chip-faults    the planted faults: two pads swapped (LVS and the pad check must fail), the seal
 #                       ring left out (the kit's DRC must fail)
 #   make chip-io-lvs    the kit's io cells against the kit's LVS deck, alone and abutting (flow/chip/iolvs.py;

@@ -8,7 +8,9 @@ pad check.
                                                line of its log: run_lvs.py exits 0 on a mismatch)
   signoff.py pads --dir build/chip [--table docs/chip.md]   flow/chip/padcheck.py
   signoff.py seal --dir build/chip             the seal ring is there (see below)
-  signoff.py all --dir build/chip [--json F]   the four, each timed
+  signoff.py fill --dir build/chip             the kit's filler ran: shapes on the filler datatype (22,
+                                               layers_def.drc) of Activ, GatPoly, Metal1-5, TopMetal1-2
+  signoff.py all --dir build/chip [--json F]   the five, each timed
 
 The kit's DRC has seal-ring rules (6.10 Seal.*) but every one of them checks a seal ring that is
 there: a die without one passes them all. The seal check is therefore ours: one EdgeSeal ring
@@ -63,12 +65,17 @@ def drc(d, mp, gds):
             "report": full}
 
 
-def seal(d, gds):
+def layout_check(what, code, *args):
+    """Run a check of the layout (a KLayout script: exit 0 right, 1 wrong, a line on stdout)."""
     t = time.time()
-    p = subprocess.run([kit.python_exe(), "-c", SEAL_CHECK, gds], capture_output=True, text=True)
+    p = subprocess.run([kit.python_exe(), "-c", code, *args], capture_output=True, text=True)
     if p.returncode not in (0, 1):
-        raise kit.KitError(f"seal check failed to run: {(p.stdout + p.stderr)[-300:]}")
+        raise kit.KitError(f"{what} check failed to run: {(p.stdout + p.stderr)[-300:]}")
     return {"ok": p.returncode == 0, "out": (p.stdout + p.stderr).strip(), "s": round(time.time() - t, 1)}
+
+
+def seal(d, gds):
+    return layout_check("seal", SEAL_CHECK, gds)
 
 
 SEAL_CHECK = r"""
@@ -106,6 +113,30 @@ print(f"seal: one EdgeSeal ring {b.width() / 1000:.1f} x {b.height() / 1000:.1f}
 """
 
 
+# the layers the kit's filler.py fills (ActGatP, Metal, TopMetal), each on its .filler datatype 22
+FILL_LAYERS = {"Activ": 1, "GatPoly": 5, "Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67,
+               "TopMetal1": 126, "TopMetal2": 134}
+
+
+def fill(d, gds):
+    return layout_check("fill", FILL_CHECK, gds, json.dumps(FILL_LAYERS))
+
+
+FILL_CHECK = r"""
+import json, sys, klayout.db as db
+ly = db.Layout(); ly.read(sys.argv[1])
+top = ly.top_cells()[0]
+n = {}
+for name, layer in json.loads(sys.argv[2]).items():
+    li = ly.find_layer(layer, 22)
+    n[name] = 0 if li is None else sum(1 for _ in top.begin_shapes_rec(li).each())
+none = [k for k, v in n.items() if v == 0]
+if none:
+    print(f"fill: no filler shapes (datatype 22) on {', '.join(none)}: the kit's filler did not run there"); sys.exit(1)
+print("fill: filler shapes on " + ", ".join(f"{k} {v}" for k, v in n.items()))
+"""
+
+
 def lvs(d, gds):
     v, secs = kit.lvs(gds, os.path.join(d, "chip_top.cdl"), "chip_top", os.path.join(d, "lvs"))
     return {"verdict": v, "s": round(secs, 1)}
@@ -120,7 +151,7 @@ def pads(d, table, gds):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("what", choices=["drc", "lvs", "pads", "seal", "all"])
+    ap.add_argument("what", choices=["drc", "lvs", "pads", "seal", "fill", "all"])
     ap.add_argument("--dir", required=True)
     ap.add_argument("--mp", type=int, default=4)
     ap.add_argument("--table", default=os.path.join(ROOT, "docs", "chip.md"))
@@ -140,6 +171,10 @@ def main():
         if a.what in ("seal", "all"):
             r = res["seal"] = seal(d, gds)
             print(f"[seal] {r['out']} ({r['s']} s)", flush=True)
+            ok &= r["ok"]
+        if a.what in ("fill", "all"):
+            r = res["fill"] = fill(d, gds)
+            print(f"[fill] {r['out']} ({r['s']} s)", flush=True)
             ok &= r["ok"]
         if a.what in ("drc", "all"):
             r = res["drc"] = drc(d, a.mp, gds)

@@ -1,9 +1,10 @@
 """The test chip (issue 12): `etchphase chip --pads --seal` builds the die (the 32-stage chain with
 its generator, the kit CMOS reference block, the sg13g2_io pad ring with bond pads, the kit's seal
-ring). CI checks the wiring of the chip without the filler: every pad against the pad table of
-docs/chip.md (flow/chip/padcheck.py, from the GDS), the seal ring, and the planted faults (two pads
-swapped; the seal ring left out). The kit's DRC with density and the kit's LVS of the whole chip
-take longer than CI allows: they are `make chip-signoff` (docs/chip.md has the run times)."""
+ring, the kit's filler). CI runs that call as written (issue 20) and checks the chip it writes:
+every pad against the pad table of docs/chip.md (flow/chip/padcheck.py, from the GDS), the seal ring,
+the filler, and the planted faults (two pads swapped; the seal ring left out; the chip before the
+filler). The kit's DRC with density and the kit's LVS of the whole chip take longer than CI allows:
+they are `make chip-signoff` (docs/chip.md has the run times)."""
 import json
 import os
 import re
@@ -15,7 +16,7 @@ CHIP = os.path.join("flow", "chip", "chip.py")
 SIGNOFF = os.path.join("flow", "chip", "signoff.py")
 
 
-def _signoff(what, d, gds="chip_nofill.gds", table=None):
+def _signoff(what, d, gds="chip_top.gds", table=None):
     cmd = [H.kit.python_exe(), SIGNOFF, what, "--dir", d, "--gds", gds]
     if table:
         cmd += ["--table", table]
@@ -24,19 +25,21 @@ def _signoff(what, d, gds="chip_nofill.gds", table=None):
 
 
 def test_chip_pads_seal_faults():
-    """etchphase chip --pads --seal --no-fill into a fresh folder: the pad check (GDS labels and
-    metal connectivity against docs/chip.md) finds every pad on its net, the seal check finds one
-    closed EdgeSeal ring holding every shape; the pad table of docs/chip.md is the description's;
-    the chip's CDL holds chip_top with a port per bond pad net and both blocks. Planted: lx0 and pc0
-    swapped in the layout -> the pad check names both places; the seal ring left out -> the seal
-    check fails."""
+    """`etchphase chip --pads --seal` as written, in a fresh folder: build/chip/chip_top.gds (filled);
+    the pad check (GDS labels and metal connectivity against docs/chip.md) finds every pad on its
+    net, the seal check finds one closed EdgeSeal ring holding every shape (the filler's too), the
+    fill check finds the kit filler's shapes on all nine layers; the pad table of docs/chip.md is the
+    description's; the chip's CDL holds chip_top with a port per bond pad net and both blocks.
+    Planted: lx0 and pc0 swapped in the layout -> the pad check names both places; the seal ring left
+    out -> the seal check fails (both built --no-fill on the same blocks); the chip before the filler
+    (chip_sealed.gds, which the call leaves) -> the fill check fails."""
     d = H.work("chip")
-    out = os.path.join(d, "chip")
+    out = os.path.join(d, "build", "chip")
     t = time.time()
-    p = H.etch("chip", "--pads", "--seal", "--no-fill", "--out", out)
+    p = H.call("chip", d, check=False)
     build_s = time.time() - t
-    assert p.returncode == 0, f"etchphase chip exit {p.returncode}: {(p.stdout + p.stderr)[-800:]}"
-    assert os.path.isfile(os.path.join(out, "chip_nofill.gds")), "no chip_nofill.gds"
+    assert p.returncode == 0, f"{H.CALLS['chip']} exit {p.returncode}: {(p.stdout + p.stderr)[-800:]}"
+    assert os.path.isfile(os.path.join(out, "chip_top.gds")), f"no build/chip/chip_top.gds in {d}"
     import importlib.util
     spec = importlib.util.spec_from_file_location("chip_desc", os.path.join(H.ROOT, "flow", "chip", "desc.py"))
     desc = importlib.util.module_from_spec(spec)
@@ -61,6 +64,10 @@ def test_chip_pads_seal_faults():
     assert rc == 0 and "0 fault(s)" in txt, f"pad check of the good chip: {txt[-600:]}"
     rc, txt = _signoff("seal", out)
     assert rc == 0, f"seal check of the good chip: {txt[-400:]}"
+    rc, txt = _signoff("fill", out)
+    assert rc == 0, f"fill check of the chip: {txt[-400:]}"
+    rc, txt = _signoff("fill", out, gds="chip_sealed.gds")
+    assert rc == 1 and "did not run" in txt, f"the chip before the filler passed the fill check: {txt[-400:]}"
     # planted faults, on the same blocks
     faults = {}
     for fault in ("swap", "noseal"):
@@ -70,12 +77,12 @@ def test_chip_pads_seal_faults():
                            text=True, timeout=1800)
         assert p.returncode == 0, f"--fault {fault}: build exit {p.returncode}: {(p.stdout + p.stderr)[-600:]}"
         faults[fault] = fo
-    rc, txt = _signoff("pads", faults["swap"])
+    rc, txt = _signoff("pads", faults["swap"], gds="chip_nofill.gds")
     assert rc == 1 and "east 3" in txt and "east 4" in txt, f"swapped pads not caught by the pad check: {txt[-600:]}"
-    rc, txt = _signoff("seal", faults["noseal"])
+    rc, txt = _signoff("seal", faults["noseal"], gds="chip_nofill.gds")
     assert rc == 1 and "missing" in txt, f"missing seal ring not caught: {txt[-400:]}"
-    return (f"chip built without filler in {build_s:.0f} s; 24 pads on their nets, seal ring closed; swapped pads "
-            f"and the missing seal ring caught")
+    return (f"{H.CALLS['chip']}: {build_s:.0f} s; 24 pads on their nets, seal ring closed, filled; swapped pads, "
+            f"the missing seal ring and the unfilled chip caught")
 
 
 def test_io_cells_kit_lvs():

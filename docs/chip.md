@@ -196,15 +196,20 @@ deck has no documented option for either. LVS stays failing; make chip-signoff r
 
 ### In CI
 
-tests/checks/chip.py, two tests. test_chip_pads_seal_faults: the chip without the filler (`etchphase chip
---pads --seal --no-fill`), the pad check, the seal check, the pad table of this page against
-flow/chip/desc.py, the chip's CDL (the io netlist's 64 ptap1 taps as devices, no .GLOBAL, every io cell's
-substrate on VSS_CORE), and both planted faults by the pad and seal checks: 208.6 s on one core of the loaded
-machine (the build 133 s; earlier runs 289.5 s and 315.6 s). test_io_cells_kit_lvs: flow/chip/iolvs.py's leaf,
+tests/checks/chip.py, two tests. test_chip_pads_seal_faults: the chip as the user builds it (`etchphase chip
+--pads --seal`, run as written in a fresh folder: build/chip/chip_top.gds with the kit's filler), the pad check,
+the seal check and the fill check (flow/chip/signoff.py fill: the filler's shapes, datatype 22, on Activ, GatPoly,
+Metal1-5, TopMetal1-2) on chip_top.gds, the pad table of this page against flow/chip/desc.py, the chip's CDL (the
+io netlist's 64 ptap1 taps as devices, no .GLOBAL, every io cell's substrate on VSS_CORE), and the planted faults:
+swapped pads and the missing seal ring by the pad and seal checks (built --no-fill on the same blocks), the chip
+before the filler (chip_sealed.gds, which the call leaves) by the fill check: 190 s wall, 234 s CPU on a loaded
+machine (the call 158 s, of it the filler about 125 s of one core; the build without the filler 32 s wall, 68 s
+CPU). test_io_cells_kit_lvs: flow/chip/iolvs.py's leaf,
 pair and what-if cases (RCClampResistor: 26 rppd, none extracted; IOVss | Vss matches only with the deck's
 ptap1 values; the planted swap does not match): 66.0 s on one core. The kit DRC with density (846 s here) and the kit LVS of the whole chip do not fit CI: they are
 `make chip-signoff`, listed in reports/unmet.csv with these times. The chain's own kit DRC and LVS are in CI
-through the chain tests; the pad ring's DRC only through make chip-signoff.
+through the chain tests (test_call_chain32: `etchphase chain --stages 32 --phases 4`, the same construction as
+the chip's chain32 byte for byte, routed by flow/chain/run.py --construction); the pad ring's DRC only through make chip-signoff.
 
 ### The chip core as a system
 
