@@ -24,8 +24,6 @@ import xml.etree.ElementTree as ET
 
 # H: the harness (tests/flow_tests.py), set by it before this module runs
 CASES = "tests/cases/kit_drivers"
-sys.path.insert(0, os.path.join(H.ROOT, "flow", "klayout"))
-import kit_xor  # noqa: E402
 
 
 def case(name):
@@ -231,6 +229,8 @@ def test_kit_xor():
     rows = os.path.join(H.work("xor_rows"), "rows.md")
     good = subprocess.run([sys.executable, script, "--cells", d, "--rows", rows], capture_output=True, text=True)
     assert good.returncode == 0, good.stderr + good.stdout[-800:]
+    sys.path.insert(0, os.path.dirname(script))
+    import kit_xor  # here, not at load: it needs the klayout module of $PYTHON_EXE
     new = open(rows).read()
     committed = open(os.path.join(H.ROOT, "reports", "kit-xor.md")).read()
     stale = kit_xor.stale_rows(new, committed)
