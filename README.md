@@ -36,7 +36,7 @@ assumes 2x10^9 instructions per second: `etchphase cell <cell>` within 2x10^8, `
 4x10^9, chain construction linear in its stage count), every ngspice run has one thread and every
 pseudo-random pattern a fixed seed (tests/benchscan.py scans the benches).
 
-etchphase generates a cell library of adiabatic logic (PFAL first; ECRL and 2N-2N2P to come) for
+etchphase generates a cell library of adiabatic logic (PFAL, ECRL, 2N-2N2P, two-phase PFAL) for
 the IHP SG13G2 130 nm open kit, in a double-height template beside the kit's sg13g2_stdcell rows,
 with every view a library user needs. It draws every layout itself; the kit's checkers are the judge.
 
@@ -45,18 +45,27 @@ with every view a library user needs. It draws every layout itself; the kit's ch
     etchphase cell pfal_buf_x1 --out build/     # pfal_buf_x1.gds, .cdl, .lef
     etchphase cell --all --out build/cells      # every cell, a progress line each, cells.json
     etchphase cell --list                       # the cells
-    etchphase array --all --abut 4x3 --out build/   # the abutment array (DRC test of abutment)
+    etchphase array --all --abut 4x3            # build/adb_array.gds: the abutment array (the one make signoff checks)
     etchphase signoff-set --out build/signoff   # every cell in its context row + the array
     etchphase row --cells adb_tap,pfal_buf_x1,adb_tap --name tap_pfal_buf_x1 --out build/x
-    etchphase char --corner typ,slow            # characterisation -> build/char, lib/char/typ.csv, slow.csv (docs/characterisation.md)
+    etchphase char --corner typ,slow            # build/char, build/extract, lib/char/typ.csv, slow.csv where it runs (docs/characterisation.md)
     etchphase char --cells pfal_buf_x1 --freqs 10 --table build/t   # a partial run: tables only where told (its rows replaced, the rest kept)
-    etchphase chain --stages 32                 # the chain's placement and construction wiring (flow/chain/run.py routes and signs off)
+    etchphase chain --stages 32 --phases 4      # build/chain: the chain's placement and construction wiring
+    python3 flow/chain/run.py --stages 32 --construction build/chain   # route it, merge, kit DRC and LVS
+    etchphase chip --pads --seal                # build/chip/chip_top.gds: the test chip with the kit's filler (docs/chip.md)
     etchphase chain --stages 4096 --per-row 32  # up to 65536 stages; default aspect about square (16 per row up to ~128 stages)
     etchphase chain --adder 4 --family ecrl     # the 4-bit pipelined ripple-carry adder, placed and pre-wired like the chain (reports/adder.md)
     etchphase pcg eq2                           # Eq. (2) of the generator paper with pcg_drv's operating point
     etchphase rules                             # the kit rule values the generator uses
 
-The library: PFAL buf/inv (x1, x2), and2, or2, xor2, mux2; ECRL and 2N-2N2P buffers; adb_tap,
+CI runs the brief's five calls (the first `cell`, `array`, `chain --stages 32 --phases 4`, `chip` and
+`char --corner typ,slow` lines above) exactly as written, each in a fresh folder (tests/checks/calls.py,
+test_signoff_all, tests/checks/chip.py, test_char_reproduces_table).
+
+The library (`etchphase cell --list`, docs/brief.md): PFAL buf (x1, x2, x4), inv (x1, x2), and2, or2,
+xor2, mux2, maj3, xor3; ECRL buf (x1, x2, x4), inv, and2, or2, xor2, maj3, xor3; the 2N-2N2P buffer;
+the two-phase pfal2 buf, inv, and2, or2, xor2 (drawn and signed off, not yet functional:
+reports/two-phase.md); adb_tap,
 adb_fill_1/2/4, adb_decap_4/8 (double height, docs/cells.md); the single-height CMOS cells in the
 kit's CoreSite rows: the power-clock generator's pcg_drv, pcg_drv_hv (thick oxide), pcg_clamp_gs,
 pcg_clamp_ref, pcg_start (start-up from a supply ramp), pcg_x2_hv (two-phase LC core) and the

@@ -17,16 +17,16 @@ be); #N = the issue that asked for the item.
 
 | id | kind | item | source | shown by | unmet |
 |---|---|---|---|---|---|
-| call-cell | call | `etchphase cell pfal_buf_x1 --out build/`: GDS, CDL and LEF of one cell, well under a second | D, #2 | test_cell_views_budget | brief-calls |
+| call-cell | call | `etchphase cell pfal_buf_x1 --out build/`: GDS, CDL and LEF of one cell, well under a second | D, #2 | test_call_cell, test_cell_views_budget | |
 | call-cell-all | call | `etchphase cell --all --out DIR` (a progress line per cell, under 2 s) and `cell --list` | #3 | test_cell_all_budget, test_budget_limits | |
-| call-array | call | `etchphase array --all --abut 4x3`: the abutment array (every ordered pair of neighbours, flipped rows, taps within the latch-up distance), kit DRC 0 | D, #3 | test_signoff_all | brief-calls |
-| call-chain | call | `etchphase chain --stages 32 --phases 4`: the chain built, routed by OpenROAD, kit DRC 0, LVS match | D, #7 | test_chain8, test_cli_chain_scale | brief-calls |
-| call-chip | call | `etchphase chip --pads --seal`: the chain, the CMOS interface and reference, sg13g2_io pads, seal ring, filler | D, #12 | test_chip_pads_seal_faults | brief-calls, chip-signoff |
-| call-char | call | `etchphase char --corner typ,slow`: ngspice decks, one session per corner, tables, Liberty, datasheets | D, #5, #16 | test_char_reproduces_table, test_cli_char_runs | brief-calls |
+| call-array | call | `etchphase array --all --abut 4x3`: the abutment array (every ordered pair of neighbours, flipped rows, taps within the latch-up distance), kit DRC 0 | D, #3 | test_signoff_all | |
+| call-chain | call | `etchphase chain --stages 32 --phases 4`: the chain built, routed by OpenROAD, kit DRC 0, LVS match | D, #7 | test_call_chain32, test_chain8, test_cli_chain_scale | |
+| call-chip | call | `etchphase chip --pads --seal`: the chain, the CMOS interface and reference, sg13g2_io pads, seal ring, filler | D, #12 | test_chip_pads_seal_faults | chip-signoff |
+| call-char | call | `etchphase char --corner typ,slow`: ngspice decks, one session per corner, tables, Liberty, datasheets | D, #5, #16 | test_char_reproduces_table, test_cli_char_runs | |
 | call-corners-all | call | `make corners-all`: the remaining corners fast, sf, fs | D, #5 | test_char_corners_subset | corners-all |
 | call-pcg-eq2 | call | `etchphase pcg eq2`: Eq. (2) for L = 1 mH and Ce = 500 fF, full and approximate form, r_ds from pcg_drv's operating point in ngspice, inputs printed | #4 | test_pcg_ring, test_pcg_eq2_values | |
 | call-adder | call | `etchphase chain --adder 4 --family ecrl` (and pfal): the 4-bit pipelined ripple-carry adder as a placed, routed, signed-off block | #14 | test_adder_block | |
-| call-drc-lvs | call | `make drc`, `make lvs`: the kit's checkers on every cell and the array in parallel, summary table in reports/signoff.md | #2, #3 | test_signoff_all | signoff-report-stale |
+| call-drc-lvs | call | `make drc`, `make lvs`: the kit's checkers on every cell and the array in parallel, summary table in reports/signoff.md | #2, #3 | test_signoff_all | |
 | call-lib | call | `make lib`: the CMOS Liberty and LEF regenerated; a test fails when the committed files differ | #6 | test_cmos_liberty_by_simulation, test_cmos_lib_views | |
 | call-datasheets | call | `make datasheets`: one Markdown page per cell with its table, pins, schematic and plots | #5 | test_datasheets_current | |
 | call-views | call | `make views`: the library for ORFS under build/views/etchphase_sg13g2/ | #11 | test_views_library | |
@@ -125,7 +125,7 @@ be); #N = the issue that asked for the item.
 | view-orfs | view | build/views/etchphase_sg13g2/: one LEF with SITE AdbSite, GDS, CDL, Liberty per corner, Verilog, etchphase.mk and its Tcl hooks | #11 | test_views_library, test_orfs_adb_chain32, test_orfs_cmos_gate | |
 | view-chain | view | the chain's GDS, its Verilog and CDL written from its description, the block's LEF, the placement and routing recipe | #7 | test_chain8 | |
 | view-chip | view | the chip's GDS, Verilog and CDL from its description, the pad table (docs/chip.md) and the test plan (docs/test-plan.md) | #12 | test_chip_pads_seal_faults | chip-signoff |
-| view-signoff-report | view | reports/signoff.md: every cell with its area, transistor count, DRC count and LVS result | #3 | test_signoff_all | signoff-report-stale |
+| view-signoff-report | view | reports/signoff.md: every cell with its area, transistor count, DRC count and LVS result | #3 | test_signoff_all | |
 
 ## Proofs
 
@@ -152,7 +152,7 @@ be); #N = the issue that asked for the item.
 | proof-gen-efficiency | proof | generator efficiency on the paper's load at or above the paper's 76 % with MOS devices | #4, #13 | | gen-efficiency |
 | proof-gen-start | proof | every shipped generator starts from a 1 us 0 -> VDD ramp (no .ic, no uic) at typ, slow and fast, phases in order | #13 | test_generator_startup_and_swing, test_chain8_system | chip-startup-real-inductor |
 | proof-matched-generator | proof | a generator whose drive is matched to its load, every supply made on chip from VDD, real inductors with ESR and pads | #13 | test_generator_startup_and_swing | q4-generator-drawn, q4-catalogue-inductors |
-| proof-chain-block | proof | the chain on AdbSite rows beside CoreSite rows, routed by OpenROAD, DRC 0, LVS match; its extracted load per phase | #7 | test_chain8 | brief-calls |
+| proof-chain-block | proof | the chain on AdbSite rows beside CoreSite rows, routed by OpenROAD, DRC 0, LVS match; its extracted load per phase | #7 | test_chain8, test_call_chain32, test_chain8_system | |
 | proof-chain-system | proof | the whole system: the generator driving the extracted chain from the ramp, a pattern in through if_sync and out through if_sense bit for bit | #7, #13 | test_chain8_system | |
 | proof-chain-vs-kit | proof | the 32-stage PFAL system below the kit's dfrbp_1 register per bit per stage, from VDD alone | #7, #13 | | chain32-vs-kit |
 | proof-scale | proof | energy per bit per stage at 32, 128 and 512 stages beside the kit register, converged, plotted; at 512 a tenth of the register's | #13 | test_chain_energy_convergence | system-vs-length, chain512-moonshot |
@@ -180,7 +180,7 @@ be); #N = the issue that asked for the item.
 | ci-brief | ci | this table: every row shown by a test CI runs or named in the unmet list, and the unmet list named here | #20 | test_brief_table | |
 | ci-kit-drivers | ci | the kit DRC driver fails when run_drc.py or any sub-run fails; LVS decided from the log, not run_lvs.py's exit code | D, #15 | test_kit_drc_driver, test_kit_lvs_driver | |
 | ci-no-stale | ci | CI never reuses a stale build and rewrites no committed file; missing data is an error, never a placeholder | #15 | test_verilog_models, test_cli_make_extract_incremental, test_char_reproduces_table | |
-| ci-regen | ci | committed views and reports equal their regeneration | #6, #15, #20 | test_cmos_liberty_by_simulation, test_adiabatic_liberty, test_views_library, test_pcg_liberty, test_unmet_list, test_datasheets_current, test_adiabatic_pins_subset, test_char_corners_subset | signoff-report-stale |
+| ci-regen | ci | committed views and reports equal their regeneration | #6, #15, #20 | test_cmos_liberty_by_simulation, test_adiabatic_liberty, test_views_library, test_pcg_liberty, test_unmet_list, test_datasheets_current, test_adiabatic_pins_subset, test_char_corners_subset, test_signoff_all, test_kit_xor | |
 | ci-cli-errors | ci | bad input: one clear line and exit 2, no traceback or panic, nothing half-written, nothing of a previous run lost | D, #2, #16 | test_cli_errors, test_cli_misc_errors, test_cli_chain_bounds, test_cli_char_errors | cli-chip-pcg-chain |
 | ci-char-runs | ci | char locks its folder, keeps finished corners, passes signals on, runs where it is started, extracts what it needs | #16 | test_cli_char_runs | |
 | ci-chain-scale | ci | the chain bounded (65536 stages), with progress, linear in its stage count, a sensible default aspect | #16 | test_cli_chain_scale, test_cli_chain_bounds | |
