@@ -28,7 +28,7 @@ _run, _one_line, _snapshot = H.run_cmd, H.one_line, H.snapshot
 
 
 def _procs_under(d):
-    """Processes whose working folder is d or below it: (pid, command)."""
+    """Processes whose working folder is d or below it: (pid, command, working folder)."""
     out = []
     for pid in filter(str.isdigit, os.listdir("/proc")):
         try:
@@ -38,7 +38,7 @@ def _procs_under(d):
         except OSError:
             continue
         if cmd and (cwd == d or cwd.startswith(d + os.sep)):
-            out.append((int(pid), cmd))
+            out.append((int(pid), cmd, cwd))
     return out
 
 
@@ -311,8 +311,8 @@ def test_cli_char_runs():
     fails (tests/cases/cli_ngspice_fails_slow.sh): exit 1 naming slow, typ is written (json, table)
     and replaces A's, A's slow results stay, the failed run's log is in slow.failed; (C) a second
     run into the same --out while B runs (B's typ session held until C is done): exit 2, one line; (D) a corrupt extraction is refreshed,
-    and SIGTERM to etchphase mid-run stops char.py and ngspice (none left), exit 143, no staging
-    left, the results before it intact."""
+    and SIGTERM to etchphase while the sessions of both corners run (held by the planted ngspice)
+    stops char.py and them (none left), exit 143, no staging left, the results before it intact."""
     d = H.work("cli_char_runs")
     base = [os.path.abspath(H.A.bin), "char", "--cells", "pfal_buf_x1", "--freqs", "10", "--corner", "typ,slow"]
     out = os.path.join(d, "build", "char")
@@ -374,8 +374,15 @@ def test_cli_char_runs():
     # (D) a corrupt extraction, then a stop signal.
     shutil.copy(os.path.join(H.ROOT, CASES, "cli_corrupt_extraction.spice"), os.path.join(extract, "pfal_buf_x1.spice"))
     kept = _snapshot(out)
-    dp = subprocess.Popen(base, cwd=d, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    spice = _wait_for(lambda: [p for p in _procs_under(out) if "ngspice" in p[1]], 300, "D's ngspice sessions")
+    # every session held (never released): the stop comes while both corners still run, whatever
+    # the machine's speed (an event, not a race: a corner that finished first would rightly be kept)
+    env_d = dict(env_b, NGSPICE_HOLD_EVERY=os.path.join(d, "never_released"))
+    env_d.pop("NGSPICE_HOLD")
+    dp = subprocess.Popen(base, cwd=d, env=env_d, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    def both_corners():
+        s = [p for p in _procs_under(out) if "ngspice" in p[1]]
+        return s if {os.path.basename(cwd) for _, _, cwd in s} >= {"typ", "slow"} else None
+    spice = _wait_for(both_corners, 300, "D's ngspice sessions of both corners")
     os.kill(dp.pid, signal.SIGTERM)
     d_out, d_err = dp.communicate(timeout=120)
     assert dp.returncode == 128 + signal.SIGTERM, f"D: exit {dp.returncode}: {d_err[-600:]}"
@@ -384,7 +391,9 @@ def test_cli_char_runs():
         assert ".subckt pfal_buf_x1" in f.read().lower(), "the corrupt extraction was not refreshed"
     _wait_for(lambda: not _procs_under(d), 15, "char.py and ngspice to stop")
     assert not glob.glob(os.path.join(out, ".run-*")), "D left its staging folder"
-    assert _snapshot(out) == kept, "the stopped run changed the results before it"
+    now = _snapshot(out)
+    changed = sorted(k for k in set(now) | set(kept) if now.get(k) != kept.get(k))
+    assert not changed, f"the stopped run changed the results before it: {changed[:8]}"
     assert "Traceback" not in d_err, d_err[-600:]
     # (E) a full run (every cell, standard frequencies) writes lib/char of the caller's folder by
     # default; its only corner fails here (the planted ngspice), so no table appears.
