@@ -26,6 +26,8 @@ import tempfile
 import time
 import tomllib
 
+sys.dont_write_bytecode = True  # no __pycache__ under tests/ (its helpers and checks are imported from here)
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "flow", "signoff"))
 import kit  # noqa: E402
