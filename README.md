@@ -126,7 +126,7 @@ with the test or report that shows the item met.
 | target | what | time on 8 cores |
 |---|---|---|
 | `make` | tool + every cell and view under build/, and their extraction (incremental: a cell is extracted again only when its GDS, CDL or the extraction script changed) | first build 3-5 min (cargo: 173 s wall, 154 s of CPU on the shared, loaded machine) + ~13 s extraction; then ~0.3 s |
-| `make test` | cargo tests + tests/flow_tests.py: kit DRC/LVS of every cell and the array, planted faults (tests/cases/), kit XOR, CLI, LEF in OpenROAD, OpenROAD placement and rail check, extraction and function, DC test of the cells without logic, generator ring, chain8 end to end, CMOS views and block | ~6 min after the build |
+| `make test` | set-up, cargo tests + tests/flow_tests.py (64 tests, 8 at a time): every item of docs/brief.md that a test shows (kit DRC/LVS of every cell and the array, the brief's calls verbatim, planted faults, extraction and function of the adiabatic and CMOS cells, characterisation regenerated, Liberty, LEF, ORFS examples, generator, chain, chip, CLI, counts, kit checks) | clean clone with an empty HOME: 16 min wall, 120 CPU-min on 8 cores (reports/ci.md) |
 | `make setup` | flow/ci/setup.sh: missing Debian packages (apt-get), build/venv (pip), crates (cargo fetch), the shipped tools and the kit checked | ~15 s the first time, ~1 s after |
 | `make cmos-function` | the CMOS interface cells' Magic extraction against lib/verilog/etchphase_cmos.v in ngspice and Icarus, window by window, at typ, slow and fast (500 random slots or cycles per cell), with its planted faults (build/cmos_function) | ~9 CPU-min |
 | `make drc`, `make lvs`, `make signoff` | kit run_drc.py / run_lvs.py on every sign-off target in parallel; table in reports/signoff.md | ~1.5 min |
