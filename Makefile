@@ -49,7 +49,7 @@ VENV    := build/venv
 
 # The kit: every goal that reads it stops here, before any work, with one line (flow/pdk.py names
 # PDK_ROOT and what is missing) when PDK_ROOT holds no ihp-sg13g2 kit. The goals that never read it:
-KIT_FREE_GOALS := unmet clean release venv verilog chain-report adder-report $(ETCH) $(VENV)/bin/python
+KIT_FREE_GOALS := unmet clean release venv verilog chain-report adder-report $(ETCH)
 ifneq ($(filter-out $(KIT_FREE_GOALS),$(or $(MAKECMDGOALS),all)),)
 KIT_PROBLEM := $(shell PDK_ROOT='$(PDK_ROOT)' python3 flow/pdk.py)
 ifneq ($(KIT_PROBLEM),)

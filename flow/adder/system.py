@@ -49,7 +49,6 @@ import bench  # noqa: E402  (corners, the trapezoidal power clock, CDL helpers)
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
 
-sys.path.insert(0, os.path.join(ROOT, "flow"))
 import pdk  # noqa: E402  (flow/pdk.py: the kit's location, the kit tools' environment)
 PDK_ROOT = pdk.PDK_ROOT
 KIT_SPICE = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")

@@ -60,7 +60,6 @@ import pcglib  # noqa: E402
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
 
-sys.path.insert(0, os.path.join(ROOT, "flow"))
 import pdk  # noqa: E402  (flow/pdk.py: the kit's location, the kit tools' environment)
 PDK_ROOT = pdk.PDK_ROOT
 CORNERS = {"typ": ("mos_tt", 1.2, 25), "slow": ("mos_ss", 1.08, 125), "fast": ("mos_ff", 1.32, -40)}

@@ -27,7 +27,6 @@ KIT_LIB_DIR = os.path.join(KIT, "libs.ref/sg13g2_stdcell/lib")
 
 sys.path.insert(0, os.path.join(ROOT, "flow", "extract"))
 import extract as _ex  # noqa: E402  (parse_subckt, devices_of, si: read-only use)
-sys.path.insert(0, os.path.join(ROOT, "flow"))
 import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
 
 CELLS = ["if_sync", "if_sense", "cmos_icg", "cmos_clkmux2"]

@@ -57,7 +57,7 @@ def main():
     a.add_argument("--Ce", type=float, default=P.CE)
     a.add_argument("--Re", type=float, default=P.RE)
     o = a.parse_args()
-    pdk.check("eq2.py", P.SPICEINIT)
+    pdk.check("eq2.py", P.spiceinit.KIT_SPICEINIT)
     print(text(o.corner, o.L, o.Ce, o.Re)[0])
 
 

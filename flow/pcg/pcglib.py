@@ -22,11 +22,9 @@ ROOT = os.path.normpath(os.path.join(HERE, "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
 CDL_DIR = os.path.join(ROOT, "cdl")
-sys.path.insert(0, os.path.join(ROOT, "flow"))
 import pdk  # noqa: E402  (the kit's location and the kit tools' environment)
 
 PDK_ROOT = pdk.PDK_ROOT
-SPICEINIT = pdk.path("libs.tech", "ngspice", ".spiceinit")  # flow/pcg/eq2.py checks it is there
 CELLS = ("pcg_drv", "pcg_drv_hv", "pcg_clamp_gs", "pcg_clamp_ref")
 DRIVERS = ("pcg_drv", "pcg_drv_hv")
 

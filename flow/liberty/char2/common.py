@@ -56,7 +56,6 @@ def options_line():
 
 sys.path.insert(0, os.path.join(ROOT, "flow", "extract"))
 import extract as _ex  # noqa: E402  (parse_subckt, devices_of, si: read-only use)
-sys.path.insert(0, os.path.join(ROOT, "flow"))
 import spiceinit  # noqa: E402  (the kit's .spiceinit, one thread per ngspice)
 
 CELLS = ["if_sync", "if_sense", "cmos_icg", "cmos_clkmux2"]
