@@ -180,7 +180,7 @@ be); #N = the issue that asked for the item.
 | ci-brief | ci | this table: every row shown by a test CI runs or named in the unmet list, and the unmet list named here | #20 | test_brief_table | |
 | ci-kit-drivers | ci | the kit DRC driver fails when run_drc.py or any sub-run fails; LVS decided from the log, not run_lvs.py's exit code | D, #15 | test_kit_drc_driver, test_kit_lvs_driver | |
 | ci-no-stale | ci | CI never reuses a stale build and rewrites no committed file; missing data is an error, never a placeholder | #15 | test_verilog_models, test_cli_make_extract_incremental, test_char_reproduces_table | |
-| ci-regen | ci | committed views and reports equal their regeneration | #6, #15, #20 | test_cmos_liberty_by_simulation, test_adiabatic_liberty, test_views_library, test_pcg_liberty, test_unmet_list, test_datasheets_current, test_adiabatic_pins_subset, test_char_corners_subset, test_signoff_all, test_kit_xor | |
+| ci-regen | ci | committed views and reports equal their regeneration | #6, #15, #20 | test_cmos_liberty_by_simulation, test_adiabatic_liberty, test_views_library, test_pcg_liberty, test_unmet_list, test_datasheets_current, test_adiabatic_pins_subset, test_char_corners_subset, test_signoff_all, test_kit_xor | reports-regenerated |
 | ci-cli-errors | ci | bad input: one clear line and exit 2, no traceback or panic, nothing half-written, nothing of a previous run lost | D, #2, #16 | test_cli_errors, test_cli_misc_errors, test_cli_chain_bounds, test_cli_char_errors | cli-chip-pcg-chain |
 | ci-char-runs | ci | char locks its folder, keeps finished corners, passes signals on, runs where it is started, extracts what it needs | #16 | test_cli_char_runs | |
 | ci-chain-scale | ci | the chain bounded (65536 stages), with progress, linear in its stage count, a sensible default aspect | #16 | test_cli_chain_scale, test_cli_chain_bounds | |
