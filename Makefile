@@ -127,18 +127,22 @@ verilog:
 pcg-report: extract
 	python3 flow/pcg/report.py
 
-# the four-phase generator pcg_q4_hv (issue 13 item 2): its sweep (~40 min, 3 ngspice at a time), the start
-# check with its planted faults (each must fail: exit 1), then only the LC and four-phase sections of
-# reports/generator.md are rewritten
+# the four-phase generator pcg_q4_hv (issue 13 item 2): its sweep (~45 min, 3 ngspice at a time; S11 runs
+# the drawn cell as Magic extracts it), the start check with its planted faults (each must fail: exit 1), CDL
+# and extracted, then only the LC and four-phase sections of reports/generator.md are rewritten
 PCGQ4 = build/pcg-q4
-pcg-q4:
+Q4FAULT = tests/cases/generator/q4_lead_on_lagging_line.toml
+pcg-q4: extract
 	mkdir -p $(PCGQ4)
 	python3 flow/pcg/sweep_q4.py
 	python3 flow/pcg/check_start.py --json $(PCGQ4)/cdl.json > $(PCGQ4)/cdl.json.log
 	python3 flow/pcg/check_start.py --fault noaid --json $(PCGQ4)/noaid.json > $(PCGQ4)/noaid.json.log; test $$? -eq 1
-	python3 flow/pcg/check_start.py --fault-file tests/cases/generator/q4_lead_on_lagging_line.toml \
-		--json $(PCGQ4)/q4fault.json > $(PCGQ4)/q4fault.json.log; test $$? -eq 1
-	python3 flow/pcg/report.py --sections cdl=$(PCGQ4)/cdl.json noaid=$(PCGQ4)/noaid.json q4fault=$(PCGQ4)/q4fault.json
+	python3 flow/pcg/check_start.py --fault-file $(Q4FAULT) --json $(PCGQ4)/q4fault.json > $(PCGQ4)/q4fault.json.log; test $$? -eq 1
+	python3 flow/pcg/check_start.py --netlist extracted --cells pcg_q4_hv --json $(PCGQ4)/q4ext.json > $(PCGQ4)/q4ext.json.log
+	python3 flow/pcg/check_start.py --netlist extracted --fault-file $(Q4FAULT) \
+		--json $(PCGQ4)/q4extfault.json > $(PCGQ4)/q4extfault.json.log; test $$? -eq 1
+	python3 flow/pcg/report.py --sections cdl=$(PCGQ4)/cdl.json noaid=$(PCGQ4)/noaid.json q4fault=$(PCGQ4)/q4fault.json \
+		q4ext=$(PCGQ4)/q4ext.json q4extfault=$(PCGQ4)/q4extfault.json
 
 # Liberty/LEF/Verilog of the CMOS interface cells: draw, extract, characterise at 3 corners (~5 min)
 lib: $(ETCH)

@@ -103,23 +103,62 @@ def parse_subckt(text, cell):
     return ports, elems
 
 
+# The kit's devices besides MOS, and how many terminals each has: the poly resistors (two ends and
+# the substrate; Magic's rsubcircuit, the CDL's R name n1 n2 sub model) and the MIM capacitor (top
+# plate, bottom plate; Magic's csubcircuit, the CDL's C name plus minus model).
+RES_MODELS = ("rhigh", "rppd", "rsil")
+CAP_MODELS = ("cap_cmim",)
+
+
+def device_model(tok):
+    """The model of a device line (MOS sg13_*, a kit resistor or MIM capacitor, in any of the forms
+    M/R/C/X), or None for a parasitic R or C and anything else."""
+    if tok[0][0].upper() not in "MXRC":
+        return None
+    pos = [t for t in tok[1:] if "=" not in t]
+    if pos and (pos[-1].startswith("sg13_") or pos[-1] in RES_MODELS + CAP_MODELS):
+        return pos[-1]
+    if tok[0][0].upper() in "MX":
+        raise RuntimeError("unexpected device line: " + " ".join(tok))
+    return None
+
+
+def size_um(v):
+    """A W or L as the CDL (0.45u) or Magic (0.45u, 450n, or a bare number in um) writes it -> um."""
+    x = si(v)
+    if re.fullmatch(r"[-+0-9.e]+", v.strip().lower()):  # no unit: metres if that small, else um
+        return x * 1e6 if abs(x) < 1e-3 else x
+    return x * 1e6
+
+
 def devices_of(elems):
-    """MOS devices (CDL 'M' lines or extracted 'X' subcircuit calls) -> list of dicts."""
+    """Devices (CDL M/R/C lines or extracted X subcircuit calls, or Magic's R/C lines with a kit model)
+    -> list of dicts: name, model, kind (mos / res / cap), nets (in the line's order), w and l (um; a
+    MOS's w times m), and for MOS d, g, s, b; for a resistor a, b (its ends) and sub; for a capacitor
+    a (top plate, PLUS) and b (bottom, MINUS)."""
     devs = []
     for tok in elems:
-        c = tok[0][0].upper()
-        if c not in "MX":
+        model = device_model(tok)
+        if model is None:
             continue
         pos = [t for t in tok[1:] if "=" not in t]
         par = dict(t.split("=", 1) for t in tok[1:] if "=" in t)
         par = {k.lower(): v for k, v in par.items()}
-        if len(pos) != 5:
+        nets = pos[:-1]
+        kind = "res" if model in RES_MODELS else "cap" if model in CAP_MODELS else "mos"
+        if len(nets) != {"mos": 4, "res": 3, "cap": 2}[kind] or "w" not in par or "l" not in par:
             raise RuntimeError("unexpected device line: " + " ".join(tok))
-        d, g, s, b, model = pos
         m = si(par.get("m", "1"))
-        devs.append({"name": tok[0], "model": model, "d": d, "g": g, "s": s, "b": b,
-                     "w": round(si(par["w"]) * m * 1e6, 4), "l": round(si(par["l"]) * 1e6, 4),
-                     "m": m})
+        dv = {"name": tok[0], "model": model, "kind": kind, "nets": nets,
+              "w": round(size_um(par["w"]) * (m if kind == "mos" else 1), 4),
+              "l": round(size_um(par["l"]), 4), "m": m}
+        if kind == "mos":
+            dv.update(zip("dgsb", nets))
+        elif kind == "res":
+            dv.update(zip(("a", "b", "sub"), nets))
+        else:
+            dv.update(zip("ab", nets))
+        devs.append(dv)
     return devs
 
 
@@ -196,6 +235,56 @@ def read_ext(path):
     return sub, cap, where, unit
 
 
+def read_res_bodies(path):
+    """.ext -> {body node: (end a, end b)} of every kit resistor (Magic's rsubckt device line: the
+    substrate node, the body node (the resistor's own material, xres/pres/nres), then its two ends)."""
+    out = {}
+    for line in open(path):
+        tok = line.split()
+        if len(tok) > 2 and tok[0] == "device" and tok[1] == "rsubckt" and tok[2] in RES_MODELS:
+            names = re.findall(r'"([^"]*)"', line)
+            if len(names) != 4:
+                raise RuntimeError("unexpected resistor record in %s: %s" % (path, line.strip()))
+            out[names[1]] = (names[2], names[3])
+    return out
+
+
+def fold_res_bodies(elems, bodies, sub_names):
+    """Magic gives each kit resistor's body its own node, joined to nothing but capacitors (a floating
+    node in a simulation). The kit's model (rhigh: r3_cmc) carries the body's capacitance to its
+    substrate terminal itself (4.93 fF for 0.5 x 50.74 um, typ), so the body's capacitance to the
+    substrate is dropped, and every other capacitance of the body (to wires above and beside it) is
+    split in halves onto the resistor's two ends (a pi model). -> (elements, notes)."""
+    if not bodies:
+        return elems, []
+    ends = {tuple(sorted(node_slots(t)[:2])) for t in elems if device_model(t) in RES_MODELS}
+    for b, ab in bodies.items():
+        if tuple(sorted(ab)) not in ends:
+            raise RuntimeError(f"resistor body {b}: no {'/'.join(RES_MODELS)} device on {ab[0]} {ab[1]}")
+    out, folded, dropped, split = [], {}, 0.0, 0.0
+    for tok in elems:
+        if tok[0][0].upper() != "C" or device_model(tok) or not (tok[1] in bodies or tok[2] in bodies):
+            out.append(tok)
+            continue
+        v = si(tok[3])
+        a, b = tok[1], tok[2]
+        if (a in bodies and b in sub_names) or (b in bodies and a in sub_names):
+            dropped += v
+            continue
+        split += v
+        fa = [(n, 0.5) for n in bodies[a]] if a in bodies else [(a, 1.0)]
+        fb = [(n, 0.5) for n in bodies[b]] if b in bodies else [(b, 1.0)]
+        for na, wa in fa:
+            for nb, wb in fb:
+                if na != nb:
+                    k = tuple(sorted((na, nb)))
+                    folded[k] = folded.get(k, 0.0) + v * wa * wb
+    for k, (na, nb) in enumerate(sorted(folded)):
+        out.append([f"Cbody{k}", na, nb, f"{folded[(na, nb)] * 1e15:.6g}f"])
+    return out, [f"{len(bodies)} resistor bodies folded: {dropped * 1e15:.3f} fF to the substrate dropped "
+                 f"(the kit model's own), {split * 1e15:.3f} fF of other capacitance split onto their ends"]
+
+
 def read_res_ext(path):
     """.res.ext -> {rnode name: cap aF} (order kept)."""
     caps = {}
@@ -215,7 +304,7 @@ def classify(cell, ports, elems, ext_sub, ext_where, unit):
     devs = devices_of(elems)
     sub_names = {ext_sub, (ext_sub or "").rstrip("!")} - {None, ""}
     wells = sorted({d["b"] for d in devs if "pmos" in d["model"]})
-    subs = sorted({d["b"] for d in devs if "nmos" in d["model"]})
+    subs = sorted({d["b"] for d in devs if "nmos" in d["model"]} | {d["sub"] for d in devs if d["kind"] == "res"})
     used = set()
     for tok in elems:
         used.update(node_slots(tok))
@@ -253,7 +342,7 @@ def classify(cell, ports, elems, ext_sub, ext_where, unit):
     # device-less generated nodes (phase tracks): make them ports so a testbench drives them
     dev_nodes = set()
     for d in devs:
-        dev_nodes.update((d["d"], d["g"], d["s"], d["b"]))
+        dev_nodes.update(d["nets"])
     for n in sorted(used - set(ports) - set(rename) - dev_nodes):
         layer, x, y = ext_where.get(n, ("?", 0, 0))
         yc = y * unit + TRACK_HALF_WIDTH_UM
@@ -270,9 +359,12 @@ def classify(cell, ports, elems, ext_sub, ext_where, unit):
 
 
 def node_slots(tok):
-    """The node tokens of an element: R/C two, X/M four (d g s b)."""
-    c = tok[0][0].upper()
-    return tok[1:3] if c in "RC" else tok[1:5] if c in "XM" else []
+    """The node tokens of an element: a device's terminals (MOS d g s b, a kit resistor's two ends and
+    substrate, a MIM capacitor's two plates, whatever letter the line starts with); a parasitic R or C
+    two."""
+    if device_model(tok):
+        return [t for t in tok[1:] if "=" not in t][:-1]
+    return tok[1:3] if tok[0][0].upper() in "RC" else []
 
 
 def sub_tokens(tok, rename):
@@ -334,10 +426,10 @@ def rc_caps(c_elems, rc_elems, res_caps, sub_node):
                     for t in rc_elems]
     # C-only names: 'a_1_2#' is the base 'a_1_2' in R node names
     key = lambda n: n[:-1] if n.endswith("#") and n[:-1] in groups else n
-    out = [t for t in rc_elems if t[0][0].upper() != "C"]
+    out = [t for t in rc_elems if t[0][0].upper() != "C" or device_model(t)]
     k = 0
     for tok in c_elems:
-        if tok[0][0].upper() != "C":
+        if tok[0][0].upper() != "C" or device_model(tok):
             continue
         a, b, v = tok[1], tok[2], si(tok[3]) * 1e15
         other = a if b in subs else b if a in subs else None
@@ -367,7 +459,7 @@ def canonical(elems):
     renamed C0.., R0.. in that order."""
     devs, passive = [], []
     for tok in elems:
-        if tok[0][0].upper() in "CR" and len(tok) >= 4:
+        if tok[0][0].upper() in "CR" and len(tok) >= 4 and not device_model(tok):
             a, b = sorted(tok[1:3])
             passive.append((tok[0][0].upper(), a, b, tok[3], tuple(tok[4:])))
         else:
@@ -398,7 +490,7 @@ def cap_totals(elems, ground_names):
     """{net: total cap fF} with R networks collapsed to their base names."""
     tot = {}
     for tok in elems:
-        if tok[0][0].upper() == "C":
+        if tok[0][0].upper() == "C" and not device_model(tok):
             v = si(tok[3]) * 1e15
             for n in tok[1:3]:
                 b = re.sub(r"\.[tn]\d+$", "", n).rstrip("#")
@@ -418,7 +510,7 @@ def collapse_r(elems, ports):
             x = parent[x]
         return x
     for tok in elems:
-        if tok[0][0].upper() == "R":
+        if tok[0][0].upper() == "R" and not device_model(tok):  # a parasitic R (a kit resistor is a device)
             a, b = find(tok[1]), find(tok[2])
             if a != b:
                 # prefer ports, then names without R-node suffix
@@ -427,8 +519,9 @@ def collapse_r(elems, ports):
                 parent[drop] = keep
     out = []
     for tok in elems:
-        if tok[0][0].upper() in "MX":
-            out.append([tok[0]] + [find(t) if "=" not in t else t for t in tok[1:5]] + tok[5:])
+        if device_model(tok):
+            n = len(node_slots(tok))
+            out.append([tok[0]] + [find(t) for t in tok[1:1 + n]] + tok[1 + n:])
     return out
 
 
@@ -438,6 +531,9 @@ def combine_parallel(devs):
     way the kit's LVS and netgen compare W times m)."""
     out = {}
     for d in devs:
+        if d["kind"] != "mos":  # resistors and capacitors are compared one by one
+            out[("dev", d["name"])] = dict(d)
+            continue
         k = (d["model"], d["l"], d["g"], d["b"], tuple(sorted((d["d"], d["s"]))))
         if k in out:
             out[k]["w"] = round(out[k]["w"] + d["w"], 4)
@@ -473,7 +569,18 @@ def match_devices(ext, cdl, fixed):
 
     def pick():
         free = [i for i in range(len(ext)) if not done[i]]
-        return max(free, key=lambda i: (sum(ext[i][t] in e2c for t in "dgsb"), -i))
+        return max(free, key=lambda i: (sum(n in e2c for n in ext[i]["nets"]), -i))
+
+    def pairings(e, c):
+        """The ways e's terminals may land on c's: MOS drain and source, and a resistor's two ends,
+        either way round; a MIM capacitor's plates as they are (PLUS is the top plate)."""
+        if e["kind"] == "mos":
+            return [[(e["d"], sd[0]), (e["s"], sd[1]), (e["g"], c["g"]), (e["b"], c["b"])]
+                    for sd in ((c["d"], c["s"]), (c["s"], c["d"]))]
+        if e["kind"] == "res":
+            return [[(e["a"], ab[0]), (e["b"], ab[1]), (e["sub"], c["sub"])]
+                    for ab in ((c["a"], c["b"]), (c["b"], c["a"]))]
+        return [[(e["a"], c["a"]), (e["b"], c["b"])]]
 
     def bind(pairs):
         added = []
@@ -511,9 +618,8 @@ def match_devices(ext, cdl, fixed):
         for j, c in enumerate(cdl):
             if used[j] or key(c) != key(e):
                 continue
-            for sd in ((c["d"], c["s"]), (c["s"], c["d"])):
-                ok, added = bind([(e["d"], sd[0]), (e["s"], sd[1]), (e["g"], c["g"]),
-                                  (e["b"], c["b"])])
+            for pairs in pairings(e, c):
+                ok, added = bind(pairs)
                 if ok:
                     used[j] = True
                     if rec(k + 1):
@@ -526,9 +632,23 @@ def match_devices(ext, cdl, fixed):
     if rec(0):
         return True, "devices and terminal nets match"
     e = ext[order[best[0]]] if best[0] < len(order) else None
-    where = (f"; no consistent match for {e['name']} ({e['model']} d={e['d']} g={e['g']} "
-             f"s={e['s']} b={e['b']})" if e else "")
+    where = (f"; no consistent match for {e['name']} ({e['model']} " +
+             " ".join(f"{k}={e[k]}" for k in {"mos": "dgsb", "res": ("a", "b", "sub"), "cap": "ab"}[e["kind"]])
+             + ")" if e else "")
     return False, "terminal nets differ" + where
+
+
+def netgen_device(tok):
+    """A device line as netgen reads it with the kit's setup: a subcircuit call (X), like Magic writes
+    a MOS; a kit resistor or MIM capacitor also with W and L in um with their unit (the CDL writes
+    0.5u, Magic may write a bare number)."""
+    tok = list(tok)
+    if tok[0][0].upper() != "X":
+        tok[0] = "X" + tok[0]
+    if device_model(tok) in RES_MODELS + CAP_MODELS:
+        tok = [t.split("=")[0] + "=%gu" % size_um(t.split("=", 1)[1]) if t.split("=")[0].lower() in ("w", "l")
+               else t for t in tok]
+    return tok
 
 
 def run_netgen(cell, work, ports_keep, elems_dev, cdl_path):
@@ -538,14 +658,14 @@ def run_netgen(cell, work, ports_keep, elems_dev, cdl_path):
     with open(lay, "w") as f:
         f.write(f".subckt {cell} {' '.join(ports_keep)}\n")
         for tok in elems_dev:
-            f.write(" ".join(tok) + "\n")
+            f.write(" ".join(netgen_device(tok)) + "\n")
         f.write(".ends\n")
     sch = os.path.join(work, cell + ".cdl_x.spice")
     with open(sch, "w") as f:
         for line in open(cdl_path):
-            if line[:1] in "Mm":
-                tok = line.split()
-                tok = ["X" + tok[0]] + [t for t in tok[1:] if t.lower() not in ("m=1", "ng=1")]
+            tok = line.split()
+            if tok and not tok[0].startswith("*") and device_model(tok):
+                tok = netgen_device([t for t in tok if t.lower() not in ("m=1", "ng=1")])
                 line = " ".join(tok) + "\n"
             f.write(line)
     out = os.path.join(work, cell + ".netgen.out")
@@ -572,7 +692,7 @@ def check_cell(cell, ports, elems, cdl_path, work):
         msgs.append("CDL ports missing from the extracted port list: " + " ".join(missing))
     tie = lambda n: TIES.get(n, n)
     devx = collapse_r(elems, set(ports))
-    devx = [[t[0]] + [tie(n) for n in t[1:5]] + t[5:] for t in devx]
+    devx = [[t[0]] + [tie(n) for n in node_slots(t)] + t[1 + len(node_slots(t)):] for t in devx]
     ext, cdl = combine_parallel(devices_of(devx)), combine_parallel(devices_of(celems))
     good, m = match_devices(ext, cdl, set(cports))
     ok &= good
@@ -599,13 +719,17 @@ def extract_cell(cell, gds, out, rc, check, cdl_dir, version):
     raw = open(os.path.join(work, cell + ".magic.spice")).read()
     mhead = "".join(l + "\n" for l in raw.splitlines() if l.startswith("*"))
     ports, elems = parse_subckt(raw, cell)
+    elems, body_notes = fold_res_bodies(elems, read_res_bodies(os.path.join(work, cell + ".ext")),
+                                        {ext_sub, (ext_sub or "").rstrip("!")} - {None, ""})
     rename, extra, notes = classify(cell, ports, elems, ext_sub, ext_where, unit)
+    notes += body_notes
     new_ports = ports + [n for n, _ in extra]
     elems_c = [sub_tokens(t, rename) for t in elems]
     head = (f"* extractor: Magic {version}, magicrc {MAGICRC}, options: {C_OPTS}"
             f" (C only, no R)\n"
             f"* post-processed by flow/extract/extract.py: well/substrate/track nodes named and "
-            f"made ports ({', '.join(f'{k}<-{v}' for v, k in rename.items()) or 'none'})\n")
+            f"made ports ({', '.join(f'{k}<-{v}' for v, k in rename.items()) or 'none'})"
+            + "".join(f"; {n} (fold_res_bodies)" for n in body_notes) + "\n")
     write_netlist(os.path.join(out, cell + ".spice"), head, mhead, cell, new_ports, elems_c)
     res = {"cell": cell, "notes": notes, "warnings": warn}
     if rc:

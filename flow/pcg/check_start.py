@@ -2,7 +2,8 @@
 """Start-up and swing checks of every shipped generator (issue 13 items 3 and 4).
 
     python3 flow/pcg/check_start.py [--fault noaid|gsclamp] [--netlist cdl|extracted]
-                                    [--corners typ,slow,fast] [--json FILE]
+                                    [--cells pcg_drv,pcg_drv_hv,pcg_x2_hv,pcg_q4_hv]
+                                    [--corners typ,slow,fast] [--fault-file RECIPE.toml] [--json FILE]
 
 Shipped generators: four drivers (pcg_drv, or pcg_drv_hv) with four pcg_clamp_ref at their
 references (VDD - 0.20 V, 0.15 V; here ideal dividers of the ramping supply) and one pcg_start on
@@ -23,11 +24,18 @@ through its gate networks) with pcg_start on PC0, two 2.2 mH inductors with thei
 of pad on every line, the paper's load on each phase, 15 us: its order check wants PC(k+1) 90 +- 45
 degrees after PC(k) for every k in every period of the last 5 us (the two tanks must have locked by
 10 us; the lock time, from which PC1 follows PC0 by 90 +- 45 degrees for good, is printed).
+--netlist extracted runs every cell (generator core, pcg_start, the rings' drivers and clamps) as Magic
+extracts it (flow/extract: build/extract, or $PCG_EXTRACT_DIR); --cells picks the generators to run
+(by their core: pcg_drv and pcg_drv_hv are the two rings).
 Planted faults (must fail): noaid removes pcg_start (the ring latches, the symmetric X2 pair stays at
 its DC point in the simulation: starts fails); gsclamp puts pcg_clamp_gs in place of pcg_clamp_ref in
 the rings (overshoot about 0.4 V at typ: swing fails); --fault-file RECIPE.toml rewires the CDL of a
 cell as the recipe says (tests/cases/generator/*.toml, e.g. pcg_q4_hv's lead capacitors on the lagging
-neighbour: the tanks lock the wrong way round and the order check fails).
+neighbour: the tanks lock the wrong way round and the order check fails); with --netlist extracted the
+same recipe rewires the extracted netlist (each CDL device found there by its model and its port nets,
+pcglib.extracted_fault).
+Bad input (unknown corner or cell, unreadable recipe, a device the recipe names found other than once,
+a missing extracted netlist): one line on stderr, exit 2.
 """
 import argparse
 import json
@@ -60,10 +68,27 @@ def x2_point(corner, fault=None, netlist="cdl"):
     return p
 
 
-def q4_point(corner, fault=None, cdl_path=None):
-    p = LC.point("check", "QRC", corner, "cell", 0.30, 0.45, 2.2e-3, 40, lg=0.90)
-    p.update(id="pcg_q4_hv/%s" % corner, tstop=TSTOP_Q4, aid=fault != "noaid", drv_cell="pcg_q4_hv", cdl_path=cdl_path)
+def q4_point(corner, fault=None, cell_path=None, netlist="cdl"):
+    p = LC.point("check", "QRC", corner, "cell", 0.30, 0.45, 2.2e-3, 40, lg=0.90, netlist=netlist)
+    p.update(id="pcg_q4_hv/%s" % corner, tstop=TSTOP_Q4, aid=fault != "noaid", drv_cell="pcg_q4_hv", cell_path=cell_path)
     return p
+
+
+GENERATORS = ("pcg_drv", "pcg_drv_hv", "pcg_x2_hv", "pcg_q4_hv")
+
+
+def needs(gen, fault):
+    """The cells a generator's bench instantiates (their extracted netlists must exist)."""
+    aid = [] if fault == "noaid" else ["pcg_start"]
+    if gen in P.DRIVERS:
+        return [gen, "pcg_clamp_gs" if fault == "gsclamp" else "pcg_clamp_ref"] + aid
+    return [gen] + aid
+
+
+def bad(msg):
+    """Bad input: one line on stderr, exit 2."""
+    print("check_start.py: %s" % msg, file=sys.stderr)
+    sys.exit(2)
 
 
 def run_q4(p):
@@ -120,6 +145,8 @@ def main():
     a.add_argument("--fault", choices=["noaid", "gsclamp"])
     a.add_argument("--netlist", choices=["cdl", "extracted"], default="cdl")
     a.add_argument("--corners", default="typ,slow,fast")
+    a.add_argument("--cells", default=",".join(GENERATORS),
+                   help="the generators to run, by their core (default: all of %s)" % ", ".join(GENERATORS))
     a.add_argument("--fault-file", help="a planted fault: TOML recipe that rewires a cell's CDL")
     a.add_argument("--jobs", type=int, default=3, help="ngspice processes at a time (default 3: the machine is shared)")
     a.add_argument("--json")
@@ -127,22 +154,44 @@ def main():
     corners = o.corners.split(",")
     for c in corners:
         if c not in P.ALL_CORNERS:
-            print("check_start.py: unknown corner %r (known: %s)" % (c, ", ".join(P.ALL_CORNERS)), file=sys.stderr)
-            sys.exit(2)
+            bad("unknown corner %r (known: %s)" % (c, ", ".join(P.ALL_CORNERS)))
+    gens = [g for g in o.cells.split(",") if g]
+    for g in gens:
+        if g not in GENERATORS:
+            bad("unknown generator %r (known: %s)" % (g, ", ".join(GENERATORS)))
+    if not gens:
+        bad("--cells names no generator")
     t0 = time.time()
     tmp = None
     if o.fault_file:  # only the cell the recipe names is simulated
-        cell, tmp = P.cdl_fault(o.fault_file)
+        try:
+            cell = P.read_recipe(o.fault_file)["cell"]
+        except SystemExit as e:
+            bad(e.code)
         if cell != "pcg_q4_hv":
-            print("check_start.py: a fault recipe for %s is not supported here" % cell, file=sys.stderr)
-            sys.exit(2)
-        pts = [q4_point(c, None, tmp) for c in corners]
+            bad("a fault recipe for %s is not supported here" % cell)
+        gens = [cell]
+    elif o.fault == "gsclamp":  # the gs clamps are a ring part
+        gens = [g for g in gens if g in P.DRIVERS]
+    if o.netlist == "extracted":
+        miss = sorted({c for g in gens for c in needs(g, o.fault) if not os.path.isfile(P.extracted_path(c))})
+        if miss:
+            bad("no extracted netlist of %s in %s (run make extract, or set PCG_EXTRACT_DIR)" % (
+                ", ".join(miss), P.EXTRACT_DIR))
+    if o.fault_file:
+        try:
+            cell, tmp = (P.extracted_fault if o.netlist == "extracted" else P.cdl_fault)(o.fault_file)
+        except SystemExit as e:
+            bad(e.code)
+        pts = [q4_point(c, None, tmp, o.netlist) for c in corners]
     else:
-        pts = [point(d, c, o.fault, o.netlist) for d in P.DRIVERS for c in corners]
-        if o.fault != "gsclamp":  # the gs clamps are a ring part
+        pts = [point(d, c, o.fault, o.netlist) for d in P.DRIVERS if d in gens for c in corners]
+        if "pcg_x2_hv" in gens:
             pts += [x2_point(c, o.fault, o.netlist) for c in corners]
-        if o.fault != "gsclamp" and o.netlist == "cdl":  # pcg_q4_hv has no layout (no extraction) yet
-            pts += [q4_point(c, o.fault) for c in corners]
+        if "pcg_q4_hv" in gens:
+            pts += [q4_point(c, o.fault, None, o.netlist) for c in corners]
+    if not pts:
+        bad("nothing to run (--fault gsclamp runs only the rings pcg_drv, pcg_drv_hv)")
     res = []
     out = {}
     results = P.parallel(pts, run, "start", workers=o.jobs)

@@ -84,13 +84,28 @@ def read_cdl(cell, path=None):
     return pins, devs
 
 
+def read_recipe(recipe):
+    """A planted-fault recipe (TOML: cell, [[rewire]] device / terminal / net); SystemExit with one line
+    when it cannot be read."""
+    import tomllib
+    try:
+        with open(recipe, "rb") as f:
+            rec = tomllib.load(f)
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise SystemExit("%s: %s" % (recipe, e))
+    if not isinstance(rec.get("cell"), str) or not os.path.isfile(os.path.join(CDL_DIR, rec["cell"] + ".cdl")):
+        raise SystemExit("%s: no cell with a CDL named (cell = %r)" % (recipe, rec.get("cell")))
+    for rw in rec.get("rewire", []):
+        if not (isinstance(rw, dict) and {"device", "terminal", "net"} <= set(rw)):
+            raise SystemExit("%s: every [[rewire]] needs device, terminal and net" % recipe)
+    return rec
+
+
 def cdl_fault(recipe):
     """A planted fault on a hand-written CDL: the TOML recipe names the cell and, per [[rewire]] entry, a
     device, its terminal (1 = the first net after the name) and the net it lands on instead. Returns
     (cell, path of the faulty CDL in a temporary file; the caller removes it)."""
-    import tomllib
-    with open(recipe, "rb") as f:
-        rec = tomllib.load(f)
+    rec = read_recipe(recipe)
     cell = rec["cell"]
     lines = open(os.path.join(CDL_DIR, cell + ".cdl")).read().splitlines()
     for rw in rec.get("rewire", []):
@@ -120,26 +135,148 @@ def parse_um(v):
 
 # Extracted netlists (flow/extract, `make extract`), for the post-layout ring.
 EXTRACT_DIR = os.environ.get("PCG_EXTRACT_DIR", os.path.join(ROOT, "build", "extract"))
+# how a testbench ties the extracted well / substrate ports (flow/extract/extract.py TIES)
+EXTRACT_TIES = {"VNW": "VDD", "VSUB": "VSS"}
+DEVICE_MODELS = ("rhigh", "rppd", "rsil", "cap_cmim")  # besides the sg13_* MOS models
 
 
-def extracted_text(cell):
-    """The Magic-extracted subcircuit of a cell, with the kit model's layout estimate off
-    (pre_layout=0: the parasitics are extracted). The ports keep the CDL's names."""
-    path = os.path.join(EXTRACT_DIR, cell + ".spice")
+def extracted_path(cell):
+    return os.path.join(EXTRACT_DIR, cell + ".spice")
+
+
+def logical_lines(text):
+    """SPICE lines with the '+' continuations joined (comments kept as they are)."""
+    out = []
+    for l in text.splitlines():
+        if l.startswith("+") and out:
+            out[-1] += " " + l[1:].strip()
+        else:
+            out.append(l)
+    return out
+
+
+def device_of(line):
+    """(name, nets, model, {param: value}) of a device line of a CDL or extracted netlist (a MOS, a kit
+    resistor or a MIM capacitor, as M/R/C or as an X subcircuit call), or None for anything else
+    (parasitic R and C, comments, .subckt)."""
+    tok = line.split()
+    if not tok or tok[0][0] not in "MmXxRrCc":
+        return None
+    pos = [t for t in tok[1:] if "=" not in t]
+    if not pos:
+        return None
+    model = pos[-1]
+    if not (model.startswith("sg13_") or model in DEVICE_MODELS):
+        return None
+    par = dict(t.split("=", 1) for t in tok[1:] if "=" in t)
+    return tok[0], pos[:-1], model, par
+
+
+def extracted_device_line(line):
+    """One device line of Magic's extraction as ngspice takes it with the kit's models. MOS: the model's
+    layout estimate off (pre_layout=0: the parasitics are extracted). rhigh (an rsubcircuit) and cap_cmim
+    (a csubcircuit) in Magic's own form: as X calls of the kit's subcircuits (rhigh 1 2 bn with w, l;
+    cap_cmim PLUS MINUS with w, l and no m), sizes with their unit."""
+    d = device_of(line)
+    if d is None:
+        return line
+    name, nets, model, par = d
+    if model.startswith("sg13_"):
+        return line + " pre_layout=0" if name[0] in "Xx" else line
+    keep = {}
+    for k, v in par.items():
+        k = k.lower()
+        if k in ("w", "l"):
+            keep[k] = v if re.search(r"[a-z]$", v, re.I) else "%gu" % float(v)  # a bare number is um
+        elif k == "m" and model != "cap_cmim":  # the kit's cap_cmim has no m
+            keep[k] = v
+    want = 2 if model == "cap_cmim" else 3
+    if len(nets) != want:
+        raise SystemExit("extracted %s has %d terminals, the kit's subcircuit %d: %s" % (model, len(nets), want, line))
+    xname = name if name[0] in "Xx" else "X" + name
+    return "%s %s %s %s" % (xname, " ".join(nets), model, " ".join("%s=%s" % kv for kv in keep.items()))
+
+
+def extracted_text(cell, path=None):
+    """The Magic-extracted subcircuit of a cell, its device lines as extracted_device_line writes them.
+    The ports keep the CDL's names. path: another extracted netlist of the cell (a planted fault)."""
+    path = path or extracted_path(cell)
     if not os.path.isfile(path):
-        raise SystemExit("no extracted netlist %s (run make extract)" % path)
+        raise SystemExit("no extracted netlist %s (run make extract, or set PCG_EXTRACT_DIR)" % path)
     with open(path) as f:
-        lines = f.read().splitlines()
-    return "\n".join(l + " pre_layout=0" if l.startswith("X") and re.search(r" sg13_[lh]v_", l) else l
-                     for l in lines)
+        lines = logical_lines(f.read())
+    return "\n".join(extracted_device_line(l) for l in lines)
 
 
-def subckt_text(cell, over=None, netlist="cdl"):
+def subckt_text(cell, over=None, netlist="cdl", path=None):
+    """The cell's ngspice .subckt from its CDL or its extraction; path: another file of the same form."""
     if netlist == "extracted":
         if over:
             raise SystemExit("size overrides apply to the CDL only")
-        return extracted_text(cell)
-    return cdl_subckt_text(cell, over)
+        return extracted_text(cell, path)
+    return cdl_subckt_text(cell, over, path)
+
+
+def extracted_fault(recipe, path=None):
+    """A planted fault (the cdl_fault recipe) on the EXTRACTED netlist of its cell. Each [[rewire]] names
+    a CDL device; its extracted twin is the one device of the same model whose terminals sit on the CDL
+    device's port nets where the CDL's do (source and drain, or a resistor's two ends, either way round;
+    well and substrate ports tied as a testbench ties them) and on internal nets where the CDL's are
+    internal. The terminal lands on the recipe's net, which must be a port. Returns (cell, path of the
+    faulty netlist in a temporary file; the caller removes it). Bad input: SystemExit with one line."""
+    rec = read_recipe(recipe)
+    cell = rec["cell"]
+    cpins, cdevs = read_cdl(cell)
+    src = path or extracted_path(cell)
+    if not os.path.isfile(src):
+        raise SystemExit("no extracted netlist %s (run make extract, or set PCG_EXTRACT_DIR)" % src)
+    lines = logical_lines(open(src).read())
+    head = [l for l in lines if l.lower().startswith(".subckt")]
+    if len(head) != 1:
+        raise SystemExit("%s: %d .subckt lines, want 1" % (src, len(head)))
+    eports = head[0].split()[2:]
+    tie = lambda n: EXTRACT_TIES.get(n, n) if n not in cpins else n
+    ext = [(i, device_of(l)) for i, l in enumerate(lines)]
+    ext = [(i, d) for i, d in ext if d]
+    for rw in rec.get("rewire", []):
+        cd = [d for d in cdevs if d["name"] == rw["device"]]
+        if len(cd) != 1:
+            raise SystemExit("%s: device %s found %d times in cdl/%s.cdl" % (recipe, rw["device"], len(cd), cell))
+        cd = cd[0]
+        t = int(rw["terminal"]) - 1
+        if not 0 <= t < len(cd["nets"]):
+            raise SystemExit("%s: %s has no terminal %d" % (recipe, cd["name"], t + 1))
+        if rw["net"] not in cpins or rw["net"] not in [tie(p) for p in eports]:
+            raise SystemExit("%s: net %s is not a port of %s: an internal net cannot be named in the extracted "
+                             "netlist" % (recipe, rw["net"], cell))
+        # the terminal orders a device may be drawn in: MOS drain/source and resistor ends swap
+        orders = [list(range(len(cd["nets"])))]
+        if cd["model"].startswith("sg13_"):
+            orders.append([2, 1, 0, 3])
+        elif cd["model"] in ("rhigh", "rppd", "rsil"):
+            orders.append([1, 0, 2])
+        hits = []
+        for i, (name, nets, model, _) in ext:
+            if model != cd["model"] or len(nets) != len(cd["nets"]):
+                continue
+            for o in orders:
+                if all((tie(nets[o[j]]) == cn) if cn in cpins else (tie(nets[o[j]]) not in cpins)
+                       for j, cn in enumerate(cd["nets"])):
+                    hits.append((i, o))
+                    break
+        if len(hits) != 1:
+            raise SystemExit("%s: %s (%s on %s) matches %d devices of the extracted %s, want exactly 1" % (
+                recipe, cd["name"], cd["model"], " ".join(cd["nets"]), len(hits), src))
+        i, o = hits[0]
+        tok = lines[i].split()
+        pos = [k for k, x in enumerate(tok) if k and "=" not in x][:-1]  # the terminal tokens
+        tok[pos[o[t]]] = rw["net"] if rw["net"] in eports else \
+            [p for p in eports if tie(p) == rw["net"]][0]
+        lines[i] = " ".join(tok)
+    fd, out = tempfile.mkstemp(prefix="fault_%s_" % cell, suffix=".spice")
+    with os.fdopen(fd, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return cell, out
 
 
 def cdl_subckt_text(cell, over=None, path=None):
@@ -171,13 +308,15 @@ def sizes(cell):
 
 def instance(cell, name, nets, netlist="cdl"):
     """Instance line, pins matched by name so no pin order is ever assumed (an extracted netlist
-    orders its ports its own way)."""
+    orders its ports its own way; its well / substrate ports VNW / VSUB, where flow/extract made them,
+    go where a testbench ties them: VDD / VSS)."""
     if netlist == "extracted":
         head = [l for l in extracted_text(cell).splitlines() if l.lower().startswith(".subckt")][0]
         pins = head.split()[2:]
     else:
         pins = read_cdl(cell)[0]
-    return "%s %s %s" % (name, " ".join(nets[p] for p in pins), cell)
+    tied = lambda p: nets[p] if p in nets or p not in EXTRACT_TIES else nets[EXTRACT_TIES[p]]
+    return "%s %s %s" % (name, " ".join(tied(p) for p in pins), cell)
 
 
 # ---------------------------------------------------------------- running ngspice

@@ -85,8 +85,9 @@ def plot_start(path, m, title=""):
 
 def sections(argv):
     """--sections [--start-json KEY=FILE ...]: rewrite only the LC and four-phase sections of an existing
-    reports/generator.md from the CSVs (and check_start.py JSON files: keys cdl, noaid, q4fault), leaving
-    the rest of the report as its last full run wrote it."""
+    reports/generator.md from the CSVs (and check_start.py JSON files: keys cdl, noaid, q4fault; q4ext and
+    q4extfault for pcg_q4_hv extracted, good and with the planted fault), leaving the rest of the report as
+    its last full run wrote it."""
     starts = {}
     for a in argv:
         if "=" in a:
@@ -737,7 +738,8 @@ def q4_md(starts=None):
       % ", ".join("%s %s %%" % (r["coupling"].split()[1], r["eff_pct"]) for r in st("S0")
                   if r["family"] == "Q4" and r["coupling"].endswith("-1")))
     w("### pcg_q4_hv: the lead network at the gates (QRC)\n")
-    w("cdl/pcg_q4_hv.cdl: line k is driven by one hv inverter (0.30/0.45 um, L 0.90 um) from gate node "
+    w("cdl/pcg_q4_hv.cdl: line k is driven by one hv inverter (0.30/0.45 um, 0.90 um of channel drawn as two "
+      "series fingers of 0.45 um) from gate node "
       "Gk; RBk (rhigh, ~150 kOhm) joins Gk to the opposite line PC(k+2), so each tank is a cross-coupled "
       "pair as in pcg_x2_hv (the drive follows the load; the swing is the rails); CQk (cap_cmim, ~10 fF) "
       "feeds PC(k+3) into Gk, where RBk turns it into a 90 degree lead of b = 2 pi f CQ RB ~ 0.045. In the "
@@ -750,7 +752,13 @@ def q4_md(starts=None):
           "%s without them %s deg, with them %s deg (40 us)" % (r["corner"], r["lag_deg"], (
               [b["lag_deg"] for b in rows if b["stage"] == "S8" and b["corner"] == r["corner"]] or ["-"])[0])
           for r in rows if r["stage"] == "S10" and r["osc"] == "1"))
-    w("Sizes at typ (S1; paper's load, 2.2 mH, Q_L 40, kit passives):\n")
+    w("Sizes at typ (S1; paper's load, 2.2 mH, Q_L 40, kit passives; here each inverter device is one gate of the "
+      "channel length given, where the cell draws its 0.90 um as two series fingers of 0.45 um: %s):\n" % (
+          "; ".join("%s %% with one gate (S1), %s %% with the fingers (the cell, S3)" % (a["eff_pct"], b["eff_pct"])
+                    for a in st("S1") for b in st("S3")
+                    if a["coupling"] == "RB 150k CQ 10f" and (a["wn_um"], a["l_um"], a["corner"]) == ("0.3", "0.9", "typ")
+                    and (b["corner"], b["L_mH"], b["Q_L"]) == ("typ", "2.2", "40") and a["osc"] == b["osc"] == "1")
+          or "the cell's figures below"))
     w(table(["inverters n/p/L (um)", "RB, CQ", "efficiency", "lags (deg)", "swing (V)", "lock (us)",
              "P load / ESR / active (uW)"],
             [["%s/%s/%s" % (r["wn_um"], r["wp_um"], r["l_um"]), r["coupling"], eff(r) + ("" if r["corner"] == "typ" else " (%s)" % r["corner"]),
@@ -819,6 +827,7 @@ def q4_md(starts=None):
         w("\n%s%s%s\n" % (starts["cdl"][1], "; without pcg_start: " + starts["noaid"][1] if "noaid" in starts else "",
                           "; planted fault (tests/cases/generator/q4_lead_on_lagging_line.toml, CQk on PC(k+1)): "
                           + starts["q4fault"][1] if "q4fault" in starts else ""))
+    w("\n" + drawn_md(rows, starts or {}))
     def g(stage, corner="typ", L_="2.2", Q="40", load="paper"):
         hit = [r for r in rows if r["stage"] == stage and r["corner"] == corner and r["L_mH"] == L_ and
                r["Q_L"] == Q and r["load"] == load and r["dev"] == "cell" and r["LB_over_LA"] == "1"]
@@ -879,11 +888,15 @@ def q4_md(starts=None):
     q4w = {r["coupling"]: r for r in rows if r["family"] == "Q4" and r["osc"] == "1" and r["LB_over_LA"] == "1"
            and r["stage"] == "S0"}
     s9 = {(r["coupling"], r["LB_over_LA"]): r for r in rows if r["stage"] == "S9" and r["osc"] == "1"}
-    if "40" in s6 and t40:
+    s1d = [r for r in st("S1") if r["coupling"] == "RB 150k CQ 10f" and r["osc"] == "1"
+           and (r["wn_um"], r["l_um"], r["corner"]) == ("0.3", "0.9", "typ")]
+    if "40" in s6 and s1d:
         w("- Candidate (a), parallel tanks, is the same circuit seen per line: a 1 mH from each line to a mid "
           "node works like the differential 2.2 mH (S6: %s %% at %s MHz, ESR %s uW, against %s %% at %s MHz, "
-          "ESR %s uW) and needs four inductors and a mid capacitor instead of two inductors.\n"
-          % (s6["40"]["eff_pct"], s6["40"]["f_MHz"], s6["40"]["p_esr_uW"], t40["eff_pct"], t40["f_MHz"], t40["p_esr_uW"]))
+          "ESR %s uW with the same one-gate inverters, S1) and needs four inductors and a mid capacitor instead "
+          "of two inductors.\n"
+          % (s6["40"]["eff_pct"], s6["40"]["f_MHz"], s6["40"]["p_esr_uW"], s1d[0]["eff_pct"], s1d[0]["f_MHz"],
+             s1d[0]["p_esr_uW"]))
     a_, b_ = q4w.get("k1 kl20 ksign-1"), s9.get(("k1 kl5 ksign-1", "1.02"))
     c_, d_ = s9.get(("RB 150k CQ 40f", "1.02")), s9.get(("RB 150k CQ 40f", "1"))
     e_ = q4w.get("k1 kl5 ksign-1")
@@ -893,8 +906,75 @@ def q4_md(starts=None):
           "with tank B 2 %% off, weak Q4 held the lags within %s deg only with 5 um channels (%s %% with equal "
           "parts), QRC within %s deg with CQ 40 fF (%s %%). pcg_q4_hv is QRC.\n"
           % (a_["eff_pct"], b_["lag_deg"], e_["eff_pct"], c_["lag_deg"], d_["eff_pct"]))
-    w("- Not done: a layout of pcg_q4_hv (kit DRC/LVS), its extraction, the chain system with it (energy per "
-      "bit per stage from VDD), the inductors' self-resonance, and the tuning loop above.\n")
+    w("- Not done: %sthe chain system with it (energy per bit per stage from VDD), the inductors' "
+      "self-resonance, and the tuning loop above.\n"
+      % ("" if st("S11") else "the extracted pcg_q4_hv's figures (drawn: CDL against extracted, above), "))
+    return "\n".join(L)
+
+
+def drawn_md(rows, starts):
+    """pcg_q4_hv drawn: the S11 points (its Magic extraction, pcg_start extracted too) beside the same
+    points from the CDL (S3, S4; S5 for the convergence), and, if run, check_start.py --netlist extracted
+    (JSON keys q4ext, q4extfault)."""
+    L = []
+    w = L.append
+    w("### pcg_q4_hv drawn: CDL against extracted\n")
+    s11 = [r for r in rows if r["stage"] == "S11"]
+    if not s11:
+        w("Not run yet: it needs the layout's extraction (make extract: build/extract/pcg_q4_hv.spice and "
+          "pcg_start.spice), then `python3 flow/pcg/sweep_q4.py --stages S11` and this section again.\n")
+        return "\n".join(L)
+    w("sweep_q4.py S11: the same bench and points as S3 / S4 with pcg_q4_hv and pcg_start as Magic extracts "
+      "them (flow/extract: devices with the kit's models, C-only parasitics, cthresh 0; the MOS models' "
+      "layout estimate off), against the CDL (S3 / S4, pcg_start from its CDL). The convergence row halves "
+      "reltol and the maximum step of the extracted typ point (1e-3 -> 5e-4, 1 ns -> 0.5 ns).\n")
+
+    def twin(r):
+        if r.get("reltol") and float(r["reltol"]) < 1e-3:
+            return None
+        hit = [b for b in rows if b["stage"] in ("S3", "S4") and b["dev"] == "cell" and b["corner"] == r["corner"]
+               and b["L_mH"] == r["L_mH"] and b["Q_L"] == r["Q_L"] and b["load"] == r["load"]
+               and b["LB_over_LA"] == "1"]
+        return hit[0] if hit else None
+
+    def f(r, k, fmt="%s"):
+        return fmt % r[k] if r and r["osc"] == "1" and r.get(k) else "-"
+    out = []
+    for r in s11:
+        b = twin(r)
+        half = bool(r.get("reltol")) and float(r["reltol"]) < 1e-3
+        if half:
+            b = ([x for x in s11 if x["corner"] == r["corner"] and x["L_mH"] == r["L_mH"] and x["Q_L"] == r["Q_L"]
+                  and x["load"] == r["load"] and float(x.get("reltol") or 1e-3) >= 1e-3] or [None])[0]
+        move = ("%+.2f %%" % (100 * (float(r["eff_pct"]) - float(b["eff_pct"])) / float(b["eff_pct"]))
+                if b and b["osc"] == "1" and r["osc"] == "1" else "-")
+        name = "%s, %s, %s mH, Q_L %s%s" % (r["corner"], r["load"], r["L_mH"], r["Q_L"],
+                                           " (reltol and step halved: extracted, default / halved)" if half else "")
+        out.append([name, "%s / %s" % (f(b, "eff_pct", "%s %%"), f(r, "eff_pct", "%s %%")), move,
+                    "%s / %s" % (f(b, "f_MHz"), f(r, "f_MHz")),
+                    "%s..%s / %s..%s" % (f(b, "vmin_V"), f(b, "vmax_V"), f(r, "vmin_V"), f(r, "vmax_V")),
+                    "%s / %s" % (f(b, "lag_deg"), f(r, "lag_deg")), "%s / %s" % (f(b, "t_lock_us"), f(r, "t_lock_us")),
+                    "%s / %s" % (f(b, "p_active_uW"), f(r, "p_active_uW"))])
+    w(table(["point", "efficiency (CDL / extracted)", "relative move", "f (MHz)", "swing (V)",
+             "lags, last 10 periods (deg)", "lock (us)", "P active (uW)"], out))
+    if "q4ext" in starts:
+        w("\nStart from a 1 us supply ramp, extracted (flow/pcg/check_start.py --netlist extracted --cells "
+          "pcg_q4_hv; the CDL's figures in the start table above):\n")
+        out = []
+        for c in P.ALL_CORNERS:
+            m = starts["q4ext"][0].get("pcg_q4_hv/%s" % c)
+            fa = starts["q4extfault"][0].get("pcg_q4_hv/%s" % c) if "q4extfault" in starts else None
+            if not m:
+                continue
+            out.append([c, "%.2f" % (m["t_start"] * 1e6) if m["osc"] else "latched",
+                        "%.2f" % (m["t_lock"] * 1e6) if m.get("t_lock") is not None else "never",
+                        "%.1f..%.1f" % tuple(m["lags_all"][:2]) if m.get("lags_all") else "-",
+                        "%.3f..%.3f" % (m["vmin_ramp"], m["vmax_ramp"]) if m["osc"] else "-",
+                        ("%.1f..%.1f" % tuple(fa["lags_all"][:2]) if fa.get("lags_all") else "no osc.") if fa else "-"])
+        w(table(["corner", "start (us)", "lock (us)", "lags, last 5 us (deg)", "swing after the ramp (V)",
+                 "planted fault on the extracted netlist: lags, last 5 us (deg)"], out))
+        w("\n%s%s\n" % (starts["q4ext"][1], "; planted fault (q4_lead_on_lagging_line.toml on the extracted "
+                                            "netlist): " + starts["q4extfault"][1] if "q4extfault" in starts else ""))
     return "\n".join(L)
 
 

@@ -23,6 +23,7 @@ extracted (Magic, flow/extract; build/extract or $PCG_EXTRACT_DIR) at typ and sl
 import csv
 import math
 import os
+import re
 import shutil
 import sys
 import time
@@ -93,10 +94,17 @@ def deck(p):
                      (("pc1", "pc0"), ("pc3", "pc2"), ("pc2", "pc1"), ("pc0", "pc3")))
             for a, b in pairs:
                 lines += inv("K" + b + a, a, b, p["k"] * p["wn"], p["k"] * p["wp"], p.get("kl"))
-        elif fam == "QRC" and dev == "cell":  # the drawn generator core (cdl/pcg_q4_hv.cdl)
+        elif fam == "QRC" and dev == "cell":  # the drawn generator core: its CDL or as Magic extracts it
+            net = p.get("netlist", "cdl")
             lines.append(P.instance("pcg_q4_hv", "XQ4", {"PC%d" % k: "pc%d" % k for k in range(4)} |
-                                    {"VDD": "vdd", "VSS": "0"}))
-            subs.append(P.cdl_subckt_text("pcg_q4_hv", None, p.get("cdl_path")))
+                                    {"VDD": "vdd", "VSS": "0"}, net))
+            # cell_path: another netlist of the cell in the same form (a planted fault)
+            sub = P.subckt_text("pcg_q4_hv", None, net, p.get("cell_path"))
+            if p.get("dummies", True) is False:  # the CDL without its copies of pcg_start's output devices
+                if net != "cdl":
+                    raise SystemExit("dummies=False applies to the CDL only")
+                sub = "\n".join(l for l in sub.splitlines() if not re.match(r"XMD[HK]\d ", l))
+            subs.append(sub)
         elif fam == "QRC":
             # line k: an inverter from gate node g(k); RB from PC(k+2) to g(k) (the cross-coupled pair's
             # drive, and its DC); CQ from PC(k+3) into g(k): through RB a 90 degree lead of the line that

@@ -31,7 +31,14 @@ settles at the lines' mean, the same QRC gates and inverters; S7 pcg_q4_hv on th
 chain's unequal phases (per-line Ce in the extracted 32-stage chain's proportions, reports/chain.md);
 S8 the S3 point at 2.2 mH / Q_L 40 over 40 us (how far the quadrature settles); S9 lock range against
 cost: QRC with CQ 40 fF and weak Q4 (kl 5, 10 um) with tank B's inductor 2 and 5 % off; S10 QRC with
-pcg_q4_hv's sizes but without the copies of pcg_start's output devices on PC1..PC3 (40 us).
+cdl/pcg_q4_hv.cdl without its copies of pcg_start's output devices on PC1..PC3 (40 us; S8's twin; the
+schematic QRC points S0, S1, S2, S6, S9 draw each inverter device as one gate of L 0.90 um, the cell as two
+series fingers of 0.45 um); S11 pcg_q4_hv
+as drawn: its Magic extraction (flow/extract; build/extract or $PCG_EXTRACT_DIR, pcg_start extracted too)
+at the S3 points typ/slow/fast 2.2 mH Q_L 40 and the S4 point typ 1 mH Q_L 40 on the chain load, and the
+typ 2.2 mH point with reltol and step halved (its convergence); the CDL's figures of the same points are
+S3, S4 and S5. S11 needs the extracted netlists (make extract): without them the sweep stops (exit 2)
+before it runs anything.
 """
 import argparse
 import csv
@@ -46,7 +53,7 @@ import pcglib as P  # noqa: E402
 import sweep_lc as LC  # noqa: E402
 
 OUT = os.path.join(P.ROOT, "reports", "generator-q4-sweep.csv")
-COLS = ["id", "stage", "family", "corner", "dev", "wn_um", "wp_um", "l_um", "coupling", "passives", "tank", "L_mH", "LB_over_LA",
+COLS = ["id", "stage", "family", "corner", "dev", "netlist", "wn_um", "wp_um", "l_um", "fingers", "coupling", "passives", "tank", "L_mH", "LB_over_LA",
         "Q_L", "esr_ohm", "load", "re_MOhm", "ce_fF", "cpad_pF", "start", "reltol", "tmax_ns", "f0_MHz", "osc", "f_MHz",
         "eff_pct", "vmin_V", "vmax_V", "swing_ok", "order_ok", "lag_deg", "lag_end_deg", "t_lock_us", "t_start_us",
         "p_load_uW", "p_sup_uW", "p_esr_uW", "p_active_uW", "e_startup_pJ", "sim_s"]
@@ -63,7 +70,7 @@ def pt(stage, family, corner="typ", dev="hv", wn=0.30, wp=0.45, lg=0.90, L=2.2e-
         p.update(CHAIN)
     cpl = coupling(p)
     p["coupling"] = cpl
-    name = "pcg_q4_hv" if dev == "cell" else dev
+    name = ("pcg_q4_hv" + ("-extracted" if p.get("netlist") == "extracted" else "")) if dev == "cell" else dev
     extra = "".join("-%s" % x for x in (
         cpl.replace(" ", ""), p.get("passives", "") if family == "QRC" and dev != "cell" else "",
         "lb%g" % p["lbf"] if p.get("lbf", 1.0) != 1.0 else "", "reverse" if p.get("ic") else "",
@@ -125,15 +132,24 @@ def stages():
                [pt("S9", "Q4", k=1.0, kl=kl, ksign=-1, lbf=1.02) for kl in (5.0, 10.0)])
     # the same generator without the copies of pcg_start's output devices on PC1..PC3 (schematic QRC with
     # pcg_q4_hv's sizes): what the few fF pcg_start adds to PC0 alone does to the quadrature
-    S["S10"] = [pt("S10", "QRC", corner=c, rb=150e3, cq=10e-15, passives="kit", dummies=False, tstop=40e-6)
-                for c in ("typ", "slow", "fast")]
+    # (cdl/pcg_q4_hv.cdl without its MDHk/MDKk: S8's twin)
+    S["S10"] = [pt("S10", "QRC", corner=c, dev="cell", dummies=False, tstop=40e-6) for c in ("typ", "slow", "fast")]
     S["S6"] = [pt("S6", "QRC", rb=150e3, cq=10e-15, passives="kit", tank="mid", L=1e-3, QL=Q) for Q in (40, 200)]
+    # pcg_q4_hv as drawn (its Magic extraction), beside the CDL's S3 / S4 / S5 points
+    S["S11"] = ([pt("S11", "QRC", corner=c, dev="cell", netlist="extracted") for c in ("typ", "slow", "fast")] +
+                [pt("S11", "QRC", dev="cell", L=1e-3, QL=40, load="chain", netlist="extracted"),
+                 pt("S11", "QRC", dev="cell", reltol=5e-4, tmax=0.5e-9, netlist="extracted")])
     return S
+
+
+EXTRACTED_CELLS = ("pcg_q4_hv", "pcg_start")  # what the extracted points instantiate
 
 
 def row(p, m):
     r = {"id": p["id"], "stage": p["stage"], "family": p["family"], "corner": p["corner"], "dev": p["dev"],
-         "wn_um": p["wn"], "wp_um": p["wp"], "l_um": p["l"], "coupling": p["coupling"],
+         "netlist": p.get("netlist", "cdl") if p["dev"] == "cell" else "",
+         "wn_um": p["wn"], "wp_um": p["wp"], "l_um": p["l"], "fingers": 2 if p["dev"] == "cell" else 1,
+         "coupling": p["coupling"],
          "passives": p.get("passives", "kit") if p["family"] == "QRC" else "",
          "tank": "mid" if p.get("tank") == "mid" else "diff",
          "L_mH": "%g" % (p["L"] * 1e3), "LB_over_LA": "%g" % p.get("lbf", 1.0), "Q_L": p["Q_L"], "load": p["load"],
@@ -163,18 +179,37 @@ def row(p, m):
 
 def main():
     a = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    a.add_argument("--stages", default="S0,S1,S2,S3,S4,S5,S6,S7,S8,S9,S10")
+    a.add_argument("--stages", default="S0,S1,S2,S3,S4,S5,S6,S7,S8,S9,S10,S11")
     a.add_argument("--jobs", type=int, default=3, help="ngspice processes at a time (the machine is shared)")
     a.add_argument("--match", help="rerun only the points of those stages whose id matches this regular expression")
     o = a.parse_args()
     t0 = time.time()
     S = stages()
     want = o.stages.split(",")
+    for s in want:
+        if s not in S:
+            print("sweep_q4.py: unknown stage %r (known: %s)" % (s, ", ".join(sorted(S, key=lambda x: int(x[1:])))),
+                  file=sys.stderr)
+            sys.exit(2)
     pts = [p for s in want for p in S[s] if not o.match or re.search(o.match, p["id"])]
+    miss = [c for c in EXTRACTED_CELLS if any(p.get("netlist") == "extracted" for p in pts)
+            and not os.path.isfile(P.extracted_path(c))]
+    if miss:
+        print("sweep_q4.py: no extracted netlist of %s in %s (make extract, or set PCG_EXTRACT_DIR; or leave S11 out "
+              "with --stages)" % (", ".join(miss), P.EXTRACT_DIR), file=sys.stderr)
+        sys.exit(2)
     rerun = {p["id"] for p in pts}
+    known = {p["id"] for s in S.values() for p in s}
     old = {}
-    if os.path.isfile(OUT):  # points not rerun are kept
-        old = {r["id"]: dict(r, tank=r.get("tank") or "diff") for r in csv.DictReader(open(OUT)) if r["id"] not in rerun}
+    if os.path.isfile(OUT):  # points not rerun are kept; rows of points no stage holds any more are dropped
+        prev = list(csv.DictReader(open(OUT)))
+        old = {r["id"]: dict(r, tank=r.get("tank") or "diff",
+                             netlist=r.get("netlist") or ("cdl" if r["dev"] == "cell" else ""),
+                             fingers=r.get("fingers") or ("2" if r["dev"] == "cell" else "1"))
+               for r in prev if r["id"] not in rerun and r["id"] in known}
+        gone = [r["id"] for r in prev if r["id"] not in known]
+        if gone:
+            print("dropped %d rows of points no stage holds: %s" % (len(gone), ", ".join(gone)))
     res = P.parallel(pts, LC.run, "q4", workers=o.jobs)
     rows = list(old.values()) + [row(p, m) for p, m in zip(pts, res)]
     pos = {p["id"]: i for i, p in enumerate(p for s in S.values() for p in s)}

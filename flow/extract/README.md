@@ -31,6 +31,32 @@ that estimate on top of the extracted capacitance. On the sanity bench pre_layou
 energy of pfal_buf_x1 by 7.5 % (0.0590 -> 0.0546 fJ per cycle). The netlists are left as Magic writes
 them; the characterisation has to decide this and state it.
 
+## Kit resistors and MIM capacitors (rhigh, cap_cmim)
+
+The kit's extract section writes them as subcircuit calls too (`device rsubcircuit rhigh xres *poly
+... w=w l=l`, `device csubcircuit cap_cmim *mimcap m5 w=w l=l`):
+
+    X1 RA RB VSS rhigh l=50.74u w=0.5u        ends, then the substrate (the body's well/substrate node)
+    X0 CTOP CBOT cap_cmim l=2.53u w=2.53u     top plate (mimcap: MIM under Vmim, TopMetal1 side) = PLUS, then Metal5
+
+in SI units with `u`, which the kit's `rhigh 1 2 bn` and `cap_cmim PLUS MINUS` subcircuits take as they are
+(no `m` on cap_cmim). L of rhigh is Magic's (perimeter of the xres region - its two end edges) / 2: it is
+the drawn PolyRes length only where PolyRes is exactly as wide as the poly (a test GDS with PolyRes 0.2 um
+wider on each side gave l=51.14u for 50.74 um). Magic gives each resistor's body (xres) its own node,
+joined to nothing but capacitors: left so, a simulation has a floating node, and classify() would export it
+as an NC_ port. The script folds it (fold_res_bodies, the body named in the .ext `device rsubckt` record):
+its capacitance to the substrate is dropped, because the kit's rhigh model (r3_cmc) carries its body's own
+capacitance to bn (4.93 fF for 0.5 x 50.74 um at typ, measured; Magic gave 6.74 fF for the same body), and
+its other capacitances are split in halves onto the two ends. The netlist's second line says how much was
+folded. Tested on a GDS drawn only as a test input (one rhigh, one cap_cmim, a tap): --check passes C and
+R+C, and a CDL with another L, another W, the plates swapped or the substrate pin on another net fails
+(own matcher and netgen); the resistor's ends may swap (netgen's setup permutes them too).
+
+--check compares them like MOS devices: model, W, L (um; a bare number from Magic read as um, or metres if
+below 1e-3), the resistor's two ends either way round and its substrate pin, the capacitor's plates in
+their order. Series fingers (pcg_x2_hv, pcg_q4_hv: MNkA/MNkB through an internal node) are separate
+devices on both sides and match one by one; only parallel fingers are merged (combine_parallel).
+
 ## Tapless cells: extracted alone, bulks as ports
 
 A cell alone has no ties. Magic names the NMOS bulk after the substrate node of the kit's extract
