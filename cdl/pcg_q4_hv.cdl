@@ -1,9 +1,9 @@
 * pcg_q4_hv -- core of the four-phase LC power-clock generator (issue 13 item 2). Hand-written
-* schematic (never extracted; no layout yet).
+* schematic (never extracted; the drawn cell is checked against it by flow/extract/extract.py --check).
 *
 * Circuit: two differential LC tanks made by external inductors, one from PC0 to PC2 and one from PC1
 * to PC3 (each with its ESR and 0.5 pF of pad per line), the four phases' loads to VSS. Line k is driven
-* by one thick-oxide CMOS inverter (MNk/MPk) whose input is gate node Gk:
+* by one thick-oxide CMOS inverter (MNkA+MNkB / MPkA+MPkB) whose input is gate node Gk:
 *   RBk  rhigh from PC(k+2) to Gk: the cross-coupled drive of pcg_x2_hv (Gk follows the opposite line,
 *        so PC0/PC2 and PC1/PC3 are each a cross-coupled pair that switches a line to a rail only when
 *        the line is already near it: the drive follows the load, no window rail, bias or reference);
@@ -20,16 +20,27 @@
 *   MDHk/MDKk (k = 1..3): copies of pcg_start's output devices (MH lv nMOS 2.00/0.50 um, MK lv pMOS
 *        4.00/0.50 um), held off, on PC1, PC2 and PC3, so that every line carries the same junction and
 *        overlap capacitance and leakage. The lock is weak by design (it costs little), so the few fF
-*        pcg_start adds to PC0 alone detuned tank A against tank B enough to hold the quadrature 10 (typ),
-*        17 (slow) and 5 (fast) degrees off (sweep stage S10, 40 us); with the copies, within 0.1 degree (S8).
+*        pcg_start adds to PC0 alone detuned tank A against tank B enough to hold the quadrature 8.5 (typ),
+*        16.6 (slow) and 4.5 (fast) degrees off (sweep stage S10: this CDL without them, 40 us); with the
+*        copies, within 0.1 degree (S8).
 * Sizes (flow/pcg/sweep_q4.py, reports/generator-q4-sweep.csv):
 *   MNk/MPk hv 0.30/0.45 um, L 0.90 um: the weakest inverter that still starts and holds the swing at
 *        slow (L 1.35 um did not start at slow; 0.41/0.59 um lost about 3 points to crossover and channel
-*        loss). At slow the swing still tops at 0.97 V of 1.08 V (Q_L 40): weaker would lose the rails.
+*        loss). At slow the swing still tops at 0.99 V of 1.08 V (Q_L 40): weaker would lose the rails.
+*        Each device is written as the layout draws it: two series fingers of L 0.45 um (MNkA/MNkB
+*        through internal node nk, MPkA/MPkB through pk), the same width, 0.90 um of channel in all.
+*        One gate of 0.90 um does not fit between two node columns 0.48 um apart (one gate there holds
+*        at most about 0.58 um); pcg_x2_hv draws its 0.90 um the same way. Two fingers are not one long
+*        device in the model (a source/drain diffusion and its junctions in the middle, and two short
+*        channels drive more than one long one): at typ, 2.2 mH, Q_L 40 the fingers measured 42.30 % against
+*        43.43 % for one 0.90 um gate (the swing 1.180 against 1.165 V, the active loss 0.767 against
+*        0.694 uW); slow 46.59 against 45.36 %, fast 31.26 against 34.28 %. The sweep (sweep_q4.py, dev
+*        "cell") runs this CDL, so the cell's figures in reports/generator.md are the fingers'.
 *   RBk  0.5 x 50.74 um rhigh, about 150 kOhm (kit model): small against 1/(2 pi f C) of Gk (CQ, the
 *        gate and the rhigh's own parasitic, under 20 fF), so the drive lags by a few degrees only. At the
 *        same lead b, 300 kOhm with 5 fF measured 42.92 % (the longer rhigh's parasitic delays the drive:
-*        44.11 % with an ideal resistor) and 75 kOhm with 20 fF 43.02 %, against 43.43 % here.
+*        44.11 % with an ideal resistor) and 75 kOhm with 20 fF 43.02 %, against 43.43 % with 150 kOhm and
+*        10 fF (all three with one 0.90 um gate per device, S0/S1; this cell's two fingers: 42.30 %, S3).
 *   CQk  2.53 x 2.53 um cap_cmim, about 10 fF: the lock. 6 fF measured 1 point better at nominal parts
 *        and holds the quadrature less tightly; 20 fF holds it tighter and costs about 3 points. None of
 *        them holds it against a 2 % difference of the two inductors (reports/generator.md).

@@ -337,7 +337,7 @@ X2 itself is **two-phase**: it suits the two-phase PFAL cells of the next-releas
 
 ## Four-phase generator matched to the load, from one VDD (issue 13 item 2): pcg_q4_hv
 
-`python3 flow/pcg/sweep_q4.py` (reports/generator-q4-sweep.csv, 80 points; ~37 min of ngspice with 3 processes on the shared machine): the LC section's bench (flow/pcg/sweep_lc.py) with four lines: the inductors' ESR at Q_L = 40 and 200, E6 values, 0.5 pF of pad on every line, the paper's load (Re 2 MOhm, Ce 500 fF) or the chain's (Re 2.5 MOhm, Ce 350 fF) on each phase, pcg_start on PC0, a 1 us supply ramp (no .ic, no uic), 20 us, efficiency as the paper defines it (line 70) over the last 10 periods, every supply and bias from VDD (no other source in the deck). Order: PC(k+1) 90 +- 45 degrees after PC(k) for every k over those periods; lock time: from when PC1 follows PC0 by 90 +- 45 degrees for good. Passives are the kit's rhigh and cap_cmim models (cornerRES/cornerCAP: typ; slow with wcs, fast with bcs) unless a row says ideal. Loss split: P_ESR from the inductor currents; P_active = supply - loads - ESR (the inverters, the gate networks, pcg_start).
+`python3 flow/pcg/sweep_q4.py` (reports/generator-q4-sweep.csv, 80 points; ~45 min of ngspice with 3 processes on the shared machine): the LC section's bench (flow/pcg/sweep_lc.py) with four lines: the inductors' ESR at Q_L = 40 and 200, E6 values, 0.5 pF of pad on every line, the paper's load (Re 2 MOhm, Ce 500 fF) or the chain's (Re 2.5 MOhm, Ce 350 fF) on each phase, pcg_start on PC0, a 1 us supply ramp (no .ic, no uic), 20 us, efficiency as the paper defines it (line 70) over the last 10 periods, every supply and bias from VDD (no other source in the deck). Order: PC(k+1) 90 +- 45 degrees after PC(k) for every k over those periods; lock time: from when PC1 follows PC0 by 90 +- 45 degrees for good. Passives are the kit's rhigh and cap_cmim models (cornerRES/cornerCAP: typ; slow with wcs, fast with bcs) unless a row says ideal. Loss split: P_ESR from the inductor currents; P_active = supply - loads - ESR (the inverters, the gate networks, pcg_start).
 
 Four phases are two complementary pairs (PC2 = not PC0, PC3 = not PC1), so two differential tanks like pcg_x2_hv's (one from PC0 to PC2, one from PC1 to PC3) carry them, and all the design has to add is a lock that puts the tanks 90 degrees apart, the right way round, for much less than the load's own power (about 1 uW on the paper's load: each line's AC current into Re is ~0.3 uA, while the tank current is V w C ~ 25 uA). The families (sweep_q4.py docstring) differ only in that lock.
 
@@ -364,9 +364,9 @@ Why Q4's coupling inverters cost so much: an inverter whose input is a full-swin
 
 ### pcg_q4_hv: the lead network at the gates (QRC)
 
-cdl/pcg_q4_hv.cdl: line k is driven by one hv inverter (0.30/0.45 um, L 0.90 um) from gate node Gk; RBk (rhigh, ~150 kOhm) joins Gk to the opposite line PC(k+2), so each tank is a cross-coupled pair as in pcg_x2_hv (the drive follows the load; the swing is the rails); CQk (cap_cmim, ~10 fF) feeds PC(k+3) into Gk, where RBk turns it into a 90 degree lead of b = 2 pi f CQ RB ~ 0.045. In the wanted rotation PC(k+3) leads PC(k) by 90 degrees, so its lead is in phase with PC(k+2): it adds to the drive; in the reverse rotation it subtracts. No current path is added from a rail to a line, so the lock costs only the retiming of the pairs' own current. One pcg_start on PC0 starts tank A; tank B starts from A through CQ, already in the wanted rotation. MDHk/MDKk on PC1..PC3 copy pcg_start's output devices (held off), so that every line carries the same parasitic load: typ without them 80.4..99.6 deg, with them 90.0..90.0 deg (40 us); slow without them 73.2..106.8 deg, with them 89.9..90.1 deg (40 us); fast without them 84.6..95.4 deg, with them 90.0..90.0 deg (40 us).
+cdl/pcg_q4_hv.cdl: line k is driven by one hv inverter (0.30/0.45 um, 0.90 um of channel drawn as two series fingers of 0.45 um) from gate node Gk; RBk (rhigh, ~150 kOhm) joins Gk to the opposite line PC(k+2), so each tank is a cross-coupled pair as in pcg_x2_hv (the drive follows the load; the swing is the rails); CQk (cap_cmim, ~10 fF) feeds PC(k+3) into Gk, where RBk turns it into a 90 degree lead of b = 2 pi f CQ RB ~ 0.045. In the wanted rotation PC(k+3) leads PC(k) by 90 degrees, so its lead is in phase with PC(k+2): it adds to the drive; in the reverse rotation it subtracts. No current path is added from a rail to a line, so the lock costs only the retiming of the pairs' own current. One pcg_start on PC0 starts tank A; tank B starts from A through CQ, already in the wanted rotation. MDHk/MDKk on PC1..PC3 copy pcg_start's output devices (held off), so that every line carries the same parasitic load: typ without them 81.5..98.5 deg, with them 90.0..90.0 deg (40 us); slow without them 73.4..106.6 deg, with them 89.9..90.1 deg (40 us); fast without them 85.5..94.5 deg, with them 90.0..90.0 deg (40 us).
 
-Sizes at typ (S1; paper's load, 2.2 mH, Q_L 40, kit passives):
+Sizes at typ (S1; paper's load, 2.2 mH, Q_L 40, kit passives; here each inverter device is one gate of the channel length given, where the cell draws its 0.90 um as two series fingers of 0.45 um: 43.43 % with one gate (S1), 42.30 % with the fingers (the cell, S3)):
 
 | inverters n/p/L (um) | RB, CQ | efficiency | lags (deg) | swing (V) | lock (us) | P load / ESR / active (uW) |
 |---|---|---|---|---|---|---|
@@ -391,60 +391,60 @@ pcg_q4_hv as drawn in its CDL (S3), paper's load, every corner (slow: mos_ss 1.0
 
 | corner | L (mH) | Q_L | run (us) | efficiency | f (MHz) | swing (V) | lags, last 10 periods (deg) | PC0->PC1 last (deg) | lock (us) | P load / ESR / active / supply (uW) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | 1 | 40 | 20 | 37.10 % | 6.952 | -0.041..1.141 | 89.8..90.2 | 89.9 | 4.43 | 0.953 / 0.818 / 0.798 / 2.568 |
-| typ | 1 | 200 | 20 | 51.96 % | 6.950 | -0.071..1.194 | 89.9..90.1 | 89.9 | 3.57 | 1.028 / 0.187 / 0.763 / 1.978 |
-| typ | 2.2 | 40 | 20 | 43.43 % | 4.683 | -0.054..1.165 | 89.2..90.8 | 89.5 | 4.46 | 0.985 / 0.588 / 0.694 / 2.268 |
-| typ | 2.2 | 200 | 20 | 56.18 % | 4.680 | -0.074..1.201 | 89.3..90.7 | 89.5 | 3.82 | 1.036 / 0.129 / 0.679 / 1.844 |
-| typ | 4.7 | 40 | 20 | 48.58 % | 3.195 | -0.062..1.181 | 87.3..92.7 | 88.2 | 4.79 | 1.005 / 0.422 / 0.642 / 2.069 |
-| typ | 4.7 | 200 | 20 | 58.92 % | 3.191 | -0.075..1.206 | 87.3..92.7 | 88.3 | 4.17 | 1.040 / 0.090 / 0.635 / 1.765 |
-| slow | 1 | 40 | 20 | 34.79 % | 6.970 | 0.011..0.907 | 83.8..96.1 | 90.0 | 11.67 | 0.553 / 0.368 / 0.669 / 1.590 |
-| slow | 1 | 200 | 20 | 56.58 % | 6.968 | -0.055..1.026 | 90.0..90.0 | 90.0 | 5.36 | 0.763 / 0.136 / 0.450 / 1.349 |
-| slow | 2.2 | 40 | 20 | 45.36 % | 4.698 | -0.025..0.971 | 89.2..90.8 | 89.3 | 7.94 | 0.695 / 0.390 / 0.447 / 1.532 |
-| slow | 2.2 | 200 | 20 | 61.58 % | 4.697 | -0.061..1.036 | 89.5..90.5 | 89.6 | 5.81 | 0.776 / 0.095 / 0.389 / 1.259 |
-| slow | 4.7 | 40 | 20 | 51.57 % | 3.213 | -0.041..1.000 | 88.9..91.1 | 89.2 | 7.77 | 0.729 / 0.291 / 0.393 / 1.413 |
-| slow | 4.7 | 200 | 20 | 64.74 % | 3.212 | -0.064..1.042 | 88.2..91.8 | 88.6 | 6.22 | 0.782 / 0.066 / 0.360 / 1.208 |
-| fast | 1 | 40 | 20 | 30.11 % | 6.905 | -0.073..1.319 | 90.0..90.0 | 90.0 | 2.56 | 1.250 / 1.149 / 1.752 / 4.151 |
-| fast | 1 | 200 | 20 | 39.23 % | 6.900 | -0.091..1.351 | 90.0..90.0 | 90.0 | 2.42 | 1.302 / 0.247 / 1.770 / 3.319 |
-| fast | 2.2 | 40 | 20 | 34.28 % | 4.627 | -0.079..1.336 | 89.9..90.1 | 89.9 | 2.69 | 1.273 / 0.814 / 1.627 / 3.713 |
-| fast | 2.2 | 200 | 20 | 41.91 % | 4.621 | -0.091..1.358 | 89.9..90.1 | 89.9 | 2.47 | 1.308 / 0.171 / 1.642 / 3.122 |
-| fast | 4.7 | 40 | 20 | 37.71 % | 3.128 | -0.081..1.351 | 89.0..91.0 | 89.6 | 2.98 | 1.289 / 0.589 / 1.541 / 3.419 |
-| fast | 4.7 | 200 | 20 | 44.00 % | 3.122 | -0.089..1.367 | 89.0..91.0 | 89.5 | 2.66 | 1.315 / 0.122 / 1.551 / 2.988 |
-| typ | 2.2 | 40 | 40 | 43.43 % | 4.682 | -0.054..1.165 | 90.0..90.0 | 90.0 | 4.46 | 0.985 / 0.588 / 0.694 / 2.268 |
-| slow | 2.2 | 40 | 40 | 45.37 % | 4.698 | -0.025..0.971 | 89.9..90.1 | 89.9 | 7.94 | 0.695 / 0.390 / 0.447 / 1.533 |
-| fast | 2.2 | 40 | 40 | 34.28 % | 4.627 | -0.079..1.336 | 90.0..90.0 | 90.0 | 2.69 | 1.273 / 0.814 / 1.627 / 3.713 |
+| typ | 1 | 40 | 20 | 36.26 % | 6.943 | -0.045..1.158 | 89.9..90.1 | 89.9 | 3.86 | 0.980 / 0.850 / 0.872 / 2.702 |
+| typ | 1 | 200 | 20 | 50.09 % | 6.941 | -0.072..1.205 | 90.0..90.0 | 90.0 | 3.28 | 1.044 / 0.191 / 0.849 / 2.085 |
+| typ | 2.2 | 40 | 20 | 42.30 % | 4.675 | -0.056..1.180 | 89.4..90.6 | 89.7 | 4.04 | 1.008 / 0.607 / 0.767 / 2.382 |
+| typ | 2.2 | 200 | 20 | 54.20 % | 4.671 | -0.075..1.211 | 89.5..90.5 | 89.7 | 3.61 | 1.053 / 0.132 / 0.758 / 1.942 |
+| typ | 4.7 | 40 | 20 | 47.20 % | 3.187 | -0.063..1.194 | 87.8..92.2 | 88.7 | 4.18 | 1.026 / 0.434 / 0.713 / 2.173 |
+| typ | 4.7 | 200 | 20 | 56.86 % | 3.183 | -0.075..1.216 | 87.8..92.2 | 88.7 | 3.86 | 1.057 / 0.092 / 0.710 / 1.859 |
+| slow | 1 | 40 | 20 | 36.39 % | 6.968 | 0.011..0.941 | 86.4..93.5 | 86.4 | 9.24 | 0.619 / 0.423 / 0.658 / 1.701 |
+| slow | 1 | 200 | 20 | 57.63 % | 6.966 | -0.051..1.041 | 90.0..90.0 | 90.0 | 4.93 | 0.788 / 0.139 / 0.441 / 1.368 |
+| slow | 2.2 | 40 | 20 | 46.59 % | 4.697 | -0.021..0.993 | 89.4..90.6 | 89.5 | 7.30 | 0.729 / 0.404 / 0.431 / 1.564 |
+| slow | 2.2 | 200 | 20 | 62.73 % | 4.696 | -0.057..1.050 | 89.7..90.3 | 89.8 | 5.38 | 0.799 / 0.096 / 0.378 / 1.274 |
+| slow | 4.7 | 40 | 20 | 52.79 % | 3.212 | -0.037..1.018 | 89.4..90.6 | 89.6 | 7.15 | 0.758 / 0.300 / 0.378 / 1.435 |
+| slow | 4.7 | 200 | 20 | 65.94 % | 3.211 | -0.060..1.055 | 88.7..91.3 | 89.0 | 5.91 | 0.805 / 0.067 / 0.349 / 1.220 |
+| fast | 1 | 40 | 20 | 27.60 % | 6.877 | -0.081..1.330 | 90.0..90.0 | 90.0 | 2.13 | 1.263 / 1.188 / 2.126 / 4.578 |
+| fast | 1 | 200 | 20 | 35.22 % | 6.871 | -0.097..1.358 | 90.0..90.0 | 90.0 | 1.99 | 1.309 / 0.253 / 2.154 / 3.716 |
+| fast | 2.2 | 40 | 20 | 31.26 % | 4.598 | -0.086..1.347 | 90.0..90.0 | 90.0 | 2.26 | 1.285 / 0.844 / 1.980 / 4.109 |
+| fast | 2.2 | 200 | 20 | 37.69 % | 4.591 | -0.097..1.367 | 90.0..90.0 | 90.0 | 2.27 | 1.317 / 0.177 / 2.000 / 3.494 |
+| fast | 4.7 | 40 | 20 | 34.34 % | 3.096 | -0.087..1.362 | 89.8..90.2 | 89.9 | 2.35 | 1.301 / 0.615 / 1.873 / 3.789 |
+| fast | 4.7 | 200 | 20 | 39.71 % | 3.089 | -0.094..1.377 | 89.8..90.2 | 89.9 | 2.36 | 1.325 / 0.128 / 1.884 / 3.337 |
+| typ | 2.2 | 40 | 40 | 42.30 % | 4.674 | -0.056..1.180 | 90.0..90.0 | 90.0 | 4.04 | 1.008 / 0.607 / 0.767 / 2.382 |
+| slow | 2.2 | 40 | 40 | 46.59 % | 4.697 | -0.021..0.993 | 89.9..90.1 | 90.0 | 7.30 | 0.729 / 0.404 / 0.431 / 1.564 |
+| fast | 2.2 | 40 | 40 | 31.26 % | 4.598 | -0.086..1.347 | 90.0..90.0 | 90.0 | 2.26 | 1.285 / 0.844 / 1.980 / 4.109 |
 
 On the chain's load (S4: Re 2.5 MOhm, Ce 350 fF per phase, 1 mH; S7: the same with the chain's unequal phases, Ce in the extracted 32-stage chain's proportions):
 
 | corner | Q_L | Ce per line (fF) | efficiency | f (MHz) | swing (V) | lags (deg) | lock (us) | P load / ESR / active (uW) |
 |---|---|---|---|---|---|---|---|---|
-| typ | 40 | 350 | 33.12 % | 7.509 | -0.045..1.159 | 89.9..90.1 | 3.96 | 0.784 / 0.787 / 0.796 |
-| typ | 200 | 350 | 46.62 % | 7.506 | -0.072..1.206 | 90.0..90.0 | 3.30 | 0.838 / 0.178 / 0.782 |
-| slow | 40 | 350 | 34.94 % | 7.530 | -0.003..0.955 | 88.6..91.4 | 8.05 | 0.545 / 0.496 / 0.520 |
-| slow | 200 | 350 | 52.22 % | 7.529 | -0.055..1.045 | 89.9..90.1 | 4.73 | 0.633 / 0.131 / 0.448 |
-| fast | 40 | 350 | 26.15 % | 7.449 | -0.075..1.330 | 90.0..90.0 | 2.34 | 1.014 / 1.090 / 1.774 |
-| fast | 200 | 350 | 34.08 % | 7.442 | -0.092..1.359 | 90.0..90.0 | 2.21 | 1.052 / 0.233 / 1.802 |
-| typ | 40 | 345/323/348/384 | 33.08 % | 7.512 | -0.062..1.176 | 63.6..116.4 | 4.09 | 0.782 / 0.783 / 0.799 |
-| slow | 40 | 345/323/348/384 | 34.90 % | 7.534 | -0.015..0.964 | 47.4..132.6 | 11.35 | 0.538 / 0.484 / 0.520 |
-| fast | 40 | 345/323/348/384 | 26.07 % | 7.452 | -0.092..1.349 | 73.2..106.7 | 2.34 | 1.014 / 1.088 / 1.787 |
+| typ | 40 | 350 | 32.17 % | 7.497 | -0.048..1.174 | 90.0..90.0 | 3.43 | 0.802 / 0.814 / 0.878 |
+| typ | 200 | 350 | 44.68 % | 7.495 | -0.073..1.215 | 90.0..90.0 | 3.03 | 0.850 / 0.181 / 0.871 |
+| slow | 40 | 350 | 35.96 % | 7.527 | 0.000..0.979 | 88.2..91.8 | 7.12 | 0.574 / 0.518 / 0.505 |
+| slow | 200 | 350 | 53.17 % | 7.527 | -0.051..1.058 | 89.9..90.1 | 4.46 | 0.651 / 0.133 / 0.441 |
+| fast | 40 | 350 | 23.79 % | 7.414 | -0.083..1.339 | 90.0..90.0 | 1.95 | 1.023 / 1.127 / 2.152 |
+| fast | 200 | 350 | 30.37 % | 7.407 | -0.098..1.366 | 90.0..90.0 | 1.95 | 1.058 / 0.239 / 2.186 |
+| typ | 40 | 345/323/348/384 | 32.13 % | 7.501 | -0.066..1.192 | 66.6..113.4 | 3.56 | 0.801 / 0.811 / 0.882 |
+| slow | 40 | 345/323/348/384 | 35.97 % | 7.532 | -0.013..0.990 | 48.6..131.4 | 10.16 | 0.569 / 0.508 / 0.505 |
+| fast | 40 | 345/323/348/384 | 23.69 % | 7.416 | -0.099..1.358 | 75.8..104.1 | 1.95 | 1.022 / 1.124 / 2.168 |
 
 Converged options (S5 against the same point in S3/S4): reltol and the maximum step halved (1e-3 -> 5e-4, 1 ns -> 0.5 ns):
 
 | load | L (mH) | Q_L | efficiency, default | halved | relative move | f (MHz) |
 |---|---|---|---|---|---|---|
-| paper | 2.2 | 40 | 43.43 % | 43.44 % | +0.02 % | 4.683 / 4.684 |
-| chain | 1 | 40 | 33.12 % | 33.14 % | +0.06 % | 7.509 / 7.513 |
+| paper | 2.2 | 40 | 42.30 % | 42.32 % | +0.05 % | 4.675 / 4.676 |
+| chain | 1 | 40 | 32.17 % | 32.21 % | +0.12 % | 7.497 / 7.502 |
 
 Robustness (S2): tank B's inductor off tank A's, and the reverse rotation as the initial state:
 
 | point | LB / LA | efficiency | lags, last 10 periods (deg) | PC0->PC1 last (deg) | lock (us) |
 |---|---|---|---|---|---|
-| cell RB 150k CQ 10f | 0.98 | 44.74 % | 233.6..305.0 | 280.6 | never |
-| cell RB 150k CQ 10f | 0.99 | 43.55 % | 43.7..136.3 | 43.6 | never |
-| cell RB 150k CQ 10f | 1.01 | 43.62 % | 46.5..133.6 | 133.7 | 4.67 |
-| cell RB 150k CQ 10f | 1.02 | 44.61 % | 206.1..334.8 | 223.1 | never |
+| cell RB 150k CQ 10f | 0.98 | 43.44 % | 210.5..328.7 | 312.1 | never |
+| cell RB 150k CQ 10f | 0.99 | 42.41 % | 49.0..131.0 | 49.0 | 3.82 |
+| cell RB 150k CQ 10f | 1.01 | 42.47 % | 51.0..129.1 | 129.2 | 4.25 |
+| cell RB 150k CQ 10f | 1.02 | 43.32 % | 192.3..348.3 | 202.7 | never |
 | RB 150k CQ 20f | 0.98 | 40.81 % | 40.6..139.4 | 40.6 | never |
 | RB 150k CQ 20f | 1.02 | 40.97 % | 42.2..137.9 | 137.9 | never |
-| cell RB 150k CQ 10f (reverse rotation at t = 0, 40 us) | 1 | 44.00 % | 86.4..93.6 | 92.4 | 24.94 |
+| cell RB 150k CQ 10f (reverse rotation at t = 0, 40 us) | 1 | 42.83 % | 88.8..91.2 | 90.8 | 21.56 |
 | k1 kl20 ksign-1 (reverse rotation at t = 0, 40 us) | 1 | 45.10 % | 89.7..90.3 | 90.1 | 19.67 |
 
 Candidate (a), parallel tanks (S6): every line its own 1 mH to one mid node (20 pF) whose DC settles at the lines' mean, the same gates: Q_L 40: 42.66 %, 4.911 MHz, lags 89.8..90.2 deg, swing -0.053..1.164 V, P load / ESR / active 0.980 / 0.613 / 0.704 uW; Q_L 200: 55.70 %, 4.908 MHz, lags 89.9..90.1 deg, swing -0.073..1.201 V, P load / ESR / active 1.033 / 0.135 / 0.687 uW.
@@ -454,27 +454,32 @@ Start from a 1 us supply ramp (flow/pcg/check_start.py, pcg_q4_hv with pcg_start
 
 | corner | start (us) | lock (us) | lags, last 5 us (deg) | swing after the ramp (V) | without pcg_start | planted fault: lags, last 5 us (deg) |
 |---|---|---|---|---|---|---|
-| typ | 6.00 | 4.46 | 86.2..93.8 | -0.054..1.165 | does not start | 266.3..273.7 |
-| slow | 11.18 | 7.94 | 78.3..100.4 | -0.025..1.007 | does not start | 258.3..279.2 |
-| fast | 3.60 | 2.69 | 88.2..91.8 | -0.080..1.337 | does not start | 268.2..271.8 |
+| typ | 5.48 | 4.04 | 86.9..93.1 | -0.057..1.180 | does not start | 266.9..273.1 |
+| slow | 10.65 | 7.30 | 84.6..94.5 | -0.021..1.009 | does not start | 264.5..273.7 |
+| fast | 2.97 | 2.26 | 89.6..90.4 | -0.086..1.347 | does not start | 269.6..270.4 |
 
-48 checks, 0 failed, cdl netlists, 167 s; without pcg_start: 36 checks, 36 failed (planted fault: noaid), cdl netlists, 16 s; planted fault (tests/cases/generator/q4_lead_on_lagging_line.toml, CQk on PC(k+1)): 12 checks, 3 failed (planted fault: q4_lead_on_lagging_line.toml), cdl netlists, 82 s
+48 checks, 0 failed, cdl netlists, 150 s; without pcg_start: 36 checks, 36 failed (planted fault: noaid), cdl netlists, 16 s; planted fault (tests/cases/generator/q4_lead_on_lagging_line.toml, CQk on PC(k+1)): 12 checks, 3 failed (planted fault: q4_lead_on_lagging_line.toml), cdl netlists, 71 s
+
+
+### pcg_q4_hv drawn: CDL against extracted
+
+Not run yet: it needs the layout's extraction (make extract: build/extract/pcg_q4_hv.spice and pcg_start.spice), then `python3 flow/pcg/sweep_q4.py --stages S11` and this section again.
 
 ### What it reaches, what limits it
 
-- From VDD alone with real parts, pcg_q4_hv reaches 43.43 % (Q_L 40) and 56.18 % (Q_L 200) at typ with 2.2 mH (4.683 MHz); at the paper's frequency (1 mH, 6.952 MHz) 37.10 % and 51.96 %; on the chain's load (1 mH, 7.509 MHz) 33.12 % and 46.62 %. The ring generator measured 11.0 % on the paper's load (pcg_drv_hv, ideal 1 mH, ideal references, above) and 2.24 % in the 32-stage chain system (reports/chain.md); the paper reports 76 % with MOS devices at 1.8 V (line 97). The four lines stay within -0.054..1.165 V at typ (the limit is -0.3 V .. VDD + 0.3 V at every corner; tables above).
+- From VDD alone with real parts, pcg_q4_hv reaches 42.30 % (Q_L 40) and 54.20 % (Q_L 200) at typ with 2.2 mH (4.675 MHz); at the paper's frequency (1 mH, 6.943 MHz) 36.26 % and 50.09 %; on the chain's load (1 mH, 7.497 MHz) 32.17 % and 44.68 %. The ring generator measured 11.0 % on the paper's load (pcg_drv_hv, ideal 1 mH, ideal references, above) and 2.24 % in the 32-stage chain system (reports/chain.md); the paper reports 76 % with MOS devices at 1.8 V (line 97). The four lines stay within -0.056..1.180 V at typ (the limit is -0.3 V .. VDD + 0.3 V at every corner; tables above).
 
-- Where the energy goes (typ, 2.2 mH, Q_L 40): loads 0.985 uW, inductor ESR 0.588 uW, the active part 0.694 uW (supply 2.268 uW). The ESR share is the inductor's: Q_L 200 cuts it to 0.129 uW. The active part is the inverters' channels while they pull a line the last stretch to a rail, their crossover, the gate networks and pcg_start's leakage. At fast (mos_ff, 1.32 V) Vtn + |Vtp| of the hv devices falls below VDD, both devices of an inverter conduct around mid-swing and the active part grows to 1.627 uW: 34.28 %. At slow (1.08 V, 125 C) the weak inverters no longer pull the lines to the rails: the swing tops at 0.971 V (VDD 1.08 V), the load takes less, and the efficiency reads 45.36 %; with Q_L 200 the swing reaches 1.036 V.
+- Where the energy goes (typ, 2.2 mH, Q_L 40): loads 1.008 uW, inductor ESR 0.607 uW, the active part 0.767 uW (supply 2.382 uW). The ESR share is the inductor's: Q_L 200 cuts it to 0.132 uW. The active part is the inverters' channels while they pull a line the last stretch to a rail, their crossover, the gate networks and pcg_start's leakage. At fast (mos_ff, 1.32 V) Vtn + |Vtp| of the hv devices falls below VDD, both devices of an inverter conduct around mid-swing and the active part grows to 1.980 uW: 31.26 %. At slow (1.08 V, 125 C) the weak inverters no longer pull the lines to the rails: the swing tops at 0.993 V (VDD 1.08 V), the load takes less, and the efficiency reads 46.59 %; with Q_L 200 the swing reaches 1.050 V.
 
-- Fixed costs: every bias of pcg_q4_hv is its own lines (no reference, no bias current); pcg_start and the gate networks are inside the supply figures above. The start itself costs once, beyond the steady power over the same 40 us from t = 0 (S8): 6.02 pJ at typ (2.7 us of running), 3.33 pJ at slow (2.2 us of running), 10.12 pJ at fast (2.7 us of running).
+- Fixed costs: every bias of pcg_q4_hv is its own lines (no reference, no bias current); pcg_start and the gate networks are inside the supply figures above. The start itself costs once, beyond the steady power over the same 40 us from t = 0 (S8): 7.10 pJ at typ (3.0 us of running), 4.16 pJ at slow (2.7 us of running), 11.64 pJ at fast (2.8 us of running).
 
-- The lock is weak because it is cheap, and that is its limit. With equal parts the tanks settle 90 degrees apart (the lags above); with tank B's inductor off tank A's (S2, S9): cell RB 150k CQ 10f at LB/LA 0.98: 233.6..305.0 deg (outside 90 +- 45); cell RB 150k CQ 10f at LB/LA 0.99: 43.7..136.3 deg (outside 90 +- 45); cell RB 150k CQ 10f at LB/LA 1.01: 46.5..133.6 deg (within 90 +- 45); cell RB 150k CQ 10f at LB/LA 1.02: 206.1..334.8 deg (outside 90 +- 45); RB 150k CQ 20f at LB/LA 0.98: 40.6..139.4 deg (outside 90 +- 45); RB 150k CQ 20f at LB/LA 1.02: 42.2..137.9 deg (outside 90 +- 45); RB 150k CQ 40f at LB/LA 1.02: 68.8..111.2 deg (within 90 +- 45); RB 150k CQ 40f at LB/LA 1.05: 6.1..173.9 deg (outside 90 +- 45); k1 kl5 ksign-1 at LB/LA 1.02: 58.4..121.6 deg (within 90 +- 45); k1 kl10 ksign-1 at LB/LA 1.02: 0.8..359.9 deg (outside 90 +- 45). The physics: to hold two tanks detuned by d = df/f in quadrature the lock must supply a reactive current of about 2 d times the tank current (V w C ~ 25 uA here), 0.5 uA per line for d = 1 %, more than the load's own current; the QRC lock only retimes the pairs' own current (about the loss current), and a lock strong enough for catalogue tolerances (E6 parts: +-5..20 %) costs more than the load. Stronger locks measured: CQ 20 fF 40.64 % at equal parts, CQ 40 fF 34.26 % at equal parts. So the two inductors must be matched (pairs selected or trimmed to well under 1 %), or tank B needs a tuning loop (a phase detector from PC0/PC1 steering a varactor on PC1/PC3; not built). The chain's unequal phase loads alone (S7: tank A 693 fF of load, tank B 707 fF, against 1 pF of pads) move the lags to 63.6..116.4 deg at typ, 47.4..132.6 deg at slow, 73.2..106.7 deg at fast.
+- The lock is weak because it is cheap, and that is its limit. With equal parts the tanks settle 90 degrees apart (the lags above); with tank B's inductor off tank A's (S2, S9): cell RB 150k CQ 10f at LB/LA 0.98: 210.5..328.7 deg (outside 90 +- 45); cell RB 150k CQ 10f at LB/LA 0.99: 49.0..131.0 deg (within 90 +- 45); cell RB 150k CQ 10f at LB/LA 1.01: 51.0..129.1 deg (within 90 +- 45); cell RB 150k CQ 10f at LB/LA 1.02: 192.3..348.3 deg (outside 90 +- 45); RB 150k CQ 20f at LB/LA 0.98: 40.6..139.4 deg (outside 90 +- 45); RB 150k CQ 20f at LB/LA 1.02: 42.2..137.9 deg (outside 90 +- 45); RB 150k CQ 40f at LB/LA 1.02: 68.8..111.2 deg (within 90 +- 45); RB 150k CQ 40f at LB/LA 1.05: 6.1..173.9 deg (outside 90 +- 45); k1 kl5 ksign-1 at LB/LA 1.02: 58.4..121.6 deg (within 90 +- 45); k1 kl10 ksign-1 at LB/LA 1.02: 0.8..359.9 deg (outside 90 +- 45). The physics: to hold two tanks detuned by d = df/f in quadrature the lock must supply a reactive current of about 2 d times the tank current (V w C ~ 25 uA here), 0.5 uA per line for d = 1 %, more than the load's own current; the QRC lock only retimes the pairs' own current (about the loss current), and a lock strong enough for catalogue tolerances (E6 parts: +-5..20 %) costs more than the load. Stronger locks measured: CQ 20 fF 40.64 % at equal parts, CQ 40 fF 34.26 % at equal parts. So the two inductors must be matched (pairs selected or trimmed to well under 1 %), or tank B needs a tuning loop (a phase detector from PC0/PC1 steering a varactor on PC1/PC3; not built). The chain's unequal phase loads alone (S7: tank A 693 fF of load, tank B 707 fF, against 1 pF of pads) move the lags to 66.6..113.4 deg at typ, 48.6..131.4 deg at slow, 75.8..104.1 deg at fast.
 
-- Candidate (a), parallel tanks, is the same circuit seen per line: a 1 mH from each line to a mid node works like the differential 2.2 mH (S6: 42.66 % at 4.911 MHz, ESR 0.613 uW, against 43.43 % at 4.683 MHz, ESR 0.588 uW) and needs four inductors and a mid capacitor instead of two inductors.
+- Candidate (a), parallel tanks, is the same circuit seen per line: a 1 mH from each line to a mid node works like the differential 2.2 mH (S6: 42.66 % at 4.911 MHz, ESR 0.613 uW, against 43.43 % at 4.683 MHz, ESR 0.588 uW with the same one-gate inverters, S1) and needs four inductors and a mid capacitor instead of two inductors.
 
 - Weak Q4 (coupling inverters with 20 um channels) measured 44.45 % with equal parts, about a point above QRC, and also turned from the reverse rotation (S2). Its lock is a rail-to-line current, QRC's is not: with tank B 2 % off, weak Q4 held the lags within 58.4..121.6 deg only with 5 um channels (32.24 % with equal parts), QRC within 68.8..111.2 deg with CQ 40 fF (34.26 %). pcg_q4_hv is QRC.
 
-- Not done: a layout of pcg_q4_hv (kit DRC/LVS), its extraction, the chain system with it (energy per bit per stage from VDD), the inductors' self-resonance, and the tuning loop above.
+- Not done: the extracted pcg_q4_hv's figures (drawn: CDL against extracted, above), the chain system with it (energy per bit per stage from VDD), the inductors' self-resonance, and the tuning loop above.
 
 ## DC tests (used by flow/pcg/check_ring.py)
 
