@@ -42,25 +42,25 @@ MN0B n0 G0 VSS VSS sg13_hv_nmos m=1 w=0.30u l=0.45u ng=1
 MP0A PC0 G0 p0 VDD sg13_hv_pmos m=1 w=0.45u l=0.45u ng=1
 MP0B p0 G0 VDD VDD sg13_hv_pmos m=1 w=0.45u l=0.45u ng=1
 RB0 PC2 G0 VSS rhigh m=1 w=0.5u l=50.74u
-CQ0 PC3 G0 cap_cmim m=1 w=2.53u l=2.53u
+CQ0 PC3 G0 cap_cmim m=1 w=2.78u l=2.30u
 MN1A PC1 G1 n1 VSS sg13_hv_nmos m=1 w=0.30u l=0.45u ng=1
 MN1B n1 G1 VSS VSS sg13_hv_nmos m=1 w=0.30u l=0.45u ng=1
 MP1A PC1 G1 p1 VDD sg13_hv_pmos m=1 w=0.45u l=0.45u ng=1
 MP1B p1 G1 VDD VDD sg13_hv_pmos m=1 w=0.45u l=0.45u ng=1
 RB1 PC3 G1 VSS rhigh m=1 w=0.5u l=50.74u
-CQ1 PC0 G1 cap_cmim m=1 w=2.53u l=2.53u
+CQ1 PC0 G1 cap_cmim m=1 w=2.78u l=2.30u
 MN2A PC2 G2 n2 VSS sg13_hv_nmos m=1 w=0.30u l=0.45u ng=1
 MN2B n2 G2 VSS VSS sg13_hv_nmos m=1 w=0.30u l=0.45u ng=1
 MP2A PC2 G2 p2 VDD sg13_hv_pmos m=1 w=0.45u l=0.45u ng=1
 MP2B p2 G2 VDD VDD sg13_hv_pmos m=1 w=0.45u l=0.45u ng=1
 RB2 PC0 G2 VSS rhigh m=1 w=0.5u l=50.74u
-CQ2 PC1 G2 cap_cmim m=1 w=2.53u l=2.53u
+CQ2 PC1 G2 cap_cmim m=1 w=2.78u l=2.30u
 MN3A PC3 G3 n3 VSS sg13_hv_nmos m=1 w=0.30u l=0.45u ng=1
 MN3B n3 G3 VSS VSS sg13_hv_nmos m=1 w=0.30u l=0.45u ng=1
 MP3A PC3 G3 p3 VDD sg13_hv_pmos m=1 w=0.45u l=0.45u ng=1
 MP3B p3 G3 VDD VDD sg13_hv_pmos m=1 w=0.45u l=0.45u ng=1
 RB3 PC1 G3 VSS rhigh m=1 w=0.5u l=50.74u
-CQ3 PC2 G3 cap_cmim m=1 w=2.53u l=2.53u
+CQ3 PC2 G3 cap_cmim m=1 w=2.78u l=2.30u
 MDH1 PC1 VSS VSS VSS sg13_lv_nmos m=1 w=2.00u l=0.50u ng=1
 MDK1 PC1 VDD VDD VDD sg13_lv_pmos m=1 w=4.00u l=0.50u ng=1
 MDH2 PC2 VSS VSS VSS sg13_lv_nmos m=1 w=2.00u l=0.50u ng=1

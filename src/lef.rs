@@ -40,7 +40,7 @@ pub fn core_site() -> LefSite {
 }
 
 /// The routing metals a router must see (every one a LEF layer of the kit's tech LEF).
-const ROUTING: [Layer; 5] = [Layer::Metal1, Layer::Metal2, Layer::Metal3, Layer::Metal4, Layer::Metal5];
+const ROUTING: [Layer; 6] = [Layer::Metal1, Layer::Metal2, Layer::Metal3, Layer::Metal4, Layer::Metal5, Layer::TopMetal1];
 
 /// OBS: the cell's own obstruction list, plus every part of its drawn routing metal that neither
 /// a pin shape nor that list covers (e.g. an output's Metal2 below its pin shape, a decap's Metal1

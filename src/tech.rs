@@ -28,6 +28,16 @@ pub enum Layer {
     Metal5,
     /// Thick gate oxide (sg13_hv devices), drawing only.
     ThickGateOx,
+    /// The rhigh resistor's layers (unsilicided, high-resistance poly): silicide block, extraction
+    /// block, the resistor body mark.
+    SalBlock,
+    EXTBlock,
+    PolyRes,
+    /// cap_cmim: the MIM top electrode over its Metal5 bottom plate, its vias to TopMetal1.
+    MIM,
+    Vmim,
+    TopVia1,
+    TopMetal1,
     PrBoundary,
 }
 
@@ -40,7 +50,7 @@ pub enum Purpose {
 }
 
 impl Layer {
-    pub const ALL: [Layer; 17] = [
+    pub const ALL: [Layer; 24] = [
         Layer::Activ,
         Layer::GatPoly,
         Layer::Cont,
@@ -57,6 +67,13 @@ impl Layer {
         Layer::Via4,
         Layer::Metal5,
         Layer::ThickGateOx,
+        Layer::SalBlock,
+        Layer::EXTBlock,
+        Layer::PolyRes,
+        Layer::MIM,
+        Layer::Vmim,
+        Layer::TopVia1,
+        Layer::TopMetal1,
         Layer::PrBoundary,
     ];
 
@@ -79,6 +96,13 @@ impl Layer {
             Layer::Via4 => "Via4",
             Layer::Metal5 => "Metal5",
             Layer::ThickGateOx => "ThickGateOx",
+            Layer::SalBlock => "SalBlock",
+            Layer::EXTBlock => "EXTBlock",
+            Layer::PolyRes => "PolyRes",
+            Layer::MIM => "MIM",
+            Layer::Vmim => "Vmim",
+            Layer::TopVia1 => "TopVia1",
+            Layer::TopMetal1 => "TopMetal1",
             Layer::PrBoundary => "prBoundary",
         }
     }
@@ -106,6 +130,13 @@ impl Layer {
             Layer::Via4 => 66,
             Layer::Metal5 => 67,
             Layer::ThickGateOx => 44,
+            Layer::SalBlock => 28,
+            Layer::EXTBlock => 111,
+            Layer::PolyRes => 128,
+            Layer::MIM => 36,
+            Layer::Vmim => 129,
+            Layer::TopVia1 => 125,
+            Layer::TopMetal1 => 126,
             Layer::PrBoundary => 189,
         }
     }
@@ -300,6 +331,9 @@ pub const USED_RULES: &[&str] = &[
     "pSD.i", "pSD.j", "pSD.k", "LU.a", "LU.b",
     // thick-oxide (sg13_hv) frame of the CMOS row cells
     "TGO.a", "TGO.b", "TGO.c", "TGO.e", "Gat.a3", "Gat.a4", "NW.c1", "NW.d1", "pSD.i1", "pSD.j1",
+    // pcg_q4_hv: rhigh resistors, cap_cmim capacitors, the upper metals that reach them
+    "Rhi.a", "Rhi.c", "Rhi.d", "Rhi.e", "Sal.a", "Sal.b", "Sal.c", "EXTB.c", "Mim.a", "Mim.b", "Mim.c", "Mim.d", "Mim.e",
+    "TV1.a", "TV1.b", "TV1.c", "TV1.d", "TM1.a", "TM1.b", "M4.a", "M4.b", "M5.a", "M5.b", "V3.a", "V4.a",
 ];
 
 #[cfg(test)]

@@ -1037,6 +1037,45 @@ fn place(
 
 /// Rails, ties, wells and implants of a single-height cell.
 #[allow(clippy::too_many_arguments)]
+/// The ties of a row between x0 and x1 (multiples of the site width): Activ under each rail, a
+/// contact on every site centre, the substrate tie's pSD (pSD.c1 beyond the span's ends).
+fn draw_ties(cell: &mut Cell, r: &Rules, d: &Draw, x0: Coord, x1: Coord, tie_h: Coord, tie_psd: Coord) {
+    let th = tie_h / 2;
+    let pe = up(r.nm("pSD.c1"), r.grid());
+    for (y, net) in [(0, "VSS"), (ROW_H, "VDD")] {
+        cell.rect(Layer::Activ, Rect::new(x0, y - th, x1, y + th), Some(net), &format!("{net}.tie"));
+        for s in x0 / SITE_W..x1 / SITE_W {
+            d.cut(cell, Layer::Cont, Point::new(s * SITE_W + SITE_W / 2, y), net, &format!("{net}.tie_contact"));
+        }
+    }
+    cell.rect(Layer::PSD, Rect::new(x0 - pe, -th - tie_psd, x1 + pe, th + tie_psd), Some("VSS"), "VSS.tie_psd");
+}
+
+/// A stretch of row without devices (pcg_q4_hv's resistors lie in it): the ties of `draw_ties`
+/// and an NWell only around the NWell tie (NW.e beyond it, and beyond the stretch's ends so that
+/// it joins the wells of the cells beside it).
+pub fn tie_stretch(cell: &mut Cell, r: &Rules, x0: Coord, x1: Coord) -> Result<()> {
+    let k = Dims::new(r);
+    let f = frame(r, &k, false)?;
+    let d = Draw::new(r);
+    draw_ties(cell, r, &d, x0, x1, f.tie_h, f.tie_psd);
+    let (th, nw_e) = (f.tie_h / 2, r.nm("NW.e"));
+    let nw = Rect::new(x0 - nw_e, ROW_H - th - nw_e, x1 + nw_e, ROW_H + th + nw_e);
+    if nw.height() < r.nm("NW.a") {
+        bail!("{}: the NWell around the NWell tie is narrower than NW.a", cell.name);
+    }
+    cell.rect(Layer::NWell, nw, Some("VDD"), "nwell tie");
+    Ok(())
+}
+
+/// The heights a `tie_stretch` leaves free: the top of the substrate tie's pSD and the lower edge
+/// of the NWell around the NWell tie.
+pub fn tie_stretch_free(r: &Rules) -> Result<(Coord, Coord)> {
+    let f = frame(r, &Dims::new(r), false)?;
+    let th = f.tie_h / 2;
+    Ok((th + f.tie_psd, ROW_H - th - r.nm("NW.e")))
+}
+
 fn draw_frame(
     cell: &mut Cell,
     r: &Rules,
@@ -1057,15 +1096,7 @@ fn draw_frame(
     }
     // Ties: Activ over the whole width, a contact on every site centre.
     let th = f.tie_h / 2;
-    let g = k.g;
-    let pe = up(r.nm("pSD.c1"), g);
-    for (y, net) in [(0, "VSS"), (ROW_H, "VDD")] {
-        cell.rect(Layer::Activ, Rect::new(0, y - th, w, y + th), Some(net), &format!("{net}.tie"));
-        for s in 0..w / SITE_W {
-            d.cut(cell, Layer::Cont, Point::new(s * SITE_W + SITE_W / 2, y), net, &format!("{net}.tie_contact"));
-        }
-    }
-    cell.rect(Layer::PSD, Rect::new(-pe, -th - f.tie_psd, w + pe, th + f.tie_psd), Some("VSS"), "VSS.tie_psd");
+    draw_ties(cell, r, d, 0, w, f.tie_h, f.tie_psd);
     // Wells and the PMOS implant.
     // The NWell's lower edge is NWELL_Y0 over the whole width (and NW.e beyond the sides, as the
     // ties need). A PMOS taller than that allows gets a deeper well only around itself, kept

@@ -5,6 +5,7 @@
 
 pub mod adiabatic;
 pub mod cmos;
+pub mod pcg_q4;
 pub mod pfal2;
 pub mod physical;
 
@@ -250,6 +251,14 @@ pub const CELLS: &[CellDef] = &[
     cmos!("pcg_drv_hv", "PCG", "power-clock shifter driver, thick-oxide sg13_hv devices (high VT)", cmos::pcg_drv_hv),
     cmos!("pcg_start", "PCG", "power-clock generator start-up: holds PC0 low through the supply ramp, then kicks it high", cmos::pcg_start),
     cmos!("pcg_x2_hv", "PCG", "two-phase LC generator core: cross-coupled sg13_hv inverter pair between PA and PB", cmos::pcg_x2_hv),
+    CellDef {
+        name: "pcg_q4_hv",
+        family: "PCG",
+        summary: "four-phase LC generator core: four sg13_hv inverters, rhigh and cap_cmim quadrature lock (two tanks PC0-PC2, PC1-PC3)",
+        cdl: include_str!("../../cdl/pcg_q4_hv.cdl"),
+        build: |r| pcg_q4::build("pcg_q4_hv", r),
+        tapless: false,
+    },
     cmos!("pcg_clamp_gs", "PCG", "phase-line clamp pair, gates on their sources", cmos::pcg_clamp_gs),
     cmos!("pcg_clamp_ref", "PCG", "phase-line clamp pair, gates on VREFP / VREFN", cmos::pcg_clamp_ref),
     cmos!("if_sync", "CMOS", "CMOS-to-adiabatic synchroniser: D latched while PC low, Y/Y_N follow PC", cmos::if_sync),
