@@ -114,13 +114,27 @@ impl Tracks {
     }
 }
 
-/// A cut of `via` (the via above Metal `m`) at p with the landing pads of the metals named in
-/// `pads` (each along the column: a pad on a track's own metal is the track).
-fn via(cell: &mut Cell, d: &Draw, m: u8, p: Point, pads: &[u8], net: &str, tag: &str) {
+/// A cut of the via above Metal `m` at p with the landing pads of the metals named in `pads`: the
+/// enclosure along the column (V*.c1 up and down, V*.c across), and the metal's minimum area only
+/// when `own_area` (a pad that is not part of a longer column of its metal). A pad on a track's own
+/// metal is the track.
+fn via(cell: &mut Cell, d: &Draw, m: u8, p: Point, pads: &[u8], own_area: bool, net: &str, tag: &str) {
+    let r = d.rules;
     let cut = Layer::via_above(m);
     let c = d.cut(cell, cut, p, net, tag);
     for &metal in pads {
-        let q = d.landing_pad(metal, cut, &c, true);
+        let q = if own_area {
+            d.landing_pad(metal, cut, &c, true)
+        } else {
+            let (side, end) = match (metal, cut) {
+                (2, Layer::Via1) => (r.nm("M2.c"), r.nm("V2.c1")),
+                (1, Layer::Via1) => (r.nm("V1.c"), r.nm("V1.c1")),
+                _ => (r.nm("V2.c"), r.nm("V2.c1")),
+            };
+            let minw = d.metal_min(metal).0;
+            let side = side.max((minw - c.width() + 1) / 2);
+            c.grow_xy(side, end)
+        };
         cell.rect(Layer::metal(metal), q, Some(net), tag);
     }
 }
@@ -135,7 +149,8 @@ fn to_track(cell: &mut Cell, d: &Draw, t: &mut Tracks, net: &'static str, p: Poi
         let (a, b) = (p.y.min(y), p.y.max(y));
         cell.rect(Layer::Metal2, Rect::new(p.x - w / 2, a - w / 2, p.x - w / 2 + w, b + w / 2), Some(net), tag);
     }
-    via(cell, d, 2, Point::new(p.x, y), &[2], net, tag);
+    // the column, or the pad of the Via1 below at p, gives the Metal2 its minimum area
+    via(cell, d, 2, Point::new(p.x, y), &[2], false, net, tag);
     t.touch(net, p.x);
 }
 
@@ -146,9 +161,11 @@ fn resistors(cell: &mut Cell, r: &Rules, d: &Draw, x0: Coord, nets: [(&'static s
              ends: &mut Vec<(&'static str, Point)>) -> Result<(Coord, [Coord; 2])> {
     let g = r.grid();
     let (lo, hi) = cmos::tie_stretch_free(r)?;
-    // Implant region: pSD.b / EXTB.c from the tie's pSD and from any neighbour's pSD at the
-    // stretch's ends; nothing of the resistor in the NWell.
+    // Implant region: pSD.b / EXTB.c from the tie's pSD; at the stretch's ends pSD.b from a
+    // neighbour's pSD that reaches up to pSD.b past its own outline (the kit's cells: up to 0.16 um
+    // at their PMOS, 0.30 um at the tie); nothing of the resistor in the NWell.
     let m = r.nm("pSD.b").max(r.nm("EXTB.c"));
+    let m_end = m + r.nm("pSD.b");
     let enc = r.nm("Rhi.c").max(r.nm("Rhi.e"));
     let sal = r.nm("Sal.c");
     let pitch = RB_W + 2 * sal + r.nm("Sal.b"); // one SalBlock to the next
@@ -162,7 +179,7 @@ fn resistors(cell: &mut Cell, r: &Rules, d: &Draw, x0: Coord, nets: [(&'static s
     let cnt = r.nm("Cnt.a");
     let head = r.nm("Rhi.d") + cnt + r.nm("Cnt.d"); // body end to poly end
     let shift = up(cnt + r.nm("Cnt.b").max(2 * r.nm("M2.b")) + r.nm("M2.a"), g); // the upper resistor
-    let poly0 = x0 + m + enc;
+    let poly0 = x0 + m_end + enc;
     let mut right = 0;
     for (i, &yc) in ys.iter().enumerate() {
         let px0 = poly0 + if i == 1 { shift } else { 0 };
@@ -183,11 +200,11 @@ fn resistors(cell: &mut Cell, r: &Rules, d: &Draw, x0: Coord, nets: [(&'static s
             ends.push((net, p));
         }
     }
-    let imp = Rect::new(x0 + m, y_imp, right + enc, y_imp + height);
+    let imp = Rect::new(x0 + m_end, y_imp, right + enc, y_imp + height);
     for l in [Layer::PSD, Layer::NSD, Layer::EXTBlock] {
         cell.rect(l, imp, None, "rhigh implant");
     }
-    let width = up(imp.x1 + m, SITE_W) - x0;
+    let width = up(imp.x1 + m_end, SITE_W) - x0;
     cmos::tie_stretch(cell, r, x0, x0 + width)?;
     Ok((width, ys))
 }
@@ -328,16 +345,16 @@ pub fn build(name: &str, r: &Rules) -> Result<Cell> {
         // bottom plate: Via3 / Via4 on the gate node's track (the track and the plate are their
         // Metal3 and Metal5)
         let p = Point::new(xb, t.y[bot]);
-        via(&mut cell, &d, 3, p, &[4], bot, &format!("CQ {bot} plate"));
-        via(&mut cell, &d, 4, p, &[4], bot, &format!("CQ {bot} plate"));
+        via(&mut cell, &d, 3, p, &[4], true, bot, &format!("CQ {bot} plate"));
+        via(&mut cell, &d, 4, p, &[], true, bot, &format!("CQ {bot} plate"));
         t.touch(bot, xb);
         // top plate: Via4 under the island, a Metal4 column to the line's track, Via3
-        via(&mut cell, &d, 4, isl, &[4], top, &format!("CQ {top} island"));
+        via(&mut cell, &d, 4, isl, &[4], false, top, &format!("CQ {top} island"));
         let y = t.y[top];
         let w4 = r.nm("M4.a");
         let (y0, y1) = (isl.y.min(y), isl.y.max(y));
         cell.rect(Layer::Metal4, Rect::new(isl.x - w4 / 2, y0 - w4 / 2, isl.x - w4 / 2 + w4, y1 + w4 / 2), Some(top), &format!("CQ {top} column"));
-        via(&mut cell, &d, 3, Point::new(isl.x, y), &[4], top, &format!("CQ {top} column"));
+        via(&mut cell, &d, 3, Point::new(isl.x, y), &[4], false, top, &format!("CQ {top} column"));
         t.touch(top, isl.x);
     }
     // The tracks, and the lines' pins on them.
