@@ -12,7 +12,7 @@
 //! EXTBlock region (Rhi.b, Rhi.c, Rhi.e), each body under its own SalBlock (Sal.b between them)
 //! and PolyRes mark, a contact Rhi.d beyond each end of the SalBlock. The upper resistor is
 //! shifted along the row so that the four ends of a stretch have four columns for their Metal2.
-//! The capacitors CQk lie over the resistors next to A (CQ0, CQ1 over C1; CQ2, CQ3 over C2): MIM
+//! The capacitors CQk lie over A and the resistors' gate ends next to it (CQ1, CQ0, CQ2, CQ3): MIM
 //! over a Metal5 bottom plate (Gk, Mim.c around the MIM), Vmim to a TopMetal1 top plate that
 //! reaches a Metal5 island beside the plate (TopVia1) on the line PC(k+3).
 //!
@@ -295,11 +295,17 @@ pub fn build(name: &str, r: &Rules) -> Result<Cell> {
     resistors(&mut cell, r, &d, x_c2, [("G2", "PC0"), ("G3", "PC1")], &mut ends)?;
 
     // Track heights: the gate nodes at their resistors' heights (the lower resistors G0 / G2, the
-    // upper G1 / G3: their spans do not overlap), PC0 / PC1 below, PC2 / PC3 above, M3 pitch apart.
+    // upper G1 / G3: their spans do not overlap); tank A's lines PC0 / PC2 below, tank B's PC1 / PC3
+    // above, M3 pitch apart. Lines of the two tanks side by side along the row would couple the
+    // tanks directly (a capacitance between PC2 and PC3 pulls them towards 0 or 180 degrees, the
+    // lock is towards 90): the first drawing had PC1 / PC2 / PC3 adjacent, 27 fF between PC2 and
+    // PC3 in Magic's extraction, and the tanks did not lock. Next to a gate track lies a line in
+    // phase or in antiphase with it (G0 and G2 beside PC2, G1 and G3 beside PC1), which changes the
+    // pair's gain and not the quadrature.
     let p3 = up(r.nm("M3.a") + r.nm("M3.b"), 2 * g).max(crate::template::M3_PITCH);
     let mut t = Tracks { y: BTreeMap::new(), span: BTreeMap::new() };
     let (ya, yb) = (ys[0], ys[1]);
-    for (net, y) in [("G0", ya), ("G2", ya), ("G1", yb), ("G3", yb), ("PC1", ya - p3), ("PC0", ya - 2 * p3), ("PC2", yb + p3), ("PC3", yb + 2 * p3)] {
+    for (net, y) in [("G0", ya), ("G2", ya), ("G1", yb), ("G3", yb), ("PC2", ya - p3), ("PC0", ya - 2 * p3), ("PC1", yb + p3), ("PC3", yb + 2 * p3)] {
         t.y.insert(net, y);
     }
     let m3_half = (r.nm("M3.b") + 1) / 2 + r.nm("M3.a") / 2;
@@ -331,15 +337,15 @@ pub fn build(name: &str, r: &Rules) -> Result<Cell> {
         d.via_stack(&mut cell, 1, 2, p, true, net, &format!("{net} gate"));
         to_track(&mut cell, &d, &mut t, net, p, &format!("{net} gate"));
     }
-    // Capacitors next to A: CQ1, CQ0 over C1's right end; CQ2, CQ3 over C2's left end.
+    // Capacitors over A and next to it, one pitch apart from left to right CQ1, CQ0, CQ2, CQ3: each
+    // gate node's track runs from its inverter to its resistor's end and its plate, a few um.
     // One capacitor to the next: TM1.b between their top plates.
     let pitch = {
         let mut probe = Cell::new("probe", SITE_W, ROW_H, CORE_SITE);
         let (tm, _, _) = capacitor(&mut probe, r, 0, "G0", "PC3")?;
         up(tm.x1 + r.nm("TM1.b") - tm.x0, g)
     };
-    let x_cq0 = x_a - pitch;
-    let caps = [(x_cq0, "G0", "PC3"), (x_cq0 - pitch, "G1", "PC0"), (x_c2 + r.nm("Mim.c"), "G2", "PC1"), (x_c2 + r.nm("Mim.c") + pitch, "G3", "PC2")];
+    let caps = [(x_a - pitch, "G1", "PC0"), (x_a, "G0", "PC3"), (x_a + pitch, "G2", "PC1"), (x_a + 2 * pitch, "G3", "PC2")];
     for (x0, bot, top) in caps {
         let (_, xb, isl) = capacitor(&mut cell, r, x0, bot, top)?;
         // bottom plate: Via3 / Via4 on the gate node's track (the track and the plate are their
@@ -356,6 +362,16 @@ pub fn build(name: &str, r: &Rules) -> Result<Cell> {
         cell.rect(Layer::Metal4, Rect::new(isl.x - w4 / 2, y0 - w4 / 2, isl.x - w4 / 2 + w4, y1 + w4 / 2), Some(top), &format!("CQ {top} column"));
         via(&mut cell, &d, 3, Point::new(isl.x, y), &[4], false, top, &format!("CQ {top} column"));
         t.touch(top, isl.x);
+    }
+    // The four lines' tracks all span the same stretch of the row (the widest of their spans): the
+    // two tanks are then the same drawing mirrored about the row's middle (PC0 <-> PC3, PC2 <->
+    // PC1), so their lines carry the same wiring capacitance; a tank a few fF heavier than the
+    // other holds the quadrature degrees off (reports/generator.md, S10).
+    let lines: Vec<(Coord, Coord)> = ["PC0", "PC1", "PC2", "PC3"].iter().map(|n| t.span[n]).collect();
+    let (lx0, lx1) = (lines.iter().map(|s| s.0).min().unwrap(), lines.iter().map(|s| s.1).max().unwrap());
+    for n in ["PC0", "PC1", "PC2", "PC3"] {
+        t.touch(n, lx0);
+        t.touch(n, lx1);
     }
     // The tracks, and the lines' pins on them.
     let w3 = r.nm("M3.a");
