@@ -41,6 +41,11 @@ const RB_L: Coord = 50_740;
 const CQ_W: Coord = 2_300;
 const CQ_L: Coord = 2_780;
 
+/// A Metal3 track beyond the centre of its last Via2: half the via and its endcap (V2.c1).
+fn end_of(r: &Rules) -> Coord {
+    r.nm("V2.c1") + r.nm("V2.a") / 2
+}
+
 fn up(v: Coord, g: Coord) -> Coord {
     (v + g - 1).div_euclid(g) * g
 }
@@ -211,9 +216,9 @@ fn resistors(cell: &mut Cell, r: &Rules, d: &Draw, x0: Coord, nets: [(&'static s
 
 /// One cap_cmim with its bottom plate's left edge at x0: MIM centred in the row, the Metal5 plate
 /// (net `bottom`) Mim.c around it, Vmim under a TopMetal1 top plate that reaches a Metal5 island
-/// (net `top`, TopVia1) M5.b to the right of the plate. Returns its TopMetal1, an
-/// x of the plate for the bottom net's vias, and the island's centre.
-fn capacitor(cell: &mut Cell, r: &Rules, x0: Coord, bottom: &'static str, top: &'static str) -> Result<(Rect, Coord, Point)> {
+/// (net `top`, TopVia1) M5.b to the right of the plate. Returns its TopMetal1, the
+/// Metal5 plate and the island's centre.
+fn capacitor(cell: &mut Cell, r: &Rules, x0: Coord, bottom: &'static str, top: &'static str) -> Result<(Rect, Rect, Point)> {
     let g = r.grid();
     let mc = r.nm("Mim.c");
     let yc = (ROW_H / 2).div_euclid(g) * g;
@@ -263,7 +268,7 @@ fn capacitor(cell: &mut Cell, r: &Rules, x0: Coord, bottom: &'static str, top: &
         bail!("{}: the TopMetal1 top plate does not keep TM1.b / 2 inside the row", cell.name);
     }
     cell.rect(Layer::TopMetal1, tm, Some(top), &tag);
-    Ok((tm, plate.x0 + mc, isl.center()))
+    Ok((tm, plate, isl.center()))
 }
 
 pub fn build(name: &str, r: &Rules) -> Result<Cell> {
@@ -347,9 +352,13 @@ pub fn build(name: &str, r: &Rules) -> Result<Cell> {
     };
     let caps = [(x_a - pitch, "G1", "PC0"), (x_a, "G0", "PC3"), (x_a + pitch, "G2", "PC1"), (x_a + 2 * pitch, "G3", "PC2")];
     for (x0, bot, top) in caps {
-        let (_, xb, isl) = capacitor(&mut cell, r, x0, bot, top)?;
+        let (_, plate, isl) = capacitor(&mut cell, r, x0, bot, top)?;
         // bottom plate: Via3 / Via4 on the gate node's track (the track and the plate are their
-        // Metal3 and Metal5)
+        // Metal3 and Metal5), at the point of the plate nearest the middle of what the track joins
+        // already (the gate track as short as it can be: beside a line it couples to it)
+        let (s0, s1) = t.span[bot];
+        let mc = r.nm("Mim.c");
+        let xb = ((s0 + s1) / 2).clamp(plate.x0 + mc, plate.x1 - mc) / g * g;
         let p = Point::new(xb, t.y[bot]);
         via(&mut cell, &d, 3, p, &[4], true, bot, &format!("CQ {bot} plate"));
         via(&mut cell, &d, 4, p, &[], true, bot, &format!("CQ {bot} plate"));
@@ -373,9 +382,24 @@ pub fn build(name: &str, r: &Rules) -> Result<Cell> {
         t.touch(n, lx0);
         t.touch(n, lx1);
     }
+    // A VSS track in the middle of the row over the same stretch, between the two tanks' inner
+    // lines PC2 and PC1: without it Magic's extraction gave 3.0 fF between them (their tracks 2.2 um
+    // apart, the length of the row), a coupling of one pair of neighbouring phases only, against
+    // 0.19 fF between the outer pair PC0 / PC3. Joined to the VSS rail by a Metal2 column in the
+    // middle of each resistor stretch (no other Metal2 there).
+    let ys = (ya + yb) / 2 / g * g;
+    let shield = Rect::new(lx0 - end_of(r), ys - r.nm("M3.a") / 2, lx1 + end_of(r), ys - r.nm("M3.a") / 2 + r.nm("M3.a"));
+    cell.rect(Layer::Metal3, shield, Some("VSS"), "VSS shield track");
+    for xs in [x_c1 + w_c / 2, x_c2 + w_c / 2] {
+        let x = xs / SITE_W * SITE_W;
+        via(&mut cell, &d, 1, Point::new(x, 0), &[2], false, "VSS", "VSS shield");
+        let w2 = r.nm("M2.a");
+        cell.rect(Layer::Metal2, Rect::new(x - w2 / 2, -w2 / 2, x - w2 / 2 + w2, ys + w2 / 2), Some("VSS"), "VSS shield");
+        via(&mut cell, &d, 2, Point::new(x, ys), &[2], false, "VSS", "VSS shield");
+    }
     // The tracks, and the lines' pins on them.
     let w3 = r.nm("M3.a");
-    let end = r.nm("V2.c1") + r.nm("V2.a") / 2;
+    let end = end_of(r);
     for (net, &(x0, x1)) in &t.span {
         let y = t.y[net];
         let q = Rect::new(x0 - end, y - w3 / 2, x1 + end, y - w3 / 2 + w3);
