@@ -1,5 +1,6 @@
 * pcg_q4_hv -- core of the four-phase LC power-clock generator (issue 13 item 2). Hand-written
-* schematic (never extracted; the drawn cell is checked against it by flow/extract/extract.py --check).
+* schematic (never extracted; the drawn cell is checked against it by flow/extract/extract.py --check;
+* what its extraction measures beside this CDL: reports/generator.md, "pcg_q4_hv drawn", sweep_q4.py S11).
 *
 * Circuit: two differential LC tanks made by external inductors, one from PC0 to PC2 and one from PC1
 * to PC3 (each with its ESR and 0.5 pF of pad per line), the four phases' loads to VSS. Line k is driven
@@ -32,16 +33,18 @@
 *        One gate of 0.90 um does not fit between two node columns 0.48 um apart (one gate there holds
 *        at most about 0.58 um); pcg_x2_hv draws its 0.90 um the same way. Two fingers are not one long
 *        device in the model (a source/drain diffusion and its junctions in the middle, and two short
-*        channels drive more than one long one): at typ, 2.2 mH, Q_L 40 the fingers measured 42.30 % against
+*        channels drive more than one long one): at typ, 2.2 mH, Q_L 40 the fingers measured 42.31 % against
 *        43.43 % for one 0.90 um gate (the swing 1.180 against 1.165 V, the active loss 0.767 against
-*        0.694 uW); slow 46.59 against 45.36 %, fast 31.26 against 34.28 %. The sweep (sweep_q4.py, dev
+*        0.694 uW); slow 46.60 against 45.36 %, fast 31.27 against 34.28 %. The sweep (sweep_q4.py, dev
 *        "cell") runs this CDL, so the cell's figures in reports/generator.md are the fingers'.
 *   RBk  0.5 x 50.74 um rhigh, about 150 kOhm (kit model): small against 1/(2 pi f C) of Gk (CQ, the
 *        gate and the rhigh's own parasitic, under 20 fF), so the drive lags by a few degrees only. At the
 *        same lead b, 300 kOhm with 5 fF measured 42.92 % (the longer rhigh's parasitic delays the drive:
 *        44.11 % with an ideal resistor) and 75 kOhm with 20 fF 43.02 %, against 43.43 % with 150 kOhm and
-*        10 fF (all three with one 0.90 um gate per device, S0/S1; this cell's two fingers: 42.30 %, S3).
-*   CQk  2.53 x 2.53 um cap_cmim, about 10 fF: the lock. 6 fF measured 1 point better at nominal parts
+*        10 fF (all three with one 0.90 um gate per device, S0/S1; this cell's two fingers: 42.31 %, S3).
+*   CQk  2.78 x 2.30 um cap_cmim (the plate as the cell draws it; the sweeps' 2.53 x 2.53 um square has
+*        the same capacitance within 0.1 %: 10.00 against 10.01 fF by the kit's area and edge figures),
+*        about 10 fF: the lock. 6 fF measured 1 point better at nominal parts
 *        and holds the quadrature less tightly; 20 fF holds it tighter and costs about 3 points. None of
 *        them holds it against a 2 % difference of the two inductors (reports/generator.md).
 *   Substrate pin of the rhigh resistors: VSS. Every external node (PC0..PC3) is a pad with an

@@ -337,7 +337,7 @@ X2 itself is **two-phase**: it suits the two-phase PFAL cells of the next-releas
 
 ## Four-phase generator matched to the load, from one VDD (issue 13 item 2): pcg_q4_hv
 
-`python3 flow/pcg/sweep_q4.py` (reports/generator-q4-sweep.csv, 80 points; ~45 min of ngspice with 3 processes on the shared machine): the LC section's bench (flow/pcg/sweep_lc.py) with four lines: the inductors' ESR at Q_L = 40 and 200, E6 values, 0.5 pF of pad on every line, the paper's load (Re 2 MOhm, Ce 500 fF) or the chain's (Re 2.5 MOhm, Ce 350 fF) on each phase, pcg_start on PC0, a 1 us supply ramp (no .ic, no uic), 20 us, efficiency as the paper defines it (line 70) over the last 10 periods, every supply and bias from VDD (no other source in the deck). Order: PC(k+1) 90 +- 45 degrees after PC(k) for every k over those periods; lock time: from when PC1 follows PC0 by 90 +- 45 degrees for good. Passives are the kit's rhigh and cap_cmim models (cornerRES/cornerCAP: typ; slow with wcs, fast with bcs) unless a row says ideal. Loss split: P_ESR from the inductor currents; P_active = supply - loads - ESR (the inverters, the gate networks, pcg_start).
+`python3 flow/pcg/sweep_q4.py` (reports/generator-q4-sweep.csv, 85 points; ~48 min of ngspice with 3 processes on the shared machine): the LC section's bench (flow/pcg/sweep_lc.py) with four lines: the inductors' ESR at Q_L = 40 and 200, E6 values, 0.5 pF of pad on every line, the paper's load (Re 2 MOhm, Ce 500 fF) or the chain's (Re 2.5 MOhm, Ce 350 fF) on each phase, pcg_start on PC0, a 1 us supply ramp (no .ic, no uic), 20 us, efficiency as the paper defines it (line 70) over the last 10 periods, every supply and bias from VDD (no other source in the deck). Order: PC(k+1) 90 +- 45 degrees after PC(k) for every k over those periods; lock time: from when PC1 follows PC0 by 90 +- 45 degrees for good. Passives are the kit's rhigh and cap_cmim models (cornerRES/cornerCAP: typ; slow with wcs, fast with bcs) unless a row says ideal. Loss split: P_ESR from the inductor currents; P_active = supply - loads - ESR (the inverters, the gate networks, pcg_start).
 
 Four phases are two complementary pairs (PC2 = not PC0, PC3 = not PC1), so two differential tanks like pcg_x2_hv's (one from PC0 to PC2, one from PC1 to PC3) carry them, and all the design has to add is a lock that puts the tanks 90 degrees apart, the right way round, for much less than the load's own power (about 1 uW on the paper's load: each line's AC current into Re is ~0.3 uA, while the tank current is V w C ~ 25 uA). The families (sweep_q4.py docstring) differ only in that lock.
 
@@ -366,7 +366,7 @@ Why Q4's coupling inverters cost so much: an inverter whose input is a full-swin
 
 cdl/pcg_q4_hv.cdl: line k is driven by one hv inverter (0.30/0.45 um, 0.90 um of channel drawn as two series fingers of 0.45 um) from gate node Gk; RBk (rhigh, ~150 kOhm) joins Gk to the opposite line PC(k+2), so each tank is a cross-coupled pair as in pcg_x2_hv (the drive follows the load; the swing is the rails); CQk (cap_cmim, ~10 fF) feeds PC(k+3) into Gk, where RBk turns it into a 90 degree lead of b = 2 pi f CQ RB ~ 0.045. In the wanted rotation PC(k+3) leads PC(k) by 90 degrees, so its lead is in phase with PC(k+2): it adds to the drive; in the reverse rotation it subtracts. No current path is added from a rail to a line, so the lock costs only the retiming of the pairs' own current. One pcg_start on PC0 starts tank A; tank B starts from A through CQ, already in the wanted rotation. MDHk/MDKk on PC1..PC3 copy pcg_start's output devices (held off), so that every line carries the same parasitic load: typ without them 81.5..98.5 deg, with them 90.0..90.0 deg (40 us); slow without them 73.4..106.6 deg, with them 89.9..90.1 deg (40 us); fast without them 85.5..94.5 deg, with them 90.0..90.0 deg (40 us).
 
-Sizes at typ (S1; paper's load, 2.2 mH, Q_L 40, kit passives; here each inverter device is one gate of the channel length given, where the cell draws its 0.90 um as two series fingers of 0.45 um: 43.43 % with one gate (S1), 42.30 % with the fingers (the cell, S3)):
+Sizes at typ (S1; paper's load, 2.2 mH, Q_L 40, kit passives; here each inverter device is one gate of the channel length given, where the cell draws its 0.90 um as two series fingers of 0.45 um: 43.43 % with one gate (S1), 42.31 % with the fingers (the cell, S3)):
 
 | inverters n/p/L (um) | RB, CQ | efficiency | lags (deg) | swing (V) | lock (us) | P load / ESR / active (uW) |
 |---|---|---|---|---|---|---|
@@ -391,60 +391,60 @@ pcg_q4_hv as drawn in its CDL (S3), paper's load, every corner (slow: mos_ss 1.0
 
 | corner | L (mH) | Q_L | run (us) | efficiency | f (MHz) | swing (V) | lags, last 10 periods (deg) | PC0->PC1 last (deg) | lock (us) | P load / ESR / active / supply (uW) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | 1 | 40 | 20 | 36.26 % | 6.943 | -0.045..1.158 | 89.9..90.1 | 89.9 | 3.86 | 0.980 / 0.850 / 0.872 / 2.702 |
-| typ | 1 | 200 | 20 | 50.09 % | 6.941 | -0.072..1.205 | 90.0..90.0 | 90.0 | 3.28 | 1.044 / 0.191 / 0.849 / 2.085 |
-| typ | 2.2 | 40 | 20 | 42.30 % | 4.675 | -0.056..1.180 | 89.4..90.6 | 89.7 | 4.04 | 1.008 / 0.607 / 0.767 / 2.382 |
-| typ | 2.2 | 200 | 20 | 54.20 % | 4.671 | -0.075..1.211 | 89.5..90.5 | 89.7 | 3.61 | 1.053 / 0.132 / 0.758 / 1.942 |
+| typ | 1 | 40 | 20 | 36.26 % | 6.943 | -0.045..1.158 | 89.9..90.1 | 89.9 | 3.86 | 0.980 / 0.850 / 0.872 / 2.701 |
+| typ | 1 | 200 | 20 | 50.13 % | 6.941 | -0.072..1.205 | 89.9..90.0 | 90.0 | 3.28 | 1.045 / 0.191 / 0.848 / 2.085 |
+| typ | 2.2 | 40 | 20 | 42.31 % | 4.675 | -0.056..1.180 | 89.4..90.6 | 89.7 | 4.04 | 1.008 / 0.607 / 0.767 / 2.382 |
+| typ | 2.2 | 200 | 20 | 54.21 % | 4.671 | -0.075..1.211 | 89.5..90.5 | 89.7 | 3.61 | 1.053 / 0.132 / 0.758 / 1.942 |
 | typ | 4.7 | 40 | 20 | 47.20 % | 3.187 | -0.063..1.194 | 87.8..92.2 | 88.7 | 4.18 | 1.026 / 0.434 / 0.713 / 2.173 |
-| typ | 4.7 | 200 | 20 | 56.86 % | 3.183 | -0.075..1.216 | 87.8..92.2 | 88.7 | 3.86 | 1.057 / 0.092 / 0.710 / 1.859 |
-| slow | 1 | 40 | 20 | 36.39 % | 6.968 | 0.011..0.941 | 86.4..93.5 | 86.4 | 9.24 | 0.619 / 0.423 / 0.658 / 1.701 |
-| slow | 1 | 200 | 20 | 57.63 % | 6.966 | -0.051..1.041 | 90.0..90.0 | 90.0 | 4.93 | 0.788 / 0.139 / 0.441 / 1.368 |
-| slow | 2.2 | 40 | 20 | 46.59 % | 4.697 | -0.021..0.993 | 89.4..90.6 | 89.5 | 7.30 | 0.729 / 0.404 / 0.431 / 1.564 |
-| slow | 2.2 | 200 | 20 | 62.73 % | 4.696 | -0.057..1.050 | 89.7..90.3 | 89.8 | 5.38 | 0.799 / 0.096 / 0.378 / 1.274 |
+| typ | 4.7 | 200 | 20 | 56.85 % | 3.183 | -0.075..1.216 | 87.8..92.2 | 88.7 | 3.86 | 1.057 / 0.092 / 0.710 / 1.859 |
+| slow | 1 | 40 | 20 | 36.39 % | 6.968 | 0.012..0.941 | 86.4..93.5 | 86.4 | 9.24 | 0.619 / 0.423 / 0.658 / 1.700 |
+| slow | 1 | 200 | 20 | 57.61 % | 6.966 | -0.051..1.041 | 90.0..90.0 | 90.0 | 5.07 | 0.788 / 0.139 / 0.441 / 1.367 |
+| slow | 2.2 | 40 | 20 | 46.60 % | 4.697 | -0.021..0.993 | 89.4..90.6 | 89.5 | 7.30 | 0.729 / 0.405 / 0.431 / 1.564 |
+| slow | 2.2 | 200 | 20 | 62.71 % | 4.696 | -0.057..1.050 | 89.7..90.3 | 89.8 | 5.38 | 0.799 / 0.096 / 0.379 / 1.274 |
 | slow | 4.7 | 40 | 20 | 52.79 % | 3.212 | -0.037..1.018 | 89.4..90.6 | 89.6 | 7.15 | 0.758 / 0.300 / 0.378 / 1.435 |
 | slow | 4.7 | 200 | 20 | 65.94 % | 3.211 | -0.060..1.055 | 88.7..91.3 | 89.0 | 5.91 | 0.805 / 0.067 / 0.349 / 1.220 |
-| fast | 1 | 40 | 20 | 27.60 % | 6.877 | -0.081..1.330 | 90.0..90.0 | 90.0 | 2.13 | 1.263 / 1.188 / 2.126 / 4.578 |
-| fast | 1 | 200 | 20 | 35.22 % | 6.871 | -0.097..1.358 | 90.0..90.0 | 90.0 | 1.99 | 1.309 / 0.253 / 2.154 / 3.716 |
-| fast | 2.2 | 40 | 20 | 31.26 % | 4.598 | -0.086..1.347 | 90.0..90.0 | 90.0 | 2.26 | 1.285 / 0.844 / 1.980 / 4.109 |
-| fast | 2.2 | 200 | 20 | 37.69 % | 4.591 | -0.097..1.367 | 90.0..90.0 | 90.0 | 2.27 | 1.317 / 0.177 / 2.000 / 3.494 |
-| fast | 4.7 | 40 | 20 | 34.34 % | 3.096 | -0.087..1.362 | 89.8..90.2 | 89.9 | 2.35 | 1.301 / 0.615 / 1.873 / 3.789 |
+| fast | 1 | 40 | 20 | 27.60 % | 6.877 | -0.081..1.330 | 90.0..90.0 | 90.0 | 2.13 | 1.263 / 1.188 / 2.126 / 4.577 |
+| fast | 1 | 200 | 20 | 35.23 % | 6.871 | -0.097..1.358 | 90.0..90.0 | 90.0 | 1.99 | 1.309 / 0.253 / 2.153 / 3.716 |
+| fast | 2.2 | 40 | 20 | 31.27 % | 4.598 | -0.086..1.347 | 90.0..90.0 | 90.0 | 2.26 | 1.285 / 0.844 / 1.980 / 4.109 |
+| fast | 2.2 | 200 | 20 | 37.69 % | 4.591 | -0.097..1.367 | 90.0..90.0 | 90.0 | 2.27 | 1.317 / 0.177 / 2.000 / 3.493 |
+| fast | 4.7 | 40 | 20 | 34.34 % | 3.096 | -0.087..1.362 | 89.8..90.2 | 89.9 | 2.35 | 1.301 / 0.615 / 1.872 / 3.789 |
 | fast | 4.7 | 200 | 20 | 39.71 % | 3.089 | -0.094..1.377 | 89.8..90.2 | 89.9 | 2.36 | 1.325 / 0.128 / 1.884 / 3.337 |
-| typ | 2.2 | 40 | 40 | 42.30 % | 4.674 | -0.056..1.180 | 90.0..90.0 | 90.0 | 4.04 | 1.008 / 0.607 / 0.767 / 2.382 |
+| typ | 2.2 | 40 | 40 | 42.31 % | 4.674 | -0.056..1.180 | 90.0..90.0 | 90.0 | 4.04 | 1.008 / 0.607 / 0.767 / 2.382 |
 | slow | 2.2 | 40 | 40 | 46.59 % | 4.697 | -0.021..0.993 | 89.9..90.1 | 90.0 | 7.30 | 0.729 / 0.404 / 0.431 / 1.564 |
-| fast | 2.2 | 40 | 40 | 31.26 % | 4.598 | -0.086..1.347 | 90.0..90.0 | 90.0 | 2.26 | 1.285 / 0.844 / 1.980 / 4.109 |
+| fast | 2.2 | 40 | 40 | 31.27 % | 4.598 | -0.086..1.347 | 90.0..90.0 | 90.0 | 2.26 | 1.285 / 0.844 / 1.980 / 4.109 |
 
 On the chain's load (S4: Re 2.5 MOhm, Ce 350 fF per phase, 1 mH; S7: the same with the chain's unequal phases, Ce in the extracted 32-stage chain's proportions):
 
 | corner | Q_L | Ce per line (fF) | efficiency | f (MHz) | swing (V) | lags (deg) | lock (us) | P load / ESR / active (uW) |
 |---|---|---|---|---|---|---|---|---|
-| typ | 40 | 350 | 32.17 % | 7.497 | -0.048..1.174 | 90.0..90.0 | 3.43 | 0.802 / 0.814 / 0.878 |
-| typ | 200 | 350 | 44.68 % | 7.495 | -0.073..1.215 | 90.0..90.0 | 3.03 | 0.850 / 0.181 / 0.871 |
-| slow | 40 | 350 | 35.96 % | 7.527 | 0.000..0.979 | 88.2..91.8 | 7.12 | 0.574 / 0.518 / 0.505 |
-| slow | 200 | 350 | 53.17 % | 7.527 | -0.051..1.058 | 89.9..90.1 | 4.46 | 0.651 / 0.133 / 0.441 |
-| fast | 40 | 350 | 23.79 % | 7.414 | -0.083..1.339 | 90.0..90.0 | 1.95 | 1.023 / 1.127 / 2.152 |
-| fast | 200 | 350 | 30.37 % | 7.407 | -0.098..1.366 | 90.0..90.0 | 1.95 | 1.058 / 0.239 / 2.186 |
-| typ | 40 | 345/323/348/384 | 32.13 % | 7.501 | -0.066..1.192 | 66.6..113.4 | 3.56 | 0.801 / 0.811 / 0.882 |
+| typ | 40 | 350 | 32.18 % | 7.498 | -0.048..1.174 | 90.0..90.0 | 3.43 | 0.803 / 0.814 / 0.877 |
+| typ | 200 | 350 | 44.72 % | 7.495 | -0.073..1.215 | 90.0..90.0 | 3.03 | 0.851 / 0.181 / 0.870 |
+| slow | 40 | 350 | 35.97 % | 7.527 | 0.000..0.979 | 88.2..91.8 | 7.12 | 0.575 / 0.518 / 0.505 |
+| slow | 200 | 350 | 53.15 % | 7.527 | -0.051..1.058 | 89.9..90.1 | 4.46 | 0.651 / 0.133 / 0.441 |
+| fast | 40 | 350 | 23.79 % | 7.414 | -0.083..1.339 | 90.0..90.0 | 1.95 | 1.023 / 1.127 / 2.151 |
+| fast | 200 | 350 | 30.35 % | 7.407 | -0.098..1.366 | 90.0..90.0 | 1.95 | 1.057 / 0.239 / 2.187 |
+| typ | 40 | 345/323/348/384 | 32.13 % | 7.501 | -0.066..1.192 | 66.5..113.4 | 3.56 | 0.801 / 0.811 / 0.882 |
 | slow | 40 | 345/323/348/384 | 35.97 % | 7.532 | -0.013..0.990 | 48.6..131.4 | 10.16 | 0.569 / 0.508 / 0.505 |
-| fast | 40 | 345/323/348/384 | 23.69 % | 7.416 | -0.099..1.358 | 75.8..104.1 | 1.95 | 1.022 / 1.124 / 2.168 |
+| fast | 40 | 345/323/348/384 | 23.71 % | 7.416 | -0.099..1.358 | 75.8..104.1 | 1.95 | 1.023 / 1.125 / 2.167 |
 
 Converged options (S5 against the same point in S3/S4): reltol and the maximum step halved (1e-3 -> 5e-4, 1 ns -> 0.5 ns):
 
 | load | L (mH) | Q_L | efficiency, default | halved | relative move | f (MHz) |
 |---|---|---|---|---|---|---|
-| paper | 2.2 | 40 | 42.30 % | 42.32 % | +0.05 % | 4.675 / 4.676 |
-| chain | 1 | 40 | 32.17 % | 32.21 % | +0.12 % | 7.497 / 7.502 |
+| paper | 2.2 | 40 | 42.31 % | 42.32 % | +0.02 % | 4.675 / 4.676 |
+| chain | 1 | 40 | 32.18 % | 32.21 % | +0.09 % | 7.498 / 7.502 |
 
 Robustness (S2): tank B's inductor off tank A's, and the reverse rotation as the initial state:
 
 | point | LB / LA | efficiency | lags, last 10 periods (deg) | PC0->PC1 last (deg) | lock (us) |
 |---|---|---|---|---|---|
-| cell RB 150k CQ 10f | 0.98 | 43.44 % | 210.5..328.7 | 312.1 | never |
-| cell RB 150k CQ 10f | 0.99 | 42.41 % | 49.0..131.0 | 49.0 | 3.82 |
-| cell RB 150k CQ 10f | 1.01 | 42.47 % | 51.0..129.1 | 129.2 | 4.25 |
-| cell RB 150k CQ 10f | 1.02 | 43.32 % | 192.3..348.3 | 202.7 | never |
+| cell RB 150k CQ 10f | 0.98 | 43.44 % | 210.7..328.5 | 311.8 | never |
+| cell RB 150k CQ 10f | 0.99 | 42.41 % | 49.0..131.0 | 48.9 | 3.82 |
+| cell RB 150k CQ 10f | 1.01 | 42.47 % | 50.9..129.1 | 129.2 | 4.25 |
+| cell RB 150k CQ 10f | 1.02 | 43.32 % | 192.4..348.2 | 202.9 | never |
 | RB 150k CQ 20f | 0.98 | 40.81 % | 40.6..139.4 | 40.6 | never |
 | RB 150k CQ 20f | 1.02 | 40.97 % | 42.2..137.9 | 137.9 | never |
-| cell RB 150k CQ 10f (reverse rotation at t = 0, 40 us) | 1 | 42.83 % | 88.8..91.2 | 90.8 | 21.56 |
+| cell RB 150k CQ 10f (reverse rotation at t = 0, 40 us) | 1 | 42.84 % | 88.8..91.2 | 90.8 | 21.56 |
 | k1 kl20 ksign-1 (reverse rotation at t = 0, 40 us) | 1 | 45.10 % | 89.7..90.3 | 90.1 | 19.67 |
 
 Candidate (a), parallel tanks (S6): every line its own 1 mH to one mid node (20 pF) whose DC settles at the lines' mean, the same gates: Q_L 40: 42.66 %, 4.911 MHz, lags 89.8..90.2 deg, swing -0.053..1.164 V, P load / ESR / active 0.980 / 0.613 / 0.704 uW; Q_L 200: 55.70 %, 4.908 MHz, lags 89.9..90.1 deg, swing -0.073..1.201 V, P load / ESR / active 1.033 / 0.135 / 0.687 uW.
@@ -458,28 +458,46 @@ Start from a 1 us supply ramp (flow/pcg/check_start.py, pcg_q4_hv with pcg_start
 | slow | 10.65 | 7.30 | 84.6..94.5 | -0.021..1.009 | does not start | 264.5..273.7 |
 | fast | 2.97 | 2.26 | 89.6..90.4 | -0.086..1.347 | does not start | 269.6..270.4 |
 
-48 checks, 0 failed, cdl netlists, 150 s; without pcg_start: 36 checks, 36 failed (planted fault: noaid), cdl netlists, 16 s; planted fault (tests/cases/generator/q4_lead_on_lagging_line.toml, CQk on PC(k+1)): 12 checks, 3 failed (planted fault: q4_lead_on_lagging_line.toml), cdl netlists, 71 s
+48 checks, 0 failed, cdl netlists, 154 s; without pcg_start: 36 checks, 36 failed (planted fault: noaid), cdl netlists, 14 s; planted fault (tests/cases/generator/q4_lead_on_lagging_line.toml, CQk on PC(k+1)): 12 checks, 3 failed (planted fault: q4_lead_on_lagging_line.toml), cdl netlists, 77 s
 
 
 ### pcg_q4_hv drawn: CDL against extracted
 
-Not run yet: it needs the layout's extraction (make extract: build/extract/pcg_q4_hv.spice and pcg_start.spice), then `python3 flow/pcg/sweep_q4.py --stages S11` and this section again.
+sweep_q4.py S11: the same bench and points as S3 / S4 with pcg_q4_hv and pcg_start as Magic extracts them (flow/extract: devices with the kit's models, C-only parasitics, cthresh 0; the MOS models' layout estimate off), against the CDL (S3 / S4, pcg_start from its CDL). The convergence row halves reltol and the maximum step of the extracted typ point (1e-3 -> 5e-4, 1 ns -> 0.5 ns).
+
+| point | efficiency (CDL / extracted) | relative move | f (MHz) | swing (V) | lags, last 10 periods (deg) | lock (us) | P active (uW) |
+|---|---|---|---|---|---|---|---|
+| typ, paper, 2.2 mH, Q_L 40 | 42.31 % / 41.03 % | -3.03 % | 4.675 / 4.511 | -0.056..1.180 / -0.057..1.178 | 89.4..90.6 / 84.5..95.7 | 4.04 / 4.45 | 0.767 / 0.794 |
+| slow, paper, 2.2 mH, Q_L 40 | 46.60 % / 45.22 % | -2.96 % | 4.697 / 4.535 | -0.021..0.993 / -0.019..0.989 | 89.4..90.6 / 81.8..98.3 | 7.30 / 9.49 | 0.431 / 0.449 |
+| fast, paper, 2.2 mH, Q_L 40 | 31.27 % / 30.45 % | -2.62 % | 4.598 / 4.436 | -0.086..1.347 / -0.086..1.347 | 90.0..90.0 / 86.5..93.7 | 2.26 / 2.22 | 1.980 / 2.019 |
+| typ, chain, 1 mH, Q_L 40 | 32.18 % / 30.57 % | -5.00 % | 7.498 / 7.193 | -0.048..1.174 / -0.047..1.170 | 90.0..90.0 / 84.3..95.9 | 3.43 / 4.08 | 0.877 / 0.934 |
+| typ, paper, 2.2 mH, Q_L 40 (reltol and step halved: extracted, default / halved) | 41.03 % / 41.04 % | +0.02 % | 4.511 / 4.512 | -0.057..1.178 / -0.057..1.178 | 84.5..95.7 / 84.5..95.7 | 4.45 / 4.45 | 0.794 / 0.793 |
+
+Start from a 1 us supply ramp, extracted (flow/pcg/check_start.py --netlist extracted --cells pcg_q4_hv; the CDL's figures in the start table above):
+
+| corner | start (us) | lock (us) | lags, last 5 us (deg) | swing after the ramp (V) | planted fault on the extracted netlist: lags, last 5 us (deg) |
+|---|---|---|---|---|---|
+| typ | 6.27 | 4.45 | 86.2..93.9 | -0.056..1.178 | 260.1..280.1 |
+| slow | 14.06 | 9.49 | 51.3..127.3 | -0.018..1.044 | 252.9..286.2 |
+| fast | 3.07 | 2.22 | 86.6..93.6 | -0.086..1.347 | 261.7..278.6 |
+
+12 checks, 0 failed, extracted netlists, 113 s; planted fault (q4_lead_on_lagging_line.toml on the extracted netlist): 12 checks, 3 failed (planted fault: q4_lead_on_lagging_line.toml), extracted netlists, 126 s
 
 ### What it reaches, what limits it
 
-- From VDD alone with real parts, pcg_q4_hv reaches 42.30 % (Q_L 40) and 54.20 % (Q_L 200) at typ with 2.2 mH (4.675 MHz); at the paper's frequency (1 mH, 6.943 MHz) 36.26 % and 50.09 %; on the chain's load (1 mH, 7.497 MHz) 32.17 % and 44.68 %. The ring generator measured 11.0 % on the paper's load (pcg_drv_hv, ideal 1 mH, ideal references, above) and 2.24 % in the 32-stage chain system (reports/chain.md); the paper reports 76 % with MOS devices at 1.8 V (line 97). The four lines stay within -0.056..1.180 V at typ (the limit is -0.3 V .. VDD + 0.3 V at every corner; tables above).
+- From VDD alone with real parts, pcg_q4_hv reaches 42.31 % (Q_L 40) and 54.21 % (Q_L 200) at typ with 2.2 mH (4.675 MHz); at the paper's frequency (1 mH, 6.943 MHz) 36.26 % and 50.13 %; on the chain's load (1 mH, 7.498 MHz) 32.18 % and 44.72 %. The ring generator measured 11.0 % on the paper's load (pcg_drv_hv, ideal 1 mH, ideal references, above) and 2.24 % in the 32-stage chain system (reports/chain.md); the paper reports 76 % with MOS devices at 1.8 V (line 97). The four lines stay within -0.056..1.180 V at typ (the limit is -0.3 V .. VDD + 0.3 V at every corner; tables above).
 
-- Where the energy goes (typ, 2.2 mH, Q_L 40): loads 1.008 uW, inductor ESR 0.607 uW, the active part 0.767 uW (supply 2.382 uW). The ESR share is the inductor's: Q_L 200 cuts it to 0.132 uW. The active part is the inverters' channels while they pull a line the last stretch to a rail, their crossover, the gate networks and pcg_start's leakage. At fast (mos_ff, 1.32 V) Vtn + |Vtp| of the hv devices falls below VDD, both devices of an inverter conduct around mid-swing and the active part grows to 1.980 uW: 31.26 %. At slow (1.08 V, 125 C) the weak inverters no longer pull the lines to the rails: the swing tops at 0.993 V (VDD 1.08 V), the load takes less, and the efficiency reads 46.59 %; with Q_L 200 the swing reaches 1.050 V.
+- Where the energy goes (typ, 2.2 mH, Q_L 40): loads 1.008 uW, inductor ESR 0.607 uW, the active part 0.767 uW (supply 2.382 uW). The ESR share is the inductor's: Q_L 200 cuts it to 0.132 uW. The active part is the inverters' channels while they pull a line the last stretch to a rail, their crossover, the gate networks and pcg_start's leakage. At fast (mos_ff, 1.32 V) Vtn + |Vtp| of the hv devices falls below VDD, both devices of an inverter conduct around mid-swing and the active part grows to 1.980 uW: 31.27 %. At slow (1.08 V, 125 C) the weak inverters no longer pull the lines to the rails: the swing tops at 0.993 V (VDD 1.08 V), the load takes less, and the efficiency reads 46.60 %; with Q_L 200 the swing reaches 1.050 V.
 
 - Fixed costs: every bias of pcg_q4_hv is its own lines (no reference, no bias current); pcg_start and the gate networks are inside the supply figures above. The start itself costs once, beyond the steady power over the same 40 us from t = 0 (S8): 7.10 pJ at typ (3.0 us of running), 4.16 pJ at slow (2.7 us of running), 11.64 pJ at fast (2.8 us of running).
 
-- The lock is weak because it is cheap, and that is its limit. With equal parts the tanks settle 90 degrees apart (the lags above); with tank B's inductor off tank A's (S2, S9): cell RB 150k CQ 10f at LB/LA 0.98: 210.5..328.7 deg (outside 90 +- 45); cell RB 150k CQ 10f at LB/LA 0.99: 49.0..131.0 deg (within 90 +- 45); cell RB 150k CQ 10f at LB/LA 1.01: 51.0..129.1 deg (within 90 +- 45); cell RB 150k CQ 10f at LB/LA 1.02: 192.3..348.3 deg (outside 90 +- 45); RB 150k CQ 20f at LB/LA 0.98: 40.6..139.4 deg (outside 90 +- 45); RB 150k CQ 20f at LB/LA 1.02: 42.2..137.9 deg (outside 90 +- 45); RB 150k CQ 40f at LB/LA 1.02: 68.8..111.2 deg (within 90 +- 45); RB 150k CQ 40f at LB/LA 1.05: 6.1..173.9 deg (outside 90 +- 45); k1 kl5 ksign-1 at LB/LA 1.02: 58.4..121.6 deg (within 90 +- 45); k1 kl10 ksign-1 at LB/LA 1.02: 0.8..359.9 deg (outside 90 +- 45). The physics: to hold two tanks detuned by d = df/f in quadrature the lock must supply a reactive current of about 2 d times the tank current (V w C ~ 25 uA here), 0.5 uA per line for d = 1 %, more than the load's own current; the QRC lock only retimes the pairs' own current (about the loss current), and a lock strong enough for catalogue tolerances (E6 parts: +-5..20 %) costs more than the load. Stronger locks measured: CQ 20 fF 40.64 % at equal parts, CQ 40 fF 34.26 % at equal parts. So the two inductors must be matched (pairs selected or trimmed to well under 1 %), or tank B needs a tuning loop (a phase detector from PC0/PC1 steering a varactor on PC1/PC3; not built). The chain's unequal phase loads alone (S7: tank A 693 fF of load, tank B 707 fF, against 1 pF of pads) move the lags to 66.6..113.4 deg at typ, 48.6..131.4 deg at slow, 75.8..104.1 deg at fast.
+- The lock is weak because it is cheap, and that is its limit. With equal parts the tanks settle 90 degrees apart (the lags above); with tank B's inductor off tank A's (S2, S9): cell RB 150k CQ 10f at LB/LA 0.98: 210.7..328.5 deg (outside 90 +- 45); cell RB 150k CQ 10f at LB/LA 0.99: 49.0..131.0 deg (within 90 +- 45); cell RB 150k CQ 10f at LB/LA 1.01: 50.9..129.1 deg (within 90 +- 45); cell RB 150k CQ 10f at LB/LA 1.02: 192.4..348.2 deg (outside 90 +- 45); RB 150k CQ 20f at LB/LA 0.98: 40.6..139.4 deg (outside 90 +- 45); RB 150k CQ 20f at LB/LA 1.02: 42.2..137.9 deg (outside 90 +- 45); RB 150k CQ 40f at LB/LA 1.02: 68.8..111.2 deg (within 90 +- 45); RB 150k CQ 40f at LB/LA 1.05: 6.1..173.9 deg (outside 90 +- 45); k1 kl5 ksign-1 at LB/LA 1.02: 58.4..121.6 deg (within 90 +- 45); k1 kl10 ksign-1 at LB/LA 1.02: 0.8..359.9 deg (outside 90 +- 45). The physics: to hold two tanks detuned by d = df/f in quadrature the lock must supply a reactive current of about 2 d times the tank current (V w C ~ 25 uA here), 0.5 uA per line for d = 1 %, more than the load's own current; the QRC lock only retimes the pairs' own current (about the loss current), and a lock strong enough for catalogue tolerances (E6 parts: +-5..20 %) costs more than the load. Stronger locks measured: CQ 20 fF 40.64 % at equal parts, CQ 40 fF 34.26 % at equal parts. So the two inductors must be matched (pairs selected or trimmed to well under 1 %), or tank B needs a tuning loop (a phase detector from PC0/PC1 steering a varactor on PC1/PC3; not built). The chain's unequal phase loads alone (S7: tank A 693 fF of load, tank B 707 fF, against 1 pF of pads) move the lags to 66.5..113.4 deg at typ, 48.6..131.4 deg at slow, 75.8..104.1 deg at fast.
 
 - Candidate (a), parallel tanks, is the same circuit seen per line: a 1 mH from each line to a mid node works like the differential 2.2 mH (S6: 42.66 % at 4.911 MHz, ESR 0.613 uW, against 43.43 % at 4.683 MHz, ESR 0.588 uW with the same one-gate inverters, S1) and needs four inductors and a mid capacitor instead of two inductors.
 
 - Weak Q4 (coupling inverters with 20 um channels) measured 44.45 % with equal parts, about a point above QRC, and also turned from the reverse rotation (S2). Its lock is a rail-to-line current, QRC's is not: with tank B 2 % off, weak Q4 held the lags within 58.4..121.6 deg only with 5 um channels (32.24 % with equal parts), QRC within 68.8..111.2 deg with CQ 40 fF (34.26 %). pcg_q4_hv is QRC.
 
-- Not done: the extracted pcg_q4_hv's figures (drawn: CDL against extracted, above), the chain system with it (energy per bit per stage from VDD), the inductors' self-resonance, and the tuning loop above.
+- Not done: the chain system with it (energy per bit per stage from VDD), the inductors' self-resonance, and the tuning loop above.
 
 ## DC tests (used by flow/pcg/check_ring.py)
 
