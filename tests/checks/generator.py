@@ -66,7 +66,8 @@ def test_generator_q4_extracted():
     there as the one cap_cmim whose top plate is PC(k+3), moved to PC(k+1)) locks the wrong way round: the
     order check fails at all 3 corners. A rewire that the extracted netlist cannot place (MN0B: four
     devices fit its model and port nets, tests/cases/generator/q4_extracted_ambiguous.toml) is refused
-    with one line, exit 2. Six ngspice runs of 15 us, 3 at a time (the CPU seconds are returned)."""
+    with one line, exit 2. Six ngspice runs of 15 us, 3 at a time (the CPU seconds are returned): 906
+    CPU-s and 313 s of wall time measured on the shared machine with the cell at 11a221c."""
     d = H.work("pcg_q4_extracted")
     cells, ext = os.path.join(d, "cells"), os.path.join(d, "extract")
     for c in ("pcg_q4_hv", "pcg_start"):
