@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Liberty of the generator's row cells pcg_drv, pcg_clamp_gs, pcg_clamp_ref (issue 11: they join
-the routed CMOS block like the other row cells).
+"""Liberty of the generator's row cells pcg_drv, pcg_clamp_gs, pcg_clamp_ref and pcg_q4_hv (issue 11:
+they join the routed CMOS block like the other row cells; issue 21: the four-phase generator core).
 
   pcg_lib.py [--corners typ,slow,fast] [--jobs N] [--work build/liberty_pcg] [--out-dir lib/liberty]
                      draw, extract (Magic, C only, checked against cdl/), characterise (ngspice),
@@ -11,15 +11,31 @@ the routed CMOS block like the other row cells).
                      tables (within 0.5 %) and the Liberty written from them with the committed files
 
 The benches are flow/liberty's (common.py decks and Runner, cells.py's arc, toggle and leakage
-tasks, the kit's 7x7 slew/load indices): this file only describes the three cells.
+tasks, the kit's 7x7 slew/load indices): this file only describes the four cells.
   pcg_drv        an inverter (IN -> OUT, negative unate): delay, transition and energy tables,
                  IN's capacitance with OUT switching, leakage with IN low and high.
   pcg_clamp_gs   PH (inout; the phase line it clamps; its devices are off between the rails):
                  capacitance from PH toggling 0 -> VDD -> 0, leakage with PH low and high.
   pcg_clamp_ref  PH as above with VREFP at VDD and VREFN at 0 (both devices off); VREFP and
                  VREFN capacitance (gate charge) from their own toggles; leakage.
-No timing arcs on the clamps: they are analog parts of the generator (dont_use, dont_touch);
-STA sees their pins' load. Errors: one line, exit 2.
+  pcg_q4_hv      PC0..PC3 (inout; the four phase lines, the two inductors' ends). Line k is driven
+                 by its own inverter, whose gate follows line k+2 through a rhigh resistor: with the
+                 other lines held, that inverter conducts whenever line k is away from the rail it
+                 drives, and a toggle's charge would hold that current. So a line's capacitance is
+                 measured small-signal instead: the three other lines held at VDD/2 (the lines'
+                 mean in operation), line k at a DC bias, an AC analysis at Q4_F (1 MHz, far below
+                 the gate nodes' RC corner, about 50 MHz: the capacitors CQ and the far inverter's
+                 gate are fully seen; their conduction is the real part and is left out), C(v) =
+                 Im(I)/(2 pi f V) at Q4_BIAS_N biases 0..VDD. The pin's capacitance is the mean of
+                 C(v) over them (trapezoidal), i.e. the charge a line takes from 0 to VDD over VDD:
+                 what a toggle gives without the conduction. Quasi-static, so the same rising and
+                 falling (only `capacitance` is written). Leakage: the four states in which every
+                 line is at the level its own inverter drives (PC2 = !PC0, PC3 = !PC1: the states
+                 the two cross-coupled pairs hold without the inductors), lines held there; the
+                 power of every source (VDD and the lines at VDD: a held line supplies the leakage
+                 of its off device itself).
+No timing arcs on the clamps and pcg_q4_hv: they are analog parts of the generator (dont_use,
+dont_touch); STA sees their pins' load. Errors: one line, exit 2.
 """
 import argparse
 import datetime
@@ -35,7 +51,7 @@ import cells as CE  # noqa: E402
 import char  # noqa: E402
 from libwrite import fmt, idx, table  # noqa: E402
 
-CELLS = ["pcg_drv", "pcg_clamp_gs", "pcg_clamp_ref"]
+CELLS = ["pcg_drv", "pcg_clamp_gs", "pcg_clamp_ref", "pcg_q4_hv"]
 LIBNAME = "etchphase_pcg"
 TABLES = os.path.join(C.ROOT, "lib", "liberty", LIBNAME + "_tables.json")
 
@@ -43,10 +59,22 @@ DEFS = {
     "pcg_drv": dict(inputs=["IN"], outputs=["OUT"], nodesets=[]),
     "pcg_clamp_gs": dict(inputs=["PH"], outputs=[], nodesets=[]),
     "pcg_clamp_ref": dict(inputs=["PH", "VREFP", "VREFN"], outputs=[], nodesets=[]),
+    "pcg_q4_hv": dict(inputs=["PC0", "PC1", "PC2", "PC3"], outputs=[], nodesets=[]),
 }
 PINS = {"pcg_drv": [("IN", "input"), ("OUT", "output")],
         "pcg_clamp_gs": [("PH", "inout")],
-        "pcg_clamp_ref": [("PH", "inout"), ("VREFP", "input"), ("VREFN", "input")]}
+        "pcg_clamp_ref": [("PH", "inout"), ("VREFP", "input"), ("VREFN", "input")],
+        "pcg_q4_hv": [(f"PC{k}", "inout") for k in range(4)]}
+# pcg_q4_hv: the line capacitance's AC frequency and number of DC biases 0..VDD (docstring)
+Q4_F = 1e6
+Q4_BIAS_N = 13
+# The kit's passive corners beside a MOS corner, as the generator's benches take them
+# (flow/pcg/pcglib.py PASSIVE_CORNER): rhigh and cap_cmim at their worst case with the slow MOS corner,
+# their best case with the fast one.
+PASSIVE = {"mos_tt": "typ", "mos_ss": "wcs", "mos_ff": "bcs"}
+# device models a pcg netlist may hold besides the sg13_* MOS (pcg_q4_hv: the kit's poly resistor
+# and MIM capacitor)
+PASSIVE_MODELS = ("rhigh", "cap_cmim")
 
 
 def tasks_drv(ctx):
@@ -79,11 +107,112 @@ def tasks_clamp_ref(ctx):
                                   ("VREFP&!VREFN&PH", {"VREFP": 1, "VREFN": 0, "PH": 1}, {}, {})])]
 
 
+def tasks_q4(ctx):
+    return [cap_ac_task(ctx, f"PC{k}") for k in range(4)] + [leakage_all_task(ctx)]
+
+
+def cap_ac_task(ctx, pin):
+    """pcg_q4_hv: pin's capacitance from AC analyses at Q4_F, the other lines at VDD/2, pin at
+    Q4_BIAS_N DC biases 0..VDD (docstring)."""
+    V = ctx.V
+    bias = [V * i / (Q4_BIAS_N - 1) for i in range(Q4_BIAS_N)]
+    pts = []
+    for i, vb in enumerate(bias):
+        waves = {p: (V / 2, []) for p in ctx.d["inputs"]}
+        waves[pin] = (vb, [])
+        pt = ctx.point(f"cap.{pin}.{i:02d}", waves, 0.0, [("c", ""), ("g", "")], kind="ac")
+        pt["ac_src"] = "V" + pin
+        pts.append(pt)
+    res = yield pts
+    c, g = [], []
+    for vb, p in zip(bias, pts):
+        v = res[p["id"]]
+        what = f"{ctx.cell} {ctx.corner} {pin} capacitance at {vb:.3f} V"
+        need(v[0], what)
+        need(v[1], what)
+        if v[0] <= 0:
+            raise RuntimeError(f"{what}: {v[0]} F (not a capacitance)")
+        c.append(v[0] * 1e12)
+        g.append(v[1] * 1e6)
+    mean = (sum(c) - (c[0] + c[-1]) / 2) / (len(c) - 1)
+    return {"kind": "cap_ac", "pin": pin, "freq": Q4_F, "bias": bias, "c_pf": c, "g_us": g, "cap": mean}
+
+
+def leakage_all_task(ctx):
+    """pcg_q4_hv: the four states PC2 = !PC0, PC3 = !PC1, lines held; after cells.LEAK_T ns the
+    current of every source; leakage = the power they deliver (pW)."""
+    V = ctx.V
+    states = []
+    for a in (0, 1):
+        for b in (0, 1):
+            lv = {"PC0": a, "PC2": 1 - a, "PC1": b, "PC3": 1 - b}
+            when = "&".join(("" if lv[p] else "!") + p for p in ctx.d["inputs"])
+            states.append((when, lv))
+    srcs = ["VDD"] + ctx.d["inputs"]
+    pts = []
+    for k, (when, lv) in enumerate(states):
+        meas = [(f"i_{s}", f"find i(V{s}) at={CE.s_(CE.LEAK_T)}") for s in srcs]
+        waves = {p: (v * V, []) for p, v in lv.items()}
+        pts.append(ctx.point(f"leak.{k}", waves, CE.LEAK_T, meas))
+    res = yield pts
+    out = []
+    for (when, lv), p in zip(states, pts):
+        v = res[p["id"]]
+        i = [need(x, f"{ctx.cell} {ctx.corner} leakage {when}: no current of V{s}") for x, s in zip(v, srcs)]
+        lvl = [V] + [lv[q] * V for q in ctx.d["inputs"]]
+        out.append((when, -sum(a * b for a, b in zip(lvl, i)) * 1e12))
+    return {"kind": "leakage", "states": out}
+
+
+def need(v, what):
+    if v is None:
+        raise RuntimeError(what)
+    return v
+
+
+def q4_commands(pt, orig):
+    """ngspice commands of a point; an AC point (kind "ac", pcg_q4_hv): the parameters, reset, its
+    source alone with AC magnitude 1, one AC analysis at Q4_F; prints C = Im(I)/(2 pi f) and
+    G = Re(I) of the current into the cell at that source (F, S)."""
+    if pt.get("kind") != "ac":
+        return orig(pt)
+    L = [f"alterparam {k.lower()}={v:.9g}" for k, v in sorted(pt["params"].items())]
+    L.append("reset")
+    src = pt["ac_src"].lower()
+    for p in DEFS[pt["cell"]]["inputs"]:
+        L.append(f"alter v{p.lower()} acmag={1 if 'v' + p.lower() == src else 0}")
+    L.append(f"ac lin 1 {Q4_F:.6g} {Q4_F:.6g}")
+    L.append(f"let m0 = -imag({src}#branch) / (2 * pi * {Q4_F:.6g})")
+    L.append(f"let m1 = -real({src}#branch)")
+    for i in range(2):
+        L.append(f'echo "M {pt["id"]} {i} $&m{i}"')
+    L.append("destroy all")
+    L.append(f'echo "DONE {pt["id"]}"')
+    return L
+
+
+def q4_deck(cell, *args, orig):
+    """common.deck, plus the kit's sg13_hv, rhigh and cap_cmim model sections for a cell that holds
+    them (at the MOS corner's passive corner, PASSIVE)."""
+    text = orig(cell, *args)
+    if cell != "pcg_q4_hv":
+        return text
+    section = C.CORNERS[args[4]][0]
+    first = f".lib cornerMOSlv.lib {section}\n"
+    if first not in text:
+        raise RuntimeError(f"{cell}: the deck has no {first.strip()}")
+    extra = (f".lib cornerMOShv.lib {section}\n.lib cornerRES.lib res_{PASSIVE[section]}\n"
+             f".lib cornerCAP.lib cap_{PASSIVE[section]}\n")
+    return text.replace(first, first + extra, 1)
+
+
 def sim_netlist(cell, extract_dir, out_dir):
     """The simulation netlist of a pcg cell: Magic's extraction as it is (extract.py --check has
     compared it with cdl/, parallel fingers combined; these cells have no internal nets to rename,
     so common.sim_netlist's one-to-one device matching, which a two-finger PMOS defeats, is not
-    needed), elements sorted, pre_layout=0 on every device. -> (path, ports)."""
+    needed), elements sorted, pre_layout=0 on every MOS device. pcg_q4_hv has internal nets (the
+    gate nodes, the series fingers' middles: kept under Magic's names) and the kit's rhigh and
+    cap_cmim devices (kept as Magic writes them, as subcircuit calls). -> (path, ports)."""
     import re
     text = open(os.path.join(extract_dir, cell + ".spice")).read()
     m = re.search(rf"^\.subckt {cell} (.*)$", text, re.M | re.I)
@@ -92,20 +221,28 @@ def sim_netlist(cell, extract_dir, out_dir):
     ports = m.group(1).split()
     body = text[m.end():text.lower().index(".ends", m.end())]
     devs, caps = [], []
+    internal_ok = cell == "pcg_q4_hv"
     for line in body.strip().splitlines():
         t = line.split()
+        if "$" in t:  # Magic's trailing comment (e.g. "$ **FLOATING" on a node without a DC path)
+            t = t[:t.index("$")]
         if not t or t[0].startswith("*"):
             continue
-        if t[0][0].upper() == "X":
+        pos = [x for x in t[1:] if "=" not in x]
+        model = pos[-1] if pos else ""
+        if model in PASSIVE_MODELS and internal_ok:
+            devs.append(" ".join(t[1:]))
+        elif t[0][0].upper() == "X" and model.startswith("sg13_"):
             devs.append(" ".join(t[1:] + ["pre_layout=0"]))
-        elif t[0][0].upper() == "C":
+        elif t[0][0].upper() == "C" and len(pos) == 3:
             caps.append(" ".join(sorted(t[1:3]) + t[3:]))
         else:
             raise RuntimeError(f"{cell}: unexpected element in its extraction: {line.strip()[:60]}")
         for n in t[1:3]:
-            if n not in ports and not n.startswith("sg13") and t[0][0].upper() == "X":
+            if n not in ports and not n.startswith("sg13") and t[0][0].upper() == "X" and not internal_ok:
                 raise RuntimeError(f"{cell}: internal net {n} in its extraction (not expected)")
-    lines = [f"* {cell}: Magic extraction (C only), elements sorted, pre_layout=0", f".subckt {cell} {' '.join(ports)}"]
+    lines = [f"* {cell}: Magic extraction (C only), elements sorted, pre_layout=0 on MOS devices",
+             f".subckt {cell} {' '.join(ports)}"]
     lines += [f"X{k} {d}" for k, d in enumerate(sorted(devs))] + [f"C{k} {c}" for k, c in enumerate(sorted(caps))]
     lines.append(".ends")
     os.makedirs(out_dir, exist_ok=True)
@@ -116,11 +253,16 @@ def sim_netlist(cell, extract_dir, out_dir):
 
 
 def install():
-    """The three cells into flow/liberty's tables of cells (at run time; nothing of it is edited)."""
+    """The four cells into flow/liberty's tables of cells, pcg_q4_hv's model sections into its deck and
+    its AC points into the ngspice commands (at run time; nothing of flow/liberty is edited)."""
     orig = C.sim_netlist
     C.sim_netlist = lambda cell, e, o: sim_netlist(cell, e, o) if cell in CELLS else orig(cell, e, o)
+    deck, commands = C.deck, C.point_commands
+    C.deck = lambda cell, *a: q4_deck(cell, *a, orig=deck)
+    C.point_commands = lambda pt: q4_commands(pt, commands)
     CE.CELLDEF.update(DEFS)
-    CE.TASKS.update({"pcg_drv": tasks_drv, "pcg_clamp_gs": tasks_clamp_gs, "pcg_clamp_ref": tasks_clamp_ref})
+    CE.TASKS.update({"pcg_drv": tasks_drv, "pcg_clamp_gs": tasks_clamp_gs, "pcg_clamp_ref": tasks_clamp_ref,
+                     "pcg_q4_hv": tasks_q4})
 
 
 def fail(msg):
@@ -221,6 +363,9 @@ def cell_text(cell, recs, area):
                 for t in ("rise_power", "fall_power"):
                     L += table(q, t, "POWER_7x7ds1", r["tables"][t])
                 L.append(p + "}")
+        elif any(r["kind"] == "cap_ac" and r["pin"] == pin for r in recs):
+            r = [r for r in recs if r["kind"] == "cap_ac" and r["pin"] == pin][0]
+            L.append(p + f"capacitance : {fmt(r['cap'])};")
         else:
             c = caps.get(pin)
             if not c or not c["rise"] or not c["fall"]:
@@ -239,12 +384,19 @@ def library(corner, tables):
     section, vdd, temp, stem = C.CORNERS[corner]
     name = f"{LIBNAME}_{stem}"
     L = ["/*",
-         f" {name}: the power-clock generator's row cells of etchphase (pcg_drv, pcg_clamp_gs, pcg_clamp_ref),",
-         " single-height cells on the kit's CoreSite for the IHP SG13G2 open PDK.",
+         f" {name}: the power-clock generator's row cells of etchphase (pcg_drv, pcg_clamp_gs, pcg_clamp_ref,",
+         " pcg_q4_hv), single-height cells on the kit's CoreSite for the IHP SG13G2 open PDK.",
          f" Written by flow/liberty/pcg_lib.py from lib/liberty/{LIBNAME}_tables.json; do not edit.",
          f" {tables['ngspice']} transients of each cell's Magic extraction (C only) with the kit's {section}",
          f" models at {vdd:.2f} V, {temp} C; inputs ideal ramps (20-80 % = table slew), delays 50-50 %,",
-         " slews 20-80 %. The clamps have no timing arcs (analog parts of the generator): pin loads only.",
+         " slews 20-80 %. The clamps and pcg_q4_hv have no timing arcs (analog parts of the generator): pin",
+         " loads only. pcg_q4_hv (sg13_hv, rhigh and cap_cmim models at the passives' "
+         f"{PASSIVE[section]} corner): a line's",
+         " capacitance is small-signal (its own inverter conducts while the other lines are held): the other",
+         f" three lines held at VDD/2, AC analyses at {Q4_F / 1e6:g} MHz with the line at {Q4_BIAS_N} DC biases 0..VDD,",
+         " the mean of Im(I)/(2 pi f V) over them (the charge from 0 to VDD over VDD, without the conduction;",
+         " the same rising and falling). Its leakage: the power of every source in the four states PC2 = !PC0,",
+         " PC3 = !PC1 (each line at the level its own inverter drives), lines held.",
          "*/",
          f"library ({name}) {{"]
     i = "  "
@@ -275,9 +427,9 @@ def library(corner, tables):
     return "\n".join(L) + "\n"
 
 
-VERILOG = """// etchphase_pcg: Verilog models of the generator's row cells pcg_drv, pcg_clamp_gs, pcg_clamp_ref
-// (logic only; the clamps are analog and have no function). Written by flow/liberty/pcg_lib.py;
-// do not edit. Timing: lib/liberty/etchphase_pcg_*.lib.
+VERILOG = """// etchphase_pcg: Verilog models of the generator's row cells pcg_drv, pcg_clamp_gs, pcg_clamp_ref,
+// pcg_q4_hv (logic only; the clamps and the four-phase core are analog and have no function).
+// Written by flow/liberty/pcg_lib.py; do not edit. Timing: lib/liberty/etchphase_pcg_*.lib.
 `timescale 1ns / 1ps
 
 `celldefine
@@ -321,6 +473,19 @@ module pcg_clamp_ref (PH, VREFP, VREFN
 `endif
 endmodule
 `endcelldefine
+
+`celldefine
+module pcg_q4_hv (PC0, PC1, PC2, PC3
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+  inout  PC0, PC1, PC2, PC3;
+`ifdef USE_POWER_PINS
+  inout  VDD, VSS;
+`endif
+endmodule
+`endcelldefine
 """
 
 
@@ -329,6 +494,12 @@ def write_verilog(path):
         f.write(VERILOG)
     os.replace(path + ".tmp", path)
     return path
+
+
+def missing_cells(tables):
+    """The cells of CELLS that a tables JSON lacks (its areas or any corner's results)."""
+    return [c for c in CELLS if c not in tables.get("areas", {}) or
+            any(c not in r for r in tables.get("results", {}).values())]
 
 
 def write_libs(tables, out_dir):
@@ -389,6 +560,9 @@ def main():
             fail(f"no tables {a.from_tables}")
         with open(a.from_tables) as f:
             t = json.load(f)
+        missing = missing_cells(t)
+        if missing:
+            fail(f"{a.from_tables} holds no tables of {', '.join(missing)} (characterise anew: pcg_lib.py)")
         for p in write_libs(t, a.out_dir) + [write_verilog(a.verilog)]:
             print(f"wrote {os.path.relpath(p)}")
         return 0
@@ -406,6 +580,7 @@ def main():
         with open(a.tables) as f:
             old = json.load(f)
         bad = [] if tables["areas"] == old["areas"] else [f"areas {tables['areas']} vs {old['areas']}"]
+        bad += [f"{c}: not in the committed tables" for c in missing_cells(old)]
         for c in corners:
             if c not in old["results"]:
                 bad.append(f"{c}: not in the committed tables")
@@ -414,7 +589,7 @@ def main():
         # the committed Liberty of those corners must be what the committed tables give
         for c in corners:
             path = os.path.join(a.out_dir, f"{LIBNAME}_{C.CORNERS[c][3]}.lib")
-            if not os.path.isfile(path) or open(path).read() != library(c, old):
+            if missing_cells(old) or not os.path.isfile(path) or open(path).read() != library(c, old):
                 bad.append(f"{os.path.relpath(path)} is not written from {os.path.relpath(a.tables)}")
         if not os.path.isfile(a.verilog) or open(a.verilog).read() != VERILOG:
             bad.append(f"{os.path.relpath(a.verilog)} is not what pcg_lib.py writes")

@@ -1,6 +1,6 @@
-// etchphase_pcg: Verilog models of the generator's row cells pcg_drv, pcg_clamp_gs, pcg_clamp_ref
-// (logic only; the clamps are analog and have no function). Written by flow/liberty/pcg_lib.py;
-// do not edit. Timing: lib/liberty/etchphase_pcg_*.lib.
+// etchphase_pcg: Verilog models of the generator's row cells pcg_drv, pcg_clamp_gs, pcg_clamp_ref,
+// pcg_q4_hv (logic only; the clamps and the four-phase core are analog and have no function).
+// Written by flow/liberty/pcg_lib.py; do not edit. Timing: lib/liberty/etchphase_pcg_*.lib.
 `timescale 1ns / 1ps
 
 `celldefine
@@ -39,6 +39,19 @@ module pcg_clamp_ref (PH, VREFP, VREFN
 );
   inout  PH;
   input  VREFP, VREFN;
+`ifdef USE_POWER_PINS
+  inout  VDD, VSS;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module pcg_q4_hv (PC0, PC1, PC2, PC3
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+  inout  PC0, PC1, PC2, PC3;
 `ifdef USE_POWER_PINS
   inout  VDD, VSS;
 `endif

@@ -137,14 +137,16 @@ def test_orfs_cmos_gate():
 
 
 def test_pcg_liberty():
-    """lib/liberty/etchphase_pcg_*.lib (pcg_drv, pcg_clamp_gs, pcg_clamp_ref): drawn, extracted and
-    characterised anew at typ (flow/liberty/pcg_lib.py --check-regen): every table within 0.5 % of the
-    committed tables, and the committed Liberty and Verilog exactly what those tables give. Planted:
-    the committed tables with pcg_drv's typ cell_rise halved must fail."""
+    """lib/liberty/etchphase_pcg_*.lib (pcg_drv, pcg_clamp_gs, pcg_clamp_ref, pcg_q4_hv): drawn, extracted
+    and characterised anew at typ (flow/liberty/pcg_lib.py --check-regen, as many ngspice at a time as
+    the harness's --jobs, at most 8): every table within 0.5 % of the committed tables (pcg_q4_hv's line
+    capacitances and leakage included), and the committed Liberty and Verilog exactly what those tables
+    give. Planted: the committed tables with pcg_drv's typ cell_rise halved and pcg_q4_hv's typ PC0
+    capacitance halved must fail, each difference named."""
     d = H.work("pcg_liberty")
     run = lambda tables, w: subprocess.run(
         ["python3", os.path.join("flow", "liberty", "pcg_lib.py"), "--check-regen", "--corners", "typ", "--work",
-         os.path.join(d, w), "--bin", H.A.bin, "--tables", tables, "--jobs", str(min(8, os.cpu_count() or 1))],
+         os.path.join(d, w), "--bin", H.A.bin, "--tables", tables, "--jobs", str(min(8, H.A.jobs))],
         cwd=H.ROOT, capture_output=True, text=True, timeout=1800)
     tables = os.path.join(H.ROOT, "lib", "liberty", "etchphase_pcg_tables.json")
     p = run(tables, "good")
@@ -153,12 +155,19 @@ def test_pcg_liberty():
     for rec in t["results"]["typ"]["pcg_drv"]:
         if rec["kind"] == "arc":
             rec["tables"]["cell_rise"] = [[v / 2 for v in row] for row in rec["tables"]["cell_rise"]]
+    q4 = [r for r in t["results"]["typ"]["pcg_q4_hv"] if r["kind"] == "cap_ac" and r["pin"] == "PC0"]
+    assert len(q4) == 1, "no PC0 capacitance of pcg_q4_hv in the committed typ tables"
+    q4[0]["cap"] /= 2
     bad = os.path.join(d, "halved.json")
     with open(bad, "w") as f:
         json.dump(t, f)
     q = run(bad, "bad")
-    assert q.returncode == 1 and "cell_rise" in q.stdout, f"halved cell_rise not caught: {q.stdout[-600:]}"
-    return p.stdout.strip().splitlines()[-1] + "; halved pcg_drv cell_rise caught"
+    errs = [l for l in q.stdout.splitlines() if l.startswith("ERROR: ")]
+    assert q.returncode == 1 and any("pcg_drv" in l and "cell_rise" in l for l in errs), \
+        f"halved cell_rise not caught: {q.stdout[-600:]}"
+    assert any("pcg_q4_hv" in l and l.split(":")[1].endswith("/cap") for l in errs), \
+        f"halved pcg_q4_hv PC0 capacitance not caught: {q.stdout[-600:]}"
+    return p.stdout.strip().splitlines()[-1] + "; halved pcg_drv cell_rise and pcg_q4_hv PC0 capacitance caught"
 
 
 TESTS = [test_orfs_cmos_gate, test_orfs_adb_chain32, test_pcg_liberty, test_views_library]
