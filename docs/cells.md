@@ -83,3 +83,36 @@ The CMOS interface cells (if_sync, if_sense, cmos_icg, cmos_clkmux2) and the pow
 generator's cells (pcg_drv, pcg_clamp_gs, pcg_clamp_ref) are single-height cells for the kit's
 CoreSite rows, with their own ties like the kit's cells, drawn by `src/cells/cmos.rs`:
 see docs/cmos.md (frame, column description, channel routing, sizes against the kit's cells).
+
+The generator's other single-height cells are pcg_drv_hv (thick-oxide driver), pcg_start (start-up
+from a supply ramp), pcg_x2_hv (two-phase LC core) and pcg_q4_hv (four-phase LC core), in the same
+rows (docs/cmos.md has their sizes).
+
+### pcg_q4_hv: the four-phase LC generator core
+
+pcg_q4_hv is the core of the four-phase generator (issues 13, 21; schematic and sizes in
+cdl/pcg_q4_hv.cdl, drawing in src/cells/pcg_q4.rs): two differential LC tanks, one between PC0 and
+PC2 and one between PC1 and PC3, each line driven by a thick-oxide (sg13_hv) inverter whose gate
+follows the opposite line through a rhigh resistor (0.5 x 50.74 um, about 150 kOhm), and the two
+tanks locked in quadrature by four cap_cmim capacitors (2.78 x 2.30 um, about 10 fF) from line k+3
+into gate k. Lines PC1..PC3 also carry copies of pcg_start's output devices (thin oxide, held off),
+so that all four lines see the same junction and overlap load as PC0 with its pcg_start.
+
+- One CoreSite row (not double height): 143.04 x 3.78 um = 540.7 um2, VSS rail below, VDD above,
+  its own ties. Left to right: the resistors RB0 and RB1 (0 to 53 um), the four inverters, RB2 and
+  RB3 (66 to 118 um), the lv copies of pcg_start's output (119 to 143 um).
+- Pins: PC0..PC3, INOUT, each a Metal3 track along the row (the phase lines, which are also the two
+  inductors' ends); VDD and VSS, the Metal1 rails. The gate nodes stay inside the cell.
+- Above the devices: the capacitors sit over the resistors beside the inverters (42 to 77 um), MIM
+  over a Metal5 bottom plate with a TopMetal1 top plate, reached by Metal4 columns. Metal4, Metal5
+  and TopMetal1 there are LEF OBS: a router must not route those layers over that part of the cell.
+- What it needs: one pcg_start instance on PC0 beside it (without it the symmetric tanks stay at
+  their DC point), and two external inductors, PC0-PC2 and PC1-PC3, matched to within about 1 %
+  (reports/generator.md; reports/unmet.md q4-catalogue-inductors).
+- Views: GDS, CDL, LEF (`etchphase cell pcg_q4_hv --out DIR`), in lib/lef/etchphase_sg13g2.lef and
+  lib/cdl/etchphase_sg13g2.cdl (`make views`); the Verilog model (no function) in
+  lib/verilog/etchphase_pcg.v; Liberty by flow/liberty/pcg_lib.py: pin loads and leakage only,
+  dont_use and dont_touch, like the clamps. A line's capacitance there is small-signal (with the
+  other lines held, the line's own inverter conducts, and a toggle's charge would hold that current):
+  the other three lines at VDD/2, AC analyses at 1 MHz at 13 DC biases of the line from 0 to VDD,
+  their mean. Kit-XOR: closest kit cell sg13g2_sdfrbp_2, fraction 0.892 (reports/kit-xor.md).
