@@ -69,7 +69,7 @@ reports/two-phase.md); adb_tap,
 adb_fill_1/2/4, adb_decap_4/8 (double height, docs/cells.md); the single-height CMOS cells in the
 kit's CoreSite rows: the power-clock generator's pcg_drv, pcg_drv_hv (thick oxide), pcg_clamp_gs,
 pcg_clamp_ref, pcg_start (start-up from a supply ramp), pcg_x2_hv (two-phase LC core), pcg_q4_hv
-(four-phase LC core: one CoreSite row, 143.04 x 3.78 um, with one pcg_start and two external
+(four-phase LC core: one CoreSite row, 144.00 x 3.78 um, with one pcg_start and two external
 inductors; docs/cells.md) and the interface cells if_sync, if_sense, cmos_icg, cmos_clkmux2
 (docs/cmos.md). Sign-off of every cell: reports/signoff.md.
 

@@ -98,14 +98,16 @@ tanks locked in quadrature by four cap_cmim capacitors (2.78 x 2.30 um, about 10
 into gate k. Lines PC1..PC3 also carry copies of pcg_start's output devices (thin oxide, held off),
 so that all four lines see the same junction and overlap load as PC0 with its pcg_start.
 
-- One CoreSite row (not double height): 143.04 x 3.78 um = 540.7 um2, VSS rail below, VDD above,
-  its own ties. Left to right: the resistors RB0 and RB1 (0 to 53 um), the four inverters, RB2 and
-  RB3 (66 to 118 um), the lv copies of pcg_start's output (119 to 143 um).
-- Pins: PC0..PC3, INOUT, each a Metal3 track along the row (the phase lines, which are also the two
-  inductors' ends); VDD and VSS, the Metal1 rails. The gate nodes stay inside the cell.
-- Above the devices: the capacitors sit over the resistors beside the inverters (42 to 77 um), MIM
-  over a Metal5 bottom plate with a TopMetal1 top plate, reached by Metal4 columns. Metal4, Metal5
-  and TopMetal1 there are LEF OBS: a router must not route those layers over that part of the cell.
+- One CoreSite row (not double height): 144.00 x 3.78 um = 544.3 um2, VSS rail below, VDD above,
+  its own ties. Left to right: the resistors RB0 and RB1 (0.6 to 53.4 um), the four inverters (54.2
+  to 65.8 um), RB2 and RB3 (66.4 to 119.1 um), the lv copies of pcg_start's output (120 to 144 um).
+- Pins: PC0..PC3, INOUT, each a Metal3 track from 0.8 to 136.9 um (the phase lines, which are also
+  the two inductors' ends): tank A's PC0 and PC2 below (centres 0.44 and 0.86 um), tank B's PC1 and
+  PC3 above (3.02 and 3.44 um); VDD and VSS, the Metal1 rails. The gate nodes stay inside the cell.
+- Above the devices: the capacitors sit over the inverters and the resistors' gate ends (48.4 to
+  71.0 um), MIM over a Metal5 bottom plate with a TopMetal1 top plate, reached by Metal4 columns.
+  Metal4, Metal5 and TopMetal1 there are LEF OBS: a router must not route those layers over that
+  part of the cell. No metal of the cell leaves its outline.
 - What it needs: one pcg_start instance on PC0 beside it (without it the symmetric tanks stay at
   their DC point), and two external inductors, PC0-PC2 and PC1-PC3, matched to within about 1 %
   (reports/generator.md; reports/unmet.md q4-catalogue-inductors).

@@ -99,7 +99,7 @@ is a phase line the cell samples.
 | pcg_drv_hv | shifter driver with thick-oxide sg13_hv devices: NMOS 6.56/0.45 (16 x 0.41), PMOS 59.00/0.45 (100 x 0.59) | 2 (116 fingers) | 98.88 x 3.78 | 373.77 | |
 | pcg_x2_hv | two-phase LC generator core: cross-coupled sg13_hv inverters between PA and PB, each device two series 0.45 um fingers (NMOS 0.41, PMOS 0.59) | 8 | 6.72 x 3.78 | 25.40 | |
 | pcg_start | generator start-up: holds PC0 at VSS through the supply ramp, then pulls it to VDD for a few ns (cdl/pcg_start.cdl) | 127 (L = 0.50) | 130.56 x 3.78 | 493.52 | |
-| pcg_q4_hv | four-phase LC generator core: four sg13_hv inverters (NMOS 0.30, PMOS 0.45, two series 0.45 um fingers each) between PC0..PC3, four rhigh 0.5 x 50.74 um (about 150 kOhm), four cap_cmim 2.78 x 2.30 um (about 10 fF) over a Metal5 / TopMetal1 plate pair, lv copies of pcg_start's output on PC1..PC3; needs one pcg_start on PC0 and two external inductors (docs/cells.md) | 22 (16 hv, 6 lv) + 4 R + 4 C | 143.04 x 3.78 | 540.69 | |
+| pcg_q4_hv | four-phase LC generator core: four sg13_hv inverters (NMOS 0.30, PMOS 0.45, two series 0.45 um fingers each) between PC0..PC3, four rhigh 0.5 x 50.74 um (about 150 kOhm), four cap_cmim 2.78 x 2.30 um (about 10 fF, a Metal5 bottom and a TopMetal1 top plate), lv copies of pcg_start's output on PC1..PC3; needs one pcg_start on PC0 and two external inductors (docs/cells.md) | 22 (16 hv, 6 lv) + 4 R + 4 C | 144.00 x 3.78 | 544.32 | |
 
 All at 1.2 V, sg13_lv, L = 0.13 um unless stated; interface cells NMOS 0.42 / PMOS 0.79 um, the
 widths at which the channel holds four tracks. They are larger than the kit's cells (the kit

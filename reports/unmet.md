@@ -12,7 +12,7 @@ and `make release` refuses while it holds a row.
 | chain32-vs-kit | 32-stage PFAL system energy per bit per stage from VDD | below the kit dfrbp_1 register at 32 stages, same footing | 51.35 fJ at 7.884 MHz (typ, extracted, converged, from the 1 us ramp) against the kit register at 32 flip-flops not finished (8 flip-flops: 60.16 fJ) | reports/chain.md | #13 |
 | chain512-moonshot | 512-stage PFAL system energy per bit per stage | <= 1/10 of the kit register | not measured: chain512 built, kit DRC 0 / LVS match, extracted, its system run unfinished; chain128 + 384 replicated stage loads does not start from the ramp (the ring latches) | reports/chain.md | #13 |
 | chain-swing | Chain system generator swing (src/chain.rs: pcg_drv_hv + pcg_clamp_ref + pcg_ref + pcg_start) | -0.3 V .. VDD + 0.3 V after the ramp at every length and corner | starts from the 1 us ramp, phases in order, pattern ok; swing chain32 typ -0.282..1.451 V, slow -0.269..1.353 V, fast -0.270..1.544 V (within); chain8 typ -0.358..1.498 V and chain32 + 96 replicated stages -0.309..1.477 V: beyond -0.3 V (data-dependent ringing of the clamped phase) | reports/chain.md | #13 |
-| q4-generator-drawn | Load-matched four-phase generator from one VDD (real inductor, pads) | built, kit-clean, above the ring's efficiency | pcg_q4_hv CDL and start check (3 corners, planted fault caught): 43.4 % typ on the paper's load, 33.1 % on the chain load (Q_L 40); quadrature holds only with the two inductors matched to within about 1 % (2 % unlocks); drawn as one CoreSite row cell (143.04 x 3.78 um), kit DRC 0 and LVS match alone, LEF/CDL/Verilog views, kit-XOR 0.892; not yet: its row of reports/signoff.md, its Magic extraction (rhigh and cap_cmim in flow/extract) and so its Liberty tables, the figures above on the drawn cell | reports/generator.md | #13 |
+| q4-generator-drawn | Load-matched four-phase generator from one VDD (real inductor, pads) | built, kit-clean, above the ring's efficiency | pcg_q4_hv CDL and start check (3 corners, planted fault caught): 43.4 % typ on the paper's load, 33.1 % on the chain load (Q_L 40); quadrature holds only with the two inductors matched to within about 1 % (2 % unlocks); drawn as one CoreSite row cell (144.00 x 3.78 um), kit DRC 0 and LVS match alone, LEF/CDL/Verilog views, kit-XOR 0.892; not yet: its row of reports/signoff.md, its Magic extraction (rhigh and cap_cmim in flow/extract) and so its Liberty tables, the figures above on the drawn cell | reports/generator.md | #13 |
 | chip-signoff | Test chip (make chip-signoff: full DRC with density 0 / LVS match; in CI) | 0 / match, in CI | kit DRC with density after the filler: 0 violations (846 s; geometry unchanged since); kit LVS: no match (490 s on chip_nofill.gds): 1595 of 1729 device pairs matched, all 134 unmatched inside kit io pads; the kit's own io cells fail the kit's deck alone and abutting (make chip-io-lvs, docs/chip.md): rppd in sg13g2_RCClampResistor/SecondaryProtection drawn without PolyRes (not extracted, IHP-Open-PDK #1218), rppd ps 0 vs 180n, ptap1 A/P of a square vs the real tie; no honest fix in the project; swapped pads caught by the pad check, not by LVS; not in CI (DRC 846 s + LVS 490 s); CI: the chip as etchphase chip --pads --seal builds it (filler included, 158 s), its pad, seal and fill checks, io-cell LVS cases | docs/chip.md | #12 |
 | two-phase | Two-phase PFAL family | signed off and characterised | two-phase: 5 pfal2 cells with MT drawn, kit DRC 0 / LVS match, in the abutment array, but not functional on two sinusoidal clocks (extracted, 10 MHz typ and slow; conventional PFAL 4 of 7 cycles); no function test, lib/char rows, Liberty, Verilog or datasheet; Figs. 7-8 sweeps and Tables 2-3 not done | reports/two-phase.md | #14 |
 | adder-system | 4-bit pipelined ECRL adder (etchphase chain --adder 4): block and system | placed, routed, kit DRC 0 / LVS match; every sum and carry of a pseudo-random stream right with its generator; energy per addition vs kit CMOS (converged, half options < 1 %); carry cut at bit 2 caught; a PFAL version | block: src/block.rs builds it (chain views byte-identical); ECRL 93.1 x 31.1 um and PFAL 92.6 x 31.1 um, route 0 violations, kit DRC 0, LVS match; the carry cut at bit 2 fails LVS against the good CDL and the system check (14/24 additions wrong). System on IDEAL four-phase clocks, not with its generator (the block has none): 24/24 additions right (cells and routed block, conv and half). Energy per addition at 10 MHz typ: ECRL 1325.4 fJ on extracted cells (logic 141.1 fJ from the clocks, interface 1184.2 fJ from VDD) vs kit CMOS 1328.7 fJ (schematic, unrouted); routed ECRL block 1616.8 fJ; PFAL 1271.9 / 1378.2 fJ. Missing: the run with its generator, a routed CMOS reference, other corners and rates | reports/adder.md | #14 |
