@@ -176,12 +176,14 @@ def main():
     t0 = time.time()
     starts = {}
     for key, args in (("cdl", []), ("extracted", ["--netlist", "extracted"]), ("noaid", ["--fault", "noaid"]),
-                      ("q4fault", ["--fault-file", Q4_FAULT])):
+                      ("q4fault", ["--fault-file", Q4_FAULT]),
+                      ("q4extfault", ["--netlist", "extracted", "--fault-file", Q4_FAULT])):
         js = "/tmp/pcg_report_start_%s.json" % key
         p, _ = sh([sys.executable, os.path.join(HERE, "check_start.py"), "--json", js] + args)
-        if p.returncode != (1 if key in ("noaid", "q4fault") else 0) or not os.path.isfile(js):
+        if p.returncode != (1 if key in ("noaid", "q4fault", "q4extfault") else 0) or not os.path.isfile(js):
             sys.exit("check_start.py %s: exit %d\n%s" % (key, p.returncode, p.stdout[-2000:] + p.stderr[-1000:]))
         starts[key] = (json.load(open(js)), p.stdout.strip().splitlines()[-1])
+    starts["q4ext"] = starts["extracted"]  # its pcg_q4_hv rows feed the drawn subsection
     times.append(("start from a 1 us ramp: 3 generators x 3 corners, CDL, extracted, without pcg_start", time.time() - t0))
     hv_ops = {c: P.drv_op(c, cell="pcg_drv_hv") for c in P.CORNERS}
 
