@@ -1,14 +1,20 @@
 /*
- etchphase_pcg_fast_1p32V_m40C: the power-clock generator's row cells of etchphase (pcg_drv, pcg_clamp_gs, pcg_clamp_ref),
- single-height cells on the kit's CoreSite for the IHP SG13G2 open PDK.
+ etchphase_pcg_fast_1p32V_m40C: the power-clock generator's row cells of etchphase (pcg_drv, pcg_clamp_gs, pcg_clamp_ref,
+ pcg_q4_hv), single-height cells on the kit's CoreSite for the IHP SG13G2 open PDK.
  Written by flow/liberty/pcg_lib.py from lib/liberty/etchphase_pcg_tables.json; do not edit.
  ngspice-45 transients of each cell's Magic extraction (C only) with the kit's mos_ff
  models at 1.32 V, -40 C; inputs ideal ramps (20-80 % = table slew), delays 50-50 %,
- slews 20-80 %. The clamps have no timing arcs (analog parts of the generator): pin loads only.
+ slews 20-80 %. The clamps and pcg_q4_hv have no timing arcs (analog parts of the generator): pin
+ loads only. pcg_q4_hv (sg13_hv, rhigh and cap_cmim models at the passives' bcs corner): a line's
+ capacitance is small-signal (its own inverter conducts while the other lines are held): the other
+ three lines held at VDD/2, AC analyses at 1 MHz with the line at 13 DC biases 0..VDD,
+ the mean of Im(I)/(2 pi f V) over them (the charge from 0 to VDD over VDD, without the conduction;
+ the same rising and falling). Its leakage: the power of every source in the four states PC2 = !PC0,
+ PC3 = !PC1 (each line at the level its own inverter drives), lines held.
 */
 library (etchphase_pcg_fast_1p32V_m40C) {
   comment : "characterised by etchphase flow/liberty/pcg_lib.py; simulator ngspice-45; netlists extractor: Magic 8.3.629, magicrc /opt/pdk/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc, options: ext2spice lvs; ext2spice hierarchy off; ext2spice subcircuit top on; ext2spice cthresh 0 (C only, no R); models IHP SG13G2 cornerMOSlv.lib mos_ff";
-  date : "2026-12-16";
+  date : "2026-12-17";
   revision : "1";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -270,6 +276,65 @@ library (etchphase_pcg_fast_1p32V_m40C) {
       capacitance : 0.030647;
       rise_capacitance : 0.030212;
       fall_capacitance : 0.031082;
+    }
+  }
+  cell (pcg_q4_hv) {
+    area : 544.3200;
+    cell_footprint : "pcg_q4_hv";
+    dont_use : true;
+    dont_touch : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    cell_leakage_power : 159.37;
+    leakage_power () {
+      value : 202.11;
+      when : "!PC0&!PC1&PC2&PC3";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 202.12;
+      when : "!PC0&PC1&PC2&!PC3";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 116.62;
+      when : "PC0&!PC1&!PC2&PC3";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 116.62;
+      when : "PC0&PC1&!PC2&!PC3";
+      related_pg_pin : "VDD";
+    }
+    pin (PC0) {
+      direction : "inout";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.066954;
+    }
+    pin (PC1) {
+      direction : "inout";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.078227;
+    }
+    pin (PC2) {
+      direction : "inout";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.076839;
+    }
+    pin (PC3) {
+      direction : "inout";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.075339;
     }
   }
 }
