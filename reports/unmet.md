@@ -4,15 +4,14 @@ Generated from reports/unmet.csv by flow/release/unmet.py (do not edit here). Ev
 project set itself or was asked for and has not met; CI prints this list at the end of every run,
 and `make release` refuses while it holds a row.
 
-31 unmet figure(s).
+30 unmet figure(s).
 
 | key | figure | target | measured | report | issue |
 |---|---|---|---|---|---|
-| gen-efficiency | Generator efficiency on the paper's load (MOS clamps) | >= 76 % (paper line 97) | four-phase pcg_q4_hv from VDD alone, real inductors and pads: 43.4 % typ / 45.4 % slow / 34.3 % fast at 2.2 mH Q_L 40, 56.2 / 61.6 / 41.9 % at Q_L 200, 37.1 % / 52.0 % at 1 mH (6.95 MHz); ring pcg_drv_hv 11.0 % typ; two-phase pcg_x2_hv 41.2 % / 51.7 % | reports/generator.md | #13 |
+| gen-efficiency | Generator efficiency on the paper's load (MOS clamps) | >= 76 % (paper line 97) | four-phase pcg_q4_hv as drawn (Magic-extracted, with extracted pcg_start), from VDD alone, real inductors and pads: 41.0 % typ / 45.2 % slow / 30.5 % fast at 2.2 mH Q_L 40 (its CDL: 42.3 / 46.6 / 31.3 %); CDL at Q_L 200: 54.2 / 62.7 / 37.7 %; CDL at 1 mH (6.94 MHz): 36.3 % / 50.1 % (Q_L 40 / 200); ring pcg_drv_hv 11.0 % typ; two-phase pcg_x2_hv 41.2 % / 51.7 % | reports/generator.md | #13 |
 | chain32-vs-kit | 32-stage PFAL system energy per bit per stage from VDD | below the kit dfrbp_1 register at 32 stages, same footing | 51.35 fJ at 7.884 MHz (typ, extracted, converged, from the 1 us ramp) against the kit register at 32 flip-flops not finished (8 flip-flops: 60.16 fJ) | reports/chain.md | #13 |
 | chain512-moonshot | 512-stage PFAL system energy per bit per stage | <= 1/10 of the kit register | not measured: chain512 built, kit DRC 0 / LVS match, extracted, its system run unfinished; chain128 + 384 replicated stage loads does not start from the ramp (the ring latches) | reports/chain.md | #13 |
 | chain-swing | Chain system generator swing (src/chain.rs: pcg_drv_hv + pcg_clamp_ref + pcg_ref + pcg_start) | -0.3 V .. VDD + 0.3 V after the ramp at every length and corner | starts from the 1 us ramp, phases in order, pattern ok; swing chain32 typ -0.282..1.451 V, slow -0.269..1.353 V, fast -0.270..1.544 V (within); chain8 typ -0.358..1.498 V and chain32 + 96 replicated stages -0.309..1.477 V: beyond -0.3 V (data-dependent ringing of the clamped phase) | reports/chain.md | #13 |
-| q4-generator-drawn | Load-matched four-phase generator from one VDD (real inductor, pads) | built, kit-clean, above the ring's efficiency | pcg_q4_hv CDL and start check (3 corners, planted fault caught): 43.4 % typ on the paper's load, 33.1 % on the chain load (Q_L 40); quadrature holds only with the two inductors matched to within about 1 % (2 % unlocks); drawn as one CoreSite row cell (144.00 x 3.78 um), kit DRC 0 and LVS match alone, LEF/CDL/Verilog views, kit-XOR 0.892; not yet: its row of reports/signoff.md, its Magic extraction (rhigh and cap_cmim in flow/extract) and so its Liberty tables, the figures above on the drawn cell | reports/generator.md | #13 |
 | chip-signoff | Test chip (make chip-signoff: full DRC with density 0 / LVS match; in CI) | 0 / match, in CI | kit DRC with density after the filler: 0 violations (846 s; geometry unchanged since); kit LVS: no match (490 s on chip_nofill.gds): 1595 of 1729 device pairs matched, all 134 unmatched inside kit io pads; the kit's own io cells fail the kit's deck alone and abutting (make chip-io-lvs, docs/chip.md): rppd in sg13g2_RCClampResistor/SecondaryProtection drawn without PolyRes (not extracted, IHP-Open-PDK #1218), rppd ps 0 vs 180n, ptap1 A/P of a square vs the real tie; no honest fix in the project; swapped pads caught by the pad check, not by LVS; not in CI (DRC 846 s + LVS 490 s); CI: the chip as etchphase chip --pads --seal builds it (filler included, 158 s), its pad, seal and fill checks, io-cell LVS cases | docs/chip.md | #12 |
 | two-phase | Two-phase PFAL family | signed off and characterised | two-phase: 5 pfal2 cells with MT drawn, kit DRC 0 / LVS match, in the abutment array, but not functional on two sinusoidal clocks (extracted, 10 MHz typ and slow; conventional PFAL 4 of 7 cycles); no function test, lib/char rows, Liberty, Verilog or datasheet; Figs. 7-8 sweeps and Tables 2-3 not done | reports/two-phase.md | #14 |
 | adder-system | 4-bit pipelined ECRL adder (etchphase chain --adder 4): block and system | placed, routed, kit DRC 0 / LVS match; every sum and carry of a pseudo-random stream right with its generator; energy per addition vs kit CMOS (converged, half options < 1 %); carry cut at bit 2 caught; a PFAL version | block: src/block.rs builds it (chain views byte-identical); ECRL 93.1 x 31.1 um and PFAL 92.6 x 31.1 um, route 0 violations, kit DRC 0, LVS match; the carry cut at bit 2 fails LVS against the good CDL and the system check (14/24 additions wrong). System on IDEAL four-phase clocks, not with its generator (the block has none): 24/24 additions right (cells and routed block, conv and half). Energy per addition at 10 MHz typ: ECRL 1325.4 fJ on extracted cells (logic 141.1 fJ from the clocks, interface 1184.2 fJ from VDD) vs kit CMOS 1328.7 fJ (schematic, unrouted); routed ECRL block 1616.8 fJ; PFAL 1271.9 / 1378.2 fJ. Missing: the run with its generator, a routed CMOS reference, other corners and rates | reports/adder.md | #14 |
@@ -24,7 +23,7 @@ and `make release` refuses while it holds a row.
 | chip-startup-real-inductor | Test chip generator start-up with real inductors (parallel capacitance of the part) | starts from the supply ramp, typ/slow/fast | typ with pads: starts with ideal 1.377/1.5 mH (3.184 / 3.049 MHz, 40/40 and 46/46 bits, 27.0 / 25.9 uW; slow 3.204 MHz, 45/45) and with 0.3 pF across each L; latched with 0.1, 1, 2 and 4.22 pF (Bourns SDR1005-152KL, ramps 0.3-10 us); fast corner not run; pads as the kit netlist characterised (the devices in the run stop ngspice) | docs/test-plan.md | #12 |
 | shifter-driver-10x | Shifter driver of the brief (a CMOS inverter with pMOS W/L ten times nMOS W/L, sg13_lv) in the chain and the chip | the driver the chain and the chip ship meets it, or this row says why not and what was measured | pcg_drv (sg13_lv, MP1 3.00/0.13 against MN1 0.30/0.13 um: 10.0x) is drawn, signed off, characterised and in the ring tests (9.2 % typ with ref clamps); the chain and the chip use pcg_drv_hv instead (sg13_hv, MP1 59.00/0.45 against MN1 6.56/0.45 um: 9.0x) because it measured better (11.0 % typ); its ratio is set by the thick-oxide frame's fingers (100 pMOS of 0.59 um, 16 nMOS of 0.41 um); the hv sweep measured 10.93 % at 6.1x (16/64), 10.98 % at 9.0x (16/100), 10.79 % at 13.5x (16/150): no hv point at exactly 10x | reports/generator.md | #20 |
 | clamp-gs-overshoot | Gate-tied-to-source clamp (pcg_clamp_gs) swing | -0.3 V .. VDD + 0.3 V (the template's junction limit) | ring of pcg_drv with pcg_clamp_gs on the paper's load: 0.400 V beyond VDD at typ, 0.374 V at slow (-0.277 / -0.249 V below 0: within); the chain and chip use pcg_clamp_ref (0.237 / 0.225 V beyond VDD) | reports/generator.md | #20 |
-| pcg-cells-views | Liberty of every single-height cell, and each placed and routed in a block | pcg_drv_hv, pcg_start and pcg_x2_hv with Liberty at typ/slow/fast like pcg_drv and the clamps; pcg_x2_hv placed and routed in a block, kit DRC 0 / LVS match | no Liberty for pcg_drv_hv, pcg_start, pcg_x2_hv (lib/liberty/etchphase_pcg_*.lib hold pcg_drv, pcg_clamp_gs, pcg_clamp_ref only); pcg_drv_hv and pcg_start sit in the routed chain; pcg_x2_hv is signed off alone (kit DRC 0, LVS match) and never placed in a block | reports/generator.md | #20 |
+| pcg-cells-views | Liberty of every single-height cell, and each placed and routed in a block | pcg_drv_hv, pcg_start and pcg_x2_hv with Liberty at typ/slow/fast like pcg_drv and the clamps; pcg_x2_hv and pcg_q4_hv placed and routed in a block, kit DRC 0 / LVS match | no Liberty for pcg_drv_hv, pcg_start, pcg_x2_hv (lib/liberty/etchphase_pcg_*.lib hold pcg_drv, pcg_clamp_gs, pcg_clamp_ref only); pcg_drv_hv and pcg_start sit in the routed chain; pcg_x2_hv is signed off alone (kit DRC 0, LVS match) and never placed in a block; pcg_q4_hv has its Liberty (pin loads, leakage at typ/slow/fast) and is signed off alone and in the CMOS abutment array, never placed in a routed block (the chain gets it in issue 23) | reports/generator.md | #20 |
 | mt-swap-fault | Planted fault: the MT transistor's gate and source swapped must fail the two-phase function test | a test reads tests/cases/two_phase/mt_gate_source_swapped.toml and the two-phase function test fails on it | the recipe exists but no test reads it: there is no two-phase function test, because the pfal2 cells do not evaluate on two sine clocks (row two-phase) | reports/two-phase.md | #20 |
 | energy-vs-period-corners | Energy per cycle falls as the period grows (1 MHz < 3 MHz < 10 MHz), every logic cell at every corner | energy at 1 MHz < 3 MHz < 10 MHz at no load, at typ, slow, fast, sf, fs | typ: all 21 logic cells; slow: 12 of 21 do not (pfal_buf_x1 0.611 / 0.436 / 0.482 fJ at 1 / 3 / 10 MHz: leakage at 125 C outweighs the adiabatic loss at 1 MHz); fast 2, sf 1, fs 2 do not (lib/char) | lib/char/slow.csv | #24 |
 | planted-each-side | Every gate with a planted case just past its limit on each side and of each kind (e.g. 10.5 % off where 10 % is allowed, too fast and too slow) | every pass/fail limit of tests/ listed with cases just past it on each side that fail and one just inside that passes | most gates are shown to fail only on damage far past the limit, on one side (issue 24 lists them: re-simulation x1.2 / x0.5, CMOS arcs x0.5 only, convergence 1.8-2 %, kit XOR 0 / 0.02, LEF pin 0.48 um, spacing 10 nm, the adiabatic delay window ~150x the cell's own lag) | docs/brief.md | #24 |
