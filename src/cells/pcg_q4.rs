@@ -413,3 +413,37 @@ pub fn build(name: &str, r: &Rules) -> Result<Cell> {
     }
     Ok(cell)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::layout::Library;
+
+    /// The cell passes the tool's own checker, sits on the site grid in one row, and keeps what its
+    /// quadrature needs of the wiring: each tank's lines side by side (tank A below, tank B above,
+    /// never a line of one tank beside a line of the other), all four over the same stretch, the
+    /// VSS track between the tanks.
+    #[test]
+    fn pcg_q4_hv_row_cell_and_its_tracks() {
+        let r = Rules::from_kit().expect("kit rules");
+        let c = build("pcg_q4_hv", &r).unwrap_or_else(|e| panic!("{e:#}"));
+        assert_eq!(c.size.1, ROW_H);
+        assert_eq!(c.size.0 % SITE_W, 0);
+        let mut lib = Library::default();
+        lib.add(c.clone());
+        let v = crate::drc::check(&lib, &c, &r);
+        assert!(v.is_empty(), "{}", v.iter().map(|x| x.to_string()).collect::<Vec<_>>().join("\n"));
+        let track = |n: &str| -> Rect {
+            let p = c.pins.iter().find(|p| p.name == n).unwrap_or_else(|| panic!("no pin {n}"));
+            assert_eq!(p.shapes.len(), 1, "{n}: one Metal3 track");
+            assert_eq!(p.shapes[0].0, Layer::Metal3, "{n} on Metal3");
+            p.shapes[0].1
+        };
+        let t: Vec<Rect> = ["PC0", "PC1", "PC2", "PC3"].iter().map(|n| track(n)).collect();
+        assert!(t.iter().all(|q| q.x0 == t[0].x0 && q.x1 == t[0].x1), "the four lines span the same stretch: {t:?}");
+        let (a_hi, b_lo) = (t[0].y1.max(t[2].y1), t[1].y0.min(t[3].y0));
+        assert!(a_hi < b_lo, "tank A (PC0, PC2) below tank B (PC1, PC3): {t:?}");
+        let shield = c.shapes.iter().filter(|s| s.layer == Layer::Metal3 && s.net.as_deref() == Some("VSS")).map(|s| s.geom.bbox()).next().expect("a VSS Metal3 track");
+        assert!(a_hi < shield.y0 && shield.y1 < b_lo && shield.x0 <= t[0].x0 && shield.x1 >= t[0].x1, "VSS track between the tanks: {shield:?}");
+    }
+}
