@@ -28,3 +28,16 @@ while both corners' sessions are held).
 
 Over 60 minutes of wall, the unmet list that .ci/run prints holds a "CI wall time" row with the
 figure (flow/release/unmet.py --ci-wall); the time never changes the verdict.
+
+## Issue 21 (pcg_q4_hv drawn), 2026-12-17
+
+`.ci/run` on a clean clone of main (3a72306) with an empty HOME, same command: **65 passed, 0 failed**.
+- Wall: setup 29.3 s, build 40.1 s, cargo test 12.7 s, flow tests 2368.9 s; **2451.5 s (40.9 min) in all**.
+- CPU of the children: 300.6 min user + 10.3 min system = **310.9 CPU-min** (the harness counted 305.8 min).
+- The machine was about 2.3 times slower than for the run above: tests this issue did not touch took 2.2-2.4 times their wall then.
+  - test_chip_pads_seal_faults: 1991.8 s against 834.6 s.
+  - test_kit_fidelity: 1189.6 s against 521.1 s.
+  - test_cmos_liberty_by_simulation: 1197.2 s against 568.0 s.
+  - The load average stayed at 23-28 throughout, and fell to 0.1 when the run ended.
+- Scaled by 2.3, the suite is about 133 CPU-min on the machine of the run above.
+- This issue added test_generator_q4_extracted: 968 CPU-s here (494 s for the extracted start check at three corners, 474 s for the planted fault), 906 CPU-s when measured alone on a quieter machine. It also enlarged the CMOS abutment array, whose rows now reach 591 um with the 144 um cell (test_cmos_abutment_array 158.4 s).
