@@ -63,6 +63,19 @@ def table(head, rows):
     return "\n".join(out)
 
 
+def start_cells(m):
+    """A start check's columns from check_start.py --json: start, lock, lags of the last 5 us, swing."""
+    return ["%.2f" % (m["t_start"] * 1e6) if m["osc"] else "latched",
+            "%.2f" % (m["t_lock"] * 1e6) if m.get("t_lock") is not None else "never",
+            "%.1f..%.1f" % tuple(m["lags_all"][:2]) if m.get("lags_all") else "-",
+            "%.3f..%.3f" % (m["vmin_ramp"], m["vmax_ramp"]) if m["osc"] else "-"]
+
+
+def fault_lags(fa):
+    """A planted fault's lags of the last 5 us (or why there are none)."""
+    return ("%.1f..%.1f" % tuple(fa["lags_all"][:2]) if fa.get("lags_all") else "no osc.") if fa else "-"
+
+
 def plot_phases(path, m, nper=4, title=""):
     t, ph = m["wave"]
     tw1 = m["window"][1]
@@ -818,12 +831,8 @@ def q4_md(starts=None):
             fa = starts["q4fault"][0].get("pcg_q4_hv/%s" % c) if "q4fault" in starts else None
             if not m:
                 continue
-            out.append([c, "%.2f" % (m["t_start"] * 1e6) if m["osc"] else "latched",
-                        "%.2f" % (m["t_lock"] * 1e6) if m.get("t_lock") is not None else "never",
-                        "%.1f..%.1f" % tuple(m["lags_all"][:2]) if m.get("lags_all") else "-",
-                        "%.3f..%.3f" % (m["vmin_ramp"], m["vmax_ramp"]) if m["osc"] else "-",
-                        "does not start" if na and not na["osc"] else "RUNS" if na else "-",
-                        ("%.1f..%.1f" % tuple(fa["lags_all"][:2]) if fa.get("lags_all") else "no osc.") if fa else "-"])
+            out.append([c, *start_cells(m), "does not start" if na and not na["osc"] else "RUNS" if na else "-",
+                        fault_lags(fa)])
         w(table(["corner", "start (us)", "lock (us)", "lags, last 5 us (deg)", "swing after the ramp (V)",
                  "without pcg_start", "planted fault: lags, last 5 us (deg)"], out))
         w("\n%s%s%s\n" % (starts["cdl"][1], "; without pcg_start: " + starts["noaid"][1] if "noaid" in starts else "",
@@ -968,11 +977,7 @@ def drawn_md(rows, starts):
             fa = starts["q4extfault"][0].get("pcg_q4_hv/%s" % c) if "q4extfault" in starts else None
             if not m:
                 continue
-            out.append([c, "%.2f" % (m["t_start"] * 1e6) if m["osc"] else "latched",
-                        "%.2f" % (m["t_lock"] * 1e6) if m.get("t_lock") is not None else "never",
-                        "%.1f..%.1f" % tuple(m["lags_all"][:2]) if m.get("lags_all") else "-",
-                        "%.3f..%.3f" % (m["vmin_ramp"], m["vmax_ramp"]) if m["osc"] else "-",
-                        ("%.1f..%.1f" % tuple(fa["lags_all"][:2]) if fa.get("lags_all") else "no osc.") if fa else "-"])
+            out.append([c, *start_cells(m), fault_lags(fa)])
         w(table(["corner", "start (us)", "lock (us)", "lags, last 5 us (deg)", "swing after the ramp (V)",
                  "planted fault on the extracted netlist: lags, last 5 us (deg)"], out))
         w("\n%s%s\n" % (starts["q4ext"][1], "; planted fault (q4_lead_on_lagging_line.toml on the extracted "
