@@ -16,8 +16,9 @@
 //! over a Metal5 bottom plate (Gk, Mim.c around the MIM), Vmim to a TopMetal1 top plate that
 //! reaches a Metal5 island beside the plate (TopVia1) on the line PC(k+3).
 //!
-//! Wiring: one Metal3 track per net along the row. PC0..PC3 run where their connections are (they
-//! are the cell's pins, Metal3, the inductors' ends); each gate node Gk runs only from its inverter
+//! Wiring: one Metal3 track per net along the row. PC0..PC3 all span the stretch that holds their
+//! connections (they are the cell's pins, Metal3, the inductors' ends); tank A's below, tank B's
+//! above, a VSS track between the tanks; each gate node Gk runs only from its inverter
 //! to its resistor's end and its capacitor's plate (the gate nodes are high-impedance: they are kept
 //! short and at the heights of their own resistors). Every connection reaches its track by a
 //! Metal2 column and a Via2; the capacitors by Via3 / Via4 (bottom plates) and a Metal4 column
@@ -35,9 +36,9 @@ use std::collections::BTreeMap;
 /// rhigh RBk: width and body length (the SalBlock's length), nm (cdl/pcg_q4_hv.cdl).
 const RB_W: Coord = 500;
 const RB_L: Coord = 50_740;
-/// cap_cmim CQk: MIM across the row (w) and along it (l), nm. w is what a row holds: the Metal5
-/// plate (Mim.c around the MIM) stays M5.b / 2 inside the row, so that cells in the rows above and
-/// below keep M5.b.
+/// cap_cmim CQk: MIM across the row (CQ_W) and along it (CQ_L), nm; the CDL's l and w, as the
+/// kit's LVS names them (w along x). CQ_W is what a row holds: the Metal5 plate (Mim.c around the
+/// MIM) stays M5.b / 2 inside the row, so that cells in the rows above and below keep M5.b.
 const CQ_W: Coord = 2_300;
 const CQ_L: Coord = 2_780;
 
