@@ -320,8 +320,12 @@ def instance(cell, name, nets, netlist="cdl"):
 
 
 # ---------------------------------------------------------------- running ngspice
-def run_deck(text, keep=None, timeout=900):
-    """Run one deck in its own directory (with the kit's .spiceinit). Returns (dir, log)."""
+def run_deck(text, keep=None, timeout=6 * 3600):
+    """Run one deck in its own directory (with the kit's .spiceinit). Returns (dir, log).
+    `timeout` is a hang guard only, no verdict may depend on it: a deck's work is bounded by its own
+    .tran (stop time and maximum step). It was 900 s, and under CI's load (load average ~27 on 8
+    cores) one 15 us run of the extracted pcg_q4_hv took 869 s in one run and over 900 s in the next,
+    which then failed on the clock, not on the circuit."""
     d = keep or tempfile.mkdtemp(prefix="pcg_")
     os.makedirs(d, exist_ok=True)
     # the kit's .spiceinit, one thread: ngspice's OpenMP threads oversubscribe the cores when 8
