@@ -172,8 +172,8 @@ be); #N = the issue that asked for the item.
 | id | kind | item | source | shown by | unmet |
 |---|---|---|---|---|---|
 | ci-setup | ci | .ci/run on a clean clone with an empty HOME installs what it uses (apt-get, pip into a venv under build/, cargo) and checks the tools the image ships, one line naming what is missing | D, #20 | test_setup_tools_check, test_setup_debian_packages | |
-| ci-time | ci | CI within 60 minutes on a loaded machine (120 hard), printing its wall and per-test times; over 60 minutes the unmet list says so | D, #20 | test_harness_times_table, test_unmet_ci_wall | |
-| ci-counts | ci | limits by count (steps, iterations, cells, instructions), never by seconds | D, #20 | test_budget_limits, test_cell_views_budget, test_cell_all_budget, test_cli_chain_scale, test_kit_drc_driver, test_cli_char_runs | |
+| ci-time | ci | CI within 60 minutes on a loaded machine (120 hard), printing its wall and per-test times; over 60 minutes the unmet list says so | D, #20 | test_harness_times_table, test_unmet_ci_wall | ci-cpu-total |
+| ci-counts | ci | limits by count (steps, iterations, cells, instructions), never by seconds | D, #20 | test_budget_limits, test_cell_views_budget, test_cell_all_budget, test_cli_chain_scale, test_kit_drc_driver, test_cli_char_runs | wall-clock-guards |
 | ci-ngspice | ci | one run folder per worker, one thread per ngspice run, fixed seeds | D, #20 | test_benches_scan, test_benches_one_thread_runtime | run-folder-per-worker |
 | ci-nokit | ci | a wrong kit (PDK_ROOT=.../nokit) gives one clear line and exit 2 from every command and Make target that reads the kit; ihp-sg13g2 whatever $PDK says | D, #20 | test_nokit_commands, test_nokit_make, test_nokit_pdk_env, test_cli_char_errors | |
 | ci-unmet | ci | the unmet list printed at the end of every CI run, pass or fail; `make release` refused while it holds a row | D, #15 | test_unmet_list | |
