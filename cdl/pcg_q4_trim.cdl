@@ -27,7 +27,10 @@
 *   MSPi/MSNi  sg13_lv_nmos, L 0.13 um, W 0.30, 0.30, 0.60, 1.20, 2.40, 4.80 um (bits 0..5): the
 *              on-resistance times the capacitance about equal for bits 1..5, 2 pi f R C under 0.01
 *              at 4.7 MHz, so the switches add under 1 % of the bank's reactive power as loss.
-*              Bits 4 and 5 are drawn as parallel fingers of 1.20 um.
+*              Drawn as parallel fingers where the row needs it: the row's NMOS holds at most 1.0 um
+*              under the standard NWell edge (NW.d), so bit 3 is two fingers of 0.60 um, bits 4 and 5
+*              three and six fingers of 0.80 um (the same total W per bit as the schematic's; the
+*              first hand-written version had 1.20 um fingers, which no CoreSite row cell holds).
 .SUBCKT pcg_q4_trim P N T0 T1 T2 T3 T4 T5 VDD VSS
 *.PININFO P:B N:B T0:I T1:I T2:I T3:I T4:I T5:I VDD:B VSS:B
 CP0 P sp0 cap_cmim m=1 w=2.30u l=1.365u
@@ -44,22 +47,30 @@ MSP2 sp2 T2 VSS VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
 MSN2 sn2 T2 VSS VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
 CP3 P sp3 cap_cmim m=1 w=2.30u l=11.280u
 CN3 N sn3 cap_cmim m=1 w=2.30u l=11.280u
-MSP3 sp3 T3 VSS VSS sg13_lv_nmos m=1 w=1.20u l=0.13u ng=1
-MSN3 sn3 T3 VSS VSS sg13_lv_nmos m=1 w=1.20u l=0.13u ng=1
+MSP3A sp3 T3 VSS VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
+MSP3B sp3 T3 VSS VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
+MSN3A sn3 T3 VSS VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
+MSN3B sn3 T3 VSS VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
 CP4 P sp4 cap_cmim m=1 w=2.30u l=22.610u
 CN4 N sn4 cap_cmim m=1 w=2.30u l=22.610u
-MSP4A sp4 T4 VSS VSS sg13_lv_nmos m=1 w=1.20u l=0.13u ng=1
-MSP4B sp4 T4 VSS VSS sg13_lv_nmos m=1 w=1.20u l=0.13u ng=1
-MSN4A sn4 T4 VSS VSS sg13_lv_nmos m=1 w=1.20u l=0.13u ng=1
-MSN4B sn4 T4 VSS VSS sg13_lv_nmos m=1 w=1.20u l=0.13u ng=1
+MSP4A sp4 T4 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
+MSP4B sp4 T4 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
+MSP4C sp4 T4 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
+MSN4A sn4 T4 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
+MSN4B sn4 T4 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
+MSN4C sn4 T4 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
 CP5 P sp5 cap_cmim m=1 w=2.30u l=45.275u
 CN5 N sn5 cap_cmim m=1 w=2.30u l=45.275u
-MSP5A sp5 T5 VSS VSS sg13_lv_nmos m=1 w=1.20u l=0.13u ng=1
-MSP5B sp5 T5 VSS VSS sg13_lv_nmos m=1 w=1.20u l=0.13u ng=1
-MSP5C sp5 T5 VSS VSS sg13_lv_nmos m=1 w=1.20u l=0.13u ng=1
-MSP5D sp5 T5 VSS VSS sg13_lv_nmos m=1 w=1.20u l=0.13u ng=1
-MSN5A sn5 T5 VSS VSS sg13_lv_nmos m=1 w=1.20u l=0.13u ng=1
-MSN5B sn5 T5 VSS VSS sg13_lv_nmos m=1 w=1.20u l=0.13u ng=1
-MSN5C sn5 T5 VSS VSS sg13_lv_nmos m=1 w=1.20u l=0.13u ng=1
-MSN5D sn5 T5 VSS VSS sg13_lv_nmos m=1 w=1.20u l=0.13u ng=1
+MSP5A sp5 T5 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
+MSP5B sp5 T5 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
+MSP5C sp5 T5 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
+MSP5D sp5 T5 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
+MSP5E sp5 T5 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
+MSP5F sp5 T5 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
+MSN5A sn5 T5 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
+MSN5B sn5 T5 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
+MSN5C sn5 T5 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
+MSN5D sn5 T5 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
+MSN5E sn5 T5 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
+MSN5F sn5 T5 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
 .ENDS

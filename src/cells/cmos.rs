@@ -22,7 +22,8 @@
 //!
 //! Routing (automatic, per cell):
 //!   - VSS / VDD nodes strap straight into their rail in Metal1;
-//!   - a node net seen once (a series stack's middle) gets no contact;
+//!   - a node net seen once (a series stack's middle) gets no contact, unless it is a pin (then a
+//!     Metal2 strap from its Via1 toward the channel);
 //!   - every other net gets one horizontal Metal1 track in the channel between the rows; a node
 //!     reaches it on Metal2 in its own column (Via1 over its diffusion and on the track), a gate by a
 //!     poly pad with a contact on its column; a net that is only an NMOS and a PMOS contact in one
@@ -548,7 +549,10 @@ pub fn build(name: &str, r: &Rules, s: &Spec) -> Result<Cell> {
             }
         }
     }
-    let contacted = |net: &str| is_rail(net) || count.get(net).copied().unwrap_or(0) >= 2;
+    // A pin seen once is contacted too (a lone drain that the cell wires above the row, as
+    // pcg_q4_trim's switches).
+    let pinned: BTreeSet<&str> = s.pins.iter().map(|p| p.0).collect();
+    let contacted = |net: &str| is_rail(net) || count.get(net).copied().unwrap_or(0) >= 2 || pinned.contains(net);
 
     // ---- node geometry: contacts, Metal1, Via1 positions.
     let mut n_geo: BTreeMap<usize, NodeGeo> = BTreeMap::new();
@@ -875,6 +879,9 @@ pub fn build(name: &str, r: &Rules, s: &Spec) -> Result<Cell> {
             }
             let (ya, yb) = (*vias.iter().min().unwrap(), *vias.iter().max().unwrap());
             let from_n = n_geo.get(&i).is_some_and(|g| g.net == net);
+            // A lone node (one via, no track: a pin seen once) grows toward the channel, away from
+            // the rail and the row below.
+            let lone = vias.len() == 1;
             let mut strap = Rect::new(c.x - k.m2w / 2, ya - k.m2p_h / 2, c.x + k.m2w / 2, yb + k.m2p_h / 2);
             let mut shapes: Vec<Rect> = vias.iter().map(|&vy| Rect::centered(c.x, vy, k.m2p_w, k.m2p_h)).collect();
             // Metal2 minimum area (M2.d): grow away from the channel.
@@ -884,7 +891,7 @@ pub fn build(name: &str, r: &Rules, s: &Spec) -> Result<Cell> {
                 if Region::from_rects(&all).area() >= r.nm2("M2.d") {
                     break;
                 }
-                if from_n { strap.y0 -= k.g } else { strap.y1 += k.g }
+                if from_n != lone { strap.y0 -= k.g } else { strap.y1 += k.g }
             }
             shapes.push(strap);
             for q in shapes {

@@ -6,6 +6,7 @@
 pub mod adiabatic;
 pub mod cmos;
 pub mod pcg_q4;
+pub mod pcg_trim;
 pub mod pfal2;
 pub mod physical;
 
@@ -257,6 +258,14 @@ pub const CELLS: &[CellDef] = &[
         summary: "four-phase LC generator core: four sg13_hv inverters, rhigh and cap_cmim quadrature lock (two tanks PC0-PC2, PC1-PC3)",
         cdl: include_str!("../../cdl/pcg_q4_hv.cdl"),
         build: |r| pcg_q4::build("pcg_q4_hv", r),
+        tapless: false,
+    },
+    CellDef {
+        name: "pcg_q4_trim",
+        family: "PCG",
+        summary: "trim of one pcg_q4_hv tank: 6-bit switched cap_cmim bank on P and N (5 fF steps per line), nMOS switches to VSS gated by T0..T5",
+        cdl: include_str!("../../cdl/pcg_q4_trim.cdl"),
+        build: |r| pcg_trim::build("pcg_q4_trim", r),
         tapless: false,
     },
     cmos!("pcg_clamp_gs", "PCG", "phase-line clamp pair, gates on their sources", cmos::pcg_clamp_gs),

@@ -43,7 +43,7 @@ const CQ_W: Coord = 2_300;
 const CQ_L: Coord = 2_780;
 
 /// A Metal3 track beyond the centre of its last Via2: half the via and its endcap (V2.c1).
-fn end_of(r: &Rules) -> Coord {
+pub(crate) fn end_of(r: &Rules) -> Coord {
     r.nm("V2.c1") + r.nm("V2.a") / 2
 }
 
@@ -124,7 +124,7 @@ impl Tracks {
 /// enclosure along the column (V*.c1 up and down, V*.c across), and the metal's minimum area only
 /// when `own_area` (a pad that is not part of a longer column of its metal). A pad on a track's own
 /// metal is the track.
-fn via(cell: &mut Cell, d: &Draw, m: u8, p: Point, pads: &[u8], own_area: bool, net: &str, tag: &str) {
+pub(crate) fn via(cell: &mut Cell, d: &Draw, m: u8, p: Point, pads: &[u8], own_area: bool, net: &str, tag: &str) {
     let r = d.rules;
     let cut = Layer::via_above(m);
     let c = d.cut(cell, cut, p, net, tag);
@@ -215,21 +215,27 @@ fn resistors(cell: &mut Cell, r: &Rules, d: &Draw, x0: Coord, nets: [(&'static s
     Ok((width, ys))
 }
 
-/// One cap_cmim with its bottom plate's left edge at x0: MIM centred in the row, the Metal5 plate
-/// (net `bottom`) Mim.c around it, Vmim under a TopMetal1 top plate that reaches a Metal5 island
-/// (net `top`, TopVia1) M5.b to the right of the plate. Returns its TopMetal1, the
-/// Metal5 plate and the island's centre.
+/// One cap_cmim CQk (CQ_W across the row, CQ_L along it); see `cap_cmim`.
 fn capacitor(cell: &mut Cell, r: &Rules, x0: Coord, bottom: &'static str, top: &'static str) -> Result<(Rect, Rect, Point)> {
+    cap_cmim(cell, r, x0, CQ_L, bottom, top)
+}
+
+/// One cap_cmim with its bottom plate's left edge at x0: a MIM CQ_W across the row (centred in
+/// it) and `len` along it, the Metal5 plate (net `bottom`) Mim.c around it, Vmim under a TopMetal1
+/// top plate that reaches a Metal5 island (net `top`, TopVia1) M5.b to the right of the plate.
+/// Returns its TopMetal1, the Metal5 plate and the island's centre. pcg_q4_trim's bank draws its
+/// capacitors with it too.
+pub(crate) fn cap_cmim(cell: &mut Cell, r: &Rules, x0: Coord, len: Coord, bottom: &str, top: &str) -> Result<(Rect, Rect, Point)> {
     let g = r.grid();
     let mc = r.nm("Mim.c");
     let yc = (ROW_H / 2).div_euclid(g) * g;
-    let mim = Rect::new(x0 + mc, yc - CQ_W / 2, x0 + mc + CQ_L, yc - CQ_W / 2 + CQ_W);
+    let mim = Rect::new(x0 + mc, yc - CQ_W / 2, x0 + mc + len, yc - CQ_W / 2 + CQ_W);
     let plate = mim.grow(mc);
     let half_m5 = (r.nm("M5.b") + 1) / 2;
     if plate.y0 < half_m5 || plate.y1 > ROW_H - half_m5 {
         bail!("{}: the Metal5 plate of a {CQ_W} nm MIM does not keep M5.b / 2 inside the row", cell.name);
     }
-    if CQ_W.min(CQ_L) < r.nm("Mim.a") {
+    if CQ_W.min(len) < r.nm("Mim.a") {
         bail!("{}: MIM narrower than Mim.a", cell.name);
     }
     let tag = format!("CQ {top}-{bottom}");
@@ -238,7 +244,7 @@ fn capacitor(cell: &mut Cell, r: &Rules, x0: Coord, bottom: &'static str, top: &
     // Vmim: TopVia1-sized cuts at TopVia1 spacing, Mim.d inside the MIM.
     let (a, s, md) = (r.nm("TV1.a"), r.nm("TV1.b"), r.nm("Mim.d"));
     let n_along = |span: Coord| ((span - 2 * md + s) / (a + s)).max(0);
-    let (nx, ny) = (n_along(CQ_L), n_along(CQ_W));
+    let (nx, ny) = (n_along(len), n_along(CQ_W));
     if nx < 1 || ny < 1 {
         bail!("{}: no Vmim fits the MIM", cell.name);
     }
@@ -247,7 +253,7 @@ fn capacitor(cell: &mut Cell, r: &Rules, x0: Coord, bottom: &'static str, top: &
         let first = (lo + (span - tot) / 2).div_euclid(g) * g;
         (0..n).map(|k| first + k * (a + s)).collect()
     };
-    let vx = arr(nx, mim.x0, CQ_L);
+    let vx = arr(nx, mim.x0, len);
     let vy = arr(ny, mim.y0, CQ_W);
     for &x in &vx {
         for &y in &vy {
