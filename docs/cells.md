@@ -85,8 +85,8 @@ CoreSite rows, with their own ties like the kit's cells, drawn by `src/cells/cmo
 see docs/cmos.md (frame, column description, channel routing, sizes against the kit's cells).
 
 The generator's other single-height cells are pcg_drv_hv (thick-oxide driver), pcg_start (start-up
-from a supply ramp), pcg_x2_hv (two-phase LC core) and pcg_q4_hv (four-phase LC core), in the same
-rows (docs/cmos.md has their sizes).
+from a supply ramp), pcg_x2_hv (two-phase LC core), pcg_q4_hv (four-phase LC core) and pcg_q4_trim
+(the trim of one of pcg_q4_hv's tanks), in the same rows (docs/cmos.md has their sizes).
 
 ### pcg_q4_hv: the four-phase LC generator core
 
@@ -118,3 +118,32 @@ so that all four lines see the same junction and overlap load as PC0 with its pc
   other lines held, the line's own inverter conducts, and a toggle's charge would hold that current):
   the other three lines at VDD/2, AC analyses at 1 MHz at 13 DC biases of the line from 0 to VDD,
   their mean. Kit-XOR: closest kit cell sg13g2_sdfrbp_2, fraction 0.892 (reports/kit-xor.md).
+
+### pcg_q4_trim: the trim of one pcg_q4_hv tank
+
+pcg_q4_trim tunes one LC tank of pcg_q4_hv (issue 22; schematic, sizes and reasons in
+cdl/pcg_q4_trim.cdl, drawing in src/cells/pcg_trim.rs): pcg_q4_hv holds its tanks in quadrature only
+while their resonances match to about 0.5 %, so capacitance is added to the faster tank. It is a
+6-bit bank of switched capacitors on the tank's two lines P and N: bit i is two cap_cmim of about
+5 x 2^i fF (2.30 um across the row; 1.365, 2.780, 5.615, 11.280, 22.610, 45.275 um along it), CPi
+from P and CNi from N, each to its own nMOS switch (sg13_lv_nmos, L 0.13 um, W 0.30, 0.30, 0.60,
+1.20, 2.40, 4.80 um for bits 0..5) to VSS, gate Ti (VDD = on). One cell per tank, P and N on that
+tank's two lines (PC0 / PC2 or PC1 / PC3); the code T5..T0 is set once and held, the other tank's
+left at 0.
+
+- One CoreSite row: 217.92 x 3.78 um = 823.7 um2, VSS rail below, VDD above, its own ties (the
+  CMOS frame of src/cells/cmos.rs over the whole width). Left to right the capacitors CP0 CN0 CP1
+  CN1 ... CP5 CN5, each a MIM over a Metal5 bottom plate (the switch's node) with a TopMetal1 top
+  plate (P or N) reaching a Metal5 island, as pcg_q4_hv's CQ; each switch lies in the row under its
+  capacitor, its drain rising on Metal2 to a via stack under the plate. The row's NMOS holds at most
+  1.0 um under the NWell edge, so bit 3 is two fingers of 0.60 um, bits 4 and 5 three and six
+  fingers of 0.80 um (the CDL's MSxx lines say so; the same W per bit).
+- Pins: P and N, INOUT, Metal3 tracks from 3.11 to 215.68 um (P centred at 1.05 um, N at 2.73 um),
+  each top plate joined by a Metal4 column; T0..T5, INPUT, Metal2 stubs 0.96 um long over the
+  switches (x = 2.40, 12.00, 25.44, 46.56, 81.12, 146.40 um); VDD and VSS the Metal1 rails (VDD
+  reaches only the NWell tie: the cell has no PMOS). The switch nodes stay inside the cell.
+- Above the row: Metal4, Metal5 and TopMetal1 over the capacitors are LEF OBS (the plates, the
+  islands and their Metal4 columns), and on Metal3 the bottom plates' via pads between the P and N
+  tracks; no metal of the cell leaves its outline.
+- Views: GDS, CDL, LEF (`etchphase cell pcg_q4_trim --out DIR`). Not yet in lib/ (LEF, CDL,
+  Verilog, Liberty) and not yet simulated in the generator (the trim search of the CDL's comment).

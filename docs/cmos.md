@@ -100,6 +100,7 @@ is a phase line the cell samples.
 | pcg_x2_hv | two-phase LC generator core: cross-coupled sg13_hv inverters between PA and PB, each device two series 0.45 um fingers (NMOS 0.41, PMOS 0.59) | 8 | 6.72 x 3.78 | 25.40 | |
 | pcg_start | generator start-up: holds PC0 at VSS through the supply ramp, then pulls it to VDD for a few ns (cdl/pcg_start.cdl) | 127 (L = 0.50) | 130.56 x 3.78 | 493.52 | |
 | pcg_q4_hv | four-phase LC generator core: four sg13_hv inverters (NMOS 0.30, PMOS 0.45, two series 0.45 um fingers each) between PC0..PC3, four rhigh 0.5 x 50.74 um (about 150 kOhm), four cap_cmim 2.78 x 2.30 um (about 10 fF, a Metal5 bottom and a TopMetal1 top plate), lv copies of pcg_start's output on PC1..PC3; needs one pcg_start on PC0 and two external inductors (docs/cells.md) | 22 (16 hv, 6 lv) + 4 R + 4 C | 144.00 x 3.78 | 544.32 | |
+| pcg_q4_trim | trim of one pcg_q4_hv tank: a 6-bit bank of switched cap_cmim on the tank's lines P and N, bit i two 2.30 um wide MIMs of about 5 x 2^i fF (one from P, one from N), each to an nMOS switch to VSS (gate Ti; W 0.30 to 4.80 um, fingers of at most 0.80 um) (docs/cells.md) | 28 (lv) + 12 C | 217.92 x 3.78 | 823.74 | |
 
 All at 1.2 V, sg13_lv, L = 0.13 um unless stated; interface cells NMOS 0.42 / PMOS 0.79 um, the
 widths at which the channel holds four tracks. They are larger than the kit's cells (the kit
