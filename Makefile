@@ -13,6 +13,8 @@
 #   make verilog    lib/verilog/etchphase_adiabatic.v from lib/char, and its testbench
 #   make pcg-report the power-clock generator: sweep, Eq. (2), metrics (reports/generator.md)
 #   make pcg-q4     the four-phase pcg_q4_hv: sweep, start check, its section of reports/generator.md
+#   make q4-trim    pcg_q4_hv with pcg_q4_trim on each tank: the tester's search over LB/LA x CPAR x corners
+#                   (reports/generator-q4-trim.csv, ~2 h with 6 ngspice at a time), then the report's sections
 #   make chain8 / chain32  the chain: construct, OpenROAD route, merge, kit DRC and LVS
 #   make chain-system      the whole-system runs: 8, 32, 128 stages extracted, 512 replicated, the kit register
 #   make chain-report      reports/chain.md from those runs
@@ -57,7 +59,7 @@ $(error $(KIT_PROBLEM))
 endif
 endif
 
-.PHONY: all setup cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report pcg-q4 chain8 chain32 adder-block chain-system chain-system-512 chain-report lib lib-check cmos-function kit-fidelity block place-mix cmos-array venv docs unmet release clean
+.PHONY: all setup cells test drc lvs signoff kit-xor extract char corners-all datasheets vs-kit verilog pcg-report pcg-q4 q4-sections q4-trim chain8 chain32 adder-block chain-system chain-system-512 chain-report lib lib-check cmos-function kit-fidelity block place-mix cmos-array venv docs unmet release clean
 all: setup cells extract
 
 # flow/ci/setup.sh: apt-get only for what is missing, pip into build/venv, cargo fetch; then every tool
@@ -135,6 +137,12 @@ Q4FAULT = tests/cases/generator/q4_lead_on_lagging_line.toml
 pcg-q4: extract
 	mkdir -p $(PCGQ4)
 	python3 flow/pcg/sweep_q4.py
+	$(MAKE) q4-sections
+
+# the start checks (check_start.py JSON in build/pcg-q4), then the LC and four-phase sections of
+# reports/generator.md from the committed CSVs (generator-lc-sweep, -q4-sweep, -q4-trim) and those JSON
+q4-sections: extract
+	mkdir -p $(PCGQ4)
 	python3 flow/pcg/check_start.py --json $(PCGQ4)/cdl.json > $(PCGQ4)/cdl.json.log
 	python3 flow/pcg/check_start.py --fault noaid --json $(PCGQ4)/noaid.json > $(PCGQ4)/noaid.json.log; test $$? -eq 1
 	python3 flow/pcg/check_start.py --fault-file $(Q4FAULT) --json $(PCGQ4)/q4fault.json > $(PCGQ4)/q4fault.json.log; test $$? -eq 1
@@ -143,6 +151,12 @@ pcg-q4: extract
 		--json $(PCGQ4)/q4extfault.json > $(PCGQ4)/q4extfault.json.log; test $$? -eq 1
 	python3 flow/pcg/report.py --sections cdl=$(PCGQ4)/cdl.json noaid=$(PCGQ4)/noaid.json q4fault=$(PCGQ4)/q4fault.json \
 		q4ext=$(PCGQ4)/q4ext.json q4extfault=$(PCGQ4)/q4extfault.json
+
+# pcg_q4_hv with catalogue inductors (issue 22): the tester's search with pcg_q4_trim on every condition
+# (reports/generator-q4-trim.csv), then the report's sections as make q4-sections writes them
+q4-trim:
+	python3 flow/pcg/trim_q4.py --jobs $(NPROC)
+	$(MAKE) q4-sections
 
 # Liberty/LEF/Verilog of the CMOS interface cells: draw, extract, characterise at 3 corners (~5 min)
 lib: $(ETCH)

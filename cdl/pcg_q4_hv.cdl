@@ -49,6 +49,11 @@
 *        them holds it against a 2 % difference of the two inductors (reports/generator.md).
 *   Substrate pin of the rhigh resistors: VSS. Every external node (PC0..PC3) is a pad with an
 *   inductor; the generator needs one pcg_start instance on PC0 beside this cell.
+* Tuning (issue 22): the lead network holds the quadrature only while the two tanks ring within about
+*   0.5 % of one frequency; catalogue inductors (+-10 %) need the tanks tuned, not pulled. One
+*   pcg_q4_trim per tank (cdl/pcg_q4_trim.cdl: a 6-bit switched cap_cmim bank, P/N on PC0/PC2 and on
+*   PC1/PC3), its code set once on the bench by the search of flow/pcg/trim_q4.py, adds to the faster
+*   tank the capacitance it lacks (reports/generator.md, "Quadrature with catalogue inductors").
 .SUBCKT pcg_q4_hv PC0 PC1 PC2 PC3 VDD VSS
 *.PININFO PC0:B PC1:B PC2:B PC3:B VDD:B VSS:B
 MN0A PC0 G0 n0 VSS sg13_hv_nmos m=1 w=0.30u l=0.45u ng=1

@@ -23,6 +23,7 @@ import eq2  # noqa: E402
 import pcglib as P  # noqa: E402
 import png  # noqa: E402
 import sweep as SW  # noqa: E402
+import trim_q4 as T  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 REP = os.path.join(P.ROOT, "reports")
@@ -883,9 +884,8 @@ def q4_md(starts=None):
       "2 d times the tank current (V w C ~ 25 uA here), 0.5 uA per line for d = 1 %%, more than the load's own "
       "current; the QRC lock only retimes the pairs' own current (about the loss current), and a lock "
       "strong enough for catalogue tolerances (E6 parts: +-5..20 %%) costs more than the load. Stronger "
-      "locks measured: CQ 20 fF %s, CQ 40 fF %s. So the two inductors must be matched (pairs selected or "
-      "trimmed to well under 1 %%), or tank B needs a tuning loop (a phase detector from PC0/PC1 steering a "
-      "varactor on PC1/PC3; not built). The chain's unequal phase loads alone (S7: tank A 693 fF of load, "
+      "locks measured: CQ 20 fF %s, CQ 40 fF %s. So the two tanks must be tuned to one frequency, not "
+      "pulled: pcg_q4_trim (below, issue 22) adds capacitance to the faster tank. The chain's unequal phase loads alone (S7: tank A 693 fF of load, "
       "tank B 707 fF, against 1 pF of pads) move the lags to %s.\n"
       % ("; ".join("%s at LB/LA %s: %s (%s)" % (r["coupling"], r["LB_over_LA"], r["lag_deg"] + " deg",
                                                "within 90 +- 45" if held(r) else "outside 90 +- 45")
@@ -917,10 +917,142 @@ def q4_md(starts=None):
           "with tank B 2 %% off, weak Q4 held the lags within %s deg only with 5 um channels (%s %% with equal "
           "parts), QRC within %s deg with CQ 40 fF (%s %%). pcg_q4_hv is QRC.\n"
           % (a_["eff_pct"], b_["lag_deg"], e_["eff_pct"], c_["lag_deg"], d_["eff_pct"]))
-    w("- Not done: %sthe chain system with it (energy per bit per stage from VDD), the inductors' "
-      "self-resonance, and the tuning loop above.\n"
+    w("- Not done: %sthe chain system with it (energy per bit per stage from VDD); the inductors' "
+      "self-resonance only as a parallel capacitance (below).\n"
       % ("" if st("S11") else "the extracted pcg_q4_hv's figures (drawn: CDL against extracted, above), "))
+    if os.path.isfile(os.path.join(REP, "generator-q4-trim.csv")):
+        w(trim_md())
     return "\n".join(L)
+
+
+def trim_md():
+    """Quadrature with catalogue inductors (issue 22): flow/pcg/trim_q4.py, reports/generator-q4-trim.csv."""
+    rows = list(csv.DictReader(open(os.path.join(REP, "generator-q4-trim.csv"))))
+    q4 = {r["id"]: r for r in csv.DictReader(open(os.path.join(REP, "generator-q4-sweep.csv")))}
+    by = {}
+    for r in rows:
+        by.setdefault(r["point"], []).append(r)
+    L = []
+    w = L.append
+
+    def role(name, rl, s=None):
+        out = [r for r in by.get(name, []) if r["role"] == rl and (s is None or r["s"] == str(s))]
+        return out[0] if out else None
+
+    def lags(r):
+        if r is None:
+            return "-"
+        if r["osc"] != "1":
+            return "no oscillation (%s us)" % r["tstop_us"]
+        return "%s%s" % (r["lag_deg"], "" if r["locked"] == "1" else " (not locked: f_A %s, f_B %s MHz)" % (r["f_a_MHz"], r["f_b_MHz"]))
+    sim = sum(float(r["sim_s"] or 0) for r in rows)
+    w("\n### Quadrature with catalogue inductors: pcg_q4_trim (issue 22)\n")
+    w("`python3 flow/pcg/trim_q4.py` (`make q4-trim`; reports/generator-q4-trim.csv, %d runs, %.0f CPU-min of ngspice): "
+      "the bench above (pcg_q4_hv and pcg_start from their CDL, two 2.2 mH at Q_L 40, 0.5 pF of pad per line, the "
+      "paper's load, a 1 us ramp) with tank B's inductor LB/LA times tank A's (its ESR scaled with sqrt(LB/LA)), "
+      "CPAR across each inductor (its own parallel capacitance, the same on both parts; then the ESR is the one "
+      "of Q_L 40 at the frequency the tank runs at, so that only the capacitance changes), and one pcg_q4_trim "
+      "(cdl/pcg_q4_trim.cdl) on each tank. The gate: every lag PC(k) -> PC(k+1), k = 0..3, over the last 10 "
+      "periods within 90 +- %g degrees.\n" % (len(rows), sim / 60, T.LAG_TOL))
+    w("What holds two tanks of catalogue parts 90 degrees apart, and why the others lost:\n")
+    w("- A stronger lock (the QRC lead or coupling inverters, above): it pulls detuned tanks by a current of about "
+      "2 d times the tank current, paid as loss; measured, CQ 40 fF held 2 %% at 34 %% efficiency and let 5 %% go. "
+      "LB/LA 0.90..1.10 detunes the tanks by up to 5 %% in frequency.")
+    w("- A reactive (lossless) lock: coupling capacitors between the tanks' lines or a coupled-inductor pair on the "
+      "board. The two tank modes (PC0-PC2 and PC1-PC3 differential) of a lossless reciprocal network obey "
+      "w^2 x = K x with K real and symmetric (K = [[wA^2, k], [k, wB^2]] in the modes' coordinates, k the "
+      "coupling): its eigenvectors are real, so each normal mode has the two tanks in phase or in antiphase, "
+      "0 or 180 degrees, never 90; the coupling only splits the two modes further apart (sqrt((wA^2 - wB^2)^2 + "
+      "4 k^2)). A 90 degree rotation needs the two modes degenerate and a non-reciprocal or lossy element to "
+      "pick the rotation. Measured: the QM family (capacitors PC0-PC3, PC2-PC1, above) pulled the tanks "
+      "towards 0/180 degrees and drifted.")
+    det, nocap = role("typ-paper-lb1.00-cp0", "detector"), role("typ-paper-lb1.00-cp0", "nocap")
+    if det and nocap and det["osc"] == "1" and nocap["osc"] == "1":
+        dp = float(det["p_sup_uW"]) - float(nocap["p_sup_uW"])
+        w("- A tuning loop (a phase detector on PC0/PC1 steering a varactor or a switched bank on tank B): its "
+          "detector must square the lines, and a CMOS inverter on a 4.7 MHz line that slews over 100 ns burns "
+          "crossover current. Measured, the least front end (one hv inverter of the cell's size on PC0 and one on "
+          "PC1, each followed by a second): supply %s uW against %s uW without it, +%.3f uW (%.0f %% of the "
+          "generator's supply, %.0f %% of its load's power) before any XOR, filter or varactor; efficiency %s %% "
+          "against %s %%. The loop's only gain over a trim is following drift (temperature, supply), which the "
+          "lock's own range (below) covers." % (det["p_sup_uW"], nocap["p_sup_uW"], dp,
+                                              100 * dp / float(nocap["p_sup_uW"]), 100 * dp / float(nocap["p_load_uW"]),
+                                              det["eff_pct"], nocap["eff_pct"]))
+    w("- A trim (chosen): pcg_q4_trim, one per tank: six bits of cap_cmim pairs (5, 10, ... 160 fF on each "
+      "line) switched to VSS by lv nMOS, set once on the bench; only the faster tank gets capacitance (the "
+      "signed code s: s > 0 on tank B, s < 0 on tank A). No current flows but the capacitors' own; the "
+      "switches' on-resistance turns under 1 %% of the bank's reactive power into loss.\n")
+    w("The search a tester follows (flow/pcg/trim_q4.py docstring): run at s = 0; a frequency counter on PC0 and "
+      "one on PC1 say which tank is the faster while they are not locked, the PC0 -> PC1 lag (under 90: tank B "
+      "faster) once they are; a second run 16 codes towards the slower tank and the straight line through the "
+      "two frequency ratios give the code; then steps towards the turn and bisection; of the two codes either "
+      "side of the turn the one whose lag is nearer 90 degrees is kept and run again for %d us (the verdict).\n"
+      % T.FINAL_US)
+    out = []
+    for p in T.grid():
+        n = p["point"]
+        z, fin = role(n, "search", 0), role(n, "final")
+        srch = [r for r in by.get(n, []) if r["role"] == "search"]
+        out.append([p["corner"], "chain, unequal phases, 1 mH" if p["load"] == "chain" else "paper, 2.2 mH",
+                    "%.2f" % p["lbf"], "%g" % (p["cpar"] * 1e12), lags(z), len(srch),
+                    "%s / %s" % (fin["code_a"], fin["code_b"]) if fin else "-", lags(fin),
+                    (fin["eff_pct"] + " %") if fin and fin["osc"] == "1" else "-",
+                    fin["f_MHz"] if fin and fin["osc"] == "1" else "-",
+                    "holds" if fin and fin["order_ok20"] == "1" else "FAILS"])
+    w(table(["corner", "load", "LB/LA", "CPAR (pF)", "untrimmed (s = 0): lags (deg)",
+                                          "search runs", "code kept (A / B)", "lags at the code (deg)", "efficiency",
+                                          "f (MHz)", "90 +- 20"], out))
+    out = []
+    for p in T.grid():
+        n = p["point"]
+        z, st = role(n, "search", 0), role(n, "stuck63")
+        if st:
+            out.append([n, lags(z), "fails" if z["order_ok20"] == "0" else "PASSES", lags(st),
+                        "fails" if st["order_ok20"] == "0" else "PASSES"])
+    if out:
+        w("\nPlanted faults at the grid's ends (the trim stuck at one end): both codes at 0 (the untrimmed cell: "
+          "the search's s = 0 run), and tank B's code stuck at its top (63) with tank A's at 0:\n")
+        w(table(["condition", "both codes 0: lags (deg)", "gate", "tank B at 63: lags (deg)", "gate"], out))
+    fin1 = role("typ-paper-lb1.00-cp0", "final")
+    s3 = q4.get("S3-QRC-typ-pcg_q4_hv-n0.3-p0.45-l0.9-L2.2mH-Q40-cellRB150kCQ10f")
+    hv = role("typ-paper-lb0.90-cp0", "halved")
+    hf = role("typ-paper-lb0.90-cp0", "final")
+    w("\nWhat the trim costs (typ, paper's load, 2.2 mH, Q_L 40):")
+    if nocap and fin1 and s3:
+        w("- at LB/LA 1.00: the cell alone %s %% (%s us; sweep_q4 S3 %s %% over 20 us), with the two banks "
+          "(trimmed, codes %s / %s) %s %%." % (nocap["eff_pct"], nocap["tstop_us"], s3["eff_pct"], fin1["code_a"],
+                                             fin1["code_b"], fin1["eff_pct"]))
+    fins = [(p, role(p["point"], "final")) for p in T.grid() if p["corner"] == "typ" and p["cpar"] == 0]
+    fins = [(p, r) for p, r in fins if r and r["osc"] == "1"]
+    if fins:
+        w("- trimmed, over LB/LA: %s; the efficiency moves with the capacitance added (the tank's frequency falls, "
+          "its ESR loss with it)." % "; ".join("%.2f: %s %% at %s MHz (codes %s / %s)" % (
+              p["lbf"], r["eff_pct"], r["f_MHz"], r["code_a"], r["code_b"]) for p, r in fins))
+    if hv and hf and hv["osc"] == "1" and hf["osc"] == "1":
+        w("- converged: the LB/LA 0.90 verdict run with reltol and the maximum step halved: %s %% against %s %% "
+          "(%+.2f %%), lags %s against %s deg." % (hv["eff_pct"], hf["eff_pct"],
+                                                  100 * (float(hv["eff_pct"]) / float(hf["eff_pct"]) - 1),
+                                                  hv["lag_deg"], hf["lag_deg"]))
+    # resolution: neighbouring locked codes of one search
+    steps = []
+    for n, rs in by.items():
+        lk = sorted((int(r["s"]), float(r["lag01_end_deg"])) for r in rs if r["role"] == "search" and r["locked"] == "1"
+                    and r["s"] != "")
+        steps += [abs(b[1] - a[1]) for a, b in zip(lk, lk[1:]) if b[0] - a[0] == 1]
+    if steps:
+        w("- resolution: one code step (5 fF on each line, 2.5 fF across the tank, about 0.47 %% of its "
+          "capacitance) moved the locked PC0 -> PC1 lag by %.1f..%.1f degrees (%d pairs of neighbouring codes "
+          "in the searches); half a step is what the code kept can leave." % (min(steps), max(steps), len(steps)))
+    cp = [p for p in T.grid() if p["cpar"] > 0]
+    bad = [p["point"] for p in cp if not (role(p["point"], "final") and role(p["point"], "final")["order_ok20"] == "1")]
+    if cp:
+        w("\nParallel capacitance: %d of the %d conditions with CPAR fail (%s). With 2 or 5 pF across each 2.2 mH "
+          "part the tank holds 4.7 or 10 times the capacitance of the chip's lines; the tank rings at about "
+          "2.1 or 1.45 MHz (the part's own resonance), its loss conductance rises with it, and pcg_q4_hv's "
+          "weak inverters (the smallest that start at 0 pF) no longer start. That is a drive question before it "
+          "is a quadrature one; the trim's range (315 fF per line) covers LB/LA 0.90..1.10 up to about 0.6 pF of "
+          "CPAR.\n" % (len(bad), len(cp), ", ".join(bad) or "none"))
+    return "\n".join(L) + "\n"
 
 
 def drawn_md(rows, starts):

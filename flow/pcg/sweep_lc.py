@@ -39,6 +39,7 @@ COLS = ["id", "stage", "family", "corner", "dev", "wn_um", "wp_um", "l_um", "k",
 TSTOP, RAMP, CPAD = 15e-6, 1e-6, 0.5e-12
 
 
+TRIM_BITS = 6  # pcg_q4_trim's code pins T0..T5
 FOUR = ("Q4", "QRC", "QT", "QS", "QM")  # four-phase families (flow/pcg/sweep_q4.py)
 PASSIVE = ("rhigh", "cap_cmim")
 
@@ -64,6 +65,8 @@ def deck(p):
     ces = p.get("ce_list") or [ce] * 4  # per-line load capacitance (unequal phases), else ce on every line
     ctot = sum(ces) / len(ces) + CPAD
     f0 = 1 / (2 * math.pi * math.sqrt(p["L"] * ctot / (1 if p.get("tank") == "mid" else 2)))
+    if p.get("cpar") and p.get("q_at") == "op":  # Q_L at the frequency the part runs at, its own C included
+        f0 = 1 / (2 * math.pi * math.sqrt(p["L"] * (ctot / 2 + p["cpar"])))
     esr = 2 * math.pi * f0 * p["L"] / p["Q_L"]
     dev = p["dev"]
     lbf = p.get("lbf", 1.0)  # tank B's inductor over tank A's (a catalogue part's tolerance)
@@ -96,8 +99,9 @@ def deck(p):
                 lines += inv("K" + b + a, a, b, p["k"] * p["wn"], p["k"] * p["wp"], p.get("kl"))
         elif fam == "QRC" and dev == "cell":  # the drawn generator core: its CDL or as Magic extracts it
             net = p.get("netlist", "cdl")
-            lines.append(P.instance("pcg_q4_hv", "XQ4", {"PC%d" % k: "pc%d" % k for k in range(4)} |
-                                    {"VDD": "vdd", "VSS": "0"}, net))
+            for j in range(p.get("ncells", 1)):  # ncells > 1: that many cores in parallel on the four lines
+                lines.append(P.instance("pcg_q4_hv", "XQ4" + "ABCDEFGH"[j] * (j > 0), {"PC%d" % k: "pc%d" % k for k in range(4)} |
+                                        {"VDD": "vdd", "VSS": "0"}, net))
             # cell_path: another netlist of the cell in the same form (a planted fault)
             sub = P.subckt_text("pcg_q4_hv", None, net, p.get("cell_path"))
             if p.get("dummies", True) is False:  # the CDL without its copies of pcg_start's output devices
@@ -105,6 +109,15 @@ def deck(p):
                     raise SystemExit("dummies=False applies to the CDL only")
                 sub = "\n".join(l for l in sub.splitlines() if not re.match(r"XMD[HK]\d ", l))
             subs.append(sub)
+            if p.get("trim") is not None:
+                # pcg_q4_trim on each tank (cdl/pcg_q4_trim.cdl): (code A, code B), bit i of a code on pin
+                # Ti (1 = VDD: that bit's capacitors on); a code may be a tuple of six pin nets instead
+                for t, (pp, nn), code in (("A", ("pc0", "pc2"), p["trim"][0]), ("B", ("pc1", "pc3"), p["trim"][1])):
+                    bits = code if isinstance(code, (tuple, list)) else ["vdd" if code >> i & 1 else "0"
+                                                                         for i in range(TRIM_BITS)]
+                    lines.append(P.instance("pcg_q4_trim", "XTRIM" + t, {"P": pp, "N": nn, "VDD": "vdd", "VSS": "0"} |
+                                            {"T%d" % i: b for i, b in enumerate(bits)}))
+                subs.append(P.subckt_text("pcg_q4_trim"))
         elif fam == "QRC":
             # line k: an inverter from gate node g(k); RB from PC(k+2) to g(k) (the cross-coupled pair's
             # drive, and its DC); CQ from PC(k+3) into g(k): through RB a 90 degree lead of the line that
@@ -151,6 +164,16 @@ def deck(p):
         else:
             lines += ["L1 pc0 m1 %g" % p["L"], "RL1 m1 pc2 %g" % esr,
                       "L2 pc1 m2 %g" % (p["L"] * lbf), "RL2 m2 pc3 %g" % (esr * math.sqrt(lbf))]
+            if p.get("cpar"):  # each inductor's own parallel (winding) capacitance, across the part
+                lines += ["CPL1 pc0 pc2 %g" % p["cpar"], "CPL2 pc1 pc3 %g" % p["cpar"]]
+        if p.get("detector"):
+            # a tuning loop's least front end (flow/pcg/trim_q4.py): PC0 and PC1 squared by an hv inverter
+            # each (the cell's 0.30/0.45 um, L 0.45 um) and a second one after it, 2 fF on each output
+            for k in (0, 1):
+                lines += inv("DA%d" % k, "pc%d" % k, "da%d" % k, 0.30, 0.45, 0.45, "hv") + \
+                    inv("DB%d" % k, "da%d" % k, "db%d" % k, 0.30, 0.45, 0.45, "hv") + ["CDB%d db%d 0 2f" % (k, k)]
+        for x, c in sorted((p.get("cline") or {}).items()):  # exploration: ideal extra capacitance, line to VSS
+            lines += ["CX%s %s 0 %g" % (x, x, c)]
     for j, x in enumerate(nodes):
         lines += ["RE%d %s 0 %g" % (j, x, re_), "CE%d %s 0 %g" % (j, x, ces[j]), "CP%d %s 0 %g" % (j, x, CPAD)]
     aid, sub = [], ""

@@ -1,5 +1,7 @@
 """The power-clock generator of issue 13: start-up from a supply ramp, swing, and the thick-oxide
 driver's devices as the kit's LVS sees them."""
+import csv
+import math
 import os
 import subprocess
 import sys
@@ -93,6 +95,141 @@ def test_generator_q4_extracted():
             f"an ambiguous rewire refused (exit 2)")
 
 
+TRIM_CSV = os.path.join("reports", "generator-q4-trim.csv")
+TRIM_POINT = "typ-paper-lb0.90-cp0"  # the condition the test simulates again (the grid's end)
+
+
+def trim_gate(lags, tol=20.0):
+    """The test's own verdict on one run: lags (every PC(k) -> PC(k+1) of the last 10 periods, None when
+    the lines do not swing) all within 90 +- tol degrees."""
+    return lags is not None and all(abs(x - 90) <= tol for x in lags)
+
+
+def trim_bench(code_a, code_b, tstop_us, lbf=0.90):
+    """An ngspice deck written here, not by flow/pcg's benches: pcg_q4_hv, pcg_start and one pcg_q4_trim
+    per tank from their CDL (pcglib's CDL reader), two 2.2 mH inductors (tank B's lbf times tank A's) with
+    the ESR of Q_L 40 at the tank's nominal frequency (tank B's scaled with sqrt(lbf), as the sweep's),
+    the paper's load and 0.5 pF of pad per line, a 1 us ramp of VDD (typ) -> (the measured lags, the
+    efficiency, the frequency). Measured here too: rising VDD/2 crossings of each line over the last 10
+    periods of PC0."""
+    sys.path.insert(0, os.path.join(H.ROOT, "flow", "pcg"))
+    import pcglib as P
+    model, vdd, temp = P.ALL_CORNERS["typ"]
+    L, ql, c_line = 2.2e-3, 40.0, 500e-15 + 500e-15
+    f0 = 1 / (2 * math.pi * math.sqrt(L * c_line / 2))
+    esr = 2 * math.pi * f0 * L / ql
+    cells = ("pcg_q4_hv", "pcg_start", "pcg_q4_trim")
+    subs = [P.subckt_text(c) for c in cells]
+    top = [P.instance("pcg_q4_hv", "XQ", {"PC0": "a0", "PC1": "a1", "PC2": "a2", "PC3": "a3", "VDD": "vdd", "VSS": "0"}),
+           P.instance("pcg_start", "XS", {"PH": "a0", "VDD": "vdd", "VSS": "0"})]
+    for name, (pp, nn), code in (("XTA", ("a0", "a2"), code_a), ("XTB", ("a1", "a3"), code_b)):
+        top.append(P.instance("pcg_q4_trim", name, {"P": pp, "N": nn, "VDD": "vdd", "VSS": "0"} |
+                              {"T%d" % i: ("vdd" if code >> i & 1 else "0") for i in range(6)}))
+    top += ["LA a0 ma %g" % L, "RA ma a2 %g" % esr, "LB a1 mb %g" % (L * lbf), "RB mb a3 %g" % (esr * math.sqrt(lbf))]
+    for k in range(4):
+        top += ["RL%d a%d 0 2e6" % (k, k), "CL%d a%d 0 500f" % (k, k), "CPAD%d a%d 0 0.5p" % (k, k)]
+    deck = "\n".join(["* pcg_q4_hv + 2 pcg_q4_trim, tests/checks/generator.py", P.libs(model, subs), ".temp %g" % temp,
+                      ".options method=gear", *subs, "VDD vdd 0 pwl(0 0 1u %g)" % vdd, *top, ".control",
+                      "tran 1n %gu" % tstop_us, "wrdata out.dat v(a0) v(a1) v(a2) v(a3) i(VDD)", ".endc", ".end"])
+    d, _ = P.run_deck(deck, keep=H.work("q4_trim_%d_%d_%d" % (code_a, code_b, tstop_us)))
+    t, cols = P.read_wrdata(os.path.join(d, "out.dat"))
+    v, i = cols[:4], cols[4]
+
+    def rises(x):
+        out = []
+        for j in range(1, len(t)):
+            if x[j - 1] < vdd / 2 <= x[j]:
+                out.append(t[j - 1] + (vdd / 2 - x[j - 1]) / (x[j] - x[j - 1]) * (t[j] - t[j - 1]))
+        return out
+    r = [rises(x) for x in v]
+    if min(len(x) for x in r) < 13 or min(max(x) - min(x) for x in v) < vdd / 2:
+        return None, None, None
+    t0, t1 = r[0][-11], r[0][-1]
+    per = (t1 - t0) / 10
+    lags = []
+    for k in range(4):
+        for a in (x for x in r[k] if t0 <= x <= t1 - per):
+            nxt = [x for x in r[(k + 1) % 4] if x > a]
+            if nxt:
+                lags.append((nxt[0] - a) / per * 360)
+    e_sup = e_load = 0.0
+    for j in range(1, len(t)):
+        if t0 <= t[j - 1] and t[j] <= t1:
+            dt = t[j] - t[j - 1]
+            e_sup += -vdd * (i[j] + i[j - 1]) / 2 * dt
+            e_load += sum((x[j] ** 2 + x[j - 1] ** 2) / 2 / 2e6 for x in v) * dt
+    return (min(lags), max(lags)), e_load / e_sup, 1 / per
+
+
+def test_generator_q4_trim():
+    """pcg_q4_hv with a pcg_q4_trim on each tank (issue 22), from the committed sweep
+    reports/generator-q4-trim.csv (make q4-trim: the tester's search on every condition) and one
+    condition simulated again on a bench written here. The CSV: every condition of the grid (LB/LA 0.90,
+    0.95, 1.00, 1.05, 1.10 x CPAR 0, 2, 5 pF at typ; the four ends at slow and fast; the chain's unequal
+    phases at slow) has its search rows; its verdict (order_ok20) is the gate applied to its lags; every
+    condition whose search ended in a code has a final run; every condition without parallel capacitance
+    passes (every lag within 90 +- 20 degrees at the code kept); the planted faults (both codes stuck at
+    0; tank B's stuck at its top, 63) fail at every end of the grid where they ran; a condition that fails
+    is named by reports/unmet.csv's row q4-catalogue-inductors (by its CPAR), and that row is there only
+    while one fails. The gate: 69.5 and 110.5 degrees fail, 70.5 and 109.5 pass, a generator that does not
+    swing fails. Again, here: typ, LB/LA 0.90, no CPAR, the committed code (40 us): every lag within
+    90 +- 20, within 1.5 degrees of the CSV's lags, efficiency within 1 % of the CSV's; both codes at 0
+    (the untrimmed cell, 20 us): fails. Two ngspice runs, about 5 CPU-min."""
+    sys.path.insert(0, os.path.join(H.ROOT, "flow", "pcg"))
+    import trim_q4 as T
+    for lo, hi, want in ((70.5, 109.5, True), (69.5, 100.0, False), (80.0, 110.5, False), (90.0, 90.0, True)):
+        assert T.gate(True, lo, hi) is want and trim_gate((lo, hi)) is want, (lo, hi, want)
+    assert not T.gate(False, 90.0, 90.0) and not trim_gate(None)
+    rows = list(csv.DictReader(open(os.path.join(H.ROOT, TRIM_CSV))))
+    by = {}
+    for r in rows:
+        by.setdefault(r["point"], []).append(r)
+        if r["osc"] == "1":
+            lo, hi = map(float, r["lag_deg"].split(".."))
+            assert int(r["order_ok20"]) == T.gate(True, lo, hi), f"{r['id']}: order_ok20 is not the gate of {r['lag_deg']}"
+        else:
+            assert r["order_ok20"] == "0", f"{r['id']}: passes without oscillating"
+    grid = [p["point"] for p in T.grid()]
+    assert sorted(by) == sorted(grid), f"conditions in the CSV {sorted(set(by) ^ set(grid))} differ from the grid"
+    failed, faults = [], 0
+    for name in grid:
+        rs = by[name]
+        assert any(r["role"] == "search" for r in rs), f"{name}: no search"
+        fin = [r for r in rs if r["role"] == "final"]
+        ok = len(fin) == 1 and fin[0]["order_ok20"] == "1"
+        if not ok:
+            failed.append(name)
+        for r in rs:
+            if r["role"] in ("stuck0", "stuck63"):
+                assert r["order_ok20"] == "0", f"planted fault {r['id']} passes the gate"
+                faults += 1
+        if name.endswith("-cp0"):
+            assert ok, f"{name}: without parallel capacitance the trimmed generator must hold every lag within " \
+                       f"90 +- 20 deg: {[(r['role'], r['s'], r['lag_deg']) for r in rs]}"
+    ends = [n for n in grid if ("lb0.90" in n or "lb1.10" in n) and n not in failed]
+    assert faults >= 2 * len(ends), f"{faults} planted-fault rows for {len(ends)} ends that pass"
+    unmet = {r["key"]: r for r in csv.DictReader(open(os.path.join(H.ROOT, "reports", "unmet.csv")))}
+    row = unmet.get("q4-catalogue-inductors")
+    if failed:
+        assert row, f"{len(failed)} conditions fail ({failed}) and reports/unmet.csv has no q4-catalogue-inductors row"
+        for cp in sorted({n.split("-cp")[1] for n in failed}):
+            assert "%s pF" % cp in row["measured"], f"unmet row does not name the failing CPAR {cp} pF: {row['measured']}"
+    else:
+        assert not row, "every condition passes: the q4-catalogue-inductors row must go"
+    fin = [r for r in by[TRIM_POINT] if r["role"] == "final"][0]
+    lags, eff, f = trim_bench(int(fin["code_a"]), int(fin["code_b"]), 40)
+    assert trim_gate(lags), f"{TRIM_POINT} at codes {fin['code_a']}/{fin['code_b']}: lags {lags}"
+    lo, hi = map(float, fin["lag_deg"].split(".."))
+    assert abs(lags[0] - lo) <= 1.5 and abs(lags[1] - hi) <= 1.5, f"lags {lags} against the CSV's {fin['lag_deg']}"
+    assert abs(100 * eff / float(fin["eff_pct"]) - 100) <= 1.0, f"efficiency {100 * eff:.2f} % against {fin['eff_pct']} %"
+    bad, _, _ = trim_bench(0, 0, 20)
+    assert not trim_gate(bad), f"{TRIM_POINT} untrimmed (codes 0/0) passes the gate: lags {bad}"
+    return (f"{len(grid)} conditions, {len(grid) - len(failed)} hold 90 +- 20 deg ({len(failed)} fail: "
+            f"{', '.join(failed) or 'none'}); {faults} planted faults fail; {TRIM_POINT} again: lags "
+            f"{lags[0]:.1f}..{lags[1]:.1f} deg, {100 * eff:.2f} % (CSV {fin['lag_deg']}, {fin['eff_pct']} %); "
+            f"untrimmed: {'no swing' if bad is None else '%.1f..%.1f deg' % bad}")
+
+
 def test_drv_hv_thick_oxide():
     """pcg_drv_hv passes the kit's LVS as sg13_hv devices; the same cell without its ThickGateOx
     (tests/cases/generator/drv_hv_thick_oxide_removed.toml) has sg13_lv devices and must not match."""
@@ -109,4 +246,4 @@ def test_drv_hv_thick_oxide():
     return "kit LVS: match; ThickGateOx removed: mismatch"
 
 
-TESTS = [test_generator_startup_and_swing, test_generator_q4_extracted, test_drv_hv_thick_oxide]
+TESTS = [test_generator_startup_and_swing, test_generator_q4_extracted, test_generator_q4_trim, test_drv_hv_thick_oxide]

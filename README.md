@@ -139,6 +139,7 @@ with the test or report that shows the item met.
 | `make vs-kit` | reports/vs-kit.md: PFAL cells against the kit's nearest CMOS cells | ~70 s |
 | `make verilog` | lib/verilog/etchphase_adiabatic.v from lib/char, and its testbench with planted faults | ~5 s |
 | `make pcg-report` | the power-clock generator's sweep and report (reports/generator.md) | ~6 min |
+| `make q4-trim` | pcg_q4_hv with a pcg_q4_trim on each tank and catalogue inductors (LB/LA 0.90..1.10, 0/2/5 pF across each part, typ/slow/fast): the search a tester follows for the trim code, the verdict runs and planted faults (reports/generator-q4-trim.csv), then `make q4-sections` (the start checks and the LC / four-phase sections of reports/generator.md) | ~2.5 h (6 processes, loaded machine) |
 | `make place-mix` | OpenROAD places every double-height cell beside kit cells (`-additional_sites AdbSite`), pdngen followpins, rail check (docs/template.md) | ~2 s |
 | `make cmos-array` | the single-height CMOS cells: every ordered pair, and each beside the kit's inv_1, fill_1, decap_4, dfrbp_1 on both sides, in R0 and MX rows sharing rails (kit cells referenced from the kit's GDS, checked unaltered); kit DRC (flow/klayout/cmos_array.py) | ~50 s |
 | `make chain8`, `make chain32` | the chain: construct, OpenROAD route, merge, the block's LEF (OpenROAD's abstract, checked against the merged GDS's pins), kit DRC and LVS | ~1 min each |
