@@ -952,12 +952,12 @@ def trim_md():
       "paper's load, a 1 us ramp) with tank B's inductor LB/LA times tank A's (its ESR scaled with sqrt(LB/LA)), "
       "CPAR across each inductor (its own parallel capacitance, the same on both parts; then the ESR is the one "
       "of Q_L 40 at the frequency the tank runs at, so that only the capacitance changes), and one pcg_q4_trim "
-      "(cdl/pcg_q4_trim.cdl) on each tank. The gate: every lag PC(k) -> PC(k+1), k = 0..3, over the last 10 "
+      "(cdl/pcg_q4_trim.cdl) on each tank (with CPAR more cores and trims: below). The gate: every lag PC(k) -> PC(k+1), k = 0..3, over the last 10 "
       "periods within 90 +- %g degrees.\n" % (len(rows), sim / 60, T.LAG_TOL))
     w("What holds two tanks of catalogue parts 90 degrees apart, and why the others lost:\n")
     w("- A stronger lock (the QRC lead or coupling inverters, above): it pulls detuned tanks by a current of about "
-      "2 d times the tank current, paid as loss; measured, CQ 40 fF held 2 %% at 34 %% efficiency and let 5 %% go. "
-      "LB/LA 0.90..1.10 detunes the tanks by up to 5 %% in frequency.")
+      "2 d times the tank current, paid as loss; measured, CQ 40 fF held 2 % at 34 % efficiency and let 5 % go. "
+      "LB/LA 0.90..1.10 detunes the tanks by up to 5 % in frequency.")
     w("- A reactive (lossless) lock: coupling capacitors between the tanks' lines or a coupled-inductor pair on the "
       "board. The two tank modes (PC0-PC2 and PC1-PC3 differential) of a lossless reciprocal network obey "
       "w^2 x = K x with K real and symmetric (K = [[wA^2, k], [k, wB^2]] in the modes' coordinates, k the "
@@ -974,14 +974,15 @@ def trim_md():
           "crossover current. Measured, the least front end (one hv inverter of the cell's size on PC0 and one on "
           "PC1, each followed by a second): supply %s uW against %s uW without it, +%.3f uW (%.0f %% of the "
           "generator's supply, %.0f %% of its load's power) before any XOR, filter or varactor; efficiency %s %% "
-          "against %s %%. The loop's only gain over a trim is following drift (temperature, supply), which the "
-          "lock's own range (below) covers." % (det["p_sup_uW"], nocap["p_sup_uW"], dp,
+          "against %s %%. What a loop would add over a trim is following drift after the bench (temperature, "
+          "supply, the parts' ageing); how far the kept code holds over such drift was not measured." % (det["p_sup_uW"], nocap["p_sup_uW"], dp,
                                               100 * dp / float(nocap["p_sup_uW"]), 100 * dp / float(nocap["p_load_uW"]),
                                               det["eff_pct"], nocap["eff_pct"]))
     w("- A trim (chosen): pcg_q4_trim, one per tank: six bits of cap_cmim pairs (5, 10, ... 160 fF on each "
       "line) switched to VSS by lv nMOS, set once on the bench; only the faster tank gets capacitance (the "
-      "signed code s: s > 0 on tank B, s < 0 on tank A). No current flows but the capacitors' own; the "
-      "switches' on-resistance turns under 1 %% of the bank's reactive power into loss.\n")
+      "signed code s: s > 0 on tank B, s < 0 on tank A). No current flows but the capacitors' own; by its "
+      "sizes (2 pi f R C under 0.01 per bit at 4.7 MHz) the switches' on-resistance turns under 1 % of the "
+      "bank's reactive power into loss; what the bank costs in all is measured below.\n")
     w("The search a tester follows (flow/pcg/trim_q4.py docstring): run at s = 0; a frequency counter on PC0 and "
       "one on PC1 say which tank is the faster while they are not locked, the PC0 -> PC1 lag (under 90: tank B "
       "faster) once they are; a second run 16 codes towards the slower tank and the straight line through the "
@@ -994,12 +995,12 @@ def trim_md():
         z, fin = role(n, "search", 0), role(n, "final")
         srch = [r for r in by.get(n, []) if r["role"] == "search"]
         out.append([p["corner"], "chain, unequal phases, 1 mH" if p["load"] == "chain" else "paper, 2.2 mH",
-                    "%.2f" % p["lbf"], "%g" % (p["cpar"] * 1e12), lags(z), len(srch),
+                    "%.2f" % p["lbf"], "%g" % (p["cpar"] * 1e12), "%d / %d" % (p["ncells"], p["trim_k"]), lags(z), len(srch),
                     "%s / %s" % (fin["code_a"], fin["code_b"]) if fin else "-", lags(fin),
                     (fin["eff_pct"] + " %") if fin and fin["osc"] == "1" else "-",
                     fin["f_MHz"] if fin and fin["osc"] == "1" else "-",
                     "holds" if fin and fin["order_ok20"] == "1" else "FAILS"])
-    w(table(["corner", "load", "LB/LA", "CPAR (pF)", "untrimmed (s = 0): lags (deg)",
+    w(table(["corner", "load", "LB/LA", "CPAR (pF)", "cores / trims per tank", "untrimmed (s = 0): lags (deg)",
                                           "search runs", "code kept (A / B)", "lags at the code (deg)", "efficiency",
                                           "f (MHz)", "90 +- 20"], out))
     out = []
@@ -1025,8 +1026,7 @@ def trim_md():
     fins = [(p, role(p["point"], "final")) for p in T.grid() if p["corner"] == "typ" and p["cpar"] == 0]
     fins = [(p, r) for p, r in fins if r and r["osc"] == "1"]
     if fins:
-        w("- trimmed, over LB/LA: %s; the efficiency moves with the capacitance added (the tank's frequency falls, "
-          "its ESR loss with it)." % "; ".join("%.2f: %s %% at %s MHz (codes %s / %s)" % (
+        w("- trimmed, over LB/LA: %s." % "; ".join("%.2f: %s %% at %s MHz (codes %s / %s)" % (
               p["lbf"], r["eff_pct"], r["f_MHz"], r["code_a"], r["code_b"]) for p, r in fins))
     if hv and hf and hv["osc"] == "1" and hf["osc"] == "1":
         w("- converged: the LB/LA 0.90 verdict run with reltol and the maximum step halved: %s %% against %s %% "
@@ -1045,13 +1045,21 @@ def trim_md():
           "in the searches); half a step is what the code kept can leave." % (min(steps), max(steps), len(steps)))
     cp = [p for p in T.grid() if p["cpar"] > 0]
     bad = [p["point"] for p in cp if not (role(p["point"], "final") and role(p["point"], "final")["order_ok20"] == "1")]
+    one = role("typ-paper-lb1.00-cp2", "onecore")
     if cp:
-        w("\nParallel capacitance: %d of the %d conditions with CPAR fail (%s). With 2 or 5 pF across each 2.2 mH "
-          "part the tank holds 4.7 or 10 times the capacitance of the chip's lines; the tank rings at about "
-          "2.1 or 1.45 MHz (the part's own resonance), its loss conductance rises with it, and pcg_q4_hv's "
-          "weak inverters (the smallest that start at 0 pF) no longer start. That is a drive question before it "
-          "is a quadrature one; the trim's range (315 fF per line) covers LB/LA 0.90..1.10 up to about 0.6 pF of "
-          "CPAR.\n" % (len(bad), len(cp), ", ".join(bad) or "none"))
+        w("\nParallel capacitance (CPAR across each part, the same on both): with 2 or 5 pF across each 2.2 mH "
+          "part a tank holds about 4.7 or 10 times the capacitance of the chip's lines and rings at about 2.1 or "
+          "1.45 MHz, near the part's own resonance; its loss conductance grows with it. One pcg_q4_hv (its "
+          "inverters the weakest that start at 0 pF) then does not run: at 2 pF, LB/LA 1.00, one core: %s. So "
+          "the CPAR conditions run %s pcg_q4_hv in parallel on the four lines (one pcg_start), and %s pcg_q4_trim "
+          "per tank on one code (LB/LA 0.90 at 2 pF wants about 0.56 pF more on each line of the faster tank, "
+          "beyond one cell's 315 fF). At 5 pF one run at s = 0 (%s us) and no search: the trim that 5 pF needs "
+          "(about 2.5 pF on each line, eight cells per tank) and its search (about five runs of that length per "
+          "condition) were not run. %d of the %d CPAR conditions fail: %s.\n"
+          % (lags(one) if one else "not run",
+             " / ".join("%d at %g pF" % (T.CORES[c], c * 1e12) for c in sorted(T.CORES) if c),
+             " / ".join("%d at %g pF" % (T.TRIMS[c], c * 1e12) for c in sorted(T.TRIMS) if c and c not in T.NO_SEARCH),
+             T.CPAR_US[T.NO_SEARCH[0]], len(bad), len(cp), ", ".join(bad) or "none"))
     return "\n".join(L) + "\n"
 
 

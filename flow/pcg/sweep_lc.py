@@ -115,8 +115,10 @@ def deck(p):
                 for t, (pp, nn), code in (("A", ("pc0", "pc2"), p["trim"][0]), ("B", ("pc1", "pc3"), p["trim"][1])):
                     bits = code if isinstance(code, (tuple, list)) else ["vdd" if code >> i & 1 else "0"
                                                                          for i in range(TRIM_BITS)]
-                    lines.append(P.instance("pcg_q4_trim", "XTRIM" + t, {"P": pp, "N": nn, "VDD": "vdd", "VSS": "0"} |
-                                            {"T%d" % i: b for i, b in enumerate(bits)}))
+                    for j in range(p.get("trim_k", 1)):  # trim_k cells per tank, one code: a bank trim_k times as fine
+                        lines.append(P.instance("pcg_q4_trim", "XTRIM" + t + "%d" % j * (j > 0),
+                                                {"P": pp, "N": nn, "VDD": "vdd", "VSS": "0"} |
+                                                {"T%d" % i: b for i, b in enumerate(bits)}))
                 subs.append(P.subckt_text("pcg_q4_trim"))
         elif fam == "QRC":
             # line k: an inverter from gate node g(k); RB from PC(k+2) to g(k) (the cross-coupled pair's

@@ -28,7 +28,8 @@ Roles of the rows: "search" (each run of the search; its s = 0 run is also the p
 stuck at 0", the untrimmed cell), "final" (the verdict run of the code kept), "stuck63" (planted fault:
 tank B's code stuck at its top, 63, with tank A's at 0), "halved" (the final run of one point with reltol and the maximum
 step halved: convergence), "nocap" (the same bench without the trim cells: what the bank costs),
-"detector" (a tuning loop's minimum front end: two hv inverters squaring PC0 and PC1, on the cell
+"onecore" (typ, LB/LA 1.00, 2 pF with one core instead of
+CORES: whether it runs), "detector" (a tuning loop's minimum front end: two hv inverters squaring PC0 and PC1, on the cell
 without trim, at LB/LA 1: what a phase detector's crossover alone costs).
 """
 import argparse
@@ -57,12 +58,15 @@ FIRST = 16  # the search's second code (times the direction the first run gave)
 # in parallel on the four lines (one pcg_start), and longer runs (CPAR_US); at 5 pF the trim's range
 # (315 fF per line, under 3 % of that tank) cannot reach LB/LA 0.90..1.10: one run at s = 0, no search.
 CORES = {0.0: 1, 2e-12: 2, 5e-12: 3}
+# pcg_q4_trim cells per tank, all on one code: at 2 pF LB/LA 0.90 needs about 0.56 pF more on each line of
+# the faster tank, beyond one cell's 315 fF (at 5 pF about 2.5 pF: eight cells; not run, NO_SEARCH)
+TRIMS = {0.0: 1, 2e-12: 2, 5e-12: 1}
 CPAR_US = {2e-12: 60, 5e-12: 150}
 NO_SEARCH = (5e-12,)
 LBS = (0.90, 0.95, 1.00, 1.05, 1.10)
 CPARS = (0.0, 2e-12, 5e-12)
 CHAIN_CE = (182.7, 171.2, 184.2, 203.4)  # the extracted 32-stage chain's phases (sweep_q4 S7)
-COLS = ["id", "point", "role", "corner", "load", "L_mH", "LB_over_LA", "cpar_pF", "cores", "code_a", "code_b", "s",
+COLS = ["id", "point", "role", "corner", "load", "L_mH", "LB_over_LA", "cpar_pF", "cores", "trims", "code_a", "code_b", "s",
         "tstop_us", "reltol", "osc", "f_MHz", "f_a_MHz", "f_b_MHz", "locked", "direction", "eff_pct", "vmin_V",
         "vmax_V", "lag_deg", "lag01_end_deg", "max_dev_deg", "order_ok20", "t_lock_us", "p_load_uW", "p_sup_uW",
         "p_esr_uW", "sim_s"]
@@ -74,7 +78,7 @@ def point(corner, lbf, cpar, load="paper"):
     if load == "chain":
         kw = dict(L=1e-3, load="chain", ce_list=[x * 350 / 185.375 * 1e-15 for x in CHAIN_CE])
     p = Q.pt("T", "QRC", corner=corner, dev="cell", **kw)
-    p.update(lbf=lbf, cpar=cpar, q_at="op", ncells=CORES[cpar])
+    p.update(lbf=lbf, cpar=cpar, q_at="op", ncells=CORES[cpar], trim_k=TRIMS[cpar])
     p["point"] = "%s-%s-lb%.2f-cp%g" % (corner, "chainunequal" if load == "chain" else "paper", lbf, cpar * 1e12)
     return p
 
@@ -207,7 +211,7 @@ def row(p, m):
     ca, cb = p.get("trim") or ("", "")
     r = {"id": p["id"], "point": p["point"], "role": p["role"], "corner": p["corner"],
          "load": "chain-unequal" if p["load"] == "chain" else "paper", "L_mH": "%g" % (p["L"] * 1e3),
-         "LB_over_LA": "%.2f" % p["lbf"], "cpar_pF": "%g" % (p["cpar"] * 1e12), "cores": p["ncells"], "code_a": ca, "code_b": cb,
+         "LB_over_LA": "%.2f" % p["lbf"], "cpar_pF": "%g" % (p["cpar"] * 1e12), "cores": p["ncells"], "trims": p["trim_k"], "code_a": ca, "code_b": cb,
          "s": "" if p.get("s") is None or isinstance(p["s"], tuple) else p["s"], "tstop_us": "%g" % (p["tstop"] * 1e6),
          "reltol": p.get("reltol") or 1e-3, "osc": int(bool(m.get("osc"))), "sim_s": "%.0f" % m.get("sim_s", 0),
          "order_ok20": 0}
@@ -271,6 +275,8 @@ def main():
             extra.append(variant(base, "stuck63", (0, TOP), tstop=run_us(base)))
         if base["point"] == "typ-paper-lb0.90-cp0" and s is not None:
             extra.append(variant(base, "halved", s, tstop=FINAL_US, reltol=5e-4, tmax=0.5e-9))
+        if base["point"] == "typ-paper-lb1.00-cp2":  # why CORES: one core alone at 2 pF
+            extra.append(variant(base, "onecore", 0, tstop=run_us(base), ncells=1))
         if base["point"] == "typ-paper-lb1.00-cp0":
             extra += [variant(base, "nocap", None, trim=None, tstop=FINAL_US),
                       variant(base, "detector", None, trim=None, tstop=FINAL_US, detector=True)]

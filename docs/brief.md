@@ -84,7 +84,7 @@ be); #N = the issue that asked for the item.
 | cell:if_sense | cell | if_sense: adiabatic-to-CMOS sense latch: Q captures A/A_N while EN high; kit DRC 0, LVS match, placed and routed among kit cells, abutting kit cells, Liberty typ/slow/fast, LEF, Verilog; works after extraction | #6 | test_signoff_all, test_cmos_block, test_cmos_abutment_array, test_cmos_liberty_by_simulation, test_cmos_lib_views, test_cmos_function | cmos-liberty-complete, interface-crossover |
 | cell:cmos_icg | cell | cmos_icg: integrated clock gate: GCLK = CLK & GATE latched while CLK low; kit DRC 0, LVS match, placed and routed among kit cells, abutting kit cells, Liberty typ/slow/fast, LEF, Verilog; works after extraction | #6 | test_signoff_all, test_cmos_block, test_cmos_abutment_array, test_cmos_liberty_by_simulation, test_cmos_lib_views, test_cmos_function | cmos-liberty-complete |
 | cell:cmos_clkmux2 | cell | cmos_clkmux2: glitch-aware clock mux: X = S ? A1 : A0, S taken while both clocks low; kit DRC 0, LVS match, placed and routed among kit cells, abutting kit cells, Liberty typ/slow/fast, LEF, Verilog; works after extraction | #6 | test_signoff_all, test_cmos_block, test_cmos_abutment_array, test_cmos_liberty_by_simulation, test_cmos_lib_views, test_cmos_function | cmos-liberty-complete |
-| cell:pcg_q4_hv | cell | pcg_q4_hv: the four-phase LC generator core (two hv cross-coupled tanks locked in quadrature by rhigh and cap_cmim) as one CoreSite row cell, 144.00 x 3.78 um, beside one pcg_start and two external inductors; kit DRC 0, LVS match; extracted; LEF pins on the GDS pins, read by OpenROAD; in lib/lef, lib/cdl, lib/verilog; Liberty like the clamps (pin loads, leakage) at typ/slow/fast; not a kit cell (kit-XOR); starts with its pcg_start at three corners | #13, #21 | test_signoff_all, cargo:pcg_q4_hv_row_cell_and_its_tracks, test_cmos_abutment_array, test_extraction_and_function, test_generator_q4_extracted, test_lef_vs_gds_all_cells, test_lef_read_by_openroad, test_views_library, test_pcg_liberty, test_kit_xor, test_generator_startup_and_swing | q4-catalogue-inductors |
+| cell:pcg_q4_hv | cell | pcg_q4_hv: the four-phase LC generator core (two hv cross-coupled tanks locked in quadrature by rhigh and cap_cmim) as one CoreSite row cell, 144.00 x 3.78 um, beside one pcg_start and two external inductors; kit DRC 0, LVS match; extracted; LEF pins on the GDS pins, read by OpenROAD; in lib/lef, lib/cdl, lib/verilog; Liberty like the clamps (pin loads, leakage) at typ/slow/fast; not a kit cell (kit-XOR); starts with its pcg_start at three corners | #13, #21 | test_signoff_all, cargo:pcg_q4_hv_row_cell_and_its_tracks, test_cmos_abutment_array, test_extraction_and_function, test_generator_q4_extracted, test_lef_vs_gds_all_cells, test_lef_read_by_openroad, test_views_library, test_pcg_liberty, test_kit_xor, test_generator_startup_and_swing, test_generator_q4_trim | q4-catalogue-inductors |
 | cell:pcg_q4_trim | cell | pcg_q4_trim: the trim of one pcg_q4_hv tank (a 6-bit switched cap_cmim bank on the tank's lines P and N, 5 fF steps per line, nMOS switches to VSS gated by T0..T5) as one CoreSite row cell, 217.92 x 3.78 um; kit DRC 0, LVS match against its hand-written CDL (MIM areas and perimeters, switch W/L); each drawn MIM the CDL's w x l; P / N Metal3 tracks, T0..T5 Metal2; abutting the CMOS row cells and kit cells; LEF pins on the GDS pins | #22 | test_signoff_all, cargo:pcg_q4_trim_row_cell_pins_and_mims, test_cmos_abutment_array, test_lef_vs_gds_all_cells | q4-catalogue-inductors |
 
 ## Template rules
@@ -152,7 +152,7 @@ be); #N = the issue that asked for the item.
 | proof-shifter-driver | proof | the shifter driver: a CMOS inverter with pMOS W/L ten times nMOS W/L, sized for the line current | #4 | test_pcg_ring | shifter-driver-10x |
 | proof-gen-efficiency | proof | generator efficiency on the paper's load at or above the paper's 76 % with MOS devices | #4, #13 | | gen-efficiency |
 | proof-gen-start | proof | every shipped generator starts from a 1 us 0 -> VDD ramp (no .ic, no uic) at typ, slow and fast, phases in order | #13 | test_generator_startup_and_swing, test_chain8_system | chip-startup-real-inductor |
-| proof-matched-generator | proof | a generator whose drive is matched to its load, every supply made on chip from VDD, real inductors with ESR and pads | #13 | test_generator_startup_and_swing, test_generator_q4_extracted | q4-catalogue-inductors |
+| proof-matched-generator | proof | a generator whose drive is matched to its load, every supply made on chip from VDD, real inductors with ESR and pads | #13 | test_generator_startup_and_swing, test_generator_q4_extracted, test_generator_q4_trim | q4-catalogue-inductors |
 | proof-chain-block | proof | the chain on AdbSite rows beside CoreSite rows, routed by OpenROAD, DRC 0, LVS match; its extracted load per phase | #7 | test_chain8, test_call_chain32, test_chain8_system | |
 | proof-chain-system | proof | the whole system: the generator driving the extracted chain from the ramp, a pattern in through if_sync and out through if_sense bit for bit | #7, #13 | test_chain8_system | |
 | proof-chain-vs-kit | proof | the 32-stage PFAL system below the kit's dfrbp_1 register per bit per stage, from VDD alone | #7, #13 | | chain32-vs-kit |
