@@ -19,9 +19,13 @@
 * line, 2.5 x 2^i fF across the tank). Switch off: the capacitor's lower node floats on the switch's
 * junction, a few tenths of a fF in series: the off bank adds a little fixed capacitance, the same on
 * both tanks when both carry the same cell.
-*   CPi / CNi  cap_cmim w = 2.30 um (across the row, as pcg_q4_hv's CQ) and l for 5 x 2^i fF by the kit's
+*   CPi / CNi  cap_cmim l = 2.30 um (across the row, as pcg_q4_hv's CQ) and w for 5 x 2^i fF by the kit's
 *              area and edge figures (1.5 fF/um2, 0.04 fF/um): 1.365, 2.780, 5.615, 11.280, 22.610,
-*              45.275 um (5.00, 10.00, 20.00, 40.00, 80.00, 160.00 fF). Range 315 fF per line (about
+*              45.275 um (5.00, 10.00, 20.00, 40.00, 80.00, 160.00 fF). w is the side along the row (x)
+*              and l the side across it, as the kit's LVS extractor and Magic name a cap_cmim's sides
+*              and pcg_q4_hv's CQ lines have them (the model is the same either way round; the first
+*              version had w and l the other way, which the kit's LVS, comparing area and perimeter,
+*              let pass and flow/extract's --check, comparing w and l, did not). Range 315 fF per line (about
 *              29 % of a line of the paper's load with its pad), step 5 fF (0.47 % of the tank's
 *              capacitance: half a step leaves about 0.23 %, where the lock holds about +-10 degrees).
 *   MSPi/MSNi  sg13_lv_nmos, L 0.13 um, W 0.30, 0.30, 0.60, 1.20, 2.40, 4.80 um (bits 0..5): the
@@ -33,34 +37,34 @@
 *              first hand-written version had 1.20 um fingers, which no CoreSite row cell holds).
 .SUBCKT pcg_q4_trim P N T0 T1 T2 T3 T4 T5 VDD VSS
 *.PININFO P:B N:B T0:I T1:I T2:I T3:I T4:I T5:I VDD:B VSS:B
-CP0 P sp0 cap_cmim m=1 w=2.30u l=1.365u
-CN0 N sn0 cap_cmim m=1 w=2.30u l=1.365u
+CP0 P sp0 cap_cmim m=1 w=1.365u l=2.30u
+CN0 N sn0 cap_cmim m=1 w=1.365u l=2.30u
 MSP0 sp0 T0 VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MSN0 sn0 T0 VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
-CP1 P sp1 cap_cmim m=1 w=2.30u l=2.780u
-CN1 N sn1 cap_cmim m=1 w=2.30u l=2.780u
+CP1 P sp1 cap_cmim m=1 w=2.780u l=2.30u
+CN1 N sn1 cap_cmim m=1 w=2.780u l=2.30u
 MSP1 sp1 T1 VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MSN1 sn1 T1 VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
-CP2 P sp2 cap_cmim m=1 w=2.30u l=5.615u
-CN2 N sn2 cap_cmim m=1 w=2.30u l=5.615u
+CP2 P sp2 cap_cmim m=1 w=5.615u l=2.30u
+CN2 N sn2 cap_cmim m=1 w=5.615u l=2.30u
 MSP2 sp2 T2 VSS VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
 MSN2 sn2 T2 VSS VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
-CP3 P sp3 cap_cmim m=1 w=2.30u l=11.280u
-CN3 N sn3 cap_cmim m=1 w=2.30u l=11.280u
+CP3 P sp3 cap_cmim m=1 w=11.280u l=2.30u
+CN3 N sn3 cap_cmim m=1 w=11.280u l=2.30u
 MSP3A sp3 T3 VSS VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
 MSP3B sp3 T3 VSS VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
 MSN3A sn3 T3 VSS VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
 MSN3B sn3 T3 VSS VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
-CP4 P sp4 cap_cmim m=1 w=2.30u l=22.610u
-CN4 N sn4 cap_cmim m=1 w=2.30u l=22.610u
+CP4 P sp4 cap_cmim m=1 w=22.610u l=2.30u
+CN4 N sn4 cap_cmim m=1 w=22.610u l=2.30u
 MSP4A sp4 T4 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
 MSP4B sp4 T4 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
 MSP4C sp4 T4 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
 MSN4A sn4 T4 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
 MSN4B sn4 T4 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
 MSN4C sn4 T4 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
-CP5 P sp5 cap_cmim m=1 w=2.30u l=45.275u
-CN5 N sn5 cap_cmim m=1 w=2.30u l=45.275u
+CP5 P sp5 cap_cmim m=1 w=45.275u l=2.30u
+CN5 N sn5 cap_cmim m=1 w=45.275u l=2.30u
 MSP5A sp5 T5 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
 MSP5B sp5 T5 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1
 MSP5C sp5 T5 VSS VSS sg13_lv_nmos m=1 w=0.80u l=0.13u ng=1

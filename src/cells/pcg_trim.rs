@@ -3,7 +3,7 @@
 //! ties throughout: a 6-bit bank of switched cap_cmim on the tank's two lines P and N.
 //!
 //! Bit i is CPi (P -> spi) and CNi (N -> sni), each a cap_cmim 2.30 um across the row (as
-//! pcg_q4_hv's CQ) and the CDL's l along it, and the nMOS switches MSPi / MSNi from spi / sni to VSS,
+//! pcg_q4_hv's CQ; the CDL's l) and the CDL's w along it, and the nMOS switches MSPi / MSNi from spi / sni to VSS,
 //! gate Ti. Left to right the capacitors CP0 CN0 CP1 CN1 ... CP5 CN5 (pcg_q4::cap_cmim: MIM over a
 //! Metal5 bottom plate, Vmim to a TopMetal1 top plate reaching a Metal5 island through TopVia1),
 //! TM1.b between one top plate and the next; the kit's LVS names the top plate (TopMetal1) the
@@ -32,7 +32,7 @@ use crate::tech::{Layer, Purpose, Rules};
 use crate::template::{M2_PITCH, M3_PITCH, ROW_H, SITE_W};
 use anyhow::{Result, anyhow, bail};
 
-/// Per bit: the MIM's length along the row (the CDL's l, nm), the switch's finger width (nm) and
+/// Per bit: the MIM's length along the row (the CDL's w, nm; its l is the 2.30 um across), the switch's finger width (nm) and
 /// fingers per switch.
 pub const BITS: [(Coord, Coord, usize); 6] =
     [(1_365, 300, 1), (2_780, 300, 1), (5_615, 600, 1), (11_280, 600, 2), (22_610, 800, 3), (45_275, 800, 6)];
