@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Liberty of the generator's row cells pcg_drv, pcg_clamp_gs, pcg_clamp_ref and pcg_q4_hv (issue 11:
-they join the routed CMOS block like the other row cells; issue 21: the four-phase generator core).
+"""Liberty of the generator's row cells pcg_drv, pcg_clamp_gs, pcg_clamp_ref, pcg_q4_hv and pcg_q4_trim
+(issue 11: they join the routed CMOS block like the other row cells; issue 21: the four-phase generator
+core; issue 22: its tanks' trim).
 
   pcg_lib.py [--corners typ,slow,fast] [--jobs N] [--work build/liberty_pcg] [--out-dir lib/liberty]
                      draw, extract (Magic, C only, checked against cdl/), characterise (ngspice),
@@ -34,7 +35,16 @@ tasks, the kit's 7x7 slew/load indices): this file only describes the four cells
                  the two cross-coupled pairs hold without the inductors), lines held there; the
                  power of every source (VDD and the lines at VDD: a held line supplies the leakage
                  of its off device itself).
-No timing arcs on the clamps and pcg_q4_hv: they are analog parts of the generator (dont_use,
+  pcg_q4_trim    P, N (inout; one tank's two lines) and T0..T5 (input; the code, held static). A
+                 Liberty pin has one capacitance, but P's and N's depend on the code: each is measured
+                 as the clamps' PH is (a toggle 0 -> VDD -> 0, the other line and the other pins at 0)
+                 in the code-0 state (T0..T5 low: every switch off, each capacitor's lower plate
+                 floating on its switch's junction), which the Liberty writes, and again with code 63
+                 (every switch on: the whole bank from the line to VSS), which the tables keep and the
+                 Liberty's header names. T0..T5: gate charge from their own toggles (P, N and the other
+                 bits at 0). Leakage: the power of every source (VDD and the pins at VDD) with code 0
+                 and code 63, P at VDD and N at 0, pins held.
+No timing arcs on the clamps, pcg_q4_hv and pcg_q4_trim: they are analog parts of the generator (dont_use,
 dont_touch); STA sees their pins' load. Errors: one line, exit 2.
 """
 import argparse
@@ -51,7 +61,7 @@ import cells as CE  # noqa: E402
 import char  # noqa: E402
 from libwrite import fmt, idx, table  # noqa: E402
 
-CELLS = ["pcg_drv", "pcg_clamp_gs", "pcg_clamp_ref", "pcg_q4_hv"]
+CELLS = ["pcg_drv", "pcg_clamp_gs", "pcg_clamp_ref", "pcg_q4_hv", "pcg_q4_trim"]
 LIBNAME = "etchphase_pcg"
 TABLES = os.path.join(C.ROOT, "lib", "liberty", LIBNAME + "_tables.json")
 
@@ -60,11 +70,13 @@ DEFS = {
     "pcg_clamp_gs": dict(inputs=["PH"], outputs=[], nodesets=[]),
     "pcg_clamp_ref": dict(inputs=["PH", "VREFP", "VREFN"], outputs=[], nodesets=[]),
     "pcg_q4_hv": dict(inputs=["PC0", "PC1", "PC2", "PC3"], outputs=[], nodesets=[]),
+    "pcg_q4_trim": dict(inputs=["P", "N"] + [f"T{i}" for i in range(6)], outputs=[], nodesets=[]),
 }
 PINS = {"pcg_drv": [("IN", "input"), ("OUT", "output")],
         "pcg_clamp_gs": [("PH", "inout")],
         "pcg_clamp_ref": [("PH", "inout"), ("VREFP", "input"), ("VREFN", "input")],
-        "pcg_q4_hv": [(f"PC{k}", "inout") for k in range(4)]}
+        "pcg_q4_hv": [(f"PC{k}", "inout") for k in range(4)],
+        "pcg_q4_trim": [("P", "inout"), ("N", "inout")] + [(f"T{i}", "input") for i in range(6)]}
 # pcg_q4_hv: the line capacitance's AC frequency and number of DC biases 0..VDD (docstring)
 Q4_F = 1e6
 Q4_BIAS_N = 13
@@ -73,8 +85,13 @@ Q4_BIAS_N = 13
 # their best case with the fast one.
 PASSIVE = {"mos_tt": "typ", "mos_ss": "wcs", "mos_ff": "bcs"}
 # device models a pcg netlist may hold besides the sg13_* MOS (pcg_q4_hv: the kit's poly resistor
-# and MIM capacitor)
+# and MIM capacitor; pcg_q4_trim: the MIM capacitor)
 PASSIVE_MODELS = ("rhigh", "cap_cmim")
+# the cells with internal nets and passive devices, and the kit's model sections their decks add to
+# cornerMOSlv.lib (q4_deck)
+MODEL_SECTIONS = {"pcg_q4_hv": ("hv", "res", "cap"), "pcg_q4_trim": ("cap",)}
+# pcg_q4_trim's code bits
+TRIM_T = [f"T{i}" for i in range(6)]
 
 
 def tasks_drv(ctx):
@@ -111,6 +128,33 @@ def tasks_q4(ctx):
     return [cap_ac_task(ctx, f"PC{k}") for k in range(4)] + [leakage_all_task(ctx)]
 
 
+def tasks_trim(ctx):
+    """pcg_q4_trim (docstring): P and N toggled with code 0 (the Liberty's capacitance) and code 63
+    (kind "toggle_on": kept in the tables, named in the header), T0..T5 toggled, leakage at both codes."""
+    on = {t: ctx.V for t in TRIM_T}
+    out = [CE.toggle_task(ctx, p, p, {}, "", []) for p in ("P", "N")]
+    out += [renamed(CE.toggle_task(ctx, p + ".on", p, on, "T0&T1&T2&T3&T4&T5", []), "toggle_on") for p in ("P", "N")]
+    out += [CE.toggle_task(ctx, t, t, {}, "", []) for t in TRIM_T]
+    states = []
+    for code in (0, 1):
+        lv = {"P": 1, "N": 0}
+        lv.update({t: code for t in TRIM_T})
+        states.append(("&".join(("" if code else "!") + t for t in TRIM_T), lv))
+    return out + [leakage_states_task(ctx, states)]
+
+
+def renamed(task, kind):
+    """A task whose record gets another kind (its points and results as they are)."""
+    res = None
+    try:
+        while True:
+            res = yield task.send(res)
+    except StopIteration as e:
+        rec = e.value
+    rec["kind"] = kind
+    return rec
+
+
 def cap_ac_task(ctx, pin):
     """pcg_q4_hv: pin's capacitance from AC analyses at Q4_F, the other lines at VDD/2, pin at
     Q4_BIAS_N DC biases 0..VDD (docstring)."""
@@ -139,15 +183,20 @@ def cap_ac_task(ctx, pin):
 
 
 def leakage_all_task(ctx):
-    """pcg_q4_hv: the four states PC2 = !PC0, PC3 = !PC1, lines held; after cells.LEAK_T ns the
-    current of every source; leakage = the power they deliver (pW)."""
-    V = ctx.V
+    """pcg_q4_hv: the four states PC2 = !PC0, PC3 = !PC1, lines held (leakage_states_task)."""
     states = []
     for a in (0, 1):
         for b in (0, 1):
             lv = {"PC0": a, "PC2": 1 - a, "PC1": b, "PC3": 1 - b}
             when = "&".join(("" if lv[p] else "!") + p for p in ctx.d["inputs"])
             states.append((when, lv))
+    return leakage_states_task(ctx, states)
+
+
+def leakage_states_task(ctx, states):
+    """states: [(when, {pin: 0 or 1})], every input held at its level; after cells.LEAK_T ns the
+    current of every source; leakage = the power they deliver (pW)."""
+    V = ctx.V
     srcs = ["VDD"] + ctx.d["inputs"]
     pts = []
     for k, (when, lv) in enumerate(states):
@@ -193,16 +242,17 @@ def q4_commands(pt, orig):
 
 def q4_deck(cell, *args, orig):
     """common.deck, plus the kit's sg13_hv, rhigh and cap_cmim model sections for a cell that holds
-    them (at the MOS corner's passive corner, PASSIVE)."""
+    them (MODEL_SECTIONS; the passives at the MOS corner's passive corner, PASSIVE)."""
     text = orig(cell, *args)
-    if cell != "pcg_q4_hv":
+    if cell not in MODEL_SECTIONS:
         return text
     section = C.CORNERS[args[4]][0]
     first = f".lib cornerMOSlv.lib {section}\n"
     if first not in text:
         raise RuntimeError(f"{cell}: the deck has no {first.strip()}")
-    extra = (f".lib cornerMOShv.lib {section}\n.lib cornerRES.lib res_{PASSIVE[section]}\n"
-             f".lib cornerCAP.lib cap_{PASSIVE[section]}\n")
+    lib = {"hv": f".lib cornerMOShv.lib {section}\n", "res": f".lib cornerRES.lib res_{PASSIVE[section]}\n",
+           "cap": f".lib cornerCAP.lib cap_{PASSIVE[section]}\n"}
+    extra = "".join(lib[k] for k in MODEL_SECTIONS[cell])
     return text.replace(first, first + extra, 1)
 
 
@@ -212,7 +262,8 @@ def sim_netlist(cell, extract_dir, out_dir):
     so common.sim_netlist's one-to-one device matching, which a two-finger PMOS defeats, is not
     needed), elements sorted, pre_layout=0 on every MOS device. pcg_q4_hv has internal nets (the
     gate nodes, the series fingers' middles: kept under Magic's names) and the kit's rhigh and
-    cap_cmim devices (kept as Magic writes them, as subcircuit calls). -> (path, ports)."""
+    cap_cmim devices (kept as Magic writes them, as subcircuit calls); so has pcg_q4_trim (the
+    capacitors' lower plates, its cap_cmim). -> (path, ports)."""
     import re
     text = open(os.path.join(extract_dir, cell + ".spice")).read()
     m = re.search(rf"^\.subckt {cell} (.*)$", text, re.M | re.I)
@@ -221,7 +272,7 @@ def sim_netlist(cell, extract_dir, out_dir):
     ports = m.group(1).split()
     body = text[m.end():text.lower().index(".ends", m.end())]
     devs, caps = [], []
-    internal_ok = cell == "pcg_q4_hv"
+    internal_ok = cell in MODEL_SECTIONS
     for line in body.strip().splitlines():
         t = line.split()
         if "$" in t:  # Magic's trailing comment (e.g. "$ **FLOATING" on a node without a DC path)
@@ -253,8 +304,9 @@ def sim_netlist(cell, extract_dir, out_dir):
 
 
 def install():
-    """The four cells into flow/liberty's tables of cells, pcg_q4_hv's model sections into its deck and
-    its AC points into the ngspice commands (at run time; nothing of flow/liberty is edited)."""
+    """The cells into flow/liberty's tables of cells, pcg_q4_hv's and pcg_q4_trim's model sections into
+    their decks and pcg_q4_hv's AC points into the ngspice commands (at run time; nothing of
+    flow/liberty is edited)."""
     orig = C.sim_netlist
     C.sim_netlist = lambda cell, e, o: sim_netlist(cell, e, o) if cell in CELLS else orig(cell, e, o)
     deck, commands = C.deck, C.point_commands
@@ -262,7 +314,7 @@ def install():
     C.point_commands = lambda pt: q4_commands(pt, commands)
     CE.CELLDEF.update(DEFS)
     CE.TASKS.update({"pcg_drv": tasks_drv, "pcg_clamp_gs": tasks_clamp_gs, "pcg_clamp_ref": tasks_clamp_ref,
-                     "pcg_q4_hv": tasks_q4})
+                     "pcg_q4_hv": tasks_q4, "pcg_q4_trim": tasks_trim})
 
 
 def fail(msg):
@@ -380,23 +432,47 @@ def cell_text(cell, recs, area):
     return L
 
 
+def trim_comment(corner, tables):
+    """The header lines on pcg_q4_trim: which state its P and N capacitance is, and the other one's
+    figures (code 63, from the tables)."""
+    recs = tables["results"][corner]["pcg_q4_trim"]
+    on = {r["pin"]: r["cap"] for r in recs if r["kind"] == "toggle_on"}
+    off = caps_of(recs)
+
+    def mean(c):
+        return (sum(c["rise"]) / len(c["rise"]) + sum(c["fall"]) / len(c["fall"])) / 2
+    for p in ("P", "N"):
+        if p not in on or p not in off:
+            raise RuntimeError(f"pcg_q4_trim: no {p} capacitance at code 0 and 63 in the {corner} tables")
+    return [f" pcg_q4_trim (cap_cmim models at the passives' {PASSIVE[C.CORNERS[corner][0]]} corner): a Liberty pin has one",
+            " capacitance, but P's and N's depend on the code T5..T0. The one written is the code-0 state (T0..T5",
+            " low: every switch off, each capacitor's lower plate floating on its switch's junction): "
+            f"P {mean(off['P']):.4f}, N {mean(off['N']):.4f} pF.",
+            f" With code 63 (every switch on, the whole bank on the line) P takes {mean(on['P']):.4f}, "
+            f"N {mean(on['N']):.4f} pF (not written",
+            " as pin capacitance; etchphase_pcg_tables.json, kind toggle_on). Both from a toggle 0 -> VDD -> 0 of",
+            " the line, the other pins at 0; T0..T5 from their own toggles. Leakage: the power of every source",
+            " with code 0 and code 63, P at VDD and N at 0, pins held."]
+
+
 def library(corner, tables):
     section, vdd, temp, stem = C.CORNERS[corner]
     name = f"{LIBNAME}_{stem}"
     L = ["/*",
          f" {name}: the power-clock generator's row cells of etchphase (pcg_drv, pcg_clamp_gs, pcg_clamp_ref,",
-         " pcg_q4_hv), single-height cells on the kit's CoreSite for the IHP SG13G2 open PDK.",
+         " pcg_q4_hv, pcg_q4_trim), single-height cells on the kit's CoreSite for the IHP SG13G2 open PDK.",
          f" Written by flow/liberty/pcg_lib.py from lib/liberty/{LIBNAME}_tables.json; do not edit.",
          f" {tables['ngspice']} transients of each cell's Magic extraction (C only) with the kit's {section}",
          f" models at {vdd:.2f} V, {temp} C; inputs ideal ramps (20-80 % = table slew), delays 50-50 %,",
-         " slews 20-80 %. The clamps and pcg_q4_hv have no timing arcs (analog parts of the generator): pin",
-         " loads only. pcg_q4_hv (sg13_hv, rhigh and cap_cmim models at the passives' "
+         " slews 20-80 %. The clamps, pcg_q4_hv and pcg_q4_trim have no timing arcs (analog parts of the",
+         " generator): pin loads only. pcg_q4_hv (sg13_hv, rhigh and cap_cmim models at the passives' "
          f"{PASSIVE[section]} corner): a line's",
          " capacitance is small-signal (its own inverter conducts while the other lines are held): the other",
          f" three lines held at VDD/2, AC analyses at {Q4_F / 1e6:g} MHz with the line at {Q4_BIAS_N} DC biases 0..VDD,",
          " the mean of Im(I)/(2 pi f V) over them (the charge from 0 to VDD over VDD, without the conduction;",
          " the same rising and falling). Its leakage: the power of every source in the four states PC2 = !PC0,",
          " PC3 = !PC1 (each line at the level its own inverter drives), lines held.",
+         ] + trim_comment(corner, tables) + [
          "*/",
          f"library ({name}) {{"]
     i = "  "
@@ -428,7 +504,8 @@ def library(corner, tables):
 
 
 VERILOG = """// etchphase_pcg: Verilog models of the generator's row cells pcg_drv, pcg_clamp_gs, pcg_clamp_ref,
-// pcg_q4_hv (logic only; the clamps and the four-phase core are analog and have no function).
+// pcg_q4_hv, pcg_q4_trim (logic only; the clamps, the four-phase core and its trim are analog and have
+// no function).
 // Written by flow/liberty/pcg_lib.py; do not edit. Timing: lib/liberty/etchphase_pcg_*.lib.
 `timescale 1ns / 1ps
 
@@ -481,6 +558,20 @@ module pcg_q4_hv (PC0, PC1, PC2, PC3
 `endif
 );
   inout  PC0, PC1, PC2, PC3;
+`ifdef USE_POWER_PINS
+  inout  VDD, VSS;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module pcg_q4_trim (P, N, T0, T1, T2, T3, T4, T5
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+  inout  P, N;
+  input  T0, T1, T2, T3, T4, T5;
 `ifdef USE_POWER_PINS
   inout  VDD, VSS;
 `endif

@@ -1,16 +1,23 @@
 /*
  etchphase_pcg_typ_1p20V_25C: the power-clock generator's row cells of etchphase (pcg_drv, pcg_clamp_gs, pcg_clamp_ref,
- pcg_q4_hv), single-height cells on the kit's CoreSite for the IHP SG13G2 open PDK.
+ pcg_q4_hv, pcg_q4_trim), single-height cells on the kit's CoreSite for the IHP SG13G2 open PDK.
  Written by flow/liberty/pcg_lib.py from lib/liberty/etchphase_pcg_tables.json; do not edit.
  ngspice-45 transients of each cell's Magic extraction (C only) with the kit's mos_tt
  models at 1.20 V, 25 C; inputs ideal ramps (20-80 % = table slew), delays 50-50 %,
- slews 20-80 %. The clamps and pcg_q4_hv have no timing arcs (analog parts of the generator): pin
- loads only. pcg_q4_hv (sg13_hv, rhigh and cap_cmim models at the passives' typ corner): a line's
+ slews 20-80 %. The clamps, pcg_q4_hv and pcg_q4_trim have no timing arcs (analog parts of the
+ generator): pin loads only. pcg_q4_hv (sg13_hv, rhigh and cap_cmim models at the passives' typ corner): a line's
  capacitance is small-signal (its own inverter conducts while the other lines are held): the other
  three lines held at VDD/2, AC analyses at 1 MHz with the line at 13 DC biases 0..VDD,
  the mean of Im(I)/(2 pi f V) over them (the charge from 0 to VDD over VDD, without the conduction;
  the same rising and falling). Its leakage: the power of every source in the four states PC2 = !PC0,
  PC3 = !PC1 (each line at the level its own inverter drives), lines held.
+ pcg_q4_trim (cap_cmim models at the passives' typ corner): a Liberty pin has one
+ capacitance, but P's and N's depend on the code T5..T0. The one written is the code-0 state (T0..T5
+ low: every switch off, each capacitor's lower plate floating on its switch's junction): P 0.0543, N 0.0536 pF.
+ With code 63 (every switch on, the whole bank on the line) P takes 0.3539, N 0.3532 pF (not written
+ as pin capacitance; etchphase_pcg_tables.json, kind toggle_on). Both from a toggle 0 -> VDD -> 0 of
+ the line, the other pins at 0; T0..T5 from their own toggles. Leakage: the power of every source
+ with code 0 and code 63, P at VDD and N at 0, pins held.
 */
 library (etchphase_pcg_typ_1p20V_25C) {
   comment : "characterised by etchphase flow/liberty/pcg_lib.py; simulator ngspice-45; netlists extractor: Magic 8.3.629, magicrc /opt/pdk/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc, options: ext2spice lvs; ext2spice hierarchy off; ext2spice subcircuit top on; ext2spice cthresh 0 (C only, no R); models IHP SG13G2 cornerMOSlv.lib mos_tt";
@@ -335,6 +342,101 @@ library (etchphase_pcg_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       capacitance : 0.077031;
+    }
+  }
+  cell (pcg_q4_trim) {
+    area : 823.7376;
+    cell_footprint : "pcg_q4_trim";
+    dont_use : true;
+    dont_touch : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    cell_leakage_power : 301.96;
+    leakage_power () {
+      value : 0.0085296;
+      when : "!T0&!T1&!T2&!T3&!T4&!T5";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 603.92;
+      when : "T0&T1&T2&T3&T4&T5";
+      related_pg_pin : "VDD";
+    }
+    pin (P) {
+      direction : "inout";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.054257;
+      rise_capacitance : 0.054268;
+      fall_capacitance : 0.054246;
+    }
+    pin (N) {
+      direction : "inout";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.053579;
+      rise_capacitance : 0.053628;
+      fall_capacitance : 0.053531;
+    }
+    pin (T0) {
+      direction : "input";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_transition : 2.5074;
+      capacitance : 0.0017364;
+      rise_capacitance : 0.0017368;
+      fall_capacitance : 0.001736;
+    }
+    pin (T1) {
+      direction : "input";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_transition : 2.5074;
+      capacitance : 0.0018669;
+      rise_capacitance : 0.0018648;
+      fall_capacitance : 0.001869;
+    }
+    pin (T2) {
+      direction : "input";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_transition : 2.5074;
+      capacitance : 0.0029343;
+      rise_capacitance : 0.0029291;
+      fall_capacitance : 0.0029394;
+    }
+    pin (T3) {
+      direction : "input";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_transition : 2.5074;
+      capacitance : 0.0056713;
+      rise_capacitance : 0.0056384;
+      fall_capacitance : 0.0057042;
+    }
+    pin (T4) {
+      direction : "input";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_transition : 2.5074;
+      capacitance : 0.011277;
+      rise_capacitance : 0.011307;
+      fall_capacitance : 0.011248;
+    }
+    pin (T5) {
+      direction : "input";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_transition : 2.5074;
+      capacitance : 0.021906;
+      rise_capacitance : 0.022019;
+      fall_capacitance : 0.021792;
     }
   }
 }

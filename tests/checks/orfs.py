@@ -137,12 +137,14 @@ def test_orfs_cmos_gate():
 
 
 def test_pcg_liberty():
-    """lib/liberty/etchphase_pcg_*.lib (pcg_drv, pcg_clamp_gs, pcg_clamp_ref, pcg_q4_hv): drawn, extracted
-    and characterised anew at typ (flow/liberty/pcg_lib.py --check-regen, as many ngspice at a time as
-    the harness's --jobs, at most 8): every table within 0.5 % of the committed tables (pcg_q4_hv's line
-    capacitances and leakage included), and the committed Liberty and Verilog exactly what those tables
-    give. Planted: the committed tables with pcg_drv's typ cell_rise halved and pcg_q4_hv's typ PC0
-    capacitance halved must fail, each difference named."""
+    """lib/liberty/etchphase_pcg_*.lib (pcg_drv, pcg_clamp_gs, pcg_clamp_ref, pcg_q4_hv, pcg_q4_trim):
+    drawn, extracted and characterised anew at typ (flow/liberty/pcg_lib.py --check-regen, as many
+    ngspice at a time as the harness's --jobs, at most 8): every table within 0.5 % of the committed
+    tables (pcg_q4_hv's line capacitances and leakage, pcg_q4_trim's P/N capacitance at code 0 and 63,
+    T0..T5 capacitance and leakage included), and the committed Liberty and Verilog exactly what those
+    tables give. Planted: the committed tables with pcg_drv's typ cell_rise halved, pcg_q4_hv's typ PC0
+    capacitance halved and pcg_q4_trim's typ P capacitance (code 0) halved must fail, each difference
+    named."""
     d = H.work("pcg_liberty")
     run = lambda tables, w: subprocess.run(
         ["python3", os.path.join("flow", "liberty", "pcg_lib.py"), "--check-regen", "--corners", "typ", "--work",
@@ -158,6 +160,9 @@ def test_pcg_liberty():
     q4 = [r for r in t["results"]["typ"]["pcg_q4_hv"] if r["kind"] == "cap_ac" and r["pin"] == "PC0"]
     assert len(q4) == 1, "no PC0 capacitance of pcg_q4_hv in the committed typ tables"
     q4[0]["cap"] /= 2
+    tr = [r for r in t["results"]["typ"]["pcg_q4_trim"] if r["kind"] == "toggle" and r["pin"] == "P"]
+    assert len(tr) == 1, "no code-0 P capacitance of pcg_q4_trim in the committed typ tables"
+    tr[0]["cap"] = {k: [v / 2 for v in vs] for k, vs in tr[0]["cap"].items()}
     bad = os.path.join(d, "halved.json")
     with open(bad, "w") as f:
         json.dump(t, f)
@@ -167,7 +172,11 @@ def test_pcg_liberty():
         f"halved cell_rise not caught: {q.stdout[-600:]}"
     assert any("pcg_q4_hv" in l and l.split(":")[1].endswith("/cap") for l in errs), \
         f"halved pcg_q4_hv PC0 capacitance not caught: {q.stdout[-600:]}"
-    return p.stdout.strip().splitlines()[-1] + "; halved pcg_drv cell_rise and pcg_q4_hv PC0 capacitance caught"
+    assert {"rise", "fall"} <= {l.split(":")[1].rsplit("/", 1)[-1] for l in errs
+                                if "pcg_q4_trim" in l and "/cap/" in l.split(":")[1]}, \
+        f"halved pcg_q4_trim P capacitance not caught: {q.stdout[-600:]}"
+    return (p.stdout.strip().splitlines()[-1] + "; halved pcg_drv cell_rise, pcg_q4_hv PC0 and pcg_q4_trim P "
+            "capacitance caught")
 
 
 TESTS = [test_orfs_cmos_gate, test_orfs_adb_chain32, test_pcg_liberty, test_views_library]
