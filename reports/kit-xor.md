@@ -73,6 +73,7 @@ one shape added (and2_1, R180), and a21oi_1 in all 8 orientations with its drawn
 | pcg_drv | sg13g2_nor2_2 | R0 | -0.960, 0.000 | 11.77 | 0.586 | 14.16 |
 | pcg_drv_hv | sg13g2_sdfrbp_2 | MY | 20.160, 0.000 | 375.30 | 0.879 | 386.57 |
 | pcg_q4_hv | sg13g2_sdfrbp_2 | MX | -120.000, 3.780 | 418.52 | 0.892 | 427.04 |
+| pcg_q4_trim | sg13g2_sdfbbp_1 | R0 | -179.040, 0.000 | 431.66 | 0.930 | 412.55 |
 | pcg_start | sg13g2_sdfrbp_2 | R180 | 20.160, 3.780 | 623.19 | 0.919 | 640.70 |
 | pcg_x2_hv | sg13g2_mux2_1 | MY | 5.760, 0.000 | 18.80 | 0.575 | 22.81 |
 | pfal2_and2_x1 | sg13g2_einvn_2 | R0 | -0.610, 0.000 | 28.57 | 0.782 | 24.12 |
@@ -92,4 +93,4 @@ one shape added (and2_1, R180), and a21oi_1 in all 8 orientations with its drawn
 | pfal_xor2_x1 | sg13g2_einvn_4 | MX | -0.485, 7.560 | 41.18 | 0.797 | 28.45 |
 | pfal_xor3_x1 | sg13g2_dfrbpq_1 | R0 | 0.015, -3.780 | 71.08 | 0.786 | 50.25 |
 
-367839 alignments XORed, 9597 (cell, kit cell, orientation) triples skipped by the area bound; 24.7 s (without the calibration).
+371455 alignments XORed, 10069 (cell, kit cell, orientation) triples skipped by the area bound; 53.7 s (without the calibration).
