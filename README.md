@@ -70,7 +70,8 @@ adb_fill_1/2/4, adb_decap_4/8 (double height, docs/cells.md); the single-height 
 kit's CoreSite rows: the power-clock generator's pcg_drv, pcg_drv_hv (thick oxide), pcg_clamp_gs,
 pcg_clamp_ref, pcg_start (start-up from a supply ramp), pcg_x2_hv (two-phase LC core), pcg_q4_hv
 (four-phase LC core: one CoreSite row, 144.00 x 3.78 um, with one pcg_start and two external
-inductors; docs/cells.md) and the interface cells if_sync, if_sense, cmos_icg, cmos_clkmux2
+inductors; docs/cells.md), pcg_q4_trim (the trim of one of pcg_q4_hv's tanks: a 6-bit switched
+cap_cmim bank, one CoreSite row, 217.92 x 3.78 um; docs/cells.md) and the interface cells if_sync, if_sense, cmos_icg, cmos_clkmux2
 (docs/cmos.md). Sign-off of every cell: reports/signoff.md.
 
 Errors are one line on stderr with exit code 2 (bad input) or 1 (a cell fails the tool's own rule
@@ -150,7 +151,7 @@ with the test or report that shows the item met.
 | `make chain-report` | reports/chain.md | ~10 s |
 | `make docs` | docs/template.png, the dimensioned template drawing | ~2 s |
 | `make views` | build/views/etchphase_sg13g2/ for ORFS; lib/lef/etchphase_sg13g2.lef, lib/cdl/etchphase_sg13g2.cdl | ~3 s |
-| `make lib-pcg` | Liberty and Verilog of pcg_drv, pcg_clamp_gs, pcg_clamp_ref, pcg_q4_hv (flow/liberty/pcg_lib.py: draw, extract, ngspice) | ~50 s (3 corners, 3 processes) |
+| `make lib-pcg` | Liberty and Verilog of pcg_drv, pcg_clamp_gs, pcg_clamp_ref, pcg_q4_hv, pcg_q4_trim (flow/liberty/pcg_lib.py: draw, extract, ngspice) | ~100 s (3 corners, 2 processes) |
 | `make orfs-examples` | examples/orfs/ through ORFS ($FLOW_HOME), kit DRC and LVS, cell counts, STA, planted faults -> reports/orfs.md | ~9 min (8 cores, loaded) |
 
 ## Layout of the repository

@@ -85,7 +85,7 @@ be); #N = the issue that asked for the item.
 | cell:cmos_icg | cell | cmos_icg: integrated clock gate: GCLK = CLK & GATE latched while CLK low; kit DRC 0, LVS match, placed and routed among kit cells, abutting kit cells, Liberty typ/slow/fast, LEF, Verilog; works after extraction | #6 | test_signoff_all, test_cmos_block, test_cmos_abutment_array, test_cmos_liberty_by_simulation, test_cmos_lib_views, test_cmos_function | cmos-liberty-complete |
 | cell:cmos_clkmux2 | cell | cmos_clkmux2: glitch-aware clock mux: X = S ? A1 : A0, S taken while both clocks low; kit DRC 0, LVS match, placed and routed among kit cells, abutting kit cells, Liberty typ/slow/fast, LEF, Verilog; works after extraction | #6 | test_signoff_all, test_cmos_block, test_cmos_abutment_array, test_cmos_liberty_by_simulation, test_cmos_lib_views, test_cmos_function | cmos-liberty-complete |
 | cell:pcg_q4_hv | cell | pcg_q4_hv: the four-phase LC generator core (two hv cross-coupled tanks locked in quadrature by rhigh and cap_cmim) as one CoreSite row cell, 144.00 x 3.78 um, beside one pcg_start and two external inductors; kit DRC 0, LVS match; extracted; LEF pins on the GDS pins, read by OpenROAD; in lib/lef, lib/cdl, lib/verilog; Liberty like the clamps (pin loads, leakage) at typ/slow/fast; not a kit cell (kit-XOR); starts with its pcg_start at three corners | #13, #21 | test_signoff_all, cargo:pcg_q4_hv_row_cell_and_its_tracks, test_cmos_abutment_array, test_extraction_and_function, test_generator_q4_extracted, test_lef_vs_gds_all_cells, test_lef_read_by_openroad, test_views_library, test_pcg_liberty, test_kit_xor, test_generator_startup_and_swing | q4-catalogue-inductors |
-| cell:pcg_q4_trim | cell | pcg_q4_trim: the trim of one pcg_q4_hv tank (a 6-bit switched cap_cmim bank on the tank's lines P and N, 5 fF steps per line, nMOS switches to VSS gated by T0..T5) as one CoreSite row cell, 217.92 x 3.78 um; kit DRC 0, LVS match against its hand-written CDL (MIM areas and perimeters, switch W/L); each drawn MIM the CDL's w x l; P / N Metal3 tracks, T0..T5 Metal2; abutting the CMOS row cells and kit cells; LEF pins on the GDS pins | #22 | test_signoff_all, cargo:pcg_q4_trim_row_cell_pins_and_mims, test_cmos_abutment_array, test_lef_vs_gds_all_cells | q4-catalogue-inductors |
+| cell:pcg_q4_trim | cell | pcg_q4_trim: the trim of one pcg_q4_hv tank (a 6-bit switched cap_cmim bank on the tank's lines P and N, 5 fF steps per line, nMOS switches to VSS gated by T0..T5) as one CoreSite row cell, 217.92 x 3.78 um; kit DRC 0, LVS match against its hand-written CDL (MIM areas and perimeters, switch W/L); each drawn MIM the CDL's w x l; P / N Metal3 tracks, T0..T5 Metal2; abutting the CMOS row cells and kit cells; extracted (Magic, --check against the CDL); LEF pins on the GDS pins, read by OpenROAD; in lib/lef, lib/cdl, lib/verilog; Liberty like the clamps at typ/slow/fast (P/N loads at code 0, code 63 in the header; T0..T5 loads; leakage; dont_use); not a kit cell (kit-XOR) | #22 | test_signoff_all, cargo:pcg_q4_trim_row_cell_pins_and_mims, test_cmos_abutment_array, test_extraction_and_function, test_lef_vs_gds_all_cells, test_lef_read_by_openroad, test_views_library, test_pcg_liberty, test_kit_xor | q4-catalogue-inductors |
 
 ## Template rules
 

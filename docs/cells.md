@@ -145,5 +145,13 @@ left at 0.
 - Above the row: Metal4, Metal5 and TopMetal1 over the capacitors are LEF OBS (the plates, the
   islands and their Metal4 columns), and on Metal3 the bottom plates' via pads between the P and N
   tracks; no metal of the cell leaves its outline.
-- Views: GDS, CDL, LEF (`etchphase cell pcg_q4_trim --out DIR`). Not yet in lib/ (LEF, CDL,
-  Verilog, Liberty) and not yet simulated in the generator (the trim search of the CDL's comment).
+- Views: GDS, CDL, LEF (`etchphase cell pcg_q4_trim --out DIR`), in lib/lef/etchphase_sg13g2.lef and
+  lib/cdl/etchphase_sg13g2.cdl (`make views`); the Verilog model (no function) in
+  lib/verilog/etchphase_pcg.v; Liberty by flow/liberty/pcg_lib.py: pin loads and leakage only,
+  dont_use and dont_touch, like the clamps. A Liberty pin has one capacitance: P's and N's are those
+  of code 0 (every switch off; 54.3 / 53.6 fF at typ, from the Magic extraction: the tracks and the
+  floating lower plates), and the header names code 63's (353.9 / 353.2 fF at typ); T0..T5 1.7, 1.9,
+  2.9, 5.7, 11.3, 21.9 fF at typ. Magic extracts it and flow/extract's --check matches the CDL (the
+  CDL's cap_cmim w is the side along the row, as the kit names it). Kit-XOR: closest kit cell
+  sg13g2_sdfbbp_1, fraction 0.930 (reports/kit-xor.md). Simulated in the generator by
+  flow/pcg/trim_q4.py (the CDL).

@@ -13,7 +13,7 @@ A design's `config.mk` (ORFS's ihp-sg13g2 platform, `make DESIGN_CONFIG=.../conf
 
 `SDC_FILE` defaults to `constraint.sdc` beside the config, `PLATFORM` to ihp-sg13g2. The two
 examples (examples/orfs/) are exactly this: `cmos_gate` (every CMOS row cell with a Liberty but
-pcg_q4_hv, which needs its inductors, among kit cells: cmos_clkmux2 -> cmos_icg gating an accumulator's clock, if_sync, if_sense, pcg_drv,
+pcg_q4_hv, which needs its inductors, and its trim pcg_q4_trim, among kit cells: cmos_clkmux2 -> cmos_icg gating an accumulator's clock, if_sync, if_sense, pcg_drv,
 pcg_clamp_gs, pcg_clamp_ref) and `adb_chain32` (the 32-stage PFAL chain as a structural netlist
 with if_sync and if_sense). ORFS writes only under `WORK_HOME` (flow/orfs/run.py sets it to
 build/orfs/<design>), so its flow folder needs no copy.
@@ -28,15 +28,17 @@ build/views/etchphase_sg13g2/ mirrors lib/, so that etchphase.mk works from eith
 | lef/etchphase_sg13g2.lef | every cell of `etchphase cell --all`, SITE AdbSite once (CoreSite is the kit's) | yes |
 | cdl/etchphase_sg13g2.cdl | every cell's hand-written schematic | yes |
 | gds/etchphase_sg13g2.gds | every cell | no (build/ only) |
-| liberty/etchphase_{cmos,adiabatic,pcg}_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib | the CMOS interface cells; the adiabatic and physical cells (docs/liberty-adiabatic.md); pcg_drv, pcg_clamp_gs, pcg_clamp_ref, pcg_q4_hv (flow/liberty/pcg_lib.py) | yes |
+| liberty/etchphase_{cmos,adiabatic,pcg}_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib | the CMOS interface cells; the adiabatic and physical cells (docs/liberty-adiabatic.md); pcg_drv, pcg_clamp_gs, pcg_clamp_ref, pcg_q4_hv, pcg_q4_trim (flow/liberty/pcg_lib.py) | yes |
 | verilog/etchphase_{cmos,adiabatic,pcg}.v | models; yosys and iverilog read them | yes |
 | orfs/*.tcl | the flow hooks | yes |
 
-pcg_drv, pcg_clamp_gs, pcg_clamp_ref and pcg_q4_hv have a Liberty of their own (`python3
+pcg_drv, pcg_clamp_gs, pcg_clamp_ref, pcg_q4_hv and pcg_q4_trim have a Liberty of their own (`python3
 flow/liberty/pcg_lib.py`: flow/liberty's benches on their Magic extraction; pcg_drv an inverter
-with 7x7 NLDM tables, the clamps and pcg_q4_hv pin loads and leakage only, no arcs: they are analog;
-dont_use, dont_touch; pcg_q4_hv's line loads are small-signal, the other lines held at VDD/2: see
-pcg_lib.py). pcg_drv_hv, pcg_x2_hv (thick oxide) and pcg_start, and any cell added after the
+with 7x7 NLDM tables, the clamps, pcg_q4_hv and pcg_q4_trim pin loads and leakage only, no arcs:
+they are analog; dont_use, dont_touch; pcg_q4_hv's line loads are small-signal, the other lines held
+at VDD/2; pcg_q4_trim's P and N loads are those of code 0 (every switch off: a Liberty pin has one
+capacitance; the code-63 figures are in the Liberty's header and the tables), T0..T5 its switches'
+gates: see pcg_lib.py). pcg_drv_hv, pcg_x2_hv (thick oxide) and pcg_start, and any cell added after the
 Liberty was last written, are in the LEF, GDS and CDL without a Liberty (make views lists them);
 a design cannot instantiate them through synthesis until they have one. pcg_drv_hv is an inverter
 like pcg_drv and pcg_lib.py's benches would take it (with the kit's cornerMOShv.lib in the deck),
