@@ -33,7 +33,8 @@
 #   make docs       the template drawing (docs/template.png)
 #   make views      build/views/etchphase_sg13g2/: the library for OpenROAD-flow-scripts (LEF, GDS, CDL, Liberty,
 #                   Verilog, lib/etchphase.mk and its Tcl hooks); updates lib/lef, lib/cdl (docs/orfs.md)
-#   make lib-pcg    Liberty and Verilog of pcg_drv, pcg_clamp_gs, pcg_clamp_ref, pcg_q4_hv (flow/liberty/pcg_lib.py)
+#   make lib-pcg    Liberty and Verilog of pcg_drv, pcg_clamp_gs, pcg_clamp_ref, pcg_q4_hv, pcg_q4_trim
+#                   (flow/liberty/pcg_lib.py)
 #   make orfs-examples  examples/orfs/ through ORFS ($$FLOW_HOME), kit DRC/LVS, cell counts (build/orfs/)
 #   make unmet      the unmet-figures list: reports/unmet.md from reports/unmet.csv, printed
 #   make release VERSION=x.y.z  tag a version; refused while the unmet-figures list holds a row

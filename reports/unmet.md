@@ -23,7 +23,7 @@ and `make release` refuses while it holds a row.
 | chip-startup-real-inductor | Test chip generator start-up with real inductors (parallel capacitance of the part) | starts from the supply ramp, typ/slow/fast | typ with pads: starts with ideal 1.377/1.5 mH (3.184 / 3.049 MHz, 40/40 and 46/46 bits, 27.0 / 25.9 uW; slow 3.204 MHz, 45/45) and with 0.3 pF across each L; latched with 0.1, 1, 2 and 4.22 pF (Bourns SDR1005-152KL, ramps 0.3-10 us); fast corner not run; pads as the kit netlist characterised (the devices in the run stop ngspice) | docs/test-plan.md | #12 |
 | shifter-driver-10x | Shifter driver of the brief (a CMOS inverter with pMOS W/L ten times nMOS W/L, sg13_lv) in the chain and the chip | the driver the chain and the chip ship meets it, or this row says why not and what was measured | pcg_drv (sg13_lv, MP1 3.00/0.13 against MN1 0.30/0.13 um: 10.0x) is drawn, signed off, characterised and in the ring tests (9.2 % typ with ref clamps); the chain and the chip use pcg_drv_hv instead (sg13_hv, MP1 59.00/0.45 against MN1 6.56/0.45 um: 9.0x) because it measured better (11.0 % typ); its ratio is set by the thick-oxide frame's fingers (100 pMOS of 0.59 um, 16 nMOS of 0.41 um); the hv sweep measured 10.93 % at 6.1x (16/64), 10.98 % at 9.0x (16/100), 10.79 % at 13.5x (16/150): no hv point at exactly 10x | reports/generator.md | #20 |
 | clamp-gs-overshoot | Gate-tied-to-source clamp (pcg_clamp_gs) swing | -0.3 V .. VDD + 0.3 V (the template's junction limit) | ring of pcg_drv with pcg_clamp_gs on the paper's load: 0.400 V beyond VDD at typ, 0.374 V at slow (-0.277 / -0.249 V below 0: within); the chain and chip use pcg_clamp_ref (0.237 / 0.225 V beyond VDD) | reports/generator.md | #20 |
-| pcg-cells-views | Liberty of every single-height cell, and each placed and routed in a block | pcg_drv_hv, pcg_start and pcg_x2_hv with Liberty at typ/slow/fast like pcg_drv and the clamps; pcg_x2_hv and pcg_q4_hv placed and routed in a block, kit DRC 0 / LVS match | no Liberty for pcg_drv_hv, pcg_start, pcg_x2_hv (lib/liberty/etchphase_pcg_*.lib hold pcg_drv, pcg_clamp_gs, pcg_clamp_ref only); pcg_drv_hv and pcg_start sit in the routed chain; pcg_x2_hv is signed off alone (kit DRC 0, LVS match) and never placed in a block; pcg_q4_hv has its Liberty (pin loads, leakage at typ/slow/fast) and is signed off alone and in the CMOS abutment array, never placed in a routed block (the chain gets it in issue 23) | reports/generator.md | #20 |
+| pcg-cells-views | Liberty of every single-height cell, and each placed and routed in a block | pcg_drv_hv, pcg_start and pcg_x2_hv with Liberty at typ/slow/fast like pcg_drv and the clamps; pcg_x2_hv and pcg_q4_hv placed and routed in a block, kit DRC 0 / LVS match | no Liberty for pcg_drv_hv, pcg_start, pcg_x2_hv (lib/liberty/etchphase_pcg_*.lib hold pcg_drv, pcg_clamp_gs, pcg_clamp_ref, pcg_q4_hv, pcg_q4_trim only); pcg_drv_hv and pcg_start sit in the routed chain; pcg_x2_hv is signed off alone (kit DRC 0, LVS match) and never placed in a block; pcg_q4_hv has its Liberty (pin loads, leakage at typ/slow/fast) and is signed off alone and in the CMOS abutment array, never placed in a routed block (the chain gets it in issue 23); pcg_q4_trim has its Liberty (P/N loads at code 0, T0..T5 loads, leakage at typ/slow/fast) and is signed off alone and in the CMOS abutment array, never placed in a routed block | reports/generator.md | #20 |
 | mt-swap-fault | Planted fault: the MT transistor's gate and source swapped must fail the two-phase function test | a test reads tests/cases/two_phase/mt_gate_source_swapped.toml and the two-phase function test fails on it | the recipe exists but no test reads it: there is no two-phase function test, because the pfal2 cells do not evaluate on two sine clocks (row two-phase) | reports/two-phase.md | #20 |
 | energy-vs-period-corners | Energy per cycle falls as the period grows (1 MHz < 3 MHz < 10 MHz), every logic cell at every corner | energy at 1 MHz < 3 MHz < 10 MHz at no load, at typ, slow, fast, sf, fs | typ: all 21 logic cells; slow: 12 of 21 do not (pfal_buf_x1 0.611 / 0.436 / 0.482 fJ at 1 / 3 / 10 MHz: leakage at 125 C outweighs the adiabatic loss at 1 MHz); fast 2, sf 1, fs 2 do not (lib/char) | lib/char/slow.csv | #24 |
 | planted-each-side | Every gate with a planted case just past its limit on each side and of each kind (e.g. 10.5 % off where 10 % is allowed, too fast and too slow) | every pass/fail limit of tests/ listed with cases just past it on each side that fail and one just inside that passes | most gates are shown to fail only on damage far past the limit, on one side (issue 24 lists them: re-simulation x1.2 / x0.5, CMOS arcs x0.5 only, convergence 1.8-2 %, kit XOR 0 / 0.02, LEF pin 0.48 um, spacing 10 nm, the adiabatic delay window ~150x the cell's own lag) | docs/brief.md | #24 |
