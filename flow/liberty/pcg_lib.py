@@ -12,7 +12,7 @@ core; issue 22: its tanks' trim).
                      tables (within 0.5 %) and the Liberty written from them with the committed files
 
 The benches are flow/liberty's (common.py decks and Runner, cells.py's arc, toggle and leakage
-tasks, the kit's 7x7 slew/load indices): this file only describes the four cells.
+tasks, the kit's 7x7 slew/load indices): this file only describes the five cells.
   pcg_drv        an inverter (IN -> OUT, negative unate): delay, transition and energy tables,
                  IN's capacitance with OUT switching, leakage with IN low and high.
   pcg_clamp_gs   PH (inout; the phase line it clamps; its devices are off between the rails):
