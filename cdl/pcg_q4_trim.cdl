@@ -17,8 +17,10 @@
 * Circuit: bit i is two cap_cmim of about 5 x 2^i fF, one from P and one from N, each to its own nMOS
 * switch to VSS (gate Ti). Switch on: the capacitor sits from the line to VSS (adds 5 x 2^i fF on each
 * line, 2.5 x 2^i fF across the tank). Switch off: the capacitor's lower node floats on the switch's
-* junction, a few tenths of a fF in series: the off bank adds a little fixed capacitance, the same on
-* both tanks when both carry the same cell.
+* junction in series. As drawn and extracted (the pcg Liberty, typ) P / N carry 54.3 / 53.6 fF at code
+* 0 (the 212 um Metal3 tracks, the floating lower plates and junctions) and 353.9 / 353.2 fF at code
+* 63: a fixed load of about 5 % of a line, the same on both tanks when both carry the cell (the tanks
+* ring about 2.5 % lower); flow/pcg/trim_q4.py runs this CDL, which leaves the tracks out.
 *   CPi / CNi  cap_cmim l = 2.30 um (across the row, as pcg_q4_hv's CQ) and w for 5 x 2^i fF by the kit's
 *              area and edge figures (1.5 fF/um2, 0.04 fF/um): 1.365, 2.780, 5.615, 11.280, 22.610,
 *              45.275 um (5.00, 10.00, 20.00, 40.00, 80.00, 160.00 fF). w is the side along the row (x)

@@ -16,8 +16,9 @@ The tester's search (one chip, one condition), on the signed code s (s > 0: tank
   1. run at s; if PC0 and PC1 rise at different rates over the second half of the run (the tanks are
      not locked: a frequency counter on each), the faster one is the faster tank; if they are locked,
      PC0 -> PC1 under 90 degrees means tank B is the faster (its line runs ahead), over 90 tank A.
-  2. a second code, 16 steps towards the slower tank, and the straight line through the two runs'
-     ln(f_B / f_A) (0 when locked) gives the code where the tanks ring together;
+  2. a second code, 16 steps towards the slower tank (2 if the tanks were locked at s = 0: they are
+     within a few steps then), and the straight line through the two runs' ln(f_B / f_A) (0 when
+     locked) gives the code where the tanks ring together;
   3. two codes on from there towards the turn while the codes measured on either side of the turn (where
      the faster tank changes) are more than 4 apart, then bisection between them; of the two codes either side of it, keep the one whose PC0 -> PC1 lag is nearer 90.
   4. the code kept is run again over FINAL_US (the verdict run).
@@ -51,7 +52,8 @@ OUT = os.path.join(P.ROOT, "reports", "generator-q4-trim.csv")
 LAG_TOL = 20.0  # degrees: every lag within 90 +- LAG_TOL (issue 22)
 TOP = (1 << LC.TRIM_BITS) - 1
 SEARCH_US, SLOW_US, FINAL_US = 20, 40, 40
-FIRST = 16  # the search's second code (times the direction the first run gave)
+FIRST = 16  # the search's second code (times the direction the first run gave), the tanks not locked at 0
+NEAR = 2  # the same when they are locked at s = 0 (then the tanks are already within a few steps)
 # With CPAR the tank holds 4.7 (2 pF) or 10 (5 pF) times the lines' capacitance: it rings 2.2 or 3.2 times
 # slower, its loss conductance grows, and one pcg_q4_hv does not start (an exploration beside the sweep:
 # no oscillation in 60 us at 2 pF, from a ramp or already running). So CPAR conditions run CORES cores
@@ -170,7 +172,7 @@ def search(base, log):
         return runs, None
     if base["cpar"] in NO_SEARCH:
         return runs, 0
-    s1 = FIRST * m0["dir"]
+    s1 = (NEAR if m0["locked"] else FIRST) * m0["dir"]
     m1 = at(s1)
     if not m1.get("osc"):
         return runs, None
@@ -239,6 +241,7 @@ def grid():
 def main():
     a = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     a.add_argument("--jobs", type=int, default=5, help="ngspice processes at a time (one per condition searched)")
+    a.add_argument("--out", default=OUT, help="the CSV written (default reports/generator-q4-trim.csv)")
     a.add_argument("--match", help="only the conditions whose name matches this regular expression (rows of "
                    "the others are kept from the CSV)")
     o = a.parse_args()
@@ -290,17 +293,17 @@ def main():
         done = list(ex.map(one, sorted(pts, key=lambda p: p["cpar"] > 0)))  # the conditions without CPAR first
     new = {name for name, _ in done}
     keep = []
-    if os.path.isfile(OUT) and rx:
-        keep = [r for r in csv.DictReader(open(OUT)) if r["point"] not in new]
+    if os.path.isfile(o.out) and rx:
+        keep = [r for r in csv.DictReader(open(o.out)) if r["point"] not in new]
     order = {p["point"]: i for i, p in enumerate(grid())}
     rows = keep + [r for _, rs in done for r in rs]
     rows.sort(key=lambda r: order.get(r["point"], 1 << 30))
-    with open(OUT + ".tmp", "w", newline="") as f:
+    with open(o.out + ".tmp", "w", newline="") as f:
         w = csv.DictWriter(f, COLS, extrasaction="ignore")
         w.writeheader()
         w.writerows(rows)
-    os.replace(OUT + ".tmp", OUT)
-    print("wrote %s: %d rows (%d conditions run now) in %.0f s" % (OUT, len(rows), len(pts), time.time() - t0))
+    os.replace(o.out + ".tmp", o.out)
+    print("wrote %s: %d rows (%d conditions run now) in %.0f s" % (o.out, len(rows), len(pts), time.time() - t0))
 
 
 if __name__ == "__main__":
