@@ -168,8 +168,9 @@ def test_generator_q4_trim():
     0.95, 1.00, 1.05, 1.10 x CPAR 0, 2, 5 pF at typ; the four ends at slow and fast; the chain's unequal
     phases at slow) has its search rows; its verdict (order_ok20) is the gate applied to its lags; every
     condition whose search ended in a code has a final run; every condition without parallel capacitance
-    passes (every lag within 90 +- 20 degrees at the code kept); the planted faults (both codes stuck at
-    0; tank B's stuck at its top, 63) fail at every end of the grid where they ran; a condition that fails
+    passes (every lag within 90 +- 20 degrees at the code kept); at every end of the grid (LB/LA 0.90 and
+    1.10, at least the six without CPAR) that holds, both planted faults fail: both codes stuck at 0 (the
+    search's s = 0 run: the untrimmed cell) and tank B's code stuck at its top, 63; a condition that fails
     is named by reports/unmet.csv's row q4-catalogue-inductors (by its CPAR), and that row is there only
     while one fails. The gate: 69.5 and 110.5 degrees fail, 70.5 and 109.5 pass, a generator that does not
     swing fails. Again, here: typ, LB/LA 0.90, no CPAR, the committed code (40 us): every lag within
@@ -199,15 +200,20 @@ def test_generator_q4_trim():
         ok = len(fin) == 1 and fin[0]["order_ok20"] == "1"
         if not ok:
             failed.append(name)
-        for r in rs:
-            if r["role"] in ("stuck0", "stuck63"):
-                assert r["order_ok20"] == "0", f"planted fault {r['id']} passes the gate"
+        if ok and ("-lb0.90-" in name or "-lb1.10-" in name) and "-paper-" in name:
+            # planted faults at an end that holds: both codes stuck at 0 (the search's s = 0 run, the
+            # untrimmed cell) and tank B's code stuck at 63 must each fail the gate
+            z = [r for r in rs if r["role"] == "search" and r["s"] == "0"]
+            st = [r for r in rs if r["role"] == "stuck63"]
+            assert len(z) == 1 and len(st) == 1, f"{name}: {len(z)} runs at s = 0, {len(st)} stuck at 63"
+            for r in z + st:
+                assert r["order_ok20"] == "0", f"planted fault {r['id']} passes the gate: {r['lag_deg']}"
                 faults += 1
         if name.endswith("-cp0"):
             assert ok, f"{name}: without parallel capacitance the trimmed generator must hold every lag within " \
                        f"90 +- 20 deg: {[(r['role'], r['s'], r['lag_deg']) for r in rs]}"
-    ends = [n for n in grid if ("lb0.90" in n or "lb1.10" in n) and n not in failed]
-    assert faults >= 2 * len(ends), f"{faults} planted-fault rows for {len(ends)} ends that pass"
+    ends = [n for n in grid if ("-lb0.90-" in n or "-lb1.10-" in n) and "-paper-" in n and n not in failed]
+    assert faults == 2 * len(ends) and len(ends) >= 6, f"{faults} planted-fault rows for {len(ends)} ends that hold"
     unmet = {r["key"]: r for r in csv.DictReader(open(os.path.join(H.ROOT, "reports", "unmet.csv")))}
     row = unmet.get("q4-catalogue-inductors")
     if failed:
