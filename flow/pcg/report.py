@@ -925,6 +925,17 @@ def q4_md(starts=None):
     return "\n".join(L)
 
 
+def old_rule(by):
+    """Conditions locked at s = 0 whose second code was FIRST steps on (searched before NEAR was the rule)."""
+    out = []
+    for n, rs in by.items():
+        z = [r for r in rs if r["role"] == "search" and r["s"] == "0" and r["locked"] == "1"]
+        if z and any(r["role"] == "search" and r["s"] in (str(T.FIRST), str(-T.FIRST)) for r in rs):
+            out.append(n)
+    return (" Searched before the rule for tanks locked at s = 0 was set (second code %d steps on, one run more "
+            "than the rule; the code is kept the same way): %s." % (T.FIRST, ", ".join(sorted(out)))) if out else ""
+
+
 def trim_md():
     """Quadrature with catalogue inductors (issue 22): flow/pcg/trim_q4.py, reports/generator-q4-trim.csv."""
     rows = list(csv.DictReader(open(os.path.join(REP, "generator-q4-trim.csv"))))
@@ -985,10 +996,11 @@ def trim_md():
       "bank's reactive power into loss; what the bank costs in all is measured below.\n")
     w("The search a tester follows (flow/pcg/trim_q4.py docstring): run at s = 0; a frequency counter on PC0 and "
       "one on PC1 say which tank is the faster while they are not locked, the PC0 -> PC1 lag (under 90: tank B "
-      "faster) once they are; a second run 16 codes towards the slower tank and the straight line through the "
-      "two frequency ratios give the code; then steps towards the turn and bisection; of the two codes either "
-      "side of the turn the one whose lag is nearer 90 degrees is kept and run again for %d us (the verdict).\n"
-      % T.FINAL_US)
+      "faster) once they are; a second run %d codes towards the slower tank (%d when they were locked at s = 0) "
+      "and the straight line through the two frequency ratios give the code; then steps towards the turn and "
+      "bisection; of the two codes either side of the turn the one whose lag is nearer 90 degrees is kept and "
+      "run again for %d us or the search runs' length if longer (the verdict).%s\n"
+      % (T.FIRST, T.NEAR, T.FINAL_US, old_rule(by)))
     out = []
     for p in T.grid():
         n = p["point"]

@@ -175,7 +175,7 @@ def test_generator_q4_trim():
     while one fails. The gate: 69.5 and 110.5 degrees fail, 70.5 and 109.5 pass, a generator that does not
     swing fails. Again, here: typ, LB/LA 0.90, no CPAR, the committed code (40 us): every lag within
     90 +- 20, within 1.5 degrees of the CSV's lags, efficiency within 1 % of the CSV's; both codes at 0
-    (the untrimmed cell, 20 us): fails. Two ngspice runs, about 5 CPU-min."""
+    (the untrimmed cell, 20 us): fails. Two ngspice runs: 7.0 CPU-min measured (418 s wall, 2 jobs)."""
     sys.path.insert(0, os.path.join(H.ROOT, "flow", "pcg"))
     import trim_q4 as T
     for lo, hi, want in ((70.5, 109.5, True), (69.5, 100.0, False), (80.0, 110.5, False), (90.0, 90.0, True)):
@@ -227,7 +227,7 @@ def test_generator_q4_trim():
     assert trim_gate(lags), f"{TRIM_POINT} at codes {fin['code_a']}/{fin['code_b']}: lags {lags}"
     lo, hi = map(float, fin["lag_deg"].split(".."))
     assert abs(lags[0] - lo) <= 1.5 and abs(lags[1] - hi) <= 1.5, f"lags {lags} against the CSV's {fin['lag_deg']}"
-    assert abs(100 * eff / float(fin["eff_pct"]) - 100) <= 1.0, f"efficiency {100 * eff:.2f} % against {fin['eff_pct']} %"
+    assert abs(100 * eff / float(fin["eff_pct"]) - 1) <= 0.01, f"efficiency {100 * eff:.2f} % against {fin['eff_pct']} %"
     bad, _, _ = trim_bench(0, 0, 20)
     assert not trim_gate(bad), f"{TRIM_POINT} untrimmed (codes 0/0) passes the gate: lags {bad}"
     return (f"{len(grid)} conditions, {len(grid) - len(failed)} hold 90 +- 20 deg ({len(failed)} fail: "

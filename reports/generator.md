@@ -458,7 +458,7 @@ Start from a 1 us supply ramp (flow/pcg/check_start.py, pcg_q4_hv with pcg_start
 | slow | 10.65 | 7.30 | 84.6..94.5 | -0.021..1.009 | does not start | 264.5..273.7 |
 | fast | 2.97 | 2.26 | 89.6..90.4 | -0.086..1.347 | does not start | 269.6..270.4 |
 
-48 checks, 0 failed, cdl netlists, 154 s; without pcg_start: 36 checks, 36 failed (planted fault: noaid), cdl netlists, 14 s; planted fault (tests/cases/generator/q4_lead_on_lagging_line.toml, CQk on PC(k+1)): 12 checks, 3 failed (planted fault: q4_lead_on_lagging_line.toml), cdl netlists, 77 s
+48 checks, 0 failed, cdl netlists, 261 s; without pcg_start: 36 checks, 36 failed (planted fault: noaid), cdl netlists, 20 s; planted fault (tests/cases/generator/q4_lead_on_lagging_line.toml, CQk on PC(k+1)): 12 checks, 3 failed (planted fault: q4_lead_on_lagging_line.toml), cdl netlists, 119 s
 
 
 ### pcg_q4_hv drawn: CDL against extracted
@@ -481,7 +481,7 @@ Start from a 1 us supply ramp, extracted (flow/pcg/check_start.py --netlist extr
 | slow | 14.06 | 9.49 | 51.3..127.3 | -0.018..1.044 | 252.9..286.2 |
 | fast | 3.07 | 2.22 | 86.6..93.6 | -0.086..1.347 | 261.7..278.6 |
 
-12 checks, 0 failed, extracted netlists, 113 s; planted fault (q4_lead_on_lagging_line.toml on the extracted netlist): 12 checks, 3 failed (planted fault: q4_lead_on_lagging_line.toml), extracted netlists, 126 s
+12 checks, 0 failed, extracted netlists, 250 s; planted fault (q4_lead_on_lagging_line.toml on the extracted netlist): 12 checks, 3 failed (planted fault: q4_lead_on_lagging_line.toml), extracted netlists, 256 s
 
 ### What it reaches, what limits it
 
@@ -491,13 +491,76 @@ Start from a 1 us supply ramp, extracted (flow/pcg/check_start.py --netlist extr
 
 - Fixed costs: every bias of pcg_q4_hv is its own lines (no reference, no bias current); pcg_start and the gate networks are inside the supply figures above. The start itself costs once, beyond the steady power over the same 40 us from t = 0 (S8): 7.10 pJ at typ (3.0 us of running), 4.16 pJ at slow (2.7 us of running), 11.64 pJ at fast (2.8 us of running).
 
-- The lock is weak because it is cheap, and that is its limit. With equal parts the tanks settle 90 degrees apart (the lags above); with tank B's inductor off tank A's (S2, S9): cell RB 150k CQ 10f at LB/LA 0.98: 210.7..328.5 deg (outside 90 +- 45); cell RB 150k CQ 10f at LB/LA 0.99: 49.0..131.0 deg (within 90 +- 45); cell RB 150k CQ 10f at LB/LA 1.01: 50.9..129.1 deg (within 90 +- 45); cell RB 150k CQ 10f at LB/LA 1.02: 192.4..348.2 deg (outside 90 +- 45); RB 150k CQ 20f at LB/LA 0.98: 40.6..139.4 deg (outside 90 +- 45); RB 150k CQ 20f at LB/LA 1.02: 42.2..137.9 deg (outside 90 +- 45); RB 150k CQ 40f at LB/LA 1.02: 68.8..111.2 deg (within 90 +- 45); RB 150k CQ 40f at LB/LA 1.05: 6.1..173.9 deg (outside 90 +- 45); k1 kl5 ksign-1 at LB/LA 1.02: 58.4..121.6 deg (within 90 +- 45); k1 kl10 ksign-1 at LB/LA 1.02: 0.8..359.9 deg (outside 90 +- 45). The physics: to hold two tanks detuned by d = df/f in quadrature the lock must supply a reactive current of about 2 d times the tank current (V w C ~ 25 uA here), 0.5 uA per line for d = 1 %, more than the load's own current; the QRC lock only retimes the pairs' own current (about the loss current), and a lock strong enough for catalogue tolerances (E6 parts: +-5..20 %) costs more than the load. Stronger locks measured: CQ 20 fF 40.64 % at equal parts, CQ 40 fF 34.26 % at equal parts. So the two inductors must be matched (pairs selected or trimmed to well under 1 %), or tank B needs a tuning loop (a phase detector from PC0/PC1 steering a varactor on PC1/PC3; not built). The chain's unequal phase loads alone (S7: tank A 693 fF of load, tank B 707 fF, against 1 pF of pads) move the lags to 66.5..113.4 deg at typ, 48.6..131.4 deg at slow, 75.8..104.1 deg at fast.
+- The lock is weak because it is cheap, and that is its limit. With equal parts the tanks settle 90 degrees apart (the lags above); with tank B's inductor off tank A's (S2, S9): cell RB 150k CQ 10f at LB/LA 0.98: 210.7..328.5 deg (outside 90 +- 45); cell RB 150k CQ 10f at LB/LA 0.99: 49.0..131.0 deg (within 90 +- 45); cell RB 150k CQ 10f at LB/LA 1.01: 50.9..129.1 deg (within 90 +- 45); cell RB 150k CQ 10f at LB/LA 1.02: 192.4..348.2 deg (outside 90 +- 45); RB 150k CQ 20f at LB/LA 0.98: 40.6..139.4 deg (outside 90 +- 45); RB 150k CQ 20f at LB/LA 1.02: 42.2..137.9 deg (outside 90 +- 45); RB 150k CQ 40f at LB/LA 1.02: 68.8..111.2 deg (within 90 +- 45); RB 150k CQ 40f at LB/LA 1.05: 6.1..173.9 deg (outside 90 +- 45); k1 kl5 ksign-1 at LB/LA 1.02: 58.4..121.6 deg (within 90 +- 45); k1 kl10 ksign-1 at LB/LA 1.02: 0.8..359.9 deg (outside 90 +- 45). The physics: to hold two tanks detuned by d = df/f in quadrature the lock must supply a reactive current of about 2 d times the tank current (V w C ~ 25 uA here), 0.5 uA per line for d = 1 %, more than the load's own current; the QRC lock only retimes the pairs' own current (about the loss current), and a lock strong enough for catalogue tolerances (E6 parts: +-5..20 %) costs more than the load. Stronger locks measured: CQ 20 fF 40.64 % at equal parts, CQ 40 fF 34.26 % at equal parts. So the two tanks must be tuned to one frequency, not pulled: pcg_q4_trim (below, issue 22) adds capacitance to the faster tank. The chain's unequal phase loads alone (S7: tank A 693 fF of load, tank B 707 fF, against 1 pF of pads) move the lags to 66.5..113.4 deg at typ, 48.6..131.4 deg at slow, 75.8..104.1 deg at fast.
 
 - Candidate (a), parallel tanks, is the same circuit seen per line: a 1 mH from each line to a mid node works like the differential 2.2 mH (S6: 42.66 % at 4.911 MHz, ESR 0.613 uW, against 43.43 % at 4.683 MHz, ESR 0.588 uW with the same one-gate inverters, S1) and needs four inductors and a mid capacitor instead of two inductors.
 
 - Weak Q4 (coupling inverters with 20 um channels) measured 44.45 % with equal parts, about a point above QRC, and also turned from the reverse rotation (S2). Its lock is a rail-to-line current, QRC's is not: with tank B 2 % off, weak Q4 held the lags within 58.4..121.6 deg only with 5 um channels (32.24 % with equal parts), QRC within 68.8..111.2 deg with CQ 40 fF (34.26 %). pcg_q4_hv is QRC.
 
-- Not done: the chain system with it (energy per bit per stage from VDD), the inductors' self-resonance, and the tuning loop above.
+- Not done: the chain system with it (energy per bit per stage from VDD); the inductors' self-resonance only as a parallel capacitance (below).
+
+
+### Quadrature with catalogue inductors: pcg_q4_trim (issue 22)
+
+`python3 flow/pcg/trim_q4.py` (`make q4-trim`; reports/generator-q4-trim.csv, 117 runs, 806 CPU-min of ngspice): the bench above (pcg_q4_hv and pcg_start from their CDL, two 2.2 mH at Q_L 40, 0.5 pF of pad per line, the paper's load, a 1 us ramp) with tank B's inductor LB/LA times tank A's (its ESR scaled with sqrt(LB/LA)), CPAR across each inductor (its own parallel capacitance, the same on both parts; then the ESR is the one of Q_L 40 at the frequency the tank runs at, so that only the capacitance changes), and one pcg_q4_trim (cdl/pcg_q4_trim.cdl) on each tank (with CPAR more cores and trims: below). The gate: every lag PC(k) -> PC(k+1), k = 0..3, over the last 10 periods within 90 +- 20 degrees.
+
+What holds two tanks of catalogue parts 90 degrees apart, and why the others lost:
+
+- A stronger lock (the QRC lead or coupling inverters, above): it pulls detuned tanks by a current of about 2 d times the tank current, paid as loss; measured, CQ 40 fF held 2 % at 34 % efficiency and let 5 % go. LB/LA 0.90..1.10 detunes the tanks by up to 5 % in frequency.
+- A reactive (lossless) lock: coupling capacitors between the tanks' lines or a coupled-inductor pair on the board. The two tank modes (PC0-PC2 and PC1-PC3 differential) of a lossless reciprocal network obey w^2 x = K x with K real and symmetric (K = [[wA^2, k], [k, wB^2]] in the modes' coordinates, k the coupling): its eigenvectors are real, so each normal mode has the two tanks in phase or in antiphase, 0 or 180 degrees, never 90; the coupling only splits the two modes further apart (sqrt((wA^2 - wB^2)^2 + 4 k^2)). A 90 degree rotation needs the two modes degenerate and a non-reciprocal or lossy element to pick the rotation. Measured: the QM family (capacitors PC0-PC3, PC2-PC1, above) pulled the tanks towards 0/180 degrees and drifted.
+- A tuning loop (a phase detector on PC0/PC1 steering a varactor or a switched bank on tank B): its detector must square the lines, and a CMOS inverter on a 4.7 MHz line that slews over 100 ns burns crossover current. Measured, the least front end (one hv inverter of the cell's size on PC0 and one on PC1, each followed by a second): supply 2.450 uW against 2.382 uW without it, +0.068 uW (3 % of the generator's supply, 7 % of its load's power) before any XOR, filter or varactor; efficiency 41.13 % against 42.31 %. What a loop would add over a trim is following drift after the bench (temperature, supply, the parts' ageing); how far the kept code holds over such drift was not measured.
+- A trim (chosen): pcg_q4_trim, one per tank: six bits of cap_cmim pairs (5, 10, ... 160 fF on each line) switched to VSS by lv nMOS, set once on the bench; only the faster tank gets capacitance (the signed code s: s > 0 on tank B, s < 0 on tank A). No current flows but the capacitors' own; by its sizes (2 pi f R C under 0.01 per bit at 4.7 MHz) the switches' on-resistance turns under 1 % of the bank's reactive power into loss; what the bank costs in all is measured below.
+
+The search a tester follows (flow/pcg/trim_q4.py docstring): run at s = 0; a frequency counter on PC0 and one on PC1 say which tank is the faster while they are not locked, the PC0 -> PC1 lag (under 90: tank B faster) once they are; a second run 16 codes towards the slower tank (2 when they were locked at s = 0) and the straight line through the two frequency ratios give the code; then steps towards the turn and bisection; of the two codes either side of the turn the one whose lag is nearer 90 degrees is kept and run again for 40 us or the search runs' length if longer (the verdict). Searched before the rule for tanks locked at s = 0 was set (second code 16 steps on, one run more than the rule; the code is kept the same way): typ-paper-lb1.00-cp2.
+
+| corner | load | LB/LA | CPAR (pF) | cores / trims per tank | untrimmed (s = 0): lags (deg) | search runs | code kept (A / B) | lags at the code (deg) | efficiency | f (MHz) | 90 +- 20 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | paper, 2.2 mH | 0.90 | 0 | 1 / 1 | 4.3..339.4 (not locked: f_A 4.6635, f_B 4.9106 MHz) | 5 | 0 / 24 | 83.1..96.9 | 41.25 % | 4.6577 | holds |
+| typ | paper, 2.2 mH | 0.95 | 0 | 1 / 1 | 39.0..141.4 (not locked: f_A 4.6624, f_B 4.7791 MHz) | 6 | 0 / 12 | 82.8..97.2 | 41.75 % | 4.6533 | holds |
+| typ | paper, 2.2 mH | 1.00 | 0 | 1 / 1 | 89.4..90.6 | 3 | 0 / 0 | 90.0..90.0 | 42.22 % | 4.6554 | holds |
+| typ | paper, 2.2 mH | 1.05 | 0 | 1 / 1 | 1.2..366.8 (not locked: f_A 4.6591, f_B 4.5490 MHz) | 5 | 11 / 0 | 89.4..90.6 | 42.13 % | 4.5428 | holds |
+| typ | paper, 2.2 mH | 1.10 | 0 | 1 / 1 | 5.9..359.2 (not locked: f_A 4.6595, f_B 4.4433 MHz) | 5 | 22 / 0 | 89.8..90.2 | 42.01 % | 4.4375 | holds |
+| typ | paper, 2.2 mH | 0.90 | 2 | 2 / 2 | 5.8..339.2 (not locked: f_A 2.1172, f_B 2.2401 MHz) | 7 | 0 / 59 | 85.0..95.1 | 27.09 % | 2.1165 | holds |
+| typ | paper, 2.2 mH | 0.95 | 2 | 2 / 2 | 40.2..140.1 (not locked: f_A 2.1165, f_B 2.1722 MHz) | 5 | 0 / 28 | 87.7..92.4 | 27.54 % | 2.1164 | holds |
+| typ | paper, 2.2 mH | 1.00 | 2 | 2 / 2 | 87.5..92.6 | 4 | 0 / 0 | 87.5..92.6 | 27.96 % | 2.1164 | holds |
+| typ | paper, 2.2 mH | 1.05 | 2 | 2 / 2 | 203.3..341.1 (not locked: f_A 2.1162, f_B 2.0660 MHz) | 5 | 26 / 0 | 83.3..96.8 | 27.84 % | 2.0657 | holds |
+| typ | paper, 2.2 mH | 1.10 | 2 | 2 / 2 | 7.2..376.0 (not locked: f_A 2.1170, f_B 2.0191 MHz) | 5 | 53 / 0 | 88.8..91.3 | 27.71 % | 2.0175 | holds |
+| typ | paper, 2.2 mH | 0.90 | 5 | 3 / 1 | 6.1..338.9 (not locked: f_A 1.4335, f_B 1.5126 MHz) | 1 | 0 / 0 | 6.1..338.9 (not locked: f_A 1.4335, f_B 1.5126 MHz) | 21.15 % | 1.4342 | FAILS |
+| typ | paper, 2.2 mH | 0.95 | 5 | 3 / 1 | 4.9..174.8 (not locked: f_A 1.4335, f_B 1.4708 MHz) | 1 | 0 / 0 | 4.9..174.8 (not locked: f_A 1.4335, f_B 1.4708 MHz) | 21.03 % | 1.4344 | FAILS |
+| typ | paper, 2.2 mH | 1.00 | 5 | 3 / 1 | 88.5..91.5 | 1 | 0 / 0 | 88.5..91.5 | 21.16 % | 1.4332 | holds |
+| typ | paper, 2.2 mH | 1.05 | 5 | 3 / 1 | 4.4..360.0 (not locked: f_A 1.4333, f_B 1.3987 MHz) | 1 | 0 / 0 | 4.4..360.0 (not locked: f_A 1.4333, f_B 1.3987 MHz) | 21.65 % | 1.4324 | FAILS |
+| typ | paper, 2.2 mH | 1.10 | 5 | 3 / 1 | 7.3..358.8 (not locked: f_A 1.4335, f_B 1.3664 MHz) | 1 | 0 / 0 | 7.3..358.8 (not locked: f_A 1.4335, f_B 1.3664 MHz) | 21.62 % | 1.4331 | FAILS |
+| slow | paper, 2.2 mH | 0.90 | 0 | 1 / 1 | 6.1..339.9 (not locked: f_A 4.6786, f_B 4.9374 MHz) | 5 | 0 / 22 | 85.8..94.3 | 45.12 % | 4.6757 | holds |
+| slow | paper, 2.2 mH | 1.10 | 0 | 1 / 1 | 3.5..372.6 (not locked: f_A 4.6784, f_B 4.4606 MHz) | 5 | 20 / 0 | 79.4..100.6 | 46.09 % | 4.4570 | holds |
+| slow | paper, 2.2 mH | 0.90 | 5 | 3 / 1 | no oscillation (150 us) | 1 | - | - | - | - | FAILS |
+| slow | paper, 2.2 mH | 1.10 | 5 | 3 / 1 | no oscillation (150 us) | 1 | - | - | - | - | FAILS |
+| fast | paper, 2.2 mH | 0.90 | 0 | 1 / 1 | 3.2..339.7 (not locked: f_A 4.5945, f_B 4.8380 MHz) | 6 | 0 / 29 | 87.7..92.3 | 30.61 % | 4.5789 | holds |
+| fast | paper, 2.2 mH | 1.10 | 0 | 1 / 1 | 181.8..379.0 (not locked: f_A 4.5863, f_B 4.3703 MHz) | 5 | 26 / 0 | 89.8..90.2 | 31.08 % | 4.3603 | holds |
+| fast | paper, 2.2 mH | 0.90 | 5 | 3 / 1 | 1.7..334.7 (not locked: f_A 1.4210, f_B 1.4988 MHz) | 1 | 0 / 0 | 1.7..334.7 (not locked: f_A 1.4210, f_B 1.4988 MHz) | 14.40 % | 1.4221 | FAILS |
+| fast | paper, 2.2 mH | 1.10 | 5 | 3 / 1 | 3.2..372.7 (not locked: f_A 1.4208, f_B 1.3532 MHz) | 1 | 0 / 0 | 3.2..372.7 (not locked: f_A 1.4208, f_B 1.3532 MHz) | 14.60 % | 1.4220 | FAILS |
+| slow | chain, unequal phases, 1 mH | 1.00 | 0 | 1 / 1 | 43.1..136.9 | 3 | 1 / 0 | 82.5..97.5 | 35.70 % | 7.4800 | holds |
+
+Planted faults at the grid's ends (the trim stuck at one end): both codes at 0 (the untrimmed cell: the search's s = 0 run), and tank B's code stuck at its top (63) with tank A's at 0:
+
+| condition | both codes 0: lags (deg) | gate | tank B at 63: lags (deg) | gate |
+|---|---|---|---|---|
+| typ-paper-lb0.90-cp0 | 4.3..339.4 (not locked: f_A 4.6635, f_B 4.9106 MHz) | fails | 1.0..348.8 (not locked: f_A 4.6597, f_B 4.3491 MHz) | fails |
+| typ-paper-lb1.10-cp0 | 5.9..359.2 (not locked: f_A 4.6595, f_B 4.4433 MHz) | fails | 4.2..417.5 (not locked: f_A 4.6603, f_B 3.9413 MHz) | fails |
+| typ-paper-lb0.90-cp2 | 5.8..339.2 (not locked: f_A 2.1172, f_B 2.2401 MHz) | fails | 29.9..150.3 (not locked: f_A 2.1145, f_B 2.1109 MHz) | fails |
+| typ-paper-lb1.10-cp2 | 7.2..376.0 (not locked: f_A 2.1170, f_B 2.0191 MHz) | fails | no oscillation (60 us) | fails |
+| slow-paper-lb0.90-cp0 | 6.1..339.9 (not locked: f_A 4.6786, f_B 4.9374 MHz) | fails | no oscillation (40 us) | fails |
+| slow-paper-lb1.10-cp0 | 3.5..372.6 (not locked: f_A 4.6784, f_B 4.4606 MHz) | fails | no oscillation (40 us) | fails |
+| fast-paper-lb0.90-cp0 | 3.2..339.7 (not locked: f_A 4.5945, f_B 4.8380 MHz) | fails | 7.3..358.8 (not locked: f_A 4.5831, f_B 4.3319 MHz) | fails |
+| fast-paper-lb1.10-cp0 | 181.8..379.0 (not locked: f_A 4.5863, f_B 4.3703 MHz) | fails | 15.2..406.8 (not locked: f_A 4.5877, f_B 3.9047 MHz) | fails |
+
+What the trim costs (typ, paper's load, 2.2 mH, Q_L 40):
+- at LB/LA 1.00: the cell alone 42.31 % (40 us; sweep_q4 S3 42.31 % over 20 us), with the two banks (trimmed, codes 0 / 0) 42.22 %.
+- trimmed, over LB/LA: 0.90: 41.25 % at 4.6577 MHz (codes 0 / 24); 0.95: 41.75 % at 4.6533 MHz (codes 0 / 12); 1.00: 42.22 % at 4.6554 MHz (codes 0 / 0); 1.05: 42.13 % at 4.5428 MHz (codes 11 / 0); 1.10: 42.01 % at 4.4375 MHz (codes 22 / 0).
+- converged: the LB/LA 0.90 verdict run with reltol and the maximum step halved: 41.26 % against 41.25 % (+0.02 %), lags 83.1..96.9 against 83.1..96.9 deg.
+- resolution: one code step (5 fF on each line, 2.5 fF across the tank, about 0.47 % of its capacitance) moved the locked PC0 -> PC1 lag by 7.9..44.4 degrees (28 pairs of neighbouring codes in the searches); half a step is what the code kept can leave.
+
+Parallel capacitance (CPAR across each part, the same on both): with 2 or 5 pF across each 2.2 mH part a tank holds about 4.7 or 10 times the capacitance of the chip's lines and rings at about 2.1 or 1.45 MHz, near the part's own resonance; its loss conductance grows with it. One pcg_q4_hv (its inverters the weakest that start at 0 pF) then does not run: at 2 pF, LB/LA 1.00, one core: no oscillation (60 us). So the CPAR conditions run 2 at 2 pF / 3 at 5 pF pcg_q4_hv in parallel on the four lines (one pcg_start), and 2 at 2 pF pcg_q4_trim per tank on one code (LB/LA 0.90 at 2 pF wants about 0.56 pF more on each line of the faster tank, beyond one cell's 315 fF). At 5 pF one run at s = 0 (150 us) and no search: the trim that 5 pF needs (about 2.5 pF on each line, eight cells per tank) and its search (about five runs of that length per condition) were not run. 8 of the 14 CPAR conditions fail: typ-paper-lb0.90-cp5, typ-paper-lb0.95-cp5, typ-paper-lb1.05-cp5, typ-paper-lb1.10-cp5, slow-paper-lb0.90-cp5, slow-paper-lb1.10-cp5, fast-paper-lb0.90-cp5, fast-paper-lb1.10-cp5.
+
 
 ## DC tests (used by flow/pcg/check_ring.py)
 

@@ -34,7 +34,7 @@ and `make release` refuses while it holds a row.
 | flow-package | Explicit imports, no path hacks: flow/ as one Python package, one place for the kit environment, ngspice and the cell functions | no sys.path edit in flow/ or tests/; one module per concern | 47 files of flow/ put folders on sys.path to import each other; two CMOS characterisers (flow/liberty/cells.py ~ char2/cells.py) (issue 33) | docs/brief.md | #33 |
 | headline-figures-ci | Every headline figure of reports/ re-checked in CI by an independent simulation | each report's headline figures listed with a tolerance and re-checked in CI by a bench that shares no measuring code with the report | none is: reports/chain.md, generator.md, adder.md, vs-kit.md, two-phase.md, kit-fidelity.md and docs/test-plan.md are regenerated only by their make targets (issue 34) | docs/brief.md | #34 |
 | interface-crossover | Interface cells (if_sync, if_sense) that do not burn crossover current on phase-slewed inputs | the interface's energy per cycle from VDD below the generator's in the 32-stage system | measured beside the project: 358.7 fJ per cycle from VDD in the interface against the generator's 230.5 fJ (32-stage chain on pcg_q4_hv, typ); reports/adder.md: 1184.2 of 1325.4 fJ per addition is the interface (issue 35) | reports/adder.md | #35 |
-| q4-catalogue-inductors | pcg_q4_hv holds quadrature with catalogue inductors (+-10 %, 0-5 pF parallel capacitance) | every lag within 90 +- 20 deg over LB/LA 0.90..1.10 and 0..5 pF at typ, slow, fast | quadrature only with the inductors matched to within about 1 % (LB/LA 0.99: lags 40.4 / 139.6 deg; 0.98 and 1.02: no lock) (issue 22) | reports/generator.md | #22 |
+| q4-catalogue-inductors | pcg_q4_hv holds quadrature with catalogue inductors (+-10 %, 0-5 pF parallel capacitance) | every lag within 90 +- 20 deg over LB/LA 0.90..1.10 and 0..5 pF at typ, slow, fast | pcg_q4_trim on each tank (6-bit cap_cmim bank; its code from the tester's search, flow/pcg/trim_q4.py): at 0 pF every lag within 90 +- 20 deg over LB/LA 0.90..1.10 at typ (worst 82.8..97.2 deg), at the ends at slow (worst 79.4..100.6) and fast, and on the chain's unequal phases at slow (82.5..97.5; untrimmed 43.1..136.9); at 2 pF (two pcg_q4_hv in parallel, one does not run; two trims per tank) all five hold at typ (worst 83.3..96.8); at 5 pF (three pcg_q4_hv, no trim search: it needs about eight trims per tank) only LB/LA 1.00 holds (88.5..91.5 deg): typ 0.90 / 0.95 / 1.05 / 1.10 and the fast ends fail untrimmed, the slow ends do not start within 150 us (issue 22) | reports/generator.md | #22 |
 | corners-all | `make corners-all`: the remaining corners fast, sf, fs, regenerated and checked like typ and slow, with their Liberty | lib/char fast, sf, fs regenerated in full and compared like typ and slow; Liberty (adiabatic, CMOS, pcg) at sf and fs too | CI regenerates the fast/sf/fs rows of three cells (pfal_buf_x1, ecrl_buf_x1, n2n2p_buf_x1: 360 fields equal, test_char_corners_subset); the full corners (~3 corners x 6 min x 3 cores) only in make corners-all; no sf/fs Liberty: adiabatic pin figures at sf/fs not measured (~1.5 CPU-min), CMOS sf/fs ~23 CPU-min more in make lib, and neither checkable like the others: OpenSTA links each corner with the kit's sg13g2_stdcell Liberty of that corner, and the kit ships none at sf/fs | docs/liberty-adiabatic.md | #20 |
 | run-folder-per-worker | One run folder per worker: every parallel ngspice session in a folder of its own | no two ngspice processes of one run share a working folder | one thread per run and fixed seeds hold (tests/benchscan.py); but flow/char/char.py (the sessions of one corner), flow/liberty/adiabatic_bench.py, the Runner of flow/liberty/common.py and char2/common.py, and flow/liberty/check_arcs.py start several ngspice processes in one folder (each writes only files named for its own deck or session); giving each its own folder means regenerating and re-checking lib/char and lib/liberty | docs/brief.md | #20 |
 | reports-regenerated | Every committed report and view that a make target writes equal to its regeneration in CI | each report CI can regenerate is compared with the committed one; the rest re-checked by a light case | compared now: reports/signoff.md, kit-xor.md, unmet.md, docs/datasheets pages and energy plots, lib/ views; not compared: reports/orfs.md (written per design, never compared), the four-phase section of reports/generator.md (CI runs the same start checks, asserts pass/fail counts only), reports/cmos-lib.md (its tables differ in wording from flow/liberty/summary.py in 21 of 37 lines), reports/adiabatic-extraction.md (only its relations checked), the datasheets' waveform plots (need a full char run) | docs/brief.md | #20 |
