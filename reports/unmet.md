@@ -38,5 +38,5 @@ and `make release` refuses while it holds a row.
 | corners-all | `make corners-all`: the remaining corners fast, sf, fs, regenerated and checked like typ and slow, with their Liberty | lib/char fast, sf, fs regenerated in full and compared like typ and slow; Liberty (adiabatic, CMOS, pcg) at sf and fs too | CI regenerates the fast/sf/fs rows of three cells (pfal_buf_x1, ecrl_buf_x1, n2n2p_buf_x1: 360 fields equal, test_char_corners_subset); the full corners (~3 corners x 6 min x 3 cores) only in make corners-all; no sf/fs Liberty: adiabatic pin figures at sf/fs not measured (~1.5 CPU-min), CMOS sf/fs ~23 CPU-min more in make lib, and neither checkable like the others: OpenSTA links each corner with the kit's sg13g2_stdcell Liberty of that corner, and the kit ships none at sf/fs | docs/liberty-adiabatic.md | #20 |
 | run-folder-per-worker | One run folder per worker: every parallel ngspice session in a folder of its own | no two ngspice processes of one run share a working folder | one thread per run and fixed seeds hold (tests/benchscan.py); but flow/char/char.py (the sessions of one corner), flow/liberty/adiabatic_bench.py, the Runner of flow/liberty/common.py and char2/common.py, and flow/liberty/check_arcs.py start several ngspice processes in one folder (each writes only files named for its own deck or session); giving each its own folder means regenerating and re-checking lib/char and lib/liberty | docs/brief.md | #20 |
 | reports-regenerated | Every committed report and view that a make target writes equal to its regeneration in CI | each report CI can regenerate is compared with the committed one; the rest re-checked by a light case | compared now: reports/signoff.md, kit-xor.md, unmet.md, docs/datasheets pages and energy plots, lib/ views; not compared: reports/orfs.md (written per design, never compared), the four-phase section of reports/generator.md (CI runs the same start checks, asserts pass/fail counts only), reports/cmos-lib.md (its tables differ in wording from flow/liberty/summary.py in 21 of 37 lines), reports/adiabatic-extraction.md (only its relations checked), the datasheets' waveform plots (need a full char run) | docs/brief.md | #20 |
-| ci-cpu-total | CPU total of .ci/run's children | about 150 CPU-min or less (a 2-core machine then needs ~75 min of wall) | 308.5 CPU-min (298.5 user + 10.0 system, clean clone of 54feb52, 2422 s wall, load 26-28 on 8 cores); the same run of 5eb7084's suite was 120.8 CPU-min on a quieter machine, and tests untouched since took 2.2-2.4x their wall then (the machine ~2.3x slower: scaled ~133 CPU-min); this issue added test_generator_q4_extracted (968 CPU-s here) | reports/ci.md | #21 |
+| ci-cpu-total | CPU total of .ci/run's children | about 150 CPU-min or less (a 2-core machine then needs ~75 min of wall) | 308.5 CPU-min (298.5 user + 10.0 system, clean clone of 54feb52, 2422 s wall, load 26-28 on 8 cores); the same run of 5eb7084's suite was 120.8 CPU-min on a quieter machine, and tests untouched since took 2.2-2.4x their wall then (the machine ~2.3x slower: scaled ~133 CPU-min); this issue added test_generator_q4_extracted (968 CPU-s here); issue 22 adds test_generator_q4_trim (7.0 CPU-min measured alone) and pcg_q4_trim's points to test_pcg_liberty | reports/ci.md | #21 |
 | wall-clock-guards | Wall-clock timeouts in flow/ that can decide a verdict | every timeout a hang guard far past any run on a slow loaded machine, or a limit by count | flow/pcg/pcglib.run_deck's 900 s failed test_generator_q4_extracted under CI load (now a 6 h hang guard); still seconds-sized: flow/char/dc_physical.py 600 s, flow/chain/system.py characterisation 900 s, flow/openroad/place_mix.py 600 s, flow/orfs/run.py 600 s, flow/liberty/check_sta.py and adiabatic_check.py 300 s | docs/brief.md | #21 |
